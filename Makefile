@@ -1,0 +1,45 @@
+# CETAF -- top-level Makefile.
+#   make            generate and sign off the Release 1 blocks, then the spec report
+#   make test       the CI gate (short forms), ends with "N passed, N failed"
+#   make full       long forms (full Monte Carlo, full sweeps) for the datasheets
+#   make hand       hand analysis -> reports/hand.md
+#   make spec       measured figures against the specification table
+#   make check-tools
+include mk/common.mk
+
+# Blocks of Release 1 that exist: each mk/block-<block>.mk adds itself to BLOCKS
+# and defines the target <block>. Other fragments (mk/taf.mk, ...) add targets only.
+BLOCKS   :=
+include $(sort $(filter-out mk/common.mk,$(wildcard mk/*.mk)))
+
+.PHONY: all test full hand spec check-tools spiceinit clean $(BLOCKS)
+all: check-tools spiceinit hand $(BLOCKS)
+	$(MAKE) spec SPEC_BLOCKS="$(BLOCKS)"
+
+spiceinit: $(SPICEINIT)
+
+full:
+	$(MAKE) all FORM=full
+
+test: check-tools spiceinit
+	$(TCLSH) tools/run_checks.tcl
+
+hand: spiceinit
+	$(TCLSH) hand/hand.tcl -out reports/hand.md
+
+SPEC_BLOCKS ?=
+spec:
+	$(TCLSH) tools/spec_report.tcl -blocks "$(SPEC_BLOCKS)"
+
+TOOLS := tclsh ngspice magic netgen klayout xschem verilator iverilog git
+check-tools:
+	@ok=1; \
+	for t in $(TOOLS); do command -v $$t >/dev/null || { echo "check-tools: missing tool '$$t' (see README, 'Tools')"; ok=0; }; done; \
+	for f in $(MODELS)/cornerMOSlv.lib $(MODELS)/sg13g2_moslv_mismatch.lib $(OSDI)/psp103.osdi \
+	         $(MAGICRC) $(NETGEN_SETUP) $(DRC_PY) $(PYTHON_EXE); do \
+	  test -e $$f || { echo "check-tools: missing kit file '$$f' (is PDK_ROOT=$(PDK_ROOT) right?)"; ok=0; }; done; \
+	$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "check-tools: $(PYTHON_EXE) has no klayout module"; ok=0; }; \
+	test $$ok = 1 && echo "check-tools: all tools and kit files found (PDK_ROOT=$(PDK_ROOT), PDK=$(PDK))"
+
+clean:
+	rm -rf $(BUILD)

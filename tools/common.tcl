@@ -1,0 +1,122 @@
+# common.tcl -- small shared helpers for CETAF scripts (spec table, corners,
+# measurement records, parameter checking). Source it; it defines namespaces
+# spec, meas and param.
+
+namespace eval spec {}
+namespace eval meas {}
+namespace eval param {}
+
+set ::cetaf_root [file dirname [file dirname [file normalize [info script]]]]
+
+# Read a tab-separated file, skipping blank and '#' lines: list of field lists.
+proc spec::read_tsv {path} {
+    if {![file readable $path]} { error "cannot read '$path'" }
+    set f [open $path r]; fconfigure $f -encoding utf-8
+    set rows {}
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lappend rows [split $line \t]
+    }
+    close $f
+    return $rows
+}
+
+# corners.tsv -> dict corner -> {lib vdd temp note}
+proc spec::read_corners {{path ""}} {
+    if {$path eq ""} { set path [file join $::cetaf_root spec corners.tsv] }
+    set d {}
+    foreach r [spec::read_tsv $path] {
+        lassign $r name lib vdd temp note
+        dict set d $name [dict create lib $lib vdd $vdd temp $temp note $note]
+    }
+    return $d
+}
+
+# spec.tsv -> list of row dicts; checks every field.
+proc spec::read_spec {path corners} {
+    set rows {}
+    set ids {}
+    foreach r [spec::read_tsv $path] {
+        if {[llength $r] != 10} {
+            error "spec table: row '[lindex $r 0]' has [llength $r] fields, want 10"
+        }
+        lassign $r id block parameter brief op limit unit cs vs reason
+        if {$id in $ids} { error "spec table: duplicate id $id" }
+        lappend ids $id
+        if {$op ni {<= >= == report vdd}} { error "spec table: row $id: bad op '$op'" }
+        if {$op in {<= >= ==} && ![string is double -strict $limit]} {
+            error "spec table: row $id: limit '$limit' is not a number"
+        }
+        if {$brief eq "" || $reason eq ""} {
+            error "spec table: row $id: brief and reason columns must not be empty"
+        }
+        set cl [split $cs ,]
+        foreach c $cl {
+            if {$c ne "-" && ![dict exists $corners $c]} {
+                error "spec table: row $id: unknown corner '$c'"
+            }
+        }
+        set vl [split $vs ,]
+        foreach v $vl {
+            if {$v ni {schematic extracted}} { error "spec table: row $id: unknown view '$v'" }
+        }
+        lappend rows [dict create id $id block $block parameter $parameter \
+            brief $brief op $op limit $limit unit $unit corners_req $cl \
+            views $vl reason $reason]
+    }
+    return $rows
+}
+
+# All measurement files -> dict {block parameter view corner} -> list of values
+proc spec::read_meas {dir} {
+    set d {}
+    foreach path [lsort [glob -nocomplain -directory $dir *.tsv]] {
+        foreach r [spec::read_tsv $path] {
+            lassign $r block parameter view corner value
+            dict lappend d [list $block $parameter $view $corner] $value
+        }
+    }
+    return $d
+}
+
+# Benches record a figure: meas::put file block parameter view corner value unit ?source?
+# The file is rewritten whole by meas::write so a failed bench leaves no half file.
+proc meas::write {path records} {
+    file mkdir [file dirname $path]
+    set f [open $path.tmp w]; fconfigure $f -encoding utf-8
+    puts $f "# block\tparameter\tview\tcorner\tvalue\tunit\tsource"
+    foreach r $records { puts $f [join $r \t] }
+    close $f
+    file rename -force $path.tmp $path
+}
+
+# Parameter checking, in the style of the kit's device generators:
+# defaults dict, then a check against a dict of {name {min max}} or
+# {name {oneof a b c}}. Unknown names and out-of-range values raise an
+# error naming the parameter and the allowed range.
+proc param::merge {defaults given} {
+    if {[llength $given] % 2} { error "parameters must be name value pairs: '$given'" }
+    dict for {k v} $given {
+        if {![dict exists $defaults $k]} {
+            error "unknown parameter '$k' (allowed: [join [dict keys $defaults] {, }])"
+        }
+    }
+    return [dict merge $defaults $given]
+}
+
+proc param::check {params ranges} {
+    dict for {k rule} $ranges {
+        set v [dict get $params $k]
+        if {[lindex $rule 0] eq "oneof"} {
+            if {$v ni [lrange $rule 1 end]} {
+                error "parameter '$k' = '$v' not allowed (one of: [join [lrange $rule 1 end] {, }])"
+            }
+            continue
+        }
+        lassign $rule lo hi
+        if {![string is double -strict $v] || $v < $lo || $v > $hi} {
+            error "parameter '$k' = '$v' out of range (allowed $lo .. $hi)"
+        }
+    }
+    return $params
+}

@@ -1,0 +1,64 @@
+# run_checks.tcl -- the test gate. Runs every check listed in tests/checks/*.list
+# (lines: name<TAB>shell command, run from the repository root), logs each to
+# build/test/<name>.log, prints a per-step time summary and a last line
+# "N passed, N failed". Exit 1 if any check failed.
+#
+# tclsh tools/run_checks.tcl ?-lists "tests/checks/a.list ..."? ?-match GLOB?
+
+source [file join [file dirname [info script]] common.tcl]
+namespace eval checks {}
+
+proc checks::load {lists} {
+    set out {}
+    foreach l $lists {
+        foreach r [spec::read_tsv $l] {
+            if {[llength $r] < 2} { error "$l: check line needs name<TAB>command: '$r'" }
+            lappend out [list [lindex $r 0] [join [lrange $r 1 end] \t]]
+        }
+    }
+    return $out
+}
+
+proc checks::run {args} {
+    set root $::cetaf_root
+    set o [dict merge [dict create -lists [lsort [glob -nocomplain \
+              [file join $root tests checks *.list]]] -match *] $args]
+    set logdir [file join $root build test]
+    file mkdir $logdir
+    set res {}
+    set t00 [clock milliseconds]
+    foreach c [checks::load [dict get $o -lists]] {
+        lassign $c name cmd
+        if {![string match [dict get $o -match] $name]} continue
+        set log [file join $logdir $name.log]
+        puts "== $name: $cmd"
+        flush stdout
+        set t0 [clock milliseconds]
+        set rc [catch {exec bash -c "cd '$root' && ( $cmd ) >'$log' 2>&1"} err]
+        set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set st [expr {$rc ? "FAIL" : "pass"}]
+        if {$rc} {
+            puts "   FAIL after ${dt}s, last lines of $log:"
+            set f [open $log]; set lines [split [string trimright [read $f]] \n]; close $f
+            foreach l [lrange $lines end-14 end] { puts "   | $l" }
+        } else {
+            puts "   pass (${dt}s)"
+        }
+        lappend res [list $name $st $dt]
+    }
+    set np 0; set nf 0
+    puts "\nper-step time summary"
+    foreach r $res {
+        lassign $r name st dt
+        puts [format "  %-36s %-5s %8.1f s" $name $st $dt]
+        if {$st eq "pass"} {incr np} else {incr nf}
+    }
+    puts [format "  %-36s %-5s %8.1f s" total "" [expr {([clock milliseconds]-$t00)/1000.0}]]
+    if {$np + $nf == 0} { puts "no checks ran: that is a failure"; incr nf }
+    puts "$np passed, $nf failed"
+    return $nf
+}
+
+if {[info script] eq $::argv0} {
+    exit [expr {[checks::run {*}$::argv] > 0}]
+}

@@ -1,0 +1,110 @@
+# spec_report.tcl -- hold measured figures against the specification table.
+#
+# tclsh tools/spec_report.tcl ?-spec FILE? ?-corners FILE? ?-meas DIR?
+#                             ?-out FILE? ?-blocks "b1 b2"?
+#
+# Reads every *.tsv under the measurement folder (lines:
+#   block parameter view corner value unit source
+# written by the benches through tools/meas.tcl), joins them with the
+# specification table and prints one line per row x corner x view:
+# measured value, our limit and the brief's figure beside it, PASS/FAIL.
+# A row with no measurement is FAIL. Exit 1 on any FAIL.
+
+source [file join [file dirname [info script]] common.tcl]
+
+proc spec::report {args} {
+    set root $::cetaf_root
+    set o [dict merge [dict create \
+        -spec    [file join $root spec spec.tsv] \
+        -corners [file join $root spec corners.tsv] \
+        -meas    [file join $root build spec meas] \
+        -out     [file join $root build spec report.tsv] \
+        -blocks  {}] $args]
+    set corners [spec::read_corners [dict get $o -corners]]
+    set rows    [spec::read_spec [dict get $o -spec] $corners]
+    set meas    [spec::read_meas [dict get $o -meas]]
+    set blocks  [dict get $o -blocks]
+
+    set out {}
+    set nfail 0; set npass 0
+    foreach row $rows {
+        dict with row {}
+        if {[llength $blocks] && $block ni $blocks} continue
+        foreach v $views {
+            foreach c $corners_req {
+                set key [list $block $parameter $v $c]
+                if {[dict exists $meas $key]} {
+                    set val [spec::worst $op [dict get $meas $key]]
+                } else {
+                    set val ""
+                }
+                set cv [expr {$c eq "-" ? "" : [dict get $corners $c vdd]}]
+                set st [spec::judge $op $limit $val $cv]
+                if {$st eq "FAIL"} {incr nfail} else {incr npass}
+                lappend out [list $block $parameter $v $c \
+                    [expr {$val eq "" ? "missing" : $val}] $unit \
+                    [spec::limit_text $op $limit] $brief $st $id]
+            }
+        }
+    }
+    file mkdir [file dirname [dict get $o -out]]
+    set tmp [dict get $o -out].tmp
+    set f [open $tmp w]
+    puts $f [join {block parameter view corner value unit limit brief status id} \t]
+    foreach r $out { puts $f [join $r \t] }
+    close $f
+    file rename -force $tmp [dict get $o -out]
+
+    set fmt "%-4s %-8s %-24s %-10s %-6s %12s %-6s %-14s %-24s %s"
+    puts [format $fmt id block parameter view corner value unit "ours" "brief" status]
+    foreach r $out {
+        lassign $r b p v c val u lim br st id
+        puts [format $fmt $id $b $p $v $c $val $u $lim $br $st]
+    }
+    puts "spec: $npass ok, $nfail FAIL ([dict get $o -out])"
+    return $nfail
+}
+
+proc spec::limit_text {op limit} {
+    switch -- $op {
+        report  { return "reported" }
+        vdd     { return "corner in [string map {: ..} $limit]" }
+        default { return "$op $limit" }
+    }
+}
+
+# Worst of several measurements of one key, in the sense of the row's test.
+proc spec::worst {op vals} {
+    switch -- $op {
+        <=      { return [tcl::mathfunc::max {*}$vals] }
+        >=      { return [tcl::mathfunc::min {*}$vals] }
+        ==      { foreach x $vals { if {$x != [lindex $vals 0]} { return $x } }
+                  return [lindex $vals 0] }
+        default { return [lindex $vals end] }
+    }
+}
+
+proc spec::judge {op limit val cornervdd} {
+    if {$val eq "" || ![string is double -strict $val]} { return FAIL }
+    switch -- $op {
+        <=     { return [expr {$val <= $limit ? "PASS" : "FAIL"}] }
+        >=     { return [expr {$val >= $limit ? "PASS" : "FAIL"}] }
+        ==     { return [expr {$val == $limit ? "PASS" : "FAIL"}] }
+        report { return REPORT }
+        vdd {
+            lassign [split $limit :] lo hi
+            if {$val < $lo - 1e-6 || $val > $hi + 1e-6} { return FAIL }
+            if {$cornervdd ne "" && abs($val - $cornervdd) > 1e-3} { return FAIL }
+            return PASS
+        }
+    }
+    error "spec: unknown op '$op'"
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {set n [spec::report {*}$::argv]} err]} {
+        puts stderr "spec_report: $err"
+        exit 2
+    }
+    exit [expr {$n > 0}]
+}

@@ -1,0 +1,53 @@
+# CETAF repository conventions
+
+Every block follows these, so that `make`, `make test` and `make spec` work
+the same way for all of them.
+
+## Layout of the tree
+| path | what |
+|---|---|
+| `Makefile`, `mk/common.mk` | top level; kit paths, `build/.spiceinit`, `FORM=short|full` |
+| `mk/block-<block>.mk` | one make fragment per block: `BLOCKS += <block>` and the target `<block>` |
+| `cells/<block>/` | the block's generator: `params.tcl` (defaults/check), schematic netlist writer, Magic layout Tcl |
+| `benches/<block>/` | one ngspice bench per file (Tcl writing the deck, running it, recording figures) |
+| `tools/` | shared Tcl: `common.tcl` (spec table, `meas::write`, `param::merge/check`), `sim.tcl` (ngspice runner), `spec_report.tcl`, `run_checks.tcl` |
+| `spec/spec.tsv`, `spec/corners.tsv` | the specification table and the corners. Limits are fixed (issue 2): do not edit them |
+| `tests/checks/<block>.list` | the block's checks for `make test`: `name<TAB>shell command` per line |
+| `tests/cases/` | test inputs the project writes itself; `tests/fixtures/` files taken from elsewhere |
+| `reports/`, `datasheets/` | committed short reports, generated datasheets, small PNGs |
+| `build/` | everything generated (ignored): `build/gds/<cell>.gds`, `build/spec/meas/*.tsv`, logs |
+
+## Measurements
+A bench records figures with `meas::write build/spec/meas/<block>.<bench>.<view>.tsv records`,
+each record `{block parameter view corner value unit source}`; names must match
+`spec/spec.tsv` (block, parameter, view `schematic|extracted`, corner from
+`spec/corners.tsv`). Units are those of the table. Write the file whole at the end
+(the helper does tmp+rename); a bench that fails writes nothing.
+`make spec SPEC_BLOCKS="slice"` prints the rows of one block; a missing figure is FAIL.
+Every bench also records the `supply` row: the VDD it ran at, per corner and view.
+
+## Benches
+- `source tools/sim.tcl`; `sim::header $corner ?-mismatch 1?` gives the `.lib`, `.temp`
+  and `.param vdd=` lines; `sim::run $deck` runs ngspice in the deck's folder with the
+  generated `.spiceinit` and fails on any ngspice error.
+- Short form (CI, `FORM=short`, the default) and full form (`FORM=full`) are the same
+  code with different counts/steps, read from `$env(FORM)`.
+- Fixed-seed Monte Carlo: `setseed N` right before `mc_source`/`reset` in the control
+  block; print the seed in the report; reruns must reproduce the figure exactly.
+- Transient step at or below 20-40 ps for digital edges.
+- The block under test contains no ideal elements; the bench may drive it with sources.
+
+## Generators
+- Procs with named parameters: `defaults` dict, `check` against ranges (use
+  `param::merge` / `param::check`: the error names the parameter and the allowed range),
+  then `draw`/`netlist`. A bad parameter leaves no half-written output (write to a
+  temporary name, rename at the end).
+- Faults (issue 6) are applied through a parameter or override of the generator into a
+  copy under `build/`, never by editing sources.
+
+## Sign-off
+- DRC: `$PYTHON_EXE $KIT/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds --topcell=X
+  --run_dir=D --antenna --no_density`; zero `<item>` in `D/*_full.lyrdb`. Magic DRC too.
+- LVS: netgen with the kit setup; require "Circuits match uniquely" AND no
+  "Property errors were found", pins matched.
+- Extraction regenerated from the layout in the run (never committed).
