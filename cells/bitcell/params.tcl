@@ -7,11 +7,11 @@ namespace eval bitcell {}
 
 proc bitcell::defaults {} {
     return [dict create \
-        pu_w 0.15 pu_l 0.13 \
+        pu_w 0.30 pu_l 0.13 \
         pd_w 0.42 pd_l 0.13 \
         ax_w 0.42 ax_l 0.13 \
-        rg_w 0.42 rg_l 0.13 \
-        ra_w 0.42 ra_l 0.13 \
+        rg_w 0.30 rg_l 0.13 \
+        ra_w 0.30 ra_l 0.13 \
     ]
 }
 
