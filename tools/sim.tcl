@@ -47,7 +47,7 @@ proc sim::run {deck args} {
 
 proc sim::_finish {dir log rc err} {
     set f [open $log]; set txt [read $f]; close $f
-    foreach pat {{Could not find} {[Ee]rror[: ]} {d_cosim failed} {simulation interrupted} {Timestep too small} {no such vector} {not found}} {
+    foreach pat {{Could not find} {[Ee]rror[: ]} {ERROR \*\*} {not read successfully} {d_cosim failed} {simulation interrupted} {Timestep too small} {no such vector} {not found}} {
         if {[regexp -line "^.*$pat.*\$" $txt line]} {
             error "ngspice failed ($log): $line"
         }

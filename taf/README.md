@@ -1,0 +1,68 @@
+# taf/ -- TAF patterns, NTF modes, modulator model (issue 7)
+
+Tcl, plain `tclsh` 8.6, no packages. RTL in `rtl/`, results in `reports/taf.md`.
+
+| file | what |
+|---|---|
+| `fir.tcl` | target FIR: windowed-sinc lowpass, parameters `taps` (2..64), `cutoff` (units of the tap rate, all taps must stay > 0), `window` (rect, hann, hamming, blackman) |
+| `pattern.tcl` | binary and tri-level TAF patterns from the FIR (sawtooth comparison, edges snapped to the grid), packing into 128-bit words, file read/write |
+| `patterns.tcl` | the committed cases (`default`, `narrow`, `long2w`): `-write` regenerates `tests/cases/taf/`, without it checks the files |
+| `dft.tcl`, `spectrum.tcl` | direct DFT, exact pulse transform, radix-2 FFT, Welch PSD |
+| `response.tcl` | frequency responses, stopband attenuation, intrinsic mismatch vs eq. (5)/(6) |
+| `eq4.tcl` | eq. (4): output width N against notch frequency, compared with the paper |
+| `ntf.tcl` | eq. (1): the NTF modes, shift-and-add `a`, coefficients, notches |
+| `ntf_check.tcl` | coefficient / shift-and-add / range checks of every mode and every `a` |
+| `dsm_model.tcl` | bit-exact model of `rtl/dsm_ef.v` |
+| `dsm_check.tcl` | Icarus RTL vs model (bit-exact) and the output spectrum vs eq. (1) |
+| `lomod_check.tcl` | Icarus test of the counter + muxes with the committed pattern files |
+| `cosim.tcl` | Verilator `d_cosim` builds and ngspice smoke runs |
+| `fault.tcl` | planted faults (flipped pattern bit, wrong `a`, missing library, bad parameters) |
+| `figures.tcl`, `plot.tcl`, `report.tcl` | PNGs (through ImageMagick `convert`), design sweep, `reports/taf.md` |
+| `rng.tcl`, `tsv.tcl` | fixed-seed LCG, result files |
+
+Make: `make taf` (all checks of `tests/checks/taf.list`), `make taf-full`,
+`make taf-patterns` (rewrite the committed patterns), `make taf-report`.
+
+## Pattern files (`tests/cases/taf/`)
+
+Per case `<case>`:
+
+- `<case>.tri.hex` -- the tri-level TAF. Lines starting with `//` are comments
+  (case parameters, taps). Then one line per 128-bit word, 32 hex digits, most
+  significant digit first, as Verilog `$readmemh` reads a `reg [127:0]` memory.
+  - bits `[127:64]` = TAF_H, bits `[63:0]` = TAF_L;
+  - bit `i` of a half (bit `64+i` or bit `i` of the word) = grid slot `64*w + i`
+    of the pattern, word `w` = line `w` (0 first): bit 0 is the first slot in time;
+  - a pattern of `words` words is `64*words` grid slots long; the counter plays
+    word 0 slots 0..63, word 1 slots 0..63, ..., then wraps.
+- `<case>.bin.hex` -- the binary TAF in the same format, the same pattern in both
+  halves (played on both half cells it gives the full-scale binary TAF).
+- `<case>.tri.rf16.hex` -- the same bits as `<case>.tri.hex` for a 16-bit-wide
+  register file: one 16-bit row per line (4 hex digits), row address
+  `8*w + r` holds bits `[16r+15:16r]` of word `w` (rows 0-3 TAF_L slots 0-15,
+  16-31, 32-47, 48-63; rows 4-7 TAF_H likewise). A 16x16 register file holds
+  two words (`long2w` fills it). A write bench loads it with
+  `$readmemh(file, mem)` into `reg [15:0] mem[0:8*words-1]` and writes row `a`
+  to address `a`.
+
+Example, `default.tri.hex` word 0 = `000007ffff070000010fffffffff0f01`:
+TAF_H = `0x000007ffff070000` (slots 16-18 and 24-42 high), TAF_L =
+`0x010fffffffff0f01`.
+
+## Pattern generation
+
+Tap `k` (height `h`, largest tap 1) covers grid slots `[k*G, (k+1)*G)`, `G = 64*words/taps`.
+The rising sawtooth of each tap crosses `h` at `h*G` (binary, one full-scale sawtooth),
+`min(2h,1)*G` (TAF_L, sawtooth 0..1/2) and `clamp(2h-1,0,1)*G` (TAF_H, sawtooth 1/2..1);
+the pulse runs from the tap start to the crossing, which is snapped to the nearest grid
+point (half up). The tri-level response is `(TAF_H + TAF_L)/2`, levels 0, 1/2, 1.
+
+## Modulator (`rtl/dsm_ef.v`, `dsm_model.tcl`)
+
+Parameters `P` (input bits, 13), `K` (rounded-off bits, 10), `N` (output bits, 4),
+`F` (fraction bits of `a`, 5). Ports: `clk`, `rst_n` (synchronous), `x[P-1:0]`
+unsigned, `mode[2:0]` (0 lp, 1 hp, 2 bp, 3 dual with 1-z^-1, 4 dual with 1+z^-1),
+`order[1:0]` (n = 1..3 for lp/hp, m = 1..2 for bp), `a[F+1:0]` = signed A, a = A/2^F,
+|A| <= 2^F; outputs `d[N-1:0]` = y + 2^(N-1) - 2^(P-K-1) and `ovf`. Output registered:
+`d` after an edge belongs to the `x` sampled at that edge. See the header of
+`dsm_model.tcl` for the arithmetic.
