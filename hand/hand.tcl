@@ -198,30 +198,56 @@ proc hand::interp {curve u} {
     return ""
 }
 
-# Bitline-sweep write trip: WWL = VDD, the '1' node Q is pulled down through the
-# access nmos towards WBL = vbl against the on pull-up. Q settles where the two
-# currents balance; the cell flips once Q drops below the trip point VM of the
-# opposite inverter. Returns the highest vbl that still flips the cell.
+# Bitline-sweep write trip: WWL = VDD, WBLB = VDD, WBL swept down from VDD.
+# Both storage nodes are solved together: Q (initially 1) is pulled towards WBL
+# through its access nmos against its pull-up (gate QB); QB (initially 0) is
+# pulled up through the other access nmos from WBLB against its pull-down
+# (gate Q), which weakens Q's pull-up. The static state is found by relaxing
+# the two node equations from the stored state; the write trip is the highest
+# WBL at which that state has flipped (Q below QB). Returns {trip VM}.
+proc hand::node_q {mp max vdd vbl qb} {
+    # Q: pull-up (gate QB, source VDD) = access (gate VDD, source vbl)
+    set lo $vbl; set hi $vdd
+    for {set n 0} {$n < 40} {incr n} {
+        set q [expr {($lo+$hi)/2}]
+        set d [expr {[hand::alpha_i $max [expr {$vdd-$vbl}] [expr {$q-$vbl}]] - [hand::alpha_i $mp [expr {$vdd-$qb}] [expr {$vdd-$q}]]}]
+        if {$d > 0} { set hi $q } else { set lo $q }
+    }
+    return $q
+}
+proc hand::node_qb {mn mp max vdd q} {
+    # QB: pull-down (gate Q) = pull-up (gate Q) + access from WBLB = VDD (source QB)
+    set lo 0.0; set hi $vdd
+    for {set n 0} {$n < 40} {incr n} {
+        set x [expr {($lo+$hi)/2}]
+        set d [expr {[hand::alpha_i $mn $q $x] - [hand::alpha_i $mp [expr {$vdd-$q}] [expr {$vdd-$x}]] - [hand::alpha_i $max [expr {$vdd-$x}] [expr {$vdd-$x}]]}]
+        if {$d > 0} { set hi $x } else { set lo $x }
+    }
+    return $x
+}
+proc hand::flips {mn mp max vdd vbl} {
+    set q $vdd; set qb 0.0
+    for {set k 0} {$k < 40} {incr k} {
+        set q  [hand::node_q $mp $max $vdd $vbl $qb]
+        set qb [hand::node_qb $mn $mp $max $vdd $q]
+    }
+    return [expr {$q < $qb}]
+}
 proc hand::write_trip {mn mp max vdd} {
-    # inverter trip point VM: vin where vout = vin
     set lo 0.0; set hi $vdd
     for {set n 0} {$n < 50} {incr n} {
         set v [expr {($lo+$hi)/2}]
         if {[hand::inv $mn $mp $vdd $v] > $v} { set lo $v } else { set hi $v }
     }
     set vm $v
-    set wt 0.0
-    for {set i 0} {$i <= 400} {incr i} {
-        set vbl [expr {$vdd * $i / 400.0}]
-        # node Q: pull-up current (gate at 0) = access current (gate VDD, source vbl)
-        set lo $vbl; set hi $vdd
-        for {set n 0} {$n < 50} {incr n} {
-            set q [expr {($lo+$hi)/2}]
-            set d [expr {[hand::alpha_i $max [expr {$vdd-$vbl}] [expr {$q-$vbl}]] - [hand::alpha_i $mp $vdd [expr {$vdd-$q}]]}]
-            if {$d > 0} { set hi $q } else { set lo $q }
-        }
-        if {$q < $vm} { set wt $vbl }
+    # the flipped state is monotone in WBL: bisect for the highest WBL that flips
+    set lo 0.0; set hi $vdd
+    if {![hand::flips $mn $mp $max $vdd 0.0]} { return [list 0.0 $vm] }
+    for {set n 0} {$n < 14} {incr n} {
+        set vbl [expr {($lo+$hi)/2}]
+        if {[hand::flips $mn $mp $max $vdd $vbl]} { set lo $vbl } else { set hi $vbl }
     }
+    set wt $lo
     return [list $wt $vm]
 }
 
@@ -243,7 +269,7 @@ proc hand::stack_i {mra mrg vdd} {
 proc hand::fmt {x {p 3}} { return [format "%.${p}g" $x] }
 
 proc hand::main {args} {
-    set o [dict merge [dict create -out "" -corners {tt ss ff sf fs} -slice {} -bitcell {}] $args]
+    set o [dict merge [dict create -out "" -corners {tt ss ff sf fs sfc ffh} -slice {} -bitcell {}] $args]
     set mm [hand::kit_mismatch]
     set sp [slice::params {*}[dict get $o -slice]]
     set bp [bitcell::params {*}[dict get $o -bitcell]]
@@ -390,7 +416,8 @@ proc hand::main {args} {
     emit "write access [dict get $bp ax_w]/[dict get $bp ax_l], read stack RWL-gated [dict get $bp ra_w]/[dict get $bp ra_l] and"
     emit "storage-gated [dict get $bp rg_w]/[dict get $bp rg_l]. Each device is fitted, per corner, with an alpha-power law"
     emit "(k, VT, α from three kit operating points, λ from gds, VDSAT from the kit); the inverter VTCs, the Seevinck"
-    emit "butterfly SNM and the bitline-sweep write trip are solved from those fits in this script. Subthreshold"
+    emit "butterfly SNM and the bitline-sweep write trip (both storage nodes solved together, so the pull-up of"
+    emit "the 0 node through its access device from WBLB is counted) are solved from those fits here. Subthreshold"
     emit "current is ignored, so the SNM is optimistic by a few tens of mV at the hot corners."
     emit ""
     emit "Write margin definition: the bitline-sweep write-trip voltage. With WWL at VDD and WBLB at VDD, WBL is"

@@ -17,7 +17,7 @@ foreach s {1 2 3 4 5 6 7} { expect "report has section $s" {[string first "## $s
 expect "paper's bound 10 %/6 = 1.67 %" {abs([dict get $fig paper_sigma_pct] - 10.0/6) < 1e-6}
 expect "first-order half-cell sigma [format %.2f [dict get $fig worst_sigma_pct]] % <= 1 %" {[dict get $fig worst_sigma_pct] <= 1.0}
 expect "first-order delay sigma [format %.2f [dict get $fig worst_dt_ps]] ps <= 10 ps" {[dict get $fig worst_dt_ps] <= 10}
-foreach c {tt ss ff sf fs} {
+foreach c {tt ss ff sf fs sfc ffh} {
     expect "hold SNM at $c [format %.0f [expr {1e3*[dict get $fig snm_$c]}]] mV >= 150" {[dict get $fig snm_$c] >= 0.150}
     expect "write trip at $c [format %.0f [expr {1e3*[dict get $fig wt_$c]}]] mV >= 150" {[dict get $fig wt_$c] >= 0.150}
 }

@@ -1,0 +1,194 @@
+# cells/bitcell/flow.tcl -- layout, sign-off and extraction of rf_bitcell.
+#
+#   tclsh cells/bitcell/flow.tcl layout ?-dir D? ?-fault none|rbl_open? ?-rows R -cols C?
+#                                        ?-params "name value ..."? (params.tcl overrides;
+#                                        give the same -params to drc/lvs/publish)
+#       Magic draws rf_bitcell and the RxC tile, Magic DRC, GDS, LVS and C netlists.
+#   tclsh cells/bitcell/flow.tcl drc ?-dir D?    kit KLayout deck (--antenna --no_density)
+#                                                 on the cell and the tile, + Magic DRC
+#   tclsh cells/bitcell/flow.tcl lvs ?-dir D?    netgen, cell and tile
+#   tclsh cells/bitcell/flow.tcl publish         GDS -> build/gds, extracted netlist ->
+#                                                 build/bitcell/ext, area record
+#   tclsh cells/bitcell/flow.tcl fault-rbl-open  issue 6 planted fault (see below)
+# Every step exits 1 on failure and prints what failed.
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
+namespace eval flow {
+    variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+    variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    variable rows 4
+    variable cols 4
+}
+
+proc flow::opts {argv} {
+    set o [param::merge [dict create -dir [file join $::cetaf_root build bitcell layout] \
+        -fault none -rows $flow::rows -cols $flow::cols -params {}] $argv]
+    param::check $o {-fault {oneof none rbl_open} -rows {1 64} -cols {1 64}}
+    dict set o -dir [file normalize [dict get $o -dir]]
+    bitcell::layout_params {*}[dict get $o -params]
+    return $o
+}
+
+proc flow::tile {o} { return rf_bitcell_[dict get $o -rows]x[dict get $o -cols] }
+
+proc flow::layout {o} {
+    variable kit
+    set dir [dict get $o -dir]
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt] { file delete $f }
+    set ::env(BITCELL_DIR) $dir
+    set ::env(BITCELL_FAULT) [dict get $o -fault]
+    set ::env(BITCELL_ROWS) [dict get $o -rows]
+    set ::env(BITCELL_COLS) [dict get $o -cols]
+    set ::env(BITCELL_PARAMS) [dict get $o -params]
+    set ::env(PDK) ihp-sg13g2
+    set rc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
+    set log [file join $dir magic.log]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc \
+            [file join $::cetaf_root cells bitcell magic.tcl] </dev/null >& $log} err]} {
+        error "magic failed (see $log): $err"
+    }
+    foreach f [list rf_bitcell.gds [flow::tile $o].gds rf_bitcell.lvs.spice \
+                   [flow::tile $o].lvs.spice rf_bitcell.spice magic_drc.txt] {
+        if {![file exists [file join $dir $f]]} { error "layout: $f not written (see $log)" }
+    }
+    puts "layout: [bitcell::pitch {*}[dict get $o -params]] um pitch, written to $dir"
+}
+
+# Kit DRC deck: returns the list of {rule count}; empty when clean.
+proc flow::klayout_drc {gds top rundir} {
+    variable kit; variable py
+    file delete -force $rundir
+    set deck [file join $kit libs.tech klayout tech drc run_drc.py]
+    catch {exec $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density \
+        >& $rundir.log}
+    set db [glob -nocomplain -directory $rundir *_full.lyrdb]
+    if {[llength $db] != 1} { error "DRC: no report from the kit deck for $top (see $rundir.log)" }
+    set f [open $db]; set txt [read $f]; close $f
+    set items [regexp -all -inline {<item>.*?</item>} $txt]
+    set cnt {}
+    foreach it $items {
+        regexp {<category>'?([^<']*)'?</category>} $it -> cat
+        dict incr cnt $cat
+    }
+    return $cnt
+}
+
+proc flow::drc {o} {
+    set dir [dict get $o -dir]
+    set bad 0
+    set sum {}
+    set f [open [file join $dir magic_drc.txt]]; set md [read $f]; close $f
+    foreach l [split [string trim $md] \n] {
+        lassign $l cell n
+        puts "drc: Magic drc(full) $cell: $n"
+        lappend sum [list magic $cell $n]
+        if {$n != 0} { incr bad }
+    }
+    foreach top [list rf_bitcell [flow::tile $o]] {
+        set cnt [flow::klayout_drc [file join $dir $top.gds] $top [file join $dir drc_$top]]
+        set n 0; dict for {k v} $cnt { incr n $v }
+        puts "drc: kit KLayout deck (--antenna --no_density) $top: $n error(s) $cnt"
+        lappend sum [list klayout $top $n]
+        if {$n} { incr bad }
+    }
+    flow::summary [file join $dir signoff_drc.tsv] $sum
+    if {$bad} { error "DRC failed" }
+}
+
+# netgen LVS of one cell: {ok message}
+proc flow::netgen {lay sch top out} {
+    variable kit
+    set setup [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl]
+    catch {exec netgen -batch lvs "$lay $top" "$sch $top" $setup $out -json >& $out.log}
+    if {![file exists $out]} { return [list 0 "netgen wrote no report (see $out.log)"] }
+    set f [open $out]; set txt [read $f]; close $f
+    set f [open $out.log]; set lg [read $f]; close $f
+    set msgs {}
+    if {![regexp {Circuits match uniquely} $lg]} { lappend msgs "circuits do not match uniquely" }
+    if {[regexp -nocase {property errors} "$txt$lg"]} { lappend msgs "property errors" }
+    # the last pin comparison is the top cell's
+    set pin [lindex [regexp -all -inline {Cell pin lists are equivalent|Cell pin lists for [^\n]* altered to match|[^\n]*pin[^\n]*mismatch[^\n]*} $txt] end]
+    if {![string match "Cell pin lists are equivalent*" $pin]} { lappend msgs "pins not matched ($pin)" }
+    if {[regexp {Netlists do not match} $txt]} { lappend msgs "netlists do not match" }
+    if {[llength $msgs]} { return [list 0 [join $msgs {; }]] }
+    return [list 1 "match uniquely, no property errors, pins matched"]
+}
+
+proc flow::lvs {o {quiet 0}} {
+    set dir [dict get $o -dir]
+    set prm [dict get $o -params]
+    set sch [bitcell::netlist [file join $dir sch rf_bitcell.spice] {*}$prm]
+    set tile [flow::tile $o]
+    set asch [bitcell::array_netlist [file join $dir sch $tile.spice] [dict get $o -rows] [dict get $o -cols] {*}$prm]
+    set res {}
+    set sum {}
+    foreach {top s} [list rf_bitcell $sch $tile $asch] {
+        lassign [flow::netgen [file join $dir $top.lvs.spice] $s $top [file join $dir lvs_$top.txt]] ok msg
+        puts "lvs: netgen $top: [expr {$ok ? "PASS" : "FAIL"}]: $msg"
+        dict set res $top $ok
+        lappend sum [list netgen $top [expr {$ok ? "PASS" : "FAIL"}] $msg]
+    }
+    flow::summary [file join $dir signoff_lvs.tsv] $sum
+    return $res
+}
+
+proc flow::summary {path rows} {
+    set f [open $path.tmp w]
+    foreach r $rows { puts $f [join $r \t] }
+    close $f
+    file rename -force $path.tmp $path
+}
+
+proc flow::publish {o} {
+    set dir [dict get $o -dir]
+    set gds [file join $::cetaf_root build gds]
+    file mkdir $gds
+    file copy -force [file join $dir rf_bitcell.gds] [file join $gds bitcell.gds]
+    file copy -force [file join $dir [flow::tile $o].gds] [file join $gds bitcell_[dict get $o -rows]x[dict get $o -cols].gds]
+    set ext [file join $::cetaf_root build bitcell ext]
+    file mkdir $ext
+    file copy -force [file join $dir rf_bitcell.spice] [file join $ext rf_bitcell.spice]
+    # area per bit: abutment pitch (the cell draws nothing outside it)
+    lassign [bitcell::pitch {*}[dict get $o -params]] w h
+    set a [format %.4g [expr {$w * $h}]]
+    meas::write [file join $::cetaf_root build spec meas bitcell.area.extracted.tsv] \
+        [list [list bitcell area_per_bit extracted - $a um2 "cells/bitcell/layout.tcl pitch $w x $h"]]
+    puts "publish: build/gds/bitcell.gds, build/gds/bitcell_4x4.gds, $ext/rf_bitcell.spice, area $a um2 ($w x $h)"
+}
+
+# Issue 6 planted fault: the read bitline of one cell of the 4x4 tile (row 1,
+# column 2) is cut in the layout, generated into build/bitcell/fault_rbl_open.
+# Passes only if the DRC deck is clean (so DRC is not what catches it), the cell
+# alone still passes LVS, and the tile's LVS fails: LVS is the check that caught it.
+proc flow::fault_rbl_open {} {
+    set o [flow::opts [list -dir [file join $::cetaf_root build bitcell fault_rbl_open] -fault rbl_open]]
+    flow::layout $o
+    if {[catch {flow::drc $o} err]} {
+        error "fault-rbl-open: DRC flagged the faulty layout ($err): the wrong check would catch it"
+    }
+    set r [flow::lvs $o]
+    if {![dict get $r rf_bitcell]} { error "fault-rbl-open: the healthy cell failed LVS" }
+    if {[dict get $r [flow::tile $o]]} { error "fault-rbl-open: NOT caught: tile LVS passed with an open RBL" }
+    puts "fault-rbl-open: caught by LVS (netgen, [flow::tile $o]); DRC clean, so no other check caught it"
+}
+
+proc flow::main {argv} {
+    set cmd [lindex $argv 0]
+    set o [flow::opts [lrange $argv 1 end]]
+    switch -- $cmd {
+        layout  { flow::layout $o }
+        drc     { flow::drc $o }
+        lvs     {
+            set r [flow::lvs $o]
+            dict for {k v} $r { if {!$v} { error "LVS failed for $k" } }
+        }
+        publish { flow::publish $o }
+        fault-rbl-open { flow::fault_rbl_open }
+        default { error "unknown command '$cmd' (layout, drc, lvs, publish, fault-rbl-open)" }
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {flow::main $::argv} err]} { puts stderr "bitcell flow: $err"; exit 1 }
+}

@@ -62,17 +62,17 @@ The σ this implies is 10 % / 6 = 1.67 %. Our limit σ ≤ 1 % is 1.67× tighter
 ## 4. Delay mismatch to first order
 
 Each latch ends in an inverter driving one switch gate: C_L = Cg(switch, with overlaps) + 2 fF of wire = 8.6 fF.
-Switch driver nmos 0.7/0.13 µm (`drv_wn` of `cells/slice/params.tcl`); its falling edge turns the switch off.
+Switch driver nmos 1.4/0.13 µm (`drv_wn` of `cells/slice/params.tcl`); its falling edge turns the switch off.
 t_d ≈ C_L·VDD/(2·I_on); the delay of each of n = 3 stages (clock buffer, latch, output inverter) moves
 by σ(t)/t = σ(ΔI/I) of its driver, and the switch threshold mismatch moves the crossing by σ(ΔVT,sw)/SR.
 
 | corner | I_on nmos | t_d stage | σ(ΔI/I) driver pair | σ(ΔVT) switch pair | SR | σ(Δt) |
 |---|---|---|---|---|---|---|
-| tt | 238 µA | 21.7 ps | 4.60 % | 7.6 mV | 22.1 V/ns | 1.76 ps |
-| ss | 128 µA | 36.1 ps | 5.37 % | 7.6 mV | 12.0 V/ns | 3.42 ps |
-| ff | 388 µA | 14.6 ps | 3.91 % | 7.6 mV | 36.1 V/ns | 1.01 ps |
+| tt | 509 µA | 10.1 ps | 3.20 % | 7.6 mV | 47.4 V/ns | 0.58 ps |
+| ss | 278 µA | 16.7 ps | 3.71 % | 7.6 mV | 25.8 V/ns | 1.12 ps |
+| ff | 820 µA | 6.9 ps | 2.73 % | 7.6 mV | 76.3 V/ns | 0.34 ps |
 
-First-order σ(Δt) ≤ 3.4 ps against the 10 ps limit. The paper tolerates 10 % of 1/Fs
+First-order σ(Δt) ≤ 1.1 ps against the 10 ps limit. The paper tolerates 10 % of 1/Fs
 (133 ps at 750 MS/s); 10 ps keeps > 13 σ to it. Limit confirmed.
 
 ## 5. The 8T cell: hold SNM, write trip, read-stack current
@@ -81,7 +81,8 @@ Sizes (W/L µm): pull-up pmos 0.30/0.13, pull-down 0.42/0.13,
 write access 0.42/0.13, read stack RWL-gated 0.30/0.13 and
 storage-gated 0.30/0.13. Each device is fitted, per corner, with an alpha-power law
 (k, VT, α from three kit operating points, λ from gds, VDSAT from the kit); the inverter VTCs, the Seevinck
-butterfly SNM and the bitline-sweep write trip are solved from those fits in this script. Subthreshold
+butterfly SNM and the bitline-sweep write trip (both storage nodes solved together, so the pull-up of
+the 0 node through its access device from WBLB is counted) are solved from those fits here. Subthreshold
 current is ignored, so the SNM is optimistic by a few tens of mV at the hot corners.
 
 Write margin definition: the bitline-sweep write-trip voltage. With WWL at VDD and WBLB at VDD, WBL is
@@ -91,11 +92,13 @@ quantity the write driver is designed against; a 150 mV margin also covers the d
 
 | corner | VDD | VT n / p | α n / p | hold SNM | VM | write trip (margin) | read-stack I |
 |---|---|---|---|---|---|---|---|
-| tt | 1.20 | 0.51 / 0.45 V | 1.57 / 1.80 | 531 mV | 584 mV | 285 mV | 64.5 µA |
-| ss | 1.08 | 0.45 / 0.40 V | 1.73 / 2.01 | 482 mV | 524 mV | 232 mV | 33.5 µA |
-| ff | 1.32 | 0.55 / 0.47 V | 1.42 / 1.66 | 565 mV | 639 mV | 310 mV | 108.7 µA |
-| sf | 1.08 | 0.43 / 0.33 V | 1.71 / 1.86 | 458 mV | 546 mV | 181 mV | 37.9 µA |
-| fs | 1.08 | 0.40 / 0.38 V | 1.65 / 1.95 | 446 mV | 488 mV | 273 mV | 47.5 µA |
+| tt | 1.20 | 0.51 / 0.45 V | 1.57 / 1.80 | 531 mV | 584 mV | 490 mV | 64.5 µA |
+| ss | 1.08 | 0.45 / 0.40 V | 1.73 / 2.01 | 482 mV | 524 mV | 425 mV | 33.5 µA |
+| ff | 1.32 | 0.55 / 0.47 V | 1.42 / 1.66 | 565 mV | 639 mV | 560 mV | 108.7 µA |
+| sf | 1.08 | 0.43 / 0.33 V | 1.71 / 1.86 | 458 mV | 546 mV | 396 mV | 37.9 µA |
+| fs | 1.08 | 0.40 / 0.38 V | 1.65 / 1.95 | 446 mV | 488 mV | 500 mV | 47.5 µA |
+| sfc | 1.08 | 0.49 / 0.42 V | 2.03 / 1.99 | 499 mV | 561 mV | 334 mV | 38.7 µA |
+| ffh | 1.32 | 0.49 / 0.39 V | 1.29 / 1.57 | 505 mV | 613 mV | 617 mV | 90.6 µA |
 
 ## 6. Read-stack current for 2.5 ns clock-to-out (ss, 1.08 V, 125 °C, 16 rows)
 
@@ -119,9 +122,9 @@ the toolflow note measured 2.1 nA per minimum device at ff 125 °C, i.e. 32 nA f
 |---|---|---|---|---|
 | supply | 1.2 V ±10 % | 1.08–1.32 V | confirmed | headroom table above holds at 1.08 V |
 | half-cell current mismatch | σ ≤ 1 % | σ ≤ 1 % | confirmed | paper's bound is 1.67 %; first-order σ = 0.65 % with W·L = 196 µm² |
-| half-cell delay mismatch | σ ≤ 10 ps | σ ≤ 10 ps | confirmed | first-order σ ≤ 3.4 ps |
+| half-cell delay mismatch | σ ≤ 10 ps | σ ≤ 10 ps | confirmed | first-order σ ≤ 1.1 ps |
 | read clock-to-out | ≤ 2.5 ns ss 125 °C | ≤ 2.5 ns | confirmed | needs I_read ≥ 11 µA with margin; cell gives 34 µA |
-| write trip margin | ≥ 150 mV | ≥ 150 mV | confirmed | first-order worst write trip 181 mV |
+| write trip margin | ≥ 150 mV | ≥ 150 mV | confirmed | first-order worst write trip 334 mV |
 | hold SNM | ≥ 150 mV | ≥ 150 mV | confirmed | first-order worst hold SNM 446 mV |
 | leakage per bit | reported | reported | confirmed | |
 | area per bit | reported | reported | confirmed | |
