@@ -2,6 +2,7 @@
 #   make            generate and sign off the Release 1 blocks, then the spec report
 #   make test       the CI gate (short forms), ends with "N passed, N failed"
 #   make full       long forms (full Monte Carlo, full sweeps) for the datasheets
+#   make faults     every planted fault, each must be caught by its intended check
 #   make hand       hand analysis -> reports/hand.md
 #   make spec       measured figures against the specification table
 #   make check-tools
@@ -12,7 +13,7 @@ include mk/common.mk
 BLOCKS   :=
 include $(sort $(filter-out mk/common.mk,$(wildcard mk/*.mk)))
 
-.PHONY: all test full hand spec check-tools spiceinit clean $(BLOCKS)
+.PHONY: all test full faults hand spec check-tools spiceinit clean $(BLOCKS)
 all: check-tools spiceinit hand $(BLOCKS)
 	$(MAKE) spec SPEC_BLOCKS="$(BLOCKS)"
 
@@ -23,6 +24,10 @@ full:
 
 test: check-tools spiceinit
 	$(TCLSH) tools/run_checks.tcl
+
+# planted faults of every block (issue 6); part of make test as well
+faults: check-tools spiceinit
+	$(TCLSH) tools/run_checks.tcl -match '*fault-*'
 
 hand: spiceinit
 	$(TCLSH) hand/hand.tcl -out reports/hand.md

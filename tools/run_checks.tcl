@@ -21,8 +21,11 @@ proc checks::load {lists} {
 
 proc checks::run {args} {
     set root $::cetaf_root
-    set o [dict merge [dict create -lists [lsort [glob -nocomplain \
-              [file join $root tests checks *.list]]] -match *] $args]
+    # every block's list in name order, then gate.list (the whole-table gate) last
+    set lists [lsort [glob -nocomplain [file join $root tests checks *.list]]]
+    set gate [file join $root tests checks gate.list]
+    if {$gate in $lists} { set lists [concat [lsearch -all -inline -not -exact $lists $gate] [list $gate]] }
+    set o [dict merge [dict create -lists $lists -match *] $args]
     set logdir [file join $root build test]
     file mkdir $logdir
     set res {}

@@ -10,9 +10,11 @@
 #   sw_*        switch pair (each switch one device)
 #   cb_w cb_l   diode that makes the cascode gate bias from the bench's ICAS
 #   i_cas       bench current into that diode
-#   lat_wn/wp   latch inverters and transmission gates; fb_w the clocked
-#               feedback inverters; drv_wn/wp the switch drivers (the strong
-#               pull-up sets a high crossing point of the complementary drive)
+#   ck_wn/wp    the LO buffer (ckb = !LO, ck = LO), one for both latches
+#   lat_wn/wp   latch transmission gates, buffers and data inverter; kp_w the
+#               cross-coupled keepers (weak); drv_wn/wp the switch drivers
+#   (every device is one finger of the kit generator, which is DRC clean from
+#   W = 0.6 um up: the width ranges start there)
 #   fault       planted fault of issue 6, applied to a copy under build/:
 #               none | short_l (one current-source unit of half cell H with a
 #               shorter L, schematic and layout) | no_guard | no_dummy |
@@ -42,11 +44,13 @@ proc slice::defaults {} {
         cb_w        1.0   \
         cb_l        4.0   \
         i_cas       10    \
-        lat_wn      0.5   \
-        lat_wp      1.0   \
-        fb_w        0.3   \
-        drv_wn      0.7   \
-        drv_wp      2.0   \
+        ck_wn       5.0   \
+        ck_wp       10.0  \
+        lat_wn      3.0   \
+        lat_wp      5.0   \
+        kp_w        0.6   \
+        drv_wn      2.5   \
+        drv_wp      6.0   \
         lo_rate_mhz 500   \
         fault       none  \
     ]
@@ -55,9 +59,9 @@ proc slice::defaults {} {
 proc slice::ranges {} {
     return [dict create \
         i_half {5 500} cs_w {0.3 100} cs_l {0.5 10} cs_nf {2 16} \
-        cas_w {0.3 100} cas_l {0.13 10} cas_nf {2 16} sw_w {0.15 10} sw_l {0.13 2} \
-        cb_w {0.15 10} cb_l {0.13 10} i_cas {1 200} \
-        lat_wn {0.15 5} lat_wp {0.15 5} fb_w {0.15 5} drv_wn {0.15 5} drv_wp {0.15 5} \
+        cas_w {0.3 100} cas_l {0.13 10} cas_nf {2 16} sw_w {0.6 10} sw_l {0.13 2} \
+        cb_w {0.6 10} cb_l {0.13 10} i_cas {1 200} \
+        ck_wn {0.6 8} ck_wp {0.6 12} lat_wn {0.6 8} lat_wp {0.6 8} kp_w {0.6 5} drv_wn {0.6 5} drv_wp {0.6 8} \
         lo_rate_mhz {1 2000} \
         fault {oneof none short_l no_guard no_dummy lvs_size lvs_short cut_space}]
 }
@@ -71,8 +75,8 @@ proc slice::params {args} {
         }
     }
     foreach {k n} {cs_w cs_nf cas_w cas_nf} {
-        if {double([dict get $p $k]) / [dict get $p $n] < 0.15} {
-            error "parameter '$k' = '[dict get $p $k]' too small for $n = [dict get $p $n] units (unit width must be >= 0.15 um)"
+        if {double([dict get $p $k]) / [dict get $p $n] < 0.6} {
+            error "parameter '$k' = '[dict get $p $k]' too small for $n = [dict get $p $n] units (unit width must be >= 0.6 um)"
         }
     }
     return $p

@@ -1,0 +1,313 @@
+# benches/rf/readwrite.tcl -- transistor-level write/read pattern test of the
+# register file, with the read clock-to-out, the per-access energies and the
+# standby leakage measured in the same transient.
+#
+#   tclsh benches/rf/readwrite.tcl ?-view schematic|extracted? ?-corners "tt ss ff"?
+#        ?-params {name value ...}? ?-patterns "short ..."? ?-period {tt 2.4e-9 ...}?
+#        ?-out meas.tsv|default|""? ?-tag name? ?-ext extracted.spice?
+# (-ext: another extracted netlist of the same block, for the planted faults)
+#
+# One transient per corner: one idle cycle, the pattern files in order
+# (tests/cases/rf/<words>x<bits>/<pattern>.pat; FORM=short: "short", FORM=full:
+# every pattern), then the clock stops low for the standby window.
+#  - pattern_bit_errors: at the end of every read cycle the .control script
+#    samples each DOUT bit and compares it with the file's expectation (a bit
+#    counts as an error unless it is above 0.8 VDD for a 1 / below 0.2 VDD for
+#    a 0); it prints "bit_errors = N". The bench fails on any error.
+#  - clk_to_out: CLK rising 50 % to the LAST 50 % crossing of a DOUT bit within
+#    a read cycle, worst over all bits of all reads (ns).
+#  - leakage_per_bit: mean VDD current over the last 1 ns of a 3 ns standby
+#    window (clock low, ports idle), whole block / (words*bits), in pA.
+#  - write_energy / read_energy: VDD energy of one clock cycle that only
+#    writes / only reads, mean over those cycles (first of each kind
+#    excluded), fJ; the idle clock-cycle energy is reported beside them.
+# Records (build/spec/meas/<name>.readwrite.<view>.tsv): supply, clk_to_out,
+# pattern_bit_errors, leakage_per_bit at every corner; energies at tt.
+# Full results for the datasheet: build/rf/<name>/<tag>/results.tsv.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+namespace eval rw {
+    # clock period per corner. The output latch is transparent while CLK is
+    # high (and ~0.5 ns after it falls), so the read must resolve within
+    # about T/2 + 0.5 ns: the extracted clock-to-out (2.2 ns at ss, 1.4 ns at
+    # tt, 0.95 ns at ff) sets T. At ss T/2 = 2.5 ns, the clock-to-out limit.
+    variable period [dict create tt 3.0e-9 ss 5.0e-9 ff 2.0e-9 ffh 2.5e-9 sf 5.0e-9 fs 5.0e-9]
+}
+
+proc rw::patterns {p list} {
+    set dir [file join $::cetaf_root tests cases rf [dict get $p words]x[dict get $p bits]]
+    set C {}
+    foreach pn $list {
+        set f [file join $dir $pn.pat]
+        if {![file exists $f]} {
+            error "pattern file $f missing (tclsh tests/cases/rf/gen_patterns.tcl -words [dict get $p words] -bits [dict get $p bits])"
+        }
+        set C [concat $C [rfb::read_pattern $f [dict get $p bits]]]
+    }
+    return $C
+}
+
+proc rw::run_corner {p o corner dir} {
+    set cycles [rw::patterns $p [dict get $o -patterns]]
+    rfb::check_expect $cycles [dict get $p words]
+    set r [rw::simulate $p [dict get $o -view] $corner $dir $cycles \
+        [dict get $o -period $corner] {} rw_$corner [dict get $o -cl] [dict get $o -tmax] 1]
+    return $r
+}
+
+# One transient of a cycle list: bit-for-bit compare in the .control script,
+# clock-to-out and energies from the waveforms, standby leakage (DC) if asked.
+# when: per-input change times (see rfb::deck -when).
+proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
+    set dut [rfb::dut $view $p $dir]
+    set bits [dict get $p bits]
+    set vdd [sim::vdd $corner]
+    set wv waves_$tag.txt
+    set so [dict create -corner $corner -period $T -setup 0.45 -tr 50e-12 \
+        -cl $cl -tail 0.5e-9 -step 20e-12 -tmax $tmax -when $when]
+    lassign [rfb::deck $p $dut $cycles $so ""] - times
+    set ctl "let nerr = 0\n"
+    set nsamp 0
+    set k 0
+    foreach c $cycles tk $times {
+        lassign $c we wa wd re ra ex
+        if {$re && $ex ne "-"} {
+            set ts [format %.6e [expr {$tk + 0.98 * $T}]]
+            for {set b 0} {$b < $bits} {incr b} {
+                set want [expr {($ex >> $b) & 1}]
+                append ctl "meas tran s_${k}_$b FIND v(dout$b) AT=$ts\n"
+                if {$want} {
+                    append ctl "if s_${k}_$b < [expr {0.8 * $vdd}]\n"
+                } else {
+                    append ctl "if s_${k}_$b > [expr {0.2 * $vdd}]\n"
+                }
+                append ctl "let nerr = nerr + 1\necho biterr cycle $k word $ra bit $b want $want got \$&s_${k}_$b\nend\n"
+                incr nsamp
+            }
+        }
+        incr k
+    }
+    append ctl "echo bits_compared = $nsamp\necho bit_errors = \$&nerr\n"
+    append ctl "wrdata $wv v(clk)"
+    for {set b 0} {$b < $bits} {incr b} { append ctl " v(dout$b)" }
+    append ctl " i(vdd)\n"
+    if {$leak} { append ctl "wrnodev state_$tag.ic\n" }
+    lassign [rfb::deck $p $dut $cycles $so $ctl] deck times
+    set dk [file join $dir $tag.cir]
+    set f [open $dk w]; puts $f $deck; close $f
+    if {[file normalize [file dirname [lindex $dut 0]]] ne [file normalize $dir]} {
+        file copy -force [lindex $dut 0] $dir
+    }
+    set t0 [clock seconds]
+    set log [sim::run $dk]
+    set simt [expr {[clock seconds] - $t0}]
+    if {[regexp -line {^.*meas.* failed!.*$} $log line]} { error "readwrite: a sample failed ($line)" }
+    set nerr [expr {int([sim::value $log bit_errors])}]
+    set ncmp [expr {int([sim::value $log bits_compared])}]
+    if {$ncmp != $nsamp} { error "readwrite: $ncmp bits compared, $nsamp expected" }
+    set errs {}
+    foreach line [split $log \n] {
+        if {[string match biterr* $line] && [llength $errs] < 12} { lappend errs $line }
+    }
+
+    # waveform analysis: clock-to-out, energies
+    set names {clk}
+    for {set b 0} {$b < $bits} {incr b} { lappend names dout$b }
+    lappend names ivdd
+    set W [rfb::waves [file join $dir $wv] $names]
+    set tl [dict get $W time]
+    if {abs([lindex $tl end] - ([lindex $times end] + $T + 0.5e-9)) > 0.05e-9} {
+        error "readwrite: the transient ended at [lindex $tl end] s, before the end of the pattern"
+    }
+    set iv [dict get $W ivdd]
+    set worst 0; set wbit -1; set wword -1; set first 1.0
+    set ewr {}; set erd {}; set eidle {}
+    set firstw 1; set firstr 1
+    foreach c $cycles tk $times {
+        lassign $c we wa wd re ra ex
+        set ia [rw::find $tl [expr {$tk - 0.01 * $T}]]
+        set ib [rw::find $tl [expr {$tk + 0.98 * $T}]]
+        set ie [rw::find $tl [expr {$tk + $T}]]
+        set e [expr {-$vdd * [rw::integ $tl $iv $ia $ie]}]
+        if {$we && !$re} { if {$firstw} { set firstw 0 } else { lappend ewr $e } }
+        if {$re && !$we} { if {$firstr} { set firstr 0 } else { lappend erd $e } }
+        if {!$we && !$re} { lappend eidle $e }
+        if {!$re || $ex eq "-"} continue
+        set tt [lrange $tl $ia $ib]
+        for {set b 0} {$b < $bits} {incr b} {
+            set vl [lrange [dict get $W dout$b] $ia $ib]
+            set tc [rfb::last_cross $tt $vl [expr {$vdd / 2}] [lindex $tt 0] [lindex $tt end]]
+            if {$tc ne "" && $tc - $tk > $worst} { set worst [expr {$tc - $tk}]; set wbit $b; set wword $ra }
+            # output hold: earliest moment DOUT leaves the previous value (10 % of VDD)
+            set v0 [lindex $vl 0]
+            foreach t1 $tt v1 $vl {
+                if {abs($v1 - $v0) > 0.1 * $vdd} {
+                    if {$t1 - $tk < $first} { set first [expr {$t1 - $tk}] }
+                    break
+                }
+            }
+        }
+    }
+    set r [dict create corner $corner vdd $vdd period_ns [expr {$T * 1e9}] \
+        bit_errors $nerr bits_compared $ncmp reads [expr {$ncmp / $bits}] \
+        clk_to_out_ns [expr {$worst * 1e9}] worst_bit $wbit worst_word $wword \
+        dout_hold_ns [expr {$first * 1e9}] \
+        e_write_fJ [expr {[llength $ewr] ? [rw::mean $ewr] * 1e15 : 0}] \
+        e_read_fJ [expr {[llength $erd] ? [rw::mean $erd] * 1e15 : 0}] \
+        e_idle_fJ [expr {[llength $eidle] ? [rw::mean $eidle] * 1e15 : 0}] sim_s $simt errors $errs]
+    if {$leak} {
+        # standby leakage: DC operating point from the state the pattern left
+        # (a transient's supply current carries the Newton tolerance, tens of nA)
+        set ileak [rw::leakage $p $dut $cycles $corner $dir $tag]
+        set nb [expr {[dict get $p words] * $bits}]
+        dict set r ileak_uA [expr {$ileak * 1e6}]
+        dict set r leak_per_bit_pA [expr {$ileak / $nb * 1e12}]
+    }
+    return $r
+}
+
+# DC standby current: the circuit's node voltages at the end of the pattern
+# (ngspice wrnodev) as .nodeset, inputs at their last values, clock low.
+proc rw::leakage {p dut cycles corner dir tag} {
+    lassign $dut path sub pins
+    set vdd [sim::vdd $corner]
+    set f [open [file join $dir state_$tag.ic]]; set ic [read $f]; close $f
+    set ns [string map {".ic " ".nodeset "} $ic]
+    # last values of the inputs
+    set last [dict create clk 0 we 0 re 0]
+    foreach c $cycles {
+        lassign $c we wa wd re ra ex
+        for {set b 0} {$b < [dict get $p abits]} {incr b} {
+            if {$we} { dict set last wa$b [expr {($wa >> $b) & 1}] }
+            if {$re} { dict set last ra$b [expr {($ra >> $b) & 1}] }
+        }
+        if {$we} {
+            for {set b 0} {$b < [dict get $p bits]} {incr b} { dict set last din$b [expr {($wd >> $b) & 1}] }
+        }
+    }
+    set d "* standby leakage, corner $corner\n[sim::header $corner].options klu\n.include [file tail $path]\n"
+    append d "Vdd vdd 0 $vdd\n"
+    foreach pin $pins {
+        set nd [rfb::node $pin]
+        if {$nd in {vdd 0} || [string match dout* $nd]} continue
+        set v [expr {[dict exists $last $nd] && [dict get $last $nd] ? $vdd : 0}]
+        append d "V$nd $nd 0 $v\n"
+    }
+    set nodes {}
+    foreach pin $pins { lappend nodes [rfb::node $pin] }
+    append d "XDUT [join $nodes] $sub\n"
+    # only the nodesets of nodes that exist in this deck (not the PWL sources' ones)
+    foreach line [split $ns \n] {
+        if {[string match .nodeset* $line]} { append d "$line\n" }
+    }
+    # itl1: more Newton iterations from the nodesets before ngspice falls back
+    # to gmin stepping, which drops them and can leave bitcells on their
+    # metastable point (seen: 30 uA at ss). The state is checked below.
+    set opf op_$tag.txt
+    append d ".options itl1=500\n"
+    append d ".control\nop\nlet il = i(vdd)\necho ileak = \$&il\nprint all > $opf\nquit\n.endc\n.end\n"
+    set dk [file join $dir leak_$tag.cir]
+    set f [open $dk w]; puts $f $d; close $f
+    set log [sim::run $dk]
+    rw::check_state [file join $dir $opf] $ns $vdd
+    return [expr {-[sim::value $log ileak]}]
+}
+
+# The standby operating point must hold the state the pattern left: every
+# bitcell storage node (q, qb) and every DOUT that sat at a rail at the
+# end of the transient (nodeset) must still be within 0.2 V of it. (The ports
+# are idled in the standby deck, so the input latches may move.) Otherwise the
+# figure is not the leakage of that state.
+proc rw::check_state {opfile ns vdd} {
+    set want {}
+    foreach {- n v} [regexp -all -inline -line {^\.nodeset v\(([^)]+)\)\s*=\s*(\S+)} $ns] {
+        set n [string tolower $n]
+        if {![regexp {^xdut\.(xb\d+_\d+\.|rf_bitcell_\d+/)qb?$|^dout\d+$} $n]} continue
+        if {$v < 0.1 || $v > $vdd - 0.1} { dict set want $n $v }
+    }
+    set f [open $opfile]; set txt [read $f]; close $f
+    set bad {}; set seen 0
+    foreach {- n v} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)} $txt] {
+        set n [string tolower $n]
+        if {![dict exists $want $n]} continue
+        incr seen
+        if {abs($v - [dict get $want $n]) > 0.2} { lappend bad "$n = $v (state [dict get $want $n])" }
+    }
+    if {$seen == 0} { error "standby check: no node of the state found in $opfile" }
+    if {[llength $bad]} {
+        error "standby operating point left the stored state at [llength $bad] nodes, e.g. [join [lrange $bad 0 3] {; }] ($opfile)"
+    }
+}
+
+proc rw::mean {l} {
+    if {![llength $l]} { error "readwrite: no cycle of this kind in the patterns (energy)" }
+    return [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
+}
+# first index with time >= t
+proc rw::find {tl t} {
+    set lo 0; set hi [expr {[llength $tl] - 1}]
+    if {[lindex $tl $hi] < $t} { return $hi }
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $tl $mid] < $t} { set lo [expr {$mid + 1}] } else { set hi $mid }
+    }
+    return $lo
+}
+proc rw::integ {tl vl ia ib} {
+    set s 0.0
+    for {set i $ia} {$i < $ib} {incr i} {
+        set s [expr {$s + 0.5 * ([lindex $vl $i] + [lindex $vl $i+1]) * ([lindex $tl $i+1] - [lindex $tl $i])}]
+    }
+    return $s
+}
+
+proc rw::main {argv} {
+    variable period
+    set form [rfb::form]
+    set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march" : "short"}]
+    set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
+        -patterns $pats -period {} -cl 10e-15 -tmax 40e-12 -out default -tag "" -ext ""]]
+    set rfb::ext_override [dict get $o -ext]
+    dict set o -period [dict merge $period [dict get $o -period]]
+    set p [rf::params {*}[dict get $o -params]]
+    set view [dict get $o -view]
+    set tag [dict get $o -tag]
+    if {$tag eq ""} { set tag readwrite_$view }
+    set dir [file join [rfb::builddir $p] $tag]
+    file mkdir $dir
+    set n [dict get $p name]
+    set recs {}; set rows {}; set bad {}
+    foreach c [dict get $o -corners] {
+        set r [rw::run_corner $p $o $c $dir]
+        foreach e [dict get $r errors] { puts "  $c: $e" }
+        set r [dict remove $r errors]
+        dict with r {}
+        puts [format "%-3s %-10s T=%.2f ns  bit errors %d of %d  clk_to_out %.3f ns (bit %d, word %d)  leakage %.2f pA/bit  E_write %.1f fJ  E_read %.1f fJ  E_idle %.1f fJ  (sim %d s)" \
+            $c $view $period_ns $bit_errors $bits_compared $clk_to_out_ns $worst_bit $worst_word \
+            $leak_per_bit_pA $e_write_fJ $e_read_fJ $e_idle_fJ $sim_s]
+        set src benches/rf/readwrite.tcl
+        lappend recs [list $n supply $view $c $vdd V $src]
+        lappend recs [list $n pattern_bit_errors $view $c $bit_errors count $src]
+        lappend recs [list $n clk_to_out $view $c [format %.4f $clk_to_out_ns] ns $src]
+        lappend recs [list $n leakage_per_bit $view $c [format %.3f $leak_per_bit_pA] pA $src]
+        if {$c eq "tt"} {
+            lappend recs [list $n write_energy $view $c [format %.1f $e_write_fJ] fJ $src]
+            lappend recs [list $n read_energy $view $c [format %.1f $e_read_fJ] fJ $src]
+        }
+        lappend rows $r
+        if {$bit_errors} { lappend bad "$c: $bit_errors bit errors" }
+    }
+    set f [open [file join $dir results.tsv].tmp w]
+    puts $f "# patterns: [dict get $o -patterns] (FORM=$form)"
+    puts $f [join [dict keys [lindex $rows 0]] \t]
+    foreach r $rows { puts $f [join [dict values $r] \t] }
+    close $f
+    file rename -force [file join $dir results.tsv].tmp [file join $dir results.tsv]
+    if {[llength $bad]} { error "pattern test failed: [join $bad {; }]" }
+    set out [dict get $o -out]
+    if {$out eq "default"} { set out [file join $::cetaf_root build spec meas $n.readwrite.$view.tsv] }
+    if {$out ne ""} { meas::write $out $recs; puts "wrote $out" }
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "readwrite.tcl"} {
+    if {[catch {rw::main $::argv} err]} { puts stderr "readwrite: $err"; exit 1 }
+}

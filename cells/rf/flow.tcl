@@ -1,0 +1,186 @@
+# cells/rf/flow.tcl -- layout, sign-off and extraction of the register file.
+#
+#   tclsh cells/rf/flow.tcl layout ?-params {..}? ?-dir D?   Magic: layout, Magic DRC,
+#                                              GDS, LVS netlist, C-extracted netlist
+#   tclsh cells/rf/flow.tcl drc ?..?           kit KLayout deck (--antenna --no_density),
+#                                              zero errors, and Magic DRC zero
+#   tclsh cells/rf/flow.tcl lvs ?..?           netgen against the schematic netlist:
+#                                              "match uniquely", no property errors, pins
+#   tclsh cells/rf/flow.tcl publish ?..?       GDS -> build/gds/<name>.gds, extracted
+#                                              netlist -> build/rf/<name>/ext/, area row
+#   tclsh cells/rf/flow.tcl png ?..?           layout picture for the datasheet
+# -params: generator overrides (name value ...). Default folder:
+# build/rf/<name>/layout. Every step exits 1 and says why on failure.
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+namespace eval flow {
+    variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+    variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+}
+
+proc flow::opts {argv} {
+    if {[llength $argv] % 2} { error "options must be -name value pairs" }
+    set o [dict create -params {} -dir "" -bitcell [file join $::cetaf_root build bitcell layout]]
+    foreach {k v} $argv {
+        if {![dict exists $o $k]} { error "unknown option '$k' (allowed: [join [dict keys $o] {, }])" }
+        dict set o $k $v
+    }
+    set p [rf::params {*}[dict get $o -params]]
+    dict set o p $p
+    if {[dict get $o -dir] eq ""} {
+        dict set o -dir [file join $::cetaf_root build rf [dict get $p name] layout]
+    }
+    dict set o -dir [file normalize [dict get $o -dir]]
+    return $o
+}
+
+proc flow::name {o} { return [dict get $o p name] }
+
+proc flow::layout {o} {
+    variable kit
+    set dir [dict get $o -dir]
+    set n [flow::name $o]
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt plan.txt] { file delete $f }
+    set ::env(RF_DIR) $dir
+    set ::env(RF_PARAMS) [dict get $o -params]
+    set ::env(RF_BITCELL_DIR) [dict get $o -bitcell]
+    set ::env(PDK) ihp-sg13g2
+    set rc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
+    set log [file join $dir magic.log]
+    set t0 [clock seconds]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc \
+            [file join $::cetaf_root cells rf magic.tcl] </dev/null >& $log} err]} {
+        error "magic failed (see $log): $err"
+    }
+    foreach f [list $n.gds $n.lvs.spice $n.spice magic_drc.txt plan.txt] {
+        if {![file exists [file join $dir $f]]} { error "layout: $f not written (see $log)" }
+    }
+    rf::netlist [file join $dir sch.spice] {*}[dict get $o -params]
+    puts "layout: $n written to $dir ([expr {[clock seconds] - $t0}] s)"
+}
+
+# kit DRC deck: dict rule -> count (empty when clean)
+proc flow::klayout_drc {gds top rundir} {
+    variable kit; variable py
+    file delete -force $rundir
+    set deck [file join $kit libs.tech klayout tech drc run_drc.py]
+    catch {exec $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density >& $rundir.log}
+    set db [glob -nocomplain -directory $rundir *_full.lyrdb]
+    if {[llength $db] != 1} { error "DRC: no report from the kit deck for $top (see $rundir.log)" }
+    set f [open $db]; set txt [read $f]; close $f
+    set cnt {}
+    foreach it [regexp -all -inline {<item>.*?</item>} $txt] {
+        regexp {<category>'?([^<']*)'?</category>} $it -> cat
+        dict incr cnt $cat
+    }
+    return $cnt
+}
+
+proc flow::drc {o} {
+    set dir [dict get $o -dir]
+    set n [flow::name $o]
+    set f [open [file join $dir magic_drc.txt]]; set md [string trim [read $f]]; close $f
+    lassign $md - mcount
+    puts "drc: Magic drc(full) $n: $mcount"
+    set t0 [clock seconds]
+    # the deck has been seen to crash KLayout now and then (segfault, no
+    # report): that is retried, a report with violations is not
+    for {set try 1} {1} {incr try} {
+        if {![catch {flow::klayout_drc [file join $dir $n.gds] $n [file join $dir drc]} cnt]} break
+        if {$try >= 3} { error $cnt }
+        puts "drc: kit deck gave no report (try $try: $cnt), running it again"
+    }
+    set tot 0
+    dict for {k v} $cnt { puts "drc: kit deck $n: $k $v"; incr tot $v }
+    puts "drc: kit deck (--antenna --no_density) $n: $tot errors ([expr {[clock seconds] - $t0}] s)"
+    set f [open [file join $dir signoff_drc.tsv] w]
+    puts $f "cell\tmagic\tklayout"
+    puts $f "$n\t$mcount\t$tot"
+    close $f
+    if {$tot || $mcount} { error "DRC: $n has $tot kit-deck errors and $mcount Magic errors" }
+}
+
+proc flow::lvs {o} {
+    variable kit
+    set dir [dict get $o -dir]
+    set n [flow::name $o]
+    set setup [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl]
+    set out [file join $dir lvs.txt]
+    file delete -force $out
+    set here [pwd]
+    cd $dir
+    catch {exec netgen -batch lvs "$n.lvs.spice $n" "sch.spice $n" $setup $out -json >& lvs.log}
+    cd $here
+    if {![file exists $out]} { error "LVS: netgen wrote no report (see [file join $dir lvs.log])" }
+    set f [open $out]; set txt [read $f]; close $f
+    set f [open [file join $dir lvs.log]]; set lg [read $f]; close $f
+    set ok 1; set why {}
+    if {![regexp {Circuits match uniquely} $lg]} { set ok 0; lappend why "circuits do not match uniquely" }
+    if {[regexp {Property errors were found} $txt$lg]} { set ok 0; lappend why "property errors" }
+    if {[regexp {(?i)pin lists? (are|is) (not|un)|Mismatch in pin|pins? .*(do not|does not) match} $txt$lg m]} {
+        set ok 0; lappend why "pins: $m"
+    }
+    # every top-level pin must appear in the layout netlist's subcircuit line
+    set f [open [file join $dir $n.lvs.spice]]; set lay [string map {"\n+" " "} [read $f]]; close $f
+    regexp -line "^\\.subckt $n (.*)\$" $lay -> lpins
+    foreach pn [rf::pins [dict get $o p]] {
+        if {$pn ni $lpins} { set ok 0; lappend why "pin $pn missing from the layout" }
+    }
+    set f [open [file join $dir signoff_lvs.tsv] w]
+    puts $f "cell\tresult"
+    puts $f "$n\t[expr {$ok ? "match" : [join $why {; }]}]"
+    close $f
+    if {!$ok} { error "LVS $n: [join $why {; }] (see $out)" }
+    set nd [lindex [regexp -all -inline {Circuit 1 contains (\d+) devices} $lg] end]
+    puts "lvs: $n: circuits match uniquely, no property errors, [llength [rf::pins [dict get $o p]]] pins matched ($nd devices after merging)"
+}
+
+proc flow::publish {o} {
+    set dir [dict get $o -dir]
+    set n [flow::name $o]
+    set p [dict get $o p]
+    file mkdir [file join $::cetaf_root build gds]
+    file copy -force [file join $dir $n.gds] [file join $::cetaf_root build gds $n.gds]
+    set ed [file join $::cetaf_root build rf $n ext]
+    file mkdir $ed
+    file copy -force [file join $dir $n.spice] [file join $ed $n.spice]
+    # area per bit from the block bounding box
+    set f [open [file join $dir plan.txt]]; set txt [read $f]; close $f
+    regexp -line {^bbox\t(\S+)\t(\S+)\t(\S+)\t(\S+)} $txt -> x0 y0 x1 y1
+    set nb [expr {[dict get $p words] * [dict get $p bits]}]
+    set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    meas::write [file join $::cetaf_root build spec meas $n.area.extracted.tsv] [list \
+        [list $n area_per_bit extracted - [format %.2f [expr {$area / $nb}]] um2 cells/rf/flow.tcl]]
+    puts "publish: build/gds/$n.gds, $ed/$n.spice; block [format %.2f [expr {$x1-$x0}]] x [format %.2f [expr {$y1-$y0}]] um = [format %.0f $area] um2, [format %.2f [expr {$area / $nb}]] um2/bit"
+}
+
+proc flow::png {o} {
+    variable py
+    set dir [dict get $o -dir]
+    set n [flow::name $o]
+    # the committed picture comes from the full form (make full); a short-form
+    # run (CI) draws it under build/ instead
+    set full [expr {[info exists ::env(FORM)] && $::env(FORM) eq "full"}]
+    set out [file join $::cetaf_root [expr {$full ? "datasheets" : "build/rf/$n/datasheet"}] $n.png]
+    file mkdir [file dirname $out]
+    exec $py [file join $::cetaf_root cells rf layout_png.py] [file join $dir $n.gds] $n $out 900 860
+    puts "png: $out"
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "flow.tcl"} {
+    set cmd [lindex $::argv 0]
+    if {[catch {
+        set o [flow::opts [lrange $::argv 1 end]]
+        switch -- $cmd {
+            layout  { flow::layout $o }
+            drc     { flow::drc $o }
+            lvs     { flow::lvs $o }
+            publish { flow::publish $o }
+            png     { flow::png $o }
+            default { error "unknown step '$cmd' (layout drc lvs publish png)" }
+        }
+    } err]} {
+        puts stderr "rf flow $cmd: $err"
+        exit 1
+    }
+}

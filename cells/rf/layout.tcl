@@ -1,0 +1,535 @@
+# cells/rf/layout.tcl -- floor plan of the register file (pure Tcl, um).
+#
+#   rflay::plan ?name value ...?  -> dict:
+#       shapes   {layer x0 y0 x1 y1} painted in the top cell (periphery, routing)
+#       cells    {x y mirror_x mirror_y} bitcell instances (rf_bitcell)
+#       labels   {text layer x0 y0 x1 y1} top-level pins, in rf::pins order
+#       netlabels  the same for internal nets (names only, not ports)
+#       bbox     {x0 y0 x1 y1}
+#
+# Floor plan (x right, y up; the array's lower left corner is the origin):
+#
+#   [  T3..T1: read column rows (precharge/sense, output latch)   ]  DOUT pins (top)
+#   [ read WL drivers | 8T array rows x cols | write WL drivers   ]
+#   [  B1..B3: write column rows (bitline drivers, data latch)    ]
+#   [  K1..K3: predecoders, clocks, input latches                  ]  input pins (bottom)
+#
+# Every row is a chain (chain.tcl) between Metal1 rails; the rows are
+# mirrored alternately so that neighbours share a rail (the word-line driver
+# rows share the bitcell rails). Inside a row the nets run on Metal2 tracks;
+# between rows, and from the rows to the array bitlines and the pins, on
+# vertical Metal3 lines; the predecoded lines and the read clocks run up the
+# driver strips on Metal3 buses. VDD and VSS: Metal3 straps at both block
+# edges, tied to every rail.
+source [file join [file dirname [file normalize [info script]]] recipes.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] .. bitcell layout.tcl]
+
+namespace eval rflay {
+    variable L [dict create Hs 2.79 Hp 3.78 Hk 6.2 strap 1.6 bus 0.50 jog 1.0 m3p 0.41 \
+        tapstep 6.0 tapw 0.80 nwext 0.45 m3w 0.20]
+}
+
+proc rflay::kind {p cell} {
+    set n [dict get $p name]
+    if {$cell eq "rf_bitcell"} { return bitcell }
+    return [string range $cell [string length ${n}_] end]
+}
+
+# ---------------------------------------------------------------------------
+proc rflay::plan {args} {
+    variable L
+    set p [rf::params {*}$args]
+    if {[dict get $p mux] != 1} { error "parameter 'mux' = '[dict get $p mux]' not supported by the layout yet (allowed: 1)" }
+    rflay::check_sizes $p
+    set cellp [dict get $p cell]
+    lassign [bitcell::pitch {*}$cellp] bw bh
+    set bpins [bitcell::pins {*}$cellp]
+    if {abs($bh - [dict get $L Hs]) > 1e-6} {
+        error "layout: bitcell height $bh differs from the driver row height [dict get $L Hs]"
+    }
+    set rows [dict get $p rows]; set cols [dict get $p cols]; set bits [dict get $p bits]
+    set Hs [dict get $L Hs]; set Hp [dict get $L Hp]; set Hk [dict get $L Hk]
+    set Xarr [expr {$cols * $bw}]; set Yarr [expr {$rows * $bh}]
+    set leaves [rf::leaves $p]
+    set insts [rf::top_instances $p]
+
+    # ---- classify instances -------------------------------------------------
+    set I {}
+    foreach in $insts {
+        lassign $in iname cell nets
+        set k [rflay::kind $p $cell]
+        set pins [dict get [expr {$k eq "bitcell" ? [dict create pins {WBL WBLB WWL RWL RBL VDD VSS}] : [dict get $leaves $cell]}] pins]
+        dict set I $iname [dict create kind $k cell $cell nets $nets pins $pins]
+    }
+    set ctl_read {}; set ctl_write {}; set ctl_clk {}; set lat_read {}; set lat_write {}
+    set pre_read {}; set pre_write {}
+    foreach iname [dict keys $I] {
+        set k [dict get $I $iname kind]
+        if {$k in {bitcell wldrv colr olat colw}} continue
+        if {[regexp {^Xlr[ea]} $iname]} { lappend lat_read $iname
+        } elseif {[regexp {^Xlw[ea]} $iname]} { lappend lat_write $iname
+        } elseif {[regexp {^Xrpd} $iname]} { lappend pre_read $iname
+        } elseif {[regexp {^Xwpd} $iname]} { lappend pre_write $iname
+        } elseif {[regexp {^X(wclk|wen)} $iname]} { lappend ctl_write $iname
+        } elseif {[regexp {^X(rclk|le|pch)} $iname]} { lappend ctl_read $iname
+        } else { lappend ctl_clk $iname }
+    }
+
+    # ---- row chains (columns, not yet placed) -------------------------------
+    # strip rows
+    set drvL {}; set drvR {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set in [dict get $I Xrwl$r]
+        set part [lindex [rflay::recipe wldrv $p $Hs] 0 1]
+        lappend drvL [rflay::bind $part [dict get $in pins] [dict get $in nets] Xrwl$r]
+        set in [dict get $I Xwwl0_$r]
+        lappend drvR [rflay::mirror [rflay::bind $part [dict get $in pins] [dict get $in nets] Xwwl0_$r]]
+    }
+    set wdrv 0
+    foreach c [concat $drvL $drvR] { set wdrv [expr {max($wdrv, [rflay::width $c])}] }
+    # buses: read side (left) = read predecoder lines + read clocks to the top rows
+    set busL {}; set busR {}
+    foreach in $pre_read { lappend busL [lindex [dict get $I $in nets] end-2] }
+    lappend busL pch le leb
+    foreach in $pre_write { lappend busR [lindex [dict get $I $in nets] end-2] }
+    set busw [expr {max([llength $busL], [llength $busR]) * [dict get $L bus] + 0.4}]
+    set strap [dict get $L strap]; set jog [dict get $L jog]
+    set XS [rfrow::snap [expr {$strap + $busw + $wdrv + $jog}]]
+    set X0 [expr {-$XS}]; set X1 [expr {$Xarr + $XS}]
+    set Wfull [expr {$X1 - $X0}]
+
+    # periphery row contents: list of {rowname H items} where items are
+    # {x cols} in block x (columns already bound and mirrored)
+    set prow {}
+    # column slices
+    foreach {rname kind tag} {T1 colr main T2 olat a T3 olat b B1 colw c B2 colw a B3 colw b} {
+        set items {}
+        set n [expr {$kind eq "colr" ? $cols : $bits}]
+        for {set c 0} {$c < $n} {incr c} {
+            set iname [dict get {colr Xcr olat Xo colw Xcw} $kind]$c
+            set in [dict get $I $iname]
+            set part ""
+            foreach pt [rflay::recipe $kind $p $Hp] { if {[lindex $pt 0] eq $tag} { set part [lindex $pt 1] } }
+            set cl [rflay::bind $part [dict get $in pins] [dict get $in nets] $iname]
+            if {$c % 2} { set cl [rflay::mirror $cl] }
+            set w [rflay::width $cl]
+            if {$w > $bw + 1e-9} { error "layout: $kind part $tag is [format %.2f $w] um wide, wider than the column pitch $bw" }
+            set pad [rfrow::snap [expr {($bw - $w) / 2.0}]]
+            lappend items [list [expr {$c * $bw + $pad}] $cl]
+        }
+        lappend prow [list $rname $Hp $items]
+    }
+    # control rows: read-side instances from the left, write-side from the right
+    set Xl [expr {$X0 + $strap + 0.4}]; set Xr [expr {$X1 - $strap - 0.4}]
+    set g0r [lsearch -all -inline -regexp $pre_read {^Xrpd0_}]
+    set g1r [lsearch -all -inline -not -regexp $pre_read {^Xrpd0_}]
+    set g0w [lsearch -all -inline -regexp $pre_write {^Xwpd\d+_0_}]
+    set g1w [lsearch -all -inline -not -regexp $pre_write {^Xwpd\d+_0_}]
+    foreach {rname left right} [list K1 $g0r $g0w K2 [concat $ctl_read $g1r] $g1w K3 $ctl_clk $ctl_write K4 $lat_read $lat_write] {
+        set items {}
+        set x $Xl
+        foreach iname $left {
+            set in [dict get $I $iname]
+            set cl [rflay::bind [lindex [rflay::recipe_one $in $p $Hk] 1] [dict get $in pins] [dict get $in nets] $iname]
+            lappend items [list $x $cl]
+            set x [expr {$x + [rflay::width $cl] + 0.35}]
+        }
+        set xe $x
+        set x $Xr
+        foreach iname [lreverse $right] {
+            set in [dict get $I $iname]
+            set cl [rflay::bind [lindex [rflay::recipe_one $in $p $Hk] 1] [dict get $in pins] [dict get $in nets] $iname]
+            set x [expr {$x - [rflay::width $cl]}]
+            lappend items [list $x $cl]
+            set x [expr {$x - 0.35}]
+        }
+        if {$x < $xe} { error "layout: control row $rname overflows ([format %.1f [expr {$xe - $x}]] um)" }
+        lappend prow [list $rname $Hk [lsort -real -index 0 $items]]
+    }
+
+    # ---- vertical stacking and mirroring -----------------------------------
+    # array row r: mirrored (VDD at the bottom) when r is odd
+    set topVSS [expr {($rows - 1) % 2 == 1}]
+    set rowsy {}
+    set y $Yarr
+    set flip [expr {$topVSS ? 0 : 1}]
+    foreach rn {T1 T2 T3} {
+        dict set rowsy $rn [list $y $flip]
+        set y [expr {$y + $Hp}]
+        set flip [expr {1 - $flip}]
+    }
+    set Ytop $y
+    set y 0.0
+    set flip 1
+    foreach rn {B1 B2 B3 K1 K2 K3 K4} {
+        set y [expr {$y - ([string match K* $rn] ? $Hk : $Hp)}]
+        dict set rowsy $rn [list $y $flip]
+        set flip [expr {1 - $flip}]
+    }
+    set Ybot $y
+
+    # assemble periphery rows as chains over the full width
+    set R {}
+    foreach pr $prow {
+        lassign $pr rn H items
+        set cl {}
+        set x $X0
+        foreach it $items {
+            lassign $it xi c
+            set g [rfrow::snap [expr {$xi - $x}]]
+            if {$g < -1e-6} { error "layout: row $rn: items overlap at x=$xi" }
+            if {$g > 1e-6} { lappend cl [list gap $g] }
+            set cl [concat $cl $c]
+            set x [expr {$xi + [rflay::width $c]}]
+        }
+        if {$X1 - $x > 1e-6} { lappend cl [list gap [rfrow::snap [expr {$X1 - $x}]]] }
+        lassign [dict get $rowsy $rn] ry rf
+        dict set R $rn [dict create H $H x0 $X0 y0 $ry flip $rf cols $cl]
+    }
+    # driver strip rows
+    for {set r 0} {$r < $rows} {incr r} {
+        set cl [lindex $drvL $r]
+        set w [rflay::width $cl]
+        set left [list [list gap [rfrow::snap [expr {$strap + $busw + $wdrv - $w}]]]]
+        dict set R L$r [dict create H $Hs x0 $X0 y0 [expr {$r * $bh}] flip [expr {$r % 2}] \
+            cols [concat $left $cl [list [list gap $jog]]]]
+        set cl [lindex $drvR $r]
+        set w [rflay::width $cl]
+        dict set R R$r [dict create H $Hs x0 $Xarr y0 [expr {$r * $bh}] flip [expr {$r % 2}] \
+            cols [concat [list [list gap $jog]] $cl [list [list gap [rfrow::snap [expr {$wdrv - $w + $busw + $strap}]]]]]]
+    }
+    # build geometry of every row (bars known, routing later)
+    dict for {rn rd} $R {
+        set g [rfrow::build [dict get $rd cols] [dict get $rd H]]
+        dict set R $rn [dict merge $rd $g]
+    }
+
+    # ---- nets: rows, terminals ----------------------------------------------
+    # bars per net per row (block x)
+    set NR {}
+    dict for {rn rd} $R {
+        foreach b [dict get $rd bars] {
+            lassign $b net xc
+            if {$net in {VDD VSS}} continue
+            dict lappend NR $net [list $rn [expr {[dict get $rd x0] + $xc}]]
+        }
+    }
+    # vertical Metal3 lines: {net x ylo yhi rows fixedends}
+    set V {}
+    set bus_x {}
+    set i 0
+    foreach n $busL { dict set bus_x $n [expr {$X0 + $strap + 0.3 + $i * [dict get $L bus]}]; incr i }
+    set i 0
+    foreach n $busR { dict set bus_x $n [expr {$X1 - $strap - 0.3 - $i * [dict get $L bus]}]; incr i }
+    # row y bands
+    proc ::rflay::band {R rn} {
+        set rd [dict get $R $rn]
+        return [list [dict get $rd y0] [expr {[dict get $rd y0] + [dict get $rd H]}]]
+    }
+    set pinset [rf::pins $p]
+    set Vlist {}
+    dict for {net occ} $NR {
+        set rset [lsort -unique [lmap o $occ {lindex $o 0}]]
+        set ends {}
+        # bitlines: to the array edge
+        if {[regexp {^(wbl|wblb|rbl)(\d+)$} $net -> kindbl c]} {
+            set pn [dict get {wbl WBL wblb WBLB rbl RBL} $kindbl]
+            lassign [dict get $bpins $pn] - bx0 - bx1 -
+            set bx [expr {($bx0 + $bx1) / 2.0}]
+            if {$c % 2} { set bx [expr {$bw - $bx}] }
+            set bx [expr {$c * $bw + $bx}]
+            set ey [expr {$kindbl eq "rbl" ? $Yarr - 0.25 : 0.25}]
+            lappend ends [list array $bx $ey]
+        }
+        if {$net in $pinset} {
+            lappend ends [list pin "" [expr {[string match DOUT* $net] ? $Ytop : $Ybot}]]
+        }
+        set strip [lsearch -all -inline -regexp $rset {^[LR]\d+$}]
+        if {[llength $rset] < 2 && ![llength $ends]} continue
+        if {[regexp {^(rwl|wwl)} $net]} continue   ;# word lines: strip jogs
+        lappend Vlist [list $net $rset $ends]
+    }
+    # allocate x: bitlines and buses first, then by span
+    set placed {}   ;# {x ylo yhi net}
+    set order {}
+    foreach v $Vlist {
+        lassign $v net rset ends
+        set pri [expr {[llength [lsearch -all -index 0 $ends array]] ? 0 : ([dict exists $bus_x $net] ? 1 : 2)}]
+        lappend order [list $pri $v]
+    }
+    set order [lsort -integer -index 0 $order]
+    set m3p [dict get $L m3p]
+    foreach ov $order {
+        lassign [lindex $ov 1] net rset ends
+        # y span (row bands, fixed ends)
+        set ylo 1e9; set yhi -1e9
+        foreach rn $rset {
+            lassign [rflay::band $R $rn] a b
+            set ylo [expr {min($ylo, $a)}]; set yhi [expr {max($yhi, $b)}]
+        }
+        foreach e $ends {
+            set ylo [expr {min($ylo, [lindex $e 2])}]; set yhi [expr {max($yhi, [lindex $e 2])}]
+        }
+        # candidate x
+        set fx ""
+        foreach e $ends { if {[lindex $e 0] eq "array"} { set fx [lindex $e 1] } }
+        if {$fx eq "" && [dict exists $bus_x $net]} { set fx [dict get $bus_x $net] }
+        if {$fx ne ""} {
+            set cands [list $fx]
+        } else {
+            # near the net's bars: cost = worst distance to a bar in each row
+            set xs [lmap o [dict get $NR $net] {lindex $o 1}]
+            set xa [expr {[tcl::mathfunc::min {*}$xs] - 8.0}]; set xb [expr {[tcl::mathfunc::max {*}$xs] + 8.0}]
+            set cl {}
+            for {set x [rfrow::snap $xa]} {$x <= $xb} {set x [rfrow::snap [expr {$x + 0.05}]]} {
+                # inside the array's y range a line may only run in the bus areas
+                if {$yhi > 0 && $ylo < $Yarr && $x > $X0 + $strap + $busw - 0.2 && $x < $X1 - $strap - $busw + 0.2} continue
+                if {$x < $X0 + $strap + 0.2 || $x > $X1 - $strap - 0.2} continue
+                set cost 0
+                foreach rn $rset {
+                    set best 1e9
+                    foreach o [dict get $NR $net] {
+                        if {[lindex $o 0] eq $rn} { set best [expr {min($best, abs([lindex $o 1] - $x))}] }
+                    }
+                    set cost [expr {max($cost, $best)}]
+                }
+                lappend cl [list $cost $x]
+            }
+            set cands [lmap c [lsort -real -index 0 $cl] {lindex $c 1}]
+        }
+        set got ""
+        foreach x $cands {
+            set ok 1
+            foreach pl $placed {
+                lassign $pl px plo phi
+                if {abs($px - $x) < $m3p - 1e-6 && $ylo < $phi + 0.3 && $plo < $yhi + 0.3} { set ok 0; break }
+            }
+            if {$ok} { set got $x; break }
+        }
+        if {$got eq ""} { error "layout: no Metal3 track for net $net" }
+        lappend placed [list $got $ylo $yhi $net]
+        dict set V $net [dict create x $got rows $rset ends $ends]
+    }
+
+    # ---- route every row ------------------------------------------------------
+    dict for {rn rd} $R {
+        set land {}
+        dict for {net v} $V {
+            if {$rn in [dict get $v rows]} { lappend land [list $net [expr {[dict get $v x] - [dict get $rd x0]}]] }
+        }
+        # strip rows: word line to the jog area
+        if {[regexp {^([LR])(\d+)$} $rn -> side r]} {
+            set wl [expr {$side eq "L" ? "rwl$r" : "wwl0_$r"}]
+            set jx [expr {$side eq "L" ? [dict get $rd width] - $jog / 2.0 - 0.1 : $jog / 2.0 + 0.1}]
+            lappend land [list $wl $jx]
+            dict set R $rn wl [list $wl $jx]
+        }
+        dict set R $rn [rfrow::route [dict get $R $rn] $land]
+    }
+
+    # ---- shapes ---------------------------------------------------------------
+    set S {}
+    dict for {rn rd} $R {
+        set S [concat $S [rfrow::place $rd [dict get $rd x0] [dict get $rd y0] [dict get $rd flip]]]
+    }
+    set hw [expr {[dict get $L m3w] / 2.0}]
+    # vertical lines
+    set NL {}
+    dict for {net v} $V {
+        set x [dict get $v x]
+        set ys {}
+        foreach rn [dict get $v rows] {
+            set rd [dict get $R $rn]
+            set ty [dict get $rd tracks $net]
+            lappend ys [rfrow::ymap [dict get $rd H] [dict get $rd y0] [dict get $rd flip] $ty]
+        }
+        set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
+        set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+        foreach e [dict get $v ends] {
+            lassign $e kind ex ey
+            if {$kind eq "array"} {
+                # via2 onto the bitline Metal2 inside the edge bitcell row
+                lappend S [list via2 [expr {$x - 0.1}] [expr {$ey - 0.1}] [expr {$x + 0.1}] [expr {$ey + 0.1}]]
+                set lo [expr {min($lo, $ey - 0.145)}]; set hi [expr {max($hi, $ey + 0.145)}]
+            } else {
+                set lo [expr {min($lo, $ey)}]; set hi [expr {max($hi, $ey)}]
+                dict set v pin [list $x $ey]
+            }
+        }
+        lappend S [list metal3 [expr {$x - $hw}] $lo [expr {$x + $hw}] $hi]
+        dict set V $net $v
+        # name the internal nets (readable extracted netlists); pins are labelled below
+        if {$net ni $pinset} {
+            lappend NL [list [string map {/ _} $net] metal3 [expr {$x - $hw}] [expr {$lo + 0.05}] [expr {$x + $hw}] [expr {$lo + 0.25}]]
+        }
+    }
+    # word-line jogs: landing (via2 placed by the router) -> bitcell word line
+    dict for {rn rd} $R {
+        if {![dict exists $rd wl]} continue
+        lassign [dict get $rd wl] wl jx
+        regexp {^([LR])(\d+)$} $rn -> side r
+        set ty [rfrow::ymap $Hs [dict get $rd y0] [dict get $rd flip] [dict get $rd tracks $wl]]
+        set pn [expr {$side eq "L" ? "RWL" : "WWL"}]
+        lassign [dict get $bpins $pn] - - wy0 - wy1
+        set wyc [expr {($wy0 + $wy1) / 2.0}]
+        set wy [rfrow::ymap $bh [dict get $rd y0] [dict get $rd flip] $wyc]
+        set x [expr {[dict get $rd x0] + $jx}]
+        lappend S [list metal3 [expr {$x - $hw}] [expr {min($ty, $wy) - 0.145}] [expr {$x + $hw}] [expr {max($ty, $wy) + 0.145}]]
+        if {$side eq "L"} {
+            lappend S [list metal3 [expr {$x - $hw}] [expr {$wy - $hw}] 0 [expr {$wy + $hw}]]
+        } else {
+            lappend S [list metal3 $Xarr [expr {$wy - $hw}] [expr {$x + $hw}] [expr {$wy + $hw}]]
+        }
+    }
+    # supply rails: merge the touching rails of neighbouring rows into bands
+    set bands {}   ;# {net y0 y1}
+    dict for {rn rd} $R {
+        set H [dict get $rd H]; set y0 [dict get $rd y0]; set f [dict get $rd flip]
+        foreach {net a b} [list VSS 0 0.30 VDD [expr {$H - 0.30}] $H] {
+            set ya [rfrow::ymap $H $y0 $f $a]; set yb [rfrow::ymap $H $y0 $f $b]
+            lappend bands [list $net [rfrow::snap [expr {min($ya,$yb)}]] [rfrow::snap [expr {max($ya,$yb)}]]]
+        }
+    }
+    set bands [lsort -unique $bands]
+    set merged {}
+    foreach net {VSS VDD} {
+        set cur {}
+        foreach bd [lsort -real -index 1 [lsearch -all -inline -index 0 $bands $net]] {
+            lassign $bd - a b
+            if {[llength $cur] && $a <= [lindex $cur 2] + 1e-6} {
+                lset cur 2 [expr {max([lindex $cur 2], $b)}]
+            } else {
+                if {[llength $cur]} { lappend merged $cur }
+                set cur [list $net $a $b]
+            }
+        }
+        if {[llength $cur]} { lappend merged $cur }
+    }
+    # tie / via centre of a band: the shared edge, or the block edge of an outer rail
+    proc ::rflay::bandc {bd Ybot Ytop} {
+        lassign $bd - a b
+        if {$b - $a > 0.45} { return [expr {($a + $b) / 2.0}] }
+        if {abs($b - $Ytop) < 1e-6} { return $b }
+        if {abs($a - $Ybot) < 1e-6} { return $a }
+        return [expr {($a + $b) / 2.0}]
+    }
+    set straps [list VSS [expr {$X0 + 0.2}] VDD [expr {$X0 + 0.9}] \
+                     VSS [expr {$X1 - 0.6}] VDD [expr {$X1 - 1.3}]]
+    foreach {net sx} $straps {
+        lappend S [list metal3 $sx $Ybot [expr {$sx + 0.4}] $Ytop]
+        foreach bd $merged {
+            if {[lindex $bd 0] ne $net} continue
+            set yc [expr {([lindex $bd 1] + [lindex $bd 2]) / 2.0}]
+            lappend S [list via1 [expr {$sx + 0.1}] [expr {$yc - 0.1}] [expr {$sx + 0.3}] [expr {$yc + 0.1}]]
+            lappend S [list metal2 [expr {$sx - 0.05}] [expr {$yc - 0.15}] [expr {$sx + 0.45}] [expr {$yc + 0.15}]]
+            lappend S [list via2 [expr {$sx + 0.1}] [expr {$yc - 0.1}] [expr {$sx + 0.3}] [expr {$yc + 0.1}]]
+        }
+    }
+    # rail ties (substrate ties on VSS, n-well ties on VDD) centred on the band,
+    # not next to the array (the bitcells carry their own ties)
+    set tw [expr {[dict get $L tapw] / 2.0}]
+    set taps {}
+    dict for {rn rd} $R {
+        set H [dict get $rd H]; set y0 [dict get $rd y0]; set f [dict get $rd flip]
+        set xa [expr {[dict get $rd x0] + $strap + 0.6}]
+        set xb [expr {[dict get $rd x0] + [dict get $rd width] - $strap - 0.6}]
+        if {[string match {[LR]*} $rn]} {
+            # driver rows: one pair of ties between the bus area and the driver
+            set xa [expr {[dict get $rd x0] + ([string match L* $rn] ? $strap + $busw + 0.2 : $jog + $wdrv + 0.2)}]
+            set xb $xa
+        }
+        foreach {net a} [list VSS 0.15 VDD [expr {$H - 0.15}]] {
+            set ym [rfrow::ymap $H $y0 $f $a]
+            set yc ""
+            foreach bd $merged {
+                if {[lindex $bd 0] eq $net && $ym >= [lindex $bd 1] - 1e-6 && $ym <= [lindex $bd 2] + 1e-6} {
+                    set yc [rflay::bandc $bd $Ybot $Ytop]
+                }
+            }
+            for {set x $xa} {$x <= $xb + 1e-9} {set x [expr {$x + [dict get $L tapstep]}]} {
+                if {$rn in {T1 B1} && $x > -1.0 && $x < $Xarr + 1.0} continue
+                dict set taps [list $net [rfrow::snap $x] [rfrow::snap $yc]] 1
+            }
+        }
+    }
+    foreach t [dict keys $taps] {
+        lassign $t net x yc
+        set lt [expr {$net eq "VSS" ? "psd" : "nsd"}]
+        set ct [expr {$net eq "VSS" ? "psc" : "nsc"}]
+        lappend S [list $lt [expr {$x - $tw}] [expr {$yc - 0.16}] [expr {$x + $tw}] [expr {$yc + 0.16}]]
+        lappend S [list $ct [expr {$x - 0.08}] [expr {$yc - 0.08}] [expr {$x + 0.08}] [expr {$yc + 0.08}]]
+        # Metal1 over the tie where it sticks out of the block edge
+        lappend S [list metal1 [expr {$x - $tw}] [expr {$yc - 0.16}] [expr {$x + $tw}] [expr {$yc + 0.16}]]
+    }
+    # n-well beyond the outer rails when they are VDD
+    set nwe [dict get $L nwext]
+    foreach {rn edge} {T3 top K4 bottom} {
+        set rd [dict get $R $rn]
+        set f [dict get $rd flip]
+        set vddTop [expr {!$f}]
+        if {$edge eq "top" && $vddTop} { lappend S [list nwell $X0 [expr {$Ytop - 1.0}] $X1 [expr {$Ytop + $nwe}]] }
+        if {$edge eq "bottom" && !$vddTop} { lappend S [list nwell $X0 [expr {$Ybot - $nwe}] $X1 [expr {$Ybot + 1.0}]] }
+    }
+
+    # ---- bitcells ---------------------------------------------------------------
+    set C {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            lappend C [list [expr {$c * $bw}] [expr {$r * $bh}] [expr {$c % 2}] [expr {$r % 2}]]
+        }
+    }
+
+    # ---- pins -------------------------------------------------------------------
+    set LB {}
+    foreach pn $pinset {
+        if {$pn in {VDD VSS}} {
+            set sx [expr {$pn eq "VSS" ? $X0 + 0.2 : $X0 + 0.9}]
+            lappend LB [list $pn metal3 $sx [expr {$Ybot + 1.0}] [expr {$sx + 0.4}] [expr {$Ybot + 2.0}]]
+            continue
+        }
+        if {![dict exists $V $pn] || ![dict exists $V $pn pin]} { error "layout: pin $pn has no Metal3 line to the edge" }
+        lassign [dict get $V $pn pin] x ey
+        set y0 [expr {$ey > 0 ? $ey - 0.6 : $ey}]
+        lappend LB [list $pn metal3 [expr {$x - $hw}] $y0 [expr {$x + $hw}] [expr {$y0 + 0.6}]]
+    }
+    set nweB [expr {[lsearch -index 0 $S nwell] >= 0 ? $nwe : 0}]
+    return [dict create shapes $S cells $C labels $LB netlabels $NL \
+        bbox [list $X0 [expr {$Ybot - $nwe}] $X1 [expr {$Ytop + $nwe}]] params $p \
+        rows $R verticals $V]
+}
+
+# every device size must be drawable in the row it goes into: the error names
+# the parameter (widths are split into fingers of 0.30 um .. the row's limit)
+proc rflay::check_sizes {p} {
+    variable L
+    set Hs [dict get $L Hs]; set Hp [dict get $L Hp]; set Hk [dict get $L Hk]
+    # parameter -> {row heights} where it is used; "1" = a single finger is needed
+    set use [dict create \
+        logic_wn {Hs 1 Hp 1 Hk 1} logic_wp {Hs 0 Hp 1 Hk 1} wl_wn {Hs 0} wl_wp {Hs 0} \
+        wd_wn {Hp 0} wd_wp {Hp 0} pre_w {Hp 1} keep_w {Hp 1} weak_w {Hp 1} \
+        sense_wn {Hp 1} sense_wp {Hp 1} lat_wn {Hp 1} lat_wp {Hp 1} out_wn {Hp 0} out_wp {Hp 0} \
+        ck_wn {Hk 1 Hs 0} ck_wp {Hk 1 Hs 0} en_wn {Hk 0} en_wp {Hk 0} buf_wn {Hk 0} buf_wp {Hk 0} pd_wn {Hk 1} pd_wp {Hk 0}]
+    dict for {k u} $use {
+        set w [dict get $p $k]
+        foreach {hn one} $u {
+            set H [set $hn]
+            set m [rflay::fmax $H]
+            if {$one && ($w > $m + 1e-9 || $w < 0.3 - 1e-9)} {
+                error "parameter '$k' = '$w' cannot be drawn (allowed 0.30 .. [format %.3f $m] um: one finger in a $H um row)"
+            }
+            if {[catch {rflay::fingers $w $m}]} {
+                error "parameter '$k' = '$w' cannot be drawn (allowed: >= 0.30 um, splitting into fingers of 0.30 .. [format %.3f $m] um on the 0.005 grid)"
+            }
+        }
+    }
+}
+
+# the single-row recipe of a control instance (latches are joined into one row)
+proc rflay::recipe_one {in p H} {
+    set parts [rflay::recipe [dict get $in kind] $p $H]
+    if {[llength $parts] == 1} { return [lindex $parts 0] }
+    set cl {}
+    foreach pt $parts { set cl [rflay::join $cl [lindex $pt 1]] }
+    return [list main $cl]
+}

@@ -1,0 +1,88 @@
+# cells/rf/magic.tcl -- draws the register file in Magic from layout.tcl and
+# extracts it. Runs inside Magic (batch):
+#   magic -dnull -noconsole -rcfile $MAGICRC cells/rf/magic.tcl
+# Environment:
+#   RF_DIR          work folder (Magic files, GDS, netlists are written there)
+#   RF_PARAMS       "name value ..." generator overrides (optional)
+#   RF_BITCELL_DIR  folder holding rf_bitcell.mag (make bitcell-layout)
+#   RF_EXTRACT      lvs | c | both  (default both)
+# Writes in RF_DIR: <name>.mag/.gds, <name>.lvs.spice (LVS netlist),
+# <name>.spice (with parasitic capacitance), magic_drc.txt, plan.txt.
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
+source [file join [file dirname [file normalize [info script]]] magic_lib.tcl]
+
+proc rfmag::env {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    return $default
+}
+
+proc rfmag::main {} {
+    set dir [file normalize [rfmag::env RF_DIR build/rf/layout]]
+    set prm [rfmag::env RF_PARAMS ""]
+    set bdir [file normalize [rfmag::env RF_BITCELL_DIR build/bitcell/layout]]
+    set ext [rfmag::env RF_EXTRACT both]
+    if {![file exists [file join $bdir rf_bitcell.mag]]} {
+        error "no rf_bitcell.mag in $bdir: run 'make bitcell-layout' first"
+    }
+    set pl [rflay::plan {*}$prm]
+    set p [dict get $pl params]
+    set top [dict get $p name]
+    file mkdir $dir
+    cd $dir
+    foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
+    # the bitcell master, copied so that this run cannot change the original
+    file copy -force [file join $bdir rf_bitcell.mag] [file join $dir rf_bitcell.mag]
+    load rf_bitcell
+    load $top
+    rfmag::paint_shapes [dict get $pl shapes]
+    lassign [bitcell::pitch {*}[dict get $p cell]] bw bh
+    foreach c [dict get $pl cells] {
+        lassign $c x y mx my
+        rfmag::mbox $x $y [expr {$x + $bw}] [expr {$y + $bh}]
+        getcell rf_bitcell
+        if {$mx} { sideways }
+        if {$my} { upsidedown }
+        select clear
+    }
+    set i 0
+    foreach lb [dict get $pl labels] {
+        lassign $lb text ly x0 y0 x1 y1
+        rfmag::mbox $x0 $y0 $x1 $y1
+        label $text c $ly
+        port make [incr i]
+    }
+    foreach lb [dict get $pl netlabels] {
+        lassign $lb text ly x0 y0 x1 y1
+        rfmag::mbox $x0 $y0 $x1 $y1
+        label $text c $ly
+    }
+    lassign [dict get $pl bbox] bx0 by0 bx1 by1
+    save $top
+    set f [open plan.txt w]
+    puts $f "bbox\t$bx0\t$by0\t$bx1\t$by1"
+    puts $f "area_um2\t[expr {($bx1 - $bx0) * ($by1 - $by0)}]"
+    close $f
+    set f [open magic_drc.txt w]
+    puts $f "$top\t[rfmag::drc_count $top]"
+    close $f
+    load $top
+    gds write $top.gds
+    if {$ext ne "none"} {
+        load $top
+        extract style ngspice()
+        extract all
+        ext2spice lvs
+        if {$ext in {lvs both}} { ext2spice -o $top.lvs.spice }
+        if {$ext in {c both}} {
+            ext2spice cthresh 0
+            ext2spice -o $top.spice
+        }
+    }
+}
+
+if {[catch {rfmag::main} err]} {
+    puts stderr "rf magic: $err"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

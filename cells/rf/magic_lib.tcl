@@ -1,0 +1,45 @@
+# cells/rf/magic_lib.tcl -- painting helpers for Magic (sourced inside Magic).
+# (Magic dispatches its commands by their plain name: call them as "box",
+# "paint", never "::box", and give no proc here a Magic command's name.)
+namespace eval rfmag {
+    variable order {nwell ndiff pdiff psd nsd poly nmos pmos ndc pdc psc nsc pc metal1 metal2 metal3 metal4 via1 via2 via3}
+}
+
+proc rfmag::mbox {x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+}
+
+# paint shapes {layer x0 y0 x1 y1} into the edit cell, layer by layer
+proc rfmag::paint_shapes {shapes} {
+    variable order
+    set by {}
+    foreach s $shapes { dict lappend by [lindex $s 0] [lrange $s 1 4] }
+    foreach ly [dict keys $by] {
+        if {$ly ni $order} { error "rfmag: unknown layer '$ly'" }
+    }
+    foreach ly $order {
+        if {![dict exists $by $ly]} continue
+        foreach b [dict get $by $ly] { rfmag::mbox {*}$b; paint $ly }
+    }
+}
+
+# Magic DRC count of a cell (full style)
+proc rfmag::drc_count {name} {
+    load $name
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    if {$n eq ""} { set n 0 }
+    return $n
+}
+
+proc rfmag::drc_why {name} {
+    load $name
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    return [drc listall why]
+}

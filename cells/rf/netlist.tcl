@@ -1,0 +1,218 @@
+# cells/rf/netlist.tcl -- schematic netlist of the 1W1R register file.
+#
+#   rf::netlist path ?name value ...?   writes the leaf subcircuits, rf_bitcell
+#                                       (from cells/bitcell) and .subckt <name>
+#   rf::pins p                          the top-level pin list
+#
+# Architecture (all transistor level):
+#  - CLK buffer; latch clock CKL = CLK or CLK delayed (delay_stages inverters
+#    after the buffer), so the input latches close on the rising edge (CLK pin
+#    straight into the NOR) and reopen only after the word lines are off.
+#  - Input latches: WE, WADDR, DIN transparent while CKL=0; RE, RADDR while
+#    the buffered clock is low.
+#  - Write: WCLK = CLK.WE; predecoders (groups of 2 address bits, group 0
+#    gated by WCLK, per bank when mux>1), word-line drivers AND the groups.
+#    Write-bitline drivers drive WBL=DIN, WBLB=!DIN of the latched data.
+#  - Read: RCLK = CLK.RE; read predecoders (group 0 gated by RCLK), RWL drivers.
+#    RBL precharged while RCLK=0 (PCH = RCLK delayed 2 stages), sense inverter,
+#    output latch transparent while LE=1 / LEB=0 (RCLK delayed 2 / 1 stages;
+#    per mux column: LE.column-select);
+#    DOUT holds the last read value until the next read.
+# Word address = row * mux + bank: bank = low cbits, row = high rbits.
+source [file join [file dirname [file normalize [info script]]] leaves.tcl]
+source [file join [file dirname [file normalize [info script]]] .. bitcell netlist.tcl]
+
+proc rf::pins {p} {
+    set pins {CLK WE}
+    for {set i 0} {$i < [dict get $p abits]} {incr i} { lappend pins "WADDR\[$i\]" }
+    for {set i 0} {$i < [dict get $p bits]} {incr i}  { lappend pins "DIN\[$i\]" }
+    lappend pins RE
+    for {set i 0} {$i < [dict get $p abits]} {incr i} { lappend pins "RADDR\[$i\]" }
+    for {set i 0} {$i < [dict get $p bits]} {incr i}  { lappend pins "DOUT\[$i\]" }
+    return [concat $pins VDD VSS]
+}
+
+# literal of bit b of an address with latched true/complement nets
+proc rf::lit {pfx b val} { return [expr {$val ? "${pfx}q$b" : "${pfx}b$b"}] }
+
+# predecoder for the address bits 'bits' (list of bit numbers) gated by 'en':
+# returns {instances outputs}
+proc rf::predec {n pfx bits en out} {
+    set inst {}; set outs {}
+    set k [llength $bits]
+    for {set j 0} {$j < (1 << $k)} {incr j} {
+        set ins {}
+        for {set i 0} {$i < $k} {incr i} {
+            lappend ins [rf::lit $pfx [lindex $bits $i] [expr {($j >> $i) & 1}]]
+        }
+        set y ${out}_$j
+        if {$en ne ""} {
+            # clocked predecoder: static AND of the literals, then the clock
+            lappend inst [list X${out}_$j ${n}_pdec$k [concat [list $en] $ins $y VDD VSS]]
+        } elseif {[llength $ins] == 1} {
+            # single literal, no enable: buffer it
+            lappend inst [list X${out}_$j ${n}_inv [list [rf::lit $pfx [lindex $bits 0] [expr {1 - $j}]] $y VDD VSS]]
+        } else {
+            lappend inst [list X${out}_$j ${n}_and[llength $ins] [concat $ins $y VDD VSS]]
+        }
+        lappend outs $y
+    }
+    return [list $inst $outs]
+}
+
+# row decoder. Predecoders of the latched row address in groups of 2 bits;
+# group 0 is gated by the port's clock enable (one copy per enable: per bank
+# for the write port), the other groups are shared. Each word-line driver
+# ANDs one line of every group. ports: list of {enable wl-prefix pd-prefix}.
+proc rf::rowdec {p pfx ports pdpfx} {
+    dict with p {}
+    set n $name
+    set inst {}
+    set grps [rf::groups $rbits]
+    set ng [llength $grps]
+    set shared {}
+    for {set g 1} {$g < $ng} {incr g} {
+        lassign [lindex $grps $g] b0 nb
+        set bl {}
+        for {set i 0} {$i < $nb} {incr i} { lappend bl [expr {$cbits + $b0 + $i}] }
+        lassign [rf::predec $n $pfx $bl "" ${pdpfx}$g] pi po
+        set inst [concat $inst $pi]
+        lappend shared $po
+    }
+    lassign [lindex $grps 0] b0 nb
+    set bl {}
+    for {set i 0} {$i < $nb} {incr i} { lappend bl [expr {$cbits + $b0 + $i}] }
+    foreach pt $ports {
+        lassign $pt en wlpfx ppfx
+        lassign [rf::predec $n $pfx $bl $en ${ppfx}0] pi po
+        set inst [concat $inst $pi]
+        set lines [concat [list $po] $shared]
+        for {set r 0} {$r < $rows} {incr r} {
+            set ins {}; set rr $r
+            foreach po $lines grp $grps {
+                set nb [lindex $grp 1]
+                lappend ins [lindex $po [expr {$rr & ((1 << $nb) - 1)}]]
+                set rr [expr {$rr >> $nb}]
+            }
+            lappend inst [list X${wlpfx}$r ${n}_wldrv [concat $ins ${wlpfx}$r VDD VSS]]
+        }
+    }
+    return $inst
+}
+
+proc rf::top_instances {p} {
+    dict with p {}
+    set n $name
+    set I {}
+    # clocks
+    # the buffered clock drives the read-side input latches and the delay
+    # chain across the block: buffer-sized (the extracted wire is ~50 fF)
+    lappend I [list Xckb ${n}_bufinv {CLK ckb VDD VSS}]
+    lappend I [list Xck  ${n}_bufinv {ckb ck VDD VSS}]
+    set prev ck
+    for {set i 1} {$i <= $delay_stages} {incr i} {
+        lappend I [list Xdl$i ${n}_ckinv [list $prev ckd$i VDD VSS]]
+        set prev ckd$i
+    }
+    # the latches close straight from the CLK pin (short hold time), and
+    # reopen only after the delayed clock has fallen too
+    lappend I [list Xckl0 ${n}_nor2 [list CLK $prev cklx VDD VSS]]
+    lappend I [list Xckl1 ${n}_bufinv {cklx ckl VDD VSS}]
+    lappend I [list Xckl2 ${n}_bufinv {ckl cklb VDD VSS}]
+    # input latches: the write side (WE, WADDR, DIN) on the delayed-reopen
+    # clock ckl/cklb; the read side (RE, RADDR) straight on the buffered clock
+    # (a read address changing as the read ends can only disturb the
+    # precharging bitlines, after the output latch has closed)
+    lappend I [list Xlwe ${n}_dlat {WE ckl cklb weq web VDD VSS}]
+    lappend I [list Xlre ${n}_dlat {RE ck ckb req reb VDD VSS}]
+    for {set i 0} {$i < $abits} {incr i} {
+        lappend I [list Xlwa$i ${n}_dlat [list "WADDR\[$i\]" ckl cklb waq$i wab$i VDD VSS]]
+        lappend I [list Xlra$i ${n}_dlat [list "RADDR\[$i\]" ck ckb raq$i rab$i VDD VSS]]
+    }
+    # write and read clocks, gated straight from the CLK pin
+    lappend I [list Xwclk ${n}_ckand2 {CLK weq wclk VDD VSS}]
+    lappend I [list Xrclk0 ${n}_ckand2 {CLK req rclk VDD VSS}]
+    # output-latch enables and precharge, buffered from rclk (which otherwise
+    # only drives the read predecoders). The precharge turns off two stages
+    # after rclk rises, before the read word line comes up; as the read ends
+    # the latch's pull-up half (leb, one stage) closes before the precharge
+    # turns on (two stages), so the falling sense output cannot reach DOUT.
+    lappend I [list Xle0 ${n}_bufinv {rclk leb VDD VSS}]
+    lappend I [list Xle1 ${n}_bufinv {leb le VDD VSS}]
+    lappend I [list Xpch0 ${n}_bufinv {leb pch VDD VSS}]
+    # bank (column) selects
+    set cb {}
+    for {set i 0} {$i < $cbits} {incr i} { lappend cb $i }
+    for {set b 0} {$b < $mux} {incr b} {
+        if {$mux == 1} {
+            set wen($b) wclk; set le($b) le; set leb($b) leb
+            continue
+        }
+        set wl {}; set rl {}
+        for {set i 0} {$i < $cbits} {incr i} {
+            lappend wl [rf::lit wa $i [expr {($b >> $i) & 1}]]
+            lappend rl [rf::lit ra $i [expr {($b >> $i) & 1}]]
+        }
+        set k [expr {$cbits + 1}]
+        lappend I [list Xwen$b ${n}_ckand$k [concat $wl wclk wen$b VDD VSS]]
+        lappend I [list Xle$b  ${n}_ckand$k [concat $rl le le$b VDD VSS]]
+        lappend I [list Xleb$b ${n}_ckinv [list le$b leb$b VDD VSS]]
+        set wen($b) wen$b; set le($b) le$b; set leb($b) leb$b
+    }
+    # decoders
+    set wports {}
+    for {set b 0} {$b < $mux} {incr b} { lappend wports [list $wen($b) wwl${b}_ wpd${b}_] }
+    set I [concat $I [rf::rowdec $p wa $wports wpd] [rf::rowdec $p ra [list {rclk rwl rpd}] rpd]]
+    # columns: physical column c = bank*bits + bit
+    for {set i 0} {$i < $bits} {incr i} {
+        set wb [list wbl$i wblb$i]
+        if {$i == 0 && $fault eq "wbl_swap"} { set wb [lreverse $wb] }
+        lappend I [list Xcw$i ${n}_colw [concat [list "DIN\[$i\]" ckl cklb] $wb VDD VSS]]
+        set oi {}
+        for {set b 0} {$b < $mux} {incr b} {
+            set c [expr {$b * $bits + $i}]
+            lappend I [list Xcr$c ${n}_colr [list rbl$c pch s$c VDD VSS]]
+            lappend oi s$c $le($b) $leb($b)
+        }
+        lappend I [list Xo$i ${n}_olat [concat $oi "DOUT\[$i\]" VDD VSS]]
+    }
+    # array
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set b [expr {$c / $bits}]; set i [expr {$c % $bits}]
+            lappend I [list Xb${r}_$c rf_bitcell \
+                [list wbl$i wblb$i wwl${b}_$r rwl$r rbl$c VDD VSS]]
+        }
+    }
+    return $I
+}
+
+proc rf::netlist_text {args} {
+    set p [rf::params {*}$args]
+    set n [dict get $p name]
+    set t "* $n: [dict get $p words]x[dict get $p bits] 1W1R register file, mux [dict get $p mux]\n"
+    append t "* generated by cells/rf/netlist.tcl; params: [dict remove $p rows cols abits rbits cbits]\n"
+    append t [bitcell::netlist_text {*}[dict get $p cell]]
+    dict for {ln leaf} [rf::leaves $p] { append t [rf::leaf_spice $ln $leaf] }
+    append t ".subckt $n [join [rf::pins $p]]\n"
+    foreach i [rf::top_instances $p] {
+        lassign $i in cell nets
+        append t "$in [join $nets] $cell\n"
+    }
+    append t ".ends $n\n"
+    return $t
+}
+
+proc rf::netlist {path args} {
+    set t [rf::netlist_text {*}$args]
+    file mkdir [file dirname $path]
+    set f [open $path.tmp w]; puts -nonewline $f $t; close $f
+    file rename -force $path.tmp $path
+    return $path
+}
+
+if {[info script] eq $::argv0} {
+    # tclsh cells/rf/netlist.tcl OUT ?name value ...?
+    if {[llength $::argv] < 1} { puts stderr "usage: netlist.tcl out.spice ?name value ...?"; exit 2 }
+    if {[catch {rf::netlist {*}$::argv} err]} { puts stderr "rf netlist: $err"; exit 1 }
+}

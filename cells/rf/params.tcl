@@ -1,0 +1,97 @@
+# cells/rf/params.tcl -- parameters of the 1W1R register file generator
+# (words x bits, column mux), in the style of the kit's device generators:
+# rf::defaults, rf::ranges, rf::params (merge + check + consistency).
+# Units: um, fF. The bitcell is the project's 8T cell (cells/bitcell); its
+# parameters can be overridden through 'cell' (a name value list passed to
+# bitcell::params), which is how the issue-6 fault "read-stack nmos width
+# halved" is applied to a copy under build/.
+# fault: planted fault of issue 6 for the pattern test, applied to a copy:
+# none | wbl_swap (WBL and WBLB of column 0 exchanged at the write driver, so
+# bit 0 is written inverted).
+source [file join [file dirname [file normalize [info script]]] .. .. tools common.tcl]
+source [file join [file dirname [file normalize [info script]]] .. bitcell params.tcl]
+namespace eval rf {}
+
+# Read-path sizing (ck_*, en_*, pd_*, lat_*) and delay_stages were set from
+# the extracted 16x16 at ss 1.08 V 125 C (reports/rf16x16.md, "Read path"):
+# with the first sizes (ck 0.84/1.68, en 3/6, pd 1.5/1.5, lat 0.6/1.0,
+# 4 delay stages) the extracted clock-to-out was 2.43 ns at ss, 3 % inside
+# the 2.5 ns limit; these give 2.19 ns. The olat output driver and the
+# sense inverter are at the column pitch's single-finger maximum.
+proc rf::defaults {} {
+    return [dict create \
+        name      rf16x16 \
+        words     16  \
+        bits      16  \
+        mux       1   \
+        cell      {}  \
+        l         0.13 \
+        logic_wn  0.42  logic_wp  0.84 \
+        wl_wn     1.5   wl_wp     3.0  \
+        wd_wn     1.0   wd_wp     1.0  \
+        pre_w     0.6   \
+        keep_w    0.3   keep_l    1.3  \
+        weak_w    0.3   weak_l    1.0  \
+        sense_wn  0.3   sense_wp  1.0  \
+        lat_wn    1.0   lat_wp    1.0  \
+        out_wn    0.6   out_wp    1.0  \
+        ck_wn     1.2   ck_wp     2.2  \
+        en_wn     4.0   en_wp     8.0  \
+        pd_wn     2.0   pd_wp     2.0  \
+        buf_wn    4.0   buf_wp    8.0  \
+        delay_stages 2 \
+        fault     none \
+    ]
+}
+
+proc rf::ranges {} {
+    set r [dict create \
+        words {oneof 8 16 32 64} bits {oneof 4 8 16 32} mux {oneof 1 2 4} \
+        l {0.13 0.5} keep_l {0.13 4} weak_l {0.13 4} delay_stages {oneof 2 4 6 8 10} \
+        fault {oneof none wbl_swap}]
+    foreach k {logic_wn logic_wp wl_wn wl_wp wd_wn wd_wp pre_w keep_w weak_w sense_wn sense_wp \
+               lat_wn lat_wp out_wn out_wp ck_wn ck_wp en_wn en_wp buf_wn buf_wp pd_wn pd_wp} {
+        dict set r $k {0.15 10}
+    }
+    return $r
+}
+
+# Merged and checked parameters plus derived figures:
+#   rows = words/mux, cols = bits*mux, abits (word address), rbits (row), cbits (column)
+proc rf::params {args} {
+    set p [param::check [param::merge [rf::defaults] $args] [rf::ranges]]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
+        error "parameter 'name' = '[dict get $p name]' not allowed (a letter, then letters, digits, _)"
+    }
+    set words [dict get $p words]; set mux [dict get $p mux]
+    set rows [expr {$words / $mux}]
+    if {$rows < 4} {
+        error "parameter 'mux' = '$mux' too large for words = $words (allowed: words/mux >= 4)"
+    }
+    # the bitcell overrides are checked by the bitcell's own ranges
+    if {[catch {bitcell::params {*}[dict get $p cell]} err]} {
+        error "parameter 'cell': $err"
+    }
+    dict set p rows  $rows
+    dict set p cols  [expr {[dict get $p bits] * $mux}]
+    dict set p abits [rf::log2 $words]
+    dict set p rbits [rf::log2 $rows]
+    dict set p cbits [rf::log2 $mux]
+    return $p
+}
+
+proc rf::log2 {n} {
+    set k 0
+    while {(1 << $k) < $n} { incr k }
+    return $k
+}
+
+# Address bits -> predecoder groups of 2 (last may be 1), LSB first:
+# list of {first_bit nbits}.
+proc rf::groups {nbits} {
+    set g {}
+    for {set b 0} {$b < $nbits} {incr b 2} {
+        lappend g [list $b [expr {min(2, $nbits - $b)}]]
+    }
+    return $g
+}

@@ -1,0 +1,61 @@
+# mk/block-slice.mk -- the DAC slice (issue 3): generate, sign off, extract,
+# run every bench in both views. `make slice` does all of it.
+#   slice-netlist  schematic netlist            build/slice/main/slice.spice
+#   slice-layout   Magic layout, Magic DRC, extraction (C)  build/gds/slice.gds
+#   slice-drc      the kit's KLayout deck (--antenna --no_density), 0 errors
+#   slice-lvs      netgen LVS (unique match, pins, no property errors)
+#   slice-rulecheck  our own guard-ring / dummy check
+#   slice-sch / slice-ext   all benches, schematic / extracted view
+#   slice-rc       the current bench on the C-only and the R+C extracted netlists
+#                  (reports/slice_rc.md: why the static benches use C only)
+#   slice-datasheet         datasheets/slice.md + PNGs (FORM=full; short form: under build/slice/datasheet/)
+#   slice-faults            the planted faults of issue 6 (fault-slice-*)
+BLOCKS += slice
+
+SLICE_DIR  := $(BUILD)/slice/main
+SLICE_FLOW := $(TCLSH) cells/slice/flow.tcl
+SLICE_SRC  := $(wildcard cells/slice/*.tcl cells/slice/*.py)
+SLICE_ENV  := PYTHON_EXE=$(PYTHON_EXE)
+
+.PHONY: slice-netlist slice-layout slice-drc slice-lvs slice-rulecheck slice-sch slice-ext \
+        slice-datasheet slice-faults slice-signoff slice-rc
+
+# the R check (slice-rc, ~1 min) runs with the full form (make full), not in CI
+slice: slice-signoff slice-sch slice-ext $(if $(filter full,$(FORM)),slice-rc) slice-datasheet
+
+slice-signoff: slice-drc slice-lvs slice-rulecheck
+
+slice-netlist: $(SPICEINIT)
+	$(SLICE_FLOW) netlist -dir $(SLICE_DIR)
+
+slice-layout: slice-netlist
+	$(SLICE_FLOW) layout -dir $(SLICE_DIR)
+	@mkdir -p $(BUILD)/gds && cp $(SLICE_DIR)/slice.gds $(BUILD)/gds/slice.gds && echo "wrote $(BUILD)/gds/slice.gds"
+
+slice-drc: slice-layout
+	$(SLICE_ENV) $(SLICE_FLOW) drc -dir $(SLICE_DIR)
+
+slice-lvs: slice-layout
+	$(SLICE_FLOW) lvs -dir $(SLICE_DIR)
+
+slice-rulecheck: slice-layout
+	$(SLICE_ENV) $(SLICE_FLOW) rulecheck -dir $(SLICE_DIR)
+
+slice-sch: slice-netlist
+	$(TCLSH) benches/slice/all.tcl -view schematic
+
+slice-ext: slice-lvs
+	$(TCLSH) benches/slice/all.tcl -view extracted
+
+slice-rc: slice-lvs
+	$(TCLSH) benches/slice/rc.tcl
+
+# the committed datasheet comes from the full form; a short-form run (CI) writes
+# its datasheet under build/ instead of overwriting it
+SLICE_DS := $(if $(filter full,$(FORM)),datasheets/slice.md,$(BUILD)/slice/datasheet/slice.md)
+slice-datasheet:
+	$(SLICE_ENV) $(TCLSH) cells/slice/datasheet.tcl -out $(SLICE_DS)
+
+slice-faults: $(SPICEINIT)
+	@for f in short_l no_guard no_dummy lvs_size lvs_short cut_space; do \
+	  $(SLICE_ENV) $(TCLSH) cells/slice/faults.tcl $$f || exit 1; done
