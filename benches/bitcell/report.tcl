@@ -88,9 +88,9 @@ proc report::main {} {
     file mkdir $rep
     report::butterfly [file join $rep bitcell_butterfly.png]
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
-    exec $py [file join $root cells bitcell layout_png.py] [report::need [file join $root build gds bitcell.gds]] \
+    exec $py [file join $root tools layout_png.py] [report::need [file join $root build gds bitcell.gds]] \
         rf_bitcell [file join $rep bitcell_layout.png] 700 466
-    exec $py [file join $root cells bitcell layout_png.py] [report::need [file join $root build gds bitcell_4x4.gds]] \
+    exec $py [file join $root tools layout_png.py] [report::need [file join $root build gds bitcell_4x4.gds]] \
         rf_bitcell_4x4 [file join $rep bitcell_4x4.png] 640 430
 
     set m [report::meas]

@@ -12,6 +12,7 @@
 # rf_bitcell.lvs.spice / rf_bitcell_<R>x<C>.lvs.spice, the extracted netlist with
 # parasitic capacitance rf_bitcell.spice, and magic_drc.txt (Magic DRC counts).
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools magic_util.tcl]
 
 proc bitcell::env {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -128,17 +129,6 @@ proc bitcell::mag_array {name cell g rows cols {faultcell {}}} {
     save $name
 }
 
-proc bitcell::drc_count {name} {
-    load $name
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
-    if {$n eq ""} { set n 0 }
-    return $n
-}
-
 proc bitcell::extract_lvs {name out} {
     load $name
     extract style ngspice()
@@ -176,7 +166,7 @@ proc bitcell::mag_main {} {
     bitcell::mag_array $arr rf_bitcell $g $rows $cols $fc
     catch {cellname delete (UNNAMED)}
     set f [open magic_drc.txt w]
-    foreach c [list rf_bitcell $arr] { puts $f "$c\t[bitcell::drc_count $c]" }
+    foreach c [list rf_bitcell $arr] { puts $f "$c\t[magutil::drc_count $c]" }
     close $f
     foreach c [list rf_bitcell $arr] {
         load $c

@@ -163,7 +163,7 @@ proc flow::png {o} {
     set full [expr {[info exists ::env(FORM)] && $::env(FORM) eq "full"}]
     set out [file join $::cetaf_root [expr {$full ? "datasheets" : "build/rf/$n/datasheet"}] $n.png]
     file mkdir [file dirname $out]
-    exec $py [file join $::cetaf_root cells rf layout_png.py] [file join $dir $n.gds] $n $out 900 860
+    exec $py [file join $::cetaf_root tools layout_png.py] [file join $dir $n.gds] $n $out 900 860
     puts "png: $out"
 }
 

@@ -10,6 +10,7 @@
 # <name>.spice (with parasitic capacitance), magic_drc.txt, plan.txt.
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 source [file join [file dirname [file normalize [info script]]] magic_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools magic_util.tcl]
 
 proc rfmag::env {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -63,7 +64,7 @@ proc rfmag::main {} {
     puts $f "area_um2\t[expr {($bx1 - $bx0) * ($by1 - $by0)}]"
     close $f
     set f [open magic_drc.txt w]
-    puts $f "$top\t[rfmag::drc_count $top]"
+    puts $f "$top\t[magutil::drc_count $top]"
     close $f
     load $top
     gds write $top.gds

@@ -23,18 +23,6 @@ proc rfmag::paint_shapes {shapes} {
     }
 }
 
-# Magic DRC count of a cell (full style)
-proc rfmag::drc_count {name} {
-    load $name
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
-    if {$n eq ""} { set n 0 }
-    return $n
-}
-
 proc rfmag::drc_why {name} {
     load $name
     select top cell

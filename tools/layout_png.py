@@ -1,12 +1,11 @@
-# cells/rf/layout_png.py -- render the register file's GDS to a PNG with the
-# kit's layer colours (KLayout Python, headless).
-#   $PYTHON_EXE cells/rf/layout_png.py in.gds topcell out.png width height
+# tools/layout_png.py -- render a GDS to a PNG with the kit's layer colours
+# (KLayout Python, headless).  $PYTHON_EXE tools/layout_png.py in.gds topcell out.png width height
 import sys, os
+import klayout.db as db
 import klayout.lay as lay
 
 gds, top, png, w, h = sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4]), int(sys.argv[5])
-lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                   "klayout", "tech", "sg13g2.lyp")
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")

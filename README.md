@@ -62,6 +62,47 @@ ours, the corners (`spec/corners.tsv`) and views it must hold at, and the reason
 for any revision. It was confirmed at the first milestone from the hand analysis
 (`reports/hand.md`); no limit was revised. Limits are not changed afterwards.
 
+## Blocks
+
+| block | make | sign-off | notes |
+|---|---|---|---|
+| DAC slice | `make slice` | kit KLayout deck + Magic DRC 0, netgen LVS, own guard-ring/dummy check | `datasheets/slice.md`, `reports/slice.md` |
+| 8T bitcell | `make bitcell` | cell and 4x4: kit deck 0, netgen LVS | `reports/bitcell.md` |
+| 16x16 register file | `make rf16x16` | whole block: kit deck 0, Magic DRC 0, netgen LVS (pins, sizes) | `datasheets/rf16x16.md`, `reports/rf16x16.md` |
+| TAF digital side | `make taf` | Verilator `d_cosim` smoke runs, Icarus RTL tests | `reports/taf.md` |
+
+The committed datasheets come from `make full` (long forms); `make` and `make test`
+write short-form datasheets under `build/` and leave the committed ones alone.
+
+## The test gate (`make test`, CI)
+
+`tools/run_checks.tcl` runs every line of `tests/checks/*.list` (block lists in name
+order, `gate.list` last: the whole specification table, every row, the brief's figure
+beside ours), logs each to `build/test/<name>.log`, prints a per-step time summary and
+ends with `N passed, N failed`. Everything is regenerated in the run: layouts,
+extracted netlists, measurements. `make faults` runs the planted faults alone.
+
+Run time of `.ci/run` on a clean clone limited to 2 cores (`taskset -c 0,1 .ci/run`, 2026-12-16):
+35 min wall (2094 s in the 40 checks; the 16x16 register file alone 1363 s), inside the 60 min budget.
+The per-step summary at the end of the run gives the split.
+
+### Planted faults
+Each is applied by the generator (a parameter or override) to a copy under `build/`;
+the check passes only if the intended check catches it.
+
+| planted fault | how it is applied | caught by | check |
+|---|---|---|---|
+| one half-cell current-source unit shortened | slice `fault short_l` (schematic and layout) | spec row S2 (current mismatch) FAIL | `fault-slice-short_l` |
+| read-stack nmos width halved | override of both read-stack devices in a copy of the extracted 16x16 (the layout cannot draw 0.15 um) | **not caught**: extracted ss clock-to-out 2.18 -> 2.33 ns, inside the 2.5 ns limit of R2 | `make rf-fault-read-stack` (not in the gate, see `reports/rf16x16.md`) |
+| read bitline opened in the layout | bitcell `fault rbl_open` | netgen LVS | `fault-bitcell-rbl-open` |
+| a net shorted in the layout | slice `fault lvs_short` (OUTP_H to OUTN_H) | netgen LVS | `fault-slice-lvs_short` |
+| cut spacing below the rule | slice `fault cut_space` (two via1 0.1 um apart) | kit KLayout deck (V1.b) | `fault-slice-cut_space` |
+| guard ring removed | slice `fault no_guard` | own layout rule check | `fault-slice-no_guard` |
+| dummy removed | slice `fault no_dummy` | own layout rule check | `fault-slice-no_dummy` |
+| device mis-sized in the layout only | slice `fault lvs_size` (switch 25 % narrower) | netgen property error | `fault-slice-lvs_size` |
+| write bitlines swapped on one column | rf `fault wbl_swap` | the transistor-level pattern test (bit errors, bit 0 only) | `fault-rf-wbl-swap` |
+| wrong sizes in the hand analysis, bad parameters, TAF pattern bit, wrong `a` | see `tests/checks/*.list` | their own checks | `fault-hand-*`, `param-error`, `taf-fault-*` |
+
 ## Tree
 
 See `docs/conventions.md`.

@@ -63,7 +63,7 @@ tracks with their mirror nets.
   other and gave a 10-16 ps systematic H-L skew).
 
 ## Why the previous extracted delay mismatch failed, and what changed
-Previous helper: S3 extracted ss 11.5 ps (short form). Per-latch clock
+The first layout: S3 extracted ss 11.5 ps (short form). Per-latch clock
 inverters, a single-ended slave, and the two latches at the two ends of the
 250 um row (the pair between them) with 20-60 fF of channel wire per latch node. Now (short form, extracted,
 R+C): tt 3.2, ss 4.0, ff 2.9 ps; the full form is in the datasheet.
