@@ -98,7 +98,9 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         file copy -force [lindex $dut 0] $dir
     }
     set t0 [clock seconds]
-    set log [sim::run $dk]
+    # the full form's extracted ss run (7 patterns, ~1 us) takes about an hour:
+    # allow 4 h against sim::run's default of 50 min
+    set log [sim::run $dk -timeout 14400]
     set simt [expr {[clock seconds] - $t0}]
     if {[regexp -line {^.*meas.* failed!.*$} $log line]} { error "readwrite: a sample failed ($line)" }
     set nerr [expr {int([sim::value $log bit_errors])}]

@@ -10,6 +10,9 @@ a figure that was not measured in that run says so.
 - **Read:** `RE` and `RADDR` are captured at the rising edge; `DOUT` is valid one clock-to-out after the edge and is
   held (output latch) until the next read. Between the edge and the clock-to-out `DOUT` may change more than once
   (the latch is transparent while the read bitline resolves): sample it no earlier than the clock-to-out.
+  The output latch opens with `CLK` high and closes a few gate delays after `CLK` falls, so the high phase must
+  cover most of the clock-to-out: with a 50 % duty cycle the minimum period is about twice the clock-to-out
+  (see Timing). The benches run at 3.0 ns (tt), 5.0 ns (ss), 2.0 ns (ff) and 2.5 ns (ffh).
 - Both ports may work in the same cycle on different words. A read and a write of the **same** word in the same
   cycle return an undefined value (the written word itself is correct).
 - Circuit: input latches (closed while `CLK` is high, reopened only after the word lines are off), 2-bit
@@ -39,9 +42,29 @@ Setup: latest change of the input before the rising `CLK` edge (50 %) that still
 after it (negative = the change may come before the edge). Bisection over full transient write/read trials
 (`benches/rf/timing.tcl`); minimum period: the 'tight' pattern runs without a bit error.
 
-*schematic view: not characterised in this run (`make rf-timing`, part of `make rf16x16 FORM=full`).*
+**schematic view** (ns; resolution 0.02 ns)
 
-*extracted view: not characterised in this run (`make rf-timing`, part of `make rf16x16 FORM=full`).*
+| parameter | tt 1.20 V 27 C | ss 1.08 V 125 C | ff 1.32 V -40 C |
+|---|---|---|---|
+| minimum clock period | <= 1.000 | 1.273 | <= 1.000 |
+| WADDR setup | 0.025 | 0.05 | 0.013 |
+| WADDR hold | -0.012 | -0.012 | 0.0 |
+| DIN setup | 0.013 | 0.013 | 0.0 |
+| DIN hold | 0.05 | 0.063 | 0.038 |
+| RADDR setup | 0.1 | 0.163 | 0.075 |
+| RADDR hold | -0.062 | -0.1 | -0.037 |
+
+**extracted view** (ns; resolution 0.02 ns)
+
+| parameter | tt 1.20 V 27 C | ss 1.08 V 125 C | ff 1.32 V -40 C |
+|---|---|---|---|
+| minimum clock period | 2.191 | 3.559 | 1.391 |
+| WADDR setup | 0.15 | 0.25 | 0.088 |
+| WADDR hold | -0.087 | -0.15 | -0.05 |
+| DIN setup | 0.025 | 0.05 | 0.013 |
+| DIN hold | 0.175 | 0.275 | 0.113 |
+| RADDR setup | 0.287 | 0.463 | 0.175 |
+| RADDR hold | -0.225 | -0.362 | -0.137 |
 
 ## Figures per corner, before and after layout
 Pattern test, clock-to-out, energies and leakage: `benches/rf/readwrite.tcl` (one transient per corner and view;
@@ -52,24 +75,24 @@ the extracted view is the full 16x16 netlist extracted from the layout with para
 |---|---|---|---|---|---|
 | test clock period (ns) | schematic | 3.00 | 5.00 | 2.00 | 2.50 |
 | test clock period (ns) | extracted | 3.00 | 5.00 | 2.00 | 2.50 |
-| read clock-to-out, worst bit and word (ns) | schematic | 0.620 | 0.990 | 0.423 | 0.467 |
+| read clock-to-out, worst bit and word (ns) | schematic | 0.627 | 1.000 | 0.425 | 0.473 |
 | read clock-to-out, worst bit and word (ns) | extracted | 1.322 | 2.191 | 0.874 | 0.965 |
-| DOUT hold after CLK (ns, first change) | schematic | 0.305 | 0.480 | 0.210 | 0.208 |
+| DOUT hold after CLK (ns, first change) | schematic | 0.305 | 0.480 | 0.210 | 0.203 |
 | DOUT hold after CLK (ns, first change) | extracted | 0.558 | 0.873 | 0.370 | 0.390 |
 | pattern bit errors | schematic | 0 | 0 | 0 | 0 |
 | pattern bit errors | extracted | 0 | 0 | 0 | 0 |
-| bits compared | schematic | 256 | 256 | 256 | 256 |
-| bits compared | extracted | 256 | 256 | 256 | 256 |
-| standby leakage per bit (pA, block / bits) | schematic | 176.8 | 891.6 | 314.6 | 35378.8 |
-| standby leakage per bit (pA, block / bits) | extracted | 180.2 | 892.8 | 305.3 | 37566.1 |
-| standby current, block (uA) | schematic | 0.0453 | 0.2283 | 0.0805 | 9.0570 |
-| standby current, block (uA) | extracted | 0.0461 | 0.2286 | 0.0781 | 9.6169 |
-| energy per write cycle (fJ) | schematic | 1209 | 956 | 1514 | 1625 |
-| energy per write cycle (fJ) | extracted | 3212 | 2572 | 3934 | 3975 |
-| energy per read cycle (fJ) | schematic | 1571 | 1230 | 1981 | 2052 |
-| energy per read cycle (fJ) | extracted | 3707 | 2970 | 4584 | 4658 |
+| bits compared | schematic | 2816 | 2816 | 2816 | 2816 |
+| bits compared | extracted | 2816 | 2816 | 2816 | 2816 |
+| standby leakage per bit (pA, block / bits) | schematic | 160.9 | 829.3 | 283.7 | 32000.4 |
+| standby leakage per bit (pA, block / bits) | extracted | 164.3 | 830.5 | 274.4 | 34187.1 |
+| standby current, block (uA) | schematic | 0.0412 | 0.2123 | 0.0726 | 8.1921 |
+| standby current, block (uA) | extracted | 0.0421 | 0.2126 | 0.0702 | 8.7519 |
+| energy per write cycle (fJ) | schematic | 886 | 699 | 1128 | 1202 |
+| energy per write cycle (fJ) | extracted | 2428 | 1942 | 2977 | 3040 |
+| energy per read cycle (fJ) | schematic | 1349 | 1063 | 1705 | 1788 |
+| energy per read cycle (fJ) | extracted | 3394 | 2737 | 4190 | 4321 |
 
-Patterns: short (FORM=short) (files in tests/cases/rf/, written by tests/cases/rf/gen_patterns.tcl).
+Patterns: short zeros ones checker checker_inv addr march (FORM=full) (files in tests/cases/rf/, written by tests/cases/rf/gen_patterns.tcl).
 The energies are those of a whole clock cycle with one write (no read) or one read (no write), including the
 clock and latches. Leakage: DC operating point of the whole block (periphery included) in the state the
 pattern left, clock low, ports idle.
@@ -83,20 +106,20 @@ pattern left, clock low, ports idle.
 | R1 | supply | extracted | tt | 1.2 V | corner in 1.08..1.32 | 1.2 V ±10 % | PASS |
 | R1 | supply | extracted | ss | 1.08 V | corner in 1.08..1.32 | 1.2 V ±10 % | PASS |
 | R1 | supply | extracted | ff | 1.32 V | corner in 1.08..1.32 | 1.2 V ±10 % | PASS |
-| R2 | clk_to_out | schematic | tt | 0.6201 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
-| R2 | clk_to_out | schematic | ss | 0.9896 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
-| R2 | clk_to_out | schematic | ff | 0.4228 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
+| R2 | clk_to_out | schematic | tt | 0.6266 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
+| R2 | clk_to_out | schematic | ss | 1.0003 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
+| R2 | clk_to_out | schematic | ff | 0.425 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
 | R2 | clk_to_out | extracted | tt | 1.3221 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
-| R2 | clk_to_out | extracted | ss | 2.1906 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
-| R2 | clk_to_out | extracted | ff | 0.8741 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
-| R3 | leakage_per_bit | schematic | tt | 176.796 pA | reported | reported | REPORT |
-| R3 | leakage_per_bit | schematic | ss | 891.602 pA | reported | reported | REPORT |
-| R3 | leakage_per_bit | schematic | ff | 314.63 pA | reported | reported | REPORT |
-| R3 | leakage_per_bit | schematic | ffh | 35378.828 pA | reported | reported | REPORT |
-| R3 | leakage_per_bit | extracted | tt | 180.227 pA | reported | reported | REPORT |
-| R3 | leakage_per_bit | extracted | ss | 892.797 pA | reported | reported | REPORT |
-| R3 | leakage_per_bit | extracted | ff | 305.268 pA | reported | reported | REPORT |
-| R3 | leakage_per_bit | extracted | ffh | 37566.133 pA | reported | reported | REPORT |
+| R2 | clk_to_out | extracted | ss | 2.1908 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
+| R2 | clk_to_out | extracted | ff | 0.8743 ns | <= 2.5 | ≤ 2.5 ns at ss, 125 °C | PASS |
+| R3 | leakage_per_bit | schematic | tt | 160.867 pA | reported | reported | REPORT |
+| R3 | leakage_per_bit | schematic | ss | 829.297 pA | reported | reported | REPORT |
+| R3 | leakage_per_bit | schematic | ff | 283.722 pA | reported | reported | REPORT |
+| R3 | leakage_per_bit | schematic | ffh | 32000.391 pA | reported | reported | REPORT |
+| R3 | leakage_per_bit | extracted | tt | 164.297 pA | reported | reported | REPORT |
+| R3 | leakage_per_bit | extracted | ss | 830.473 pA | reported | reported | REPORT |
+| R3 | leakage_per_bit | extracted | ff | 274.36 pA | reported | reported | REPORT |
+| R3 | leakage_per_bit | extracted | ffh | 34187.148 pA | reported | reported | REPORT |
 | R4 | area_per_bit | extracted | - | 40.14 um2 | reported | reported | REPORT |
 | R5 | pattern_bit_errors | schematic | tt | 0 count | == 0 | - | PASS |
 | R5 | pattern_bit_errors | schematic | ss | 0 count | == 0 | - | PASS |
@@ -104,10 +127,10 @@ pattern left, clock low, ports idle.
 | R5 | pattern_bit_errors | extracted | tt | 0 count | == 0 | - | PASS |
 | R5 | pattern_bit_errors | extracted | ss | 0 count | == 0 | - | PASS |
 | R5 | pattern_bit_errors | extracted | ff | 0 count | == 0 | - | PASS |
-| R6 | write_energy | schematic | tt | 1209.0 fJ | reported | - | REPORT |
-| R6 | write_energy | extracted | tt | 3211.8 fJ | reported | - | REPORT |
-| R7 | read_energy | schematic | tt | 1571.2 fJ | reported | - | REPORT |
-| R7 | read_energy | extracted | tt | 3706.9 fJ | reported | - | REPORT |
+| R6 | write_energy | schematic | tt | 885.8 fJ | reported | - | REPORT |
+| R6 | write_energy | extracted | tt | 2427.6 fJ | reported | - | REPORT |
+| R7 | read_energy | schematic | tt | 1349.5 fJ | reported | - | REPORT |
+| R7 | read_energy | extracted | tt | 3394.4 fJ | reported | - | REPORT |
 
 ## Layout
 - Block bounding box 110.46 x 93.02 um = 10275 um2, **40.14 um2 per bit** (array alone 11.72 um2 per bit: bitcell 4.200 x 2.790 um).
