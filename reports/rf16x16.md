@@ -86,8 +86,8 @@ tt).
   gate (it says "NOT caught" when run).
 
 ## Open points
-- Energy per cycle in the extracted view is 2.6x the schematic's (3.2 pJ per
-  write at tt). The latch clocks `ckl`/`cklb` carry 175/154 fF of wire, `le`,
+- Energy per cycle in the extracted view is 2.5-2.7x the schematic's (per
+  write at tt: 3.2 pJ with the CI pattern, 2.4 pJ over the full pattern set). The latch clocks `ckl`/`cklb` carry 175/154 fF of wire, `le`,
   `leb`, `pch` 75-98 fF, every predecoded line ~50 fF, and all toggle every
   cycle. Gating `ckl` with WE and `le`/`pch` per port would save most of it.
 - The output latch window ties the minimum period to the clock-to-out (about
