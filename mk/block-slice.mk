@@ -14,7 +14,7 @@ BLOCKS += slice
 
 SLICE_DIR  := $(BUILD)/slice/main
 SLICE_FLOW := $(TCLSH) cells/slice/flow.tcl
-SLICE_SRC  := $(wildcard cells/slice/*.tcl cells/slice/*.py)
+SLICE_SRC  := $(wildcard cells/slice/*.tcl cells/slice/*.py) tools/magic_util.tcl
 SLICE_ENV  := PYTHON_EXE=$(PYTHON_EXE)
 
 .PHONY: slice-netlist slice-layout slice-drc slice-lvs slice-rulecheck slice-sch slice-ext \

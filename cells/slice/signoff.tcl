@@ -6,6 +6,7 @@
 # benches' "extracted" view). The top cell is flattened first so the
 # netlists have the kit devices directly and the top cell's pins.
 # Also dir/slice_ext_rc.spice: R and C.
+source [file join [file dirname [file normalize [info script]]] .. .. tools magic_util.tcl]
 namespace eval so {}
 proc so::rename_subckt {path from to} {
     set f [open $path]; set t [read $f]; close $f
@@ -18,13 +19,7 @@ proc so::main {} {
     set dir [file normalize $::env(SLICE_DIR)]
     cd $dir
     foreach f [glob -nocomplain *.ext slice_flat.mag] { file delete $f }
-    load slice
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
-    if {$n eq ""} { set n 0 }
+    set n [magutil::drc_count slice]
     set why [drc listall why]
     set f [open magic_drc.txt w]
     puts $f "count [lindex [lindex $n 0] end]"
