@@ -83,7 +83,7 @@ ends with `N passed, N failed`. Everything is regenerated in the run: layouts,
 extracted netlists, measurements. `make faults` runs the planted faults alone.
 
 Run time of `.ci/run` on a clean clone limited to 2 cores (`taskset -c 0,1 .ci/run`, 2026-12-16):
-35 min wall (2094 s in the 40 checks; the 16x16 register file alone 1363 s), inside the 60 min budget.
+35 to 44 min wall over two runs (2094 s and 2657 s in the 40 checks; the 16x16 register file alone 1363 s and 1712 s), inside the 60 min budget.
 The per-step summary at the end of the run gives the split.
 
 ### Planted faults
