@@ -48,3 +48,10 @@ check-tools:
 
 clean:
 	rm -rf $(BUILD)
+
+# Tag a release: refused while spec/unmet.tsv holds a row (issue 12).
+#   make release VERSION=r2
+VERSION ?=
+.PHONY: release
+release:
+	@$(TCLSH) tools/release.tcl -version "$(VERSION)"

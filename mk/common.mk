@@ -13,6 +13,7 @@ MAGICRC   := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 NETGEN_SETUP := $(KIT)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 DRC_PY    := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
 BUILD     := build
 SPICEINIT := $(BUILD)/.spiceinit
@@ -32,5 +33,5 @@ $(SPICEINIT): mk/common.mk
 	  "osdi '$(OSDI)/psp103.osdi'" \
 	  "osdi '$(OSDI)/psp103_nqs.osdi'" \
 	  "osdi '$(OSDI)/r3_cmc.osdi'" \
-	  > $@.tmp && mv $@.tmp $@
+	  > $@.$$$$.tmp && mv $@.$$$$.tmp $@
 	@echo "wrote $@"

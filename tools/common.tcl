@@ -60,11 +60,37 @@ proc spec::read_spec {path corners} {
         foreach v $vl {
             if {$v ni {schematic extracted}} { error "spec table: row $id: unknown view '$v'" }
         }
-        lappend rows [dict create id $id block $block parameter $parameter \
+        set vc {}
+        foreach v $vl { dict set vc $v $cl }
+        set row [dict create id $id block $block parameter $parameter \
             brief $brief op $op limit $limit unit $unit corners_req $cl \
-            views $vl reason $reason]
+            views $vl vc $vc reason $reason]
+        if {$block ne "rf"} { lappend rows $row; continue }
+        # a register-file row holds for every variant of the family
+        # (spec/variants.tsv); its schematic view at the variant's own
+        # schematic corners, the extracted view at every corner of the row
+        foreach var [spec::family] {
+            lassign $var name sch
+            set r $row
+            dict set r block $name
+            if {[dict exists $vc schematic]} {
+                # (ffh, a leakage-only corner, comes with the ff transient)
+                dict set r vc schematic [lmap c $cl {expr {$c in $sch || $c eq "-" || ($c eq "ffh" && "ff" in $sch) ? $c : [continue]}}]
+            }
+            lappend rows $r
+        }
     }
     return $rows
+}
+
+# the register-file family: list of {name schematic-corners} from spec/variants.tsv
+proc spec::family {} {
+    set path [file join $::cetaf_root spec variants.tsv]
+    set out {}
+    foreach r [lrange [spec::read_tsv $path] 1 end] {
+        lappend out [list [lindex $r 0] [split [lindex $r 5] ,]]
+    }
+    return $out
 }
 
 # All measurement files -> dict {block parameter view corner} -> list of values

@@ -1,67 +1,268 @@
-# run_checks.tcl -- the test gate. Runs every check listed in tests/checks/*.list
-# (lines: name<TAB>shell command, run from the repository root), logs each to
-# build/test/<name>.log, prints a per-step time summary and a last line
-# "N passed, N failed". Exit 1 if any check failed.
+# run_checks.tcl -- the test gate. Runs the checks of tests/checks/*.list (and
+# the lines that tests/checks/*.gen.tcl print), side by side on -jobs cores,
+# logs each to build/test/<name>.log, prints a failing check's log whole when
+# it ends (never interleaved), a per-step time summary, the list of unmet
+# figures (spec/unmet.tsv) and a last line "N passed, N failed".
+# Exit 1 if any check failed.
 #
-# tclsh tools/run_checks.tcl ?-lists "tests/checks/a.list ..."? ?-match GLOB?
+#   tclsh tools/run_checks.tcl ?-lists "a.list b.gen.tcl ..."? ?-match GLOB? ?-jobs N?
+#
+# A check line is
+#   name<TAB>command                      (no order needed)
+#   name<TAB>opts<TAB>command             opts: space-separated key=value:
+#       after=a,b   start only after checks a and b passed (they build what
+#                   this one reads, or write the same folder); a name may be
+#                   a glob (after=rf16x16-*); after=* waits for every other check
+#       est=S       expected run time in seconds on one core (scheduling only:
+#                   among the checks that may start, the longest chain first)
+# Commands run from the repository root under bash. A check whose 'after'
+# check failed is not run and counts as failed. -match selects checks by
+# name; the checks they need are run too.
 
 source [file join [file dirname [info script]] common.tcl]
 namespace eval checks {}
 
+proc checks::nproc {} {
+    if {[info exists ::env(CHECK_JOBS)] && [string is integer -strict $::env(CHECK_JOBS)]} { return $::env(CHECK_JOBS) }
+    if {[catch {exec nproc} n] || ![string is integer -strict $n]} { return 2 }
+    return $n
+}
+
+# -> list of dicts {name cmd after est file}
 proc checks::load {lists} {
-    set out {}
+    set out {}; set seen {}
     foreach l $lists {
-        foreach r [spec::read_tsv $l] {
+        if {[string match *.gen.tcl $l]} {
+            if {[catch {exec tclsh $l} txt]} { error "$l: list generator failed: $txt" }
+            set rows [lmap line [split $txt \n] {
+                if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+                split $line \t
+            }]
+        } else {
+            set rows [spec::read_tsv $l]
+        }
+        foreach r $rows {
             if {[llength $r] < 2} { error "$l: check line needs name<TAB>command: '$r'" }
-            lappend out [list [lindex $r 0] [join [lrange $r 1 end] \t]]
+            set name [lindex $r 0]
+            set after {}; set est 0; set cmd [join [lrange $r 1 end] \t]
+            if {[llength $r] >= 3 && [regexp {^(\s*(after|est)=\S*)+\s*$} [lindex $r 1]]} {
+                foreach kv [lindex $r 1] {
+                    lassign [split $kv =] k v
+                    switch -- $k {
+                        after { set after [split $v ,] }
+                        est   { if {![string is double -strict $v]} { error "$l: check $name: est '$v' is not a number" }; set est $v }
+                    }
+                }
+                set cmd [join [lrange $r 2 end] \t]
+            }
+            if {[dict exists $seen $name]} { error "$l: check '$name' already defined in [dict get $seen $name]" }
+            dict set seen $name $l
+            lappend out [dict create name $name cmd $cmd after $after est $est file $l]
         }
     }
-    return $out
+    # resolve 'after' globs to names
+    set names [lmap c $out {dict get $c name}]
+    set res {}
+    foreach c $out {
+        set deps {}
+        foreach a [dict get $c after] {
+            set m [lsearch -all -inline -glob $names $a]
+            set m [lsearch -all -inline -not -exact $m [dict get $c name]]
+            if {![llength $m]} { error "[dict get $c file]: check [dict get $c name]: after '$a' names no check" }
+            lappend deps {*}$m
+        }
+        dict set c deps [lsort -unique $deps]
+        lappend res $c
+    }
+    # after=* means: after every check that is not itself after=*
+    set star [lmap c $res {expr {"*" in [dict get $c after] ? [dict get $c name] : [continue]}}]
+    set res [lmap c $res {
+        if {[dict get $c name] in $star} { dict set c deps [lsearch -all -inline -not -regexp [dict get $c deps] "^([join $star |])\$"] }
+        set c
+    }]
+    return $res
+}
+
+# longest chain of est below (and including) each check, for the scheduling order
+proc checks::chain {C} {
+    set below {}
+    foreach c $C { dict set below [dict get $c name] {} }
+    foreach c $C { foreach d [dict get $c deps] { dict lappend below $d [dict get $c name] } }
+    set est {}
+    foreach c $C { dict set est [dict get $c name] [dict get $c est] }
+    set memo {}
+    proc ::checks::_ch {n} {
+        upvar 1 memo memo below below est est
+        if {[dict exists $memo $n]} { return [dict get $memo $n] }
+        set m 0
+        foreach s [dict get $below $n] { set m [expr {max($m, [checks::_ch $s])}] }
+        dict set memo $n [expr {$m + [dict get $est $n]}]
+        return [dict get $memo $n]
+    }
+    foreach c $C { checks::_ch [dict get $c name] }
+    return $memo
+}
+
+proc checks::readfile {path} {
+    if {![file exists $path]} { return "" }
+    set f [open $path]; set t [read $f]; close $f
+    return $t
+}
+
+# the committed list of unmet figures and checks, printed whole
+proc checks::unmet {root} {
+    set path [file join $root spec unmet.tsv]
+    if {![file exists $path]} { return "unmet list: spec/unmet.tsv is missing (it must exist, empty or not)" }
+    set rows [lrange [spec::read_tsv $path] 1 end]
+    set t "unmet figures and checks (spec/unmet.tsv): [llength $rows] row[expr {[llength $rows] == 1 ? "" : "s"}]"
+    foreach r $rows {
+        lassign $r id what measured needed reason since
+        append t "\n  $id  $what\n      measured: $measured\n      needed:   $needed\n      reason:   $reason\n      since:    $since"
+    }
+    return $t
 }
 
 proc checks::run {args} {
     set root $::cetaf_root
-    # every block's list in name order, then gate.list (the whole-table gate) last
-    set lists [lsort [glob -nocomplain [file join $root tests checks *.list]]]
-    set gate [file join $root tests checks gate.list]
-    if {$gate in $lists} { set lists [concat [lsearch -all -inline -not -exact $lists $gate] [list $gate]] }
-    set o [dict merge [dict create -lists $lists -match *] $args]
+    set lists [lsort [concat [glob -nocomplain [file join $root tests checks *.list]] \
+                             [glob -nocomplain [file join $root tests checks *.gen.tcl]]]]
+    set o [dict merge [dict create -lists $lists -match * -jobs [checks::nproc]] $args]
+    set jobs [dict get $o -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "option '-jobs' = '$jobs' not allowed (an integer >= 1)" }
+    set C [checks::load [dict get $o -lists]]
+    # selection, closed over 'after'
+    set byname {}
+    foreach c $C { dict set byname [dict get $c name] $c }
+    set want {}
+    foreach c $C { if {[string match [dict get $o -match] [dict get $c name]]} { lappend want [dict get $c name] } }
+    set todo $want
+    set sel {}
+    while {[llength $todo]} {
+        set todo [lassign $todo n]
+        if {[dict exists $sel $n]} continue
+        dict set sel $n 1
+        foreach d [dict get $byname $n deps] { if {$d in [dict keys $sel] || "*" in [dict get $byname $n after]} continue; lappend todo $d }
+    }
+    set C [lmap c $C {expr {[dict exists $sel [dict get $c name]] ? $c : [continue]}}]
+    set names [lmap c $C {dict get $c name}]
+    # drop dependencies outside the selection (after=* within it)
+    set C [lmap c $C { dict set c deps [lmap d [dict get $c deps] {expr {$d in $names ? $d : [continue]}}]; set c }]
+    set chain [checks::chain $C]
+
     set logdir [file join $root build test]
     file mkdir $logdir
-    set res {}
+    set rcdir [file join $logdir rc]
+    file delete -force $rcdir
+    file mkdir $rcdir
+    # every core busy: one ngspice thread per simulation (tools/sim.tcl)
+    if {![info exists ::env(SIM_THREADS)]} { set ::env(SIM_THREADS) [expr {max(1, [checks::nproc] / $jobs)}] }
+    puts "checks: [llength $C] to run, $jobs at a time (CHECK_JOBS or nproc), SIM_THREADS=$::env(SIM_THREADS)"
+    flush stdout
+    set state {}        ;# name -> pending|running|pass|FAIL|skip
+    foreach c $C { dict set state [dict get $c name] pending }
     set t00 [clock milliseconds]
-    foreach c [checks::load [dict get $o -lists]] {
-        lassign $c name cmd
-        if {![string match [dict get $o -match] $name]} continue
-        set log [file join $logdir $name.log]
-        puts "== $name: $cmd"
-        flush stdout
-        set t0 [clock milliseconds]
-        set rc [catch {exec bash -c "cd '$root' && ( $cmd ) >'$log' 2>&1"} err]
-        set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-        set st [expr {$rc ? "FAIL" : "pass"}]
-        if {$rc} {
-            puts "   FAIL after ${dt}s, last lines of $log:"
-            set f [open $log]; set lines [split [string trimright [read $f]] \n]; close $f
-            foreach l [lrange $lines end-14 end] { puts "   | $l" }
-        } else {
-            puts "   pass (${dt}s)"
+    set start {}; set dt {}; set why {}
+    set order {}
+    while 1 {
+        # finished?
+        foreach n [dict keys $state] {
+            if {[dict get $state $n] ne "running"} continue
+            set rcf [file join $rcdir $n]
+            if {![file exists $rcf]} continue
+            set rc [string trim [checks::readfile $rcf]]
+            set t [expr {([clock milliseconds] - [dict get $start $n]) / 1000.0}]
+            dict set dt $n $t
+            lappend order $n
+            set log [file join $logdir $n.log]
+            if {$rc eq "0"} {
+                dict set state $n pass
+                puts [format "== %-36s pass %8.1f s" $n $t]
+            } else {
+                dict set state $n FAIL
+                set txt [string trimright [checks::readfile $log]]
+                puts [format "== %-36s FAIL %8.1f s (exit %s); its log %s, whole:" $n $t $rc $log]
+                puts "-------- $n: [dict get $byname $n cmd]"
+                puts $txt
+                puts "-------- end of $n"
+            }
+            flush stdout
         }
-        lappend res [list $name $st $dt]
+        # skip checks whose dependencies failed
+        set changed 1
+        while {$changed} {
+            set changed 0
+            foreach c $C {
+                set n [dict get $c name]
+                if {[dict get $state $n] ne "pending"} continue
+                foreach d [dict get $c deps] {
+                    if {[dict get $state $d] in {FAIL skip}} {
+                        dict set state $n skip; dict set dt $n 0; lappend order $n
+                        dict set why $n $d
+                        puts [format "== %-36s FAIL (not run: %s failed)" $n $d]
+                        set changed 1
+                        break
+                    }
+                }
+            }
+        }
+        set running [llength [lsearch -all [dict values $state] running]]
+        set pending [llength [lsearch -all [dict values $state] pending]]
+        if {!$running && !$pending} break
+        # start what may start, longest chain first
+        set ready {}
+        foreach c $C {
+            set n [dict get $c name]
+            if {[dict get $state $n] ne "pending"} continue
+            set ok 1
+            foreach d [dict get $c deps] { if {[dict get $state $d] ne "pass"} { set ok 0; break } }
+            if {$ok} { lappend ready [list [dict get $chain $n] [lsearch $names $n] $n] }
+        }
+        set ready [lsort -command {apply {{a b} {
+            if {[lindex $a 0] != [lindex $b 0]} { return [expr {[lindex $a 0] < [lindex $b 0] ? 1 : -1}] }
+            return [expr {[lindex $a 1] - [lindex $b 1]}]
+        }}} $ready]
+        foreach r $ready {
+            if {$running >= $jobs} break
+            set n [lindex $r 2]
+            set cmd [dict get $byname $n cmd]
+            set log [file join $logdir $n.log]
+            set rcf [file join $rcdir $n]
+            set sh "cd '$root' && { ( $cmd ) >'$log' 2>&1 </dev/null; echo \$? >'$rcf.tmp'; mv '$rcf.tmp' '$rcf'; }"
+            exec bash -c $sh &
+            dict set state $n running
+            dict set start $n [clock milliseconds]
+            incr running
+        }
+        if {!$running} {
+            # nothing runs and nothing may start: a dependency cycle
+            foreach n [dict keys $state] { if {[dict get $state $n] eq "pending"} { dict set state $n skip; dict set dt $n 0; dict set why $n "dependency cycle"; lappend order $n } }
+            puts "checks: dependency cycle among the remaining checks"
+            continue
+        }
+        after 500
     }
     set np 0; set nf 0
-    puts "\nper-step time summary"
-    foreach r $res {
-        lassign $r name st dt
-        puts [format "  %-36s %-5s %8.1f s" $name $st $dt]
+    set wall [expr {([clock milliseconds] - $t00) / 1000.0}]
+    set cpu 0.0
+    puts "\nper-step time summary (in the order they ended; start = seconds after the gate started)"
+    foreach n $order {
+        set st [dict get $state $n]
+        set s0 [expr {[dict exists $start $n] ? ([dict get $start $n] - $t00) / 1000.0 : 0}]
+        set note [expr {$st eq "skip" ? "not run: [dict get $why $n]" : ""}]
+        puts [format "  %-36s %-5s %8.1f s  start %7.1f %s" $n [expr {$st eq "skip" ? "FAIL" : $st}] [dict get $dt $n] $s0 $note]
+        set cpu [expr {$cpu + [dict get $dt $n]}]
         if {$st eq "pass"} {incr np} else {incr nf}
     }
-    puts [format "  %-36s %-5s %8.1f s" total "" [expr {([clock milliseconds]-$t00)/1000.0}]]
+    puts [format "  %-36s %-5s %8.1f s wall, %.1f s summed over checks, %d jobs" total "" $wall $cpu $jobs]
     if {$np + $nf == 0} { puts "no checks ran: that is a failure"; incr nf }
+    puts ""
+    puts [checks::unmet $root]
+    puts ""
     puts "$np passed, $nf failed"
     return $nf
 }
 
 if {[info script] eq $::argv0} {
-    exit [expr {[checks::run {*}$::argv] > 0}]
+    if {[catch {checks::run {*}$::argv} nf]} { puts stderr "run_checks: $nf"; puts "0 passed, 1 failed"; exit 1 }
+    exit [expr {$nf > 0}]
 }

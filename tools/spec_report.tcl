@@ -31,7 +31,7 @@ proc spec::report {args} {
         dict with row {}
         if {[llength $blocks] && $block ni $blocks} continue
         foreach v $views {
-            foreach c $corners_req {
+            foreach c [dict get $vc $v] {
                 set key [list $block $parameter $v $c]
                 if {[dict exists $meas $key]} {
                     set val [spec::worst $op [dict get $meas $key]]

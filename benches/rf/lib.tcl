@@ -47,7 +47,7 @@ proc rfb::dut {view p dir} {
     set n [dict get $p name]
     if {$view eq "schematic"} {
         set path [file join $dir ${n}_sch.spice]
-        rf::netlist $path {*}[dict remove $p rows cols abits rbits cbits]
+        rf::netlist $path {*}[dict get $p given]
     } else {
         variable ext_override
         set path [file join [rfb::builddir $p] ext $n.spice]

@@ -31,6 +31,11 @@ namespace eval rw {
     # about T/2 + 0.5 ns: the extracted clock-to-out (2.2 ns at ss, 1.4 ns at
     # tt, 0.95 ns at ff) sets T. At ss T/2 = 2.5 ns, the clock-to-out limit.
     variable period [dict create tt 3.0e-9 ss 5.0e-9 ff 2.0e-9 ffh 2.5e-9 sf 5.0e-9 fs 5.0e-9]
+    # leakage-only corners: corner of the transient -> corners whose standby
+    # leakage is a DC operating point of the state that transient left.
+    # ffh (hot fast) is needed by spec row R3 only: it shares ff's models
+    # and supply, so the ff transient's end state serves it.
+    variable leak_extra [dict create ff ffh]
 }
 
 proc rw::patterns {p list} {
@@ -163,6 +168,16 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         set nb [expr {[dict get $p words] * $bits}]
         dict set r ileak_uA [expr {$ileak * 1e6}]
         dict set r leak_per_bit_pA [expr {$ileak / $nb * 1e12}]
+        # the same stored state at the leakage-only corners of this model set
+        # (ff -> ffh: same models and supply, 125 C): a DC operating point
+        # needs no transient of its own
+        variable leak_extra
+        set lx {}
+        foreach lc [expr {[dict exists $leak_extra $corner] ? [dict get $leak_extra $corner] : {}}] {
+            set il [rw::leakage $p $dut $cycles $lc $dir $tag]
+            dict set lx $lc [expr {$il / $nb * 1e12}]
+        }
+        dict set r leak_extra_pA $lx
     }
     return $r
 }
@@ -170,9 +185,12 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
 # DC standby current: the circuit's node voltages at the end of the pattern
 # (ngspice wrnodev) as .nodeset, inputs at their last values, clock low.
 proc rw::leakage {p dut cycles corner dir tag} {
+    # tag: the transient whose end state is held; corner: the DC corner
+    set stag $tag
+    if {![string match "*_$corner" $tag]} { set tag ${tag}_$corner }
     lassign $dut path sub pins
     set vdd [sim::vdd $corner]
-    set f [open [file join $dir state_$tag.ic]]; set ic [read $f]; close $f
+    set f [open [file join $dir state_$stag.ic]]; set ic [read $f]; close $f
     set ns [string map {".ic " ".nodeset "} $ic]
     # last values of the inputs
     set last [dict create clk 0 we 0 re 0]
@@ -291,6 +309,10 @@ proc rw::main {argv} {
         lappend recs [list $n pattern_bit_errors $view $c $bit_errors count $src]
         lappend recs [list $n clk_to_out $view $c [format %.4f $clk_to_out_ns] ns $src]
         lappend recs [list $n leakage_per_bit $view $c [format %.3f $leak_per_bit_pA] pA $src]
+        dict for {lc lv} $leak_extra_pA {
+            lappend recs [list $n leakage_per_bit $view $lc [format %.3f $lv] pA "$src (DC, state of the $c transient)"]
+            puts [format "%-3s %-10s leakage %.2f pA/bit (DC operating point of the %s state)" $lc $view $lv $c]
+        }
         if {$c eq "tt"} {
             lappend recs [list $n write_energy $view $c [format %.1f $e_write_fJ] fJ $src]
             lappend recs [list $n read_energy $view $c [format %.1f $e_read_fJ] fJ $src]

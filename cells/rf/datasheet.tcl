@@ -50,6 +50,15 @@ proc ds::main {argv} {
         foreach path [lsort [glob -nocomplain [file join $b readwrite_$v * results.tsv]]] {
             set R($v) [dict merge $R($v) [ds::results $path]]
         }
+        # leakage-only corners (ffh) come from the DC operating point of
+        # another corner's end state (benches/rf/readwrite.tcl leak_extra)
+        dict for {c d} $R($v) {
+            if {![dict exists $d leak_extra_pA]} continue
+            dict for {lc lv} [dict get $d leak_extra_pA] {
+                dict set R($v) $lc [dict create corner $lc leak_per_bit_pA $lv \
+                    note "" ileak_uA [expr {$lv * [dict get $p words] * [dict get $p bits] * 1e-6}]]
+            }
+        }
     }
     set L {}
     lappend L "# $n: [dict get $p words] x [dict get $p bits] 1W1R register file (IHP SG13G2, 1.2 V)"
@@ -66,7 +75,8 @@ proc ds::main {argv} {
     lappend L "  (the latch is transparent while the read bitline resolves): sample it no earlier than the clock-to-out."
     lappend L "  The output latch opens with \`CLK\` high and closes a few gate delays after \`CLK\` falls, so the high phase must"
     lappend L "  cover most of the clock-to-out: with a 50 % duty cycle the minimum period is about twice the clock-to-out"
-    lappend L "  (see Timing). The benches run at 3.0 ns (tt), 5.0 ns (ss), 2.0 ns (ff) and 2.5 ns (ffh)."
+    lappend L "  (see Timing). The benches run at 3.0 ns (tt), 5.0 ns (ss) and 2.0 ns (ff); ffh is a leakage corner only"
+    lappend L "  (DC operating point of the state the ff transient left)."
     lappend L "- Both ports may work in the same cycle on different words. A read and a write of the **same** word in the same"
     lappend L "  cycle return an undefined value (the written word itself is correct)."
     lappend L "- Circuit: input latches (closed while \`CLK\` is high, reopened only after the word lines are off), 2-bit"
@@ -128,7 +138,7 @@ proc ds::main {argv} {
     # ---- figures per corner and view ------------------------------------------------
     lappend L "## Figures per corner, before and after layout"
     lappend L "Pattern test, clock-to-out, energies and leakage: \`benches/rf/readwrite.tcl\` (one transient per corner and view;"
-    lappend L "the extracted view is the full 16x16 netlist extracted from the layout with parasitic capacitance). DOUT load"
+    lappend L "the extracted view is the full [dict get $p words]x[dict get $p bits] netlist extracted from the layout with parasitic capacitance). DOUT load"
     lappend L "10 fF, input edges 50 ps, step 20 ps, 40 ps maximum."
     lappend L ""
     lappend L "| figure | view | tt | ss | ff | ffh (1.32 V 125 C) |"
@@ -167,7 +177,7 @@ proc ds::main {argv} {
     foreach row $spec {
         if {[dict get $row block] ne $n} continue
         foreach v [dict get $row views] {
-            foreach c [dict get $row corners_req] {
+            foreach c [dict get $row vc $v] {
                 set key [list $n [dict get $row parameter] $v $c]
                 set val [expr {[dict exists $meas $key] ? [spec::worst [dict get $row op] [dict get $meas $key]] : ""}]
                 set cv [expr {$c eq "-" ? "" : [dict get $corners $c vdd]}]

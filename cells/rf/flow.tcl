@@ -19,7 +19,10 @@ namespace eval flow {
 
 proc flow::opts {argv} {
     if {[llength $argv] % 2} { error "options must be -name value pairs" }
-    set o [dict create -params {} -dir "" -bitcell [file join $::cetaf_root build bitcell layout]]
+    # -bitcell: folder of a drawn rf_bitcell.mag; "" = draw the variant's own
+    # cell (its 'cell' parameters: the read drive widens the read stack) in
+    # <dir>/bitcell, so that no variant depends on another's build
+    set o [dict create -params {} -dir "" -bitcell ""]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "unknown option '$k' (allowed: [join [dict keys $o] {, }])" }
         dict set o $k $v
@@ -43,7 +46,16 @@ proc flow::layout {o} {
     foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt plan.txt] { file delete $f }
     set ::env(RF_DIR) $dir
     set ::env(RF_PARAMS) [dict get $o -params]
-    set ::env(RF_BITCELL_DIR) [dict get $o -bitcell]
+    set bdir [dict get $o -bitcell]
+    if {$bdir eq ""} {
+        set bdir [file join $dir bitcell]
+        set cellp [dict get $o p cell]
+        if {[catch {exec tclsh [file join $::cetaf_root cells bitcell flow.tcl] layout -dir $bdir \
+                -rows 1 -cols 1 -params $cellp >& [file join $dir bitcell.log]} err]} {
+            error "bitcell layout for $n failed (see [file join $dir bitcell.log]): $err"
+        }
+    }
+    set ::env(RF_BITCELL_DIR) $bdir
     set ::env(PDK) ihp-sg13g2
     set rc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
     set log [file join $dir magic.log]

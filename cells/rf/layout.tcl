@@ -12,7 +12,8 @@
 #   [  T3..T1: read column rows (precharge/sense, output latch)   ]  DOUT pins (top)
 #   [ read WL drivers | 8T array rows x cols | write WL drivers   ]
 #   [  B1..B3: write column rows (bitline drivers, data latch)    ]
-#   [  K1..K3: predecoders, clocks, input latches                  ]  input pins (bottom)
+#   [  K1..Kn: predecoders, clocks, input latches (n = 4, more when  ]  input pins (bottom)
+#   [          the block is too narrow for them)                    ]
 #
 # Every row is a chain (chain.tcl) between Metal1 rails; the rows are
 # mirrored alternately so that neighbours share a rail (the word-line driver
@@ -45,11 +46,10 @@ proc rflay::plan {args} {
     set cellp [dict get $p cell]
     lassign [bitcell::pitch {*}$cellp] bw bh
     set bpins [bitcell::pins {*}$cellp]
-    if {abs($bh - [dict get $L Hs]) > 1e-6} {
-        error "layout: bitcell height $bh differs from the driver row height [dict get $L Hs]"
-    }
     set rows [dict get $p rows]; set cols [dict get $p cols]; set bits [dict get $p bits]
-    set Hs [dict get $L Hs]; set Hp [dict get $L Hp]; set Hk [dict get $L Hk]
+    # the word-line driver strips are as high as the cell (a wider read stack
+    # makes the cell taller)
+    set Hs $bh; set Hp [dict get $L Hp]; set Hk [dict get $L Hk]
     set Xarr [expr {$cols * $bw}]; set Yarr [expr {$rows * $bh}]
     set leaves [rf::leaves $p]
     set insts [rf::top_instances $p]
@@ -81,7 +81,9 @@ proc rflay::plan {args} {
     set drvL {}; set drvR {}
     for {set r 0} {$r < $rows} {incr r} {
         set in [dict get $I Xrwl$r]
-        set part [lindex [rflay::recipe wldrv $p $Hs] 0 1]
+        # fingers as in the 2.79 um strip of the default cell (a taller strip
+        # only gains room; wider fingers would need more Metal2 tracks)
+        set part [lindex [rflay::recipe wldrv $p [expr {min($Hs, [dict get $L Hs])}]] 0 1]
         lappend drvL [rflay::bind $part [dict get $in pins] [dict get $in nets] Xrwl$r]
         set in [dict get $I Xwwl0_$r]
         lappend drvR [rflay::mirror [rflay::bind $part [dict get $in pins] [dict get $in nets] Xwwl0_$r]]
@@ -103,7 +105,15 @@ proc rflay::plan {args} {
     # {x cols} in block x (columns already bound and mirrored)
     set prow {}
     # column slices
-    foreach {rname kind tag} {T1 colr main T2 olat a T3 olat b B1 colw c B2 colw a B3 colw b} {
+    # top rows, from the array up: the read column (one or two rows), the
+    # output latch (two rows); bottom rows: the write column (three rows)
+    set trows {}
+    foreach pt [rflay::recipe colr $p $Hp] { lappend trows colr [lindex $pt 0] }
+    lappend trows olat a olat b
+    set rowdefs {}; set ttop {}
+    foreach {kind tag} $trows { lappend ttop T[expr {[llength $ttop] + 1}]; lappend rowdefs [lindex $ttop end] $kind $tag }
+    lappend rowdefs B1 colw c B2 colw a B3 colw b
+    foreach {rname kind tag} $rowdefs {
         set items {}
         set n [expr {$kind eq "colr" ? $cols : $bits}]
         for {set c 0} {$c < $n} {incr c} {
@@ -126,26 +136,51 @@ proc rflay::plan {args} {
     set g1r [lsearch -all -inline -not -regexp $pre_read {^Xrpd0_}]
     set g0w [lsearch -all -inline -regexp $pre_write {^Xwpd\d+_0_}]
     set g1w [lsearch -all -inline -not -regexp $pre_write {^Xwpd\d+_0_}]
-    foreach {rname left right} [list K1 $g0r $g0w K2 [concat $ctl_read $g1r] $g1w K3 $ctl_clk $ctl_write K4 $lat_read $lat_write] {
-        set items {}
-        set x $Xl
-        foreach iname $left {
-            set in [dict get $I $iname]
-            set cl [rflay::bind [lindex [rflay::recipe_one $in $p $Hk] 1] [dict get $in pins] [dict get $in nets] $iname]
-            lappend items [list $x $cl]
-            set x [expr {$x + [rflay::width $cl] + 0.35}]
+    # groups of {read-side write-side} instances, one control row each when
+    # they fit; a narrow block (few columns) wraps a group over more rows
+    set krows {}
+    set groups [list [list $g0r $g0w] [list [concat $ctl_read $g1r] $g1w] \
+                     [list $ctl_clk $ctl_write] [list $lat_read $lat_write]]
+    set kcells {}
+    foreach in [concat {*}[concat {*}$groups]] {
+        set inst [dict get $I $in]
+        dict set kcells $in [rflay::bind [lindex [rflay::recipe_one $inst $p $Hk] 1] [dict get $inst pins] [dict get $inst nets] $in]
+    }
+    foreach g $groups {
+        lassign $g left right
+        while {[llength $left] || [llength $right]} {
+            # fill one row: read side from the left, write side from the right
+            set free [expr {$Xr - $Xl}]
+            set li {}; set ri {}
+            while {[llength $left] || [llength $right]} {
+                set takeleft [expr {[llength $left] && (![llength $right] || [llength $li] <= [llength $ri])}]
+                set in [expr {$takeleft ? [lindex $left 0] : [lindex $right end]}]
+                set w [expr {[rflay::width [dict get $kcells $in]] + 0.35}]
+                if {$w > $free + 1e-9} {
+                    if {![llength $li] && ![llength $ri]} { error "layout: control cell $in ([format %.1f $w] um) wider than the block" }
+                    break
+                }
+                set free [expr {$free - $w}]
+                if {$takeleft} { lappend li $in; set left [lrange $left 1 end] } else { set ri [linsert $ri 0 $in]; set right [lrange $right 0 end-1] }
+            }
+            set rname K[expr {[llength $krows] + 1}]
+            lappend krows $rname
+            set items {}
+            set x $Xl
+            foreach iname $li {
+                set cl [dict get $kcells $iname]
+                lappend items [list $x $cl]
+                set x [expr {$x + [rflay::width $cl] + 0.35}]
+            }
+            set x $Xr
+            foreach iname [lreverse $ri] {
+                set cl [dict get $kcells $iname]
+                set x [expr {$x - [rflay::width $cl]}]
+                lappend items [list $x $cl]
+                set x [expr {$x - 0.35}]
+            }
+            lappend prow [list $rname $Hk [lsort -real -index 0 $items]]
         }
-        set xe $x
-        set x $Xr
-        foreach iname [lreverse $right] {
-            set in [dict get $I $iname]
-            set cl [rflay::bind [lindex [rflay::recipe_one $in $p $Hk] 1] [dict get $in pins] [dict get $in nets] $iname]
-            set x [expr {$x - [rflay::width $cl]}]
-            lappend items [list $x $cl]
-            set x [expr {$x - 0.35}]
-        }
-        if {$x < $xe} { error "layout: control row $rname overflows ([format %.1f [expr {$xe - $x}]] um)" }
-        lappend prow [list $rname $Hk [lsort -real -index 0 $items]]
     }
 
     # ---- vertical stacking and mirroring -----------------------------------
@@ -154,7 +189,7 @@ proc rflay::plan {args} {
     set rowsy {}
     set y $Yarr
     set flip [expr {$topVSS ? 0 : 1}]
-    foreach rn {T1 T2 T3} {
+    foreach rn $ttop {
         dict set rowsy $rn [list $y $flip]
         set y [expr {$y + $Hp}]
         set flip [expr {1 - $flip}]
@@ -162,7 +197,7 @@ proc rflay::plan {args} {
     set Ytop $y
     set y 0.0
     set flip 1
-    foreach rn {B1 B2 B3 K1 K2 K3 K4} {
+    foreach rn [concat {B1 B2 B3} $krows] {
         set y [expr {$y - ([string match K* $rn] ? $Hk : $Hp)}]
         dict set rowsy $rn [list $y $flip]
         set flip [expr {1 - $flip}]
@@ -200,8 +235,34 @@ proc rflay::plan {args} {
             cols [concat [list [list gap $jog]] $cl [list [list gap [rfrow::snap [expr {$wdrv - $w + $busw + $strap}]]]]]]
     }
     # build geometry of every row (bars known, routing later)
+    # The driver strips' n-well is at half the row height; next to the array
+    # (the jog) it follows the cell's own n-well instead, so that the cell's
+    # n-diffusion near its edge keeps its distance to n-well (NW.d) whatever
+    # the cell height (the read drive makes the cell taller).
+    set nwb ""
+    foreach sh [dict get [bitcell::geom {*}$cellp] shapes] {
+        if {[lindex $sh 0] eq "nwell"} { set nwb [lindex $sh 2] }
+    }
+    if {$nwb eq ""} { error "layout: the bitcell has no n-well" }
     dict for {rn rd} $R {
         set g [rfrow::build [dict get $rd cols] [dict get $rd H]]
+        if {[regexp {^([LR])\d+$} $rn -> side]} {
+            set W [dict get $g width]; set H [dict get $rd H]
+            set sh {}
+            foreach x [dict get $g shapes] {
+                if {[lindex $x 0] ne "nwell"} { lappend sh $x; continue }
+                lassign $x - a ym c d
+                # split half way across the jog: the driver's end diffusion
+                # keeps its n-well enclosure, the cell its NW.d distance
+                set hj [expr {$jog / 2.0}]
+                if {$side eq "R"} {
+                    lappend sh [list nwell $hj $ym $W $H] [list nwell 0 $nwb $hj $H]
+                } else {
+                    lappend sh [list nwell 0 $ym [expr {$W - $hj}] $H] [list nwell [expr {$W - $hj}] $nwb $W $H]
+                }
+            }
+            dict set g shapes $sh
+        }
         dict set R $rn [dict merge $rd $g]
     }
 
@@ -449,7 +510,14 @@ proc rflay::plan {args} {
             }
             for {set x $xa} {$x <= $xb + 1e-9} {set x [expr {$x + [dict get $L tapstep]}]} {
                 if {$rn in {T1 B1} && $x > -1.0 && $x < $Xarr + 1.0} continue
-                dict set taps [list $net [rfrow::snap $x] [rfrow::snap $yc]] 1
+                # one tie per spot of a band: rows sharing the band may ask
+                # for ties a fraction of a micron apart (Act.b)
+                set xs [rfrow::snap $x]; set ys [rfrow::snap $yc]; set near 0
+                foreach t [dict keys $taps] {
+                    lassign $t tn tx ty
+                    if {$tn eq $net && abs($ty - $ys) < 1e-6 && abs($tx - $xs) < [dict get $L tapw] + 0.3} { set near 1; break }
+                }
+                if {!$near} { dict set taps [list $net $xs $ys] 1 }
             }
         }
     }
@@ -464,7 +532,7 @@ proc rflay::plan {args} {
     }
     # n-well beyond the outer rails when they are VDD
     set nwe [dict get $L nwext]
-    foreach {rn edge} {T3 top K4 bottom} {
+    foreach {rn edge} [list [lindex $ttop end] top [lindex $krows end] bottom] {
         set rd [dict get $R $rn]
         set f [dict get $rd flip]
         set vddTop [expr {!$f}]
@@ -503,12 +571,12 @@ proc rflay::plan {args} {
 # the parameter (widths are split into fingers of 0.30 um .. the row's limit)
 proc rflay::check_sizes {p} {
     variable L
-    set Hs [dict get $L Hs]; set Hp [dict get $L Hp]; set Hk [dict get $L Hk]
+    set Hs [lindex [bitcell::pitch {*}[dict get $p cell]] 1]; set Hp [dict get $L Hp]; set Hk [dict get $L Hk]
     # parameter -> {row heights} where it is used; "1" = a single finger is needed
     set use [dict create \
         logic_wn {Hs 1 Hp 1 Hk 1} logic_wp {Hs 0 Hp 1 Hk 1} wl_wn {Hs 0} wl_wp {Hs 0} \
-        wd_wn {Hp 0} wd_wp {Hp 0} pre_w {Hp 1} keep_w {Hp 1} weak_w {Hp 1} \
-        sense_wn {Hp 1} sense_wp {Hp 1} lat_wn {Hp 1} lat_wp {Hp 1} out_wn {Hp 0} out_wp {Hp 0} \
+        wd_wn {Hp 0} wd_wp {Hp 0} pre_w {Hp 0} keep_w {Hp 1} weak_w {Hp 1} \
+        sense_wn {Hp 0} sense_wp {Hp 0} lat_wn {Hp 1} lat_wp {Hp 1} out_wn {Hp 0} out_wp {Hp 0} \
         ck_wn {Hk 1 Hs 0} ck_wp {Hk 1 Hs 0} en_wn {Hk 0} en_wp {Hk 0} buf_wn {Hk 0} buf_wp {Hk 0} pd_wn {Hk 1} pd_wp {Hk 0}]
     dict for {k u} $use {
         set w [dict get $p $k]

@@ -20,10 +20,11 @@ namespace eval rf {}
 # sense inverter are at the column pitch's single-finger maximum.
 proc rf::defaults {} {
     return [dict create \
-        name      rf16x16 \
+        name      {}  \
         words     16  \
         bits      16  \
         mux       1   \
+        drive     1   \
         cell      {}  \
         l         0.13 \
         logic_wn  0.42  logic_wp  0.84 \
@@ -46,7 +47,7 @@ proc rf::defaults {} {
 
 proc rf::ranges {} {
     set r [dict create \
-        words {oneof 8 16 32 64} bits {oneof 4 8 16 32} mux {oneof 1 2 4} \
+        words {oneof 8 16 32 64} bits {oneof 4 8 16 32} mux {oneof 1 2 4} drive {oneof 1 2} \
         l {0.13 0.5} keep_l {0.13 4} weak_l {0.13 4} delay_stages {oneof 2 4 6 8 10} \
         fault {oneof none wbl_swap}]
     foreach k {logic_wn logic_wp wl_wn wl_wp wd_wn wd_wp pre_w keep_w weak_w sense_wn sense_wp \
@@ -56,10 +57,26 @@ proc rf::ranges {} {
     return $r
 }
 
+# The read-port drive (1 or 2) scales the read stack of the cell (rg_w, ra_w)
+# and the read-bitline periphery (precharge pre_w, keeper keep_w, sense
+# inverter sense_wn/wp): the widths given (or the defaults) are those of
+# drive 1. A 'cell' override of rg_w/ra_w is taken as given (not scaled).
+proc rf::drive_keys {} { return {pre_w keep_w sense_wn sense_wp} }
+
+# The default name of a variant: rf<words>x<bits>, then m<mux> when mux > 1
+# and d<drive> when drive > 1 (rf16x16, rf32x8m2, rf16x16d2).
+proc rf::default_name {words bits mux drive} {
+    return "rf${words}x${bits}[expr {$mux > 1 ? "m$mux" : ""}][expr {$drive > 1 ? "d$drive" : ""}]"
+}
+
 # Merged and checked parameters plus derived figures:
 #   rows = words/mux, cols = bits*mux, abits (word address), rbits (row), cbits (column)
+#   given = the arguments as given (pass them, not the result, to rf::params again)
 proc rf::params {args} {
     set p [param::check [param::merge [rf::defaults] $args] [rf::ranges]]
+    if {[dict get $p name] eq ""} {
+        dict set p name [rf::default_name [dict get $p words] [dict get $p bits] [dict get $p mux] [dict get $p drive]]
+    }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
         error "parameter 'name' = '[dict get $p name]' not allowed (a letter, then letters, digits, _)"
     }
@@ -68,10 +85,17 @@ proc rf::params {args} {
     if {$rows < 4} {
         error "parameter 'mux' = '$mux' too large for words = $words (allowed: words/mux >= 4)"
     }
+    # read drive: scale the read stack and the read-bitline periphery
+    set d [dict get $p drive]
+    foreach k [rf::drive_keys] { dict set p $k [expr {$d * [dict get $p $k]}] }
+    set bd [bitcell::defaults]
+    dict set p cell [dict merge [dict create rg_w [expr {$d * [dict get $bd rg_w]}] \
+        ra_w [expr {$d * [dict get $bd ra_w]}]] [dict get $p cell]]
     # the bitcell overrides are checked by the bitcell's own ranges
     if {[catch {bitcell::params {*}[dict get $p cell]} err]} {
         error "parameter 'cell': $err"
     }
+    dict set p given $args
     dict set p rows  $rows
     dict set p cols  [expr {[dict get $p bits] * $mux}]
     dict set p abits [rf::log2 $words]
@@ -86,12 +110,18 @@ proc rf::log2 {n} {
     return $k
 }
 
-# Address bits -> predecoder groups of 2 (last may be 1), LSB first:
-# list of {first_bit nbits}.
+# Address bits -> predecoder groups of 2, LSB first: list of {first_bit nbits}.
+# Group 0 is clocked (2 bits at most); a last group of one bit is merged into
+# the group before it when that is not group 0 (5 row bits: 2 + 3, so the
+# word-line driver stays a 2-input gate that fits the bitcell-high strip).
 proc rf::groups {nbits} {
     set g {}
     for {set b 0} {$b < $nbits} {incr b 2} {
         lappend g [list $b [expr {min(2, $nbits - $b)}]]
+    }
+    if {[llength $g] >= 3 && [lindex $g end 1] == 1} {
+        lassign [lindex $g end-1] b0 nb
+        set g [lreplace $g end-1 end [list $b0 [expr {$nb + 1}]]]
     }
     return $g
 }

@@ -196,10 +196,23 @@ proc rflay::recipe {kind p H} {
             return [list [list c $c] [list a $a] [list b $b]]
         }
         colr {
-            # precharge (gate PCH) and keeper (gate S) on RBL, sense inverter RBL -> S
-            set c [list [list sd x VDD] [list g "" PCH $l 0 $pre_w] [list sd x RBL] \
-                        [list g "" S $keep_l 0 $keep_w]]
-            return [list [list main [rflay::join $c [rflay::c_inv RBL S $sense_wn $sense_wp $l $H]]]]
+            # precharge (gate PCH, in fingers) and keeper (gate S) on RBL,
+            # sense inverter RBL -> S. The precharge fingers alternate
+            # VDD / RBL so that the keeper ends on VDD, next to the inverter.
+            lassign [rflay::fingers $pre_w [rflay::fmax $H]] nfp wfp
+            set node [expr {$nfp % 2 ? "VDD" : "RBL"}]
+            set c [list [list sd x $node]]
+            for {set k 0} {$k < $nfp} {incr k} {
+                set node [expr {$node eq "VDD" ? "RBL" : "VDD"}]
+                lappend c [list g "" PCH $l 0 $wfp] [list sd x $node]
+            }
+            lappend c [list g "" S $keep_l 0 $keep_w]
+            set inv [rflay::c_inv RBL S $sense_wn $sense_wp $l $H]
+            set one [rflay::join $c $inv]
+            # one row when it fits the column pitch, else two rows (read drive 2)
+            set bw [lindex [bitcell::pitch {*}$cell] 0]
+            if {[rflay::width $one] <= $bw + 1e-9} { return [list [list main $one]] }
+            return [list [list a [rflay::join $c [list [list sd x VDD]]]] [list b $inv]]
         }
         olat {
             if {$mux != 1} { error "layout: the output latch is drawn for mux 1 only" }

@@ -4,7 +4,10 @@
 # sizes (a planted fault), which must make this check fail.
 source [file join [file dirname [info script]] .. .. hand hand.tcl]
 set o [dict merge {-slice {} -bitcell {}} $argv]
-set out [file join $::cetaf_root build test hand.md]
+# a work folder of its own per what-if (checks run side by side)
+set tag [expr {[dict get $o -slice] eq "" && [dict get $o -bitcell] eq "" ? "check" : "check_[string range [format %08x [zlib crc32 $argv]] 0 7]"}]
+set ::hand::work [file join $::cetaf_root build hand $tag]
+set out [file join $::hand::work hand.md]
 hand::main -out $out -slice [dict get $o -slice] -bitcell [dict get $o -bitcell] > /dev/null
 set fig {}
 foreach r [spec::read_tsv [file join $::hand::work figures.tsv]] { dict set fig {*}$r }

@@ -1,0 +1,114 @@
+# mk/block-rf.mk -- the 1W1R register-file family (issues 5, 13). Every
+# variant of spec/variants.tsv is a block of the spec table (R rows) and a
+# make target of its own name (make rf16x16, make rf32x8, ...).
+#
+# The variant: RF_NAME=<listed name> (default rf16x16), or any variant by its
+# parameters: make rf RF="words=32 bits=8 mux=2 drive=2" (named error if bad).
+#   make rf               layout + kit DRC + Magic DRC + netgen LVS + extraction,
+#                         the pattern / clock-to-out / energy / leakage bench in
+#                         both views, datasheet (FORM=full: timing too)
+#   make rf-layout        Magic layout (the variant's own bitcell), GDS, LVS and C netlists
+#   make rf-drc           kit KLayout deck (--antenna --no_density) and Magic DRC: 0 errors
+#   make rf-lvs           netgen: unique match, no property errors, all pins
+#   make rf-publish       build/gds/<name>.gds, extracted netlist, area_per_bit row
+#   make rf-bench VIEW=schematic|extracted CORNER=tt|ss|ff
+#                         one readwrite transient (ff also gives the ffh leakage
+#                         from a DC operating point of the same state)
+#   make rf-sch / rf-ext  every corner of a view (RF_JOBS at a time)
+#   make rf-timing        minimum clock period, setup and hold (datasheet)
+#   make rf-datasheet     datasheets/<name>.md (FORM=full) or build/rf/<name>/datasheet/
+#   make rf-spec          the spec rows of the variant
+#   make rf-family        every listed variant (make rf for each)
+#   make rf-patterns      regenerate tests/cases/rf/<words>x<bits>/*.pat
+#   make rf-fault-read-stack   the read-stack planted fault (see spec/unmet.tsv)
+RF_NAMES   := $(shell $(TCLSH) cells/rf/variants.tcl names)
+BLOCKS     += $(RF_NAMES)
+RF_NAME    ?= rf16x16
+RF         ?=
+RF_SEL     := $(if $(RF),-rf "$(RF)",-name $(RF_NAME))
+RF_PARAMS   = $(shell $(TCLSH) cells/rf/variants.tcl params $(RF_SEL) || echo BAD)
+RF_N        = $(shell $(TCLSH) cells/rf/variants.tcl name $(RF_SEL) || echo BAD)
+RF_SCH      = $(shell $(TCLSH) cells/rf/variants.tcl schematic $(RF_SEL) || echo BAD)
+RF_FLOW     = $(TCLSH) cells/rf/flow.tcl
+RF_ENV     := PYTHON_EXE=$(PYTHON_EXE)
+RF_JOBS    ?= 2
+RF_EXT_CORNERS := tt ss ff
+VIEW       ?= schematic
+CORNER     ?= tt
+# a bad RF= stops here, before anything is written
+RF_CHECK    = @$(TCLSH) cells/rf/variants.tcl name $(RF_SEL) >/dev/null
+
+.PHONY: rf rf-layout rf-drc rf-lvs rf-signoff rf-publish rf-bench rf-sch rf-ext rf-timing \
+        rf-datasheet rf-png rf-spec rf-family rf-patterns rf-fault-read-stack rf-netlist $(RF_NAMES)
+
+$(RF_NAMES):
+	$(MAKE) rf RF_NAME=$@ RF=
+
+rf: rf-signoff rf-publish rf-sch rf-ext
+	$(if $(filter full,$(FORM)),$(MAKE) rf-timing RF_NAME=$(RF_NAME) RF='$(RF)')
+	$(MAKE) rf-datasheet RF_NAME=$(RF_NAME) RF='$(RF)'
+
+rf-family:
+	@set -e; for n in $(RF_NAMES); do $(MAKE) rf RF_NAME=$$n RF=; done
+
+rf-netlist: $(SPICEINIT)
+	$(RF_CHECK)
+	$(TCLSH) cells/rf/netlist.tcl $(BUILD)/rf/$(RF_N)/$(RF_N)_sch.spice $(RF_PARAMS)
+
+rf-layout: $(SPICEINIT)
+	$(RF_CHECK)
+	$(RF_FLOW) layout -params "$(RF_PARAMS)"
+
+rf-drc: rf-layout
+	$(RF_ENV) $(RF_FLOW) drc -params "$(RF_PARAMS)"
+
+rf-lvs: rf-layout
+	$(RF_FLOW) lvs -params "$(RF_PARAMS)"
+
+rf-signoff: rf-drc rf-lvs
+
+rf-publish: rf-lvs
+	$(RF_FLOW) publish -params "$(RF_PARAMS)"
+	$(RF_ENV) $(RF_FLOW) png -params "$(RF_PARAMS)"
+
+# one transient: the measurement file of one view and corner
+rf-bench: $(SPICEINIT)
+	$(RF_CHECK)
+	$(TCLSH) benches/rf/readwrite.tcl -params "$(RF_PARAMS)" -view $(VIEW) -corners $(CORNER) \
+	  -tag readwrite_$(VIEW)/$(CORNER) -out $(MEAS)/$(RF_N).readwrite.$(VIEW).$(CORNER).tsv
+
+rf-sch: $(SPICEINIT)
+	$(RF_CHECK)
+	rm -f $(MEAS)/$(RF_N).readwrite.schematic*.tsv
+	printf '%s\n' $(RF_SCH) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=schematic CORNER={}
+
+rf-ext: rf-publish
+	rm -f $(MEAS)/$(RF_N).readwrite.extracted*.tsv
+	printf '%s\n' $(RF_EXT_CORNERS) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER={}
+
+# one process per view and corner, RF_JOBS at a time
+rf-timing: $(SPICEINIT)
+	printf '%s\n' schematic,tt schematic,ss schematic,ff extracted,tt extracted,ss extracted,ff | \
+	  xargs -P $(RF_JOBS) -I{} sh -c 'v=$${1%,*}; c=$${1#*,}; $(TCLSH) benches/rf/timing.tcl -params "$(RF_PARAMS)" -view $$v -corners $$c' - {}
+
+# the committed datasheet comes from the full form; a short-form run (CI)
+# writes it under build/ instead of overwriting it
+rf-datasheet:
+	$(RF_CHECK)
+	$(TCLSH) cells/rf/datasheet.tcl -params "$(RF_PARAMS)" \
+	  -out $(if $(filter full,$(FORM)),datasheets/$(RF_N).md,$(BUILD)/rf/$(RF_N)/datasheet/$(RF_N).md)
+
+rf-png:
+	$(RF_ENV) $(RF_FLOW) png -params "$(RF_PARAMS)"
+
+rf-spec:
+	$(MAKE) spec SPEC_BLOCKS=$(RF_N)
+
+rf-patterns:
+	@set -e; for n in $(RF_NAMES); do \
+	  p="$$($(TCLSH) cells/rf/variants.tcl params -name $$n)"; \
+	  w=$$(echo $$p | awk '{print $$2}'); b=$$(echo $$p | awk '{print $$4}'); \
+	  $(TCLSH) tests/cases/rf/gen_patterns.tcl -words $$w -bits $$b; done
+
+rf-fault-read-stack: $(SPICEINIT)
+	$(TCLSH) benches/rf/fault_read_stack.tcl

@@ -1,0 +1,35 @@
+# checker: 32x8 register-file pattern, written by tests/cases/rf/gen_patterns.tcl
+# we waddr din re raddr expect
+1 0 55 0 - -
+1 1 AA 1 0 55
+1 2 55 1 1 AA
+1 3 AA 1 2 55
+1 4 55 1 3 AA
+1 5 AA 1 4 55
+1 6 55 1 5 AA
+1 7 AA 1 6 55
+1 8 55 1 7 AA
+1 9 AA 1 8 55
+1 10 55 1 9 AA
+1 11 AA 1 10 55
+1 12 55 1 11 AA
+1 13 AA 1 12 55
+1 14 55 1 13 AA
+1 15 AA 1 14 55
+1 16 55 1 15 AA
+1 17 AA 1 16 55
+1 18 55 1 17 AA
+1 19 AA 1 18 55
+1 20 55 1 19 AA
+1 21 AA 1 20 55
+1 22 55 1 21 AA
+1 23 AA 1 22 55
+1 24 55 1 23 AA
+1 25 AA 1 24 55
+1 26 55 1 25 AA
+1 27 AA 1 26 55
+1 28 55 1 27 AA
+1 29 AA 1 28 55
+1 30 55 1 29 AA
+1 31 AA 1 30 55
+0 - - 1 31 AA

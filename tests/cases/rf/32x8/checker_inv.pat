@@ -1,0 +1,35 @@
+# checker_inv: 32x8 register-file pattern, written by tests/cases/rf/gen_patterns.tcl
+# we waddr din re raddr expect
+1 0 AA 0 - -
+1 1 55 1 0 AA
+1 2 AA 1 1 55
+1 3 55 1 2 AA
+1 4 AA 1 3 55
+1 5 55 1 4 AA
+1 6 AA 1 5 55
+1 7 55 1 6 AA
+1 8 AA 1 7 55
+1 9 55 1 8 AA
+1 10 AA 1 9 55
+1 11 55 1 10 AA
+1 12 AA 1 11 55
+1 13 55 1 12 AA
+1 14 AA 1 13 55
+1 15 55 1 14 AA
+1 16 AA 1 15 55
+1 17 55 1 16 AA
+1 18 AA 1 17 55
+1 19 55 1 18 AA
+1 20 AA 1 19 55
+1 21 55 1 20 AA
+1 22 AA 1 21 55
+1 23 55 1 22 AA
+1 24 AA 1 23 55
+1 25 55 1 24 AA
+1 26 AA 1 25 55
+1 27 55 1 26 AA
+1 28 AA 1 27 55
+1 29 55 1 28 AA
+1 30 AA 1 29 55
+1 31 55 1 30 AA
+0 - - 1 31 55

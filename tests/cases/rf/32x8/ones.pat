@@ -1,0 +1,35 @@
+# ones: 32x8 register-file pattern, written by tests/cases/rf/gen_patterns.tcl
+# we waddr din re raddr expect
+1 0 FF 0 - -
+1 1 FF 1 0 FF
+1 2 FF 1 1 FF
+1 3 FF 1 2 FF
+1 4 FF 1 3 FF
+1 5 FF 1 4 FF
+1 6 FF 1 5 FF
+1 7 FF 1 6 FF
+1 8 FF 1 7 FF
+1 9 FF 1 8 FF
+1 10 FF 1 9 FF
+1 11 FF 1 10 FF
+1 12 FF 1 11 FF
+1 13 FF 1 12 FF
+1 14 FF 1 13 FF
+1 15 FF 1 14 FF
+1 16 FF 1 15 FF
+1 17 FF 1 16 FF
+1 18 FF 1 17 FF
+1 19 FF 1 18 FF
+1 20 FF 1 19 FF
+1 21 FF 1 20 FF
+1 22 FF 1 21 FF
+1 23 FF 1 22 FF
+1 24 FF 1 23 FF
+1 25 FF 1 24 FF
+1 26 FF 1 25 FF
+1 27 FF 1 26 FF
+1 28 FF 1 27 FF
+1 29 FF 1 28 FF
+1 30 FF 1 29 FF
+1 31 FF 1 30 FF
+0 - - 1 31 FF

@@ -1,0 +1,21 @@
+# tests/checks/rf.gen.tcl -- the gate's checks of every register-file variant
+# of spec/variants.tsv (issue 13), printed as check lines (tools/run_checks.tcl):
+#   <name>-layout      layout, kit DRC + Magic DRC, LVS, extraction (make rf-signoff rf-publish)
+#   <name>-sch-<c>     the pattern bench on the schematic, one corner per check
+#   <name>-ext-<c>     the same on the extracted block, tt ss ff (ff gives ffh leakage too)
+#   <name>             datasheet (short form, under build/) and every spec row of the variant
+# est: seconds on one core, measured on the 2-core CI kind (scheduling only).
+source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
+set est [dict create layout 150 sch-tt 60 sch-ss 90 sch-ff 50 ext-tt 300 ext-ss 500 ext-ff 200]
+foreach v [variants::all] {
+    set n [dict get $v name]
+    set mk "make -s RF_NAME=$n"
+    puts "$n-layout\test=[dict get $est layout]\t$mk rf-signoff rf-publish"
+    foreach c [dict get $v schematic] {
+        puts "$n-sch-$c\test=[dict get $est sch-$c]\t$mk rf-bench VIEW=schematic CORNER=$c"
+    }
+    foreach c {tt ss ff} {
+        puts "$n-ext-$c\tafter=$n-layout est=[dict get $est ext-$c]\t$mk rf-bench VIEW=extracted CORNER=$c"
+    }
+    puts "$n\tafter=$n-*\t$mk rf-datasheet rf-spec"
+}

@@ -1,0 +1,2 @@
+# a report
+Reference: `/work/shared/refs/x.txt`
