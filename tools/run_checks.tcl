@@ -103,6 +103,17 @@ proc checks::chain {C} {
     return $memo
 }
 
+# CPU seconds from the output of bash's 'times' (second line: children's user and system)
+proc checks::cpu {path} {
+    set t [checks::readfile $path]
+    set l [lindex [split [string trim $t] \n] 1]
+    set s 0.0
+    foreach f $l {
+        if {[regexp {^(\d+)m([\d.]+)s$} $f -> m sec]} { set s [expr {$s + 60 * $m + $sec}] }
+    }
+    return $s
+}
+
 proc checks::readfile {path} {
     if {![file exists $path]} { return "" }
     set f [open $path]; set t [read $f]; close $f
@@ -161,7 +172,7 @@ proc checks::run {args} {
     set state {}        ;# name -> pending|running|pass|FAIL|skip
     foreach c $C { dict set state [dict get $c name] pending }
     set t00 [clock milliseconds]
-    set start {}; set dt {}; set why {}
+    set start {}; set dt {}; set why {}; set cpus {}
     set order {}
     while 1 {
         # finished?
@@ -172,6 +183,7 @@ proc checks::run {args} {
             set rc [string trim [checks::readfile $rcf]]
             set t [expr {([clock milliseconds] - [dict get $start $n]) / 1000.0}]
             dict set dt $n $t
+            dict set cpus $n [checks::cpu [file join $rcdir $n.cpu]]
             lappend order $n
             set log [file join $logdir $n.log]
             if {$rc eq "0"} {
@@ -227,7 +239,9 @@ proc checks::run {args} {
             set cmd [dict get $byname $n cmd]
             set log [file join $logdir $n.log]
             set rcf [file join $rcdir $n]
-            set sh "cd '$root' && { ( $cmd ) >'$log' 2>&1 </dev/null; echo \$? >'$rcf.tmp'; mv '$rcf.tmp' '$rcf'; }"
+            # the check's CPU time (user + system of everything it ran) from
+            # bash's 'times' after the command: the second line is the children's
+            set sh "cd '$root' && { ( $cmd ) >'$log' 2>&1 </dev/null; r=\$?; times >'$rcf.cpu'; echo \$r >'$rcf.tmp'; mv '$rcf.tmp' '$rcf'; }"
             exec bash -c $sh &
             dict set state $n running
             dict set start $n [clock milliseconds]
@@ -243,17 +257,19 @@ proc checks::run {args} {
     }
     set np 0; set nf 0
     set wall [expr {([clock milliseconds] - $t00) / 1000.0}]
-    set cpu 0.0
-    puts "\nper-step time summary (in the order they ended; start = seconds after the gate started)"
+    set cpu 0.0; set sum 0.0
+    puts "\nper-step time summary (in the order they ended; wall and CPU seconds, start = seconds after the gate started)"
     foreach n $order {
         set st [dict get $state $n]
         set s0 [expr {[dict exists $start $n] ? ([dict get $start $n] - $t00) / 1000.0 : 0}]
         set note [expr {$st eq "skip" ? "not run: [dict get $why $n]" : ""}]
-        puts [format "  %-36s %-5s %8.1f s  start %7.1f %s" $n [expr {$st eq "skip" ? "FAIL" : $st}] [dict get $dt $n] $s0 $note]
-        set cpu [expr {$cpu + [dict get $dt $n]}]
+        set c [expr {[dict exists $cpus $n] ? [dict get $cpus $n] : 0}]
+        puts [format "  %-36s %-5s %8.1f s wall %8.1f s CPU  start %7.1f %s" $n [expr {$st eq "skip" ? "FAIL" : $st}] [dict get $dt $n] $c $s0 $note]
+        set sum [expr {$sum + [dict get $dt $n]}]
+        set cpu [expr {$cpu + $c}]
         if {$st eq "pass"} {incr np} else {incr nf}
     }
-    puts [format "  %-36s %-5s %8.1f s wall, %.1f s summed over checks, %d jobs" total "" $wall $cpu $jobs]
+    puts [format "  %-36s %-5s %8.1f s wall, %.1f s summed over checks, %.1f s CPU, %d jobs" total "" $wall $sum $cpu $jobs]
     if {$np + $nf == 0} { puts "no checks ran: that is a failure"; incr nf }
     puts ""
     puts [checks::unmet $root]

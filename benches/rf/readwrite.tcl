@@ -283,11 +283,17 @@ proc rw::integ {tl vl ia ib} {
 proc rw::main {argv} {
     variable period
     set form [rfb::form]
-    set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march" : "short"}]
+    # the TAF pattern (tests/cases/rf/<org>/taf.pat, taf/loader.tcl) is written
+    # and read back bit for bit beside the usual patterns: at every corner in
+    # the full form, at tt in the short form (one transient per corner)
+    set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
         -patterns $pats -period {} -cl 10e-15 -tmax 40e-12 -out default -tag "" -ext ""]]
     set rfb::ext_override [dict get $o -ext]
     dict set o -period [dict merge $period [dict get $o -period]]
+    if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt"} {
+        dict set o -patterns "short taf"
+    }
     set p [rf::params {*}[dict get $o -params]]
     set view [dict get $o -view]
     set tag [dict get $o -tag]

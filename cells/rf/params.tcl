@@ -72,8 +72,25 @@ proc rf::default_name {words bits mux drive} {
 # Merged and checked parameters plus derived figures:
 #   rows = words/mux, cols = bits*mux, abits (word address), rbits (row), cbits (column)
 #   given = the arguments as given (pass them, not the result, to rf::params again)
+# spec/drive.tsv: the default drive of an organisation, chosen by measurement
+# (benches/rf/drive.tcl). -> {drive clk_ss_d1 clk_ss_d2} or "" when not listed.
+proc rf::drive_row {words bits mux} {
+    set path [file join $::cetaf_root spec drive.tsv]
+    if {![file exists $path]} { return "" }
+    foreach r [lrange [spec::read_tsv $path] 1 end] {
+        lassign $r w b m d d1 d2
+        if {$w == $words && $b == $bits && $m == $mux} { return [list $d $d1 $d2] }
+    }
+    return ""
+}
+
 proc rf::params {args} {
     set p [param::check [param::merge [rf::defaults] $args] [rf::ranges]]
+    # no drive given: the organisation's default drive from spec/drive.tsv
+    if {![dict exists $args drive]} {
+        set row [rf::drive_row [dict get $p words] [dict get $p bits] [dict get $p mux]]
+        if {$row ne ""} { dict set p drive [lindex $row 0] }
+    }
     if {[dict get $p name] eq ""} {
         dict set p name [rf::default_name [dict get $p words] [dict get $p bits] [dict get $p mux] [dict get $p drive]]
     }

@@ -18,8 +18,8 @@ It emits:
 ## Set-up: two commands
 
 ```
-make          # main job: generate and sign off the Release 1 blocks, print the spec table
-make test     # the tests (CI gate, short forms); last line "N passed, N failed"
+make          # main job: generate and sign off every block and register-file variant, print the spec table
+make test     # the tests (CI gate, short forms, side by side); ends with the unmet list and "N passed, N failed"
 ```
 
 `PDK_ROOT` must point at the kit folder holding `ihp-sg13g2` (default `/opt/pdk`).
@@ -28,10 +28,29 @@ The Makefile forces `PDK=ihp-sg13g2` itself and generates everything the run nee
 
 Other targets: `make hand` (hand analysis, `reports/hand.md`), `make spec`
 (`build/spec/report.tsv`: measured value, our limit and the brief's figure per row,
-corner and view; a missing figure is FAIL; exits non-zero on any FAIL),
-`make full` (long forms: full Monte Carlo, full sweeps, for the datasheets),
-`make check-tools`, and one target per block (`make slice`, `make bitcell`,
-`make rf16x16`, `make taf`).
+corner, view and block; a missing figure is FAIL; exits non-zero on any FAIL),
+`make full` (long forms: full Monte Carlo, full sweeps, every pattern, for the datasheets),
+`make check-tools`, `make release VERSION=..` (tags a release; refused while
+`spec/unmet.tsv` holds a row), and one target per block (`make slice`, `make bitcell`,
+`make rf16x16`, `make rf8x32`, `make rf32x8`, `make taf`).
+
+### The register-file family
+
+`spec/variants.tsv` lists the variants that `make`, `make spec` and the gate build and
+sign off (name, words, bits, mux, read drive, the corners of the schematic view).
+Any other variant is built by its parameters:
+
+```
+make rf RF="words=32 bits=8 mux=1 drive=2"     # layout, DRC, LVS, extraction, benches, datasheet
+make rf-signoff rf-publish RF="..."            # layout and sign-off only
+make rf-bench RF_NAME=rf16x16 VIEW=extracted CORNER=ss   # one transient
+```
+
+A bad parameter or combination stops with a named error and the allowed values before
+anything is written. The name is derived: `rf<words>x<bits>`, then `m<mux>` when the
+column mux is above 1 and `d<drive>` when the read drive is above 1. The read drive
+scales the cell's read stack (`rg_w`, `ra_w`) and the read-bitline periphery (precharge,
+keeper, sense inverter); a drive-2 cell is taller (2.97 um against 2.79 um).
 
 ## Tools
 
