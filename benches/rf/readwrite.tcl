@@ -285,13 +285,13 @@ proc rw::main {argv} {
     set form [rfb::form]
     # the TAF pattern (tests/cases/rf/<org>/taf.pat, taf/loader.tcl) is written
     # and read back bit for bit beside the usual patterns: at every corner in
-    # the full form, at tt in the short form (one transient per corner)
+    # the full form, on the extracted view at tt in the short form
     set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
         -patterns $pats -period {} -cl 10e-15 -tmax 40e-12 -out default -tag "" -ext ""]]
     set rfb::ext_override [dict get $o -ext]
     dict set o -period [dict merge $period [dict get $o -period]]
-    if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt"} {
+    if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt" && [dict get $o -view] eq "extracted"} {
         dict set o -patterns "short taf"
     }
     set p [rf::params {*}[dict get $o -params]]

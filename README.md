@@ -95,15 +95,35 @@ write short-form datasheets under `build/` and leave the committed ones alone.
 
 ## The test gate (`make test`, CI)
 
-`tools/run_checks.tcl` runs every line of `tests/checks/*.list` (block lists in name
-order, `gate.list` last: the whole specification table, every row, the brief's figure
-beside ours), logs each to `build/test/<name>.log`, prints a per-step time summary and
-ends with `N passed, N failed`. Everything is regenerated in the run: layouts,
+`tools/run_checks.tcl` runs the checks of `tests/checks/*.list` and of the list generators
+`tests/checks/*.gen.tcl` (`rf.gen.tcl`: the checks of every register-file variant of
+`spec/variants.tsv`) **side by side** on `nproc` cores (`CHECK_JOBS` overrides). A check line
+is `name<TAB>command`, or `name<TAB>after=a,b est=S<TAB>command`: `after` states the order a
+check needs (a fault copy or a bench after the block it reads; globs allowed; `after=*` for
+the whole-table gate `spec-all`, which runs last), `est` the expected seconds for scheduling
+(longest chain first). Each check logs to `build/test/<name>.log`; the log of a failing check
+is printed whole when it ends, never interleaved; a check whose `after` check failed is not
+run and counts as failed. The run ends with a per-step table (wall and CPU seconds, start
+time), the list of unmet figures (`spec/unmet.tsv`, printed whole) and `N passed, N failed`.
+With every core busy, ngspice runs one device-evaluation thread per simulation
+(`SIM_THREADS`, `tools/sim.tcl`; measured on the extracted 16x16, tt, 21 ns: 2 threads 86 s
+wall / 132 s CPU, 1 thread 115 s / 115 s). Everything is regenerated in the run: layouts,
 extracted netlists, measurements. `make faults` runs the planted faults alone.
 
-Run time of `.ci/run` on a clean clone limited to 2 cores (`taskset -c 0,1 .ci/run`, 2026-12-16):
-35 to 44 min wall over two runs (2094 s and 2657 s in the 40 checks; the 16x16 register file alone 1363 s and 1712 s), inside the 60 min budget.
-The per-step summary at the end of the run gives the split.
+What the long steps buy (per register-file variant, one check each, so they run side by side):
+`<name>-layout` (layout with the variant's own cell, kit DRC deck, Magic DRC, netgen LVS,
+C extraction), `<name>-sch-<corner>` and `<name>-ext-<corner>` (one transient each: the
+whole-array pattern test bit for bit, clock-to-out, write/read energy, and the standby
+leakage as a DC operating point of the state the pattern left; the ff run also gives the
+ffh leakage of row R3 from that same state, so no ffh transient is run), then `<name>`
+(datasheet, spec rows). The slice: layout and sign-off once, then each of its five benches
+per view as its own check (`slice-sch-*`, `slice-ext-*`).
+
+### The list of unmet figures, and releases
+`spec/unmet.tsv` holds one row per figure or required check that is not met or not in the
+gate (id, what, measured, needed, reason, since). CI prints it at the end of every run.
+`make release VERSION=r2` tags `cetaf-r2` only when the list is empty (and the tree is
+clean); otherwise it names the rows and fails (checks `release-refuses`, `release-empty-list`).
 
 ### Planted faults
 Each is applied by the generator (a parameter or override) to a copy under `build/`;
