@@ -87,7 +87,7 @@ for any revision. It was confirmed at the first milestone from the hand analysis
 |---|---|---|---|
 | DAC slice | `make slice` | kit KLayout deck + Magic DRC 0, netgen LVS, own guard-ring/dummy check | `datasheets/slice.md`, `reports/slice.md` |
 | 8T bitcell | `make bitcell` | cell and 4x4: kit deck 0, netgen LVS | `reports/bitcell.md` |
-| 16x16 register file | `make rf16x16` | whole block: kit deck 0, Magic DRC 0, netgen LVS (pins, sizes) | `datasheets/rf16x16.md`, `reports/rf16x16.md` |
+| register-file family (`spec/variants.tsv`: rf16x16, rf8x32, rf32x8d2) | `make rf16x16` ... or `make rf RF="..."` | whole block: kit deck 0, Magic DRC 0, netgen LVS (pins, sizes) | `datasheets/<name>.md`, `reports/rf16x16.md`, `reports/rf_drive.md` |
 | TAF digital side | `make taf` | Verilator `d_cosim` smoke runs, Icarus RTL tests | `reports/taf.md` |
 
 The committed datasheets come from `make full` (long forms); `make` and `make test`
