@@ -4,6 +4,8 @@
 #       shapes   {layer x0 y0 x1 y1} painted in the top cell (periphery, routing)
 #       cells    {x y mirror_x mirror_y} bitcell instances (rf_bitcell)
 #       labels   {text layer x0 y0 x1 y1} top-level pins, in rf::pins order
+#                (VDD and VSS once per supply stripe)
+#       pinshapes {net layer x0 y0 x1 y1} all Metal4 of every pin (for the LEF)
 #       netlabels  the same for internal nets (names only, not ports)
 #       bbox     {x0 y0 x1 y1}
 #
@@ -20,7 +22,9 @@
 # between rows, and from the rows to the array bitlines and the pins, on
 # vertical Metal3 lines; the predecoded lines and the read clocks run up the
 # driver strips on Metal3 buses. VDD and VSS: Metal3 straps at both block
-# edges, tied to every rail.
+# edges, tied to every rail, under Metal4 stripes (the power pins). Signal
+# pins: Metal4 stubs on the ORFS track grid over the ends of their Metal3
+# lines (rflay::pins_m4).
 source [file join [file dirname [file normalize [info script]]] recipes.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] .. bitcell layout.tcl]
@@ -426,6 +430,9 @@ proc rflay::plan {args} {
             lappend S [list via2 [expr {$sx + 0.1}] [expr {$yc - 0.1}] [expr {$sx + 0.3}] [expr {$yc + 0.1}]]
         }
     }
+    # the macro's power pins: a Metal4 stripe over each strap (rflay::supply_m4)
+    lassign [rflay::supply_m4 $straps $Ybot $Ytop $S] m4S m4P
+    set S [concat $S $m4S]
     # rail ties (substrate ties on VSS, n-well ties on VDD) centred on the band,
     # not next to the array (the bitcells carry their own ties)
     set tw [expr {[dict get $L tapw] / 2.0}]
@@ -481,22 +488,29 @@ proc rflay::plan {args} {
     }
 
     # ---- pins -------------------------------------------------------------------
+    # Metal4 pins on the ORFS track grid (rflay::pins_m4): signal pins at the
+    # top (DOUT) and bottom (inputs) edges, supply pins on the Metal4 stripes
+    set pinlines {}
+    foreach pn $pinset {
+        if {$pn in {VDD VSS}} continue
+        if {![dict exists $V $pn] || ![dict exists $V $pn pin]} { error "layout: pin $pn has no Metal3 line to the edge" }
+        lassign [dict get $V $pn pin] x ey
+        lappend pinlines [list $pn $x $ey [expr {$ey > 0 ? "top" : "bottom"}]]
+    }
+    lassign [rflay::pins_m4 $pinlines $S $m4P $X0 $X1 [expr {$Ybot - $nwe}] [expr {$Ytop + $nwe}]] LBs pS pinshapes
+    set S [concat $S $pS]
     set LB {}
     foreach pn $pinset {
         if {$pn in {VDD VSS}} {
-            set sx [expr {$pn eq "VSS" ? $X0 + 0.2 : $X0 + 0.9}]
-            lappend LB [list $pn metal3 $sx [expr {$Ybot + 1.0}] [expr {$sx + 0.4}] [expr {$Ybot + 2.0}]]
-            continue
+            foreach r [lsearch -all -inline -exact -index 0 $m4P $pn] { lappend LB [list $pn metal4 {*}[lrange $r 1 4]] }
+        } else {
+            lappend LB [lindex $LBs [lsearch -exact -index 0 $LBs $pn]]
         }
-        if {![dict exists $V $pn] || ![dict exists $V $pn pin]} { error "layout: pin $pn has no Metal3 line to the edge" }
-        lassign [dict get $V $pn pin] x ey
-        set y0 [expr {$ey > 0 ? $ey - 0.6 : $ey}]
-        lappend LB [list $pn metal3 [expr {$x - $hw}] $y0 [expr {$x + $hw}] [expr {$y0 + 0.6}]]
     }
     set nweB [expr {[lsearch -index 0 $S nwell] >= 0 ? $nwe : 0}]
     return [dict create shapes $S cells $C labels $LB netlabels $NL \
         bbox [list $X0 [expr {$Ybot - $nwe}] $X1 [expr {$Ytop + $nwe}]] params $p \
-        rows $R verticals $V]
+        rows $R verticals $V pinshapes [concat $pinshapes [lmap r $m4P {linsert $r 1 metal4}]]]
 }
 
 # every device size must be drawable in the row it goes into: the error names
@@ -532,4 +546,127 @@ proc rflay::recipe_one {in p H} {
     set cl {}
     foreach pt $parts { set cl [rflay::join $cl [lindex $pt 1]] }
     return [list main $cl]
+}
+
+# ---------------------------------------------------------------------------
+# Macro pins (issue 14). The ORFS ihp-sg13g2 platform cuts its routing tracks
+# from the die origin (platforms/ihp-sg13g2/make_tracks.tcl, not the tech LEF
+# PITCH): vertical Metal2/Metal4 tracks every 0.42 um, horizontal Metal3/Metal5
+# every 0.48 um. Signal pins are vertical Metal4 stubs centred on x = k*0.42 um
+# from the left edge of the block's boundary, running to the top or bottom
+# edge. They stay on tracks when the macro's origin (lower left corner of the
+# boundary) is placed on the grid 0.42 um in x (rflay::pin_grid); y is free for
+# the pins, the grid takes 0.48 um so that the horizontal tracks cross them at
+# the same place in every placement. Mirrored in x (MY, R180) the pins stay
+# on tracks only when the width is a multiple of 0.42 um (the LEF says which).
+namespace eval rflay {
+    variable PG [dict create px 0.42 py 0.48 w 0.20 s 0.21 area 0.144 edge 0.30 step 0.50 reach 6 levels 4]
+}
+proc rflay::pin_grid {} { variable PG; return [list [dict get $PG px] [dict get $PG py]] }
+
+# distance between two rectangles {x0 y0 x1 y1} (0 when they touch or overlap)
+proc rflay::rdist {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0.0, max($bx0 - $ax1, $ax0 - $bx1))}]
+    set dy [expr {max(0.0, max($by0 - $ay1, $ay0 - $by1))}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# power pins: a Metal4 stripe over each Metal3 strap {net x ...} (0.4 um wide,
+# Ybot..Ytop), tied by a row of via3 every 1 um, clear of the strap's via2
+# (Magic contacts do not stack). Returns {shapes m4}, m4 = {net x0 y0 x1 y1}.
+proc rflay::supply_m4 {straps Ybot Ytop S} {
+    set sh {}; set m4 {}
+    foreach {net sx} $straps {
+        set r [list [rfrow::snap $sx] $Ybot [rfrow::snap [expr {$sx + 0.4}]] $Ytop]
+        lappend sh [list metal4 {*}$r]
+        lappend m4 [list $net {*}$r]
+        set v2 {}
+        foreach s $S {
+            lassign $s ly x0 y0
+            if {$ly eq "via2" && abs($x0 - ($sx + 0.1)) < 1e-6} { lappend v2 [expr {$y0 + 0.1}] }
+        }
+        for {set y [expr {$Ybot + 0.5}]} {$y <= $Ytop - 0.5 + 1e-9} {set y [expr {$y + 1.0}]} {
+            set yc [rfrow::snap $y]
+            set ok 1
+            foreach v $v2 { if {abs($v - $yc) < 0.45} { set ok 0; break } }
+            if {$ok} { lappend sh [list via3 [expr {$sx + 0.1}] [expr {$yc - 0.1}] [expr {$sx + 0.3}] [expr {$yc + 0.1}]] }
+        }
+    }
+    return [list $sh $m4]
+}
+
+# Signal pins. lines: {net x ey side}: the pin's vertical Metal3 line at x
+# ends at ey on the top or bottom side. S: the shapes so far (to find each
+# line's extent); m4: Metal4 already drawn {net x0 y0 x1 y1}; bx0 bx1: the
+# boundary's x; ybot ytop: the boundary's bottom and top edges.
+# Each pin: a via3 on its line at 0.30 um (then 0.80, 1.30 ..) inside the line
+# end, a Metal4 bar from the line to the nearest free track, and the Metal4
+# stub on the track from the bar to the edge (the pin shape, at least the
+# layer's minimum area). Tracks are taken nearest first, every Metal4 shape
+# kept 0.21 um from other nets. Returns {labels shapes pinshapes}.
+proc rflay::pins_m4 {lines S m4 bx0 bx1 ybot ytop} {
+    variable PG
+    foreach k {px w s area edge step reach levels} { set $k [dict get $PG $k] }
+    set space $s
+    set hw [expr {$w / 2.0}]
+    set LB {}; set sh {}; set ps {}
+    foreach ln [lsort -real -index 1 $lines] {
+        lassign $ln net lx ey side
+        set in [expr {$side eq "top" ? -1 : 1}]
+        set edge_y [expr {$side eq "top" ? $ytop : $ybot}]
+        # extent of the line
+        set lo ""; set hi ""
+        foreach s $S {
+            lassign $s ly x0 y0 x1 y1
+            if {$ly eq "metal3" && abs(($x0 + $x1) / 2.0 - $lx) < 1e-6 && $y0 <= $ey + 1e-6 && $y1 >= $ey - 1e-6} {
+                set lo $y0; set hi $y1
+            }
+        }
+        if {$lo eq ""} { error "layout: pin $net: no Metal3 line at x=$lx reaching y=$ey" }
+        set k0 [expr {round(($lx - $bx0) / $px)}]
+        set cands {}
+        for {set lev 0} {$lev < $levels} {incr lev} {
+            set yv [rfrow::snap [expr {$ey + $in * ($edge + $lev * $step)}]]
+            if {$yv - 0.145 < $lo - 1e-6 || $yv + 0.145 > $hi + 1e-6} continue
+            for {set dk -$reach} {$dk <= $reach} {incr dk} {
+                set tx [rfrow::snap [expr {$bx0 + ($k0 + $dk) * $px}]]
+                if {$tx - $hw < $bx0 || $tx + $hw > $bx1} continue
+                lappend cands [list [expr {abs($tx - $lx) + $lev * $step}] $yv $tx]
+            }
+        }
+        set got ""
+        foreach c [lsort -real -index 0 $cands] {
+            lassign $c - yv tx
+            set bar [list [rfrow::snap [expr {min($lx - 0.145, $tx - $hw)}]] [expr {$yv - $hw}] \
+                          [rfrow::snap [expr {max($lx + 0.145, $tx + $hw)}]] [expr {$yv + $hw}]]
+            if {$side eq "top"} {
+                set stub [list [expr {$tx - $hw}] [expr {$yv - $hw}] [expr {$tx + $hw}] $edge_y]
+            } else {
+                set stub [list [expr {$tx - $hw}] $edge_y [expr {$tx + $hw}] [expr {$yv + $hw}]]
+            }
+            set ok 1
+            foreach o $m4 {
+                if {[lindex $o 0] eq $net} continue
+                foreach r [list $bar $stub] {
+                    if {[rflay::rdist $r [lrange $o 1 4]] < $space - 1e-6} { set ok 0; break }
+                }
+                if {!$ok} break
+            }
+            if {$ok} { set got [list $yv $tx $bar $stub]; break }
+        }
+        if {$got eq ""} { error "layout: pin $net: no free Metal4 track within $reach tracks of x=$lx" }
+        lassign $got yv tx bar stub
+        set bar [lmap v $bar {rfrow::snap $v}]
+        set stub [lmap v $stub {rfrow::snap $v}]
+        lassign $stub x0 y0 x1 y1
+        if {($x1 - $x0) * ($y1 - $y0) < $area - 1e-9} { error "layout: pin $net: Metal4 pin smaller than the minimum area $area um2" }
+        lappend sh [list via3 {*}[lmap v [list [expr {$lx - 0.1}] [expr {$yv - 0.1}] [expr {$lx + 0.1}] [expr {$yv + 0.1}]] {rfrow::snap $v}]]
+        lappend sh [list metal4 {*}$bar] [list metal4 {*}$stub]
+        lappend m4 [list $net {*}$bar] [list $net {*}$stub]
+        lappend ps [list $net metal4 {*}$stub] [list $net metal4 {*}$bar]
+        lappend LB [list $net metal4 {*}$stub]
+    }
+    return [list $LB $sh $ps]
 }

@@ -35,6 +35,9 @@ proc rfmag::main {} {
     file copy -force [file join $bdir rf_bitcell.mag] [file join $dir rf_bitcell.mag]
     load rf_bitcell
     load $top
+    # origin = lower left corner of the boundary (the LEF's origin)
+    lassign [dict get $pl bbox] bx0 by0 bx1 by1
+    set rfmag::off [list [expr {-$bx0}] [expr {-$by0}]]
     rfmag::paint_shapes [dict get $pl shapes]
     lassign [bitcell::pitch {*}[dict get $p cell]] bw bh
     foreach c [dict get $pl cells] {
@@ -45,19 +48,24 @@ proc rfmag::main {} {
         if {$my} { upsidedown }
         select clear
     }
+    # a pin drawn more than once (VDD, VSS: one per stripe) is one port
     set i 0
+    set idx {}
     foreach lb [dict get $pl labels] {
         lassign $lb text ly x0 y0 x1 y1
         rfmag::mbox $x0 $y0 $x1 $y1
         label $text c $ly
-        port make [incr i]
+        if {![dict exists $idx $text]} { dict set idx $text [incr i] }
+        port make [dict get $idx $text]
     }
     foreach lb [dict get $pl netlabels] {
         lassign $lb text ly x0 y0 x1 y1
         rfmag::mbox $x0 $y0 $x1 $y1
         label $text c $ly
     }
-    lassign [dict get $pl bbox] bx0 by0 bx1 by1
+    # the boundary (prBoundary 189/4 in the GDS, the LEF's SIZE)
+    rfmag::mbox $bx0 $by0 $bx1 $by1
+    property FIXED_BBOX [box values]
     save $top
     set f [open plan.txt w]
     puts $f "bbox\t$bx0\t$by0\t$bx1\t$by1"

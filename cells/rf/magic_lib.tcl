@@ -5,8 +5,15 @@ namespace eval rfmag {
     variable order {nwell ndiff pdiff psd nsd poly nmos pmos ndc pdc psc nsc pc metal1 metal2 metal3 metal4 via1 via2 via3}
 }
 
+# rfmag::off {dx dy}: added to every coordinate drawn (magic.tcl puts the
+# lower left corner of the block's boundary at the cell origin, as a macro's
+# LEF and GDS origins must agree)
+namespace eval rfmag { variable off {0 0} }
 proc rfmag::mbox {x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    variable off
+    lassign $off dx dy
+    box [format %.3fum [expr {$x0 + $dx}]] [format %.3fum [expr {$y0 + $dy}]] \
+        [format %.3fum [expr {$x1 + $dx}]] [format %.3fum [expr {$y1 + $dy}]]
 }
 
 # paint shapes {layer x0 y0 x1 y1} into the edit cell, layer by layer
