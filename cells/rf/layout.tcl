@@ -602,9 +602,9 @@ proc rflay::supply_m4 {straps Ybot Ytop S} {
 # line's extent); m4: Metal4 already drawn {net x0 y0 x1 y1}; bx0 bx1: the
 # boundary's x; ybot ytop: the boundary's bottom and top edges.
 # Each pin: a via3 on its line at 0.30 um (then 0.80, 1.30 ..) inside the line
-# end, a Metal4 bar from the line to the nearest free track, and the Metal4
-# stub on the track from the bar to the edge (the pin shape, at least the
-# layer's minimum area). Tracks are taken nearest first, every Metal4 shape
+# end, a Metal4 bar over the line and the nearest free track, centred on the
+# track, and the Metal4 stub on the track from the bar to the edge (the pin
+# shape, at least the layer's minimum area). Tracks are taken nearest first, every Metal4 shape
 # kept 0.21 um from other nets. Returns {labels shapes pinshapes}.
 proc rflay::pins_m4 {lines S m4 bx0 bx1 ybot ytop} {
     variable PG
@@ -639,8 +639,11 @@ proc rflay::pins_m4 {lines S m4 bx0 bx1 ybot ytop} {
         set got ""
         foreach c [lsort -real -index 0 $cands] {
             lassign $c - yv tx
-            set bar [list [rfrow::snap [expr {min($lx - 0.145, $tx - $hw)}]] [expr {$yv - $hw}] \
-                          [rfrow::snap [expr {max($lx + 0.145, $tx + $hw)}]] [expr {$yv + $hw}]]
+            # the bar is centred on the track like the stub: OpenROAD's macro
+            # placer aligns the centre of each pin's bounding box to the tracks
+            set e [expr {max(abs($lx - $tx) + 0.145, $hw)}]
+            set bar [list [rfrow::snap [expr {$tx - $e}]] [expr {$yv - $hw}] \
+                          [rfrow::snap [expr {$tx + $e}]] [expr {$yv + $hw}]]
             if {$side eq "top"} {
                 set stub [list [expr {$tx - $hw}] [expr {$yv - $hw}] [expr {$tx + $hw}] $edge_y]
             } else {

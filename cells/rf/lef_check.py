@@ -145,9 +145,19 @@ def main(argv):
                 a = poly.area() * dbu * dbu
                 if a < MINAREA[layer] - 1e-9:
                     errs.append("pin %s: %s piece area %.4f um2 < minimum %.3f" % (pn, layer, a, MINAREA[layer]))
-        # signal pins: the stub touching the boundary on the track grid
+        # signal pins: the stub touching the boundary on the track grid, and
+        # the centre of the pin's bounding box too (OpenROAD's macro placer
+        # aligns that centre, MPL-0002)
         if pn in ("VDD", "VSS"):
             continue
+        for layer in sorted(set(s[0] for s in shapes)):
+            axis, pitch = TRACK[layer]
+            rs = [r for (lyr, r) in shapes if lyr == layer]
+            c = ((min(r[0] for r in rs) + max(r[2] for r in rs)) / 2 if axis == "x"
+                 else (min(r[1] for r in rs) + max(r[3] for r in rs)) / 2)
+            if abs(c / pitch - round(c / pitch)) > 1e-6:
+                errs.append("pin %s: centre of its %s bounding box %s=%.3f is off the %.2f um track grid"
+                            % (pn, layer, axis, c, pitch))
         edge = [(lyr, r) for (lyr, r) in shapes
                 if abs(r[1]) < 1e-6 or abs(r[3] - H) < 1e-6 or abs(r[0]) < 1e-6 or abs(r[2] - W) < 1e-6]
         if not edge:
