@@ -1,0 +1,33 @@
+# mk/tile.mk -- issue 14, the real client: a small tile on the ORFS ihp-sg13g2
+# platform with one register-file macro, Verilog to GDS, then its checks.
+#   make tile                  TILE_RF=rf16x16 (any variant): LEF (make lef-one), ORFS flow,
+#                              OpenROAD checks (macro on the pin grid, every macro pin routed,
+#                              PDN on the macro's power pins, STA slow/fast), DRT violations,
+#                              kit KLayout DRC (--antenna --no_density), netgen LVS with the
+#                              macro at transistor level; prints the figures
+#   make tile-rtl              RTL bench of the client logic (Icarus, behavioural macro)
+#   make tile-fault            planted faults: macro pin off the track grid, macro pin left
+#                              unconnected (each run to the floor plan, each must be caught);
+#                              tile-rtl-fault: clock-to-out longer than the clock period
+# Liberty: views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib when they
+# exist, else a TEMPORARY one written into build/ (tile/tmp_lib.tcl); the run says which.
+TILE_RF   ?= rf16x16
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+TILE_ENV  := PYTHON_EXE=$(PYTHON_EXE)
+
+.PHONY: tile tile-rtl tile-fault tile-rtl-fault
+tile:
+	$(MAKE) --no-print-directory lef-one RF_NAME=$(TILE_RF)
+	$(TILE_ENV) $(TCLSH) tile/tile.tcl -name $(TILE_RF)
+
+tile-rtl:
+	$(TCLSH) tile/rtl_check.tcl -name $(TILE_RF)
+
+tile-fault:
+	$(MAKE) --no-print-directory lef-one RF_NAME=$(TILE_RF)
+	$(TILE_ENV) $(TCLSH) tile/tile.tcl -name $(TILE_RF) -fault offgrid
+	$(TILE_ENV) $(TCLSH) tile/tile.tcl -name $(TILE_RF) -fault open_pin
+
+tile-rtl-fault:
+	tests/foundation/expect_fail.sh 'FAILED' $(TCLSH) tile/rtl_check.tcl -name $(TILE_RF) -tco 5.2

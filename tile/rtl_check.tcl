@@ -1,0 +1,46 @@
+# tile/rtl_check.tcl -- RTL bench of the tile's client logic (make tile-rtl):
+# Icarus, tile/tb/tb_tile.v with the behavioural macro tile/tb/rf_model.v,
+# sized like the variant, every committed TAF pattern (tests/cases/taf/*.tri.hex)
+# that fits the store, 3 pattern periods each.
+#   tclsh tile/rtl_check.tcl ?-name rf16x16? ?-tco ns?
+# -tco: the model's clock-to-out (default 2.2 ns, the extracted ss figure of
+# datasheets/rf16x16.md). Planted fault: -tco 5.2 (longer than the 5 ns
+# clock period) must fail (make tile-rtl-fault).
+source [file join [file dirname [file normalize [info script]]] .. cells rf lef_flow.tcl]
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+set o [dict create -name rf16x16 -tco 2.2]
+foreach {k v} $argv {
+    if {![dict exists $o $k]} { puts stderr "tile-rtl: unknown option '$k' (allowed: -name, -tco)"; exit 1 }
+    dict set o $k $v
+}
+if {![string is double -strict [dict get $o -tco]] || [dict get $o -tco] <= 0 || [dict get $o -tco] > 20} {
+    puts stderr "tile-rtl: option '-tco' = '[dict get $o -tco]' not allowed (0 < tco <= 20 ns)"; exit 1
+}
+set vs [lefflow::variants]
+set n [dict get $o -name]
+if {![dict exists $vs $n]} { puts stderr "tile-rtl: parameter 'name' = '$n' is not a variant (allowed: [dict keys $vs])"; exit 1 }
+set p [rf::params {*}[dict get $vs $n] name $n]
+set W [dict get $p words]; set B [dict get $p bits]; set A [dict get $p abits]
+set nw [expr {$W * $B / 128}]
+set d [file join $root build tile rtl $n]
+file mkdir $d
+set vvp [file join $d tb.vvp]
+exec iverilog -g2012 -DRF_MACRO=rf_model -DRF_WORDS=$W -DRF_BITS=$B -DRF_ABITS=$A \
+    -Ptb_tile.WORDS=$W -Ptb_tile.BITS=$B -Ptb_tile.ABITS=$A -Ptb_tile.TCO=[dict get $o -tco] -o $vvp \
+    [file join $root tile tb tb_tile.v] [file join $root tile tb rf_model.v] \
+    [file join $root tile rtl taf_rf_tile.v] [file join $root rtl taf_counter.v]
+set fails 0; set runs 0
+foreach pat [lsort [glob [file join $root tests cases taf *.tri.hex]]] {
+    set f [open $pat]; set k 0
+    foreach l [split [read $f] \n] { if {[string trim $l] ne "" && ![string match //* $l]} { incr k } }
+    close $f
+    if {$k > $nw} { puts "tile-rtl: [file tail $pat]: $k words do not fit $n ($nw words), skipped"; continue }
+    incr runs
+    catch {exec vvp -n $vvp +pat=$pat +words=$k +periods=3} out
+    set line [lindex [regexp -inline -line {^tb_tile: .*$} $out] 0]
+    puts "tile-rtl: [file tail $pat]: $line"
+    if {![string match "tb_tile: PASS*" $line]} { incr fails }
+}
+if {!$runs} { puts "tile-rtl: no pattern fits $n"; exit 1 }
+if {$fails} { puts "tile-rtl: $fails of $runs FAILED"; exit 1 }
+puts "tile-rtl: $n: $runs patterns PASS (model clock-to-out [dict get $o -tco] ns, 5 ns clock)"

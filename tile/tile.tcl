@@ -1,0 +1,378 @@
+# tile/tile.tcl -- the real client of the register file (issue 14): a small
+# tile on the ORFS ihp-sg13g2 platform, Verilog to GDS, with one register-file
+# macro, then its own checks.
+#
+#   tclsh tile/tile.tcl ?-name rf16x16? ?-step all|config|flow|check? ?-fault none|K?
+#
+# config  build/tile/<name>/: config.mk, constraint.sdc, macro_place.tcl
+#         (generated for the variant; ORFS files are never copied into the
+#         repository), the Liberty views (views/<name>/<name>_*.lib, or a
+#         TEMPORARY one from tile/tmp_lib.tcl while they do not exist: said so)
+# flow    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=build/tile/<name>/config.mk
+#         (WORK_HOME build/tile/<name>/orfs, NUM_CORES = nproc)
+# check   tile/check.tcl in OpenROAD on the final database (macro on the pin
+#         grid, every macro pin connected and routed, power pins reached by the
+#         PDN, DRT violations, STA slow and fast), the kit KLayout deck on the
+#         final GDS, netgen LVS with the macro at transistor level; figures to
+#         build/tile/<name>/figures.tsv and the screen.
+# -fault (planted, issue 14), run to the floor plan only, in
+#         build/tile/<name>_fault_<K>/: offgrid = the macro's LEF with DOUT[0]
+#         0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid); open_pin =
+#         macro input DIN[1] disconnected after macro placement (an ORFS
+#         POST_MACRO_PLACE_TCL hook). Each must make the check fail (exit 0
+#         when caught, 1 when not).
+source [file join [file dirname [file normalize [info script]]] .. cells rf params.tcl]
+source [file join [file dirname [file normalize [info script]]] .. cells rf netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] tmp_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. cells rf lef_flow.tcl]
+
+namespace eval tile {
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+    variable flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    variable py   [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    variable kit  [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+    # floor plan (um): core margin of the platform (ring), free bands around the
+    # macro for the logic, macro halo; clock period (ns) and Metal5 strap pitch
+    variable F [dict create margin 17.5 band_x 20.0 band_y 24.0 halo 4.0 period 5.0 m5pitch 20.0 density 0.55]
+    variable lcorner {typ typ_1p20V_27C slow slow_1p08V_125C fast fast_1p32V_m40C}
+}
+
+# the variant's generator parameters (the variant table of cells/rf/lef_flow.tcl)
+proc tile::variant {name} {
+    set vs [lefflow::variants]
+    if {![dict exists $vs $name]} { error "parameter 'name' = '$name' is not a variant (allowed: [join [dict keys $vs] {, }])" }
+    return [dict get $vs $name]
+}
+
+proc tile::snap {x g} { return [format %.3f [expr {round($x / $g) * $g}]] }
+
+proc tile::config {name prm fault} {
+    variable root; variable flow; variable F; variable lcorner
+    set p [rf::params {*}$prm name $name]
+    set bits [dict get $p bits]; set words [dict get $p words]; set ab [dict get $p abits]
+    if {$bits < 4 || $bits > 32 || $words * $bits < 128} {
+        error "variant $name ($words x $bits) cannot hold a 128-bit TAF word in rows of 4..32 bits"
+    }
+    set nick [expr {$fault eq "none" ? "tile_$name" : "tile_${name}_fault_$fault"}]
+    set d [file join $root build tile [string range $nick 5 end]]
+    file mkdir $d
+    set lef [file join $root views $name $name.lef]
+    if {$fault eq "offgrid"} {
+        # planted fault: the LEF with DOUT[0] 0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid)
+        set lef [file join $d $name.pin_offgrid.lef]
+        exec tclsh [file join $root cells rf lef.tcl] -params [concat $prm name $name] -fault pin_offgrid -out $lef
+    }
+    set gds [file join $root build rf $name layout $name.gds]
+    foreach f [list $lef $gds] { if {![file exists $f]} { error "missing $f: run 'make lef-one RF_NAME=$name' first" } }
+    # macro size and the placement grid from the LEF
+    set fh [open $lef]; set lt [read $fh]; close $fh
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lt -> mw mh
+    if {![regexp {origin x a multiple of (\S+) um, y a multiple of (\S+) um} $lt -> gx gy]} { error "$lef states no placement grid" }
+    # Liberty: the real views when they exist
+    set libs {}
+    set real 1
+    foreach {c sfx} $lcorner {
+        set f [file join $root views $name ${name}_$sfx.lib]
+        if {![file exists $f]} { set real 0 }
+        dict set libs $c $f
+    }
+    if {!$real} {
+        set libs [tmplib::write $name [file join $d tmp_lib] [concat $prm name $name]]
+        set libnote "TEMPORARY Liberty (tile/tmp_lib.tcl from datasheets/$name.md; views/$name/${name}_*.lib not found)"
+    } else {
+        set libnote "Liberty views/$name/${name}_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib"
+    }
+    # floor plan: the macro in the middle of the core, bands of logic around
+    set m [dict get $F margin]
+    set cw [expr {$mw + 2 * [dict get $F band_x]}]
+    set ch [expr {$mh + 2 * [dict get $F band_y]}]
+    set cx0 [tile::snap $m 0.48]; set cy0 [tile::snap $m 3.78]
+    set cx1 [tile::snap [expr {$cx0 + $cw}] 0.48]; set cy1 [tile::snap [expr {$cy0 + ceil($ch / 3.78) * 3.78}] 0.005]
+    set dx [tile::snap [expr {$cx1 + $m}] 0.48]; set dy [tile::snap [expr {$cy1 + $m}] 0.48]
+    # macro origin on the pin grid (x multiple of gx, y of gy), centred
+    set mx [format %.3f [expr {ceil(($cx0 + [dict get $F band_x]) / $gx) * $gx}]]
+    set my [format %.3f [expr {ceil(($cy0 + ($cy1 - $cy0 - $mh) / 2.0) / $gy) * $gy}]]
+    set fh [open [file join $d macro_place.tcl] w]
+    puts $fh "# generated by tile/tile.tcl: the macro's origin on the pin grid ($gx um x $gy um, views/$name/$name.lef)"
+    puts $fh [format "place_macro -macro_name u_rf -location {%.3f %.3f} -orientation R0" $mx $my]
+    close $fh
+    # SDC
+    set per [dict get $F period]
+    set fh [open [file join $d constraint.sdc] w]
+    puts $fh "# generated by tile/tile.tcl"
+    puts $fh "current_design taf_rf_tile"
+    puts $fh "create_clock -name clk -period $per \[get_ports clk\]"
+    puts $fh "set_input_delay [expr {$per * 0.2}] -clock clk \[delete_from_list \[all_inputs\] \[get_ports clk\]\]"
+    puts $fh "set_output_delay [expr {$per * 0.2}] -clock clk \[all_outputs\]"
+    close $fh
+    set defs "-DRF_MACRO=$name -DRF_WORDS=$words -DRF_BITS=$bits -DRF_ABITS=$ab"
+    set cores [exec nproc]
+    set C {}
+    lappend C "# generated by tile/tile.tcl for $name[expr {$fault ne "none" ? " (PLANTED FAULT $fault)" : ""}]; do not edit"
+    lappend C "export DESIGN_NAME = taf_rf_tile" "export DESIGN_NICKNAME = $nick" "export PLATFORM = ihp-sg13g2"
+    lappend C "export VERILOG_FILES = [file join $root tile rtl taf_rf_tile.v] [file join $root rtl taf_counter.v]"
+    lappend C "export VERILOG_DEFINES = $defs"
+    lappend C "export SDC_FILE = [file join $d constraint.sdc]"
+    lappend C "export ADDITIONAL_LEFS = $lef" "export ADDITIONAL_GDS = $gds"
+    lappend C "export ADDITIONAL_LIBS = [dict get $libs typ]"
+    lappend C "export ADDITIONAL_TYP_LIBS = [dict get $libs typ]"
+    lappend C "export ADDITIONAL_SLOW_LIBS = [dict get $libs slow]"
+    lappend C "export ADDITIONAL_FAST_LIBS = [dict get $libs fast]"
+    lappend C "export CORNERS = slow fast"
+    lappend C "export DIE_AREA = 0 0 $dx $dy"
+    lappend C "export CORE_AREA = $cx0 $cy0 $cx1 $cy1"
+    lappend C "export MACRO_PLACEMENT_TCL = [file join $d macro_place.tcl]"
+    lappend C "export MACRO_PLACE_HALO = [dict get $F halo] [dict get $F halo]"
+    lappend C "export PDN_TCL = [file join $root tile pdn.tcl]"
+    lappend C "export TILE_MACRO = $name" "export TILE_M5_PITCH = [dict get $F m5pitch]"
+    lappend C "export PLACE_DENSITY = [dict get $F density]"
+    lappend C "export TNS_END_PERCENT = 100"
+    lappend C "export NUM_CORES = $cores"
+    if {$fault eq "open_pin"} {
+        # planted fault: DIN[1] of the macro disconnected after macro placement
+        set fh [open [file join $d fault_open_pin.tcl] w]
+        puts $fh "# PLANTED FAULT open_pin (tile/tile.tcl): macro pin DIN\[1\] left unconnected"
+        puts $fh "\[\[\[ord::get_db_block\] findInst u_rf\] findITerm {DIN\[1\]}\] disconnect"
+        close $fh
+        lappend C "export POST_MACRO_PLACE_TCL = [file join $d fault_open_pin.tcl]"
+    }
+    set fh [open [file join $d config.mk] w]; puts $fh [join $C \n]; close $fh
+    set info [dict create name $name dir $d lef $lef gds $gds libs $libs libnote $libnote real_lib $real \
+        die [list $dx $dy] core [list $cx0 $cy0 $cx1 $cy1] macro [list $mx $my $mw $mh] grid [list $gx $gy] \
+        period $per cores $cores fault $fault p $p prm [concat $prm name $name] nick $nick]
+    set fh [open [file join $d info.tcl] w]; puts $fh [list set info $info]; close $fh
+    puts "tile: config $d/config.mk: die $dx x $dy um, macro $name at ($mx, $my), grid $gx x $gy um, $cores cores"
+    puts "tile: $libnote"
+    return $info
+}
+
+proc tile::flow {info} {
+    variable flow
+    set d [dict get $info dir]
+    set t0 [clock seconds]
+    set log [file join $d flow.log]
+    puts "tile: ORFS flow (log $log)"
+    # a planted-fault run stops after the floor plan (macro placed, PDN): that
+    # is where both faults must be caught
+    set target [expr {[dict get $info fault] eq "none" ? "" : "floorplan"}]
+    set rc [catch {exec make -f [file join $flow Makefile] DESIGN_CONFIG=[file join $d config.mk] \
+        WORK_HOME=[file join $d orfs] {*}$target >& $log} err]
+    set dt [expr {[clock seconds] - $t0}]
+    dict set info flow_s $dt
+    if {$rc} {
+        set fh [open $log]; set l [split [string trimright [read $fh]] \n]; close $fh
+        puts [join [lrange $l end-25 end] \n]
+        error "ORFS flow failed after $dt s (see $log)"
+    }
+    puts "tile: ORFS flow done in $dt s"
+    return $info
+}
+
+# run a command in the background; returns the file its exit code goes to
+proc tile::bg {cmd log} {
+    file delete -force $log.rc
+    exec sh -c "( $cmd ) > '$log' 2>&1; echo \$? > '$log.rc'" &
+    return $log.rc
+}
+proc tile::wait {rcfile {limit 1800}} {
+    for {set i 0} {$i < $limit} {incr i} {
+        if {[file exists $rcfile]} {
+            set f [open $rcfile]; set rc [string trim [read $f]]; close $f
+            if {$rc ne ""} { return $rc }
+        }
+        after 1000
+    }
+    error "timeout waiting for $rcfile"
+}
+
+proc tile::readfile {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# the schematic side of LVS: write_cdl of the final netlist (escaped names
+# made plain for netgen), the standard cells' CDL with their MOSFET cards as
+# calls of the kit's device subcircuits (as Magic extracts them), and the
+# macro's own transistor-level schematic (cells/rf/netlist.tcl)
+proc tile::lvs_masters {info ld} {
+    variable flow
+    set name [dict get $info name]
+    set t [tile::readfile [file join $flow platforms ihp-sg13g2 cdl sg13g2_stdcell.cdl]]
+    regsub -all -line {^M} $t {XM} t
+    set f [open [file join $ld stdcell_x.cdl] w]; puts $f $t; close $f
+    rf::netlist [file join $ld ${name}_sch.spice] {*}[dict get $info prm]
+}
+proc tile::lvs_sanitize {ld} {
+    set out {}
+    set intop 0
+    foreach line [split [tile::readfile [file join $ld tile.cdl]] \n] {
+        if {[string match -nocase ".subckt taf_rf_tile *" $line]} { set intop 1 }
+        if {$intop && [string index $line 0] in {X +}} {
+            set line [string map [list "\\\[" _ "\\\]" _ "\$" _ . _ "\\" _] $line]
+        }
+        if {[string match -nocase ".ends*" $line]} { set intop 0 }
+        lappend out $line
+    }
+    set f [open [file join $ld tile_sch.cdl] w]; puts $f [join $out \n]; close $f
+}
+
+proc tile::check {info t0} {
+    variable root; variable flow; variable py; variable kit
+    set d [dict get $info dir]
+    set name [dict get $info name]
+    set fault [dict get $info fault]
+    set res [file join $d orfs results ihp-sg13g2 [dict get $info nick] base]
+    set logs [file join $d orfs logs ihp-sg13g2 [dict get $info nick] base]
+    set stage [expr {$fault eq "none" ? "final" : "floorplan"}]
+    set fails {}
+    set F {}
+    # ---- OpenROAD checks -----------------------------------------------------
+    set libs [dict get $info libs]
+    set plat [file join $flow platforms ihp-sg13g2]
+    set env [list TILE_DB=[file join $res [expr {$stage eq "final" ? "6_final.odb" : "2_floorplan.odb"}]] \
+        TILE_SDC=[file join $res [expr {$stage eq "final" ? "6_final.sdc" : "2_floorplan.sdc"}]] \
+        TILE_SPEF=[file join $res 6_final.spef] TILE_STAGE=$stage \
+        "TILE_LIBS_SLOW=[file join $plat lib sg13g2_stdcell_slow_1p08V_125C.lib] [dict get $libs slow]" \
+        "TILE_LIBS_FAST=[file join $plat lib sg13g2_stdcell_fast_1p32V_m40C.lib] [dict get $libs fast]" \
+        TILE_MACRO_INST=u_rf TILE_OUT=[file join $d check.tsv] PLATFORM_DIR=$plat \
+        TILE_CDL=[file join $d lvs tile.cdl] \
+        "TILE_CDL_MASTERS=[file join $plat cdl sg13g2_stdcell.cdl] [file join $d lvs ${name}_sch.spice]"]
+    file mkdir [file join $d lvs]
+    if {$stage eq "final"} { tile::lvs_masters $info [file join $d lvs] }
+    set rc [catch {exec env {*}$env openroad -no_init -no_splash -exit [file join $root tile check.tcl] >& [file join $d check.log]}]
+    set txt [tile::readfile [file join $d check.log]]
+    foreach l [regexp -all -inline -line {^check: FAIL .*$} $txt] { lappend fails [string range $l 12 end] }
+    # the macro placer's own pin-alignment warning
+    set ml [file join $logs 2_2_floorplan_macro.log]
+    if {[file exists $ml] && [regexp -line {^.*MPL-0002.*$} [tile::readfile $ml] m]} { lappend fails "macro placement: $m" }
+    if {$rc && ![llength $fails]} { lappend fails "OpenROAD check script failed (see [file join $d check.log])" }
+    foreach {- k v} [regexp -all -inline -line {^check: figure (\S+) = (.*)$} $txt] { dict set F $k $v }
+    if {$stage eq "final"} {
+        # ---- detailed-route violations ---------------------------------------
+        set rl [tile::readfile [file join $logs 5_2_route.log]]
+        set nv [lindex [regexp -all -inline {Number of violations = (\d+)} $rl] end]
+        dict set F drt_violations $nv
+        if {$nv eq "" || $nv != 0} { lappend fails "detailed route ended with '$nv' violations" }
+        # ---- KLayout DRC (background) and LVS ---------------------------------
+        set gds [file join $res 6_final.gds]
+        set drcdir [file join $d drc]
+        file delete -force $drcdir
+        set drc_rc [tile::bg "[list $py [file join $kit libs.tech klayout tech drc run_drc.py] --path=$gds --topcell=taf_rf_tile --run_dir=$drcdir --antenna --no_density]" [file join $d drc.log]]
+        set ld [file join $d lvs]
+        tile::lvs_sanitize $ld
+        set lvs [tile::lvs $info $gds $ld]
+        dict set F lvs [lindex $lvs 0]
+        if {[lindex $lvs 0] ne "match"} { lappend fails "LVS: [lindex $lvs 1]" }
+        set rcd [tile::wait $drc_rc]
+        set db [glob -nocomplain -directory $drcdir *_full.lyrdb]
+        if {[llength $db] != 1} {
+            lappend fails "kit DRC deck wrote no report (see [file join $d drc.log])"
+            dict set F drc_violations ?
+        } else {
+            set nd [regexp -all {<item>} [tile::readfile [lindex $db 0]]]
+            dict set F drc_violations $nd
+            if {$nd} {
+                set cats {}
+                foreach it [regexp -all -inline {<item>.*?</item>} [tile::readfile [lindex $db 0]]] {
+                    regexp {<category>'?([^<']*)'?</category>} $it -> c; dict incr cats $c
+                }
+                lappend fails "kit DRC deck: $nd violations ($cats)"
+            }
+        }
+    }
+    dict set F run_time_s [expr {[clock seconds] - $t0}]
+    if {[dict exists $info flow_s]} { dict set F orfs_flow_s [dict get $info flow_s] }
+    dict set F liberty [expr {[dict get $info real_lib] ? "views/$name" : "TEMPORARY (tile/tmp_lib.tcl)"}]
+    dict set F cores [dict get $info cores]
+    # ---- figures ---------------------------------------------------------------
+    set f [open [file join $d figures.tsv] w]
+    puts $f "figure\tvalue"
+    dict for {k v} $F { puts $f "$k\t$v" }
+    close $f
+    puts ""
+    puts "tile $name ([dict get $info libnote])"
+    foreach {k lab} {die_um "die (um)" macro_location_um "macro origin (um)" macro_orientation "macro orientation"
+                     macro_pins_on_track_grid "macro signal pins on the track grid" macro_pins_routed "macro signal pins routed to the pin"
+                     pdn_vias_on_macro_VDD "PDN vias on the macro's VDD stripes" pdn_vias_on_macro_VSS "PDN vias on the macro's VSS stripes"
+                     drt_violations "detailed-route violations"
+                     setup_wns_ns_slow "setup WNS slow (ns)" setup_tns_ns_slow "setup TNS slow (ns)" setup_worst_slack_ns_slow "setup worst slack slow (ns)"
+                     setup_wns_ns_fast "setup WNS fast (ns)" setup_tns_ns_fast "setup TNS fast (ns)" setup_worst_slack_ns_fast "setup worst slack fast (ns)"
+                     hold_worst_slack_ns_slow "hold worst slack slow, after repair (ns)" hold_worst_slack_ns_fast "hold worst slack fast, after repair (ns)"
+                     drc_violations "kit KLayout DRC (--antenna --no_density) violations" lvs "netgen LVS (macro at transistor level)"
+                     orfs_flow_s "ORFS flow (s)" run_time_s "tile run time (s)" cores "NUM_CORES"} {
+        if {[dict exists $F $k]} { puts [format "  %-52s %s" $lab [dict get $F $k]] }
+    }
+    if {[dict exists $F macro_signal_pins]} { puts [format "  %-52s %s" "macro signal pins" [dict get $F macro_signal_pins]] }
+    puts [format "  %-52s %s" "clock period (ns)" [dict get $info period]]
+    if {[llength $fails]} {
+        foreach m $fails { puts "tile: FAIL $m" }
+        error "[llength $fails] check(s) failed"
+    }
+    puts "tile: $name: all checks passed"
+}
+
+# netgen LVS of the final GDS: returns {match|mismatch why}
+proc tile::lvs {info gds ld} {
+    variable root; variable py; variable kit
+    set name [dict get $info name]
+    foreach f [glob -nocomplain -directory $ld *.ext] { file delete $f }
+    exec $py [file join $root tile lvs_prep.py] $gds [file join $ld tile_lvs.gds] [dict get $info gds] >& [file join $ld prep.log]
+    set rc [catch {exec env TILE_GDS=[file join $ld tile_lvs.gds] TILE_TOP=taf_rf_tile TILE_DIR=$ld PDK=ihp-sg13g2 \
+        magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] [file join $root tile extract.tcl] \
+        </dev/null >& [file join $ld extract.log]} err]
+    if {$rc || ![file exists [file join $ld taf_rf_tile.spice]]} { return [list mismatch "Magic extraction failed (see $ld/extract.log)"] }
+    set sc [file join $ld lvs.tcl]
+    set f [open $sc w]
+    puts $f "set lay \[readnet spice [file join $ld taf_rf_tile.spice]\]"
+    puts $f "set sch \[readnet spice [file join $ld stdcell_x.cdl]\]"
+    puts $f "readnet spice [file join $ld ${name}_sch.spice] \$sch"
+    puts $f "readnet spice [file join $ld tile_sch.cdl] \$sch"
+    puts $f "lvs \"\$lay taf_rf_tile\" \"\$sch taf_rf_tile\" [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl] [file join $ld lvs.txt] -json"
+    close $f
+    set here [pwd]; cd $ld
+    catch {exec netgen -batch source $sc >& [file join $ld netgen.log]}
+    cd $here
+    if {![file exists [file join $ld lvs.txt]]} { return [list mismatch "netgen wrote no report (see $ld/netgen.log)"] }
+    set t [tile::readfile [file join $ld lvs.txt]]
+    set why {}
+    if {![regexp {Final result: Circuits match uniquely} $t]} { lappend why "circuits do not match uniquely" }
+    if {[regexp {Property errors were found} $t]} { lappend why "property errors" }
+    if {[regexp {port errors} $t]} { lappend why "port errors" }
+    if {[regexp {Netlists do not match} $t]} { lappend why "a subcircuit does not match" }
+    set nc [regexp -all {Netlists match uniquely} $t]
+    if {[llength $why]} { return [list mismatch "[join $why {; }] (see $ld/lvs.txt)"] }
+    return [list match "$nc circuits match uniquely, no property or port errors"]
+}
+
+proc tile::main {argv} {
+    set o [dict create -name rf16x16 -step all -fault none]
+    foreach {k v} $argv {
+        if {![dict exists $o $k]} { error "unknown option '$k' (allowed: [join [dict keys $o] {, }])" }
+        dict set o $k $v
+    }
+    set fault [dict get $o -fault]
+    if {$fault ni {none offgrid open_pin}} { error "option '-fault' = '$fault' not allowed (allowed: none, offgrid, open_pin)" }
+    set step [dict get $o -step]
+    if {$step ni {all config flow check}} { error "option '-step' = '$step' not allowed (allowed: all, config, flow, check)" }
+    set name [dict get $o -name]
+    set prm [tile::variant $name]
+    set t0 [clock seconds]
+    if {$step in {all config flow}} {
+        set info [tile::config $name $prm $fault]
+    } else {
+        source [file join $tile::root build tile $name info.tcl]
+    }
+    if {$step in {all flow}} { set info [tile::flow $info] }
+    if {$step in {all check}} {
+        if {$fault eq "none"} { tile::check $info $t0; return }
+        if {[catch {tile::check $info $t0} err]} {
+            puts "tile: planted fault '$fault' CAUGHT ($err, [expr {[clock seconds] - $t0}] s)"
+            return
+        }
+        error "planted fault '$fault' NOT caught"
+    }
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "tile.tcl"} {
+    if {[catch {tile::main $::argv} err]} {
+        puts stderr "tile: $err"
+        exit 1
+    }
+}
