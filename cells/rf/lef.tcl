@@ -136,8 +136,9 @@ proc lef::write {o} {
     lappend L "# Origin = lower left corner of the boundary (prBoundary of the GDS)."
     lappend L "# Placement grid: origin x a multiple of $gx um, y a multiple of $gy um: every signal pin is"
     lappend L "# then centred on an ORFS ihp-sg13g2 Metal4 track (make_tracks.tcl: Metal2/Metal4 x pitch $gx,"
-    lappend L "# Metal3/Metal5 y pitch $gy, from the die origin). Orientations keeping the pins on tracks:"
-    lappend L "# [expr {$mirror_ok ? "R0 MX MY R180 (width is a multiple of $gx um)" : "R0 MX only (width [lef::f $W] um is not a multiple of $gx um)"}]."
+    lappend L "# Metal3/Metal5 y pitch $gy, from the die origin)."
+    lappend L "# Orientations keeping the pins on tracks: [expr {$mirror_ok ? "R0 MX MY R180" : "R0 MX"}]."
+    lappend L "# (The width [lef::f $W] um is [expr {$mirror_ok ? "" : "not "}]a multiple of $gx um.)"
     if {$fault ne "none"} { lappend L "# PLANTED FAULT '$fault' (issue 14): this copy must fail the LEF check." }
     lappend L "VERSION 5.8 ;" {BUSBITCHARS "[]" ;} {DIVIDERCHAR "/" ;} ""
     lappend L "MACRO $n" "  CLASS BLOCK ;" "  ORIGIN 0 0 ;" "  FOREIGN $n 0 0 ;"

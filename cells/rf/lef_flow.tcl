@@ -119,7 +119,7 @@ proc lefflow::main {argv} {
     set fh [open $out]; set lt [read $fh]; close $fh
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lt -> W H
     regexp {origin x a multiple of (\S+) um, y a multiple of (\S+) um} $lt -> gx gy
-    regexp {keeping the pins on tracks:\n# ([A-Z0-9 ]+?) ?[(.]} $lt -> orients
+    if {![regexp {keeping the pins on tracks: ([A-Z0-9 ]+)\.} $lt -> orients]} { error "$out states no orientations" }
     set px [format %.3f [expr {100 * $gx}]]; set py [format %.3f [expr {100 * $gy}]]
     set dw [expr {int(($px + $W + 50) * 1000)}]; set dh [expr {int(($py + $H + 50) * 1000)}]
     set sc [file join $od read_place.tcl]
