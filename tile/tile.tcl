@@ -4,17 +4,20 @@
 #
 #   tclsh tile/tile.tcl ?-name rf16x16? ?-step all|config|flow|check? ?-fault none|K?
 #
-# config  build/tile/<name>/: config.mk, constraint.sdc, macro_place.tcl
-#         (generated for the variant; ORFS files are never copied into the
-#         repository), the Liberty views (views/<name>/<name>_*.lib, or a
-#         TEMPORARY one from tile/tmp_lib.tcl while they do not exist: said so)
+# config  build/tile/<name>/: config.mk, constraint.sdc (generated for the
+#         variant; ORFS files are never copied into the repository), the
+#         Liberty views (views/<name>/<name>_*.lib, or a TEMPORARY one from
+#         tile/tmp_lib.tcl while they do not exist: said so)
 # flow    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=build/tile/<name>/config.mk
-#         (WORK_HOME build/tile/<name>/orfs, NUM_CORES = nproc)
+#         (WORK_HOME build/tile/<name>/orfs, NUM_CORES = nproc): synthesis,
+#         then floorplan.mk and macro_place.tcl (die sized from the synthesised
+#         standard-cell area, macro origin on the LEF's pin grid), then the rest
 # check   tile/check.tcl in OpenROAD on the final database (macro on the pin
 #         grid, every macro pin connected and routed, power pins reached by the
-#         PDN, DRT violations, STA slow and fast), the kit KLayout deck on the
+#         PDN, STA slow and fast), DRT violations, the kit KLayout deck on the
 #         final GDS, netgen LVS with the macro at transistor level; figures to
-#         build/tile/<name>/figures.tsv and the screen.
+#         build/tile/<name>/figures.tsv, report.md and the screen (FORM=full:
+#         also the committed reports/tile_<name>.md).
 # -fault (planted, issue 14), run to the floor plan only, in
 #         build/tile/<name>_fault_<K>/: offgrid = the macro's LEF with DOUT[0]
 #         0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid); open_pin =
@@ -43,6 +46,20 @@ proc tile::variant {name} {
     set vs [lefflow::variants]
     if {![dict exists $vs $name]} { error "parameter 'name' = '$name' is not a variant (allowed: [join [dict keys $vs] {, }])" }
     return [dict get $vs $name]
+}
+
+# figure keys and their labels, in print order
+proc tile::figs {} {
+    return {die_um "die (um)" stdcell_area_um2 "standard-cell area after synthesis (um2)" macro_location_um "macro origin (um)" macro_orientation "macro orientation"
+             macro_pins_on_track_grid "macro signal pins on the track grid" macro_pins_routed "macro signal pins routed to the pin"
+             pdn_vias_on_macro_VDD "PDN vias on the macro's VDD stripes" pdn_vias_on_macro_VSS "PDN vias on the macro's VSS stripes"
+             drt_violations "detailed-route violations"
+             setup_wns_ns_slow "setup WNS slow (ns)" setup_tns_ns_slow "setup TNS slow (ns)" setup_worst_slack_ns_slow "setup worst slack slow (ns)"
+             setup_wns_ns_fast "setup WNS fast (ns)" setup_tns_ns_fast "setup TNS fast (ns)" setup_worst_slack_ns_fast "setup worst slack fast (ns)"
+             hold_buffers_inserted "hold buffers inserted by the flow"
+             hold_worst_slack_ns_slow "hold worst slack slow, after repair (ns)" hold_worst_slack_ns_fast "hold worst slack fast, after repair (ns)"
+             drc_violations "kit KLayout DRC violations (1)" lvs "netgen LVS (macro at transistor level)"
+             orfs_flow_s "ORFS flow (s)" run_time_s "tile run time (s)" cores "NUM_CORES"}
 }
 
 proc tile::snap {x g} { return [format %.3f [expr {round($x / $g) * $g}]] }
@@ -333,16 +350,7 @@ proc tile::check {info t0} {
     close $f
     puts ""
     puts "tile $name ([dict get $info libnote])"
-    foreach {k lab} {die_um "die (um)" stdcell_area_um2 "standard-cell area after synthesis (um2)" macro_location_um "macro origin (um)" macro_orientation "macro orientation"
-                     macro_pins_on_track_grid "macro signal pins on the track grid" macro_pins_routed "macro signal pins routed to the pin"
-                     pdn_vias_on_macro_VDD "PDN vias on the macro's VDD stripes" pdn_vias_on_macro_VSS "PDN vias on the macro's VSS stripes"
-                     drt_violations "detailed-route violations"
-                     setup_wns_ns_slow "setup WNS slow (ns)" setup_tns_ns_slow "setup TNS slow (ns)" setup_worst_slack_ns_slow "setup worst slack slow (ns)"
-                     setup_wns_ns_fast "setup WNS fast (ns)" setup_tns_ns_fast "setup TNS fast (ns)" setup_worst_slack_ns_fast "setup worst slack fast (ns)"
-                     hold_buffers_inserted "hold buffers inserted by the flow"
-                     hold_worst_slack_ns_slow "hold worst slack slow, after repair (ns)" hold_worst_slack_ns_fast "hold worst slack fast, after repair (ns)"
-                     drc_violations "kit KLayout DRC violations (1)" lvs "netgen LVS (macro at transistor level)"
-                     orfs_flow_s "ORFS flow (s)" run_time_s "tile run time (s)" cores "NUM_CORES"} {
+    foreach {k lab} [tile::figs] {
         if {[dict exists $F $k]} { puts [format "  %-52s %s" $lab [dict get $F $k]] }
     }
     if {[dict exists $F macro_signal_pins]} { puts [format "  %-52s %s" "macro signal pins" [dict get $F macro_signal_pins]] }
@@ -351,11 +359,47 @@ proc tile::check {info t0} {
         puts "  (1) run_drc.py --antenna --no_density: a test tile for the client proof, not filled, so not a"
         puts "      finished tile: the density and fill rules are not applied"
     }
+    if {$stage eq "final"} { tile::report $info $F $fails }
     if {[llength $fails]} {
         foreach m $fails { puts "tile: FAIL $m" }
         error "[llength $fails] check(s) failed"
     }
     puts "tile: $name: all checks passed"
+}
+
+# short report of the run: build/tile/<name>/report.md; FORM=full also
+# reports/tile_<name>.md (committed)
+proc tile::report {info F fails} {
+    variable root
+    set name [dict get $info name]
+    set g [tile::figs]
+    set L {}
+    lappend L "# Tile $name: the register file's real client on ORFS ihp-sg13g2"
+    lappend L ""
+    lappend L "Written by \`tile/tile.tcl\` (\`make tile TILE_RF=$name\`) from the run of [clock format [clock seconds] -format %Y-%m-%d];"
+    lappend L "every figure below comes from that run. [dict get $info libnote]."
+    lappend L ""
+    lappend L "- Logic: \`tile/rtl/taf_rf_tile.v\` + \`rtl/taf_counter.v\`: loads the 128-bit TAF words row by row"
+    lappend L "  through the macro's write port, then plays them cyclically, fetching the next TAF_L/TAF_H rows through"
+    lappend L "  the read port while a row plays. Clock [dict get $info period] ns, corners slow (1.08 V 125 C) and fast (1.32 V -40 C)."
+    lappend L "- Macro: \`views/$name/$name.lef\` and the block's GDS; origin on the LEF's pin grid ([join [dict get $info grid] { um x }] um),"
+    lappend L "  PDN: platform grid plus Metal5 straps over the macro (\`tile/pdn.tcl\`) to its Metal4 stripes and TopMetal1."
+    lappend L ""
+    lappend L "| figure | value |"
+    lappend L "|---|---|"
+    foreach {k lab} $g { if {[dict exists $F $k]} { lappend L "| $lab | [dict get $F $k] |" } }
+    lappend L ""
+    lappend L "DRC: the kit's \`run_drc.py --antenna --no_density\`: this is a test tile for the client proof, not filled,"
+    lappend L "so not a finished tile; density and fill rules are not applied. LVS: netgen, the final GDS extracted by Magic"
+    lappend L "against the flow's netlist (\`write_cdl\`, fillers included) with the standard cells' CDL and the macro's own"
+    lappend L "transistor-level schematic (\`cells/rf/netlist.tcl\`). Run time on [dict get $info cores] cores."
+    if {[llength $fails]} { lappend L "" "**FAILED:** [join $fails {; }]" }
+    set txt [join $L \n]
+    set f [open [file join [dict get $info dir] report.md] w]; puts $f $txt; close $f
+    if {[info exists ::env(FORM)] && $::env(FORM) eq "full"} {
+        set f [open [file join $root reports tile_$name.md] w]; puts $f $txt; close $f
+        puts "tile: reports/tile_$name.md"
+    }
 }
 
 # netgen LVS of the final GDS: returns {match|mismatch why}
