@@ -495,7 +495,7 @@ proc rflay::plan {args} {
         if {$pn in {VDD VSS}} continue
         if {![dict exists $V $pn] || ![dict exists $V $pn pin]} { error "layout: pin $pn has no Metal3 line to the edge" }
         lassign [dict get $V $pn pin] x ey
-        lappend pinlines [list $pn $x $ey [expr {$ey > 0 ? "top" : "bottom"}]]
+        lappend pinlines [list $pn $x $ey [expr {abs($ey - $Ytop) < 1e-6 ? "top" : "bottom"}]]
     }
     lassign [rflay::pins_m4 $pinlines $S $m4P $X0 $X1 [expr {$Ybot - $nwe}] [expr {$Ytop + $nwe}]] LBs pS pinshapes
     set S [concat $S $pS]
@@ -604,8 +604,9 @@ proc rflay::supply_m4 {straps Ybot Ytop S} {
 # Each pin: a via3 on its line at 0.30 um (then 0.80, 1.30 ..) inside the line
 # end, a Metal4 bar over the line and the nearest free track, centred on the
 # track, and the Metal4 stub on the track from the bar to the edge (the pin
-# shape, at least the layer's minimum area). Tracks are taken nearest first, every Metal4 shape
-# kept 0.21 um from other nets. Returns {labels shapes pinshapes}.
+# shape, at least the layer's minimum area). Tracks are taken nearest first,
+# every Metal4 shape kept 0.21 um from other nets. Returns {labels shapes
+# pinshapes}.
 proc rflay::pins_m4 {lines S m4 bx0 bx1 ybot ytop} {
     variable PG
     foreach k {px w s area edge step reach levels} { set $k [dict get $PG $k] }
