@@ -11,7 +11,8 @@ LEF_NAMES   = $(shell $(TCLSH) cells/rf/lef_flow.tcl -list)
 
 .PHONY: lef lef-one lef-fault
 lef: $(SPICEINIT)
-	@set -e; for v in $(LEF_NAMES); do $(MAKE) --no-print-directory lef-one RF_NAME=$$v; done
+	@bad=""; for v in $(LEF_NAMES); do $(MAKE) --no-print-directory lef-one RF_NAME=$$v || bad="$$bad $$v"; done; \
+	if [ -n "$$bad" ]; then echo "lef: FAILED for:$$bad"; exit 1; fi; echo "lef: all variants done ($(LEF_NAMES))"
 
 # the layout needs the bitcell's Magic view; built only when it is missing
 lef-one: $(SPICEINIT)

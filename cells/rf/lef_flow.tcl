@@ -42,7 +42,8 @@ proc lefflow::variants {} {
     foreach line $lines {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        set w [regexp -all -inline {\S+} $line]
+        # tab-separated columns (free text allowed), else white space
+        set w [expr {[string first \t $line] >= 0 ? [lmap x [split $line \t] {string trim $x}] : [regexp -all -inline {\S+} $line]}]
         if {"words" in $w} { set cols $w; continue }
         set v [dict create mux 1 drive 1]
         if {[llength $w] == [llength $cols]} {
