@@ -14,12 +14,10 @@ lef: $(SPICEINIT)
 	@bad=""; for v in $(LEF_NAMES); do $(MAKE) --no-print-directory lef-one RF_NAME=$$v || bad="$$bad $$v"; done; \
 	if [ -n "$$bad" ]; then echo "lef: FAILED for:$$bad"; exit 1; fi; echo "lef: all variants done ($(LEF_NAMES))"
 
-# the layout needs the bitcell's Magic view; built only when it is missing
+# the layout (with the variant's own cell) is built when it is missing or stale
 lef-one: $(SPICEINIT)
-	@test -f $(BUILD)/bitcell/layout/rf_bitcell.mag || $(MAKE) --no-print-directory bitcell-layout
 	$(LEF_FLOW) -name $(RF_NAME)
 
 lef-fault: $(SPICEINIT)
-	@test -f $(BUILD)/bitcell/layout/rf_bitcell.mag || $(MAKE) --no-print-directory bitcell-layout
 	$(LEF_FLOW) -name $(RF_NAME) -fault pin_moved
 	$(LEF_FLOW) -name $(RF_NAME) -fault pin_offgrid

@@ -9,7 +9,7 @@
 #        table cells/rf/params.tcl reads for the default drive) and
 #        reports/rf_drive.md; a figure not measured stops it (make rf-drive
 #        measures every organisation at both drives first)
-#   tclsh benches/rf/drive.tcl check    the gate: for each listed variant the
+#   tclsh benches/rf/drive.tcl check ?table?   the gate: for each listed variant the
 #        measured ss clock-to-out agrees with spec/drive.tsv within 5 %, and a
 #        variant at its organisation's default drive meets the 10 % margin
 source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
@@ -76,8 +76,9 @@ proc drv::report {} {
     puts [join $md \n]
 }
 
-proc drv::check {} {
+proc drv::check {{table ""}} {
     variable limit; variable margin
+    if {$table ne ""} { set ::rf::drive_table [file normalize $table] }
     set need [expr {$limit * (1 - $margin)}]
     set bad 0
     foreach v [variants::all] {
@@ -105,7 +106,7 @@ proc drv::check {} {
 if {[info exists ::argv0] && [file tail $::argv0] eq "drive.tcl"} {
     switch -- [lindex $::argv 0] {
         report  { if {[catch drv::report err]} { puts stderr "drive: $err"; exit 1 } }
-        check   { drv::check }
+        check   { drv::check [lindex $::argv 1] }
         default { puts stderr "usage: drive.tcl report|check"; exit 2 }
     }
 }

@@ -3,8 +3,7 @@
 #   tclsh cells/rf/lef_flow.tcl -name rf16x16 ?-fault pin_moved|pin_offgrid?
 #   tclsh cells/rf/lef_flow.tcl -list        the variant names (spec/variants.tsv)
 #
-# 1. the variant's parameters: spec/variants.tsv when it exists (columns
-#    'words bits mux drive', optional 'name' and header line), else rf16x16;
+# 1. the variant's parameters: spec/variants.tsv (cells/rf/variants.tcl);
 # 2. the layout (cells/rf/flow.tcl layout) unless build/rf/<name>/layout holds
 #    a GDS and extracted netlist newer than every generator source;
 # 3. views/<name>/<name>.lef (cells/rf/lef.tcl);
@@ -15,6 +14,7 @@
 # -fault: the planted fault of cells/rf/lef.tcl written to build/lef/fault/;
 # then steps 4-5 must FAIL, and this script exits 0 only if they did.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] variants.tcl]
 
 namespace eval lefflow {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
@@ -22,46 +22,10 @@ namespace eval lefflow {
     variable flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
 }
 
-# default name of a variant (preamble: rf<words>x<bits>, m<mux> if mux>1, d<drive> if drive>1)
-proc lefflow::vname {words bits mux drive} {
-    set n rf${words}x${bits}
-    if {$mux > 1} { append n m$mux }
-    if {$drive > 1} { append n d$drive }
-    return $n
-}
-
-# variants: dict name -> generator parameters
+# variants: dict name -> generator parameters (spec/variants.tsv, cells/rf/variants.tcl)
 proc lefflow::variants {} {
-    variable root
-    set f [file join $root spec variants.tsv]
-    set d [dict create rf16x16 {}]
-    if {![file exists $f]} { return $d }
     set d {}
-    set fh [open $f]; set lines [split [read $fh] \n]; close $fh
-    set cols {words bits mux drive}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        # tab-separated columns (free text allowed), else white space
-        set w [expr {[string first \t $line] >= 0 ? [lmap x [split $line \t] {string trim $x}] : [regexp -all -inline {\S+} $line]}]
-        if {"words" in $w} { set cols $w; continue }
-        set v [dict create mux 1 drive 1]
-        if {[llength $w] == [llength $cols]} {
-            foreach c $cols x $w { dict set v $c $x }
-        } elseif {![string is double [lindex $w 0]]} {
-            dict set v name [lindex $w 0]
-            foreach c {words bits mux drive} x [lrange $w 1 end] { if {$x ne ""} { dict set v $c $x } }
-        } else {
-            foreach c {words bits mux drive} x $w { if {$x ne ""} { dict set v $c $x } }
-        }
-        foreach k {words bits} { if {![dict exists $v $k]} { error "spec/variants.tsv: line '$line' has no '$k'" } }
-        set n [expr {[dict exists $v name] ? [dict get $v name] : [lefflow::vname [dict get $v words] [dict get $v bits] [dict get $v mux] [dict get $v drive]]}]
-        set prm [list name $n words [dict get $v words] bits [dict get $v bits] mux [dict get $v mux]]
-        # read drive only once the generator knows it
-        if {[dict exists [rf::defaults] drive]} { lappend prm drive [dict get $v drive] } \
-            elseif {[dict get $v drive] != 1} { error "variant $n: read drive [dict get $v drive] is not a parameter of cells/rf/params.tcl yet" }
-        dict set d $n $prm
-    }
+    foreach v [variants::all] { dict set d [dict get $v name] [dict get $v params] }
     return $d
 }
 

@@ -76,6 +76,8 @@ proc rf::default_name {words bits mux drive} {
 # (benches/rf/drive.tcl). -> {drive clk_ss_d1 clk_ss_d2} or "" when not listed.
 proc rf::drive_row {words bits mux} {
     set path [file join $::cetaf_root spec drive.tsv]
+    # another table (the drive check's planted fault)
+    if {[info exists ::rf::drive_table]} { set path $::rf::drive_table }
     if {![file exists $path]} { return "" }
     foreach r [lrange [spec::read_tsv $path] 1 end] {
         lassign $r w b m d d1 d2
