@@ -27,7 +27,8 @@ namespace eval bitcell {
         diff_space 0.21  m1_ext 0.05  m1_space 0.18  pc_pad 0.30  pc_act 0.14 \
         poly_end 0.18  tap_fet 0.33  nw_enc 0.31  nw_tap 0.24  via 0.20 \
         via_ext 0.045  via_enc 0.005  m2_pitch 0.41  m2_w 0.20  edge 0.105 \
-        rail 0.30 tap_cut 0.09 ptap_len 0.66 ]
+        rail 0.30 tap_cut 0.09 ptap_len 0.66 \
+        gat_d 0.07 poly_space 0.18 ]
 }
 
 proc bitcell::layout_ranges {} {
@@ -36,6 +37,8 @@ proc bitcell::layout_ranges {} {
         dict set r ${d}_w {0.30 2.0}
         dict set r ${d}_l {0.13 0.5}
     }
+    # the read stack may be narrower than its contacts (dog-bone, see geom)
+    foreach d {rg ra} { dict set r ${d}_w {0.15 2.0} }
     dict set r fault {oneof none rbl_open}
     return $r
 }
@@ -80,10 +83,23 @@ proc bitcell::geom {args} {
     set L {}
 
     # ---- x: read strip, then write strip ------------------------------------
+    # A read stack narrower than a contact pad (cut + 2 act_enc = 0.30) is a
+    # dog-bone: the strip is ra_w wide under the gates and between them, and
+    # flares to 0.30 at the RBL and VSS contacts. A flared pad beside a gate
+    # must keep Gat.d (GatPoly space to Activ, 0.07) from the poly that
+    # crosses the strip, so its contact sits act_enc + gat_d = 0.14 from the
+    # gate instead of cont_gate (Cnt.f, 0.11): each end of the strip grows by
+    # 0.03, paid for by the series gap (0.24 -> 0.18, Gat.b poly space), so
+    # the cell keeps its pitch. At 0.30 and above nothing changes.
+    set pad   [expr {$cut + 2 * $act_enc}]
+    set dog   [expr {$ra_w < $pad - 1e-9}]
+    set cgr   [expr {$dog ? $hc + $act_enc + $gat_d : $cg}]
+    set ser   [expr {$dog ? $series - 2 * ($cgr - $cg) : $series}]
+    if {$ser < $poly_space - 1e-9} { error "bitcell: read-stack series gap $ser below the poly space $poly_space" }
     set xRBL  [expr {$edge + $m2_w / 2.0 + 0.065}]       ;# 0.27 with the rules above
-    set raX0  [expr {$xRBL + $cg}];        set raX1 [expr {$raX0 + $ra_l}]
-    set rgX0  [expr {$raX1 + $series}];    set rgX1 [expr {$rgX0 + $rg_l}]
-    set xVSSB [expr {$rgX1 + $cg}]
+    set raX0  [expr {$xRBL + $cgr}];       set raX1 [expr {$raX0 + $ra_l}]
+    set rgX0  [expr {$raX1 + $ser}];       set rgX1 [expr {$rgX0 + $rg_l}]
+    set xVSSB [expr {$rgX1 + $cgr}]
     set bL    [expr {$xRBL - $he}];        set bR [expr {$xVSSB + $he}]
     set xWBL  [expr {$bR + $diff_space + $he}]
     set ax1X0 [expr {$xWBL + $cg}];        set ax1X1 [expr {$ax1X0 + $ax_l}]
@@ -119,7 +135,8 @@ proc bitcell::geom {args} {
     set yN   [expr {$tapT + $tap_fet}]
     set tA   [expr {$yN + $pd_w}]
     set tB   [expr {$yN + $ra_w}]
-    set tN   [expr {max($tA, $tB)}]
+    set tBp  [expr {$dog ? $yN + $pad : $tB}]             ;# top of the contact pads
+    set tN   [expr {max($tA, $tBp)}]
     # y1: poly contacts pc_act above the strips, their Metal1 m1_space above the
     # strip contacts' Metal1 (which ends m1_ext beyond the cut)
     set y1   [expr {max($tN + $pc_act + $hc, $tN - $act_enc + $m1_ext + $m1_space + $hc)}]
@@ -131,12 +148,16 @@ proc bitcell::geom {args} {
     set railV [expr {$pt - $act_enc + $m1_ext + $m1_space}]
     set h    [expr {$railV + $rail}]
     set yA   [expr {$yN + $pd_w / 2.0}]
-    set yB   [expr {$yN + $ra_w / 2.0}]
+    set yB   [expr {($yN + $tBp) / 2.0}]
     set yP   [expr {$pb + $pu_w / 2.0}]
     set yRWL [expr {$y2 + $m2_pitch}]
 
     # ---- diffusion, gates -----------------------------------------------------
     lappend S [list ndiff $bL $yN $bR $tB]
+    if {$dog} {
+        lappend S [list ndiff $bL $yN [expr {$xRBL + $he}] $tBp]
+        lappend S [list ndiff [expr {$xVSSB - $he}] $yN $bR $tBp]
+    }
     lappend S [list ndiff $aL $yN $aR $tA]
     lappend S [list pdiff [expr {$xQ - $he}] $pb [expr {$xQB + $he}] $pt]
     foreach {x0 x1 yb yt} [list $raX0 $raX1 $yN $tB  $rgX0 $rgX1 $yN $tB \
@@ -168,7 +189,7 @@ proc bitcell::geom {args} {
         lappend S [list $type [expr {$x - $hc}] [expr {$yb + $act_enc}] [expr {$x + $hc}] [expr {$yt - $act_enc}]]
         if {$m1} { lappend S [list metal1 [expr {$x - $hc}] [expr {$yb + $act_enc - $m1_ext}] [expr {$x + $hc}] [expr {$yt - $act_enc + $m1_ext}]] }
     }
-    foreach x [list $xRBL $xVSSB] { bitcell::_dc ndc $x $yN $tB }
+    foreach x [list $xRBL $xVSSB] { bitcell::_dc ndc $x $yN $tBp }
     foreach x [list $xWBL $xQ $xQB $xWBLB] { bitcell::_dc ndc $x $yN $tA }
     foreach x [list $xQ $xQB] { bitcell::_dc pdc $x $pb $pt }
     bitcell::_dc ndc $xVSS $yN $tA 0
