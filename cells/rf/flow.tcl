@@ -10,7 +10,9 @@
 #                                              netlist -> build/rf/<name>/ext/, area row
 #   tclsh cells/rf/flow.tcl png ?..?           layout picture for the datasheet
 # -params: generator overrides (name value ...). Default folder:
-# build/rf/<name>/layout. Every step exits 1 and says why on failure.
+# build/rf/<name>/layout. -bitcell: folder of the rf_bitcell master; default
+# build/bitcell/layout, or, when -params overrides the cell's sizes, a cell
+# drawn with those sizes in <dir>/bitcell. Every step exits 1 and says why on failure.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 namespace eval flow {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
@@ -19,7 +21,7 @@ namespace eval flow {
 
 proc flow::opts {argv} {
     if {[llength $argv] % 2} { error "options must be -name value pairs" }
-    set o [dict create -params {} -dir "" -bitcell [file join $::cetaf_root build bitcell layout]]
+    set o [dict create -params {} -dir "" -bitcell ""]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "unknown option '$k' (allowed: [join [dict keys $o] {, }])" }
         dict set o $k $v
@@ -33,6 +35,22 @@ proc flow::opts {argv} {
     return $o
 }
 
+# the bitcell master to tile: the signed-off cell (make bitcell-layout) for
+# the default sizes; a cell with other sizes ('cell' overrides, e.g. the
+# planted read-stack fault) is drawn here, into <dir>/bitcell, so that the
+# block can never be tiled with a master of other sizes than its schematic
+proc flow::bitcell {o} {
+    if {[dict get $o -bitcell] ne ""} { return [file normalize [dict get $o -bitcell]] }
+    set cell [dict get $o p cell]
+    if {![llength $cell]} { return [file join $::cetaf_root build bitcell layout] }
+    set bd [file join [dict get $o -dir] bitcell]
+    if {[catch {exec tclsh [file join $::cetaf_root cells bitcell flow.tcl] layout -dir $bd -params $cell 2>@1} out]} {
+        error "bitcell with '$cell' could not be drawn: $out"
+    }
+    puts $out
+    return $bd
+}
+
 proc flow::name {o} { return [dict get $o p name] }
 
 proc flow::layout {o} {
@@ -43,14 +61,16 @@ proc flow::layout {o} {
     foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt plan.txt] { file delete $f }
     set ::env(RF_DIR) $dir
     set ::env(RF_PARAMS) [dict get $o -params]
-    set ::env(RF_BITCELL_DIR) [dict get $o -bitcell]
+    set ::env(RF_BITCELL_DIR) [flow::bitcell $o]
     set ::env(PDK) ihp-sg13g2
     set rc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
     set log [file join $dir magic.log]
     set t0 [clock seconds]
     if {[catch {exec magic -dnull -noconsole -rcfile $rc \
             [file join $::cetaf_root cells rf magic.tcl] </dev/null >& $log} err]} {
-        error "magic failed (see $log): $err"
+        # the generator's own message (e.g. a row that does not fit)
+        set f [open $log]; set why [lsearch -inline -regexp [split [read $f] \n] {^rf magic: }]; close $f
+        error "magic failed (see $log): [expr {$why ne "" ? $why : $err}]"
     }
     foreach f [list $n.gds $n.lvs.spice $n.spice magic_drc.txt plan.txt] {
         if {![file exists [file join $dir $f]]} { error "layout: $f not written (see $log)" }
@@ -116,7 +136,10 @@ proc flow::lvs {o} {
     set f [open [file join $dir lvs.log]]; set lg [read $f]; close $f
     set ok 1; set why {}
     if {![regexp {Circuits match uniquely} $lg]} { set ok 0; lappend why "circuits do not match uniquely" }
-    if {[regexp {Property errors were found} $txt$lg]} { set ok 0; lappend why "property errors" }
+    # netgen 1.5.321 reports a size mismatch as "Netlists match uniquely with
+    # property errors." / "The following cells had property errors:" (never
+    # "Property errors were found"): any mention fails
+    if {[regexp -nocase {property errors} $txt$lg]} { set ok 0; lappend why "property errors (device sizes differ)" }
     if {[regexp {(?i)pin lists? (are|is) (not|un)|Mismatch in pin|pins? .*(do not|does not) match} $txt$lg m]} {
         set ok 0; lappend why "pins: $m"
     }
