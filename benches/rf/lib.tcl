@@ -143,7 +143,8 @@ proc rfb::pwl {name node vals t0 T setup tr vdd {when {}}} {
 }
 
 # Deck for a cycle list. o: -corner -period (s) -setup (fraction of T) -tr
-# -cl -tail (s after the last cycle, clock stopped low) -step -tmax, and
+# -cl -tail (s after the last cycle, clock stopped low) -step -tmax, optionally
+# -save "v(node) ..." (more vectors to keep), and
 # optionally -when {sig {k offset ...}} (sig: we re wa ra din) to move the
 # change into cycle k of one input group to t(k)+offset; ctl: control lines
 # run after 'tran'. Returns {deck times vdd} with times = list of t(k).
@@ -212,6 +213,8 @@ proc rfb::deck {p dut cycles o ctl} {
     append d ".control\n"
     set sv "v(clk)"
     for {set b 0} {$b < $bits} {incr b} { append sv " v(dout$b)" }
+    # -save: more vectors to keep (probes of internal nodes)
+    if {[dict exists $o -save]} { append sv " [dict get $o -save]" }
     append d "save $sv i(vdd)\n"
     append d [format "tran %g %g 0 %g uic\n" [dict get $o -step] $tend [dict get $o -tmax]]
     append d $ctl
