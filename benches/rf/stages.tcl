@@ -341,20 +341,20 @@ proc stg::column_dc {p corner dir} {
     return $r
 }
 
-# RBL capacitance of column 0 from the netlist under test: the devices and
-# capacitors on rbl0, every other node held (word lines and storage nodes
+# RBL capacitance of one column (the worst bit's) from the netlist under
+# test: the devices and capacitors on rbl<c>, every other node held (word lines and storage nodes
 # low, precharge off, S high so the keeper is off), discharged from VDD by
 # 20 uA: C = I dt / dV between 0.9 and 0.5 VDD. Three decks: everything,
 # devices only (no extracted capacitor, in the cells or outside),
 # periphery devices only.
-proc stg::rbl_cap {p corner dir path} {
+proc stg::rbl_cap {p corner dir path col} {
     set vdd [sim::vdd $corner]
     set f [open $path]; set txt [string map {"\n+" " "} [read $f]]; close $f
     set n [dict get $p name]
     # line by line (a regular expression over the whole netlist is slow)
     set bsub ""; set in ""
     set cells {}; set per {}; set caps {}
-    set net rbl0
+    set net rbl$col
     foreach line [split $txt \n] {
         if {[regexp {^\.subckt (\S+)} $line -> in]} {
             if {$in eq "rf_bitcell"} { append bsub "$line\n" }
@@ -375,7 +375,7 @@ proc stg::rbl_cap {p corner dir path} {
     # map every other node: supplies, precharge off, S high, anything else low
     proc ::stg::_map {x net} {
         if {$x eq $net} { return rbl }
-        if {$x eq "VDD" || $x eq "pch" || $x eq "s0"} { return vdd }
+        if {$x eq "VDD" || $x eq "pch" || [regexp {^s(\d+)$} $x -> c] && "rbl$c" eq $net} { return vdd }
         return 0
     }
     set res {}
@@ -418,15 +418,21 @@ proc stg::rbl_cap {p corner dir path} {
     }
     dict set res ncells [llength $cells]
     dict set res nperiph [llength $per]
-    set cw 0.0
+    # the extracted capacitors outside the cells, and the largest couplings
+    # to other signal nets (a neighbour that moves changes what they cost)
+    set cw 0.0; set cpl {}
+    set mult [dict create f 1e-15 p 1e-12 a 1e-18 "" 1]
     foreach fl $caps {
-        set v [lindex $fl 3]
-        set mult [dict create f 1e-15 p 1e-12 a 1e-18]
-        if {[regexp {^([0-9.eE+-]+)([fpa]?)$} $v -> x u]} {
-            set cw [expr {$cw + $x * ($u eq "" ? 1 : [dict get $mult $u])}]
-        }
+        lassign $fl - a b v
+        if {![regexp {^([0-9.eE+-]+)([fpa]?)$} $v -> x u]} continue
+        set c [expr {$x * [dict get $mult $u]}]
+        set cw [expr {$cw + $c}]
+        set other [expr {$a eq $net ? $b : $a}]
+        if {$other ni {VDD VSS 0}} { dict incr cpl $other 0; dict set cpl $other [expr {[dict get $cpl $other] + $c}] }
     }
     dict set res wire_sum $cw
+    dict set res couplings [lrange [lsort -stride 2 -index 1 -real -decreasing $cpl] 0 5]
+    dict set res net $net
     return $res
 }
 
@@ -548,12 +554,18 @@ proc stg::main {argv} {
     set extra {}
     set cpath [expr {$view eq "extracted" ? [file join $dir $n.spice] : ""}]
     if {$cpath ne ""} {
-        set cc [stg::rbl_cap $p $corner $dir $cpath]
+        # the column of the worst discharge bit
+        set wd [stg::worst $R discharge]
+        set col [expr {$wd eq "" ? 0 : ([dict get $wd word] & ([dict get $p mux] - 1)) * [dict get $p bits] + [dict get $wd bit]}]
+        set cc [stg::rbl_cap $p $corner $dir $cpath $col]
         set ca [dict get $cc all]; set cdv [dict get $cc devices]; set cpe [dict get $cc periphery]
-        append md [format "| RBL capacitance (rbl0, 0.9 -> 0.5 VDD): total | %.1f fF |\n" [expr {$ca * 1e15}]]
+        append md [format "| RBL capacitance (%s, every other net held, 0.9 -> 0.5 VDD): total | %.1f fF |\n" [dict get $cc net] [expr {$ca * 1e15}]]
         append md [format "| - extracted wire and coupling, in the cells and outside (total - devices) | %.1f fF (outside the cells: %.1f fF) |\n" [expr {($ca - $cdv) * 1e15}] [expr {[dict get $cc wire_sum] * 1e15}]]
         append md [format "| - %d cells' read-stack devices (drain junction, gate overlap) | %.1f fF |\n" [dict get $cc ncells] [expr {($cdv - $cpe) * 1e15}]]
         append md [format "| - periphery (%d devices: precharge, keeper, sense gate) | %.1f fF |\n" [dict get $cc nperiph] [expr {$cpe * 1e15}]]
+        set cl {}
+        foreach {nn cv} [dict get $cc couplings] { lappend cl [format "%s %.2f" $nn [expr {$cv * 1e15}]] }
+        append md "| largest couplings outside the cells (fF) | [join $cl {, }] |\n"
         foreach lab {trip half} lv [list [dict get $cd vtrip] [expr {$vdd / 2}]] {
             set dt [expr {$ca * [dict get $cd inv_net_$lab]}]
             set dt0 [expr {$ca * [dict get $cd inv_stack_$lab]}]
