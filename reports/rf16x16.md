@@ -77,13 +77,15 @@ tt).
 - `fault wbl_swap` (generator parameter): WBL/WBLB of column 0 exchanged at
   the write driver. The pattern test (schematic, tt) fails with 16 bit errors,
   all on bit 0.
-- Read-stack nmos width halved (`benches/rf/fault_read_stack.tcl`). The read
-  stack is already the layout's narrowest device (0.30 um), so the halved cell
-  cannot be drawn; the fault is an override of both read-stack devices in a
-  copy of the extracted netlist. Extracted ss, 'tight' pattern, T = 8 ns:
-  clock-to-out 2.177 ns clean, 2.325 ns with the fault. The fault stays inside
-  the 2.5 ns limit: spec row R2 cannot catch it, and the check is not in the
-  gate (it says "NOT caught" when run).
+- Read-stack nmos width halved (`benches/rf/fault_read_stack.tcl`). Since
+  issue 12 the halved stack (0.15 um, a dog-bone strip) is drawn in the
+  layout of a fault copy `rf16x16_frs` (kit deck 0, LVS with sizes).
+  Extracted ss, 'tight' pattern, T = 8 ns: clock-to-out 2.177 ns clean,
+  2.327 ns with the fault (2.325 ns with the older netlist override). The
+  fault stays inside the 2.5 ns limit: spec row R2 cannot catch it, and the
+  check is not in the gate (it says "NOT caught" when run). Why, stage by
+  stage, and where the stack does sit on the critical path:
+  `reports/rf_read_stack.md`.
 
 ## Open points
 - Energy per cycle in the extracted view is 2.5-2.7x the schematic's (per
