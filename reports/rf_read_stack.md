@@ -98,10 +98,10 @@ Each candidate of the issue, tested:
 | candidate | measured | verdict |
 |---|---|---|
 | the worst bit is a bit whose RBL stays high (stack not on its path) | the worst bit is a discharge bit in both runs (bit 7, word 0, cycle 6); the hold path ends at 1.036 ns and does not move | **no**: the stack is on the worst path |
-| the worst-case search picks a different path with the fault | same read, word and bit before and after; every one of the 28 discharge reads moves by 110-150 ps | **no** |
+| the worst-case search picks a different path with the fault | same read, word and bit before and after; each of the 28 toggling discharge bits moves by 112 to 151 ps (151 where the neighbouring RBL stays high, 112 where it falls too), the order of the bits stays | **no** |
 | halving the drawn width halves the read current | 31.9 -> 25.2 uA (-21 %), 28.6 -> 22.7 uA at VDD/2 | **yes, the main reason**: the fault is a -21 % current fault in this kit, so the discharge takes 1.30x, not 2x |
 | RWL -> RBL is not all discharge | C x integral dV/(I_stack - I_keeper) from VDD to VDD/2 gives 490 ps of the measured 615 ps (602 of 729 with the fault: the hand figures predict +112 ps, measured +114); the rest is RWL's last half (slew 135 ps) and the precharge turning off, which kicks RBL 77 mV above VDD (1.157 V when RWL crosses 50 %: `pch` couples 1.5 fF into RBL) | **yes, part**: about 20 % of the stage does not scale with the stack |
-| RBL capacitance dominated by the cells' junctions vs wire | rbl7: 25.1 fF, of it wire and coupling 18.1 fF (72 %; 7.1 fF to the neighbouring RBL alone), the 16 read-stack devices 4.6 fF (18 %), the periphery 2.4 fF; with the fault 23.8 fF: the drawn 0.15 um cell keeps its drain junction (the dog-bone's contact pad is as wide as before: as = 0.1005 vs 0.102 pF), only the gate overlap shrinks | **wire-dominated; the C hardly moves** (-5 %): the narrower device does not make the bitline lighter |
+| RBL capacitance dominated by the cells' junctions vs wire | rbl7: 25.1 fF, of it wire and coupling 18.1 fF (72 %; 7.1 fF to the neighbouring RBL alone), the 16 read-stack devices 4.6 fF (18 %), the periphery 2.4 fF; with the fault 23.8 fF: the drawn 0.15 um cell keeps its drain junction (the dog-bone's contact pad is as wide as before: drain area 0.1005 vs 0.102 um²), only the gate overlap shrinks | **wire-dominated; the C hardly moves** (-5 %): the narrower device does not make the bitline lighter |
 | the keeper fights the stack | 4.2 uA against 28.6 uA at VDD/2: +10 % on the discharge integral (446 -> 490 ps) | **small**, the same in both runs |
 | the sense inverter trip point | trip 0.584 V, above VDD/2, yet S crosses 50 % only when RBL is at 0.30 V (clean) / 0.33 V (fault): the inverter follows the RBL ramp; RBL -> S grows 317 -> 347 ps | **small**: +30 ps |
 | the latch window | at T = 8 ns the latch is open during the whole read; Y follows S (S -> Y 189 -> 199 ps) | **no** |
@@ -115,9 +115,10 @@ one whose neighbour stays high (bits 4 and 7): 1401 vs 1519 ps after CLK
 So the total moves by 150 ps because: the stack current drops 21 % (not 50 %);
 the discharge is about 80 % of the RWL -> RBL stage (+114 ps); the sense
 inverter follows the slower ramp (+30 ps) and the latch adds +10 ps; the other
-1.2 ns of the path (clock, predecoder, word line, latch, output) do not change.
-R2's 2.5 ns leaves 323 ps: the stack current would have to drop by about 40 %
-for R2 to fail.
+1.06 ns of the path (clock AND, predecoder, word line, output driver) do not
+change. R2's 2.5 ns leaves 323 ps. Scaling the part of the path that follows
+1/I (150 ps for a 1/0.79 current ratio: about 560 ps), the stack current would
+have to drop by about 35 % for R2 to fail.
 
 ## 2. The halved stack drawn in the layout of a fault copy
 
@@ -147,8 +148,8 @@ At 0.30 um and above nothing changes (the dog-bone branch is not taken).
 
 | cell | pitch | kit deck (--antenna --no_density) | Magic DRC | netgen LVS | extracted ra / rg |
 |---|---|---|---|---|---|
-| rg_w = ra_w = 0.15 (fault) | 4.20 x 2.79 | 0 (cell), 0 (4x4) | 0, 0 | match, sizes; against the 0.30 schematic: property errors (FAIL, as it must) | w = 0.15, drain as = 0.1005 pF-um2 ps = 1.34 um |
-| default 0.30 | 4.20 x 2.79 | 0, 0 | 0, 0 | match | w = 0.30, as = 0.102, ps = 1.28 |
+| rg_w = ra_w = 0.15 (fault) | 4.20 x 2.79 | 0 (cell), 0 (4x4) | 0, 0 | match, sizes; against the 0.30 schematic: property errors (FAIL, as it must) | w = 0.15, drain area 0.1005 um², perimeter 1.34 um |
+| default 0.30 | 4.20 x 2.79 | 0, 0 | 0, 0 | match | w = 0.30, drain area 0.102 um², perimeter 1.28 um |
 | rg_w = ra_w = 0.60 (drive 2) | 4.20 x **2.97** | 0, 0 | 0, 0 | match; against the 0.30 schematic: property errors | w = 0.60 |
 
 `tclsh tests/cases/bitcell/read_stack.tcl -w 0.15` and `-w 0.6` (checks
@@ -159,7 +160,10 @@ change, compared layer by layer with a KLayout XOR (16 layers), differs in
 nothing, for `rf_bitcell` and for `rf_bitcell_4x4`, labels included; its
 extracted netlist has the same devices and capacitor values (the order of the
 capacitors differs); the same XOR against the 0.15 um cell shows differences
-on four layers (so it can fail). `tests/cases/bitcell/default_geom.tcl`
+on four layers (so it can fail). `$PYTHON_EXE tools/gds_xor.py a.gds b.gds
+TOP` does the XOR. The whole rf16x16 laid out again after all the changes
+of this branch is XOR-identical to the one built before them (16 layers, same
+bounding box). `tests/cases/bitcell/default_geom.tcl`
 (check `frs-bitcell-default-geom`) compares every shape, label and pin of the
 default cell with the signed-off geometry (`rf_bitcell_default.geom`, written
 from the commit before the change).
