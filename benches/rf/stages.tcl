@@ -15,14 +15,18 @@
 # figures a designer needs to explain the discharge stage:
 #  - column DC: read-stack current (the cell's rg/ra, RWL = Q = VDD) and the
 #    keeper current against V(RBL), the sense inverter's trip point;
-#  - RBL capacitance: the devices and wire capacitance of one read bitline
-#    taken from the netlist under test (extracted view), every other node
-#    held, discharged by a known current: total, devices only, periphery
-#    only (so wire / cell junctions / periphery);
-#  - a first-order estimate of the RBL stage from those (C dV / I).
+#  - RBL capacitance: the devices and wire capacitance of the worst bit's
+#    read bitline taken from the netlist under test (extracted view), every
+#    other node held, discharged by a known current: total, devices only,
+#    periphery only (so wire / cell devices / periphery), and the largest
+#    couplings to other nets;
+#  - a first-order estimate of the RBL stage from those: C * integral of
+#    dV / (I_stack - I_keeper) from VDD to the trip point and to VDD/2.
+# The column DC figures use the sizes of -params (not of an -ext netlist).
 #
 #   tclsh benches/rf/stages.tcl ?-params {name value ...}? ?-view extracted|schematic?
 #        ?-corner ss? ?-period T? ?-ext netlist.spice? ?-tag name?
+#        ?-extra_cells N? ?-column_scale F?      (experiments, extracted view)
 # -params: any variant of rf::params (the extracted view reads
 # build/rf/<name>/ext/<name>.spice, or -ext). FORM=short: the 'tight' pattern
 # (tests/cases/rf/gen_patterns.tcl, pat::tight: 5 reads, every bit toggles);
@@ -45,7 +49,7 @@ namespace eval stg {
 # bitcell instance (Magic names them rf_bitcell_<r*cols+c>), checked to be
 # shared by the whole row and to sit on rbl<c> of every column.
 # Returns {netlist-path probe-dict}; probe dict: key -> ngspice node.
-proc stg::prepare {p view dir ext {extra 0}} {
+proc stg::prepare {p view dir ext {extra 0} {cscale 1}} {
     set n [dict get $p name]
     set rows [dict get $p rows]; set cols [dict get $p cols]
     set pr [dict create]
@@ -73,6 +77,7 @@ proc stg::prepare {p view dir ext {extra 0}} {
     set f [open $src]; set txt [read $f]; close $f
     set txt [regsub -all {(\S)/(\S)} $txt {\1__\2}]
     if {$extra > 0} { set txt [stg::add_cells $txt $n $cols [dict get $p bits] $extra] }
+    if {$cscale != 1} { set txt [stg::scale_column $txt $n $cscale] }
     set dst [file join $dir $n.spice]
     set f [open $dst.tmp w]; puts -nonewline $f $txt; close $f
     file rename -force $dst.tmp $dst
@@ -138,6 +143,31 @@ proc stg::add_cells {txt n cols bits extra} {
     return "[string range $txt 0 $at-1]$add[string range $txt $at end]"
 }
 
+# Experiment (-column_scale F): the read-column periphery devices of the
+# extracted netlist (every transistor with a terminal on a read bitline:
+# precharge, keeper, sense inverter) F times wider (w, ad, as scaled; the
+# wiring stays): read drive 2 scales pre_w, keep_w, sense_wn/wp by 2.
+proc stg::scale_column {txt n f} {
+    set out {}; set in 0; set k 0
+    foreach line [split $txt \n] {
+        if {[regexp "^\\.subckt $n " $line]} { set in 1 }
+        if {$in && [string match .ends* $line]} { set in 0 }
+        if {$in && [regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_[np]mos } $line -> d g s]
+                && ([regexp {^rbl\d+$} $d] || [regexp {^rbl\d+$} $g] || [regexp {^rbl\d+$} $s])} {
+            foreach par {w ad as} {
+                if {[regexp " $par=(\[0-9.eE+-\]+)(\[a-z\]*)" $line -> v u]} {
+                    set line [regsub " $par=\[0-9.eE+-\]+\[a-z\]*" $line " $par=[format %g [expr {$v * $f}]]$u"]
+                }
+            }
+            incr k
+        }
+        lappend out $line
+    }
+    if {!$k} { error "column scale: no device on a read bitline in .subckt $n" }
+    puts "stages: $k read-column devices scaled by $f (experiment)"
+    return [join $out \n]
+}
+
 # first / last crossing of v in (ta, tb]; dir: rise | fall | any
 proc stg::cross {tl vl v ta tb which dir} {
     set res ""
@@ -184,7 +214,7 @@ proc stg::cycles {p form} {
 # the transient: every read x bit -> list of dicts
 proc stg::transient {p o dir} {
     set view [dict get $o -view]; set corner [dict get $o -corner]
-    lassign [stg::prepare $p $view $dir [dict get $o -ext] [dict get $o -extra_cells]] path pr
+    lassign [stg::prepare $p $view $dir [dict get $o -ext] [dict get $o -extra_cells] [dict get $o -column_scale]] path pr
     if {$path ne ""} { set rfb::ext_override $path }
     set dut [rfb::dut $view $p $dir]
     set cycles [stg::cycles $p [rfb::form]]
@@ -474,7 +504,12 @@ proc stg::table {d path vdd} {
 proc stg::main {argv} {
     set form [rfb::form]
     set o [rfb::opts $argv [dict create -params {} -view extracted -corner ss -period "" \
-        -ext "" -tag "" -extra_cells 0]]
+        -ext "" -tag "" -extra_cells 0 -column_scale 1]]
+    set cs [dict get $o -column_scale]
+    if {![string is double -strict $cs] || $cs < 0.5 || $cs > 4} {
+        error "option '-column_scale' = '$cs' not allowed (0.5 .. 4)"
+    }
+    if {$cs != 1 && [dict get $o -view] ne "extracted"} { error "option '-column_scale' needs -view extracted" }
     set xc [dict get $o -extra_cells]
     if {![string is integer -strict $xc] || $xc < 0 || $xc > 64} {
         error "option '-extra_cells' = '$xc' not allowed (0 .. 64)"
@@ -514,7 +549,7 @@ proc stg::main {argv} {
     }
     close $f
     file rename -force [file join $dir stages.tsv].tmp [file join $dir stages.tsv]
-    set md "## $n[expr {$xc ? " with $xc more cells on every read bitline (experiment)" : ""}], $view, $corner ([format %.2f $vdd] V, [sim::temp $corner] C), T = [format %g [expr {$T * 1e9}]] ns, FORM=$form ($ncyc cycles, transient $simt s)\n\n"
+    set md "## $n[expr {$xc ? " with $xc more cells on every read bitline (experiment)" : ""}][expr {$cs != 1 ? " with the read-column periphery x$cs (experiment)" : ""}], $view, $corner ([format %.2f $vdd] V, [sim::temp $corner] C), T = [format %g [expr {$T * 1e9}]] ns, FORM=$form ($ncyc cycles, transient $simt s)\n\n"
     set worst ""; set wt -1
     foreach path {discharge hold} {
         set d [stg::worst $R $path]
