@@ -18,8 +18,8 @@ current by only 21 % (narrow-width effect), and the discharge of the read
 bitline (490 ps by hand) is about 80 % of the RWL -> RBL stage (615 ps),
 which is 28 % of the path.
 Where halving does halve the current (a 0.60 um stack, read drive 2), the
-clock-to-out moves by +361 ps, but the faulted block is then the signed-off
-16x16 read column, which meets R2. With 32 cells on a read bitline the
+clock-to-out moves by +458 ps (1.835 -> 2.293 ns, netlist experiment; the
+drive-2 block cannot be laid out yet), still inside R2. With 32 cells on a read bitline the
 unfaulted block already misses R2 (2.533 ns). The fault stays uncaught
 (row for `spec/unmet.tsv` at the end); its check is not in the gate.
 
@@ -252,30 +252,44 @@ should keep the pitch of the clean cell (a two-finger 0.30 um stack in the
 takes any variant: it halves the variant's own `rg_w`/`ra_w`.
 
 Here halving halves: the 0.60 um stack carries 65.8 uA, the 0.30 um one
-31.9 uA (48 %). Measured on the extracted 16x16 with the two read-stack
-devices set to 0.60 um (netlist override, periphery unchanged;
-`stages.tcl -params "cell {rg_w 0.6 ra_w 0.6}" -ext <override>`):
+31.9 uA (48 %). Measured on the extracted 16x16 as an experiment, since the
+block cannot be drawn: the two read-stack devices of the cell set to 0.60 um
+(netlist override, `frs::override` x2) and the read-column periphery on every
+bitline twice as wide (`stages.tcl -column_scale 2`: precharge, keeper, sense
+inverter; w, ad, as doubled, wiring unchanged), against the same with the
+0.30 um stack (the fault):
 
-| stage | 0.60 um stack | 0.30 um (= the signed-off rf16x16) | change |
-|---|---|---|---|
-| RWL -> RBL | 355 | 615 | +260 |
-| RBL -> S | 232 | 317 | +85 |
-| S -> Y | 164 | 189 | +25 |
-| **CLK -> DOUT** | **1816** | **2177** | **+361 (+20 %)** |
+```
+tclsh benches/rf/stages.tcl -params "cell {rg_w 0.6 ra_w 0.6} pre_w 1.2 keep_w 0.6 sense_wn 0.6 sense_wp 2.0" \
+      -view extracted -corner ss -period 8e-9 -ext <16x16 netlist, stack x2> -column_scale 2
+tclsh benches/rf/stages.tcl -params "pre_w 1.2 keep_w 0.6 sense_wn 0.6 sense_wp 2.0" \
+      -view extracted -corner ss -period 8e-9 -column_scale 2
+```
 
-So in drive 2 the stack is clearly on the critical path and the fault costs
-20 % - but the faulted block is electrically the signed-off 16x16 read column,
-which meets R2 at 2.18 ns. R2 does not catch it there either. (With the real
-drive-2 periphery, the 0.30 um stack also drives a doubled keeper, 7.9 uA
-against 4.2 uA, and a doubled precharge/sense load, +2.4 fF: an estimate
-from these figures puts the faulted drive-2 block near 2.3 ns, still inside
-R2. Estimate, not measured: the block cannot be laid out.)
+| stage (worst bit 7, word 0) | drive 2: 0.60 um stack | drive 2 faulted: 0.30 um | change | (0.60 um stack, periphery x1) |
+|---|---|---|---|---|
+| RWL -> RBL | 402 | 756 | +354 | 355 |
+| RBL -> S | 211 | 292 | +81 | 232 |
+| S -> Y | 159 | 189 | +30 | 164 |
+| Y -> DOUT | 150 | 151 | +1 | 151 |
+| **CLK -> DOUT** | **1835** | **2293** | **+458 (+25 %)** | **1816** |
+| RBL capacitance (rbl7) | 30.1 fF | | | 27.7 fF |
+| C x integral dV / (I_stack - I_keeper), VDD -> VDD/2 | 280 ps | | | 248 ps |
+
+In drive 2 the stack is clearly on the critical path and the fault costs
+25 % - but 1.835 ns leaves 27 % margin to R2 and the faulted block, at
+2.293 ns, still meets it: R2 does not catch the fault there either. (The
+experiment keeps the 2.79 um cell and the 16x16 wiring; a real drive-2 cell
+is 2.97 um tall, so its bitlines are 6 % longer.) With the periphery x1 and
+the 0.60 um stack the block reads in 1.816 ns, and halving that stack gives
+back the signed-off 2.177 ns (+361 ps).
 
 ## 4. Verdict, the unmet row, the checks
 
 R2 catches the halved read stack nowhere where the unfaulted block meets
 R2. A fixed 2.5 ns limit held by a block with 13 % margin cannot see a fault
-worth 7 % of its clock-to-out. A check that could: the read current or the
+worth 7 % of its clock-to-out (16x16), nor one worth 25 % in a block with
+27 % margin (drive 2). A check that could: the read current or the
 RBL discharge time itself (e.g. the bitcell's read-current row B6 with a
 limit, or a limit on RWL -> RBL), which are not in the spec table and whose
 limits are not for this helper to set.
@@ -283,7 +297,7 @@ limits are not for this helper to set.
 Row for `spec/unmet.tsv` (id, what, measured, needed, reason, since):
 
 ```
-R2-read-stack-fault	planted fault 'read-stack nmos width halved' (issue 6) caught by R2, clk_to_out <= 2.5 ns at ss 1.08 V 125 C, extracted	rf16x16_frs (rg_w = ra_w = 0.15 um drawn, kit deck 0, LVS with sizes): 2.327 ns; clean rf16x16 2.177 ns (+150 ps, +6.9 %); experiment 32 cells per RBL: 2.533 ns clean, 2.734 ns faulted; 0.60 -> 0.30 um stack (netlist): 1.816 -> 2.177 ns	R2 FAIL (> 2.5 ns) for the fault copy while the unfaulted block passes	in SG13G2 halving a 0.30 um read stack cuts its current by 21 % only (31.9 -> 25.2 uA, ss 125 C, narrow-width effect); the RBL discharge is ~490 of the 2177 ps path; R2 has 13 % margin at ss; where halving halves the current (drive 2) the faulted block is the signed-off 16x16 read column (2.18 ns); no spec row limits the read current or the RBL discharge time	2026-12-16
+R2-read-stack-fault	planted fault 'read-stack nmos width halved' (issue 6) caught by R2, clk_to_out <= 2.5 ns at ss 1.08 V 125 C, extracted	rf16x16_frs (rg_w = ra_w = 0.15 um drawn, kit deck 0, LVS with sizes): 2.327 ns; clean rf16x16 2.177 ns (+150 ps, +6.9 %); experiment 32 cells per RBL: 2.533 ns clean, 2.734 ns faulted; drive 2 (0.60 um stack, periphery x2, netlist experiment) 1.835 ns, halved 2.293 ns	R2 FAIL (> 2.5 ns) for the fault copy while the unfaulted block passes	in SG13G2 halving a 0.30 um read stack cuts its current by 21 % only (31.9 -> 25.2 uA, ss 125 C, narrow-width effect); the RBL discharge is ~490 of the 2177 ps path; R2 has 13 % margin at ss; where halving halves the current (drive 2, 0.60 -> 0.30 um) the block has 27 % margin and the fault costs 25 %; no spec row limits the read current or the RBL discharge time	2026-12-16
 ```
 
 The fault check (`benches/rf/fault_read_stack.tcl`, `make rf-fault-read-stack`)
@@ -308,4 +322,7 @@ and `build/bitcell/rs_0.6`, no other check's folder.
 Run times of the benches (this machine, 8 cores shared, load 15-20, one
 process each): `stages.tcl` extracted ss, short form (tight, 7 cycles):
 4.8-8.4 min wall (transient 243-404 s, the column decks about 1 min);
-FULL_FORM. Fault check: 310 s.
+full form (tight + short, 27 cycles): 18.8 min wall (transient 1117 s); it
+finds the worst read a little later, 2191 ps (word 13, bit 8, RWL -> RBL
+615 ps as in the short form). Schematic view, ss, short form: 282 s of
+transient. Fault check: 310 s.
