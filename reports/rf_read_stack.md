@@ -325,4 +325,4 @@ process each): `stages.tcl` extracted ss, short form (tight, 7 cycles):
 full form (tight + short, 27 cycles): 18.8 min wall (transient 1117 s); it
 finds the worst read a little later, 2191 ps (word 13, bit 8, RWL -> RBL
 615 ps as in the short form). Schematic view, ss, short form: 282 s of
-transient. Fault check: 310 s.
+transient. Fault check: 310 s and 351 s (two runs; layout 65-75 s, DRC 43-52 s, LVS 1 s, readwrite ss about 3.5 min).
