@@ -427,7 +427,9 @@ proc tile::lvs {info gds ld} {
     set t [tile::readfile [file join $ld lvs.txt]]
     set why {}
     if {![regexp {Final result: Circuits match uniquely} $t]} { lappend why "circuits do not match uniquely" }
-    if {[regexp {Property errors were found} $t]} { lappend why "property errors" }
+    # netgen 1.5.321 prints "... property errors." / "The following cells had property
+    # errors:", never "Property errors were found": any mention fails
+    if {[regexp -nocase {property errors} $t]} { lappend why "property errors" }
     if {[regexp {port errors} $t]} { lappend why "port errors" }
     if {[regexp {Netlists do not match} $t]} { lappend why "a subcircuit does not match" }
     set nc [regexp -all {Netlists match uniquely} $t]
