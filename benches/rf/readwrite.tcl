@@ -285,13 +285,14 @@ proc rw::main {argv} {
     set form [rfb::form]
     # the TAF pattern (tests/cases/rf/<org>/taf.pat, taf/loader.tcl) is written
     # and read back bit for bit beside the usual patterns: at every corner in
-    # the full form, on the extracted view at tt in the short form
+    # the full form (both views), on the schematic view at tt in the short
+    # form (the CI budget: on the extracted 32x8 it would add 17 cycles)
     set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
         -patterns $pats -period {} -cl 10e-15 -tmax 40e-12 -out default -tag "" -ext ""]]
     set rfb::ext_override [dict get $o -ext]
     dict set o -period [dict merge $period [dict get $o -period]]
-    if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt" && [dict get $o -view] eq "extracted"} {
+    if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt" && [dict get $o -view] eq "schematic"} {
         dict set o -patterns "short taf"
     }
     set p [rf::params {*}[dict get $o -params]]
