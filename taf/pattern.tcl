@@ -17,6 +17,7 @@
 # fault: none | flip:<half>:<slot>  (planted fault: flips one snapped bit of
 #   half H, L or B; used only by the fault checks, output goes to build/).
 source [file join [file dirname [file normalize [info script]]] fir.tcl]
+source [file join [file dirname [file normalize [info script]]] loader.tcl]
 namespace eval pattern {}
 
 proc pattern::defaults {} {
@@ -104,13 +105,10 @@ proc pattern::write {path comments words} {
 
 # Register-file view of the same words: 16-bit rows, row r of word w at
 # address 8*w+r holds bits [16r+15:16r] (rows 0-3 TAF_L, rows 4-7 TAF_H).
+# Made by the loader (taf/loader.tcl), whose address map this is for 16x16.
 proc pattern::rf16 {words} {
-    set out {}
-    foreach wd $words {
-        set v [expr {"0x$wd"}]
-        for {set r 0} {$r < 8} {incr r} { lappend out [format %04x [expr {($v >> (16*$r)) & 0xffff}]] }
-    }
-    return $out
+    set org [loader::org -words 16 -bits 16 -nw [llength $words]]
+    return [lmap x [loader::view $org $words] { string tolower $x }]
 }
 
 proc pattern::load {path} {

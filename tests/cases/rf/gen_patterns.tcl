@@ -9,6 +9,8 @@
 # cycle (never on the same word). The files are committed; the check
 # rf-patterns-fresh regenerates them and compares.
 #
+# taf.pat: the TAF pattern case 'default' on this organisation, written by
+# taf/loader.tcl (its address map; cycle c writes word c and reads word c-1).
 # Patterns: short (the CI pattern, see pat::short); zeros, ones, checker, checker_inv, addr (address in data) fill
 # every word while the read port reads back the word written one cycle
 # before; march is a March C- with the two ports interleaved: in each
@@ -177,4 +179,12 @@ if {[info script] eq $::argv0} {
     set out [dict get $o -out]
     if {$out eq ""} { set out [file join [file dirname [info script]] ${w}x$b] }
     pat::write $out $w $b
+    # the TAF pattern on this organisation (taf/loader.tcl: address map, taf.pat)
+    # whenever the organisation holds one pattern word and the generator takes it
+    source [file join [file dirname [file normalize [info script]]] .. .. .. taf loader.tcl]
+    if {[catch {loader::org -words $w -bits $b} org]} {
+        puts "gen_patterns: no taf.pat for ${w}x$b: $org"
+    } else {
+        loader::write_pat $org default [file join $out taf.pat]
+    }
 }

@@ -5,6 +5,8 @@ Tcl, plain `tclsh` 8.6, no packages. RTL in `rtl/`, results in `reports/taf.md`.
 | file | what |
 |---|---|
 | `fir.tcl` | target FIR: windowed-sinc lowpass, parameters `taps` (2..64), `cutoff` (units of the tap rate, all taps must stay > 0), `window` (rect, hann, hamming, blackman) |
+| `loader.tcl` | a 128-bit pattern word onto the words of any register-file organisation (words x bits >= 128) and back; `tests/cases/rf/<W>x<B>/taf.pat` |
+| `loader_check.tcl` | loader tests: round trip for every organisation, the map against its formula, the pattern file through a two-port model, committed files, bad organisations, planted fault |
 | `pattern.tcl` | binary and tri-level TAF patterns from the FIR (sawtooth comparison, edges snapped to the grid), packing into 128-bit words, file read/write |
 | `patterns.tcl` | the committed cases (`default`, `narrow`, `long2w`): `-write` regenerates `tests/cases/taf/`, without it checks the files |
 | `dft.tcl`, `spectrum.tcl` | direct DFT, exact pulse transform, radix-2 FFT, Welch PSD |
@@ -48,6 +50,24 @@ Per case `<case>`:
 Example, `default.tri.hex` word 0 = `000007ffff070000010fffffffff0f01`:
 TAF_H = `0x000007ffff070000` (slots 16-18 and 24-42 high), TAF_L =
 `0x010fffffffff0f01`.
+
+## Register-file address map (`loader.tcl`)
+
+For a register file of `words` x `bits` (the column mux does not change the logical
+words), bit `k` of pattern word `w` (`k` = 0..63: TAF_L slot `k`; 64..127: TAF_H
+slot `k-64`) is global bit `g = 128*w + k`, held by word `floor(g/bits)`, bit
+`g mod bits`. So TAF_L slot `i` is in word `floor(i/bits)` bit `i mod bits`, TAF_H
+slot `i` in word `floor((64+i)/bits)` bit `(64+i) mod bits`; `ceil(128*W/bits)` words
+from address 0 are used. 16x16: TAF_L words 0-3, TAF_H words 4-7 (the `.tri.rf16.hex`
+view above, which `patterns.tcl -write` now takes from the loader); 8x32: TAF_L 0-1,
+TAF_H 2-3; 32x8: TAF_L 0-7, TAF_H 8-15. An organisation the generator does not take
+(`cells/rf/params.tcl`) or one smaller than 128 bits per pattern word is an error naming
+the parameter.
+
+`tests/cases/rf/<W>x<B>/taf.pat` (written by `tests/cases/rf/gen_patterns.tcl` through
+the loader, or `tclsh taf/loader.tcl -variant rf16x16 -write 1`): case `default` in the
+format `we waddr din re raddr expect`; cycle `c` writes word `c` and reads word `c-1`,
+so both ports work in one cycle on different words, and every word is read back.
 
 ## Pattern generation
 
