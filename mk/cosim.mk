@@ -1,0 +1,26 @@
+# mk/cosim.mk -- Release 3 (issue 15): the TAF datapath co-simulated, stored
+# patterns to tri-level current, bit for bit. Not a spec block: targets only.
+#   make cosim            every check of tests/checks/cosim.list: the loader, the
+#                         RTL lint, the co-simulation at tt over one wrap of the
+#                         counter and its planted faults (FORM=short, the CI form)
+#   make cosim FORM=full  the same with the long form (tt ss ff, two wraps;
+#                         the faults at tt), then reports/cosim.md
+#   make cosim-run        the fault-free co-simulation alone (FORM)
+#   make cosim-report     reports/cosim.md and its PNG from the runs in build/cosim
+# It needs the extracted register file and the extracted slice: made here
+# (rf-publish, slice-layout) only when they are missing; in the gate they
+# come from the rf16x16 and slice-build checks (after= in the list).
+COSIM_VARIANT ?= rf16x16
+COSIM_NETS := $(BUILD)/rf/$(COSIM_VARIANT)/ext/$(COSIM_VARIANT).spice $(BUILD)/slice/main/slice_ext_rc.spice
+.PHONY: cosim cosim-run cosim-report
+cosim: $(SPICEINIT) $(COSIM_NETS)
+	$(TCLSH) tools/run_checks.tcl -lists tests/checks/cosim.list
+	$(if $(filter full,$(FORM)),$(MAKE) cosim-report)
+cosim-run: $(SPICEINIT) $(COSIM_NETS)
+	$(TCLSH) benches/cosim/cosim.tcl -variant $(COSIM_VARIANT)
+cosim-report:
+	$(TCLSH) benches/cosim/report.tcl -variant $(COSIM_VARIANT)
+$(BUILD)/rf/rf16x16/ext/rf16x16.spice:
+	$(MAKE) rf-publish
+$(BUILD)/slice/main/slice_ext_rc.spice:
+	$(MAKE) slice-layout

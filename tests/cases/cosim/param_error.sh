@@ -1,0 +1,29 @@
+#!/bin/bash
+# Bad parameters of the co-simulation bench (benches/cosim/cosim.tcl): a clear
+# error naming the parameter and the allowed values, a non-zero exit, and no
+# output written (nothing simulated).
+d=build/cosim
+stamp=$(mktemp); sleep 1
+check() { # expected-text args...
+  want="$1"; shift
+  out=$(tclsh benches/cosim/cosim.tcl "$@" 2>&1); rc=$?
+  echo "$* -> exit $rc: $out"
+  [ $rc -ne 0 ] || { echo "FAIL: no error"; exit 1; }
+  echo "$out" | grep -qF "$want" || { echo "FAIL: message lacks: $want"; exit 1; }
+  n=$(find $d -newer $stamp 2>/dev/null | wc -l)
+  [ "$n" = 0 ] || { echo "FAIL: output written: $(find $d -newer $stamp | head -3)"; exit 1; }
+}
+check "parameter 'variant' = 'rf8x8x' not allowed" -variant rf8x8x
+check "too small" -variant rf8x8
+check "parameter 'mux' = '8' not allowed" -variant rf16x16m8
+check "no datasheet" -variant rf32x8
+check "parameter 'corners' = 'sf' not allowed" -corners sf
+check "parameter 'fault' = 'selswap:2:2' not allowed" -fault selswap:2:2
+check "parameter 'fault' = 'flip:H:64' not allowed" -fault flip:H:64
+check "parameter 'dbit' = '4' out of range (allowed 0 .. 3)" -dbit 4
+check "parameter 'mode' = 'xx' not allowed" -ntf "mode xx"
+check "parameter 'A' = '40' out of range" -ntf "mode bp order 2 A 40"
+check "parameter 'case' = 'nocase' not allowed" -case nocase
+check "unknown option '-foo'" -foo 1
+rm -f $stamp
+echo "PASS: every bad parameter rejected with its name and range, nothing written"
