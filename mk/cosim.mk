@@ -13,8 +13,12 @@
 COSIM_VARIANT ?= rf16x16
 COSIM_NETS := $(BUILD)/rf/$(COSIM_VARIANT)/ext/$(COSIM_VARIANT).spice $(BUILD)/slice/main/slice_ext_rc.spice
 .PHONY: cosim cosim-run cosim-report
+# the CPU time of all checks (children included) goes to build/cosim/time_$(FORM).txt
 cosim: $(SPICEINIT) $(COSIM_NETS)
-	$(TCLSH) tools/run_checks.tcl -lists tests/checks/cosim.list
+	@mkdir -p $(BUILD)/cosim
+	@bash -c 'TIMEFORMAT="make cosim FORM=$(FORM): %R s wall, %U s user + %S s sys CPU, all checks of tests/checks/cosim.list"; \
+	  time $(TCLSH) tools/run_checks.tcl -lists tests/checks/cosim.list' 2> $(BUILD)/cosim/time_$(FORM).txt; \
+	  rc=$$?; cat $(BUILD)/cosim/time_$(FORM).txt; exit $$rc
 	$(if $(filter full,$(FORM)),$(MAKE) cosim-report)
 cosim-run: $(SPICEINIT) $(COSIM_NETS)
 	$(TCLSH) benches/cosim/cosim.tcl -variant $(COSIM_VARIANT)

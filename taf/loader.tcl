@@ -38,8 +38,9 @@
 #
 # Command line:
 #   tclsh taf/loader.tcl ?-variant rf16x16 | -words 16 -bits 16? ?-case default?
-#        ?-write? ?-out FILE?
-#   writes (with -write) or checks tests/cases/rf/<words>x<bits>/taf.pat.
+#        ?-write 0|1? ?-out FILE?
+#   writes (-write 1) or checks tests/cases/rf/<words>x<bits>/taf.pat; the same
+#   file is written by tests/cases/rf/gen_patterns.tcl with the other patterns.
 set loader_dir [file dirname [file normalize [info script]]]
 source [file join $loader_dir .. tools common.tcl]
 source [file join $loader_dir .. cells rf params.tcl]

@@ -239,6 +239,7 @@ proc cd::run {o} {
         lappend samples $r
     }
     set res [dict create corner $corner fault $fault steps $steps ncyc $ncyc period_ns [expr {$T * 1e9}] \
+        t_step0 [format %.6e [expr {$tk0 + ($R + 4 * $nw + 2) * $T}]] \
         sim_s $simt cpu_s [format %.1f $simc] dsm_words $ndsm dsm_mismatch $ndsm_bad trace_mismatch $ntr_bad \
         first_trace_mismatch $first dsm_ovf $ovf dsm_codes "[tcl::mathfunc::min {*}$codes]..[tcl::mathfunc::max {*}$codes]"]
     set rows {}

@@ -151,7 +151,10 @@ proc rr::main {argv} {
     # of these decks without shortening them (measured: run 2, 68 s wall either
     # way, 115 s against 67 s CPU)
     append d ".control\nset num_threads=1\nsave $sv\n"
-    append d [format "tran 20p %g 0 40p uic\n" $tend]
+    # 80 ps maximum step (the register-file benches take 40 ps for their
+    # timing figures): 14 % fewer Newton iterations (3625 against 4224, tt),
+    # the same captured bits; DOUT sits at a rail at every strobe
+    append d [format "tran 20p %g 0 80p uic\n" $tend]
     append d "wrdata waves.txt $sv\nquit\n.endc\n.end\n"
     set dk [file join $dir rfread.cir]
     set f [open $dk w]; puts $f $d; close $f
