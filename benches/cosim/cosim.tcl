@@ -153,6 +153,10 @@ proc cm2::clean {dir} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {cm2::main $::argv} rc]} { puts stderr "cosim: ERROR $rc"; exit 2 }
+    if {[catch {cm2::main $::argv} rc]} {
+        puts stderr "cosim: ERROR $rc"
+        if {![string match "parameter *" $rc] && ![string match "unknown option*" $rc]} { puts stderr $::errorInfo }
+        exit 2
+    }
     exit $rc
 }

@@ -182,11 +182,11 @@ proc cd::run {o} {
     # --- the digital side's trace against the model
     set trf [file join $dir trace.hex]
     if {![file exists $trf]} { error "the digital side wrote no trace.hex: the library did not run" }
-    set tr [cs::memh $trf]
+    set trace [cs::memh $trf]
     set ndsm 0; set ndsm_bad 0; set ntr_bad 0; set first ""; set ovf 0
     set codes {}
     for {set c 0} {$c < $ncyc} {incr c} {
-        set v [expr {"0x[lindex $tr $c]"}]
+        set v [expr {"0x[lindex $trace $c]"}]
         set g [dict create c [expr {$v >> 48}] pos [expr {($v >> 40) & 0xff}] word [expr {($v >> 32) & 0xff}] \
             d_i [expr {($v >> 24) & 0xff}] d_q [expr {($v >> 16) & 0xff}] wrap [expr {($v >> 10) & 1}] \
             taf_h [expr {($v >> 9) & 1}] taf_l [expr {($v >> 8) & 1}] loi [expr {($v >> 7) & 1}] \

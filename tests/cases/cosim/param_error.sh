@@ -16,7 +16,7 @@ check() { # expected-text args...
 check "parameter 'variant' = 'rf8x8x' not allowed" -variant rf8x8x
 check "too small" -variant rf8x8
 check "parameter 'mux' = '8' not allowed" -variant rf16x16m8
-check "no datasheet" -variant rf32x8
+check "no datasheet" -variant rf64x4m4
 check "parameter 'corners' = 'sf' not allowed" -corners sf
 check "parameter 'fault' = 'selswap:2:2' not allowed" -fault selswap:2:2
 check "parameter 'fault' = 'flip:H:64' not allowed" -fault flip:H:64
