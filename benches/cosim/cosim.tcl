@@ -4,8 +4,11 @@
 #   tclsh benches/cosim/cosim.tcl ?-variant rf16x16? ?-case default?
 #        ?-corners "tt"? ?-ntf {mode bp order 2 A 10}? ?-dbit 0?
 #        ?-fault none|flip:<H|L>:<slot>|selswap:<a>:<b>|latchswap? ?-reuse 0|1?
-#   FORM=short (default): corners tt, one wrap of the counter (64 steps);
-#   FORM=full: corners tt ss ff, two wraps (128 steps).
+#        ?-slice_view rc|c?
+#   FORM=short (default): corners tt, one wrap of the counter (64 steps), the
+#     slices extracted with C only (view c: half the CPU time of R+C, within
+#     the CI budget);
+#   FORM=full: corners tt ss ff, two wraps (128 steps), slices with R and C.
 #
 # Per corner, two chained ngspice runs:
 #   1. benches/cosim/rfread.tcl: the extracted register file written by the
@@ -32,10 +35,13 @@ namespace eval cm2 {}
 proc cm2::main {argv} {
     set form [cs::form]
     set o [cs::opts $argv [dict create -variant rf16x16 -case default -corners "" -ntf {mode bp order 2 A 10} \
-        -dbit 0 -fault none -reuse 0]]
+        -dbit 0 -fault none -reuse 0 -slice_view ""]]
     set corners [dict get $o -corners]
     if {$corners eq ""} { set corners [expr {$form eq "full" ? "tt ss ff" : "tt"}] }
     set steps [expr {$form eq "full" ? 128 : 64}]
+    set view [dict get $o -slice_view]
+    if {$view eq ""} { set view [expr {$form eq "full" ? "rc" : "c"}] }
+    if {$view ni {rc c}} { error "parameter 'slice_view' = '$view' not allowed (one of: rc, c)" }
     set fault [dict get $o -fault]
     # every parameter is checked before anything is simulated or written
     set words [loader::case_words [dict get $o -case]]
@@ -84,7 +90,7 @@ proc cm2::main {argv} {
         set ca [cs::cpu]
         set r2 [cd::run [dict create dir [file join $cdir datapath] handoff [file join $rdir pattern.hex] \
             corner $corner case [dict get $o -case] nw $nw steps $steps ntf [dict get $o -ntf] \
-            dbit [dict get $o -dbit] fault $f2]]
+            dbit [dict get $o -dbit] fault $f2 fault_words [cm2::fault_words $words $fault] view $view]]
         dict set r2 cpu_s [format %.1f [expr {[cs::cpu] - $ca}]]
         set sym_bad [expr {[dict get $r2 mismatch_I] + [dict get $r2 mismatch_Q]}]
         set half_bad [expr {[dict get $r2 half_mismatch_I] + [dict get $r2 half_mismatch_Q]}]
@@ -106,18 +112,24 @@ proc cm2::main {argv} {
                     && [dict get $r2 dsm_mismatch] == 0 && [dict get $r2 trace_mismatch] == 0 && [dict get $r2 dsm_ovf] == 0}]
                 lappend verdicts [expr {$ok ? "pass" : "FAIL"}]
             }
-            latchswap {
-                # the tri-level symbol is symmetric in the two halves: only the
-                # half-cell comparison can see the exchange
-                set ok [expr {$sym_bad + $half_bad > 0}]
-                lappend verdicts [expr {$ok ? "caught (tri-level symbols $sym_bad, half cells $half_bad mismatched)" : "NOT caught"}]
-            }
             default {
-                set ok [expr {$sym_bad > 0}]
-                lappend verdicts [expr {$ok ? "caught (tri-level symbols $sym_bad mismatched)" : "NOT caught"}]
+                # caught: mismatches, and exactly at the steps (tri-level and
+                # half cells) where the fault model says the fault shows. The
+                # tri-level symbol is symmetric in the two halves: for
+                # latchswap the fault model predicts no tri-level mismatch,
+                # and only the half-cell comparison can see the exchange.
+                set same 1
+                foreach u {I Q} {
+                    foreach k {bad fault badh faulth} { set sig($k) [dict get $r2 ${k}_steps_$u] }
+                    puts "cosim $name $corner: slice $u mismatched steps {$sig(bad)}, fault model {$sig(fault)}; half cells {$sig(badh)}, fault model {$sig(faulth)}"
+                    if {$sig(bad) ne $sig(fault) || $sig(badh) ne $sig(faulth)} { set same 0 }
+                }
+                set ok [expr {$sym_bad + $half_bad > 0 && $same}]
+                lappend verdicts [expr {$ok ? "caught (tri-level symbols $sym_bad, half cells $half_bad mismatched, at the steps the fault model predicts)" : \
+                    ($sym_bad + $half_bad > 0 ? "NOT caught as predicted (mismatches at other steps than the fault model's)" : "NOT caught")}]
             }
         }
-        set row [dict create corner $corner fault $fault form $form steps $steps \
+        set row [dict create corner $corner fault $fault form $form steps $steps slice_view $view \
             rf_period_ns [dict get $r1 period_ns] rf_sample_ns [dict get $r1 sample_ns] rf_co_run_ns [dict get $r1 co_run_ns] \
             rf_bits [dict get $r1 bits_compared] rf_bit_errors [dict get $r1 bit_errors] rf_margin_pct [dict get $r1 margin_pct] \
             rf_sim_s [dict get $r1 sim_s] rf_cpu_s [expr {[dict exists $r1 cpu_s] ? [dict get $r1 cpu_s] : 0}]]
@@ -136,6 +148,29 @@ proc cm2::main {argv} {
         $name $form $fault [join $verdicts ", "] $cpu $wall [file join $top summary.tsv]]
     foreach v $verdicts { if {![string match pass* $v] && ![string match caught* $v]} { return 1 } }
     return 0
+}
+
+# the pattern words the faulty datapath plays, for the fault's signature:
+# flip:<H|L>:<slot> inverts that slot of word 0; selswap:a:b reads slot s
+# from the slot whose index has bits a and b exchanged; otherwise the stored words
+proc cm2::fault_words {words fault} {
+    if {[regexp {^flip:([HL]):([0-9]+)$} $fault -> half slot]} {
+        set v [expr {"0x[lindex $words 0]" ^ (1 << (($half eq "H" ? 64 : 0) + $slot))}]
+        return [lreplace $words 0 0 [format %032llx $v]]
+    }
+    if {[regexp {^selswap:([0-5]):([0-5])$} $fault -> a b]} {
+        set out {}
+        foreach w $words {
+            set v [expr {"0x$w"}]; set n 0
+            for {set s 0} {$s < 64} {incr s} {
+                set x [expr {($s & ~((1 << $a) | (1 << $b))) | ((($s >> $a) & 1) << $b) | ((($s >> $b) & 1) << $a)}]
+                foreach off {0 64} { set n [expr {$n | ((($v >> ($off + $x)) & 1) << ($off + $s))}] }
+            }
+            lappend out [format %032llx $n]
+        }
+        return $out
+    }
+    return $words
 }
 
 proc cm2::read_results {path} {

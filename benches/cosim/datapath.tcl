@@ -9,18 +9,25 @@
 # Its only input from the first run is the hand-off file pattern.hex (the
 # words the first run's digital side captured from the transistor-level DOUT).
 #
-#   cd::run o   o: dir handoff corner case nw steps ntf dbit fault
+#   cd::run o   o: dir handoff corner case nw steps ntf dbit fault ?fault_words? ?view rc|c?
 #     fault: none | selswap:<a>:<b> (select lines a and b of both muxes
 #            exchanged, in the RTL through a parameter) | latchswap (the I
 #            slice's TAF_H and TAF_L latch inputs exchanged in the deck)
+#     fault_words: the pattern words a fault makes the datapath play (the
+#            fault model, for the fault's expected signature; default: stored)
 #   -> dict of figures: symbols compared / mismatched per slice (tri-level and
-#      half cells), modulator words compared / mismatched, trace mismatches,
-#      measured levels, run time.
+#      half cells), the mismatched steps and the steps the fault model predicts,
+#      modulator words compared / mismatched, trace mismatches, measured
+#      levels, run time.
 #
 # The bench supplies: VDD, the two bias currents of each slice (IREF, ICAS),
 # the LO clock (the latches' clock and the digital side's clock), the output
 # load (the four outputs of each slice held at VDD by 0 V-drop sources that
-# measure the currents). Nothing ideal inside a slice: the extracted R+C view.
+# measure the currents). Nothing ideal inside a slice: the slice extracted
+# from its layout, with R and C (view rc, build/slice/main/slice_ext_rc.spice,
+# the slice benches' view for transients) or with C only (view c,
+# slice_ext.spice: half the run time; the sampled currents differ from the
+# R+C view's by at most 0.013 I, tt).
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $::cetaf_root benches slice lib.tcl]
 source [file join [file dirname [file normalize [info script]]] model.tcl]
@@ -116,7 +123,9 @@ proc cd::run {o} {
     set f [open [file join $dir stim.txt] w]; puts $f [join $stim \n]; close $f
 
     # the deck
-    set netlist [file join $::cetaf_root build slice main slice_ext_rc.spice]
+    set view [expr {[dict exists $o view] ? [dict get $o view] : "rc"}]
+    if {$view ni {rc c}} { error "parameter 'slice_view' = '$view' not allowed (one of: rc, c)" }
+    set netlist [file join $::cetaf_root build slice main [expr {$view eq "rc" ? "slice_ext_rc.spice" : "slice_ext.spice"}]]
     if {![file exists $netlist]} { error "extracted slice $netlist missing (make slice-layout, or the slice-build check)" }
     file copy -force $netlist $dir
     set nl [file join $dir [file tail $netlist]]
@@ -178,6 +187,17 @@ proc cd::run {o} {
     # --- the prediction (stored pattern, modulator model)
     set words [loader::case_words [dict get $o case]]
     set M [cm::predict [dict create words $words dsm $dsmp dbit $dbit ncyc $ncyc xi $xi xq $xq]]
+    # the fault's own signature: the same model with the faulty pattern
+    # (fault_words: a flipped bit, or the slots permuted by exchanged select
+    # lines) and, for latchswap, the I slice's h and l exchanged
+    set fw [expr {[dict exists $o fault_words] ? [dict get $o fault_words] : $words}]
+    set MF [cm::predict [dict create words $fw dsm $dsmp dbit $dbit ncyc $ncyc xi $xi xq $xq]]
+    if {$lswap} {
+        dict for {k e} [dict get $MF sym] {
+            dict set MF sym $k hI [dict get $e lI]
+            dict set MF sym $k lI [dict get $e hI]
+        }
+    }
 
     # --- the digital side's trace against the model
     set trf [file join $dir trace.hex]
@@ -238,7 +258,7 @@ proc cd::run {o} {
         }
         lappend samples $r
     }
-    set res [dict create corner $corner fault $fault steps $steps ncyc $ncyc period_ns [expr {$T * 1e9}] \
+    set res [dict create corner $corner fault $fault steps $steps ncyc $ncyc period_ns [expr {$T * 1e9}] slice_view $view \
         t_step0 [format %.6e [expr {$tk0 + ($R + 4 * $nw + 2) * $T}]] \
         sim_s $simt cpu_s [format %.1f $simc] dsm_words $ndsm dsm_mismatch $ndsm_bad trace_mismatch $ntr_bad \
         first_trace_mismatch $first dsm_ovf $ovf dsm_codes "[tcl::mathfunc::min {*}$codes]..[tcl::mathfunc::max {*}$codes]"]
@@ -249,6 +269,7 @@ proc cd::run {o} {
         foreach r $samples { set itot [expr {$itot + [dict get $r $u P] + [dict get $r $u N]}] }
         set I [expr {$itot / [llength $samples]}]
         set nbad 0; set nhalf 0; set worst 1e9; set lv {1 {} 0 {} -1 {}}; set firstbad ""
+        set bad {}; set badh {}; set pf {}; set pfh {}
         foreach r $samples {
             set s [dict get $r s]
             set e [dict get $M sym $s]
@@ -256,14 +277,19 @@ proc cd::run {o} {
             set got [expr {$diff > $I / 2 ? 1 : ($diff < -$I / 2 ? -1 : 0)}]
             set want [dict get $e $u]
             dict lappend lv $want [expr {$diff / $I}]
-            if {$got != $want} { incr nbad; if {$firstbad eq ""} { set firstbad "step $s: [format %+.3f [expr {$diff/$I}]] I, want $want" } }
+            if {$got != $want} { incr nbad; lappend bad $s; if {$firstbad eq ""} { set firstbad "step $s: [format %+.3f [expr {$diff/$I}]] I, want $want" } }
+            set ef [dict get $MF sym $s]
+            if {[dict get $ef $u] != $want} { lappend pf $s }
+            if {[dict get $ef h$u] != [dict get $e h$u] || [dict get $ef l$u] != [dict get $e l$u]} { lappend pfh $s }
+            set hbad 0
             # distance of the sample from the decision thresholds, in I
             set m [expr {min(abs($diff - $I / 2), abs($diff + $I / 2)) / $I}]
             if {$m < $worst} { set worst $m }
             # half cells: each +-I/2, decided at 0
             foreach hk {dH dL} ek [list h$u l$u] {
-                if {([dict get $r $u $hk] > 0) != [dict get $e $ek]} { incr nhalf }
+                if {([dict get $r $u $hk] > 0) != [dict get $e $ek]} { incr nhalf; set hbad 1 }
             }
+            if {$hbad} { lappend badh $s }
             lappend rows [list $u $s [dict get $e pos] [dict get $e taf_h] [dict get $e taf_l] $want $got \
                 [format %.4f [expr {$diff / $I}]] [format %.3f [expr {[dict get $r $u dH] * 1e6}]] \
                 [format %.3f [expr {[dict get $r $u dL] * 1e6}]] [format %.6e [dict get $r t]]]
@@ -283,6 +309,12 @@ proc cd::run {o} {
         dict set res margin_$u [format %.4f $worst]
         dict set res levels_$u [join $lvs "; "]
         dict set res first_mismatch_$u $firstbad
+        # steps that mismatched (tri-level, half cells) and the steps the fault
+        # model says should (equal to the stored pattern's model: none)
+        dict set res bad_steps_$u $bad
+        dict set res badh_steps_$u $badh
+        dict set res fault_steps_$u $pf
+        dict set res faulth_steps_$u $pfh
     }
     cs::write_tsv [file join $dir symbols.tsv] {slice step pos taf_h taf_l want got diff_over_I dH_uA dL_uA t_s} $rows
     cs::write_tsv [file join $dir results.tsv] [dict keys $res] [list [dict values $res]]

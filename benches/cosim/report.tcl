@@ -94,7 +94,7 @@ proc crep::main {argv} {
     lappend L "## 1. The datapath in words" ""
     lappend L "Two chained ngspice runs; the only hand-off between them is \`pattern.hex\`, written by the first run's digital side from the bits it captured on the transistor-level DOUT." ""
     lappend L "**Run 1 (register file, \`benches/cosim/rfread.tcl\`).** The stored pattern \`tests/cases/taf/default.tri.hex\` (one 128-bit word: TAF_H in bits 127:64, TAF_L in 63:0) is mapped by \`taf/loader.tcl\` onto the words of the register file: pattern bit k (k = 0..63 TAF_L slot k, 64..127 TAF_H slot k-64) goes to word floor(k/bits), bit k mod bits; for $name TAF_L fills words [lindex [loader::where $org L 0] 0]-[lindex [loader::where $org L 63] 0] and TAF_H words [lindex [loader::where $org H 0] 0]-[lindex [loader::where $org H 63] 0]. The loader writes \`[file join tests cases rf [dict get $org words]x[dict get $org bits] taf.pat]\`: cycle c writes word c and reads word c-1. The bench drives the write port of the EXTRACTED $name (C-extracted netlist of \`make rf-publish\`) from the write columns of that file (PWL sources, 50 ps edges, changes 0.45 T before the edge). The read port is driven by the digital side, \`rtl/taf_rfread.v\` under Verilator \`d_cosim\`: it sets RE and RADDR on the falling clock edge before each read (through \`dac_bridge\`, 50 ps edges), and captures DOUT through \`adc_bridge\` (threshold VDD/2, so no unknown state) at a strobe the bench places at the sampling point of \`datasheets/$name.md\` (below). DOUT word a goes into the digital side's pattern register at bits a*bits .. a*bits+bits-1, the loader's map; at the strobe of the last read it writes \`pattern.hex\` (and \`capture.hex\`, one line per read) with \`\$writememh\`." ""
-    lappend L "**Run 2 (datapath and slices, \`benches/cosim/datapath.tcl\`).** \`rtl/taf_datapath.v\` under \`d_cosim\`, clocked by the LO clock (500 MHz, the slices' design LO rate): after reset it sends the captured words 32 bits at a time into the pattern store of \`taf_lomod\` (4 cycles per word: the paper's patterns are \"sequentially sent into the on-chip DFF array\"), then the wraparound counter walks the 64 slots and the two 64-to-1 muxes give TAF_H and TAF_L (Fig. 16). The uniform LOs are digital square waves at a quarter of the clock from a 2-bit phase counter: LOi = 1100.., LOq = 0110.. (90 degrees behind). The LO mixing DFFs (Fig. 16) form LO_mod1 = TAF_H x LOi and LO_mod2 = TAF_L x LOi (and the same with LOq for the Q channel), the product of +-1 values, i.e. XNOR. Two error-feedback modulators (\`rtl/dsm_ef.v\`, P = 13, K = 10, N = 4, one NTF mode of eq. (1) chosen by parameters MODE/ORDER/A; here bp, m = 2, A = 10, notch at 0.275 Fs) take an I/Q tone (0.6 of half scale, 5/256 of the clock). Following section IV-C (Fig. 18: the LSB branches are controlled by the modulator output; the DAC controls come from mixing DFF arrays that do data synchronisation and upconversion), each slice is the unit (bit 0) branch of its channel's LSB DAC: the DAC mixing DFFs form h = LO_mod1 XNOR d\[0\], l = LO_mod2 XNOR d\[0\] (the data bit sets the sign of the cell's current), an output register on the falling edge gives them half a cycle of set-up, and they drive TAF_H / TAF_L of the EXTRACTED slice (R+C view): its own split mixing latches (Fig. 20) retime them on the LO clock into the two half cells (Fig. 19). The other three branches (weights 2, 4, 8) would be copies of the slice driven by d\[1..3\] and are not simulated. The bench supplies only VDD, the bias currents IREF (50 uA) and ICAS (10 uA) of each slice, the LO clock, and the output load: the four outputs of each slice held at VDD by 0 V sources that measure the currents." ""
+    lappend L "**Run 2 (datapath and slices, \`benches/cosim/datapath.tcl\`).** \`rtl/taf_datapath.v\` under \`d_cosim\`, clocked by the LO clock (500 MHz, the slices' design LO rate): after reset it sends the captured words 32 bits at a time into the pattern store of \`taf_lomod\` (4 cycles per word: the paper's patterns are \"sequentially sent into the on-chip DFF array\"), then the wraparound counter walks the 64 slots and the two 64-to-1 muxes give TAF_H and TAF_L (Fig. 16). The uniform LOs are digital square waves at a quarter of the clock from a 2-bit phase counter: LOi = 1100.., LOq = 0110.. (90 degrees behind). The LO mixing DFFs (Fig. 16) form LO_mod1 = TAF_H x LOi and LO_mod2 = TAF_L x LOi (and the same with LOq for the Q channel), the product of +-1 values, i.e. XNOR. Two error-feedback modulators (\`rtl/dsm_ef.v\`, P = 13, K = 10, N = 4, one NTF mode of eq. (1) chosen by parameters MODE/ORDER/A; here bp, m = 2, A = 10, notch at 0.275 Fs) take an I/Q tone (0.6 of half scale, 5/256 of the clock). Following section IV-C (Fig. 18: the LSB branches are controlled by the modulator output; the DAC controls come from mixing DFF arrays that do data synchronisation and upconversion), each slice is the unit (bit 0) branch of its channel's LSB DAC: the DAC mixing DFFs form h = LO_mod1 XNOR d\[0\], l = LO_mod2 XNOR d\[0\] (the data bit sets the sign of the cell's current), an output register on the falling edge gives them half a cycle of set-up, and they drive TAF_H / TAF_L of the EXTRACTED slice (extracted from its layout; with R and C in the full form, the slice benches' view for transients; with C only in the short form, which halves the CPU time: the sampled currents of the two views differ by at most 0.013 I at tt): its own split mixing latches (Fig. 20) retime them on the LO clock into the two half cells (Fig. 19). The other three branches (weights 2, 4, 8) would be copies of the slice driven by d\[1..3\] and are not simulated. The bench supplies only VDD, the bias currents IREF (50 uA) and ICAS (10 uA) of each slice, the LO clock, and the output load: the four outputs of each slice held at VDD by 0 V sources that measure the currents." ""
     lappend L "**Prediction and check (\`benches/cosim/model.tcl\`).** From the STORED pattern (not the captured one) and \`taf/dsm_model.tcl\` (bit-exact), cycle by cycle: symbol of step s = (h + l - 1) in units of I, with h = TAF_H(s) XNOR LO(s) XNOR d(s)\[0\]: +I, 0 or -I; it flows in the third cycle after the step enters the mixing DFFs. Once per LO cycle, at 3/4 of the cycle, each slice's differential current I_P - I_N (both half cells' OUTP against both OUTN) is sampled and decided at +-I/2, I = the slice's measured full-scale current (mean of I_P + I_N); each half cell's own differential current is decided at 0 against h and l. The modulators' output words (and overflow flags) are compared bit for bit with the model every cycle of the same run, and the whole digital trace (counter, mux outputs, LOs, mixing registers) with the model's." ""
 
     # sampling points
@@ -115,11 +115,12 @@ proc crep::main {argv} {
     # symbols
     lappend L "## 3. Tri-level output against the prediction" ""
     lappend L "Short form (CI, \`make cosim\`): tt, one wrap of the counter (64 steps). Full form (\`make cosim FORM=full\`): tt, ss, ff, two wraps (128 steps). Counts per slice: tri-level symbols compared / mismatched; half cells (two per symbol) compared / mismatched." ""
-    lappend L "| form | corner | slice I symbols | mismatched | half cells | mismatched | slice Q symbols | mismatched | half cells | mismatched | modulator words | mismatched | trace mismatches | codes | overflows |"
-    lappend L "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend L "| form | corner | slice view | slice I symbols | mismatched | half cells | mismatched | slice Q symbols | mismatched | half cells | mismatched | modulator words | mismatched | trace mismatches | codes | overflows |"
+    lappend L "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach form {short full} rows [list $short $full] {
         foreach r $rows {
-            lappend L [format "| %s | %s | %s | **%s** | %s | %s | %s | **%s** | %s | %s | %s | %s | %s | %s | %s |" $form [dict get $r corner] \
+            lappend L [format "| %s | %s | %s | %s | **%s** | %s | %s | %s | **%s** | %s | %s | %s | %s | %s | %s | %s |" $form [dict get $r corner] \
+                [expr {[dict exists $r slice_view] && [dict get $r slice_view] eq "c" ? "C" : "R+C"}] \
                 [dict get $r dp_compared_I] [dict get $r dp_mismatch_I] [dict get $r dp_half_compared_I] [dict get $r dp_half_mismatch_I] \
                 [dict get $r dp_compared_Q] [dict get $r dp_mismatch_Q] [dict get $r dp_half_compared_Q] [dict get $r dp_half_mismatch_Q] \
                 [dict get $r dp_dsm_words] [dict get $r dp_dsm_mismatch] [dict get $r dp_trace_mismatch] [dict get $r dp_dsm_codes] [dict get $r dp_dsm_ovf]]
@@ -144,8 +145,9 @@ proc crep::main {argv} {
     }
     # faults
     lappend L "## 4. Planted faults (each a check of \`tests/checks/cosim.list\`, passes only when caught)" ""
-    lappend L "| fault | how it is applied | form, corner | slice I symbols / half cells mismatched | slice Q symbols / half cells mismatched | trace mismatches | verdict | check |"
-    lappend L "|---|---|---|---|---|---|---|---|"
+    lappend L "Caught means: mismatches, and exactly at the steps where the model, fed with the faulty pattern (flipped bit; slots permuted by the exchanged select lines) or with the I slice's half cells exchanged, says the fault shows; mismatches elsewhere fail the check." ""
+    lappend L "| fault | how it is applied | form, corner | slice I symbols / half cells mismatched | slice Q symbols / half cells mismatched | mismatched steps (tri-level; half cells) | trace mismatches | verdict | check |"
+    lappend L "|---|---|---|---|---|---|---|---|---|"
     foreach fault $faults how {
         "the bench writes TAF_H slot 21 (word 5 bit 5) inverted through the write port of the register file; pattern files untouched"
         "select lines 1 and 2 of both 64-to-1 muxes exchanged (RTL parameters SWAP_A/SWAP_B of taf_muxpair)"
@@ -153,14 +155,19 @@ proc crep::main {argv} {
     } chk {cosim-fault-flip cosim-fault-selswap cosim-fault-latchswap} {
         foreach form {short full} {
             foreach r [crep::tsv [file join [crep::form_dir $base $form $fault] summary.tsv]] {
-                lappend L [format "| %s | %s | %s, %s | %s / %s | %s / %s | %s | %s | \`%s\` |" $fault $how $form [dict get $r corner] \
+                set d [lindex [crep::tsv [file join [crep::form_dir $base $form $fault] [dict get $r corner] datapath results.tsv]] 0]
+                set st {}
+                foreach u {I Q} {
+                    if {[dict exists $d bad_steps_$u]} { lappend st "$u: {[dict get $d bad_steps_$u]}; {[dict get $d badh_steps_$u]}" }
+                }
+                lappend L [format "| %s | %s | %s, %s | %s / %s | %s / %s | %s | %s | %s | \`%s\` |" $fault $how $form [dict get $r corner] \
                     [dict get $r dp_mismatch_I] [dict get $r dp_half_mismatch_I] [dict get $r dp_mismatch_Q] [dict get $r dp_half_mismatch_Q] \
-                    [dict get $r dp_trace_mismatch] [dict get $r verdict] $chk]
+                    [join $st "<br>"] [dict get $r dp_trace_mismatch] [dict get $r verdict] $chk]
             }
         }
     }
     lappend L ""
-    lappend L "- The flipped bit is caught once per wrap in each slice (step 21), and the first run's own read-back reports it too (1 bit error); the trace shows TAF_H = 1 at slot 21 against the stored 0."
+    lappend L "- The flipped bit shows once per wrap in each slice (step 21, and 85 in the second wrap), and the first run's own read-back reports it too (1 bit error); the trace shows TAF_H = 1 at slot 21 against the stored 0."
     lappend L "- The exchange of one slice's latch inputs cannot change a tri-level symbol: the symbol is h + l - 1, symmetric in the two half cells, which are equal by design. The tri-level comparison shows 0 mismatches; the half-cell comparison (each half cell's own OUTP - OUTN against h and l) catches it at every step where TAF_H differs from TAF_L."
     set sv [cm::swap_visible [loader::case_words default]]
     set blind {}
@@ -169,7 +176,7 @@ proc crep::main {argv} {
     lappend L ""
     # run times
     lappend L "## 5. Run times" ""
-    lappend L "CPU seconds of ngspice, Verilator/C++ and Tcl per check (measured in the bench from /proc, children included), wall seconds; the machine was shared with other jobs." ""
+    lappend L "CPU seconds of ngspice, Verilator/C++ and Tcl per check (measured in the bench from /proc, children included), wall seconds. The machine (8 cores) was shared with other jobs: \`uptime\` showed load averages of 14 to 17 during these runs, so the CPU figures are those of a contended machine." ""
     lappend L "| form | check | corners | run 1 (register file) cpu s | run 2 (datapath, slices) cpu s | total cpu s | total wall s |"
     lappend L "|---|---|---|---|---|---|---|"
     set tot {short 0 full 0}
@@ -181,11 +188,15 @@ proc crep::main {argv} {
             foreach r $rows { set c1 [expr {$c1 + [dict get $r rf_cpu_s]}]; set c2 [expr {$c2 + [dict get $r dp_cpu_s]}]; lappend cs [dict get $r corner] }
             set r [lindex $rows 0]
             lappend L [format "| %s | \`%s\` | %s | %.1f%s | %.1f | %s | %s |" $form $chk $cs $c1 [expr {$fault in {selswap:1:2 latchswap} && $c1 == 0 ? " (reused)" : ""}] $c2 [dict get $r cpu_total_s] [dict get $r wall_total_s]]
-            dict incr tot $form 0
             dict set tot $form [expr {[dict get $tot $form] + [dict get $r cpu_total_s]}]
         }
     }
     lappend L ""
+    set a [lindex [crep::tsv [file join $base short summary.tsv]] 0]
+    set b [lindex [crep::tsv [file join [crep::form_dir $base short flip:H:21] summary.tsv]] 0]
+    if {[llength $a] && [llength $b]} {
+        lappend L "- The register-file run of \`cosim\` and that of \`cosim-fault-flip\` do the same work (one written bit differs): [dict get $a rf_cpu_s] s and [dict get $b rf_cpu_s] s of CPU in the same gate run, the spread a shared machine gives."
+    }
     foreach form {short full} {
         set tf [crep::timefile $form]
         set t [format "%.0f s (%.1f min)" [dict get $tot $form] [expr {[dict get $tot $form] / 60.0}]]
@@ -194,6 +205,7 @@ proc crep::main {argv} {
     lappend L "" "## 6. Notes" ""
     lappend L "- ngspice runs these decks with one thread (\`set num_threads=1\`): its default of two OpenMP threads doubled the CPU time of run 2 without shortening it (68 s wall either way, 115 s against 67 s CPU, measured at the start of this work). The other benches of the project run with the default."
     lappend L "- \`xtrtol=7\`: with XSPICE devices present ngspice lowers trtol to 1; on run 1 that cost 25 % more Newton iterations (6742 against 5027). 7 is ngspice's default, the value the register-file benches run with."
+    lappend L "- Run 1's maximum step is 80 ps (the register-file benches take 40 ps for their timing figures): 14 % fewer Newton iterations at tt (3625 against 4224), the same captured bits; DOUT sits at a rail at every strobe (table of section 2)."
     lappend L "- Run 2's maximum step is 40 ps; against 20 ps the sampled currents moved by at most 0.0014 I (tt, 64 steps) and the run took half the time."
     lappend L "- The digital sides write files with \`\$writememh\` only: the ngspice Verilator shim frees the Verilator context at the end of its set-up, and \`\$fopen\`/\`\$fwrite\` (whose file handles live in the context) crashed ngspice with a double free; \`\$readmemh\`/\`\$writememh\` do not use it."
     lappend L "- The loader's map is general (any organisation of the family with words x bits >= 128, mux ignored); the co-simulation is written against \`rf::params\` and the variant name, and needs the variant's extracted netlist and its datasheet (for the sampling point). Only $name exists today."

@@ -24,6 +24,7 @@ check "parameter 'dbit' = '4' out of range (allowed 0 .. 3)" -dbit 4
 check "parameter 'mode' = 'xx' not allowed" -ntf "mode xx"
 check "parameter 'A' = '40' out of range" -ntf "mode bp order 2 A 40"
 check "parameter 'case' = 'nocase' not allowed" -case nocase
+check "parameter 'slice_view' = 'x' not allowed" -slice_view x
 check "unknown option '-foo'" -foo 1
 rm -f $stamp
 echo "PASS: every bad parameter rejected with its name and range, nothing written"
