@@ -176,7 +176,7 @@ proc crep::main {argv} {
     lappend L ""
     # run times
     lappend L "## 5. Run times" ""
-    lappend L "CPU seconds of ngspice, Verilator/C++ and Tcl per check (measured in the bench from /proc, children included), wall seconds. The machine (8 cores) was shared with other jobs: \`uptime\` showed load averages of 14 to 17 during these runs, so the CPU figures are those of a contended machine." ""
+    lappend L "CPU seconds of ngspice, Verilator/C++ and Tcl per check (measured in the bench from /proc, children included), wall seconds. The machine (8 cores) was shared with other jobs: \`uptime\` showed load averages between 4 and 17 during these runs, so the CPU figures are those of a contended machine." ""
     lappend L "| form | check | corners | run 1 (register file) cpu s | run 2 (datapath, slices) cpu s | total cpu s | total wall s |"
     lappend L "|---|---|---|---|---|---|---|"
     set tot {short 0 full 0}
@@ -195,12 +195,12 @@ proc crep::main {argv} {
     set a [lindex [crep::tsv [file join $base short summary.tsv]] 0]
     set b [lindex [crep::tsv [file join [crep::form_dir $base short flip:H:21] summary.tsv]] 0]
     if {[llength $a] && [llength $b]} {
-        lappend L "- The register-file run of \`cosim\` and that of \`cosim-fault-flip\` do the same work (one written bit differs): [dict get $a rf_cpu_s] s and [dict get $b rf_cpu_s] s of CPU in the same gate run, the spread a shared machine gives."
+        lappend L "- The register-file runs of \`cosim\` and of \`cosim-fault-flip\` do the same work (one written bit differs): [dict get $a rf_cpu_s] s and [dict get $b rf_cpu_s] s of CPU here (in an earlier run of the same code under a higher load, 149 s and 125 s)."
     }
     foreach form {short full} {
         set tf [crep::timefile $form]
         set t [format "%.0f s (%.1f min)" [dict get $tot $form] [expr {[dict get $tot $form] / 60.0}]]
-        lappend L "- FORM=$form: the co-simulation checks together $t of CPU[expr {$tf ne "" ? "; \`$tf\`" : ""}]."
+        lappend L "- FORM=$form: the rows above add up to $t of CPU[expr {$tf ne "" ? "; the last \`make cosim\` of this form (all checks of the list, loader and lint included) measured \`$tf\`" : ""}]."
     }
     lappend L "" "## 6. Notes" ""
     lappend L "- ngspice runs these decks with one thread (\`set num_threads=1\`): its default of two OpenMP threads doubled the CPU time of run 2 without shortening it (68 s wall either way, 115 s against 67 s CPU, measured at the start of this work). The other benches of the project run with the default."

@@ -8,7 +8,7 @@ Two chained ngspice runs; the only hand-off between them is `pattern.hex`, writt
 
 **Run 1 (register file, `benches/cosim/rfread.tcl`).** The stored pattern `tests/cases/taf/default.tri.hex` (one 128-bit word: TAF_H in bits 127:64, TAF_L in 63:0) is mapped by `taf/loader.tcl` onto the words of the register file: pattern bit k (k = 0..63 TAF_L slot k, 64..127 TAF_H slot k-64) goes to word floor(k/bits), bit k mod bits; for rf16x16 TAF_L fills words 0-3 and TAF_H words 4-7. The loader writes `tests/cases/rf/16x16/taf.pat`: cycle c writes word c and reads word c-1. The bench drives the write port of the EXTRACTED rf16x16 (C-extracted netlist of `make rf-publish`) from the write columns of that file (PWL sources, 50 ps edges, changes 0.45 T before the edge). The read port is driven by the digital side, `rtl/taf_rfread.v` under Verilator `d_cosim`: it sets RE and RADDR on the falling clock edge before each read (through `dac_bridge`, 50 ps edges), and captures DOUT through `adc_bridge` (threshold VDD/2, so no unknown state) at a strobe the bench places at the sampling point of `datasheets/rf16x16.md` (below). DOUT word a goes into the digital side's pattern register at bits a*bits .. a*bits+bits-1, the loader's map; at the strobe of the last read it writes `pattern.hex` (and `capture.hex`, one line per read) with `$writememh`.
 
-**Run 2 (datapath and slices, `benches/cosim/datapath.tcl`).** `rtl/taf_datapath.v` under `d_cosim`, clocked by the LO clock (500 MHz, the slices' design LO rate): after reset it sends the captured words 32 bits at a time into the pattern store of `taf_lomod` (4 cycles per word: the paper's patterns are "sequentially sent into the on-chip DFF array"), then the wraparound counter walks the 64 slots and the two 64-to-1 muxes give TAF_H and TAF_L (Fig. 16). The uniform LOs are digital square waves at a quarter of the clock from a 2-bit phase counter: LOi = 1100.., LOq = 0110.. (90 degrees behind). The LO mixing DFFs (Fig. 16) form LO_mod1 = TAF_H x LOi and LO_mod2 = TAF_L x LOi (and the same with LOq for the Q channel), the product of +-1 values, i.e. XNOR. Two error-feedback modulators (`rtl/dsm_ef.v`, P = 13, K = 10, N = 4, one NTF mode of eq. (1) chosen by parameters MODE/ORDER/A; here bp, m = 2, A = 10, notch at 0.275 Fs) take an I/Q tone (0.6 of half scale, 5/256 of the clock). Following section IV-C (Fig. 18: the LSB branches are controlled by the modulator output; the DAC controls come from mixing DFF arrays that do data synchronisation and upconversion), each slice is the unit (bit 0) branch of its channel's LSB DAC: the DAC mixing DFFs form h = LO_mod1 XNOR d[0], l = LO_mod2 XNOR d[0] (the data bit sets the sign of the cell's current), an output register on the falling edge gives them half a cycle of set-up, and they drive TAF_H / TAF_L of the EXTRACTED slice (R+C view): its own split mixing latches (Fig. 20) retime them on the LO clock into the two half cells (Fig. 19). The other three branches (weights 2, 4, 8) would be copies of the slice driven by d[1..3] and are not simulated. The bench supplies only VDD, the bias currents IREF (50 uA) and ICAS (10 uA) of each slice, the LO clock, and the output load: the four outputs of each slice held at VDD by 0 V sources that measure the currents.
+**Run 2 (datapath and slices, `benches/cosim/datapath.tcl`).** `rtl/taf_datapath.v` under `d_cosim`, clocked by the LO clock (500 MHz, the slices' design LO rate): after reset it sends the captured words 32 bits at a time into the pattern store of `taf_lomod` (4 cycles per word: the paper's patterns are "sequentially sent into the on-chip DFF array"), then the wraparound counter walks the 64 slots and the two 64-to-1 muxes give TAF_H and TAF_L (Fig. 16). The uniform LOs are digital square waves at a quarter of the clock from a 2-bit phase counter: LOi = 1100.., LOq = 0110.. (90 degrees behind). The LO mixing DFFs (Fig. 16) form LO_mod1 = TAF_H x LOi and LO_mod2 = TAF_L x LOi (and the same with LOq for the Q channel), the product of +-1 values, i.e. XNOR. Two error-feedback modulators (`rtl/dsm_ef.v`, P = 13, K = 10, N = 4, one NTF mode of eq. (1) chosen by parameters MODE/ORDER/A; here bp, m = 2, A = 10, notch at 0.275 Fs) take an I/Q tone (0.6 of half scale, 5/256 of the clock). Following section IV-C (Fig. 18: the LSB branches are controlled by the modulator output; the DAC controls come from mixing DFF arrays that do data synchronisation and upconversion), each slice is the unit (bit 0) branch of its channel's LSB DAC: the DAC mixing DFFs form h = LO_mod1 XNOR d[0], l = LO_mod2 XNOR d[0] (the data bit sets the sign of the cell's current), an output register on the falling edge gives them half a cycle of set-up, and they drive TAF_H / TAF_L of the EXTRACTED slice (extracted from its layout; with R and C in the full form, the slice benches' view for transients; with C only in the short form, which halves the CPU time: the sampled currents of the two views differ by at most 0.013 I at tt): its own split mixing latches (Fig. 20) retime them on the LO clock into the two half cells (Fig. 19). The other three branches (weights 2, 4, 8) would be copies of the slice driven by d[1..3] and are not simulated. The bench supplies only VDD, the bias currents IREF (50 uA) and ICAS (10 uA) of each slice, the LO clock, and the output load: the four outputs of each slice held at VDD by 0 V sources that measure the currents.
 
 **Prediction and check (`benches/cosim/model.tcl`).** From the STORED pattern (not the captured one) and `taf/dsm_model.tcl` (bit-exact), cycle by cycle: symbol of step s = (h + l - 1) in units of I, with h = TAF_H(s) XNOR LO(s) XNOR d(s)[0]: +I, 0 or -I; it flows in the third cycle after the step enters the mixing DFFs. Once per LO cycle, at 3/4 of the cycle, each slice's differential current I_P - I_N (both half cells' OUTP against both OUTN) is sampled and decided at +-I/2, I = the slice's measured full-scale current (mean of I_P + I_N); each half cell's own differential current is decided at 0 against h and l. The modulators' output words (and overflow flags) are compared bit for bit with the model every cycle of the same run, and the whole digital trace (counter, mux outputs, LOs, mixing registers) with the model's.
 
@@ -27,19 +27,19 @@ Sampling point from `datasheets/rf16x16.md` (extracted view): DOUT of the read a
 
 Short form (CI, `make cosim`): tt, one wrap of the counter (64 steps). Full form (`make cosim FORM=full`): tt, ss, ff, two wraps (128 steps). Counts per slice: tri-level symbols compared / mismatched; half cells (two per symbol) compared / mismatched.
 
-| form | corner | slice I symbols | mismatched | half cells | mismatched | slice Q symbols | mismatched | half cells | mismatched | modulator words | mismatched | trace mismatches | codes | overflows |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| short | tt | 64 | **0** | 128 | 0 | 64 | **0** | 128 | 0 | 140 | 0 | 0 | 5..12 | 0 |
-| full | tt | 128 | **0** | 256 | 0 | 128 | **0** | 256 | 0 | 268 | 0 | 0 | 5..12 | 0 |
-| full | ss | 128 | **0** | 256 | 0 | 128 | **0** | 256 | 0 | 268 | 0 | 0 | 5..12 | 0 |
-| full | ff | 128 | **0** | 256 | 0 | 128 | **0** | 256 | 0 | 268 | 0 | 0 | 5..12 | 0 |
+| form | corner | slice view | slice I symbols | mismatched | half cells | mismatched | slice Q symbols | mismatched | half cells | mismatched | modulator words | mismatched | trace mismatches | codes | overflows |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| short | tt | C | 64 | **0** | 128 | 0 | 64 | **0** | 128 | 0 | 140 | 0 | 0 | 5..12 | 0 |
+| full | tt | R+C | 128 | **0** | 256 | 0 | 128 | **0** | 256 | 0 | 268 | 0 | 0 | 5..12 | 0 |
+| full | ss | R+C | 128 | **0** | 256 | 0 | 128 | **0** | 256 | 0 | 268 | 0 | 0 | 5..12 | 0 |
+| full | ff | R+C | 128 | **0** | 256 | 0 | 128 | **0** | 256 | 0 | 268 | 0 | 0 | 5..12 | 0 |
 
 Measured levels (sampled differential current in units of the slice's I; count x mean, range) and the closest any sample came to a decision threshold (+-I/2):
 
 | form | corner | slice | I (uA) | levels | closest to a threshold (I) |
 |---|---|---|---|---|---|
-| short | tt | I | 101.798 | 1: 27 x mean +1.0009 range +0.9936..+1.0105; 0: 20 x mean +0.0003 range -0.0035..+0.0052; -1: 17 x mean -0.9981 range -1.0007..-0.9955 | 0.4936 |
-| short | tt | Q | 101.886 | 1: 18 x mean +1.0036 range +0.9928..+1.0097; 0: 20 x mean +0.0035 range -0.0038..+0.0075; -1: 26 x mean -0.9970 range -0.9997..-0.9945 | 0.4925 |
+| short | tt | I | 101.828 | 1: 27 x mean +0.9987 range +0.9970..+1.0030; 0: 20 x mean -0.0005 range -0.0008..-0.0001; -1: 17 x mean -0.9989 range -1.0000..-0.9975 | 0.4970 |
+| short | tt | Q | 101.849 | 1: 18 x mean +0.9988 range +0.9972..+1.0035; 0: 20 x mean -0.0004 range -0.0010..+0.0004; -1: 26 x mean -0.9987 range -1.0009..-0.9972 | 0.4972 |
 | full | tt | I | 101.777 | 1: 47 x mean +1.0017 range +0.9938..+1.0109; 0: 40 x mean +0.0010 range -0.0036..+0.0077; -1: 41 x mean -0.9979 range -1.0009..-0.9954 | 0.4923 |
 | full | tt | Q | 101.865 | 1: 38 x mean +1.0042 range +0.9930..+1.0102; 0: 40 x mean +0.0025 range -0.0038..+0.0077; -1: 50 x mean -0.9973 range -0.9999..-0.9946 | 0.4923 |
 | full | ss | I | 103.565 | 1: 47 x mean +0.9988 range +0.9874..+1.0111; 0: 40 x mean -0.0021 range -0.0158..+0.0111; -1: 41 x mean -0.9998 range -1.0116..-0.9885 | 0.4842 |
@@ -53,36 +53,39 @@ One wrap (steps 0-63) at tt (full form): the stored pattern, and each slice's di
 
 ## 4. Planted faults (each a check of `tests/checks/cosim.list`, passes only when caught)
 
-| fault | how it is applied | form, corner | slice I symbols / half cells mismatched | slice Q symbols / half cells mismatched | trace mismatches | verdict | check |
-|---|---|---|---|---|---|---|---|
-| flip:H:21 | the bench writes TAF_H slot 21 (word 5 bit 5) inverted through the write port of the register file; pattern files untouched | short, tt | 1 / 1 | 1 / 1 | 3 | caught (tri-level symbols 2 mismatched) | `cosim-fault-flip` |
-| flip:H:21 | the bench writes TAF_H slot 21 (word 5 bit 5) inverted through the write port of the register file; pattern files untouched | full, tt | 2 / 2 | 2 / 2 | 6 | caught (tri-level symbols 4 mismatched) | `cosim-fault-flip` |
-| selswap:1:2 | select lines 1 and 2 of both 64-to-1 muxes exchanged (RTL parameters SWAP_A/SWAP_B of taf_muxpair) | short, tt | 12 / 12 | 12 / 12 | 36 | caught (tri-level symbols 24 mismatched) | `cosim-fault-selswap` |
-| selswap:1:2 | select lines 1 and 2 of both 64-to-1 muxes exchanged (RTL parameters SWAP_A/SWAP_B of taf_muxpair) | full, tt | 24 / 24 | 24 / 24 | 72 | caught (tri-level symbols 48 mismatched) | `cosim-fault-selswap` |
-| latchswap | the I slice's TAF_H and TAF_L latch inputs exchanged in the deck | short, tt | 0 / 40 | 0 / 0 | 0 | caught (tri-level symbols 0, half cells 40 mismatched) | `cosim-fault-latchswap` |
-| latchswap | the I slice's TAF_H and TAF_L latch inputs exchanged in the deck | full, tt | 0 / 80 | 0 / 0 | 0 | caught (tri-level symbols 0, half cells 80 mismatched) | `cosim-fault-latchswap` |
+Caught means: mismatches, and exactly at the steps where the model, fed with the faulty pattern (flipped bit; slots permuted by the exchanged select lines) or with the I slice's half cells exchanged, says the fault shows; mismatches elsewhere fail the check.
 
-- The flipped bit is caught once per wrap in each slice (step 21), and the first run's own read-back reports it too (1 bit error); the trace shows TAF_H = 1 at slot 21 against the stored 0.
+| fault | how it is applied | form, corner | slice I symbols / half cells mismatched | slice Q symbols / half cells mismatched | mismatched steps (tri-level; half cells) | trace mismatches | verdict | check |
+|---|---|---|---|---|---|---|---|---|
+| flip:H:21 | the bench writes TAF_H slot 21 (word 5 bit 5) inverted through the write port of the register file; pattern files untouched | short, tt | 1 / 1 | 1 / 1 | I: {21}; {21}<br>Q: {21}; {21} | 3 | caught (tri-level symbols 2, half cells 2 mismatched, at the steps the fault model predicts) | `cosim-fault-flip` |
+| flip:H:21 | the bench writes TAF_H slot 21 (word 5 bit 5) inverted through the write port of the register file; pattern files untouched | full, tt | 2 / 2 | 2 / 2 | I: {21 85}; {21 85}<br>Q: {21 85}; {21 85} | 6 | caught (tri-level symbols 4, half cells 4 mismatched, at the steps the fault model predicts) | `cosim-fault-flip` |
+| selswap:1:2 | select lines 1 and 2 of both 64-to-1 muxes exchanged (RTL parameters SWAP_A/SWAP_B of taf_muxpair) | short, tt | 12 / 12 | 12 / 12 | I: {10 11 12 13 18 20 42 44 50 51 52 53}; {10 11 12 13 18 20 42 44 50 51 52 53}<br>Q: {10 11 12 13 18 20 42 44 50 51 52 53}; {10 11 12 13 18 20 42 44 50 51 52 53} | 36 | caught (tri-level symbols 24, half cells 24 mismatched, at the steps the fault model predicts) | `cosim-fault-selswap` |
+| selswap:1:2 | select lines 1 and 2 of both 64-to-1 muxes exchanged (RTL parameters SWAP_A/SWAP_B of taf_muxpair) | full, tt | 24 / 24 | 24 / 24 | I: {10 11 12 13 18 20 42 44 50 51 52 53 74 75 76 77 82 84 106 108 114 115 116 117}; {10 11 12 13 18 20 42 44 50 51 52 53 74 75 76 77 82 84 106 108 114 115 116 117}<br>Q: {10 11 12 13 18 20 42 44 50 51 52 53 74 75 76 77 82 84 106 108 114 115 116 117}; {10 11 12 13 18 20 42 44 50 51 52 53 74 75 76 77 82 84 106 108 114 115 116 117} | 72 | caught (tri-level symbols 48, half cells 48 mismatched, at the steps the fault model predicts) | `cosim-fault-selswap` |
+| latchswap | the I slice's TAF_H and TAF_L latch inputs exchanged in the deck | short, tt | 0 / 40 | 0 / 0 | I: {}; {0 8 9 10 11 19 20 21 22 23 43 44 45 46 47 48 49 50 51 56}<br>Q: {}; {} | 0 | caught (tri-level symbols 0, half cells 40 mismatched, at the steps the fault model predicts) | `cosim-fault-latchswap` |
+| latchswap | the I slice's TAF_H and TAF_L latch inputs exchanged in the deck | full, tt | 0 / 80 | 0 / 0 | I: {}; {0 8 9 10 11 19 20 21 22 23 43 44 45 46 47 48 49 50 51 56 64 72 73 74 75 83 84 85 86 87 107 108 109 110 111 112 113 114 115 120}<br>Q: {}; {} | 0 | caught (tri-level symbols 0, half cells 80 mismatched, at the steps the fault model predicts) | `cosim-fault-latchswap` |
+
+- The flipped bit shows once per wrap in each slice (step 21, and 85 in the second wrap), and the first run's own read-back reports it too (1 bit error); the trace shows TAF_H = 1 at slot 21 against the stored 0.
 - The exchange of one slice's latch inputs cannot change a tri-level symbol: the symbol is h + l - 1, symmetric in the two half cells, which are equal by design. The tri-level comparison shows 0 mismatches; the half-cell comparison (each half cell's own OUTP - OUTN against h and l) catches it at every step where TAF_H differs from TAF_L.
 - Select-line exchanges the stored pattern can show at all (slot bits that differ when the two lines are exchanged, TAF_H and TAF_L, from the model): 0<->1: 0, 0<->2: 12, 0<->3: 16, 0<->4: 44, 0<->5: 44, 1<->2: 12, 1<->3: 16, 1<->4: 44, 1<->5: 44, 2<->3: 20, 2<->4: 44, 2<->5: 44, 3<->4: 28, 3<->5: 48, 4<->5: 20. Exchanging lines 0<->1 leaves this pattern unchanged (no run of ones ends at a slot 4k+2), so no check with this pattern can see it; the planted fault exchanges lines 1 and 2.
 
 ## 5. Run times
 
-CPU seconds of ngspice, Verilator/C++ and Tcl per check (measured in the bench from /proc, children included), wall seconds. The machine (8 cores) was shared with other jobs: `uptime` showed load averages of 14 to 17 during these runs, so the CPU figures are those of a contended machine.
+CPU seconds of ngspice, Verilator/C++ and Tcl per check (measured in the bench from /proc, children included), wall seconds. The machine (8 cores) was shared with other jobs: `uptime` showed load averages between 4 and 17 during these runs, so the CPU figures are those of a contended machine.
 
 | form | check | corners | run 1 (register file) cpu s | run 2 (datapath, slices) cpu s | total cpu s | total wall s |
 |---|---|---|---|---|---|---|
-| short | `cosim` | tt | 149.3 | 63.0 | 212.3 | 214.4 |
-| short | `cosim-fault-flip` | tt | 125.2 | 56.8 | 182.1 | 184.0 |
-| short | `cosim-fault-selswap` | tt | 0.0 (reused) | 55.9 | 55.9 | 56.8 |
-| short | `cosim-fault-latchswap` | tt | 0.0 (reused) | 70.0 | 70.0 | 72.3 |
+| short | `cosim` | tt | 155.3 | 29.4 | 184.7 | 184.8 |
+| short | `cosim-fault-flip` | tt | 150.7 | 29.1 | 179.8 | 180.4 |
+| short | `cosim-fault-selswap` | tt | 0.0 (reused) | 28.9 | 28.9 | 29.3 |
+| short | `cosim-fault-latchswap` | tt | 0.0 (reused) | 28.5 | 28.5 | 29.0 |
 | full | `cosim` | tt ss ff | 435.2 | 341.2 | 776.5 | 783.8 |
-| full | `cosim-fault-flip` | tt | 158.3 | 118.5 | 276.8 | 283.7 |
-| full | `cosim-fault-selswap` | tt | 0.0 (reused) | 121.2 | 121.2 | 122.5 |
-| full | `cosim-fault-latchswap` | tt | 0.0 (reused) | 120.8 | 120.8 | 121.7 |
+| full | `cosim-fault-flip` | tt | 154.7 | 131.6 | 286.3 | 305.8 |
+| full | `cosim-fault-selswap` | tt | 0.0 (reused) | 131.1 | 131.1 | 133.7 |
+| full | `cosim-fault-latchswap` | tt | 0.0 (reused) | 118.1 | 118.1 | 118.2 |
 
-- FORM=short: the co-simulation checks together 520 s (8.7 min) of CPU; `make cosim FORM=short: 530.450 s wall, 520.595 s user + 1.256 s sys CPU, all checks of tests/checks/cosim.list`.
-- FORM=full: the co-simulation checks together 1295 s (21.6 min) of CPU; `make cosim FORM=full: 1314.557 s wall, 1294.130 s user + 2.769 s sys CPU, all checks of tests/checks/cosim.list`.
+- The register-file runs of `cosim` and of `cosim-fault-flip` do the same work (one written bit differs): 155.3 s and 150.7 s of CPU here (in an earlier run of the same code under a higher load, 149 s and 125 s).
+- FORM=short: the rows above add up to 422 s (7.0 min) of CPU; the last `make cosim` of this form (all checks of the list, loader and lint included) measured `make cosim FORM=short: 426.164 s wall, 422.216 s user + 1.145 s sys CPU, all checks of tests/checks/cosim.list`.
+- FORM=full: the rows above add up to 1312 s (21.9 min) of CPU; the last `make cosim` of this form (all checks of the list, loader and lint included) measured `make cosim FORM=full: 1314.557 s wall, 1294.130 s user + 2.769 s sys CPU, all checks of tests/checks/cosim.list`.
 
 ## 6. Notes
 
