@@ -13,7 +13,15 @@ It emits:
 - the matched current-steering DAC unit: two equal half cells sharing ground,
   switched by split mixing latches;
 - the digital side of the TAF (pattern generation, wraparound counter, 64-to-1 muxes,
-  error-feedback delta-sigma modulator) as Verilog for Verilator `d_cosim` in ngspice.
+  error-feedback delta-sigma modulator) as Verilog for Verilator `d_cosim` in ngspice;
+- macro views of every register-file variant: LEF (`views/<name>/<name>.lef`), and a real
+  client: a TAF tile on the ORFS ihp-sg13g2 platform with one register-file macro (`make tile`);
+- Release 3: the TAF datapath co-simulated. A stored TAF pattern is written into the
+  extracted 16x16 register file and read back by the digital side (Verilator `d_cosim`) at
+  the datasheet's sampling point; the captured bits go through the pattern register,
+  counter, muxes, LO mixing and modulators into two extracted DAC slices, checked symbol by
+  symbol against a Tcl model (`make cosim`, `reports/cosim.md`). `taf/loader.tcl` maps a
+  128-bit pattern word onto any register-file organisation.
 
 ## Set-up: two commands
 
@@ -32,7 +40,9 @@ corner, view and block; a missing figure is FAIL; exits non-zero on any FAIL),
 `make full` (long forms: full Monte Carlo, full sweeps, every pattern, for the datasheets),
 `make check-tools`, `make release VERSION=..` (tags a release; refused while
 `spec/unmet.tsv` holds a row), and one target per block (`make slice`, `make bitcell`,
-`make rf16x16`, `make rf8x32`, `make rf32x8`, `make taf`).
+`make rf16x16`, `make rf8x32`, `make rf32x8d2`, `make taf`), `make lef` (every variant's LEF,
+checked), `make tile` (the ORFS client), `make cosim` (the co-simulation, short form;
+`FORM=full`: tt ss ff, two wraps, `reports/cosim.md`), `make rf-drive` (see below).
 
 ### The register-file family
 
@@ -51,6 +61,32 @@ anything is written. The name is derived: `rf<words>x<bits>`, then `m<mux>` when
 column mux is above 1 and `d<drive>` when the read drive is above 1. The read drive
 scales the cell's read stack (`rg_w`, `ra_w`) and the read-bitline periphery (precharge,
 keeper, sense inverter); a drive-2 cell is taller (2.97 um against 2.79 um).
+
+The read drive is chosen by measurement (`benches/rf/drive.tcl report`, `reports/rf_drive.md`,
+`spec/drive.tsv`): the smallest drive whose extracted ss clock-to-out meets the 2.5 ns
+limit of R2 with 10 % margin. 16x16: 2.19 ns at drive 1; 8x32: 2.02 ns at drive 1; 32x8:
+2.61 ns at drive 1 (fails R2), 2.21 ns at drive 2, so the family holds rf32x8d2. The
+generator takes the drive from that table when none is given; the gate's `rf-drive` check
+fails if a listed variant moves more than 5 % from it or loses the margin.
+`benches/rf/stages.tcl` gives the read-path stage breakdown of any variant.
+
+### Macro views and the real client
+- LEF (`make lef`, `cells/rf/lef_flow.tcl`): generated from the layout; `CLASS BLOCK`, `SIZE`
+  = the boundary (the GDS origin is the boundary's lower-left corner), `SYMMETRY X Y`.
+  Signal pins are Metal4 stubs 0.2 x 0.85 um (0.17 um2 >= 0.144) whose centres sit on the
+  ORFS ihp-sg13g2 Metal4 tracks (`make_tracks.tcl`: x pitch 0.42 um); DOUT on the top edge,
+  inputs on the bottom edge. Place the macro origin at x a multiple of 0.42 um and y a
+  multiple of 0.48 um. VDD/VSS: vertical Metal4 stripes over the Metal3 edge straps. OBS:
+  Metal1-Metal3 whole block, Metal4 outside pins and stripes. Checked against the GDS (every
+  pin on a label of its net, grid, minimum area, SIZE, OBS coverage) and read and placed by
+  OpenROAD without MPL-0002; the committed LEF must equal the generator's output.
+- The tile (`make tile`, `tile/`): the TAF side (loads 128-bit TAF words through the macro's
+  write port, plays them cyclically through its read port) plus one macro, Verilog to GDS with
+  `make -f $FLOW_HOME/Makefile`, config generated into `build/tile/`. Macro on the pin grid,
+  PDN Metal5 straps over the macro's Metal4 stripes up to TopMetal1, every macro pin routed,
+  DRT 0, STA at slow and fast, the kit KLayout deck on the merged GDS (`--antenna
+  --no_density`: a test tile, not filled), netgen LVS with the macro at transistor level.
+  The flow's `make lvs` fails as installed: netgen is used instead.
 
 ## Tools
 
@@ -132,7 +168,15 @@ the check passes only if the intended check catches it.
 | planted fault | how it is applied | caught by | check |
 |---|---|---|---|
 | one half-cell current-source unit shortened | slice `fault short_l` (schematic and layout) | spec row S2 (current mismatch) FAIL | `fault-slice-short_l` |
-| read-stack nmos width halved | override of both read-stack devices in a copy of the extracted 16x16 (the layout cannot draw 0.15 um) | **not caught**: extracted ss clock-to-out 2.18 -> 2.33 ns, inside the 2.5 ns limit of R2 | `make rf-fault-read-stack` (not in the gate, see `reports/rf16x16.md`) |
+| read-stack nmos width halved, 16x16 | drawn in the layout of a fault copy `rf16x16_frs` (cell `rg_w = ra_w = 0.15`, dog-bone strip; kit deck 0, LVS with sizes) | **not caught**: extracted ss clock-to-out 2.177 -> 2.327 ns, inside R2's 2.5 ns (`reports/rf_read_stack.md`; `spec/unmet.tsv` U1) | `make rf-fault-read-stack` (not in the gate) |
+| read-stack nmos width halved, 32x8 at drive 2 (32 cells on a read bitline) | the same, on a fault copy of rf32x8d2 (0.60 -> 0.30 um) | spec row R2 at ss: 2.208 -> 2.829 ns, FAIL | `fault-rf-read-stack-32x8d2` |
+| block LVS ignoring device sizes | the 16x16 layout against a halved-stack schematic | netgen property errors (netgen 1.5.321 never prints "Property errors were found": the old test passed them) | `frs-rf-lvs-sizes` |
+| a wrong figure in the drive table | `tests/cases/rf/drive_wrong.tsv` (16x16 drive 1: 1.80 ns) | the drive check (5 % against the measurement) | `fault-rf-drive` |
+| a LEF pin moved off its label / off the track grid | `make lef-fault` | the LEF-vs-GDS check, OpenROAD MPL-0002 | `fault-lef` |
+| a macro pin off the grid / left unconnected in the tile | `make tile-fault` | the tile's floor-plan checks | `fault-tile` |
+| a TAF bit written inverted, the two muxes' select lines exchanged, one slice's latch inputs exchanged | `benches/cosim/cosim.tcl -fault ...` | the co-simulation's symbol check (mismatches exactly where the model predicts) | `cosim-fault-*` |
+| an unmet row in the release list | `tests/cases/release/one_row.tsv` | `make release` refuses and names it | `release-refuses` |
+| an absolute path in a committed report | `tests/cases/paths/abs.md` | `tools/check_paths.sh` | `fault-absolute-path` |
 | read bitline opened in the layout | bitcell `fault rbl_open` | netgen LVS | `fault-bitcell-rbl-open` |
 | a net shorted in the layout | slice `fault lvs_short` (OUTP_H to OUTN_H) | netgen LVS | `fault-slice-lvs_short` |
 | cut spacing below the rule | slice `fault cut_space` (two via1 0.1 um apart) | kit KLayout deck (V1.b) | `fault-slice-cut_space` |
