@@ -1,9 +1,11 @@
 # cells/bitcell/flow.tcl -- layout, sign-off and extraction of rf_bitcell.
 #
-#   tclsh cells/bitcell/flow.tcl layout ?-dir D? ?-fault none|rbl_open? ?-rows R -cols C?
+#   tclsh cells/bitcell/flow.tcl layout ?-dir D? ?-fault none|rbl_open|wwl_strap? ?-rows R -cols C?
 #                                        ?-params "name value ..."? (params.tcl overrides;
 #                                        give the same -params to drc/lvs/publish)
-#       Magic draws rf_bitcell and the RxC tile, Magic DRC, GDS, LVS and C netlists.
+#                                        ?-wwl 1|2|4? (write-word-line tracks, wwl.tcl)
+#       Magic draws rf_bitcell and the RxC tile, Magic DRC, GDS, LVS and C netlists;
+#       with -wwl n > 1 also the bank masters rf_bitcell_w1 .. w<n-1> (DRC, LVS).
 #   tclsh cells/bitcell/flow.tcl drc ?-dir D?    kit KLayout deck (--antenna --no_density)
 #                                                 on the cell and the tile, + Magic DRC
 #   tclsh cells/bitcell/flow.tcl lvs ?-dir D?    netgen, cell and tile
@@ -13,6 +15,7 @@
 # Every step exits 1 on failure and prints what failed.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
+source [file join [file dirname [file normalize [info script]]] wwl.tcl]
 namespace eval flow {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -22,14 +25,22 @@ namespace eval flow {
 
 proc flow::opts {argv} {
     set o [param::merge [dict create -dir [file join $::cetaf_root build bitcell layout] \
-        -fault none -rows $flow::rows -cols $flow::cols -params {}] $argv]
-    param::check $o {-fault {oneof none rbl_open} -rows {1 64} -cols {1 64}}
+        -fault none -rows $flow::rows -cols $flow::cols -params {} -wwl 1] $argv]
+    param::check $o {-fault {oneof none rbl_open wwl_strap} -rows {1 64} -cols {1 64} -wwl {oneof 1 2 4}}
     dict set o -dir [file normalize [dict get $o -dir]]
     bitcell::layout_params {*}[dict get $o -params]
+    bitcell::wwl_tracks [dict get $o -wwl] {*}[dict get $o -params]
     return $o
 }
 
 proc flow::tile {o} { return rf_bitcell_[dict get $o -rows]x[dict get $o -cols] }
+
+# bank masters of -wwl n (none for n = 1)
+proc flow::banks {o} {
+    set b {}
+    for {set k 1} {$k < [dict get $o -wwl]} {incr k} { lappend b [bitcell::wwl_master $k] }
+    return $b
+}
 
 proc flow::layout {o} {
     variable kit
@@ -41,6 +52,7 @@ proc flow::layout {o} {
     set ::env(BITCELL_ROWS) [dict get $o -rows]
     set ::env(BITCELL_COLS) [dict get $o -cols]
     set ::env(BITCELL_PARAMS) [dict get $o -params]
+    set ::env(BITCELL_WWL) [dict get $o -wwl]
     set ::env(PDK) ihp-sg13g2
     set rc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
     set log [file join $dir magic.log]
@@ -49,7 +61,8 @@ proc flow::layout {o} {
         error "magic failed (see $log): $err"
     }
     foreach f [list rf_bitcell.gds [flow::tile $o].gds rf_bitcell.lvs.spice \
-                   [flow::tile $o].lvs.spice rf_bitcell.spice magic_drc.txt] {
+                   [flow::tile $o].lvs.spice rf_bitcell.spice magic_drc.txt \
+                   {*}[lmap c [flow::banks $o] {string cat $c .lvs.spice}]] {
         if {![file exists [file join $dir $f]]} { error "layout: $f not written (see $log)" }
     }
     puts "layout: [bitcell::pitch {*}[dict get $o -params]] um pitch, written to $dir"
@@ -85,7 +98,7 @@ proc flow::drc {o} {
         lappend sum [list magic $cell $n]
         if {$n != 0} { incr bad }
     }
-    foreach top [list rf_bitcell [flow::tile $o]] {
+    foreach top [concat rf_bitcell [flow::tile $o] [flow::banks $o]] {
         set cnt [flow::klayout_drc [file join $dir $top.gds] $top [file join $dir drc_$top]]
         set n 0; dict for {k v} $cnt { incr n $v }
         puts "drc: kit KLayout deck (--antenna --no_density) $top: $n error(s) $cnt"
@@ -123,7 +136,17 @@ proc flow::lvs {o {quiet 0}} {
     set asch [bitcell::array_netlist [file join $dir sch $tile.spice] [dict get $o -rows] [dict get $o -cols] {*}$prm]
     set res {}
     set sum {}
-    foreach {top s} [list rf_bitcell $sch $tile $asch] {
+    set pairs [list rf_bitcell $sch $tile $asch]
+    # a bank master is the same circuit under its own name
+    set f [open $sch]; set txt [read $f]; close $f
+    foreach c [flow::banks $o] {
+        set bs [file join $dir sch $c.spice]
+        set f [open $bs w]
+        puts -nonewline $f [string map [list ".subckt rf_bitcell " ".subckt $c " ".ends rf_bitcell" ".ends $c"] $txt]
+        close $f
+        lappend pairs $c $bs
+    }
+    foreach {top s} $pairs {
         lassign [flow::netgen [file join $dir $top.lvs.spice] $s $top [file join $dir lvs_$top.txt]] ok msg
         puts "lvs: netgen $top: [expr {$ok ? "PASS" : "FAIL"}]: $msg"
         dict set res $top $ok

@@ -7,11 +7,17 @@
 #   BITCELL_DIR    work folder (build/bitcell/layout), Magic files go there
 #   BITCELL_PARAMS "name value ..." overrides of params.tcl (optional)
 #   BITCELL_FAULT  none | rbl_open (issue 6: one cell of the 4x4 gets a cut RBL)
+#                  | wwl_strap (the bank masters keep the bank-0 strap: the
+#                  planted fault of benches/rf/fault_wwl_strap.tcl)
 #   BITCELL_ROWS, BITCELL_COLS   array size (default 4 x 4)
+#   BITCELL_WWL    write-word-line tracks (1, 2, 4; default 1): for n > 1 the
+#                  masters of banks 1 .. n-1 (rf_bitcell_w<k>, cells/bitcell/wwl.tcl)
+#                  are drawn, DRC-counted, written as GDS and extracted for LVS
 # Writes in BITCELL_DIR: rf_bitcell.gds, rf_bitcell_<R>x<C>.gds, the LVS netlists
 # rf_bitcell.lvs.spice / rf_bitcell_<R>x<C>.lvs.spice, the extracted netlist with
 # parasitic capacitance rf_bitcell.spice, and magic_drc.txt (Magic DRC counts).
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
+source [file join [file dirname [file normalize [info script]]] wwl.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. tools magic_util.tcl]
 
 proc bitcell::env {name default} {
@@ -164,16 +170,23 @@ proc bitcell::mag_main {} {
     }
     set arr rf_bitcell_${rows}x${cols}
     bitcell::mag_array $arr rf_bitcell $g $rows $cols $fc
+    # bank masters of a column-muxed block (access gates on another WWL track)
+    set banks {}
+    for {set k 1} {$k < [bitcell::env BITCELL_WWL 1]} {incr k} {
+        lappend banks [bitcell::wwl_master $k]
+        bitcell::mag_cell [lindex $banks end] [bitcell::wwl_geom [expr {$fault eq "wwl_strap" ? 0 : $k}] {*}$prm]
+    }
     catch {cellname delete (UNNAMED)}
     set f [open magic_drc.txt w]
-    foreach c [list rf_bitcell $arr] { puts $f "$c\t[magutil::drc_count $c]" }
+    foreach c [concat rf_bitcell $arr $banks] { puts $f "$c\t[magutil::drc_count $c]" }
     close $f
-    foreach c [list rf_bitcell $arr] {
+    foreach c [concat rf_bitcell $arr $banks] {
         load $c
         gds write $c.gds
     }
     bitcell::extract_lvs rf_bitcell rf_bitcell.lvs.spice
     bitcell::extract_lvs $arr $arr.lvs.spice
+    foreach c $banks { bitcell::extract_lvs $c $c.lvs.spice }
     bitcell::extract_c rf_bitcell rf_bitcell.spice
 }
 

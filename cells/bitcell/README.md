@@ -81,3 +81,26 @@ layout view.
 Nets inside: Q, QB (labelled), RS (read-stack midpoint, unlabelled).
 Planted fault (issue 6): `fault rbl_open` cuts the RBL Metal2 of a cell variant
 (`rf_bitcell_rblopen`, placed at row 1, column 2 of the 4x4 fault tile).
+
+## Write-word-line tracks for a column-muxed block (issue 13)
+`cells/bitcell/wwl.tcl` (kept apart from `layout.tcl`: it only post-processes
+`bitcell::geom`, so a change of the cell's devices carries over). A register file
+with column mux m interleaves the columns of a bit and has one write word line per
+bank and row; all m of them cross every cell of the row on Metal3:
+
+| track | y (um, unmirrored cell) | used by |
+|---|---|---|
+| 0 | 1.790 (today's WWL) | bank 0: `rf_bitcell` itself, unchanged |
+| 1 | 1.380 | bank 1: `rf_bitcell_w1` |
+| 2, 3 | 0.970, 0.560 | banks 2, 3 (mux 4; drawn and DRC-clean as cells, the block layout refuses mux 4) |
+
+- `bitcell::wwl_tracks n` -> the n track centres (track k = WWL - k * 0.41); error if the
+  lowest track would come closer than 0.105 um to the cell edge.
+- `bitcell::wwl_geom sel` -> the geometry with the access gates (ax1, ax2) strapped to
+  track sel: the two WWL via2 move down to the track on their lengthened Metal2 pads, and
+  the cell's own Metal3 WWL (its pin) moves with them. sel 0 returns `bitcell::geom`
+  unchanged. The cell draws only its own track, so the pins, the circuit and the LVS
+  netlist are the same for every bank; the block draws the other tracks over the array.
+- `tclsh cells/bitcell/flow.tcl layout|drc|lvs -wwl 2` draws, checks (kit deck + Magic)
+  and LVS-checks the bank masters `rf_bitcell_w1` .. `_w<n-1>` beside the cell and tile.
+  Measured with `-wwl 2` and `-wwl 4`: kit deck 0, Magic 0, netgen match for every master.
