@@ -346,7 +346,18 @@ proc rfrow::route {row landings {fixed {}}} {
     }
     if {!$done} {
         if {[info exists ::env(RF_ROUTE_DEBUG)]} {
-            foreach t $todo { puts stderr "  net: [lrange $t 0 2]" }
+            foreach t $todo {
+                set ok {}
+                foreach y $tracks {
+                    set g 1
+                    foreach term [lindex $t 3] {
+                        lassign $term kind xc b0 b1
+                        if {$kind eq "bar" && ($y - $v1end < $b0 - 1e-9 || $y + $v1end > $b1 + 1e-9)} { set g 0 }
+                    }
+                    if {$g} { lappend ok $y }
+                }
+                puts stderr "  net: [lrange $t 0 2] tracks: $ok[expr {[dict exists $fixed [lindex $t 0]] ? " fixed [dict get $fixed [lindex $t 0]]" : ""}]"
+            }
         }
         error "route: no Metal2 track assignment for the [llength $todo] nets of a row of height $H (x [format %.2f [lindex $todo 0 1]]..)"
     }

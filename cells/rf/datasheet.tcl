@@ -3,7 +3,7 @@
 # that was not measured is printed as "not measured").
 #   tclsh cells/rf/datasheet.tcl ?-params {..}? ?-out FILE?
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
-source [file join [file dirname [file normalize [info script]]] .. bitcell layout.tcl]
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. tools spec_report.tcl]
 namespace eval ds {}
 
@@ -214,12 +214,21 @@ proc ds::main {argv} {
     lappend L "  keeper, sense, output latch) above, write column circuits (data latch, bitline drivers) below, then the"
     lappend L "  predecoders, clock generation and input latches. Rows of transistors between Metal1 rails; Metal2 inside the"
     lappend L "  rows, Metal3 between them and for the pins; Metal4 and up unused."
+    if {[dict get $p mux] > 1} {
+        set m [dict get $p mux]
+        lappend L "- Column mux $m: the $m columns of a bit are interleaved (physical column = bit * $m + bank), so a bit's"
+        lappend L "  write driver and output latch span its $m columns. The write bitlines of a bit are shared by its columns"
+        lappend L "  (one driver); each bank has its own write word line per row (the cell rows carry $m write word-line"
+        lappend L "  tracks on Metal3, a bank's cells strap their access gates to their own track, \`cells/bitcell/wwl.tcl\`),"
+        lappend L "  so a write opens only the addressed bank's cells. The read word line is shared: every column has its own"
+        lappend L "  read bitline, precharge and sense inverter, and the output latch takes the addressed bank's."
+    }
     lappend L ""
     lappend L "!\[layout\]($n.png)"
     lappend L ""
     lappend L "## Limits of this version"
     lappend L "- The generator takes words, bits and mux (\`cells/rf/params.tcl\`); the schematic supports mux 1, 2 and 4, the"
-    lappend L "  layout mux 1 only (a clear error otherwise)."
+    lappend L "  layout mux [::join [rflay::muxes] { and }] only (a clear error otherwise)."
     lappend L "- DOUT is not glitch-free during the clock-to-out window (see Function)."
     set out [dict get $o -out]
     if {$out eq ""} { set out [file join $root datasheets $n.md] }

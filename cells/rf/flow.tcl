@@ -12,6 +12,7 @@
 # -params: generator overrides (name value ...). Default folder:
 # build/rf/<name>/layout. Every step exits 1 and says why on failure.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
 namespace eval flow {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -42,6 +43,8 @@ proc flow::layout {o} {
     variable kit
     set dir [dict get $o -dir]
     set n [flow::name $o]
+    # what the layout cannot draw stops here, before the folder is made
+    rflay::check [dict get $o p]
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt plan.txt] { file delete $f }
     set ::env(RF_DIR) $dir
@@ -50,8 +53,12 @@ proc flow::layout {o} {
     if {$bdir eq ""} {
         set bdir [file join $dir bitcell]
         set cellp [dict get $o p cell]
+        # mux > 1: also the masters of the other banks (cells/bitcell/wwl.tcl)
+        set mux [dict get $o p mux]
+        set wwl [expr {$mux > 1 ? [list -wwl $mux] : {}}]
+        if {[dict get $o p fault] eq "wwl_strap"} { lappend wwl -fault wwl_strap }
         if {[catch {exec tclsh [file join $::cetaf_root cells bitcell flow.tcl] layout -dir $bdir \
-                -rows 1 -cols 1 -params $cellp >& [file join $dir bitcell.log]} err]} {
+                -rows 1 -cols 1 -params $cellp {*}$wwl >& [file join $dir bitcell.log]} err]} {
             error "bitcell layout for $n failed (see [file join $dir bitcell.log]): $err"
         }
     }

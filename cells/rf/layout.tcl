@@ -25,6 +25,7 @@
 source [file join [file dirname [file normalize [info script]]] recipes.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] .. bitcell layout.tcl]
+source [file join [file dirname [file normalize [info script]]] .. bitcell wwl.tcl]
 
 namespace eval rflay {
     variable L [dict create Hs 2.79 Hp 3.78 Hk 6.2 strap 1.6 bus 0.50 jog 1.0 m3p 0.41 \
@@ -33,7 +34,7 @@ namespace eval rflay {
 
 proc rflay::kind {p cell} {
     set n [dict get $p name]
-    if {$cell eq "rf_bitcell"} { return bitcell }
+    if {[regexp {^rf_bitcell(_w\d)?$} $cell]} { return bitcell }
     return [string range $cell [string length ${n}_] end]
 }
 
@@ -41,12 +42,14 @@ proc rflay::kind {p cell} {
 proc rflay::plan {args} {
     variable L
     set p [rf::params {*}$args]
-    if {[dict get $p mux] != 1} { error "parameter 'mux' = '[dict get $p mux]' not supported by the layout yet (allowed: 1)" }
-    rflay::check_sizes $p
+    set mux [dict get $p mux]
+    rflay::check $p
     set cellp [dict get $p cell]
     lassign [bitcell::pitch {*}$cellp] bw bh
     set bpins [bitcell::pins {*}$cellp]
     set rows [dict get $p rows]; set cols [dict get $p cols]; set bits [dict get $p bits]
+    # write word-line tracks of the cell rows (y in the unmirrored cell), one per bank
+    set wtrk [bitcell::wwl_tracks $mux {*}$cellp]
     # the word-line driver strips are as high as the cell (a wider read stack
     # makes the cell taller)
     set Hs $bh; set Hp [dict get $L Hp]; set Hk [dict get $L Hk]
@@ -85,20 +88,47 @@ proc rflay::plan {args} {
         # only gains room; wider fingers would need more Metal2 tracks)
         set part [lindex [rflay::recipe wldrv $p [expr {min($Hs, [dict get $L Hs])}]] 0 1]
         lappend drvL [rflay::bind $part [dict get $in pins] [dict get $in nets] Xrwl$r]
-        set in [dict get $I Xwwl0_$r]
-        lappend drvR [rflay::mirror [rflay::bind $part [dict get $in pins] [dict get $in nets] Xwwl0_$r]]
+        # the write word-line drivers of the row, bank 0 next to the array
+        set dr {}
+        for {set b 0} {$b < $mux} {incr b} {
+            set in [dict get $I Xwwl${b}_$r]
+            lappend dr [rflay::mirror [rflay::bind $part [dict get $in pins] [dict get $in nets] Xwwl${b}_$r]]
+        }
+        lappend drvR $dr
     }
     set wdrv 0
-    foreach c [concat $drvL $drvR] { set wdrv [expr {max($wdrv, [rflay::width $c])}] }
+    foreach c [concat $drvL {*}$drvR] { set wdrv [expr {max($wdrv, [rflay::width $c])}] }
     # buses: read side (left) = read predecoder lines + read clocks to the top rows
     set busL {}; set busR {}
     foreach in $pre_read { lappend busL [lindex [dict get $I $in nets] end-2] }
-    lappend busL pch le leb
+    if {$mux == 1} {
+        lappend busL pch le leb
+    } else {
+        # the output-latch enables of every bank
+        lappend busL pch
+        for {set b 0} {$b < $mux} {incr b} { lappend busL le$b leb$b }
+    }
     foreach in $pre_write { lappend busR [lindex [dict get $I $in nets] end-2] }
+    if {$mux > 1} {
+        # right to left: bank 1's clocked lines (next to its driver), the
+        # shared lines, bank 0's clocked lines (next to its driver)
+        set g0 [lsearch -all -inline -regexp $busR {^wpd\d+_0_}]
+        set busR [concat [lsearch -all -inline -regexp $g0 {^wpd1_}] \
+                         [lsearch -all -inline -not -regexp $busR {^wpd\d+_0_}] \
+                         [lsearch -all -inline -regexp $g0 {^wpd0_}]]
+    }
     set busw [expr {max([llength $busL], [llength $busR]) * [dict get $L bus] + 0.4}]
     set strap [dict get $L strap]; set jog [dict get $L jog]
     set XS [rfrow::snap [expr {$strap + $busw + $wdrv + $jog}]]
-    set X0 [expr {-$XS}]; set X1 [expr {$Xarr + $XS}]
+    # The write side holds the mux drivers of a row, each with its jog. With
+    # mux 2 the bus lies between the two drivers: [jog0 drv0 jog1 bus drv1],
+    # so that the Metal2 inputs of a driver never cross the other driver (a
+    # strip row has four Metal2 tracks, the two drivers' inputs and internal
+    # nets need five) and the jog of bank 1 crosses no bus line.
+    set XSR [rfrow::snap [expr {$strap + $busw + $mux * ($wdrv + $jog)}]]
+    set X0 [expr {-$XS}]; set X1 [expr {$Xarr + $XSR}]
+    # right edge of the write-side bus area
+    set xbR1 [expr {$mux == 1 ? $X1 - $strap : $Xarr + 2 * $jog + $wdrv + $busw}]
     set Wfull [expr {$X1 - $X0}]
 
     # periphery row contents: list of {rowname H items} where items are
@@ -110,12 +140,15 @@ proc rflay::plan {args} {
     set trows {}
     foreach pt [rflay::recipe colr $p $Hp] { lappend trows colr [lindex $pt 0] }
     lappend trows olat a olat b
-    set rowdefs {}; set ttop {}
+    set rowdefs {}; set ttop {}; set bbot {}
     foreach {kind tag} $trows { lappend ttop T[expr {[llength $ttop] + 1}]; lappend rowdefs [lindex $ttop end] $kind $tag }
-    lappend rowdefs B1 colw c B2 colw a B3 colw b
+    foreach pt [rflay::recipe colw $p $Hp] { lappend bbot B[expr {[llength $bbot] + 1}]; lappend rowdefs [lindex $bbot end] colw [lindex $pt 0] }
     foreach {rname kind tag} $rowdefs {
         set items {}
+        # a read column per array column; a write column and an output latch
+        # per bit, over its mux (interleaved) columns
         set n [expr {$kind eq "colr" ? $cols : $bits}]
+        set pw [expr {$kind eq "colr" ? $bw : $mux * $bw}]
         for {set c 0} {$c < $n} {incr c} {
             set iname [dict get {colr Xcr olat Xo colw Xcw} $kind]$c
             set in [dict get $I $iname]
@@ -124,9 +157,9 @@ proc rflay::plan {args} {
             set cl [rflay::bind $part [dict get $in pins] [dict get $in nets] $iname]
             if {$c % 2} { set cl [rflay::mirror $cl] }
             set w [rflay::width $cl]
-            if {$w > $bw + 1e-9} { error "layout: $kind part $tag is [format %.2f $w] um wide, wider than the column pitch $bw" }
-            set pad [rfrow::snap [expr {($bw - $w) / 2.0}]]
-            lappend items [list [expr {$c * $bw + $pad}] $cl]
+            if {$w > $pw + 1e-9} { error "layout: $kind part $tag is [format %.2f $w] um wide, wider than its pitch $pw" }
+            set pad [rfrow::snap [expr {($pw - $w) / 2.0}]]
+            lappend items [list [expr {$c * $pw + $pad}] $cl]
         }
         lappend prow [list $rname $Hp $items]
     }
@@ -197,7 +230,7 @@ proc rflay::plan {args} {
     set Ytop $y
     set y 0.0
     set flip 1
-    foreach rn [concat {B1 B2 B3} $krows] {
+    foreach rn [concat $bbot $krows] {
         set y [expr {$y - ([string match K* $rn] ? $Hk : $Hp)}]
         dict set rowsy $rn [list $y $flip]
         set flip [expr {1 - $flip}]
@@ -229,10 +262,17 @@ proc rflay::plan {args} {
         set left [list [list gap [rfrow::snap [expr {$strap + $busw + $wdrv - $w}]]]]
         dict set R L$r [dict create H $Hs x0 $X0 y0 [expr {$r * $bh}] flip [expr {$r % 2}] \
             cols [concat $left $cl [list [list gap $jog]]]]
-        set cl [lindex $drvR $r]
-        set w [rflay::width $cl]
+        # jog, bank-0 driver (padded to wdrv), (mux 2: jog,) bus area,
+        # (mux 2: bank-1 driver,) strap
+        lassign [lindex $drvR $r] d0 d1
+        set cl [concat [list [list gap $jog]] $d0]
+        set rest [expr {$wdrv - [rflay::width $d0] + ($mux > 1 ? $jog : 0) + $busw}]
+        if {$mux > 1} {
+            set cl [concat $cl [list [list gap [rfrow::snap $rest]]] $d1]
+            set rest [expr {$wdrv - [rflay::width $d1]}]
+        }
         dict set R R$r [dict create H $Hs x0 $Xarr y0 [expr {$r * $bh}] flip [expr {$r % 2}] \
-            cols [concat [list [list gap $jog]] $cl [list [list gap [rfrow::snap [expr {$wdrv - $w + $busw + $strap}]]]]]]
+            cols [concat $cl [list [list gap [rfrow::snap [expr {$rest + $strap}]]]]]]
     }
     # build geometry of every row (bars known, routing later)
     # The driver strips' n-well is at half the row height; next to the array
@@ -282,13 +322,15 @@ proc rflay::plan {args} {
     set i 0
     foreach n $busL { dict set bus_x $n [expr {$X0 + $strap + 0.3 + $i * [dict get $L bus]}]; incr i }
     set i 0
-    foreach n $busR { dict set bus_x $n [expr {$X1 - $strap - 0.3 - $i * [dict get $L bus]}]; incr i }
+    foreach n $busR { dict set bus_x $n [expr {$xbR1 - 0.3 - $i * [dict get $L bus]}]; incr i }
     # row y bands
     proc ::rflay::band {R rn} {
         set rd [dict get $R $rn]
         return [list [dict get $rd y0] [expr {[dict get $rd y0] + [dict get $rd H]}]]
     }
     set pinset [rf::pins $p]
+    # Vlist: {key net rows ends}; the key is the net, but a write bitline pair
+    # shared by the mux columns of a bit has one line per column (net@b)
     set Vlist {}
     dict for {net occ} $NR {
         set rset [lsort -unique [lmap o $occ {lindex $o 0}]]
@@ -297,11 +339,16 @@ proc rflay::plan {args} {
         if {[regexp {^(wbl|wblb|rbl)(\d+)$} $net -> kindbl c]} {
             set pn [dict get {wbl WBL wblb WBLB rbl RBL} $kindbl]
             lassign [dict get $bpins $pn] - bx0 - bx1 -
-            set bx [expr {($bx0 + $bx1) / 2.0}]
-            if {$c % 2} { set bx [expr {$bw - $bx}] }
-            set bx [expr {$c * $bw + $bx}]
             set ey [expr {$kindbl eq "rbl" ? $Yarr - 0.25 : 0.25}]
-            lappend ends [list array $bx $ey]
+            set bcols [expr {$kindbl eq "rbl" || $mux == 1 ? $c : [lmap b [lrange {0 1 2 3} 0 $mux-1] {expr {$c * $mux + $b}}]}]
+            foreach c $bcols {
+                set bx [expr {($bx0 + $bx1) / 2.0}]
+                if {$c % 2} { set bx [expr {$bw - $bx}] }
+                set bx [expr {$c * $bw + $bx}]
+                set key [expr {[llength $Vlist] && [lindex $Vlist end 1] eq $net ? "$net@[expr {$c % $mux}]" : $net}]
+                lappend Vlist [list $key $net $rset [list [list array $bx $ey]]]
+            }
+            continue
         }
         if {$net in $pinset} {
             lappend ends [list pin "" [expr {[string match DOUT* $net] ? $Ytop : $Ybot}]]
@@ -309,20 +356,20 @@ proc rflay::plan {args} {
         set strip [lsearch -all -inline -regexp $rset {^[LR]\d+$}]
         if {[llength $rset] < 2 && ![llength $ends]} continue
         if {[regexp {^(rwl|wwl)} $net]} continue   ;# word lines: strip jogs
-        lappend Vlist [list $net $rset $ends]
+        lappend Vlist [list $net $net $rset $ends]
     }
     # allocate x: bitlines and buses first, then by span
     set placed {}   ;# {x ylo yhi net}
     set order {}
     foreach v $Vlist {
-        lassign $v net rset ends
+        lassign $v key net rset ends
         set pri [expr {[llength [lsearch -all -index 0 $ends array]] ? 0 : ([dict exists $bus_x $net] ? 1 : 2)}]
         lappend order [list $pri $v]
     }
     set order [lsort -integer -index 0 $order]
     set m3p [dict get $L m3p]
     foreach ov $order {
-        lassign [lindex $ov 1] net rset ends
+        lassign [lindex $ov 1] key net rset ends
         # y span (row bands, fixed ends)
         set ylo 1e9; set yhi -1e9
         foreach rn $rset {
@@ -345,7 +392,8 @@ proc rflay::plan {args} {
             set cl {}
             for {set x [rfrow::snap $xa]} {$x <= $xb} {set x [rfrow::snap [expr {$x + 0.05}]]} {
                 # inside the array's y range a line may only run in the bus areas
-                if {$yhi > 0 && $ylo < $Yarr && $x > $X0 + $strap + $busw - 0.2 && $x < $X1 - $strap - $busw + 0.2} continue
+                if {$yhi > 0 && $ylo < $Yarr && $x > $X0 + $strap + $busw - 0.2 && $x < $xbR1 - $busw + 0.2} continue
+                if {$yhi > 0 && $ylo < $Yarr && $x > $xbR1 - 0.2} continue
                 if {$x < $X0 + $strap + 0.2 || $x > $X1 - $strap - 0.2} continue
                 set cost 0
                 foreach rn $rset {
@@ -370,23 +418,43 @@ proc rflay::plan {args} {
         }
         if {$got eq ""} { error "layout: no Metal3 track for net $net" }
         lappend placed [list $got $ylo $yhi $net]
-        dict set V $net [dict create x $got rows $rset ends $ends]
+        dict set V $key [dict create x $got rows $rset ends $ends net $net]
     }
 
     # ---- route every row ------------------------------------------------------
     dict for {rn rd} $R {
         set land {}
-        dict for {net v} $V {
-            if {$rn in [dict get $v rows]} { lappend land [list $net [expr {[dict get $v x] - [dict get $rd x0]}]] }
+        dict for {key v} $V {
+            if {$rn in [dict get $v rows]} { lappend land [list [dict get $v net] [expr {[dict get $v x] - [dict get $rd x0]}]] }
         }
         # strip rows: word line to the jog area
-        if {[regexp {^([LR])(\d+)$} $rn -> side r]} {
+        set fixed {}
+        if {[regexp {^L(\d+)$} $rn -> r] || ([regexp {^R(\d+)$} $rn -> r] && $mux == 1)} {
+            set side [string index $rn 0]
             set wl [expr {$side eq "L" ? "rwl$r" : "wwl0_$r"}]
             set jx [expr {$side eq "L" ? [dict get $rd width] - $jog / 2.0 - 0.1 : $jog / 2.0 + 0.1}]
             lappend land [list $wl $jx]
-            dict set R $rn wl [list $wl $jx]
+            dict set R $rn wl [list [list $wl $jx]]
+        } elseif {[regexp {^R(\d+)$} $rn -> r]} {
+            # mux > 1: the word line of bank b lands in the jog before its
+            # driver (bank 1's driver lies beyond the bus, its jog before the
+            # bus). Every bank but the last is fixed on the first Metal2 track
+            # at or above its cell track (+0.045), so that its Metal3 jog runs
+            # up from the cell track and clears the tracks of the farther
+            # banks (lower, 0.41 apart) that pass it on their way to the array
+            set wls {}
+            for {set b 0} {$b < $mux} {incr b} {
+                set wl wwl${b}_$r
+                set jx [expr {$b * ($jog + $wdrv) + $jog / 2.0 + 0.1}]
+                lappend land [list $wl $jx]
+                if {$b < $mux - 1} {
+                    dict set fixed $wl [rflay::track_above [expr {[lindex $wtrk $b] + 0.045}] $Hs]
+                }
+                lappend wls [list $wl $jx $b]
+            }
+            dict set R $rn wl $wls
         }
-        dict set R $rn [rfrow::route [dict get $R $rn] $land]
+        dict set R $rn [rfrow::route [dict get $R $rn] $land $fixed]
     }
 
     # ---- shapes ---------------------------------------------------------------
@@ -397,7 +465,8 @@ proc rflay::plan {args} {
     set hw [expr {[dict get $L m3w] / 2.0}]
     # vertical lines
     set NL {}
-    dict for {net v} $V {
+    dict for {key v} $V {
+        set net [dict get $v net]
         set x [dict get $v x]
         set ys {}
         foreach rn [dict get $v rows] {
@@ -419,28 +488,43 @@ proc rflay::plan {args} {
             }
         }
         lappend S [list metal3 [expr {$x - $hw}] $lo [expr {$x + $hw}] $hi]
-        dict set V $net $v
+        dict set V $key $v
         # name the internal nets (readable extracted netlists); pins are labelled below
-        if {$net ni $pinset} {
+        if {$net ni $pinset && $key eq $net} {
             lappend NL [list [string map {/ _} $net] metal3 [expr {$x - $hw}] [expr {$lo + 0.05}] [expr {$x + $hw}] [expr {$lo + 0.25}]]
         }
     }
     # word-line jogs: landing (via2 placed by the router) -> bitcell word line
     dict for {rn rd} $R {
         if {![dict exists $rd wl]} continue
-        lassign [dict get $rd wl] wl jx
-        regexp {^([LR])(\d+)$} $rn -> side r
-        set ty [rfrow::ymap $Hs [dict get $rd y0] [dict get $rd flip] [dict get $rd tracks $wl]]
-        set pn [expr {$side eq "L" ? "RWL" : "WWL"}]
-        lassign [dict get $bpins $pn] - - wy0 - wy1
-        set wyc [expr {($wy0 + $wy1) / 2.0}]
-        set wy [rfrow::ymap $bh [dict get $rd y0] [dict get $rd flip] $wyc]
-        set x [expr {[dict get $rd x0] + $jx}]
-        lappend S [list metal3 [expr {$x - $hw}] [expr {min($ty, $wy) - 0.145}] [expr {$x + $hw}] [expr {max($ty, $wy) + 0.145}]]
-        if {$side eq "L"} {
-            lappend S [list metal3 [expr {$x - $hw}] [expr {$wy - $hw}] 0 [expr {$wy + $hw}]]
-        } else {
-            lappend S [list metal3 $Xarr [expr {$wy - $hw}] [expr {$x + $hw}] [expr {$wy + $hw}]]
+        foreach wj [dict get $rd wl] {
+            lassign $wj wl jx bank
+            regexp {^([LR])(\d+)$} $rn -> side r
+            set ty [rfrow::ymap $Hs [dict get $rd y0] [dict get $rd flip] [dict get $rd tracks $wl]]
+            set x [expr {[dict get $rd x0] + $jx}]
+            if {$bank ne ""} {
+                # mux > 1: the jog ends flush with the cell track; the track
+                # runs over the whole array (the cells of the other banks do
+                # not draw it, cells/bitcell/wwl.tcl)
+                set wy [rfrow::ymap $bh [dict get $rd y0] [dict get $rd flip] [lindex $wtrk $bank]]
+                set ya [expr {$ty > $wy ? $wy - $hw : $ty - 0.145}]
+                set yb [expr {$ty > $wy ? $ty + 0.145 : $wy + $hw}]
+                lappend S [list metal3 [expr {$x - $hw}] $ya [expr {$x + $hw}] $yb]
+                lappend S [list metal3 0 [expr {$wy - $hw}] [expr {$x + $hw}] [expr {$wy + $hw}]]
+                # named, so that the extracted netlist (and a bench) can find it
+                lappend NL [list $wl metal3 [expr {$x - $hw}] [expr {$wy - $hw}] [expr {$x + $hw}] [expr {$wy + $hw}]]
+                continue
+            }
+            set pn [expr {$side eq "L" ? "RWL" : "WWL"}]
+            lassign [dict get $bpins $pn] - - wy0 - wy1
+            set wyc [expr {($wy0 + $wy1) / 2.0}]
+            set wy [rfrow::ymap $bh [dict get $rd y0] [dict get $rd flip] $wyc]
+            lappend S [list metal3 [expr {$x - $hw}] [expr {min($ty, $wy) - 0.145}] [expr {$x + $hw}] [expr {max($ty, $wy) + 0.145}]]
+            if {$side eq "L"} {
+                lappend S [list metal3 [expr {$x - $hw}] [expr {$wy - $hw}] 0 [expr {$wy + $hw}]]
+            } else {
+                lappend S [list metal3 $Xarr [expr {$wy - $hw}] [expr {$x + $hw}] [expr {$wy + $hw}]]
+            }
         }
     }
     # supply rails: merge the touching rails of neighbouring rows into bands
@@ -497,7 +581,7 @@ proc rflay::plan {args} {
         set xb [expr {[dict get $rd x0] + [dict get $rd width] - $strap - 0.6}]
         if {[string match {[LR]*} $rn]} {
             # driver rows: one pair of ties between the bus area and the driver
-            set xa [expr {[dict get $rd x0] + ([string match L* $rn] ? $strap + $busw + 0.2 : $jog + $wdrv + 0.2)}]
+            set xa [expr {[dict get $rd x0] + ([string match L* $rn] ? $strap + $busw + 0.2 : ($mux == 1 ? $jog + $wdrv : $xbR1 - $busw - $Xarr) + 0.2)}]
             set xb $xa
         }
         foreach {net a} [list VSS 0.15 VDD [expr {$H - 0.15}]] {
@@ -544,7 +628,7 @@ proc rflay::plan {args} {
     set C {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
-            lappend C [list [expr {$c * $bw}] [expr {$r * $bh}] [expr {$c % 2}] [expr {$r % 2}]]
+            lappend C [list [expr {$c * $bw}] [expr {$r * $bh}] [expr {$c % 2}] [expr {$r % 2}] [rf::cell_master [expr {$c % $mux}]]]
         }
     }
 
@@ -565,6 +649,30 @@ proc rflay::plan {args} {
     return [dict create shapes $S cells $C labels $LB netlabels $NL \
         bbox [list $X0 [expr {$Ybot - $nwe}] $X1 [expr {$Ytop + $nwe}]] params $p \
         rows $R verticals $V]
+}
+
+# the column mux values the layout draws
+# (mux 4 would need its farther drivers' jogs to cross the write bus)
+proc rflay::muxes {} { return {1 2} }
+
+# what the layout cannot draw, refused with a named error before anything is
+# written (rflay::plan, and cells/rf/flow.tcl layout before it makes a folder)
+proc rflay::check {p} {
+    set mux [dict get $p mux]
+    if {$mux ni [rflay::muxes]} {
+        error "parameter 'mux' = '$mux' not supported by the layout (allowed: [::join [rflay::muxes] {, }])"
+    }
+    rflay::check_sizes $p
+    bitcell::wwl_tracks $mux {*}[dict get $p cell]
+}
+
+# the lowest router track (rfrow, row of height H) at or above y
+proc rflay::track_above {y H} {
+    dict with rfrow::R {}
+    for {set t $trk0} {$t <= $H - $trk0 + 1e-9} {set t [expr {$t + $trkp}]} {
+        if {$t >= $y - 1e-9} { return [rfrow::snap $t] }
+    }
+    error "layout: no Metal2 track at or above y = $y in a row of height $H"
 }
 
 # every device size must be drawable in the row it goes into: the error names

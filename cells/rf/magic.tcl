@@ -31,16 +31,21 @@ proc rfmag::main {} {
     file mkdir $dir
     cd $dir
     foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
-    # the bitcell master, copied so that this run cannot change the original
-    file copy -force [file join $bdir rf_bitcell.mag] [file join $dir rf_bitcell.mag]
-    load rf_bitcell
+    # the bitcell masters (one per bank with mux > 1), copied so that this
+    # run cannot change the originals
+    set masters [lsort -unique [lmap c [dict get $pl cells] {lindex $c 4}]]
+    foreach m $masters {
+        if {![file exists [file join $bdir $m.mag]]} { error "no $m.mag in $bdir" }
+        file copy -force [file join $bdir $m.mag] [file join $dir $m.mag]
+        load $m
+    }
     load $top
     rfmag::paint_shapes [dict get $pl shapes]
     lassign [bitcell::pitch {*}[dict get $p cell]] bw bh
     foreach c [dict get $pl cells] {
-        lassign $c x y mx my
+        lassign $c x y mx my m
         rfmag::mbox $x $y [expr {$x + $bw}] [expr {$y + $bh}]
-        getcell rf_bitcell
+        getcell $m
         if {$mx} { sideways }
         if {$my} { upsidedown }
         select clear

@@ -193,6 +193,13 @@ proc rflay::recipe {kind p H} {
         colw {
             lassign [rflay::c_latch DIN q qb $logic_wn $logic_wp $l $H] a b
             set c [rflay::join [rflay::c_inv qb WBL $wd_wn $wd_wp $l $H] [rflay::c_inv q WBLB $wd_wn $wd_wp $l $H]]
+            # mux > 1: the write column spans the bit's mux columns; the latch
+            # goes in one row when it fits
+            if {$mux > 1} {
+                set ab [rflay::join $a $b]
+                set bw [lindex [bitcell::pitch {*}$cell] 0]
+                if {[rflay::width $ab] <= $mux * $bw + 1e-9} { return [list [list c $c] [list ab $ab]] }
+            }
             return [list [list c $c] [list a $a] [list b $b]]
         }
         colr {
@@ -215,9 +222,15 @@ proc rflay::recipe {kind p H} {
             return [list [list a [rflay::join $c [list [list sd x VDD]]]] [list b $inv]]
         }
         olat {
-            if {$mux != 1} { error "layout: the output latch is drawn for mux 1 only" }
-            set a [rflay::join [rflay::c_tinv S0 Y LE0 LEB0 $lat_wn $lat_wp $l $H] \
-                               [rflay::c_inv Y yk $logic_wn $logic_wp $l $H]]
+            # one tristate input per mux column (mirrored pairwise, so that
+            # neighbours share their supply or output contact), then the
+            # keeper's inverter; the weak feedback and the output driver below
+            set a {}
+            for {set j 0} {$j < $mux} {incr j} {
+                set t [rflay::c_tinv S$j Y LE$j LEB$j $lat_wn $lat_wp $l $H]
+                set a [rflay::join $a [expr {$j % 2 ? [rflay::mirror $t] : $t}]]
+            }
+            set a [rflay::join $a [rflay::c_inv Y yk $logic_wn $logic_wp $l $H]]
             set b [rflay::join [rflay::c_inv yk Y $weak_w $weak_w $weak_l $H] \
                                [rflay::c_inv Y DOUT $out_wn $out_wp $l $H]]
             return [list [list a $a] [list b $b]]
