@@ -17,7 +17,8 @@ set cases {
     {netlist {cell {ra_w 0.01}}  {'cell' 'ra_w' 0.15}}
     {netlist {name 9x}           {'name'}}
     {netlist {fault open}        {'fault' none, wbl_swap}}
-    {plan    {mux 2}             {'mux' allowed: 1}}
+    {plan    {words 32 bits 8 mux 4} {'mux' '4' 'allowed: 1, 2'}}
+    {flow    {words 32 bits 8 mux 4} {'mux' '4' 'allowed: 1, 2'}}
     {plan    {wl_wn 0.605}       {'wl_wn' 0.605 allowed}}
     {plan    {lat_wp 1.5}        {'lat_wp' allowed 0.30 .. 1.010}}
 }
@@ -27,11 +28,15 @@ foreach c $cases {
     set out [file join $dir case$i.spice]
     if {$cmd eq "netlist"} {
         set rc [catch {rf::netlist $out {*}$args} err]
+    } elseif {$cmd eq "flow"} {
+        # the layout step itself: refused before it makes its folder
+        set out [file join $dir case$i]
+        set rc [catch {exec tclsh [file join $::cetaf_root cells rf flow.tcl] layout -params $args -dir $out} err]
     } else {
         set rc [catch {rflay::plan {*}$args} err]
     }
     set ok [expr {$rc == 1 && ![file exists $out] && ![file exists $out.tmp]}]
-    foreach w $want { if {[string first $w $err] < 0} { set ok 0 } }
+    foreach w $want { if {[string first [string trim $w '] $err] < 0} { set ok 0 } }
     puts [format "%-8s %-22s -> %s  %s" $cmd $args [expr {$ok ? "ok" : "BAD"}] [string range $err 0 160]]
     if {!$ok} { set bad 1 }
     incr i
