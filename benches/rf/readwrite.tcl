@@ -174,7 +174,11 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         variable leak_extra
         set lx {}
         foreach lc [expr {[dict exists $leak_extra $corner] ? [dict get $leak_extra $corner] : {}}] {
-            set il [rw::leakage $p $dut $cycles $lc $dir $tag]
+            # started from this corner's operating point (a DC solution, which
+            # holds the state): from the transient's end state the hot-corner
+            # Newton run failed on the schematic rf32x8m2 and gmin stepping
+            # left every bitcell metastable (caught by rw::check_state)
+            set il [rw::leakage $p $dut $cycles $lc $dir $tag [file join $dir op_$tag.txt]]
             dict set lx $lc [expr {$il / $nb * 1e12}]
         }
         dict set r leak_extra_pA $lx
@@ -184,7 +188,9 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
 
 # DC standby current: the circuit's node voltages at the end of the pattern
 # (ngspice wrnodev) as .nodeset, inputs at their last values, clock low.
-proc rw::leakage {p dut cycles corner dir tag} {
+# seed: an operating-point listing (print all) whose node voltages replace the
+# nodesets where it has them.
+proc rw::leakage {p dut cycles corner dir tag {seed ""}} {
     # tag: the transient whose end state is held; corner: the DC corner
     set stag $tag
     if {![string match "*_$corner" $tag]} { set tag ${tag}_$corner }
@@ -192,6 +198,19 @@ proc rw::leakage {p dut cycles corner dir tag} {
     set vdd [sim::vdd $corner]
     set f [open [file join $dir state_$stag.ic]]; set ic [read $f]; close $f
     set ns [string map {".ic " ".nodeset "} $ic]
+    if {$seed ne ""} {
+        set f [open $seed]; set op [read $f]; close $f
+        set V {}
+        foreach {- n v} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)} $op] { dict set V [string tolower $n] $v }
+        set out {}
+        foreach line [split $ns \n] {
+            if {[regexp {^\.nodeset v\(([^)]+)\)\s*=} $line -> n] && [dict exists $V [string tolower $n]]} {
+                set line ".nodeset v($n) = [dict get $V [string tolower $n]]"
+            }
+            lappend out $line
+        }
+        set ns [join $out \n]
+    }
     # last values of the inputs
     set last [dict create clk 0 we 0 re 0]
     foreach c $cycles {
@@ -241,7 +260,7 @@ proc rw::check_state {opfile ns vdd} {
     set want {}
     foreach {- n v} [regexp -all -inline -line {^\.nodeset v\(([^)]+)\)\s*=\s*(\S+)} $ns] {
         set n [string tolower $n]
-        if {![regexp {^xdut\.(xb\d+_\d+\.|rf_bitcell_\d+/)qb?$|^dout\d+$} $n]} continue
+        if {![regexp {^xdut\.(xb\d+_\d+\.|rf_bitcell(_w\d+)?_\d+/)qb?$|^dout\d+$} $n]} continue
         if {$v < 0.1 || $v > $vdd - 0.1} { dict set want $n $v }
     }
     set f [open $opfile]; set txt [read $f]; close $f
