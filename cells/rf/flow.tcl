@@ -14,6 +14,7 @@
 # build/bitcell/layout, or, when -params overrides the cell's sizes, a cell
 # drawn with those sizes in <dir>/bitcell. Every step exits 1 and says why on failure.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
 namespace eval flow {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -47,8 +48,12 @@ proc flow::bitcell {o} {
     if {[dict get $o -bitcell] ne ""} { return [file normalize [dict get $o -bitcell]] }
     set cell [dict get $o p cell]
     set bd [file join [dict get $o -dir] bitcell]
+    # mux > 1: also the masters of the other banks (cells/bitcell/wwl.tcl)
+    set mux [dict get $o p mux]
+    set wwl [expr {$mux > 1 ? [list -wwl $mux] : {}}]
+    if {[dict get $o p fault] eq "wwl_strap"} { lappend wwl -fault wwl_strap }
     if {[catch {exec tclsh [file join $::cetaf_root cells bitcell flow.tcl] layout -dir $bd \
-            -rows 1 -cols 1 -params $cell 2>@1} out]} {
+            -rows 1 -cols 1 -params $cell {*}$wwl 2>@1} out]} {
         error "bitcell with '$cell' could not be drawn: $out"
     }
     puts $out
@@ -61,6 +66,8 @@ proc flow::layout {o} {
     variable kit
     set dir [dict get $o -dir]
     set n [flow::name $o]
+    # what the layout cannot draw stops here, before the folder is made
+    rflay::check [dict get $o p]
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt plan.txt] { file delete $f }
     set ::env(RF_DIR) $dir
