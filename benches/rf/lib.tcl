@@ -17,6 +17,8 @@ source [file join $rfb_dir .. .. cells rf netlist.tcl]
 namespace eval rfb {
     # another extracted netlist of the block (planted faults), "" = the published one
     variable ext_override ""
+    # options overriding every deck's (-trclk, -thigh, -setup), see rfb::deck
+    variable deck_override {}
 }
 
 proc rfb::opts {argv defaults} {
@@ -147,11 +149,23 @@ proc rfb::pwl {name node vals t0 T setup tr vdd {when {}}} {
 # optionally -when {sig {k offset ...}} (sig: we re wa ra din) to move the
 # change into cycle k of one input group to t(k)+offset; ctl: control lines
 # run after 'tran'. Returns {deck times vdd} with times = list of t(k).
+# -cl: one load for every DOUT bit, or a list with one load per bit.
+# Clock edge and high time (Liberty characterisation, benches/rf/liberty.tcl):
+# -trclk (0-100 % ramp of CLK, default -tr) and -thigh (default T/2).
+# rfb::deck_override (a dict of options, set by a caller around calls that
+# build the deck for it, e.g. rw::simulate) overrides the options given.
 proc rfb::deck {p dut cycles o ctl} {
+    variable deck_override
+    set o [dict merge $o $deck_override]
     lassign $dut path sub pins
     set corner [dict get $o -corner]
     set vdd [sim::vdd $corner]
     set T [dict get $o -period]; set tr [dict get $o -tr]
+    set trc [expr {[dict exists $o -trclk] ? [dict get $o -trclk] : $tr}]
+    set th [expr {[dict exists $o -thigh] ? [dict get $o -thigh] : $T / 2}]
+    if {$trc >= $th || $trc >= $T - $th} {
+        error "deck: clock edge [format %g $trc] s does not fit the high time [format %g $th] s / period [format %g $T] s"
+    }
     set setup [expr {[dict get $o -setup] * $T}]
     set t0 [expr {1.5e-9 + $setup}]
     set when [expr {[dict exists $o -when] ? [dict get $o -when] : {}}]
@@ -173,8 +187,8 @@ proc rfb::deck {p dut cycles o ctl} {
     set pts {0 0}
     for {set k 0} {$k < $n} {incr k} {
         set tk [expr {$t0 + $k * $T}]
-        lappend pts [format %.12g [expr {$tk - $tr/2}]] 0 [format %.12g [expr {$tk + $tr/2}]] $vdd
-        lappend pts [format %.12g [expr {$tk + $T/2 - $tr/2}]] $vdd [format %.12g [expr {$tk + $T/2 + $tr/2}]] 0
+        lappend pts [format %.12g [expr {$tk - $trc/2}]] 0 [format %.12g [expr {$tk + $trc/2}]] $vdd
+        lappend pts [format %.12g [expr {$tk + $th - $trc/2}]] $vdd [format %.12g [expr {$tk + $th + $trc/2}]] 0
     }
     append d "Vclk clk 0 PWL([join $pts { }])\n"
     # data inputs
@@ -205,7 +219,13 @@ proc rfb::deck {p dut cycles o ctl} {
     set nodes {}
     foreach pin $pins { lappend nodes [rfb::node $pin] }
     append d "XDUT [join $nodes] $sub\n"
-    for {set b 0} {$b < $bits} {incr b} { append d "CL$b dout$b 0 [dict get $o -cl]\n" }
+    set cls [dict get $o -cl]
+    if {[llength $cls] != 1 && [llength $cls] != $bits} {
+        error "deck: -cl has [llength $cls] loads, want 1 or $bits (one per DOUT bit)"
+    }
+    for {set b 0} {$b < $bits} {incr b} {
+        append d "CL$b dout$b 0 [lindex $cls [expr {[llength $cls] == 1 ? 0 : $b}]]\n"
+    }
     set tend [expr {$t0 + $n * $T + [dict get $o -tail]}]
     set times {}
     for {set k 0} {$k < $n} {incr k} { lappend times [expr {$t0 + $k * $T}] }

@@ -4,8 +4,9 @@
 #
 #   tclsh benches/rf/readwrite.tcl ?-view schematic|extracted? ?-corners "tt ss ff"?
 #        ?-params {name value ...}? ?-patterns "short ..."? ?-period {tt 2.4e-9 ...}?
-#        ?-out meas.tsv|default|""? ?-tag name? ?-ext extracted.spice?
-# (-ext: another extracted netlist of the same block, for the planted faults)
+#        ?-out meas.tsv|default|""? ?-tag name? ?-ext extracted.spice? ?-record 0|1?
+# (-ext: another extracted netlist of the same block, for the planted faults;
+#  -record 1, the default: the sampled DOUT words go to dout_rw_<corner>.txt)
 #
 # One transient per corner: one idle cycle, the pattern files in order
 # (tests/cases/rf/<words>x<bits>/<pattern>.pat; FORM=short: "short", FORM=full:
@@ -31,6 +32,9 @@ namespace eval rw {
     # about T/2 + 0.5 ns: the extracted clock-to-out (2.2 ns at ss, 1.4 ns at
     # tt, 0.95 ns at ff) sets T. At ss T/2 = 2.5 ns, the clock-to-out limit.
     variable period [dict create tt 3.0e-9 ss 5.0e-9 ff 2.0e-9 ffh 2.5e-9 sf 5.0e-9 fs 5.0e-9]
+    # 1: rw::simulate writes the DOUT word it sampled in each checked read
+    # cycle to dout_<tag>.txt in its bench folder (rw::record_words)
+    variable record 0
 }
 
 proc rw::patterns {p list} {
@@ -70,7 +74,8 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     set k 0
     foreach c $cycles tk $times {
         lassign $c we wa wd re ra ex
-        if {$re && $ex ne "-"} {
+        # a cycle without a read may expect DOUT to hold a word (timing.tcl, RE tests)
+        if {$ex ne "-"} {
             set ts [format %.6e [expr {$tk + 0.98 * $T}]]
             for {set b 0} {$b < $bits} {incr b} {
                 set want [expr {($ex >> $b) & 1}]
@@ -106,6 +111,8 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     set nerr [expr {int([sim::value $log bit_errors])}]
     set ncmp [expr {int([sim::value $log bits_compared])}]
     if {$ncmp != $nsamp} { error "readwrite: $ncmp bits compared, $nsamp expected" }
+    variable record
+    if {$record && ![dict size $when]} { rw::record_words $log $cycles $bits $vdd $T [file join $dir dout_$tag.txt] }
     set errs {}
     foreach line [split $log \n] {
         if {[string match biterr* $line] && [llength $errs] < 12} { lappend errs $line }
@@ -240,6 +247,36 @@ proc rw::check_state {opfile ns vdd} {
     }
 }
 
+# The stimulus and the DOUT words sampled in the checked cycles (the .control
+# script's s_<k>_<b> measures, at t(k) + 0.98 T) -> file, one line per cycle:
+# k we waddr din re raddr dout, dout MSB first (1 above 0.8 VDD, 0 below
+# 0.2 VDD, x between; "-" not sampled). Fed to the Verilog model and compared
+# bit for bit (benches/rf/model_check.tcl).
+proc rw::record_words {log cycles bits vdd T path} {
+    set S {}
+    foreach {- n v} [regexp -all -inline -line {^(s_\d+_\d+)\s+=\s+(\S+)} $log] { dict set S $n $v }
+    set f [open $path.tmp w]
+    puts $f "# benches/rf/readwrite.tcl: period $T s, inputs change at t(k)-0.45T, CLK rises at t(k), DOUT sampled at t(k)+0.98T"
+    puts $f "# k we waddr din re raddr dout(MSB..LSB)"
+    set k 0
+    foreach c $cycles {
+        lassign $c we wa wd re ra ex
+        set w -
+        if {$ex ne "-"} {
+            set w ""
+            for {set b [expr {$bits - 1}]} {$b >= 0} {incr b -1} {
+                if {![dict exists $S s_${k}_$b]} { close $f; error "readwrite: no sample s_${k}_$b in the log" }
+                set v [dict get $S s_${k}_$b]
+                append w [expr {$v > 0.8 * $vdd ? 1 : ($v < 0.2 * $vdd ? 0 : "x")}]
+            }
+        }
+        puts $f [list $k $we $wa [expr {$wd eq "-" ? "-" : [format %X $wd]}] $re $ra $w]
+        incr k
+    }
+    close $f
+    file rename -force $path.tmp $path
+}
+
 proc rw::mean {l} {
     if {![llength $l]} { error "readwrite: no cycle of this kind in the patterns (energy)" }
     return [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
@@ -267,8 +304,9 @@ proc rw::main {argv} {
     set form [rfb::form]
     set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march" : "short"}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
-        -patterns $pats -period {} -cl 10e-15 -tmax 40e-12 -out default -tag "" -ext ""]]
+        -patterns $pats -period {} -cl 10e-15 -tmax 40e-12 -out default -tag "" -ext "" -record 1]]
     set rfb::ext_override [dict get $o -ext]
+    set rw::record [dict get $o -record]
     dict set o -period [dict merge $period [dict get $o -period]]
     set p [rf::params {*}[dict get $o -params]]
     set view [dict get $o -view]

@@ -1,24 +1,37 @@
 # benches/rf/timing.tcl -- datasheet timing of the register file: minimum
-# clock period, setup and hold of the write address, the write data and the
-# read address to the rising clock edge. Same transient and bit-for-bit
-# compare as benches/rf/readwrite.tcl (rw::simulate); each figure is a
-# bisection over the quantity, a trial passing when every read of its cycle
-# list returns the expected word.
+# clock period, minimum CLK pulse widths, setup and hold of the write address,
+# the write data, the write enable, the read address and the read enable to
+# the rising clock edge. Same transient and bit-for-bit compare as
+# benches/rf/readwrite.tcl (rw::simulate); each figure is a bisection over the
+# quantity, a trial passing when every checked cycle of its list returns the
+# expected word.
 #
 #   tclsh benches/rf/timing.tcl ?-view schematic|extracted? ?-corners "tt ss ff"?
 #        ?-params {..}? ?-what "period ws wh ds dh rs rh"?
 #
-#   period  'tight' pattern (tests/cases/rf), T bisected in [1, 6] ns
+#   period  'tight' pattern (tests/cases/rf), T bisected in [1, 6] ns (50 % duty)
+#   mpwh    minimum CLK high time: 'tight' pattern, low time T_bench/2, high
+#           time bisected (inputs change 0.45 T_bench before each edge)
+#   mpwl    minimum CLK low time: the same with the high time T_bench/2
 #   ws/wh   write address setup / hold: word A is written while the address
 #           comes from (setup) or goes to (hold) word B; the reads of A and B
 #           tell whether the write landed in A only
 #   ds/dh   write data setup / hold: DIN changes to (setup) or away from
 #           (hold) the written word near the edge
 #   rs/rh   read address setup / hold: the read of A must return A's word
+#   wes/weh write enable setup / hold, both directions in one trial: WE rising
+#           into a write (it must land) and falling into a cycle that presents
+#           another word's address and data (nothing may be written)
+#   res/reh read enable setup / hold, both directions: RE rising into a read
+#           (DOUT must take the word) and falling into a cycle that presents
+#           another address (DOUT must hold the last word)
+# The address and data tests change every bit at once, half of them rising and
+# half falling (words A/B and X/~X), so each figure covers both directions.
 # Setup is the smallest time before the edge, hold the smallest time after
 # it, at which the change still gives the right result (negative: the change
 # may come after / before the edge). Resolution: FORM=full 20 ps, short 100 ps.
 # Results: build/rf/<name>/timing_<view>/timing_<corner>.tsv (the datasheet reads them).
+# tm::measure is the single bisection used here and by benches/rf/liberty.tcl.
 source [file join [file dirname [file normalize [info script]]] readwrite.tcl]
 namespace eval tm {}
 
@@ -43,9 +56,19 @@ proc tm::trial {what p t T} {
         dh { return [list [list {1 B NX 0 - -} {1 A Z 0 - -} {1 A X 0 - -} {0 - NX 1 A X}] [dict create din [list 3 [expr {$t - $T}]]]] }
         rs { return [list [list {1 A X 0 - -} {1 B NX 0 - -} {0 - - 1 B NX} {0 - - 1 A X}] [dict create ra [list 3 [expr {-$t}]]]] }
         rh { return [list [list {1 A X 0 - -} {1 B NX 0 - -} {0 - - 1 A X} {0 - - 1 A X} {0 - - 0 B -}] [dict create ra [list 4 [expr {$t - $T}]]]] }
+        wes { return [list [list {1 A Z 0 - -} {1 B Z 0 - -} {0 B NX 0 - -} {1 A X 0 - -} {0 B NX 1 A X} {0 - - 1 B Z}] \
+                  [dict create we [list 3 [expr {-$t}] 4 [expr {-$t}]]]] }
+        weh { return [list [list {1 A Z 0 - -} {1 B Z 0 - -} {1 A X 0 - -} {0 B NX 1 A X} {1 A Z 1 B Z}] \
+                  [dict create we [list 3 [expr {$t - $T}] 4 [expr {$t - $T}]]]] }
+        res { return [list [list {1 A X 0 - -} {1 B NX 0 - -} {0 - - 1 A X} {0 - - 0 B X} {0 - - 1 B NX}] \
+                  [dict create re [list 3 [expr {-$t}] 4 [expr {-$t}]]]] }
+        reh { return [list [list {1 A X 0 - -} {1 B NX 1 A X} {0 - - 1 B NX} {0 - - 0 A NX} {0 - - 1 A X}] \
+                  [dict create re [list 3 [expr {$t - $T}] 4 [expr {$t - $T}]]]] }
     }
-    error "timing: unknown test '$what' (period ws wh ds dh rs rh)"
+    error "timing: unknown test '$what' ([join [tm::tests] { }])"
 }
+
+proc tm::tests {} { return {period mpwh mpwl ws wh ds dh wes weh rs rh res reh} }
 
 proc tm::subst {cycles p} {
     lassign [tm::words $p] A B X NX Z
@@ -73,6 +96,47 @@ proc tm::bisect {fn lo hi res} {
     return [list "=" $hi]
 }
 
+# One figure by bisection: {relation value_s}. T: the bench period of the
+# corner; lo/hi: the search window (default: the whole range of the test);
+# res: resolution (s). rfb::deck_override (CLK edge) stays as the caller set it.
+proc tm::measure {p view c dir what T res {lo ""} {hi ""}} {
+    switch -- $what {
+        period {
+            set cyc [rw::patterns $p tight]
+            set fn [list apply {{p view c dir cyc t} {
+                tm::pass $p $view $c $dir $cyc $t {} trial_$c
+            }} $p $view $c $dir $cyc]
+            set win {1.0e-9 6.0e-9}
+        }
+        mpwh - mpwl {
+            # the other phase T/2, inputs change 0.45 T before every edge
+            set cyc [rw::patterns $p tight]
+            set fn [list apply {{p view c dir cyc what T t} {
+                set T2 [expr {$T / 2.0}]
+                set per [expr {$t + $T2}]
+                set keep $rfb::deck_override
+                dict set rfb::deck_override -thigh [expr {$what eq "mpwh" ? $t : $T2}]
+                dict set rfb::deck_override -setup [expr {0.45 * $T / $per}]
+                set rc [catch {tm::pass $p $view $c $dir $cyc $per {} trial_$c} ok]
+                set rfb::deck_override $keep
+                if {$rc} { error $ok }
+                return $ok
+            }} $p $view $c $dir $cyc $what $T]
+            set win [list 0.1e-9 [expr {$T / 2.0}]]
+        }
+        default {
+            set fn [list apply {{p view c dir what T t} {
+                lassign [tm::trial $what $p $t $T] cyc when
+                tm::pass $p $view $c $dir [tm::subst $cyc $p] $T $when trial_$c
+            }} $p $view $c $dir $what $T]
+            set win {-0.6e-9 1.0e-9}
+        }
+    }
+    if {$lo eq ""} { set lo [lindex $win 0] }
+    if {$hi eq ""} { set hi [lindex $win 1] }
+    return [tm::bisect $fn $lo $hi $res]
+}
+
 proc tm::main {argv} {
     set form [rfb::form]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
@@ -93,20 +157,7 @@ proc tm::main {argv} {
         set T [dict get $rw::period $c]
         foreach what [dict get $o -what] {
             set t0 [clock seconds]
-            set n 0
-            if {$what eq "period"} {
-                set cyc [rw::patterns $p tight]
-                set fn [list apply {{p view c dir cyc t} {
-                    tm::pass $p $view $c $dir $cyc $t {} trial_$c
-                }} $p $view $c $sdir $cyc]
-                lassign [tm::bisect $fn 1.0e-9 6.0e-9 $res] rel val
-            } else {
-                set fn [list apply {{p view c dir what T t} {
-                    lassign [tm::trial $what $p $t $T] cyc when
-                    tm::pass $p $view $c $dir [tm::subst $cyc $p] $T $when trial_$c
-                }} $p $view $c $sdir $what $T]
-                lassign [tm::bisect $fn -0.6e-9 1.0e-9 $res] rel val
-            }
+            lassign [tm::measure $p $view $c $sdir $what $T $res] rel val
             set ns [format %.3f [expr {$val * 1e9}]]
             puts [format "%-3s %-10s %-6s %s %s ns  (%d s)" $c $view $what $rel $ns [expr {[clock seconds] - $t0}]]
             dict set rows [list $c $what] [list $c $what $rel $ns [format %.3f [expr {$T * 1e9}]] [expr {$res * 1e9}]]

@@ -1,0 +1,65 @@
+# mk/views.mk -- issue 14, items 2-4: per-corner Liberty, Verilog behavioural
+# model and datasheet of every register-file variant.
+#   make views              every variant of spec/variants.tsv (else rf16x16):
+#                           Liberty x3, Verilog model, datasheet (+ LEF, mk/lef.mk)
+#   make views-<name>       one variant, e.g. make views-rf16x16
+#   make views-char-<name>  characterisation, extracted netlist (benches/rf/liberty.tcl):
+#                           FORM=full the whole grid (hours), FORM=short the CI point
+#   make views-lib-<name>   views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib
+#                           from the FORM=full characterisation (cells/rf/liberty.tcl)
+#   make views-model-<name> views/<name>/<name>.v from the Liberty (cells/rf/verilog.tcl)
+#   make views-ds-<name>    the datasheet (FORM=full: datasheets/<name>.md, else under build/)
+#   make views-check-<name> OpenSTA reads each Liberty without a warning; the model
+#                           against the transistor-level pattern runs; specify = Liberty
+# The committed Liberty files come from FORM=full; the short form (CI,
+# tests/checks/views.list) re-measures one point per corner against them.
+# The block must be built first (make rf-publish: extracted netlist).
+
+VIEW_NAMES := $(shell $(TCLSH) cells/rf/variants.tcl names)
+VIEW_PARAMS = $(shell $(TCLSH) cells/rf/variants.tcl params $(1))
+VIEW_CORNERS ?= tt ss ff
+VIEW_JOBS ?= 2
+# characterisation items, longest first (benches/rf/liberty.tcl -what)
+VIEW_ITEMS := cq ws wh ds dh wes weh rs rh res reh period mpwh mpwl power caps
+
+.PHONY: views
+views: $(addprefix views-,$(VIEW_NAMES))
+
+# LEF (another helper's mk/lef.mk, target 'lef'): taken in when that fragment is present.
+# >>> LEF: enabled automatically once mk/lef.mk exists in the tree <<<
+ifneq ($(wildcard mk/lef.mk),)
+views: lef
+endif
+
+views-%: views-char-% views-lib-% views-model-% views-ds-% views-check-%
+	@echo "views $*: done"
+
+# FORM=full: every item at every corner, VIEW_JOBS ngspice runs at a time;
+# FORM=short: the CI re-measure (one CLK->DOUT point and one setup/hold per corner)
+views-char-%: $(SPICEINIT)
+ifeq ($(FORM),full)
+	for c in $(VIEW_CORNERS); do for w in $(VIEW_ITEMS); do echo "$$c $$w"; done; done | \
+	  xargs -P $(VIEW_JOBS) -L 1 sh -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
+	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-char $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }'
+else
+	printf '%s\n' $(VIEW_CORNERS) | xargs -P $(VIEW_JOBS) -I{} $(TCLSH) benches/rf/lib_check.tcl -params "$(call VIEW_PARAMS,$*)" -corner {}
+endif
+
+views-lib-%:
+ifeq ($(FORM),full)
+	$(TCLSH) cells/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)"
+else
+	@echo "views-lib $*: the committed Liberty comes from FORM=full (make views-$* FORM=full); kept"
+endif
+
+views-model-%:
+	$(TCLSH) cells/rf/verilog.tcl -params "$(call VIEW_PARAMS,$*)"
+
+views-ds-%:
+	$(TCLSH) cells/rf/datasheet.tcl -params "$(call VIEW_PARAMS,$*)" \
+	  -out $(if $(filter full,$(FORM)),datasheets/$*.md,$(BUILD)/rf/$*/datasheet/$*.md)
+
+views-check-%:
+	$(TCLSH) tests/cases/views/sta_check.tcl -params "$(call VIEW_PARAMS,$*)"
+	$(TCLSH) tests/cases/views/spec_consistency.tcl -params "$(call VIEW_PARAMS,$*)"
+	$(TCLSH) benches/rf/model_check.tcl -params "$(call VIEW_PARAMS,$*)"
