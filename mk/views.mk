@@ -16,7 +16,7 @@
 # The block must be built first (make rf-publish: extracted netlist).
 
 VIEW_NAMES := $(shell $(TCLSH) cells/rf/variants.tcl names)
-VIEW_PARAMS = $(shell $(TCLSH) cells/rf/variants.tcl params $(1))
+VIEW_PARAMS = $(shell $(TCLSH) cells/rf/variants.tcl params -name $(1))
 VIEW_CORNERS ?= tt ss ff
 VIEW_JOBS ?= 2
 # characterisation items, longest first (benches/rf/liberty.tcl -what)

@@ -6,6 +6,8 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] .. bitcell layout.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. tools spec_report.tcl]
 namespace eval ds {}
+# the views section (Liberty per corner, Verilog model): ds::views
+source [file join [file dirname [file normalize [info script]]] datasheet_views.tcl]
 
 proc ds::tsv {path} {
     if {![file exists $path]} { return {} }
@@ -187,6 +189,9 @@ proc ds::main {argv} {
         }
     }
     lappend L ""
+
+    # ---- views (Liberty, Verilog) ---------------------------------------------------
+    lappend L {*}[ds::views $p [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [file join $root datasheets $n.md]}]]
 
     # ---- layout -----------------------------------------------------------------------
     lappend L "## Layout"
