@@ -100,6 +100,7 @@ fails if a listed variant moves more than 5 % from it or loses the margin.
 | Verilator | 5.046 | RTL built as `d_cosim` libraries for ngspice |
 | Icarus Verilog | 13 | stand-alone RTL tests only |
 | tclsh | 8.6 | the generators, benches, spec report and test runner |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD 26Q2, OpenSTA, Yosys | platform ihp-sg13g2 | the real client (`make tile`), LEF read and macro placement checks |
 | IHP SG13G2 kit | 0.3.0 | models `cornerMOSlv.lib`, Magic/netgen/KLayout set-ups |
 
 `make check-tools` fails with a message naming any missing tool or kit file.
@@ -154,6 +155,20 @@ leakage as a DC operating point of the state the pattern left; the ff run also g
 ffh leakage of row R3 from that same state, so no ffh transient is run), then `<name>`
 (datasheet, spec rows). The slice: layout and sign-off once, then each of its five benches
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
+
+### Run time (measured 2026-12-16)
+A clean clone's `.ci/run` on this 8-core machine, shared with other jobs (load average 12-14):
+97 passed, 0 failed in 2950 s wall (49 min) with 8 checks at a time; the checks' CPU time
+sums to 10 135 s (the per-step table gives each). The Release 1 checks (foundation, bitcell,
+slice, TAF, the 16x16 and its faults, the read-stack investigation) take 3 778 s of CPU of it.
+On 2 cores that is at least 84 min for the whole gate and 31 min for Release 1 (CPU / 2;
+the CPU times were taken under load and run high by about a third: a lone extracted 16x16
+transient costs 4.7 s of CPU per simulated ns, 1.35x less than in this run), against the
+60 min and 20 min asked: not met, on the unmet list (U6). The largest single cost is the
+32x8 variant (40 cycles of the whole-array pattern at every corner: 3 441 s of CPU).
+A 40 ps maximum transient step is kept: on the extracted 16x16 it gives the clock-to-out
+within 0.35 % of a 20 ps run; 100 ps moved it by 2.4 %; a looser `reltol` (3e-3) saved 6 %
+only, as every step is at the maximum.
 
 ### The list of unmet figures, and releases
 `spec/unmet.tsv` holds one row per figure or required check that is not met or not in the
