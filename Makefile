@@ -1,5 +1,6 @@
 # CETAF -- top-level Makefile.
-#   make            generate and sign off the Release 1 blocks, then the spec report
+#   make            generate and sign off every block and register-file variant, their
+#                   LEFs, the ORFS client tile and the co-simulation, then the spec report
 #   make test       the CI gate (short forms), ends with "N passed, N failed"
 #   make full       long forms (full Monte Carlo, full sweeps) for the datasheets
 #   make faults     every planted fault, each must be caught by its intended check
@@ -15,6 +16,9 @@ include $(sort $(filter-out mk/common.mk,$(wildcard mk/*.mk)))
 
 .PHONY: all test full faults hand spec check-tools spiceinit clean $(BLOCKS)
 all: check-tools spiceinit hand $(BLOCKS)
+	$(MAKE) lef
+	$(MAKE) tile
+	$(MAKE) cosim-run
 	$(MAKE) spec SPEC_BLOCKS="$(BLOCKS)"
 
 spiceinit: $(SPICEINIT)
