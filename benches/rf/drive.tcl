@@ -9,6 +9,10 @@
 #        table cells/rf/params.tcl reads for the default drive) and
 #        reports/rf_drive.md; a figure not measured stops it (make rf-drive
 #        measures every organisation at both drives first)
+#   tclsh benches/rf/drive.tcl report 32x8m2 ...   the same for the organisations
+#        named (<words>x<bits>[m<mux>]) only: their rows are measured again (both
+#        drives), every other row is kept as spec/drive.tsv has it (a new
+#        organisation needs no new measurement of the others)
 #   tclsh benches/rf/drive.tcl check ?table?   the gate: for each listed variant the
 #        measured ss clock-to-out agrees with spec/drive.tsv within 5 %, and a
 #        variant at its organisation's default drive meets the 10 % margin
@@ -34,12 +38,28 @@ proc drv::orgs {} {
     return [lsort -unique $o]
 }
 
-proc drv::report {} {
+proc drv::report {{only {}}} {
     variable limit; variable margin
     set rows {}; set md {}
     set need [expr {$limit * (1 - $margin)}]
+    set sel {}
+    foreach o $only {
+        if {![regexp {^(\d+)x(\d+)(?:m(\d+))?$} $o -> w b m]} {
+            error "organisation '$o' not understood (allowed: <words>x<bits>\[m<mux>\], e.g. 32x8m2)"
+        }
+        if {$m eq ""} { set m 1 }
+        if {[list $w $b $m] ni [drv::orgs]} { error "organisation '$o' is not in spec/variants.tsv" }
+        lappend sel [list $w $b $m]
+    }
     foreach org [drv::orgs] {
         lassign $org w b m
+        if {[llength $sel] && $org ni $sel} {
+            # kept as the table has it
+            set row [rf::drive_row $w $b $m]
+            if {$row eq ""} { error "organisation ${w}x$b mux $m has no row in spec/drive.tsv: name it to measure it" }
+            lappend rows [concat $org $row]
+            continue
+        }
         set t {}
         foreach d {1 2} {
             set n [rf::default_name $w $b $m $d]
@@ -66,6 +86,10 @@ proc drv::report {} {
     lappend md "worst bit and word of the short pattern, T = 5 ns, 10 fF on DOUT). The default drive is the smallest that meets"
     lappend md "the 2.5 ns limit of spec row R2 with at least 10 % margin (<= [format %.2f $need] ns); it is written to \`spec/drive.tsv\`,"
     lappend md "which the generator reads when no drive is given." ""
+    if {[llength $sel]} {
+        lappend md "This run measured [::join [lmap o $sel {lassign $o w b m; string cat ${w}x$b " mux " $m}] {, }] only; the other rows are" \
+            "kept as spec/drive.tsv had them (their own runs)." ""
+    }
     lappend md "| organisation | mux | clock-to-out, drive 1 | clock-to-out, drive 2 | default drive |"
     lappend md "|---|---|---|---|---|"
     foreach r $rows {
@@ -105,7 +129,7 @@ proc drv::check {{table ""}} {
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "drive.tcl"} {
     switch -- [lindex $::argv 0] {
-        report  { if {[catch drv::report err]} { puts stderr "drive: $err"; exit 1 } }
+        report  { if {[catch {drv::report [lrange $::argv 1 end]} err]} { puts stderr "drive: $err"; exit 1 } }
         check   { drv::check [lindex $::argv 1] }
         default { puts stderr "usage: drive.tcl report|check"; exit 2 }
     }

@@ -6,8 +6,12 @@ worst bit and word of the short pattern, T = 5 ns, 10 fF on DOUT). The default d
 the 2.5 ns limit of spec row R2 with at least 10 % margin (<= 2.25 ns); it is written to `spec/drive.tsv`,
 which the generator reads when no drive is given.
 
+This run measured 32x8 mux 2 only; the other rows are
+kept as spec/drive.tsv had them (their own runs).
+
 | organisation | mux | clock-to-out, drive 1 | clock-to-out, drive 2 | default drive |
 |---|---|---|---|---|
 | 16x16 | 1 | 2.1906 ns | 1.9450 ns | **1** |
 | 32x8 | 1 | 2.6127 ns | 2.2083 ns | **2** |
+| 32x8 | 2 | 2.2167 ns | 1.9721 ns | **1** |
 | 8x32 | 1 | 2.0232 ns | 1.8802 ns | **1** |
