@@ -26,7 +26,7 @@ if {[catch {exec tclsh [file join $::cetaf_root cells bitcell flow.tcl] lvs -dir
 }
 set rc [catch {flow::lvs $o} err]
 if {$rc && [string match "*do not match uniquely*" $err]} {
-    puts "fault-rf-wwl-strap: CAUGHT by netgen LVS of the block ($err); the bank master alone matches"
+    puts "fault-rf-wwl-strap: CAUGHT by netgen LVS of the block ([string range [lindex [split $err \n] 0] 0 120] ...); the bank master alone matches"
     exit 0
 }
 puts "fault-rf-wwl-strap: NOT caught (LVS: [expr {$rc ? $err : "match"}])"
