@@ -6,9 +6,13 @@
 #   <name>             datasheet (short form, under build/) and every spec row of the variant
 # est: seconds on one core, measured on the 2-core CI kind (scheduling only).
 source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
-set est [dict create layout 150 sch-tt 60 sch-ss 90 sch-ff 50 ext-tt 300 ext-ss 500 ext-ff 200]
+# (measured 2026-12-16 on the 16x16 under load; the pattern length scales with words)
+set est16 [dict create layout 150 sch-tt 350 sch-ss 300 sch-ff 250 ext-tt 400 ext-ss 500 ext-ff 400]
 foreach v [variants::all] {
     set n [dict get $v name]
+    set est {}
+    set k [expr {[dict get $v params words] / 16.0}]
+    dict for {key e} $est16 { dict set est $key [expr {$key eq "layout" ? $e : int($e * max(0.5, $k))}] }
     set mk "make -s RF_NAME=$n"
     puts "$n-layout\test=[dict get $est layout]\t$mk rf-signoff rf-publish"
     foreach c [dict get $v schematic] {

@@ -70,6 +70,11 @@ generator takes the drive from that table when none is given; the gate's `rf-dri
 fails if a listed variant moves more than 5 % from it or loses the margin.
 `benches/rf/stages.tcl` gives the read-path stage breakdown of any variant.
 
+Column mux 2 is drawn (`rf32x8m2`: bit-interleaved columns, one write word line per bank on
+the cell's Metal3 tracks, `cells/bitcell/wwl.tcl`; extracted ss clock-to-out 2.22 ns,
+44.1 um2/bit against 47.4 for rf32x8); mux 4 is refused by the layout with a named error.
+See `reports/rf32x8m2.md`.
+
 ### Macro views and the real client
 - LEF (`make lef`, `cells/rf/lef_flow.tcl`): generated from the layout; `CLASS BLOCK`, `SIZE`
   = the boundary (the GDS origin is the boundary's lower-left corner), `SYMMETRY X Y`.
@@ -124,7 +129,7 @@ for any revision. It was confirmed at the first milestone from the hand analysis
 |---|---|---|---|
 | DAC slice | `make slice` | kit KLayout deck + Magic DRC 0, netgen LVS, own guard-ring/dummy check | `datasheets/slice.md`, `reports/slice.md` |
 | 8T bitcell | `make bitcell` | cell and 4x4: kit deck 0, netgen LVS | `reports/bitcell.md` |
-| register-file family (`spec/variants.tsv`: rf16x16, rf8x32, rf32x8d2) | `make rf16x16` ... or `make rf RF="..."` | whole block: kit deck 0, Magic DRC 0, netgen LVS (pins, sizes) | `datasheets/<name>.md`, `reports/rf16x16.md`, `reports/rf_drive.md` |
+| register-file family (`spec/variants.tsv`: rf16x16, rf8x32, rf32x8d2, rf32x8m2) | `make rf16x16` ... or `make rf RF="..."` | whole block: kit deck 0, Magic DRC 0, netgen LVS (pins, sizes) | `datasheets/<name>.md`, `reports/rf16x16.md`, `reports/rf_drive.md` |
 | TAF digital side | `make taf` | Verilator `d_cosim` smoke runs, Icarus RTL tests | `reports/taf.md` |
 
 The committed datasheets come from `make full` (long forms); `make` and `make test`
@@ -186,6 +191,7 @@ the check passes only if the intended check catches it.
 | read-stack nmos width halved, 16x16 | drawn in the layout of a fault copy `rf16x16_frs` (cell `rg_w = ra_w = 0.15`, dog-bone strip; kit deck 0, LVS with sizes) | **not caught**: extracted ss clock-to-out 2.177 -> 2.327 ns, inside R2's 2.5 ns (`reports/rf_read_stack.md`; `spec/unmet.tsv` U1) | `make rf-fault-read-stack` (not in the gate) |
 | read-stack nmos width halved, 32x8 at drive 2 (32 cells on a read bitline) | the same, on a fault copy of rf32x8d2 (0.60 -> 0.30 um) | spec row R2 at ss: 2.208 -> 2.829 ns, FAIL | `fault-rf-read-stack-32x8d2` |
 | block LVS ignoring device sizes | the 16x16 layout against a halved-stack schematic | netgen property errors (netgen 1.5.321 never prints "Property errors were found": the old test passed them) | `frs-rf-lvs-sizes` |
+| bank-1 cells strapped to bank 0's write word line | rf `fault wwl_strap` (layout only) | netgen LVS of the block | `fault-rf-wwl-strap` |
 | a wrong figure in the drive table | `tests/cases/rf/drive_wrong.tsv` (16x16 drive 1: 1.80 ns) | the drive check (5 % against the measurement) | `fault-rf-drive` |
 | a LEF pin moved off its label / off the track grid | `make lef-fault` | the LEF-vs-GDS check, OpenROAD MPL-0002 | `fault-lef` |
 | a macro pin off the grid / left unconnected in the tile | `make tile-fault` | the tile's floor-plan checks | `fault-tile` |
