@@ -24,6 +24,11 @@ proc spec::report {args} {
     set rows    [spec::read_spec [dict get $o -spec] $corners]
     set meas    [spec::read_meas [dict get $o -meas]]
     set blocks  [dict get $o -blocks]
+    # A report of some blocks only goes to a file of its own: checks of several
+    # blocks run side by side and must not write one file.
+    if {[llength $blocks] && ![dict exists $args -out]} {
+        dict set o -out [file join $root build spec report-[join $blocks -].tsv]
+    }
 
     set out {}
     set nfail 0; set npass 0
@@ -48,7 +53,7 @@ proc spec::report {args} {
         }
     }
     file mkdir [file dirname [dict get $o -out]]
-    set tmp [dict get $o -out].tmp
+    set tmp [dict get $o -out].tmp[pid]
     set f [open $tmp w]
     puts $f [join {block parameter view corner value unit limit brief status id} \t]
     foreach r $out { puts $f [join $r \t] }
