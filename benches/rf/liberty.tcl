@@ -352,7 +352,7 @@ proc lc::timing {p c what} {
             # first slew: the usual range, then a wider one; later slews: a
             # window around the last figure first
             if {$prev eq ""} { set wins {{-0.6e-9 0.68e-9} {-1.0e-9 1.5e-9}} } else {
-                set wins [list [list [expr {$prev - 0.16e-9}] [expr {$prev + 0.16e-9}]] {-1.0e-9 1.5e-9}]
+                set wins [list [list [expr {$prev - 0.24e-9}] [expr {$prev + 0.24e-9}]] {-1.0e-9 1.5e-9}]
             }
             set rc [catch {
                 foreach w $wins {

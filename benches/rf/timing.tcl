@@ -85,14 +85,19 @@ proc tm::pass {p view corner dir cycles T when tag} {
 }
 
 # smallest x in [lo, hi] that passes (pass(x) assumed monotonic); the
-# trial at hi must pass and the one at lo fail, or the range is reported
+# trial at hi must pass and the one at lo fail, or the range is reported.
+# The ends are tried only when the midpoints did not already show them: if
+# some midpoint passed and some failed, the bracket is proven by those trials
+# (the same figure as trying both ends first, two transients fewer).
 proc tm::bisect {fn lo hi res} {
-    if {![{*}$fn $hi]} { return [list ">" $hi] }
-    if {[{*}$fn $lo]} { return [list "<=" $lo] }
+    set lo0 $lo; set hi0 $hi
+    set seen_pass 0; set seen_fail 0
     while {$hi - $lo > $res} {
         set mid [expr {($lo + $hi) / 2.0}]
-        if {[{*}$fn $mid]} { set hi $mid } else { set lo $mid }
+        if {[{*}$fn $mid]} { set hi $mid; set seen_pass 1 } else { set lo $mid; set seen_fail 1 }
     }
+    if {!$seen_pass && ![{*}$fn $hi0]} { return [list ">" $hi0] }
+    if {!$seen_fail && [{*}$fn $lo0]} { return [list "<=" $lo0] }
     return [list "=" $hi]
 }
 
