@@ -134,6 +134,7 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     }
     set iv [dict get $W ivdd]
     set worst 0; set wbit -1; set wword -1; set first 1.0
+    array set wdir {rise 0 fall 0}
     set ewr {}; set erd {}; set eidle {}
     set firstw 1; set firstr 1
     foreach c $cycles tk $times {
@@ -151,6 +152,12 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
             set vl [lrange [dict get $W dout$b] $ia $ib]
             set tc [rfb::last_cross $tt $vl [expr {$vdd / 2}] [lindex $tt 0] [lindex $tt end]]
             if {$tc ne "" && $tc - $tk > $worst} { set worst [expr {$tc - $tk}]; set wbit $b; set wword $ra }
+            # the same per direction of the bit's change over the cycle (the
+            # Liberty's cell_rise / cell_fall, checked by benches/rf/lib_check.tcl)
+            if {$tc ne ""} {
+                set dir [expr {[lindex $vl end] > $vdd / 2 ? "rise" : "fall"}]
+                if {$tc - $tk > $wdir($dir)} { set wdir($dir) [expr {$tc - $tk}] }
+            }
             # output hold: earliest moment DOUT leaves the previous value (10 % of VDD)
             set v0 [lindex $vl 0]
             foreach t1 $tt v1 $vl {
@@ -164,6 +171,9 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     set r [dict create corner $corner vdd $vdd period_ns [expr {$T * 1e9}] \
         bit_errors $nerr bits_compared $ncmp reads [expr {$ncmp / $bits}] \
         clk_to_out_ns [expr {$worst * 1e9}] worst_bit $wbit worst_word $wword \
+        clk_to_out_rise_ns [expr {$wdir(rise) * 1e9}] clk_to_out_fall_ns [expr {$wdir(fall) * 1e9}] \
+        clk_slew_ns [expr {0.6 * ([dict exists $rfb::deck_override -trclk] ? [dict get $rfb::deck_override -trclk] : 50e-12) * 1e9}] \
+        dout_load_pF [expr {[llength $cl] == 1 ? $cl * 1e12 : "per-bit"}] \
         dout_hold_ns [expr {$first * 1e9}] \
         e_write_fJ [expr {[llength $ewr] ? [rw::mean $ewr] * 1e15 : 0}] \
         e_read_fJ [expr {[llength $erd] ? [rw::mean $erd] * 1e15 : 0}] \

@@ -1,0 +1,54 @@
+# tests/checks/views.gen.tcl -- the gate's checks of the macro views (issue 14,
+# items 2-3) of every register-file variant of spec/variants.tsv, printed as
+# check lines (tools/run_checks.tcl). For a variant whose three Liberty files
+# and Verilog model are committed (views/<name>/):
+#   views-<name>-sta       OpenSTA reads each Liberty without a warning, arcs and checks reported
+#   views-<name>-specify   every number of the model's specify block and core delays = the Liberty's
+#   views-<name>-model     the model (Icarus and Verilator) against the extracted pattern runs of the
+#                          gate (tt ss ff), DOUT of every read bit for bit
+#   views-<name>-lib-<c>   the CI re-measure of CLK->DOUT at corner c: the gate's own extracted pattern
+#                          transient gives the worst rising and falling DOUT edge at the bench's CLK
+#                          edge and load (grid points of the tables): within 5 % of the Liberty
+#   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
+# A variant without its views gets one check, views-<name>-pending, that passes only while
+# spec/unmet.tsv holds a row naming it (the views are a required check: never skipped silently).
+# The planted faults of these checks run once, on the first variant with views.
+source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
+source [file join $::cetaf_root cells rf liberty.tcl]
+set tests {dh ws rs wh}
+set i 0; set first ""
+foreach v [variants::all] {
+    set n [dict get $v name]
+    set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
+    set have 1
+    foreach c {tt ss ff} { if {![file exists [file join $::cetaf_root views $n [lv::file_name $n $c]]]} { set have 0 } }
+    if {![file exists [file join $::cetaf_root views $n $n.v]]} { set have 0 }
+    if {!$have} {
+        puts "views-$n-pending\test=1\ttclsh tests/cases/views/pending.tcl -name $n"
+        continue
+    }
+    if {$first eq ""} { set first $n }
+    puts "views-$n-sta\test=5\ttclsh tests/cases/views/sta_check.tcl -params \"$prm\""
+    puts "views-$n-specify\test=2\ttclsh tests/cases/views/spec_consistency.tcl -params \"$prm\""
+    puts "views-$n-model\tafter=$n-ext-tt,$n-ext-ss,$n-ext-ff est=60\ttclsh benches/rf/model_check.tcl -params \"$prm\""
+    foreach c {tt ss ff} {
+        puts "views-$n-lib-$c\tafter=$n-ext-$c est=2\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner $c -cq readwrite -test none"
+    }
+    set t [lindex $tests [expr {$i % [llength $tests]}]]
+    puts "views-$n-cons\tafter=$n-ext-ff est=120\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test $t"
+    incr i
+}
+if {$first ne ""} {
+    set n $first
+    set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
+    # planted: a CLK->DOUT table loses a row; one specparam 50 ps off; a model that writes bit 0
+    # inverted; the compared cell_rise entry x 1.1; the re-measured constraint moved by 4 tol
+    puts "fault-views-sta-rows\test=5\ttests/foundation/expect_fail.sh 'rows but axis has' tclsh tests/cases/views/sta_check.tcl -params \"$prm\" -fault rows"
+    puts "fault-views-specify\test=2\ttests/foundation/expect_fail.sh 'disagrees with its Liberty' tclsh tests/cases/views/spec_consistency.tcl -params \"$prm\" -fault specparam"
+    puts "fault-views-model-wbit0\tafter=views-$n-model est=40\ttclsh cells/rf/verilog.tcl -params \"$prm\" -fault wbit0 -out build/views/$n/fault_wbit0.v && tests/foundation/expect_fail.sh 'differs from the transistor-level run' tclsh benches/rf/model_check.tcl -params \"$prm\" -model build/views/$n/fault_wbit0.v -records build/rf/$n/readwrite_extracted/tt/dout_rw_tt.txt -tag model_check_fault"
+    puts "fault-views-lib-scaled\tafter=views-$n-lib-tt est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner tt -cq readwrite -test none -reuse 1 -fault scale_cell_rise"
+    puts "fault-views-cons-shift\tafter=views-$n-cons est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test [lindex $tests 0] -reuse 1 -fault shift_constraint"
+}
+# planted: a variant without views against a list of unmet figures that does not name it
+set n [dict get [lindex [variants::all] 0] name]
+puts "fault-views-pending\test=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -unmet tests/cases/release/empty.tsv"
