@@ -15,7 +15,8 @@
 #                         one readwrite transient (ff also gives the ffh leakage
 #                         from a DC operating point of the same state)
 #   make rf-sch / rf-ext  every corner of a view (RF_JOBS at a time)
-#   make rf-timing        minimum clock period, setup and hold (datasheet)
+#   make rf-timing        minimum clock period, setup and hold of the schematic view (datasheet;
+#                         the extracted view's: the Liberty characterisation, mk/views.mk)
 #   make rf-datasheet     datasheets/<name>.md (FORM=full) or build/rf/<name>/datasheet/
 #   make rf-spec          the spec rows of the variant
 #   make rf-family        every listed variant (make rf for each)
@@ -44,8 +45,12 @@ RF_CHECK    = @$(TCLSH) cells/rf/variants.tcl name $(RF_SEL) >/dev/null
 $(RF_NAMES):
 	$(MAKE) rf RF_NAME=$@ RF=
 
+# FORM=full: the schematic view's timing (rf-timing), then the Liberty
+# characterisation of the extracted view (mk/views.mk), whose bisections are
+# the extracted view's timing in the datasheet (nothing is simulated twice)
 rf: rf-signoff rf-publish rf-sch rf-ext
 	$(if $(filter full,$(FORM)),$(MAKE) rf-timing RF_NAME=$(RF_NAME) RF='$(RF)')
+	$(if $(filter full,$(FORM)),$(MAKE) views-char-$(RF_N) views-lib-$(RF_N) views-model-$(RF_N))
 	$(MAKE) rf-datasheet RF_NAME=$(RF_NAME) RF='$(RF)'
 
 rf-family:
@@ -86,10 +91,11 @@ rf-ext: rf-publish
 	rm -f $(MEAS)/$(RF_N).readwrite.extracted*.tsv
 	printf '%s\n' $(RF_EXT_CORNERS) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER={}
 
-# one process per view and corner, RF_JOBS at a time
+# the schematic view at the variant's schematic corners, one process per
+# corner, RF_JOBS at a time (the extracted view: the Liberty characterisation)
 rf-timing: $(SPICEINIT)
-	printf '%s\n' schematic,tt schematic,ss schematic,ff extracted,tt extracted,ss extracted,ff | \
-	  xargs -P $(RF_JOBS) -I{} sh -c 'v=$${1%,*}; c=$${1#*,}; $(TCLSH) benches/rf/timing.tcl -params "$(RF_PARAMS)" -view $$v -corners $$c' - {}
+	$(RF_CHECK)
+	printf '%s\n' $(RF_SCH) | xargs -P $(RF_JOBS) -I{} $(TCLSH) benches/rf/timing.tcl -params "$(RF_PARAMS)" -view schematic -corners {}
 
 # the committed datasheet comes from the full form; a short-form run (CI)
 # writes it under build/ instead of overwriting it

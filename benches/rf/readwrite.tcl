@@ -155,8 +155,8 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
             # the same per direction of the bit's change over the cycle (the
             # Liberty's cell_rise / cell_fall, checked by benches/rf/lib_check.tcl)
             if {$tc ne ""} {
-                set dir [expr {[lindex $vl end] > $vdd / 2 ? "rise" : "fall"}]
-                if {$tc - $tk > $wdir($dir)} { set wdir($dir) [expr {$tc - $tk}] }
+                set edge [expr {[lindex $vl end] > $vdd / 2 ? "rise" : "fall"}]
+                if {$tc - $tk > $wdir($edge)} { set wdir($edge) [expr {$tc - $tk}] }
             }
             # output hold: earliest moment DOUT leaves the previous value (10 % of VDD)
             set v0 [lindex $vl 0]

@@ -32,6 +32,51 @@ proc ds::results {path} {
     return $out
 }
 
+# the extracted view's timing from the Liberty characterisation (FORM=full,
+# build/rf/<name>/liberty/<corner>/<item>.tsv) -> markdown lines, or {} when
+# any figure of any corner is missing
+proc ds::char_timing {b} {
+    set items [dict create period "minimum clock period" mpwh "minimum CLK high" mpwl "minimum CLK low" \
+        ws "WADDR setup" wh "WADDR hold" ds "DIN setup" dh "DIN hold" wes "WE setup" weh "WE hold" \
+        rs "RADDR setup" rh "RADDR hold" res "RE setup" reh "RE hold"]
+    set V {}; set slews ""; set res ""
+    foreach c {tt ss ff} {
+        foreach w [dict keys $items] {
+            set path [file join $b liberty $c $w.tsv]
+            if {![file exists $path]} { return {} }
+            set f [open $path]; set txt [read $f]; close $f
+            if {![string match "*FORM=full*" $txt]} { return {} }
+            set d {}
+            foreach r [spec::read_tsv $path] { dict set d [lindex $r 0] [lindex $r 1] }
+            set res [dict get $d resolution_ns]
+            if {[dict exists $d value]} {
+                lassign [dict get $d value] rel v
+                dict set V $w $c "[expr {$rel eq "=" ? "" : "$rel "}][format %.3f $v]"
+            } else {
+                set vals {}
+                foreach i [dict get $d slew_index] { lappend vals [format %.3f [dict get $d value/$i]] }
+                dict set V $w $c [join $vals " / "]
+                set slews [dict get $d slew_index]
+            }
+        }
+    }
+    set ax {}
+    foreach r [ds::tsv [file join $b liberty tt cq.tsv]] { if {[lindex $r 0] eq "slews"} { set ax [lindex $r 1] } }
+    if {![llength $ax]} { return {} }
+    set sl [lmap i $slews {lindex $ax $i}]
+    set L {}
+    lappend L "**extracted view** (ns; resolution $res ns; from the Liberty characterisation, \`benches/rf/liberty.tcl\` FORM=full:"
+    lappend L "period and pulse widths at a 0.03 ns CLK edge, setup/hold at CLK slews [join $sl { / }] ns (20-80 %), data edges 0.03 ns)"
+    lappend L ""
+    lappend L "| parameter | tt 1.20 V 27 C | ss 1.08 V 125 C | ff 1.32 V -40 C |"
+    lappend L "|---|---|---|---|"
+    dict for {w nm} $items {
+        lappend L "| $nm | [dict get $V $w tt] | [dict get $V $w ss] | [dict get $V $w ff] |"
+    }
+    lappend L ""
+    return $L
+}
+
 proc ds::fmt {d key f} {
     if {![dict exists $d $key]} { return "not measured" }
     return [format $f [dict get $d $key]]
@@ -98,8 +143,9 @@ proc ds::main {argv} {
         lappend L "| \`$pn\` | $dir | $fn |"
     }
     lappend L ""
-    lappend L "Pins are Metal3: \`DOUT\` on the top edge, the inputs on the bottom edge, \`VDD\`/\`VSS\` on the Metal3 straps at"
-    lappend L "the left and right edges (tied to every Metal1 rail)."
+    lappend L "Pins are Metal4 stubs (0.2 x 0.85 um) centred on the ORFS ihp-sg13g2 Metal4 tracks (0.42 um pitch): \`DOUT\` on"
+    lappend L "the top edge, the inputs on the bottom edge. \`VDD\`/\`VSS\` are vertical Metal4 stripes over the Metal3 straps at the"
+    lappend L "left and right edges (tied to every Metal1 rail). LEF: \`views/$n/$n.lef\` (\`make lef\`)."
     lappend L ""
 
     # ---- timing -------------------------------------------------------------
@@ -109,6 +155,9 @@ proc ds::main {argv} {
     lappend L "(\`benches/rf/timing.tcl\`); minimum period: the 'tight' pattern runs without a bit error."
     lappend L ""
     set names [dict create period "minimum clock period" ws "WADDR setup" wh "WADDR hold" ds "DIN setup" dh "DIN hold" rs "RADDR setup" rh "RADDR hold"]
+    # the extracted view's figures come from the Liberty characterisation (the
+    # same bisection, benches/rf/liberty.tcl) when it ran: nothing is simulated twice
+    set CH [ds::char_timing $b]
     foreach view {schematic extracted} {
         set T {}
         foreach c {tt ss ff} {
@@ -117,6 +166,10 @@ proc ds::main {argv} {
                 dict set T $what $c "[expr {$rel eq "=" ? "" : "$rel "}]$val"
                 dict set T res $res
             }
+        }
+        if {$view eq "extracted" && [llength $CH]} {
+            lappend L {*}$CH
+            continue
         }
         if {![dict size $T]} {
             lappend L "*$view view: not characterised in this run (\`make rf-timing\`, part of \`make $n FORM=full\`).*"
@@ -218,7 +271,7 @@ proc ds::main {argv} {
     lappend L "- Floor plan: read word-line drivers left of the array, write drivers right; read column circuits (precharge,"
     lappend L "  keeper, sense, output latch) above, write column circuits (data latch, bitline drivers) below, then the"
     lappend L "  predecoders, clock generation and input latches. Rows of transistors between Metal1 rails; Metal2 inside the"
-    lappend L "  rows, Metal3 between them and for the pins; Metal4 and up unused."
+    lappend L "  rows, Metal3 between them and to the pins; Metal4 for the pin stubs and the supply stripes; Metal5 and up free."
     if {[dict get $p mux] > 1} {
         set m [dict get $p mux]
         lappend L "- Column mux $m: the $m columns of a bit are interleaved (physical column = bit * $m + bank), so a bit's"
