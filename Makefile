@@ -1,7 +1,7 @@
 # CETAF -- top-level Makefile.
 #   make            generate and sign off every block and register-file variant, their
 #                   LEFs, the ORFS client tile and the co-simulation, then the spec report
-#   make test       the CI gate (short forms), ends with "N passed, N failed"
+#   make test       the CI gate (short forms), ends with "N passed, N failed" (RELEASE=1: Release 1 only)
 #   make full       long forms (full Monte Carlo, full sweeps) for the datasheets
 #   make faults     every planted fault, each must be caught by its intended check
 #   make hand       hand analysis -> reports/hand.md
@@ -26,8 +26,10 @@ spiceinit: $(SPICEINIT)
 full:
 	$(MAKE) all FORM=full
 
+# RELEASE=1: the checks of Release 1 only (issue 12, its own budget)
+RELEASE ?=
 test: check-tools spiceinit
-	$(TCLSH) tools/run_checks.tcl
+	$(TCLSH) tools/run_checks.tcl $(if $(RELEASE),-release $(RELEASE))
 
 # planted faults of every block (issue 6); part of make test as well
 faults: check-tools spiceinit

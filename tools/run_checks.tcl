@@ -5,7 +5,7 @@
 # figures (spec/unmet.tsv) and a last line "N passed, N failed".
 # Exit 1 if any check failed.
 #
-#   tclsh tools/run_checks.tcl ?-lists "a.list b.gen.tcl ..."? ?-match GLOB? ?-jobs N?
+#   tclsh tools/run_checks.tcl ?-lists "a.list b.gen.tcl ..."? ?-match GLOB? ?-release N? ?-jobs N?
 #
 # A check line is
 #   name<TAB>command                      (no order needed)
@@ -15,6 +15,9 @@
 #                   a glob (after=rf16x16-*); after=* waits for every other check
 #       est=S       expected run time in seconds on one core (scheduling only:
 #                   among the checks that may start, the longest chain first)
+#       release=N   the release the check belongs to (default: the list's
+#                   '# release: N' line, else 1); -release N runs the checks of
+#                   releases 1..N only (issue 12: Release 1's gate alone)
 # Commands run from the repository root under bash. A check whose 'after'
 # check failed is not run and counts as failed. -match selects checks by
 # name; the checks they need are run too.
@@ -34,30 +37,33 @@ proc checks::load {lists} {
     foreach l $lists {
         if {[string match *.gen.tcl $l]} {
             if {[catch {exec tclsh $l} txt]} { error "$l: list generator failed: $txt" }
-            set rows [lmap line [split $txt \n] {
-                if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-                split $line \t
-            }]
         } else {
-            set rows [spec::read_tsv $l]
+            set txt [checks::readfile $l]
         }
+        set rel0 1
+        if {[regexp -line {^#\s*release:\s*(\d+)\s*$} $txt -> r]} { set rel0 $r }
+        set rows [lmap line [split $txt \n] {
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+            split $line \t
+        }]
         foreach r $rows {
             if {[llength $r] < 2} { error "$l: check line needs name<TAB>command: '$r'" }
             set name [lindex $r 0]
-            set after {}; set est 0; set cmd [join [lrange $r 1 end] \t]
-            if {[llength $r] >= 3 && [regexp {^(\s*(after|est)=\S*)+\s*$} [lindex $r 1]]} {
+            set after {}; set est 0; set rel $rel0; set cmd [join [lrange $r 1 end] \t]
+            if {[llength $r] >= 3 && [regexp {^(\s*(after|est|release)=\S*)*\s*$} [lindex $r 1]]} {
                 foreach kv [lindex $r 1] {
                     lassign [split $kv =] k v
                     switch -- $k {
-                        after { set after [split $v ,] }
-                        est   { if {![string is double -strict $v]} { error "$l: check $name: est '$v' is not a number" }; set est $v }
+                        after   { set after [split $v ,] }
+                        est     { if {![string is double -strict $v]} { error "$l: check $name: est '$v' is not a number" }; set est $v }
+                        release { if {![string is integer -strict $v]} { error "$l: check $name: release '$v' is not an integer" }; set rel $v }
                     }
                 }
                 set cmd [join [lrange $r 2 end] \t]
             }
             if {[dict exists $seen $name]} { error "$l: check '$name' already defined in [dict get $seen $name]" }
             dict set seen $name $l
-            lappend out [dict create name $name cmd $cmd after $after est $est file $l]
+            lappend out [dict create name $name cmd $cmd after $after est $est release $rel file $l]
         }
     }
     # resolve 'after' globs to names
@@ -137,7 +143,9 @@ proc checks::run {args} {
     set root $::cetaf_root
     set lists [lsort [concat [glob -nocomplain [file join $root tests checks *.list]] \
                              [glob -nocomplain [file join $root tests checks *.gen.tcl]]]]
-    set o [dict merge [dict create -lists $lists -match * -jobs [checks::nproc]] $args]
+    set o [dict merge [dict create -lists $lists -match * -release 99 -jobs [checks::nproc]] $args]
+    set relmax [dict get $o -release]
+    if {![string is integer -strict $relmax] || $relmax < 1} { error "option '-release' = '$relmax' not allowed (an integer >= 1)" }
     set jobs [dict get $o -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} { error "option '-jobs' = '$jobs' not allowed (an integer >= 1)" }
     set C [checks::load [dict get $o -lists]]
@@ -145,7 +153,7 @@ proc checks::run {args} {
     set byname {}
     foreach c $C { dict set byname [dict get $c name] $c }
     set want {}
-    foreach c $C { if {[string match [dict get $o -match] [dict get $c name]]} { lappend want [dict get $c name] } }
+    foreach c $C { if {[string match [dict get $o -match] [dict get $c name]] && [dict get $c release] <= $relmax} { lappend want [dict get $c name] } }
     set todo $want
     set sel {}
     while {[llength $todo]} {
@@ -270,6 +278,18 @@ proc checks::run {args} {
         if {$st eq "pass"} {incr np} else {incr nf}
     }
     puts [format "  %-36s %-5s %8.1f s wall, %.1f s summed over checks, %.1f s CPU, %d jobs" total "" $wall $sum $cpu $jobs]
+    # CPU per release (issue 12: the budget of Release 1 and of the whole gate)
+    set byrel {}
+    foreach n $order {
+        set r [dict get $byname $n release]
+        dict incr byrel $r 0
+        dict set byrel $r [expr {[dict get $byrel $r] + ([dict exists $cpus $n] ? [dict get $cpus $n] : 0)}]
+    }
+    set acc 0.0
+    foreach r [lsort -integer [dict keys $byrel]] {
+        set acc [expr {$acc + [dict get $byrel $r]}]
+        puts [format "  release %d: %.0f s CPU (releases 1..%d: %.0f s CPU, at least %.1f min on 2 cores)" $r [dict get $byrel $r] $r $acc [expr {$acc / 2 / 60}]]
+    }
     if {$np + $nf == 0} { puts "no checks ran: that is a failure"; incr nf }
     puts ""
     puts [checks::unmet $root]

@@ -13,13 +13,15 @@ foreach v [variants::all] {
     set est {}
     set k [expr {[dict get $v params words] / 16.0}]
     dict for {key e} $est16 { dict set est $key [expr {$key eq "layout" ? $e : int($e * max(0.5, $k))}] }
+    # Release 1 is the 16x16; the rest of the family is Release 2
+    set r [expr {$n eq "rf16x16" ? 1 : 2}]
     set mk "make -s RF_NAME=$n"
-    puts "$n-layout\test=[dict get $est layout]\t$mk rf-signoff rf-publish"
+    puts "$n-layout\test=[dict get $est layout] release=$r\t$mk rf-signoff rf-publish"
     foreach c [dict get $v schematic] {
-        puts "$n-sch-$c\test=[dict get $est sch-$c]\t$mk rf-bench VIEW=schematic CORNER=$c"
+        puts "$n-sch-$c\test=[dict get $est sch-$c] release=$r\t$mk rf-bench VIEW=schematic CORNER=$c"
     }
     foreach c {tt ss ff} {
-        puts "$n-ext-$c\tafter=$n-layout est=[dict get $est ext-$c]\t$mk rf-bench VIEW=extracted CORNER=$c"
+        puts "$n-ext-$c\tafter=$n-layout est=[dict get $est ext-$c] release=$r\t$mk rf-bench VIEW=extracted CORNER=$c"
     }
-    puts "$n\tafter=$n-*\t$mk rf-datasheet rf-spec"
+    puts "$n\tafter=$n-* release=$r\t$mk rf-datasheet rf-spec"
 }

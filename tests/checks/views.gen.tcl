@@ -15,6 +15,7 @@
 # The planted faults of these checks run once, on the first variant with views.
 source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
 source [file join $::cetaf_root cells rf liberty.tcl]
+puts "# release: 2"
 set tests {dh ws rs wh}
 set i 0; set first ""
 foreach v [variants::all] {
