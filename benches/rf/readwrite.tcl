@@ -173,7 +173,7 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         clk_to_out_ns [expr {$worst * 1e9}] worst_bit $wbit worst_word $wword \
         clk_to_out_rise_ns [expr {$wdir(rise) * 1e9}] clk_to_out_fall_ns [expr {$wdir(fall) * 1e9}] \
         clk_slew_ns [expr {0.6 * ([dict exists $rfb::deck_override -trclk] ? [dict get $rfb::deck_override -trclk] : 50e-12) * 1e9}] \
-        dout_load_pF [expr {[llength $cl] == 1 ? $cl * 1e12 : "per-bit"}] \
+        dout_load_pF [expr {[llength $cl] == 1 ? $cl * 1e12 : "per-bit"}] tmax_ps [expr {round($tmax * 1e12)}] \
         dout_hold_ns [expr {$first * 1e9}] \
         e_write_fJ [expr {[llength $ewr] ? [rw::mean $ewr] * 1e15 : 0}] \
         e_read_fJ [expr {[llength $erd] ? [rw::mean $erd] * 1e15 : 0}] \
@@ -354,8 +354,14 @@ proc rw::main {argv} {
     # the full form (both views), on the schematic view at tt in the short
     # form (the CI budget: on the extracted 32x8 it would add 17 cycles)
     set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
+    # maximum transient step: 40 ps in the full form (the datasheet: clock-to-out
+    # within 0.45 % of a 20 ps run, extracted rf16x16 at tt), 60 ps in the short
+    # form (the gate's budget, issue 12: 18-19 % less CPU; clock-to-out +0.3 %
+    # on the extracted rf32x8d2 at ss, +0.7 % on the rf16x16 at tt, both against
+    # 40 ps, always later, so a limit met here is met at 40 ps)
+    set tmax [expr {$form eq "full" ? 40e-12 : 60e-12}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
-        -patterns $pats -period {} -cl 10e-15 -tmax 40e-12 -out default -tag "" -ext "" -record 1]]
+        -patterns $pats -period {} -cl 10e-15 -tmax $tmax -out default -tag "" -ext "" -record 1]]
     set rfb::ext_override [dict get $o -ext]
     set rw::record [dict get $o -record]
     dict set o -period [dict merge $period [dict get $o -period]]

@@ -194,7 +194,10 @@ proc ds::main {argv} {
     lappend L "## Figures per corner, before and after layout"
     lappend L "Pattern test, clock-to-out, energies and leakage: \`benches/rf/readwrite.tcl\` (one transient per corner and view;"
     lappend L "the extracted view is the full [dict get $p words]x[dict get $p bits] netlist extracted from the layout with parasitic capacitance). DOUT load"
-    lappend L "10 fF, input edges 50 ps, step 20 ps, 40 ps maximum."
+    set tm {}
+    foreach view {schematic extracted} { dict for {c d} $R($view) { if {[dict exists $d tmax_ps]} { lappend tm [dict get $d tmax_ps] } } }
+    set tm [lsort -unique -integer $tm]
+    lappend L "10 fF, input edges 50 ps, step 20 ps, [expr {[llength $tm] ? "[join $tm { / }] ps" : "40 ps"}] maximum (40 ps in the full form, 60 ps in the short form)."
     lappend L ""
     lappend L "| figure | view | tt | ss | ff | ffh (1.32 V 125 C) |"
     lappend L "|---|---|---|---|---|---|"
