@@ -195,7 +195,9 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
             # holds the state): from the transient's end state the hot-corner
             # Newton run failed on the schematic rf32x8m2 and gmin stepping
             # left every bitcell metastable (caught by rw::check_state)
-            set il [rw::leakage $p $dut $cycles $lc $dir $tag [file join $dir op_$tag.txt]]
+            # (rw::leakage names its listing op_<tag>_<corner>.txt unless the tag ends in the corner)
+            set otag [expr {[string match "*_$corner" $tag] ? $tag : "${tag}_$corner"}]
+            set il [rw::leakage $p $dut $cycles $lc $dir $tag [file join $dir op_$otag.txt]]
             dict set lx $lc [expr {$il / $nb * 1e12}]
         }
         dict set r leak_extra_pA $lx
