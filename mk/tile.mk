@@ -9,8 +9,8 @@
 #   make tile-fault            planted faults: macro pin off the track grid, macro pin left
 #                              unconnected (each run to the floor plan, each must be caught);
 #                              tile-rtl-fault: clock-to-out longer than the clock period
-# Liberty: views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib when they
-# exist, else a TEMPORARY one written into build/ (tile/tmp_lib.tcl); the run says which.
+# Liberty: views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib (SPICE-
+# characterised, mk/views.mk); a variant without them is refused.
 TILE_RF   ?= rf16x16
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME

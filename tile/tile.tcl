@@ -6,8 +6,8 @@
 #
 # config  build/tile/<name>/: config.mk, constraint.sdc (generated for the
 #         variant; ORFS files are never copied into the repository), the
-#         Liberty views (views/<name>/<name>_*.lib, or a TEMPORARY one from
-#         tile/tmp_lib.tcl while they do not exist: said so)
+#         Liberty views (views/<name>/<name>_*.lib, characterised by SPICE;
+#         a variant without them is refused)
 # flow    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=build/tile/<name>/config.mk
 #         (WORK_HOME build/tile/<name>/orfs, NUM_CORES = nproc): synthesis,
 #         then floorplan.mk and macro_place.tcl (die sized from the synthesised
@@ -26,7 +26,6 @@
 #         when caught, 1 when not).
 source [file join [file dirname [file normalize [info script]]] .. cells rf params.tcl]
 source [file join [file dirname [file normalize [info script]]] .. cells rf netlist.tcl]
-source [file join [file dirname [file normalize [info script]]] tmp_lib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. cells rf lef_flow.tcl]
 
 namespace eval tile {
@@ -37,7 +36,11 @@ namespace eval tile {
     # floor plan (um): core margin of the platform (ring); the bands around the
     # macro are sized for the synthesised logic at utilisation 'util' (at least
     # band_min wide); macro halo; clock period (ns); Metal5 strap pitch (um)
-    variable F [dict create margin 17.5 util 0.65 band_min 15.0 halo 4.0 period 5.0 m5pitch 20.0 density 0.60]
+    # hold_margin (ns): the flow repairs hold to this slack on its estimated
+    # parasitics (CTS, global route); the routed tile has less (measured with
+    # the macro's SPICE Liberty, DIN hold up to 0.49 ns at slow: repaired to 0
+    # the routed slack was -0.001 ns slow, -0.016 ns fast)
+    variable F [dict create margin 17.5 util 0.65 band_min 15.0 halo 4.0 period 5.0 m5pitch 20.0 density 0.60 hold_margin 0.1]
     variable lcorner {typ typ_1p20V_27C slow slow_1p08V_125C fast fast_1p32V_m40C}
 }
 
@@ -86,20 +89,15 @@ proc tile::config {name prm fault} {
     set fh [open $lef]; set lt [read $fh]; close $fh
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lt -> mw mh
     if {![regexp {origin x a multiple of (\S+) um, y a multiple of (\S+) um} $lt -> gx gy]} { error "$lef states no placement grid" }
-    # Liberty: the real views when they exist
+    # Liberty: the macro's own views, characterised by SPICE (benches/rf/liberty.tcl)
     set libs {}
-    set real 1
     foreach {c sfx} $lcorner {
         set f [file join $root views $name ${name}_$sfx.lib]
-        if {![file exists $f]} { set real 0 }
+        if {![file exists $f]} { error "missing $f: the tile needs the macro's Liberty views (make views-$name FORM=full)" }
         dict set libs $c $f
     }
-    if {!$real} {
-        set libs [tmplib::write $name [file join $d tmp_lib] [concat $prm name $name]]
-        set libnote "TEMPORARY Liberty (tile/tmp_lib.tcl from datasheets/$name.md; views/$name/${name}_*.lib not found)"
-    } else {
-        set libnote "Liberty views/$name/${name}_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib"
-    }
+    set real 1
+    set libnote "Liberty views/$name/${name}_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib"
     # SDC
     set per [dict get $F period]
     set fh [open [file join $d constraint.sdc] w]
@@ -130,6 +128,7 @@ proc tile::config {name prm fault} {
     lappend C "export TILE_MACRO = $name" "export TILE_M5_PITCH = [dict get $F m5pitch]"
     lappend C "export PLACE_DENSITY = [dict get $F density]"
     lappend C "export TNS_END_PERCENT = 100"
+    lappend C "export HOLD_SLACK_MARGIN = [dict get $F hold_margin]"
     lappend C "export NUM_CORES = $cores"
     if {$fault eq "open_pin"} {
         # planted fault: DIN[1] of the macro disconnected after macro placement
@@ -341,7 +340,7 @@ proc tile::check {info t0} {
     dict set F run_time_s [expr {[clock seconds] - $t0}]
     if {[dict exists $info flow_s]} { dict set F orfs_flow_s [dict get $info flow_s] }
     if {[dict exists $info logic_um2]} { dict set F stdcell_area_um2 [dict get $info logic_um2] }
-    dict set F liberty [expr {[dict get $info real_lib] ? "views/$name" : "TEMPORARY (tile/tmp_lib.tcl)"}]
+    dict set F liberty "views/$name"
     dict set F cores [dict get $info cores]
     # ---- figures ---------------------------------------------------------------
     set f [open [file join $d figures.tsv] w]

@@ -282,7 +282,7 @@ proc checks::run {args} {
     set byrel {}
     foreach n $order {
         set r [dict get $byname $n release]
-        dict incr byrel $r 0
+        if {![dict exists $byrel $r]} { dict set byrel $r 0.0 }
         dict set byrel $r [expr {[dict get $byrel $r] + ([dict exists $cpus $n] ? [dict get $cpus $n] : 0)}]
     }
     set acc 0.0

@@ -77,7 +77,7 @@ proc ds::views {p out} {
     lappend L "  test); worst bit. One transient per slew puts a different load on each DOUT bit; an entry is the worst bit at"
     lappend L "  the middle load plus the mean shift of the bits that carried that load (the load acts on the output driver,"
     lappend L "  the same in every column)[expr {[dict exists $cq cq_resid_ps] ? "; the largest spread of that shift between bits was [dict get $cq cq_resid_ps] ps (slow corner)" : ""}]."
-    lappend L "- Setup/hold: one table over the CLK transition ([join $csl {, }] ns), data edges [expr {[dict exists [ds::kv [file join $b liberty ss ws.tsv]] data_slew_ns] ? [dict get [ds::kv [file join $b liberty ss ws.tsv]] data_slew_ns] : "?"}] ns (20-80 %);"
+    lappend L "- Setup/hold: one table over the CLK transition ([join $csl {, }] ns), data edges [expr {[dict exists [ds::kv [file join $b liberty ss ws.tsv]] data_slew_ns] ? [format %.3f [dict get [ds::kv [file join $b liberty ss ws.tsv]] data_slew_ns]] : "?"}] ns (20-80 %);"
     lappend L "  bisection of full write/read trials on the extracted netlist (\`benches/rf/timing.tcl\`), resolution"
     lappend L "  [expr {[dict exists [ds::kv [file join $b liberty ss ws.tsv]] resolution_ns] ? [dict get [ds::kv [file join $b liberty ss ws.tsv]] resolution_ns] : "?"}] ns. Every trial changes the bits both ways, so rise and fall constraint are the same figure. A table"
     lappend L "  over the CLK slew because the input latches close from the CLK pin itself (a NOR gate whose threshold is not"
@@ -242,7 +242,7 @@ proc ds::views {p out} {
             xr [list 0 [lindex $slews end]] yr $yr xticks {0 0.1 0.2 0.3 0.4 0.5} yticks $yt series $s2]]
     lappend L "!\[CLK->DOUT against load and CLK slew, rise and fall, per corner\]([file tail $png])"
     lappend L ""
-    lappend L "Limits of the views: the data pins' setup/hold are for [expr {[dict exists [ds::kv [file join $b liberty ss ws.tsv]] data_slew_ns] ? [dict get [ds::kv [file join $b liberty ss ws.tsv]] data_slew_ns] : "?"}] ns data edges only; CLK->DOUT is the worst of"
+    lappend L "Limits of the views: the data pins' setup/hold are for [expr {[dict exists [ds::kv [file join $b liberty ss ws.tsv]] data_slew_ns] ? [format %.3f [dict get [ds::kv [file join $b liberty ss ws.tsv]] data_slew_ns]] : "?"}] ns data edges only; CLK->DOUT is the worst of"
     lappend L "two words (A/B, every address bit different), not of every word (the pattern-test row above shows the gap);"
     lappend L "one Liberty per corner (no OCV derates)."
     lappend L ""

@@ -86,7 +86,7 @@ proc lv::text {p c chardir} {
     lappend L "   (benches/rf/liberty.tcl, FORM=full; kit corner [dict get $cs $c lib], $vdd V, $temp C)."
     lappend L "   CLK->DOUT: worst bit of words A/B read in turn (every bit moves), bench period [dict get $ref period_ns] ns."
     lappend L "   Setup/hold: bisection over write/read trials, resolution [dict get [dict get $T ws] resolution_ns] ns, data edges"
-    lappend L "   [dict get [dict get $T ws] data_slew_ns] ns (20-80 %); one table over the CLK transition, rise = fall constraint."
+    lappend L "   [format %.3f [dict get [dict get $T ws] data_slew_ns]] ns (20-80 %); one table over the CLK transition, rise = fall constraint."
     lappend L "   DOUT holds the old word for [format %.3f [dict get $ref dout_hold_ns]] ns after CLK (10 % departure, middle slew/load). */"
     lappend L "library ($n\_$tag) \{"
     lappend L "  technology (cmos);"
