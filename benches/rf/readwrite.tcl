@@ -55,11 +55,24 @@ proc rw::patterns {p list} {
     return $C
 }
 
+# maximum transient step of a corner (-tmax auto): 40 ps in the full form (the
+# datasheet: clock-to-out within 0.45 % of a 20 ps run, extracted rf16x16 at
+# tt); in the short form 60 ps at tt and ss, where that is under 5 % of the
+# clock-to-out (the gate's budget, issue 12: 18-19 % less CPU; clock-to-out
+# +0.3 % on the extracted rf32x8d2 at ss, +0.7 % on the rf16x16 at tt against
+# 40 ps, always later), and 40 ps at ff (0.86 ns: 60 ps moved it by 2.4 %)
+proc rw::tmax {o corner} {
+    set t [dict get $o -tmax]
+    if {$t ne "auto"} { return $t }
+    if {[rfb::form] eq "full" || $corner ni {tt ss}} { return 40e-12 }
+    return 60e-12
+}
+
 proc rw::run_corner {p o corner dir} {
     set cycles [rw::patterns $p [dict get $o -patterns]]
     rfb::check_expect $cycles [dict get $p words]
     set r [rw::simulate $p [dict get $o -view] $corner $dir $cycles \
-        [dict get $o -period $corner] {} rw_$corner [dict get $o -cl] [dict get $o -tmax] 1]
+        [dict get $o -period $corner] {} rw_$corner [dict get $o -cl] [rw::tmax $o $corner] 1]
     return $r
 }
 
@@ -356,14 +369,8 @@ proc rw::main {argv} {
     # the full form (both views), on the schematic view at tt in the short
     # form (the CI budget: on the extracted 32x8 it would add 17 cycles)
     set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
-    # maximum transient step: 40 ps in the full form (the datasheet: clock-to-out
-    # within 0.45 % of a 20 ps run, extracted rf16x16 at tt), 60 ps in the short
-    # form (the gate's budget, issue 12: 18-19 % less CPU; clock-to-out +0.3 %
-    # on the extracted rf32x8d2 at ss, +0.7 % on the rf16x16 at tt, both against
-    # 40 ps, always later, so a limit met here is met at 40 ps)
-    set tmax [expr {$form eq "full" ? 40e-12 : 60e-12}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
-        -patterns $pats -period {} -cl 10e-15 -tmax $tmax -out default -tag "" -ext "" -record 1]]
+        -patterns $pats -period {} -cl 10e-15 -tmax auto -out default -tag "" -ext "" -record 1]]
     set rfb::ext_override [dict get $o -ext]
     set rw::record [dict get $o -record]
     dict set o -period [dict merge $period [dict get $o -period]]

@@ -85,13 +85,36 @@ See `reports/rf32x8m2.md`.
   Metal1-Metal3 whole block, Metal4 outside pins and stripes. Checked against the GDS (every
   pin on a label of its net, grid, minimum area, SIZE, OBS coverage) and read and placed by
   OpenROAD without MPL-0002; the committed LEF must equal the generator's output.
+- Liberty per corner (`views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib`)
+  and the Verilog behavioural model (`views/<name>/<name>.v`): `make views-<name> FORM=full`
+  (`mk/views.mk`). Every figure comes from ngspice on the **extracted** netlist
+  (`benches/rf/liberty.tcl`): CLK->DOUT `cell_rise`/`cell_fall` and transitions over 7 CLK slews x
+  6 loads, setup and hold of WADDR, DIN, WE, RADDR, RE at two CLK slews (0.01 and 0.5 ns) by
+  bisection of whole write/read trials (20 ps), minimum period and pulse widths, pin
+  capacitances, leakage, energy per write / read / both / idle cycle; `memory()`, `pg_pin`s.
+  The model takes every delay and its `specify` block from the Liberty files. Committed so far:
+  **rf16x16** (the others are characterised in turn: about 45 000 s of CPU per variant;
+  `spec/unmet.tsv` U3 names those still missing).
+  In the gate (`tests/checks/views.gen.tcl`, per variant with views): OpenSTA reads each file
+  without a warning; the model's numbers equal the Liberty's; the model (Icarus and Verilator)
+  gives the transistor-level DOUT of every read of the gate's extracted pattern runs bit for bit;
+  the **CI re-measure**: the gate's own extracted pattern transient of each corner gives the worst
+  rising and falling DOUT edge at the bench's CLK edge (0.03 ns) and load (10 fF), grid points of
+  the tables, which must agree with `cell_rise`/`cell_fall` within 5 % (rf16x16 tt: -0.5 % and
+  -0.1 %; no extra simulation), and one setup/hold figure per variant is re-tried at the fast
+  corner (two trials at the figure +- max(5 %, 20 ps)). A variant without views passes only while
+  the unmet list names it (`views-<name>-pending`).
 - The tile (`make tile`, `tile/`): the TAF side (loads 128-bit TAF words through the macro's
   write port, plays them cyclically through its read port) plus one macro, Verilog to GDS with
   `make -f $FLOW_HOME/Makefile`, config generated into `build/tile/`. Macro on the pin grid,
   PDN Metal5 straps over the macro's Metal4 stripes up to TopMetal1, every macro pin routed,
-  DRT 0, STA at slow and fast, the kit KLayout deck on the merged GDS (`--antenna
-  --no_density`: a test tile, not filled), netgen LVS with the macro at transistor level.
-  The flow's `make lvs` fails as installed: netgen is used instead.
+  DRT 0, STA at slow and fast **with the macro's own Liberty** (a variant without views is
+  refused), the kit KLayout deck on the merged GDS (`--antenna --no_density`: a test tile, not
+  filled), netgen LVS with the macro at transistor level. The flow repairs hold to a 0.1 ns
+  margin (`HOLD_SLACK_MARGIN`): with the characterised hold times (DIN up to 0.49 ns at slow)
+  a repair to 0 on estimated parasitics left -0.016 ns after routing; now 17 hold buffers,
+  hold slack +0.41 ns slow / +0.16 ns fast, setup slack 1.81 / 2.75 ns at 5 ns
+  (`reports/tile_rf16x16.md`). The flow's `make lvs` fails as installed: netgen is used instead.
 
 ## Tools
 
