@@ -245,13 +245,15 @@ proc rw::leakage {p dut cycles corner dir tag {seed ""}} {
     }
     # last values of the inputs
     set last [dict create clk 0 we 0 re 0]
+    # (as rfb::deck drives them: an address or data word given is driven, in a
+    # cycle without a write or read too, else the last one is held)
     foreach c $cycles {
         lassign $c we wa wd re ra ex
         for {set b 0} {$b < [dict get $p abits]} {incr b} {
-            if {$we} { dict set last wa$b [expr {($wa >> $b) & 1}] }
-            if {$re} { dict set last ra$b [expr {($ra >> $b) & 1}] }
+            if {$wa ne "-"} { dict set last wa$b [expr {($wa >> $b) & 1}] }
+            if {$ra ne "-"} { dict set last ra$b [expr {($ra >> $b) & 1}] }
         }
-        if {$we} {
+        if {$wd ne "-"} {
             for {set b 0} {$b < [dict get $p bits]} {incr b} { dict set last din$b [expr {($wd >> $b) & 1}] }
         }
     }

@@ -8,7 +8,7 @@
 #  - CLK buffer; latch clock CKL = CLK or CLK delayed (delay_stages inverters
 #    after the buffer), so the input latches close on the rising edge (CLK pin
 #    straight into the NOR) and reopen only after the word lines are off.
-#  - Input latches: WE, WADDR, DIN transparent while CKL=0; RE, RADDR while
+#  - Input latches: DIN transparent while CKL=0; WE, WADDR, RE, RADDR while
 #    the buffered clock is low.
 #  - Write: WCLK = CLK.WE; predecoders (groups of 2 address bits, group 0
 #    gated by WCLK, per bank when mux>1), word-line drivers AND the groups.
@@ -128,14 +128,23 @@ proc rf::top_instances {p} {
     lappend I [list Xckl0 ${n}_nor2 [list CLK $prev cklx VDD VSS]]
     lappend I [list Xckl1 ${n}_bufinv {cklx ckl VDD VSS}]
     lappend I [list Xckl2 ${n}_bufinv {ckl cklb VDD VSS}]
-    # input latches: the write side (WE, WADDR, DIN) on the delayed-reopen
-    # clock ckl/cklb; the read side (RE, RADDR) straight on the buffered clock
-    # (a read address changing as the read ends can only disturb the
-    # precharging bitlines, after the output latch has closed)
-    lappend I [list Xlwe ${n}_dlat {WE ckl cklb weq web VDD VSS}]
+    # input latches: the write data (DIN) on the delayed-reopen clock
+    # ckl/cklb (the bitlines must hold until the word line is off); the
+    # addresses and enables of both ports straight on the buffered clock, so
+    # they are transparent for the whole low phase and settle long before the
+    # next edge. A write address that changes after the clock falls cannot
+    # open a word line: the clocked predecoder group is gated by wclk, which
+    # falls two gates after CLK, before the new address has passed the latch
+    # (buffered clock, latch, static AND: five gates). With the write address
+    # on ckl (reopening only after the word line was off) the extracted rf8x32
+    # at tt, 3 ns, took the new address only ~0.1 ns after the next edge: the
+    # previous row's word line opened again with the new data.
+    # A read address changing as the read ends can only disturb the
+    # precharging bitlines, after the output latch has closed.
+    lappend I [list Xlwe ${n}_dlat {WE ck ckb weq web VDD VSS}]
     lappend I [list Xlre ${n}_dlat {RE ck ckb req reb VDD VSS}]
     for {set i 0} {$i < $abits} {incr i} {
-        lappend I [list Xlwa$i ${n}_dlat [list "WADDR\[$i\]" ckl cklb waq$i wab$i VDD VSS]]
+        lappend I [list Xlwa$i ${n}_dlat [list "WADDR\[$i\]" ck ckb waq$i wab$i VDD VSS]]
         lappend I [list Xlra$i ${n}_dlat [list "RADDR\[$i\]" ck ckb raq$i rab$i VDD VSS]]
     }
     # write and read clocks, gated straight from the CLK pin

@@ -11,7 +11,7 @@
 #
 # taf.pat: the TAF pattern case 'default' on this organisation, written by
 # taf/loader.tcl (its address map; cycle c writes word c and reads word c-1).
-# Patterns: short (the CI pattern, see pat::short); zeros, ones, checker, checker_inv, addr (address in data) fill
+# Patterns: short (the CI pattern, see pat::short), tight (pat::tight); zeros, ones, checker, checker_inv, addr (address in data) fill
 # every word while the read port reads back the word written one cycle
 # before; march is a March C- with the two ports interleaved: in each
 # element the read of word a shares a cycle with the write of its neighbour.
@@ -90,56 +90,74 @@ proc pat::march {words bits} {
     return $L
 }
 
-# short: the CI pattern. Words are written in complementary pairs (a, W-1-a:
-# address-in-data for the lower half, its complement for the upper half),
-# one word per cycle; the read port follows d = W/4 cycles behind, so every
-# word is read back after d-1 other writes (address aliasing shows) and the
-# whole pattern takes W + d cycles. Every second read returns the complement
-# of the read before it (every DOUT bit toggles); the pairs are read in
-# alternating order so that words of both halves get such a read.
-proc pat::short_data {a words bits} {
-    set h [expr {$words / 2}]
-    if {$a < $h} { return [pat::data addr $a $bits] }
-    return [expr {~[pat::data addr [expr {$words - 1 - $a}] $bits] & [pat::ones $bits]}]
+# short: the CI pattern. Words are written in Gray-code order, one per cycle,
+# so that consecutive write addresses differ in exactly one bit and every
+# address bit is the one that changes somewhere (bit 0 every second cycle);
+# consecutive writes carry (nearly) complementary data: word a holds
+# address-in-data, inverted when a has odd parity (pat::alt_data). Words
+# written in even cycles are read back in the very next cycle, while the next
+# word is written: a row whose write word line opens again at the start of
+# the next write (a write address that settles after the clock edge: found on
+# the extracted rf8x32 at tt by the full form's fill patterns, missed by the
+# earlier pair order) is caught in that read, where its own read word line
+# rises beside it. Words written in odd cycles are read back lag = W/4 + 1
+# (odd) cycles later, after other writes (address aliasing shows).
+# Consecutive reads return (nearly) complementary words. W + lag cycles.
+proc pat::gray {k} { return [expr {$k ^ ($k >> 1)}] }
+proc pat::parity {a} { set p 0; while {$a} { set p [expr {$p ^ ($a & 1)}]; set a [expr {$a >> 1}] }; return $p }
+proc pat::alt_data {a bits} {
+    set d [pat::data addr $a $bits]
+    if {[pat::parity $a]} { set d [expr {~$d & [pat::ones $bits]}] }
+    return $d
 }
 
-proc pat::short {words bits} {
-    set h [expr {$words / 2}]
-    set o {}
-    for {set k 0} {$k < $h} {incr k} { lappend o $k [expr {$words - 1 - $k}] }
-    set rd {}
-    set j 0
-    foreach {a b} $o {
-        if {$j % 2} { lappend rd $b $a } else { lappend rd $a $b }
-        incr j
-    }
-    set d [expr {max(2, ($words / 4) / 2 * 2)}]
+# cycle lines from a write order o (word o(k) written in cycle k) and a read
+# schedule rd (dict cycle -> word)
+proc pat::sched {o rd bits} {
+    set n [expr {max([llength $o], [tcl::mathfunc::max -1 {*}[dict keys $rd]] + 1)}]
     set L {}
-    for {set k 0} {$k < $words + $d} {incr k} {
-        set w [expr {$k < $words}]
-        set r [expr {$k >= $d}]
+    for {set k 0} {$k < $n} {incr k} {
+        set w [expr {$k < [llength $o]}]
+        set r [dict exists $rd $k]
         set wa [expr {$w ? [lindex $o $k] : 0}]
-        set ra [expr {$r ? [lindex $rd [expr {$k - $d}]] : 0}]
-        # the read of a word must not share its cycle with the write of that word
-        lappend L [pat::cyc $bits $w $wa [expr {$w ? [pat::short_data $wa $words $bits] : 0}] \
-                        $r $ra [expr {$r ? [pat::short_data $ra $words $bits] : 0}]]
+        set ra [expr {$r ? [dict get $rd $k] : 0}]
+        lappend L [pat::cyc $bits $w $wa [expr {$w ? [pat::alt_data $wa $bits] : 0}] \
+                        $r $ra [expr {$r ? [pat::alt_data $ra $bits] : 0}]]
     }
     return $L
 }
 
-# tight: a few cycles that write two complementary pairs at the ends of the
-# array and read them back, every read returning the complement of the one
-# before (every DOUT bit toggles); used for the minimum clock period and the
-# planted read-stack fault.
+proc pat::short {words bits} {
+    set o {}
+    for {set k 0} {$k < $words} {incr k} { lappend o [pat::gray $k] }
+    set lag [expr {($words / 4) / 2 * 2 + 1}]
+    set rd {}
+    for {set k 0} {$k < $words} {incr k} {
+        dict set rd [expr {$k % 2 ? $k + $lag : $k + 1}] [lindex $o $k]
+    }
+    return [pat::sched $o $rd $bits]
+}
+
+# tight: a walk from word 0 to word W-1 that flips one address bit per
+# write, bit 0 first (0, 1, 3, 7, ..): every address bit changes alone once,
+# between writes of (nearly) complementary data, and both ends of the array
+# are written; each word is read back in the next cycle, while the next word
+# is written (see pat::short), consecutive reads (nearly) complementary.
+# After the last write, WE falls while the write address moves to word W/2-1
+# (its top bit flipped, in an unclocked predecoder group), which is read
+# back at the end: no word line may open as the address changes after a
+# write. Used for the minimum clock period and pulse widths
+# (benches/rf/timing.tcl) and the planted read-stack fault.
 proc pat::tight {words bits} {
-    set a [list 0 [expr {$words - 1}] 1 [expr {$words - 2}]]
-    foreach {w0 w1 w2 w3} $a {}
-    set L {}
-    lappend L [pat::cyc $bits 1 $w0 [pat::short_data $w0 $words $bits] 0 0 0]
-    lappend L [pat::cyc $bits 1 $w1 [pat::short_data $w1 $words $bits] 0 0 0]
-    lappend L [pat::cyc $bits 1 $w2 [pat::short_data $w2 $words $bits] 1 $w0 [pat::short_data $w0 $words $bits]]
-    lappend L [pat::cyc $bits 1 $w3 [pat::short_data $w3 $words $bits] 1 $w1 [pat::short_data $w1 $words $bits]]
-    foreach r [list $w2 $w3 $w0] { lappend L [pat::cyc $bits 0 0 0 1 $r [pat::short_data $r $words $bits]] }
+    set o {0}
+    for {set a 1} {$a < $words} {set a [expr {2 * $a + 1}]} { lappend o $a }
+    set rd {}
+    for {set k 0} {$k < [llength $o]} {incr k} { dict set rd [expr {$k + 1}] [lindex $o $k] }
+    set L [pat::sched $o $rd $bits]
+    # the cycle after the last write: WE = 0 with the address of word W/2-1
+    set h [expr {$words / 2 - 1}]
+    lset L end [string map [list "0 - -" "0 $h -"] [lindex $L end]]
+    lappend L [pat::cyc $bits 0 0 0 1 $h [pat::alt_data $h $bits]]
     return $L
 }
 

@@ -168,8 +168,10 @@ check needs (a fault copy or a bench after the block it reads; globs allowed; `a
 the whole-table gate `spec-all`, which runs last), `est` the expected seconds for scheduling
 (longest chain first). Each check logs to `build/test/<name>.log`; the log of a failing check
 is printed whole when it ends, never interleaved; a check whose `after` check failed is not
-run and counts as failed. The run ends with a per-step table (wall and CPU seconds, start
-time), the list of unmet figures (`spec/unmet.tsv`, printed whole) and `N passed, N failed`.
+run and counts as failed. Every check belongs to a release (`release=N`, or the list's
+`# release: N` line): `make test RELEASE=1` runs Release 1's checks alone. The run ends with a
+per-step table (wall and CPU seconds, start time), the CPU per release with the 2-core lower
+bound, the list of unmet figures (`spec/unmet.tsv`, printed whole) and `N passed, N failed`.
 With every core busy, ngspice runs one device-evaluation thread per simulation
 (`SIM_THREADS`, `tools/sim.tcl`; measured on the extracted 16x16, tt, 21 ns: 2 threads 86 s
 wall / 132 s CPU, 1 thread 115 s / 115 s). Everything is regenerated in the run: layouts,
