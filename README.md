@@ -186,19 +186,25 @@ ffh leakage of row R3 from that same state, so no ffh transient is run), then `<
 (datasheet, spec rows). The slice: layout and sign-off once, then each of its five benches
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
-### Run time (measured 2026-12-16)
-A clean clone's `.ci/run` on this 8-core machine, shared with other jobs (load average 12-14):
-97 passed, 0 failed in 2950 s wall (49 min) with 8 checks at a time; the checks' CPU time
-sums to 10 135 s (the per-step table gives each). The Release 1 checks (foundation, bitcell,
-slice, TAF, the 16x16 and its faults, the read-stack investigation) take 3 778 s of CPU of it.
-On 2 cores that is at least 84 min for the whole gate and 31 min for Release 1 (CPU / 2;
-the CPU times were taken under load and run high by about a third: a lone extracted 16x16
-transient costs 4.7 s of CPU per simulated ns, 1.35x less than in this run), against the
-60 min and 20 min asked: not met, on the unmet list (U6). The largest single cost is the
-32x8 variant (40 cycles of the whole-array pattern at every corner: 3 441 s of CPU).
-A 40 ps maximum transient step is kept: on the extracted 16x16 it gives the clock-to-out
-within 0.35 % of a 20 ps run; 100 ps moved it by 2.4 %; a looser `reltol` (3e-3) saved 6 %
-only, as every step is at the maximum.
+### Run time (measured 2026-12-17)
+- **Release 1 alone** (`make test RELEASE=1` on a clean clone under `taskset -c 0,1`, the
+  machine's other six cores busy with characterisation runs): 68 passed, 0 failed in **1201 s
+  (20.0 min)** wall, 2321 s of CPU. The target is 20 min: met at its limit, not inside it.
+- **The whole gate** (clean clone, `CHECK_JOBS=3`, the machine loaded): 121 passed, 0 failed;
+  8409 s of CPU summed over the checks (release 1: 2282 s, 2: 5840 s, 3: 287 s), so at least
+  **70 min on 2 cores** against the 60 min asked: not met (`spec/unmet.tsv` U6). The CI machine
+  ran the previous gate (7806 s of CPU) in 1666 s.
+- Where the CPU goes: the register-file pattern transients (whole array, every corner, both
+  views) are about 70 %; the two 32-word variants alone about 4 300 s (41 cycles per corner).
+  The short form takes a 60 ps maximum step at tt and ss (40 ps at ff and in the full form):
+  18-19 % less CPU; the clock-to-out comes out 0.3 % (rf32x8d2, ss) to 0.7 % (rf16x16, tt) later
+  than at 40 ps, and 40 ps is within 0.45 % of a 20 ps run. A step-size control by truncation
+  error instead (`trtol` 3, 200 ps maximum) was no cheaper at ss; Gear integration no cheaper.
+- A cheaper column-mux member was built and signed off to compare (kit deck 0, LVS): rf16x16m2
+  50.1 um2/bit, rf16x8m2 65.1 um2/bit, against 44.1 for rf32x8m2, which stays the family's
+  mux-2 member.
+- The views checks cost almost nothing: the CLK->DOUT re-measure reads the gate's own
+  transients; one setup/hold pair per variant (two short transients at ff).
 
 ### The list of unmet figures, and releases
 `spec/unmet.tsv` holds one row per figure or required check that is not met or not in the
