@@ -25,7 +25,7 @@ module rf16x16 (
 );
 `ifdef RF_CORNER_TYP
   // rf16x16_typ_1p20V_27C.lib
-  localparam real T_HOLD = 0.702;
+  localparam real T_HOLD = 0.703;
   localparam real T_CQ = 1.351;
 `elsif RF_CORNER_FAST
   // rf16x16_fast_1p32V_m40C.lib
@@ -83,19 +83,19 @@ module rf16x16 (
   specify
     specparam tCQr = 2.224;
     specparam tCQf = 1.071;
-    specparam tSU_WADDR = 0.260;
-    specparam tH_WADDR = 0.074;
-    specparam tSU_DIN = 0.060;
-    specparam tH_DIN = 0.485;
-    specparam tSU_WE = 0.420;
-    specparam tH_WE = 0.390;
-    specparam tSU_RADDR = 0.480;
-    specparam tH_RADDR = -0.165;
-    specparam tSU_RE = 0.380;
-    specparam tH_RE = -0.090;
+    specparam tSU_WADDR = 0.360;
+    specparam tH_WADDR = -0.140;
+    specparam tSU_DIN = 0.080;
+    specparam tH_DIN = 0.365;
+    specparam tSU_WE = 0.480;
+    specparam tH_WE = -0.165;
+    specparam tSU_RADDR = 0.440;
+    specparam tH_RADDR = -0.050;
+    specparam tSU_RE = 0.360;
+    specparam tH_RE = 0.020;
     specparam tWH = 1.469;
-    specparam tWL = 1.788;
-    specparam tPER = 3.559;
+    specparam tWL = 1.206;
+    specparam tPER = 2.953;
     (posedge CLK *> (DOUT : DIN)) = (tCQr, tCQf);
     $setuphold(posedge CLK &&& WE, WADDR, tSU_WADDR, tH_WADDR, wnotify);
     $setuphold(posedge CLK &&& WE, DIN, tSU_DIN, tH_DIN, wnotify);
