@@ -100,9 +100,12 @@ proc pat::march {words bits} {
 # the next write (a write address that settles after the clock edge: found on
 # the extracted rf8x32 at tt by the full form's fill patterns, missed by the
 # earlier pair order) is caught in that read, where its own read word line
-# rises beside it. Words written in odd cycles are read back lag = W/4 + 1
-# (odd) cycles later, after other writes (address aliasing shows).
-# Consecutive reads return (nearly) complementary words. W + lag cycles.
+# rises beside it. Words written in odd cycles are read back lag = 3 cycles
+# later, after the writes of two other words (address aliasing between
+# neighbours in the write order shows; the full form's fill and March C-
+# patterns cover every pair). Consecutive reads return (nearly) complementary
+# words. W + 3 cycles (the lag was W/4 + 1 until 2026-12-17: 8 cycles more on
+# a 32-word block, 14 % of the gate's pattern transients of it).
 proc pat::gray {k} { return [expr {$k ^ ($k >> 1)}] }
 proc pat::parity {a} { set p 0; while {$a} { set p [expr {$p ^ ($a & 1)}]; set a [expr {$a >> 1}] }; return $p }
 proc pat::alt_data {a bits} {
@@ -130,7 +133,7 @@ proc pat::sched {o rd bits} {
 proc pat::short {words bits} {
     set o {}
     for {set k 0} {$k < $words} {incr k} { lappend o [pat::gray $k] }
-    set lag [expr {($words / 4) / 2 * 2 + 1}]
+    set lag 3
     set rd {}
     for {set k 0} {$k < $words} {incr k} {
         dict set rd [expr {$k % 2 ? $k + $lag : $k + 1}] [lindex $o $k]
