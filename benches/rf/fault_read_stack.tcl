@@ -26,9 +26,45 @@
 # the variant's name; the table holds clk_to_out rows for rf16x16 only today).
 # Exit 0 only if the row FAILs at ss (caught); exit 1 if it passes or another
 # check (bit errors) caught it; exit 2 on a bench failure.
+#
+# -check liberty: the intended check is instead the CI re-measure of the
+# block's committed slow-corner Liberty (benches/rf/lib_check.tcl, the gate's
+# views-<name>-lib-ss): the fault copy's worst rising and falling DOUT edge
+# at ss, at the bench's CLK edge and load (grid points of the tables), against
+# cell_rise / cell_fall of views/<name>/<name>_slow_1p08V_125C.lib; caught
+# when either differs by more than the check's 5 %. This is how the fault is
+# caught on the 16x16, whose R2 margin (13 %) is larger than the fault's
+# effect (spec/unmet.tsv U1, reports/rf_read_stack.md).
 source [file join [file dirname [file normalize [info script]]] readwrite.tcl]
 source [file join $::cetaf_root tools spec_report.tcl]
+source [file join [file dirname [file normalize [info script]]] lib_check.tcl]
 namespace eval frs {}
+
+# -check liberty: the fault copy's run (results.tsv of readwrite) against the
+# unfaulted block's committed Liberty at corner c, as lib_check compares the
+# real block: {caught message}
+proc frs::judge_liberty {p c results} {
+    set n [dict get $p name]
+    set lib [file join $::cetaf_root views $n [lv::file_name $n $c]]
+    if {![file exists $lib]} { error "Liberty $lib missing: -check liberty needs the block's committed views" }
+    set rows {}
+    foreach l [split [string trim [lc::slurp $results]] \n] { if {[string index $l 0] ne "#"} { lappend rows [split $l \t] } }
+    set M {}
+    foreach k [lindex $rows 0] v [lindex $rows 1] { dict set M $k $v }
+    set M [dict create slew [dict get $M clk_slew_ns] load [dict get $M dout_load_pF] \
+        cell_rise [dict get $M clk_to_out_rise_ns] cell_fall [dict get $M clk_to_out_fall_ns]]
+    lassign [lk::rw_point $M] si li
+    set want [lk::lib_point $lib $n none $si $li]
+    set caught 0; set msg {}
+    foreach k {cell_rise cell_fall} {
+        set m [dict get $M $k]; set l [dict get $want $k]
+        set dev [expr {($l - $m) / $m * 100}]
+        set bad [expr {abs($dev) > $lk::tol_rel * 100}]
+        if {$bad} { set caught 1 }
+        lappend msg [format "%s Liberty %.4f ns, fault copy %.4f ns (%+.2f %%%s)" $k $l $m $dev [expr {$bad ? ", beyond 5 %" : ""}]]
+    }
+    return [list $caught "[file tail $lib] at CLK slew [dict get $want slew] ns, load [dict get $want load] pF: [join $msg {; }]"]
+}
 
 # copy of the extracted netlist with the bitcell's read stack at w*factor;
 # returns the number of devices changed (must be 2)
@@ -106,9 +142,12 @@ proc frs::lvs_sizes {params fp ld dir} {
 }
 
 proc frs::main {argv} {
-    set o [rfb::opts $argv [dict create -params {} -judge "" -how layout -period 8e-9 -signoff 1]]
+    set o [rfb::opts $argv [dict create -params {} -judge "" -how layout -period 8e-9 -signoff 1 -check r2]]
     if {[dict get $o -how] ni {layout override}} {
         error "option '-how' = '[dict get $o -how]' not allowed (one of: layout, override)"
+    }
+    if {[dict get $o -check] ni {r2 liberty}} {
+        error "option '-check' = '[dict get $o -check]' not allowed (one of: r2, liberty)"
     }
     set params [dict get $o -params]
     set p [rf::params {*}$params]
@@ -173,6 +212,18 @@ proc frs::main {argv} {
         }
     }
     puts "fault: total [expr {[clock seconds] - $t0}] s"
+    if {[dict get $o -check] eq "liberty" && $caught_by eq ""} {
+        set fn [dict get [rf::params {*}$fp] name]
+        lassign [frs::judge_liberty $p ss [file join [rfb::builddir [rf::params {*}$fp]] fault_read_stack run results.tsv]] caught msg
+        puts "fault: $msg"
+        puts "fault: R2 meanwhile: $status"
+        if {$caught} {
+            puts "fault-rf-read-stack: CAUGHT by the CI re-measure of the committed Liberty at ss ($n: $fn is slower than its views)"
+            return 0
+        }
+        puts "fault-rf-read-stack: NOT caught: the fault copy agrees with $n's Liberty within 5 % at ss"
+        return 1
+    }
     if {$status eq "FAIL" && $caught_by eq ""} {
         puts "fault-rf-read-stack: CAUGHT by the read clock-to-out at ss ([dict get $row id] FAIL, extracted, $n)"
         return 0

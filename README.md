@@ -219,7 +219,7 @@ the check passes only if the intended check catches it.
 | planted fault | how it is applied | caught by | check |
 |---|---|---|---|
 | one half-cell current-source unit shortened | slice `fault short_l` (schematic and layout) | spec row S2 (current mismatch) FAIL | `fault-slice-short_l` |
-| read-stack nmos width halved, 16x16 | drawn in the layout of a fault copy `rf16x16_frs` (cell `rg_w = ra_w = 0.15`, dog-bone strip; kit deck 0, LVS with sizes) | **not caught**: extracted ss clock-to-out 2.177 -> 2.327 ns, inside R2's 2.5 ns (`reports/rf_read_stack.md`; `spec/unmet.tsv` U1) | `make rf-fault-read-stack` (not in the gate) |
+| read-stack nmos width halved, 16x16 | drawn in the layout of a fault copy `rf16x16_frs` (cell `rg_w = ra_w = 0.15`, dog-bone strip; kit deck 0, LVS with sizes) | the CI re-measure of the committed slow Liberty (`views-rf16x16-lib-ss`, 5 %): the fault copy's rising DOUT edge at ss is 6 % later than `cell_rise`. R2 does not catch it (2.18 -> 2.33 ns, inside 2.5 ns: `reports/rf_read_stack.md`) | `fault-rf-read-stack-16x16` |
 | read-stack nmos width halved, 32x8 at drive 2 (32 cells on a read bitline) | the same, on a fault copy of rf32x8d2 (0.60 -> 0.30 um) | spec row R2 at ss: 2.208 -> 2.829 ns, FAIL | `fault-rf-read-stack-32x8d2` |
 | block LVS ignoring device sizes | the 16x16 layout against a halved-stack schematic | netgen property errors (netgen 1.5.321 never prints "Property errors were found": the old test passed them) | `frs-rf-lvs-sizes` |
 | bank-1 cells strapped to bank 0's write word line | rf `fault wwl_strap` (layout only) | netgen LVS of the block | `fault-rf-wwl-strap` |
