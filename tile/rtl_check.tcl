@@ -22,7 +22,9 @@ if {![dict exists $vs $n]} { puts stderr "tile-rtl: parameter 'name' = '$n' is n
 set p [rf::params {*}[dict get $vs $n] name $n]
 set W [dict get $p words]; set B [dict get $p bits]; set A [dict get $p abits]
 set nw [expr {$W * $B / 128}]
-set d [file join $root build tile rtl $n]
+# a folder per clock-to-out: the planted fault (-tco 5.2, fault-tile-rtl) runs beside
+# the check in the gate and must not overwrite its testbench
+set d [file join $root build tile rtl $n tco_[dict get $o -tco]]
 file mkdir $d
 set vvp [file join $d tb.vvp]
 exec iverilog -g2012 -DRF_MACRO=rf_model -DRF_WORDS=$W -DRF_BITS=$B -DRF_ABITS=$A \
