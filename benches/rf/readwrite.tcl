@@ -57,15 +57,18 @@ proc rw::patterns {p list} {
 
 # maximum transient step of a corner (-tmax auto): 40 ps in the full form (the
 # datasheet: clock-to-out within 0.45 % of a 20 ps run, extracted rf16x16 at
-# tt); in the short form 60 ps at tt and ss, where that is under 5 % of the
-# clock-to-out (the gate's budget, issue 12: 18-19 % less CPU; clock-to-out
-# +0.3 % on the extracted rf32x8d2 at ss, +0.7 % on the rf16x16 at tt against
-# 40 ps, always later), and 40 ps at ff (0.86 ns: 60 ps moved it by 2.4 %)
+# tt); in the short form 60 ps at tt and 80 ps at ss, where that is under 5 % of
+# the clock-to-out (the gate's budget, issue 12: 18-19 % less CPU at 60 ps;
+# clock-to-out +0.3 % on the extracted rf32x8d2 at ss, +0.7 % on the rf16x16
+# at tt against 40 ps, always later; 80 ps at ss: another 12 % less CPU, every
+# DOUT edge of the extracted rf32x8d2 and rf16x16 within 11-12 ps (0.5 %) of
+# the 60 ps run; at tt 80 ps saved 5 % and moved edges by 17 ps, so tt stays
+# at 60), and 40 ps at ff (0.86 ns: 60 ps moved it by 2.4 %)
 proc rw::tmax {o corner} {
     set t [dict get $o -tmax]
     if {$t ne "auto"} { return $t }
     if {[rfb::form] eq "full" || $corner ni {tt ss}} { return 40e-12 }
-    return 60e-12
+    return [expr {$corner eq "ss" ? 80e-12 : 60e-12}]
 }
 
 proc rw::run_corner {p o corner dir} {
@@ -368,18 +371,21 @@ proc rw::main {argv} {
     set form [rfb::form]
     # the TAF pattern (tests/cases/rf/<org>/taf.pat, taf/loader.tcl) is written
     # and read back bit for bit beside the usual patterns: at every corner in
-    # the full form (both views), on the schematic view at tt in the short
-    # form (the CI budget: on the extracted 32x8 it would add 17 cycles)
+    # the full form (both views); in the short form on the schematic view at
+    # tt inside the whole-array test (short_taf.pat: the short pattern with
+    # the TAF word's data in the words that hold it, W + 3 cycles instead of
+    # 'short taf', W + 3 + W_taf + 1: the CI budget, issue 12)
     set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
         -patterns $pats -period {} -cl 10e-15 -tmax auto -out default -tag "" -ext "" -record 1]]
     set rfb::ext_override [dict get $o -ext]
     set rw::record [dict get $o -record]
     dict set o -period [dict merge $period [dict get $o -period]]
-    if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt" && [dict get $o -view] eq "schematic"} {
-        dict set o -patterns "short taf"
-    }
     set p [rf::params {*}[dict get $o -params]]
+    if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt" && [dict get $o -view] eq "schematic" \
+        && [file exists [file join $::cetaf_root tests cases rf [dict get $p words]x[dict get $p bits] short_taf.pat]]} {
+        dict set o -patterns "short_taf"
+    }
     set view [dict get $o -view]
     set tag [dict get $o -tag]
     if {$tag eq ""} { set tag readwrite_$view }

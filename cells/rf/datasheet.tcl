@@ -197,7 +197,7 @@ proc ds::main {argv} {
     set tm {}
     foreach view {schematic extracted} { dict for {c d} $R($view) { if {[dict exists $d tmax_ps]} { lappend tm [dict get $d tmax_ps] } } }
     set tm [lsort -unique -integer $tm]
-    lappend L "10 fF, input edges 50 ps, step 20 ps, [expr {[llength $tm] ? "[join $tm { / }] ps" : "40 ps"}] maximum (40 ps in the full form; the short form takes 60 ps at tt and ss)."
+    lappend L "10 fF, input edges 50 ps, step 20 ps, [expr {[llength $tm] ? "[join $tm { / }] ps" : "40 ps"}] maximum (40 ps in the full form; the short form takes 60 ps at tt and 80 ps at ss)."
     lappend L ""
     lappend L "| figure | view | tt | ss | ff | ffh (1.32 V 125 C) |"
     lappend L "|---|---|---|---|---|---|"

@@ -6,8 +6,8 @@
 #   <name>             datasheet (short form, under build/) and every spec row of the variant
 # est: seconds on one core, measured on the 2-core CI kind (scheduling only).
 source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
-# (measured 2026-12-16 on the 16x16 under load; the pattern length scales with words)
-set est16 [dict create layout 150 sch-tt 350 sch-ss 300 sch-ff 250 ext-tt 400 ext-ss 500 ext-ff 400]
+# (CPU s of the 16x16 in a 6-job gate run, 2026-12-17; the pattern length scales with words)
+set est16 [dict create layout 90 sch-tt 150 sch-ss 175 sch-ff 165 ext-tt 175 ext-ss 210 ext-ff 185]
 foreach v [variants::all] {
     set n [dict get $v name]
     set est {}

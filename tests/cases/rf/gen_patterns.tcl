@@ -115,8 +115,13 @@ proc pat::alt_data {a bits} {
 }
 
 # cycle lines from a write order o (word o(k) written in cycle k) and a read
-# schedule rd (dict cycle -> word)
-proc pat::sched {o rd bits} {
+# schedule rd (dict cycle -> word); data of word a: pat::alt_data, or the
+# value of a in the dict 'over' (short_taf)
+proc pat::word_data {a bits over} {
+    if {[dict exists $over $a]} { return [dict get $over $a] }
+    return [pat::alt_data $a $bits]
+}
+proc pat::sched {o rd bits {over {}}} {
     set n [expr {max([llength $o], [tcl::mathfunc::max -1 {*}[dict keys $rd]] + 1)}]
     set L {}
     for {set k 0} {$k < $n} {incr k} {
@@ -124,13 +129,18 @@ proc pat::sched {o rd bits} {
         set r [dict exists $rd $k]
         set wa [expr {$w ? [lindex $o $k] : 0}]
         set ra [expr {$r ? [dict get $rd $k] : 0}]
-        lappend L [pat::cyc $bits $w $wa [expr {$w ? [pat::alt_data $wa $bits] : 0}] \
-                        $r $ra [expr {$r ? [pat::alt_data $ra $bits] : 0}]]
+        lappend L [pat::cyc $bits $w $wa [expr {$w ? [pat::word_data $wa $bits $over] : 0}] \
+                        $r $ra [expr {$r ? [pat::word_data $ra $bits $over] : 0}]]
     }
     return $L
 }
 
-proc pat::short {words bits} {
+# short_taf (the schematic view's CI pattern at tt): the short pattern's
+# schedule over the whole array, the words that hold the TAF pattern word
+# (taf/loader.tcl's map, case 'default') carrying their TAF data instead of
+# pat::alt_data: the TAF word is written and read back bit for bit inside the
+# whole-array test, in W + 3 cycles instead of W + 3 + (taf.pat's) W_taf + 1.
+proc pat::short {words bits {over {}}} {
     set o {}
     for {set k 0} {$k < $words} {incr k} { lappend o [pat::gray $k] }
     set lag 3
@@ -138,7 +148,7 @@ proc pat::short {words bits} {
     for {set k 0} {$k < $words} {incr k} {
         dict set rd [expr {$k % 2 ? $k + $lag : $k + 1}] [lindex $o $k]
     }
-    return [pat::sched $o $rd $bits]
+    return [pat::sched $o $rd $bits $over]
 }
 
 # tight: a walk from word 0 to word W-1 that flips one address bit per
@@ -173,9 +183,9 @@ proc pat::all {words bits} {
     return $d
 }
 
-proc pat::write {dir words bits} {
+proc pat::write {dir words bits {extra {}}} {
     file mkdir $dir
-    dict for {k lines} [pat::all $words $bits] {
+    dict for {k lines} [dict merge [pat::all $words $bits] $extra] {
         set f [open [file join $dir $k.pat.tmp] w]
         puts $f "# $k: ${words}x$bits register-file pattern, written by tests/cases/rf/gen_patterns.tcl"
         puts $f "# we waddr din re raddr expect"
@@ -199,13 +209,18 @@ if {[info script] eq $::argv0} {
     }
     set out [dict get $o -out]
     if {$out eq ""} { set out [file join [file dirname [info script]] ${w}x$b] }
-    pat::write $out $w $b
-    # the TAF pattern on this organisation (taf/loader.tcl: address map, taf.pat)
-    # whenever the organisation holds one pattern word and the generator takes it
+    # the TAF pattern on this organisation (taf/loader.tcl: address map, taf.pat,
+    # and short_taf.pat) whenever the organisation holds one pattern word and
+    # the generator takes it
     source [file join [file dirname [file normalize [info script]]] .. .. .. taf loader.tcl]
     if {[catch {loader::org -words $w -bits $b} org]} {
         puts "gen_patterns: no taf.pat for ${w}x$b: $org"
+        pat::write $out $w $b
     } else {
+        set over {}
+        set a 0
+        foreach v [loader::place $org [loader::case_words default]] { dict set over $a $v; incr a }
+        pat::write $out $w $b [dict create short_taf [pat::short $w $b $over]]
         loader::write_pat $org default [file join $out taf.pat]
     }
 }
