@@ -187,24 +187,39 @@ ffh leakage of row R3 from that same state, so no ffh transient is run), then `<
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
 ### Run time (measured 2026-12-17)
-- **Release 1 alone** (`make test RELEASE=1` on a clean clone under `taskset -c 0,1`, the
-  machine's other six cores busy with characterisation runs): 68 passed, 0 failed in **1201 s
-  (20.0 min)** wall, 2321 s of CPU. The target is 20 min: met at its limit, not inside it.
-- **The whole gate** (clean clone, `CHECK_JOBS=3`, the machine loaded): 121 passed, 0 failed;
-  8409 s of CPU summed over the checks (release 1: 2282 s, 2: 5840 s, 3: 287 s), so at least
-  **70 min on 2 cores** against the 60 min asked: not met (`spec/unmet.tsv` U6). The CI machine
-  ran the previous gate (7806 s of CPU) in 1666 s.
+- **The whole gate on 2 cores** (`taskset -c 6,7 .ci/run` on a clean clone, the machine's other
+  six cores running the Liberty characterisation): 122 passed, 0 failed in **72.1 min** wall,
+  8118 s of CPU (release 1: 2666 s, at least 22.2 min; releases 1-2: 7729 s; 1-3: 8118 s).
+  Not met (`spec/unmet.tsv` U6). The same machine ran the same checks (before the three savings
+  below) in a 6-job run a few hours earlier with 20-35 % less CPU per unchanged check (for
+  example rf16x16-ext-tt 170 s against 221 s, rf8x32-ext-tt 126 s against 171 s): the CPU time
+  of a check depends on what the other cores do, so this VM gives the 2-core figure only to
+  about 25 %. Scaled by the unchanged checks, the gate is 6 400-6 900 s of CPU, 53-58 min on
+  two quiet cores; measured, 72 min.
+- Savings of this session: the short pattern reads its odd-cycle words back 3 cycles after the
+  write (W + 3 cycles; 35 instead of 41 on a 32-word block); the schematic view at tt runs
+  `short_taf` (the TAF word written and read inside the whole-array pattern, W + 3 cycles,
+  instead of `short` then `taf`: the 32-word sch-tt checks 332/320 s -> 240/228 s on the slower
+  run); the short form's step at ss is 80 ps (-12 % CPU, DOUT edges within 11-12 ps of 60 ps;
+  at tt 80 ps saved only 5 % and moved edges 17 ps, so tt stays at 60 ps); the 32x8d2 read-stack
+  fault runs at the bench period (5 ns, was 8 ns).
 - Where the CPU goes: the register-file pattern transients (whole array, every corner, both
-  views) are about 70 %; the two 32-word variants alone about 4 300 s (41 cycles per corner).
-  The short form takes a 60 ps maximum step at tt and ss (40 ps at ff and in the full form):
-  18-19 % less CPU; the clock-to-out comes out 0.3 % (rf32x8d2, ss) to 0.7 % (rf16x16, tt) later
-  than at 40 ps, and 40 ps is within 0.45 % of a 20 ps run. A step-size control by truncation
-  error instead (`trtol` 3, 200 ps maximum) was no cheaper at ss; Gear integration no cheaper.
+  views) are about 65 %; the two 32-word variants' four transients each about 3 300 s. One
+  extracted transient point costs about 4 Newton iterations of the whole block (1 670 PSP
+  devices outside the 2 048 of the array on the 8x32): `reltol` 3e-3 saved 5 % of the
+  iterations; merging parallel fingers of the extracted periphery would remove 10 % of the
+  devices. The short form takes a 60 ps maximum step at tt, 80 ps at ss (40 ps at ff and in
+  the full form); the clock-to-out comes out 0.3 % (rf32x8d2, ss) to 0.7 % (rf16x16, tt) later
+  at 60 ps than at 40 ps, and 40 ps is within 0.45 % of a 20 ps run. A step-size control by
+  truncation error instead (`trtol` 3, 200 ps maximum) was no cheaper at ss; Gear integration
+  no cheaper.
 - A cheaper column-mux member was built and signed off to compare (kit deck 0, LVS): rf16x16m2
   50.1 um2/bit, rf16x8m2 65.1 um2/bit, against 44.1 for rf32x8m2, which stays the family's
   mux-2 member.
-- The views checks cost almost nothing: the CLK->DOUT re-measure reads the gate's own
-  transients; one setup/hold pair per variant (two short transients at ff).
+- The views checks cost little: the CLK->DOUT re-measure reads the gate's own transients; one
+  setup/hold pair per variant (two short transients at ff, 89-115 s).
+- Earlier: Release 1 alone (`make test RELEASE=1`, `taskset -c 0,1`, other cores busy) 68 passed
+  in 1201 s (20.0 min), 2321 s of CPU, before this session's savings.
 
 ### The list of unmet figures, and releases
 `spec/unmet.tsv` holds one row per figure or required check that is not met or not in the

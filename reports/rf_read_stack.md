@@ -9,7 +9,14 @@ whole block extracted from its layout by Magic with C; ss = `mos_ss`, 1.08 V,
 the period the fault check uses so that a slow read shows as a slow
 clock-to-out and not as a bit error).
 
-**Verdict: R2 does not catch the fault.** Drawn in the layout of a fault copy
+**Update 2026-12-17: caught, by the CI re-measure of the Liberty view (section 5).**
+R2 still does not catch it on the 16x16; the gate's check `fault-rf-read-stack-16x16`
+compares the drawn fault copy with the block's committed slow-corner Liberty, as
+`views-rf16x16-lib-ss` compares the real block, and the fault copy's rising DOUT
+edge is 6 % later than `cell_rise` (tolerance 5 %). Sections 1-4 are the
+investigation of 2026-12-16, unchanged.
+
+**Verdict (2026-12-16): R2 does not catch the fault.** Drawn in the layout of a fault copy
 (`rf16x16_frs`, kit deck 0 errors, LVS with sizes), the fault moves the
 extracted ss clock-to-out from 2.177 to 2.327 ns (+150 ps, +6.9 %), inside
 the 2.5 ns limit that the block meets with 13 % margin. The main reason is the
@@ -326,3 +333,40 @@ full form (tight + short, 27 cycles): 18.8 min wall (transient 1117 s); it
 finds the worst read a little later, 2191 ps (word 13, bit 8, RWL -> RBL
 615 ps as in the short form). Schematic view, ss, short form: 282 s of
 transient. Fault check: 310 s and 351 s (two runs; layout 65-75 s, DRC 43-52 s, LVS 1 s, readwrite ss about 3.5 min).
+
+## 5. Caught by the CI re-measure of the Liberty view (2026-12-17)
+
+Since issue 14 the gate holds every committed Liberty file against the block:
+`views-<name>-lib-<corner>` takes the worst rising and falling DOUT edge of the
+gate's own extracted pattern transient, at the bench's CLK edge (0.03 ns) and
+DOUT load (10 fF), grid points of the tables, and fails when `cell_rise` or
+`cell_fall` there differs by more than 5 %. That is the check a user of the
+macro relies on: the timing a digital flow signs off with is the block's. A
+halved read stack breaks exactly that promise at ss, by more than the
+tolerance, while R2's 13 % margin hides it.
+
+`benches/rf/fault_read_stack.tcl -check liberty -period 5e-9` (gate check
+`fault-rf-read-stack-16x16`, release 2 with the views): the same drawn fault
+copy `rf16x16_frs` as above (kit deck 0, Magic 0, LVS unique with sizes, the
+LVS size self-test), the 'tight' pattern at ss at the bench period (5 ns, 96
+bits, no bit error), its worst rising and falling DOUT edge against
+`views/rf16x16/rf16x16_slow_1p08V_125C.lib` (re-characterised 2026-12-17 on
+the present circuit) by the code of `benches/rf/lib_check.tcl`:
+
+| | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|
+| Liberty, slow, CLK slew 0.03 ns, load 0.01 pF | 2.1879 | 1.0353 |
+| the real block, gate's pattern transient (`views-rf16x16-lib-ss`) | 2.1985 (-0.48 %: agrees) | 1.0384 (-0.30 %) |
+| fault copy `rf16x16_frs` ('tight', T = 5 ns) | 2.3297 (**-6.09 %: beyond 5 %, caught**) | 1.0384 (-0.30 %) |
+
+Only the rising edge moves: DOUT rises when the cell stores 1 and the stack
+discharges RBL (section 1); a stored 0 leaves RBL precharged and its path has
+no read-stack device in it. R2 on the same run: 2.3297 ns <= 2.5 ns, PASS.
+The check ran in 194-203 s (layout 51 s, kit deck 34 s, LVS 1 s, transient
+99 s, on a machine with every core busy). The margin over the tolerance is
+1.1 %: a Liberty re-characterised later that moves `cell_rise` by more than
+that would need the check to be looked at again; it prints both figures.
+
+On rf32x8d2 (drive 2, 32 cells per read bitline) R2 itself catches the fault
+(`fault-rf-read-stack-32x8d2`): 2.830 ns at ss, now also at the bench period of
+5 ns (it ran at 8 ns before; no bit error at 5 ns; 175 s of which 156 s transient).
