@@ -7,6 +7,9 @@
 #   make hand       hand analysis -> reports/hand.md
 #   make spec       measured figures against the specification table
 #   make check-tools
+# the main job is the default goal: mk/common.mk defines a file rule
+# ($(SPICEINIT)) that would otherwise become the default (issue 18)
+.DEFAULT_GOAL := all
 include mk/common.mk
 
 # Blocks of Release 1 that exist: each mk/block-<block>.mk adds itself to BLOCKS

@@ -17,7 +17,7 @@ COSIM_NETS := $(BUILD)/rf/$(COSIM_VARIANT)/ext/$(COSIM_VARIANT).spice $(BUILD)/s
 cosim: $(SPICEINIT) $(COSIM_NETS)
 	@mkdir -p $(BUILD)/cosim
 	@bash -c 'TIMEFORMAT="make cosim FORM=$(FORM): %R s wall, %U s user + %S s sys CPU, all checks of tests/checks/cosim.list"; \
-	  time $(TCLSH) tools/run_checks.tcl -lists tests/checks/cosim.list' 2> $(BUILD)/cosim/time_$(FORM).txt; \
+	  time $(TCLSH) tools/run_checks.tcl -lists tests/checks/cosim.list -logdir $(BUILD)/cosim/test' 2> $(BUILD)/cosim/time_$(FORM).txt; \
 	  rc=$$?; cat $(BUILD)/cosim/time_$(FORM).txt; exit $$rc
 	$(if $(filter full,$(FORM)),$(MAKE) cosim-report)
 cosim-run: $(SPICEINIT) $(COSIM_NETS)

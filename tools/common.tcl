@@ -97,8 +97,20 @@ proc spec::family {} {
 proc spec::read_meas {dir} {
     set d {}
     foreach path [lsort [glob -nocomplain -directory $dir *.tsv]] {
-        foreach r [spec::read_tsv $path] {
+        set f [open $path r]; set txt [read $f]; close $f
+        # meas::write always writes its header line: an empty file is a cut one
+        if {[string trim $txt] eq ""} { error "measurement file '$path' is empty (cut or garbled)" }
+        set n 0
+        foreach line [split $txt \n] {
+            incr n
+            if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+            set r [split $line \t]
             lassign $r block parameter view corner value
+            # a line that does not parse is never skipped (issue 18): block,
+            # parameter, view, corner, value and unit, the value not empty
+            if {[llength $r] < 6 || [string trim $value] eq ""} {
+                error "measurement file '$path' line $n does not parse (want block parameter view corner value unit): '$line'"
+            }
             dict lappend d [list $block $parameter $view $corner] $value
         }
     }
@@ -145,4 +157,54 @@ proc param::check {params ranges} {
         }
     }
     return $params
+}
+
+# The list of unmet figures and checks (spec/unmet.tsv, issues 12 and 18).
+# Columns (tab separated), the first non-comment line is this header, exactly:
+#   id what measured needed reason since check reach attempts
+#   check     the gate check that shows the miss (a listed miss: it runs in every
+#             gate, its failure is printed and does not fail CI; if it passes, CI
+#             fails until the row leaves the list), or "-"
+#   reach     open, or out-of-reach: analysis (in reason) and three recorded
+#             attempts show the figure out of reach; measured is its best figure
+#   attempts  "-", or the attempts separated by " ;; " (date, what was tried, figure)
+# A missing or unreadable list, a list without its header, a short row or a bad
+# field is an error: the list is never read as empty by accident.
+namespace eval unmet {
+    variable cols {id what measured needed reason since check reach attempts}
+}
+proc unmet::read {path} {
+    variable cols
+    if {![file exists $path]} { error "unmet list '$path' is missing (it must exist, empty or not)" }
+    set rows [spec::read_tsv $path]
+    if {![llength $rows] || [lindex $rows 0] ne $cols} {
+        error "unmet list '$path': the first line is not the header '[join $cols { }]' (tab separated): '[join [lindex $rows 0] { | }]'"
+    }
+    set out {}; set ids {}
+    foreach r [lrange $rows 1 end] {
+        if {[llength $r] != [llength $cols]} {
+            error "unmet list '$path': row '[lindex $r 0]' has [llength $r] fields, want [llength $cols]"
+        }
+        set d {}
+        foreach k $cols v $r { dict set d $k [string trim $v] }
+        dict with d {}
+        if {$id eq "" || $what eq "" || $reason eq ""} { error "unmet list '$path': row '$id': id, what and reason must not be empty" }
+        if {$id in $ids} { error "unmet list '$path': duplicate id '$id'" }
+        lappend ids $id
+        if {$check eq ""} { error "unmet list '$path': row $id: check is empty (a check name or -)" }
+        if {$reach ni {open out-of-reach}} { error "unmet list '$path': row $id: reach '$reach' not allowed (one of: open, out-of-reach)" }
+        if {$reach eq "out-of-reach"} {
+            set n [llength [unmet::attempts $attempts]]
+            if {$n < 3} { error "unmet list '$path': row $id is marked out-of-reach with $n recorded attempt(s): three are needed" }
+            if {$measured eq "" || $measured eq "-"} { error "unmet list '$path': row $id is marked out-of-reach without its best figure (measured)" }
+        }
+        lappend out $d
+    }
+    return $out
+}
+proc unmet::attempts {text} {
+    if {[string trim $text] in {"" -}} { return {} }
+    set l {}
+    foreach a [split [string map [list " ;; " \x1f] $text] \x1f] { if {[string trim $a] ne ""} { lappend l [string trim $a] } }
+    return $l
 }

@@ -6,6 +6,7 @@
 # Exit 1 if any check failed.
 #
 #   tclsh tools/run_checks.tcl ?-lists "a.list b.gen.tcl ..."? ?-match GLOB? ?-release N? ?-jobs N?
+#                              ?-unmet spec/unmet.tsv? ?-logdir build/test?
 #
 # A check line is
 #   name<TAB>command                      (no order needed)
@@ -15,9 +16,17 @@
 #                   a glob (after=rf16x16-*); after=* waits for every other check
 #       est=S       expected run time in seconds on one core (scheduling only:
 #                   among the checks that may start, the longest chain first)
+#       out=a,b     the folders or files the check writes (relative to the root),
+#                   or out=- for none: required; no two checks may name the same
+#                   path or one inside the other (one run folder per worker)
 #       release=N   the release the check belongs to (default: the list's
 #                   '# release: N' line, else 1); -release N runs the checks of
 #                   releases 1..N only (issue 12: Release 1's gate alone)
+# Listed misses (issue 18): a check named in the 'check' column of a row of the
+# unmet list (-unmet) runs in every gate. Exit 1 is the miss: printed with its
+# log, it does not fail the gate; exit 0 fails the gate until the row leaves the
+# list; any other exit status (could not judge, a crash) fails it. A list that
+# cannot be read fails the gate.
 # Commands run from the repository root under bash. A check whose 'after'
 # check failed is not run and counts as failed. -match selects checks by
 # name; the checks they need are run too.
@@ -33,7 +42,7 @@ proc checks::nproc {} {
 
 # -> list of dicts {name cmd after est file}
 proc checks::load {lists} {
-    set out {}; set seen {}
+    set res0 {}; set seen {}
     foreach l $lists {
         if {[string match *.gen.tcl $l]} {
             if {[catch {exec tclsh $l} txt]} { error "$l: list generator failed: $txt" }
@@ -49,12 +58,13 @@ proc checks::load {lists} {
         foreach r $rows {
             if {[llength $r] < 2} { error "$l: check line needs name<TAB>command: '$r'" }
             set name [lindex $r 0]
-            set after {}; set est 0; set rel $rel0; set cmd [join [lrange $r 1 end] \t]
-            if {[llength $r] >= 3 && [regexp {^(\s*(after|est|release)=\S*)*\s*$} [lindex $r 1]]} {
+            set after {}; set est 0; set rel $rel0; set out {}; set cmd [join [lrange $r 1 end] \t]
+            if {[llength $r] >= 3 && [regexp {^(\s*(after|est|release|out)=\S*)*\s*$} [lindex $r 1]]} {
                 foreach kv [lindex $r 1] {
                     lassign [split $kv =] k v
                     switch -- $k {
                         after   { set after [split $v ,] }
+                        out     { set out [expr {$v eq "-" ? "-" : [split $v ,]}] }
                         est     { if {![string is double -strict $v]} { error "$l: check $name: est '$v' is not a number" }; set est $v }
                         release { if {![string is integer -strict $v]} { error "$l: check $name: release '$v' is not an integer" }; set rel $v }
                     }
@@ -63,13 +73,15 @@ proc checks::load {lists} {
             }
             if {[dict exists $seen $name]} { error "$l: check '$name' already defined in [dict get $seen $name]" }
             dict set seen $name $l
-            lappend out [dict create name $name cmd $cmd after $after est $est release $rel file $l]
+            if {![llength $out]} { error "$l: check $name declares no out= (the folders or files it writes, or out=-)" }
+            lappend res0 [dict create name $name cmd $cmd after $after est $est release $rel file $l out $out]
         }
     }
+    checks::outs $res0
     # resolve 'after' globs to names
-    set names [lmap c $out {dict get $c name}]
+    set names [lmap c $res0 {dict get $c name}]
     set res {}
-    foreach c $out {
+    foreach c $res0 {
         set deps {}
         foreach a [dict get $c after] {
             set m [lsearch -all -inline -glob $names $a]
@@ -87,6 +99,25 @@ proc checks::load {lists} {
         set c
     }]
     return $res
+}
+
+# one run folder per worker (issue 18, item 4): no two checks may declare the
+# same output (out=), nor one inside the other's folder
+proc checks::outs {C} {
+    set all {}
+    foreach c $C {
+        if {[dict get $c out] eq "-"} continue
+        foreach p [dict get $c out] {
+            set p [string trimright [file join $p] /]
+            foreach {q m} $all {
+                if {$m eq [dict get $c name]} continue
+                if {$p eq $q || [string match $q/* $p] || [string match $p/* $q]} {
+                    error "checks '$m' and '[dict get $c name]' both write $q[expr {$p ne $q ? " ($p)" : ""}] (out=): give each check a folder of its own"
+                }
+            }
+            lappend all $p [dict get $c name]
+        }
+    }
 }
 
 # longest chain of est below (and including) each check, for the scheduling order
@@ -126,15 +157,18 @@ proc checks::readfile {path} {
     return $t
 }
 
-# the committed list of unmet figures and checks, printed whole
-proc checks::unmet {root} {
-    set path [file join $root spec unmet.tsv]
-    if {![file exists $path]} { return "unmet list: spec/unmet.tsv is missing (it must exist, empty or not)" }
-    set rows [lrange [spec::read_tsv $path] 1 end]
-    set t "unmet figures and checks (spec/unmet.tsv): [llength $rows] row[expr {[llength $rows] == 1 ? "" : "s"}]"
+# the list of unmet figures and checks, printed whole (tools/common.tcl unmet::read:
+# a missing or garbled list is an error, never an empty list)
+proc checks::unmet_text {rows path} {
+    set t "unmet figures and checks ($path): [llength $rows] row[expr {[llength $rows] == 1 ? "" : "s"}]"
     foreach r $rows {
-        lassign $r id what measured needed reason since
+        dict with r {}
         append t "\n  $id  $what\n      measured: $measured\n      needed:   $needed\n      reason:   $reason\n      since:    $since"
+        if {$check ne "-"} { append t "\n      listed miss: check $check" }
+        if {$reach ne "open"} {
+            append t "\n      $reach, best figure: $measured"
+            foreach a [unmet::attempts $attempts] { append t "\n      attempt: $a" }
+        }
     }
     return $t
 }
@@ -143,7 +177,14 @@ proc checks::run {args} {
     set root $::cetaf_root
     set lists [lsort [concat [glob -nocomplain [file join $root tests checks *.list]] \
                              [glob -nocomplain [file join $root tests checks *.gen.tcl]]]]
-    set o [dict merge [dict create -lists $lists -match * -release 99 -jobs [checks::nproc]] $args]
+    set o [dict merge [dict create -lists $lists -match * -release 99 -jobs [checks::nproc] \
+                           -unmet [file join $root spec unmet.tsv] -logdir [file join $root build test]] $args]
+    # the list of unmet figures is read first: a list that cannot be read fails the gate
+    set unmet_err ""
+    if {[catch {unmet::read [dict get $o -unmet]} U]} { set unmet_err $U; set U {} }
+    dict for {k v} $args {
+        if {$k ni {-lists -match -release -jobs -unmet -logdir}} { error "unknown option '$k' (allowed: -lists -match -release -jobs -unmet -logdir)" }
+    }
     set relmax [dict get $o -release]
     if {![string is integer -strict $relmax] || $relmax < 1} { error "option '-release' = '$relmax' not allowed (an integer >= 1)" }
     set jobs [dict get $o -jobs]
@@ -152,7 +193,21 @@ proc checks::run {args} {
     # selection, closed over 'after'
     set byname {}
     foreach c $C { dict set byname [dict get $c name] $c }
-    set want {}
+    # listed misses (issue 18): checks named by a row of the unmet list; each runs
+    # in every gate. A row naming a check that the lists do not hold is an error.
+    set miss {}
+    foreach r $U {
+        set k [dict get $r check]
+        if {$k eq "-"} continue
+        if {![dict exists $byname $k]} {
+            # a run of some lists only (-lists, e.g. make cosim) leaves the misses of
+            # the gate's other lists alone; a name that no list of the gate holds is an error
+            if {[dict get $o -lists] ne $lists && $k in [lmap c [checks::load $lists] {dict get $c name}]} continue
+            error "[dict get $o -unmet]: row [dict get $r id] names check '$k', which no check list holds"
+        }
+        dict set miss $k [dict get $r id]
+    }
+    set want [dict keys $miss]
     foreach c $C { if {[string match [dict get $o -match] [dict get $c name]] && [dict get $c release] <= $relmax} { lappend want [dict get $c name] } }
     set todo $want
     set sel {}
@@ -168,7 +223,7 @@ proc checks::run {args} {
     set C [lmap c $C { dict set c deps [lmap d [dict get $c deps] {expr {$d in $names ? $d : [continue]}}]; set c }]
     set chain [checks::chain $C]
 
-    set logdir [file join $root build test]
+    set logdir [dict get $o -logdir]
     file mkdir $logdir
     set rcdir [file join $logdir rc]
     file delete -force $rcdir
@@ -194,7 +249,26 @@ proc checks::run {args} {
             dict set cpus $n [checks::cpu [file join $rcdir $n.cpu]]
             lappend order $n
             set log [file join $logdir $n.log]
-            if {$rc eq "0"} {
+            if {[dict exists $miss $n]} {
+                set txt [string trimright [checks::readfile $log]]
+                if {$rc ne "0" && $rc ne "1"} {
+                    # exit 1 is the miss; any other failure (2: could not judge, a crash) is not
+                    dict set state $n FAIL
+                    dict set why $n "listed miss [dict get $miss $n] could not judge (exit $rc)"
+                    puts [format "== %-36s FAIL %8.1f s: listed miss %s could not judge (exit %s, only exit 1 is a miss). Its log, whole:" $n $t [dict get $miss $n] $rc]
+                } elseif {$rc eq "0"} {
+                    # a listed miss that passes: the list is wrong until its row leaves it
+                    dict set state $n FAIL
+                    dict set why $n "listed miss [dict get $miss $n] passes: take its row off the unmet list"
+                    puts [format "== %-36s FAIL %8.1f s: listed miss %s PASSES; take row %s off the unmet list. Its log, whole:" $n $t [dict get $miss $n] [dict get $miss $n]]
+                } else {
+                    dict set state $n miss
+                    puts [format "== %-36s listed miss (%s) %8.1f s (exit %s, does not fail the gate); its log, whole:" $n [dict get $miss $n] $t $rc]
+                }
+                puts "-------- $n: [dict get $byname $n cmd]"
+                puts $txt
+                puts "-------- end of $n"
+            } elseif {$rc eq "0"} {
                 dict set state $n pass
                 puts [format "== %-36s pass %8.1f s" $n $t]
             } else {
@@ -215,7 +289,7 @@ proc checks::run {args} {
                 set n [dict get $c name]
                 if {[dict get $state $n] ne "pending"} continue
                 foreach d [dict get $c deps] {
-                    if {[dict get $state $d] in {FAIL skip}} {
+                    if {[dict get $state $d] in {FAIL skip miss}} {
                         dict set state $n skip; dict set dt $n 0; lappend order $n
                         dict set why $n $d
                         puts [format "== %-36s FAIL (not run: %s failed)" $n $d]
@@ -263,19 +337,19 @@ proc checks::run {args} {
         }
         after 500
     }
-    set np 0; set nf 0
+    set np 0; set nf 0; set nmiss {}
     set wall [expr {([clock milliseconds] - $t00) / 1000.0}]
     set cpu 0.0; set sum 0.0
     puts "\nper-step time summary (in the order they ended; wall and CPU seconds, start = seconds after the gate started)"
     foreach n $order {
         set st [dict get $state $n]
         set s0 [expr {[dict exists $start $n] ? ([dict get $start $n] - $t00) / 1000.0 : 0}]
-        set note [expr {$st eq "skip" ? "not run: [dict get $why $n]" : ""}]
+        set note [expr {$st eq "skip" ? "not run: [dict get $why $n]" : ($st eq "miss" ? "listed miss [dict get $miss $n]" : ([dict exists $why $n] ? [dict get $why $n] : ""))}]
         set c [expr {[dict exists $cpus $n] ? [dict get $cpus $n] : 0}]
         puts [format "  %-36s %-5s %8.1f s wall %8.1f s CPU  start %7.1f %s" $n [expr {$st eq "skip" ? "FAIL" : $st}] [dict get $dt $n] $c $s0 $note]
         set sum [expr {$sum + [dict get $dt $n]}]
         set cpu [expr {$cpu + $c}]
-        if {$st eq "pass"} {incr np} else {incr nf}
+        if {$st eq "pass"} {incr np} elseif {$st eq "miss"} {lappend nmiss $n} else {incr nf}
     }
     puts [format "  %-36s %-5s %8.1f s wall, %.1f s summed over checks, %.1f s CPU, %d jobs" total "" $wall $sum $cpu $jobs]
     # CPU per release (issue 12: the budget of Release 1 and of the whole gate)
@@ -290,9 +364,17 @@ proc checks::run {args} {
         set acc [expr {$acc + [dict get $byrel $r]}]
         puts [format "  release %d: %.0f s CPU (releases 1..%d: %.0f s CPU, at least %.1f min on 2 cores)" $r [dict get $byrel $r] $r $acc [expr {$acc / 2 / 60}]]
     }
-    if {$np + $nf == 0} { puts "no checks ran: that is a failure"; incr nf }
+    if {$np + $nf + [llength $nmiss] == 0} { puts "no checks ran: that is a failure"; incr nf }
     puts ""
-    puts [checks::unmet $root]
+    if {$unmet_err ne ""} {
+        puts "unmet list: FAIL: $unmet_err"
+        incr nf
+    } else {
+        puts [checks::unmet_text $U [dict get $o -unmet]]
+    }
+    puts ""
+    puts "listed misses (failing checks named by the unmet list; they do not fail the gate): [llength $nmiss]"
+    foreach n $nmiss { puts "  [dict get $miss $n]  $n" }
     puts ""
     puts "$np passed, $nf failed"
     return $nf

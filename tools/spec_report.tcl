@@ -38,13 +38,9 @@ proc spec::report {args} {
         foreach v $views {
             foreach c [dict get $vc $v] {
                 set key [list $block $parameter $v $c]
-                if {[dict exists $meas $key]} {
-                    set val [spec::worst $op [dict get $meas $key]]
-                } else {
-                    set val ""
-                }
                 set cv [expr {$c eq "-" ? "" : [dict get $corners $c vdd]}]
-                set st [spec::judge $op $limit $val $cv]
+                set samples [expr {[dict exists $meas $key] ? [dict get $meas $key] : {}}]
+                lassign [spec::verdict $op $limit $samples $cv] val st
                 if {$st eq "FAIL"} {incr nfail} else {incr npass}
                 lappend out [list $block $parameter $v $c \
                     [expr {$val eq "" ? "missing" : $val}] $unit \
@@ -78,15 +74,49 @@ proc spec::limit_text {op limit} {
     }
 }
 
-# Worst of several measurements of one key, in the sense of the row's test.
-proc spec::worst {op vals} {
+# Worst of several measurements of one key, in the sense of the row's test:
+# <= the greatest, >= the least, == the one farthest from the limit (issue 18:
+# {2 0} and {0 2} must both give 2). Ties keep the first sample.
+proc spec::worst {op vals limit} {
     switch -- $op {
         <=      { return [tcl::mathfunc::max {*}$vals] }
         >=      { return [tcl::mathfunc::min {*}$vals] }
-        ==      { foreach x $vals { if {$x != [lindex $vals 0]} { return $x } }
-                  return [lindex $vals 0] }
-        default { return [lindex $vals end] }
+        ==      { set w [lindex $vals 0]
+                  foreach x $vals { if {abs($x - $limit) > abs($w - $limit)} { set w $x } }
+                  return $w }
     }
+    error "spec::worst: no worst for op '$op'"
+}
+
+# The verdict of one key over all its samples: {value status}. value is the
+# sample the verdict rests on ("" when there is none). Every sample must be a
+# number. vdd judges every sample (the first failing one is shown; if all pass,
+# the one farthest from the corner's supply). A reported figure measured more
+# than once must agree with itself: two different values FAIL.
+proc spec::verdict {op limit vals cornervdd} {
+    if {![llength $vals]} { return [list "" FAIL] }
+    foreach x $vals { if {![string is double -strict $x]} { return [list $x FAIL] } }
+    switch -- $op {
+        <= - >= - == {
+            set w [spec::worst $op $vals $limit]
+            return [list $w [spec::judge $op $limit $w $cornervdd]]
+        }
+        vdd {
+            set ref [expr {$cornervdd ne "" ? $cornervdd : [tcl::mathfunc::double [lindex [split $limit :] 0]]}]
+            set w [lindex $vals 0]
+            foreach x $vals {
+                if {[spec::judge vdd $limit $x $cornervdd] eq "FAIL"} { return [list $x FAIL] }
+                if {abs($x - $ref) > abs($w - $ref)} { set w $x }
+            }
+            return [list $w PASS]
+        }
+        report {
+            set u [lsort -unique -real $vals]
+            if {[llength $u] > 1} { return [list [join $u /] FAIL] }
+            return [list [lindex $vals 0] REPORT]
+        }
+    }
+    error "spec: unknown op '$op'"
 }
 
 proc spec::judge {op limit val cornervdd} {
@@ -99,7 +129,7 @@ proc spec::judge {op limit val cornervdd} {
         vdd {
             lassign [split $limit :] lo hi
             if {$val < $lo - 1e-6 || $val > $hi + 1e-6} { return FAIL }
-            if {$cornervdd ne "" && abs($val - $cornervdd) > 1e-3} { return FAIL }
+            if {$cornervdd ne "" && abs($val - $cornervdd) > 1e-3 + 1e-9} { return FAIL }
             return PASS
         }
     }

@@ -237,9 +237,8 @@ proc ds::main {argv} {
         foreach v [dict get $row views] {
             foreach c [dict get $row vc $v] {
                 set key [list $n [dict get $row parameter] $v $c]
-                set val [expr {[dict exists $meas $key] ? [spec::worst [dict get $row op] [dict get $meas $key]] : ""}]
                 set cv [expr {$c eq "-" ? "" : [dict get $corners $c vdd]}]
-                set st [spec::judge [dict get $row op] [dict get $row limit] $val $cv]
+                lassign [spec::verdict [dict get $row op] [dict get $row limit] [expr {[dict exists $meas $key] ? [dict get $meas $key] : {}}] $cv] val st
                 lappend L "| [dict get $row id] | [dict get $row parameter] | $v | $c | [expr {$val eq "" ? "missing" : "$val [dict get $row unit]"}] | [spec::limit_text [dict get $row op] [dict get $row limit]] | [dict get $row brief] | $st |"
             }
         }

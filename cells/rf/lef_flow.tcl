@@ -79,7 +79,8 @@ proc lefflow::main {argv} {
     #    the LEF allows: no warning, no error (MPL-0002: pins off the tracks),
     #    the macro left where it was put
     set plat [file join $flow platforms ihp-sg13g2]
-    set od [file join $root build lef $n]
+    # a folder of its own per fault: a fault run and the tile's LEF run may run side by side
+    set od [expr {$fault eq "none" ? [file join $root build lef $n] : [file join $root build lef fault $n.$fault]}]
     file mkdir $od
     set fh [open $out]; set lt [read $fh]; close $fh
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lt -> W H

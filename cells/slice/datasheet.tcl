@@ -110,9 +110,9 @@ proc ds::main {argv} {
             foreach v {schematic extracted} {
                 set key [list slice [dict get $r parameter] $v $c]
                 if {[dict exists $meas $key]} {
-                    set x [spec::worst [dict get $r op] [dict get $meas $key]]
+                    lassign [spec::verdict [dict get $r op] [dict get $r limit] [dict get $meas $key] [dict get $corners $c vdd]] x s1
                     lappend vals $x
-                    lappend st [spec::judge [dict get $r op] [dict get $r limit] $x [dict get $corners $c vdd]]
+                    lappend st $s1
                 } else { lappend vals "missing"; lappend st FAIL }
             }
             lappend L "| [dict get $r id] | [dict get $r parameter] | [dict get $r unit] | [spec::limit_text [dict get $r op] [dict get $r limit]] | $c | [lindex $vals 0] | [lindex $vals 1] | [lindex [ds::bench_of [dict get $r parameter]] 1] | [join $st " / "] |"

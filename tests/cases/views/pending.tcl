@@ -5,9 +5,8 @@
 source [file join [file dirname [file normalize [info script]]] .. .. .. tools common.tcl]
 set o [param::merge [dict create -name "" -unmet [file join $::cetaf_root spec unmet.tsv]] $argv]
 set n [dict get $o -name]
-foreach r [spec::read_tsv [dict get $o -unmet]] {
-    lassign $r id what
-    if {$id eq "id"} continue
+foreach r [unmet::read [dict get $o -unmet]] {
+    set id [dict get $r id]; set what [dict get $r what]
     if {[regexp "(^|\[^a-z0-9\])[string tolower $n](\[^a-z0-9\]|\$)" [string tolower $what]] && [string match *Liberty* $what]} {
         puts "views of $n: not committed yet, on the unmet list as $id"
         exit 0

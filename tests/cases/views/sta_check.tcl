@@ -33,7 +33,8 @@ proc sc::run {argv} {
     set n [dict get $p name]
     set dir [dict get $o -dir]
     if {$dir eq ""} { set dir [file join $::cetaf_root views $n] }
-    set b [file join $::cetaf_root build views $n sta]
+    # a folder of its own per fault: the check and its planted fault run side by side
+    set b [file join $::cetaf_root build views $n [expr {[dict get $o -fault] eq "none" ? "sta" : "sta_fault_[dict get $o -fault]"}]]
     file mkdir $b
     set ab [expr {[dict get $p abits] - 1}]; set bb [expr {[dict get $p bits] - 1}]
     set f [open [file join $b top.v] w]

@@ -2,7 +2,8 @@
 
 CETAF is a Tcl generator of SG13G2 1-write/1-read register files and the split
 DAC unit cell they feed, for tri-level time-approximation-filter (TAF)
-transmitter test tiles (reference architecture: `shared/refs/000_3b69475a00d7516a.txt`).
+transmitter test tiles (reference architecture: *SAW-Less Direct RF Transmitter With Multimode
+Noise Shaping and Tri-Level Time-Approximation Filter*, sections III and IV).
 It targets the IHP SG13G2 open PDK at 1.2 V and uses only `sg13_lv_nmos` and
 `sg13_lv_pmos`. Every circuit is drawn by the project: no kit macro, bitcell or
 standard cell is copied.
@@ -29,6 +30,11 @@ It emits:
 make          # main job: generate and sign off every block and register-file variant, print the spec table
 make test     # the tests (CI gate, short forms, side by side); ends with the unmet list and "N passed, N failed"
 ```
+
+`make` with no target runs the main job (`all`; the Makefile sets `.DEFAULT_GOAL`). The gate's
+check `newcomer` copies the tracked files to `build/test/newcomer/`, reads these two commands
+from this section, and holds `make -n` to `make -n all` (and `make -n test` to the gate's runner)
+with an empty `HOME`.
 
 `PDK_ROOT` must point at the kit folder holding `ihp-sg13g2` (default `/opt/pdk`).
 The Makefile forces `PDK=ihp-sg13g2` itself and generates everything the run needs
