@@ -46,6 +46,15 @@ namespace eval lk {
     variable res_full 0.020
 }
 
+# The tolerance of a constraint figure v (ns) in the re-measure: the LARGER
+# of 5 % of |v| and the full form's bisection resolution (20 ps). The full
+# form places the figure only to its resolution, so a tolerance below that
+# would fail a correct figure; above it, 5 % is the CLK->DOUT tolerance.
+proc lk::tol {v} {
+    variable tol_rel; variable res_full
+    return [expr {max($tol_rel * abs($v), $res_full)}]
+}
+
 proc lk::pin_of {test} {
     return [lindex [dict get $lv::tests $test] 0]
 }
@@ -106,7 +115,6 @@ proc lc::slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t
 
 # a copy of the Liberty with one figure changed (planted faults)
 proc lk::fault_copy {path n test fault dir {si ""} {li ""}} {
-    variable tol_rel; variable res_full
     set f [open $path]; set txt [read $f]; close $f
     set d [lk::lib_point $path $n $test $si $li]
     set lines [split $txt \n]
@@ -135,7 +143,7 @@ proc lk::fault_copy {path n test fault dir {si ""} {li ""}} {
         if {$test eq "none"} { error "the planted fault shift_constraint needs a -test" }
         lassign [dict get $lv::tests $test] pin kind
         set v [dict get $d cons]
-        set tol [expr {max($tol_rel * abs($v), $res_full)}]
+        set tol [lk::tol $v]
         set new [format %.4f [expr {$v + 4 * $tol}]]
         set ingrp 0
         foreach l $lines {
@@ -162,7 +170,7 @@ proc lk::fault_copy {path n test fault dir {si ""} {li ""}} {
 }
 
 proc lk::main {argv} {
-    variable default_test; variable tol_rel; variable res_full
+    variable default_test; variable tol_rel
     set o [rfb::opts $argv [dict create -params {} -corner tt -lib "" -cq ref -test "" -reuse 0 -fault none]]
     set p [rf::params {*}[dict get $o -params]]
     set n [dict get $p name]
@@ -204,7 +212,7 @@ proc lk::main {argv} {
         if {$test ne "none"} {
             # the two trials, as the full form's bisection runs them (lc::timing)
             set v [dict get $want cons]
-            set tol [expr {max($tol_rel * abs($v), $res_full)}]
+            set tol [lk::tol $v]
             set T [dict get $rw::period $c]
             set keep $rfb::deck_override
             set rfb::deck_override [dict create -trclk [lc::ramp [dict get $want cons_slew]] -tr $lc::data_tr]
@@ -236,7 +244,7 @@ proc lk::main {argv} {
     if {[dict get $M test] ne $test} { error "-reuse: the stored measurement is of test [dict get $M test], not $test" }
     if {$test ne "none"} {
         set v [dict get $want cons]
-        set tol [expr {max($tol_rel * abs($v), $res_full)}]
+        set tol [lk::tol $v]
         lassign [dict get $M trial_hi] thi phi
         lassign [dict get $M trial_lo] tlo plo
         if {abs($thi - ($v + $tol)) > 1e-4 || abs($tlo - ($v - $tol)) > 1e-4} {

@@ -129,14 +129,46 @@ proc lc::edges {W times samples bits vdd T} {
             set t80 [rfb::last_cross $tt $vl [expr {0.8 * $vdd}] $ta $tb]
             set dl [expr {($t50 - $tk) * 1e9}]
             set tr [expr {abs($t80 - $t20) * 1e9}]
-            if {[dict exists $E $d $b]} {
-                lassign [dict get $E $d $b] d0 t0
-                set dl [expr {max($dl, $d0)}]; set tr [expr {max($tr, $t0)}]
-            }
-            dict set E $d $b [list $dl $tr]
+            set e [list $dl $tr]
+            if {[dict exists $E $d $b]} { set e [lc::worst_edge $e [dict get $E $d $b]] }
+            dict set E $d $b $e
         }
     }
     return $E
+}
+
+# The worst of two edges of one bit and direction, each {delay_ns trans_ns}:
+# the LARGER delay and the LARGER transition, each on its own (the table
+# entry must cover the slowest edge a user's STA can meet, and the slower
+# transition is the one that loads the next input longest).
+proc lc::worst_edge {a b} {
+    lassign $a da ta; lassign $b db tb
+    return [list [expr {max($da, $db)}] [expr {max($ta, $tb)}]]
+}
+
+# The worst bit of direction d (rise|fall) of lc::edges' dict: {delay trans},
+# the LARGEST of each over bits 0 .. bits-1 (the Liberty's cell_rise /
+# cell_fall and transitions are the worst bit's: STA must see the slowest
+# DOUT). 0 0 without a bit.
+proc lc::worst_bit {E d bits} {
+    set wd 0; set wt 0
+    for {set b 0} {$b < $bits} {incr b} {
+        lassign [dict get $E $d $b] dl tr
+        set wd [expr {max($wd, $dl)}]; set wt [expr {max($wt, $tr)}]
+    }
+    return [list $wd $wt]
+}
+
+# The spread of the load shift between bits (cq_resid_ps, reported with the
+# tables): over lists of shifts, the LARGEST of (largest - smallest) of a
+# list. The tables take the mean shift per load; the figure states how far
+# any one bit may be from it, so the widest list counts. 0 without a list.
+proc lc::max_spread {lists} {
+    set r 0
+    foreach sh $lists {
+        set r [expr {max($r, [tcl::mathfunc::max {*}$sh] - [tcl::mathfunc::min {*}$sh])}]
+    }
+    return $r
 }
 
 # 'ref': middle slew, every bit at the middle load (the CI point)
@@ -152,13 +184,12 @@ proc lc::ref {p c} {
     set E [lc::edges $W $times $samples $bits $vdd $T]
     set kv [dict create corner $c vdd $vdd period_ns [expr {$T * 1e9}] slew_ns $S load_pF $L]
     foreach d {rise fall} {
-        set wd 0; set wt 0
         for {set b 0} {$b < $bits} {incr b} {
             lassign [dict get $E $d $b] dl tr
             dict set kv ${d}_delay/$b [format %.5f $dl]
             dict set kv ${d}_trans/$b [format %.5f $tr]
-            set wd [expr {max($wd, $dl)}]; set wt [expr {max($wt, $tr)}]
         }
+        lassign [lc::worst_bit $E $d $bits] wd wt
         dict set kv cell_$d [format %.5f $wd]
         dict set kv ${d}_transition [format %.5f $wt]
     }
@@ -225,7 +256,7 @@ proc lc::cq {p c} {
     set nruns [expr {($nL + $bits - 1) / $bits}]
     lassign [lc::cycles $p mixed] cyc samples
     set kv [dict create slews $slews loads $loads]
-    set resid 0
+    set shl {}
     set si 0
     foreach S $slews {
         # shift per (direction, quantity, load) over the bits that carried it
@@ -251,7 +282,7 @@ proc lc::cq {p c} {
             set rowd {}; set rowt {}
             for {set l 0} {$l < $nL} {incr l} {
                 set sh [dict get $D $d/delay/$l]
-                set resid [expr {max($resid, [tcl::mathfunc::max {*}$sh] - [tcl::mathfunc::min {*}$sh])}]
+                lappend shl $sh
                 lappend rowd [format %.5f [expr {[dict get $ref cell_$d] + [tcl::mathop::+ {*}$sh] / [llength $sh]}]]
                 set sh [dict get $D $d/trans/$l]
                 lappend rowt [format %.5f [expr {[dict get $ref ${d}_transition] + [tcl::mathop::+ {*}$sh] / [llength $sh]}]]
@@ -261,7 +292,7 @@ proc lc::cq {p c} {
         }
         incr si
     }
-    dict set kv cq_resid_ps [format %.2f [expr {$resid * 1e3}]]
+    dict set kv cq_resid_ps [format %.2f [expr {[lc::max_spread $shl] * 1e3}]]
     lc::write_kv [file join [lc::dir $p $c] cq.tsv] $kv "corner $c: CLK->DOUT tables, rows = CLK slew (ns), columns = load (pF)"
     puts "$c cq: tables written; largest spread of the load shift between bits [dict get $kv cq_resid_ps] ps"
 }

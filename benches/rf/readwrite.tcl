@@ -149,8 +149,10 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         error "readwrite: the transient ended at [lindex $tl end] s, before the end of the pattern"
     }
     set iv [dict get $W ivdd]
-    set worst 0; set wbit -1; set wword -1; set first 1.0
-    array set wdir {rise 0 fall 0}
+    # every DOUT edge {delay bit word rise|fall} and every first departure
+    # from the old word, after the cycle's CLK edge (worst: rw::latest_edge,
+    # rw::earliest_change)
+    set edges {}; set departs {}
     set ewr {}; set erd {}; set eidle {}
     set firstw 1; set firstr 1
     foreach c $cycles tk $times {
@@ -167,23 +169,26 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         for {set b 0} {$b < $bits} {incr b} {
             set vl [lrange [dict get $W dout$b] $ia $ib]
             set tc [rfb::last_cross $tt $vl [expr {$vdd / 2}] [lindex $tt 0] [lindex $tt end]]
-            if {$tc ne "" && $tc - $tk > $worst} { set worst [expr {$tc - $tk}]; set wbit $b; set wword $ra }
-            # the same per direction of the bit's change over the cycle (the
+            # its direction: that of the bit's change over the cycle (the
             # Liberty's cell_rise / cell_fall, checked by benches/rf/lib_check.tcl)
             if {$tc ne ""} {
                 set edge [expr {[lindex $vl end] > $vdd / 2 ? "rise" : "fall"}]
-                if {$tc - $tk > $wdir($edge)} { set wdir($edge) [expr {$tc - $tk}] }
+                lappend edges [list [expr {$tc - $tk}] $b $ra $edge]
             }
-            # output hold: earliest moment DOUT leaves the previous value (10 % of VDD)
+            # output hold: the moment DOUT leaves the previous value (10 % of VDD)
             set v0 [lindex $vl 0]
             foreach t1 $tt v1 $vl {
                 if {abs($v1 - $v0) > 0.1 * $vdd} {
-                    if {$t1 - $tk < $first} { set first [expr {$t1 - $tk}] }
+                    lappend departs [expr {$t1 - $tk}]
                     break
                 }
             }
         }
     }
+    lassign [rw::latest_edge $edges] worst wbit wword
+    set wdir(rise) [lindex [rw::latest_edge $edges rise] 0]
+    set wdir(fall) [lindex [rw::latest_edge $edges fall] 0]
+    set first [rw::earliest_change $departs]
     set r [dict create corner $corner vdd $vdd period_ns [expr {$T * 1e9}] \
         bit_errors $nerr bits_compared $ncmp reads [expr {$ncmp / $bits}] \
         clk_to_out_ns [expr {$worst * 1e9}] worst_bit $wbit worst_word $wword \
@@ -342,6 +347,29 @@ proc rw::record_words {log cycles bits vdd T path} {
     }
     close $f
     file rename -force $path.tmp $path
+}
+
+# The worst DOUT edge of a list of edges {delay bit word rise|fall} (delay
+# after the cycle's CLK edge): the LATEST, the clock-to-out a user's STA must
+# allow for (spec row R2, the Liberty's cell_rise / cell_fall re-measure).
+# dir rise|fall: the edges of that direction only; "": every edge. On a tie
+# the first in the list. -> {delay bit word}; {0 -1 -1} without an edge.
+proc rw::latest_edge {edges {dir ""}} {
+    set w {0 -1 -1}
+    foreach e $edges {
+        lassign $e dl b wd d
+        if {$dir ne "" && $d ne $dir} continue
+        if {$dl > [lindex $w 0]} { set w [list $dl $b $wd] }
+    }
+    return $w
+}
+# The earliest departure of DOUT from the old word, of a list of delays after
+# the CLK edge: the SMALLEST, the output hold a user may count on (nothing
+# downstream can rely on the old word longer). 1.0 (s) without one.
+proc rw::earliest_change {delays} {
+    set first 1.0
+    foreach t $delays { if {$t < $first} { set first $t } }
+    return $first
 }
 
 proc rw::mean {l} {

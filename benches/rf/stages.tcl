@@ -191,9 +191,14 @@ proc stg::cross {tl vl v ta tb which dir} {
     return $res
 }
 
+# the lowest and highest sample of a waveform between ta and tb -> {min max}
+# (the RBL minimum of a read, reported: how far the read bitline fell)
 proc stg::minmax {tl vl ta tb} {
     set ia [rw::find $tl $ta]; set ib [rw::find $tl $tb]
-    set l [lrange $vl $ia $ib]
+    return [stg::span [lrange $vl $ia $ib]]
+}
+# a list of numbers -> {smallest largest}
+proc stg::span {l} {
     return [list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
 }
 
@@ -461,15 +466,32 @@ proc stg::rbl_cap {p corner dir path col} {
         if {$other ni {VDD VSS 0}} { dict incr cpl $other 0; dict set cpl $other [expr {[dict get $cpl $other] + $c}] }
     }
     dict set res wire_sum $cw
-    dict set res couplings [lrange [lsort -stride 2 -index 1 -real -decreasing $cpl] 0 5]
+    dict set res couplings [stg::largest_couplings $cpl 3]
     dict set res net $net
     return $res
 }
 
 # ---------------------------------------------------------------------------
+# the n largest couplings of a dict net -> capacitance (reported as the RBL's
+# largest couplings outside the cells): the LARGEST first -> {net c ...}
+proc stg::largest_couplings {cpl n} {
+    return [lrange [lsort -stride 2 -index 1 -real -decreasing $cpl] 0 [expr {2 * $n - 1}]]
+}
+
+# the worst path of pairs {path clk_to_out}: the LARGEST clock-to-out (the
+# read a user's STA must allow for), the first on a tie -> {path clk_to_out};
+# {"" -1} without a pair
+proc stg::worst_path {pairs} {
+    set w [list "" -1]
+    foreach pr $pairs { if {[lindex $pr 1] > [lindex $w 1]} { set w $pr } }
+    return $w
+}
+
 proc stg::fmt {x} { return [expr {$x eq "" ? "-" : [format %.0f [expr {$x * 1e12}]]}] }
 
-# the worst read x bit of a path (latest DOUT crossing among toggling bits)
+# the worst read x bit of a path: the LATEST DOUT crossing after its CLK edge
+# among the toggling bits (the clock-to-out a user's STA must allow for); the
+# first on a tie, "" without one
 proc stg::worst {R path} {
     set best ""; set bt -1
     foreach d $R {
@@ -550,12 +572,12 @@ proc stg::main {argv} {
     close $f
     file rename -force [file join $dir stages.tsv].tmp [file join $dir stages.tsv]
     set md "## $n[expr {$xc ? " with $xc more cells on every read bitline (experiment)" : ""}][expr {$cs != 1 ? " with the read-column periphery x$cs (experiment)" : ""}], $view, $corner ([format %.2f $vdd] V, [sim::temp $corner] C), T = [format %g [expr {$T * 1e9}]] ns, FORM=$form ($ncyc cycles, transient $simt s)\n\n"
-    set worst ""; set wt -1
+    set pw {}
     foreach path {discharge hold} {
         set d [stg::worst $R $path]
         if {$d eq ""} { append md "### $path path: no read toggles DOUT on this path\n\n"; continue }
         set c2o [expr {[dict get $d dout] - [dict get $d clk]}]
-        if {$c2o > $wt} { set wt $c2o; set worst $path }
+        lappend pw [list $path $c2o]
         # spread over the bits of this path
         set ts {}
         foreach e $R {
@@ -568,10 +590,12 @@ proc stg::main {argv} {
         append md "\nRWL slew 20-80 %: [stg::fmt [dict get $d rwl_slew]] ps; RBL when RWL crosses 50 %: [format %.3f [dict get $d rbl_at_rwl]] V"
         if {$path eq "discharge"} { append md ", when S crosses 50 %: [format %.3f [dict get $d rbl_at_s]] V" }
         append md "; RBL minimum in the read: [format %.3f [dict get $d rbl_min]] V; "
-        append md "clock-to-out over the [llength $ts] toggling bits of this path: [stg::fmt [tcl::mathfunc::min {*}$ts]] .. [stg::fmt [tcl::mathfunc::max {*}$ts]] ps\n\n"
+        lassign [stg::span $ts] tmin tmax
+        append md "clock-to-out over the [llength $ts] toggling bits of this path: [stg::fmt $tmin] .. [stg::fmt $tmax] ps\n\n"
         puts [format "stages: %s %s %s %s path: worst bit %d word %d: CLK->DOUT %.0f ps" $n $view $corner $path \
             [dict get $d bit] [dict get $d word] [expr {$c2o * 1e12}]]
     }
+    lassign [stg::worst_path $pw] worst wt
     append md "Worst clock-to-out of all reads: [stg::fmt $wt] ps, on the **$worst** path.\n\n"
     puts [format "stages: %s %s %s: worst clock-to-out %.1f ps on the %s path (sim %d s)" $n $view $corner [expr {$wt * 1e12}] $worst $simt]
     # column figures
