@@ -45,6 +45,17 @@ proc ds::libfig {p c} {
     return $d
 }
 
+# The range of a list of figures -> {smallest largest}: the best and the
+# worst entry of a CLK->DOUT table (the datasheet's "over the table" row: a
+# delay's worst is its LARGEST), the top of the plot's delay axis.
+proc ds::range {l} {
+    return [list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
+}
+# The Liberty's figure set against the pattern test's worst clock-to-out
+# (the latest DOUT edge of either direction): the SLOWER of the Liberty's
+# CLK->DOUT rise and fall at that point, the LARGER.
+proc ds::slower {rise fall} { return [expr {max($rise, $fall)}] }
+
 proc ds::views {p out} {
     set n [dict get $p name]
     set b [file join $::cetaf_root build rf $n]
@@ -94,8 +105,7 @@ proc ds::views {p out} {
     lappend L $row
     set row "| CLK->DOUT over the table, rise (ns) |"
     foreach c {tt ss ff} {
-        set all [concat {*}[lindex [dict get $F $c cell_rise] 2]]
-        append row [format " %.3f .. %.3f |" [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+        append row [format " %.3f .. %.3f |" {*}[ds::range [concat {*}[lindex [dict get $F $c cell_rise] 2]]]]
     }
     lappend L $row
     set row "| DOUT transition rise / fall (ns, same point) |"
@@ -172,7 +182,7 @@ proc ds::views {p out} {
     foreach c {tt ss ff} {
         set res [file join $b readwrite_extracted $c results.tsv]
         set d [ds::results $res]
-        set lv [expr {max([lib::lookup [dict get $F $c cell_rise] 0.03 0.01], [lib::lookup [dict get $F $c cell_fall] 0.03 0.01])}]
+        set lv [ds::slower [lib::lookup [dict get $F $c cell_rise] 0.03 0.01] [lib::lookup [dict get $F $c cell_fall] 0.03 0.01]]
         if {[dict exists $d $c clk_to_out_ns]} {
             set tv [dict get $d $c clk_to_out_ns]
             lappend L [format "| %s | %.3f (%s) | %.3f | %+.1f %% |" $c $tv [dict get $d $c note] $lv [expr {($lv - $tv) / $tv * 100}]]
@@ -221,17 +231,19 @@ proc ds::views {p out} {
     # rise dark, fall light
     set cols [dict create tt {"#1f4e9c" "#7fb2e5"} ss {"#b2182b" "#f4a582"} ff {"#1a7837" "#a6dba0"}]
     set s1 {}; set s2 {}
-    set ymax 0
+    # the delay axis from 0 to the largest entry of every table plotted
+    set ally 0
     set si [expr {([llength $slews] - 1) / 2}]; set li [expr {([llength $loads] - 1) / 2}]
     foreach c {tt ss ff} {
         foreach tb {cell_rise cell_fall} tag {rise fall} col [dict get $cols $c] {
             lassign [dict get $F $c $tb] - - rows
             set ys [lindex $rows $si]
-            set ymax [expr {max($ymax, [tcl::mathfunc::max {*}[concat {*}$rows]])}]
+            lappend ally {*}[concat {*}$rows]
             lappend s1 [list "$c $tag" $col [lmap l $loads {expr {$l * 1e3}}] $ys]
             lappend s2 [list "$c $tag" $col $slews [lmap r $rows {lindex $r $li}]]
         }
     }
+    set ymax [lindex [ds::range $ally] 1]
     set yr [list 0 [expr {ceil($ymax * 2) / 2.0}]]
     set yt {}
     for {set y 0} {$y <= [lindex $yr 1] + 1e-9} {set y [expr {$y + 0.5}]} { lappend yt [format %g $y] }

@@ -60,6 +60,7 @@ proc lv::text {p c chardir} {
     set pw [lv::kv $chardir power]
     set caps [lv::kv $chardir caps]
     set slews [dict get $cq slews]; set loads [dict get $cq loads]
+    set maxtr [lv::axis_max $slews]
     set T {}
     dict for {t pt} $tests { dict set T $t [lv::kv $chardir $t] }
     set cons_idx [dict get [dict get $T ws] slew_index]
@@ -121,7 +122,7 @@ proc lv::text {p c chardir} {
     lappend L "  slew_lower_threshold_pct_fall : 20;"
     lappend L "  slew_upper_threshold_pct_fall : 80;"
     lappend L "  slew_derate_from_library : 1;"
-    lappend L "  default_max_transition : [lindex $slews end];"
+    lappend L "  default_max_transition : $maxtr;"
     lappend L "  default_fanout_load : 1;"
     lappend L "  default_input_pin_cap : 0;"
     lappend L "  default_output_pin_cap : 0;"
@@ -178,7 +179,7 @@ proc lv::text {p c chardir} {
     lappend L "      direction : input;"
     lappend L "      clock : true;"
     lappend L {*}[lv::cap_lines $caps CLK "      "]
-    lappend L "      max_transition : [lindex $slews end];"
+    lappend L "      max_transition : $maxtr;"
     lappend L "      related_power_pin : VDD;"
     lappend L "      related_ground_pin : VSS;"
     lappend L "      timing () \{"
@@ -223,11 +224,11 @@ proc lv::text {p c chardir} {
             set ind "      "
             lappend L "${ind}bus_type : $type;"
             lappend L "${ind}direction : input;"
-            set cm 0
+            set cl {}
             for {set i 0} {$i < $w} {incr i} {
-                set cm [expr {max($cm, [dict get $caps rise/$pin\[$i\]], [dict get $caps fall/$pin\[$i\]])}]
+                lappend cl [dict get $caps rise/$pin\[$i\]] [dict get $caps fall/$pin\[$i\]]
             }
-            lappend L "${ind}capacitance : [format %.5f $cm];"
+            lappend L "${ind}capacitance : [format %.5f [lv::max_cap $cl]];"
             if {$pin eq "DIN"} {
                 lappend L "${ind}memory_write () \{"
                 lappend L "${ind}  address : WADDR;"
@@ -240,7 +241,7 @@ proc lv::text {p c chardir} {
                 lappend L "${ind}\}"
             }
         }
-        lappend L "${ind}max_transition : [lindex $slews end];"
+        lappend L "${ind}max_transition : $maxtr;"
         lappend L "${ind}related_power_pin : VDD;"
         lappend L "${ind}related_ground_pin : VSS;"
         foreach kind {setup hold} vals [list $su $ho] {
@@ -261,7 +262,7 @@ proc lv::text {p c chardir} {
     lappend L "    bus (DOUT) \{"
     lappend L "      bus_type : ${n}_data;"
     lappend L "      direction : output;"
-    lappend L "      max_capacitance : [lindex $loads end];"
+    lappend L "      max_capacitance : [lv::axis_max $loads];"
     lappend L "      related_power_pin : VDD;"
     lappend L "      related_ground_pin : VSS;"
     lappend L "      memory_read () \{"
@@ -287,9 +288,22 @@ proc lv::text {p c chardir} {
     return [join $L \n]\n
 }
 
+# The capacitance a pin or bus states: the LARGEST of its rise and fall
+# figures (and of its bits'): STA loads the driving net with it, and a
+# smaller figure would make that driver look faster than it is. (lc::caps
+# refuses a figure that is not positive.)
+proc lv::max_cap {caps} { return [tcl::mathfunc::max {*}$caps] }
+
+# The largest point of a table axis (CLK transition, DOUT load): the
+# max_transition and max_capacitance limits state the range the NLDM tables
+# cover, the LARGEST point (STA flags a slew or load beyond it; the smallest
+# would flag nets inside the tables and allow nothing). Liberty axes are
+# ascending, so it is their last point.
+proc lv::axis_max {axis} { return [tcl::mathfunc::max {*}$axis] }
+
 proc lv::cap_lines {caps pin ind} {
     set r [dict get $caps rise/$pin]; set f [dict get $caps fall/$pin]
-    return [list "${ind}capacitance : [format %.5f [expr {max($r, $f)}]];" \
+    return [list "${ind}capacitance : [format %.5f [lv::max_cap [list $r $f]]];" \
                  "${ind}rise_capacitance : [format %.5f $r];" \
                  "${ind}fall_capacitance : [format %.5f $f];"]
 }

@@ -50,13 +50,11 @@ proc vm::lib_figures {path name} {
         if {$g eq ""} { error "$path: no pin or bus $pin" }
         foreach what {setup hold} {
             set tg [lib::timing $g CLK ${what}_rising]
-            set w ""
+            set rows {}
             foreach rf {rise_constraint fall_constraint} {
-                foreach row [lindex [lib::table [lib::group $tg $rf]] 2] {
-                    foreach v $row { if {$w eq "" || $v > $w} { set w $v } }
-                }
+                lappend rows {*}[lindex [lib::table [lib::group $tg $rf]] 2]
             }
-            dict set d ${what}_$pin $w
+            dict set d ${what}_$pin [vm::worst_constraint $rows]
         }
     }
     set clk [lib::group $cell pin CLK]
@@ -66,6 +64,29 @@ proc vm::lib_figures {path name} {
     set pe [lib::timing $clk CLK minimum_period]
     dict set d period [lindex [lib::table [lib::group $pe rise_constraint]] 2 0 0]
     return $d
+}
+
+# The worst setup or hold time of a pin over its constraint tables (rows of
+# numbers: the CLK-slew table of the rise and the fall constraint): the
+# LARGEST. A setup time is how long before CLK the data must be stable, a
+# hold time how long after: the larger figure is the stricter one for both,
+# negative holds too (-0.05 ns asks more than -0.2 ns). The model's timing
+# checks must flag every edge the circuit may miss. "" without a number.
+proc vm::worst_constraint {rows} {
+    set w ""
+    foreach row $rows {
+        foreach v $row { if {$w eq "" || $v > $w} { set w $v } }
+    }
+    return $w
+}
+
+# The model's DOUT window from the two CLK->DOUT edges (cell_rise,
+# cell_fall): -> {T_HOLD T_CQ}. DOUT keeps the old word until the EARLIER
+# edge (T_HOLD, the smallest: the output latch opens there, so a user may
+# count on the old word no longer) and shows the new word from the LATER one
+# (T_CQ, the largest: every bit has settled only then).
+proc vm::dout_window {rise fall} {
+    return [list [expr {min($rise, $fall)}] [expr {max($rise, $fall)}]]
 }
 
 # dict corner -> figures, from the variant's Liberty files in dir
@@ -121,8 +142,9 @@ proc vm::text {p dir fault} {
         if {$def ne ""} { lappend L "`[expr {$first ? "ifdef" : "elsif"} ] $def" } else { lappend L "`else" }
         set first 0
         lappend L "  // [lv::file_name $n $c]"
-        lappend L "  localparam real T_HOLD = [vm::ps [expr {min([dict get $f cq_rise], [dict get $f cq_fall])}]];"
-        lappend L "  localparam real T_CQ = [vm::ps [expr {max([dict get $f cq_rise], [dict get $f cq_fall])}]];"
+        lassign [vm::dout_window [dict get $f cq_rise] [dict get $f cq_fall]] thold tcq
+        lappend L "  localparam real T_HOLD = [vm::ps $thold];"
+        lappend L "  localparam real T_CQ = [vm::ps $tcq];"
     }
     lappend L "`endif"
     lappend L ""
