@@ -8,6 +8,12 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 namespace eval current { variable vout_min 0.7 }
 
+# Compliance error of one half cell in %: the spread of its current over the
+# output sweep, (largest - smallest) / the current at VDD (the sweep's first point).
+proc current::compliance {is} {
+    return [expr {100.0 * ([tcl::mathfunc::max {*}$is] - [tcl::mathfunc::min {*}$is]) / [lindex $is 0]}]
+}
+
 proc current::main {argv} {
     variable vout_min
     set o [sb::opts current {tt ss ff sf fs} $argv]
@@ -36,11 +42,11 @@ proc current::main {argv} {
         set ils [lmap v [sb::values $log r_il] { expr {-$v * 1e6} }]
         if {[llength $ihs] != $n + 1} { error "current: $c: expected [expr {$n+1}] points, got [llength $ihs]" }
         set ih [lindex $ihs 0]; set il [lindex $ils 0]
-        set ch [expr {100.0 * ([tcl::mathfunc::max {*}$ihs] - [tcl::mathfunc::min {*}$ihs]) / $ih}]
-        set cl [expr {100.0 * ([tcl::mathfunc::max {*}$ils] - [tcl::mathfunc::min {*}$ils]) / $il}]
+        set ch [current::compliance $ihs]
+        set cl [current::compliance $ils]
         lappend recs [sb::rec half_cell_current $view $c [format %.3f [expr {($ih+$il)/2}]] uA "current.tcl H=[format %.3f $ih] L=[format %.3f $il]"]
         if {$c in {tt ss ff}} {
-            lappend recs [sb::rec compliance_error $view $c [format %.4f [expr {max($ch,$cl)}]] % "current.tcl range $vout_min..$vdd V"]
+            lappend recs [sb::rec compliance_error $view $c [format %.4f [sb::worst_err $ch $cl]] % "current.tcl range $vout_min..$vdd V"]
         }
         lappend recs [sb::rec supply $view $c $vdd V current.tcl]
         lappend rep [format "| %s | %.2f | %.3f | %.3f | %.4f | %.4f |" $c $vdd $ih $il $ch $cl]

@@ -52,6 +52,10 @@ proc delay::deck {o c mc seed} {
     return [sb::deck [dict get $o -dir] dly_$c.sp [join $lines \n]]
 }
 
+# The figure of one corner from the H - L delay differences (ps) of the rising
+# and the falling edge over the runs: the worse (larger) RMS of the two edges.
+proc delay::figure {dr df} { return [sb::worst_err [sb::rms $dr] [sb::rms $df]] }
+
 proc delay::main {argv} {
     set o [sb::opts delay {tt ss ff} $argv]
     set view [dict get $o -view]
@@ -74,7 +78,7 @@ proc delay::main {argv} {
             lappend dr [expr {($a-$b)*1e12}]; lappend df [expr {($x-$y)*1e12}]
             lappend thr [expr {($a-$lr)*1e12}]; lappend thf [expr {($x-$lf)*1e12}]
         }
-        set fig [expr {max([sb::rms $dr], [sb::rms $df])}]
+        set fig [delay::figure $dr $df]
         lappend recs [sb::rec delay_mismatch_sigma $view $c [format %.4f $fig] ps "delay.tcl seed=$seed runs=$n"]
         lappend recs [sb::rec supply $view $c [sim::vdd $c] V delay.tcl]
         lappend rep [format "| %s | %d | %d | %.2f | %.2f | %+.3f | %.3f | %+.3f | %.3f | %.3f |" $c $seed $n \

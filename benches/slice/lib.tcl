@@ -111,6 +111,10 @@ proc sb::sigma {xs} {
     foreach x $xs { set s [expr {$s + ($x-$m)*($x-$m)}] }
     expr {sqrt($s / ([llength $xs] - 1))}
 }
+# The worst of several error figures (compliance of H and L, RMS of the rise
+# and fall edge, tri-level error of each state): an error is worse the larger
+# it is, so the worst is the largest.
+proc sb::worst_err {args} { return [tcl::mathfunc::max {*}$args] }
 proc sb::rms {xs} {
     set s 0.0
     foreach x $xs { set s [expr {$s + $x*$x}] }

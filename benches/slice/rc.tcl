@@ -26,6 +26,11 @@ proc rc::run {netlist tag} {
     return $out
 }
 
+# What R changes at one corner (%): H against L from mc (C only) to mr (R+C),
+# the compliance from cc to cr. The larger change is the one that decides
+# whether C only still does.
+proc rc::change {mc mr cc cr} { return [sb::worst_err [expr {abs($mr - $mc)}] [expr {abs($cr - $cc)}]] }
+
 proc rc::main {argv} {
     set o [dict merge [dict create -out [file join $::cetaf_root reports slice_rc.md]] $argv]
     set main [file join $::cetaf_root build slice main]
@@ -45,7 +50,7 @@ proc rc::main {argv} {
         set mc [expr {200.0 * ($hc - $lc) / ($hc + $lc)}]
         set mr [expr {200.0 * ($hr - $lr) / ($hr + $lr)}]
         set cc [dict get $c $k comp]; set cr [dict get $r $k comp]
-        set worst [expr {max($worst, abs($mr - $mc), abs($cr - $cc))}]
+        set worst [sb::worst_err $worst [rc::change $mc $mr $cc $cr]]
         lappend L [format "| %s | %.3f / %.3f | %.3f / %.3f | %+.3f | %+.4f | %+.4f | %.4f / %.4f |" \
             $k $hc $hr $lc $lr $dI $mc $mr $cc $cr]
     }

@@ -9,6 +9,20 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 namespace eval trilevel { variable warmup 10 }
 
+# Error of one state (fraction of I_tot): data bits h l, currents I_P = a and
+# I_N = b, I_tot the mean over the four states. The difference against the
+# expected +I_tot, 0, 0, -I_tot; for 10 and 01 also how far I_P is from
+# I_tot/2. A state's error is the worse (larger) of the two.
+proc trilevel::state_error {h l a b itot} {
+    set exp [expr {($h + $l - 1) * $itot}]
+    set e [expr {abs(($a - $b) - $exp) / $itot}]
+    if {$h != $l} { set e [sb::worst_err $e [expr {abs($a - $itot/2) / ($itot/2)}]] }
+    return $e
+}
+
+# The corner's figure: the worst (largest) error of the four states.
+proc trilevel::figure {es} { return [sb::worst_err 0.0 {*}$es] }
+
 proc trilevel::main {argv} {
     set o [sb::opts trilevel {tt ss ff} $argv]
     set p [dict get $o -p]
@@ -59,15 +73,15 @@ proc trilevel::main {argv} {
         }
         set itot 0.0
         foreach a $ip b $in { set itot [expr {$itot + ($a + $b)/4}] }
-        set err 0.0
+        set es {}
         foreach s $states a $ip b $in {
             lassign $s h l
             set exp [expr {($h + $l - 1) * $itot}]
-            set e [expr {abs(($a - $b) - $exp) / $itot}]
-            if {$h != $l} { set e [expr {max($e, abs($a - $itot/2) / ($itot/2))}] }
-            set err [expr {max($err, $e)}]
+            set e [trilevel::state_error $h $l $a $b $itot]
+            lappend es $e
             lappend rep [format "| %s | %d %d | %.3f | %.3f | %+.3f | %+.3f | %.4f |" $c $h $l $a $b [expr {$a-$b}] $exp [expr {100*$e}]]
         }
+        set err [trilevel::figure $es]
         lappend recs [sb::rec trilevel_error $view $c [format %.4f [expr {100*$err}]] % "trilevel.tcl I=[format %.2f $itot]uA"]
         lappend recs [sb::rec supply $view $c $vdd V trilevel.tcl]
     }

@@ -31,6 +31,11 @@ proc ds::records {root} {
     return $out
 }
 
+# The figure a cell of the per-corner table shows when the measurement files
+# hold several records of one parameter, view and corner: the worst of them
+# for the row's op (spec::worst: the largest for "<=", the smallest for ">=").
+proc ds::shown {op vals} { return [spec::worst $op $vals] }
+
 proc ds::main {argv} {
     set root $::cetaf_root
     set o [dict merge [dict create -out [file join $root datasheets slice.md]] $argv]
@@ -110,7 +115,7 @@ proc ds::main {argv} {
             foreach v {schematic extracted} {
                 set key [list slice [dict get $r parameter] $v $c]
                 if {[dict exists $meas $key]} {
-                    set x [spec::worst [dict get $r op] [dict get $meas $key]]
+                    set x [ds::shown [dict get $r op] [dict get $meas $key]]
                     lappend vals $x
                     lappend st [spec::judge [dict get $r op] [dict get $r limit] $x [dict get $corners $c vdd]]
                 } else { lappend vals "missing"; lappend st FAIL }
@@ -149,4 +154,6 @@ proc ds::main {argv} {
     }
 }
 
-if {[catch {ds::main $::argv} err]} { puts stderr "datasheet: $err"; exit 1 }
+if {[info script] eq $::argv0} {
+    if {[catch {ds::main $::argv} err]} { puts stderr "datasheet: $err"; exit 1 }
+}
