@@ -35,6 +35,10 @@ echo irbl = \$&irbl
 "
 }
 
+# The figure of one corner from the leakage with Q=0 and with Q=1 (pA): a
+# stored word holds either value, so the larger one is the worst bit.
+proc leakage::worst {l0 l1} { return [expr {max($l0, $l1)}] }
+
 proc leakage::main {argv} {
     # ffh (ff at 125 C, in the corner table) is the leakiest corner
     set o [bc::args $argv]
@@ -55,7 +59,7 @@ proc leakage::main {argv} {
             lappend vals [expr {1e12 * [sim::value $log ileak]}] [expr {1e12 * [sim::value $log irbl]}]
         }
         lassign $vals l0 r0 l1 r1
-        set l [expr {max($l0, $l1)}]
+        set l [leakage::worst $l0 $l1]
         puts [format "leakage %-10s %-6s Q=0: %9.1f pA (RBL %8.1f)  Q=1: %9.1f pA (RBL %8.1f)  -> %.1f pA" \
             $view $c $l0 $r0 $l1 $r1 $l]
         if {[bc::in_table $c]} {

@@ -10,7 +10,9 @@
 #   bc::snm xs qs qbs          -> Seevinck rotated-coordinate hold SNM (V) from the
 #                                 open-loop transfer curves Q(vin), QB(vin)
 #   bc::wrdata path ncol       -> list of rows of numbers from an ngspice wrdata file
+#   bc::overlap, bc::lobe_sizes, bc::smaller_lobe -> the extremes inside bc::snm
 #   bc::stats values           -> {mu sigma}
+#   bc::mu3s values            -> mu - 3 sigma (the Monte Carlo figure: lower tail)
 #   bc::deck dir name text     -> writes dir/name.sp, runs it, returns the log
 source [file join [file dirname [file normalize [info script]]] .. .. tools sim.tcl]
 source [file join $::cetaf_root cells bitcell netlist.tcl]
@@ -192,21 +194,40 @@ proc bc::snm {xs qs qbs} {
     }
     set a [lsort -real -index 0 -unique $a]
     set b [lsort -real -index 0 -unique $b]
-    set u0 [expr {max([lindex $a 0 0], [lindex $b 0 0])}]
-    set u1 [expr {min([lindex $a end 0], [lindex $b end 0])}]
+    lassign [bc::overlap [lindex $a 0 0] [lindex $a end 0] [lindex $b 0 0] [lindex $b end 0]] u0 u1
     set n 2000
-    set dpos 0.0; set dneg 0.0
+    set ds {}
     for {set i 1} {$i < $n} {incr i} {
         set u [expr {$u0 + ($u1 - $u0) * $i / double($n)}]
         set va [bc::interp $a $u]; set vb [bc::interp $b $u]
         if {$va eq "" || $vb eq ""} continue
-        set d [expr {$va - $vb}]
+        lappend ds [expr {$va - $vb}]
+    }
+    lassign [bc::lobe_sizes $ds] dpos dneg
+    return [expr {[bc::smaller_lobe $dpos $dneg] / $s2}]
+}
+
+# The u range both curves cover, a0..a1 and b0..b1: from the later start to the
+# earlier end (outside it one curve has no value).
+proc bc::overlap {a0 a1 b0 b1} {
+    return [list [expr {max($a0, $b0)}] [expr {min($a1, $b1)}]]
+}
+
+# The two lobes of the butterfly from the differences d = vA(u) - vB(u): each
+# lobe's size is its largest |d|, positive d in one lobe, negative in the other
+# (0 for a lobe with no point: a monostable cell).
+proc bc::lobe_sizes {ds} {
+    set dpos 0.0; set dneg 0.0
+    foreach d $ds {
         if {$d > $dpos} { set dpos $d }
         if {-$d > $dneg} { set dneg [expr {-$d}] }
     }
-    # A lobe that does not exist (monostable cell) gives SNM 0.
-    return [expr {min($dpos, $dneg) / $s2}]
+    return [list $dpos $dneg]
 }
+
+# The cell's SNM is that of its smaller lobe: noise flips the cell through the
+# weaker side. A lobe that does not exist (monostable cell) gives SNM 0.
+proc bc::smaller_lobe {pos neg} { return [expr {min($pos, $neg)}] }
 
 proc bc::stats {vals} {
     set n [llength $vals]
@@ -216,6 +237,16 @@ proc bc::stats {vals} {
     set q 0.0; foreach v $vals { set q [expr {$q + ($v - $mu) ** 2}] }
     return [list $mu [expr {sqrt($q / ($n - 1))}]]
 }
+
+# The Monte Carlo figure of a margin (SNM, write margin: larger is better):
+# mu - 3 sigma, the low tail, where the cells that fail are.
+proc bc::mu3s {vals} {
+    lassign [bc::stats $vals] mu sg
+    return [expr {$mu - 3 * $sg}]
+}
+
+# The smallest sample of a margin (reported beside mu - 3 sigma).
+proc bc::least {vals} { return [tcl::mathfunc::min {*}$vals] }
 
 proc bc::deck {dir name text} {
     set p [file join $dir $name.sp]

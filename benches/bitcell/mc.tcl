@@ -39,7 +39,7 @@ proc mc::write {dir net corner n step} {
         lappend sides $t
     }
     set v {}
-    foreach a [lindex $sides 0] b [lindex $sides 1] { lappend v [expr {1000.0 * min($a, $b)}] }
+    foreach a [lindex $sides 0] b [lindex $sides 1] { lappend v [expr {1000.0 * [write_margin::worse $a $b]}] }
     return $v
 }
 
@@ -62,8 +62,8 @@ proc mc::main {argv} {
                 set v [mc::write $dir $net $c $n $step]; set seed $mc::seed_write
             }
             lassign [bc::stats $v] mu sg
-            set m3 [expr {$mu - 3 * $sg}]
-            set mn [tcl::mathfunc::min {*}$v]
+            set m3 [bc::mu3s $v]
+            set mn [bc::least $v]
             puts [format "mc %-12s %-6s runs %4d seed %d: mu %.1f mV sigma %.2f mV mu-3sigma %.1f mV (min %.1f, limit 150)" \
                 $fig $c $n $seed $mu $sg $m3 $mn]
             if {[bc::in_table $c]} {

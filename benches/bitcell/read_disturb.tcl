@@ -17,13 +17,36 @@ namespace eval read_disturb {
     variable cycles 4
 }
 
+# The extremes ngspice takes over the run (the .control block of the deck):
+#  dmin   the worst margin: the smallest d (stored side minus the other side;
+#         the cell flipped if it ever reached 0);
+#  exmax  the worst excursion of Q from its stored rail: the largest;
+#  rblmin the lowest RBL in the first read window: it must go below VDD/2
+#         when Q=1 (the read really happened).
+proc read_disturb::meas {} {
+    return "meas tran dmin min d
+meas tran exmax max ex
+meas tran rblmin min v(rbl) from=0.5n to=0.95n"
+}
+
+# The margin d of stored value q, positive while the cell holds q: the stored
+# side minus the other side, so its smallest value over the run is the worst.
+proc read_disturb::margin {q} { return [expr {$q ? "v(x1.q)-v(x1.qb)" : "v(x1.qb)-v(x1.q)"}] }
+
+# Flips of one corner: the stored values whose worst margin dmin reached 0.
+proc read_disturb::flips {dmins} {
+    set n 0
+    foreach d $dmins { if {$d <= 0} { incr n } }
+    return $n
+}
+
 proc read_disturb::deck {corner net q step} {
     variable cload; variable cycles
     set vdd [bc::vdd $corner]
     set vq [expr {$q ? $vdd : 0}]; set vqb [expr {$q ? 0 : $vdd}]
     set stop [expr {$cycles * 1e-9}]
-    # q stored = 1: Q must stay above VDD/2 -> watch min(Q - QB); q = 0: max
-    set d [expr {$q ? "v(x1.q)-v(x1.qb)" : "v(x1.qb)-v(x1.q)"}]
+    # q stored = 1: watch min(Q - QB); q = 0: min(QB - Q) (read_disturb::margin)
+    set d [read_disturb::margin $q]
     set ex [expr {$q ? "$vdd-v(x1.q)" : "v(x1.q)"}]
     return "* read disturb, corner $corner, Q=$q
 [bc::header $corner]
@@ -39,9 +62,7 @@ CL rbl 0 $cload
 tran $step $stop
 let d = $d
 let ex = $ex
-meas tran dmin min d
-meas tran exmax max ex
-meas tran rblmin min v(rbl) from=0.5n to=0.95n
+[read_disturb::meas]
 .endc
 .end
 "
@@ -56,7 +77,7 @@ proc read_disturb::main {argv} {
     file copy -force [bc::cellnet $view] $net
     set recs {}
     foreach c [dict get $o -corners] {
-        set flips 0
+        set dmins {}
         set txt ""
         foreach q {0 1} {
             set log [bc::deck $dir $c.q$q [read_disturb::deck $c $net $q $step]]
@@ -65,9 +86,10 @@ proc read_disturb::main {argv} {
             set rbl [sim::value $log rblmin]
             # the read really happened: RBL discharged when Q=1, held when Q=0
             if {$q && $rbl > 0.5 * [bc::vdd $c]} { error "read_disturb: RBL did not discharge reading Q=1 at $c" }
-            if {$dmin <= 0} { incr flips }
+            lappend dmins $dmin
             append txt [format "  Q=%d: min margin %.3f V, worst Q excursion %.1f mV, RBL min %.3f V" $q $dmin $ex $rbl]
         }
+        set flips [read_disturb::flips $dmins]
         puts [format "read_disturb %-10s %-3s flips %d%s" $view $c $flips $txt]
         lappend recs [list bitcell read_disturb_flips $view $c $flips count benches/bitcell/read_disturb.tcl]
         lappend recs [bc::supply_rec $view $c benches/bitcell/read_disturb.tcl]

@@ -79,7 +79,12 @@ proc write_margin::npts {corner step} {
     return [expr {int(round([bc::vdd $corner] / $step)) + 1}]
 }
 
-# Nominal margin (mV) at one corner: min over both sides.
+# The cell's write margin from the trip voltages of its two sides: a lower
+# trip voltage leaves the write driver less room, so the smaller side counts.
+proc write_margin::worse {mq mqb} { return [expr {min($mq, $mqb)}] }
+
+# Nominal trip voltages (mV) at one corner, side q and side qb (the margin is
+# write_margin::worse of the two).
 proc write_margin::corner {dir corner net step} {
     set m {}
     foreach side {q qb} {
@@ -104,7 +109,7 @@ proc write_margin::main {argv} {
     set extra {}
     foreach c [concat [dict get $o -corners] [dict get $o -extra]] {
         lassign [write_margin::corner $dir $c $net $step] mq mqb
-        set m [expr {min($mq, $mqb)}]
+        set m [write_margin::worse $mq $mqb]
         puts [format "write_margin %-10s %-6s %7.1f mV (write Q: %.1f, write QB: %.1f)" $view $c $m $mq $mqb]
         if {[bc::in_table $c]} {
             lappend recs [list bitcell write_margin $view $c [bc::fmt $m] mV benches/bitcell/write_margin.tcl]
