@@ -261,14 +261,14 @@ proc cd::run {o} {
     set res [dict create corner $corner fault $fault steps $steps ncyc $ncyc period_ns [expr {$T * 1e9}] slice_view $view \
         t_step0 [format %.6e [expr {$tk0 + ($R + 4 * $nw + 2) * $T}]] \
         sim_s $simt cpu_s [format %.1f $simc] dsm_words $ndsm dsm_mismatch $ndsm_bad trace_mismatch $ntr_bad \
-        first_trace_mismatch $first dsm_ovf $ovf dsm_codes "[tcl::mathfunc::min {*}$codes]..[tcl::mathfunc::max {*}$codes]"]
+        first_trace_mismatch $first dsm_ovf $ovf dsm_codes [join [cs::span $codes] ..]]
     set rows {}
     foreach u {I Q} {
         # full scale I: mean of I_P + I_N over the samples
         set itot 0.0
         foreach r $samples { set itot [expr {$itot + [dict get $r $u P] + [dict get $r $u N]}] }
         set I [expr {$itot / [llength $samples]}]
-        set nbad 0; set nhalf 0; set worst 1e9; set lv {1 {} 0 {} -1 {}}; set firstbad ""
+        set nbad 0; set nhalf 0; set ms {}; set lv {1 {} 0 {} -1 {}}; set firstbad ""
         set bad {}; set badh {}; set pf {}; set pfh {}
         foreach r $samples {
             set s [dict get $r s]
@@ -283,8 +283,7 @@ proc cd::run {o} {
             if {[dict get $ef h$u] != [dict get $e h$u] || [dict get $ef l$u] != [dict get $e l$u]} { lappend pfh $s }
             set hbad 0
             # distance of the sample from the decision thresholds, in I
-            set m [expr {min(abs($diff - $I / 2), abs($diff + $I / 2)) / $I}]
-            if {$m < $worst} { set worst $m }
+            lappend ms [expr {[cs::dist $diff [list [expr {$I / 2}] [expr {-$I / 2}]]] / $I}]
             # half cells: each +-I/2, decided at 0
             foreach hk {dH dL} ek [list h$u l$u] {
                 if {([dict get $r $u $hk] > 0) != [dict get $e $ek]} { incr nhalf; set hbad 1 }
@@ -298,7 +297,8 @@ proc cd::run {o} {
         foreach k {1 0 -1} {
             set l [dict get $lv $k]
             if {[llength $l]} {
-                lappend lvs "$k: [llength $l] x mean [format %+.4f [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]] range [format %+.4f [tcl::mathfunc::min {*}$l]]..[format %+.4f [tcl::mathfunc::max {*}$l]]"
+                lassign [cs::span $l] lo hi
+                lappend lvs "$k: [llength $l] x mean [format %+.4f [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]] range [format %+.4f $lo]..[format %+.4f $hi]"
             }
         }
         dict set res I_$u\_uA [format %.3f [expr {$I * 1e6}]]
@@ -306,7 +306,7 @@ proc cd::run {o} {
         dict set res mismatch_$u $nbad
         dict set res half_compared_$u [expr {2 * [llength $samples]}]
         dict set res half_mismatch_$u $nhalf
-        dict set res margin_$u [format %.4f $worst]
+        dict set res margin_$u [format %.4f [cs::closest $ms]]
         dict set res levels_$u [join $lvs "; "]
         dict set res first_mismatch_$u $firstbad
         # steps that mismatched (tri-level, half cells) and the steps the fault

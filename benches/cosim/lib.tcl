@@ -10,6 +10,8 @@
 #   cs::bridges ...               -> adc_bridge / dac_bridge / d_cosim lines
 #   cs::check_log log so          -> fails on "d_cosim failed to load" and
 #                                    mismatched port counts
+#   cs::dist v thrs, cs::closest ds, cs::latest ts, cs::span xs
+#                                 -> the extremes the runs judge and report
 set cs_dir [file dirname [file normalize [info script]]]
 source [file join $cs_dir .. .. taf cosim.tcl]
 source [file join $cs_dir .. .. taf loader.tcl]
@@ -157,6 +159,35 @@ proc cs::at {tl vl t idxVar} {
     if {$t1 == $t0} { return $v1 }
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
+
+# The closest-to-threshold margin. A sample v is decided against the
+# thresholds thrs (DOUT: VDD/2; the tri-level current: +-I/2); its distance is
+# to the nearest threshold, the smallest |v - t|. Unsigned: a sample on the
+# wrong side is a bit or symbol error, counted by the runs' own checks.
+proc cs::dist {v thrs} {
+    set m [expr {abs($v - [lindex $thrs 0])}]
+    foreach t [lrange $thrs 1 end] { set m [expr {min($m, abs($v - $t))}] }
+    return $m
+}
+
+# The run's margin: the sample nearest a threshold is the worst, so the
+# smallest distance (1e9 when there is no sample).
+proc cs::closest {ds} {
+    set w 1e9
+    foreach d $ds { if {$d < $w} { set w $d } }
+    return $w
+}
+
+# The clock-to-out seen in a run: the latest DOUT crossing after CLK (0 when
+# none crossed); it must come before the strobe.
+proc cs::latest {ts} {
+    set w 0
+    foreach t $ts { if {$t > $w} { set w $t } }
+    return $w
+}
+
+# {smallest largest} of a list, for the ranges the runs report (levels, codes).
+proc cs::span {xs} { return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }
 
 proc cs::write_tsv {path header rows} {
     file mkdir [file dirname $path]

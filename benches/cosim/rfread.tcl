@@ -205,7 +205,7 @@ proc rr::main {argv} {
     set names [concat clk cap re [lmap b [ntf::seq $abits] {string cat ra $b}] [lmap b [ntf::seq $bits] {string cat dout $b}]]
     set W [cs::waves [file join $dir waves.txt] $names]
     set tl [dict get $W time]
-    set margin 1e9; set disagree 0; set co_run 0
+    set dists {}; set disagree 0; set cos {}
     foreach g $got {
         lassign $g c a v
         set tk [expr {$t0 + $c * $T}]
@@ -214,14 +214,15 @@ proc rr::main {argv} {
             set vl [dict get $W dout$b]
             set i 1
             set va [cs::at $tl $vl $tsk i]
-            set m [expr {abs($va - $vdd / 2)}]
-            if {$m < $margin} { set margin $m }
+            lappend dists [cs::dist $va [list [expr {$vdd / 2}]]]
             if {($va > $vdd / 2) != (($v >> $b) & 1)} { incr disagree }
             set ia [rw::find $tl $tk]; set ib [rw::find $tl [expr {$tk + $T}]]
             set tc [rfb::last_cross [lrange $tl $ia $ib] [lrange $vl $ia $ib] [expr {$vdd / 2}] $tk [expr {$tk + $T}]]
-            if {$tc ne "" && $tc - $tk > $co_run} { set co_run [expr {$tc - $tk}] }
+            if {$tc ne ""} { lappend cos [expr {$tc - $tk}] }
         }
     }
+    set margin [cs::closest $dists]
+    set co_run [cs::latest $cos]
     set res [dict create variant $name corner $corner fault $fault period_ns [expr {$T*1e9}] \
         co_datasheet_ns [expr {[dict get $tim co]*1e9}] hold_datasheet_ns [expr {[dict get $tim hold]*1e9}] \
         sample_ns [format %.4f [expr {$ts*1e9}]] co_run_ns [format %.4f [expr {$co_run*1e9}]] \
