@@ -31,6 +31,12 @@ proc ds::records {root} {
     return $out
 }
 
+# The figure a cell of the per-corner table shows, and its status, when the
+# measurement files hold several records of one parameter, view and corner:
+# the worst of them for the row's op (spec::verdict: the largest for "<=", the
+# smallest for ">=", the farthest from the limit for "==", every sample for vdd).
+proc ds::shown {op limit vals cornervdd} { return [spec::verdict $op $limit $vals $cornervdd] }
+
 proc ds::main {argv} {
     set root $::cetaf_root
     set o [dict merge [dict create -out [file join $root datasheets slice.md]] $argv]
@@ -110,7 +116,7 @@ proc ds::main {argv} {
             foreach v {schematic extracted} {
                 set key [list slice [dict get $r parameter] $v $c]
                 if {[dict exists $meas $key]} {
-                    lassign [spec::verdict [dict get $r op] [dict get $r limit] [dict get $meas $key] [dict get $corners $c vdd]] x s1
+                    lassign [ds::shown [dict get $r op] [dict get $r limit] [dict get $meas $key] [dict get $corners $c vdd]] x s1
                     lappend vals $x
                     lappend st $s1
                 } else { lappend vals "missing"; lappend st FAIL }
@@ -149,4 +155,6 @@ proc ds::main {argv} {
     }
 }
 
-if {[catch {ds::main $::argv} err]} { puts stderr "datasheet: $err"; exit 1 }
+if {[info script] eq $::argv0} {
+    if {[catch {ds::main $::argv} err]} { puts stderr "datasheet: $err"; exit 1 }
+}
