@@ -20,12 +20,15 @@ SLICE_ENV  := PYTHON_EXE=$(PYTHON_EXE)
 .PHONY: slice-netlist slice-layout slice-drc slice-lvs slice-rulecheck slice-sch slice-ext \
         slice-datasheet slice-faults slice-signoff slice-rc
 
-# the R check (slice-rc, ~1 min) runs with the full form (make full), not in CI
-slice: slice-signoff slice-sch slice-ext $(if $(filter full,$(FORM)),slice-rc) slice-datasheet
+# the R check (slice-rc, ~1.5 min of CPU) runs in every form (issue 18: it was full form only)
+slice: slice-signoff slice-sch slice-ext slice-rc slice-datasheet
 
 slice-signoff: slice-drc slice-lvs slice-rulecheck
 
-slice-netlist: $(SPICEINIT)
+# written when missing or older than the generator: a later target (slice-layout) does
+# not write it again (one writer per file in the gate)
+slice-netlist: $(SLICE_DIR)/slice.spice
+$(SLICE_DIR)/slice.spice: $(SPICEINIT) $(SLICE_SRC)
 	$(SLICE_FLOW) netlist -dir $(SLICE_DIR)
 
 slice-layout: slice-netlist
@@ -47,8 +50,9 @@ slice-sch: slice-netlist
 slice-ext: slice-lvs
 	$(TCLSH) benches/slice/all.tcl -view extracted
 
+# reports/slice_rc.md from the full form; the short form writes under build/
 slice-rc: slice-lvs
-	$(TCLSH) benches/slice/rc.tcl
+	$(TCLSH) benches/slice/rc.tcl $(if $(filter full,$(FORM)),,-out $(BUILD)/slice/rc/slice_rc.md)
 
 # the committed datasheet comes from the full form; a short-form run (CI) writes
 # its datasheet under build/ instead of overwriting it

@@ -1,6 +1,6 @@
 # mk/tile.mk -- issue 14, the real client: a small tile on the ORFS ihp-sg13g2
 # platform with one register-file macro, Verilog to GDS, then its checks.
-#   make tile                  TILE_RF=rf16x16 (any variant): LEF (make lef-one), ORFS flow,
+#   make tile                  TILE_RF=rf16x16 (any variant): LEF (make lef-one), then tile-run: ORFS flow,
 #                              OpenROAD checks (macro on the pin grid, every macro pin routed,
 #                              PDN on the macro's power pins, STA slow/fast), DRT violations,
 #                              kit KLayout DRC (--antenna --no_density), netgen LVS with the
@@ -16,16 +16,21 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 TILE_ENV  := PYTHON_EXE=$(PYTHON_EXE)
 
-.PHONY: tile tile-rtl tile-fault tile-rtl-fault
+.PHONY: tile tile-run tile-rtl tile-fault tile-rtl-fault
 tile:
 	$(MAKE) --no-print-directory lef-one RF_NAME=$(TILE_RF)
+	$(MAKE) --no-print-directory tile-run
+
+# the flow and its checks alone, on the LEF and layout already built (the gate: after the
+# lef check, which writes them; so that no two checks write one file)
+tile-run:
 	$(TILE_ENV) $(TCLSH) tile/tile.tcl -name $(TILE_RF)
 
 tile-rtl:
 	$(TCLSH) tile/rtl_check.tcl -name $(TILE_RF)
 
+# on the LEF and layout already built (make lef-one or the gate's lef check)
 tile-fault:
-	$(MAKE) --no-print-directory lef-one RF_NAME=$(TILE_RF)
 	$(TILE_ENV) $(TCLSH) tile/tile.tcl -name $(TILE_RF) -fault offgrid
 	$(TILE_ENV) $(TCLSH) tile/tile.tcl -name $(TILE_RF) -fault open_pin
 
