@@ -1,0 +1,160 @@
+# tools/signoff.tcl -- the judges of the sign-off reports, shared by every flow
+# (cells/bitcell, cells/rf, cells/slice, tile). A check that cannot run fails:
+# a missing, empty, truncated or garbled report is an error, never a pass.
+#
+#   so::status cmd ...            run cmd (exec syntax, redirect its output), return its
+#                                 exit code (0, 1, ..) or a text when it did not exit normally
+#   so::lyrdb_count file          dict rule -> count of a complete KLayout report database
+#   so::klayout_count rundir rc   the same for run_drc.py's --run_dir and its exit code
+#   so::magic_count file cells    dict cell -> Magic DRC count from magic_drc.txt
+#   so::netgen_verdict report log top   {ok why} of one netgen LVS run
+namespace eval so {}
+
+proc so::text {path} {
+    set f [open $path]; set t [read $f]; close $f
+    return $t
+}
+
+proc so::status {args} {
+    if {![catch {exec {*}$args} out opt]} { return 0 }
+    set ec [dict get $opt -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    if {[lindex $ec 0] eq "CHILDKILLED"} { return "killed by [lindex $ec 2]" }
+    return "did not run ($out)"
+}
+
+# A complete report database (KLayout .lyrdb, as the kit's run_drc.py writes it):
+# <report-database>, its <categories>, <cells> and <items> sections in that order,
+# <items> closed and </report-database> at the very end, every <item> closed and
+# naming its category. Zero items is accepted only in such a file.
+proc so::lyrdb_count {path} {
+    if {![file exists $path]} { error "DRC report $path does not exist" }
+    set t [string trim [so::text $path]]
+    if {$t eq ""} { error "DRC report $path is empty" }
+    if {![string match "*</report-database>" $t]} {
+        error "DRC report $path is not complete: it does not end with </report-database>"
+    }
+    set pos 0
+    foreach s {report-database categories cells items} {
+        # an empty section may be written <items/> or <items />
+        if {![regexp -indices -start $pos "<$s ?/?>" $t m]} {
+            error "DRC report $path is not complete: no <$s> section (in that order)"
+        }
+        set pos [lindex $m 1]
+    }
+    set items [string range $t [lindex $m 0] end]
+    if {![regexp {^<items ?/>|</items>} $items]} { error "DRC report $path is not complete: <items> is not closed" }
+    set no [regexp -all {<item>} $items]
+    set nc [regexp -all {</item>} $items]
+    if {$no != $nc} { error "DRC report $path is garbled: $no <item> but $nc </item>" }
+    set cnt {}
+    foreach it [regexp -all -inline {<item>.*?</item>} $items] {
+        if {![regexp {<category>'?([^<']+)'?</category>} $it -> cat]} {
+            error "DRC report $path is garbled: an item names no category"
+        }
+        dict incr cnt $cat
+    }
+    return $cnt
+}
+
+# The kit deck's run folder and run_drc.py's exit code. run_drc.py exits 1 when it
+# found violations, so a non-zero exit is accepted only with a complete report that
+# holds them; with a clean report it means the run did not finish.
+proc so::klayout_count {rundir rc} {
+    if {![string is integer -strict $rc]} { error "DRC: run_drc.py in $rundir did not exit normally: $rc" }
+    set db [glob -nocomplain -directory $rundir *_full.lyrdb]
+    if {[llength $db] != 1} {
+        error "DRC: run_drc.py (exit $rc) left [llength $db] *_full.lyrdb in $rundir, not one"
+    }
+    # its own log: a rule table whose KLayout run failed is left out of the merged
+    # report (run_drc.py logs "... generated an exception") and the rest passes
+    set logs [glob -nocomplain -directory $rundir drc_run_*.log]
+    if {![llength $logs]} { error "DRC: no run_drc.py log (drc_run_*.log) in $rundir" }
+    foreach lg $logs {
+        if {[regexp -line {^.*(generated an exception|Error parsing).*$} [so::text $lg] m]} {
+            error "DRC: a part of the deck failed ($lg: [string trim $m])"
+        }
+    }
+    set cnt [so::lyrdb_count [lindex $db 0]]
+    if {$rc != 0 && ![dict size $cnt]} {
+        error "DRC: run_drc.py exited $rc and [lindex $db 0] holds no violation: the run did not finish"
+    }
+    return $cnt
+}
+
+# magic_drc.txt: one line "cell count" (tab or spaces) per cell; other lines
+# (the slice's rule list) are ignored. Every expected cell needs exactly one line
+# with an integer count (Magic's 'drc list count total' gives 0 for a clean cell).
+proc so::magic_count {path cells} {
+    if {![file exists $path]} { error "Magic DRC: $path does not exist" }
+    set t [so::text $path]
+    if {[string trim $t] eq ""} { error "Magic DRC: $path is empty" }
+    set cnt {}
+    foreach l [split $t \n] {
+        set w [regexp -all -inline {\S+} $l]
+        set c [lindex $w 0]
+        if {$c ni $cells} continue
+        if {[dict exists $cnt $c]} { error "Magic DRC: $path has two lines for $c" }
+        if {[llength $w] != 2 || ![string is integer -strict [lindex $w 1]] || [lindex $w 1] < 0} {
+            error "Magic DRC: $path: count of $c is not an integer: '[string trim $l]'"
+        }
+        dict set cnt $c [lindex $w 1]
+    }
+    foreach c $cells {
+        if {![dict exists $cnt $c]} { error "Magic DRC: $path has no line for $c" }
+    }
+    return $cnt
+}
+
+# One netgen LVS run (netgen's report file and its screen output, log): {1 why}
+# when netgen finished ("LVS Done." in the log), its final result line says
+# "Circuits match uniquely." in the report and in the log, the last cell it
+# compared is top, whose pin lists are equivalent, and nothing mentions property
+# errors, port errors, failed pin matching or netlists that do not match.
+# Otherwise {0 why}; why starts with "property errors" when there are any.
+proc so::netgen_verdict {report log top} {
+    if {![file exists $report]} { return [list 0 "netgen wrote no report ($report)"] }
+    set t [so::text $report]
+    if {[string trim $t] eq ""} { return [list 0 "netgen report $report is empty"] }
+    set lg [expr {[file exists $log] ? [so::text $log] : ""}]
+    set why {}
+    if {[regexp -nocase {property errors} $t$lg]} {
+        set cells {}
+        if {[regexp {had property errors:\n((?: \S+\n?)+)} $t -> cl]} { set cells [string trim $cl] }
+        lappend why "property errors[expr {$cells ne "" ? " (cells: [join $cells {, }])" : ""}]"
+    }
+    set fin [lindex [regexp -all -inline {Final result:[^\n]*} $t] end]
+    if {$fin eq ""} {
+        lappend why "netgen report $report is incomplete: no final result line"
+    } elseif {[string trim [string range $fin 13 end]] ne "Circuits match uniquely."} {
+        lappend why "circuits do not match uniquely ($fin)"
+    }
+    if {[string trim $lg] eq ""} {
+        lappend why "netgen log $log is missing or empty"
+    } elseif {![regexp -line {^LVS Done\.$} $lg]} {
+        lappend why "netgen log $log is incomplete: no 'LVS Done.'"
+    } elseif {![regexp {^Final result:\s*Circuits match uniquely\.} [lindex [regexp -all -inline {Final result:\s*[^\n]*} $lg] end]]} {
+        if {$fin ne "" && ![string match "*do not match uniquely*" $why]} {
+            lappend why "circuits do not match uniquely (netgen log $log)"
+        }
+    }
+    # the last comparison is the top cell's: its summary and its pin lists
+    set i [string last "Subcircuit summary:\n" $t]
+    set hdr [lindex [split [string range $t $i end] \n] 1]
+    if {$i < 0 || ![regexp "^Circuit 1: $top *\\|Circuit 2: $top *\$" $hdr]} {
+        lappend why "the last cell compared in $report is not $top ([expr {$i < 0 ? "no subcircuit summary" : [regsub -all { +} [string trim $hdr] { }]}])"
+    }
+    set i [string last "Subcircuit pins:\n" $t]
+    set pins [lrange [split [string range $t $i end] \n] 1 end]
+    set j [lsearch -glob $pins "Cell pin lists *"]
+    if {$i < 0 || $j < 0 || ![regexp "^Circuit 1: $top *\\|Circuit 2: $top *\$" [lindex $pins 0]]} {
+        lappend why "pins not matched (no pin comparison of $top at the end of $report)"
+    } elseif {[string match "*Mismatch*" [lrange $pins 0 $j]] || [lindex $pins $j] ne "Cell pin lists are equivalent."} {
+        lappend why "pins not matched ([lindex $pins $j])"
+    }
+    if {[regexp {failed pin matching} $t$lg]} { lappend why "top level cell failed pin matching" }
+    if {[regexp -nocase {port errors} $t$lg]} { lappend why "port errors" }
+    if {[regexp {Netlists do not match} $t]} { lappend why "a (sub)circuit does not match" }
+    if {[llength $why]} { return [list 0 [join $why {; }]] }
+    return [list 1 "circuits match uniquely, no property errors, pins matched"]
+}
