@@ -2,7 +2,8 @@
 namespace eval magutil {}
 
 # Magic DRC error count of a cell, full rule style (`drc count total` gives
-# nothing in batch mode; `drc list count total` does)
+# nothing in batch mode; `drc list count total` does: 0 for a clean cell, as
+# Magic 8.3.629 returns it, so anything but an integer means DRC did not run)
 proc magutil::drc_count {name} {
     load $name
     select top cell
@@ -10,6 +11,6 @@ proc magutil::drc_count {name} {
     drc check
     drc catchup
     set n [drc list count total]
-    if {$n eq ""} { set n 0 }
+    if {![string is integer -strict $n]} { error "Magic DRC of $name gave '$n', not a count" }
     return $n
 }
