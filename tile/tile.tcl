@@ -27,6 +27,7 @@
 source [file join [file dirname [file normalize [info script]]] .. cells rf params.tcl]
 source [file join [file dirname [file normalize [info script]]] .. cells rf netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] .. cells rf lef_flow.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tools signoff.tcl]
 
 namespace eval tile {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
@@ -321,20 +322,14 @@ proc tile::check {info t0} {
         dict set F lvs [lindex $lvs 0]
         if {[lindex $lvs 0] ne "match"} { lappend fails "LVS: [lindex $lvs 1]" }
         set rcd [tile::wait $drc_rc]
-        set db [glob -nocomplain -directory $drcdir *_full.lyrdb]
-        if {[llength $db] != 1} {
-            lappend fails "kit DRC deck wrote no report (see [file join $d drc.log])"
+        if {[catch {so::klayout_count $drcdir $rcd} cats]} {
+            lappend fails "kit DRC deck: $cats (see [file join $d drc.log])"
             dict set F drc_violations ?
         } else {
-            set nd [regexp -all {<item>} [tile::readfile [lindex $db 0]]]
+            set nd 0
+            dict for {c v} $cats { incr nd $v }
             dict set F drc_violations $nd
-            if {$nd} {
-                set cats {}
-                foreach it [regexp -all -inline {<item>.*?</item>} [tile::readfile [lindex $db 0]]] {
-                    regexp {<category>'?([^<']*)'?</category>} $it -> c; dict incr cats $c
-                }
-                lappend fails "kit DRC deck: $nd violations ($cats)"
-            }
+            if {$nd} { lappend fails "kit DRC deck: $nd violations ($cats)" }
         }
     }
     dict set F run_time_s [expr {[clock seconds] - $t0}]
@@ -420,19 +415,14 @@ proc tile::lvs {info gds ld} {
     puts $f "lvs \"\$lay taf_rf_tile\" \"\$sch taf_rf_tile\" [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl] [file join $ld lvs.txt] -json"
     close $f
     set here [pwd]; cd $ld
+    file delete -force [file join $ld lvs.txt] [file join $ld netgen.log]
     catch {exec netgen -batch source $sc >& [file join $ld netgen.log]}
     cd $here
-    if {![file exists [file join $ld lvs.txt]]} { return [list mismatch "netgen wrote no report (see $ld/netgen.log)"] }
-    set t [tile::readfile [file join $ld lvs.txt]]
-    set why {}
-    if {![regexp {Final result: Circuits match uniquely} $t]} { lappend why "circuits do not match uniquely" }
-    # netgen 1.5.321 prints "... property errors." / "The following cells had property
-    # errors:", never "Property errors were found": any mention fails
-    if {[regexp -nocase {property errors} $t]} { lappend why "property errors" }
-    if {[regexp {port errors} $t]} { lappend why "port errors" }
-    if {[regexp {Netlists do not match} $t]} { lappend why "a subcircuit does not match" }
-    set nc [regexp -all {Netlists match uniquely} $t]
-    if {[llength $why]} { return [list mismatch "[join $why {; }] (see $ld/lvs.txt)"] }
+    # netgen 1.5.321 prints "... property errors." / "Property errors were found.":
+    # any mention fails (tools/signoff.tcl)
+    lassign [so::netgen_verdict [file join $ld lvs.txt] [file join $ld netgen.log] taf_rf_tile] ok why
+    if {!$ok} { return [list mismatch "$why (see $ld/lvs.txt)"] }
+    set nc [regexp -all {Netlists match uniquely} [tile::readfile [file join $ld lvs.txt]]]
     return [list match "$nc circuits match uniquely, no property or port errors"]
 }
 

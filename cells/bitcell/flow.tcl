@@ -16,6 +16,7 @@
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 source [file join [file dirname [file normalize [info script]]] wwl.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools signoff.tcl]
 namespace eval flow {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -68,22 +69,15 @@ proc flow::layout {o} {
     puts "layout: [bitcell::pitch {*}[dict get $o -params]] um pitch, written to $dir"
 }
 
-# Kit DRC deck: returns the list of {rule count}; empty when clean.
+# Kit DRC deck: dict rule -> count, empty when clean; an error when the deck
+# could not run or left no complete report (tools/signoff.tcl)
 proc flow::klayout_drc {gds top rundir} {
     variable kit; variable py
     file delete -force $rundir
     set deck [file join $kit libs.tech klayout tech drc run_drc.py]
-    catch {exec $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density \
-        >& $rundir.log}
-    set db [glob -nocomplain -directory $rundir *_full.lyrdb]
-    if {[llength $db] != 1} { error "DRC: no report from the kit deck for $top (see $rundir.log)" }
-    set f [open $db]; set txt [read $f]; close $f
-    set items [regexp -all -inline {<item>.*?</item>} $txt]
-    set cnt {}
-    foreach it $items {
-        regexp {<category>'?([^<']*)'?</category>} $it -> cat
-        dict incr cnt $cat
-    }
+    set rc [so::status $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density \
+        >& $rundir.log]
+    if {[catch {so::klayout_count $rundir $rc} cnt]} { error "$cnt (see $rundir.log)" }
     return $cnt
 }
 
@@ -91,14 +85,14 @@ proc flow::drc {o} {
     set dir [dict get $o -dir]
     set bad 0
     set sum {}
-    set f [open [file join $dir magic_drc.txt]]; set md [read $f]; close $f
-    foreach l [split [string trim $md] \n] {
-        lassign $l cell n
+    set cells [concat rf_bitcell [flow::tile $o] [flow::banks $o]]
+    set md [so::magic_count [file join $dir magic_drc.txt] $cells]
+    dict for {cell n} $md {
         puts "drc: Magic drc(full) $cell: $n"
         lappend sum [list magic $cell $n]
         if {$n != 0} { incr bad }
     }
-    foreach top [concat rf_bitcell [flow::tile $o] [flow::banks $o]] {
+    foreach top $cells {
         set cnt [flow::klayout_drc [file join $dir $top.gds] $top [file join $dir drc_$top]]
         set n 0; dict for {k v} $cnt { incr n $v }
         puts "drc: kit KLayout deck (--antenna --no_density) $top: $n error(s) $cnt"
@@ -109,23 +103,13 @@ proc flow::drc {o} {
     if {$bad} { error "DRC failed" }
 }
 
-# netgen LVS of one cell: {ok message}
+# netgen LVS of one cell: {ok message} (tools/signoff.tcl)
 proc flow::netgen {lay sch top out} {
     variable kit
     set setup [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl]
+    file delete -force $out $out.log
     catch {exec netgen -batch lvs "$lay $top" "$sch $top" $setup $out -json >& $out.log}
-    if {![file exists $out]} { return [list 0 "netgen wrote no report (see $out.log)"] }
-    set f [open $out]; set txt [read $f]; close $f
-    set f [open $out.log]; set lg [read $f]; close $f
-    set msgs {}
-    if {![regexp {Circuits match uniquely} $lg]} { lappend msgs "circuits do not match uniquely" }
-    if {[regexp -nocase {property errors} "$txt$lg"]} { lappend msgs "property errors" }
-    # the last pin comparison is the top cell's
-    set pin [lindex [regexp -all -inline {Cell pin lists are equivalent|Cell pin lists for [^\n]* altered to match|[^\n]*pin[^\n]*mismatch[^\n]*} $txt] end]
-    if {![string match "Cell pin lists are equivalent*" $pin]} { lappend msgs "pins not matched ($pin)" }
-    if {[regexp {Netlists do not match} $txt]} { lappend msgs "netlists do not match" }
-    if {[llength $msgs]} { return [list 0 [join $msgs {; }]] }
-    return [list 1 "match uniquely, no property errors, pins matched"]
+    return [so::netgen_verdict $out $out.log $top]
 }
 
 proc flow::lvs {o {quiet 0}} {

@@ -15,6 +15,7 @@
 # drawn with those sizes in <dir>/bitcell. Every step exits 1 and says why on failure.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools signoff.tcl]
 namespace eval flow {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -90,28 +91,21 @@ proc flow::layout {o} {
     puts "layout: $n written to $dir ([expr {[clock seconds] - $t0}] s)"
 }
 
-# kit DRC deck: dict rule -> count (empty when clean)
+# kit DRC deck: dict rule -> count (empty when clean); an error when the deck
+# could not run or left no complete report (tools/signoff.tcl)
 proc flow::klayout_drc {gds top rundir} {
     variable kit; variable py
     file delete -force $rundir
     set deck [file join $kit libs.tech klayout tech drc run_drc.py]
-    catch {exec $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density >& $rundir.log}
-    set db [glob -nocomplain -directory $rundir *_full.lyrdb]
-    if {[llength $db] != 1} { error "DRC: no report from the kit deck for $top (see $rundir.log)" }
-    set f [open $db]; set txt [read $f]; close $f
-    set cnt {}
-    foreach it [regexp -all -inline {<item>.*?</item>} $txt] {
-        regexp {<category>'?([^<']*)'?</category>} $it -> cat
-        dict incr cnt $cat
-    }
+    set rc [so::status $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density >& $rundir.log]
+    if {[catch {so::klayout_count $rundir $rc} cnt]} { error "$cnt (see $rundir.log)" }
     return $cnt
 }
 
 proc flow::drc {o} {
     set dir [dict get $o -dir]
     set n [flow::name $o]
-    set f [open [file join $dir magic_drc.txt]]; set md [string trim [read $f]]; close $f
-    lassign $md - mcount
+    set mcount [dict get [so::magic_count [file join $dir magic_drc.txt] $n] $n]
     puts "drc: Magic drc(full) $n: $mcount"
     set t0 [clock seconds]
     # the deck has been seen to crash KLayout now and then (segfault, no
@@ -137,23 +131,15 @@ proc flow::lvs {o} {
     set n [flow::name $o]
     set setup [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl]
     set out [file join $dir lvs.txt]
-    file delete -force $out
+    file delete -force $out [file join $dir lvs.log]
     set here [pwd]
     cd $dir
     catch {exec netgen -batch lvs "$n.lvs.spice $n" "sch.spice $n" $setup $out -json >& lvs.log}
     cd $here
-    if {![file exists $out]} { error "LVS: netgen wrote no report (see [file join $dir lvs.log])" }
-    set f [open $out]; set txt [read $f]; close $f
-    set f [open [file join $dir lvs.log]]; set lg [read $f]; close $f
-    set ok 1; set why {}
-    if {![regexp {Circuits match uniquely} $lg]} { set ok 0; lappend why "circuits do not match uniquely" }
     # netgen 1.5.321 reports a size mismatch as "Netlists match uniquely with
-    # property errors." / "The following cells had property errors:" (never
-    # "Property errors were found"): any mention fails
-    if {[regexp -nocase {property errors} $txt$lg]} { set ok 0; lappend why "property errors (device sizes differ)" }
-    if {[regexp {(?i)pin lists? (are|is) (not|un)|Mismatch in pin|pins? .*(do not|does not) match} $txt$lg m]} {
-        set ok 0; lappend why "pins: $m"
-    }
+    # property errors." / "Property errors were found.": any mention fails
+    lassign [so::netgen_verdict $out [file join $dir lvs.log] $n] ok msg
+    set why [expr {$ok ? {} : [list [string map {"property errors" "property errors (device sizes differ)"} $msg]]}]
     # every top-level pin must appear in the layout netlist's subcircuit line
     set f [open [file join $dir $n.lvs.spice]]; set lay [string map {"\n+" " "} [read $f]]; close $f
     regexp -line "^\\.subckt $n (.*)\$" $lay -> lpins
@@ -165,6 +151,7 @@ proc flow::lvs {o} {
     puts $f "$n\t[expr {$ok ? "match" : [join $why {; }]}]"
     close $f
     if {!$ok} { error "LVS $n: [join $why {; }] (see $out)" }
+    set f [open [file join $dir lvs.log]]; set lg [read $f]; close $f
     set nd [lindex [regexp -all -inline {Circuit 1 contains (\d+) devices} $lg] end]
     puts "lvs: $n: circuits match uniquely, no property errors, [llength [rf::pins [dict get $o p]]] pins matched ($nd devices after merging)"
 }

@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here devices.tcl]
 source [file join $here .. .. tools spec_report.tcl]
+source [file join $here .. .. tools signoff.tcl]
 
 namespace eval ds {}
 
@@ -87,14 +88,37 @@ proc ds::main {argv} {
         set w [dict get $info xend]; set h [dict get $info ytop]
         lappend L [format "Top cell \`slice\` in \`build/gds/slice.gds\`: %.1f um x %.1f um (%.0f um2). One row of single-finger devices with a routing channel below (source/drain nets) and above (gate nets): on the left the pair (current sources, cascodes, cascode-bias diode, dummies at both ends of every row) inside a ptap guard ring; on the right the latch block: latch H, the shared LO buffer, latch L, the mirror image of latch H, each latch's switch pair between its pmos and nmos drivers. The cascode drains c_H / c_L run from the pair to the switches on the two lowest tracks, each under a GND shield track, away from the latch nets. GND pin between the pair and the latch block, VDD pin in the middle of the latch block." $w $h [expr {$w*$h}]]
     }
-    set drc [ds::read [lindex [glob -nocomplain [file join $main drc *_full.lyrdb]] 0]]
-    set mdrc [ds::read [file join $main magic_drc.txt]]
-    set lvs [ds::read [file join $main lvs.out]]
+    # the sign-off reports, judged by tools/signoff.tcl (a report that is not
+    # complete is FAIL, no report "not run")
+    set db [glob -nocomplain [file join $main drc *_full.lyrdb]]
+    if {![llength $db]} {
+        set drc "not run"
+    } elseif {[catch {so::lyrdb_count [lindex $db 0]} cnt]} {
+        set drc "FAIL: $cnt"
+    } else {
+        set n 0; dict for {k v} $cnt { incr n $v }
+        set drc "$n violations"
+    }
+    set mdrc "not run"
+    if {[file exists [file join $main magic_drc.txt]]} {
+        if {[catch {dict get [so::magic_count [file join $main magic_drc.txt] slice] slice} n]} {
+            set mdrc "FAIL: $n"
+        } else {
+            set mdrc "$n errors"
+        }
+    }
+    set lvs "not run"
+    if {[file exists [file join $main lvs.out]]} {
+        lassign [so::netgen_verdict [file join $main lvs.out] [file join $main lvs.log] slice] ok why
+        set lvs [expr {$ok ? "match uniquely, pins matched, no property errors" : "FAIL: $why"}]
+    }
+    # paths relative to the repository in the datasheet
+    foreach v {drc mdrc lvs} { set $v [string map [list $::cetaf_root/ ""] [set $v]] }
     set rck [string trim [ds::read [file join $main rulecheck.txt]]]
     lappend L "" "| check | result |" "|---|---|"
-    lappend L "| KLayout full deck (--antenna --no_density) | [expr {$drc eq "" ? "not run" : "[regexp -all {<item>} $drc] violations"}] |"
-    lappend L "| Magic DRC (drc(full)) | [expr {$mdrc eq "" ? "not run" : "[lindex [split $mdrc \n] 0 1] errors"}] |"
-    lappend L "| netgen LVS | [expr {$lvs eq "" ? "not run" : ([regexp {Circuits match uniquely} $lvs] && ![regexp -nocase {property errors} $lvs] ? "match uniquely, pins matched, no property errors" : "FAIL")}] |"
+    lappend L "| KLayout full deck (--antenna --no_density) | $drc |"
+    lappend L "| Magic DRC (drc(full)) | $mdrc |"
+    lappend L "| netgen LVS | $lvs |"
     lappend L "| own rule check (guard ring, dummies) | [expr {$rck eq "" ? "not run" : $rck}] |" ""
     lappend L "!\[slice layout\](slice.png)" "" "The latch block (latch H, LO buffer, latch L):" "" "!\[slice latch block\](slice_latch.png)" ""
     # figures

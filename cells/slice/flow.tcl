@@ -14,6 +14,7 @@
 # Each step prints "<STEP> PASS ..." or "<STEP> FAIL ..." and exits 1 on FAIL.
 set here [file dirname [file normalize [info script]]]
 source [file join $here netlist.tcl]
+source [file join $here .. .. tools signoff.tcl]
 namespace eval flow {
     variable kit [file join $::env(PDK_ROOT) ihp-sg13g2]
     variable magicrc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
@@ -47,8 +48,11 @@ proc flow::layout {o} {
         flow::fail layout "Magic layout generator: [expr {[info exists m] ? $m : {no result, see layout.log}}]"
     }
     set txt [flow::magic $o signoff.tcl [file join $dir signoff.log]]
-    if {![regexp {EXTRACT-OK} $txt] || ![regexp -line {^MAGIC-DRC (\d+)} $txt -> n]} {
+    if {![regexp {EXTRACT-OK} $txt]} {
         flow::fail layout "Magic DRC/extraction did not finish (see [file join $dir signoff.log])"
+    }
+    if {[catch {dict get [so::magic_count [file join $dir magic_drc.txt] slice] slice} n]} {
+        flow::fail layout "$n (see [file join $dir signoff.log])"
     }
     # the R+C extraction (extresist) is needed by the benches; a planted-fault
     # copy (-strict 0) may lack it (extresist gives up on shorted ports)
@@ -69,14 +73,12 @@ proc flow::drc {o} {
     file delete -force $rd
     file mkdir $rd
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
-    catch {exec $py [file join $kit libs.tech klayout tech drc run_drc.py] --path=[file join $dir slice.gds] \
-        --topcell=slice --run_dir=$rd --antenna --no_density >& [file join $rd run.log]}
-    set db [glob -nocomplain -directory $rd *_full.lyrdb]
-    if {[llength $db] != 1} { flow::fail drc "KLayout deck wrote no *_full.lyrdb (see $rd/run.log)" }
-    set f [open [lindex $db 0]]; set t [read $f]; close $f
-    set n [regexp -all {<item>} $t]
-    set rules [lsort -unique [regexp -all -inline {<category>[^<]*</category>} [join [regexp -all -inline {<item>.*?</item>} $t]]]]
-    if {$n} { flow::fail drc "KLayout full deck (--antenna --no_density): $n violations: [string map {<category> {} </category> {} ' {}} [join $rules {, }]]" }
+    set rc [so::status $py [file join $kit libs.tech klayout tech drc run_drc.py] --path=[file join $dir slice.gds] \
+        --topcell=slice --run_dir=$rd --antenna --no_density >& [file join $rd run.log]]
+    if {[catch {so::klayout_count $rd $rc} cnt]} { flow::fail drc "KLayout deck: $cnt (see $rd/run.log)" }
+    set n 0
+    dict for {k v} $cnt { incr n $v }
+    if {$n} { flow::fail drc "KLayout full deck (--antenna --no_density): $n violations: [join [lsort [dict keys $cnt]] {, }]" }
     puts "drc PASS KLayout full deck (--antenna --no_density): 0 violations"
 }
 
@@ -84,19 +86,11 @@ proc flow::lvs {o} {
     variable kit
     set dir [dict get $o -dir]
     set out [file join $dir lvs.out]
+    file delete -force $out [file join $dir lvs.log]
     catch {exec netgen -batch lvs "[file join $dir slice_lvs.spice] slice" "[file join $dir slice.spice] slice" \
         [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl] $out -json >& [file join $dir lvs.log]}
-    set f [open $out]; set t [read $f]; close $f
-    set ok [regexp {Circuits match uniquely} $t]
-    set prop [regexp -nocase {property errors} $t]
-    set pins [expr {![regexp {failed pin matching|\*\*Mismatch\*\*} $t]}]
-    if {!$ok || $prop || !$pins} {
-        set why {}
-        if {!$ok} { lappend why "circuits do not match uniquely" }
-        if {$prop} { lappend why "property errors ([join [regexp -all -inline -line -nocase {^.*property errors.*$} $t] {; }])" }
-        if {!$pins} { lappend why "pins not matched" }
-        flow::fail lvs "netgen: [join $why {; }] (see $out)"
-    }
+    lassign [so::netgen_verdict $out [file join $dir lvs.log] slice] ok why
+    if {!$ok} { flow::fail lvs "netgen: $why (see $out)" }
     puts "lvs PASS netgen: circuits match uniquely, pins matched, no property errors"
 }
 

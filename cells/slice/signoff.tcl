@@ -7,22 +7,23 @@
 # netlists have the kit devices directly and the top cell's pins.
 # Also dir/slice_ext_rc.spice: R and C.
 source [file join [file dirname [file normalize [info script]]] .. .. tools magic_util.tcl]
-namespace eval so {}
-proc so::rename_subckt {path from to} {
+namespace eval sliceso {}
+proc sliceso::rename_subckt {path from to} {
     set f [open $path]; set t [read $f]; close $f
     regsub -all -line "^(\\.subckt\\s+)${from}(\\s)" $t "\\1$to\\2" t
     regsub -all -line "^(\\.ends\\s+)${from}\\s*$" $t "\\1$to" t
     set f [open $path.tmp w]; puts -nonewline $f $t; close $f
     file rename -force $path.tmp $path
 }
-proc so::main {} {
+proc sliceso::main {} {
     set dir [file normalize $::env(SLICE_DIR)]
     cd $dir
     foreach f [glob -nocomplain *.ext slice_flat.mag] { file delete $f }
     set n [magutil::drc_count slice]
     set why [drc listall why]
     set f [open magic_drc.txt w]
-    puts $f "count [lindex [lindex $n 0] end]"
+    # "slice <count>", read by tools/signoff.tcl so::magic_count, then the rules
+    puts $f "slice\t$n"
     foreach {rule boxes} $why { puts $f "$rule : [llength $boxes]" }
     close $f
     puts "MAGIC-DRC $n"
@@ -33,7 +34,7 @@ proc so::main {} {
     extract all
     ext2spice lvs
     ext2spice -o slice_lvs.spice
-    so::rename_subckt slice_lvs.spice slice_flat slice
+    sliceso::rename_subckt slice_lvs.spice slice_flat slice
     # parasitics for the benches: every coupling/ground C (slice_ext.spice), and
     # with it the wire and via R of every net (slice_ext_rc.spice). The p-substrate
     # (Magic's pwell, 3 kohm/sq in the kit's extract style) is left out of the
@@ -42,7 +43,7 @@ proc so::main {} {
     # junction leakage only; the body terminals are then the tap net (GND).
     ext2spice cthresh 0
     ext2spice -o slice_ext.spice
-    so::rename_subckt slice_ext.spice slice_flat slice
+    sliceso::rename_subckt slice_ext.spice slice_flat slice
     puts "EXTRACT-OK"; flush stdout
     # again with the lumped resistances extresist starts from
     extract do resistance
@@ -52,8 +53,8 @@ proc so::main {} {
     extresist all
     ext2spice extresist on
     ext2spice -o slice_ext_rc.spice
-    so::rename_subckt slice_ext_rc.spice slice_flat slice
+    sliceso::rename_subckt slice_ext_rc.spice slice_flat slice
     puts "EXTRACT-RC-OK"
 }
-if {[catch {so::main} err]} { puts "SIGNOFF-ERROR: $err\n$::errorInfo" }
+if {[catch {sliceso::main} err]} { puts "SIGNOFF-ERROR: $err\n$::errorInfo" }
 quit -noprompt

@@ -50,4 +50,11 @@ Every bench also records the `supply` row: the VDD it ran at, per corner and vie
   --run_dir=D --antenna --no_density`; zero `<item>` in `D/*_full.lyrdb`. Magic DRC too.
 - LVS: netgen with the kit setup; require "Circuits match uniquely" AND no
   "Property errors were found", pins matched.
+- Every flow judges these reports with `tools/signoff.tcl` (never its own parser), and a
+  check that cannot run fails: `so::klayout_count D rc` (run_drc.py's exit code from
+  `so::status`; the lyrdb must be complete, a non-zero exit needs violations in it),
+  `so::magic_count magic_drc.txt cells` (a line with an integer per cell),
+  `so::netgen_verdict report log top` (netgen's final result line, "LVS Done.", the top
+  cell's pins, no property or port errors). Delete old reports before a run.
+  Tests: `tests/cases/signoff/judges.tcl` on `tests/fixtures/signoff/`.
 - Extraction regenerated from the layout in the run (never committed).
