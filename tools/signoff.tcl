@@ -18,6 +18,8 @@ proc so::text {path} {
 proc so::status {args} {
     if {![catch {exec {*}$args} out opt]} { return 0 }
     set ec [dict get $opt -errorcode]
+    # exit 0 with output on stderr (not redirected)
+    if {[lindex $ec 0] eq "NONE"} { return 0 }
     if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
     if {[lindex $ec 0] eq "CHILDKILLED"} { return "killed by [lindex $ec 2]" }
     return "did not run ($out)"

@@ -91,6 +91,7 @@ expect_error "klayout drc_clean exit 2" {exited 2} [list so::klayout_count [file
 # so::status gives the exit code the judge needs
 expect_value "status exit 0" 0 {so::status sh -c "exit 0"}
 expect_value "status exit 1" 1 {so::status sh -c "exit 1"}
+expect_value "status exit 0, text on stderr" 0 {so::status sh -c "echo text >&2"}
 expect_value "status killed" "killed by SIGSEGV" {so::status sh -c {kill -SEGV $$}}
 expect_error "status not found -> klayout_count" {did not exit normally} \
     [list so::klayout_count [file join $fx drc_clean] [so::status [file join $tmp no_such_program]]]
