@@ -102,16 +102,27 @@ proc checks::load {lists} {
 }
 
 # one run folder per worker (issue 18, item 4): no two checks may declare the
-# same output (out=), nor one inside the other's folder
+# same output (out=), nor one inside the other's folder. An entry is a folder or
+# file (it covers itself and everything below it), or a name ending in '*' (it
+# covers every path that starts with the rest, e.g. build/spec/meas/bitcell.*).
+proc checks::covers {a b} {
+    if {[string index $a end] eq "*"} { return [expr {[string first [string range $a 0 end-1] $b] == 0}] }
+    return [expr {$b eq $a || [string first $a/ $b] == 0}]
+}
 proc checks::outs {C} {
     set all {}
     foreach c $C {
         if {[dict get $c out] eq "-"} continue
         foreach p [dict get $c out] {
-            set p [string trimright [file join $p] /]
+            set p [string trimright $p /]
+            if {$p eq "" || [string index $p 0] eq "/" || [string match *..* $p]} {
+                error "check '[dict get $c name]': out entry '$p' is not a path inside the tree"
+            }
+            set ps [string trimright $p *]
             foreach {q m} $all {
                 if {$m eq [dict get $c name]} continue
-                if {$p eq $q || [string match $q/* $p] || [string match $p/* $q]} {
+                set qs [string trimright $q *]
+                if {[checks::covers $q $ps] || [checks::covers $p $qs]} {
                     error "checks '$m' and '[dict get $c name]' both write $q[expr {$p ne $q ? " ($p)" : ""}] (out=): give each check a folder of its own"
                 }
             }

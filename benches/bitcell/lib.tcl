@@ -75,10 +75,13 @@ proc bc::builddir {args} {
 
 # The schematic view is generated here from params.tcl; the extracted view is
 # written by the layout flow (cells/bitcell/extract.tcl via make bitcell-ext).
-proc bc::cellnet {view} {
+# dir: where the schematic netlist is written (default build/bitcell/sch; a check
+# that runs beside the bitcell benches gives a folder of its own)
+proc bc::cellnet {view {dir ""}} {
     switch -- $view {
         schematic {
-            return [bitcell::netlist [file join [bc::builddir sch] rf_bitcell.spice]]
+            if {$dir eq ""} { set dir [bc::builddir sch] }
+            return [bitcell::netlist [file join $dir rf_bitcell.spice]]
         }
         extracted {
             set p [file join $::cetaf_root build bitcell ext rf_bitcell.spice]

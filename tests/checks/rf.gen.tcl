@@ -16,12 +16,14 @@ foreach v [variants::all] {
     # Release 1 is the 16x16; the rest of the family is Release 2
     set r [expr {$n eq "rf16x16" ? 1 : 2}]
     set mk "make -s RF_NAME=$n"
-    puts "$n-layout\test=[dict get $est layout] release=$r\t$mk rf-signoff rf-publish"
+    # out: what each check writes (one run folder per worker, tools/run_checks.tcl)
+    set b build/rf/$n
+    puts "$n-layout\tout=build/gds/$n.gds,$b/layout,$b/ext,$b/datasheet/$n.png*,build/spec/meas/$n.area.extracted.tsv* est=[dict get $est layout] release=$r\t$mk rf-signoff rf-publish"
     foreach c [dict get $v schematic] {
-        puts "$n-sch-$c\test=[dict get $est sch-$c] release=$r\t$mk rf-bench VIEW=schematic CORNER=$c"
+        puts "$n-sch-$c\tout=$b/readwrite_schematic/$c,build/spec/meas/$n.readwrite.schematic.$c.tsv* est=[dict get $est sch-$c] release=$r\t$mk rf-bench VIEW=schematic CORNER=$c"
     }
     foreach c {tt ss ff} {
-        puts "$n-ext-$c\tafter=$n-layout est=[dict get $est ext-$c] release=$r\t$mk rf-bench VIEW=extracted CORNER=$c"
+        puts "$n-ext-$c\tout=$b/readwrite_extracted/$c,build/spec/meas/$n.readwrite.extracted.$c.tsv* after=$n-layout est=[dict get $est ext-$c] release=$r\t$mk rf-bench VIEW=extracted CORNER=$c"
     }
-    puts "$n\tafter=$n-* release=$r\t$mk rf-datasheet rf-spec"
+    puts "$n\tout=$b/datasheet/$n.md*,$b/datasheet/${n}_views.png,build/spec/report-$n.tsv*,build/taf/plot/${n}_views.* after=$n-* release=$r\t$mk rf-datasheet rf-spec"
 }

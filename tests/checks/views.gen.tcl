@@ -25,18 +25,18 @@ foreach v [variants::all] {
     foreach c {tt ss ff} { if {![file exists [file join $::cetaf_root views $n [lv::file_name $n $c]]]} { set have 0 } }
     if {![file exists [file join $::cetaf_root views $n $n.v]]} { set have 0 }
     if {!$have} {
-        puts "views-$n-pending\test=1\ttclsh tests/cases/views/pending.tcl -name $n"
+        puts "views-$n-pending\tout=- est=1\ttclsh tests/cases/views/pending.tcl -name $n"
         continue
     }
     if {$first eq ""} { set first $n }
-    puts "views-$n-sta\test=5\ttclsh tests/cases/views/sta_check.tcl -params \"$prm\""
-    puts "views-$n-specify\test=2\ttclsh tests/cases/views/spec_consistency.tcl -params \"$prm\""
-    puts "views-$n-model\tafter=$n-ext-tt,$n-ext-ss,$n-ext-ff est=60\ttclsh benches/rf/model_check.tcl -params \"$prm\""
+    puts "views-$n-sta\tout=build/views/$n/sta est=5\ttclsh tests/cases/views/sta_check.tcl -params \"$prm\""
+    puts "views-$n-specify\tout=- est=2\ttclsh tests/cases/views/spec_consistency.tcl -params \"$prm\""
+    puts "views-$n-model\tout=build/rf/$n/model_check after=$n-ext-tt,$n-ext-ss,$n-ext-ff est=60\ttclsh benches/rf/model_check.tcl -params \"$prm\""
     foreach c {tt ss ff} {
-        puts "views-$n-lib-$c\tafter=$n-ext-$c est=2\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner $c -cq readwrite -test none"
+        puts "views-$n-lib-$c\tout=build/rf/$n/lib_check/$c.readwrite.none.tsv* after=$n-ext-$c est=2\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner $c -cq readwrite -test none"
     }
     set t [lindex $tests [expr {$i % [llength $tests]}]]
-    puts "views-$n-cons\tafter=$n-ext-ff est=120\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test $t"
+    puts "views-$n-cons\tout=build/rf/$n/lib_check/ff,build/rf/$n/lib_check/ff.readwrite.$t.tsv* after=$n-ext-ff est=120\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test $t"
     incr i
 }
 if {$first ne ""} {
@@ -44,12 +44,12 @@ if {$first ne ""} {
     set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
     # planted: a CLK->DOUT table loses a row; one specparam 50 ps off; a model that writes bit 0
     # inverted; the compared cell_rise entry x 1.1; the re-measured constraint moved by 4 tol
-    puts "fault-views-sta-rows\test=5\ttests/foundation/expect_fail.sh 'rows but axis has' tclsh tests/cases/views/sta_check.tcl -params \"$prm\" -fault rows"
-    puts "fault-views-specify\test=2\ttests/foundation/expect_fail.sh 'disagrees with its Liberty' tclsh tests/cases/views/spec_consistency.tcl -params \"$prm\" -fault specparam"
-    puts "fault-views-model-wbit0\tafter=views-$n-model est=40\ttclsh cells/rf/verilog.tcl -params \"$prm\" -fault wbit0 -out build/views/$n/fault_wbit0.v && tests/foundation/expect_fail.sh 'differs from the transistor-level run' tclsh benches/rf/model_check.tcl -params \"$prm\" -model build/views/$n/fault_wbit0.v -records build/rf/$n/readwrite_extracted/tt/dout_rw_tt.txt -tag model_check_fault"
-    puts "fault-views-lib-scaled\tafter=views-$n-lib-tt est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner tt -cq readwrite -test none -reuse 1 -fault scale_cell_rise"
-    puts "fault-views-cons-shift\tafter=views-$n-cons est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test [lindex $tests 0] -reuse 1 -fault shift_constraint"
+    puts "fault-views-sta-rows\tout=build/views/$n/sta_fault_rows est=5\ttests/foundation/expect_fail.sh 'rows but axis has' tclsh tests/cases/views/sta_check.tcl -params \"$prm\" -fault rows"
+    puts "fault-views-specify\tout=build/views/$n/fault_specparam.v est=2\ttests/foundation/expect_fail.sh 'disagrees with its Liberty' tclsh tests/cases/views/spec_consistency.tcl -params \"$prm\" -fault specparam"
+    puts "fault-views-model-wbit0\tout=build/views/$n/fault_wbit0.v*,build/rf/$n/model_check_fault after=views-$n-model est=40\ttclsh cells/rf/verilog.tcl -params \"$prm\" -fault wbit0 -out build/views/$n/fault_wbit0.v && tests/foundation/expect_fail.sh 'differs from the transistor-level run' tclsh benches/rf/model_check.tcl -params \"$prm\" -model build/views/$n/fault_wbit0.v -records build/rf/$n/readwrite_extracted/tt/dout_rw_tt.txt -tag model_check_fault"
+    puts "fault-views-lib-scaled\tout=build/rf/$n/lib_check/fault_scale_cell_rise after=views-$n-lib-tt est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner tt -cq readwrite -test none -reuse 1 -fault scale_cell_rise"
+    puts "fault-views-cons-shift\tout=build/rf/$n/lib_check/fault_shift_constraint after=views-$n-cons est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test [lindex $tests 0] -reuse 1 -fault shift_constraint"
 }
 # planted: a variant without views against a list of unmet figures that does not name it
 set n [dict get [lindex [variants::all] 0] name]
-puts "fault-views-pending\test=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -unmet tests/cases/release/empty.tsv"
+puts "fault-views-pending\tout=- est=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -unmet tests/cases/release/empty.tsv"

@@ -91,6 +91,13 @@ expect "two checks declaring one output folder: said" {[string match "*both writ
 lassign [runner nestedout [dict create s.list "a\tout=build/x\ttrue\nb\tout=build/x/y/z.tsv\ttrue\n"] $empty] rc out
 expect "an output inside another check's folder: exit non-zero" {$rc != 0}
 
+lassign [runner globout [dict create s.list "a\tout=build/spec/meas/blk.*\ttrue\nb\tout=build/spec/meas/blk.x.tsv\ttrue\n"] $empty] rc out
+expect "a file under another check's name* entry: exit non-zero" {$rc != 0}
+
+lassign [runner globsep [dict create s.list "a\tout=build/spec/report.tsv*\ttrue\nb\tout=build/spec/report-blk.tsv*,build/x/a.md*\ttrue\nc\tout=build/x/a.png\ttrue\n"] $empty] rc out
+expect "name* entries that do not meet: exit 0" {$rc == 0}
+expect "name* entries that do not meet: '3 passed, 0 failed'" {[last $out] eq "3 passed, 0 failed"}
+
 lassign [runner noout [dict create s.list "a\tout=build/x\ttrue\nb\ttrue\n"] $empty] rc out
 expect "a check that declares no out=: exit non-zero" {$rc != 0}
 expect "a check that declares no out=: said" {[string match "*declares no out=*" $out]}

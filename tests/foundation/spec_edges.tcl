@@ -17,7 +17,11 @@ set nbad 0
 proc expect {what got want} {
     if {$got eq $want} { puts "ok   $what: $got" } else { puts "FAIL $what: got '$got', want '$want'"; incr ::nbad }
 }
-proc V {op limit vals {cv ""}} { return [spec::verdict $op $limit $vals $cv] }
+# an error inside the report code is that case's FAIL, not the end of the test
+proc V {op limit vals {cv ""}} {
+    if {[catch {spec::verdict $op $limit $vals $cv} r]} { return "error: $r" }
+    return $r
+}
 
 # ---- 1. worst of unequal samples, both orders ------------------------------------
 foreach {op limit a b want} {
@@ -32,10 +36,11 @@ foreach {op limit a b want} {
     expect "worst $op $limit of {$a $b}" [V $op $limit [list $a $b]] $want
     expect "worst $op $limit of {$b $a}" [V $op $limit [list $b $a]] $want
 }
-expect "spec::worst == picks the sample farthest from the limit {2 0}" [spec::worst == {2 0} 0] 2
-expect "spec::worst == picks the sample farthest from the limit {0 2}" [spec::worst == {0 2} 0] 2
-expect "spec::worst <= is the greatest {3 1 2}" [spec::worst <= {3 1 2} 0] 3
-expect "spec::worst >= is the least {3 1 2}" [spec::worst >= {3 1 2} 0] 1
+proc W {args} { if {[catch {spec::worst {*}$args} r]} { return "error: $r" }; return $r }
+expect "spec::worst == picks the sample farthest from the limit {2 0}" [W == {2 0} 0] 2
+expect "spec::worst == picks the sample farthest from the limit {0 2}" [W == {0 2} 0] 2
+expect "spec::worst <= is the greatest {3 1 2}" [W <= {3 1 2} 0] 3
+expect "spec::worst >= is the least {3 1 2}" [W >= {3 1 2} 0] 1
 # vdd judges every sample: a wrong supply anywhere fails, in either order
 expect "vdd {1.08 1.20} at ss (1.08 V)" [V vdd 1.08:1.32 {1.08 1.20} 1.08] {1.20 FAIL}
 expect "vdd {1.20 1.08} at ss (1.08 V)" [V vdd 1.08:1.32 {1.20 1.08} 1.08] {1.20 FAIL}

@@ -31,7 +31,7 @@ meas dc flip when d=0 fall=1
 }
 
 set dir [bc::builddir snm_crosscheck]
-set open [bc::openloop [bc::cellnet schematic] [file join $dir rf_bitcell_open.spice]]
+set open [bc::openloop [bc::cellnet schematic $dir] [file join $dir rf_bitcell_open.spice]]
 set bad 0
 foreach c {tt fs} {
     set seev [hold_snm::corner $dir $c $open 0.0005]

@@ -169,7 +169,10 @@ write short-form datasheets under `build/` and leave the committed ones alone.
 `tools/run_checks.tcl` runs the checks of `tests/checks/*.list` and of the list generators
 `tests/checks/*.gen.tcl` (`rf.gen.tcl`: the checks of every register-file variant of
 `spec/variants.tsv`) **side by side** on `nproc` cores (`CHECK_JOBS` overrides). A check line
-is `name<TAB>command`, or `name<TAB>after=a,b est=S<TAB>command`: `after` states the order a
+is `name<TAB>out=P,Q after=a,b est=S<TAB>command`: `out` names the folders or files the check
+writes (`out=-`: none), required, and no two checks may name one path or one inside the other
+(one run folder per worker; the declarations were first taken from a run of the whole gate under
+`strace`, see the closing note of issue 18); `after` states the order a
 check needs (a fault copy or a bench after the block it reads; globs allowed; `after=*` for
 the whole-table gate `spec-all`, which runs last), `est` the expected seconds for scheduling
 (longest chain first). Each check logs to `build/test/<name>.log`; the log of a failing check
@@ -228,10 +231,40 @@ per view as its own check (`slice-sch-*`, `slice-ext-*`).
   in 1201 s (20.0 min), 2321 s of CPU, before this session's savings.
 
 ### The list of unmet figures, and releases
-`spec/unmet.tsv` holds one row per figure or required check that is not met or not in the
-gate (id, what, measured, needed, reason, since). CI prints it at the end of every run.
-`make release VERSION=r2` tags `cetaf-r2` only when the list is empty (and the tree is
-clean); otherwise it names the rows and fails (checks `release-refuses`, `release-empty-list`).
+`spec/unmet.tsv` holds one row per figure or required check that is not met, not in the gate,
+skipped or waived, and per row, cell, variant or fault of the requirement not yet built
+(columns: id, what, measured, needed, reason, since, check, reach, attempts; the header line is
+required). It is read by one reader (`tools/common.tcl` `unmet::read`): a missing list, a list
+without its header line or a short row is an error, never an empty list, and fails the gate.
+CI prints it whole at the end of every run.
+- **Listed misses.** A row whose `check` column names a gate check: that check runs in every gate;
+  when it fails with exit 1 (the miss) its log is printed and it does not fail CI; when it passes,
+  CI fails until the row leaves the list; any other exit status (it could not judge) fails CI.
+  Today: U8, spec row R2 at ss against the drawn 16x16 read-stack fault
+  (`fault-rf-read-stack-16x16-r2`, 2.33 ns against 2.5 ns: not caught).
+- `make release VERSION=r2` tags `cetaf-r2` only when no row is open (and the tree is clean);
+  otherwise it names the rows and fails. A row marked `out-of-reach` (analysis in its reason,
+  three recorded attempts, its best figure in `measured`) does not block; it is printed with its
+  best figure. Checks: `release-refuses`, `release-empty-list`, `release-no-header`,
+  `release-short-row`, `release-missing-list`, `release-out-of-reach-3`, `release-out-of-reach-2`.
+
+### Judges that fail on bad input (issue 18)
+- The spec report: the worst of several samples in the sense of the row (`<=` the greatest, `>=`
+  the least, `==` the farthest from the limit), `vdd` judged on every sample, a reported figure
+  measured twice with two values FAILs; an empty measurement file or a line that does not parse
+  stops the report (`spec-edges`: each kind of row at its limit and just past it, one corner
+  failing per view and side, bad files).
+- DRC and LVS reports are read by `tools/signoff.tcl` in every flow (slice, bitcell, register
+  files, tile): a truncated or garbled lyrdb, a clean report from a run that exited non-zero, a
+  crash in the deck's log, an empty or short Magic DRC file, a netgen report or log without its
+  final result, property errors or a pin mismatch all fail (`signoff-judges`, on fixtures from
+  real runs under `tests/fixtures/signoff/`).
+- Every min/max that is judged, reported or written to Liberty is a small proc with a test on
+  unequal inputs in both orders (`worst-rf`, `worst-blocks`).
+- The runner: each check declares what it writes (`out=`); two checks naming one path, or one
+  inside the other's folder, stop the gate before it starts (`runner-check`, with the unmet list
+  missing or garbled, a list generator that errors, and listed misses).
+- `tools/check_paths.sh` fails on a folder that does not exist (`paths-missing-folder`).
 
 ### Planted faults
 Each is applied by the generator (a parameter or override) to a copy under `build/`;
@@ -240,7 +273,7 @@ the check passes only if the intended check catches it.
 | planted fault | how it is applied | caught by | check |
 |---|---|---|---|
 | one half-cell current-source unit shortened | slice `fault short_l` (schematic and layout) | spec row S2 (current mismatch) FAIL | `fault-slice-short_l` |
-| read-stack nmos width halved, 16x16 | drawn in the layout of a fault copy `rf16x16_frs` (cell `rg_w = ra_w = 0.15`, dog-bone strip; kit deck 0, LVS with sizes) | the CI re-measure of the committed slow Liberty (`views-rf16x16-lib-ss`, 5 %): the fault copy's rising DOUT edge at ss is 6 % later than `cell_rise`. R2 does not catch it (2.18 -> 2.33 ns, inside 2.5 ns: `reports/rf_read_stack.md`) | `fault-rf-read-stack-16x16` |
+| read-stack nmos width halved, 16x16 | drawn in the layout of a fault copy `rf16x16_frs` (cell `rg_w = ra_w = 0.15`, dog-bone strip; kit deck 0, LVS with sizes) | the CI re-measure of the committed slow Liberty (`views-rf16x16-lib-ss`, 5 %): the fault copy's rising DOUT edge at ss is 6 % later than `cell_rise`. R2 does not catch it (2.18 -> 2.33 ns, inside 2.5 ns: `reports/rf_read_stack.md`): a listed miss, U8 (`fault-rf-read-stack-16x16-r2`) | `fault-rf-read-stack-16x16` |
 | read-stack nmos width halved, 32x8 at drive 2 (32 cells on a read bitline) | the same, on a fault copy of rf32x8d2 (0.60 -> 0.30 um) | spec row R2 at ss: 2.208 -> 2.829 ns, FAIL | `fault-rf-read-stack-32x8d2` |
 | block LVS ignoring device sizes | the 16x16 layout against a halved-stack schematic | netgen property errors (netgen 1.5.321 never prints "Property errors were found": the old test passed them) | `frs-rf-lvs-sizes` |
 | bank-1 cells strapped to bank 0's write word line | rf `fault wwl_strap` (layout only) | netgen LVS of the block | `fault-rf-wwl-strap` |
