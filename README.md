@@ -171,8 +171,8 @@ write short-form datasheets under `build/` and leave the committed ones alone.
 `spec/variants.tsv`) **side by side** on `nproc` cores (`CHECK_JOBS` overrides). A check line
 is `name<TAB>out=P,Q after=a,b est=S<TAB>command`: `out` names the folders or files the check
 writes (`out=-`: none), required, and no two checks may name one path or one inside the other
-(one run folder per worker; the declarations were first taken from a run of the whole gate under
-`strace`, see the closing note of issue 18); `after` states the order a
+(one run folder per worker; the declarations were taken from a run of the whole gate under
+`strace`: `reports/run_folders.md`); `after` states the order a
 check needs (a fault copy or a bench after the block it reads; globs allowed; `after=*` for
 the whole-table gate `spec-all`, which runs last), `est` the expected seconds for scheduling
 (longest chain first). Each check logs to `build/test/<name>.log`; the log of a failing check
