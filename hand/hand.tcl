@@ -172,17 +172,45 @@ proc hand::snm {mn mp vdd} {
         foreach p [set $c] { lassign $p x y; lappend r [list [expr {($x-$y)/$s2}] [expr {($x+$y)/$s2}]] }
         set $c [lsort -real -index 0 $r]
     }
-    set best(+) 0; set best(-) 0
+    set pts {}
     foreach p $c1 {
         lassign $p u v1
         set v2 [hand::interp $c2 $u]
         if {$v2 eq ""} continue
-        set d [expr {($v1 - $v2)/$s2}]
+        lappend pts [list $u [expr {($v1 - $v2)/$s2}]]
+    }
+    return [hand::smaller_lobe {*}[hand::lobes $pts]]
+}
+
+# ------------------------------------------------------------- worst values
+# Every extreme the report prints or hand_check.tcl judges is picked by one of
+# these (tests/cases/worst/flow_worst.tcl: unequal inputs, both orders).
+# The butterfly's two lobes from the points {u d} (u the rotated abscissa, d
+# the distance of the two curves there): per side (u > 0 is '+') the LARGEST
+# |d|, the side of the largest square that fits in that lobe. -> {lobe+ lobe-}
+proc hand::lobes {pts} {
+    set best(+) 0; set best(-) 0
+    foreach p $pts {
+        lassign $p u d
         set side [expr {$u > 0 ? "+" : "-"}]
         if {abs($d) > $best($side)} { set best($side) [expr {abs($d)}] }
     }
-    return [expr {min($best(+), $best(-))}]
+    return [list $best(+) $best(-)]
 }
+# the hold SNM is the SMALLER lobe: noise flips the cell through its weaker side
+proc hand::smaller_lobe {a b} { return [expr {min($a, $b)}] }
+# a mismatch spread over the corners (sigma(dI/I), sigma(dt)): the LARGEST
+# (the limit must hold at every corner); 0 without a figure
+proc hand::worst_sigma {l} { return [tcl::mathfunc::max 0 {*}$l] }
+# the gm/I that sets the area for matching: the LARGEST over the corners
+# (sigma(dI/I) grows with gm/I: the device nearest weak inversion)
+proc hand::worst_gmi {l} { return [tcl::mathfunc::max {*}$l] }
+# a margin over the corners (hold SNM, write trip): the SMALLEST
+proc hand::worst_margin {l} { return [tcl::mathfunc::min {*}$l] }
+# the minimum output voltage of the half cell: the HIGHER of the two floors,
+# the switch in saturation below the cascode drain (vcd - vgsw + vdsw) and the
+# current source and cascode stack with 0.1 V spare under the switch (need + vdsw)
+proc hand::vout_min {vcd vgsw vdsw need} { return [expr {max($vcd - $vgsw + $vdsw, $need + $vdsw)}] }
 
 proc hand::interp {curve u} {
     set prev {}
@@ -320,7 +348,7 @@ proc hand::main {args} {
     emit ""
     emit "| corner | VDD | VGS,cs | VDSAT,cs | gm/I cs | VGS,cas | VDSAT,cas | VGS,sw | VDSAT,sw | V(cascode drain) = VDD−VGS,sw | need ≥ VDSAT,cs+VDSAT,cas+0.1 | min VOUT | σ(ΔI/I) |"
     emit "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
-    set worstsig 0
+    set sigs {}
     foreach c {tt ss ff sf fs} {
         set vdd [sim::vdd $c]
         set vgs [hand::vgs_for nmos $csw $csl $c $ih 0.5]
@@ -333,12 +361,11 @@ proc hand::main {args} {
         set vdsw [dict get [hand::op nmos $sww $swl $c $vgsw 0.3] vdss]
         set vcd [expr {$vdd - $vgsw}]
         set need [expr {$vdc + $vdca + 0.1}]
-        set vomin [expr {$vcd - $vgsw + $vdsw}]
-        set vomin [expr {max($vomin, $need + $vdsw)}]
+        set vomin [hand::vout_min $vcd $vgsw $vdsw $need]
         set svt [expr {sqrt(2)*$avn*1e-3/sqrt($wl)}]
         set sb  [expr {sqrt(2)*$abn*1e-2/sqrt($wl)}]
         set sig [expr {100*sqrt(pow($gmi*$svt,2) + pow($sb,2))}]
-        set worstsig [expr {max($worstsig,$sig)}]
+        lappend sigs $sig
         set gmi_c($c) $gmi
         emit "| $c | $vdd | [format %.3f $vgs] | [format %.3f $vdc] | [format %.2f $gmi] /V | [format %.3f $vgc] | [format %.3f $vdca] | [format %.3f $vgsw] | [format %.3f $vdsw] | [format %.3f $vcd] | [format %.3f $need] [expr {$vcd >= $need ? "ok" : "**short**"}] | [format %.2f $vomin] V | [format %.2f $sig] % |"
     }
@@ -347,7 +374,8 @@ proc hand::main {args} {
     emit "σ(Δβ/β) = √2·σ(β)/√(W·L) of the current-source devices only: the shared bias diode is common to both"
     emit "half cells and cancels in the difference; the cascodes' mismatch is divided by their loop gain."
     emit ""
-    set gmw [tcl::mathfunc::max {*}[lmap c {tt ss ff sf fs} {set gmi_c($c)}]]
+    set worstsig [hand::worst_sigma $sigs]
+    set gmw [hand::worst_gmi [lmap c {tt ss ff sf fs} {set gmi_c($c)}]]
     foreach tgt {1.0 0.5} {
         set a [expr {pow($gmw*sqrt(2)*$avn*1e-3,2) + pow(sqrt(2)*$abn*1e-2,2)}]
         set wlmin($tgt) [expr {$a / pow($tgt/100.0,2)}]
@@ -390,7 +418,7 @@ proc hand::main {args} {
     emit ""
     emit "| corner | I_on nmos | t_d stage | σ(ΔI/I) driver pair | σ(ΔVT) switch pair | SR | σ(Δt) |"
     emit "|---|---|---|---|---|---|---|"
-    set worstdt 0
+    set sdts {}
     foreach c {tt ss ff} {
         set vdd [sim::vdd $c]
         set on [hand::op nmos $dwn 0.13 $c $vdd [expr {$vdd/2}]]
@@ -401,9 +429,10 @@ proc hand::main {args} {
         set svsw [expr {sqrt(2)*$avn*1e-3/sqrt($sww*$swl)}]
         set sr [expr {0.8*$vdd/(2*$td)}]
         set sdt [expr {sqrt(3*pow($td*$sdi,2) + pow($svsw/$sr,2))}]
-        set worstdt [expr {max($worstdt,$sdt)}]
+        lappend sdts $sdt
         emit "| $c | [format %.0f [expr {$ion*1e6}]] µA | [format %.1f [expr {$td*1e12}]] ps | [format %.2f [expr {$sdi*100}]] % | [format %.1f [expr {$svsw*1e3}]] mV | [format %.1f [expr {$sr*1e-9}]] V/ns | [format %.2f [expr {$sdt*1e12}]] ps |"
     }
+    set worstdt [hand::worst_sigma $sdts]
     emit ""
     emit "First-order σ(Δt) ≤ [format %.1f [expr {$worstdt*1e12}]] ps against the 10 ps limit. The paper tolerates 10 % of 1/Fs"
     emit "(133 ps at 750 MS/s); 10 ps keeps > 13 σ to it. Limit confirmed."
@@ -486,8 +515,8 @@ proc hand::main {args} {
     emit "| half-cell delay mismatch | σ ≤ 10 ps | σ ≤ 10 ps | confirmed | first-order σ ≤ [format %.1f [expr {$worstdt*1e12}]] ps |"
     lassign $cell(ss) snmss wtss
     emit "| read clock-to-out | ≤ 2.5 ns ss 125 °C | ≤ 2.5 ns | confirmed | needs I_read ≥ [format %.0f [expr {2*$imin*1e6}]] µA with margin; cell gives [format %.0f [expr {$irss*1e6}]] µA |"
-    set wsnm [tcl::mathfunc::min {*}[lmap c [dict get $o -corners] {lindex $cell($c) 0}]]
-    set wwt  [tcl::mathfunc::min {*}[lmap c [dict get $o -corners] {lindex $cell($c) 1}]]
+    set wsnm [hand::worst_margin [lmap c [dict get $o -corners] {lindex $cell($c) 0}]]
+    set wwt  [hand::worst_margin [lmap c [dict get $o -corners] {lindex $cell($c) 1}]]
     emit "| write trip margin | ≥ 150 mV | ≥ 150 mV | confirmed | first-order worst write trip [format %.0f [expr {$wwt*1e3}]] mV |"
     emit "| hold SNM | ≥ 150 mV | ≥ 150 mV | confirmed | first-order worst hold SNM [format %.0f [expr {$wsnm*1e3}]] mV |"
     emit "| leakage per bit | reported | reported | confirmed | |"
