@@ -54,6 +54,23 @@ proc dsmc::rtl {vvp out tag p A xs} {
 
 proc dsmc::db {x} { return [expr {10*log10(max($x, 1e-30))}] }
 
+# worst values (tests/cases/worst/flow_worst.tcl): the NTF's max dB error is
+# the LARGEST |d| over the bins (0.0 without a bin)
+proc dsmc::max_abs {ds} {
+    set mx 0.0
+    foreach d $ds { set mx [expr {max($mx, abs($d))}] }
+    return $mx
+}
+# a notch is the DEEPEST (lowest) measured bin k within +-0.05 of f0 (the
+# first of a tie) -> {depth k}, {1e9 -1} without a bin
+proc dsmc::deepest {meas f0 L} {
+    set best 1e9; set kb -1
+    for {set k 0} {$k <= $L/2} {incr k} {
+        if {abs($k/double($L) - $f0) <= 0.05 && [lindex $meas $k] < $best} { set best [lindex $meas $k]; set kb $k }
+    }
+    return [list $best $kb]
+}
+
 proc dsmc::main {argv} {
     set o [param::merge {-seed 7 -A 10 -out build/taf/dsm -fault none -png "" -P 13 -K 10 -N 4 -F 5 -dither 1} $argv]
     param::check $o {-dither {oneof 0 1}}
@@ -117,7 +134,7 @@ proc dsmc::main {argv} {
         set pe [spectrum::welch $e $L]
         set c [ntf::coeffs $p]
         set fs {}; set meas {}; set theo {}; set outd {}
-        set se 0.0; set sb 0.0; set ne 0; set mx 0.0
+        set se 0.0; set sb 0.0; set ne 0; set ds {}
         for {set k 0} {$k <= $L/2} {incr k} {
             set f [expr {double($k)/$L}]
             set mdb [dsmc::db [expr {[lindex $pe $k]/$s2}]]
@@ -127,9 +144,10 @@ proc dsmc::main {argv} {
             if {$tdb >= -10} {
                 set d [expr {$mdb - $tdb}]
                 set se [expr {$se + $d*$d}]; set sb [expr {$sb + $d}]; incr ne
-                set mx [expr {max($mx, abs($d))}]
+                lappend ds $d
             }
         }
+        set mx [dsmc::max_abs $ds]
         # a Welch estimate over nseg segments scatters by about 4.34/sqrt(nseg) dB
         set sig [expr {4.34 / sqrt($nspec / $L)}]
         set rms [expr {sqrt($se/$ne)}]
@@ -138,10 +156,7 @@ proc dsmc::main {argv} {
         set notes {}
         foreach f0 [ntf::notches $p] {
             # deepest measured bin within +-0.05 of the predicted notch
-            set best 1e9; set kb -1
-            for {set k 0} {$k <= $L/2} {incr k} {
-                if {abs($k/double($L) - $f0) <= 0.05 && [lindex $meas $k] < $best} { set best [lindex $meas $k]; set kb $k }
-            }
+            lassign [dsmc::deepest $meas $f0 $L] best kb
             set dk [expr {abs($kb - $f0*$L)}]
             set okn [expr {$dk <= 1.5 && $best <= -20}]
             if {!$okn} { set okf 0 }

@@ -17,6 +17,19 @@ namespace eval eq4 {}
 
 proc eq4::N {M c} { return [expr {log((2*(1+abs($c)))**2 + 2**$M)/log(2)}] }
 
+# the cross-check of eq. (2): the WORST (largest) |difference| over the notch
+# frequencies; 0.0 without a point (tests/cases/worst/flow_worst.tcl)
+proc eq4::worst_dev {devs} { return [tcl::mathfunc::max 0.0 {*}$devs] }
+# the notch band of a scan: the LOWEST and the HIGHEST frequency of the points
+# with N <= Nt -> {lo hi}, {{} {}} without a point
+proc eq4::band {fs} {
+    if {![llength $fs]} { return {{} {}} }
+    return [list [tcl::mathfunc::min {*}$fs] [tcl::mathfunc::max {*}$fs]]
+}
+# the band's limit on |cos w_i|: the SMALLER of eq. (4)'s bound and 1 (|cos|
+# cannot exceed 1: a bound above 1 means the whole Nyquist band)
+proc eq4::cos_limit {c} { return [expr {min($c, 1.0)}] }
+
 proc eq4::main {argv} {
     set o [param::merge {-M 3 -N 4 -F 5 -out build/taf/eq4.tsv} $argv]
     param::check $o {-M {1 16} -N {1 24} -F {1 8}}
@@ -34,16 +47,17 @@ proc eq4::main {argv} {
     puts "  f_i/Fs   N      ||NTF||inf (eq. 2)"
     foreach r $tab { puts [format "  %-7s  %-6s %s" {*}$r] }
     # cross-check eq. (2) with the computed infinity norm of the bp2 NTF
-    set worst 0.0
+    set devs {}
     for {set i 0} {$i <= 50} {incr i} {
         set f [expr {0.5*$i/50}]
         set a [expr {-2*cos(2*$pi*$f)}]
         set c [list 1.0 [expr {2*$a}] [expr {$a*$a+2}] [expr {2*$a}] 1.0]
         set num [ntf::hinf $c 2000]
         set eq2 [expr {(2*(1+abs(cos(2*$pi*$f))))**2}]
-        set worst [expr {max($worst, abs($num - $eq2))}]
+        lappend devs [expr {abs($num - $eq2)}]
         if {[ntf::mag $c $f] > 1e-9} { puts "  FAIL: bp2 with a=-2cos(w_i) has no zero at f=$f"; incr fails }
     }
+    set worst [eq4::worst_dev $devs]
     set ok [expr {$worst < 1e-3}]
     if {!$ok} { incr fails }
     puts [format "  eq.(2) vs computed infinity norm of (1+az^-1+z^-2)^2: max difference %.2e -> %s" $worst [expr {$ok ? "pass" : "FAIL"}]]
@@ -53,15 +67,16 @@ proc eq4::main {argv} {
         puts "  no notch frequency gives N <= $Nt"
         set lo -1; set hi -1
     } else {
-        set cmax [expr {min($cmax, 1.0)}]
+        set cmax [eq4::cos_limit $cmax]
         set lo [expr {acos($cmax)/(2*$pi)}]; set hi [expr {0.5 - $lo}]
     }
     # dense scan of the same band
-    set slo ""; set shi ""
+    set in {}
     for {set i 0} {$i <= 100000} {incr i} {
         set f [expr {0.5*$i/100000}]
-        if {[eq4::N $M [expr {cos(2*$pi*$f)}]] <= $Nt} { if {$slo eq ""} { set slo $f }; set shi $f }
+        if {[eq4::N $M [expr {cos(2*$pi*$f)}]] <= $Nt} { lappend in $f }
     }
+    lassign [eq4::band $in] slo shi
     if {$slo ne "" && (abs($slo-$lo) > 1e-5 || abs($shi-$hi) > 1e-5)} {
         puts "  FAIL: band edges from the closed form ($lo, $hi) differ from the scan ($slo, $shi)"; incr fails
     }

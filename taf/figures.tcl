@@ -13,6 +13,10 @@ source [file join $here plot.tcl]
 
 namespace eval fig {}
 
+# the sweep's reported range of the tri-level gain: {SMALLEST LARGEST}
+# (tests/cases/worst/flow_worst.tcl)
+proc fig::span {gains} { return [list [tcl::mathfunc::min {*}$gains] [tcl::mathfunc::max {*}$gains]] }
+
 proc fig::main {argv} {
     set o [param::merge {-png reports -out build/taf/figures} $argv]
     set out [dict get $o -out]
@@ -24,7 +28,7 @@ proc fig::main {argv} {
         lassign [pats::case $n] p band
         set pd [pattern::make {*}$p]
         set c [response::curves $pd $ft]
-        set a [expr {[format %.3f [tcl::mathfunc::min {*}[dict get $pd fir h]]]}]
+        set a [expr {[format %.3f [response::smallest_tap [dict get $pd fir h]]]}]
         lappend panels [dict create title "$n: [dict get $p taps] taps [dict get $p window] fc=[dict get $p cutoff], a_min=$a" \
             xlabel "f / F_tap" ylabel "|H| (dB)" xr {0 1} yr {-80 5} xticks {0 0.2 0.4 0.6 0.8 1} \
             yticks {-80 -60 -40 -20 0} \
@@ -73,12 +77,12 @@ proc fig::main {argv} {
     }
     tsv::write [file join $out sweep.tsv] {window cutoff a_min atten_fir atten_bin atten_tri gain} $rows
     set m [expr {[tcl::mathop::+ {*}$gains] / [llength $gains]}]
+    lassign [fig::span $gains] gmin gmax
     set neg [llength [lsearch -all -inline -not [lmap x $gains {expr {$x >= 0}}] 1]]
     puts [format "figures: sweep of %d designs (taps 8, stopband 0.3..0.5 F_tap): tri-level gain over binary mean %+.1f dB, min %+.1f, max %+.1f, %d designs with tri-level worse" \
-        [llength $gains] $m [tcl::mathfunc::min {*}$gains] [tcl::mathfunc::max {*}$gains] $neg]
+        [llength $gains] $m $gmin $gmax $neg]
     tsv::write [file join $out sweep_summary.tsv] {designs mean min max worse} \
-        [list [list [llength $gains] [format %.2f $m] [format %.2f [tcl::mathfunc::min {*}$gains]] \
-            [format %.2f [tcl::mathfunc::max {*}$gains]] $neg]]
+        [list [list [llength $gains] [format %.2f $m] [format %.2f $gmin] [format %.2f $gmax] $neg]]
     puts "figures: wrote [dict get $o -png]/taf_response.png, taf_patterns.png"
     return 0
 }

@@ -48,7 +48,7 @@ proc fir::design {args} {
     foreach k [fir::range $n] {
         lappend h [expr {[fir::window [dict get $p window] $k $n] * [fir::sinc [expr {2*$fc*($k-$c)}]]}]
     }
-    set mx [tcl::mathfunc::max {*}$h]
+    set mx [fir::largest $h]
     set out {}
     foreach v $h {
         if {$v <= 0} {
@@ -62,5 +62,8 @@ proc fir::design {args} {
     dict set p h $out
     return $p
 }
+
+# the taps are scaled so that the LARGEST is 1 (tests/cases/worst/flow_worst.tcl)
+proc fir::largest {h} { return [tcl::mathfunc::max {*}$h] }
 
 proc fir::range {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }

@@ -25,6 +25,20 @@ proc ntfc::expected {mode order a} {
     }
 }
 
+# the worst-case shaped-error range of a mode: the LARGEST L1 over A, kept
+# with its A (the first A of a tie) in the dict tag -> {l1 A}
+proc ntfc::keep_worst {l1max tag l1 A} {
+    if {![dict exists $l1max $tag] || $l1 > [lindex [dict get $l1max $tag] 0]} { dict set l1max $tag [list $l1 $A] }
+    return $l1max
+}
+# the model's output codes {d ovf} -> {smallest largest n_ovf}: the range of
+# the codes it reached without overflow (99 -1 when every sample overflowed)
+proc ntfc::code_range {r} {
+    set novf 0; set dmin 99; set dmax -1
+    foreach v $r { lassign $v d ov; incr novf $ov; if {!$ov} { set dmin [expr {min($dmin,$d)}]; set dmax [expr {max($dmax,$d)}] } }
+    return [list $dmin $dmax $novf]
+}
+
 proc ntfc::main {argv} {
     set o [param::merge {-F 5 -P 13 -K 10 -N 4 -seed 11 -out build/taf/ntf.tsv} $argv]
     set F [dict get $o -F]
@@ -55,7 +69,7 @@ proc ntfc::main {argv} {
             foreach f0 [ntf::notches $p] { if {[ntf::mag $c $f0] > 1e-9} { set ok 0 } }
             if {!$ok} { incr fails; puts "  FAIL $tag A=$A: coefficients {$c}, eq. (1) {$x}, notches [ntf::notches $p]" }
             set l1 [ntf::l1 $c]
-            if {![dict exists $l1max $tag] || $l1 > [lindex [dict get $l1max $tag] 0]} { dict set l1max $tag [list $l1 $A] }
+            set l1max [ntfc::keep_worst $l1max $tag $l1 $A]
         }
     }
     puts "ntf_check: coefficients of all modes and all [expr {2*(1<<$F)+1}] values of A against eq. (1): [expr {$fails ? "FAIL" : "pass"}]"
@@ -79,8 +93,7 @@ proc ntfc::main {argv} {
             set tag [dict get $p mode][dict get $p order]
             set q [dict merge $base [dict filter $p key mode order A]]
             set r [dsm::run $q $xs]
-            set novf 0; set dmin 99; set dmax -1
-            foreach v $r { lassign $v d ov; incr novf $ov; if {!$ov} { set dmin [expr {min($dmin,$d)}]; set dmax [expr {max($dmax,$d)}] } }
+            lassign [ntfc::code_range $r] dmin dmax novf
             set l1 [ntf::l1 [ntf::coeffs $p]]
             set must [expr {$l1 <= 2**$N - 2**$M + 1e-12}]
             set st [expr {$must && $novf ? "FAIL" : "pass"}]

@@ -68,6 +68,9 @@ proc response::curves {pd ft} {
     return $out
 }
 
+# The worst values below are tested in tests/cases/worst/flow_worst.tcl.
+# The stopband attenuation is set by the LARGEST |H(f)/H(0)| in the band
+# (H(0) the first point).
 proc response::atten {mags ft fstop fmax} {
     set m0 [lindex $mags 0]
     set worst -1e9
@@ -76,6 +79,18 @@ proc response::atten {mags ft fstop fmax} {
     }
     return [expr {-$worst}]
 }
+
+# the DFT cross-check: the LARGEST |a - b| of two responses
+proc response::max_diff {a b} {
+    set dmax 0.0
+    foreach x $a y $b { set dmax [expr {max($dmax, abs($x-$y))}] }
+    return $dmax
+}
+# a_min of eq. (5)/(6): the SMALLEST tap (it sets the shortest pulse)
+proc response::smallest_tap {h} { return [tcl::mathfunc::min {*}$h] }
+# the shortest pulse of an L-level TAF in tap periods: the SMALLER of
+# (L-1) a_min and 1 (a pulse cannot outlast its tap: eq. (6) clipped)
+proc response::shortest_pulse {L amin} { return [expr {min(($L-1)*$amin,1.0)}] }
 
 proc response::eval {pd fstop fmax {step 0.001953125}} {
     set g [dict get $pd G]
@@ -90,8 +105,7 @@ proc response::eval {pd fstop fmax {step 0.001953125}} {
         dict set r atten_$nm [response::atten $m $ft $fstop $fmax]
         # the DFT of the grid sequence must equal the exact transform of its pulses
         set ex [dft::pulses [response::seq_pulses [dict get $s $nm]] $fl]
-        set dmax 0.0
-        foreach a $m b $ex { set dmax [expr {max($dmax, abs($a-$b))}] }
+        set dmax [response::max_diff $m $ex]
         if {$dmax > 1e-9 * [lindex $ex 0]} { lappend fails "DFT of $nm differs from its pulse transform by $dmax" }
         # infinite time resolution (unsnapped) version
         set mu [dft::pulses [dict get $pu $nm] $fl]
@@ -106,7 +120,7 @@ proc response::eval {pd fstop fmax {step 0.001953125}} {
         }
     }
     # intrinsic gain mismatch: computed (unsnapped and snapped) vs eq. (5)/(6)
-    set amin [tcl::mathfunc::min {*}[dict get $pd fir h]]
+    set amin [response::smallest_tap [dict get $pd fir h]]
     set fc [dict get $pd fir cutoff]
     set tab {}
     foreach fr {0.25 0.5 0.75 1.0 1.5} {
@@ -120,7 +134,7 @@ proc response::eval {pd fstop fmax {step 0.001953125}} {
             set eq [response::db [expr {[dft::sinc [expr {($L-1)*$amin*$f}]] / [dft::sinc $f]}]]
             # the shortest pulse is min((L-1) a_min, 1) T_tap long: eq. (6) as
             # printed holds only for a_min <= 1/(L-1); the bound uses the clipped form
-            set eqc [response::db [expr {[dft::sinc [expr {min(($L-1)*$amin,1.0)*$f}]] / [dft::sinc $f]}]]
+            set eqc [response::db [expr {[dft::sinc [expr {[response::shortest_pulse $L $amin]*$f}]] / [dft::sinc $f]}]]
             lappend row [response::db [expr {$hu/$hf}]] [response::db [expr {$hs/$hf}]] $eq $eqc
             # eq. (5)/(6) bound the intrinsic (unsnapped) mismatch in the passband
             if {$fr <= 1.0 && [response::db [expr {$hu/$hf}]] > $eqc + 0.01} {
