@@ -14,6 +14,7 @@
 #    PDN has vias landing on each of their pin stripes;
 #  - STA at the slow and fast corners with the extracted parasitics: setup
 #    WNS/TNS and hold (worst slack) per corner; any negative slack fails.
+source [file join [file dirname [file normalize [info script]]] check_procs.tcl]
 set fails 0
 # does a routed wire reach one of the pin shapes {layer x0 y0 x1 y1}? (touching counts)
 proc wire_hits {w shapes} {
@@ -34,9 +35,7 @@ proc wire_hits {w shapes} {
             foreach ps $shapes {
                 lassign $ps ln x0 y0 x1 y1
                 if {$ln ni $ls} continue
-                set ox [expr {min($x1, [$sh xMax]) - max($x0, [$sh xMin])}]
-                set oy [expr {min($y1, [$sh yMax]) - max($y0, [$sh yMin])}]
-                if {$ox >= 0 && $oy >= 0 && ($ox > 0 || $oy > 0)} { return 1 }
+                if {[tchk::reaches [list $x0 $y0 $x1 $y1] [list [$sh xMin] [$sh yMin] [$sh xMax] [$sh yMax]]]} { return 1 }
             }
         }
     }
@@ -82,7 +81,7 @@ proc pin_shapes {inst mterm} {
             if {$l eq "NULL" || $l eq ""} continue
             set xa [expr {$ox + $sx * [$g xMin]}]; set xb [expr {$ox + $sx * [$g xMax]}]
             set ya [expr {$oy + $sy * [$g yMin]}]; set yb [expr {$oy + $sy * [$g yMax]}]
-            lappend out [list [$l getName] [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
+            lappend out [list [$l getName] {*}[tchk::box $xa $ya $xb $yb]]
         }
     }
     return $out
@@ -103,13 +102,8 @@ foreach it [$inst getITerms] {
         set l [$tech findLayer $ln]
         set tg [$block findTrackGrid $l]
         set ss [lsearch -all -inline -index 0 $shapes $ln]
-        set x0 [tcl::mathfunc::min {*}[lmap s $ss {lindex $s 1}]]; set x1 [tcl::mathfunc::max {*}[lmap s $ss {lindex $s 3}]]
-        set y0 [tcl::mathfunc::min {*}[lmap s $ss {lindex $s 2}]]; set y1 [tcl::mathfunc::max {*}[lmap s $ss {lindex $s 4}]]
-        if {[$l getDirection] eq "VERTICAL"} {
-            set c [expr {($x0 + $x1) / 2}]; set grid [$tg getGridX]
-        } else {
-            set c [expr {($y0 + $y1) / 2}]; set grid [$tg getGridY]
-        }
+        set c [tchk::centre [tchk::bbox $ss] [$l getDirection]]
+        set grid [expr {[$l getDirection] eq "VERTICAL" ? [$tg getGridX] : [$tg getGridY]}]
         if {[lsearch -exact -integer $grid $c] < 0} {
             set ok 0
             fail "macro pin $pn: $ln centre [expr {$c / double($dbu)}] um is not on a $ln track"
@@ -187,7 +181,7 @@ foreach c {slow fast} {
     set tns [sta::total_negative_slack -corner $c -max]
     set wh  [sta::worst_slack -corner $c -min]
     set ths [sta::total_negative_slack -corner $c -min]
-    fig setup_wns_ns_$c [format %.3f [expr {min(0.0, $ws)}]]
+    fig setup_wns_ns_$c [format %.3f [tchk::wns $ws]]
     fig setup_tns_ns_$c [format %.3f $tns]
     fig setup_worst_slack_ns_$c [format %.3f $ws]
     fig hold_worst_slack_ns_$c [format %.3f $wh]

@@ -68,6 +68,13 @@ proc tile::figs {} {
 
 proc tile::snap {x g} { return [format %.3f [expr {round($x / $g) * $g}]] }
 
+# the band of core around the macro: the LARGER of the band the synthesised
+# logic needs and the floor plan's minimum (tests/cases/worst/flow_worst.tcl)
+proc tile::band {b bmin} { return [expr {max($b, $bmin)}] }
+# the detailed router prints "Number of violations = N" after each of its
+# iterations: the verdict is on the LAST one (what is left), "" without one
+proc tile::drt_violations {log} { return [lindex [regexp -all -inline {Number of violations = (\d+)} $log] end] }
+
 proc tile::config {name prm fault} {
     variable root; variable flow; variable F; variable lcorner
     set p [rf::params {*}$prm name $name]
@@ -164,7 +171,7 @@ proc tile::floorplan {info} {
     set h [dict get $F halo]
     set need [expr {$logic / [dict get $F util] + ($mw + 2 * $h) * ($mh + 2 * $h) - $mw * $mh}]
     set b [expr {(-2.0 * ($mw + $mh) + sqrt(4.0 * ($mw + $mh) ** 2 + 16.0 * $need)) / 8.0}]
-    set b [expr {max($b, [dict get $F band_min])}]
+    set b [tile::band $b [dict get $F band_min]]
     set m [dict get $F margin]
     set cx0 [tile::snap $m 0.48]; set cy0 [tile::snap $m 3.78]
     set cx1 [tile::snap [expr {$cx0 + $mw + 2 * $b}] 0.48]
@@ -302,7 +309,7 @@ proc tile::check {info t0} {
     if {$stage eq "final"} {
         # ---- detailed-route violations ---------------------------------------
         set rl [tile::readfile [file join $logs 5_2_route.log]]
-        set nv [lindex [regexp -all -inline {Number of violations = (\d+)} $rl] end]
+        set nv [tile::drt_violations $rl]
         dict set F drt_violations $nv
         if {$nv eq "" || $nv != 0} { lappend fails "detailed route ended with '$nv' violations" }
         # hold repair by the flow (CTS and global-route steps)
