@@ -260,7 +260,7 @@ CI prints it whole at the end of every run.
   final result, property errors or a pin mismatch all fail (`signoff-judges`, on fixtures from
   real runs under `tests/fixtures/signoff/`).
 - Every min/max that is judged, reported or written to Liberty is a small proc with a test on
-  unequal inputs in both orders (`worst-rf`, `worst-blocks`).
+  unequal inputs in both orders (`worst-rf`, `worst-blocks`, `worst-flow`: hand analysis, TAF, tile).
 - The runner: each check declares what it writes (`out=`); two checks naming one path, or one
   inside the other's folder, stop the gate before it starts (`runner-check`, with the unmet list
   missing or garbled, a list generator that errors, and listed misses).
