@@ -62,17 +62,17 @@ The σ this implies is 10 % / 6 = 1.67 %. Our limit σ ≤ 1 % is 1.67× tighter
 ## 4. Delay mismatch to first order
 
 Each latch ends in an inverter driving one switch gate: C_L = Cg(switch, with overlaps) + 2 fF of wire = 8.6 fF.
-Switch driver nmos 1.4/0.13 µm (`drv_wn` of `cells/slice/params.tcl`); its falling edge turns the switch off.
+Switch driver nmos 2.5/0.13 µm (`drv_wn` of `cells/slice/params.tcl`); its falling edge turns the switch off.
 t_d ≈ C_L·VDD/(2·I_on); the delay of each of n = 3 stages (clock buffer, latch, output inverter) moves
 by σ(t)/t = σ(ΔI/I) of its driver, and the switch threshold mismatch moves the crossing by σ(ΔVT,sw)/SR.
 
 | corner | I_on nmos | t_d stage | σ(ΔI/I) driver pair | σ(ΔVT) switch pair | SR | σ(Δt) |
 |---|---|---|---|---|---|---|
-| tt | 509 µA | 10.1 ps | 3.20 % | 7.6 mV | 47.4 V/ns | 0.58 ps |
-| ss | 278 µA | 16.7 ps | 3.71 % | 7.6 mV | 25.8 V/ns | 1.12 ps |
-| ff | 820 µA | 6.9 ps | 2.73 % | 7.6 mV | 76.3 V/ns | 0.34 ps |
+| tt | 957 µA | 5.4 ps | 2.36 % | 7.6 mV | 89.1 V/ns | 0.24 ps |
+| ss | 525 µA | 8.8 ps | 2.72 % | 7.6 mV | 48.9 V/ns | 0.45 ps |
+| ff | 1532 µA | 3.7 ps | 2.02 % | 7.6 mV | 142.6 V/ns | 0.14 ps |
 
-First-order σ(Δt) ≤ 1.1 ps against the 10 ps limit. The paper tolerates 10 % of 1/Fs
+First-order σ(Δt) ≤ 0.4 ps against the 10 ps limit. The paper tolerates 10 % of 1/Fs
 (133 ps at 750 MS/s); 10 ps keeps > 13 σ to it. Limit confirmed.
 
 ## 5. The 8T cell: hold SNM, write trip, read-stack current
@@ -122,7 +122,7 @@ the toolflow note measured 2.1 nA per minimum device at ff 125 °C, i.e. 32 nA f
 |---|---|---|---|---|
 | supply | 1.2 V ±10 % | 1.08–1.32 V | confirmed | headroom table above holds at 1.08 V |
 | half-cell current mismatch | σ ≤ 1 % | σ ≤ 1 % | confirmed | paper's bound is 1.67 %; first-order σ = 0.65 % with W·L = 196 µm² |
-| half-cell delay mismatch | σ ≤ 10 ps | σ ≤ 10 ps | confirmed | first-order σ ≤ 1.1 ps |
+| half-cell delay mismatch | σ ≤ 10 ps | σ ≤ 10 ps | confirmed | first-order σ ≤ 0.4 ps |
 | read clock-to-out | ≤ 2.5 ns ss 125 °C | ≤ 2.5 ns | confirmed | needs I_read ≥ 11 µA with margin; cell gives 34 µA |
 | write trip margin | ≥ 150 mV | ≥ 150 mV | confirmed | first-order worst write trip 334 mV |
 | hold SNM | ≥ 150 mV | ≥ 150 mV | confirmed | first-order worst hold SNM 446 mV |
