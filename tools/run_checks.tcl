@@ -299,8 +299,11 @@ proc checks::run {args} {
             foreach c $C {
                 set n [dict get $c name]
                 if {[dict get $state $n] ne "pending"} continue
+                # a listed miss is not a pass: a check after it is not run, except the
+                # whole-table gate (after=*), which only waits for every other check
+                set bad [expr {"*" in [dict get $c after] ? {FAIL skip} : {FAIL skip miss}}]
                 foreach d [dict get $c deps] {
-                    if {[dict get $state $d] in {FAIL skip miss}} {
+                    if {[dict get $state $d] in $bad} {
                         dict set state $n skip; dict set dt $n 0; lappend order $n
                         dict set why $n $d
                         puts [format "== %-36s FAIL (not run: %s failed)" $n $d]
@@ -319,7 +322,8 @@ proc checks::run {args} {
             set n [dict get $c name]
             if {[dict get $state $n] ne "pending"} continue
             set ok 1
-            foreach d [dict get $c deps] { if {[dict get $state $d] ne "pass"} { set ok 0; break } }
+            set done [expr {"*" in [dict get $c after] ? {pass miss} : {pass}}]
+            foreach d [dict get $c deps] { if {[dict get $state $d] ni $done} { set ok 0; break } }
             if {$ok} { lappend ready [list [dict get $chain $n] [lsearch $names $n] $n] }
         }
         set ready [lsort -command {apply {{a b} {

@@ -64,14 +64,16 @@ expect "a list generator that errors: exit non-zero" {$rc != 0}
 expect "a list generator that errors: '0 passed, 1 failed'" {[last $out] eq "0 passed, 1 failed"}
 expect "a list generator that errors: said" {[string match "*list generator failed*the generator broke*" $out]}
 
-set ml "a\tout=-\ttrue\nm\tout=-\techo measured 2.33 ns; exit 1\n"
+set ml "a\tout=-\ttrue\nm\tout=-\techo measured 2.33 ns; exit 1\nz\tout=- after=*\ttrue\n"
 lassign [runner miss [dict create m.list $ml] "$H\nU8\ta listed miss\t2.33\t2.5\tplanted\t2026-12-17\tm\topen\t-\n"] rc out
 expect "a failing listed miss: exit 0" {$rc == 0}
-expect "a failing listed miss: '1 passed, 0 failed'" {[last $out] eq "1 passed, 0 failed"}
+expect "a failing listed miss: the whole-table check (after=*) still runs: '2 passed, 0 failed'" {[last $out] eq "2 passed, 0 failed"}
 expect "a failing listed miss: printed with its log" {[string match "*listed miss (U8)*measured 2.33 ns*" $out]}
 expect "a failing listed miss: in the closing list" {[string match "*listed misses*: 1\n  U8  m*" $out]}
 
 set ml "a\tout=-\ttrue\nm\tout=-\ttrue\n"
+lassign [runner missdep [dict create m.list "a\tout=-\ttrue\nm\tout=-\texit 1\nd\tout=- after=m\ttrue\n"] "$H\nU8\ta listed miss\t2.33\t2.5\tplanted\t2026-12-17\tm\topen\t-\n"] rc out
+expect "a check after a failing listed miss: not run, fails the gate" {$rc != 0 && [string match "*== d *FAIL (not run: m failed)*" $out]}
 lassign [runner misspass [dict create m.list $ml] "$H\nU8\ta listed miss\t2.33\t2.5\tplanted\t2026-12-17\tm\topen\t-\n"] rc out
 expect "a listed miss that passes: exit non-zero" {$rc != 0}
 expect "a listed miss that passes: said" {[string match "*listed miss U8 PASSES*" $out]}
