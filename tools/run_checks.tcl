@@ -385,7 +385,9 @@ proc checks::run {args} {
         puts "unmet list: FAIL: $unmet_err"
         incr nf
     } else {
-        puts [checks::unmet_text $U [dict get $o -unmet]]
+        set up [dict get $o -unmet]
+        if {[string first $root/ $up] == 0} { set up [string range $up [string length $root/] end] }
+        puts [checks::unmet_text $U $up]
     }
     puts ""
     puts "listed misses (failing checks named by the unmet list; they do not fail the gate): [llength $nmiss]"

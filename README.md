@@ -196,6 +196,11 @@ ffh leakage of row R3 from that same state, so no ffh transient is run), then `<
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
 ### Run time (measured 2026-12-17)
+- **The gate after issue 18** (commit 19e4021, clean clone, `HOME=<empty folder> CI=true bash .ci/run`, 8 jobs on
+  this 8-core machine, nothing else running): 145 passed, 0 failed, 1 listed miss (U8), **19.7 min** wall,
+  9051 s of CPU (release 1: 2735 s, at least 22.8 min on 2 cores; all: at least 75.4 min on 2 cores). Issue 18
+  added about 200 s of CPU (`slice-ext-rc` about 90 s; the new foundation checks a few seconds each). The
+  2-core figure below was not re-measured: U6 stands.
 - **The whole gate on 2 cores** (`taskset -c 6,7 .ci/run` on a clean clone, the machine's other
   six cores running the Liberty characterisation): 122 passed, 0 failed in **72.1 min** wall,
   8118 s of CPU (release 1: 2666 s, at least 22.2 min; releases 1-2: 7729 s; 1-3: 8118 s).
@@ -267,8 +272,9 @@ CI prints it whole at the end of every run.
 - `tools/check_paths.sh` fails on a folder that does not exist (`paths-missing-folder`).
 
 ### Planted faults
-Each is applied by the generator (a parameter or override) to a copy under `build/`;
-the check passes only if the intended check catches it.
+Each is applied today by the generator (a parameter or override) to a copy under `build/`;
+the check passes only if the intended check catches it. The brief asks for patches under
+`tests/faults/` applied to a copy of the tree instead: not done yet (issues 21-23, U22).
 
 | planted fault | how it is applied | caught by | check |
 |---|---|---|---|
