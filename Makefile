@@ -8,7 +8,7 @@
 #   make spec       measured figures against the specification table
 #   make check-tools
 # the main job is the default goal: mk/common.mk defines a file rule
-# ($(SPICEINIT)) that would otherwise become the default (issue 18)
+# ($(SPICEINIT)) that would otherwise become the default
 .DEFAULT_GOAL := all
 include mk/common.mk
 
@@ -29,12 +29,12 @@ spiceinit: $(SPICEINIT)
 full:
 	$(MAKE) all FORM=full
 
-# RELEASE=1: the checks of Release 1 only (issue 12, its own budget)
+# RELEASE=1: the checks of Release 1 only
 RELEASE ?=
 test: check-tools spiceinit
 	$(TCLSH) tools/run_checks.tcl $(if $(RELEASE),-release $(RELEASE))
 
-# planted faults of every block (issue 6); part of make test as well
+# planted faults of every block; part of make test as well
 faults: check-tools spiceinit
 	$(TCLSH) tools/run_checks.tcl -match '*fault-*'
 
@@ -58,7 +58,7 @@ check-tools:
 clean:
 	rm -rf $(BUILD)
 
-# Tag a release: refused while spec/unmet.tsv holds a row (issue 12).
+# Tag a release: refused while spec/unmet.tsv holds a row.
 #   make release VERSION=r2
 VERSION ?=
 .PHONY: release

@@ -399,7 +399,7 @@ proc hand::main {args} {
     set sp6 [expr {10.0/6}]
     emit "## 3. The paper's amplitude-mismatch bound"
     emit ""
-    emit "`000_3b69475a00d7516a.txt` §III-B: a 10 % amplitude mismatch between the two split DACs is taken as more"
+    emit "*SAW-Less Direct RF Transmitter With Multimode Noise Shaping and Tri-Level Time-Approximation Filter*, section III-B: a 10 % amplitude mismatch between the two split DACs is taken as more"
     emit "than six standard deviations from the mean, and its effect is < 0.5 dB of stopband attenuation."
     emit "The σ this implies is 10 % / 6 = [format %.2f $sp6] %. Our limit σ ≤ 1 % is [format %.2f [expr {$sp6/1.0}]]× tighter:"
     emit "10 % then lies 10 σ out, so no unit of a large array gets near the paper's tolerated error."

@@ -1,4 +1,4 @@
-# mk/block-slice.mk -- the DAC slice (issue 3): generate, sign off, extract,
+# mk/block-slice.mk -- the DAC slice: generate, sign off, extract,
 # run every bench in both views. `make slice` does all of it.
 #   slice-netlist  schematic netlist            build/slice/main/slice.spice
 #   slice-layout   Magic layout, Magic DRC, extraction (C)  build/gds/slice.gds
@@ -9,7 +9,7 @@
 #   slice-rc       the current bench on the C-only and the R+C extracted netlists
 #                  (reports/slice_rc.md: why the static benches use C only)
 #   slice-datasheet         datasheets/slice.md + PNGs (FORM=full; short form: under build/slice/datasheet/)
-#   slice-faults            the planted faults of issue 6 (fault-slice-*)
+#   slice-faults            the planted faults (fault-slice-*)
 BLOCKS += slice
 
 SLICE_DIR  := $(BUILD)/slice/main
@@ -20,7 +20,7 @@ SLICE_ENV  := PYTHON_EXE=$(PYTHON_EXE)
 .PHONY: slice-netlist slice-layout slice-drc slice-lvs slice-rulecheck slice-sch slice-ext \
         slice-datasheet slice-faults slice-signoff slice-rc
 
-# the R check (slice-rc, ~1.5 min of CPU) runs in every form (issue 18: it was full form only)
+# the R check (slice-rc, ~1.5 min of CPU) runs in every form (it was full form only)
 slice: slice-signoff slice-sch slice-ext slice-rc slice-datasheet
 
 slice-signoff: slice-drc slice-lvs slice-rulecheck

@@ -1,4 +1,4 @@
-# mk/cosim.mk -- Release 3 (issue 15): the TAF datapath co-simulated, stored
+# mk/cosim.mk -- Release 3: the TAF datapath co-simulated, stored
 # patterns to tri-level current, bit for bit. Not a spec block: targets only.
 #   make cosim            every check of tests/checks/cosim.list: the loader, the
 #                         RTL lint, the co-simulation at tt over one wrap of the

@@ -1,4 +1,4 @@
-# mk/tile.mk -- issue 14, the real client: a small tile on the ORFS ihp-sg13g2
+# mk/tile.mk -- the real client: a small tile on the ORFS ihp-sg13g2
 # platform with one register-file macro, Verilog to GDS, then its checks.
 #   make tile                  TILE_RF=rf16x16 (any variant): LEF (make lef-one), then tile-run: ORFS flow,
 #                              OpenROAD checks (macro on the pin grid, every macro pin routed,

@@ -14,7 +14,7 @@
 # tclsh taf/dsm_check.tcl ?-seed 7? ?-A 10? ?-out build/taf/dsm?
 #     ?-fault none|rtl_a:<d>? ?-png file? ?-P 13 -K 10 -N 4 -F 5? ?-dither 1|0?
 #   FORM=short|full sets the sample counts. -fault rtl_a:<d> gives the RTL
-#   A+d while the model and eq. (1) use A (planted fault, issue 7).
+#   A+d while the model and eq. (1) use A (planted fault).
 # Exit 1 on any failed check; results in <out>/results.tsv.
 set here [file dirname [file normalize [info script]]]
 source [file join $here dsm_model.tcl]

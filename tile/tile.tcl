@@ -1,4 +1,4 @@
-# tile/tile.tcl -- the real client of the register file (issue 14): a small
+# tile/tile.tcl -- the real client of the register file: a small
 # tile on the ORFS ihp-sg13g2 platform, Verilog to GDS, with one register-file
 # macro, then its own checks.
 #
@@ -18,7 +18,7 @@
 #         final GDS, netgen LVS with the macro at transistor level; figures to
 #         build/tile/<name>/figures.tsv, report.md and the screen (FORM=full:
 #         also the committed reports/tile_<name>.md).
-# -fault (planted, issue 14), run to the floor plan only, in
+# -fault (planted), run to the floor plan only, in
 #         build/tile/<name>_fault_<K>/: offgrid = the macro's LEF with DOUT[0]
 #         0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid); open_pin =
 #         macro input DIN[1] disconnected after macro placement (an ORFS

@@ -1,8 +1,8 @@
 #!/bin/bash
 # tools/check_paths.sh DIR|FILE... : committed text files must not name absolute
 # paths of this machine (paths in committed files are relative to the
-# repository, issue 12). Fails and lists the lines that do. A check that cannot
-# run fails (issue 18): no argument, a folder or file that does not exist, or a
+# repository). Fails and lists the lines that do. A check that cannot
+# run fails: no argument, a folder or file that does not exist, or a
 # folder with no file of the kinds it reads.
 pat='(/work/|/opt/|/root/|/home/|/tmp/)'
 kinds=(--include='*.md' --include='*.lib' --include='*.lef' --include='*.v' --include='*.tsv' --include='*.spice')

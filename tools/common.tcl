@@ -106,7 +106,7 @@ proc spec::read_meas {dir} {
             if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
             set r [split $line \t]
             lassign $r block parameter view corner value
-            # a line that does not parse is never skipped (issue 18): block,
+            # a line that does not parse is never skipped: block,
             # parameter, view, corner, value and unit, the value not empty
             if {[llength $r] < 6 || [string trim $value] eq ""} {
                 error "measurement file '$path' line $n does not parse (want block parameter view corner value unit): '$line'"
@@ -159,7 +159,7 @@ proc param::check {params ranges} {
     return $params
 }
 
-# The list of unmet figures and checks (spec/unmet.tsv, issues 12 and 18).
+# The list of unmet figures and checks (spec/unmet.tsv).
 # Columns (tab separated), the first non-comment line is this header, exactly:
 #   id what measured needed reason since check reach attempts
 #   check     the gate check that shows the miss (a listed miss: it runs in every

@@ -21,8 +21,8 @@
 #                   path or one inside the other (one run folder per worker)
 #       release=N   the release the check belongs to (default: the list's
 #                   '# release: N' line, else 1); -release N runs the checks of
-#                   releases 1..N only (issue 12: Release 1's gate alone)
-# Listed misses (issue 18): a check named in the 'check' column of a row of the
+#                   releases 1..N only
+# Listed misses: a check named in the 'check' column of a row of the
 # unmet list (-unmet) runs in every gate. Exit 1 is the miss: printed with its
 # log, it does not fail the gate; exit 0 fails the gate until the row leaves the
 # list; any other exit status (could not judge, a crash) fails it. A list that
@@ -101,7 +101,7 @@ proc checks::load {lists} {
     return $res
 }
 
-# one run folder per worker (issue 18, item 4): no two checks may declare the
+# one run folder per worker: no two checks may declare the
 # same output (out=), nor one inside the other's folder. An entry is a folder or
 # file (it covers itself and everything below it), or a name ending in '*' (it
 # covers every path that starts with the rest, e.g. build/spec/meas/bitcell.*).
@@ -204,7 +204,7 @@ proc checks::run {args} {
     # selection, closed over 'after'
     set byname {}
     foreach c $C { dict set byname [dict get $c name] $c }
-    # listed misses (issue 18): checks named by a row of the unmet list; each runs
+    # listed misses: checks named by a row of the unmet list; each runs
     # in every gate. A row naming a check that the lists do not hold is an error.
     set miss {}
     foreach r $U {
@@ -367,7 +367,7 @@ proc checks::run {args} {
         if {$st eq "pass"} {incr np} elseif {$st eq "miss"} {lappend nmiss $n} else {incr nf}
     }
     puts [format "  %-36s %-5s %8.1f s wall, %.1f s summed over checks, %.1f s CPU, %d jobs" total "" $wall $sum $cpu $jobs]
-    # CPU per release (issue 12: the budget of Release 1 and of the whole gate)
+    # CPU per release
     set byrel {}
     foreach n $order {
         set r [dict get $byname $n release]

@@ -75,8 +75,7 @@ proc spec::limit_text {op limit} {
 }
 
 # Worst of several measurements of one key, in the sense of the row's test:
-# <= the greatest, >= the least, == the one farthest from the limit (issue 18:
-# {2 0} and {0 2} must both give 2). Ties keep the first sample.
+# <= the greatest, >= the least, == the one farthest from the limit. Ties keep the first sample.
 proc spec::worst {op vals limit} {
     switch -- $op {
         <=      { return [tcl::mathfunc::max {*}$vals] }
@@ -129,6 +128,8 @@ proc spec::judge {op limit val cornervdd} {
         vdd {
             lassign [split $limit :] lo hi
             if {$val < $lo - 1e-6 || $val > $hi + 1e-6} { return FAIL }
+            # 1 mV, the supply's printed resolution; + 1 nV so that a value exactly 1 mV off
+            # (1.201 against 1.20, not exact in binary) is judged at the limit, not past it
             if {$cornervdd ne "" && abs($val - $cornervdd) > 1e-3 + 1e-9} { return FAIL }
             return PASS
         }

@@ -172,19 +172,11 @@ proc cs::dist {v thrs} {
 
 # The run's margin: the sample nearest a threshold is the worst, so the
 # smallest distance (1e9 when there is no sample).
-proc cs::closest {ds} {
-    set w 1e9
-    foreach d $ds { if {$d < $w} { set w $d } }
-    return $w
-}
+proc cs::closest {ds} { return [tcl::mathfunc::min 1e9 {*}$ds] }
 
 # The clock-to-out seen in a run: the latest DOUT crossing after CLK (0 when
 # none crossed); it must come before the strobe.
-proc cs::latest {ts} {
-    set w 0
-    foreach t $ts { if {$t > $w} { set w $t } }
-    return $w
-}
+proc cs::latest {ts} { return [tcl::mathfunc::max 0 {*}$ts] }
 
 # {smallest largest} of a list, for the ranges the runs report (levels, codes).
 proc cs::span {xs} { return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }

@@ -58,7 +58,7 @@ proc rw::patterns {p list} {
 # maximum transient step of a corner (-tmax auto): 40 ps in the full form (the
 # datasheet: clock-to-out within 0.45 % of a 20 ps run, extracted rf16x16 at
 # tt); in the short form 60 ps at tt and 80 ps at ss, where that is under 5 % of
-# the clock-to-out (the gate's budget, issue 12: 18-19 % less CPU at 60 ps;
+# the clock-to-out (the gate's budget: 18-19 % less CPU at 60 ps;
 # clock-to-out +0.3 % on the extracted rf32x8d2 at ss, +0.7 % on the rf16x16
 # at tt against 40 ps, always later; 80 ps at ss: another 12 % less CPU, every
 # DOUT edge of the extracted rf32x8d2 and rf16x16 within 11-12 ps (0.5 %) of
@@ -366,11 +366,7 @@ proc rw::latest_edge {edges {dir ""}} {
 # The earliest departure of DOUT from the old word, of a list of delays after
 # the CLK edge: the SMALLEST, the output hold a user may count on (nothing
 # downstream can rely on the old word longer). 1.0 (s) without one.
-proc rw::earliest_change {delays} {
-    set first 1.0
-    foreach t $delays { if {$t < $first} { set first $t } }
-    return $first
-}
+proc rw::earliest_change {delays} { return [tcl::mathfunc::min 1.0 {*}$delays] }
 
 proc rw::mean {l} {
     if {![llength $l]} { error "readwrite: no cycle of this kind in the patterns (energy)" }
@@ -402,7 +398,7 @@ proc rw::main {argv} {
     # the full form (both views); in the short form on the schematic view at
     # tt inside the whole-array test (short_taf.pat: the short pattern with
     # the TAF word's data in the words that hold it, W + 3 cycles instead of
-    # 'short taf', W + 3 + W_taf + 1: the CI budget, issue 12)
+    # 'short taf', W + 3 + W_taf + 1: the CI budget)
     set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
         -patterns $pats -period {} -cl 10e-15 -tmax auto -out default -tag "" -ext "" -record 1]]

@@ -11,7 +11,7 @@
 #   tclsh cells/bitcell/flow.tcl lvs ?-dir D?    netgen, cell and tile
 #   tclsh cells/bitcell/flow.tcl publish         GDS -> build/gds, extracted netlist ->
 #                                                 build/bitcell/ext, area record
-#   tclsh cells/bitcell/flow.tcl fault-rbl-open  issue 6 planted fault (see below)
+#   tclsh cells/bitcell/flow.tcl fault-rbl-open  planted fault (see below)
 # Every step exits 1 on failure and prints what failed.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
@@ -164,7 +164,7 @@ proc flow::publish {o} {
     puts "publish: build/gds/bitcell.gds, build/gds/bitcell_4x4.gds, $ext/rf_bitcell.spice, area $a um2 ($w x $h)"
 }
 
-# Issue 6 planted fault: the read bitline of one cell of the 4x4 tile (row 1,
+# Planted fault: the read bitline of one cell of the 4x4 tile (row 1,
 # column 2) is cut in the layout, generated into build/bitcell/fault_rbl_open.
 # Passes only if the DRC deck is clean (so DRC is not what catches it), the cell
 # alone still passes LVS, and the tile's LVS fails: LVS is the check that caught it.

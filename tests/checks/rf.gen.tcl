@@ -1,5 +1,5 @@
 # tests/checks/rf.gen.tcl -- the gate's checks of every register-file variant
-# of spec/variants.tsv (issue 13), printed as check lines (tools/run_checks.tcl):
+# of spec/variants.tsv, printed as check lines (tools/run_checks.tcl):
 #   <name>-layout      layout, kit DRC + Magic DRC, LVS, extraction (make rf-signoff rf-publish)
 #   <name>-sch-<c>     the pattern bench on the schematic, one corner per check
 #   <name>-ext-<c>     the same on the extracted block, tt ss ff (ff gives ffh leakage too)

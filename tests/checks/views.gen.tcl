@@ -1,5 +1,4 @@
-# tests/checks/views.gen.tcl -- the gate's checks of the macro views (issue 14,
-# items 2-3) of every register-file variant of spec/variants.tsv, printed as
+# tests/checks/views.gen.tcl -- the gate's checks of the macro views of every register-file variant of spec/variants.tsv, printed as
 # check lines (tools/run_checks.tcl). For a variant whose three Liberty files
 # and Verilog model are committed (views/<name>/):
 #   views-<name>-sta       OpenSTA reads each Liberty without a warning, arcs and checks reported

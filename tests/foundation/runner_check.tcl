@@ -1,5 +1,5 @@
 # runner_check.tcl -- the gate's runner (tools/run_checks.tcl) on small check lists
-# it writes itself (issue 18, items 3-5). Each case runs the runner with its own
+# it writes itself. Each case runs the runner with its own
 # lists, unmet list and log folder under build/test/runner_check/<case>/ and
 # holds its exit status and closing lines:
 #   a plain list passes; a failing check fails the gate; the unmet list missing,
@@ -10,12 +10,9 @@
 #   checks that declare the same output folder (out=), or one inside the other,
 #   are refused; a check that declares no out= is refused.
 # Prints ok/FAIL per case; exit 1 on any FAIL.
-source [file join [file dirname [file normalize [info script]]] .. .. tools common.tcl]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set root $::cetaf_root
-set work [file join $root build test runner_check]
-file delete -force $work
-file mkdir $work
-set nbad 0
+set work [tl::workdir runner_check]
 set H "id\twhat\tmeasured\tneeded\treason\tsince\tcheck\treach\tattempts"
 proc put {path txt} { file mkdir [file dirname $path]; set f [open $path w]; puts -nonewline $f $txt; close $f }
 # one case: lists (name -> text), unmet text (or "" for none) -> {rc output}
@@ -31,9 +28,7 @@ proc runner {case lists unmet} {
     put [file join $d output.txt] $out
     return [list $rc $out]
 }
-proc expect {what cond} {
-    if {[uplevel 1 [list expr $cond]]} { puts "ok   $what" } else { puts "FAIL $what"; incr ::nbad }
-}
+interp alias {} expect {} tl::expect
 # the runner's closing line (exec adds its own line after it on a non-zero exit)
 proc last {out} { return [lindex [lsearch -all -inline -regexp [split $out \n] {^\d+ passed, \d+ failed$}] end] }
 set ok "a\tout=build/test/runner_check/o/a\ttrue\nb\tout=build/test/runner_check/o/b\ttrue\n"
@@ -104,5 +99,4 @@ lassign [runner noout [dict create s.list "a\tout=build/x\ttrue\nb\ttrue\n"] $em
 expect "a check that declares no out=: exit non-zero" {$rc != 0}
 expect "a check that declares no out=: said" {[string match "*declares no out=*" $out]}
 
-puts "runner check: $nbad failure(s)"
-exit [expr {$nbad > 0}]
+tl::done "runner check"

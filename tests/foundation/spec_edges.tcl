@@ -1,4 +1,4 @@
-# spec_edges.tcl -- the specification report at its limits (issue 18, items 1-3).
+# spec_edges.tcl -- the specification report at its limits.
 #   1. spec::worst / spec::verdict on unequal samples in both orders: the verdict
 #      must rest on the worst sample whichever comes first;
 #   2. every kind of row (<=, >=, ==, vdd with its range ends and its corner
@@ -8,15 +8,11 @@
 #   3. bad input: a missing measurement file, an empty file, a short line, a
 #      line with no value and a non-numeric value each FAIL (or stop the report).
 # Prints ok/FAIL per case; exit 1 on any FAIL.
-source [file join [file dirname [file normalize [info script]]] .. .. tools spec_report.tcl]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join $::cetaf_root tools spec_report.tcl]
 set root $::cetaf_root
-set work [file join $root build test spec_edges]
-file delete -force $work
-file mkdir $work
-set nbad 0
-proc expect {what got want} {
-    if {$got eq $want} { puts "ok   $what: $got" } else { puts "FAIL $what: got '$got', want '$want'"; incr ::nbad }
-}
+set work [tl::workdir spec_edges]
+interp alias {} expect {} tl::same
 # an error inside the report code is that case's FAIL, not the end of the test
 proc V {op limit vals {cv ""}} {
     if {[catch {spec::verdict $op $limit $vals $cv} r]} { return "error: $r" }
@@ -162,5 +158,4 @@ lassign [report nonnum $figs] rc st
 expect "non-numeric value: exit status non-zero" [expr {$rc != 0}] 1
 expect "non-numeric value: the one FAIL row" [fails $st] up/extracted/ss
 
-puts "spec edges: $nbad failure(s)"
-exit [expr {$nbad > 0}]
+tl::done "spec edges"

@@ -2,15 +2,11 @@
 # (each way a row can fail), FAIL missing ones, and exit non-zero on a FAIL.
 # It also checks the real table: all eight brief rows present, each with the
 # brief's figure beside ours.
-source [file join [file dirname [info script]] .. .. tools common.tcl]
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set root $::cetaf_root
 set cases [file join $root tests cases spec]
-set out [file join $root build test spec_selftest]
-file mkdir $out
-set nbad 0
-proc expect {what cond} {
-    if {[uplevel 1 [list expr $cond]]} { puts "ok   $what" } else { puts "FAIL $what"; incr ::nbad }
-}
+set out [tl::workdir spec_selftest]
+interp alias {} expect {} tl::expect
 proc run {meas} {
     global root cases out
     set rc [catch {exec tclsh [file join $root tools spec_report.tcl] \
@@ -68,5 +64,4 @@ set f [open $bad w]; puts $f "X1\tblk\tp\tb\t<=\tabc\t%\ttt\tschematic\tconfirme
 expect "a non-numeric limit is refused" {[catch {spec::read_spec $bad [spec::read_corners]}]}
 set f [open $bad w]; puts $f "X1\tblk\tp\tb\t<=\t1\t%\tzz\tschematic\tconfirmed"; close $f
 expect "an unknown corner is refused" {[catch {spec::read_spec $bad [spec::read_corners]}]}
-puts "spec self-test: $nbad failure(s)"
-exit [expr {$nbad > 0}]
+tl::done "spec self-test"

@@ -1,5 +1,5 @@
 # unmet_complete.tcl ?-unmet spec/unmet.tsv? -- the list of unmet figures names what the
-# tree does not do (issue 18, item 6). What can be read off the tree is derived here;
+# tree does not do. What can be read off the tree is derived here;
 # the rest is the requirement's fixed list. Each item must be named by an open row of
 # the list (its 'what' holds every word given), else FAIL:
 #   - every listed variant without a committed datasheet (datasheets/<name>.md);

@@ -1,6 +1,6 @@
 #!/bin/bash
 # tests/cases/newcomer/readme_commands.sh ?ROOT? : the README's two set-up commands,
-# run as a newcomer would (issue 18, item 0). The tracked files of ROOT (default: this
+# run as a newcomer would. The tracked files of ROOT (default: this
 # tree, uncommitted edits included) are copied to a folder of their own; there, with an
 # empty HOME:
 #   - the README's set-up block must hold exactly the two commands 'make' and 'make test';

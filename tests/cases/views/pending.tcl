@@ -1,7 +1,7 @@
 # tests/cases/views/pending.tcl -name <variant> ?-unmet spec/unmet.tsv?
 # A variant whose views (Liberty per corner, Verilog model) are not committed
 # passes the gate only while the list of unmet figures names it in a row about
-# the Liberty views: a required check is never skipped silently (issue 12).
+# the Liberty views: a required check is never skipped silently.
 source [file join [file dirname [file normalize [info script]]] .. .. .. tools common.tcl]
 set o [param::merge [dict create -name "" -unmet [file join $::cetaf_root spec unmet.tsv]] $argv]
 set n [dict get $o -name]

@@ -1,4 +1,4 @@
-# tests/cases/worst/blocks_worst.tcl -- issue 18, item 1 (worst values), the
+# tests/cases/worst/blocks_worst.tcl -- worst values, the
 # slice, bitcell and co-simulation part. Every proc that picks a worst, least
 # or greatest value that a bench judges, reports or writes is run on UNEQUAL
 # inputs in BOTH orders; the expected value is the right extreme in both, so
@@ -14,25 +14,7 @@ foreach f {benches/slice/current.tcl benches/slice/delay.tcl benches/slice/trile
     source [file join $root $f]
 }
 
-set nfail 0
-# case name got want: numbers (or lists of numbers) equal within 1e-9
-proc case {name got want} {
-    set ok [expr {[llength $got] == [llength $want]}]
-    if {$ok} {
-        foreach g $got w $want {
-            # numbers within 1e-9, words (a verdict) exactly
-            if {[string is double -strict $w]} {
-                if {![string is double -strict $g] || abs($g - $w) > 1e-9} { set ok 0 }
-            } elseif {$g ne $w} { set ok 0 }
-        }
-    }
-    if {$ok} { puts "ok   $name" } else { puts "FAIL $name: got {$got}, want {$want}"; incr ::nfail }
-}
-# both name script_ab script_ba want: the same extreme whichever order the inputs come in
-proc both {name ab ba want} {
-    case "$name (order 1)" [uplevel 1 $ab] $want
-    case "$name (order 2)" [uplevel 1 $ba] $want
-}
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # ---------------------------------------------------------------- slice
 # An error figure (compliance, RMS of a delay difference, tri-level error) is

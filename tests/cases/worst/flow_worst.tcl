@@ -1,4 +1,4 @@
-# tests/cases/worst/flow_worst.tcl -- issue 18, item 1 (worst values), the
+# tests/cases/worst/flow_worst.tcl -- worst values, the
 # hand analysis, the TAF digital side and the tile. Every proc that picks a
 # worst, least or greatest value that is judged, reported or written is run on
 # UNEQUAL inputs in BOTH orders; the expected value is the right extreme in
@@ -14,26 +14,7 @@ foreach f {hand/hand.tcl taf/eq4.tcl taf/ntf_check.tcl taf/dsm_check.tcl taf/fig
     source [file join $root $f]
 }
 
-set nfail 0
-set nok 0
-# case name got want: numbers (or lists of numbers) equal within 1e-9
-# relative (1e-12 absolute floor), words and empty strings exactly
-proc case {name got want} {
-    set ok [expr {[llength $got] == [llength $want]}]
-    if {$ok} {
-        foreach g $got w $want {
-            if {[string is double -strict $w]} {
-                if {![string is double -strict $g] || abs($g - $w) > 1e-12 + 1e-9 * abs($w)} { set ok 0 }
-            } elseif {$g ne $w} { set ok 0 }
-        }
-    }
-    if {$ok} { puts "ok   $name"; incr ::nok } else { puts "FAIL $name: got {$got}, want {$want}"; incr ::nfail }
-}
-# both name script_ab script_ba want: the same extreme whichever order the inputs come in
-proc both {name ab ba want} {
-    case "$name (order 1)" [uplevel 1 $ab] $want
-    case "$name (order 2)" [uplevel 1 $ba] $want
-}
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 # ---------------------------------------------------------------- hand/hand.tcl
 # Hold SNM (Seevinck): each lobe is the LARGEST |d| on its side of the rotated

@@ -1,4 +1,4 @@
-# tests/cases/worst/rf_worst.tcl -- issue 18, item 1 (worst values), the
+# tests/cases/worst/rf_worst.tcl -- worst values, the
 # register-file part: every proc that picks a worst, least or greatest value
 # that is judged, reported or written to a Liberty view, on two UNEQUAL
 # inputs in BOTH orders, so that a min/max swapped in the proc fails here.

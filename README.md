@@ -141,7 +141,7 @@ See `reports/rf32x8m2.md`.
 If a tool is missing, install it from the distribution or point `PATH` at it; the
 flow has no fallbacks that would silently skip a check.
 
-Substitutes for what the brief names but this machine cannot do:
+Substitutes for what the requirement names but this machine cannot do:
 - Icarus through ngspice `d_cosim` (ivlng) does not work here (no `libvvp`):
   co-simulation uses Verilator through `d_cosim`; Icarus runs the stand-alone RTL tests.
 
@@ -196,9 +196,9 @@ ffh leakage of row R3 from that same state, so no ffh transient is run), then `<
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
 ### Run time (measured 2026-12-17)
-- **The gate after issue 18** (commit 19e4021, clean clone, `HOME=<empty folder> CI=true bash .ci/run`, 8 jobs on
+- **The gate with the judges above** (commit 19e4021, clean clone, `HOME=<empty folder> CI=true bash .ci/run`, 8 jobs on
   this 8-core machine, nothing else running): 145 passed, 0 failed, 1 listed miss (U8), **19.7 min** wall,
-  9051 s of CPU (release 1: 2735 s, at least 22.8 min on 2 cores; all: at least 75.4 min on 2 cores). Issue 18
+  9051 s of CPU (release 1: 2735 s, at least 22.8 min on 2 cores; all: at least 75.4 min on 2 cores). The judges
   added about 200 s of CPU (`slice-ext-rc` about 90 s; the new foundation checks a few seconds each). The
   2-core figure below was not re-measured: U6 stands.
 - **The whole gate on 2 cores** (`taskset -c 6,7 .ci/run` on a clean clone, the machine's other
@@ -253,7 +253,7 @@ CI prints it whole at the end of every run.
   best figure. Checks: `release-refuses`, `release-empty-list`, `release-no-header`,
   `release-short-row`, `release-missing-list`, `release-out-of-reach-3`, `release-out-of-reach-2`.
 
-### Judges that fail on bad input (issue 18)
+### Judges that fail on bad input
 - The spec report: the worst of several samples in the sense of the row (`<=` the greatest, `>=`
   the least, `==` the farthest from the limit), `vdd` judged on every sample, a reported figure
   measured twice with two values FAILs; an empty measurement file or a line that does not parse
@@ -273,8 +273,8 @@ CI prints it whole at the end of every run.
 
 ### Planted faults
 Each is applied today by the generator (a parameter or override) to a copy under `build/`;
-the check passes only if the intended check catches it. The brief asks for patches under
-`tests/faults/` applied to a copy of the tree instead: not done yet (issues 21-23, U22).
+the check passes only if the intended check catches it. The requirement asks for patches under
+`tests/faults/` applied to a copy of the tree instead: not done yet.
 
 | planted fault | how it is applied | caught by | check |
 |---|---|---|---|

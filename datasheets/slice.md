@@ -5,8 +5,8 @@ the sign-off outputs and the measurement files `build/spec/meas/slice.*.tsv`; do
 Bench form of the figures below (from the measurement files): FORM=full.
 
 Two equal half cells (cascoded nmos current source + nmos switch pair) sharing ground, each
-switched by its own mixing latch. TAF_H / TAF_L = 11, 10/01, 00 give +I, 0, -I (paper
-000_3b69475a00d7516a.txt, section IV-B/C, Figs. 15, 19, 20). Mixing latch: a differential
+switched by its own mixing latch. TAF_H / TAF_L = 11, 10/01, 00 give +I, 0, -I (*SAW-Less Direct RF Transmitter With Multimode Noise Shaping and Tri-Level Time-Approximation Filter*,
+sections IV-B and IV-C, Figs. 15, 19, 20). Mixing latch: a differential
 master-slave flip-flop on LO (transmission gates, cross-coupled keepers), its switch drivers one
 transmission gate and one inverter after the LO edge for both q and qb; one LO buffer (ck, ckb)
 drawn between the two latches serves both, so its delay is common to H and L. Bias: a

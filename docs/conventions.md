@@ -11,7 +11,7 @@ the same way for all of them.
 | `cells/<block>/` | the block's generator: `params.tcl` (defaults/check), schematic netlist writer, Magic layout Tcl |
 | `benches/<block>/` | one ngspice bench per file (Tcl writing the deck, running it, recording figures) |
 | `tools/` | shared Tcl: `common.tcl` (spec table, `meas::write`, `param::merge/check`), `sim.tcl` (ngspice runner), `spec_report.tcl`, `run_checks.tcl` |
-| `spec/spec.tsv`, `spec/corners.tsv` | the specification table and the corners. Limits are fixed (issue 2): do not edit them |
+| `spec/spec.tsv`, `spec/corners.tsv` | the specification table and the corners. Limits are fixed: do not edit them |
 | `tests/checks/<block>.list` | the block's checks for `make test`: `name<TAB>out=.. after=.. est=..<TAB>shell command` per line; `out=` (what the check writes, or `-`) is required and no two checks may name one path (`tools/run_checks.tcl`) |
 | `tests/cases/` | test inputs the project writes itself; `tests/fixtures/` files taken from elsewhere |
 | `reports/`, `datasheets/` | committed short reports, generated datasheets, small PNGs |
@@ -42,14 +42,14 @@ Every bench also records the `supply` row: the VDD it ran at, per corner and vie
   `param::merge` / `param::check`: the error names the parameter and the allowed range),
   then `draw`/`netlist`. A bad parameter leaves no half-written output (write to a
   temporary name, rename at the end).
-- Planted faults: the brief asks for patches under `tests/faults/` applied to a copy of the
+- Planted faults: the requirement asks for patches under `tests/faults/` applied to a copy of the
   tree, never a switch in the product. Today they are still parameters and options of the
-  generators (issue 6's way); moving them is issues 21-23 and row U22 of `spec/unmet.tsv`.
+  generators; moving them is row U22 of `spec/unmet.tsv`.
 
 ## Sign-off
 - DRC: `$PYTHON_EXE $KIT/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds --topcell=X
   --run_dir=D --antenna --no_density`; zero `<item>` in a complete `D/*_full.lyrdb`. Magic
-  DRC too. Density and fill are not run on blocks (the brief applies them to a finished
+  DRC too. Density and fill are not run on blocks (the requirement applies them to a finished
   tile only): row U13 of `spec/unmet.tsv`.
 - LVS: netgen with the kit setup; require "Circuits match uniquely" AND no mention of
   property errors (netgen 1.5.321 says "match uniquely with property errors"), pins matched.

@@ -54,7 +54,7 @@ that voltage to VDD.
 
 ## 3. The paper's amplitude-mismatch bound
 
-`000_3b69475a00d7516a.txt` §III-B: a 10 % amplitude mismatch between the two split DACs is taken as more
+*SAW-Less Direct RF Transmitter With Multimode Noise Shaping and Tri-Level Time-Approximation Filter*, section III-B: a 10 % amplitude mismatch between the two split DACs is taken as more
 than six standard deviations from the mean, and its effect is < 0.5 dB of stopband attenuation.
 The σ this implies is 10 % / 6 = 1.67 %. Our limit σ ≤ 1 % is 1.67× tighter:
 10 % then lies 10 σ out, so no unit of a large array gets near the paper's tolerated error.

@@ -1,6 +1,6 @@
 # One run folder per worker: what each gate check writes
 
-Issue 18, item 4. Every check line declares what it writes (`out=`, `tools/run_checks.tcl`);
+Every check line declares what it writes (`out=`, `tools/run_checks.tcl`);
 the runner refuses two checks that name one path, or one inside the other's folder, before
 anything runs (`runner-check` plants both cases).
 
@@ -24,6 +24,6 @@ committed (one-off).
 | `build/slice/main/slice.spice` | `slice-netlist`, `slice-layout` | the netlist is a file rule (written when missing or older than `cells/slice`) |
 | `build/bitcell/sch/rf_bitcell.spice` | `bitcell`, `bitcell-snm-crosscheck` | the cross-check writes its netlist in its own folder |
 
-The two named in the issue (`views-<name>-sta` with `fault-views-sta-rows`, `fault-lef` with
+The two known before this run (`views-<name>-sta` with `fault-views-sta-rows`, `fault-lef` with
 `tile`) are among them; the other three were found by this run. The `lef` check's `git diff`
 wrote `.git/index` (index refresh): it now runs `git --no-optional-locks diff`.
