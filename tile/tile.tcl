@@ -406,13 +406,23 @@ proc tile::report {info F fails} {
 # netgen LVS of the final GDS: returns {match|mismatch why}
 proc tile::lvs {info gds ld} {
     variable root; variable py; variable kit
-    set name [dict get $info name]
     foreach f [glob -nocomplain -directory $ld *.ext] { file delete $f }
     exec $py [file join $root tile lvs_prep.py] $gds [file join $ld tile_lvs.gds] [dict get $info gds] >& [file join $ld prep.log]
     set rc [catch {exec env TILE_GDS=[file join $ld tile_lvs.gds] TILE_TOP=taf_rf_tile TILE_DIR=$ld PDK=ihp-sg13g2 \
         magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] [file join $root tile extract.tcl] \
         </dev/null >& [file join $ld extract.log]} err]
     if {$rc || ![file exists [file join $ld taf_rf_tile.spice]]} { return [list mismatch "Magic extraction failed (see $ld/extract.log)"] }
+    return [tile::lvs_compare $ld [dict get $info name]]
+}
+
+# netgen on the netlists in the folder ld: the extracted taf_rf_tile.spice against
+# the standard cells (stdcell_x.cdl), the macro (<name>_sch.spice) and the tile
+# (tile_sch.cdl); a missing netlist is a mismatch. Returns {match|mismatch why}.
+proc tile::lvs_compare {ld name} {
+    variable kit
+    foreach f [list taf_rf_tile.spice stdcell_x.cdl ${name}_sch.spice tile_sch.cdl] {
+        if {![file exists [file join $ld $f]]} { return [list mismatch "netlist $f missing in $ld"] }
+    }
     set sc [file join $ld lvs.tcl]
     set f [open $sc w]
     puts $f "set lay \[readnet spice [file join $ld taf_rf_tile.spice]\]"

@@ -113,7 +113,30 @@ proc so::magic_count {path cells} {
 # "Circuits match uniquely." in the report and in the log, the last cell it
 # compared is top, whose pin lists are equivalent, and nothing mentions property
 # errors, port errors, failed pin matching or netlists that do not match.
-# Otherwise {0 why}; why starts with "property errors" when there are any.
+# Otherwise {0 why}; why starts with "property errors" when there are any, naming
+# the cells, and the devices with the property and netgen's delta ("msp_H w 1.09%");
+# a pin table that does not match names the pairs it marks ("LO/TAF_H", layout/schematic).
+# netgen's list of the devices whose sizes differ (after "... match uniquely with
+# property errors."): "name1 vs. name2:" then one line per property out of tolerance,
+# e.g. "sg13_lv_nmos:75 vs. sg13_lv_nmos:msp_H:" / " w circuit1: 4e-06   circuit2:
+# 4.044e-06   (delta=1.09%, cutoff=1%)". Returns "msp_H w 1.09%" per property
+# (the second circuit's device name, the schematic's in the project's runs).
+proc so::netgen_property_errors {t} {
+    set out {}
+    set dev ""
+    foreach l [split $t \n] {
+        if {[regexp {^(\S+) vs\. (\S+):$} $l -> d1 d2]} {
+            set dev [lindex [split $d2 :] end]
+            if {$dev eq ""} { set dev $d2 }
+        } elseif {$dev ne "" && [regexp {^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)\s+\(delta=([^,]+),} $l -> k v1 v2 d]} {
+            lappend out "$dev $k $d"
+        } elseif {![regexp {^\s} $l]} {
+            set dev ""
+        }
+    }
+    return $out
+}
+
 proc so::netgen_verdict {report log top} {
     if {![file exists $report]} { return [list 0 "netgen wrote no report ($report)"] }
     set t [so::text $report]
@@ -123,7 +146,21 @@ proc so::netgen_verdict {report log top} {
     if {[regexp -nocase {property errors} $t$lg]} {
         set cells {}
         if {[regexp {had property errors:\n((?: \S+\n?)+)} $t -> cl]} { set cells [string trim $cl] }
-        lappend why "property errors[expr {$cells ne "" ? " (cells: [join $cells {, }])" : ""}]"
+        set what {}
+        if {$cells ne ""} { lappend what "cells: [join $cells {, }]" }
+        # the same device and property in several instances of a cell: counted once
+        set devs {}
+        foreach d [so::netgen_property_errors $t] { dict incr devs $d }
+        if {[dict size $devs]} {
+            set shown {}
+            foreach d [lrange [dict keys $devs] 0 2] {
+                set k [dict get $devs $d]
+                lappend shown [expr {$k > 1 ? "$d ($k devices)" : $d}]
+            }
+            set more [expr {[dict size $devs] - [llength $shown]}]
+            lappend what "devices: [join $shown {, }][expr {$more > 0 ? " and $more more" : ""}]"
+        }
+        lappend why "property errors[expr {[llength $what] ? " ([join $what {; }])" : ""}]"
     }
     set fin [lindex [regexp -all -inline {Final result:[^\n]*} $t] end]
     if {$fin eq ""} {
@@ -152,7 +189,14 @@ proc so::netgen_verdict {report log top} {
     if {$i < 0 || $j < 0 || ![regexp "^Circuit 1: $top *\\|Circuit 2: $top *\$" [lindex $pins 0]]} {
         lappend why "pins not matched (no pin comparison of $top at the end of $report)"
     } elseif {[string match "*Mismatch*" [lrange $pins 0 $j]] || [lindex $pins $j] ne "Cell pin lists are equivalent."} {
-        lappend why "pins not matched ([lindex $pins $j])"
+        # the rows of netgen's pin table (one line each) that it marks: "layout|schematic"
+        set bad {}
+        foreach row [lrange $pins 2 [expr {$j - 1}]] {
+            if {![string match "*Mismatch*" $row]} continue
+            lassign [split $row |] c1 c2
+            lappend bad "[string trim [string map {{**Mismatch**} {}} $c1]]/[string trim [string map {{**Mismatch**} {}} $c2]]"
+        }
+        lappend why "pins not matched ([lindex $pins $j][expr {[llength $bad] ? " pins (layout/schematic): [join [lrange $bad 0 5] {, }][expr {[llength $bad] > 6 ? " and [expr {[llength $bad] - 6}] more" : ""}]" : ""}])"
     }
     if {[regexp {failed pin matching} $t$lg]} { lappend why "top level cell failed pin matching" }
     if {[regexp -nocase {port errors} $t$lg]} { lappend why "port errors" }

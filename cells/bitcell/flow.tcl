@@ -8,7 +8,11 @@
 #       with -wwl n > 1 also the bank masters rf_bitcell_w1 .. w<n-1> (DRC, LVS).
 #   tclsh cells/bitcell/flow.tcl drc ?-dir D?    kit KLayout deck (--antenna --no_density)
 #                                                 on the cell and the tile, + Magic DRC
-#   tclsh cells/bitcell/flow.tcl lvs ?-dir D?    netgen, cell and tile
+#   tclsh cells/bitcell/flow.tcl lvs ?-dir D?    netgen, cell and tile: <dir>/<cell>.lvs.spice
+#                                                 against <dir>/sch/<cell>.spice (written
+#                                                 here from -params)
+#   tclsh cells/bitcell/flow.tcl compare ?-dir D?  the same comparison on the netlists
+#                                                 already in the folder
 #   tclsh cells/bitcell/flow.tcl publish         GDS -> build/gds, extracted netlist ->
 #                                                 build/bitcell/ext, area record
 #   tclsh cells/bitcell/flow.tcl fault-rbl-open  planted fault (see below)
@@ -69,6 +73,21 @@ proc flow::layout {o} {
     puts "layout: [bitcell::pitch {*}[dict get $o -params]] um pitch, written to $dir"
 }
 
+# the schematic side of LVS, from -params: <dir>/sch/rf_bitcell.spice, the
+# tile's array and the bank masters (the same circuit under their own names)
+proc flow::schematics {o} {
+    set dir [dict get $o -dir]
+    set prm [dict get $o -params]
+    set sch [bitcell::netlist [file join $dir sch rf_bitcell.spice] {*}$prm]
+    bitcell::array_netlist [file join $dir sch [flow::tile $o].spice] [dict get $o -rows] [dict get $o -cols] {*}$prm
+    set f [open $sch]; set txt [read $f]; close $f
+    foreach c [flow::banks $o] {
+        set f [open [file join $dir sch $c.spice] w]
+        puts -nonewline $f [string map [list ".subckt rf_bitcell " ".subckt $c " ".ends rf_bitcell" ".ends $c"] $txt]
+        close $f
+    }
+}
+
 # Kit DRC deck: dict rule -> count, empty when clean; an error when the deck
 # could not run or left no complete report (tools/signoff.tcl)
 proc flow::klayout_drc {gds top rundir} {
@@ -112,26 +131,29 @@ proc flow::netgen {lay sch top out} {
     return [so::netgen_verdict $out $out.log $top]
 }
 
-proc flow::lvs {o {quiet 0}} {
+# lvs: the schematics from -params, then compare; compare: netgen on what is in
+# the folder (<dir>/<cell>.lvs.spice against <dir>/sch/<cell>.spice), the same
+# judge; a missing or unreadable netlist fails
+proc flow::lvs {o} {
+    flow::schematics $o
+    return [flow::compare $o]
+}
+
+proc flow::compare {o} {
     set dir [dict get $o -dir]
-    set prm [dict get $o -params]
-    set sch [bitcell::netlist [file join $dir sch rf_bitcell.spice] {*}$prm]
-    set tile [flow::tile $o]
-    set asch [bitcell::array_netlist [file join $dir sch $tile.spice] [dict get $o -rows] [dict get $o -cols] {*}$prm]
     set res {}
     set sum {}
-    set pairs [list rf_bitcell $sch $tile $asch]
-    # a bank master is the same circuit under its own name
-    set f [open $sch]; set txt [read $f]; close $f
-    foreach c [flow::banks $o] {
-        set bs [file join $dir sch $c.spice]
-        set f [open $bs w]
-        puts -nonewline $f [string map [list ".subckt rf_bitcell " ".subckt $c " ".ends rf_bitcell" ".ends $c"] $txt]
-        close $f
-        lappend pairs $c $bs
+    set pairs {}
+    foreach top [concat rf_bitcell [flow::tile $o] [flow::banks $o]] {
+        lappend pairs $top [file join $dir sch $top.spice]
     }
     foreach {top s} $pairs {
-        lassign [flow::netgen [file join $dir $top.lvs.spice] $s $top [file join $dir lvs_$top.txt]] ok msg
+        set lay [file join $dir $top.lvs.spice]
+        if {![file exists $lay] || ![file exists $s]} {
+            set ok 0; set msg "netlist [file tail [expr {[file exists $lay] ? $s : $lay}]] missing"
+        } else {
+            lassign [flow::netgen $lay $s $top [file join $dir lvs_$top.txt]] ok msg
+        }
         puts "lvs: netgen $top: [expr {$ok ? "PASS" : "FAIL"}]: $msg"
         dict set res $top $ok
         lappend sum [list netgen $top [expr {$ok ? "PASS" : "FAIL"}] $msg]
@@ -186,13 +208,13 @@ proc flow::main {argv} {
     switch -- $cmd {
         layout  { flow::layout $o }
         drc     { flow::drc $o }
-        lvs     {
-            set r [flow::lvs $o]
+        lvs - compare {
+            set r [flow::$cmd $o]
             dict for {k v} $r { if {!$v} { error "LVS failed for $k" } }
         }
         publish { flow::publish $o }
         fault-rbl-open { flow::fault_rbl_open }
-        default { error "unknown command '$cmd' (layout, drc, lvs, publish, fault-rbl-open)" }
+        default { error "unknown command '$cmd' (layout, drc, lvs, compare, publish, fault-rbl-open)" }
     }
 }
 

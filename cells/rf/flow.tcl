@@ -131,7 +131,10 @@ proc flow::lvs {o} {
     set n [flow::name $o]
     set setup [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl]
     set out [file join $dir lvs.txt]
-    file delete -force $out [file join $dir lvs.log]
+    file delete -force $out [file join $dir lvs.log] [file join $dir signoff_lvs.tsv]
+    foreach f [list $n.lvs.spice sch.spice] {
+        if {![file exists [file join $dir $f]]} { error "LVS $n: netlist $f missing in $dir" }
+    }
     set here [pwd]
     cd $dir
     catch {exec netgen -batch lvs "$n.lvs.spice $n" "sch.spice $n" $setup $out -json >& lvs.log}

@@ -87,6 +87,9 @@ proc flow::lvs {o} {
     set dir [dict get $o -dir]
     set out [file join $dir lvs.out]
     file delete -force $out [file join $dir lvs.log]
+    foreach f {slice_lvs.spice slice.spice} {
+        if {![file exists [file join $dir $f]]} { flow::fail lvs "netlist $f missing in $dir" }
+    }
     catch {exec netgen -batch lvs "[file join $dir slice_lvs.spice] slice" "[file join $dir slice.spice] slice" \
         [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl] $out -json >& [file join $dir lvs.log]}
     lassign [so::netgen_verdict $out [file join $dir lvs.log] slice] ok why

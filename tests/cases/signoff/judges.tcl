@@ -159,6 +159,24 @@ expect_verdict "netgen lvs_pinswap without final line" 0 {pins not matched} \
 # "do not match uniquely": benches/rf/fault_wwl_strap.tcl; "do not match": cells/slice/faults.tcl
 expect_verdict "netgen lvs_nomatch (rbl open)" 0 {do not match uniquely} \
     [file join $fx lvs_nomatch.txt] [file join $fx lvs_nomatch.log] rf_bitcell_4x4
+# the damaged copies of tests/cases/limits/ (README there): a property error inside the
+# sub-cell while the top cell's last line says "Circuits match uniquely.", named to the
+# device; a leaf's ports swapped; a schematic cut in half ("has no elements and/or nodes.
+# Not checked."); a schematic netgen cannot read (no report at all, its log only)
+expect_verdict "netgen lvs_prop_sub (sub-cell sizes differ, top matches)" 0 {^property errors \(cells: rf_bitcell; devices: RA w 1\.09%\)$} \
+    [file join $fx lvs_prop_sub.txt] [file join $fx lvs_prop_sub.log] rf_bitcell_4x4
+writef [file join $tmp prop_sub_nolist.txt] [dropmatch [readf [file join $fx lvs_prop_sub.txt]] {had property errors|^ rf_bitcell$}]
+writef [file join $tmp prop_sub_nolist.log] [dropmatch [readf [file join $fx lvs_prop_sub.log]] {had property errors|^ rf_bitcell$}]
+expect_verdict "netgen lvs_prop_sub without netgen's list of cells" 0 {^property errors} \
+    [file join $tmp prop_sub_nolist.txt] [file join $tmp prop_sub_nolist.log] rf_bitcell_4x4
+expect_verdict "netgen lvs_leafswap (rf_bitcell RBL/RWL on its .subckt line)" 0 {pins not matched.*RWL3/RBL3.*failed pin matching} \
+    [file join $fx lvs_leafswap.txt] [file join $fx lvs_leafswap.log] rf_bitcell_4x4
+expect_verdict "netgen lvs_notchecked (schematic cut in half)" 0 {do not match uniquely \(Final result: Verify: .*Not checked\.\)} \
+    [file join $fx lvs_notchecked.txt] [file join $fx lvs_notchecked.log] rf_bitcell_4x4
+expect_verdict "netgen lvs_noread (schematic not a netlist: no report)" 0 {no report} \
+    [file join $tmp noread.txt] [file join $fx lvs_noread.log] rf_bitcell_4x4
+expect_verdict "netgen lvs_noread's log with the 4x4's good report" 0 {log} \
+    [file join $fx lvs_match_4x4.txt] [file join $fx lvs_noread.log] rf_bitcell_4x4
 
 puts "judges: [expr {$ncase - $nfail}] ok, $nfail FAIL"
 exit [expr {$nfail ? 1 : 0}]
