@@ -74,16 +74,13 @@ foreach l [lrange [split [string trim [readf $planted]] \n] 1 end] {
 }
 if {![llength $pairs]} { stop "$planted lists no planted pair" }
 
-# the deck runs under 'timeout -s KILL', which kills run_drc.py and its KLayout
-# processes (one process group) after limit seconds: KLayout has been seen to loop
-# forever (and not to stop on SIGTERM)
-set limit 600
+# the kit deck as the flows run it (no time limit: a check is bounded by what it
+# runs, never by seconds; a run that does not end stops the gate, which fails)
 set rundir [file join $dir deck]
 set deck [file join $kit libs.tech klayout tech drc run_drc.py]
 set t0 [clock milliseconds]
-set rc [so::status timeout -s KILL $limit $py $deck --path=$copy --topcell=$top --run_dir=$rundir --antenna --no_density >& $rundir.log]
+set rc [so::status $py $deck --path=$copy --topcell=$top --run_dir=$rundir --antenna --no_density >& $rundir.log]
 set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-if {$secs >= $limit} { stop "the kit deck did not finish in $limit s and was killed ([expr {[string is integer -strict $rc] ? "exit $rc" : $rc}]; see $rundir.log)" }
 if {[catch {so::klayout_count $rundir $rc} cnt]} { stop "$cnt (see $rundir.log)" }
 puts "drc-cuts $design: kit deck on $copy: exit $rc, [expr {[dict size $cnt] ? $cnt : "no item"}] ($secs s)"
 

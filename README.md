@@ -271,6 +271,23 @@ CI prints it whole at the end of every run.
   missing or garbled, a list generator that errors, and listed misses).
 - `tools/check_paths.sh` fails on a folder that does not exist (`paths-missing-folder`).
 
+### LVS and DRC at their limits
+Every signed-off design (slice, bitcell, bitcell 4x4, every variant, the tile's LVS) has damaged
+copies made by a test from its own sign-off outputs (`tests/cases/limits/`, README there; the
+device, ports and fingers of each design fixed in `lvs_damage.tsv`):
+- LVS (`lvs-limits-<design>`, the design's own LVS step on copies of its netlists, the layout's
+  extracted netlist reused): one device W x 1.011, W x 0.989 and L x 1.011 fail on a property
+  error naming that device; W x 1.009 passes (the kit's netgen tolerance is 1 %); two ports
+  swapped on a leaf's `.subckt` line (or, without a sub-cell, two nets crossed in the body) fail;
+  two top ports only reordered pass; a schematic missing, cut in half or not SPICE, and a layout
+  netlist cut in half, fail.
+- One finger W x 1.011 (`lvs-finger-<design>`): netgen merges parallel devices before it compares,
+  so LVS passes it on every design that has fingers or parallel units: listed misses U26-U31.
+- DRC (`drc-cuts-<design>`): in a copy of the GDS, per cut layer used (Cont, Via1, Via2, Via3),
+  two cuts one grid step (0.005 um) inside the kit's spacing rule and two at the rule; one kit-deck
+  run must give exactly one Cnt.b / V1.b / V2.b / V3.b item each, at the failing pair, and nothing
+  else. The tile's DRC is not tried this way (its deck run is on the whole routed tile).
+
 ### Planted faults
 Each is applied today by the generator (a parameter or override) to a copy under `build/`;
 the check passes only if the intended check catches it. The requirement asks for patches under

@@ -1,7 +1,49 @@
-# tests/cases/limits -- sign-off tried at its limits
+# tests/cases/limits -- LVS and DRC tried at their limits
+
+Every design that is signed off (`designs.tsv`: the slice, the bitcell and its 4x4 tile, every
+variant of `spec/variants.tsv`, and the tile's LVS) gets a fixed list of damaged copies. Each
+copy is made by a test from the design's own sign-off outputs, in a folder of its own under
+`build/limits/<design>/`; the product's generators and flows have no switch for any of it.
 
 The designs are listed in `designs.tsv` (design, flow, top cell, signed-off GDS, the
-gate check that builds it).
+gate check that builds it); `tests/checks/limits.gen.tcl` prints their checks
+(`lvs-limits-<design>`, `lvs-finger-<design>`, `drc-cuts-<design>`, each after that
+check, and `lvs-limits-inputs`, `drc-cuts-inputs`). The tile's DRC is not tried here:
+its kit deck run is the tile check's own, on the whole routed tile.
+
+## LVS (`lvs_limits.tcl`, `lvs_damage.tsv`)
+
+The kit's netgen set-up (`ihp-sg13g2_setup.tcl`) compares W and L of `sg13_lv_nmos` and
+`sg13_lv_pmos` with a relative tolerance of 1 % and merges parallel devices first
+(`parallel {w add}`). Each copy holds the layout netlist that the design's sign-off extracted
+(not extracted again) and a copy of its schematic netlist(s) with one damage; the design's own
+LVS step compares them (`cells/slice/flow.tcl lvs`, `cells/bitcell/flow.tcl compare`,
+`cells/rf/flow.tcl lvs`, `tile/lvs_compare.tcl`, all judged by `so::netgen_verdict` of
+`tools/signoff.tcl`). `lvs_damage.tsv` fixes, per design, which device, which leaf's ports
+and which fingers, with the reason for the choice.
+
+| case | damage | must |
+|---|---|---|
+| `w_up`, `w_down` | the table's device, W x 1.011, W x 0.989 | fail on a property error that names that device, `w`, delta 1.0-1.2 % |
+| `l_up` | the same device, L x 1.011 | fail on a property error, that device, `l` |
+| `w_in` | W x 1.009 | pass |
+| `swap` | two ports exchanged on the `.subckt` line of a leaf the design calls (every instance rewired); in a design without a sub-cell (the bitcell, and the slice, whose schematic is one flat device list), two nets exchanged in the top cell's body | fail, not on a property error (the pins named where netgen's pin table marks them) |
+| `reorder` | two ports of the top `.subckt` line exchange places | pass (netgen matches top-level pins by name) |
+| `sch_missing`, `sch_truncated`, `sch_garbled`, `lay_truncated` | a schematic netlist missing, cut in half, or not SPICE; the layout netlist cut in half | fail |
+
+The same run checks that the damaged cells are called by the schematic, that (outside the
+tile's standard-cell library) every sub-circuit the schematic writes is called, and, where the
+table says `none` for fingers, that no device of either netlist is in parallel with another of
+its kind. `lvs_limits_inputs.tcl` checks the script's own inputs, its damage procs, and that it
+calls a copy WRONG when the LVS gives the other verdict (a bitcell whose schematic read stack is
+2 % narrower than drawn).
+
+**One finger** (`-case finger`): one of several parallel devices W x 1.011 (a schematic device
+where the schematic has parallel units, the slice's current-source row; otherwise one finger of
+the layout netlist, all fingers of a device being alike). netgen adds the W of the parallel
+devices before it compares, so the change is diluted: LVS passes it on every design that has
+such devices. Each is a listed miss on the unmet list (`lvs-finger-<design>`, U26-U31). The
+bitcell and its 4x4 have no parallel devices (checked by the `-case all` run).
 
 ## DRC at the cut-spacing limit
 
@@ -32,7 +74,7 @@ the pass pair 5 um right of it, rows 5 um apart. The planted boxes are written t
 
 **How it is judged.** The kit deck runs once on the copy, as the flows run it:
 `run_drc.py --path=<copy> --topcell=<top> --run_dir=<dir>/deck --antenna --no_density`
-(log `<dir>/deck.log`), under `timeout -s KILL 600`. `so::klayout_count`
+(log `<dir>/deck.log`). `so::klayout_count`
 (`tools/signoff.tcl`) judges the run and the report as `flow::klayout_drc` does; the
 items' `<values>` geometry (`edge-pair: (x,y;x,y)|(x,y;x,y)`, um) is then read from
 the `*_full.lyrdb`. Wanted: per planted layer exactly one item of its spacing rule,
@@ -40,7 +82,7 @@ inside the fail pair's cuts box; no item touching a pass pair's pads; no item of
 other rule and none in another cell. One line per pair, then
 `drc-cuts <design>: pass` (exit 0) or `drc-cuts <design>: FAIL (reasons)` (exit 1);
 `cuts.tsv` holds layer, spacing, rule, value, want, got, marker. A check that cannot
-run (missing or garbled GDS, unknown design or option, run_drc.py crash or hang, no
+run (missing or garbled GDS, unknown design or option, run_drc.py crash, no
 or incomplete report) exits 2 with a message; a bad option or design leaves no folder.
 
 `tclsh tests/cases/limits/drc_cuts_inputs.tcl` (no deck run, < 1 s) checks those
@@ -62,7 +104,9 @@ Cnt.b, V1.b, V2.b (and V3.b) item, each at its fail pair:
 | rf32x8d2   | Cont Via1 Via2 Via3   | 35.3 | 37.0 |
 | rf32x8m2   | Cont Via1 Via2 Via3   | 36.9 | 38.7 |
 
-One earlier run on rf8x32 (same copy) did not finish: KLayout's
+One earlier run on rf8x32 (same copy), while it was written, did not finish: KLayout's
 `sg13g2_maximal.drc` part looped in one thread for 18 min and ignored SIGTERM; the
-same deck on the same file, run alone, took 15 s, and the run above 33 s. Hence the
-600 s limit with SIGKILL.
+same deck on the same file, run alone, took 15 s, and the run above 33 s. It was not
+seen again. The deck runs without a time limit, as in the flows (checks are bounded
+by what they run, never by seconds): such a hang would leave the gate unfinished,
+which fails CI.
