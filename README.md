@@ -196,6 +196,12 @@ ffh leakage of row R3 from that same state, so no ffh transient is run), then `<
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
 ### Run time (measured 2026-12-17)
+- **The gate with LVS and DRC at their limits** (commit c094f61, clean clone, `HOME=<empty folder> bash .ci/run`,
+  8 jobs on this 8-core machine, nothing else running): 162 passed, 0 failed, 7 listed misses (U8, U26-U31),
+  **20.5 min** wall, 9492 s of CPU. The 23 new checks (`lvs-limits-*`, `lvs-finger-*`, `drc-cuts-*`, their
+  input checks) took 241 s of CPU, 2.5 % of the gate: the seven kit-deck runs on the GDS copies 217 s
+  (20-39 s each), the LVS copies 24 s. The same machine ran the gate of the commit before (0dcb027) at
+  9675 s of CPU the same afternoon.
 - **The gate with the judges above** (commit 19e4021, clean clone, `HOME=<empty folder> CI=true bash .ci/run`, 8 jobs on
   this 8-core machine, nothing else running): 145 passed, 0 failed, 1 listed miss (U8), **19.7 min** wall,
   9051 s of CPU (release 1: 2735 s, at least 22.8 min on 2 cores; all: at least 75.4 min on 2 cores). The judges
