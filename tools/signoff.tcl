@@ -108,14 +108,6 @@ proc so::magic_count {path cells} {
     return $cnt
 }
 
-# One netgen LVS run (netgen's report file and its screen output, log): {1 why}
-# when netgen finished ("LVS Done." in the log), its final result line says
-# "Circuits match uniquely." in the report and in the log, the last cell it
-# compared is top, whose pin lists are equivalent, and nothing mentions property
-# errors, port errors, failed pin matching or netlists that do not match.
-# Otherwise {0 why}; why starts with "property errors" when there are any, naming
-# the cells, and the devices with the property and netgen's delta ("msp_H w 1.09%");
-# a pin table that does not match names the pairs it marks ("LO/TAF_H", layout/schematic).
 # netgen's list of the devices whose sizes differ (after "... match uniquely with
 # property errors."): "name1 vs. name2:" then one line per property out of tolerance,
 # e.g. "sg13_lv_nmos:75 vs. sg13_lv_nmos:msp_H:" / " w circuit1: 4e-06   circuit2:
@@ -137,6 +129,14 @@ proc so::netgen_property_errors {t} {
     return $out
 }
 
+# One netgen LVS run (netgen's report file and its screen output, log): {1 why}
+# when netgen finished ("LVS Done." in the log), its final result line says
+# "Circuits match uniquely." in the report and in the log, the last cell it
+# compared is top, whose pin lists are equivalent, and nothing mentions property
+# errors, port errors, failed pin matching or netlists that do not match.
+# Otherwise {0 why}; why starts with "property errors" when there are any, naming
+# the cells, and the devices with the property and netgen's delta ("msp_H w 1.09%");
+# a pin table that does not match names the pairs it marks ("LO/TAF_H", layout/schematic).
 proc so::netgen_verdict {report log top} {
     if {![file exists $report]} { return [list 0 "netgen wrote no report ($report)"] }
     set t [so::text $report]

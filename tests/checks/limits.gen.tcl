@@ -7,21 +7,9 @@
 #   drc-cuts-<design>     a copy of its GDS with cuts at the spacing rule and one grid
 #                         step inside it, the kit deck once
 # and the scripts' own input checks (lvs-limits-inputs, drc-cuts-inputs).
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. .. tools common.tcl]
-proc rows {name} {
-    set rows [spec::read_tsv [file join $::here .. cases limits $name]]
-    set hdr [lindex $rows 0]
-    set out {}
-    foreach r [lrange $rows 1 end] {
-        set d {}
-        foreach k $hdr v $r { dict set d $k $v }
-        dict set out [dict get $d design] $d
-    }
-    return $out
-}
-set D [rows designs.tsv]
-set T [rows lvs_damage.tsv]
+source [file join [file dirname [file normalize [info script]]] .. cases limits lib.tcl]
+set D [lim::table designs.tsv]
+set T [lim::table lvs_damage.tsv]
 puts "# release: 1"
 dict for {n d} $D {
     if {![dict exists $T $n]} { error "design $n of designs.tsv has no row in lvs_damage.tsv" }

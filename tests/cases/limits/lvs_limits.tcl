@@ -21,15 +21,17 @@
 #             matches top-level pins by name)
 #   sch_missing, sch_truncated, sch_garbled, lay_truncated
 #             a netlist missing, cut in half, or not a netlist: LVS fails
-#   and, where the table says 'none' for fingers, no device of either netlist is in parallel
-#   with another of its kind (so no size change can be diluted by netgen's merging).
+#   and: the damaged cells are called by the schematic; every sub-circuit the schematic
+#   writes is called (the tile's standard-cell library excepted); where the table says
+#   'none' for fingers, no device of either netlist is in parallel with another of its
+#   kind (so no size change can be diluted by netgen's merging).
 #   Exit 0 when every case gives what it must, 1 when one does not, 2 when it cannot run.
 # -case finger: one finger (one of several parallel devices) W x 1.011. netgen merges
 #   parallel devices before it compares sizes, so the change is diluted: exit 0 when LVS
 #   fails on it (caught), 1 when LVS passes it (missed), 2 when it cannot judge.
 # Works in build/limits/<design>/lvs/ (-case all) or build/limits/<design>/finger/.
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. .. .. tools common.tcl]
+source [file join $here lib.tcl]
 source [file join $here damage.tcl]
 source [file join $::cetaf_root cells rf variants.tcl]
 
@@ -37,23 +39,9 @@ proc die {msg} { puts "lvs-limits: $msg"; exit 2 }
 proc readf {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 proc writef {path t} { file mkdir [file dirname $path]; set f [open $path w]; puts -nonewline $f $t; close $f }
 
-# a table of tests/cases/limits/: rows as dicts of its header's columns
-proc table {name} {
-    set rows [spec::read_tsv [file join $::here $name]]
-    set hdr [lindex $rows 0]
-    set out {}
-    foreach r [lrange $rows 1 end] {
-        if {[llength $r] != [llength $hdr]} { error "$name: row '[join $r { | }]' has [llength $r] columns, not [llength $hdr]" }
-        set d {}
-        foreach k $hdr v $r { dict set d $k $v }
-        lappend out $d
-    }
-    return $out
-}
-
 proc row {name design} {
-    foreach r [table $name] { if {[dict get $r design] eq $design} { return $r } }
-    return {}
+    set t [lim::table $name]
+    return [expr {[dict exists $t $design] ? [dict get $t $design] : {}}]
 }
 
 set o [dict create -design "" -case all -src "" -out ""]
@@ -65,7 +53,7 @@ foreach {k v} $argv {
 if {[dict get $o -case] ni {all finger}} { die "option '-case' = '[dict get $o -case]' not allowed (all, finger)" }
 set design [dict get $o -design]
 if {[catch {set D [row designs.tsv $design]; set T [row lvs_damage.tsv $design]} err]} { die $err }
-set names [lmap r [table designs.tsv] {dict get $r design}]
+set names [dict keys [lim::table designs.tsv]]
 if {$D eq ""} { die "option '-design' = '$design' is not in designs.tsv (allowed: [join $names {, }])" }
 if {$T eq ""} { die "design '$design' has no row in lvs_damage.tsv" }
 set flow [dict get $D flow]
@@ -222,6 +210,8 @@ if {$skind ni {ports nets}} { die "lvs_damage.tsv: swap of $design must start wi
 set nd [netgen_name $sdev]
 # name  damage  want  reason (a regexp the LVS step's reason must match)
 set prop "property errors.*devices: (\[^;)\]*, )?[dmg::re $nd] @KEY@ (1\\.\[01\]\[0-9\]*)%"
+# a netlist netgen cannot read fails through the judge (tools/signoff.tcl), never by a crash
+set unread {netgen wrote no report|do not match|pins not matched|Not checked|is incomplete}
 set cases [list \
     w_up    [list $sf scale $scell $sdev w 1.011] fail [string map {@KEY@ w} $prop] \
     w_down  [list $sf scale $scell $sdev w 0.989] fail [string map {@KEY@ w} $prop] \
@@ -230,10 +220,10 @@ set cases [list \
     swap    [list $wf [expr {$skind eq "ports" ? "swap_ports" : "swap_nets"}] $swcell $swa $swb] fail \
             [expr {$skind eq "nets" ? "pins not matched.*($swa/$swb|$swb/$swa)" : "do not match|pins not matched|failed pin matching"}] \
     reorder [list $tf swap_ports $top $ra $rb] pass {} \
-    sch_missing   [list [lindex $schs 0] delete] fail {missing|no report|incomplete|do not match} \
-    sch_truncated [list $tf truncate] fail {} \
-    sch_garbled   [list $tf garble] fail {} \
-    lay_truncated [list $lay truncate] fail {}]
+    sch_missing   [list [lindex $schs 0] delete] fail "netlist [file tail [lindex $schs 0]] missing" \
+    sch_truncated [list $tf truncate] fail $unread \
+    sch_garbled   [list $tf garble] fail $unread \
+    lay_truncated [list $lay truncate] fail $unread]
 set bad {}
 set tsv [list "case\tdamage\twant\tgot\treason"]
 foreach {name damage want re} $cases {

@@ -207,16 +207,16 @@ per view as its own check (`slice-sch-*`, `slice-ext-*`).
   9051 s of CPU (release 1: 2735 s, at least 22.8 min on 2 cores; all: at least 75.4 min on 2 cores). The judges
   added about 200 s of CPU (`slice-ext-rc` about 90 s; the new foundation checks a few seconds each). The
   2-core figure below was not re-measured: U6 stands.
-- **The whole gate on 2 cores** (`taskset -c 6,7 .ci/run` on a clean clone, the machine's other
+- **The whole gate on 2 cores** (commit f5224b6, `taskset -c 6,7 .ci/run` on a clean clone, the machine's other
   six cores running the Liberty characterisation): 122 passed, 0 failed in **72.1 min** wall,
   8118 s of CPU (release 1: 2666 s, at least 22.2 min; releases 1-2: 7729 s; 1-3: 8118 s).
   Not met (`spec/unmet.tsv` U6). The same machine ran the same checks (before the three savings
   below) in a 6-job run a few hours earlier with 20-35 % less CPU per unchanged check (for
   example rf16x16-ext-tt 170 s against 221 s, rf8x32-ext-tt 126 s against 171 s): the CPU time
-  of a check depends on what the other cores do, so this VM gives the 2-core figure only to
+  of a check depends on what the other cores do, so this machine gives the 2-core figure only to
   about 25 %. Scaled by the unchanged checks, the gate is 6 400-6 900 s of CPU, 53-58 min on
   two quiet cores; measured, 72 min.
-- Savings of this session: the short pattern reads its odd-cycle words back 3 cycles after the
+- Savings of 2026-12-17 (before the 2-core run above): the short pattern reads its odd-cycle words back 3 cycles after the
   write (W + 3 cycles; 35 instead of 41 on a 32-word block); the schematic view at tt runs
   `short_taf` (the TAF word written and read inside the whole-array pattern, W + 3 cycles,
   instead of `short` then `taf`: the 32-word sch-tt checks 332/320 s -> 240/228 s on the slower
@@ -239,7 +239,7 @@ per view as its own check (`slice-sch-*`, `slice-ext-*`).
 - The views checks cost little: the CLK->DOUT re-measure reads the gate's own transients; one
   setup/hold pair per variant (two short transients at ff, 89-115 s).
 - Earlier: Release 1 alone (`make test RELEASE=1`, `taskset -c 0,1`, other cores busy) 68 passed
-  in 1201 s (20.0 min), 2321 s of CPU, before this session's savings.
+  in 1201 s (20.0 min), 2321 s of CPU, before the savings above.
 
 ### The list of unmet figures, and releases
 `spec/unmet.tsv` holds one row per figure or required check that is not met, not in the gate,

@@ -87,7 +87,14 @@ or incomplete report) exits 2 with a message; a bad option or design leaves no f
 
 `tclsh tests/cases/limits/drc_cuts_inputs.tcl` (no deck run, < 1 s) checks those
 exits for a missing GDS, a GDS cut to half its bytes, an unknown design and an
-unknown option, in `build/limits/inputs/`.
+unknown option, in `build/limits/inputs/`. It also runs the judge (`lim::judge_cuts`
+of `lib.tcl`) on made-up report items: a marker missing, doubled, at a pass pair, of
+another rule, in another cell or beside its pair each FAIL; the marker box comes out
+the same for the points in either order, and a box with its corners exchanged is never
+inside one; a short row of the design table is an error.
+
+`lib.tcl` holds what the scripts and `tests/checks/limits.gen.tcl` share: the table
+reader and the cut-spacing judge.
 
 **Run time.** Measured on commit f5fa783 (the three scripts as committed), with
 `/usr/bin/time tclsh tests/cases/limits/drc_cuts.tcl -design <design>`, two designs
