@@ -392,6 +392,22 @@ proc checks::run {args} {
     puts ""
     puts "listed misses (failing checks named by the unmet list; they do not fail the gate): [llength $nmiss]"
     foreach n $nmiss { puts "  [dict get $miss $n]  $n" }
+    # the failed checks again, last: a reader who sees only the end of the output
+    # still learns which failed, why, and how each log ends
+    set failed {}
+    foreach n $order { if {[dict get $state $n] in {FAIL skip}} { lappend failed $n } }
+    puts ""
+    puts "failed checks (each log was printed whole above, as it ended): [llength $failed]"
+    foreach n $failed {
+        set w [expr {[dict exists $why $n] ? [dict get $why $n] : ""}]
+        if {[dict get $state $n] eq "skip"} {
+            puts "  $n: not run: $w"
+            continue
+        }
+        puts "  $n: [expr {$w ne "" ? $w : "exit [string trim [checks::readfile [file join $rcdir $n]]]"}]; the last lines of [file join $logdir $n.log]:"
+        set lines [split [string trimright [checks::readfile [file join $logdir $n.log]]] \n]
+        foreach l [lrange $lines end-11 end] { puts "    | $l" }
+    }
     puts ""
     puts "$np passed, $nf failed"
     return $nf

@@ -2,7 +2,8 @@
 # it writes itself. Each case runs the runner with its own
 # lists, unmet list and log folder under build/test/runner_check/<case>/ and
 # holds its exit status and closing lines:
-#   a plain list passes; a failing check fails the gate; the unmet list missing,
+#   a plain list passes; a failing check fails the gate and is named again, with
+#   the end of its log, after the unmet list; the unmet list missing,
 #   without its header, or with a short row fails the gate; a list generator that
 #   errors fails the gate; a listed miss that fails (exit 1) is printed and does not
 #   fail the gate; a listed miss that passes fails it; a listed miss that cannot
@@ -41,6 +42,12 @@ expect "plain list: '2 passed, 0 failed'" {[last $out] eq "2 passed, 0 failed"}
 lassign [runner failing [dict create f.list "a\tout=-\ttrue\nb\tout=-\tfalse\n"] $empty] rc out
 expect "a failing check: exit non-zero" {$rc != 0}
 expect "a failing check: '1 passed, 1 failed'" {[last $out] eq "1 passed, 1 failed"}
+lassign [runner failtail [dict create f.list "a\tout=-\techo fine\nb\tout=-\techo first line; echo the reason it broke; exit 3\nc\tout=- after=b\ttrue\n"] $empty] rc out
+set tail [string range $out [string last "failed checks" $out] end]
+expect "failed checks named again after the unmet list" {[string first "failed checks" $out] > [string first "listed misses" $out]}
+expect "failed checks at the end: the failed one with its exit and its log's last line" {[string match "*\n  b: exit 3; the last lines of*\n    | the reason it broke\n*" $tail]}
+expect "failed checks at the end: the one not run after it" {[string match "*\n  c: not run: b\n*" $tail]}
+expect "failed checks at the end: the passing one is not named" {![string match "*\n  a:*" $tail]}
 
 lassign [runner nounmet [dict create ok.list $ok] ""] rc out
 expect "unmet list missing: exit non-zero" {$rc != 0}
