@@ -1,10 +1,17 @@
-# mk/views.mk -- issue 14, items 2-4: per-corner Liberty, Verilog behavioural
-# model and datasheet of every register-file variant.
+# mk/views.mk -- per-corner Liberty, Verilog behavioural model and datasheet of
+# every register-file variant.
 #   make views              every variant of spec/variants.tsv (else rf16x16):
 #                           Liberty x3, Verilog model, datasheet (+ LEF, mk/lef.mk)
 #   make views-<name>       one variant, e.g. make views-rf16x16
 #   make views-char-<name>  characterisation, extracted netlist (benches/rf/liberty.tcl):
-#                           FORM=full the whole grid (hours), FORM=short the CI point
+#                           FORM=full the whole grid, FORM=short the CI point; its
+#                           bisections by VIEW_METHOD (fast: benches/rf/fast.tcl, or whole)
+#   make views-clk-<name>   FORM=full: the minimum period and CLK pulse widths only
+#                           (the 'worst' pattern), each tried on both sides with whole
+#                           transients (benches/rf/period_check.tcl), written into the
+#                           committed Liberty files (cells/rf/liberty.tcl -only clk), model again
+#   make views-cost-<name>  FORM=full: one corner's setup/hold bisections by both methods,
+#                           side by side, CPU of each (benches/rf/char_cost.tcl)
 #   make views-lib-<name>   views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib
 #                           from the FORM=full characterisation (cells/rf/liberty.tcl)
 #   make views-model-<name> views/<name>/<name>.v from the Liberty (cells/rf/verilog.tcl)
@@ -18,7 +25,9 @@
 VIEW_NAMES := $(shell $(TCLSH) cells/rf/variants.tcl names)
 VIEW_PARAMS = $(shell $(TCLSH) cells/rf/variants.tcl params -name $(1))
 VIEW_CORNERS ?= tt ss ff
-VIEW_JOBS ?= 2
+# one ngspice thread per run, as many runs as cores
+VIEW_JOBS ?= $(shell nproc)
+VIEW_METHOD ?= fast
 # characterisation items, longest first (benches/rf/liberty.tcl -what)
 VIEW_ITEMS := cq ws wh ds dh wes weh rs rh res reh period mpwh mpwl power caps
 
@@ -39,8 +48,9 @@ views-%: views-char-% views-lib-% views-model-% views-ds-% views-check-%
 views-char-%: $(SPICEINIT)
 ifeq ($(FORM),full)
 	for c in $(VIEW_CORNERS); do for w in $(VIEW_ITEMS); do echo "$$c $$w"; done; done | \
-	  xargs -P $(VIEW_JOBS) -L 1 sh -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
-	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-char $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }'
+	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 -method $(VIEW_METHOD) \
+	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-char $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
+	    times > $(BUILD)/rf/$*/liberty.$$0.$$1.cpu'
 else
 	printf '%s\n' $(VIEW_CORNERS) | xargs -P $(VIEW_JOBS) -I{} $(TCLSH) benches/rf/lib_check.tcl -params "$(call VIEW_PARAMS,$*)" -corner {}
 endif
@@ -51,6 +61,19 @@ ifeq ($(FORM),full)
 else
 	@echo "views-lib $*: the committed Liberty comes from FORM=full (make views-$* FORM=full); kept"
 endif
+
+views-clk-%: $(SPICEINIT)
+	@test "$(FORM)" = full || { echo "views-clk $*: FORM=full only (the Liberty's figures)"; exit 2; }
+	for c in $(VIEW_CORNERS); do for w in period mpwh mpwl; do echo "$$c $$w"; done; done | \
+	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 sh -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 -method $(VIEW_METHOD) \
+	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-clk $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }'
+	printf '%s\n' $(VIEW_CORNERS) | SIM_THREADS=1 xargs -P $(VIEW_JOBS) -I{} $(TCLSH) benches/rf/period_check.tcl -params "$(call VIEW_PARAMS,$*)" -corners {}
+	$(TCLSH) cells/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -only clk
+	$(MAKE) --no-print-directory views-model-$*
+
+views-cost-%: $(SPICEINIT)
+	@test "$(FORM)" = full || { echo "views-cost $*: FORM=full only"; exit 2; }
+	SIM_THREADS=1 $(TCLSH) benches/rf/char_cost.tcl -params "$(call VIEW_PARAMS,$*)" -corner ff
 
 views-model-%:
 	$(TCLSH) cells/rf/verilog.tcl -params "$(call VIEW_PARAMS,$*)"

@@ -116,6 +116,12 @@ proc rfb::check_expect {cycles words} {
             }
         }
         if {$we && $re && $wa == $ra} { error "cycle $k writes and reads word $wa (undefined)" }
+        # RE low with an expectation: DOUT holds the word of the last read
+        if {!$re && $ex ne "-"} {
+            if {![info exists last]} { error "cycle $k expects DOUT to hold a word before any read" }
+            if {$last != $ex} { error "cycle $k: pattern expects DOUT to hold [format %X $ex], the last read gave [format %X $last]" }
+        }
+        if {$re && $ex ne "-"} { set last $ex }
         if {$we} {
             if {$wa < 0 || $wa >= $words} { error "cycle $k: address $wa out of range" }
             dict set mem $wa $wd

@@ -9,8 +9,11 @@
 #   tclsh benches/rf/timing.tcl ?-view schematic|extracted? ?-corners "tt ss ff"?
 #        ?-params {..}? ?-what "period ws wh ds dh rs rh"?
 #
-#   period  'tight' pattern (tests/cases/rf), T bisected in [1, 6] ns (50 % duty)
-#   mpwh    minimum CLK high time: 'tight' pattern, low time T_bench/2, high
+#   period  'worst' pattern (tests/cases/rf, pat::worst: every kind of cycle the
+#           block allows, each DOUT sampled at the end of its cycle, as a register
+#           at the next rising edge takes it), T bisected in [0.4, 1] x the
+#           bench period of the corner (50 % duty)
+#   mpwh    minimum CLK high time: 'worst' pattern, low time T_bench/2, high
 #           time bisected (inputs change 0.45 T_bench before each edge)
 #   mpwl    minimum CLK low time: the same with the high time T_bench/2
 #   ws/wh   write address setup / hold: word A is written while the address
@@ -101,21 +104,31 @@ proc tm::bisect {fn lo hi res} {
     return [list "=" $hi]
 }
 
-# One figure by bisection: {relation value_s}. T: the bench period of the
-# corner; lo/hi: the search window (default: the whole range of the test);
-# res: resolution (s). rfb::deck_override (CLK edge) stays as the caller set it.
-proc tm::measure {p view c dir what T res {lo ""} {hi ""}} {
+# The search window of a figure (s): the minimum period between 0.4 T and the
+# bench period T of the corner (at which every pattern passes); a pulse width
+# between 0.1 ns and T/2; setup and hold between -0.6 and 1.0 ns.
+proc tm::window {what T} {
+    switch -- $what {
+        period { return [list [expr {0.4 * $T}] $T] }
+        mpwh - mpwl { return [list 0.1e-9 [expr {$T / 2.0}]] }
+        default { return {-0.6e-9 1.0e-9} }
+    }
+}
+
+# The trial of a figure as a command prefix: {*}$fn t -> 1 if the trial at t
+# passes. T: the bench period of the corner; rfb::deck_override (CLK edge)
+# stays as the caller set it. -> {fn window}
+proc tm::trial_fn {p view c dir what T} {
     switch -- $what {
         period {
-            set cyc [rw::patterns $p tight]
+            set cyc [rw::patterns $p worst]
             set fn [list apply {{p view c dir cyc t} {
                 tm::pass $p $view $c $dir $cyc $t {} trial_$c
             }} $p $view $c $dir $cyc]
-            set win {1.0e-9 6.0e-9}
         }
         mpwh - mpwl {
             # the other phase T/2, inputs change 0.45 T before every edge
-            set cyc [rw::patterns $p tight]
+            set cyc [rw::patterns $p worst]
             set fn [list apply {{p view c dir cyc what T t} {
                 set T2 [expr {$T / 2.0}]
                 set per [expr {$t + $T2}]
@@ -127,16 +140,22 @@ proc tm::measure {p view c dir what T res {lo ""} {hi ""}} {
                 if {$rc} { error $ok }
                 return $ok
             }} $p $view $c $dir $cyc $what $T]
-            set win [list 0.1e-9 [expr {$T / 2.0}]]
         }
         default {
             set fn [list apply {{p view c dir what T t} {
                 lassign [tm::trial $what $p $t $T] cyc when
                 tm::pass $p $view $c $dir [tm::subst $cyc $p] $T $when trial_$c
             }} $p $view $c $dir $what $T]
-            set win {-0.6e-9 1.0e-9}
         }
     }
+    return [list $fn [tm::window $what $T]]
+}
+
+# One figure by bisection: {relation value_s}. T: the bench period of the
+# corner; lo/hi: the search window (default: the whole range of the test);
+# res: resolution (s). rfb::deck_override (CLK edge) stays as the caller set it.
+proc tm::measure {p view c dir what T res {lo ""} {hi ""}} {
+    lassign [tm::trial_fn $p $view $c $dir $what $T] fn win
     if {$lo eq ""} { set lo [lindex $win 0] }
     if {$hi eq ""} { set hi [lindex $win 1] }
     return [tm::bisect $fn $lo $hi $res]

@@ -3,8 +3,10 @@
 # netlist (build/rf/<name>/liberty/<corner>/*.tsv). Nothing here is a model or
 # a typed-in number: a missing measurement is an error.
 #
-#   tclsh cells/rf/liberty.tcl ?-params {..}? ?-corners "tt ss ff"? ?-dir views/<name>?
+#   tclsh cells/rf/liberty.tcl ?-params {..}? ?-corners "tt ss ff"? ?-dir views/<name>? ?-only all|clk?
 #       -> <dir>/<name>_typ_1p20V_27C.lib, <name>_slow_1p08V_125C.lib, <name>_fast_1p32V_m40C.lib
+#   -only clk: the committed files of views/<name>/ with only their CLK minimum_period and
+#       min_pulse_width replaced by the measurements (and the header's note on their definition)
 #   lv::file_name name corner  -> the kit-style file name of a corner
 #
 # NLDM: CLK->DOUT cell_rise/cell_fall and rise/fall_transition over CLK
@@ -41,6 +43,43 @@ proc lv::kv {dir item} {
     set d {}
     foreach r [spec::read_tsv $path] { dict set d [lindex $r 0] [lindex $r 1] }
     return $d
+}
+
+# the comment lines on the minimum period and pulse widths (their definition)
+proc lv::clk_note {chardir} {
+    set d [lv::kv $chardir period]
+    return [list "   Minimum period and CLK pulse widths: the 'worst' pattern (tests/cases/rf, every kind of cycle the block" \
+        "   allows, DOUT sampled 0.98 T after each rising edge), 50 % duty / the other phase at half the bench period," \
+        "   resolution [dict get $d resolution_ns] ns (benches/rf/liberty.tcl items period, mpwh, mpwl)."]
+}
+# how the bisections ran (every constraint item: one method)
+proc lv::method {T} {
+    set m {}
+    dict for {t d} $T { lappend m [expr {[dict exists $d method] ? [dict get $d method] : "whole"}] }
+    set m [lsort -unique $m]
+    if {[llength $m] != 1} { error "liberty: the constraint items were measured by different methods ([join $m {, }])" }
+    return [expr {$m eq "fast" ? "fast (benches/rf/fast.tcl: shared prefix, one ngspice session per bisection)" : "whole (a whole transient per trial)"}]
+}
+
+# -only clk: the minimum period and pulse widths of a committed Liberty file
+# replaced by new measurements (their definition changed); every other entry
+# and line kept. -> the new text
+proc lv::update_clk {txt chardir} {
+    foreach w {period mpwh mpwl} {
+        set d [lv::kv $chardir $w]
+        lassign [dict get $d value] rel v
+        if {$rel ne "="} { error "liberty: $w is '$rel $v' (outside the search window): not a figure" }
+        set TM($w) [lv::f $v]
+    }
+    set n 0
+    incr n [regsub {(timing_type : min_pulse_width;\s*rise_constraint \(scalar\) \{ values \(")[-0-9.]+("\); \}\s*fall_constraint \(scalar\) \{ values \(")[-0-9.]+("\); \})} $txt "\\1$TM(mpwh)\\2$TM(mpwl)\\3" txt]
+    incr n [regsub {(timing_type : minimum_period;\s*rise_constraint \(scalar\) \{ values \(")[-0-9.]+("\); \}\s*fall_constraint \(scalar\) \{ values \(")[-0-9.]+("\); \})} $txt "\\1$TM(period)\\2$TM(period)\\3" txt]
+    if {$n != 2} { error "liberty: the CLK min_pulse_width / minimum_period entries were not found ($n of 2 replaced)" }
+    set note [join [lv::clk_note $chardir] \n]
+    if {[regsub {(\n   Minimum period and CLK pulse widths:[^\n]*\n[^\n]*\n[^\n]*\.)} $txt "\n$note" txt] == 0} {
+        if {[regsub {( \*/\nlibrary )} $txt "\n$note */\nlibrary " txt] != 1} { error "liberty: no header comment to note the new definition in" }
+    }
+    return $txt
 }
 
 proc lv::q {l} { return "\"[join $l {, }]\"" }
@@ -88,7 +127,9 @@ proc lv::text {p c chardir} {
     lappend L "   CLK->DOUT: worst bit of words A/B read in turn (every bit moves), bench period [dict get $ref period_ns] ns."
     lappend L "   Setup/hold: bisection over write/read trials, resolution [dict get [dict get $T ws] resolution_ns] ns, data edges"
     lappend L "   [format %.3f [dict get [dict get $T ws] data_slew_ns]] ns (20-80 %); one table over the CLK transition, rise = fall constraint."
-    lappend L "   DOUT holds the old word for [format %.3f [dict get $ref dout_hold_ns]] ns after CLK (10 % departure, middle slew/load). */"
+    lappend L "   DOUT holds the old word for [format %.3f [dict get $ref dout_hold_ns]] ns after CLK (10 % departure, middle slew/load)."
+    lappend L {*}[lv::clk_note $chardir]
+    lappend L "   Bisections: method [lv::method $T]. */"
     lappend L "library ($n\_$tag) \{"
     lappend L "  technology (cmos);"
     lappend L "  delay_model : table_lookup;"
@@ -309,7 +350,9 @@ proc lv::cap_lines {caps pin ind} {
 }
 
 proc lv::main {argv} {
-    set o [dict merge [dict create -params {} -corners {tt ss ff} -dir ""] $argv]
+    set o [dict merge [dict create -params {} -corners {tt ss ff} -dir "" -only all] $argv]
+    foreach k [dict keys $o] { if {$k ni {-params -corners -dir -only}} { error "unknown option '$k' (allowed: -params, -corners, -dir, -only)" } }
+    if {[dict get $o -only] ni {all clk}} { error "option '-only' = '[dict get $o -only]' not allowed (all or clk)" }
     set p [rf::params {*}[dict get $o -params]]
     set n [dict get $p name]
     set dir [dict get $o -dir]
@@ -317,7 +360,15 @@ proc lv::main {argv} {
     # every corner's text first: a missing figure leaves no file written
     set out {}
     foreach c [dict get $o -corners] {
-        dict set out [file join $dir [lv::file_name $n $c]] [lv::text $p $c [file join $::cetaf_root build rf $n liberty $c]]
+        set chardir [file join $::cetaf_root build rf $n liberty $c]
+        if {[dict get $o -only] eq "clk"} {
+            set src [file join $::cetaf_root views $n [lv::file_name $n $c]]
+            if {![file exists $src]} { error "liberty: $src missing: -only clk updates a committed Liberty file" }
+            set f [open $src]; set txt [read $f]; close $f
+            dict set out [file join $dir [lv::file_name $n $c]] [lv::update_clk $txt $chardir]
+        } else {
+            dict set out [file join $dir [lv::file_name $n $c]] [lv::text $p $c $chardir]
+        }
     }
     file mkdir $dir
     dict for {path txt} $out {

@@ -174,10 +174,47 @@ proc pat::tight {words bits} {
     return $L
 }
 
+# worst: the pattern of the minimum clock period and the minimum CLK pulse
+# widths (benches/rf/timing.tcl, benches/rf/fast.tcl): every kind of cycle the
+# block allows, each DOUT sampled at the end of its cycle (a register at the
+# next rising edge). Words A (address 0101..), B = ~A (every address bit
+# differs), C = A with bit 0 flipped; data X = 0101.., NX = ~X.
+#  0-5   write A, B, C, A, B, C with X, NX, X, NX, X, NX, each read back in the
+#        next cycle while the next word is written: every write after the
+#        first three flips every bit of its word, every read flips every DOUT
+#        bit, both ports move between complementary addresses (A <-> B)
+#  6-9   read only: C, then B, A, B (complementary addresses, every bit flips)
+#  10-12 write A while B is read (DOUT stays), write B while A (written the
+#        cycle before) is read, read B (flips)
+#  13    idle, both addresses and DIN moving: DOUT holds its word
+#  14    write only (C): DOUT holds
+#  15    read C, written the cycle before (flips)
+#  16    WE low while the write address and DIN move to A and ~A's data
+#        (nothing may be written), B read (flips)
+#  17    A read back: it must still hold its word (flips)
+# A cycle with RE low and an expectation checks that DOUT holds the last word.
+proc pat::worst {words bits} {
+    set ab 0
+    while {(1 << $ab) < $words} { incr ab }
+    set A 0
+    for {set i 1} {$i < $ab} {incr i 2} { set A [expr {$A | (1 << $i)}] }
+    set B [expr {~$A & ((1 << $ab) - 1)}]
+    set C [expr {$A ^ 1}]
+    set m [pat::ones $bits]
+    set X [pat::hex [expr {$m / 3}] $bits]; set N [pat::hex [expr {$m ^ ($m / 3)}] $bits]
+    return [list \
+        "1 $A $X 0 - -" "1 $B $N 1 $A $X" "1 $C $X 1 $B $N" "1 $A $N 1 $C $X" "1 $B $X 1 $A $N" "1 $C $N 1 $B $X" \
+        "0 - - 1 $C $N" "0 - - 1 $B $X" "0 - - 1 $A $N" "0 - - 1 $B $X" \
+        "1 $A $X 1 $B $X" "1 $B $N 1 $A $X" "0 - - 1 $B $N" \
+        "0 $C $X 0 $C $N" "1 $C $X 0 - $N" "0 - - 1 $C $X" \
+        "0 $A $N 1 $B $N" "0 - - 1 $A $X"]
+}
+
 proc pat::all {words bits} {
     set d {}
     dict set d short [pat::short $words $bits]
     dict set d tight [pat::tight $words $bits]
+    dict set d worst [pat::worst $words $bits]
     foreach k {zeros ones checker checker_inv addr} { dict set d $k [pat::fill $k $words $bits] }
     dict set d march [pat::march $words $bits]
     return $d

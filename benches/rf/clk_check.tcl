@@ -1,0 +1,73 @@
+# benches/rf/clk_check.tcl -- the CI re-measure of a Liberty's minimum_period or
+# min_pulse_width (high or low) at one corner: two whole transients of the
+# extracted block with the 'worst' pattern (tm::trial_fn, tm::pass: the
+# characterisation's own trial, but no shared prefix and no session), one at
+# the Liberty's figure, which must pass, and one at the figure minus
+# max(5 %, 0.02 ns), which must fail (a figure too small or too large by
+# more than that is caught).
+#
+#   tclsh benches/rf/clk_check.tcl ?-params {..}? ?-corner ff? ?-what period|mpwh|mpwl?
+#
+# Writes build/rf/<name>/clk_check/<corner>.<what>.tsv; exit 1 when the
+# Liberty and the trials disagree, 2 when it cannot judge.
+source [file join [file dirname [file normalize [info script]]] lib_check.tcl]
+namespace eval ck {}
+
+# the Liberty figure (ns) of what at corner c
+proc ck::lib_figure {p c what} {
+    set n [dict get $p name]
+    set path [file join $::cetaf_root views $n [lv::file_name $n $c]]
+    if {![file exists $path]} { error "$path missing (make views-$n FORM=full)" }
+    set cell [lib::group [lib::parse $path] cell $n]
+    set clk [lib::group $cell pin CLK]
+    switch -- $what {
+        period { return [lindex [lib::table [lib::group [lib::timing $clk CLK minimum_period] rise_constraint]] 2 0 0] }
+        mpwh   { return [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] rise_constraint]] 2 0 0] }
+        mpwl   { return [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] fall_constraint]] 2 0 0] }
+    }
+    error "option '-what' = '$what' not allowed (period, mpwh or mpwl)"
+}
+
+# the verdict: the trial at the figure v must pass, the one at v - tol fail
+# -> the reasons against the Liberty (none: it agrees)
+proc ck::judge {what v tol at below} {
+    set bad {}
+    if {!$at} { lappend bad "the block fails at the Liberty's $what [format %.4f $v] ns: the figure is too small" }
+    if {$below} { lappend bad "the block still works at [format %.4f [expr {$v - $tol}]] ns: the Liberty's $what [format %.4f $v] ns is too large" }
+    return $bad
+}
+
+proc ck::main {argv} {
+    set o [rfb::opts $argv [dict create -params {} -corner ff -what period]]
+    set p [rf::params {*}[dict get $o -params]]
+    set c [dict get $o -corner]; set what [dict get $o -what]
+    set v [ck::lib_figure $p $c $what]
+    set tol [lk::tol $v]
+    set T [dict get $rw::period $c]
+    set dir [file join [rfb::builddir $p] clk_check $c.$what]
+    file delete -force $dir; file mkdir $dir
+    set keep $rfb::deck_override
+    set rfb::deck_override [dict create -tr $lc::data_tr]
+    lassign [tm::trial_fn $p extracted $c $dir $what $T] fn
+    set rc [catch {
+        set at [{*}$fn [expr {$v * 1e-9}]]
+        set below [{*}$fn [expr {($v - $tol) * 1e-9}]]
+    } err]
+    set rfb::deck_override $keep
+    if {$rc} { error $err }
+    set f [open $dir.tsv w]
+    puts $f "# $c $what: the Liberty figure and a trial on each side (benches/rf/clk_check.tcl, whole transients)"
+    puts $f "liberty_ns\t$v\nat_figure\t[expr {$at ? "pass" : "fail"}]\nbelow_ns\t[format %.4f [expr {$v - $tol}]]\nbelow\t[expr {$below ? "pass" : "fail"}]"
+    close $f
+    puts [format "%-3s %-6s Liberty %.4f ns: the worst pattern %s there, %s at %.4f ns (tol %.4f ns)" $c $what $v \
+        [expr {$at ? "passes" : "FAILS"}] [expr {$below ? "PASSES" : "fails"}] [expr {$v - $tol}] $tol]
+    set bad [ck::judge $what $v $tol $at $below]
+    if {[llength $bad]} { puts "clk_check: FAIL ([join $bad {; }])"; return 1 }
+    puts "clk_check: the Liberty's $what at $c agrees with the trials"
+    return 0
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "clk_check.tcl"} {
+    if {[catch {ck::main $::argv} rc]} { puts stderr "clk_check: $rc"; exit 2 }
+    exit $rc
+}
