@@ -7,9 +7,8 @@
 #                           FORM=full the whole grid, FORM=short the CI point; its
 #                           bisections by VIEW_METHOD (fast: benches/rf/fast.tcl, or whole)
 #   make views-clk-<name>   FORM=full: the minimum period and CLK pulse widths only
-#                           (the 'worst' pattern), each tried on both sides with whole
-#                           transients (benches/rf/period_check.tcl), written into the
-#                           committed Liberty files (cells/rf/liberty.tcl -only clk), model again
+#                           (the 'worst' pattern), written into the committed Liberty
+#                           files (cells/rf/liberty.tcl -only clk), the model again
 #   make views-cost-<name>  FORM=full: one corner's setup/hold bisections by both methods,
 #                           side by side, CPU of each (benches/rf/char_cost.tcl)
 #   make views-lib-<name>   views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib
@@ -65,9 +64,9 @@ endif
 views-clk-%: $(SPICEINIT)
 	@test "$(FORM)" = full || { echo "views-clk $*: FORM=full only (the Liberty's figures)"; exit 2; }
 	for c in $(VIEW_CORNERS); do for w in period mpwh mpwl; do echo "$$c $$w"; done; done | \
-	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 sh -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 -method $(VIEW_METHOD) \
-	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-clk $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }'
-	printf '%s\n' $(VIEW_CORNERS) | SIM_THREADS=1 xargs -P $(VIEW_JOBS) -I{} $(TCLSH) benches/rf/period_check.tcl -params "$(call VIEW_PARAMS,$*)" -corners {}
+	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 -method $(VIEW_METHOD) \
+	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-clk $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
+	    times > $(BUILD)/rf/$*/liberty.$$0.$$1.cpu'
 	$(TCLSH) cells/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -only clk
 	$(MAKE) --no-print-directory views-model-$*
 

@@ -374,6 +374,11 @@ proc lc::bisect {p c dir what T res args} {
     return [tm::measure $p extracted $c $dir $what $T $res {*}$args]
 }
 
+# the last bisection's bracket (tm::bracket): {failing passing} trial points, ns
+proc lc::bracket {} {
+    return [lmap x $tm::bracket {expr {$x eq "" ? "-" : [format %.4f [expr {$x * 1e9}]]}}]
+}
+
 proc lc::timing {p c what} {
     variable slews; variable cons_slews; variable data_tr; variable method
     set dir [file join [lc::dir $p $c] $what]; file mkdir $dir
@@ -386,9 +391,14 @@ proc lc::timing {p c what} {
     set t0 [clock seconds]
     if {$what in {period mpwh mpwl}} {
         set rfb::deck_override [dict create -tr $data_tr]
-        lassign [lc::bisect $p $c $dir $what $T $res] rel val
+        # the windows in turn (tm::windows): the next only when the figure is outside
+        foreach w [tm::windows $what $T] {
+            lassign [lc::bisect $p $c $dir $what $T $res {*}$w] rel val
+            if {$rel eq "="} break
+        }
         dict set kv clk_slew_ns [expr {$data_tr * 0.6e9}]
         dict set kv value [list $rel [format %.4f [expr {$val * 1e9}]]]
+        dict set kv bracket_ns [lc::bracket]
         puts [format "%-3s %-6s %s %.3f ns (%d s)" $c $what $rel [expr {$val * 1e9}] [expr {[clock seconds] - $t0}]]
     } else {
         set prev ""
@@ -415,6 +425,7 @@ proc lc::timing {p c what} {
             }
             set prev $val
             dict set kv value/$si [format %.4f [expr {$val * 1e9}]]
+            dict set kv bracket/$si [lc::bracket]
             puts [format "%-3s %-4s CLK slew %.3f ns: %.3f ns (%d s)" $c $what $S [expr {$val * 1e9}] [expr {[clock seconds] - $t0}]]
         }
     }

@@ -92,28 +92,40 @@ proc tm::pass {p view corner dir cycles T when tag} {
 # The ends are tried only when the midpoints did not already show them: if
 # some midpoint passed and some failed, the bracket is proven by those trials
 # (the same figure as trying both ends first, two transients fewer).
+# tm::bracket: after a bisection, {last failing, first passing} trial point
+# (ends of the window included when they were tried), "" where none was seen.
 proc tm::bisect {fn lo hi res} {
+    variable bracket {"" ""}
     set lo0 $lo; set hi0 $hi
     set seen_pass 0; set seen_fail 0
     while {$hi - $lo > $res} {
         set mid [expr {($lo + $hi) / 2.0}]
         if {[{*}$fn $mid]} { set hi $mid; set seen_pass 1 } else { set lo $mid; set seen_fail 1 }
     }
-    if {!$seen_pass && ![{*}$fn $hi0]} { return [list ">" $hi0] }
-    if {!$seen_fail && [{*}$fn $lo0]} { return [list "<=" $lo0] }
+    if {!$seen_pass} {
+        if {![{*}$fn $hi0]} { set bracket [list $hi0 ""]; return [list ">" $hi0] }
+        set seen_pass 1
+    }
+    if {!$seen_fail} {
+        if {[{*}$fn $lo0]} { set bracket [list "" $lo0]; return [list "<=" $lo0] }
+    }
+    set bracket [list $lo $hi]
     return [list "=" $hi]
 }
 
-# The search window of a figure (s): the minimum period between 0.4 T and the
-# bench period T of the corner (at which every pattern passes); a pulse width
-# between 0.1 ns and T/2; setup and hold between -0.6 and 1.0 ns.
-proc tm::window {what T} {
+# The search windows of a figure (s), first to last (the next one is tried
+# when the figure is outside the last): the minimum period between 0.5 T and
+# 0.8 T of the corner's bench period T, then between 0.4 T and T (at which
+# every pattern passes); a pulse width between 0.1 ns and T/2; setup and hold
+# between -0.6 and 1.0 ns.
+proc tm::windows {what T} {
     switch -- $what {
-        period { return [list [expr {0.4 * $T}] $T] }
-        mpwh - mpwl { return [list 0.1e-9 [expr {$T / 2.0}]] }
-        default { return {-0.6e-9 1.0e-9} }
+        period { return [list [list [expr {0.5 * $T}] [expr {0.8 * $T}]] [list [expr {0.4 * $T}] $T]] }
+        mpwh - mpwl { return [list [list 0.1e-9 [expr {$T / 2.0}]]] }
+        default { return {{-0.6e-9 1.0e-9}} }
     }
 }
+proc tm::window {what T} { return [lindex [tm::windows $what $T] end] }
 
 # The trial of a figure as a command prefix: {*}$fn t -> 1 if the trial at t
 # passes. T: the bench period of the corner; rfb::deck_override (CLK edge)

@@ -5,8 +5,8 @@
 #    against the committed ones (the reference), entry type by entry type
 #    (benches/rf/lib_compare.tcl, the tolerances of the requirement);
 #  - the minimum period and CLK pulse widths (the 'worst' pattern): the
-#    committed figure before, the new one, the trials on each side
-#    (build/rf/<name>/liberty/<corner>/sides.tsv, benches/rf/period_check.tcl);
+#    committed figure before, the new one, the bisection's last failing and
+#    first passing trial (build/rf/<name>/liberty/<corner>/<item>.tsv);
 #  - cost: CPU of every characterisation item (build/rf/<name>/liberty.<corner>.<item>.cpu,
 #    bash 'times' of make views-char) and the side-by-side run of both methods
 #    (build/rf/<name>/cost_ff.tsv, benches/rf/char_cost.tcl).
@@ -86,17 +86,18 @@ proc vr::main {argv} {
         "low with the addresses and DIN moving, DOUT held). Each DOUT bit of every checked cycle is sampled 0.98 T after" \
         "the cycle's rising CLK edge (just before the next rising edge, where a register takes it): above 0.8 VDD for a" \
         "1, below 0.2 VDD for a 0. Period: 50 % duty; pulse width: the other phase at half the bench period. Bisection" \
-        "at 0.02 ns; then each figure tried again with whole transients: at the figure (must pass) and 0.02 ns below it" \
-        "(must fail), benches/rf/period_check.tcl." ""
-    lappend L "| variant | corner | figure | committed before (ns) | new (ns) | trial at new | trial 0.02 ns below |" "|---|---|---|---|---|---|---|"
+        "to 0.02 ns; the table gives the bisection's own last failing and first passing trial around each figure. In the" \
+        "gate, one figure per variant is tried again at ff with whole transients (views-<name>-clk)." ""
+    lappend L "| variant | corner | figure | committed before (ns) | new (ns) | last failing trial (ns) | first passing trial (ns) |" "|---|---|---|---|---|---|---|"
     foreach n [concat [dict get $o -validate] [dict get $o -new]] {
         set p [rf::params {*}[exec tclsh [file join $::cetaf_root cells rf variants.tcl] params -name $n]]
         foreach c {tt ss ff} {
-            set sides [file join [rfb::builddir $p] liberty $c sides.tsv]
             set S {}
-            foreach row [lrange [split [string trim [vr::readf $sides]] \n] 2 end] {
-                lassign [split $row \t] w fig at below_ns below verdict
-                dict set S $w [list $fig $at $below_ns $below $verdict]
+            foreach w {period mpwh mpwl} {
+                set d [vr::kv [file join [rfb::builddir $p] liberty $c $w.tsv]]
+                lassign [dict get $d value] rel fig
+                if {$rel ne "="} { error "$n $c $w: '$rel $fig' is not a figure" }
+                dict set S $w [list $fig {*}[dict get $d bracket_ns]]
             }
             set old {}
             set r [file join $ref views $n [lv::file_name $n $c]]
@@ -108,8 +109,8 @@ proc vr::main {argv} {
                 dict set old mpwl [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] fall_constraint]] 2 0 0]
             }
             foreach w {period mpwh mpwl} nm {"minimum period" "CLK high" "CLK low"} {
-                lassign [dict get $S $w] fig at below_ns below verdict
-                lappend L "| $n | $c | $nm | [expr {[dict exists $old $w] ? [dict get $old $w] : "-"}] | $fig | $at | $below ($below_ns ns) |"
+                lassign [dict get $S $w] fig lo hi
+                lappend L "| $n | $c | $nm | [expr {[dict exists $old $w] ? [dict get $old $w] : "-"}] | $fig | $lo | $hi |"
             }
         }
     }

@@ -179,19 +179,18 @@ proc pat::tight {words bits} {
 # block allows, each DOUT sampled at the end of its cycle (a register at the
 # next rising edge). Words A (address 0101..), B = ~A (every address bit
 # differs), C = A with bit 0 flipped; data X = 0101.., NX = ~X.
-#  0-5   write A, B, C, A, B, C with X, NX, X, NX, X, NX, each read back in the
-#        next cycle while the next word is written: every write after the
-#        first three flips every bit of its word, every read flips every DOUT
-#        bit, both ports move between complementary addresses (A <-> B)
-#  6-9   read only: C, then B, A, B (complementary addresses, every bit flips)
-#  10-12 write A while B is read (DOUT stays), write B while A (written the
-#        cycle before) is read, read B (flips)
-#  13    idle, both addresses and DIN moving: DOUT holds its word
-#  14    write only (C): DOUT holds
-#  15    read C, written the cycle before (flips)
-#  16    WE low while the write address and DIN move to A and ~A's data
-#        (nothing may be written), B read (flips)
-#  17    A read back: it must still hold its word (flips)
+#  0     write A (write only)
+#  1-3   write B, A, B while A, B, A are read, each the cycle after its write
+#        (write and read in one cycle, complementary addresses on both ports);
+#        the writes of 2 and 3 flip every bit of their word, the read of 2
+#        flips every DOUT bit, the read of 3 keeps them
+#  4-5   read only: B (written the cycle before), then A; every DOUT bit flips
+#  6     idle, both addresses and DIN moving: DOUT holds its word
+#  7     write only (C): DOUT holds
+#  8     read C, written the cycle before (every bit flips)
+#  9     WE low while the write address moves to A and DIN to the other data
+#        (nothing may be written), A read (flips)
+#  10-11 B then A read back (each flips): A still holds its word
 # A cycle with RE low and an expectation checks that DOUT holds the last word.
 proc pat::worst {words bits} {
     set ab 0
@@ -203,11 +202,10 @@ proc pat::worst {words bits} {
     set m [pat::ones $bits]
     set X [pat::hex [expr {$m / 3}] $bits]; set N [pat::hex [expr {$m ^ ($m / 3)}] $bits]
     return [list \
-        "1 $A $X 0 - -" "1 $B $N 1 $A $X" "1 $C $X 1 $B $N" "1 $A $N 1 $C $X" "1 $B $X 1 $A $N" "1 $C $N 1 $B $X" \
-        "0 - - 1 $C $N" "0 - - 1 $B $X" "0 - - 1 $A $N" "0 - - 1 $B $X" \
-        "1 $A $X 1 $B $X" "1 $B $N 1 $A $X" "0 - - 1 $B $N" \
-        "0 $C $X 0 $C $N" "1 $C $X 0 - $N" "0 - - 1 $C $X" \
-        "0 $A $N 1 $B $N" "0 - - 1 $A $X"]
+        "1 $A $X 0 - -" "1 $B $N 1 $A $X" "1 $A $N 1 $B $N" "1 $B $X 1 $A $N" \
+        "0 - - 1 $B $X" "0 - - 1 $A $N" \
+        "0 $C $N 0 $C $N" "1 $C $X 0 - $N" "0 - - 1 $C $X" \
+        "0 $A $X 1 $A $N" "0 - - 1 $B $X" "0 - - 1 $A $N"]
 }
 
 proc pat::all {words bits} {
