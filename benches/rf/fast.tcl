@@ -6,7 +6,10 @@
 #     first moment at which two of its trials differ (fc::first_diff over the
 #     decks at both ends and the middle of the window). That part is simulated
 #     once: a prefix transient to t_s, which writes every node voltage there
-#     (ngspice wrnodev).
+#     (ngspice wrnodev). t_s lies where nothing moves (fc::quiet_start): no
+#     clock or input ramp under way, the last one at least 0.3 ns before (a
+#     start inside the 0.83 ns CLK ramp of the slowest CLK slew moved a DIN
+#     setup figure of the extracted rf8x32 at tt by 45 ps).
 #  2. One session per bisection. ngspice reads the circuit once (ngspice -p),
 #     with those voltages as initial conditions (.ic, tran ... uic), and runs
 #     each trial from t_s: the sources of the trial's deck, shifted by t_s,
@@ -24,8 +27,10 @@
 # whole transient (this machine, 2026-12-17, ngspice 45).
 source [file join [file dirname [file normalize [info script]]] timing.tcl]
 namespace eval fc {
-    # margin before the first difference (s): the prefix ends this much earlier
+    # the prefix ends this much before the first ramp after it (s), and at
+    # least 'quiet' after the last ramp before it (fc::quiet_start)
     variable margin 0.1e-9
+    variable quiet 0.3e-9
     # a session that prints nothing for this long is hung (a guard, never a verdict)
     variable hang_s 14400
     # statistics of the last runs: trials, simulated seconds (s of circuit time)
@@ -94,6 +99,33 @@ proc fc::first_diff {decks} {
         }
     }
     return $first
+}
+
+# The start of the trials: the latest moment before 'first' at which no source
+# of the deck has been moving for at least 'quiet' seconds (the circuit settled
+# after the last input or clock edge, none under way): the end of the last gap
+# of at least quiet + margin between the sources' ramps, minus margin.
+# 0 when there is none after the supply came up.
+proc fc::quiet_start {deck first quiet margin} {
+    set R {}
+    dict for {n v} [fc::sources $deck] {
+        set pts [lindex $v 1]
+        for {set i 2} {$i < [llength $pts]} {incr i 2} {
+            set ta [lindex $pts $i-2]; set tb [lindex $pts $i]
+            if {[lindex $pts $i-1] != [lindex $pts $i+1]} { lappend R [list $ta $tb] }
+        }
+    }
+    set R [lsort -real -index 0 $R]
+    # the latest ramp start s at or before first with no ramp in [s - quiet - margin, s)
+    set starts [lsort -real -unique [concat [lmap r $R {lindex $r 0}] [list $first]]]
+    foreach s [lreverse $starts] {
+        if {$s > $first} continue
+        set lo [expr {$s - $quiet - $margin}]
+        set busy 0
+        foreach r $R { if {[lindex $r 1] > $lo && [lindex $r 0] < $s} { set busy 1; break } }
+        if {!$busy} { return [expr {max(0.0, $s - $margin)}] }
+    }
+    return 0.0
 }
 
 # a waveform seen from ts: value at ts at time 0, later points shifted
@@ -246,11 +278,12 @@ proc fc::trial {sessvar deck times cycles T bits vdd} {
 # the prefix runs to t_s and writes the node voltages; the session reads the
 # circuit with them. decks: {deck times vdd} triples.
 proc fc::start {p dut c dir decks} {
-    variable margin
+    variable margin; variable quiet
     variable stats
     set first [fc::first_diff [lmap d $decks {lindex $d 0}]]
     if {$first eq ""} { error "fast: the trials of this bisection do not differ" }
-    set ts [expr {$first - $margin}]
+    # start where nothing moves: not inside a clock or input ramp, 0.3 ns after the last one
+    set ts [fc::quiet_start [lindex $decks 0 0] $first $quiet $margin]
     # nothing to share before the supply is up and the first cycle has begun
     if {$ts < 1.0e-9} { set ts 0.0 }
     set deck [lindex $decks 0 0]
