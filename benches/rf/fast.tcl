@@ -11,7 +11,8 @@
 #     start inside the 0.83 ns CLK ramp of the slowest CLK slew moved a DIN
 #     setup figure of the extracted rf8x32 at tt by 45 ps).
 #  2. One session per bisection. ngspice reads the circuit once (ngspice -p),
-#     with those voltages as initial conditions (.ic, tran ... uic), and runs
+#     with those voltages as initial conditions (.ic: each trial's operating
+#     point holds every stored node at its value), and runs
 #     each trial from t_s: the sources of the trial's deck, shifted by t_s,
 #     replace the session's with 'alter', and the transient stops just after
 #     the trial's last DOUT sample (the stretch after it cannot change the
@@ -34,7 +35,7 @@ namespace eval fc {
     # a session that prints nothing for this long is hung (a guard, never a verdict)
     variable hang_s 14400
     # statistics of the last runs: trials, simulated seconds (s of circuit time)
-    variable stats [dict create trials 0 sim_ns 0.0 sessions 0]
+    variable stats [dict create trials 0 sim_ns 0.0 sessions 0 iterations 0]
 }
 
 # SPICE number (with the scale suffixes rfb::deck and sim::header write)
@@ -256,7 +257,12 @@ proc fc::trial {sessvar deck times cycles T bits vdd} {
     set C [fc::checks $cycles $times $T $bits]
     if {![llength $C]} { error "fast: the trial checks no DOUT bit" }
     set tend [expr {[tcl::mathfunc::max {*}[lmap x $C {lindex $x 2}]] - $ts + 0.05e-9}]
-    lappend cmds [format "tran 20p %.12g 0 40p uic" $tend]
+    # from the stored voltages: an operating point with every stored node held at its
+    # value (.ic without uic) makes the devices' internal nodes agree with them; 'uic'
+    # (internal nodes from 0 V) moved a DIN setup figure of the extracted rf8x32 at ss
+    # by 65 ps. From the power-up (ts = 0): uic, as the whole deck.
+    lappend cmds [format "tran 20p %.12g 0 40p%s" $tend [expr {$ts > 0 ? "" : " uic"}]]
+    lappend cmds "rusage totiter"
     foreach x $C {
         lassign $x nm node t
         lappend cmds [format "meas tran %s FIND v(%s) AT=%.12g" $nm $node [expr {$t - $ts}]]
@@ -271,6 +277,12 @@ proc fc::trial {sessvar deck times cycles T bits vdd} {
     }
     dict incr stats trials
     dict set stats sim_ns [expr {[dict get $stats sim_ns] + $tend * 1e9}]
+    # ngspice's count is the session's running total
+    if {[regexp -line {Total iterations\s*=\s*(\d+)} $txt -> it]} {
+        set seen [expr {[dict exists $S iter] ? [dict get $S iter] : 0}]
+        dict set stats iterations [expr {[dict get $stats iterations] + $it - $seen}]
+        dict set S iter $it
+    }
     return $nerr
 }
 

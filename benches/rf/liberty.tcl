@@ -386,7 +386,7 @@ proc lc::timing {p c what} {
     set res [expr {$form eq "full" ? 20e-12 : 100e-12}]
     set T [dict get $rw::period $c]
     set kv [dict create corner $c resolution_ns [expr {$res * 1e9}] period_ns [expr {$T * 1e9}] data_slew_ns [expr {$data_tr * 0.6e9}] method $method]
-    set fc::stats [dict create trials 0 sim_ns 0.0 sessions 0]
+    set fc::stats [dict create trials 0 sim_ns 0.0 sessions 0 iterations 0]
     set keep $rfb::deck_override
     set t0 [clock seconds]
     if {$what in {period mpwh mpwl}} {
