@@ -4,13 +4,10 @@
 #                           Liberty x3, Verilog model, datasheet (+ LEF, mk/lef.mk)
 #   make views-<name>       one variant, e.g. make views-rf16x16
 #   make views-char-<name>  characterisation, extracted netlist (benches/rf/liberty.tcl):
-#                           FORM=full the whole grid, FORM=short the CI point; its
-#                           bisections by VIEW_METHOD (fast: benches/rf/fast.tcl, or whole)
+#                           FORM=full the whole grid, FORM=short the CI point
 #   make views-clk-<name>   FORM=full: the minimum period and CLK pulse widths only
 #                           (the 'worst' pattern), written into the committed Liberty
 #                           files (cells/rf/liberty.tcl -only clk), the model again
-#   make views-cost-<name>  FORM=full: one corner's setup/hold bisections by both methods,
-#                           side by side, CPU of each (benches/rf/char_cost.tcl)
 #   make views-lib-<name>   views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib
 #                           from the FORM=full characterisation (cells/rf/liberty.tcl)
 #   make views-model-<name> views/<name>/<name>.v from the Liberty (cells/rf/verilog.tcl)
@@ -26,7 +23,6 @@ VIEW_PARAMS = $(shell $(TCLSH) cells/rf/variants.tcl params -name $(1))
 VIEW_CORNERS ?= tt ss ff
 # one ngspice thread per run, as many runs as cores
 VIEW_JOBS ?= $(shell nproc)
-VIEW_METHOD ?= fast
 # characterisation items, longest first (benches/rf/liberty.tcl -what)
 VIEW_ITEMS := cq ws wh ds dh wes weh rs rh res reh period mpwh mpwl power caps
 
@@ -47,7 +43,7 @@ views-%: views-char-% views-lib-% views-model-% views-ds-% views-check-%
 views-char-%: $(SPICEINIT)
 ifeq ($(FORM),full)
 	for c in $(VIEW_CORNERS); do for w in $(VIEW_ITEMS); do echo "$$c $$w"; done; done | \
-	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 -method $(VIEW_METHOD) \
+	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
 	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-char $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
 	    times > $(BUILD)/rf/$*/liberty.$$0.$$1.cpu'
 else
@@ -64,15 +60,11 @@ endif
 views-clk-%: $(SPICEINIT)
 	@test "$(FORM)" = full || { echo "views-clk $*: FORM=full only (the Liberty's figures)"; exit 2; }
 	for c in $(VIEW_CORNERS); do for w in period mpwh mpwl; do echo "$$c $$w"; done; done | \
-	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 -method $(VIEW_METHOD) \
+	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
 	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-clk $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
 	    times > $(BUILD)/rf/$*/liberty.$$0.$$1.cpu'
 	$(TCLSH) cells/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -only clk
 	$(MAKE) --no-print-directory views-model-$*
-
-views-cost-%: $(SPICEINIT)
-	@test "$(FORM)" = full || { echo "views-cost $*: FORM=full only"; exit 2; }
-	SIM_THREADS=1 $(TCLSH) benches/rf/char_cost.tcl -params "$(call VIEW_PARAMS,$*)" -corner ff
 
 views-model-%:
 	$(TCLSH) cells/rf/verilog.tcl -params "$(call VIEW_PARAMS,$*)"

@@ -4,7 +4,6 @@
 #
 #   tclsh benches/rf/liberty.tcl ?-params {..}? ?-corners "tt ss ff"?
 #        ?-what "ref power cq caps period mpwh mpwl ws wh ds dh wes weh rs rh res reh"?
-#        ?-method fast|whole? ?-sub liberty?
 #
 # Each item writes build/rf/<name>/liberty/<corner>/<item>.tsv (key, value);
 # FORM=full runs the whole grid (the committed Liberty), FORM=short the same
@@ -29,20 +28,13 @@
 #         (CLK low, WE = RE = 0, latches transparent), charge from its source
 #         over the edge and the settling after it / VDD, rising and falling.
 #   period, mpwh, mpwl, ws .. reh  benches/rf/timing.tcl bisections
-#         (tm::bisect over tm::trial decks; -method fast: benches/rf/fast.tcl,
-#         whole: tm::measure): minimum period and pulse widths at the bench's CLK
+#         (tm::measure): minimum period and pulse widths at the bench's CLK
 #         edge; setup and hold at each CLK slew of lc::cons_slews (constraint
 #         tables over the CLK transition), data edges fixed (lc::data_tr).
 # Slews are 20-80 % (the kit's standard cells: slew_derate_from_library 1);
 # a ramp of slew s takes s/0.6 from 0 to 100 %.
-source [file join [file dirname [file normalize [info script]]] fast.tcl]
+source [file join [file dirname [file normalize [info script]]] timing.tcl]
 namespace eval lc {
-    # how the bisections run (-method): fast (benches/rf/fast.tcl: shared
-    # prefix, one ngspice session per bisection, trials end at their last
-    # sample) or whole (every trial its own whole transient, tm::pass); the
-    # same trials, samples and verdicts
-    variable method fast
-    variable sub liberty
     # CLK transition (ns, 20-80 %) and DOUT load (pF) axes of the NLDM tables
     variable slews {0.01 0.03 0.06 0.12 0.2 0.35 0.5}
     variable loads {0.001 0.004 0.01 0.02 0.04 0.08}
@@ -59,9 +51,7 @@ namespace eval lc {
 }
 
 proc lc::ramp {slew_ns} { return [expr {$slew_ns * 1e-9 / 0.6}] }
-# results: build/rf/<name>/<sub>/<corner>/ (-sub, default liberty: the folder
-# cells/rf/liberty.tcl reads)
-proc lc::dir {p c} { variable sub; return [file join [rfb::builddir $p] $sub $c] }
+proc lc::dir {p c} { return [file join [rfb::builddir $p] liberty $c] }
 
 # write a key/value file whole (tmp + rename)
 proc lc::write_kv {path kv note} {
@@ -366,34 +356,27 @@ proc lc::caps {p c} {
     puts "$c caps (fF, rise/fall): [join $msg {, }] (sim [expr {[clock seconds] - $t0}] s)"
 }
 
-# timing.tcl bisections: period, pulse widths at the bench CLK edge (the
-# rfb default 50 ps ramp); setup/hold per CLK slew of lc::cons_slews
-proc lc::bisect {p c dir what T res args} {
-    variable method
-    if {$method eq "fast"} { return [fc::measure $p $c $dir $what $T $res {*}$args] }
-    return [tm::measure $p extracted $c $dir $what $T $res {*}$args]
-}
-
 # the last bisection's bracket (tm::bracket): {failing passing} trial points, ns
 proc lc::bracket {} {
     return [lmap x $tm::bracket {expr {$x eq "" ? "-" : [format %.4f [expr {$x * 1e9}]]}}]
 }
 
+# timing.tcl bisections: period, pulse widths at the bench CLK edge (the
+# rfb default 50 ps ramp); setup/hold per CLK slew of lc::cons_slews
 proc lc::timing {p c what} {
-    variable slews; variable cons_slews; variable data_tr; variable method
+    variable slews; variable cons_slews; variable data_tr
     set dir [file join [lc::dir $p $c] $what]; file mkdir $dir
     set form [rfb::form]
     set res [expr {$form eq "full" ? 20e-12 : 100e-12}]
     set T [dict get $rw::period $c]
-    set kv [dict create corner $c resolution_ns [expr {$res * 1e9}] period_ns [expr {$T * 1e9}] data_slew_ns [expr {$data_tr * 0.6e9}] method $method]
-    set fc::stats [dict create trials 0 sim_ns 0.0 sessions 0 iterations 0]
+    set kv [dict create corner $c resolution_ns [expr {$res * 1e9}] period_ns [expr {$T * 1e9}] data_slew_ns [expr {$data_tr * 0.6e9}]]
     set keep $rfb::deck_override
     set t0 [clock seconds]
     if {$what in {period mpwh mpwl}} {
         set rfb::deck_override [dict create -tr $data_tr]
         # the windows in turn (tm::windows): the next only when the figure is outside
         foreach w [tm::windows $what $T] {
-            lassign [lc::bisect $p $c $dir $what $T $res {*}$w] rel val
+            lassign [tm::measure $p extracted $c $dir $what $T $res {*}$w] rel val
             if {$rel eq "="} break
         }
         dict set kv clk_slew_ns [expr {$data_tr * 0.6e9}]
@@ -414,7 +397,7 @@ proc lc::timing {p c what} {
             }
             set rc [catch {
                 foreach w $wins {
-                    lassign [lc::bisect $p $c $dir $what $T $res {*}$w] rel val
+                    lassign [tm::measure $p extracted $c $dir $what $T $res {*}$w] rel val
                     if {$rel eq "="} break
                 }
             } err]
@@ -430,18 +413,13 @@ proc lc::timing {p c what} {
         }
     }
     set rfb::deck_override $keep
-    if {$method eq "fast"} { dict for {k v} $fc::stats { dict set kv fast_$k $v } }
-    lc::write_kv [file join [lc::dir $p $c] $what.tsv] $kv "corner $c: $what by bisection (benches/rf/timing.tcl, method $method)"
+    lc::write_kv [file join [lc::dir $p $c] $what.tsv] $kv "corner $c: $what by bisection (benches/rf/timing.tcl)"
 }
 
 proc lc::main {argv} {
     variable constraint_tests
     set o [rfb::opts $argv [dict create -params {} -corners {tt ss ff} \
-        -what [concat ref power cq caps period mpwh mpwl $constraint_tests] -method fast -sub liberty]]
-    if {![regexp {^[A-Za-z0-9_]+$} [dict get $o -sub]]} { error "option '-sub' = '[dict get $o -sub]' not allowed (a folder name: letters, digits, _)" }
-    variable sub [dict get $o -sub]
-    if {[dict get $o -method] ni {fast whole}} { error "option '-method' = '[dict get $o -method]' not allowed (fast or whole)" }
-    variable method [dict get $o -method]
+        -what [concat ref power cq caps period mpwh mpwl $constraint_tests]]]
     set p [rf::params {*}[dict get $o -params]]
     foreach c [dict get $o -corners] {
         foreach w [dict get $o -what] {

@@ -1,20 +1,14 @@
-# benches/rf/views_report.tcl -- the short report of the fast characterisation
-# (reports/views_fast.md): for each variant given,
-#  - validation: the Liberty files written from its characterisation
-#    (build/rf/<name>/liberty/, cells/rf/liberty.tcl -dir build/rf/<name>/fast_lib)
-#    against the committed ones (the reference), entry type by entry type
-#    (benches/rf/lib_compare.tcl, the tolerances of the requirement);
-#  - the minimum period and CLK pulse widths (the 'worst' pattern): the
-#    committed figure before, the new one, the bisection's last failing and
+# benches/rf/views_report.tcl -- the short report of the minimum period and CLK
+# pulse widths (reports/views_clk.md): for each variant given,
+#  - the Liberty files before (git, -rev) and after (the working tree) entry
+#    type by entry type (benches/rf/lib_compare.tcl): only the minimum period
+#    and the pulse widths may have moved;
+#  - those figures before and after, with the bisection's last failing and
 #    first passing trial (build/rf/<name>/liberty/<corner>/<item>.tsv);
-#  - cost: CPU of every characterisation item (build/rf/<name>/liberty.<corner>.<item>.cpu,
-#    bash 'times' of make views-char) and the side-by-side run of both methods
-#    (build/rf/<name>/cost_ff.tsv, benches/rf/char_cost.tcl).
+#  - CPU of each of those characterisation runs (build/rf/<name>/liberty.<corner>.<item>.cpu,
+#    bash 'times' of make views-clk-<name>).
 #
-#   tclsh benches/rf/views_report.tcl -validate "rf16x16 rf8x32" -new "rf32x8d2 rf32x8m2" ?-ref DIR? ?-out reports/views_fast.md?
-# -ref: the folder holding views/<name>/ of the reference (default: the tree's
-# own committed views); -new: variants characterised for the first time (no
-# reference: their cost and period figures only).
+#   tclsh benches/rf/views_report.tcl -names "rf16x16 rf8x32" -rev REV ?-out reports/views_clk.md?
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $::cetaf_root cells rf liberty.tcl]
 namespace eval vr {}
@@ -40,114 +34,76 @@ proc vr::commit {} {
     if {[string trim [exec git -C $::cetaf_root status --porcelain --untracked-files=no]] ne ""} { append h -dirty }
     return $h
 }
+# the CLK figures of a Liberty text: dict period mpwh mpwl
+proc vr::clk_figs {path n} {
+    set cell [lib::group [lib::parse $path] cell $n]
+    set clk [lib::group $cell pin CLK]
+    return [dict create \
+        period [lindex [lib::table [lib::group [lib::timing $clk CLK minimum_period] rise_constraint]] 2 0 0] \
+        mpwh [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] rise_constraint]] 2 0 0] \
+        mpwl [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] fall_constraint]] 2 0 0]]
+}
 
 proc vr::main {argv} {
-    set o [rfb::opts $argv [dict create -validate {} -new {} -ref "" -out reports/views_fast.md]]
-    set ref [dict get $o -ref]
-    if {$ref eq ""} { set ref $::cetaf_root }
-    set items {cq power caps period mpwh mpwl ws wh ds dh wes weh rs rh res reh}
+    set o [rfb::opts $argv [dict create -names {} -rev "" -out reports/views_clk.md]]
+    set rev [dict get $o -rev]
+    if {$rev eq ""} { error "option '-rev' is required (the commit whose Liberty files were the old ones)" }
+    set tmp [file join $::cetaf_root build views_report]
+    file delete -force $tmp; file mkdir $tmp
     set L {}
-    lappend L "# Register-file views: the fast characterisation" ""
-    lappend L "Written by \`benches/rf/views_report.tcl\` at commit [vr::commit] from the build of the runs named below" \
-        "(\`make views-char-<name> views-clk-<name> FORM=full\`, \`make views-cost-<name> FORM=full\`, this machine, one" \
-        "ngspice thread per run). Figures are those runs'; nothing here was typed in." ""
-    lappend L "## Method" ""
-    lappend L "Every figure of the Liberty files is measured as before (benches/rf/liberty.tcl: the same trial decks," \
-        "samples, thresholds, slews, loads and bisections). The setup/hold, minimum-period and pulse-width bisections run" \
-        "by \`-method fast\` (benches/rf/fast.tcl): the part that every trial of one bisection shares is simulated once and" \
-        "its node voltages stored; one ngspice session per bisection reads the circuit once and runs each trial from" \
-        "there, its sources replaced by \`alter\`; each trial's transient stops at its last DOUT sample. The CLK->DOUT" \
-        "tables, pin capacitances, energies and leakage come from the same transients as before." ""
-    foreach n [dict get $o -validate] {
-        set p [rf::params {*}[exec tclsh [file join $::cetaf_root cells rf variants.tcl] params -name $n]]
-        lappend L "## $n: validation against the committed whole-block Liberty" ""
-        lappend L "Reference: \`views/$n/\` as committed before (whole transients per trial). New: the Liberty written from this" \
-            "characterisation. Worst difference per entry type and corner (benches/rf/lib_compare.tcl); 'reported': the" \
-            "definition changed (next section)." ""
-        lappend L "| corner | entry type | entries | worst difference | limit | verdict | where |" "|---|---|---|---|---|---|---|"
-        foreach c {tt ss ff} {
-            set r [file join $ref views $n [lv::file_name $n $c]]
-            set nw [file join [rfb::builddir $p] fast_lib [lv::file_name $n $c]]
-            set tsv [file join [rfb::builddir $p] fast_lib compare_$c.tsv]
-            catch {exec tclsh [file join $::cetaf_root benches rf lib_compare.tcl] -ref $r -new $nw -tsv $tsv} out
-            if {![file exists $tsv]} { error "lib_compare of $n $c wrote no table: $out" }
-            foreach row [lrange [split [string trim [vr::readf $tsv]] \n] 1 end] {
-                lassign [split $row \t] type cnt worst lim verdict where
-                regsub {^library\([^)]*\)/cell\([^)]*\)/} $where "" where
-                lappend L "| $c | $type | $cnt | $worst | $lim | $verdict | [string map {| /} $where] |"
-            }
-        }
-        lappend L ""
-    }
-    lappend L "## Minimum period and CLK pulse widths" ""
-    lappend L "Pattern \`tests/cases/rf/<words>x<bits>/worst.pat\` (tests/cases/rf/gen_patterns.tcl, pat::worst): every kind of" \
-        "cycle the block allows (write only, read only, both, idle; a word read the cycle after it is written; reads" \
-        "flipping every DOUT bit; writes flipping every bit of a word; complementary addresses on both ports; WE and RE" \
-        "low with the addresses and DIN moving, DOUT held). Each DOUT bit of every checked cycle is sampled 0.98 T after" \
-        "the cycle's rising CLK edge (just before the next rising edge, where a register takes it): above 0.8 VDD for a" \
-        "1, below 0.2 VDD for a 0. Period: 50 % duty; pulse width: the other phase at half the bench period. Bisection" \
-        "to 0.02 ns; the table gives the bisection's own last failing and first passing trial around each figure. In the" \
-        "gate, one figure per variant is tried again at ff with whole transients (views-<name>-clk)." ""
-    lappend L "| variant | corner | figure | committed before (ns) | new (ns) | last failing trial (ns) | first passing trial (ns) |" "|---|---|---|---|---|---|---|"
-    foreach n [concat [dict get $o -validate] [dict get $o -new]] {
+    lappend L "# Register-file views: minimum period and CLK pulse widths" ""
+    lappend L "Written by \`benches/rf/views_report.tcl -rev $rev\` at commit [vr::commit], from the runs of" \
+        "\`make views-clk-<name> FORM=full\` on this machine (eight runs at once, one ngspice thread each). Before:" \
+        "the Liberty files of commit $rev. Nothing here was typed in." ""
+    lappend L "## Definition" ""
+    lappend L "Pattern \`tests/cases/rf/<words>x<bits>/worst.pat\` (tests/cases/rf/gen_patterns.tcl, pat::worst), 12 cycles:" \
+        "write only, read only, write and read together, idle; a word read the cycle after it is written; reads that" \
+        "flip every DOUT bit; writes that flip every bit of their word; complementary addresses on both ports; WE and" \
+        "RE low while the addresses and DIN move (DOUT must hold, nothing may be written). Every DOUT bit of every" \
+        "checked cycle is sampled 0.98 T after the cycle's rising CLK edge, just before the next rising edge where a" \
+        "register takes it: above 0.8 VDD for a 1, below 0.2 VDD for a 0. Each trial is a whole transient of the" \
+        "extracted block from power-up (benches/rf/timing.tcl). Minimum period: 50 % duty, bisection in 0.5-0.8 T" \
+        "(then 0.4-1 T) of the bench period T; pulse widths: the other phase at T/2, bisection in 0.1 ns to T/2; to" \
+        "0.02 ns. The pattern before (\`tight\`) read no word the cycle after writing it with every bit flipping." ""
+    lappend L "## Figures" ""
+    lappend L "| variant | corner | figure | before (ns) | now (ns) | last failing trial (ns) | first passing trial (ns) | CPU of the run (s) |" \
+        "|---|---|---|---|---|---|---|---|"
+    set cmp {}
+    foreach n [dict get $o -names] {
         set p [rf::params {*}[exec tclsh [file join $::cetaf_root cells rf variants.tcl] params -name $n]]
         foreach c {tt ss ff} {
-            set S {}
-            foreach w {period mpwh mpwl} {
+            set fn [lv::file_name $n $c]
+            set old [file join $tmp $fn]
+            set f [open $old w]; puts -nonewline $f [exec git -C $::cetaf_root show $rev:views/$n/$fn]; close $f
+            set new [file join $::cetaf_root views $n $fn]
+            set B [vr::clk_figs $old $n]; set A [vr::clk_figs $new $n]
+            foreach w {period mpwh mpwl} nm {"minimum period" "CLK high" "CLK low"} {
                 set d [vr::kv [file join [rfb::builddir $p] liberty $c $w.tsv]]
                 lassign [dict get $d value] rel fig
                 if {$rel ne "="} { error "$n $c $w: '$rel $fig' is not a figure" }
-                dict set S $w [list $fig {*}[dict get $d bracket_ns]]
+                if {abs($fig - [dict get $A $w]) > 1e-4} { error "$n $c $w: the Liberty holds [dict get $A $w], the run measured $fig" }
+                lassign [dict get $d bracket_ns] lo hi
+                set cf [file join [rfb::builddir $p] liberty.$c.$w.cpu]
+                set cpu [expr {[file exists $cf] ? [format %.0f [vr::cpu $cf]] : "not recorded"}]
+                lappend L "| $n | $c | $nm | [dict get $B $w] | $fig | $lo | $hi | $cpu |"
             }
-            set old {}
-            set r [file join $ref views $n [lv::file_name $n $c]]
-            if {[file exists $r]} {
-                set cell [lib::group [lib::parse $r] cell $n]
-                set clk [lib::group $cell pin CLK]
-                dict set old period [lindex [lib::table [lib::group [lib::timing $clk CLK minimum_period] rise_constraint]] 2 0 0]
-                dict set old mpwh [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] rise_constraint]] 2 0 0]
-                dict set old mpwl [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] fall_constraint]] 2 0 0]
-            }
-            foreach w {period mpwh mpwl} nm {"minimum period" "CLK high" "CLK low"} {
-                lassign [dict get $S $w] fig lo hi
-                lappend L "| $n | $c | $nm | [expr {[dict exists $old $w] ? [dict get $old $w] : "-"}] | $fig | $lo | $hi |"
-            }
+            set tsv [file join $tmp compare_${n}_$c.tsv]
+            catch {exec tclsh [file join $::cetaf_root benches rf lib_compare.tcl] -ref $old -new $new -tsv $tsv} out
+            if {![file exists $tsv]} { error "lib_compare of $n $c wrote no table: $out" }
+            dict set cmp $n $c [lrange [split [string trim [vr::readf $tsv]] \n] 1 end]
         }
     }
-    lappend L ""
-    lappend L "## Cost" ""
-    lappend L "CPU of each characterisation item, summed over the items and corners (bash \`times\` of each run, one" \
-        "ngspice thread; the machine ran eight such runs at once)." ""
-    lappend L "| variant | items x corners | CPU (s) | of it: setup/hold | period and pulse widths | CLK->DOUT, caps, power |" "|---|---|---|---|---|---|"
-    foreach n [concat [dict get $o -validate] [dict get $o -new]] {
-        set p [rf::params {*}[exec tclsh [file join $::cetaf_root cells rf variants.tcl] params -name $n]]
-        set tot 0.0; set cons 0.0; set clk 0.0; set rest 0.0; set k 0
-        foreach c {tt ss ff} {
-            foreach w $items {
-                set f [file join [rfb::builddir $p] liberty.$c.$w.cpu]
-                if {![file exists $f]} { error "$f missing: the CPU of $n $c $w was not recorded" }
-                set s [vr::cpu $f]
-                set tot [expr {$tot + $s}]; incr k
-                if {$w in {period mpwh mpwl}} { set clk [expr {$clk + $s}] } elseif {$w in {cq power caps}} { set rest [expr {$rest + $s}] } else { set cons [expr {$cons + $s}] }
+    lappend L "" "## Everything else unchanged" ""
+    lappend L "Each Liberty file before against now, entry type by entry type (benches/rf/lib_compare.tcl): the worst" \
+        "difference of every other entry type must be zero." ""
+    lappend L "| variant | corner | entry type | entries | worst difference | verdict |" "|---|---|---|---|---|---|"
+    dict for {n byc} $cmp {
+        dict for {c rows} $byc {
+            foreach row $rows {
+                lassign [split $row \t] type cnt worst lim verdict where
+                lappend L "| $n | $c | $type | $cnt | $worst | $verdict |"
             }
         }
-        lappend L [format "| %s | %d | %.0f | %.0f | %.0f | %.0f |" $n $k $tot $cons $clk $rest]
-    }
-    lappend L ""
-    foreach n [concat [dict get $o -validate] [dict get $o -new]] {
-        set p [rf::params {*}[exec tclsh [file join $::cetaf_root cells rf variants.tcl] params -name $n]]
-        set f [file join [rfb::builddir $p] cost_ff.tsv]
-        if {![file exists $f]} continue
-        set d [vr::kv $f]
-        lappend L "Side by side ($n, ff, the ten setup/hold bisections at both CLK slews, \`make views-cost-$n FORM=full\`):" \
-            "whole transients [lindex [dict get $d cpu_whole_s] 0] s of CPU, fast [lindex [dict get $d cpu_fast_s] 0] s, ratio [lindex [dict get $d ratio] 0]." ""
-        lappend L "| bisection | entry | whole (ns) | fast (ns) |" "|---|---|---|---|"
-        foreach row [split [string trim [vr::readf $f]] \n] {
-            set r [split $row \t]
-            if {[lindex $r 0] ne "figure"} continue
-            lappend L "| [lindex $r 1] | [lindex $r 2] | [lindex $r 3] | [lindex $r 4] |"
-        }
-        lappend L ""
     }
     set out [file join $::cetaf_root [dict get $o -out]]
     set f [open $out w]; puts $f [join $L \n]; close $f

@@ -52,15 +52,6 @@ proc lv::clk_note {chardir} {
         "   allows, DOUT sampled 0.98 T after each rising edge), 50 % duty / the other phase at half the bench period," \
         "   resolution [dict get $d resolution_ns] ns (benches/rf/liberty.tcl items period, mpwh, mpwl)."]
 }
-# how the bisections ran (every constraint item: one method)
-proc lv::method {T} {
-    set m {}
-    dict for {t d} $T { lappend m [expr {[dict exists $d method] ? [dict get $d method] : "whole"}] }
-    set m [lsort -unique $m]
-    if {[llength $m] != 1} { error "liberty: the constraint items were measured by different methods ([join $m {, }])" }
-    return [expr {$m eq "fast" ? "fast (benches/rf/fast.tcl: shared prefix, one ngspice session per bisection)" : "whole (a whole transient per trial)"}]
-}
-
 # -only clk: the minimum period and pulse widths of a committed Liberty file
 # replaced by new measurements (their definition changed); every other entry
 # and line kept. -> the new text
@@ -129,7 +120,7 @@ proc lv::text {p c chardir} {
     lappend L "   [format %.3f [dict get [dict get $T ws] data_slew_ns]] ns (20-80 %); one table over the CLK transition, rise = fall constraint."
     lappend L "   DOUT holds the old word for [format %.3f [dict get $ref dout_hold_ns]] ns after CLK (10 % departure, middle slew/load)."
     lappend L {*}[lv::clk_note $chardir]
-    lappend L "   Bisections: method [lv::method $T]. */"
+    lappend L "   Each bisection trial: a whole transient of the extracted block. */"
     lappend L "library ($n\_$tag) \{"
     lappend L "  technology (cmos);"
     lappend L "  delay_model : table_lookup;"

@@ -11,8 +11,6 @@
 #   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
 #   views-<name>-clk       the minimum period or a CLK pulse width (in turn) re-measured at ff:
 #                          the worst pattern passes at the Liberty's figure, fails 5 % below
-#   views-<name>-fast      (first variant) the fast characterisation's session gives the
-#                          verdicts of the two whole trials of views-<name>-cons
 # A variant without its views gets one check, views-<name>-pending, that passes only while
 # spec/unmet.tsv holds a row naming it (the views are a required check: never skipped silently).
 # The planted faults of these checks run once, on the first variant with views.
@@ -45,10 +43,6 @@ foreach v [variants::all] {
     # pattern at the Liberty's figure passes, max(5 %, 0.02 ns) below it fails
     set k [lindex $clks [expr {$i % [llength $clks]}]]
     puts "views-$n-clk\tout=build/rf/$n/clk_check after=$n-ext-ff est=150\ttclsh benches/rf/clk_check.tcl -params \"$prm\" -corner ff -what $k"
-    if {$first eq $n} {
-        # the fast characterisation's session gives the whole transients' verdicts
-        puts "views-$n-fast\tout=build/rf/$n/fast_check after=views-$n-cons est=60\ttclsh benches/rf/fast_check.tcl -params \"$prm\" -corner ff -test $t"
-    }
     incr i
 }
 if {$first ne ""} {
@@ -62,10 +56,10 @@ if {$first ne ""} {
     puts "fault-views-lib-scaled\tout=build/rf/$n/lib_check/fault_scale_cell_rise after=views-$n-lib-tt est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner tt -cq readwrite -test none -reuse 1 -fault scale_cell_rise"
     puts "fault-views-cons-shift\tout=build/rf/$n/lib_check/fault_shift_constraint after=views-$n-cons est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test [lindex $tests 0] -reuse 1 -fault shift_constraint"
 }
-# the judges of the Liberty comparison, the period / pulse-width re-measure and the fast
-# session's check, on made-up inputs (no simulation)
+# the judges of the Liberty comparison and of the period / pulse-width re-measure, on
+# made-up inputs (no simulation)
 puts "views-lib-compare-cases\tout=build/views/lib_compare_check est=3\ttclsh tests/cases/views/lib_compare_check.tcl"
-puts "views-clk-fast-cases\tout=- est=2\ttclsh tests/cases/views/clk_fast_cases.tcl"
+puts "views-clk-cases\tout=- est=2\ttclsh tests/cases/views/clk_cases.tcl"
 # planted: a variant without views against a list of unmet figures that does not name it
 set n [dict get [lindex [variants::all] 0] name]
 puts "fault-views-pending\tout=- est=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -unmet tests/cases/release/empty.tsv"

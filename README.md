@@ -96,20 +96,42 @@ See `reports/rf32x8m2.md`.
   (`mk/views.mk`). Every figure comes from ngspice on the **extracted** netlist
   (`benches/rf/liberty.tcl`): CLK->DOUT `cell_rise`/`cell_fall` and transitions over 7 CLK slews x
   6 loads, setup and hold of WADDR, DIN, WE, RADDR, RE at two CLK slews (0.01 and 0.5 ns) by
-  bisection of whole write/read trials (20 ps), minimum period and pulse widths, pin
+  bisection of write/read trials (20 ps), minimum period and pulse widths, pin
   capacitances, leakage, energy per write / read / both / idle cycle; `memory()`, `pg_pin`s.
-  The model takes every delay and its `specify` block from the Liberty files. Committed so far:
-  **rf16x16** (the others are characterised in turn: about 45 000 s of CPU per variant;
-  `spec/unmet.tsv` U3 names those still missing).
+  The model takes every delay and its `specify` block from the Liberty files. Committed:
+  **rf16x16** and **rf8x32**; rf32x8d2 and rf32x8m2 have none yet (`spec/unmet.tsv` U3).
+  - **Minimum period and CLK pulse widths** (`make views-clk-<name> FORM=full`): the 'worst'
+    pattern (`tests/cases/rf/<words>x<bits>/worst.pat`, `pat::worst`: every kind of cycle the
+    block allows: write only, read only, both, idle; a word read the cycle after it is
+    written; reads that flip every DOUT bit; writes that flip every bit of a word;
+    complementary addresses on both ports; WE and RE low while addresses and DIN move), every
+    DOUT bit sampled 0.98 T after its rising CLK edge (just before the next one, where a
+    register takes it). Period at 50 % duty; a pulse width with the other phase at half the
+    bench period. The earlier figures came from a pattern without a read of a word written
+    the cycle before and without every-bit flips; they were too small (the block failed at
+    them). The new figures, the old ones and the bisection's last failing and first passing
+    trial of each: `reports/views_clk.md`.
+  - **Cost.** Every bisection trial is a whole transient of the extracted block, and the
+    full form of one variant takes tens of thousands of seconds of CPU (unmet row U32: the
+    requirement asks for ten times less). One faster method was built and measured, then
+    taken out: the part of a bisection that all its trials share simulated once, its node
+    voltages stored, one ngspice session per bisection (`ngspice -p`, sources changed with
+    `alter`) running each trial from an operating point that holds those voltages, each
+    transient ending at its last DOUT sample. It gave the same figures, but side by side on
+    the extracted rf16x16 at ff (setup and hold of WADDR and RADDR at both CLK slews) it took
+    1754 s of CPU against 1627 s for whole transients: the trials still span their read-back
+    cycles, each start needs an operating point, and at the slow CLK slew (0.83 ns ramps) the
+    clock moves nearly all the time, so little can be shared. U32 records it as attempt 1.
   In the gate (`tests/checks/views.gen.tcl`, per variant with views): OpenSTA reads each file
   without a warning; the model's numbers equal the Liberty's; the model (Icarus and Verilator)
   gives the transistor-level DOUT of every read of the gate's extracted pattern runs bit for bit;
   the **CI re-measure**: the gate's own extracted pattern transient of each corner gives the worst
   rising and falling DOUT edge at the bench's CLK edge (0.03 ns) and load (10 fF), grid points of
-  the tables, which must agree with `cell_rise`/`cell_fall` within 5 % (rf16x16 tt: -0.5 % and
-  -0.1 %; no extra simulation), and one setup/hold figure per variant is re-tried at the fast
-  corner (two trials at the figure +- max(5 %, 20 ps)). A variant without views passes only while
-  the unmet list names it (`views-<name>-pending`).
+  the tables, which must agree with `cell_rise`/`cell_fall` within 5 % (no extra simulation);
+  one setup/hold figure per variant is re-tried at the fast corner (two trials at the figure
+  +- max(5 %, 20 ps)); the minimum period or one pulse width per variant (in turn) is re-tried
+  at the fast corner with whole transients (the worst pattern must pass at the Liberty's figure
+  and fail max(5 %, 20 ps) below it, `views-<name>-clk`). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
 - The tile (`make tile`, `tile/`): the TAF side (loads 128-bit TAF words through the macro's
   write port, plays them cyclically through its read port) plus one macro, Verilog to GDS with
   `make -f $FLOW_HOME/Makefile`, config generated into `build/tile/`. Macro on the pin grid,
