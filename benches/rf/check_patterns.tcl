@@ -42,6 +42,14 @@ set cyc [rfb::read_pattern [file join $ref short.pat] $b]
 set k [lsearch -index 3 $cyc 1]
 lset cyc $k 5 [expr {[lindex $cyc $k 5] ^ 1}]
 if {![catch {rfb::check_expect $cyc $w}]} { puts "the behavioural model did not catch a flipped bit"; set bad 1 }
+# and a cycle with RE low that expects DOUT to hold another word than the last read
+set cyc [rfb::read_pattern [file join $ref worst.pat] $b]
+set k [lsearch -exact -index 3 $cyc 0]
+while {$k >= 0 && [lindex $cyc $k 5] eq "-"} { set k [lsearch -start [expr {$k + 1}] -exact -index 3 $cyc 0] }
+if {$k < 0} { puts "worst.pat has no cycle that expects DOUT to hold"; set bad 1 } else {
+    lset cyc $k 5 [expr {[lindex $cyc $k 5] ^ 1}]
+    if {![catch {rfb::check_expect $cyc $w} err] || ![string match "*expects DOUT to hold*" $err]} { puts "the behavioural model did not catch a wrong held word"; set bad 1 }
+}
 }
 if {$bad} { puts "rf-patterns: FAIL"; exit 1 }
 puts "rf-patterns: pass"

@@ -13,9 +13,10 @@
 #           block allows, each DOUT sampled at the end of its cycle, as a register
 #           at the next rising edge takes it), T bisected in [0.4, 1] x the
 #           bench period of the corner (50 % duty)
-#   mpwh    minimum CLK high time: 'worst' pattern, low time T_bench/2, high
-#           time bisected (inputs change 0.45 T_bench before each edge)
-#   mpwl    minimum CLK low time: the same with the high time T_bench/2
+#   mpwh    minimum CLK high time: 'worst' pattern, low time T_bench (the other
+#           phase long), high time bisected (inputs change 0.45 T_bench before
+#           each edge)
+#   mpwl    minimum CLK low time: the same with the high time T_bench
 #   ws/wh   write address setup / hold: word A is written while the address
 #           comes from (setup) or goes to (hold) word B; the reads of A and B
 #           tell whether the write landed in A only
@@ -116,12 +117,12 @@ proc tm::bisect {fn lo hi res} {
 # The search windows of a figure (s), first to last (the next one is tried
 # when the figure is outside the last): the minimum period between 0.5 T and
 # 0.8 T of the corner's bench period T, then between 0.4 T and T (at which
-# every pattern passes); a pulse width between 0.1 ns and T/2; setup and hold
-# between -0.6 and 1.0 ns.
+# every pattern passes); a pulse width between 0.1 ns and T/2, then up to T;
+# setup and hold between -0.6 and 1.0 ns.
 proc tm::windows {what T} {
     switch -- $what {
         period { return [list [list [expr {0.5 * $T}] [expr {0.8 * $T}]] [list [expr {0.4 * $T}] $T]] }
-        mpwh - mpwl { return [list [list 0.1e-9 [expr {$T / 2.0}]]] }
+        mpwh - mpwl { return [list [list 0.1e-9 [expr {$T / 2.0}]] [list 0.1e-9 $T]] }
         default { return {{-0.6e-9 1.0e-9}} }
     }
 }
@@ -139,13 +140,14 @@ proc tm::trial_fn {p view c dir what T} {
             }} $p $view $c $dir $cyc]
         }
         mpwh - mpwl {
-            # the other phase T/2, inputs change 0.45 T before every edge
+            # the other phase long: the whole bench period T (a read bitline
+            # discharged for a whole period must still precharge in the low
+            # phase under test); inputs change 0.45 T before every edge
             set cyc [rw::patterns $p worst]
             set fn [list apply {{p view c dir cyc what T t} {
-                set T2 [expr {$T / 2.0}]
-                set per [expr {$t + $T2}]
+                set per [expr {$t + $T}]
                 set keep $rfb::deck_override
-                dict set rfb::deck_override -thigh [expr {$what eq "mpwh" ? $t : $T2}]
+                dict set rfb::deck_override -thigh [expr {$what eq "mpwh" ? $t : $T}]
                 dict set rfb::deck_override -setup [expr {0.45 * $T / $per}]
                 set rc [catch {tm::pass $p $view $c $dir $cyc $per {} trial_$c} ok]
                 set rfb::deck_override $keep

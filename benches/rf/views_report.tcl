@@ -63,7 +63,7 @@ proc vr::main {argv} {
         "checked cycle is sampled 0.98 T after the cycle's rising CLK edge, just before the next rising edge where a" \
         "register takes it: above 0.8 VDD for a 1, below 0.2 VDD for a 0. Each trial is a whole transient of the" \
         "extracted block from power-up (benches/rf/timing.tcl). Minimum period: 50 % duty, bisection in 0.5-0.8 T" \
-        "(then 0.4-1 T) of the bench period T; pulse widths: the other phase at T/2, bisection in 0.1 ns to T/2; to" \
+        "(then 0.4-1 T) of the bench period T; pulse widths: the other phase a whole T, bisection in 0.1 ns to T/2; to" \
         "0.02 ns. The pattern before (\`tight\`) read no word the cycle after writing it with every bit flipping." ""
     lappend L "## Figures" ""
     lappend L "| variant | corner | figure | before (ns) | now (ns) | last failing trial (ns) | first passing trial (ns) | CPU of the run (s) |" \

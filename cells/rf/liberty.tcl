@@ -49,7 +49,7 @@ proc lv::kv {dir item} {
 proc lv::clk_note {chardir} {
     set d [lv::kv $chardir period]
     return [list "   Minimum period and CLK pulse widths: the 'worst' pattern (tests/cases/rf, every kind of cycle the block" \
-        "   allows, DOUT sampled 0.98 T after each rising edge), 50 % duty / the other phase at half the bench period," \
+        "   allows, DOUT sampled 0.98 T after each rising edge), 50 % duty / the other phase a whole bench period," \
         "   resolution [dict get $d resolution_ns] ns (benches/rf/liberty.tcl items period, mpwh, mpwl)."]
 }
 # -only clk: the minimum period and pulse widths of a committed Liberty file

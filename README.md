@@ -106,8 +106,8 @@ See `reports/rf32x8m2.md`.
     written; reads that flip every DOUT bit; writes that flip every bit of a word;
     complementary addresses on both ports; WE and RE low while addresses and DIN move), every
     DOUT bit sampled 0.98 T after its rising CLK edge (just before the next one, where a
-    register takes it). Period at 50 % duty; a pulse width with the other phase at half the
-    bench period. The earlier figures came from a pattern without a read of a word written
+    register takes it). Period at 50 % duty; a pulse width with the other phase a whole bench
+    period (a read bitline discharged that long must still precharge in a short low phase). The earlier figures came from a pattern without a read of a word written
     the cycle before and without every-bit flips; they were too small (the block failed at
     them). The new figures, the old ones and the bisection's last failing and first passing
     trial of each: `reports/views_clk.md`.
