@@ -11,6 +11,7 @@
 #   tclsh benches/rf/views_report.tcl -names "rf16x16 rf8x32" -rev REV ?-out reports/views_clk.md?
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $::cetaf_root cells rf liberty.tcl]
+source [file join $::cetaf_root tools liberty.tcl]
 namespace eval vr {}
 
 proc vr::readf {path} { set f [open $path]; set t [read $f]; close $f; return $t }
@@ -53,8 +54,10 @@ proc vr::main {argv} {
     set L {}
     lappend L "# Register-file views: minimum period and CLK pulse widths" ""
     lappend L "Written by \`benches/rf/views_report.tcl -rev $rev\` at commit [vr::commit], from the runs of" \
-        "\`make views-clk-<name> FORM=full\` on this machine (eight runs at once, one ngspice thread each). Before:" \
-        "the Liberty files of commit $rev. Nothing here was typed in." ""
+        "\`FORM=full benches/rf/liberty.tcl -what period|mpwh|mpwl -corners <corner>\` (the commands \`make views-clk-<name>\`" \
+        "runs, one per item and corner, eight to ten at once on this machine's eight cores, one ngspice thread each," \
+        "2026-12-17) and \`tclsh cells/rf/liberty.tcl -only clk\`. Before: the Liberty files of commit $rev. Nothing here" \
+        "was typed in." ""
     lappend L "## Definition" ""
     lappend L "Pattern \`tests/cases/rf/<words>x<bits>/worst.pat\` (tests/cases/rf/gen_patterns.tcl, pat::worst), 12 cycles:" \
         "write only, read only, write and read together, idle; a word read the cycle after it is written; reads that" \
@@ -79,10 +82,10 @@ proc vr::main {argv} {
             set B [vr::clk_figs $old $n]; set A [vr::clk_figs $new $n]
             foreach w {period mpwh mpwl} nm {"minimum period" "CLK high" "CLK low"} {
                 set d [vr::kv [file join [rfb::builddir $p] liberty $c $w.tsv]]
-                lassign [dict get $d value] rel fig
+                lassign [join [dict get $d value]] rel fig
                 if {$rel ne "="} { error "$n $c $w: '$rel $fig' is not a figure" }
                 if {abs($fig - [dict get $A $w]) > 1e-4} { error "$n $c $w: the Liberty holds [dict get $A $w], the run measured $fig" }
-                lassign [dict get $d bracket_ns] lo hi
+                lassign [join [dict get $d bracket_ns]] lo hi
                 set cf [file join [rfb::builddir $p] liberty.$c.$w.cpu]
                 set cpu [expr {[file exists $cf] ? [format %.0f [vr::cpu $cf]] : "not recorded"}]
                 lappend L "| $n | $c | $nm | [dict get $B $w] | $fig | $lo | $hi | $cpu |"

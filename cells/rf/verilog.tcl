@@ -101,7 +101,8 @@ proc vm::figures {p dir} {
     return $out
 }
 
-proc vm::ps {x} { return [format %.3f $x] }
+# the Liberty's own four decimals (ns): a figure on a 0.5 ps point, e.g. 3.0625, must not round away
+proc vm::ps {x} { return [format %.4f $x] }
 
 proc vm::text {p dir fault} {
     set n [dict get $p name]

@@ -25,16 +25,16 @@ module rf16x16 (
 );
 `ifdef RF_CORNER_TYP
   // rf16x16_typ_1p20V_27C.lib
-  localparam real T_HOLD = 0.703;
-  localparam real T_CQ = 1.351;
+  localparam real T_HOLD = 0.7025;
+  localparam real T_CQ = 1.3512;
 `elsif RF_CORNER_FAST
   // rf16x16_fast_1p32V_m40C.lib
-  localparam real T_HOLD = 0.474;
-  localparam real T_CQ = 0.896;
+  localparam real T_HOLD = 0.4739;
+  localparam real T_CQ = 0.8965;
 `else
   // rf16x16_slow_1p08V_125C.lib
-  localparam real T_HOLD = 1.071;
-  localparam real T_CQ = 2.224;
+  localparam real T_HOLD = 1.0715;
+  localparam real T_CQ = 2.2240;
 `endif
 
   reg [15:0] mem [0:15];
@@ -81,21 +81,21 @@ module rf16x16 (
 
   // slow corner (rf16x16_slow_1p08V_125C.lib), ns
   specify
-    specparam tCQr = 2.224;
-    specparam tCQf = 1.071;
-    specparam tSU_WADDR = 0.360;
-    specparam tH_WADDR = -0.140;
-    specparam tSU_DIN = 0.080;
-    specparam tH_DIN = 0.365;
-    specparam tSU_WE = 0.480;
-    specparam tH_WE = -0.165;
-    specparam tSU_RADDR = 0.440;
-    specparam tH_RADDR = -0.050;
-    specparam tSU_RE = 0.360;
-    specparam tH_RE = 0.020;
-    specparam tWH = 1.469;
-    specparam tWL = 1.206;
-    specparam tPER = 2.953;
+    specparam tCQr = 2.2240;
+    specparam tCQf = 1.0715;
+    specparam tSU_WADDR = 0.3600;
+    specparam tH_WADDR = -0.1400;
+    specparam tSU_DIN = 0.0800;
+    specparam tH_DIN = 0.3650;
+    specparam tSU_WE = 0.4800;
+    specparam tH_WE = -0.1650;
+    specparam tSU_RADDR = 0.4400;
+    specparam tH_RADDR = -0.0500;
+    specparam tSU_RE = 0.3600;
+    specparam tH_RE = 0.0200;
+    specparam tWH = 1.4875;
+    specparam tWL = 1.2063;
+    specparam tPER = 3.2617;
     (posedge CLK *> (DOUT : DIN)) = (tCQr, tCQf);
     $setuphold(posedge CLK &&& WE, WADDR, tSU_WADDR, tH_WADDR, wnotify);
     $setuphold(posedge CLK &&& WE, DIN, tSU_DIN, tH_DIN, wnotify);

@@ -25,16 +25,16 @@ module rf8x32 (
 );
 `ifdef RF_CORNER_TYP
   // rf8x32_typ_1p20V_27C.lib
-  localparam real T_HOLD = 0.755;
-  localparam real T_CQ = 1.266;
+  localparam real T_HOLD = 0.7551;
+  localparam real T_CQ = 1.2658;
 `elsif RF_CORNER_FAST
   // rf8x32_fast_1p32V_m40C.lib
-  localparam real T_HOLD = 0.510;
-  localparam real T_CQ = 0.842;
+  localparam real T_HOLD = 0.5105;
+  localparam real T_CQ = 0.8419;
 `else
   // rf8x32_slow_1p08V_125C.lib
-  localparam real T_HOLD = 1.155;
-  localparam real T_CQ = 2.063;
+  localparam real T_HOLD = 1.1555;
+  localparam real T_CQ = 2.0627;
 `endif
 
   reg [31:0] mem [0:7];
@@ -81,21 +81,21 @@ module rf8x32 (
 
   // slow corner (rf8x32_slow_1p08V_125C.lib), ns
   specify
-    specparam tCQr = 2.063;
-    specparam tCQf = 1.155;
-    specparam tSU_WADDR = 0.370;
-    specparam tH_WADDR = -0.150;
-    specparam tSU_DIN = 0.020;
-    specparam tH_DIN = 0.565;
-    specparam tSU_WE = 0.400;
-    specparam tH_WE = -0.150;
-    specparam tSU_RADDR = 0.360;
-    specparam tH_RADDR = -0.065;
-    specparam tSU_RE = 0.320;
-    specparam tH_RE = 0.050;
-    specparam tWH = 1.206;
-    specparam tWL = 1.450;
-    specparam tPER = 2.875;
+    specparam tCQr = 2.0627;
+    specparam tCQf = 1.1555;
+    specparam tSU_WADDR = 0.3700;
+    specparam tH_WADDR = -0.1500;
+    specparam tSU_DIN = 0.0200;
+    specparam tH_DIN = 0.5650;
+    specparam tSU_WE = 0.4000;
+    specparam tH_WE = -0.1500;
+    specparam tSU_RADDR = 0.3600;
+    specparam tH_RADDR = -0.0650;
+    specparam tSU_RE = 0.3200;
+    specparam tH_RE = 0.0500;
+    specparam tWH = 1.2250;
+    specparam tWL = 1.4500;
+    specparam tPER = 3.0625;
     (posedge CLK *> (DOUT : DIN)) = (tCQr, tCQf);
     $setuphold(posedge CLK &&& WE, WADDR, tSU_WADDR, tH_WADDR, wnotify);
     $setuphold(posedge CLK &&& WE, DIN, tSU_DIN, tH_DIN, wnotify);

@@ -107,10 +107,12 @@ See `reports/rf32x8m2.md`.
     complementary addresses on both ports; WE and RE low while addresses and DIN move), every
     DOUT bit sampled 0.98 T after its rising CLK edge (just before the next one, where a
     register takes it). Period at 50 % duty; a pulse width with the other phase a whole bench
-    period (a read bitline discharged that long must still precharge in a short low phase). The earlier figures came from a pattern without a read of a word written
-    the cycle before and without every-bit flips; they were too small (the block failed at
-    them). The new figures, the old ones and the bisection's last failing and first passing
-    trial of each: `reports/views_clk.md`.
+    period (a read bitline discharged that long must still precharge in a short low phase).
+    The earlier figures came from a pattern (`tight`) that never read a word the cycle after
+    writing it with every bit flipping; every earlier minimum period and several CLK high
+    times lie at or below a failing trial of the new bisection. The new figures, the old ones
+    and each bisection's last failing and first passing trial: `reports/views_clk.md`
+    (U19: one CLK low time a separate characterisation failed is not reproduced here).
   - **Cost.** Every bisection trial is a whole transient of the extracted block, and the
     full form of one variant takes tens of thousands of seconds of CPU (unmet row U32: the
     requirement asks for ten times less). One faster method was built and measured, then
