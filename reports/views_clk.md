@@ -1,8 +1,10 @@
 # Register-file views: minimum period and CLK pulse widths
 
-Written by `benches/rf/views_report.tcl -rev 440b57f` at commit 4fb56f0-dirty, from the runs of
-`make views-clk-<name> FORM=full` on this machine (eight to ten runs at once on its eight cores, one ngspice thread each). Before:
-the Liberty files of commit 440b57f. Nothing here was typed in.
+Written by `benches/rf/views_report.tcl -rev 440b57f` at commit ce85001, from the runs of
+`FORM=full benches/rf/liberty.tcl -what period|mpwh|mpwl -corners <corner>` (the commands `make views-clk-<name>`
+runs, one per item and corner, eight to ten at once on this machine's eight cores, one ngspice thread each,
+2026-12-17) and `tclsh cells/rf/liberty.tcl -only clk`. Before: the Liberty files of commit 440b57f. Nothing here
+was typed in.
 
 ## Definition
 
