@@ -1,7 +1,7 @@
 # benches/rf/clk_check.tcl -- the CI re-measure of a Liberty's minimum_period or
 # min_pulse_width (high or low) at one corner: two whole transients of the
 # extracted block with the 'worst' pattern (tm::trial_fn, tm::pass: the
-# characterisation's own trial, but no shared prefix and no session), one at
+# characterisation's own trial), one at
 # the Liberty's figure, which must pass, and one at the figure minus
 # max(5 %, 0.02 ns), which must fail (a figure too small or too large by
 # more than that is caught).

@@ -117,7 +117,7 @@ See `reports/rf32x8m2.md`.
     full form of one variant takes tens of thousands of seconds of CPU (unmet row U32: the
     requirement asks for ten times less). One faster method was built and measured, then
     taken out: the part of a bisection that all its trials share simulated once, its node
-    voltages stored, one ngspice session per bisection (`ngspice -p`, sources changed with
+    voltages stored, one ngspice process per bisection (`ngspice -p`, sources changed with
     `alter`) running each trial from an operating point that holds those voltages, each
     transient ending at its last DOUT sample. It gave the same figures, but side by side on
     the extracted rf16x16 at ff (setup and hold of WADDR and RADDR at both CLK slews) it took
