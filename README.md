@@ -220,6 +220,12 @@ ffh leakage of row R3 from that same state, so no ffh transient is run), then `<
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
 ### Run time (measured 2026-12-17)
+- **The gate with the re-derived minimum periods and pulse widths** (commit bfa1a8c, clean clone,
+  `HOME=<empty folder> bash .ci/run`, 8 jobs on this 8-core machine, nothing else running): 166 passed,
+  0 failed, 7 listed misses (U8, U26-U31), **22.8 min** wall, 10574 s of CPU (release 1: 2936 s, at
+  least 24.5 min on 2 cores; all: at least 88.1 min on 2 cores, U6). The new `views-<name>-clk`
+  checks took 558 s of CPU (rf16x16 period at ff 218 s, rf8x32 CLK high at ff 340 s: the low phase
+  is a whole bench period).
 - **The gate with LVS and DRC at their limits** (commit c094f61, clean clone, `HOME=<empty folder> bash .ci/run`,
   8 jobs on this 8-core machine, nothing else running): 162 passed, 0 failed, 7 listed misses (U8, U26-U31),
   **20.5 min** wall, 9492 s of CPU. The 23 new checks (`lvs-limits-*`, `lvs-finger-*`, `drc-cuts-*`, their
