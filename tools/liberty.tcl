@@ -14,6 +14,8 @@
 #   lib::table node              -> {index_1 index_2 values} of a table group,
 #                                   values as a list of rows of numbers
 #   lib::lookup table x ?y?      -> bilinear interpolation in a table (1-D: x only)
+#   lib::clk_figures clknode     -> dict period mpwh mpwl of a clock pin (minimum_period,
+#                                   min_pulse_width rise = high, fall = low)
 namespace eval lib {}
 
 proc lib::tokens {text} {
@@ -122,6 +124,14 @@ proc lib::timing {node related type} {
     }
     if {[llength $out] != 1} { error "liberty: [llength $out] timing groups ($related, $type) in '[lindex $node 0]([lindex $node 1])', want 1" }
     return [lindex $out 0]
+}
+proc lib::clk_figures {clk} {
+    set mp [lib::timing $clk [lib::_unq [lindex $clk 1 0]] min_pulse_width]
+    set pe [lib::timing $clk [lib::_unq [lindex $clk 1 0]] minimum_period]
+    return [dict create \
+        period [lindex [lib::table [lib::group $pe rise_constraint]] 2 0 0] \
+        mpwh [lindex [lib::table [lib::group $mp rise_constraint]] 2 0 0] \
+        mpwl [lindex [lib::table [lib::group $mp fall_constraint]] 2 0 0]]
 }
 proc lib::_nums {s} { return [regexp -all -inline {[-+0-9.eE]+} $s] }
 proc lib::table {tnode} {

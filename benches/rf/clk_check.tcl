@@ -18,13 +18,8 @@ proc ck::lib_figure {p c what} {
     set n [dict get $p name]
     set path [file join $::cetaf_root views $n [lv::file_name $n $c]]
     if {![file exists $path]} { error "$path missing (make views-$n FORM=full)" }
-    set cell [lib::group [lib::parse $path] cell $n]
-    set clk [lib::group $cell pin CLK]
-    switch -- $what {
-        period { return [lindex [lib::table [lib::group [lib::timing $clk CLK minimum_period] rise_constraint]] 2 0 0] }
-        mpwh   { return [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] rise_constraint]] 2 0 0] }
-        mpwl   { return [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] fall_constraint]] 2 0 0] }
-    }
+    set F [lib::clk_figures [lib::group [lib::group [lib::parse $path] cell $n] pin CLK]]
+    if {[dict exists $F $what]} { return [dict get $F $what] }
     error "option '-what' = '$what' not allowed (period, mpwh or mpwl)"
 }
 

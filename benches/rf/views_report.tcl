@@ -35,15 +35,8 @@ proc vr::commit {} {
     if {[string trim [exec git -C $::cetaf_root status --porcelain --untracked-files=no]] ne ""} { append h -dirty }
     return $h
 }
-# the CLK figures of a Liberty text: dict period mpwh mpwl
-proc vr::clk_figs {path n} {
-    set cell [lib::group [lib::parse $path] cell $n]
-    set clk [lib::group $cell pin CLK]
-    return [dict create \
-        period [lindex [lib::table [lib::group [lib::timing $clk CLK minimum_period] rise_constraint]] 2 0 0] \
-        mpwh [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] rise_constraint]] 2 0 0] \
-        mpwl [lindex [lib::table [lib::group [lib::timing $clk CLK min_pulse_width] fall_constraint]] 2 0 0]]
-}
+# the CLK figures of a Liberty file: dict period mpwh mpwl
+proc vr::clk_figs {path n} { return [lib::clk_figures [lib::group [lib::group [lib::parse $path] cell $n] pin CLK]] }
 
 proc vr::main {argv} {
     set o [rfb::opts $argv [dict create -names {} -rev "" -out reports/views_clk.md]]

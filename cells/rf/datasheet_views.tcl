@@ -35,10 +35,7 @@ proc ds::libfig {p c} {
     }
     set clk [lib::group $cell pin CLK]
     dict set d cap_CLK [list [lib::attr $clk rise_capacitance] [lib::attr $clk fall_capacitance]]
-    set mp [lib::timing $clk CLK min_pulse_width]
-    dict set d mpwh [lindex [lib::table [lib::group $mp rise_constraint]] 2 0 0]
-    dict set d mpwl [lindex [lib::table [lib::group $mp fall_constraint]] 2 0 0]
-    dict set d period [lindex [lib::table [lib::group [lib::timing $clk CLK minimum_period] rise_constraint]] 2 0 0]
+    set d [dict merge $d [lib::clk_figures $clk]]
     foreach ip [lib::groups $clk internal_power] {
         dict set d "E [lib::attr $ip when]" [lindex [lib::table [lib::group $ip rise_power]] 2 0 0]
     }

@@ -58,11 +58,7 @@ proc vm::lib_figures {path name} {
         }
     }
     set clk [lib::group $cell pin CLK]
-    set mp [lib::timing $clk CLK min_pulse_width]
-    dict set d mpwh [lindex [lib::table [lib::group $mp rise_constraint]] 2 0 0]
-    dict set d mpwl [lindex [lib::table [lib::group $mp fall_constraint]] 2 0 0]
-    set pe [lib::timing $clk CLK minimum_period]
-    dict set d period [lindex [lib::table [lib::group $pe rise_constraint]] 2 0 0]
+    set d [dict merge $d [lib::clk_figures $clk]]
     return $d
 }
 

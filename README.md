@@ -121,7 +121,8 @@ See `reports/rf32x8m2.md`.
     `alter`) running each trial from an operating point that holds those voltages, each
     transient ending at its last DOUT sample. It gave the same figures, but side by side on
     the extracted rf16x16 at ff (setup and hold of WADDR and RADDR at both CLK slews) it took
-    1754 s of CPU against 1627 s for whole transients: the trials still span their read-back
+    1754 s of CPU against 1627 s for whole transients (2026-12-17, `benches/rf/char_cost.tcl` of
+    commit 18032fa, removed since): the trials still span their read-back
     cycles, each start needs an operating point, and at the slow CLK slew (0.83 ns ramps) the
     clock moves nearly all the time, so little can be shared. U32 records it as attempt 1.
   In the gate (`tests/checks/views.gen.tcl`, per variant with views): OpenSTA reads each file
@@ -133,7 +134,8 @@ See `reports/rf32x8m2.md`.
   one setup/hold figure per variant is re-tried at the fast corner (two trials at the figure
   +- max(5 %, 20 ps)); the minimum period or one pulse width per variant (in turn) is re-tried
   at the fast corner with whole transients (the worst pattern must pass at the Liberty's figure
-  and fail max(5 %, 20 ps) below it, `views-<name>-clk`). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
+  and fail max(5 %, 20 ps) below it, `views-<name>-clk`). These re-tries run the characterisation's
+  own trial decks: they catch a figure that does not match its trials, not a wrong trial (U20). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
 - The tile (`make tile`, `tile/`): the TAF side (loads 128-bit TAF words through the macro's
   write port, plays them cyclically through its read port) plus one macro, Verilog to GDS with
   `make -f $FLOW_HOME/Makefile`, config generated into `build/tile/`. Macro on the pin grid,
