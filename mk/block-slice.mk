@@ -9,7 +9,7 @@
 #   slice-rc       the current bench on the C-only and the R+C extracted netlists
 #                  (reports/slice_rc.md: why the static benches use C only)
 #   slice-datasheet         datasheets/slice.md + PNGs (FORM=full; short form: under build/slice/datasheet/)
-#   slice-faults            the planted faults (fault-slice-*)
+#   planted faults: patches under tests/faults/ (tests/faults/run.tcl), not make targets
 BLOCKS += slice
 
 SLICE_DIR  := $(BUILD)/slice/main
@@ -18,7 +18,7 @@ SLICE_SRC  := $(wildcard cells/slice/*.tcl cells/slice/*.py) tools/magic_util.tc
 SLICE_ENV  := PYTHON_EXE=$(PYTHON_EXE)
 
 .PHONY: slice-netlist slice-layout slice-drc slice-lvs slice-rulecheck slice-sch slice-ext \
-        slice-datasheet slice-faults slice-signoff slice-rc
+        slice-datasheet slice-signoff slice-rc
 
 # the R check (slice-rc, ~1.5 min of CPU) runs in every form (it was full form only)
 slice: slice-signoff slice-sch slice-ext slice-rc slice-datasheet
@@ -59,7 +59,3 @@ slice-rc: slice-lvs
 SLICE_DS := $(if $(filter full,$(FORM)),datasheets/slice.md,$(BUILD)/slice/datasheet/slice.md)
 slice-datasheet:
 	$(SLICE_ENV) $(TCLSH) cells/slice/datasheet.tcl -out $(SLICE_DS)
-
-slice-faults: $(SPICEINIT)
-	@for f in short_l no_guard no_dummy lvs_size lvs_short cut_space; do \
-	  $(SLICE_ENV) $(TCLSH) cells/slice/faults.tcl $$f || exit 1; done

@@ -1,6 +1,6 @@
 # cells/bitcell/flow.tcl -- layout, sign-off and extraction of rf_bitcell.
 #
-#   tclsh cells/bitcell/flow.tcl layout ?-dir D? ?-fault none|rbl_open|wwl_strap? ?-rows R -cols C?
+#   tclsh cells/bitcell/flow.tcl layout ?-dir D? ?-rows R -cols C?
 #                                        ?-params "name value ..."? (params.tcl overrides;
 #                                        give the same -params to drc/lvs/publish)
 #                                        ?-wwl 1|2|4? (write-word-line tracks, wwl.tcl)
@@ -15,7 +15,6 @@
 #                                                 already in the folder
 #   tclsh cells/bitcell/flow.tcl publish         GDS -> build/gds, extracted netlist ->
 #                                                 build/bitcell/ext, area record
-#   tclsh cells/bitcell/flow.tcl fault-rbl-open  planted fault (see below)
 # Every step exits 1 on failure and prints what failed.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
@@ -30,8 +29,8 @@ namespace eval flow {
 
 proc flow::opts {argv} {
     set o [param::merge [dict create -dir [file join $::cetaf_root build bitcell layout] \
-        -fault none -rows $flow::rows -cols $flow::cols -params {} -wwl 1] $argv]
-    param::check $o {-fault {oneof none rbl_open wwl_strap} -rows {1 64} -cols {1 64} -wwl {oneof 1 2 4}}
+        -rows $flow::rows -cols $flow::cols -params {} -wwl 1] $argv]
+    param::check $o {-rows {1 64} -cols {1 64} -wwl {oneof 1 2 4}}
     dict set o -dir [file normalize [dict get $o -dir]]
     bitcell::layout_params {*}[dict get $o -params]
     bitcell::wwl_tracks [dict get $o -wwl] {*}[dict get $o -params]
@@ -53,7 +52,6 @@ proc flow::layout {o} {
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt] { file delete $f }
     set ::env(BITCELL_DIR) $dir
-    set ::env(BITCELL_FAULT) [dict get $o -fault]
     set ::env(BITCELL_ROWS) [dict get $o -rows]
     set ::env(BITCELL_COLS) [dict get $o -cols]
     set ::env(BITCELL_PARAMS) [dict get $o -params]
@@ -186,22 +184,6 @@ proc flow::publish {o} {
     puts "publish: build/gds/bitcell.gds, build/gds/bitcell_4x4.gds, $ext/rf_bitcell.spice, area $a um2 ($w x $h)"
 }
 
-# Planted fault: the read bitline of one cell of the 4x4 tile (row 1,
-# column 2) is cut in the layout, generated into build/bitcell/fault_rbl_open.
-# Passes only if the DRC deck is clean (so DRC is not what catches it), the cell
-# alone still passes LVS, and the tile's LVS fails: LVS is the check that caught it.
-proc flow::fault_rbl_open {} {
-    set o [flow::opts [list -dir [file join $::cetaf_root build bitcell fault_rbl_open] -fault rbl_open]]
-    flow::layout $o
-    if {[catch {flow::drc $o} err]} {
-        error "fault-rbl-open: DRC flagged the faulty layout ($err): the wrong check would catch it"
-    }
-    set r [flow::lvs $o]
-    if {![dict get $r rf_bitcell]} { error "fault-rbl-open: the healthy cell failed LVS" }
-    if {[dict get $r [flow::tile $o]]} { error "fault-rbl-open: NOT caught: tile LVS passed with an open RBL" }
-    puts "fault-rbl-open: caught by LVS (netgen, [flow::tile $o]); DRC clean, so no other check caught it"
-}
-
 proc flow::main {argv} {
     set cmd [lindex $argv 0]
     set o [flow::opts [lrange $argv 1 end]]
@@ -213,8 +195,7 @@ proc flow::main {argv} {
             dict for {k v} $r { if {!$v} { error "LVS failed for $k" } }
         }
         publish { flow::publish $o }
-        fault-rbl-open { flow::fault_rbl_open }
-        default { error "unknown command '$cmd' (layout, drc, lvs, compare, publish, fault-rbl-open)" }
+        default { error "unknown command '$cmd' (layout, drc, lvs, compare, publish)" }
     }
 }
 

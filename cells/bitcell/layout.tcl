@@ -6,8 +6,7 @@
 #   bitcell::pins ?name value ...?   -> dict pin -> {layer x0 y0 x1 y1 direction}
 #   bitcell::area ?name value ...?   -> w*h (um2)
 #
-# Parameters: those of params.tcl plus the layout-only 'fault' (none | rbl_open:
-# the read bitline Metal2 is cut above the read-stack drain, issue 6).
+# Parameters: those of params.tcl.
 #
 # Floor plan (x to the right, y up; see README.md for the picture):
 #   y = 0      VSS rail (Metal1), p-substrate tie under it (shared by Y mirroring)
@@ -39,20 +38,14 @@ proc bitcell::layout_ranges {} {
     }
     # the read stack may be narrower than its contacts (dog-bone, see geom)
     foreach d {rg ra} { dict set r ${d}_w {0.15 2.0} }
-    dict set r fault {oneof none rbl_open}
     return $r
 }
 
 proc bitcell::layout_params {args} {
-    set given [dict create]
-    set fault none
-    foreach {k v} $args { if {$k eq "fault"} { set fault $v } else { dict set given $k $v } }
-    set p [bitcell::params {*}$given]
-    dict set p fault $fault
+    set p [bitcell::params {*}$args]
     param::check $p [bitcell::layout_ranges]
     variable R
     dict for {k v} $p {
-        if {$k eq "fault"} continue
         set n [expr {$v / [dict get $R grid]}]
         if {abs($n - round($n)) > 1e-6} {
             error "parameter '$k' = '$v' is off the 0.005 um layout grid"
@@ -261,14 +254,7 @@ proc bitcell::geom {args} {
     set pins {}
     foreach {name x} [list RBL $xRBL WBL $xWBL WBLB $xWBLBm] {
         set r [list metal2 [expr {$x - $m2_w/2}] 0 [expr {$x + $m2_w/2}] $h]
-        if {$name eq "RBL" && $fault eq "rbl_open"} {
-            # planted fault: Metal2 cut between the read-stack drain and the top edge
-            lappend S [list metal2 [lindex $r 1] 0 [lindex $r 3] [expr {$yB + $hv + $via_ext}]]
-            lappend S [list metal2 [lindex $r 1] [expr {$yB + $hv + $via_ext + 0.40}] [lindex $r 3] $h]
-            set r [list metal2 [lindex $r 1] [expr {$yB + $hv + $via_ext + 0.40}] [lindex $r 3] $h]
-        } else {
-            lappend S $r
-        }
+        lappend S $r
         dict set pins $name [concat $r inout]
     }
     foreach {name y} [list WWL $y2 RWL $yRWL] {

@@ -6,9 +6,6 @@
 # Environment:
 #   BITCELL_DIR    work folder (build/bitcell/layout), Magic files go there
 #   BITCELL_PARAMS "name value ..." overrides of params.tcl (optional)
-#   BITCELL_FAULT  none | rbl_open (issue 6: one cell of the 4x4 gets a cut RBL)
-#                  | wwl_strap (the bank masters keep the bank-0 strap: the
-#                  planted fault of benches/rf/fault_wwl_strap.tcl)
 #   BITCELL_ROWS, BITCELL_COLS   array size (default 4 x 4)
 #   BITCELL_WWL    write-word-line tracks (1, 2, 4; default 1): for n > 1 the
 #                  masters of banks 1 .. n-1 (rf_bitcell_w<k>, cells/bitcell/wwl.tcl)
@@ -59,20 +56,16 @@ proc bitcell::mag_cell {name g} {
 }
 
 # rows x cols array, columns mirrored in X on odd columns, rows mirrored in Y on
-# odd rows. faultcell: {row col cellname} places another master at one position.
+# odd rows.
 # Pins: WBL<c> WBLB<c> RBL<c> (Metal2, bottom edge), WWL<r> RWL<r> (Metal3, left
 # edge), VDD, VSS (Metal1, left edge of the first row's rails).
-proc bitcell::mag_array {name cell g rows cols {faultcell {}}} {
+proc bitcell::mag_array {name cell g rows cols} {
     set w [dict get $g w]; set h [dict get $g h]
     load $name
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
-            set m $cell
-            if {[llength $faultcell] && $r == [lindex $faultcell 0] && $c == [lindex $faultcell 1]} {
-                set m [lindex $faultcell 2]
-            }
             bitcell::mbox [expr {$c * $w}] [expr {$r * $h}] [expr {($c + 1) * $w}] [expr {($r + 1) * $h}]
-            getcell $m
+            getcell $cell
             if {$c % 2} { sideways }
             if {$r % 2} { upsidedown }
             select clear
@@ -154,7 +147,6 @@ proc bitcell::extract_c {name out} {
 
 proc bitcell::mag_main {} {
     set dir [file normalize [bitcell::env BITCELL_DIR build/bitcell/layout]]
-    set fault [bitcell::env BITCELL_FAULT none]
     set rows [bitcell::env BITCELL_ROWS 4]
     set cols [bitcell::env BITCELL_COLS 4]
     set prm [bitcell::env BITCELL_PARAMS ""]
@@ -163,18 +155,13 @@ proc bitcell::mag_main {} {
     foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
     set g [bitcell::geom {*}$prm]
     bitcell::mag_cell rf_bitcell $g
-    set fc {}
-    if {$fault eq "rbl_open"} {
-        bitcell::mag_cell rf_bitcell_rblopen [bitcell::geom {*}$prm fault rbl_open]
-        set fc [list 1 2 rf_bitcell_rblopen]
-    }
     set arr rf_bitcell_${rows}x${cols}
-    bitcell::mag_array $arr rf_bitcell $g $rows $cols $fc
+    bitcell::mag_array $arr rf_bitcell $g $rows $cols
     # bank masters of a column-muxed block (access gates on another WWL track)
     set banks {}
     for {set k 1} {$k < [bitcell::env BITCELL_WWL 1]} {incr k} {
         lappend banks [bitcell::wwl_master $k]
-        bitcell::mag_cell [lindex $banks end] [bitcell::wwl_geom [expr {$fault eq "wwl_strap" ? 0 : $k}] {*}$prm]
+        bitcell::mag_cell [lindex $banks end] [bitcell::wwl_geom $k {*}$prm]
     }
     catch {cellname delete (UNNAMED)}
     set f [open magic_drc.txt w]

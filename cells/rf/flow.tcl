@@ -52,7 +52,6 @@ proc flow::bitcell {o} {
     # mux > 1: also the masters of the other banks (cells/bitcell/wwl.tcl)
     set mux [dict get $o p mux]
     set wwl [expr {$mux > 1 ? [list -wwl $mux] : {}}]
-    if {[dict get $o p fault] eq "wwl_strap"} { lappend wwl -fault wwl_strap }
     if {[catch {exec tclsh [file join $::cetaf_root cells bitcell flow.tcl] layout -dir $bd \
             -rows 1 -cols 1 -params $cell {*}$wwl 2>@1} out]} {
         error "bitcell with '$cell' could not be drawn: $out"

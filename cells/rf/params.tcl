@@ -5,11 +5,9 @@
 # parameters can be overridden through 'cell' (a name value list passed to
 # bitcell::params), which is how the issue-6 fault "read-stack nmos width
 # halved" is applied to a copy under build/.
-# fault: planted fault of issue 6 for the pattern test, applied to a copy:
+# fault: planted fault for the pattern test, applied to a copy:
 # none | wbl_swap (WBL and WBLB of column 0 exchanged at the write driver, so
-# bit 0 is written inverted) | wwl_strap (layout only, mux > 1: the cells of
-# the banks above 0 are drawn with the bank-0 word-line strap, so they hang on
-# the wrong write word line; caught by LVS, benches/rf/fault_wwl_strap.tcl).
+# bit 0 is written inverted). A switch in the product: spec/unmet.tsv U22.
 source [file join [file dirname [file normalize [info script]]] .. .. tools common.tcl]
 source [file join [file dirname [file normalize [info script]]] .. bitcell params.tcl]
 namespace eval rf {}
@@ -51,7 +49,7 @@ proc rf::ranges {} {
     set r [dict create \
         words {oneof 8 16 32 64} bits {oneof 4 8 16 32} mux {oneof 1 2 4} drive {oneof 1 2} \
         l {0.13 0.5} keep_l {0.13 4} weak_l {0.13 4} delay_stages {oneof 2 4 6 8 10} \
-        fault {oneof none wbl_swap wwl_strap}]
+        fault {oneof none wbl_swap}]
     foreach k {logic_wn logic_wp wl_wn wl_wp wd_wn wd_wp pre_w keep_w weak_w sense_wn sense_wp \
                lat_wn lat_wp out_wn out_wp ck_wn ck_wp en_wn en_wp buf_wn buf_wp pd_wn pd_wp} {
         dict set r $k {0.15 10}

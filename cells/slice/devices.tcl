@@ -109,13 +109,6 @@ proc slice::cas_unit {name u w l} {
 proc slice::pair {p} {
     dict with p {}
     set csd [slice::abba mcs $cs_nf [expr {$cs_w / $cs_nf}] $cs_l slice::cs_unit]
-    if {$fault eq "short_l"} {
-        # planted fault (a): the first H current-source unit drawn shorter
-        set i [lsearch -index 1 $csd mcsh*]
-        set u [lindex $csd $i]; dict set u l [expr {$cs_l * 0.8}]
-        lset csd $i $u
-    }
-    if {$fault eq "no_dummy"} { set csd [lrange $csd 1 end] }
     set cad [slice::abba mca $cas_nf [expr {$cas_w / $cas_nf}] $cas_l slice::cas_unit]
     set cbd [list [slice::dummy mcbd0 $cb_w $cb_l] \
                  [slice::dev mcb n ICAS ICAS GND $cb_w $cb_l] \

@@ -1,12 +1,12 @@
-# cells/slice/flow.tcl -- generate and sign off the slice (one code path for the
-# real cell and for the planted-fault copies under build/).
+# cells/slice/flow.tcl -- generate and sign off the slice.
 #
-#   tclsh cells/slice/flow.tcl STEP -dir DIR ?-params {name value ...}? ?-strict 0|1?
+#   tclsh cells/slice/flow.tcl STEP -dir DIR ?-params {name value ...}?
 #   STEP:
 #     netlist    DIR/slice.spice, the schematic netlist (cells/slice/netlist.tcl)
-#     layout     Magic: DIR/slice.gds (+ .mag), Magic DRC (must be 0 when -strict 1),
-#                extraction: DIR/slice_lvs.spice, DIR/slice_ext.spice (with C),
-#                DIR/slice_ext_rc.spice (with R and C)
+#     layout     Magic: DIR/slice.gds (+ .mag), extraction: DIR/slice_lvs.spice,
+#                DIR/slice_ext.spice (with C), DIR/slice_ext_rc.spice (with R and C);
+#                FAIL when Magic DRC is not 0 or an extraction did not finish (the
+#                files written so far stay, so that the other steps can still be run)
 #     drc        the kit's KLayout deck (--antenna --no_density): 0 items
 #     lvs        netgen DIR/slice_lvs.spice against DIR/slice.spice: unique match,
 #                pins matched, no property errors
@@ -54,16 +54,15 @@ proc flow::layout {o} {
     if {[catch {dict get [so::magic_count [file join $dir magic_drc.txt] slice] slice} n]} {
         flow::fail layout "$n (see [file join $dir signoff.log])"
     }
-    # the R+C extraction (extresist) is needed by the benches; a planted-fault
-    # copy (-strict 0) may lack it (extresist gives up on shorted ports)
-    if {![regexp {EXTRACT-RC-OK} $txt] && [dict get $o -strict]} {
+    # the R+C extraction (extresist) is needed by the benches
+    if {![regexp {EXTRACT-RC-OK} $txt]} {
         flow::fail layout "Magic R+C extraction did not finish (see [file join $dir signoff.log])"
     }
-    if {$n != 0 && [dict get $o -strict]} {
+    if {$n != 0} {
         set f [open [file join $dir magic_drc.txt]]; set t [read $f]; close $f
         flow::fail layout "Magic DRC: $n errors\n$t"
     }
-    puts "layout PASS [file join $dir slice.gds], Magic DRC $n errors, extracted slice_lvs.spice slice_ext.spice[expr {[regexp {EXTRACT-RC-OK} $txt] ? { slice_ext_rc.spice} : { (no R+C)}}]"
+    puts "layout PASS [file join $dir slice.gds], Magic DRC 0 errors, extracted slice_lvs.spice slice_ext.spice slice_ext_rc.spice"
 }
 
 proc flow::drc {o} {
@@ -107,7 +106,7 @@ proc flow::rulecheck {o} {
 
 proc flow::main {argv} {
     set step [lindex $argv 0]
-    set o [dict create -dir [file join $::cetaf_root build slice lay] -params {} -strict 1]
+    set o [dict create -dir [file join $::cetaf_root build slice lay] -params {}]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $o $k]} { error "unknown option '$k' (allowed: [join [dict keys $o] {, }])" }
         dict set o $k $v

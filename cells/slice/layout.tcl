@@ -176,17 +176,6 @@ proc lay::items {p} {
 # ---------------------------------------------------------------- the drawing
 proc lay::draw {p outdir} {
     set items [lay::items $p]
-    # fault (d): a key device mis-sized in the layout only
-    if {[dict get $p fault] eq "lvs_size"} {
-        set i 0
-        foreach it $items {
-            if {[lindex $it 0] eq "dev" && [dict get [lindex $it 1] name] eq "msp_H"} {
-                set d [lindex $it 1]; dict set d w [expr {[dict get $d w] * 0.75}]
-                lset items $i [list dev $d]
-            }
-            incr i
-        }
-    }
     # make the device cells first, then the top cell
     set hmax 0.0
     foreach it $items {
@@ -415,32 +404,16 @@ proc lay::draw {p outdir} {
     }
     if {$nsh < 4} { error "c-net shields: only $nsh ties to GND" }
     # guard ring around the pair, tied to GND by the GND riser's landings
-    if {[dict get $p fault] ne "no_guard"} {
-        lassign $ring rx0 rx1
-        set w $::lay::ringw
-        set ry0 [expr {$yrow - 1.4}]; set ry1 [expr {$yrow + $hmax + 1.4}]
-        lay::rail GND psubdiff psubdiffcont $rx0 $ry0 $rx1 [expr {$ry0 + $w}]
-        lay::rail GND psubdiff psubdiffcont $rx0 [expr {$ry1 - $w}] $rx1 $ry1
-        lay::rail GND psubdiff psubdiffcont $rx0 $ry0 [expr {$rx0 + $w}] $ry1
-        lay::rail GND psubdiff psubdiffcont [expr {$rx1 - $w}] $ry0 $rx1 $ry1
-        set gx [expr {$rx0 + 0.7}]   ;# the GND riser of the pair (lay::items)
-        lay::landing $gx [expr {$ry0 + $w/2}]
-        lay::landing $gx [expr {$ry1 - $w/2}]
-    }
-    # planted faults (e), (f)
-    if {[dict get $p fault] eq "lvs_short"} {
-        # a metal4 jumper between the OUTP_H and OUTN_H stubs (via3 on each)
-        set xa [lindex [dict get $bpts OUTP_H] 0]; set xb [lindex [dict get $bpts OUTN_H] 0]
-        set y [expr {$yrow - 0.85}]
-        foreach x [list $xa $xb] { lay::pnt via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
-        lay::pnt metal4 [expr {min($xa,$xb) - 0.15}] [expr {$y-0.15}] [expr {max($xa,$xb) + 0.15}] [expr {$y+0.15}]
-    }
-    if {[dict get $p fault] eq "cut_space"} {
-        # two via1 cuts on the GND rail, 0.1 um apart (rule V1.b: 0.22 um)
-        lay::pnt metal2 0.0 0.05 0.6 0.55
-        lay::pnt via1 0.05 0.2 0.25 0.4
-        lay::pnt via1 0.35 0.2 0.55 0.4
-    }
+    lassign $ring rx0 rx1
+    set w $::lay::ringw
+    set ry0 [expr {$yrow - 1.4}]; set ry1 [expr {$yrow + $hmax + 1.4}]
+    lay::rail GND psubdiff psubdiffcont $rx0 $ry0 $rx1 [expr {$ry0 + $w}]
+    lay::rail GND psubdiff psubdiffcont $rx0 [expr {$ry1 - $w}] $rx1 $ry1
+    lay::rail GND psubdiff psubdiffcont $rx0 $ry0 [expr {$rx0 + $w}] $ry1
+    lay::rail GND psubdiff psubdiffcont [expr {$rx1 - $w}] $ry0 $rx1 $ry1
+    set gx [expr {$rx0 + 0.7}]   ;# the GND riser of the pair (lay::items)
+    lay::landing $gx [expr {$ry0 + $w/2}]
+    lay::landing $gx [expr {$ry1 - $w/2}]
     # pins: area labels on the rails and on each pin net's track. The GND pin
     # sits where the pair meets the latch block, so the latches' supply
     # current does not return under the current sources; the VDD pin in the

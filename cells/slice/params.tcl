@@ -15,11 +15,8 @@
 #               cross-coupled keepers (weak); drv_wn/wp the switch drivers
 #   (every device is one finger of the kit generator, which is DRC clean from
 #   W = 0.6 um up: the width ranges start there)
-#   fault       planted fault of issue 6, applied to a copy under build/:
-#               none | short_l (one current-source unit of half cell H with a
-#               shorter L, schematic and layout) | no_guard | no_dummy |
-#               lvs_size (switch width changed in the layout only) |
-#               lvs_short (two outputs shorted in the layout) | cut_space
+# Planted faults are patches applied to a copy of the tree (tests/faults/),
+# never parameters of the generator.
 source [file join [file dirname [file normalize [info script]]] .. .. tools common.tcl]
 namespace eval slice {}
 
@@ -52,7 +49,6 @@ proc slice::defaults {} {
         drv_wn      2.5   \
         drv_wp      6.0   \
         lo_rate_mhz 500   \
-        fault       none  \
     ]
 }
 
@@ -62,8 +58,7 @@ proc slice::ranges {} {
         cas_w {0.3 100} cas_l {0.13 10} cas_nf {2 16} sw_w {0.6 10} sw_l {0.13 2} \
         cb_w {0.6 10} cb_l {0.13 10} i_cas {1 200} \
         ck_wn {0.6 8} ck_wp {0.6 12} lat_wn {0.6 8} lat_wp {0.6 8} kp_w {0.6 5} drv_wn {0.6 5} drv_wp {0.6 8} \
-        lo_rate_mhz {1 2000} \
-        fault {oneof none short_l no_guard no_dummy lvs_size lvs_short cut_space}]
+        lo_rate_mhz {1 2000}]
 }
 
 proc slice::params {args} {

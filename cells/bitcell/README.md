@@ -79,8 +79,9 @@ schematic-only change outside these limits (e.g. a halved read stack, 0.15 um) h
 layout view.
 
 Nets inside: Q, QB (labelled), RS (read-stack midpoint, unlabelled).
-Planted fault (issue 6): `fault rbl_open` cuts the RBL Metal2 of a cell variant
-(`rf_bitcell_rblopen`, placed at row 1, column 2 of the 4x4 fault tile).
+Planted faults are patches applied to a copy of the tree (`tests/faults/`): `bitcell_rbl_open`
+cuts the RBL Metal2 of one cell of the 4x4 tile, `bitcell_wwl_strap` draws the bank masters of a
+column-muxed block with the bank-0 strap.
 
 ## Write-word-line tracks for a column-muxed block (issue 13)
 `cells/bitcell/wwl.tcl` (kept apart from `layout.tcl`: it only post-processes
