@@ -8,14 +8,15 @@
 #   make bitcell-extracted    benches, extracted view
 #   make bitcell-mc           fixed-seed Monte Carlo (schematic)
 #   make bitcell-report       reports/bitcell.md + PNGs from the figures in build/
-#   make bitcell-fault-rbl-open   issue 6 planted fault (must be caught by LVS)
-#   make bitcell-variant      other sizes: layout, DRC, LVS; LVS against wrong sizes must fail
+#   make bitcell-variant      other sizes: layout, DRC, LVS (the gate then compares that layout
+#                             with the default sizes: tests/cases/bitcell/variant_wrong_sizes.sh)
+#   planted faults: patches under tests/faults/ (tests/faults/run.tcl), not make targets
 BLOCKS += bitcell
 
 BITCELL_BENCHES := hold_snm write_margin read read_disturb leakage
 
 .PHONY: bitcell bitcell-layout bitcell-signoff bitcell-sch bitcell-extracted \
-        bitcell-mc bitcell-report bitcell-fault-rbl-open
+        bitcell-mc bitcell-report
 
 bitcell: bitcell-signoff bitcell-sch bitcell-extracted bitcell-mc
 	$(if $(filter full,$(FORM)),$(MAKE) bitcell-report)
@@ -40,19 +41,10 @@ bitcell-mc: $(SPICEINIT)
 bitcell-report:
 	$(TCLSH) benches/bitcell/report.tcl
 
-bitcell-fault-rbl-open: $(SPICEINIT)
-	$(TCLSH) cells/bitcell/flow.tcl fault-rbl-open
-
-# Generator robustness and the LVS gate's own test: a second set of sizes is
-# drawn and signed off (DRC + LVS); then the same layout is compared against the
-# default-size schematic, which must fail on device properties.
+# Generator robustness: a second set of sizes is drawn and signed off (DRC + LVS).
 BITCELL_VARIANT := pd_w 0.6 ax_w 0.6 pu_l 0.18 pd_l 0.18 rg_w 0.4 ra_w 0.4 ra_l 0.2
 .PHONY: bitcell-variant
 bitcell-variant: $(SPICEINIT)
 	$(TCLSH) cells/bitcell/flow.tcl layout -dir $(BUILD)/bitcell/variant -params "$(BITCELL_VARIANT)"
 	$(TCLSH) cells/bitcell/flow.tcl drc -dir $(BUILD)/bitcell/variant -params "$(BITCELL_VARIANT)"
 	$(TCLSH) cells/bitcell/flow.tcl lvs -dir $(BUILD)/bitcell/variant -params "$(BITCELL_VARIANT)"
-	@if $(TCLSH) cells/bitcell/flow.tcl lvs -dir $(BUILD)/bitcell/variant > $(BUILD)/bitcell/variant/lvs_wrong.log 2>&1; then \
-	  echo "bitcell-variant: LVS passed a layout against a schematic with other sizes"; exit 1; fi
-	@grep -q "FAIL: property errors" $(BUILD)/bitcell/variant/lvs_wrong.log || { cat $(BUILD)/bitcell/variant/lvs_wrong.log; exit 1; }
-	@echo "bitcell-variant: mis-sized schematic caught by LVS property check"

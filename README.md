@@ -327,29 +327,47 @@ device, ports and fingers of each design fixed in `lvs_damage.tsv`):
   else. The tile's DRC is not tried this way (its deck run is on the whole routed tile).
 
 ### Planted faults
-Each is applied today by the generator (a parameter or override) to a copy under `build/`;
-the check passes only if the intended check catches it. The requirement asks for patches under
-`tests/faults/` applied to a copy of the tree instead: not done yet.
+A planted fault is a **patch** (`tests/faults/<name>.patch`, a deliberate test bug whose first
+lines say what it breaks and which check must catch it), never a switch in the product.
+`tests/faults/faults.tsv` lists every one with its design, the command run and the verdict line
+of the check that must catch it. `tclsh tests/faults/run.tcl NAME` copies the tracked files into
+`build/faults/NAME/`, applies the patch there, runs the command with that copy's own `build/`,
+and passes only if the command fails **and** prints that verdict; a patch that does not apply
+or changes nothing, a crash, a pass or another check's failure is reported as "NOT caught" and
+fails. The gate runs every row (`fault-<name>`, `tests/checks/faults.gen.tcl`) and the runner's
+self-tests (`faults-selftest_*`, `tests/cases/faults/`); `faults-readme` holds this table to
+the list:
+
+<!-- begin: table of tests/faults/faults.tsv (tests/faults/table.tcl -write README.md) -->
+| planted fault | design | the patch breaks | caught by | gate check |
+|---|---|---|---|---|
+| `slice_short_l` (`tests/faults/slice_short_l.patch`) | slice | the first current-source unit of half cell H is drawn with 0.8 x its L (schematic and layout), which unbalances the two half cells' currents. | spec row S2 (current mismatch), schematic, tt | `fault-slice_short_l` |
+| `slice_no_guard` (`tests/faults/slice_no_guard.patch`) | slice | the guard ring around the current-source pair is left out of the slice layout. | the slice's layout rule check (guard ring) | `fault-slice_no_guard` |
+| `slice_no_dummy` (`tests/faults/slice_no_dummy.patch`) | slice | the first dummy device of the current-source row is left out (schematic and layout alike, so LVS still matches): the row's end unit loses its dummy neighbour. | the slice's layout rule check (dummies) | `fault-slice_no_dummy` |
+| `slice_lvs_size` (`tests/faults/slice_lvs_size.patch`) | slice | the switch msp_H is drawn 25 % narrower in the layout than in the schematic. | netgen LVS of the slice (device sizes) | `fault-slice_lvs_size` |
+| `slice_lvs_short` (`tests/faults/slice_lvs_short.patch`) | slice | the outputs OUTP_H and OUTN_H are shorted in the layout by a metal4 jumper. | netgen LVS of the slice (connectivity) | `fault-slice_lvs_short` |
+| `slice_cut_space` (`tests/faults/slice_cut_space.patch`) | slice | two via1 cuts are drawn 0.1 um apart on the slice's GND rail (the kit's rule V1.b asks 0.22 um). | the kit's KLayout DRC deck (rule V1.b) | `fault-slice_cut_space` |
+| `bitcell_rbl_open` (`tests/faults/bitcell_rbl_open.patch`) | bitcell | the 4x4 tile gets, at row 1, column 2, a second master whose read-bitline Metal2 is cut between the read-stack drain and the top edge; the cell master itself is unchanged. | netgen LVS of the 4x4 tile (the cell master alone matches) | `fault-bitcell_rbl_open` |
+| `bitcell_wwl_strap` (`tests/faults/bitcell_wwl_strap.patch`) | rf32x8m2 | the bank masters of a column-muxed block (rf_bitcell_w1, ...) are drawn with the bank-0 write-word-line strap, so in rf32x8m2 every cell of a row hangs on bank 0's write word line and bank 1's word lines drive nothing (a write to bank 0 would also write bank 1). | netgen LVS of the rf32x8m2 block (the bank master alone matches) | `fault-bitcell_wwl_strap` |
+<!-- end: table of tests/faults/faults.tsv -->
+
+The faults below are applied otherwise, each passing only if the intended check catches it:
+by a switch of the product (a parameter or option of the generator, benches or RTL, to a copy
+under `build/`: to become patches too, `spec/unmet.tsv` U22), by a generator parameter that is
+not a fault switch (the read-stack copies, `cell` sizes), or by a wrong input file under
+`tests/cases/`.
 
 | planted fault | how it is applied | caught by | check |
 |---|---|---|---|
-| one half-cell current-source unit shortened | slice `fault short_l` (schematic and layout) | spec row S2 (current mismatch) FAIL | `fault-slice-short_l` |
 | read-stack nmos width halved, 16x16 | drawn in the layout of a fault copy `rf16x16_frs` (cell `rg_w = ra_w = 0.15`, dog-bone strip; kit deck 0, LVS with sizes) | the CI re-measure of the committed slow Liberty (`views-rf16x16-lib-ss`, 5 %): the fault copy's rising DOUT edge at ss is 6 % later than `cell_rise`. R2 does not catch it (2.18 -> 2.33 ns, inside 2.5 ns: `reports/rf_read_stack.md`): a listed miss, U8 (`fault-rf-read-stack-16x16-r2`) | `fault-rf-read-stack-16x16` |
 | read-stack nmos width halved, 32x8 at drive 2 (32 cells on a read bitline) | the same, on a fault copy of rf32x8d2 (0.60 -> 0.30 um) | spec row R2 at ss: 2.208 -> 2.829 ns, FAIL | `fault-rf-read-stack-32x8d2` |
 | block LVS ignoring device sizes | the 16x16 layout against a halved-stack schematic | netgen property errors (netgen 1.5.321 never prints "Property errors were found": the old test passed them) | `frs-rf-lvs-sizes` |
-| bank-1 cells strapped to bank 0's write word line | rf `fault wwl_strap` (layout only) | netgen LVS of the block | `fault-rf-wwl-strap` |
 | a wrong figure in the drive table | `tests/cases/rf/drive_wrong.tsv` (16x16 drive 1: 1.80 ns) | the drive check (5 % against the measurement) | `fault-rf-drive` |
 | a LEF pin moved off its label / off the track grid | `make lef-fault` | the LEF-vs-GDS check, OpenROAD MPL-0002 | `fault-lef` |
 | a macro pin off the grid / left unconnected in the tile | `make tile-fault` | the tile's floor-plan checks | `fault-tile` |
 | a TAF bit written inverted, the two muxes' select lines exchanged, one slice's latch inputs exchanged | `benches/cosim/cosim.tcl -fault ...` | the co-simulation's symbol check (mismatches exactly where the model predicts) | `cosim-fault-*` |
 | an unmet row in the release list | `tests/cases/release/one_row.tsv` | `make release` refuses and names it | `release-refuses` |
 | an absolute path in a committed report | `tests/cases/paths/abs.md` | `tools/check_paths.sh` | `fault-absolute-path` |
-| read bitline opened in the layout | bitcell `fault rbl_open` | netgen LVS | `fault-bitcell-rbl-open` |
-| a net shorted in the layout | slice `fault lvs_short` (OUTP_H to OUTN_H) | netgen LVS | `fault-slice-lvs_short` |
-| cut spacing below the rule | slice `fault cut_space` (two via1 0.1 um apart) | kit KLayout deck (V1.b) | `fault-slice-cut_space` |
-| guard ring removed | slice `fault no_guard` | own layout rule check | `fault-slice-no_guard` |
-| dummy removed | slice `fault no_dummy` | own layout rule check | `fault-slice-no_dummy` |
-| device mis-sized in the layout only | slice `fault lvs_size` (switch 25 % narrower) | netgen property error | `fault-slice-lvs_size` |
 | write bitlines swapped on one column | rf `fault wbl_swap` | the transistor-level pattern test (bit errors, bit 0 only) | `fault-rf-wbl-swap` |
 | wrong sizes in the hand analysis, bad parameters, TAF pattern bit, wrong `a` | see `tests/checks/*.list` | their own checks | `fault-hand-*`, `param-error`, `taf-fault-*` |
 

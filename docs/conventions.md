@@ -42,9 +42,14 @@ Every bench also records the `supply` row: the VDD it ran at, per corner and vie
   `param::merge` / `param::check`: the error names the parameter and the allowed range),
   then `draw`/`netlist`. A bad parameter leaves no half-written output (write to a
   temporary name, rename at the end).
-- Planted faults: the requirement asks for patches under `tests/faults/` applied to a copy of the
-  tree, never a switch in the product. Today they are still parameters and options of the
-  generators; moving them is row U22 of `spec/unmet.tsv`.
+- Planted faults are patches, never switches in the product: `tests/faults/<name>.patch` (a
+  unified diff whose first lines, before the diff, say that it is a deliberate test bug, what it
+  breaks and which check must catch it), one row in `tests/faults/faults.tsv` (design, command,
+  check, verdict regex), run by `tests/faults/run.tcl NAME` in a copy of the tracked files under
+  `build/faults/NAME/`. To plant one: change the code in a clean tree, `git diff` it into the
+  patch with its header, revert, add the row, `tclsh tests/faults/table.tcl -write README.md`.
+  The slice and bitcell faults are patches; the register-file, views, tile, TAF and
+  co-simulation faults are still switches of the product (row U22 of `spec/unmet.tsv`).
 
 ## Sign-off
 - DRC: `$PYTHON_EXE $KIT/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds --topcell=X

@@ -1,0 +1,1 @@
+A made-up README without the markers of the faults table.
