@@ -1,13 +1,14 @@
 # tile/check.tcl -- OpenROAD checks of the finished tile (run by tile/tile.tcl):
 #   openroad -no_init -exit tile/check.tcl
 # Environment: TILE_DB (6_final.odb), TILE_SDC, TILE_SPEF, TILE_LIBS_SLOW,
-# TILE_LIBS_FAST (space separated), TILE_MACRO_INST (instance name), TILE_OUT
+# TILE_LIBS_FAST (space separated), TILE_MACRO_INST (the macro instances, space separated), TILE_OUT
 # (figures, "name<TAB>value" lines), TILE_STAGE (final, or floorplan for the
 # planted-fault runs: placement, connection and PDN only), TILE_CDL and
 # TILE_CDL_MASTERS (write_cdl of the final netlist for LVS, fillers included). Prints "check: FAIL ..." for every failed
 # item and "check: figure ..." lines; exits 1 on any failure.
-#  - the macro is placed, FIRM/LOCKED, with every signal pin's centre on a
-#    track of its layer (the block's own track grid);
+#  - each macro is placed, FIRM/LOCKED, with every signal pin's centre on a
+#    track of its layer (the block's own track grid); a figure of several
+#    macros reads "u_rf: value; u_rf_b: value";
 #  - every macro signal pin is on a net that has another terminal and routed
 #    wire reaching the pin (the wire's shapes overlap the pin's shapes);
 #  - VDD and VSS pins of the macro are on the VDD / VSS supply nets and the
@@ -44,6 +45,15 @@ proc wire_hits {w shapes} {
 proc fail {msg} { global fails; incr fails; puts "check: FAIL $msg" }
 set figs {}
 proc fig {k v} { global figs; lappend figs [list $k $v]; puts "check: figure $k = $v" }
+# a figure of one macro: kept per instance, printed by mfig_flush (one line per figure)
+set mfigs {}
+proc mfig {inst k v} { global mfigs; dict lappend mfigs $k "$inst: $v" }
+proc mfig_flush {} {
+    global mfigs
+    set one [expr {[llength $::env(TILE_MACRO_INST)] == 1}]
+    dict for {k l} $mfigs { fig $k [expr {$one ? [string range [lindex $l 0] [expr {[string first ": " [lindex $l 0]] + 2}] end] : [join $l {; }]}] }
+    set mfigs {}
+}
 
 define_corners slow fast
 foreach c {slow fast} {
@@ -54,18 +64,6 @@ read_sdc $::env(TILE_SDC)
 set block [ord::get_db_block]
 set dbu [$block getDefUnits]
 set tech [ord::get_db_tech]
-
-# ---- macro placement ---------------------------------------------------------
-set inst [$block findInst $::env(TILE_MACRO_INST)]
-if {$inst eq "NULL" || $inst eq ""} { fail "no macro instance $::env(TILE_MACRO_INST)"; exit 1 }
-set st [$inst getPlacementStatus]
-lassign [$inst getLocation] ix iy
-fig macro_master [[$inst getMaster] getName]
-fig macro_location_um "[expr {$ix / double($dbu)}] [expr {$iy / double($dbu)}]"
-fig macro_orientation [$inst getOrient]
-if {$st ni {FIRM LOCKED COVER}} { fail "macro placement status $st (not fixed)" }
-set die [$block getDieArea]
-fig die_um "[expr {[$die dx] / double($dbu)}] x [expr {[$die dy] / double($dbu)}]"
 
 # transformed shapes of a macro pin: list {layer xmin ymin xmax ymax}
 proc pin_shapes {inst mterm} {
@@ -87,6 +85,20 @@ proc pin_shapes {inst mterm} {
     return $out
 }
 
+# ---- macro placement ---------------------------------------------------------
+set die [$block getDieArea]
+fig die_um "[expr {[$die dx] / double($dbu)}] x [expr {[$die dy] / double($dbu)}]"
+if {![llength $::env(TILE_MACRO_INST)]} { fail "no macro instance named (TILE_MACRO_INST)"; exit 1 }
+foreach iname $::env(TILE_MACRO_INST) {
+set inst [$block findInst $iname]
+if {$inst eq "NULL" || $inst eq ""} { fail "no macro instance $iname"; exit 1 }
+set st [$inst getPlacementStatus]
+lassign [$inst getLocation] ix iy
+mfig $iname macro_master [[$inst getMaster] getName]
+mfig $iname macro_location_um "[expr {$ix / double($dbu)}] [expr {$iy / double($dbu)}]"
+mfig $iname macro_orientation [$inst getOrient]
+if {$st ni {FIRM LOCKED COVER}} { fail "macro $iname placement status $st (not fixed)" }
+
 set nsig 0; set ongrid 0; set routed 0
 foreach it [$inst getITerms] {
     set mt [$it getMTerm]
@@ -106,33 +118,33 @@ foreach it [$inst getITerms] {
         set grid [expr {[$l getDirection] eq "VERTICAL" ? [$tg getGridX] : [$tg getGridY]}]
         if {[lsearch -exact -integer $grid $c] < 0} {
             set ok 0
-            fail "macro pin $pn: $ln centre [expr {$c / double($dbu)}] um is not on a $ln track"
+            fail "macro $iname pin $pn: $ln centre [expr {$c / double($dbu)}] um is not on a $ln track"
         }
     }
     incr ongrid $ok
     # connected and routed
     set net [$it getNet]
-    if {$net eq "NULL" || $net eq ""} { fail "macro pin $pn is not connected"; continue }
+    if {$net eq "NULL" || $net eq ""} { fail "macro $iname pin $pn is not connected"; continue }
     set nterm [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
-    if {$nterm < 2} { fail "macro pin $pn: net [$net getName] has no other terminal"; continue }
+    if {$nterm < 2} { fail "macro $iname pin $pn: net [$net getName] has no other terminal"; continue }
     if {$::env(TILE_STAGE) ne "final"} continue
     set w [$net getWire]
-    if {$w eq "NULL" || $w eq ""} { fail "macro pin $pn: net [$net getName] is not routed"; continue }
+    if {$w eq "NULL" || $w eq ""} { fail "macro $iname pin $pn: net [$net getName] is not routed"; continue }
     # the wire's segments (or via landings) must touch a pin shape on its layer
-    if {![wire_hits $w $shapes]} { fail "macro pin $pn: the route of [$net getName] does not reach the pin"; continue }
+    if {![wire_hits $w $shapes]} { fail "macro $iname pin $pn: the route of [$net getName] does not reach the pin"; continue }
     incr routed
 }
-fig macro_signal_pins $nsig
-fig macro_pins_on_track_grid $ongrid
-if {$::env(TILE_STAGE) eq "final"} { fig macro_pins_routed $routed }
+mfig $iname macro_signal_pins $nsig
+mfig $iname macro_pins_on_track_grid $ongrid
+if {$::env(TILE_STAGE) eq "final"} { mfig $iname macro_pins_routed $routed }
 
 # ---- supply pins --------------------------------------------------------------
 foreach pn {VDD VSS} {
     set it [$inst findITerm $pn]
-    if {$it eq "NULL" || $it eq ""} { fail "macro has no pin $pn"; continue }
+    if {$it eq "NULL" || $it eq ""} { fail "macro $iname has no pin $pn"; continue }
     set net [$it getNet]
     if {$net eq "NULL" || $net eq "" || [$net getName] ne $pn || ![$net isSpecial]} {
-        fail "macro pin $pn is not on the supply net $pn"; continue
+        fail "macro $iname pin $pn is not on the supply net $pn"; continue
     }
     set stripes [pin_shapes $inst [$it getMTerm]]
     set nv {}
@@ -153,11 +165,13 @@ foreach pn {VDD VSS} {
     }
     foreach st $stripes {
         lassign $st ln x0 y0
-        if {![dict exists $nv "$x0 $y0"]} { fail "macro $pn stripe at x=[expr {$x0 / double($dbu)}] um: no PDN via lands on it" }
+        if {![dict exists $nv "$x0 $y0"]} { fail "macro $iname $pn stripe at x=[expr {$x0 / double($dbu)}] um: no PDN via lands on it" }
     }
     set tot 0; dict for {k v} $nv { incr tot $v }
-    fig pdn_vias_on_macro_$pn "$tot on [dict size $nv] of [llength $stripes] stripes"
+    mfig $iname pdn_vias_on_macro_$pn "$tot on [dict size $nv] of [llength $stripes] stripes"
 }
+}
+mfig_flush
 
 if {$::env(TILE_STAGE) ne "final"} {
     # floor-plan stage (planted-fault runs): placement and connection only
@@ -189,8 +203,10 @@ foreach c {slow fast} {
     if {$ws < 0} { fail "setup not met at $c: worst slack [format %.3f $ws] ns" }
     if {$wh < 0} { fail "hold not met at $c: worst slack [format %.3f $wh] ns" }
 }
-report_checks -path_delay max -corner slow -through [get_pins $::env(TILE_MACRO_INST)/DOUT*] -format full_clock_expanded
-report_checks -path_delay min -corner fast -to [get_pins $::env(TILE_MACRO_INST)/*] -format full_clock_expanded
+foreach iname $::env(TILE_MACRO_INST) {
+    report_checks -path_delay max -corner slow -through [get_pins $iname/DOUT*] -format full_clock_expanded
+    report_checks -path_delay min -corner fast -to [get_pins $iname/*] -format full_clock_expanded
+}
 
 set f [open $::env(TILE_OUT) w]
 foreach kv $figs { puts $f [join $kv \t] }

@@ -1,8 +1,8 @@
 """tile/lvs_prep.py -- the tile's GDS for LVS extraction (run by tile/tile.tcl).
 
-  $PYTHON_EXE tile/lvs_prep.py IN.gds OUT.gds MACRO.gds
+  $PYTHON_EXE tile/lvs_prep.py IN.gds OUT.gds MACRO.gds [MACRO2.gds ...]
 
-In every cell that comes from the macro's GDS (MACRO.gds: the register file
+In every cell that comes from a macro's GDS (MACRO.gds: the register file
 and its bitcell), texts that do not sit on a pin shape (purpose 2) of their
 layer are removed: they name internal nets (readable extracted netlists of
 the block), and Magic, reading a GDS whose cells carry no port labels, would
@@ -17,10 +17,15 @@ TEXT, PIN = 25, 2
 
 
 def main(argv):
-    src, dst, macro = argv[1], argv[2], argv[3]
-    m = db.Layout()
-    m.read(macro)
-    names = set(c.name for c in m.each_cell())
+    src, dst, macros = argv[1], argv[2], argv[3:]
+    if not macros:
+        print("usage: lvs_prep.py IN.gds OUT.gds MACRO.gds [MACRO2.gds ...]")
+        return 2
+    names = set()
+    for macro in macros:
+        m = db.Layout()
+        m.read(macro)
+        names |= set(c.name for c in m.each_cell())
     ly = db.Layout()
     ly.read(src)
     kept = removed = 0

@@ -1,8 +1,9 @@
 # tile/rtl_check.tcl -- RTL bench of the tile's client logic (make tile-rtl):
-# Icarus, tile/tb/tb_tile.v with the behavioural macro tile/tb/rf_model.v,
-# sized like the variant, every committed TAF pattern (tests/cases/taf/*.tri.hex)
-# that fits the store, 3 pattern periods each.
-#   tclsh tile/rtl_check.tcl ?-name rf16x16? ?-tco ns?
+# Icarus, tile/tb/tb_tile.v with the behavioural macro tile/tb/rf_model.v in
+# each channel, sized like its variant (-name: one variant, or two: channels A
+# and B), every committed TAF pattern (tests/cases/taf/*.tri.hex) that fits
+# every store, 3 pattern periods each.
+#   tclsh tile/rtl_check.tcl ?-name "rf16x16 ?rf32x8d2?"? ?-tco ns?
 # -tco: the model's clock-to-out (default 2.2 ns, the extracted ss figure of
 # datasheets/rf16x16.md). Planted fault: -tco 5.2 (longer than the 5 ns
 # clock period) must fail (make tile-rtl-fault).
@@ -17,18 +18,26 @@ if {![string is double -strict [dict get $o -tco]] || [dict get $o -tco] <= 0 ||
     puts stderr "tile-rtl: option '-tco' = '[dict get $o -tco]' not allowed (0 < tco <= 20 ns)"; exit 1
 }
 set vs [lefflow::variants]
-set n [dict get $o -name]
-if {![dict exists $vs $n]} { puts stderr "tile-rtl: parameter 'name' = '$n' is not a variant (allowed: [dict keys $vs])"; exit 1 }
-set p [rf::params {*}[dict get $vs $n] name $n]
-set W [dict get $p words]; set B [dict get $p bits]; set A [dict get $p abits]
-set nw [expr {$W * $B / 128}]
+set names [dict get $o -name]
+if {[llength $names] < 1 || [llength $names] > 2} { puts stderr "tile-rtl: parameter 'name' = '$names': one or two variants"; exit 1 }
+set defs {}; set nw 1000
+foreach n $names sfx {"" _B} {
+    if {$n eq ""} break
+    if {![dict exists $vs $n]} { puts stderr "tile-rtl: parameter 'name' = '$n' is not a variant (allowed: [dict keys $vs])"; exit 1 }
+    set p [rf::params {*}[dict get $vs $n] name $n]
+    set W [dict get $p words]; set B [dict get $p bits]; set A [dict get $p abits]
+    set nw [expr {min($nw, $W * $B / 128)}]
+    set dp [expr {$sfx eq "" ? "RF" : "RF_B"}]
+    lappend defs -D${dp}_MACRO=rf_model -D${dp}_WORDS=$W -D${dp}_BITS=$B -D${dp}_ABITS=$A \
+        -Ptb_tile.WORDS$sfx=$W -Ptb_tile.BITS$sfx=$B -Ptb_tile.ABITS$sfx=$A
+}
+set n [join $names _]
 # a folder per clock-to-out: the planted fault (-tco 5.2, fault-tile-rtl) runs beside
 # the check in the gate and must not overwrite its testbench
 set d [file join $root build tile rtl $n tco_[dict get $o -tco]]
 file mkdir $d
 set vvp [file join $d tb.vvp]
-exec iverilog -g2012 -DRF_MACRO=rf_model -DRF_WORDS=$W -DRF_BITS=$B -DRF_ABITS=$A \
-    -Ptb_tile.WORDS=$W -Ptb_tile.BITS=$B -Ptb_tile.ABITS=$A -Ptb_tile.TCO=[dict get $o -tco] -o $vvp \
+exec iverilog -g2012 {*}$defs -Ptb_tile.TCO=[dict get $o -tco] -o $vvp \
     [file join $root tile tb tb_tile.v] [file join $root tile tb rf_model.v] \
     [file join $root tile rtl taf_rf_tile.v] [file join $root rtl taf_counter.v]
 set fails 0; set runs 0
@@ -36,7 +45,7 @@ foreach pat [lsort [glob [file join $root tests cases taf *.tri.hex]]] {
     set f [open $pat]; set k 0
     foreach l [split [read $f] \n] { if {[string trim $l] ne "" && ![string match //* $l]} { incr k } }
     close $f
-    if {$k > $nw} { puts "tile-rtl: [file tail $pat]: $k words do not fit $n ($nw words), skipped"; continue }
+    if {$k > $nw} { puts "tile-rtl: [file tail $pat]: $k words do not fit $n ($nw words in the smallest store), skipped"; continue }
     incr runs
     catch {exec vvp -n $vvp +pat=$pat +words=$k +periods=3} out
     set line [lindex [regexp -inline -line {^tb_tile: .*$} $out] 0]

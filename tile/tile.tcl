@@ -1,27 +1,33 @@
-# tile/tile.tcl -- the real client of the register file: a small
-# tile on the ORFS ihp-sg13g2 platform, Verilog to GDS, with one register-file
-# macro, then its own checks.
+# tile/tile.tcl -- the real client of the register files: a small
+# tile on the ORFS ihp-sg13g2 platform, Verilog to GDS, with one or two
+# register-file macros (one per TAF channel), then its own checks.
 #
-#   tclsh tile/tile.tcl ?-name rf16x16? ?-step all|config|flow|check? ?-fault none|K?
+#   tclsh tile/tile.tcl ?-name "rf16x16 ?rf32x8m2?"? ?-step all|config|flow|check? ?-fault none|K?
+#   tclsh tile/tile.tcl -step names      the tile's variants (tile::names: the default of -name)
 #
-# config  build/tile/<name>/: config.mk, constraint.sdc (generated for the
-#         variant; ORFS files are never copied into the repository), the
+# -name: channel A's variant (instance u_rf) and optionally channel B's
+# (instance u_rf_b); the tile's folder is build/tile/<names joined by _>.
+# Macros that share a cell name (the bitcell master rf_bitcell) must draw it
+# alike (GDS and schematic): the flow merges their GDS by cell name.
+# config  build/tile/<key>/: config.mk, constraint.sdc (generated for the
+#         variants; ORFS files are never copied into the repository), the
 #         Liberty views (views/<name>/<name>_*.lib, characterised by SPICE;
 #         a variant without them is refused)
 # flow    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=build/tile/<name>/config.mk
 #         (WORK_HOME build/tile/<name>/orfs, NUM_CORES = nproc): synthesis,
 #         then floorplan.mk and macro_place.tcl (die sized from the synthesised
-#         standard-cell area, macro origin on the LEF's pin grid), then the rest
-# check   tile/check.tcl in OpenROAD on the final database (macro on the pin
+#         standard-cell area, the macros side by side, each origin on its LEF's
+#         pin grid), then the rest
+# check   tile/check.tcl in OpenROAD on the final database (each macro on its pin
 #         grid, every macro pin connected and routed, power pins reached by the
 #         PDN, STA slow and fast), DRT violations, the kit KLayout deck on the
-#         final GDS, netgen LVS with the macro at transistor level; figures to
-#         build/tile/<name>/figures.tsv, report.md and the screen (FORM=full:
-#         also the committed reports/tile_<name>.md).
+#         final GDS, netgen LVS with the macros at transistor level; figures to
+#         build/tile/<key>/figures.tsv, report.md and the screen (FORM=full:
+#         also the committed reports/tile_<key>.md).
 # -fault (planted), run to the floor plan only, in
-#         build/tile/<name>_fault_<K>/: offgrid = the macro's LEF with DOUT[0]
+#         build/tile/<key>_fault_<K>/: offgrid = channel A's LEF with DOUT[0]
 #         0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid); open_pin =
-#         macro input DIN[1] disconnected after macro placement (an ORFS
+#         u_rf's input DIN[1] disconnected after macro placement (an ORFS
 #         POST_MACRO_PLACE_TCL hook). Each must make the check fail (exit 0
 #         when caught, 1 when not).
 source [file join [file dirname [file normalize [info script]]] .. cells rf params.tcl]
@@ -41,7 +47,13 @@ namespace eval tile {
     # parasitics (CTS, global route); the routed tile has less (measured with
     # the macro's SPICE Liberty, DIN hold up to 0.49 ns at slow: repaired to 0
     # the routed slack was -0.001 ns slow, -0.016 ns fast)
-    variable F [dict create margin 17.5 util 0.65 band_min 15.0 halo 4.0 period 5.0 m5pitch 20.0 density 0.60 hold_margin 0.1]
+    # gap: the channel between two macros (um), for the logic and the routes between them
+    variable F [dict create margin 17.5 util 0.65 band_min 15.0 halo 4.0 gap 20.0 period 5.0 m5pitch 20.0 density 0.60 hold_margin 0.1]
+    # channel -> {instance, Verilog define prefix}
+    variable chans {A {u_rf RF} B {u_rf_b RF_B}}
+    # the tile the gate builds: channel A rf16x16, channel B rf32x8m2 (the variants
+    # with views whose bitcell master is drawn like the 16x16's: tile/shared_cells.py)
+    variable names {rf16x16 rf32x8m2}
     variable lcorner {typ typ_1p20V_27C slow slow_1p08V_125C fast fast_1p32V_m40C}
 }
 
@@ -54,15 +66,15 @@ proc tile::variant {name} {
 
 # figure keys and their labels, in print order
 proc tile::figs {} {
-    return {die_um "die (um)" stdcell_area_um2 "standard-cell area after synthesis (um2)" macro_location_um "macro origin (um)" macro_orientation "macro orientation"
+    return {die_um "die (um)" stdcell_area_um2 "standard-cell area after synthesis (um2)" macro_location_um "macro origins (um)" macro_orientation "macro orientations"
              macro_pins_on_track_grid "macro signal pins on the track grid" macro_pins_routed "macro signal pins routed to the pin"
-             pdn_vias_on_macro_VDD "PDN vias on the macro's VDD stripes" pdn_vias_on_macro_VSS "PDN vias on the macro's VSS stripes"
+             pdn_vias_on_macro_VDD "PDN vias on the macros' VDD stripes" pdn_vias_on_macro_VSS "PDN vias on the macros' VSS stripes"
              drt_violations "detailed-route violations"
              setup_wns_ns_slow "setup WNS slow (ns)" setup_tns_ns_slow "setup TNS slow (ns)" setup_worst_slack_ns_slow "setup worst slack slow (ns)"
              setup_wns_ns_fast "setup WNS fast (ns)" setup_tns_ns_fast "setup TNS fast (ns)" setup_worst_slack_ns_fast "setup worst slack fast (ns)"
              hold_buffers_inserted "hold buffers inserted by the flow"
              hold_worst_slack_ns_slow "hold worst slack slow, after repair (ns)" hold_worst_slack_ns_fast "hold worst slack fast, after repair (ns)"
-             drc_violations "kit KLayout DRC violations (1)" lvs "netgen LVS (macro at transistor level)"
+             drc_violations "kit KLayout DRC violations (1)" lvs "netgen LVS (macros at transistor level)"
              orfs_flow_s "ORFS flow (s)" run_time_s "tile run time (s)" cores "NUM_CORES"}
 }
 
@@ -75,37 +87,61 @@ proc tile::band {b bmin} { return [expr {max($b, $bmin)}] }
 # iterations: the verdict is on the LAST one (what is left), "" without one
 proc tile::drt_violations {log} { return [lindex [regexp -all -inline {Number of violations = (\d+)} $log] end] }
 
-proc tile::config {name prm fault} {
-    variable root; variable flow; variable F; variable lcorner
-    set p [rf::params {*}$prm name $name]
-    set bits [dict get $p bits]; set words [dict get $p words]; set ab [dict get $p abits]
-    if {$bits < 4 || $bits > 32 || $words * $bits < 128} {
-        error "variant $name ($words x $bits) cannot hold a 128-bit TAF word in rows of 4..32 bits"
-    }
-    set nick [expr {$fault eq "none" ? "tile_$name" : "tile_${name}_fault_$fault"}]
+# one key of every macro (of its dict c when given), space separated
+proc tile::all {macros k {c ""}} { return [join [lmap m $macros {expr {$c eq "" ? [dict get $m $k] : [dict get $m $k $c]}}] " "] }
+
+# the tile's key (folder and design nickname) from its variant names
+proc tile::key {names} { return [join $names _] }
+
+proc tile::config {names fault} {
+    variable root; variable flow; variable F; variable lcorner; variable chans
+    if {[llength $names] < 1 || [llength $names] > 2} { error "parameter 'name' = '$names': one or two variants (channels A, B)" }
+    set key [tile::key $names]
+    set nick [expr {$fault eq "none" ? "tile_$key" : "tile_${key}_fault_$fault"}]
     set d [file join $root build tile [string range $nick 5 end]]
     file mkdir $d
-    set lef [file join $root views $name $name.lef]
-    if {$fault eq "offgrid"} {
-        # planted fault: the LEF with DOUT[0] 0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid)
-        set lef [file join $d $name.pin_offgrid.lef]
-        exec tclsh [file join $root cells rf lef.tcl] -params [concat $prm name $name] -fault pin_offgrid -out $lef
+    set macros {}
+    set defs {}
+    foreach name $names ch [lrange [dict keys $chans] 0 [expr {[llength $names] - 1}]] {
+        lassign [dict get $chans $ch] inst dp
+        set prm [tile::variant $name]
+        set p [rf::params {*}$prm name $name]
+        set bits [dict get $p bits]; set words [dict get $p words]; set ab [dict get $p abits]
+        if {$bits < 4 || $bits > 32 || $words * $bits < 128} {
+            error "variant $name ($words x $bits) cannot hold a 128-bit TAF word in rows of 4..32 bits"
+        }
+        set lef [file join $root views $name $name.lef]
+        if {$fault eq "offgrid" && $ch eq "A"} {
+            # planted fault: the LEF with DOUT[0] 0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid)
+            set lef [file join $d $name.pin_offgrid.lef]
+            exec tclsh [file join $root cells rf lef.tcl] -params [concat $prm name $name] -fault pin_offgrid -out $lef
+        }
+        set gds [file join $root build rf $name layout $name.gds]
+        foreach f [list $lef $gds] { if {![file exists $f]} { error "missing $f: run 'make lef-one RF_NAME=$name' first" } }
+        # macro size and the placement grid from the LEF
+        set fh [open $lef]; set lt [read $fh]; close $fh
+        regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lt -> mw mh
+        if {![regexp {origin x a multiple of (\S+) um, y a multiple of (\S+) um} $lt -> gx gy]} { error "$lef states no placement grid" }
+        # Liberty: the macro's own views, characterised by SPICE (benches/rf/liberty.tcl)
+        set libs {}
+        foreach {c sfx} $lcorner {
+            set f [file join $root views $name ${name}_$sfx.lib]
+            if {![file exists $f]} { error "missing $f: the tile needs the macro's Liberty views (make views-$name FORM=full)" }
+            dict set libs $c $f
+        }
+        lappend defs -D${dp}_MACRO=$name -D${dp}_WORDS=$words -D${dp}_BITS=$bits -D${dp}_ABITS=$ab
+        lappend macros [dict create ch $ch inst $inst name $name prm [concat $prm name $name] p $p lef $lef gds $gds libs $libs \
+            msize [list $mw $mh] grid [list $gx $gy]]
     }
-    set gds [file join $root build rf $name layout $name.gds]
-    foreach f [list $lef $gds] { if {![file exists $f]} { error "missing $f: run 'make lef-one RF_NAME=$name' first" } }
-    # macro size and the placement grid from the LEF
-    set fh [open $lef]; set lt [read $fh]; close $fh
-    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lt -> mw mh
-    if {![regexp {origin x a multiple of (\S+) um, y a multiple of (\S+) um} $lt -> gx gy]} { error "$lef states no placement grid" }
-    # Liberty: the macro's own views, characterised by SPICE (benches/rf/liberty.tcl)
-    set libs {}
-    foreach {c sfx} $lcorner {
-        set f [file join $root views $name ${name}_$sfx.lib]
-        if {![file exists $f]} { error "missing $f: the tile needs the macro's Liberty views (make views-$name FORM=full)" }
-        dict set libs $c $f
+    # cells of one name in two macros' GDS must be drawn alike (the flow merges the GDS by name)
+    if {[llength $macros] > 1} {
+        variable py
+        if {[catch {exec $py [file join $root tile shared_cells.py] {*}[lmap m $macros {dict get $m gds}]} out]} {
+            error "the macros cannot share a tile: $out"
+        }
+        puts "tile: $out"
     }
-    set real 1
-    set libnote "Liberty views/$name/${name}_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib"
+    set libnote "Liberty [join [lmap m $macros {set n [dict get $m name]; string cat views/$n/$n _{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib}] {, }]"
     # SDC
     set per [dict get $F period]
     set fh [open [file join $d constraint.sdc] w]
@@ -115,25 +151,24 @@ proc tile::config {name prm fault} {
     puts $fh "set_input_delay [expr {$per * 0.2}] -clock clk \[delete_from_list \[all_inputs\] \[get_ports clk\]\]"
     puts $fh "set_output_delay [expr {$per * 0.2}] -clock clk \[all_outputs\]"
     close $fh
-    set defs "-DRF_MACRO=$name -DRF_WORDS=$words -DRF_BITS=$bits -DRF_ABITS=$ab"
     set cores [exec nproc]
     set C {}
-    lappend C "# generated by tile/tile.tcl for $name[expr {$fault ne "none" ? " (PLANTED FAULT $fault)" : ""}]; do not edit"
+    lappend C "# generated by tile/tile.tcl for [join $names { + }][expr {$fault ne "none" ? " (PLANTED FAULT $fault)" : ""}]; do not edit"
     lappend C "export DESIGN_NAME = taf_rf_tile" "export DESIGN_NICKNAME = $nick" "export PLATFORM = ihp-sg13g2"
     lappend C "export VERILOG_FILES = [file join $root tile rtl taf_rf_tile.v] [file join $root rtl taf_counter.v]"
-    lappend C "export VERILOG_DEFINES = $defs"
+    lappend C "export VERILOG_DEFINES = [join $defs]"
     lappend C "export SDC_FILE = [file join $d constraint.sdc]"
-    lappend C "export ADDITIONAL_LEFS = $lef" "export ADDITIONAL_GDS = $gds"
-    lappend C "export ADDITIONAL_LIBS = [dict get $libs typ]"
-    lappend C "export ADDITIONAL_TYP_LIBS = [dict get $libs typ]"
-    lappend C "export ADDITIONAL_SLOW_LIBS = [dict get $libs slow]"
-    lappend C "export ADDITIONAL_FAST_LIBS = [dict get $libs fast]"
+    lappend C "export ADDITIONAL_LEFS = [tile::all $macros lef]" "export ADDITIONAL_GDS = [tile::all $macros gds]"
+    lappend C "export ADDITIONAL_LIBS = [tile::all $macros libs typ]"
+    lappend C "export ADDITIONAL_TYP_LIBS = [tile::all $macros libs typ]"
+    lappend C "export ADDITIONAL_SLOW_LIBS = [tile::all $macros libs slow]"
+    lappend C "export ADDITIONAL_FAST_LIBS = [tile::all $macros libs fast]"
     lappend C "export CORNERS = slow fast"
     # die, core and macro placement: floorplan.mk, written after synthesis (tile::floorplan)
     lappend C "-include [file join $d floorplan.mk]"
     lappend C "export MACRO_PLACE_HALO = [dict get $F halo] [dict get $F halo]"
     lappend C "export PDN_TCL = [file join $root tile pdn.tcl]"
-    lappend C "export TILE_MACRO = $name" "export TILE_M5_PITCH = [dict get $F m5pitch]"
+    lappend C "export TILE_MACRO = [tile::all $macros name]" "export TILE_M5_PITCH = [dict get $F m5pitch]"
     lappend C "export PLACE_DENSITY = [dict get $F density]"
     lappend C "export TNS_END_PERCENT = 100"
     lappend C "export HOLD_SLACK_MARGIN = [dict get $F hold_margin]"
@@ -147,27 +182,35 @@ proc tile::config {name prm fault} {
         lappend C "export POST_MACRO_PLACE_TCL = [file join $d fault_open_pin.tcl]"
     }
     set fh [open [file join $d config.mk] w]; puts $fh [join $C \n]; close $fh
-    set info [dict create name $name dir $d lef $lef gds $gds libs $libs libnote $libnote real_lib $real \
-        msize [list $mw $mh] grid [list $gx $gy] \
-        period $per cores $cores fault $fault p $p prm [concat $prm name $name] nick $nick]
+    set info [dict create name $key names $names dir $d macros $macros libnote $libnote \
+        period $per cores $cores fault $fault nick $nick]
     set fh [open [file join $d info.tcl] w]; puts $fh [list set info $info]; close $fh
-    puts "tile: config $d/config.mk: macro $name [format %.2f $mw] x [format %.2f $mh] um, pin grid $gx x $gy um, $cores cores"
-    puts "tile: $libnote"
+    foreach m $macros {
+        lassign [dict get $m msize] mw mh
+        puts "tile: config $d/config.mk: [dict get $m inst] = [dict get $m name] [format %.2f $mw] x [format %.2f $mh] um, pin grid [join [dict get $m grid] { x }] um"
+    }
+    puts "tile: $libnote; $cores cores"
     return $info
 }
 
-# after synthesis: the die from the synthesised standard-cell area, the macro
-# in the middle of the core with its origin on the pin grid
+# after synthesis: the die from the synthesised standard-cell area; the macros
+# side by side (gap F(gap) between them) in the middle of the core, each
+# origin on its own pin grid. The bands around the macro row are sized as for
+# one macro of the row's size.
 proc tile::floorplan {info} {
     variable F
     set d [dict get $info dir]
-    set name [dict get $info name]
     set st [tile::readfile [file join $d orfs reports ihp-sg13g2 [dict get $info nick] base synth_stat.txt]]
     if {![regexp {Chip area for module '[^']*': ([0-9.]+)} $st -> chip]} { error "no chip area in synth_stat.txt" }
-    lassign [dict get $info msize] mw mh
-    lassign [dict get $info grid] gx gy
-    set logic [expr {$chip - $mw * $mh}]
-    # bands b around the macro: (mw+2b)(mh+2b) - (mw+2h)(mh+2h) = logic/util
+    set macros [dict get $info macros]
+    set gap [dict get $F gap]
+    set mw [expr {-$gap}]; set mh 0.0; set marea 0.0
+    foreach m $macros {
+        lassign [dict get $m msize] w h
+        set mw [expr {$mw + $w + $gap}]; set mh [expr {max($mh, $h)}]; set marea [expr {$marea + $w * $h}]
+    }
+    set logic [expr {$chip - $marea}]
+    # bands b around the macro row: (mw+2b)(mh+2b) - (mw+2h)(mh+2h) = logic/util
     set h [dict get $F halo]
     set need [expr {$logic / [dict get $F util] + ($mw + 2 * $h) * ($mh + 2 * $h) - $mw * $mh}]
     set b [expr {(-2.0 * ($mw + $mh) + sqrt(4.0 * ($mw + $mh) ** 2 + 16.0 * $need)) / 8.0}]
@@ -177,12 +220,21 @@ proc tile::floorplan {info} {
     set cx1 [tile::snap [expr {$cx0 + $mw + 2 * $b}] 0.48]
     set cy1 [tile::snap [expr {$cy0 + ceil(($mh + 2 * $b) / 3.78) * 3.78}] 0.005]
     set dx [tile::snap [expr {$cx1 + $m}] 0.48]; set dy [tile::snap [expr {$cy1 + $m}] 0.48]
-    # macro origin on the pin grid (x multiple of gx, y of gy), centred
-    set mx [format %.3f [expr {round(($cx0 + ($cx1 - $cx0 - $mw) / 2.0) / $gx) * $gx}]]
-    set my [format %.3f [expr {round(($cy0 + ($cy1 - $cy0 - $mh) / 2.0) / $gy) * $gy}]]
+    # each macro's origin on its pin grid (x multiple of gx, y of gy); the row centred
+    set x [expr {$cx0 + ($cx1 - $cx0 - $mw) / 2.0}]
     set fh [open [file join $d macro_place.tcl] w]
-    puts $fh "# generated by tile/tile.tcl: the macro's origin on the pin grid ($gx um x $gy um, [file tail [dict get $info lef]])"
-    puts $fh [format "place_macro -macro_name u_rf -location {%.3f %.3f} -orientation R0" $mx $my]
+    puts $fh "# generated by tile/tile.tcl: each macro's origin on its pin grid"
+    set placed {}
+    foreach mac $macros {
+        lassign [dict get $mac msize] w hh
+        lassign [dict get $mac grid] gx gy
+        set mx [format %.3f [expr {round($x / $gx) * $gx}]]
+        set my [format %.3f [expr {round(($cy0 + ($cy1 - $cy0 - $hh) / 2.0) / $gy) * $gy}]]
+        puts $fh [format "place_macro -macro_name %s -location {%.3f %.3f} -orientation R0   ;# pin grid %s x %s um, %s" \
+            [dict get $mac inst] $mx $my $gx $gy [file tail [dict get $mac lef]]]
+        lappend placed "[dict get $mac inst] ($mx, $my)"
+        set x [expr {$x + $w + $gap}]
+    }
     close $fh
     set fh [open [file join $d floorplan.mk] w]
     puts $fh "# generated by tile/tile.tcl after synthesis: standard cells [format %.0f $logic] um2, bands [format %.1f $b] um"
@@ -190,7 +242,7 @@ proc tile::floorplan {info} {
     puts $fh "export CORE_AREA = $cx0 $cy0 $cx1 $cy1"
     puts $fh "export MACRO_PLACEMENT_TCL = [file join $d macro_place.tcl]"
     close $fh
-    puts "tile: floor plan: standard cells [format %.0f $logic] um2 (synthesis), die $dx x $dy um, core $cx0 $cy0 $cx1 $cy1, macro origin ($mx, $my)"
+    puts "tile: floor plan: standard cells [format %.0f $logic] um2 (synthesis), die $dx x $dy um, core $cx0 $cy0 $cx1 $cy1, macro origins [join $placed {, }]"
     dict set info die [list $dx $dy]
     dict set info logic_um2 [format %.0f $logic]
     return $info
@@ -252,14 +304,43 @@ proc tile::readfile {f} { set h [open $f]; set t [read $h]; close $h; return $t 
 # the schematic side of LVS: write_cdl of the final netlist (escaped names
 # made plain for netgen), the standard cells' CDL with their MOSFET cards as
 # calls of the kit's device subcircuits (as Magic extracts them), and the
-# macro's own transistor-level schematic (cells/rf/netlist.tcl)
+# macros' own transistor-level schematics (cells/rf/netlist.tcl) in one file,
+# macros_sch.spice: a subcircuit that two macros both define (rf_bitcell) is
+# written once, and only when both define it alike
 proc tile::lvs_masters {info ld} {
     variable flow
-    set name [dict get $info name]
     set t [tile::readfile [file join $flow platforms ihp-sg13g2 cdl sg13g2_stdcell.cdl]]
     regsub -all -line {^M} $t {XM} t
     set f [open [file join $ld stdcell_x.cdl] w]; puts $f $t; close $f
-    rf::netlist [file join $ld ${name}_sch.spice] {*}[dict get $info prm]
+    set seen {}
+    set out {}
+    foreach m [dict get $info macros] {
+        set one [file join $ld [dict get $m name]_sch.spice]
+        rf::netlist $one {*}[dict get $m prm]
+        foreach {sub blk} [tile::subckts [tile::readfile $one]] {
+            if {[dict exists $seen $sub]} {
+                if {[dict get $seen $sub] ne $blk} { error "LVS: subcircuit $sub differs between the macros' schematics" }
+                continue
+            }
+            dict set seen $sub $blk
+            lappend out $blk
+        }
+        if {![dict exists $seen [dict get $m name]]} { error "LVS: $one defines no subcircuit [dict get $m name]" }
+    }
+    set f [open [file join $ld macros_sch.spice] w]; puts $f [join $out \n]; close $f
+}
+# the subcircuits of a SPICE text: a flat list {name text name text ...}, each
+# text from its .subckt line to its .ends line (lines outside any are dropped)
+proc tile::subckts {txt} {
+    set out {}; set cur ""; set blk {}
+    foreach line [split $txt \n] {
+        if {$cur eq "" && [regexp -nocase {^\.subckt\s+(\S+)} $line -> cur]} { set blk [list $line]; continue }
+        if {$cur eq ""} continue
+        lappend blk $line
+        if {[regexp -nocase {^\.ends} $line]} { lappend out $cur [join $blk \n]; set cur "" }
+    }
+    if {$cur ne ""} { error "subcircuit $cur has no .ends" }
+    return $out
 }
 proc tile::lvs_sanitize {ld} {
     set out {}
@@ -279,6 +360,7 @@ proc tile::check {info t0} {
     variable root; variable flow; variable py; variable kit
     set d [dict get $info dir]
     set name [dict get $info name]
+    set macros [dict get $info macros]
     set fault [dict get $info fault]
     set res [file join $d orfs results ihp-sg13g2 [dict get $info nick] base]
     set logs [file join $d orfs logs ihp-sg13g2 [dict get $info nick] base]
@@ -286,16 +368,15 @@ proc tile::check {info t0} {
     set fails {}
     set F {}
     # ---- OpenROAD checks -----------------------------------------------------
-    set libs [dict get $info libs]
     set plat [file join $flow platforms ihp-sg13g2]
     set env [list TILE_DB=[file join $res [expr {$stage eq "final" ? "6_final.odb" : "2_floorplan.odb"}]] \
         TILE_SDC=[file join $res [expr {$stage eq "final" ? "6_final.sdc" : "2_floorplan.sdc"}]] \
         TILE_SPEF=[file join $res 6_final.spef] TILE_STAGE=$stage \
-        "TILE_LIBS_SLOW=[file join $plat lib sg13g2_stdcell_slow_1p08V_125C.lib] [dict get $libs slow]" \
-        "TILE_LIBS_FAST=[file join $plat lib sg13g2_stdcell_fast_1p32V_m40C.lib] [dict get $libs fast]" \
-        TILE_MACRO_INST=u_rf TILE_OUT=[file join $d check.tsv] PLATFORM_DIR=$plat \
+        "TILE_LIBS_SLOW=[file join $plat lib sg13g2_stdcell_slow_1p08V_125C.lib] [tile::all $macros libs slow]" \
+        "TILE_LIBS_FAST=[file join $plat lib sg13g2_stdcell_fast_1p32V_m40C.lib] [tile::all $macros libs fast]" \
+        "TILE_MACRO_INST=[tile::all $macros inst]" TILE_OUT=[file join $d check.tsv] PLATFORM_DIR=$plat \
         TILE_CDL=[file join $d lvs tile.cdl] \
-        "TILE_CDL_MASTERS=[file join $plat cdl sg13g2_stdcell.cdl] [file join $d lvs ${name}_sch.spice]"]
+        "TILE_CDL_MASTERS=[file join $plat cdl sg13g2_stdcell.cdl] [file join $d lvs macros_sch.spice]"]
     file mkdir [file join $d lvs]
     if {$stage eq "final"} { tile::lvs_masters $info [file join $d lvs] }
     set rc [catch {exec env {*}$env openroad -no_init -no_splash -exit [file join $root tile check.tcl] >& [file join $d check.log]}]
@@ -342,7 +423,7 @@ proc tile::check {info t0} {
     dict set F run_time_s [expr {[clock seconds] - $t0}]
     if {[dict exists $info flow_s]} { dict set F orfs_flow_s [dict get $info flow_s] }
     if {[dict exists $info logic_um2]} { dict set F stdcell_area_um2 [dict get $info logic_um2] }
-    dict set F liberty "views/$name"
+    dict set F liberty [join [lmap n [dict get $info names] {string cat views/ $n}] ", "]
     dict set F cores [dict get $info cores]
     # ---- figures ---------------------------------------------------------------
     set f [open [file join $d figures.tsv] w]
@@ -375,16 +456,20 @@ proc tile::report {info F fails} {
     set name [dict get $info name]
     set g [tile::figs]
     set L {}
-    lappend L "# Tile $name: the register file's real client on ORFS ihp-sg13g2"
+    set names [dict get $info names]
+    lappend L "# Tile [join $names { + }]: the register files' real client on ORFS ihp-sg13g2"
     lappend L ""
-    lappend L "Written by \`tile/tile.tcl\` (\`make tile TILE_RF=$name\`) from the run of [clock format [clock seconds] -format %Y-%m-%d];"
+    lappend L "Written by \`tile/tile.tcl\` (\`make tile TILE_RF=\"[join $names]\"\`) from the run of [clock format [clock seconds] -format %Y-%m-%d];"
     lappend L "every figure below comes from that run. [dict get $info libnote]."
     lappend L ""
-    lappend L "- Logic: \`tile/rtl/taf_rf_tile.v\` + \`rtl/taf_counter.v\`: loads the 128-bit TAF words row by row"
-    lappend L "  through the macro's write port, then plays them cyclically, fetching the next TAF_L/TAF_H rows through"
+    lappend L "- Logic: \`tile/rtl/taf_rf_tile.v\` + \`rtl/taf_counter.v\`: per channel, loads the 128-bit TAF words row by row"
+    lappend L "  through its macro's write port, then plays them cyclically, fetching the next TAF_L/TAF_H rows through"
     lappend L "  the read port while a row plays. Clock [dict get $info period] ns, corners slow (1.08 V 125 C) and fast (1.32 V -40 C)."
-    lappend L "- Macro: \`views/$name/$name.lef\` and the block's GDS; origin on the LEF's pin grid ([join [dict get $info grid] { um x }] um),"
-    lappend L "  PDN: platform grid plus Metal5 straps over the macro (\`tile/pdn.tcl\`) to its Metal4 stripes and TopMetal1."
+    foreach m [dict get $info macros] {
+        set n [dict get $m name]
+        lappend L "- Channel [dict get $m ch], macro \`[dict get $m inst]\` = $n: \`views/$n/$n.lef\` and the block's GDS; origin on the LEF's pin grid ([join [dict get $m grid] { um x }] um)."
+    }
+    lappend L "- PDN: platform grid plus Metal5 straps over each macro (\`tile/pdn.tcl\`) to its Metal4 stripes and TopMetal1."
     lappend L ""
     lappend L "| figure | value |"
     lappend L "|---|---|"
@@ -392,8 +477,8 @@ proc tile::report {info F fails} {
     lappend L ""
     lappend L "DRC: the kit's \`run_drc.py --antenna --no_density\`: this is a test tile for the client proof, not filled,"
     lappend L "so not a finished tile; density and fill rules are not applied. LVS: netgen, the final GDS extracted by Magic"
-    lappend L "against the flow's netlist (\`write_cdl\`, fillers included) with the standard cells' CDL and the macro's own"
-    lappend L "transistor-level schematic (\`cells/rf/netlist.tcl\`). Run time on [dict get $info cores] cores."
+    lappend L "against the flow's netlist (\`write_cdl\`, fillers included) with the standard cells' CDL and the macros' own"
+    lappend L "transistor-level schematics (\`cells/rf/netlist.tcl\`). Run time on [dict get $info cores] cores."
     if {[llength $fails]} { lappend L "" "**FAILED:** [join $fails {; }]" }
     set txt [join $L \n]
     set f [open [file join [dict get $info dir] report.md] w]; puts $f $txt; close $f
@@ -407,27 +492,27 @@ proc tile::report {info F fails} {
 proc tile::lvs {info gds ld} {
     variable root; variable py; variable kit
     foreach f [glob -nocomplain -directory $ld *.ext] { file delete $f }
-    exec $py [file join $root tile lvs_prep.py] $gds [file join $ld tile_lvs.gds] [dict get $info gds] >& [file join $ld prep.log]
+    exec $py [file join $root tile lvs_prep.py] $gds [file join $ld tile_lvs.gds] {*}[tile::all [dict get $info macros] gds] >& [file join $ld prep.log]
     set rc [catch {exec env TILE_GDS=[file join $ld tile_lvs.gds] TILE_TOP=taf_rf_tile TILE_DIR=$ld PDK=ihp-sg13g2 \
         magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] [file join $root tile extract.tcl] \
         </dev/null >& [file join $ld extract.log]} err]
     if {$rc || ![file exists [file join $ld taf_rf_tile.spice]]} { return [list mismatch "Magic extraction failed (see $ld/extract.log)"] }
-    return [tile::lvs_compare $ld [dict get $info name]]
+    return [tile::lvs_compare $ld]
 }
 
 # netgen on the netlists in the folder ld: the extracted taf_rf_tile.spice against
-# the standard cells (stdcell_x.cdl), the macro (<name>_sch.spice) and the tile
+# the standard cells (stdcell_x.cdl), the macros (macros_sch.spice) and the tile
 # (tile_sch.cdl); a missing netlist is a mismatch. Returns {match|mismatch why}.
-proc tile::lvs_compare {ld name} {
+proc tile::lvs_compare {ld} {
     variable kit
-    foreach f [list taf_rf_tile.spice stdcell_x.cdl ${name}_sch.spice tile_sch.cdl] {
+    foreach f [list taf_rf_tile.spice stdcell_x.cdl macros_sch.spice tile_sch.cdl] {
         if {![file exists [file join $ld $f]]} { return [list mismatch "netlist $f missing in $ld"] }
     }
     set sc [file join $ld lvs.tcl]
     set f [open $sc w]
     puts $f "set lay \[readnet spice [file join $ld taf_rf_tile.spice]\]"
     puts $f "set sch \[readnet spice [file join $ld stdcell_x.cdl]\]"
-    puts $f "readnet spice [file join $ld ${name}_sch.spice] \$sch"
+    puts $f "readnet spice [file join $ld macros_sch.spice] \$sch"
     puts $f "readnet spice [file join $ld tile_sch.cdl] \$sch"
     puts $f "lvs \"\$lay taf_rf_tile\" \"\$sch taf_rf_tile\" [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl] [file join $ld lvs.txt] -json"
     close $f
@@ -444,7 +529,7 @@ proc tile::lvs_compare {ld name} {
 }
 
 proc tile::main {argv} {
-    set o [dict create -name rf16x16 -step all -fault none]
+    set o [dict create -name $tile::names -step all -fault none]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "unknown option '$k' (allowed: [join [dict keys $o] {, }])" }
         dict set o $k $v
@@ -452,14 +537,15 @@ proc tile::main {argv} {
     set fault [dict get $o -fault]
     if {$fault ni {none offgrid open_pin}} { error "option '-fault' = '$fault' not allowed (allowed: none, offgrid, open_pin)" }
     set step [dict get $o -step]
-    if {$step ni {all config flow check}} { error "option '-step' = '$step' not allowed (allowed: all, config, flow, check)" }
-    set name [dict get $o -name]
-    set prm [tile::variant $name]
+    if {$step ni {all config flow check names}} { error "option '-step' = '$step' not allowed (allowed: all, config, flow, check, names)" }
+    if {$step eq "names"} { puts $tile::names; return }
+    set names [dict get $o -name]
+    foreach n $names { tile::variant $n }
     set t0 [clock seconds]
     if {$step in {all config flow}} {
-        set info [tile::config $name $prm $fault]
+        set info [tile::config $names $fault]
     } else {
-        source [file join $tile::root build tile $name info.tcl]
+        source [file join $tile::root build tile [tile::key $names] info.tcl]
     }
     if {$step in {all flow}} { set info [tile::flow $info] }
     if {$step in {all check}} {

@@ -1,12 +1,16 @@
-// tile/rtl/taf_rf_tile.v -- the real client of the register file (issue 14):
-// the TAF side of the LO modulator (paper Fig. 16) with its pattern store in
-// one register-file macro. The macro is named by `RF_MACRO and sized by
-// `RF_WORDS x `RF_BITS (`RF_ABITS address bits); tile/tile.tcl sets them from
-// the variant, so any variant with 4 <= bits <= 32 and words*bits >= 128 fits.
+// tile/rtl/taf_rf_tile.v -- the real client of the register files: the TAF
+// side of the LO modulator (paper Fig. 16) with its pattern stores in
+// register-file macros, one per channel (module taf_rf_chan). Channel A's
+// macro is named by `RF_MACRO and sized by `RF_WORDS x `RF_BITS (`RF_ABITS
+// address bits); with `RF_B_MACRO (sized by `RF_B_WORDS, `RF_B_BITS,
+// `RF_B_ABITS) a second channel B with its own macro, load port and outputs
+// plays beside it on the same clock and run. tile/tile.tcl sets them from the
+// variants, so any variant with 4 <= bits <= 32 and words*bits >= 128 fits.
 //
-// Store (tests/cases/taf/README): a 128-bit pattern word w occupies 2R rows,
-// R = 64/BITS: row 2Rw + r holds TAF_L bits [BITS*r +: BITS] (grid slots
-// BITS*r ..), row 2Rw + R + r the same slots of TAF_H.
+// Store of a channel (tests/cases/taf/README): a 128-bit pattern word w
+// occupies 2R rows, R = 64/BITS: row 2Rw + r holds TAF_L bits
+// [BITS*r +: BITS] (grid slots BITS*r ..), row 2Rw + R + r the same slots
+// of TAF_H.
 // Load: ld_we/ld_addr/ld_data are registered and drive the write port
 //   (WE, WADDR, DIN): one row per cycle.
 // Play (run high): first the rows of word 0, segment 0 are read (prime, 4
@@ -28,10 +32,10 @@
 `ifndef RF_ABITS
 `define RF_ABITS 4
 `endif
-module taf_rf_tile #(
-    parameter WORDS = `RF_WORDS,
-    parameter BITS  = `RF_BITS,
-    parameter ABITS = `RF_ABITS,
+module taf_rf_chan #(
+    parameter WORDS = 16,
+    parameter BITS  = 16,
+    parameter ABITS = 4,
     parameter NW    = WORDS * BITS / 128,               // 128-bit pattern words stored
     parameter WB    = (NW > 1) ? $clog2(NW) : 1
 ) (
@@ -44,20 +48,24 @@ module taf_rf_tile #(
     input  wire [WB-1:0]    last,      // last pattern word of the walk
     output reg              taf_h,
     output reg              taf_l,
-    output wire             wrap
+    output wire             wrap,
+    // the channel's macro
+    output reg              rf_we,
+    output reg  [ABITS-1:0] rf_waddr,
+    output reg  [BITS-1:0]  rf_din,
+    output wire             rf_re,
+    output wire [ABITS-1:0] rf_raddr,
+    input  wire [BITS-1:0]  rf_dout
 );
     localparam R  = 64 / BITS;          // rows per half word
     localparam SB = $clog2(BITS);       // slot bits within a row
     localparam GB = 6 - SB;             // segment (row) bits
 
     // ---- write port: the load interface, registered ------------------------
-    reg             we_q;
-    reg [ABITS-1:0] waddr_q;
-    reg [BITS-1:0]  din_q;
     always @(posedge clk) begin
-        we_q    <= rst_n & ld_we;
-        waddr_q <= ld_addr;
-        din_q   <= ld_data;
+        rf_we    <= rst_n & ld_we;
+        rf_waddr <= ld_addr;
+        rf_din   <= ld_data;
     end
 
     // ---- play control ----------------------------------------------------------
@@ -83,11 +91,10 @@ module taf_rf_tile #(
     wire          rd       = go & ((ph == 0) | (ph == 1));
     wire [ABITS+WB+1:0] row = tw * (2 * R) + (ph == 1 ? R : 0) + ts;
 
-    // ---- the macro -------------------------------------------------------------
-    wire [BITS-1:0] dout;
-    `RF_MACRO u_rf (
-        .CLK(clk), .WE(we_q), .WADDR(waddr_q), .DIN(din_q),
-        .RE(rd), .RADDR(row[ABITS-1:0]), .DOUT(dout));
+    // ---- the macro's read port ---------------------------------------------------
+    assign rf_re    = rd;
+    assign rf_raddr = row[ABITS-1:0];
+    wire [BITS-1:0] dout = rf_dout;
 
     // ---- fetched and playing rows ------------------------------------------
     reg [BITS-1:0] nxt_l, nxt_h, cur_l, cur_h;
@@ -111,4 +118,66 @@ module taf_rf_tile #(
             taf_l <= running & cur_l[slot];
         end
     end
+endmodule
+
+// the tile: channel A (`RF_MACRO, instance u_rf) and, with `RF_B_MACRO,
+// channel B (instance u_rf_b)
+module taf_rf_tile #(
+    parameter WORDS = `RF_WORDS,
+    parameter BITS  = `RF_BITS,
+    parameter ABITS = `RF_ABITS,
+    parameter NW    = WORDS * BITS / 128,
+    parameter WB    = (NW > 1) ? $clog2(NW) : 1
+`ifdef RF_B_MACRO
+    ,
+    parameter WORDS_B = `RF_B_WORDS,
+    parameter BITS_B  = `RF_B_BITS,
+    parameter ABITS_B = `RF_B_ABITS,
+    parameter NW_B    = WORDS_B * BITS_B / 128,
+    parameter WB_B    = (NW_B > 1) ? $clog2(NW_B) : 1
+`endif
+) (
+    input  wire             clk,
+    input  wire             rst_n,     // synchronous, active low
+    input  wire             run,
+    input  wire             ld_we,
+    input  wire [ABITS-1:0] ld_addr,
+    input  wire [BITS-1:0]  ld_data,
+    input  wire [WB-1:0]    last,      // last pattern word of the walk
+    output wire             taf_h,
+    output wire             taf_l,
+    output wire             wrap
+`ifdef RF_B_MACRO
+    ,
+    input  wire               ld_we_b,
+    input  wire [ABITS_B-1:0] ld_addr_b,
+    input  wire [BITS_B-1:0]  ld_data_b,
+    input  wire [WB_B-1:0]    last_b,
+    output wire               taf_h_b,
+    output wire               taf_l_b,
+    output wire               wrap_b
+`endif
+);
+    wire             we_a, re_a;
+    wire [ABITS-1:0] wa_a, ra_a;
+    wire [BITS-1:0]  din_a, dout_a;
+    taf_rf_chan #(.WORDS(WORDS), .BITS(BITS), .ABITS(ABITS)) u_chan (.clk(clk), .rst_n(rst_n),
+        .ld_we(ld_we), .ld_addr(ld_addr), .ld_data(ld_data), .run(run), .last(last),
+        .taf_h(taf_h), .taf_l(taf_l), .wrap(wrap),
+        .rf_we(we_a), .rf_waddr(wa_a), .rf_din(din_a), .rf_re(re_a), .rf_raddr(ra_a), .rf_dout(dout_a));
+    `RF_MACRO u_rf (
+        .CLK(clk), .WE(we_a), .WADDR(wa_a), .DIN(din_a),
+        .RE(re_a), .RADDR(ra_a), .DOUT(dout_a));
+`ifdef RF_B_MACRO
+    wire               we_b, re_b;
+    wire [ABITS_B-1:0] wa_b, ra_b;
+    wire [BITS_B-1:0]  din_b, dout_b;
+    taf_rf_chan #(.WORDS(WORDS_B), .BITS(BITS_B), .ABITS(ABITS_B)) u_chan_b (.clk(clk), .rst_n(rst_n),
+        .ld_we(ld_we_b), .ld_addr(ld_addr_b), .ld_data(ld_data_b), .run(run), .last(last_b),
+        .taf_h(taf_h_b), .taf_l(taf_l_b), .wrap(wrap_b),
+        .rf_we(we_b), .rf_waddr(wa_b), .rf_din(din_b), .rf_re(re_b), .rf_raddr(ra_b), .rf_dout(dout_b));
+    `RF_B_MACRO u_rf_b (
+        .CLK(clk), .WE(we_b), .WADDR(wa_b), .DIN(din_b),
+        .RE(re_b), .RADDR(ra_b), .DOUT(dout_b));
+`endif
 endmodule

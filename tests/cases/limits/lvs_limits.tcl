@@ -83,9 +83,10 @@ switch -- $flow {
         set cmd [list tclsh [file join $::cetaf_root cells rf flow.tcl] lvs -params [dict get $v params] -dir]
     }
     tile {
-        set src [file join $::cetaf_root build tile rf16x16 lvs]
-        set lay taf_rf_tile.spice; set schs {stdcell_x.cdl rf16x16_sch.spice tile_sch.cdl}
-        set cmd [list tclsh [file join $::cetaf_root tile lvs_compare.tcl] rf16x16]
+        source [file join $::cetaf_root tile tile.tcl]
+        set src [file join $::cetaf_root build tile [tile::key $tile::names] lvs]
+        set lay taf_rf_tile.spice; set schs {stdcell_x.cdl macros_sch.spice tile_sch.cdl}
+        set cmd [list tclsh [file join $::cetaf_root tile lvs_compare.tcl]]
     }
     default { die "designs.tsv: flow '$flow' of $design not known (slice, bitcell, rf, tile)" }
 }
