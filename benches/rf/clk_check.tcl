@@ -7,16 +7,19 @@
 # more than that is caught).
 #
 #   tclsh benches/rf/clk_check.tcl ?-params {..}? ?-corner ff? ?-what period|mpwh|mpwl?
+#        ?-lib F? ?-dir D?
 #
-# Writes build/rf/<name>/clk_check/<corner>.<what>.tsv; exit 1 when the
+# -lib: the Liberty file to judge (default: the committed view of the corner;
+# a test gives a damaged copy, tests/cases/views/clk_just_past.tcl). Writes
+# D/<corner>.<what>.tsv (D default build/rf/<name>/clk_check); exit 1 when the
 # Liberty and the trials disagree, 2 when it cannot judge.
 source [file join [file dirname [file normalize [info script]]] lib_check.tcl]
 namespace eval ck {}
 
 # the Liberty figure (ns) of what at corner c
-proc ck::lib_figure {p c what} {
+proc ck::lib_figure {p c what {path ""}} {
     set n [dict get $p name]
-    set path [file join $::cetaf_root views $n [lv::file_name $n $c]]
+    if {$path eq ""} { set path [file join $::cetaf_root views $n [lv::file_name $n $c]] }
     if {![file exists $path]} { error "$path missing (make views-$n FORM=full)" }
     set F [lib::clk_figures [lib::group [lib::group [lib::parse $path] cell $n] pin CLK]]
     if {[dict exists $F $what]} { return [dict get $F $what] }
@@ -33,13 +36,14 @@ proc ck::judge {what v tol at below} {
 }
 
 proc ck::main {argv} {
-    set o [rfb::opts $argv [dict create -params {} -corner ff -what period]]
+    set o [rfb::opts $argv [dict create -params {} -corner ff -what period -lib "" -dir ""]]
     set p [rf::params {*}[dict get $o -params]]
     set c [dict get $o -corner]; set what [dict get $o -what]
-    set v [ck::lib_figure $p $c $what]
+    set v [ck::lib_figure $p $c $what [dict get $o -lib]]
     set tol [lk::tol $v]
     set T [dict get $rw::period $c]
-    set dir [file join [rfb::builddir $p] clk_check $c.$what]
+    set base [expr {[dict get $o -dir] eq "" ? [file join [rfb::builddir $p] clk_check] : [file normalize [dict get $o -dir]]}]
+    set dir [file join $base $c.$what]
     file delete -force $dir; file mkdir $dir
     set keep $rfb::deck_override
     set rfb::deck_override [dict create -tr $lc::data_tr]

@@ -60,6 +60,14 @@ if {$first ne ""} {
 # made-up inputs (no simulation)
 puts "views-lib-compare-cases\tout=build/views/lib_compare_check est=3\ttclsh tests/cases/views/lib_compare_check.tcl"
 puts "views-clk-cases\tout=- est=2\ttclsh tests/cases/views/clk_cases.tcl"
+# the re-measure itself on copies of the rf16x16 fast Liberty with the minimum period, the
+# CLK high or the CLK low time planted just past the check's limit on each side (each: two
+# trials of the worst pattern at ff)
+foreach w {period mpwh mpwl} {
+    foreach c {small large} {
+        puts "views-clk-just-past-$w-$c\tout=build/views/clk_just_past/$w.$c after=rf16x16-ext-ff est=[expr {$w eq "period" ? 100 : 250}]\ttclsh tests/cases/views/clk_just_past.tcl -what $w -case $c"
+    }
+}
 # planted: a variant without views against a list of unmet figures that does not name it
 set n [dict get [lindex [variants::all] 0] name]
 puts "fault-views-pending\tout=- est=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -unmet tests/cases/release/empty.tsv"

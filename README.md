@@ -134,7 +134,10 @@ See `reports/rf32x8m2.md`.
   one setup/hold figure per variant is re-tried at the fast corner (two trials at the figure
   +- max(5 %, 20 ps)); the minimum period or one pulse width per variant (in turn) is re-tried
   at the fast corner with whole transients (the worst pattern must pass at the Liberty's figure
-  and fail max(5 %, 20 ps) below it, `views-<name>-clk`). These re-tries run the characterisation's
+  and fail max(5 %, 20 ps) below it, `views-<name>-clk`); the re-try itself is tried on copies of
+  the rf16x16 fast Liberty whose minimum period, CLK high or CLK low time is planted just past its
+  limit on each side (`views-clk-just-past-*`: the bisection's last failing trial must be called too
+  small, the first passing trial / 0.95 too large). These re-tries run the characterisation's
   own trial decks: they catch a figure that does not match its trials, not a wrong trial (U20). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
 - The tile (`make tile`, `tile/`): the TAF side (loads 128-bit TAF words through the macro's
   write port, plays them cyclically through its read port) plus one macro, Verilog to GDS with
