@@ -74,7 +74,7 @@ foreach c {tt ss ff} {
 need "the 2R1W variant" {2R1W}
 need "the 8-way interleaved slice row" {8-way interleaved slice row}
 need "the tile at the typical corner" {tile typical}
-need "the tile for the other variants" {tile "only with rf16x16"}
+need "the tile for the other variants" {tile "not with every variant with views"}
 need "d_cosim with Icarus" {d_cosim Icarus}
 puts "unmet complete: $nbad failure(s)"
 exit [expr {$nbad > 0}]

@@ -99,7 +99,10 @@ See `reports/rf32x8m2.md`.
   bisection of write/read trials (20 ps), minimum period and pulse widths, pin
   capacitances, leakage, energy per write / read / both / idle cycle; `memory()`, `pg_pin`s.
   The model takes every delay and its `specify` block from the Liberty files. Committed:
-  **rf16x16** and **rf8x32**; rf32x8d2 and rf32x8m2 have none yet (`spec/unmet.tsv` U3).
+  **rf16x16**, **rf8x32** and **rf32x8m2** (the last characterised 2026-12-17/18 by the 48 items of
+  `benches/rf/liberty.tcl` FORM=full with the code of commit 3c684eb, 39 562 s of CPU, one ngspice
+  thread each, 6-8 at a time on this machine's 8 cores); rf32x8d2 has none yet (`spec/unmet.tsv` U3:
+  its characterisation was started and stopped when it was clear that both would not end in time).
   - **Minimum period and CLK pulse widths** (`make views-clk-<name> FORM=full`): the 'worst'
     pattern (`tests/cases/rf/<words>x<bits>/worst.pat`, `pat::worst`: every kind of cycle the
     block allows: write only, read only, both, idle; a word read the cycle after it is
@@ -139,17 +142,22 @@ See `reports/rf32x8m2.md`.
   limit on each side (`views-clk-just-past-*`: the bisection's last failing trial must be called too
   small, the first passing trial / 0.95 too large). These re-tries run the characterisation's
   own trial decks: they catch a figure that does not match its trials, not a wrong trial (U20). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
-- The tile (`make tile`, `tile/`): the TAF side (loads 128-bit TAF words through the macro's
-  write port, plays them cyclically through its read port) plus one macro, Verilog to GDS with
-  `make -f $FLOW_HOME/Makefile`, config generated into `build/tile/`. Macro on the pin grid,
-  PDN Metal5 straps over the macro's Metal4 stripes up to TopMetal1, every macro pin routed,
-  DRT 0, STA at slow and fast **with the macro's own Liberty** (a variant without views is
-  refused), the kit KLayout deck on the merged GDS (`--antenna --no_density`: a test tile, not
-  filled), netgen LVS with the macro at transistor level. The flow repairs hold to a 0.1 ns
-  margin (`HOLD_SLACK_MARGIN`): with the characterised hold times (DIN up to 0.49 ns at slow)
-  a repair to 0 on estimated parasitics left -0.016 ns after routing; now 17 hold buffers,
-  hold slack +0.41 ns slow / +0.16 ns fast, setup slack 1.81 / 2.75 ns at 5 ns
-  (`reports/tile_rf16x16.md`). The flow's `make lvs` fails as installed: netgen is used instead.
+- The tile (`make tile`, `tile/`): two TAF channels, each loading 128-bit TAF words through its
+  own macro's write port and playing them cyclically through its read port (`taf_rf_chan`),
+  channel A on **rf16x16**, channel B on **rf32x8m2** (`tile/tile.tcl -step names`; `-name` takes
+  one or two variants), Verilog to GDS with `make -f $FLOW_HOME/Makefile`, config generated into
+  `build/tile/`. The macros side by side, each origin on its own pin grid; PDN Metal5 straps over
+  each macro's Metal4 stripes up to TopMetal1, every macro pin routed, DRT 0, STA at slow and fast
+  **with the macros' own Liberty** (a variant without views is refused), the kit KLayout deck on
+  the merged GDS (`--antenna --no_density`: a test tile, not filled), netgen LVS with both macros
+  at transistor level. The flow merges the macros' GDS by cell name, so cells two macros share
+  must be drawn alike: `tile/shared_cells.py` compares them (rf16x16 and rf32x8m2 share an
+  identical `rf_bitcell`; rf32x8d2's is wider, drive 2, and is refused beside them:
+  `tile-shared-cells`, U34). The flow repairs hold to a 0.1 ns margin (`HOLD_SLACK_MARGIN`):
+  16 hold buffers, hold slack +0.279 ns slow / +0.122 ns fast, setup slack 1.604 / 2.760 ns at
+  5 ns, die 343.2 x 183.84 um, DRC 0, LVS match (`reports/tile_rf16x16_rf32x8m2.md`, `make tile
+  FORM=full` on the code of commit 5f58c25, 2026-12-18, 8 cores: flow 215 s, checks 365 s). The
+  flow's `make lvs` fails as installed: netgen is used instead.
 
 ## Tools
 
