@@ -84,7 +84,7 @@ expect_error "layout: W below contactable" {bitcell::geom pu_w 0.2} "parameter '
 expect_error "layout: strips" {bitcell::geom ax_w 0.5} "parameter 'ax_w' = '0.5' must equal pd_w*"
 expect_error "layout: inverter gate line" {bitcell::geom pu_l 0.18} "parameter 'pu_l' = '0.18' must equal pd_l*"
 expect_error "layout: grid" {bitcell::geom pd_l 0.1333} "parameter 'pd_l' = '0.1333' is off the 0.005 um layout grid"
-expect_error "layout: fault name" {bitcell::geom fault short} "parameter 'fault' = 'short' not allowed*"
+expect_error "layout: no 'fault' parameter (planted faults are patches, tests/faults/)" {bitcell::geom fault short} "unknown parameter 'fault'*"
 expect_error "array: rows" {bitcell::array_netlist_text 0 4} "parameter 'rows' = '0' out of range*"
 
 # 7. Layout interface: pins inside the abutment box, bitlines full height, word

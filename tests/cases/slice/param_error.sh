@@ -13,7 +13,7 @@ check() { # step params expected-text
 check netlist "cs_nf 3"     "parameter 'cs_nf' = '3' must be an even integer"
 check netlist "sw_l 0.01"   "parameter 'sw_l' = '0.01' out of range (allowed 0.13 .. 2)"
 check netlist "foo 1"       "unknown parameter 'foo'"
-check netlist "fault bogus" "parameter 'fault' = 'bogus' not allowed"
+check netlist "fault bogus" "unknown parameter 'fault'"   # no fault switch: planted faults are patches (tests/faults/)
 check layout  "cs_l 20"     "parameter 'cs_l' = '20' out of range (allowed 0.5 .. 10)"
 check layout  "kp_w 0.3"    "parameter 'kp_w' = '0.3' out of range (allowed 0.6 .. 5)"
 echo "PASS: every bad parameter rejected with its name and range, nothing written"

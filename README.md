@@ -232,7 +232,14 @@ ffh leakage of row R3 from that same state, so no ffh transient is run), then `<
 (datasheet, spec rows). The slice: layout and sign-off once, then each of its five benches
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
-### Run time (measured 2026-12-17)
+### Run time (measured 2026-12-17/18)
+- **The gate with the faults as patches, rf32x8m2's views and the two-macro tile** (commit 98406e3,
+  clean clone, `HOME=<empty folder> bash .ci/run`, 8 jobs, the rf32x8d2 characterisation running
+  beside it for its first 10 minutes): 201 checks, 191 passed, 3 failed (two tests still asking for
+  the removed 'fault' parameters, and spec-all behind one of them: fixed since), 1700 s
+  wall, 11 555 s of CPU (release 1: 2779 s, at least 23.2 min on 2 cores; all: at least 96.3 min on
+  2 cores, U6). New checks: `views-clk-just-past-*` 1661 s of CPU together (six, two trials each),
+  `views-rf32x8m2-*` 460 s, the eight `fault-<name>` patches 162 s; the two-macro tile 828 s.
 - **The gate with the re-derived minimum periods and pulse widths** (commit bfa1a8c, clean clone,
   `HOME=<empty folder> bash .ci/run`, 8 jobs on this 8-core machine, nothing else running): 166 passed,
   0 failed, 7 listed misses (U8, U26-U31), **22.8 min** wall, 10574 s of CPU (release 1: 2936 s, at
