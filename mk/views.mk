@@ -14,6 +14,17 @@
 #   make views-ds-<name>    the datasheet (FORM=full: datasheets/<name>.md, else under build/)
 #   make views-check-<name> OpenSTA reads each Liberty without a warning; the model
 #                           against the transistor-level pattern runs; specify = Liberty
+#   make views-block-<name> what the views need first, when it is missing: the pattern
+#                           files of a new organisation (build/rf/patterns/<words>x<bits>),
+#                           the block (layout, kit DRC, LVS, extraction: make rf-signoff
+#                           rf-publish), its extracted pattern runs (make rf-ext, short
+#                           form: the model check's records) and, for a variant not
+#                           listed, its LEF
+# A variant that is not in spec/variants.tsv is named by the generator's default name
+# (rf<words>x<bits>[m<mux>][d<drive>], e.g. make views-rf16x8 FORM=full): its views come
+# from the full form only (the short form re-measures committed views) and land in
+# views/<name>/ and build/rf/<name>/datasheet/ (the committed datasheets/ are the listed
+# variants').
 # The committed Liberty files come from FORM=full; the short form (CI,
 # tests/checks/views.list) re-measures one point per corner against them.
 # The block must be built first (make rf-publish: extracted netlist).
@@ -35,8 +46,22 @@ ifneq ($(wildcard mk/lef.mk),)
 views: lef
 endif
 
-views-%: views-char-% views-lib-% views-model-% views-ds-% views-check-%
+views-%: views-block-% views-char-% views-lib-% views-model-% views-ds-% views-check-%
 	@echo "views $*: done"
+
+# (the variant's organisation and listing, read once per recipe line)
+VIEW_ORG = $(shell $(TCLSH) cells/rf/variants.tcl params -name $(1) | awk '{print $$2 "x" $$4}')
+views-block-%: $(SPICEINIT)
+	@listed=$$($(TCLSH) cells/rf/variants.tcl listed -name $*) || exit 2; \
+	if [ "$$listed" = 0 ] && [ "$(FORM)" != full ]; then \
+	  echo "views-$*: $* is not in spec/variants.tsv: its views come from the full form only (make views-$* FORM=full)"; exit 2; fi
+	@org=$(call VIEW_ORG,$*); if [ ! -d tests/cases/rf/$$org ] && [ ! -f $(BUILD)/rf/patterns/$$org/worst.pat ]; then \
+	  mkdir -p $(BUILD)/rf/patterns/$$org && \
+	  $(TCLSH) tests/cases/rf/gen_patterns.tcl -words $${org%x*} -bits $${org#*x} -out $(BUILD)/rf/patterns/$$org; fi
+	test -f $(BUILD)/rf/$*/ext/$*.spice || $(MAKE) --no-print-directory rf-signoff rf-publish RF_NAME=$* RF=
+	test -n "$$(ls $(BUILD)/rf/$*/readwrite_extracted/*/dout_rw_*.txt 2>/dev/null)" || \
+	  $(MAKE) --no-print-directory rf-ext RF_NAME=$* RF= FORM=short
+	@if [ "$$($(TCLSH) cells/rf/variants.tcl listed -name $*)" = 0 ]; then $(MAKE) --no-print-directory lef-one RF_NAME=$*; fi
 
 # FORM=full: every item at every corner, VIEW_JOBS ngspice runs at a time;
 # FORM=short: the CI re-measure (one CLK->DOUT point and one setup/hold per corner)
@@ -71,7 +96,7 @@ views-model-%:
 
 views-ds-%:
 	$(TCLSH) cells/rf/datasheet.tcl -params "$(call VIEW_PARAMS,$*)" \
-	  -out $(if $(filter full,$(FORM)),datasheets/$*.md,$(BUILD)/rf/$*/datasheet/$*.md)
+	  -out $(if $(and $(filter full,$(FORM)),$(filter $*,$(VIEW_NAMES))),datasheets/$*.md,$(BUILD)/rf/$*/datasheet/$*.md)
 
 views-check-%:
 	$(TCLSH) tests/cases/views/sta_check.tcl -params "$(call VIEW_PARAMS,$*)"

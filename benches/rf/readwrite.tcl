@@ -42,13 +42,24 @@ namespace eval rw {
     variable leak_extra [dict create ff ffh]
 }
 
+# The pattern files of an organisation: the committed ones
+# (tests/cases/rf/<words>x<bits>/); an organisation without them (a variant
+# not in spec/variants.tsv) has them written to build/rf/patterns/<words>x<bits>/
+# by the same generator (make views-<name>, mk/views.mk)
+proc rw::pattern_dir {p} {
+    set org [dict get $p words]x[dict get $p bits]
+    set dir [file join $::cetaf_root tests cases rf $org]
+    if {[file isdirectory $dir]} { return $dir }
+    return [file join $::cetaf_root build rf patterns $org]
+}
+
 proc rw::patterns {p list} {
-    set dir [file join $::cetaf_root tests cases rf [dict get $p words]x[dict get $p bits]]
+    set dir [rw::pattern_dir $p]
     set C {}
     foreach pn $list {
         set f [file join $dir $pn.pat]
         if {![file exists $f]} {
-            error "pattern file $f missing (tclsh tests/cases/rf/gen_patterns.tcl -words [dict get $p words] -bits [dict get $p bits])"
+            error "pattern file $f missing (tclsh tests/cases/rf/gen_patterns.tcl -words [dict get $p words] -bits [dict get $p bits] -out $dir)"
         }
         set C [concat $C [rfb::read_pattern $f [dict get $p bits]]]
     }
@@ -407,7 +418,7 @@ proc rw::main {argv} {
     dict set o -period [dict merge $period [dict get $o -period]]
     set p [rf::params {*}[dict get $o -params]]
     if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt" && [dict get $o -view] eq "schematic" \
-        && [file exists [file join $::cetaf_root tests cases rf [dict get $p words]x[dict get $p bits] short_taf.pat]]} {
+        && [file exists [file join [rw::pattern_dir $p] short_taf.pat]]} {
         dict set o -patterns "short_taf"
     }
     set view [dict get $o -view]

@@ -3,7 +3,8 @@
 #   tclsh cells/rf/lef_flow.tcl -name rf16x16 ?-fault pin_moved|pin_offgrid?
 #   tclsh cells/rf/lef_flow.tcl -list        the variant names (spec/variants.tsv)
 #
-# 1. the variant's parameters: spec/variants.tsv (cells/rf/variants.tcl);
+# 1. the variant's parameters: spec/variants.tsv, or the default name of a variant not
+#    listed (cells/rf/variants.tcl, variants::lookup);
 # 2. the layout (cells/rf/flow.tcl layout) unless build/rf/<name>/layout holds
 #    a GDS and extracted netlist newer than every generator source;
 # 3. views/<name>/<name>.lef (cells/rf/lef.tcl);
@@ -44,10 +45,10 @@ proc lefflow::main {argv} {
         if {![dict exists $o $k]} { error "unknown option '$k' (allowed: -name, -fault, -list)" }
         dict set o $k $v
     }
-    set vs [lefflow::variants]
     set n [dict get $o -name]
-    if {![dict exists $vs $n]} { error "parameter 'RF_NAME' = '$n' is not a variant (allowed: [join [dict keys $vs] {, }])" }
-    set prm [dict get $vs $n]
+    # a listed variant, or one named by the generator's default name (variants::lookup)
+    if {[catch {variants::lookup $n} v]} { error "parameter 'RF_NAME' = '$n' is not a variant: $v" }
+    set prm [dict get $v params]
     set p [rf::params {*}$prm]
     set fault [dict get $o -fault]
     set t0 [clock milliseconds]

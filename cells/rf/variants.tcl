@@ -2,7 +2,10 @@
 # the variant given on the make command line (RF="words=32 bits=8 mux=2 drive=2").
 #
 #   tclsh cells/rf/variants.tcl names                 the listed variant names
-#   tclsh cells/rf/variants.tcl params -name N        generator parameters of a listed variant
+#   tclsh cells/rf/variants.tcl params -name N        generator parameters of a listed variant, or of
+#                                                    a variant not listed, given by its default name
+#                                                    rf<words>x<bits>[m<mux>][d<drive>] (e.g. rf16x8)
+#   tclsh cells/rf/variants.tcl listed -name N        1 if N is in spec/variants.tsv, else 0
 #   tclsh cells/rf/variants.tcl params -rf "k=v ..."  the same for a variant given by parameters
 #   tclsh cells/rf/variants.tcl name ...              its name (same options)
 #   tclsh cells/rf/variants.tcl schematic -name N     corners of its schematic view
@@ -44,6 +47,22 @@ proc variants::get {name} {
     error "variant '$name' is not in spec/variants.tsv (listed: [join [variants::names] {, }])"
 }
 
+# A listed variant, or one that is not listed, given by the generator's default
+# name rf<words>x<bits>[m<mux>][d<drive>] (its parameters checked by rf::params;
+# its schematic view at tt). -> the same dict as variants::get
+proc variants::lookup {name} {
+    if {$name in [variants::names]} { return [variants::get $name] }
+    if {![regexp {^rf([0-9]+)x([0-9]+)(?:m([0-9]+))?(?:d([0-9]+))?$} $name -> w b m d]} {
+        error "variant '$name' is not in spec/variants.tsv (listed: [join [variants::names] {, }]) and not a default name rf<words>x<bits>\[m<mux>\]\[d<drive>\]"
+    }
+    set pp [::list words $w bits $b mux [expr {$m eq "" ? 1 : $m}] drive [expr {$d eq "" ? 1 : $d}]]
+    set p [rf::params {*}$pp]
+    if {[dict get $p name] ne $name} {
+        error "variant '$name': its default name is '[dict get $p name]' (rf<words>x<bits>\[m<mux>\]\[d<drive>\], m1 and d1 left out)"
+    }
+    return [dict create name $name params $pp schematic tt note "not listed"]
+}
+
 # "words=32 bits=8 mux=2 drive=2" -> generator parameters (checked)
 proc variants::parse {spec} {
     set pp {}
@@ -65,15 +84,16 @@ proc variants::main {argv} {
         set sch tt
     } else {
         if {[dict get $o -name] eq ""} { error "give -name N or -rf \"words=.. bits=..\"" }
-        set v [variants::get [dict get $o -name]]
+        set v [variants::lookup [dict get $o -name]]
         set pp [dict get $v params]
         set sch [dict get $v schematic]
     }
     switch -- $cmd {
+        listed    { return [expr {[dict get [rf::params {*}$pp] name] in [variants::names]}] }
         params    { return $pp }
         name      { return [dict get [rf::params {*}$pp] name] }
         schematic { return [join $sch] }
-        default   { error "unknown command '$cmd' (names, params, name, schematic)" }
+        default   { error "unknown command '$cmd' (names, params, name, schematic, listed)" }
     }
 }
 
