@@ -3,7 +3,6 @@
 #                   LEFs, the ORFS client tile and the co-simulation, then the spec report
 #   make test       the CI gate (short forms), ends with "N passed, N failed" (RELEASE=1: Release 1 only)
 #   make full       long forms (full Monte Carlo, full sweeps) for the datasheets
-#   make faults     every planted fault, each must be caught by its intended check
 #   make hand       hand analysis -> reports/hand.md
 #   make spec       measured figures against the specification table
 #   make check-tools
@@ -17,7 +16,7 @@ include mk/common.mk
 BLOCKS   :=
 include $(sort $(filter-out mk/common.mk,$(wildcard mk/*.mk)))
 
-.PHONY: all test full faults hand spec check-tools spiceinit clean $(BLOCKS)
+.PHONY: all test full hand spec check-tools spiceinit clean $(BLOCKS)
 all: check-tools spiceinit hand $(BLOCKS)
 	$(MAKE) lef
 	$(MAKE) tile
@@ -33,10 +32,6 @@ full:
 RELEASE ?=
 test: check-tools spiceinit
 	$(TCLSH) tools/run_checks.tcl $(if $(RELEASE),-release $(RELEASE))
-
-# planted faults of every block; part of make test as well
-faults: check-tools spiceinit
-	$(TCLSH) tools/run_checks.tcl -match '*fault-*'
 
 hand: spiceinit
 	$(TCLSH) hand/hand.tcl -out reports/hand.md

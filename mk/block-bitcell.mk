@@ -10,7 +10,7 @@
 #   make bitcell-report       reports/bitcell.md + PNGs from the figures in build/
 #   make bitcell-variant      other sizes: layout, DRC, LVS (the gate then compares that layout
 #                             with the default sizes: tests/cases/bitcell/variant_wrong_sizes.sh)
-#   planted faults: patches under tests/faults/ (tests/faults/run.tcl), not make targets
+#   the planted test bugs are patches applied to a copy by the test runner (docs/conventions.md)
 BLOCKS += bitcell
 
 BITCELL_BENCHES := hold_snm write_margin read read_disturb leakage

@@ -21,7 +21,6 @@
 #   make rf-spec          the spec rows of the variant
 #   make rf-family        every listed variant (make rf for each)
 #   make rf-patterns      regenerate tests/cases/rf/<words>x<bits>/*.pat
-#   make rf-fault-read-stack   the read-stack planted fault (see spec/unmet.tsv)
 RF_NAMES   := $(shell $(TCLSH) cells/rf/variants.tcl names)
 BLOCKS     += $(RF_NAMES)
 RF_NAME    ?= rf16x16
@@ -40,7 +39,7 @@ CORNER     ?= tt
 RF_CHECK    = @$(TCLSH) cells/rf/variants.tcl name $(RF_SEL) >/dev/null
 
 .PHONY: rf rf-layout rf-drc rf-lvs rf-signoff rf-publish rf-bench rf-sch rf-ext rf-timing \
-        rf-datasheet rf-png rf-spec rf-family rf-patterns rf-fault-read-stack rf-netlist $(RF_NAMES)
+        rf-datasheet rf-png rf-spec rf-family rf-patterns rf-netlist $(RF_NAMES)
 
 $(RF_NAMES):
 	$(MAKE) rf RF_NAME=$@ RF=
@@ -116,5 +115,3 @@ rf-patterns:
 	  w=$$(echo $$p | awk '{print $$2}'); b=$$(echo $$p | awk '{print $$4}'); \
 	  $(TCLSH) tests/cases/rf/gen_patterns.tcl -words $$w -bits $$b; done
 
-rf-fault-read-stack: $(SPICEINIT)
-	$(TCLSH) benches/rf/fault_read_stack.tcl

@@ -9,7 +9,7 @@
 #   slice-rc       the current bench on the C-only and the R+C extracted netlists
 #                  (reports/slice_rc.md: why the static benches use C only)
 #   slice-datasheet         datasheets/slice.md + PNGs (FORM=full; short form: under build/slice/datasheet/)
-#   planted faults: patches under tests/faults/ (tests/faults/run.tcl), not make targets
+#   the planted test bugs are patches applied to a copy by the test runner (docs/conventions.md)
 BLOCKS += slice
 
 SLICE_DIR  := $(BUILD)/slice/main

@@ -16,7 +16,6 @@ set cases {
     {netlist {foo 1}             {unknown parameter 'foo'}}
     {netlist {cell {ra_w 0.01}}  {'cell' 'ra_w' 0.15}}
     {netlist {name 9x}           {'name'}}
-    {netlist {fault open}        {'fault' none, wbl_swap}}
     {plan    {words 32 bits 8 mux 4} {'mux' '4' 'allowed: 1, 2'}}
     {flow    {words 32 bits 8 mux 4} {'mux' '4' 'allowed: 1, 2'}}
     {plan    {wl_wn 0.605}       {'wl_wn' 0.605 allowed}}

@@ -102,7 +102,8 @@ proc drv::report {{only {}}} {
 
 proc drv::check {{table ""}} {
     variable limit; variable margin
-    if {$table ne ""} { set ::rf::drive_table [file normalize $table] }
+    # the table judged: spec/drive.tsv, or the one given (a test's damaged copy)
+    if {$table ne "" && ![file exists $table]} { puts "drive check: FAIL: table $table missing"; exit 1 }
     set need [expr {$limit * (1 - $margin)}]
     set bad 0
     foreach v [variants::all] {
@@ -110,7 +111,7 @@ proc drv::check {{table ""}} {
         lassign [list [dict get $v params words] [dict get $v params bits] [dict get $v params mux] [dict get $v params drive]] w b m d
         set got [drv::meas $n]
         if {$got eq ""} { puts "FAIL $n: no extracted ss clock-to-out measured"; set bad 1; continue }
-        set row [rf::drive_row $w $b $m]
+        set row [rf::drive_row $w $b $m $table]
         if {$row eq ""} { puts "FAIL $n: organisation ${w}x$b mux $m has no row in spec/drive.tsv"; set bad 1; continue }
         lassign $row def d1 d2
         set ref [expr {$d == 1 ? $d1 : $d2}]

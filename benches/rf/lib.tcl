@@ -15,7 +15,7 @@ set rfb_dir [file dirname [file normalize [info script]]]
 source [file join $rfb_dir .. .. tools sim.tcl]
 source [file join $rfb_dir .. .. cells rf netlist.tcl]
 namespace eval rfb {
-    # another extracted netlist of the block (planted faults), "" = the published one
+    # another extracted netlist of the block (benches/rf/stages.tcl -ext), "" = the published one
     variable ext_override ""
     # options overriding every deck's (-trclk, -thigh, -setup), see rfb::deck
     variable deck_override {}

@@ -4,9 +4,8 @@
 #
 #   tclsh benches/rf/readwrite.tcl ?-view schematic|extracted? ?-corners "tt ss ff"?
 #        ?-params {name value ...}? ?-patterns "short ..."? ?-period {tt 2.4e-9 ...}?
-#        ?-out meas.tsv|default|""? ?-tag name? ?-ext extracted.spice? ?-record 0|1?
-# (-ext: another extracted netlist of the same block, for the planted faults;
-#  -record 1, the default: the sampled DOUT words go to dout_rw_<corner>.txt)
+#        ?-out meas.tsv|default|""? ?-tag name? ?-record 0|1?
+# (-record 1, the default: the sampled DOUT words go to dout_rw_<corner>.txt)
 #
 # One transient per corner: one idle cycle, the pattern files in order
 # (tests/cases/rf/<words>x<bits>/<pattern>.pat; FORM=short: "short", FORM=full:
@@ -145,10 +144,12 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     if {$ncmp != $nsamp} { error "readwrite: $ncmp bits compared, $nsamp expected" }
     variable record
     if {$record && ![dict size $when]} { rw::record_words $log $cycles $bits $vdd $T [file join $dir dout_$tag.txt] }
-    set errs {}
+    set errs {}; set ebits {}
     foreach line [split $log \n] {
         if {[string match biterr* $line] && [llength $errs] < 12} { lappend errs $line }
+        if {[regexp {^biterr cycle \d+ word \S+ bit (\d+) } $line -> eb]} { lappend ebits $eb }
     }
+    set ebits [lsort -unique -integer $ebits]
 
     # waveform analysis: clock-to-out, energies
     set names {clk}
@@ -201,7 +202,7 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     set wdir(fall) [lindex [rw::latest_edge $edges fall] 0]
     set first [rw::earliest_change $departs]
     set r [dict create corner $corner vdd $vdd period_ns [expr {$T * 1e9}] \
-        bit_errors $nerr bits_compared $ncmp reads [expr {$ncmp / $bits}] \
+        bit_errors $nerr error_bits $ebits bits_compared $ncmp reads [expr {$ncmp / $bits}] \
         clk_to_out_ns [expr {$worst * 1e9}] worst_bit $wbit worst_word $wword \
         clk_to_out_rise_ns [expr {$wdir(rise) * 1e9}] clk_to_out_fall_ns [expr {$wdir(fall) * 1e9}] \
         clk_slew_ns [expr {0.6 * ([dict exists $rfb::deck_override -trclk] ? [dict get $rfb::deck_override -trclk] : 50e-12) * 1e9}] \
@@ -412,8 +413,7 @@ proc rw::main {argv} {
     # 'short taf', W + 3 + W_taf + 1: the CI budget)
     set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
-        -patterns $pats -period {} -cl 10e-15 -tmax auto -out default -tag "" -ext "" -record 1]]
-    set rfb::ext_override [dict get $o -ext]
+        -patterns $pats -period {} -cl 10e-15 -tmax auto -out default -tag "" -record 1]]
     set rw::record [dict get $o -record]
     dict set o -period [dict merge $period [dict get $o -period]]
     set p [rf::params {*}[dict get $o -params]]
@@ -431,7 +431,8 @@ proc rw::main {argv} {
     foreach c [dict get $o -corners] {
         set r [rw::run_corner $p $o $c $dir]
         foreach e [dict get $r errors] { puts "  $c: $e" }
-        set r [dict remove $r errors]
+        set ebits [dict get $r error_bits]
+        set r [dict remove $r errors error_bits]
         dict with r {}
         puts [format "%-3s %-10s T=%.2f ns  bit errors %d of %d  clk_to_out %.3f ns (bit %d, word %d)  leakage %.2f pA/bit  E_write %.1f fJ  E_read %.1f fJ  E_idle %.1f fJ  (sim %d s)" \
             $c $view $period_ns $bit_errors $bits_compared $clk_to_out_ns $worst_bit $worst_word \
@@ -450,7 +451,7 @@ proc rw::main {argv} {
             lappend recs [list $n read_energy $view $c [format %.1f $e_read_fJ] fJ $src]
         }
         lappend rows $r
-        if {$bit_errors} { lappend bad "$c: $bit_errors bit errors" }
+        if {$bit_errors} { lappend bad "$c: $bit_errors bit errors, in bits [join $ebits ,]" }
     }
     set f [open [file join $dir results.tsv].tmp w]
     puts $f "# patterns: [dict get $o -patterns] (FORM=$form)"

@@ -333,7 +333,7 @@ proc stg::column_dc {p corner dir} {
     append d "Vdd vdd 0 $vdd\nVrwl rwl 0 $vdd\nVq q 0 $vdd\nVin in 0 0\n"
     append d "Vs rbs 0 0\nVa rba rbs 0\nVk rbk rbs 0\nVn rbn rbs 0\nVl rbl rbs 0\n"
     set stack {}
-    # rbh: the same stack at half the drawn width (what the planted fault does)
+    # rbh: the same stack at half the drawn width
     append d "Vh rbh rbs 0\n"
     foreach {nd wl tag f} {rba rwl A 1 rbn rwl N 1 rbl 0 L 1 rbh rwl H 0.5} {
         append d [format "XR%sa %s %s m%s 0 sg13_lv_nmos w=%gu l=%gu ng=1 m=1\n" $tag $nd $wl $tag [expr {$f * [dict get $cp ra_w]}] [dict get $cp ra_l]]

@@ -41,8 +41,7 @@ proc flow::opts {argv} {
 }
 
 # the bitcell master to tile: drawn here from the variant's own 'cell'
-# parameters (the read drive widens the read stack; the planted read-stack
-# fault halves it) into <dir>/bitcell, so that the block can never be tiled
+# parameters (the read drive widens the read stack) into <dir>/bitcell, so that the block can never be tiled
 # with a master of other sizes than its schematic, and no variant depends on
 # another's build. -bitcell DIR uses a master drawn elsewhere.
 proc flow::bitcell {o} {

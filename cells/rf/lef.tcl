@@ -1,6 +1,6 @@
 # cells/rf/lef.tcl -- LEF abstract of a register-file variant (issue 14).
 #
-#   tclsh cells/rf/lef.tcl ?-params {name value ...}? ?-out F? ?-ext F? ?-fault K?
+#   tclsh cells/rf/lef.tcl ?-params {name value ...}? ?-out F? ?-ext F?
 #
 # Geometry from the layout generator (rflay::plan in cells/rf/layout.tcl: the
 # shapes Magic paints), antenna figures from the layout's extracted netlist
@@ -17,9 +17,6 @@
 # Placement grid: origin x a multiple of 0.42 um (the Metal2/Metal4 track
 # pitch), y of 0.48 um (Metal3/Metal5). The grid and the orientations that
 # keep the pins on tracks are written into the LEF header.
-# -fault (issue-14 planted faults, written to a copy, never to views/):
-#   pin_moved    DIN[0] moved 0.84 um (two tracks) to the right, off its label
-#   pin_offgrid  DOUT[0] shifted 0.1 um, off the track grid
 # Default output: views/<name>/<name>.lef. Exits 1 and says why on failure.
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
@@ -31,13 +28,10 @@ namespace eval lef {
 
 proc lef::opts {argv} {
     if {[llength $argv] % 2} { error "options must be -name value pairs" }
-    set o [dict create -params {} -out "" -ext "" -fault none]
+    set o [dict create -params {} -out "" -ext ""]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "unknown option '$k' (allowed: [join [dict keys $o] {, }])" }
         dict set o $k $v
-    }
-    if {[dict get $o -fault] ni {none pin_moved pin_offgrid}} {
-        error "option '-fault' = '[dict get $o -fault]' not allowed (allowed: none, pin_moved, pin_offgrid)"
     }
     return $o
 }
@@ -100,15 +94,6 @@ proc lef::write {o} {
         lassign $s net ly x0 y0 x1 y1
         dict lappend ps $net [list $ly [expr {$x0 - $bx0}] [expr {$y0 - $by0}] [expr {$x1 - $bx0}] [expr {$y1 - $by0}]]
     }
-    set fault [dict get $o -fault]
-    if {$fault ne "none"} {
-        set fn [dict get {pin_moved DIN[0] pin_offgrid DOUT[0]} $fault]
-        set dx [dict get {pin_moved 0.84 pin_offgrid 0.10} $fault]
-        dict set ps $fn [lmap r [dict get $ps $fn] {
-            lassign $r ly x0 y0 x1 y1
-            list $ly [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1
-        }]
-    }
     set pins [rf::pins $p]
     # pin layer OBS: the boundary minus the pin bands (bottom and top) and the
     # supply stripes (left and right), 0.21 um clear of every pin shape
@@ -139,7 +124,6 @@ proc lef::write {o} {
     lappend L "# Metal3/Metal5 y pitch $gy, from the die origin)."
     lappend L "# Orientations keeping the pins on tracks: [expr {$mirror_ok ? "R0 MX MY R180" : "R0 MX"}]."
     lappend L "# (The width [lef::f $W] um is [expr {$mirror_ok ? "" : "not "}]a multiple of $gx um.)"
-    if {$fault ne "none"} { lappend L "# PLANTED FAULT '$fault' (issue 14): this copy must fail the LEF check." }
     lappend L "VERSION 5.8 ;" {BUSBITCHARS "[]" ;} {DIVIDERCHAR "/" ;} ""
     lappend L "MACRO $n" "  CLASS BLOCK ;" "  ORIGIN 0 0 ;" "  FOREIGN $n 0 0 ;"
     lappend L "  SIZE [lef::f $W] BY [lef::f $H] ;" "  SYMMETRY X Y ;"
@@ -196,7 +180,7 @@ proc lef::write {o} {
     set tmp $out.tmp
     set f [open $tmp w]; puts $f [join $L \n]; close $f
     file rename -force $tmp $out
-    puts "lef: $out ($n [lef::f $W] x [lef::f $H] um, [dict size $done] pins on [dict get $layers $pinlayer], OBS Metal1..[dict get $layers $top], grid $gx x $gy um[expr {$fault ne "none" ? ", PLANTED FAULT $fault" : ""}])"
+    puts "lef: $out ($n [lef::f $W] x [lef::f $H] um, [dict size $done] pins on [dict get $layers $pinlayer], OBS Metal1..[dict get $layers $top], grid $gx x $gy um)"
     return $out
 }
 

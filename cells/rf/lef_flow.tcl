@@ -1,6 +1,6 @@
 # cells/rf/lef_flow.tcl -- LEF view of one register-file variant (make lef-one).
 #
-#   tclsh cells/rf/lef_flow.tcl -name rf16x16 ?-fault pin_moved|pin_offgrid?
+#   tclsh cells/rf/lef_flow.tcl -name rf16x16
 #   tclsh cells/rf/lef_flow.tcl -list        the variant names (spec/variants.tsv)
 #
 # 1. the variant's parameters: spec/variants.tsv, or the default name of a variant not
@@ -12,8 +12,6 @@
 #    net, on the track grid, minimum area, SIZE = boundary, OBS coverage);
 # 5. OpenROAD reads tech LEF + cell LEF + this LEF: no warning or error, the
 #    master is a BLOCK with every pin.
-# -fault: the planted fault of cells/rf/lef.tcl written to build/lef/fault/;
-# then steps 4-5 must FAIL, and this script exits 0 only if they did.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] variants.tcl]
 
@@ -39,10 +37,10 @@ proc lefflow::run {args} {
 
 proc lefflow::main {argv} {
     variable root; variable py; variable flow
-    set o [dict create -name rf16x16 -fault none -list 0]
+    set o [dict create -name rf16x16 -list 0]
     if {$argv eq "-list"} { puts [join [dict keys [lefflow::variants]] " "]; return }
     foreach {k v} $argv {
-        if {![dict exists $o $k]} { error "unknown option '$k' (allowed: -name, -fault, -list)" }
+        if {![dict exists $o $k]} { error "unknown option '$k' (allowed: -name, -list)" }
         dict set o $k $v
     }
     set n [dict get $o -name]
@@ -50,7 +48,6 @@ proc lefflow::main {argv} {
     if {[catch {variants::lookup $n} v]} { error "parameter 'RF_NAME' = '$n' is not a variant: $v" }
     set prm [dict get $v params]
     set p [rf::params {*}$prm]
-    set fault [dict get $o -fault]
     set t0 [clock milliseconds]
     # 2. layout, when missing or older than the generator
     set ld [file join $root build rf $n layout]
@@ -69,8 +66,8 @@ proc lefflow::main {argv} {
         if {$rc} { error "layout of $n failed" }
     }
     # 3. LEF
-    set out [expr {$fault eq "none" ? [file join $root views $n $n.lef] : [file join $root build lef fault $n.$fault.lef]}]
-    lassign [lefflow::run tclsh [file join $root cells rf lef.tcl] -params $prm -out $out -fault $fault -ext $ext] rc txt
+    set out [file join $root views $n $n.lef]
+    lassign [lefflow::run tclsh [file join $root cells rf lef.tcl] -params $prm -out $out -ext $ext] rc txt
     puts $txt
     if {$rc} { error "LEF writer failed" }
     # 4. LEF against the GDS
@@ -80,8 +77,7 @@ proc lefflow::main {argv} {
     #    the LEF allows: no warning, no error (MPL-0002: pins off the tracks),
     #    the macro left where it was put
     set plat [file join $flow platforms ihp-sg13g2]
-    # a folder of its own per fault: a fault run and the tile's LEF run may run side by side
-    set od [expr {$fault eq "none" ? [file join $root build lef $n] : [file join $root build lef fault $n.$fault]}]
+    set od [file join $root build lef $n]
     file mkdir $od
     set fh [open $out]; set lt [read $fh]; close $fh
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lt -> W H
@@ -126,16 +122,6 @@ proc lefflow::main {argv} {
         puts "lef: OpenROAD [lindex [regexp -inline -line {master .*} $txt] 0]; place_macro at ($px, $py) on the grid in $orients: kept there, no MPL-0002 (no warning, no error)"
     }
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    if {$fault ne "none"} {
-        if {$rc4 || $rc5} {
-            set by {}
-            if {$rc4} { lappend by "the LEF-vs-GDS check" }
-            if {$rc5} { lappend by "OpenROAD" }
-            puts "lef: planted fault '$fault' CAUGHT by [join $by { and }] ($dt s)"
-            return
-        }
-        error "planted fault '$fault' NOT caught"
-    }
     if {$rc4 || $rc5} { error "$n: LEF check failed" }
     puts "lef: $n done ($dt s)"
 }

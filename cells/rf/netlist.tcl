@@ -184,7 +184,6 @@ proc rf::top_instances {p} {
     # columns: physical column c = bit*mux + bank
     for {set i 0} {$i < $bits} {incr i} {
         set wb [list wbl$i wblb$i]
-        if {$i == 0 && $fault eq "wbl_swap"} { set wb [lreverse $wb] }
         lappend I [list Xcw$i ${n}_colw [concat [list "DIN\[$i\]" ckl cklb] $wb VDD VSS]]
         set oi {}
         for {set b 0} {$b < $mux} {incr b} {

@@ -3,11 +3,7 @@
 # rf::defaults, rf::ranges, rf::params (merge + check + consistency).
 # Units: um, fF. The bitcell is the project's 8T cell (cells/bitcell); its
 # parameters can be overridden through 'cell' (a name value list passed to
-# bitcell::params), which is how the issue-6 fault "read-stack nmos width
-# halved" is applied to a copy under build/.
-# fault: planted fault for the pattern test, applied to a copy:
-# none | wbl_swap (WBL and WBLB of column 0 exchanged at the write driver, so
-# bit 0 is written inverted). A switch in the product: spec/unmet.tsv U22.
+# bitcell::params).
 source [file join [file dirname [file normalize [info script]]] .. .. tools common.tcl]
 source [file join [file dirname [file normalize [info script]]] .. bitcell params.tcl]
 namespace eval rf {}
@@ -41,15 +37,13 @@ proc rf::defaults {} {
         pd_wn     2.0   pd_wp     2.0  \
         buf_wn    4.0   buf_wp    8.0  \
         delay_stages 2 \
-        fault     none \
     ]
 }
 
 proc rf::ranges {} {
     set r [dict create \
         words {oneof 8 16 32 64} bits {oneof 4 8 16 32} mux {oneof 1 2 4} drive {oneof 1 2} \
-        l {0.13 0.5} keep_l {0.13 4} weak_l {0.13 4} delay_stages {oneof 2 4 6 8 10} \
-        fault {oneof none wbl_swap}]
+        l {0.13 0.5} keep_l {0.13 4} weak_l {0.13 4} delay_stages {oneof 2 4 6 8 10}]
     foreach k {logic_wn logic_wp wl_wn wl_wp wd_wn wd_wp pre_w keep_w weak_w sense_wn sense_wp \
                lat_wn lat_wp out_wn out_wp ck_wn ck_wp en_wn en_wp buf_wn buf_wp pd_wn pd_wp} {
         dict set r $k {0.15 10}
@@ -72,12 +66,11 @@ proc rf::default_name {words bits mux drive} {
 # Merged and checked parameters plus derived figures:
 #   rows = words/mux, cols = bits*mux, abits (word address), rbits (row), cbits (column)
 #   given = the arguments as given (pass them, not the result, to rf::params again)
-# spec/drive.tsv: the default drive of an organisation, chosen by measurement
-# (benches/rf/drive.tcl). -> {drive clk_ss_d1 clk_ss_d2} or "" when not listed.
-proc rf::drive_row {words bits mux} {
-    set path [file join $::cetaf_root spec drive.tsv]
-    # another table (the drive check's planted fault)
-    if {[info exists ::rf::drive_table]} { set path $::rf::drive_table }
+# spec/drive.tsv (or the table 'path', benches/rf/drive.tcl check): the default
+# drive of an organisation, chosen by measurement (benches/rf/drive.tcl).
+# -> {drive clk_ss_d1 clk_ss_d2} or "" when not listed.
+proc rf::drive_row {words bits mux {path ""}} {
+    if {$path eq ""} { set path [file join $::cetaf_root spec drive.tsv] }
     if {![file exists $path]} { return "" }
     foreach r [lrange [spec::read_tsv $path] 1 end] {
         lassign $r w b m d d1 d2

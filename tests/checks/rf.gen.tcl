@@ -4,6 +4,9 @@
 #   <name>-sch-<c>     the pattern bench on the schematic, one corner per check
 #   <name>-ext-<c>     the same on the extracted block, tt ss ff (ff gives ffh leakage too)
 #   <name>             datasheet (short form, under build/) and every spec row of the variant
+#   drive-wrong-<name>-high|low  the drive check (benches/rf/drive.tcl check) on a damaged copy of
+#                      spec/drive.tsv whose figure for this variant is its measured ss clock-to-out
+#                      x 1.06 / x 0.94 (5.7 % / 6.4 % off; 5 % allowed): it must fail on this variant
 # est: seconds on one core, measured on the 2-core CI kind (scheduling only).
 source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
 # (CPU s of the 16x16 in a 6-job gate run, 2026-12-17; the pattern length scales with words)
@@ -24,6 +27,10 @@ foreach v [variants::all] {
     }
     foreach c {tt ss ff} {
         puts "$n-ext-$c\tout=$b/readwrite_extracted/$c,build/spec/meas/$n.readwrite.extracted.$c.tsv* after=$n-layout est=[dict get $est ext-$c] release=$r\t$mk rf-bench VIEW=extracted CORNER=$c"
+    }
+    foreach {side fac} {high 1.06 low 0.94} {
+        set t build/rf/drive_damage/$n.$side.tsv
+        puts "drive-wrong-$n-$side\tout=$t* after=rf-drive est=2 release=2\ttclsh tests/cases/rf/drive_damage.tcl -name $n -factor $fac -out $t && tests/foundation/expect_fail.sh 'FAIL $n ' tclsh benches/rf/drive.tcl check $t"
     }
     puts "$n\tout=$b/datasheet/$n.md*,$b/datasheet/${n}_views.png,build/spec/report-$n.tsv*,build/taf/plot/${n}_views.* after=$n-* release=$r\t$mk rf-datasheet rf-spec"
 }
