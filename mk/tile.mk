@@ -2,14 +2,16 @@
 # with two register-file macros (one per TAF channel), Verilog to GDS, then its checks.
 #   make tile                  TILE_RF="rf16x16 rf32x8m2" (the default: tile/tile.tcl -step names; one or
 #                              two variants with views): LEFs (make lef-one), then tile-run: ORFS flow,
-#                              OpenROAD checks (each macro on its pin grid, every macro pin routed,
-#                              PDN on the macros' power pins, STA slow/fast), DRT violations,
-#                              kit KLayout DRC (--antenna --no_density), netgen LVS with the
-#                              macros at transistor level; prints the figures
-#   make tile-rtl              RTL bench of the client logic (Icarus, behavioural macro)
-#   make tile-fault            planted faults: macro pin off the track grid, macro pin left
-#                              unconnected (each run to the floor plan, each must be caught);
-#                              tile-rtl-fault: clock-to-out longer than the clock period
+#                              OpenROAD checks (each macro fixed, every macro signal pin on a track,
+#                              connected to the other end and routed, PDN on the macros' power pins,
+#                              STA slow/fast), the macro placer's warnings, DRT violations, kit
+#                              KLayout DRC (--antenna --no_density), netgen LVS with the macros at
+#                              transistor level; prints the figures and one line
+#                              "tile check FAIL <criterion>: ..." per failed item
+#   make tile-rtl              RTL bench of the client logic (Icarus, behavioural macro); one line
+#                              "tile-rtl FAIL <criterion>: ..." per failed pattern
+# The floor-plan criteria alone, on a floor plan of the same flow (no routing):
+# tests/cases/tile/floorplan.tcl.
 # Liberty: views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib (SPICE-
 # characterised, mk/views.mk); a variant without them is refused.
 TILE_RF   ?= $(shell $(TCLSH) tile/tile.tcl -step names)
@@ -17,7 +19,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 TILE_ENV  := PYTHON_EXE=$(PYTHON_EXE)
 
-.PHONY: tile tile-run tile-rtl tile-fault tile-rtl-fault
+.PHONY: tile tile-run tile-rtl
 tile:
 	for n in $(TILE_RF); do $(MAKE) --no-print-directory lef-one RF_NAME=$$n || exit 1; done
 	$(MAKE) --no-print-directory tile-run
@@ -29,11 +31,3 @@ tile-run:
 
 tile-rtl:
 	$(TCLSH) tile/rtl_check.tcl -name "$(TILE_RF)"
-
-# on the LEF and layout already built (make lef-one or the gate's lef check)
-tile-fault:
-	$(TILE_ENV) $(TCLSH) tile/tile.tcl -name "$(TILE_RF)" -fault offgrid
-	$(TILE_ENV) $(TCLSH) tile/tile.tcl -name "$(TILE_RF)" -fault open_pin
-
-tile-rtl-fault:
-	tests/foundation/expect_fail.sh 'FAILED' $(TCLSH) tile/rtl_check.tcl -name "$(TILE_RF)" -tco 5.2

@@ -1,24 +1,53 @@
-# tile/check.tcl -- OpenROAD checks of the finished tile (run by tile/tile.tcl):
-#   openroad -no_init -exit tile/check.tcl
-# Environment: TILE_DB (6_final.odb), TILE_SDC, TILE_SPEF, TILE_LIBS_SLOW,
-# TILE_LIBS_FAST (space separated), TILE_MACRO_INST (the macro instances, space separated), TILE_OUT
-# (figures, "name<TAB>value" lines), TILE_STAGE (final, or floorplan for the
-# planted-fault runs: placement, connection and PDN only), TILE_CDL and
-# TILE_CDL_MASTERS (write_cdl of the final netlist for LVS, fillers included). Prints "check: FAIL ..." for every failed
-# item and "check: figure ..." lines; exits 1 on any failure.
-#  - each macro is placed, FIRM/LOCKED, with every signal pin's centre on a
-#    track of its layer (the block's own track grid); a figure of several
-#    macros reads "u_rf: value; u_rf_b: value";
-#  - every macro signal pin is on a net that has another terminal and routed
-#    wire reaching the pin (the wire's shapes overlap the pin's shapes);
-#  - VDD and VSS pins of the macro are on the VDD / VSS supply nets and the
-#    PDN has vias landing on each of their pin stripes;
-#  - STA at the slow and fast corners with the extracted parasitics: setup
-#    WNS/TNS and hold (worst slack) per corner; any negative slack fails.
+# tile/check.tcl -- the OpenROAD checks of the tile, as procedures (namespace tcheck).
+# Sourcing this file runs nothing. tile/tile.tcl (tile::openroad_check) runs all of them
+# on the final database through a short script it writes (source this file; tcheck::final;
+# tcheck::finish), in
+#   openroad -no_init -no_splash -exit build/tile/<key>/check_final.tcl
+# tests/cases/tile/floorplan.tcl runs tcheck::floorplan (the criteria a floor plan already
+# has: placed, pin-grid, connected, supply) on the floor plan of the same flow.
+# Environment: TILE_DB (the database), TILE_MACRO_INST (the macro instances, space
+# separated), TILE_OUT (figures, "name<TAB>value" lines); for tcheck::final also
+# TILE_SDC, TILE_SPEF, TILE_LIBS_SLOW, TILE_LIBS_FAST (space separated), PLATFORM_DIR,
+# TILE_CDL and TILE_CDL_MASTERS (write_cdl of the final netlist for LVS, fillers included).
+# Every failed item prints one line
+#   tile check FAIL <criterion>: <instance> <pin>: <why>
+# and every figure "check: figure <name> = <value>"; the run exits 1 on any failure.
+# The criteria:
+#  placed     each macro is placed, FIRM/LOCKED;
+#  pin-grid   every macro signal pin's centre (the centre of its shapes' bounding box on a
+#             layer, across that layer's tracks) is on a track of the layer (the tile's
+#             track grid), to the database unit;
+#  connected  every macro signal pin is on a net, and the net has the other end: an
+#             input pin a driver (an output of a cell, or a top-level input), an output
+#             pin a load (an input of a cell, or a top-level output);
+#  supply     VDD and VSS of each macro are on the special supply nets VDD / VSS and the
+#             PDN has vias landing on each of their pin stripes;
+#  routed     (final) routed wire of the pin's net reaches the pin (the wire's shapes
+#             overlap or touch the pin's shapes on their layer);
+#  setup, hold (final) STA at the slow and fast corners with the extracted parasitics:
+#             setup WNS/TNS and hold (worst slack) per corner; any negative slack fails.
+# A figure of several macros reads "u_rf: value; u_rf_b: value".
 source [file join [file dirname [file normalize [info script]]] check_procs.tcl]
-set fails 0
+namespace eval tcheck {
+    variable fails 0
+    variable figs {}
+    variable mfigs {}
+}
+
+proc tcheck::fail {crit msg} { variable fails; incr fails; puts "tile check FAIL $crit: $msg" }
+proc tcheck::fig {k v} { variable figs; lappend figs [list $k $v]; puts "check: figure $k = $v" }
+# a figure of one macro: kept per instance, printed by mfig_flush (one line per figure)
+proc tcheck::mfig {inst k v} { variable mfigs; dict lappend mfigs $k "$inst: $v" }
+proc tcheck::mfig_flush {} {
+    variable mfigs
+    set one [expr {[llength $::env(TILE_MACRO_INST)] == 1}]
+    dict for {k l} $mfigs { tcheck::fig $k [expr {$one ? [string range [lindex $l 0] [expr {[string first ": " [lindex $l 0]] + 2}] end] : [join $l {; }]}] }
+    set mfigs {}
+}
+proc tcheck::um {v} { return [expr {$v / double([[ord::get_db_block] getDefUnits])}] }
+
 # does a routed wire reach one of the pin shapes {layer x0 y0 x1 y1}? (touching counts)
-proc wire_hits {w shapes} {
+proc tcheck::wire_hits {w shapes} {
     set pi [odb::dbWirePathItr]
     $pi begin $w
     set p [odb::dbWirePath]
@@ -42,31 +71,9 @@ proc wire_hits {w shapes} {
     }
     return 0
 }
-proc fail {msg} { global fails; incr fails; puts "check: FAIL $msg" }
-set figs {}
-proc fig {k v} { global figs; lappend figs [list $k $v]; puts "check: figure $k = $v" }
-# a figure of one macro: kept per instance, printed by mfig_flush (one line per figure)
-set mfigs {}
-proc mfig {inst k v} { global mfigs; dict lappend mfigs $k "$inst: $v" }
-proc mfig_flush {} {
-    global mfigs
-    set one [expr {[llength $::env(TILE_MACRO_INST)] == 1}]
-    dict for {k l} $mfigs { fig $k [expr {$one ? [string range [lindex $l 0] [expr {[string first ": " [lindex $l 0]] + 2}] end] : [join $l {; }]}] }
-    set mfigs {}
-}
-
-define_corners slow fast
-foreach c {slow fast} {
-    foreach f $::env(TILE_LIBS_[string toupper $c]) { read_liberty -corner $c $f }
-}
-read_db $::env(TILE_DB)
-read_sdc $::env(TILE_SDC)
-set block [ord::get_db_block]
-set dbu [$block getDefUnits]
-set tech [ord::get_db_tech]
 
 # transformed shapes of a macro pin: list {layer xmin ymin xmax ymax}
-proc pin_shapes {inst mterm} {
+proc tcheck::pin_shapes {inst mterm} {
     lassign [$inst getOrigin] ox oy
     set o [$inst getOrient]
     set sx [expr {$o in {MY R180} ? -1 : 1}]
@@ -85,96 +92,165 @@ proc pin_shapes {inst mterm} {
     return $out
 }
 
-# ---- macro placement ---------------------------------------------------------
-set die [$block getDieArea]
-fig die_um "[expr {[$die dx] / double($dbu)}] x [expr {[$die dy] / double($dbu)}]"
-if {![llength $::env(TILE_MACRO_INST)]} { fail "no macro instance named (TILE_MACRO_INST)"; exit 1 }
-foreach iname $::env(TILE_MACRO_INST) {
-set inst [$block findInst $iname]
-if {$inst eq "NULL" || $inst eq ""} { fail "no macro instance $iname"; exit 1 }
-set st [$inst getPlacementStatus]
-lassign [$inst getLocation] ix iy
-mfig $iname macro_master [[$inst getMaster] getName]
-mfig $iname macro_location_um "[expr {$ix / double($dbu)}] [expr {$iy / double($dbu)}]"
-mfig $iname macro_orientation [$inst getOrient]
-if {$st ni {FIRM LOCKED COVER}} { fail "macro $iname placement status $st (not fixed)" }
-
-set nsig 0; set ongrid 0; set routed 0
-foreach it [$inst getITerms] {
-    set mt [$it getMTerm]
-    set pn [$mt getName]
-    set sig [$mt getSigType]
-    set shapes [pin_shapes $inst $mt]
-    if {$sig in {POWER GROUND}} continue
-    incr nsig
-    # on the track grid: the centre of the pin's bounding box, per layer
-    set layers [lsort -unique [lmap s $shapes {lindex $s 0}]]
-    set ok 1
-    foreach ln $layers {
-        set l [$tech findLayer $ln]
-        set tg [$block findTrackGrid $l]
-        set ss [lsearch -all -inline -index 0 $shapes $ln]
-        set c [tchk::centre [tchk::bbox $ss] [$l getDirection]]
-        set grid [expr {[$l getDirection] eq "VERTICAL" ? [$tg getGridX] : [$tg getGridY]}]
-        if {[lsearch -exact -integer $grid $c] < 0} {
-            set ok 0
-            fail "macro $iname pin $pn: $ln centre [expr {$c / double($dbu)}] um is not on a $ln track"
-        }
+# the macro instances named by TILE_MACRO_INST: list {name inst}; a missing one fails
+proc tcheck::macros {} {
+    set block [ord::get_db_block]
+    if {![llength $::env(TILE_MACRO_INST)]} { tcheck::fail placed "no macro instance named (TILE_MACRO_INST)"; return {} }
+    set out {}
+    foreach iname $::env(TILE_MACRO_INST) {
+        set inst [$block findInst $iname]
+        if {$inst eq "NULL" || $inst eq ""} { tcheck::fail placed "$iname: no such instance"; continue }
+        lappend out $iname $inst
     }
-    incr ongrid $ok
-    # connected and routed
-    set net [$it getNet]
-    if {$net eq "NULL" || $net eq ""} { fail "macro $iname pin $pn is not connected"; continue }
-    set nterm [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
-    if {$nterm < 2} { fail "macro $iname pin $pn: net [$net getName] has no other terminal"; continue }
-    if {$::env(TILE_STAGE) ne "final"} continue
-    set w [$net getWire]
-    if {$w eq "NULL" || $w eq ""} { fail "macro $iname pin $pn: net [$net getName] is not routed"; continue }
-    # the wire's segments (or via landings) must touch a pin shape on its layer
-    if {![wire_hits $w $shapes]} { fail "macro $iname pin $pn: the route of [$net getName] does not reach the pin"; continue }
-    incr routed
+    return $out
 }
-mfig $iname macro_signal_pins $nsig
-mfig $iname macro_pins_on_track_grid $ongrid
-if {$::env(TILE_STAGE) eq "final"} { mfig $iname macro_pins_routed $routed }
-
-# ---- supply pins --------------------------------------------------------------
-foreach pn {VDD VSS} {
-    set it [$inst findITerm $pn]
-    if {$it eq "NULL" || $it eq ""} { fail "macro $iname has no pin $pn"; continue }
-    set net [$it getNet]
-    if {$net eq "NULL" || $net eq "" || [$net getName] ne $pn || ![$net isSpecial]} {
-        fail "macro $iname pin $pn is not on the supply net $pn"; continue
+# the signal pins of a macro: list of its ITerms
+proc tcheck::signal_iterms {inst} {
+    set out {}
+    foreach it [$inst getITerms] {
+        if {[[$it getMTerm] getSigType] ni {POWER GROUND}} { lappend out $it }
     }
-    set stripes [pin_shapes $inst [$it getMTerm]]
-    set nv {}
-    foreach sw [$net getSWires] {
-        foreach sb [$sw getWires] {
-            if {![$sb isVia]} continue
-            set v [$sb getBlockVia]
-            if {$v eq "NULL" || $v eq ""} { set v [$sb getTechVia] }
-            set bl [[$v getBottomLayer] getName]
-            set k 0
-            foreach st $stripes {
-                lassign $st ln x0 y0 x1 y1
-                if {$ln eq $bl && [$sb xMin] >= $x0 && [$sb xMax] <= $x1 && [$sb yMin] >= $y0 && [$sb yMax] <= $y1} {
-                    dict incr nv "$x0 $y0" ; set k 1; break
+    return $out
+}
+
+# placed: FIRM/LOCKED, with its figures
+proc tcheck::placed_one {iname inst} {
+    lassign [$inst getLocation] ix iy
+    tcheck::mfig $iname macro_master [[$inst getMaster] getName]
+    tcheck::mfig $iname macro_location_um "[tcheck::um $ix] [tcheck::um $iy]"
+    tcheck::mfig $iname macro_orientation [$inst getOrient]
+    set st [$inst getPlacementStatus]
+    if {$st ni {FIRM LOCKED COVER}} { tcheck::fail placed "$iname: placement status $st (not fixed)" }
+}
+
+# pin-grid: returns the number of signal pins whose centre is on a track of every layer
+proc tcheck::pin_grid {iname inst} {
+    set block [ord::get_db_block]
+    set tech [ord::get_db_tech]
+    set ongrid 0
+    foreach it [tcheck::signal_iterms $inst] {
+        set mt [$it getMTerm]
+        set shapes [tcheck::pin_shapes $inst $mt]
+        set ok 1
+        foreach ln [lsort -unique [lmap s $shapes {lindex $s 0}]] {
+            set l [$tech findLayer $ln]
+            set tg [$block findTrackGrid $l]
+            if {$tg eq "NULL" || $tg eq ""} {
+                set ok 0
+                tcheck::fail pin-grid "$iname [$mt getName]: the tile has no $ln track grid"
+                continue
+            }
+            set ss [lsearch -all -inline -index 0 $shapes $ln]
+            set c [tchk::centre [tchk::bbox $ss] [$l getDirection]]
+            set grid [expr {[$l getDirection] eq "VERTICAL" ? [$tg getGridX] : [$tg getGridY]}]
+            if {[lsearch -exact -integer $grid $c] < 0} {
+                set ok 0
+                set xy [expr {[$l getDirection] eq "VERTICAL" ? "x" : "y"}]
+                tcheck::fail pin-grid "$iname [$mt getName]: $ln centre $xy = [tcheck::um $c] um is not on a $ln track"
+            }
+        }
+        incr ongrid $ok
+    }
+    return $ongrid
+}
+
+# connected: the other end of each signal pin's net; returns the number of pins that have it
+proc tcheck::connected {iname inst} {
+    set n 0
+    foreach it [tcheck::signal_iterms $inst] {
+        set pn [[$it getMTerm] getName]
+        set net [$it getNet]
+        if {$net eq "NULL" || $net eq ""} { tcheck::fail connected "$iname $pn: on no net"; continue }
+        set input [$it isInputSignal]
+        set ends 0; set others 0
+        foreach o [$net getITerms] {
+            if {[$o getId] == [$it getId]} continue
+            incr others
+            if {$input ? [$o isOutputSignal] : [$o isInputSignal]} { incr ends }
+        }
+        foreach b [$net getBTerms] {
+            incr others
+            if {[$b getIoType] eq "INOUT" || [$b getIoType] eq ($input ? "INPUT" : "OUTPUT")} { incr ends }
+        }
+        if {!$ends} {
+            tcheck::fail connected "$iname $pn: net [$net getName] has no [expr {$input ? "driver" : "load"}] ($others other terminals on it)"
+            continue
+        }
+        incr n
+    }
+    return $n
+}
+
+# routed: returns the number of signal pins reached by their net's routed wire
+proc tcheck::routed {iname inst} {
+    set n 0
+    foreach it [tcheck::signal_iterms $inst] {
+        set pn [[$it getMTerm] getName]
+        set net [$it getNet]
+        if {$net eq "NULL" || $net eq ""} { tcheck::fail routed "$iname $pn: on no net"; continue }
+        set w [$net getWire]
+        if {$w eq "NULL" || $w eq ""} { tcheck::fail routed "$iname $pn: net [$net getName] is not routed"; continue }
+        if {![tcheck::wire_hits $w [tcheck::pin_shapes $inst [$it getMTerm]]]} {
+            tcheck::fail routed "$iname $pn: the route of [$net getName] does not reach the pin"; continue
+        }
+        incr n
+    }
+    return $n
+}
+
+# supply: VDD/VSS on their special nets, a PDN via on every pin stripe
+proc tcheck::supply {iname inst} {
+    foreach pn {VDD VSS} {
+        set it [$inst findITerm $pn]
+        if {$it eq "NULL" || $it eq ""} { tcheck::fail supply "$iname $pn: no such pin"; continue }
+        set net [$it getNet]
+        if {$net eq "NULL" || $net eq "" || [$net getName] ne $pn || ![$net isSpecial]} {
+            tcheck::fail supply "$iname $pn: not on the supply net $pn"; continue
+        }
+        set stripes [tcheck::pin_shapes $inst [$it getMTerm]]
+        set nv {}
+        foreach sw [$net getSWires] {
+            foreach sb [$sw getWires] {
+                if {![$sb isVia]} continue
+                set v [$sb getBlockVia]
+                if {$v eq "NULL" || $v eq ""} { set v [$sb getTechVia] }
+                set bl [[$v getBottomLayer] getName]
+                foreach st $stripes {
+                    lassign $st ln x0 y0 x1 y1
+                    if {$ln eq $bl && [$sb xMin] >= $x0 && [$sb xMax] <= $x1 && [$sb yMin] >= $y0 && [$sb yMax] <= $y1} {
+                        dict incr nv "$x0 $y0"; break
+                    }
                 }
             }
         }
+        foreach st $stripes {
+            lassign $st ln x0 y0
+            if {![dict exists $nv "$x0 $y0"]} { tcheck::fail supply "$iname $pn: no PDN via lands on the stripe at x = [tcheck::um $x0] um" }
+        }
+        set tot 0; dict for {k v} $nv { incr tot $v }
+        tcheck::mfig $iname pdn_vias_on_macro_$pn "$tot on [dict size $nv] of [llength $stripes] stripes"
     }
-    foreach st $stripes {
-        lassign $st ln x0 y0
-        if {![dict exists $nv "$x0 $y0"]} { fail "macro $iname $pn stripe at x=[expr {$x0 / double($dbu)}] um: no PDN via lands on it" }
-    }
-    set tot 0; dict for {k v} $nv { incr tot $v }
-    mfig $iname pdn_vias_on_macro_$pn "$tot on [dict size $nv] of [llength $stripes] stripes"
 }
-}
-mfig_flush
 
-if {$::env(TILE_STAGE) ne "final"} {
-    # floor-plan stage (planted-fault runs): placement and connection only
+# the criteria a database with the macros placed and the PDN built has: placed,
+# pin-grid, connected, supply (the database TILE_DB is read here)
+proc tcheck::floorplan {} {
+    read_db $::env(TILE_DB)
+    set die [[ord::get_db_block] getDieArea]
+    tcheck::fig die_um "[tcheck::um [$die dx]] x [tcheck::um [$die dy]]"
+    foreach {iname inst} [tcheck::macros] {
+        tcheck::placed_one $iname $inst
+        tcheck::mfig $iname macro_signal_pins [llength [tcheck::signal_iterms $inst]]
+        tcheck::mfig $iname macro_pins_on_track_grid [tcheck::pin_grid $iname $inst]
+        tcheck::mfig $iname macro_pins_connected [tcheck::connected $iname $inst]
+        tcheck::supply $iname $inst
+    }
+    tcheck::mfig_flush
+}
+
+# the figures to TILE_OUT; exit 1 on any failure
+proc tcheck::finish {} {
+    variable figs; variable fails
     set f [open $::env(TILE_OUT) w]
     foreach kv $figs { puts $f [join $kv \t] }
     puts $f "openroad_check_failures\t$fails"
@@ -184,33 +260,36 @@ if {$::env(TILE_STAGE) ne "final"} {
     exit 0
 }
 
-# ---- the schematic netlist for LVS (physical-only cells included) ---------------
-write_cdl -masters $::env(TILE_CDL_MASTERS) -include_fillers $::env(TILE_CDL)
-
-# ---- STA, slow and fast --------------------------------------------------------
-source $::env(PLATFORM_DIR)/setRC.tcl
-read_spef $::env(TILE_SPEF)
-foreach c {slow fast} {
-    set ws  [sta::worst_slack -corner $c -max]
-    set tns [sta::total_negative_slack -corner $c -max]
-    set wh  [sta::worst_slack -corner $c -min]
-    set ths [sta::total_negative_slack -corner $c -min]
-    fig setup_wns_ns_$c [format %.3f [tchk::wns $ws]]
-    fig setup_tns_ns_$c [format %.3f $tns]
-    fig setup_worst_slack_ns_$c [format %.3f $ws]
-    fig hold_worst_slack_ns_$c [format %.3f $wh]
-    fig hold_tns_ns_$c [format %.3f $ths]
-    if {$ws < 0} { fail "setup not met at $c: worst slack [format %.3f $ws] ns" }
-    if {$wh < 0} { fail "hold not met at $c: worst slack [format %.3f $wh] ns" }
+# the finished tile: every criterion, the CDL for LVS, STA slow and fast
+proc tcheck::final {} {
+    define_corners slow fast
+    foreach c {slow fast} {
+        foreach f $::env(TILE_LIBS_[string toupper $c]) { read_liberty -corner $c $f }
+    }
+    tcheck::floorplan
+    read_sdc $::env(TILE_SDC)
+    foreach {iname inst} [tcheck::macros] { tcheck::mfig $iname macro_pins_routed [tcheck::routed $iname $inst] }
+    tcheck::mfig_flush
+    # ---- the schematic netlist for LVS (physical-only cells included) ---------
+    write_cdl -masters $::env(TILE_CDL_MASTERS) -include_fillers $::env(TILE_CDL)
+    # ---- STA, slow and fast ----------------------------------------------------
+    source $::env(PLATFORM_DIR)/setRC.tcl
+    read_spef $::env(TILE_SPEF)
+    foreach c {slow fast} {
+        set ws  [sta::worst_slack -corner $c -max]
+        set tns [sta::total_negative_slack -corner $c -max]
+        set wh  [sta::worst_slack -corner $c -min]
+        set ths [sta::total_negative_slack -corner $c -min]
+        tcheck::fig setup_wns_ns_$c [format %.3f [tchk::wns $ws]]
+        tcheck::fig setup_tns_ns_$c [format %.3f $tns]
+        tcheck::fig setup_worst_slack_ns_$c [format %.3f $ws]
+        tcheck::fig hold_worst_slack_ns_$c [format %.3f $wh]
+        tcheck::fig hold_tns_ns_$c [format %.3f $ths]
+        if {$ws < 0} { tcheck::fail setup "$c corner: worst slack [format %.3f $ws] ns" }
+        if {$wh < 0} { tcheck::fail hold "$c corner: worst slack [format %.3f $wh] ns" }
+    }
+    foreach iname $::env(TILE_MACRO_INST) {
+        report_checks -path_delay max -corner slow -through [get_pins $iname/DOUT*] -format full_clock_expanded
+        report_checks -path_delay min -corner fast -to [get_pins $iname/*] -format full_clock_expanded
+    }
 }
-foreach iname $::env(TILE_MACRO_INST) {
-    report_checks -path_delay max -corner slow -through [get_pins $iname/DOUT*] -format full_clock_expanded
-    report_checks -path_delay min -corner fast -to [get_pins $iname/*] -format full_clock_expanded
-}
-
-set f [open $::env(TILE_OUT) w]
-foreach kv $figs { puts $f [join $kv \t] }
-puts $f "openroad_check_failures\t$fails"
-close $f
-if {$fails} { puts "check: $fails failures"; exit 1 }
-puts "check: all OpenROAD checks passed"

@@ -2,20 +2,22 @@
 # Icarus, tile/tb/tb_tile.v with the behavioural macro tile/tb/rf_model.v in
 # each channel, sized like its variant (-name: one variant, or two: channels A
 # and B), every committed TAF pattern (tests/cases/taf/*.tri.hex) that fits
-# every store, 3 pattern periods each.
-#   tclsh tile/rtl_check.tcl ?-name "rf16x16 ?rf32x8d2?"? ?-tco ns?
-# -tco: the model's clock-to-out (default 2.2 ns, the extracted ss figure of
-# datasheets/rf16x16.md). Planted fault: -tco 5.2 (longer than the 5 ns
-# clock period) must fail (make tile-rtl-fault).
+# every store, 3 pattern periods each, clock period 5 ns (tile/tb/tb_tile.v).
+#   tclsh tile/rtl_check.tcl ?-name "rf16x16 ?rf32x8d2?"?
+# The model's clock-to-out: tco, 2.2 ns (the extracted ss figure of
+# datasheets/rf16x16.md), in both channels. The bench folder is
+# build/tile/rtl/<names joined by _>.
+# Each failed pattern prints one line "tile-rtl FAIL <criterion>: <pattern>: <bench line>",
+# criterion streams (a channel's taf_h/taf_l streams match the pattern at no latency
+# 0..8), wrap (wrap does not pulse once per pattern period) or bench (the bench did not
+# run or printed no verdict); exit 1 on any failure.
 source [file join [file dirname [file normalize [info script]]] .. cells rf lef_flow.tcl]
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
-set o [dict create -name rf16x16 -tco 2.2]
+set tco 2.2
+set o [dict create -name rf16x16]
 foreach {k v} $argv {
-    if {![dict exists $o $k]} { puts stderr "tile-rtl: unknown option '$k' (allowed: -name, -tco)"; exit 1 }
+    if {![dict exists $o $k]} { puts stderr "tile-rtl: unknown option '$k' (allowed: -name)"; exit 1 }
     dict set o $k $v
-}
-if {![string is double -strict [dict get $o -tco]] || [dict get $o -tco] <= 0 || [dict get $o -tco] > 20} {
-    puts stderr "tile-rtl: option '-tco' = '[dict get $o -tco]' not allowed (0 < tco <= 20 ns)"; exit 1
 }
 set vs [lefflow::variants]
 set names [dict get $o -name]
@@ -32,12 +34,11 @@ foreach n $names sfx {"" _B} {
         -Ptb_tile.WORDS$sfx=$W -Ptb_tile.BITS$sfx=$B -Ptb_tile.ABITS$sfx=$A
 }
 set n [join $names _]
-# a folder per clock-to-out: the planted fault (-tco 5.2, fault-tile-rtl) runs beside
-# the check in the gate and must not overwrite its testbench
-set d [file join $root build tile rtl $n tco_[dict get $o -tco]]
+set d [file join $root build tile rtl $n]
 file mkdir $d
 set vvp [file join $d tb.vvp]
-exec iverilog -g2012 {*}$defs -Ptb_tile.TCO=[dict get $o -tco] -o $vvp \
+file delete -force $vvp
+exec iverilog -g2012 {*}$defs -Ptb_tile.TCO=$tco -o $vvp \
     [file join $root tile tb tb_tile.v] [file join $root tile tb rf_model.v] \
     [file join $root tile rtl taf_rf_tile.v] [file join $root rtl taf_counter.v]
 set fails 0; set runs 0
@@ -47,11 +48,16 @@ foreach pat [lsort [glob [file join $root tests cases taf *.tri.hex]]] {
     close $f
     if {$k > $nw} { puts "tile-rtl: [file tail $pat]: $k words do not fit $n ($nw words in the smallest store), skipped"; continue }
     incr runs
-    catch {exec vvp -n $vvp +pat=$pat +words=$k +periods=3} out
+    set rc [catch {exec vvp -n $vvp +pat=$pat +words=$k +periods=3} out]
     set line [lindex [regexp -inline -line {^tb_tile: .*$} $out] 0]
-    puts "tile-rtl: [file tail $pat]: $line"
-    if {![string match "tb_tile: PASS*" $line]} { incr fails }
+    if {!$rc && [regexp {^tb_tile: PASS } $line]} { puts "tile-rtl: [file tail $pat]: $line"; continue }
+    incr fails
+    set crit bench
+    if {[regexp {^tb_tile: FAIL channel .*: streams do not match} $line]} { set crit streams }
+    if {[regexp {^tb_tile: FAIL channel .*: wrap pulsed} $line]} { set crit wrap }
+    if {$line eq ""} { set line "no verdict from the bench: [lindex [split [string trim $out] \n] end]" }
+    puts "tile-rtl FAIL $crit: [file tail $pat]: [regsub {^tb_tile: (FAIL )?} $line {}]"
 }
-if {!$runs} { puts "tile-rtl: no pattern fits $n"; exit 1 }
-if {$fails} { puts "tile-rtl: $fails of $runs FAILED"; exit 1 }
-puts "tile-rtl: $n: $runs patterns PASS (model clock-to-out [dict get $o -tco] ns, 5 ns clock)"
+if {!$runs} { puts "tile-rtl FAIL bench: no pattern fits $n"; exit 1 }
+if {$fails} { puts "tile-rtl: $n: $fails of $runs patterns FAILED (model clock-to-out $tco ns, 5 ns clock)"; exit 1 }
+puts "tile-rtl: $n: $runs patterns PASS (model clock-to-out $tco ns, 5 ns clock)"

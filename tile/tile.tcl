@@ -2,7 +2,7 @@
 # tile on the ORFS ihp-sg13g2 platform, Verilog to GDS, with one or two
 # register-file macros (one per TAF channel), then its own checks.
 #
-#   tclsh tile/tile.tcl ?-name "rf16x16 ?rf32x8m2?"? ?-step all|config|flow|check? ?-fault none|K?
+#   tclsh tile/tile.tcl ?-name "rf16x16 ?rf32x8m2?"? ?-step all|config|flow|check?
 #   tclsh tile/tile.tcl -step names      the tile's variants (tile::names: the default of -name)
 #
 # -name: channel A's variant (instance u_rf) and optionally channel B's
@@ -18,18 +18,17 @@
 #         then floorplan.mk and macro_place.tcl (die sized from the synthesised
 #         standard-cell area, the macros side by side, each origin on its LEF's
 #         pin grid), then the rest
-# check   tile/check.tcl in OpenROAD on the final database (each macro on its pin
-#         grid, every macro pin connected and routed, power pins reached by the
-#         PDN, STA slow and fast), DRT violations, the kit KLayout deck on the
-#         final GDS, netgen LVS with the macros at transistor level; figures to
-#         build/tile/<key>/figures.tsv, report.md and the screen (FORM=full:
-#         also the committed reports/tile_<key>.md).
-# -fault (planted), run to the floor plan only, in
-#         build/tile/<key>_fault_<K>/: offgrid = channel A's LEF with DOUT[0]
-#         0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid); open_pin =
-#         u_rf's input DIN[1] disconnected after macro placement (an ORFS
-#         POST_MACRO_PLACE_TCL hook). Each must make the check fail (exit 0
-#         when caught, 1 when not).
+# check   the criteria of tile/check.tcl in OpenROAD on the final database
+#         (each macro placed and fixed, every macro signal pin on a track of its
+#         layer, connected to the other end and routed to the pin, power pins
+#         reached by the PDN, STA slow and fast), the macro placer's warnings,
+#         DRT violations, the kit KLayout deck on the final GDS, netgen LVS with
+#         the macros at transistor level; figures to build/tile/<key>/figures.tsv,
+#         report.md and the screen (FORM=full: also the committed
+#         reports/tile_<key>.md). Each failed criterion prints one line
+#         "tile check FAIL <criterion>: ..." (tile::fail_line).
+# The procedures are also run alone: tests/cases/tile/floorplan.tcl runs the
+# flow's make targets up to the floor plan and the floor-plan criteria on it.
 source [file join [file dirname [file normalize [info script]]] .. cells rf params.tcl]
 source [file join [file dirname [file normalize [info script]]] .. cells rf netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] .. cells rf lef_flow.tcl]
@@ -67,7 +66,8 @@ proc tile::variant {name} {
 # figure keys and their labels, in print order
 proc tile::figs {} {
     return {die_um "die (um)" stdcell_area_um2 "standard-cell area after synthesis (um2)" macro_location_um "macro origins (um)" macro_orientation "macro orientations"
-             macro_pins_on_track_grid "macro signal pins on the track grid" macro_pins_routed "macro signal pins routed to the pin"
+             macro_pins_on_track_grid "macro signal pins on the track grid" macro_pins_connected "macro signal pins connected to the other end"
+             macro_pins_routed "macro signal pins routed to the pin"
              pdn_vias_on_macro_VDD "PDN vias on the macros' VDD stripes" pdn_vias_on_macro_VSS "PDN vias on the macros' VSS stripes"
              drt_violations "detailed-route violations"
              setup_wns_ns_slow "setup WNS slow (ns)" setup_tns_ns_slow "setup TNS slow (ns)" setup_worst_slack_ns_slow "setup worst slack slow (ns)"
@@ -93,12 +93,12 @@ proc tile::all {macros k {c ""}} { return [join [lmap m $macros {expr {$c eq "" 
 # the tile's key (folder and design nickname) from its variant names
 proc tile::key {names} { return [join $names _] }
 
-proc tile::config {names fault} {
+proc tile::config {names} {
     variable root; variable flow; variable F; variable lcorner; variable chans
     if {[llength $names] < 1 || [llength $names] > 2} { error "parameter 'name' = '$names': one or two variants (channels A, B)" }
     set key [tile::key $names]
-    set nick [expr {$fault eq "none" ? "tile_$key" : "tile_${key}_fault_$fault"}]
-    set d [file join $root build tile [string range $nick 5 end]]
+    set nick tile_$key
+    set d [file join $root build tile $key]
     file mkdir $d
     set macros {}
     set defs {}
@@ -111,11 +111,6 @@ proc tile::config {names fault} {
             error "variant $name ($words x $bits) cannot hold a 128-bit TAF word in rows of 4..32 bits"
         }
         set lef [file join $root views $name $name.lef]
-        if {$fault eq "offgrid" && $ch eq "A"} {
-            # planted fault: the LEF with DOUT[0] 0.1 um off its track (cells/rf/lef.tcl -fault pin_offgrid)
-            set lef [file join $d $name.pin_offgrid.lef]
-            exec tclsh [file join $root cells rf lef.tcl] -params [concat $prm name $name] -fault pin_offgrid -out $lef
-        }
         set gds [file join $root build rf $name layout $name.gds]
         foreach f [list $lef $gds] { if {![file exists $f]} { error "missing $f: run 'make lef-one RF_NAME=$name' first" } }
         # macro size and the placement grid from the LEF
@@ -153,7 +148,7 @@ proc tile::config {names fault} {
     close $fh
     set cores [exec nproc]
     set C {}
-    lappend C "# generated by tile/tile.tcl for [join $names { + }][expr {$fault ne "none" ? " (PLANTED FAULT $fault)" : ""}]; do not edit"
+    lappend C "# generated by tile/tile.tcl for [join $names { + }]; do not edit"
     lappend C "export DESIGN_NAME = taf_rf_tile" "export DESIGN_NICKNAME = $nick" "export PLATFORM = ihp-sg13g2"
     lappend C "export VERILOG_FILES = [file join $root tile rtl taf_rf_tile.v] [file join $root rtl taf_counter.v]"
     lappend C "export VERILOG_DEFINES = [join $defs]"
@@ -173,17 +168,9 @@ proc tile::config {names fault} {
     lappend C "export TNS_END_PERCENT = 100"
     lappend C "export HOLD_SLACK_MARGIN = [dict get $F hold_margin]"
     lappend C "export NUM_CORES = $cores"
-    if {$fault eq "open_pin"} {
-        # planted fault: DIN[1] of the macro disconnected after macro placement
-        set fh [open [file join $d fault_open_pin.tcl] w]
-        puts $fh "# PLANTED FAULT open_pin (tile/tile.tcl): macro pin DIN\[1\] left unconnected"
-        puts $fh "\[\[\[ord::get_db_block\] findInst u_rf\] findITerm {DIN\[1\]}\] disconnect"
-        close $fh
-        lappend C "export POST_MACRO_PLACE_TCL = [file join $d fault_open_pin.tcl]"
-    }
     set fh [open [file join $d config.mk] w]; puts $fh [join $C \n]; close $fh
     set info [dict create name $key names $names dir $d macros $macros libnote $libnote \
-        period $per cores $cores fault $fault nick $nick]
+        period $per cores $cores nick $nick]
     set fh [open [file join $d info.tcl] w]; puts $fh [list set info $info]; close $fh
     foreach m $macros {
         lassign [dict get $m msize] mw mh
@@ -261,14 +248,12 @@ proc tile::flow {info} {
     set t0 [clock seconds]
     set log [file join $d flow.log]
     puts "tile: ORFS flow (log $log)"
-    # synthesis, then the floor plan from its area, then the rest; a
-    # planted-fault run stops after the floor plan (macro placed, PDN): that
-    # is where both faults must be caught
+    # synthesis, then the floor plan from its area, then the rest
     file delete -force $log [file join $d floorplan.mk]
     set rc [tile::make $info synth $log]
     if {!$rc} {
         set info [tile::floorplan $info]
-        set rc [tile::make $info [expr {[dict get $info fault] eq "none" ? "" : "floorplan"}] $log]
+        set rc [tile::make $info "" $log]
     }
     set dt [expr {[clock seconds] - $t0}]
     dict set info flow_s $dt
@@ -356,69 +341,101 @@ proc tile::lvs_sanitize {ld} {
     set f [open [file join $ld tile_sch.cdl] w]; puts $f [join $out \n]; close $f
 }
 
+# one failed criterion: the line every check of the tile prints, "tile check FAIL
+# <criterion>: <what>" (tile/check.tcl prints its own the same way)
+proc tile::fail_line {crit msg} { return "tile check FAIL $crit: $msg" }
+
+# the macro placer's own pin-alignment warning (MPL-0002) in the flow's log of
+# macro placement: a list of failure lines (none when the log has none)
+proc tile::mpl_fails {logs} {
+    set ml [file join $logs 2_2_floorplan_macro.log]
+    if {![file exists $ml]} { return [list [tile::fail_line macro-place "no macro placement log $ml"]] }
+    return [lmap m [regexp -all -inline -line {^.*MPL-0002.*$} [tile::readfile $ml]] {tile::fail_line macro-place [string trim $m]}]
+}
+
+# run the OpenROAD checks of tile/check.tcl on a database: 'call' is the
+# procedure to run (tcheck::final, tcheck::floorplan), env the environment
+# (KEY=value ...) with TILE_OUT; the script and its log are written to the
+# folder d (run name: check_<tag>.tcl / .log). Returns {failure-lines figures}:
+# the "tile check FAIL" lines it printed and the dict of its figures; a run
+# that failed without printing one gives a failure line of its own.
+proc tile::openroad_check {d tag call env} {
+    variable root
+    set sc [file join $d check_$tag.tcl]
+    set log [file join $d check_$tag.log]
+    set fh [open $sc w]
+    puts $fh "# generated by tile/tile.tcl: the checks of tile/check.tcl"
+    puts $fh "source [file join $root tile check.tcl]"
+    puts $fh "if {\[catch {$call} err\]} { puts \"tile check FAIL openroad: \$err\"; exit 1 }"
+    puts $fh "tcheck::finish"
+    close $fh
+    file delete -force $log
+    set rc [catch {exec env {*}$env openroad -no_init -no_splash -exit $sc >& $log}]
+    set txt [expr {[file exists $log] ? [tile::readfile $log] : ""}]
+    set fails [regexp -all -inline -line {^tile check FAIL .*$} $txt]
+    # the script stopped on an error: OpenROAD's own message, and where the log is
+    if {[regexp -line {^\[ERROR [^\]]*\].*$} $txt e]} {
+        set fails [lmap m $fails {expr {[string match "tile check FAIL openroad: *" $m] ? [tile::fail_line openroad "$e (see $log)"] : $m}}]
+    }
+    if {$rc && ![llength $fails]} { lappend fails [tile::fail_line openroad "the check script $sc failed (see $log)"] }
+    if {!$rc && ![regexp -line {^check: all OpenROAD checks passed$} $txt]} {
+        lappend fails [tile::fail_line openroad "the check script $sc ended without its verdict (see $log)"]
+    }
+    set F {}
+    foreach {- k v} [regexp -all -inline -line {^check: figure (\S+) = (.*)$} $txt] { dict set F $k $v }
+    return [list $fails $F]
+}
+
 proc tile::check {info t0} {
     variable root; variable flow; variable py; variable kit
     set d [dict get $info dir]
     set name [dict get $info name]
     set macros [dict get $info macros]
-    set fault [dict get $info fault]
     set res [file join $d orfs results ihp-sg13g2 [dict get $info nick] base]
     set logs [file join $d orfs logs ihp-sg13g2 [dict get $info nick] base]
-    set stage [expr {$fault eq "none" ? "final" : "floorplan"}]
-    set fails {}
-    set F {}
     # ---- OpenROAD checks -----------------------------------------------------
     set plat [file join $flow platforms ihp-sg13g2]
-    set env [list TILE_DB=[file join $res [expr {$stage eq "final" ? "6_final.odb" : "2_floorplan.odb"}]] \
-        TILE_SDC=[file join $res [expr {$stage eq "final" ? "6_final.sdc" : "2_floorplan.sdc"}]] \
-        TILE_SPEF=[file join $res 6_final.spef] TILE_STAGE=$stage \
+    set env [list TILE_DB=[file join $res 6_final.odb] TILE_SDC=[file join $res 6_final.sdc] \
+        TILE_SPEF=[file join $res 6_final.spef] \
         "TILE_LIBS_SLOW=[file join $plat lib sg13g2_stdcell_slow_1p08V_125C.lib] [tile::all $macros libs slow]" \
         "TILE_LIBS_FAST=[file join $plat lib sg13g2_stdcell_fast_1p32V_m40C.lib] [tile::all $macros libs fast]" \
         "TILE_MACRO_INST=[tile::all $macros inst]" TILE_OUT=[file join $d check.tsv] PLATFORM_DIR=$plat \
         TILE_CDL=[file join $d lvs tile.cdl] \
         "TILE_CDL_MASTERS=[file join $plat cdl sg13g2_stdcell.cdl] [file join $d lvs macros_sch.spice]"]
     file mkdir [file join $d lvs]
-    if {$stage eq "final"} { tile::lvs_masters $info [file join $d lvs] }
-    set rc [catch {exec env {*}$env openroad -no_init -no_splash -exit [file join $root tile check.tcl] >& [file join $d check.log]}]
-    set txt [tile::readfile [file join $d check.log]]
-    foreach l [regexp -all -inline -line {^check: FAIL .*$} $txt] { lappend fails [string range $l 12 end] }
-    # the macro placer's own pin-alignment warning
-    set ml [file join $logs 2_2_floorplan_macro.log]
-    if {[file exists $ml] && [regexp -line {^.*MPL-0002.*$} [tile::readfile $ml] m]} { lappend fails "macro placement: $m" }
-    if {$rc && ![llength $fails]} { lappend fails "OpenROAD check script failed (see [file join $d check.log])" }
-    foreach {- k v} [regexp -all -inline -line {^check: figure (\S+) = (.*)$} $txt] { dict set F $k $v }
-    if {$stage eq "final"} {
-        # ---- detailed-route violations ---------------------------------------
-        set rl [tile::readfile [file join $logs 5_2_route.log]]
-        set nv [tile::drt_violations $rl]
-        dict set F drt_violations $nv
-        if {$nv eq "" || $nv != 0} { lappend fails "detailed route ended with '$nv' violations" }
-        # hold repair by the flow (CTS and global-route steps)
-        set nh 0
-        foreach lg {4_1_cts.log 5_1_grt.log} {
-            foreach {- k} [regexp -all -inline {Inserted (\d+) hold buffers} [tile::readfile [file join $logs $lg]]] { incr nh $k }
-        }
-        dict set F hold_buffers_inserted $nh
-        # ---- KLayout DRC (background) and LVS ---------------------------------
-        set gds [file join $res 6_final.gds]
-        set drcdir [file join $d drc]
-        file delete -force $drcdir
-        set drc_rc [tile::bg "[list $py [file join $kit libs.tech klayout tech drc run_drc.py] --path=$gds --topcell=taf_rf_tile --run_dir=$drcdir --antenna --no_density]" [file join $d drc.log]]
-        set ld [file join $d lvs]
-        tile::lvs_sanitize $ld
-        set lvs [tile::lvs $info $gds $ld]
-        dict set F lvs [lindex $lvs 0]
-        if {[lindex $lvs 0] ne "match"} { lappend fails "LVS: [lindex $lvs 1]" }
-        set rcd [tile::wait $drc_rc]
-        if {[catch {so::klayout_count $drcdir $rcd} cats]} {
-            lappend fails "kit DRC deck: $cats (see [file join $d drc.log])"
-            dict set F drc_violations ?
-        } else {
-            set nd 0
-            dict for {c v} $cats { incr nd $v }
-            dict set F drc_violations $nd
-            if {$nd} { lappend fails "kit DRC deck: $nd violations ($cats)" }
-        }
+    tile::lvs_masters $info [file join $d lvs]
+    lassign [tile::openroad_check $d final tcheck::final $env] fails F
+    lappend fails {*}[tile::mpl_fails $logs]
+    # ---- detailed-route violations ---------------------------------------------
+    set rl [tile::readfile [file join $logs 5_2_route.log]]
+    set nv [tile::drt_violations $rl]
+    dict set F drt_violations $nv
+    if {$nv eq "" || $nv != 0} { lappend fails [tile::fail_line drt "detailed route ended with '$nv' violations"] }
+    # hold repair by the flow (CTS and global-route steps)
+    set nh 0
+    foreach lg {4_1_cts.log 5_1_grt.log} {
+        foreach {- k} [regexp -all -inline {Inserted (\d+) hold buffers} [tile::readfile [file join $logs $lg]]] { incr nh $k }
+    }
+    dict set F hold_buffers_inserted $nh
+    # ---- KLayout DRC (background) and LVS ---------------------------------------
+    set gds [file join $res 6_final.gds]
+    set drcdir [file join $d drc]
+    file delete -force $drcdir
+    set drc_rc [tile::bg "[list $py [file join $kit libs.tech klayout tech drc run_drc.py] --path=$gds --topcell=taf_rf_tile --run_dir=$drcdir --antenna --no_density]" [file join $d drc.log]]
+    set ld [file join $d lvs]
+    tile::lvs_sanitize $ld
+    set lvs [tile::lvs $info $gds $ld]
+    dict set F lvs [lindex $lvs 0]
+    if {[lindex $lvs 0] ne "match"} { lappend fails [tile::fail_line lvs [lindex $lvs 1]] }
+    set rcd [tile::wait $drc_rc]
+    if {[catch {so::klayout_count $drcdir $rcd} cats]} {
+        lappend fails [tile::fail_line drc "the kit deck: $cats (see [file join $d drc.log])"]
+        dict set F drc_violations ?
+    } else {
+        set nd 0
+        dict for {c v} $cats { incr nd $v }
+        dict set F drc_violations $nd
+        if {$nd} { lappend fails [tile::fail_line drc "the kit deck: $nd violations ($cats)"] }
     }
     dict set F run_time_s [expr {[clock seconds] - $t0}]
     if {[dict exists $info flow_s]} { dict set F orfs_flow_s [dict get $info flow_s] }
@@ -437,14 +454,12 @@ proc tile::check {info t0} {
     }
     if {[dict exists $F macro_signal_pins]} { puts [format "  %-52s %s" "macro signal pins" [dict get $F macro_signal_pins]] }
     puts [format "  %-52s %s" "clock period (ns)" [dict get $info period]]
-    if {$stage eq "final"} {
-        puts "  (1) run_drc.py --antenna --no_density: a test tile for the client proof, not filled, so not a"
-        puts "      finished tile: the density and fill rules are not applied"
-    }
-    if {$stage eq "final"} { tile::report $info $F $fails }
+    puts "  (1) run_drc.py --antenna --no_density: a test tile for the client proof, not filled, so not a"
+    puts "      finished tile: the density and fill rules are not applied"
+    tile::report $info $F $fails
     if {[llength $fails]} {
-        foreach m $fails { puts "tile: FAIL $m" }
-        error "[llength $fails] check(s) failed"
+        foreach m $fails { puts $m }
+        error "[llength $fails] check(s) failed ([join [lsort -unique [lmap m $fails {lindex [regexp -inline {^tile check FAIL ([^:]+):} $m] 1}]] {, }])"
     }
     puts "tile: $name: all checks passed"
 }
@@ -529,13 +544,11 @@ proc tile::lvs_compare {ld} {
 }
 
 proc tile::main {argv} {
-    set o [dict create -name $tile::names -step all -fault none]
+    set o [dict create -name $tile::names -step all]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "unknown option '$k' (allowed: [join [dict keys $o] {, }])" }
         dict set o $k $v
     }
-    set fault [dict get $o -fault]
-    if {$fault ni {none offgrid open_pin}} { error "option '-fault' = '$fault' not allowed (allowed: none, offgrid, open_pin)" }
     set step [dict get $o -step]
     if {$step ni {all config flow check names}} { error "option '-step' = '$step' not allowed (allowed: all, config, flow, check, names)" }
     if {$step eq "names"} { puts $tile::names; return }
@@ -543,19 +556,12 @@ proc tile::main {argv} {
     foreach n $names { tile::variant $n }
     set t0 [clock seconds]
     if {$step in {all config flow}} {
-        set info [tile::config $names $fault]
+        set info [tile::config $names]
     } else {
         source [file join $tile::root build tile [tile::key $names] info.tcl]
     }
     if {$step in {all flow}} { set info [tile::flow $info] }
-    if {$step in {all check}} {
-        if {$fault eq "none"} { tile::check $info $t0; return }
-        if {[catch {tile::check $info $t0} err]} {
-            puts "tile: planted fault '$fault' CAUGHT ($err, [expr {[clock seconds] - $t0}] s)"
-            return
-        }
-        error "planted fault '$fault' NOT caught"
-    }
+    if {$step in {all check}} { tile::check $info $t0 }
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "tile.tcl"} {

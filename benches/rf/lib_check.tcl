@@ -4,8 +4,18 @@
 # characterisation (benches/rf/liberty.tcl), against the Liberty file.
 #
 #   tclsh benches/rf/lib_check.tcl ?-params {..}? -corner tt|ss|ff ?-lib file.lib?
-#        ?-cq ref|readwrite? ?-test ws|wh|..|none? ?-reuse 0|1?
-#        ?-fault none|scale_cell_rise|shift_constraint?
+#        ?-cq ref|readwrite? ?-test ws|wh|..|none?
+#
+# Two parts, run one after the other:
+#  the measurement (lk::measure) writes the measurement record
+#    build/rf/<name>/lib_check/<corner>.<cq>.<test>.tsv: the variant, corner,
+#    -cq and -test, the CLK slew and load, the CLK->DOUT figures, and, with a
+#    test, the times of its two constraint trials and whether each passed;
+#  the judgement (lk::judge) compares a record with a Liberty file (-lib,
+#    default the committed view of the corner) and simulates nothing.
+#    lk::check_record RECORD LIB judges a record alone: a copy of a Liberty
+#    with one figure changed can be judged against the measurement the gate
+#    has made (tests/cases/views/lib_judge.tcl).
 #
 #  -cq readwrite (the gate): CLK->DOUT is not simulated again: the gate's own
 #    extracted pattern transient of that corner (benches/rf/readwrite.tcl,
@@ -29,11 +39,10 @@
 #    bisection (pass at v, fail at v - resolution); here one trial at v + tol
 #    must pass and one at v - tol must fail, tol = max(5 % of |v|, the full
 #    form's resolution 20 ps): the committed figure is within tol of the circuit.
-#  -reuse 1: take the measurement of the last run (build/rf/<name>/lib_check/<corner>.tsv)
-#    instead of simulating (the planted faults: a copy of the Liberty with
-#    one figure changed must fail the same comparison).
-#  -fault scale_cell_rise: the Liberty copy has its middle cell_rise entry x 1.1;
-#         shift_constraint: the tested constraint + 4 x tol (the v - tol trial passes).
+#    Judged against another Liberty (figure v'), the recorded trials decide
+#    when one passed at or below v' - tol' (too large) or one failed at or
+#    above v' + tol' (too small); when they decide neither side, the judgement
+#    fails (the trials cannot judge that figure: measure again).
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 source [file join $::cetaf_root cells rf liberty.tcl]
 source [file join $::cetaf_root tools liberty.tcl]
@@ -113,65 +122,146 @@ proc lk::readwrite {p c} {
 }
 proc lc::slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 
-# a copy of the Liberty with one figure changed (planted faults)
-proc lk::fault_copy {path n test fault dir {si ""} {li ""}} {
-    set f [open $path]; set txt [read $f]; close $f
-    set d [lk::lib_point $path $n $test $si $li]
-    set lines [split $txt \n]
-    set out {}
-    set state ""; set seen 0
-    if {$fault eq "scale_cell_rise"} {
-        # the row of the compared slew in the cell_rise table: scale its entry at the compared load
-        set old [format %.4f [dict get $d cell_rise]]
-        set new [format %.4f [expr {1.1 * [dict get $d cell_rise]}]]
-        set inrise 0; set row -1
-        foreach l $lines {
-            if {[string match "*cell_rise (*" $l]} { set inrise 1; set row -1 }
-            if {$inrise && [regexp {values \(|^\s*"} $l]} {
-                if {[string match "*values (*" $l] || [regexp {^\s*"} $l]} { incr row }
-                if {$row == [dict get $d si]} {
-                    regexp {"([^"]*)"} $l -> vals
-                    set vl [split [string map {" " ""} $vals] ,]
-                    lset vl [dict get $d li] $new
-                    set l [string map [list $vals [join $vl ", "]] $l]
-                    set inrise 0; incr seen
-                }
-            }
-            lappend out $l
-        }
-    } elseif {$fault eq "shift_constraint"} {
-        if {$test eq "none"} { error "the planted fault shift_constraint needs a -test" }
-        lassign [dict get $lv::tests $test] pin kind
-        set v [dict get $d cons]
-        set tol [lk::tol $v]
-        set new [format %.4f [expr {$v + 4 * $tol}]]
-        set ingrp 0
-        foreach l $lines {
-            if {[regexp "^\\s*(pin|bus) \\($pin\\)" $l]} { set ingrp 1 }
-            if {$ingrp && [string match "*timing_type : ${kind}_rising;*" $l]} { set ingrp 2 }
-            if {$ingrp == 2 && [string match "*values (*" $l]} {
-                regexp {"([^"]*)"} $l -> vals
-                set vl [split [string map {" " ""} $vals] ,]
-                lset vl 0 $new
-                set l [string map [list $vals [join $vl ", "]] $l]
-                incr seen
-                if {$seen == 2} { set ingrp 0 }
-            }
-            lappend out $l
-        }
+# The measurement: the figures of the variant p at corner c that the judgement
+# compares, written whole to the measurement record mfile (lc::write_kv) and
+# returned as a dict. CLK->DOUT from the gate's pattern transient (cq
+# readwrite) or the 'ref' run (cq ref); the constraint of test (none: no
+# trials) by two trials placed around the figure of the Liberty lib, at
+# v + tol and v - tol (the record keeps the trial times and their results).
+proc lk::measure {p c cqm test lib mfile} {
+    set n [dict get $p name]
+    set t0 [clock seconds]
+    set M [dict create name $n corner $c cq $cqm test $test lib [file normalize $lib]]
+    if {$cqm eq "readwrite"} {
+        set M [dict merge $M [dict remove [lk::readwrite $p $c] src]]
     } else {
-        error "option '-fault' = '$fault' not allowed (one of: none, scale_cell_rise, shift_constraint)"
+        set ref [lc::ref $p $c]
+        dict set M slew [dict get $ref slew_ns]; dict set M load [dict get $ref load_pF]
+        foreach k {cell_rise cell_fall rise_transition fall_transition} { dict set M $k [dict get $ref $k] }
     }
-    if {!$seen} { error "lib_check: the planted fault '$fault' found nothing to change in $path" }
-    file mkdir $dir
-    set fp [file join $dir [file tail $path]]
-    set f [open $fp w]; puts -nonewline $f [join $out \n]; close $f
-    return $fp
+    if {$test ne "none"} {
+        # the two trials, as the full form's bisection runs them (lc::timing)
+        set want [lk::lib_point $lib $n $test]
+        set v [dict get $want cons]
+        set tol [lk::tol $v]
+        set T [dict get $rw::period $c]
+        set keep $rfb::deck_override
+        set rfb::deck_override [dict create -trclk [lc::ramp [dict get $want cons_slew]] -tr $lc::data_tr]
+        set tdir [file join [lc::dir $p $c] check_$test]; file mkdir $tdir
+        foreach {k t} [list hi [expr {$v + $tol}] lo [expr {$v - $tol}]] {
+            lassign [tm::trial $test $p [expr {$t * 1e-9}] $T] cyc when
+            set rc [catch {tm::pass $p extracted $c $tdir [tm::subst $cyc $p] $T $when trial_$c} ok]
+            if {$rc} { set rfb::deck_override $keep; error $ok }
+            dict set M trial_$k [list [format %.4f $t] [expr {$ok ? 1 : 0}]]
+        }
+        set rfb::deck_override $keep
+        dict set M cons_slew [dict get $want cons_slew]
+        dict set M cons_placed [dict get $want cons]
+    }
+    dict set M sim_s [expr {[clock seconds] - $t0}]
+    lc::write_kv $mfile $M "corner $c: lib_check measurement (-cq $cqm)"
+    return $M
+}
+
+# The verdict on a constraint figure v (ns) of a Liberty from trials, a list
+# of {t pass} (t in ns, pass 1/0; a trial that passes at t passes at every
+# later t): the figure is within tol of the circuit's when a trial at v + tol
+# passes and one at v - tol fails. A trial that passed at or below v - tol
+# makes the figure too large, one that failed at or above v + tol too small;
+# when no trial decides a side, the trials cannot judge this figure (that
+# fails too). -> the reasons against the figure (none: it agrees)
+proc lk::judge_trials {v tol trials} {
+    set eps 1e-4 ;# the record's trial times have four decimals
+    set hi [expr {$v + $tol}]; set lo [expr {$v - $tol}]
+    set hi_pass ""; set hi_fail ""; set lo_pass ""; set lo_fail ""
+    foreach tr $trials {
+        lassign $tr t ok
+        if {$ok} {
+            if {$t <= $hi + $eps} { set hi_pass $t }
+            if {$t <= $lo + $eps} { set lo_pass $t }
+        } else {
+            if {$t >= $hi - $eps} { set hi_fail $t }
+            if {$t >= $lo - $eps} { set lo_fail $t }
+        }
+    }
+    set bad {}
+    if {$hi_fail ne ""} {
+        lappend bad "a trial at [format %.4f $hi_fail] ns, at or above the Liberty's figure + tol ([format %.4f $hi] ns), fails: the figure is too small"
+    } elseif {$hi_pass eq ""} {
+        lappend bad "no trial at or below the Liberty's figure + tol ([format %.4f $hi] ns) passed: the trials ([join $trials {, }]) cannot judge the figure"
+    }
+    if {$lo_pass ne ""} {
+        lappend bad "a trial at [format %.4f $lo_pass] ns, at or below the Liberty's figure - tol ([format %.4f $lo] ns), passes: the figure is too large"
+    } elseif {$lo_fail eq ""} {
+        lappend bad "no trial at or above the Liberty's figure - tol ([format %.4f $lo] ns) failed: the trials ([join $trials {, }]) cannot judge the figure"
+    }
+    return $bad
+}
+
+# The judgement: a measurement record M (the dict lk::measure writes) against
+# the Liberty file lib; no simulation. Prints one line per figure. -> the
+# reasons against the Liberty (none: it agrees). A record without a field
+# the judgement needs is an error.
+proc lk::judge {M lib} {
+    variable tol_rel
+    foreach k {name corner cq test slew load cell_rise cell_fall} {
+        if {![dict exists $M $k]} { error "the measurement record has no '$k' (written by an older benches/rf/lib_check.tcl: measure again)" }
+    }
+    set n [dict get $M name]; set c [dict get $M corner]; set cqm [dict get $M cq]; set test [dict get $M test]
+    if {$cqm ni {ref readwrite}} { error "the measurement record's cq '$cqm' is neither ref nor readwrite" }
+    if {![file exists $lib]} { error "Liberty $lib missing" }
+    set si ""; set li ""
+    if {$cqm eq "readwrite"} { lassign [lk::rw_point $M] si li }
+    set want [lk::lib_point $lib $n $test $si $li]
+    set bad {}
+    foreach k {slew load} {
+        if {abs([dict get $M $k] - [dict get $want $k]) > 1e-9} { lappend bad "the Liberty's $k [dict get $want $k] is not the point measured ([dict get $M $k])" }
+    }
+    set figs [expr {$cqm eq "readwrite" ? {cell_rise cell_fall} : {cell_rise cell_fall rise_transition fall_transition}}]
+    foreach k $figs {
+        if {![dict exists $M $k]} { error "the measurement record has no '$k'" }
+        set m [dict get $M $k]; set l [dict get $want $k]
+        set dev [expr {($l - $m) / $m * 100}]
+        puts [format "%-3s %-16s Liberty %.4f ns, measured %.4f ns (%+.2f %%) at CLK slew %s ns, load %s pF (%s)" $c $k $l $m $dev \
+            [dict get $want slew] [dict get $want load] [expr {$cqm eq "readwrite" ? "the gate's pattern transient" : "ref run"}]]
+        if {abs($dev) > $tol_rel * 100} { lappend bad "$k: the Liberty's [format %.4f $l] ns differs from the measurement [format %.4f $m] ns by [format %+.1f $dev] %" }
+    }
+    if {$test ne "none"} {
+        foreach k {cons_slew trial_hi trial_lo} {
+            if {![dict exists $M $k]} { error "the measurement record of test $test has no '$k'" }
+        }
+        set v [dict get $want cons]
+        set tol [lk::tol $v]
+        if {abs([dict get $M cons_slew] - [dict get $want cons_slew]) > 1e-9} {
+            lappend bad "$test: the Liberty's constraint is at CLK slew [dict get $want cons_slew] ns, the trials ran at [dict get $M cons_slew] ns"
+        }
+        set trials [list [dict get $M trial_hi] [dict get $M trial_lo]]
+        puts [format "%-3s %-16s Liberty %.4f ns at CLK slew %s ns (tol %.4f ns): %s" $c "$test ([lk::pin_of $test])" $v \
+            [dict get $want cons_slew] $tol [join [lmap tr $trials { lassign $tr t ok; format "trial at %.4f ns %s" $t [expr {$ok ? "passes" : "fails"}] }] "; "]]
+        foreach b [lk::judge_trials $v $tol $trials] { lappend bad "$test: $b" }
+    }
+    return $bad
+}
+
+# the verdict line: an error naming every disagreement, or the agreement
+proc lk::verdict {M lib bad} {
+    if {[llength $bad]} { error "[file tail $lib] differs from the measurement: [join $bad {; }]" }
+    set test [dict get $M test]
+    puts "lib_check: [file tail $lib] agrees with the measurement (5 %[expr {$test ne "none" ? ", constraint $test within [format %.3f [lk::tol [dict get [lk::lib_point $lib [dict get $M name] $test] cons]]] ns" : ""}])[expr {[dict exists $M sim_s] ? " (sim [dict get $M sim_s] s)" : ""}]"
+}
+
+# the judgement alone: a measurement record file (written by an earlier run)
+# against a Liberty file (tests/cases/views/lib_judge.tcl)
+proc lk::check_record {record lib} {
+    if {![file exists $record]} { error "measurement record $record missing (run benches/rf/lib_check.tcl first)" }
+    set M [lc::read_kv $record]
+    puts "lib_check: the measurement record [file tail $record] against [file tail $lib]"
+    lk::verdict $M $lib [lk::judge $M $lib]
 }
 
 proc lk::main {argv} {
-    variable default_test; variable tol_rel
-    set o [rfb::opts $argv [dict create -params {} -corner tt -lib "" -cq ref -test "" -reuse 0 -fault none]]
+    variable default_test
+    set o [rfb::opts $argv [dict create -params {} -corner tt -lib "" -cq ref -test ""]]
     set p [rf::params {*}[dict get $o -params]]
     set n [dict get $p name]
     set c [dict get $o -corner]
@@ -184,82 +274,11 @@ proc lk::main {argv} {
     set lib [dict get $o -lib]
     if {$lib eq ""} { set lib [file join $::cetaf_root views $n [lv::file_name $n $c]] }
     if {![file exists $lib]} { error "Liberty $lib missing (make views-$n FORM=full)" }
-    set dir [file join [rfb::builddir $p] lib_check]
-    # the CLK->DOUT point: the gate's pattern transient, or the 'ref' run
-    set si ""; set li ""
-    if {$cqm eq "readwrite"} {
-        set RW [lk::readwrite $p $c]
-        lassign [lk::rw_point $RW] si li
-    }
-    if {[dict get $o -fault] ne "none"} {
-        set lib [lk::fault_copy $lib $n $test [dict get $o -fault] [file join $dir fault_[dict get $o -fault]] $si $li]
-        puts "planted fault [dict get $o -fault]: $lib"
-    }
-    set want [lk::lib_point $lib $n $test $si $li]
-    set mfile [file join $dir $c.$cqm.$test.tsv]
-    if {[dict get $o -reuse]} {
-        if {![file exists $mfile]} { error "-reuse 1: $mfile missing (run the check without -reuse first)" }
-        set M [lc::read_kv $mfile]
-    } else {
-        set t0 [clock seconds]
-        if {$cqm eq "readwrite"} {
-            set M [dict remove $RW src]
-        } else {
-            set ref [lc::ref $p $c]
-            set M [dict create slew [dict get $ref slew_ns] load [dict get $ref load_pF]]
-            foreach k {cell_rise cell_fall rise_transition fall_transition} { dict set M $k [dict get $ref $k] }
-        }
-        if {$test ne "none"} {
-            # the two trials, as the full form's bisection runs them (lc::timing)
-            set v [dict get $want cons]
-            set tol [lk::tol $v]
-            set T [dict get $rw::period $c]
-            set keep $rfb::deck_override
-            set rfb::deck_override [dict create -trclk [lc::ramp [dict get $want cons_slew]] -tr $lc::data_tr]
-            set tdir [file join [lc::dir $p $c] check_$test]; file mkdir $tdir
-            foreach {k t} [list hi [expr {$v + $tol}] lo [expr {$v - $tol}]] {
-                lassign [tm::trial $test $p [expr {$t * 1e-9}] $T] cyc when
-                set rc [catch {tm::pass $p extracted $c $tdir [tm::subst $cyc $p] $T $when trial_$c} ok]
-                if {$rc} { set rfb::deck_override $keep; error $ok }
-                dict set M trial_$k [list [format %.4f $t] $ok]
-            }
-            set rfb::deck_override $keep
-        }
-        dict set M test $test
-        dict set M sim_s [expr {[clock seconds] - $t0}]
-        lc::write_kv $mfile $M "corner $c: lib_check measurement (-cq $cqm)"
-    }
-    set bad {}
-    foreach k {slew load} {
-        if {abs([dict get $M $k] - [dict get $want $k]) > 1e-9} { lappend bad "the Liberty's $k [dict get $want $k] is not the point measured ([dict get $M $k])" }
-    }
-    set figs [expr {$cqm eq "readwrite" ? {cell_rise cell_fall} : {cell_rise cell_fall rise_transition fall_transition}}]
-    foreach k $figs {
-        set m [dict get $M $k]; set l [dict get $want $k]
-        set dev [expr {($l - $m) / $m * 100}]
-        puts [format "%-3s %-16s Liberty %.4f ns, measured %.4f ns (%+.2f %%) at CLK slew %s ns, load %s pF (%s)" $c $k $l $m $dev \
-            [dict get $want slew] [dict get $want load] [expr {$cqm eq "readwrite" ? "the gate's pattern transient" : "ref run"}]]
-        if {abs($dev) > $tol_rel * 100} { lappend bad "$k: the Liberty's [format %.4f $l] ns differs from the measurement [format %.4f $m] ns by [format %+.1f $dev] %" }
-    }
-    if {[dict get $M test] ne $test} { error "-reuse: the stored measurement is of test [dict get $M test], not $test" }
-    if {$test ne "none"} {
-        set v [dict get $want cons]
-        set tol [lk::tol $v]
-        lassign [dict get $M trial_hi] thi phi
-        lassign [dict get $M trial_lo] tlo plo
-        if {abs($thi - ($v + $tol)) > 1e-4 || abs($tlo - ($v - $tol)) > 1e-4} {
-            if {![dict get $o -reuse]} { error "internal: trial times" }
-            # the stored trials were at other times: the Liberty figure moved (a planted fault)
-            lappend bad "$test: the Liberty's figure [format %.4f $v] ns is not the one last measured around ([format %.4f [expr {($thi + $tlo) / 2}]] ns)"
-        } else {
-            puts [format "%-3s %-16s Liberty %.4f ns at CLK slew %s ns: trial at %.4f ns %s, at %.4f ns %s (tol %.4f ns)" $c "$test ([lk::pin_of $test])" $v \
-                [dict get $want cons_slew] $thi [expr {$phi ? "passes" : "FAILS"}] $tlo [expr {$plo ? "PASSES" : "fails"}] $tol]
-            if {!$phi} { lappend bad "$test: a trial at the Liberty's figure + tol ([format %.4f $thi] ns) fails: the figure is too small" }
-            if {$plo} { lappend bad "$test: a trial at the Liberty's figure - tol ([format %.4f $tlo] ns) passes: the figure is too large" }
-        }
-    }
-    if {[llength $bad]} { error "[file tail $lib] differs from the measurement: [join $bad {; }]" }
-    puts "lib_check: [file tail $lib] agrees with the measurement (5 %[expr {$test ne "none" ? ", constraint $test within [format %.3f $tol] ns" : ""}])[expr {[dict exists $M sim_s] ? " (sim [dict get $M sim_s] s)" : ""}]"
+    set mfile [file join [rfb::builddir $p] lib_check $c.$cqm.$test.tsv]
+    file delete $mfile
+    set M [lk::measure $p $c $cqm $test $lib $mfile]
+    puts "lib_check: measurement record [string range $mfile [string length [file normalize $::cetaf_root]/] end]"
+    lk::verdict $M $lib [lk::judge $M $lib]
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "lib_check.tcl"} {

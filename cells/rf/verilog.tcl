@@ -4,9 +4,6 @@
 # typed in here.
 #
 #   tclsh cells/rf/verilog.tcl ?-params {..}? ?-dir views/<name>? ?-out file.v?
-#        ?-fault none|wbit0?
-#   (-fault wbit0: planted fault, bit 0 of every write inverted; written to
-#    -out under build/, never to views/)
 #   vm::figures p dir  -> dict of the figures the model uses, per corner
 #                         (also used by tests/cases/views/spec_consistency.tcl)
 #
@@ -100,7 +97,7 @@ proc vm::figures {p dir} {
 # the Liberty's own four decimals (ns): a figure on a 0.5 ps point, e.g. 3.0625, must not round away
 proc vm::ps {x} { return [format %.4f $x] }
 
-proc vm::text {p dir fault} {
+proc vm::text {p dir} {
     set n [dict get $p name]
     set ab [dict get $p abits]; set bb [dict get $p bits]; set words [dict get $p words]
     set F [vm::figures $p $dir]
@@ -117,7 +114,6 @@ proc vm::text {p dir fault} {
     lappend L "// holds. A read and a write of the same word in one cycle: DOUT X (the word is written)."
     lappend L "// Core delays: slow corner, or +define+RF_CORNER_TYP / +define+RF_CORNER_FAST. Simulators that apply"
     lappend L "// the specify path delays (SDF flows): +define+RF_SPECIFY_DELAYS makes the core delays zero."
-    if {$fault ne "none"} { lappend L "// PLANTED FAULT '$fault' (tests only): bit 0 of every write is inverted." }
     lappend L "`timescale 1ns/1ps"
     lappend L "`celldefine"
     lappend L "module $n ("
@@ -160,7 +156,6 @@ proc vm::text {p dir fault} {
     lappend L "  localparam real D_CQ = T_CQ;"
     lappend L "`endif"
     lappend L ""
-    set wdata [expr {$fault eq "wbit0" ? "DIN ^ ${bb}'d1" : "DIN"}]
     lappend L "  always @(posedge CLK) begin"
     lappend L "    // read first: the word read is the one stored before this edge"
     lappend L "    if (RE === 1'b1) begin"
@@ -174,7 +169,7 @@ proc vm::text {p dir fault} {
     lappend L "    end"
     lappend L "    if (WE === 1'b1) begin"
     lappend L "      if (^WADDR === 1'bx) for (i = 0; i < $words; i = i + 1) mem\[i\] = {$bb\{1'bx\}};"
-    lappend L "      else mem\[WADDR\] = $wdata;"
+    lappend L "      else mem\[WADDR\] = DIN;"
     lappend L "    end else if (WE !== 1'b0) begin"
     lappend L "      if (^WADDR === 1'bx) for (i = 0; i < $words; i = i + 1) mem\[i\] = {$bb\{1'bx\}};"
     lappend L "      else mem\[WADDR\] = {$bb\{1'bx\}};"
@@ -215,18 +210,14 @@ proc vm::text {p dir fault} {
 }
 
 proc vm::main {argv} {
-    set o [param::merge [dict create -params {} -dir "" -out "" -fault none] $argv]
-    if {[dict get $o -fault] ni {none wbit0}} { error "option '-fault' = '[dict get $o -fault]' not allowed (one of: none, wbit0)" }
+    set o [param::merge [dict create -params {} -dir "" -out ""] $argv]
     set p [rf::params {*}[dict get $o -params]]
     set n [dict get $p name]
     set dir [dict get $o -dir]
     if {$dir eq ""} { set dir [file join $::cetaf_root views $n] }
     set out [dict get $o -out]
     if {$out eq ""} { set out [file join $dir $n.v] }
-    if {[dict get $o -fault] ne "none" && [string match "[file normalize [file join $::cetaf_root views]]*" [file normalize $out]]} {
-        error "option '-out': a planted fault goes under build/, not views/"
-    }
-    set txt [vm::text $p $dir [dict get $o -fault]]
+    set txt [vm::text $p $dir]
     file mkdir [file dirname $out]
     set f [open $out.tmp w]; puts -nonewline $f $txt; close $f
     file rename -force $out.tmp $out

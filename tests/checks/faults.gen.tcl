@@ -5,6 +5,9 @@
 #                         be reported as NOT caught for its reason, selftest_caught as caught
 #   faults-list-*         a garbled and a missing fault list: the runner refuses them
 #   faults-readme         the README's table of planted faults equals faults.tsv
+#   faults-every-variant  faults.tsv holds the fixed list of register-file faults for every
+#                         variant of spec/variants.tsv (tests/faults/variants_check.tcl); a
+#                         copy of the list without one variant's row must fail, naming it
 # Every row runs in every gate: nothing is chosen by commit, count or position.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
@@ -35,5 +38,7 @@ puts "faults-selftest_caught\tout=build/faults/selftest_caught\ttclsh tests/faul
 puts "faults-list-garbled\tout=-\ttests/foundation/expect_fail.sh '7 cells, want 8' tclsh tests/faults/run.tcl selftest_caught -list tests/cases/faults/garbled.tsv"
 puts "faults-list-missing\tout=-\ttests/foundation/expect_fail.sh 'fault list tests/cases/faults/absent.tsv missing' tclsh tests/faults/run.tcl selftest_caught -list tests/cases/faults/absent.tsv"
 puts "faults-readme\tout=-\ttclsh tests/faults/table.tcl -check README.md"
+puts "faults-every-variant\tout=-\ttclsh tests/faults/variants_check.tcl"
+puts "faults-every-variant-missing\tout=build/faults/variants_missing.tsv*\tmkdir -p build/faults && grep -v '^rf_rbl_open_rf8x32\[\[:space:\]\]' tests/faults/faults.tsv > build/faults/variants_missing.tsv && tests/foundation/expect_fail.sh 'rf_rbl_open_rf8x32 missing' tclsh tests/faults/variants_check.tcl -list build/faults/variants_missing.tsv"
 puts "faults-readme-stale\tout=-\ttests/foundation/expect_fail.sh 'differs from tests/faults/faults.tsv' tclsh tests/faults/table.tcl -check tests/cases/faults/readme_stale.md"
 puts "faults-readme-nomarkers\tout=-\ttests/foundation/expect_fail.sh 'the markers of the faults table are missing' tclsh tests/faults/table.tcl -check tests/cases/faults/readme_nomarkers.md"

@@ -13,13 +13,23 @@
 #                          the worst pattern passes at the Liberty's figure, fails 5 % below
 # A variant without its views gets one check, views-<name>-pending, that passes only while
 # spec/unmet.tsv holds a row naming it (the views are a required check: never skipped silently).
-# The planted faults of these checks run once, on the first variant with views.
+# Every variant with views also gets the planted faults of these checks: a damaged copy of one
+# of its views written under build/views/<name>/damage_<what>/ by tests/cases/views/damage.tcl,
+# then the check on that copy, which must fail with its own verdict (expect_fail.sh):
+#   fault-views-<name>-rows        the typical Liberty's cell_rise table one row short: OpenSTA
+#   fault-views-<name>-specparam   the model's RADDR setup specparam 50 ps larger: views-<name>-specify
+#   fault-views-<name>-wbit0       a model that writes bit 0 inverted: the model check on the tt records
+#   fault-views-<name>-cell-rise   the typical Liberty's compared cell_rise entry 10 % above the
+#                                  measurement: judged against the record of views-<name>-lib-tt
+#   fault-views-<name>-constraint  the re-measured constraint of views-<name>-cons moved up by 4 x
+#                                  its tolerance: judged against that line's record (its trials)
 source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
 source [file join $::cetaf_root cells rf liberty.tcl]
 puts "# release: 2"
-set tests {dh ws rs wh}
-set clks {period mpwh mpwl}
-set i 0; set first ""
+# the setup/hold test and the CLK figure each variant's re-measure takes, fixed by name
+# (together they cover every test and figure; not by a variant's position in the list). A
+# listed variant missing here is an error: it must be given its pair.
+set remeasure {rf16x16 {dh period} rf8x32 {ws mpwh} rf32x8d2 {wh period} rf32x8m2 {rs mpwl}}
 foreach v [variants::all] {
     set n [dict get $v name]
     set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
@@ -30,35 +40,37 @@ foreach v [variants::all] {
         puts "views-$n-pending\tout=- est=1\ttclsh tests/cases/views/pending.tcl -name $n"
         continue
     }
-    if {$first eq ""} { set first $n }
     puts "views-$n-sta\tout=build/views/$n/sta est=5\ttclsh tests/cases/views/sta_check.tcl -params \"$prm\""
     puts "views-$n-specify\tout=- est=2\ttclsh tests/cases/views/spec_consistency.tcl -params \"$prm\""
     puts "views-$n-model\tout=build/rf/$n/model_check after=$n-ext-tt,$n-ext-ss,$n-ext-ff est=60\ttclsh benches/rf/model_check.tcl -params \"$prm\""
     foreach c {tt ss ff} {
         puts "views-$n-lib-$c\tout=build/rf/$n/lib_check/$c.readwrite.none.tsv* after=$n-ext-$c est=2\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner $c -cq readwrite -test none"
     }
-    set t [lindex $tests [expr {$i % [llength $tests]}]]
+    if {![dict exists $remeasure $n]} { error "tests/checks/views.gen.tcl: variant $n has no entry in 'remeasure' (its setup/hold test and CLK figure)" }
+    lassign [dict get $remeasure $n] t k
     puts "views-$n-cons\tout=build/rf/$n/lib_check/ff,build/rf/$n/lib_check/ff.readwrite.$t.tsv* after=$n-ext-ff est=120\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test $t"
     # the minimum period or one pulse width (in turn over the variants) at ff: the worst
     # pattern at the Liberty's figure passes, max(5 %, 0.02 ns) below it fails
-    set k [lindex $clks [expr {$i % [llength $clks]}]]
     puts "views-$n-clk\tout=build/rf/$n/clk_check after=$n-ext-ff est=150\ttclsh benches/rf/clk_check.tcl -params \"$prm\" -corner ff -what $k"
-    incr i
-}
-if {$first ne ""} {
-    set n $first
-    set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
-    # planted: a CLK->DOUT table loses a row; one specparam 50 ps off; a model that writes bit 0
-    # inverted; the compared cell_rise entry x 1.1; the re-measured constraint moved by 4 tol
-    puts "fault-views-sta-rows\tout=build/views/$n/sta_fault_rows est=5\ttests/foundation/expect_fail.sh 'rows but axis has' tclsh tests/cases/views/sta_check.tcl -params \"$prm\" -fault rows"
-    puts "fault-views-specify\tout=build/views/$n/fault_specparam.v est=2\ttests/foundation/expect_fail.sh 'disagrees with its Liberty' tclsh tests/cases/views/spec_consistency.tcl -params \"$prm\" -fault specparam"
-    puts "fault-views-model-wbit0\tout=build/views/$n/fault_wbit0.v*,build/rf/$n/model_check_fault after=views-$n-model est=40\ttclsh cells/rf/verilog.tcl -params \"$prm\" -fault wbit0 -out build/views/$n/fault_wbit0.v && tests/foundation/expect_fail.sh 'differs from the transistor-level run' tclsh benches/rf/model_check.tcl -params \"$prm\" -model build/views/$n/fault_wbit0.v -records build/rf/$n/readwrite_extracted/tt/dout_rw_tt.txt -tag model_check_fault"
-    puts "fault-views-lib-scaled\tout=build/rf/$n/lib_check/fault_scale_cell_rise after=views-$n-lib-tt est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner tt -cq readwrite -test none -reuse 1 -fault scale_cell_rise"
-    puts "fault-views-cons-shift\tout=build/rf/$n/lib_check/fault_shift_constraint after=views-$n-cons est=2\ttests/foundation/expect_fail.sh 'differs from the measurement' tclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test [lindex $tests 0] -reuse 1 -fault shift_constraint"
+    # planted: damaged copies of the views (tests/cases/views/damage.tcl), each judged by its check
+    set dm "tclsh tests/cases/views/damage.tcl -params \"$prm\""
+    set ef "tests/foundation/expect_fail.sh"
+    set d build/views/$n/damage_rows; set lib $d/[lv::file_name $n tt]
+    puts "fault-views-$n-rows\tout=$d est=2\t$dm -what rows -corner tt -out $lib && $ef 'rows but axis has' tclsh tests/cases/views/sta_check.tcl -params \"$prm\" -lib $lib -work $d/sta"
+    set d build/views/$n/damage_specparam
+    puts "fault-views-$n-specparam\tout=$d est=1\t$dm -what specparam -out $d/$n.v && $ef 'disagrees with its Liberty views: specparam tSU_RADDR' tclsh tests/cases/views/spec_consistency.tcl -params \"$prm\" -model $d/$n.v"
+    set d build/views/$n/damage_wbit0
+    puts "fault-views-$n-wbit0\tout=$d,build/rf/$n/model_check_wbit0 after=views-$n-model est=8\t$dm -what wbit0 -out $d/$n.v && $ef 'differs from the transistor-level run' tclsh benches/rf/model_check.tcl -params \"$prm\" -model $d/$n.v -records build/rf/$n/readwrite_extracted/tt/dout_rw_tt.txt -tag model_check_wbit0"
+    set d build/views/$n/damage_cell_rise; set lib $d/[lv::file_name $n tt]; set rec build/rf/$n/lib_check/tt.readwrite.none.tsv
+    puts "fault-views-$n-cell-rise\tout=$d after=views-$n-lib-tt est=1\t$dm -what cell_rise -record $rec -out $lib && $ef 'differs from the measurement: cell_rise: ' tclsh tests/cases/views/lib_judge.tcl -record $rec -lib $lib"
+    set d build/views/$n/damage_constraint; set lib $d/[lv::file_name $n ff]; set rec build/rf/$n/lib_check/ff.readwrite.$t.tsv
+    puts "fault-views-$n-constraint\tout=$d after=views-$n-cons est=1\t$dm -what constraint -record $rec -out $lib && $ef 'differs from the measurement: $t: a trial at .* passes: the figure is too large' tclsh tests/cases/views/lib_judge.tcl -record $rec -lib $lib"
 }
 # the judges of the Liberty comparison and of the period / pulse-width re-measure, on
 # made-up inputs (no simulation)
 puts "views-lib-compare-cases\tout=build/views/lib_compare_check est=3\ttclsh tests/cases/views/lib_compare_check.tcl"
+# the judgement of the CI re-measure (a measurement record against a Liberty) on made-up records
+puts "views-lib-judge-cases\tout=- est=1\ttclsh tests/cases/views/lib_judge_cases.tcl"
 puts "views-clk-cases\tout=- est=2\ttclsh tests/cases/views/clk_cases.tcl"
 # the re-measure itself on copies of the rf16x16 fast Liberty with the minimum period, the
 # CLK high or the CLK low time planted just past the check's limit on each side (each: two

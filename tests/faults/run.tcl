@@ -147,4 +147,4 @@ proc fr::main {argv} {
     exit 0
 }
 
-fr::main $::argv
+if {[info exists ::argv0] && [file tail $::argv0] eq "run.tcl"} { fr::main $::argv }

@@ -156,7 +156,7 @@ expect_verdict "netgen lvs_pinswap (WBL/WBLB)" 0 {pins not matched.*altered|fail
 writef [file join $tmp pinswap_cut.txt] [dropmatch [readf [file join $fx lvs_pinswap.txt]] {^Final result:}]
 expect_verdict "netgen lvs_pinswap without final line" 0 {pins not matched} \
     [file join $tmp pinswap_cut.txt] [file join $fx lvs_pinswap.log] rf_bitcell
-# "do not match uniquely": the planted faults bitcell_wwl_strap and slice_lvs_short (tests/faults/)
+# "do not match uniquely": the planted faults rf_wwl_strap_rf32x8m2 and slice_lvs_short (tests/faults/)
 expect_verdict "netgen lvs_nomatch (rbl open)" 0 {do not match uniquely} \
     [file join $fx lvs_nomatch.txt] [file join $fx lvs_nomatch.log] rf_bitcell_4x4
 # the damaged copies of tests/cases/limits/ (README there): a property error inside the

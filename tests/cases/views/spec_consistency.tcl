@@ -4,14 +4,13 @@
 # through cells/rf/verilog.tcl's vm::figures), to the model's 1 ps.
 #
 #   tclsh tests/cases/views/spec_consistency.tcl ?-params {..}? ?-dir views/<name>? ?-model file.v?
-#        ?-fault none|specparam?
-# -fault specparam (planted): a copy of the model under build/ with the
-# RADDR setup specparam 50 ps larger must fail the check.
+# -model: the model to check (default views/<name>/<name>.v; a damaged copy
+# written by tests/cases/views/damage.tcl -what specparam must fail).
 source [file join [file dirname [file normalize [info script]]] .. .. .. cells rf verilog.tcl]
 namespace eval scc {}
 
 proc scc::run {argv} {
-    set o [param::merge [dict create -params {} -dir "" -model "" -fault none] $argv]
+    set o [param::merge [dict create -params {} -dir "" -model ""] $argv]
     set p [rf::params {*}[dict get $o -params]]
     set n [dict get $p name]
     set dir [dict get $o -dir]
@@ -19,18 +18,6 @@ proc scc::run {argv} {
     set model [dict get $o -model]
     if {$model eq ""} { set model [file join $dir $n.v] }
     set f [open $model]; set txt [read $f]; close $f
-    switch -- [dict get $o -fault] {
-        none {}
-        specparam {
-            if {![regexp {specparam tSU_RADDR = (\S+);} $txt -> v]} { error "no tSU_RADDR in $model" }
-            set txt [string map [list "specparam tSU_RADDR = $v;" "specparam tSU_RADDR = [format %.3f [expr {$v + 0.05}]];"] $txt]
-            set model [file join $::cetaf_root build views $n fault_specparam.v]
-            file mkdir [file dirname $model]
-            set f [open $model w]; puts -nonewline $f $txt; close $f
-            puts "planted fault: tSU_RADDR $v -> [format %.3f [expr {$v + 0.05}]] ns in $model"
-        }
-        default { error "option '-fault' = '[dict get $o -fault]' not allowed (one of: none, specparam)" }
-    }
     set F [vm::figures $p $dir]
     set S [dict get $F ss]
     # specify block: slow corner

@@ -2,39 +2,23 @@
 # register file without a single warning, links it into a small top and
 # reports its CLK->DOUT arc, a setup and a hold check and the minimum period.
 #
-#   tclsh tests/cases/views/sta_check.tcl ?-params {..}? ?-dir views/<name>? ?-fault none|rows|timing_type?
-# -fault (planted, on copies under build/): rows = one CLK->DOUT table loses a
-# row; timing_type = minimum_period misspelt. Either must make the check fail.
+#   tclsh tests/cases/views/sta_check.tcl ?-params {..}? ?-dir views/<name>? ?-lib FILE? ?-work DIR?
+# -dir: the folder of the three Liberty files (default views/<name>); -lib: one
+# Liberty file to check instead of those three (a damaged copy written by
+# tests/cases/views/damage.tcl -what rows); -work: the folder of the OpenSTA
+# scripts and logs (default build/views/<name>/sta).
 source [file join [file dirname [file normalize [info script]]] .. .. .. cells rf liberty.tcl]
 
 namespace eval sc {}
 
-proc sc::fault {path fault out} {
-    set f [open $path]; set txt [read $f]; close $f
-    switch -- $fault {
-        rows {
-            # drop the last row of the first cell_rise table
-            if {![regexp {(cell_rise \([^)]*\) \{[^\}]*?)(, \\\n\s*"[^"]*")(\);)} $txt -> a b c]} { error "sta_check: no cell_rise table in $path" }
-            set txt [string map [list "$a$b$c" "$a$c"] $txt]
-        }
-        timing_type {
-            if {![string match "*timing_type : minimum_period;*" $txt]} { error "sta_check: no minimum_period in $path" }
-            set txt [string map {"timing_type : minimum_period;" "timing_type : min_period;"} $txt]
-        }
-        default { error "option '-fault' = '$fault' not allowed (one of: none, rows, timing_type)" }
-    }
-    set f [open $out w]; puts -nonewline $f $txt; close $f
-    return $out
-}
-
 proc sc::run {argv} {
-    set o [param::merge [dict create -params {} -dir "" -fault none] $argv]
+    set o [param::merge [dict create -params {} -dir "" -lib "" -work ""] $argv]
     set p [rf::params {*}[dict get $o -params]]
     set n [dict get $p name]
     set dir [dict get $o -dir]
     if {$dir eq ""} { set dir [file join $::cetaf_root views $n] }
-    # a folder of its own per fault: the check and its planted fault run side by side
-    set b [file join $::cetaf_root build views $n [expr {[dict get $o -fault] eq "none" ? "sta" : "sta_fault_[dict get $o -fault]"}]]
+    set b [dict get $o -work]
+    if {$b eq ""} { set b [file join $::cetaf_root build views $n sta] } else { set b [file normalize $b] }
     file mkdir $b
     set ab [expr {[dict get $p abits] - 1}]; set bb [expr {[dict get $p bits] - 1}]
     set f [open [file join $b top.v] w]
@@ -43,10 +27,16 @@ proc sc::run {argv} {
     puts $f "endmodule"
     close $f
     set bad {}
-    foreach c {tt ss ff} {
-        set lib [file join $dir [lv::file_name $n $c]]
+    set libs {}
+    if {[dict get $o -lib] ne ""} {
+        set libs [list [dict get $o -lib]]
+    } else {
+        foreach c {tt ss ff} { lappend libs [file join $dir [lv::file_name $n $c]] }
+    }
+    foreach lib $libs {
         if {![file exists $lib]} { lappend bad "$lib missing"; continue }
-        if {[dict get $o -fault] ne "none"} { set lib [sc::fault $lib [dict get $o -fault] [file join $b fault_[file tail $lib]]] }
+        set lib [file normalize $lib]
+        set c [file rootname [file tail $lib]]
         set s [file join $b sta_$c.tcl]
         set f [open $s w]
         puts $f "read_liberty $lib"

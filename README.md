@@ -221,7 +221,7 @@ bound, the list of unmet figures (`spec/unmet.tsv`, printed whole) and `N passed
 With every core busy, ngspice runs one device-evaluation thread per simulation
 (`SIM_THREADS`, `tools/sim.tcl`; measured on the extracted 16x16, tt, 21 ns: 2 threads 86 s
 wall / 132 s CPU, 1 thread 115 s / 115 s). Everything is regenerated in the run: layouts,
-extracted netlists, measurements. `make faults` runs the planted faults alone.
+extracted netlists, measurements. `tclsh tools/run_checks.tcl -match 'fault-*'` runs the planted faults alone.
 
 What the long steps buy (per register-file variant, one check each, so they run side by side):
 `<name>-layout` (layout with the variant's own cell, kit DRC deck, Magic DRC, netgen LVS,
@@ -301,8 +301,9 @@ CI prints it whole at the end of every run.
 - **Listed misses.** A row whose `check` column names a gate check: that check runs in every gate;
   when it fails with exit 1 (the miss) its log is printed and it does not fail CI; when it passes,
   CI fails until the row leaves the list; any other exit status (it could not judge) fails CI.
-  Today: U8, spec row R2 at ss against the drawn 16x16 read-stack fault
-  (`fault-rf-read-stack-16x16-r2`, 2.33 ns against 2.5 ns: not caught).
+  Today among them: U8, U35 and U36, spec row R2 at ss against the drawn read-stack fault of
+  rf16x16, rf8x32 and rf32x8m2 (`fault-rf_read_stack_<variant>`: 2.359 / 2.151 / 2.391 ns
+  against 2.5 ns, not caught).
 - `make release VERSION=r2` tags `cetaf-r2` only when no row is open (and the tree is clean);
   otherwise it names the rows and fails. A row marked `out-of-reach` (analysis in its reason,
   three recorded attempts, its best figure in `measured`) does not block; it is printed with its
@@ -366,27 +367,55 @@ the list:
 | `slice_lvs_short` (`tests/faults/slice_lvs_short.patch`) | slice | the outputs OUTP_H and OUTN_H are shorted in the layout by a metal4 jumper. | netgen LVS of the slice (connectivity) | `fault-slice_lvs_short` |
 | `slice_cut_space` (`tests/faults/slice_cut_space.patch`) | slice | two via1 cuts are drawn 0.1 um apart on the slice's GND rail (the kit's rule V1.b asks 0.22 um). | the kit's KLayout DRC deck (rule V1.b) | `fault-slice_cut_space` |
 | `bitcell_rbl_open` (`tests/faults/bitcell_rbl_open.patch`) | bitcell | the 4x4 tile gets, at row 1, column 2, a second master whose read-bitline Metal2 is cut between the read-stack drain and the top edge; the cell master itself is unchanged. | netgen LVS of the 4x4 tile (the cell master alone matches) | `fault-bitcell_rbl_open` |
-| `bitcell_wwl_strap` (`tests/faults/bitcell_wwl_strap.patch`) | rf32x8m2 | the bank masters of a column-muxed block (rf_bitcell_w1, ...) are drawn with the bank-0 write-word-line strap, so in rf32x8m2 every cell of a row hangs on bank 0's write word line and bank 1's word lines drive nothing (a write to bank 0 would also write bank 1). | netgen LVS of the rf32x8m2 block (the bank master alone matches) | `fault-bitcell_wwl_strap` |
+| `rf_wwl_strap_rf32x8m2` (`tests/faults/bitcell_wwl_strap.patch`) | rf32x8m2 | the bank masters of a column-muxed block (rf_bitcell_w1, ...) are drawn with the bank-0 write-word-line strap, so in rf32x8m2 every cell of a row hangs on bank 0's write word line and bank 1's word lines drive nothing (a write to bank 0 would also write bank 1). | netgen LVS of the rf32x8m2 block (the bank master alone matches) | `fault-rf_wwl_strap_rf32x8m2` |
+| `rf_read_stack_rf16x16` (`tests/faults/rf_read_stack.patch`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf16x16` |
+| `rf_rbl_open_rf16x16` (`tests/faults/rf_rbl_open.patch`) | rf16x16 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf16x16` |
+| `rf_wbl_swap_rf16x16` (`tests/faults/rf_wbl_swap.patch`) | rf16x16 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf16x16` |
+| `lef_pin_moved_rf16x16` (`tests/faults/lef_pin_moved.patch`) | rf16x16 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf16x16` |
+| `lef_pin_offgrid_rf16x16` (`tests/faults/lef_pin_offgrid.patch`) | rf16x16 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf16x16` |
+| `rf_read_stack_rf8x32` (`tests/faults/rf_read_stack.patch`) | rf8x32 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf8x32` |
+| `rf_rbl_open_rf8x32` (`tests/faults/rf_rbl_open.patch`) | rf8x32 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf8x32` |
+| `rf_wbl_swap_rf8x32` (`tests/faults/rf_wbl_swap.patch`) | rf8x32 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf8x32` |
+| `lef_pin_moved_rf8x32` (`tests/faults/lef_pin_moved.patch`) | rf8x32 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf8x32` |
+| `lef_pin_offgrid_rf8x32` (`tests/faults/lef_pin_offgrid.patch`) | rf8x32 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf8x32` |
+| `rf_read_stack_rf32x8d2` (`tests/faults/rf_read_stack.patch`) | rf32x8d2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf32x8d2` |
+| `rf_rbl_open_rf32x8d2` (`tests/faults/rf_rbl_open.patch`) | rf32x8d2 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf32x8d2` |
+| `rf_wbl_swap_rf32x8d2` (`tests/faults/rf_wbl_swap.patch`) | rf32x8d2 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf32x8d2` |
+| `lef_pin_moved_rf32x8d2` (`tests/faults/lef_pin_moved.patch`) | rf32x8d2 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf32x8d2` |
+| `lef_pin_offgrid_rf32x8d2` (`tests/faults/lef_pin_offgrid.patch`) | rf32x8d2 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf32x8d2` |
+| `rf_read_stack_rf32x8m2` (`tests/faults/rf_read_stack.patch`) | rf32x8m2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf32x8m2` |
+| `rf_rbl_open_rf32x8m2` (`tests/faults/rf_rbl_open.patch`) | rf32x8m2 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf32x8m2` |
+| `rf_wbl_swap_rf32x8m2` (`tests/faults/rf_wbl_swap.patch`) | rf32x8m2 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf32x8m2` |
+| `lef_pin_moved_rf32x8m2` (`tests/faults/lef_pin_moved.patch`) | rf32x8m2 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf32x8m2` |
+| `lef_pin_offgrid_rf32x8m2` (`tests/faults/lef_pin_offgrid.patch`) | rf32x8m2 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf32x8m2` |
+| `rf_read_stack_lib_rf16x16` (`tests/faults/rf_read_stack.patch`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | the CI re-measure of the committed slow Liberty (lib_check, 5 %) | `fault-rf_read_stack_lib_rf16x16` |
+| `tile_pin_offgrid` (`tests/faults/tile_pin_offgrid.patch`) | tile | in the committed LEF of rf16x16 (channel A, instance u_rf of the tile), the pin DOUT[0] is moved 0.005 um (one manufacturing-grid step) to the right: both its Metal4 shapes, so the centre of the pin is at x = 25.205 um of the macro instead of 25.200 um, off the Metal4 track grid (pitch 0.42 um) on which the macro's origin puts every other pin. The macro is placed as before (its origin on the pin grid the LEF states). | the tile's pin-grid criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_pin_offgrid` |
+| `tile_open_pin` (`tests/faults/tile_open_pin.patch`) | tile | in the tile's RTL, the output DOUT[1] of channel A's macro (instance u_rf) drives a wire that nothing reads, instead of bit 1 of the channel's read data (which is then driven by nothing): the macro pin DOUT[1] is left unconnected in the tile (after synthesis it is the only end of its net dout1_open). | the tile's connected criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_open_pin` |
+| `tile_rtl_tco` (`tests/faults/tile_rtl_tco.patch`) | tile | the RTL bench of the tile runs the behavioural macro of both channels with a clock-to-out of 5.2 ns, longer than the 5 ns clock period, instead of 2.2 ns: DOUT of a read changes 0.2 ns after the next rising edge, the edge at which the tile's logic captures it. | the tile's RTL check (streams) | `fault-tile_rtl_tco` |
 <!-- end: table of tests/faults/faults.tsv -->
 
-The faults below are applied otherwise, each passing only if the intended check catches it:
-by a switch of the product (a parameter or option of the generator, benches or RTL, to a copy
-under `build/`: to become patches too, `spec/unmet.tsv` U22), by a generator parameter that is
-not a fault switch (the read-stack copies, `cell` sizes), or by a wrong input file under
-`tests/cases/`.
+Every fault of the register-file family runs on **every listed variant**, one row per variant
+(`faults-every-variant`, `tests/faults/variants_check.tcl`: the read stack halved, the read bit
+line opened, the write bit lines swapped, the two LEF pins, and the mux-2 word-line strap on the
+column-muxed variant). Where a variant's design has margin the check does not catch its fault:
+the row stays in the gate as a listed miss with its figure (the read stack halved on rf16x16,
+rf8x32 and rf32x8m2: R2 at ss 2.359 / 2.151 / 2.391 ns against 2.5 ns, U8, U35, U36; rf32x8d2,
+32 rows on a read bit line, is caught at 2.853 ns; on rf16x16 the CI re-measure of the committed
+slow Liberty catches it, `rf_read_stack_lib_rf16x16`).
+
+The faults below are damaged inputs (a copy of a view or a table under `build/`, written by a
+script under `tests/`) or wrong input files, each passing only if the intended check catches it
+with its own verdict; the co-simulation's and the TAF scripts' faults are still switches of the
+product (`spec/unmet.tsv` U22).
 
 | planted fault | how it is applied | caught by | check |
 |---|---|---|---|
-| read-stack nmos width halved, 16x16 | drawn in the layout of a fault copy `rf16x16_frs` (cell `rg_w = ra_w = 0.15`, dog-bone strip; kit deck 0, LVS with sizes) | the CI re-measure of the committed slow Liberty (`views-rf16x16-lib-ss`, 5 %): the fault copy's rising DOUT edge at ss is 6 % later than `cell_rise`. R2 does not catch it (2.18 -> 2.33 ns, inside 2.5 ns: `reports/rf_read_stack.md`): a listed miss, U8 (`fault-rf-read-stack-16x16-r2`) | `fault-rf-read-stack-16x16` |
-| read-stack nmos width halved, 32x8 at drive 2 (32 cells on a read bitline) | the same, on a fault copy of rf32x8d2 (0.60 -> 0.30 um) | spec row R2 at ss: 2.208 -> 2.829 ns, FAIL | `fault-rf-read-stack-32x8d2` |
 | block LVS ignoring device sizes | the 16x16 layout against a halved-stack schematic | netgen property errors (netgen 1.5.321 never prints "Property errors were found": the old test passed them) | `frs-rf-lvs-sizes` |
-| a wrong figure in the drive table | `tests/cases/rf/drive_wrong.tsv` (16x16 drive 1: 1.80 ns) | the drive check (5 % against the measurement) | `fault-rf-drive` |
-| a LEF pin moved off its label / off the track grid | `make lef-fault` | the LEF-vs-GDS check, OpenROAD MPL-0002 | `fault-lef` |
-| a macro pin off the grid / left unconnected in the tile | `make tile-fault` | the tile's floor-plan checks | `fault-tile` |
-| a TAF bit written inverted, the two muxes' select lines exchanged, one slice's latch inputs exchanged | `benches/cosim/cosim.tcl -fault ...` | the co-simulation's symbol check (mismatches exactly where the model predicts) | `cosim-fault-*` |
+| a wrong figure in the drive table, each variant | `tests/cases/rf/drive_damage.tcl`: a copy of `spec/drive.tsv` with the variant's figure at its measured ss clock-to-out x 1.06 or x 0.94 | the drive check (5 % against the measurement) names that variant | `drive-wrong-<variant>-high`, `-low` |
+| a Liberty table one row short; a specparam 50 ps off; a model writing bit 0 inverted; the compared `cell_rise` 10 % off the measurement; the re-measured constraint moved past its trials, each variant with views | `tests/cases/views/damage.tcl` (a damaged copy of the committed view) | OpenSTA's read; the specify check; the model check (Icarus and Verilator); the Liberty re-measure's judgement (`tests/cases/views/lib_judge.tcl` on the gate's own record) | `fault-views-<variant>-rows`, `-specparam`, `-wbit0`, `-cell-rise`, `-constraint` |
+| a TAF bit written inverted, the two muxes' select lines exchanged, one slice's latch inputs exchanged | `benches/cosim/cosim.tcl -fault ...` (a switch: U22) | the co-simulation's symbol check (mismatches exactly where the model predicts) | `cosim-fault-*` |
 | an unmet row in the release list | `tests/cases/release/one_row.tsv` | `make release` refuses and names it | `release-refuses` |
 | an absolute path in a committed report | `tests/cases/paths/abs.md` | `tools/check_paths.sh` | `fault-absolute-path` |
-| write bitlines swapped on one column | rf `fault wbl_swap` | the transistor-level pattern test (bit errors, bit 0 only) | `fault-rf-wbl-swap` |
 | wrong sizes in the hand analysis, bad parameters, TAF pattern bit, wrong `a` | see `tests/checks/*.list` | their own checks | `fault-hand-*`, `param-error`, `taf-fault-*` |
 
 ## Tree

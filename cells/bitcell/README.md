@@ -80,7 +80,7 @@ layout view.
 
 Nets inside: Q, QB (labelled), RS (read-stack midpoint, unlabelled).
 Planted faults are patches applied to a copy of the tree (`tests/faults/`): `bitcell_rbl_open`
-cuts the RBL Metal2 of one cell of the 4x4 tile, `bitcell_wwl_strap` draws the bank masters of a
+cuts the RBL Metal2 of one cell of the 4x4 tile, `rf_wwl_strap_rf32x8m2` (tests/faults/bitcell_wwl_strap.patch) draws the bank masters of a
 column-muxed block with the bank-0 strap.
 
 ## Write-word-line tracks for a column-muxed block (issue 13)
