@@ -128,6 +128,24 @@ See `reports/rf32x8m2.md`.
     commit 18032fa, removed since): the trials still span their read-back
     cycles, each start needs an operating point, and at the slow CLK slew (0.83 ns ramps) the
     clock moves nearly all the time, so little can be shared. U32 records it as attempt 1.
+    The bound of shorter trials and a smaller netlist was then measured (`tclsh
+    benches/rf/trial_cost.tcl -corner ff -test ws`, code of commit 1676bf6, 2026-12-18, extracted
+    rf16x16, five runs side by side on a loaded machine): the whole WADDR-setup trial 62.8 s of
+    CPU; power-up plus the cycle before the test and the test cycle, cut 0.98 T after its edge,
+    34.1 s (1.84x); the same on a netlist left with the cells of 2 of the 16 rows (a lower bound on
+    a critical-path netlist; measurement only) 19.0 s (3.31x); with the netlist read once per
+    bisection 2.56x and 4.55x. U32 (attempt 3) carries the analysis: about 4x for a whole variant
+    with these means, not the 10x asked; no faster method is in the tree.
+  - **A variant that is not on the list** is named by the generator's default name
+    (`rf<words>x<bits>[m<mux>][d<drive>]`, e.g. `make views-rf16x8 FORM=full`;
+    `cells/rf/variants.tcl params -name rf16x8`). `make views-<name>` first makes what the views
+    need when it is missing (`views-block-<name>`): the pattern files of a new organisation
+    (`build/rf/patterns/<words>x<bits>/`), the block (layout, kit DRC, LVS, extraction), its
+    extracted pattern runs (short form: the model check's records) and its LEF; then the same
+    characterisation, Liberty, model, datasheet (under `build/rf/<name>/datasheet/`) and checks
+    as a listed variant. Only the full form applies (the short form re-measures committed views):
+    `make views-rf16x8` refuses and names `FORM=full` (`rf-variant-lookup`). Its run time end to
+    end on a fresh clone is not measured yet (U32).
   In the gate (`tests/checks/views.gen.tcl`, per variant with views): OpenSTA reads each file
   without a warning; the model's numbers equal the Liberty's; the model (Icarus and Verilator)
   gives the transistor-level DOUT of every read of the gate's extracted pattern runs bit for bit;
