@@ -2,10 +2,11 @@
 # patterns to tri-level current, bit for bit. Not a spec block: targets only.
 #   make cosim            every check of tests/checks/cosim.list: the loader, the
 #                         RTL lint, the co-simulation at tt over one wrap of the
-#                         counter and its planted faults (FORM=short, the CI form)
-#   make cosim FORM=full  the same with the long form (tt ss ff, two wraps;
-#                         the faults at tt), then reports/cosim.md
-#   make cosim-run        the fault-free co-simulation alone (FORM)
+#                         counter, its bad parameters and the cases of the
+#                         mismatch-signature check (FORM=short, the CI form)
+#   make cosim FORM=full  the same with the long form (tt ss ff, two wraps),
+#                         then reports/cosim.md
+#   make cosim-run        the co-simulation alone (FORM)
 #   make cosim-report     reports/cosim.md and its PNG from the runs in build/cosim
 # It needs the extracted register file and the extracted slice: made here
 # (rf-publish, slice-layout) only when they are missing; in the gate they

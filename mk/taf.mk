@@ -1,4 +1,4 @@
-# mk/taf.mk -- issue 7: TAF patterns, NTF modes, the counter / muxes /
+# mk/taf.mk -- TAF patterns, NTF modes, the counter / muxes /
 # modulator RTL. Not a spec block (no BLOCKS entry): targets only.
 #   make taf            all checks of tests/checks/taf.list (FORM=short|full)
 #   make taf-full       the same with the long forms

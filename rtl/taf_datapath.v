@@ -25,8 +25,7 @@
 //                        before the slices' latches sample on the next rising edge)
 //   slice current      : in cycle c+3, (h + l - 1) * I: +I, 0, -I
 // Parameters: MODE/ORDER/A select the NTF of eq. (1) (dsm_ef encoding, A =
-// a*2^F); DBIT the modulator output bit that drives the unit slice; SWAP_A/B
-// the planted fault of the muxes (select lines exchanged; equal = none).
+// a*2^F); DBIT the modulator output bit that drives the unit slice.
 // Trace (trace.hex, $writememh at every rising edge, entry c = the values of
 // cycle c, 64 bits, for the first TMAX cycles):
 //   [63:48] c  [47:40] pos  [39:32] word  [31:24] d_i  [23:16] d_q
@@ -40,8 +39,6 @@ module taf_datapath #(
     parameter ORDER  = 2,
     parameter A      = 10,
     parameter DBIT   = 0,
-    parameter SWAP_A = 0,
-    parameter SWAP_B = 0,
     parameter TMAX   = 512,
     parameter P = 13, K = 10, N = 4, F = 5
 ) (
@@ -83,7 +80,7 @@ module taf_datapath #(
     wire       taf_h, taf_l, wrap;
     wire [5:0] pos;
     wire [WB-1:0] word;
-    taf_lomod #(.WORDS(NW), .WB(WB), .SWAP_A(SWAP_A), .SWAP_B(SWAP_B)) u_lomod (
+    taf_lomod #(.WORDS(NW), .WB(WB)) u_lomod (
         .clk(clk), .rst_n(rst_n), .run(run), .last(LASTW), .we(rst_n && loading),
         .waddr(waddr), .wdata(wdata), .taf_h(taf_h), .taf_l(taf_l),
         .pos(pos), .word(word), .wrap(wrap));

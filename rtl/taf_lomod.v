@@ -5,9 +5,7 @@
 // taf_l give, in the cycle after each edge, bit pos of the current word.
 module taf_lomod #(
     parameter WORDS = 2,
-    parameter WB    = (WORDS > 1) ? $clog2(WORDS) : 1,
-    parameter SWAP_A = 0,          // planted fault of the muxes (taf_muxpair)
-    parameter SWAP_B = 0
+    parameter WB    = (WORDS > 1) ? $clog2(WORDS) : 1
 ) (
     input  wire          clk,
     input  wire          rst_n,
@@ -35,6 +33,6 @@ module taf_lomod #(
         .last(last), .pos(pos), .word(word), .wrap(wrap));
 
     wire [127:0] cur = store[word];
-    taf_muxpair #(.SWAP_A(SWAP_A), .SWAP_B(SWAP_B)) u_mux (.h_hi(cur[127:96]), .h_lo(cur[95:64]), .l_hi(cur[63:32]),
+    taf_muxpair u_mux (.h_hi(cur[127:96]), .h_lo(cur[95:64]), .l_hi(cur[63:32]),
         .l_lo(cur[31:0]), .sel(pos), .taf_h(taf_h), .taf_l(taf_l));
 endmodule

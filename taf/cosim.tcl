@@ -2,8 +2,6 @@
 # modulator as ngspice d_cosim libraries, and one ngspice smoke run each.
 #
 # tclsh taf/cosim.tcl -top taf_counter|taf_muxpair|dsm_ef ?-out build/taf/cosim?
-#     ?-fault none|nolib?   (nolib: no build, the deck names a missing library;
-#     the run must then fail with "d_cosim failed to load")
 #   1. 'ngspice -- vlnggen --build-jobs 2 <rtl files>' in <out>/<top>/ -> <top>.so
 #      (fails if the library is not made);
 #   2. the port order is read from <top>_obj_dir/inputs.h and outputs.h, every
@@ -117,31 +115,23 @@ proc cosim::bits {ports vals clk} {
 }
 
 proc cosim::main {argv} {
-    set o [param::merge {-top "" -out build/taf/cosim -fault none} $argv]
-    param::check $o {-fault {oneof none nolib}}
+    set o [param::merge {-top "" -out build/taf/cosim} $argv]
     set top [dict get $o -top]
     set d [cosim::design $top]
     set dir [file normalize [file join [dict get $o -out] $top]]
     file delete -force $dir
     file mkdir $dir
     set so [file join $dir $top.so]
-    if {[dict get $o -fault] eq "none"} {
-        # 1. build
-        set files [lmap f [dict get $d files] { file join $::cetaf_root $f }]
-        set here [pwd]; cd $dir
-        set rc [catch {exec ngspice -- vlnggen --build-jobs 2 {*}$files {*}[dict get $d vopts] >& build.log} err]
-        cd $here
-        if {![file exists $so]} { error "cosim: Verilator/vlnggen did not make $so (see [file join $dir build.log])" }
-        puts "cosim: built $so"
-        # 2. ports, stimulus
-        set ins  [cosim::ports [file join $dir ${top}_obj_dir inputs.h]]
-        set outs [cosim::ports [file join $dir ${top}_obj_dir outputs.h]]
-    } else {
-        # planted fault: no library; ports as the counter's build would give
-        if {$top ne "taf_counter"} { error "parameter 'fault' = 'nolib' is for -top taf_counter only" }
-        set ins  {{clk 0 0} {rst_n 0 0} {en 0 0} {last 0 0}}
-        set outs {{pos 5 0} {word 0 0} {wrap 0 0}}
-    }
+    # 1. build
+    set files [lmap f [dict get $d files] { file join $::cetaf_root $f }]
+    set here [pwd]; cd $dir
+    set rc [catch {exec ngspice -- vlnggen --build-jobs 2 {*}$files {*}[dict get $d vopts] >& build.log} err]
+    cd $here
+    if {![file exists $so]} { error "cosim: Verilator/vlnggen did not make $so (see [file join $dir build.log])" }
+    puts "cosim: built $so"
+    # 2. ports, stimulus
+    set ins  [cosim::ports [file join $dir ${top}_obj_dir inputs.h]]
+    set outs [cosim::ports [file join $dir ${top}_obj_dir outputs.h]]
     puts "cosim: inputs  [lmap p $ins {format %s\[%d:%d\] {*}$p}]"
     puts "cosim: outputs [lmap p $outs {format %s\[%d:%d\] {*}$p}]"
     lassign [cosim::vectors $top $cosim::ncyc] vin vexp

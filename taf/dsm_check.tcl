@@ -12,9 +12,8 @@
 #     near each predicted notch within 1.5 bins, and notch depth <= -20 dB.
 #
 # tclsh taf/dsm_check.tcl ?-seed 7? ?-A 10? ?-out build/taf/dsm?
-#     ?-fault none|rtl_a:<d>? ?-png file? ?-P 13 -K 10 -N 4 -F 5? ?-dither 1|0?
-#   FORM=short|full sets the sample counts. -fault rtl_a:<d> gives the RTL
-#   A+d while the model and eq. (1) use A (planted fault).
+#     ?-png file? ?-P 13 -K 10 -N 4 -F 5? ?-dither 1|0?
+#   FORM=short|full sets the sample counts.
 # Exit 1 on any failed check; results in <out>/results.tsv.
 set here [file dirname [file normalize [info script]]]
 source [file join $here dsm_model.tcl]
@@ -72,18 +71,13 @@ proc dsmc::deepest {meas f0 L} {
 }
 
 proc dsmc::main {argv} {
-    set o [param::merge {-seed 7 -A 10 -out build/taf/dsm -fault none -png "" -P 13 -K 10 -N 4 -F 5 -dither 1} $argv]
+    set o [param::merge {-seed 7 -A 10 -out build/taf/dsm -png "" -P 13 -K 10 -N 4 -F 5 -dither 1} $argv]
     param::check $o {-dither {oneof 0 1}}
     set form [expr {[info exists ::env(FORM)] ? $::env(FORM) : "short"}]
     if {$form ni {short full}} { error "FORM = '$form' not allowed (short, full)" }
     set nbit [expr {$form eq "full" ? 65536 : 4096}]
     set nspec [expr {$form eq "full" ? 131072 : 16384}]
     set L 256
-    set fault [dict get $o -fault]
-    set dA 0
-    if {$fault ne "none" && ![regexp {^rtl_a:([-+]?[0-9]+)$} $fault -> dA]} {
-        error "parameter 'fault' = '$fault' not allowed (none, rtl_a:<integer>)"
-    }
     set base [dsm::params P [dict get $o -P] K [dict get $o -K] N [dict get $o -N] \
         F [dict get $o -F] A [dict get $o -A]]
     set out [file normalize [dict get $o -out]]
@@ -95,7 +89,7 @@ proc dsmc::main {argv} {
     set rows {}
     set panels {}
     rng::seed [dict get $o -seed]
-    puts "dsm_check: P=$P K=$K N=$N F=$F seed=[dict get $o -seed] form=$form fault=$fault dither=[dict get $o -dither]"
+    puts "dsm_check: P=$P K=$K N=$N F=$F seed=[dict get $o -seed] form=$form dither=[dict get $o -dither]"
     foreach m [ntf::all_modes [dict get $o -A] $F] {
         set tag [dict get $m mode][dict get $m order]
         set p [dict merge $base [dict filter $m key mode order]]
@@ -105,7 +99,7 @@ proc dsmc::main {argv} {
         set xs {}
         for {set i 0} {$i < $nbit} {incr i} { lappend xs [rng::int 0 [expr {(1 << $P) - 1}]] }
         set ref [dsm::run $p $xs]
-        set got [dsmc::rtl $vvp $out $tag.bx $p [expr {$Ar + $dA}] $xs]
+        set got [dsmc::rtl $vvp $out $tag.bx $p $Ar $xs]
         set nerr 0; set first ""
         foreach r $ref g $got i [ntf::seq $nbit] {
             if {$r ne $g} { if {$nerr == 0} { set first "sample $i: model {$r} rtl {$g}" }; incr nerr }
@@ -125,7 +119,7 @@ proc dsmc::main {argv} {
             set v [expr {round($mid + $amp*sin(2*acos(-1)*$fsig*$i) + [dict get $o -dither]*([rng::uniform] - 0.5)*(1 << $K))}]
             lappend xs [expr {min(max($v, 0), (1 << $P) - 1)}]
         }
-        set got [dsmc::rtl $vvp $out $tag.sp $p [expr {[dict get $p A] + $dA}] $xs]
+        set got [dsmc::rtl $vvp $out $tag.sp $p [dict get $p A] $xs]
         set e {}
         foreach g $got x $xs {
             lappend e [expr {double((([lindex $g 0] - $off) << $K) - $x)}]

@@ -30,7 +30,7 @@
 #   loader::org ?-variant rf16x16? | ?-words W -bits B ?-mux M? ?-drive D??
 #       -> dict name words bits mux drive (checked by rf::params; error names
 #          the parameter and the allowed values)
-#   loader::place org hexwords ?fault?   -> list of register-file word values
+#   loader::place org hexwords           -> list of register-file word values
 #   loader::gather org rfwords nw        -> list of nw 128-bit hex words
 #   loader::where org half slot ?w?      -> {word bit} of TAF_<half> slot
 #   loader::pat org hexwords             -> pattern-file lines
@@ -102,9 +102,7 @@ proc loader::_checkwords {org hexwords} {
 }
 
 # pattern words -> register-file words (integers), addresses 0 .. used-1.
-# fault: none | flip:<word>:<bit> (a planted fault of the loader's own test:
-# one register-file bit inverted after the map)
-proc loader::place {org hexwords {fault none}} {
+proc loader::place {org hexwords} {
     loader::_checkwords $org $hexwords
     set g 0
     set i 0
@@ -113,12 +111,6 @@ proc loader::place {org hexwords {fault none}} {
     set m [expr {(1 << $b) - 1}]
     set out {}
     for {set a 0} {$a < [dict get $org used]} {incr a} { lappend out [expr {($g >> ($a * $b)) & $m}] }
-    if {$fault ne "none"} {
-        if {![regexp {^flip:([0-9]+):([0-9]+)$} $fault -> fa fb] || $fa >= [llength $out] || $fb >= $b} {
-            error "parameter 'fault' = '$fault' not allowed (none or flip:<word 0..[expr {[llength $out]-1}]>:<bit 0..[expr {$b-1}]>)"
-        }
-        lset out $fa [expr {[lindex $out $fa] ^ (1 << $fb)}]
-    }
     return $out
 }
 

@@ -1,14 +1,12 @@
 # loader_check.tcl -- tests of taf/loader.tcl.
 #
 #   tclsh taf/loader_check.tcl                 all checks below; exit 1 on a failure
-#   tclsh taf/loader_check.tcl -fault flip:<word>:<bit> ?-variant rf16x16?
-#       planted fault: one register-file bit inverted after the map; the round
-#       trip must report exactly the TAF slot that bit holds (exit 0 only then)
 #
 # Checks, for every organisation of the family that holds a pattern word
 # (rf8x16, rf16x16, rf8x32, rf32x8, rf32x8m2, rf16x16d2, rf64x4, rf64x32 ...)
 # and every committed case that fits:
-#  a. round trip: gather(place(words)) == words;
+#  a. round trip: gather(place(words)) == words; a failure names the pattern
+#     slots that differ (word w, TAF_H or TAF_L, slot s);
 #  b. the map against the documented formula, computed here independently:
 #     a one-hot pattern (one slot of one half) lands on exactly one
 #     register-file bit, word floor(g/bits) bit g mod bits, g = 128w + 64[H] + slot;
@@ -80,7 +78,8 @@ proc lc::run {} {
             # a. round trip
             set rw [loader::place $org $words]
             if {[llength $rw] != [dict get $org used]} { lc::fail "$v $case: [llength $rw] words placed, [dict get $org used] expected" }
-            if {[loader::gather $org $rw] ne $words} { lc::fail "$v $case: round trip gives [loader::gather $org $rw], not $words" }
+            set back [loader::gather $org $rw]
+            if {$back ne $words} { lc::fail "$v $case: round trip differs at {[join [lc::slots_differ $words $back] {, }]}" }
             incr ntrip
             # c. pattern file through the two-port model, read back
             if {[catch {lc::model [loader::pat $org $words] $W $B} reads]} {
@@ -169,7 +168,7 @@ proc lc::run {} {
         {loader::where $org X 0}  {parameter 'half'}
         {loader::where $org H 64} {parameter 'slot' = '64' out of range}
         {loader::place $org {0123}} {not 32 hex digits}
-        {loader::place $org [loader::case_words default] flip:8:0} {parameter 'fault'}
+        {loader::place $org {}}   {0 pattern word(s) given}
     } {
         if {![catch $cmd err]} { lc::fail "'$cmd' accepted" } \
         elseif {[string first $want $err] < 0} { lc::fail "'$cmd': error '$err' does not say '$want'" }
@@ -184,45 +183,25 @@ proc lc::run {} {
     return [expr {$fails > 0}]
 }
 
-# planted fault: the round trip with one register-file bit inverted must name
-# the slot that bit holds (and only it)
-proc lc::fault {variant fault} {
-    set org [loader::org -variant $variant]
-    set words [loader::case_words default]
-    if {![regexp {^flip:([0-9]+):([0-9]+)$} $fault -> fa fb]} {
-        error "parameter 'fault' = '$fault' not allowed (flip:<word>:<bit>)"
-    }
-    set back [loader::gather $org [loader::place $org $words $fault]]
-    set u0 [lc::unpack $words]; set u1 [lc::unpack $back]
-    set diff {}
-    foreach half {H L} {
-        for {set s 0} {$s < 64} {incr s} {
-            if {[lindex [dict get $u0 $half] $s] != [lindex [dict get $u1 $half] $s]} { lappend diff "TAF_$half slot $s" }
+# the pattern slots in which two lists of pattern words differ
+# -> {"word w TAF_H slot s" ...}
+proc lc::slots_differ {words back} {
+    set d {}
+    for {set w 0} {$w < max([llength $words], [llength $back])} {incr w} {
+        set a [lindex $words $w]; set b [lindex $back $w]
+        if {![regexp {^[0-9a-fA-F]{32}$} $a] || ![regexp {^[0-9a-fA-F]{32}$} $b]} { lappend d "word $w: '$a' against '$b'"; continue }
+        set x [expr {"0x$a" ^ "0x$b"}]
+        foreach half {L H} off {0 64} {
+            for {set s 0} {$s < 64} {incr s} {
+                if {($x >> ($off + $s)) & 1} { lappend d "word $w TAF_$half slot $s" }
+            }
         }
     }
-    set g [expr {$fa * [dict get $org bits] + $fb}]
-    set want [expr {$g >= 128 ? {} : [list "TAF_[expr {$g >= 64 ? "H" : "L"}] slot [expr {$g % 64}]"]}]
-    puts "loader fault $fault on $variant: round trip differs at {[join $diff {, }]}; the map says {[join $want {, }]}"
-    if {[llength $diff] && $diff eq $want} { puts "loader fault: caught"; return 0 }
-    puts "loader fault: NOT caught"
-    return 1
-}
-
-proc lc::unpack {words} {
-    set v [expr {"0x[lindex $words 0]"}]
-    set h {}; set l {}
-    for {set i 0} {$i < 64} {incr i} { lappend l [expr {($v >> $i) & 1}]; lappend h [expr {($v >> (64+$i)) & 1}] }
-    return [dict create H $h L $l]
+    return $d
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set o [dict create -fault none -variant rf16x16]
-    foreach {k v} $::argv {
-        if {![dict exists $o $k]} { puts stderr "loader_check: unknown option '$k' (allowed: -fault, -variant)"; exit 2 }
-        dict set o $k $v
-    }
-    if {[catch {
-        if {[dict get $o -fault] eq "none"} { set rc [lc::run] } else { set rc [lc::fault [dict get $o -variant] [dict get $o -fault]] }
-    } err]} { puts stderr "loader_check: ERROR $err"; exit 2 }
+    if {[llength $::argv]} { puts stderr "loader_check: no options (got '[join $::argv { }]')"; exit 2 }
+    if {[catch {lc::run} rc]} { puts stderr "loader_check: ERROR $rc"; exit 2 }
     exit $rc
 }

@@ -11,17 +11,15 @@
 # The falling edge (the crossing) is then snapped to the nearest grid point,
 # round half up. The unsnapped edges are kept for the intrinsic-mismatch study.
 #
-# pattern::make ?taps 8 cutoff .. window .. words 1 fault none?
+# pattern::make ?taps 8 cutoff .. window .. words 1?
 #   -> dict fir, G, n (grid points), edges {B L H} (continuous, grid units),
 #      bits B, L, H (lists of 0/1, grid slot order).
-# fault: none | flip:<half>:<slot>  (planted fault: flips one snapped bit of
-#   half H, L or B; used only by the fault checks, output goes to build/).
 source [file join [file dirname [file normalize [info script]]] fir.tcl]
 source [file join [file dirname [file normalize [info script]]] loader.tcl]
 namespace eval pattern {}
 
 proc pattern::defaults {} {
-    return [dict merge [fir::defaults] [dict create words 1 fault none]]
+    return [dict merge [fir::defaults] [dict create words 1]]
 }
 
 proc pattern::make {args} {
@@ -49,15 +47,6 @@ proc pattern::make {args} {
             set w [expr {int(floor($x + 0.5))}]
             for {set j 0} {$j < $g} {incr j} { dict lappend bits $half [expr {$j < $w}] }
         }
-    }
-    set f [dict get $p fault]
-    if {$f ne "none"} {
-        if {![regexp {^flip:([BLH]):([0-9]+)$} $f -> half slot] || $slot >= $n} {
-            error "parameter 'fault' = '$f' not allowed (none or flip:B|L|H:<slot 0..[expr {$n-1}]>)"
-        }
-        set b [dict get $bits $half]
-        lset b $slot [expr {1 - [lindex $b $slot]}]
-        dict set bits $half $b
     }
     return [dict create params $p fir $fir G $g n $n edges $edges bits $bits]
 }

@@ -14,8 +14,6 @@
 #        d. responses computed from the file's bits: stopband attenuation of
 #           FIR, binary and tri-level TAF, DFT cross-check, DC area check,
 #           eq. (5)/(6) bound; the case's expectation on the tri-level gain.
-#   -fault flip:<H|L|B>:<slot> (planted fault) generates a faulty set into -dir,
-#       which must then lie under build/; the check that follows must fail.
 # Files per case: <case>.tri.hex (TAF_H in [127:64], TAF_L in [63:0]),
 # <case>.bin.hex (binary TAF in both halves), <case>.tri.rf16.hex (16-bit rows).
 set here [file dirname [file normalize [info script]]]
@@ -46,9 +44,9 @@ proc pats::files {dir name} {
 }
 
 # file contents of one case -> dict tri/bin/rf16 -> {comments words}
-proc pats::contents {name fault} {
+proc pats::contents {name} {
     lassign [pats::case $name] p
-    set pd [pattern::make {*}$p fault $fault]
+    set pd [pattern::make {*}$p]
     set b [dict get $pd bits]
     set tri [pattern::words [dict get $b H] [dict get $b L]]
     set bin [pattern::words [dict get $b B] [dict get $b B]]
@@ -62,9 +60,9 @@ proc pats::contents {name fault} {
         rf16 [list [concat $hdr [list "register-file view of $name.tri.hex: one 16-bit row per line, address 8w+r = bits \[16r+15:16r\] of word w (rows 0-3 TAF_L, 4-7 TAF_H)"]] [pattern::rf16 $tri]]]
 }
 
-proc pats::write {dir names fault} {
+proc pats::write {dir names} {
     set all {}
-    foreach n $names { dict set all $n [pats::contents $n $fault] }
+    foreach n $names { dict set all $n [pats::contents $n] }
     foreach n $names {
         dict for {kind c} [dict get $all $n] {
             pattern::write [dict get [pats::files $dir $n] $kind] {*}$c
@@ -113,7 +111,7 @@ proc pats::check {dir name resVar} {
     }
     foreach a $H b $L j [fir::range $n] { if {$a && !$b} { lappend fails "slot $j: TAF_H set without TAF_L" } }
     # c. fresh generation
-    set gen [pats::contents $name none]
+    set gen [pats::contents $name]
     foreach {k w} [list tri $tri bin $bin rf16 $rf] {
         set gw [lindex [dict get $gen $k] 1]
         foreach x $w y $gw i [fir::range [llength $gw]] {
@@ -135,7 +133,7 @@ proc pats::check {dir name resVar} {
 }
 
 proc pats::main {argv} {
-    set o [dict create -case all -dir tests/cases/taf -out build/taf/patterns -fault none -write 0]
+    set o [dict create -case all -dir tests/cases/taf -out build/taf/patterns -write 0]
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         if {$a eq "-write"} { dict set o -write 1; continue }
@@ -145,16 +143,9 @@ proc pats::main {argv} {
     set names [expr {[dict get $o -case] eq "all" ? [pats::names] : [list [dict get $o -case]]}]
     foreach n $names { pats::case $n }
     set dir [dict get $o -dir]
-    set fault [dict get $o -fault]
-    if {$fault ne "none"} {
-        set rel [file split [file normalize $dir]]
-        set b [file split [file normalize [file join $::cetaf_root build]]]
-        if {[lrange $rel 0 [llength $b]-1] ne $b} { error "parameter 'fault' needs -dir under build/ (got '$dir')" }
-        dict set o -write 1
-    }
     if {[dict get $o -write]} {
-        pats::write $dir $names $fault
-        puts "patterns: wrote [join $names {, }] into $dir[expr {$fault ne "none" ? " with fault $fault" : ""}]"
+        pats::write $dir $names
+        puts "patterns: wrote [join $names {, }] into $dir"
     }
     set nf 0
     set rows {}

@@ -4,6 +4,7 @@
 #   tclsh taf/report.tcl ?-md reports/taf.md?      (FORM=short|full)
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tools common.tcl]
+source [file join $here ntf.tcl]
 namespace eval rep { variable allowfail 0 }
 set root $::cetaf_root
 
@@ -127,17 +128,28 @@ proc rep::main {argv} {
     lappend md "## 5. Counter, muxes, d_cosim" ""
     lappend md "\`rtl/taf_counter.v\` (6-bit wraparound position, word index up to a programmable last word), \`rtl/taf_mux64.v\`, \`rtl/taf_muxpair.v\` (the two 64-to-1 muxes, 32-bit ports), \`rtl/taf_lomod.v\` (store of WORDS 128-bit words written 32 bits at a time, counter, muxes). Icarus: every committed pattern file is loaded through the write port and played three periods; pos, word, wrap, taf_h, taf_l are compared every cycle with the generator's bits (regenerated, not read from the file), with the store as large as the pattern and larger (4 words)." ""
     lappend md "```" [string trim $lom] "```" ""
-    lappend md "Verilator \`d_cosim\` libraries (\`ngspice -- vlnggen --build-jobs 2\`), one ngspice smoke run each, compared every cycle with the reference; the run fails on \"d_cosim failed to load\" (planted: \`taf-fault-nolib\`) and on XSPICE \"ERROR\" messages (a d_source file that is not read only prints one)." ""
+    lappend md "Verilator \`d_cosim\` libraries (\`ngspice -- vlnggen --build-jobs 2\`), one ngspice smoke run each, compared every cycle with the reference; the run fails on \"d_cosim failed to load\" (test bug taf_nolib) and on XSPICE \"ERROR\" messages (a d_source file that is not read only prints one)." ""
     lappend md "```" [string trim $cs] "```" ""
-    # faults
-    lappend md "## 6. Planted faults (\`tests/checks/taf.list\`)" ""
-    lappend md "| check | fault (through a parameter, into build/taf/fault/) | caught by |" "|---|---|---|"
-    lappend md "| taf-fault-flipbit | bit 21 of TAF_H, case default (\`-fault flip:H:21\`) | file properties (tap 2 not a run from the tap start), regeneration compare, RTL mux stream at cycle 21 |"
-    lappend md "| taf-fault-wrong-a | RTL gets A+1 | bit-exact compare in bp1, bp2, dblp1, dbhp1; lp/hp unaffected (no a) |"
-    set df [expr {(acos(-11/64.0) - acos(-10/64.0))/(2*acos(-1))}]
-    lappend md [format "| taf-fault-wrong-a-notch | RTL gets A+6 | spectrum: notch off eq. (1) in the four a-modes (A+1 moves the notch by %.4f Fs, %.2f of a 1/256 bin: the spectrum check cannot see it, the bit-exact one does) |" $df [expr {$df*256}]]
-    lappend md "| taf-fault-nolib | d_cosim with a missing library | ngspice log \"d_cosim failed to load\" -> error |"
-    lappend md "| taf-fault-badparam | bad taps, cutoff, window, words, A, order, K, mode, fault | error naming the parameter and range, no file written |" ""
+    # deliberate test bugs; what the spectrum comparison resolves of a
+    lappend md "## 6. Deliberate test bugs; the resolution of the spectrum comparison in a" ""
+    lappend md "Each check above is tested with a deliberate test bug: a patch applied to a copy of the tree, never an option of these scripts (the project's list of planted test bugs, rows taf_pattern_flip: one bit of the committed pattern file of case default; taf_loader_flip: one register-file bit in the loader; taf_rtl_a and taf_notch_a1: A+1 in the modulator RTL; taf_notch_a6: A+6; taf_nolib: a d_cosim deck naming a library that was not built). Bad parameters are inputs of \`tests/cases/taf/badparam.tcl\` (check taf-badparam): an error naming the parameter and its range, no file written." ""
+    set pa [ntf::params mode bp order 2 A 10 F 5]
+    set pb [ntf::params mode bp order 2 A 11 F 5]
+    set ca [ntf::coeffs $pa]; set cb [ntf::coeffs $pb]
+    set s2 0.0; set mx 0.0; set nb 0
+    for {set k 0} {$k <= 128} {incr k} {
+        set ta [expr {20*log10(max([ntf::mag $ca [expr {$k/256.0}]], 1e-15))}]
+        if {$ta < -10} continue
+        set d [expr {20*log10(max([ntf::mag $cb [expr {$k/256.0}]], 1e-15)) - $ta}]
+        set s2 [expr {$s2 + $d*$d}]; set mx [expr {max($mx, abs($d))}]; incr nb
+    }
+    set df [expr {[lindex [ntf::notches $pb] end] - [lindex [ntf::notches $pa] end]}]
+    set df6 [expr {[lindex [ntf::notches [ntf::params mode bp order 2 A 16 F 5]] end] - [lindex [ntf::notches $pa] end]}]
+    # the spectrum limits of taf/dsm_check.tcl: scatter 4.34/sqrt(segments) dB, rms <= 1.5x, max <= 4.5x
+    set sg_s [expr {4.34/sqrt(16384/256)}]; set sg_f [expr {4.34/sqrt(131072/256)}]
+    lappend md [format "One LSB of a (A = 11 where 10 is programmed, bp order 2) moves the notch by %.4f Fs, %.2f of a 1/256 bin (the check allows 1.5 bins), and changes eq. (1) by %.2f dB rms, at most %.2f dB, over the %d compared bins (|NTF|^2 >= -10 dB), with no mean shift (the error changes sign across the notch). The short form's spectrum (64 Welch segments: scatter %.2f dB per bin, limits rms %.2f dB, max %.2f dB) does not tell that from its own scatter: the bit-exact comparison catches A+1 (taf_rtl_a), the spectrum comparison does not (taf_notch_a1, a listed miss). A+6 moves the notch %.2f bins and the spectrum comparison catches it (taf_notch_a6). The full form's rms limit (512 segments: %.2f dB; max %.2f dB) is below the %.2f dB rms of A+1 (measured 2026-12-18 with the patch of taf_notch_a1 and FORM=full: all four a-modes fail the spectrum comparison, bp2 rms 0.47 dB, against 0.20 dB without the patch)." \
+        $df [expr {$df*256}] [expr {sqrt($s2/$nb)}] $mx $nb $sg_s [expr {1.5*$sg_s}] [expr {4.5*$sg_s}] [expr {$df6*256}] \
+        [expr {1.5*$sg_f}] [expr {4.5*$sg_f}] [expr {sqrt($s2/$nb)}]] ""
     lappend md "Bench times in this run: eq4 ${t_eq4} s, ntf ${t_ntf} s, patterns ${t_pat} s, figures ${t_fig} s, modulator ${t_dsm} s, counter/mux ${t_lom} s."
     set f [open [dict get $o -md].tmp w]
     puts $f [join $md \n]

@@ -9,16 +9,13 @@
 # Its only input from the first run is the hand-off file pattern.hex (the
 # words the first run's digital side captured from the transistor-level DOUT).
 #
-#   cd::run o   o: dir handoff corner case nw steps ntf dbit fault ?fault_words? ?view rc|c?
-#     fault: none | selswap:<a>:<b> (select lines a and b of both muxes
-#            exchanged, in the RTL through a parameter) | latchswap (the I
-#            slice's TAF_H and TAF_L latch inputs exchanged in the deck)
-#     fault_words: the pattern words a fault makes the datapath play (the
-#            fault model, for the fault's expected signature; default: stored)
+#   cd::run o   o: dir handoff corner case nw steps ntf dbit ?view rc|c?
 #   -> dict of figures: symbols compared / mismatched per slice (tri-level and
-#      half cells), the mismatched steps and the steps the fault model predicts,
-#      modulator words compared / mismatched, trace mismatches, measured
-#      levels, run time.
+#      half cells) and where they are (bad_steps_<slice>: {step ...};
+#      bad_half_<slice>: {step:h|l ...}, the half cell of TAF_H or of TAF_L),
+#      modulator words compared / mismatched, trace mismatches and where
+#      (trace_bad: {cycle:field ...}), measured levels, run time. Also
+#      written to <dir>/results.tsv and symbols.tsv.
 #
 # The bench supplies: VDD, the two bias currents of each slice (IREF, ICAS),
 # the LO clock (the latches' clock and the digital side's clock), the output
@@ -62,13 +59,6 @@ proc cd::run {o} {
     if {![string is integer -strict $dbit] || $dbit < 0 || $dbit >= [dict get $dsmp N]} {
         error "parameter 'dbit' = '$dbit' out of range (allowed 0 .. [expr {[dict get $dsmp N]-1}])"
     }
-    set fault [dict get $o fault]
-    set sa 0; set sb 0; set lswap 0
-    if {[regexp {^selswap:([0-5]):([0-5])$} $fault -> sa sb] && $sa != $sb} {
-    } elseif {$fault eq "latchswap"} { set lswap 1
-    } elseif {$fault ne "none"} {
-        error "parameter 'fault' = '$fault' not allowed (none, selswap:<a>:<b> with a != b in 0..5, latchswap)"
-    }
     # the hand-off: the only thing taken from the first run
     set ho [dict get $o handoff]
     if {![file exists $ho]} { error "hand-off file $ho missing (run benches/cosim/rfread.tcl first)" }
@@ -77,9 +67,9 @@ proc cd::run {o} {
 
     # digital side
     set vopts [list -GNW=$nw -GMODE=$mode -GORDER=[dict get $dsmp order] -GA=[dict get $dsmp A] \
-        -GDBIT=$dbit -GSWAP_A=$sa -GSWAP_B=$sb -GP=[dict get $dsmp P] -GK=[dict get $dsmp K] \
+        -GDBIT=$dbit -GP=[dict get $dsmp P] -GK=[dict get $dsmp K] \
         -GN=[dict get $dsmp N] -GF=[dict get $dsmp F]]
-    set tag [string map {- m} "nw${nw}_m${mode}o[dict get $dsmp order]a[dict get $dsmp A]_d${dbit}_s${sa}${sb}"]
+    set tag [string map {- m} "nw${nw}_m${mode}o[dict get $dsmp order]a[dict get $dsmp A]_d${dbit}"]
     lassign [cs::build taf_datapath {rtl/taf_datapath.v rtl/taf_lomod.v rtl/taf_counter.v rtl/taf_muxpair.v \
         rtl/taf_mux64.v rtl/dsm_ef.v rtl/dsm_amul.v} $vopts [file join $::cetaf_root build cosim lib datapath_$tag]] so ins outs
     file copy -force $so $dir
@@ -138,9 +128,7 @@ proc cd::run {o} {
         foreach x {PH NH PL NL} { append d "V$x$u o$x$u 0 {vdd}\n" }
     }
     append d [format "VLO lo 0 PULSE(0 {vdd} %g %g %g %g %g)\n" $td $tr $tr [expr {$T/2 - $tr}] $T]
-    set hI a_hi; set lI a_li
-    if {$lswap} { set hI a_li; set lI a_hi }
-    foreach u {I Q} h [list $hI a_hq] l [list $lI a_lq] {
+    foreach u {I Q} h {a_hi a_hq} l {a_li a_lq} {
         append d [cd::xline $u $nl [dict create GND 0 VDD VDD IREF IREF$u ICAS ICAS$u LO lo \
             TAF_H $h TAF_L $l OUTP_H oPH$u OUTN_H oNH$u OUTP_L oPL$u OUTN_L oNL$u]]\n
     }
@@ -187,23 +175,12 @@ proc cd::run {o} {
     # --- the prediction (stored pattern, modulator model)
     set words [loader::case_words [dict get $o case]]
     set M [cm::predict [dict create words $words dsm $dsmp dbit $dbit ncyc $ncyc xi $xi xq $xq]]
-    # the fault's own signature: the same model with the faulty pattern
-    # (fault_words: a flipped bit, or the slots permuted by exchanged select
-    # lines) and, for latchswap, the I slice's h and l exchanged
-    set fw [expr {[dict exists $o fault_words] ? [dict get $o fault_words] : $words}]
-    set MF [cm::predict [dict create words $fw dsm $dsmp dbit $dbit ncyc $ncyc xi $xi xq $xq]]
-    if {$lswap} {
-        dict for {k e} [dict get $MF sym] {
-            dict set MF sym $k hI [dict get $e lI]
-            dict set MF sym $k lI [dict get $e hI]
-        }
-    }
 
     # --- the digital side's trace against the model
     set trf [file join $dir trace.hex]
     if {![file exists $trf]} { error "the digital side wrote no trace.hex: the library did not run" }
     set trace [cs::memh $trf]
-    set ndsm 0; set ndsm_bad 0; set ntr_bad 0; set first ""; set ovf 0
+    set ndsm 0; set ndsm_bad 0; set ntr_bad 0; set first ""; set ovf 0; set trbad {}
     set codes {}
     for {set c 0} {$c < $ncyc} {incr c} {
         set v [expr {"0x[lindex $trace $c]"}]
@@ -231,6 +208,7 @@ proc cd::run {o} {
         foreach k $ks {
             if {[dict get $g $k] != [dict get $e $k]} {
                 incr ntr_bad
+                lappend trbad $c:$k
                 if {$first eq ""} { set first "cycle $c $k = [dict get $g $k], model [dict get $e $k]" }
             }
         }
@@ -258,10 +236,10 @@ proc cd::run {o} {
         }
         lappend samples $r
     }
-    set res [dict create corner $corner fault $fault steps $steps ncyc $ncyc period_ns [expr {$T * 1e9}] slice_view $view \
+    set res [dict create corner $corner steps $steps ncyc $ncyc period_ns [expr {$T * 1e9}] slice_view $view \
         t_step0 [format %.6e [expr {$tk0 + ($R + 4 * $nw + 2) * $T}]] \
         sim_s $simt cpu_s [format %.1f $simc] dsm_words $ndsm dsm_mismatch $ndsm_bad trace_mismatch $ntr_bad \
-        first_trace_mismatch $first dsm_ovf $ovf dsm_codes [join [cs::span $codes] ..]]
+        first_trace_mismatch $first trace_bad $trbad dsm_ovf $ovf dsm_codes [join [cs::span $codes] ..]]
     set rows {}
     foreach u {I Q} {
         # full scale I: mean of I_P + I_N over the samples
@@ -269,7 +247,7 @@ proc cd::run {o} {
         foreach r $samples { set itot [expr {$itot + [dict get $r $u P] + [dict get $r $u N]}] }
         set I [expr {$itot / [llength $samples]}]
         set nbad 0; set nhalf 0; set ms {}; set lv {1 {} 0 {} -1 {}}; set firstbad ""
-        set bad {}; set badh {}; set pf {}; set pfh {}
+        set bad {}; set badh {}
         foreach r $samples {
             set s [dict get $r s]
             set e [dict get $M sym $s]
@@ -278,17 +256,12 @@ proc cd::run {o} {
             set want [dict get $e $u]
             dict lappend lv $want [expr {$diff / $I}]
             if {$got != $want} { incr nbad; lappend bad $s; if {$firstbad eq ""} { set firstbad "step $s: [format %+.3f [expr {$diff/$I}]] I, want $want" } }
-            set ef [dict get $MF sym $s]
-            if {[dict get $ef $u] != $want} { lappend pf $s }
-            if {[dict get $ef h$u] != [dict get $e h$u] || [dict get $ef l$u] != [dict get $e l$u]} { lappend pfh $s }
-            set hbad 0
             # distance of the sample from the decision thresholds, in I
             lappend ms [expr {[cs::dist $diff [list [expr {$I / 2}] [expr {-$I / 2}]]] / $I}]
             # half cells: each +-I/2, decided at 0
-            foreach hk {dH dL} ek [list h$u l$u] {
-                if {([dict get $r $u $hk] > 0) != [dict get $e $ek]} { incr nhalf; set hbad 1 }
+            foreach hk {dH dL} ek [list h$u l$u] hn {h l} {
+                if {([dict get $r $u $hk] > 0) != [dict get $e $ek]} { incr nhalf; lappend badh $s:$hn }
             }
-            if {$hbad} { lappend badh $s }
             lappend rows [list $u $s [dict get $e pos] [dict get $e taf_h] [dict get $e taf_l] $want $got \
                 [format %.4f [expr {$diff / $I}]] [format %.3f [expr {[dict get $r $u dH] * 1e6}]] \
                 [format %.3f [expr {[dict get $r $u dL] * 1e6}]] [format %.6e [dict get $r t]]]
@@ -309,12 +282,9 @@ proc cd::run {o} {
         dict set res margin_$u [format %.4f [cs::closest $ms]]
         dict set res levels_$u [join $lvs "; "]
         dict set res first_mismatch_$u $firstbad
-        # steps that mismatched (tri-level, half cells) and the steps the fault
-        # model says should (equal to the stored pattern's model: none)
+        # where the mismatches are: tri-level symbols by step, half cells by step:h|l
         dict set res bad_steps_$u $bad
-        dict set res badh_steps_$u $badh
-        dict set res fault_steps_$u $pf
-        dict set res faulth_steps_$u $pfh
+        dict set res bad_half_$u $badh
     }
     cs::write_tsv [file join $dir symbols.tsv] {slice step pos taf_h taf_l want got diff_over_I dH_uA dL_uA t_s} $rows
     cs::write_tsv [file join $dir results.tsv] [dict keys $res] [list [dict values $res]]

@@ -90,8 +90,8 @@ proc cm::predict {o} {
 }
 
 # which exchanges of two select lines the pattern can show at all: a pair
-# (a, b) is invisible when every slot reads the same bits with a and b swapped
-proc cm::swap_visible {words} {
+# (a, b) is invisible when every slot reads the same bits with a and b exchanged
+proc cm::exchange_visible {words} {
     set u [pattern::unpack $words]
     set out {}
     for {set a 0} {$a < 6} {incr a} {

@@ -2,13 +2,13 @@
 # the runs in build/cosim/<variant>/ (make cosim, make cosim FORM=full).
 #   tclsh benches/cosim/report.tcl ?-variant rf16x16? ?-out reports/cosim.md?
 # Every figure is read from the runs' result files; a form that was not run
-# is reported as not run.
+# is reported as not run. The planted test bugs of the co-simulation are
+# patches run by the test gate in copies of the tree (README); their figures
+# are in the gate's logs, not here.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 source [file join $::cetaf_root taf plot.tcl]
-namespace eval crep {
-    variable faults {flip:H:21 selswap:1:2 latchswap}
-}
+namespace eval crep {}
 
 proc crep::tsv {path} {
     if {![file exists $path]} { return {} }
@@ -21,10 +21,6 @@ proc crep::tsv {path} {
         lappend out $d
     }
     return $out
-}
-
-proc crep::form_dir {base form fault} {
-    return [file join $base [expr {$fault eq "none" ? $form : "${form}_[string map {: _} $fault]"}]]
 }
 
 proc crep::timefile {form} {
@@ -80,7 +76,6 @@ proc crep::plot {dir png} {
 }
 
 proc crep::main {argv} {
-    variable faults
     set o [cs::opts $argv [dict create -variant rf16x16 -out [file join $::cetaf_root reports cosim.md]]]
     set name [dict get $o -variant]
     set org [loader::org -variant $name]
@@ -143,36 +138,13 @@ proc crep::main {argv} {
         crep::plot $pdir [file join [file dirname [dict get $o -out]] cosim_wrap.png]
         lappend L "One wrap (steps 0-63) at tt ([expr {[llength $full] ? "full" : "short"} ] form): the stored pattern, and each slice's differential output current (blue, the extracted slices' waveform) against the predicted symbol (red). The symbol is 0 where exactly one of TAF_H, TAF_L is set; where both are equal its sign follows LO x data (x the TAF level's sign)." "" "!\[one wrap\](cosim_wrap.png)" ""
     }
-    # faults
-    lappend L "## 4. Planted faults (each a check of \`tests/checks/cosim.list\`, passes only when caught)" ""
-    lappend L "Caught means: mismatches, and exactly at the steps where the model, fed with the faulty pattern (flipped bit; slots permuted by the exchanged select lines) or with the I slice's half cells exchanged, says the fault shows; mismatches elsewhere fail the check." ""
-    lappend L "| fault | how it is applied | form, corner | slice I symbols / half cells mismatched | slice Q symbols / half cells mismatched | mismatched steps (tri-level; half cells) | trace mismatches | verdict | check |"
-    lappend L "|---|---|---|---|---|---|---|---|---|"
-    foreach fault $faults how {
-        "the bench writes TAF_H slot 21 (word 5 bit 5) inverted through the write port of the register file; pattern files untouched"
-        "select lines 1 and 2 of both 64-to-1 muxes exchanged (RTL parameters SWAP_A/SWAP_B of taf_muxpair)"
-        "the I slice's TAF_H and TAF_L latch inputs exchanged in the deck"
-    } chk {cosim-fault-flip cosim-fault-selswap cosim-fault-latchswap} {
-        foreach form {short full} {
-            foreach r [crep::tsv [file join [crep::form_dir $base $form $fault] summary.tsv]] {
-                set d [lindex [crep::tsv [file join [crep::form_dir $base $form $fault] [dict get $r corner] datapath results.tsv]] 0]
-                set st {}
-                foreach u {I Q} {
-                    if {[dict exists $d bad_steps_$u]} { lappend st "$u: {[dict get $d bad_steps_$u]}; {[dict get $d badh_steps_$u]}" }
-                }
-                lappend L [format "| %s | %s | %s, %s | %s / %s | %s / %s | %s | %s | %s | \`%s\` |" $fault $how $form [dict get $r corner] \
-                    [dict get $r dp_mismatch_I] [dict get $r dp_half_mismatch_I] [dict get $r dp_mismatch_Q] [dict get $r dp_half_mismatch_Q] \
-                    [join $st "<br>"] [dict get $r dp_trace_mismatch] [dict get $r verdict] $chk]
-            }
-        }
-    }
-    lappend L ""
-    lappend L "- The flipped bit shows once per wrap in each slice (step 21, and 85 in the second wrap), and the first run's own read-back reports it too (1 bit error); the trace shows TAF_H = 1 at slot 21 against the stored 0."
+    # what the symbol check can see
+    lappend L "## 4. What the symbol check can see" ""
     lappend L "- The exchange of one slice's latch inputs cannot change a tri-level symbol: the symbol is h + l - 1, symmetric in the two half cells, which are equal by design. The tri-level comparison shows 0 mismatches; the half-cell comparison (each half cell's own OUTP - OUTN against h and l) catches it at every step where TAF_H differs from TAF_L."
-    set sv [cm::swap_visible [loader::case_words default]]
+    set sv [cm::exchange_visible [loader::case_words default]]
     set blind {}
     foreach x $sv { if {[lindex $x 2] == 0} { lappend blind "[lindex $x 0]<->[lindex $x 1]" } }
-    lappend L "- Select-line exchanges the stored pattern can show at all (slot bits that differ when the two lines are exchanged, TAF_H and TAF_L, from the model): [join [lmap x $sv {format "%d<->%d: %d" {*}$x}] {, }]. Exchanging lines [join $blind {, }] leaves this pattern unchanged (no run of ones ends at a slot 4k+2), so no check with this pattern can see it; the planted fault exchanges lines 1 and 2."
+    lappend L "- Select-line exchanges the stored pattern can show at all (slot bits that differ when the two lines are exchanged, TAF_H and TAF_L, from the model): [join [lmap x $sv {format "%d<->%d: %d" {*}$x}] {, }]. Exchanging lines [join $blind {, }] leaves this pattern unchanged (no run of ones ends at a slot 4k+2), so no check with this pattern can see it; the co-simulation's planted test bug of the muxes exchanges lines 1 and 2."
     lappend L ""
     # run times
     lappend L "## 5. Run times" ""
@@ -181,26 +153,20 @@ proc crep::main {argv} {
     lappend L "|---|---|---|---|---|---|---|"
     set tot {short 0 full 0}
     foreach form {short full} {
-        foreach fault [concat none $faults] chk {cosim cosim-fault-flip cosim-fault-selswap cosim-fault-latchswap} {
-            set rows [crep::tsv [file join [crep::form_dir $base $form $fault] summary.tsv]]
-            if {![llength $rows]} continue
-            set c1 0; set c2 0; set cs {}
-            foreach r $rows { set c1 [expr {$c1 + [dict get $r rf_cpu_s]}]; set c2 [expr {$c2 + [dict get $r dp_cpu_s]}]; lappend cs [dict get $r corner] }
-            set r [lindex $rows 0]
-            lappend L [format "| %s | \`%s\` | %s | %.1f%s | %.1f | %s | %s |" $form $chk $cs $c1 [expr {$fault in {selswap:1:2 latchswap} && $c1 == 0 ? " (reused)" : ""}] $c2 [dict get $r cpu_total_s] [dict get $r wall_total_s]]
-            dict set tot $form [expr {[dict get $tot $form] + [dict get $r cpu_total_s]}]
-        }
+        set rows [crep::tsv [file join $base $form summary.tsv]]
+        if {![llength $rows]} continue
+        set c1 0; set c2 0; set cs {}
+        foreach r $rows { set c1 [expr {$c1 + [dict get $r rf_cpu_s]}]; set c2 [expr {$c2 + [dict get $r dp_cpu_s]}]; lappend cs [dict get $r corner] }
+        set r [lindex $rows 0]
+        lappend L [format "| %s | \`cosim\` | %s | %.1f | %.1f | %s | %s |" $form $cs $c1 $c2 [dict get $r cpu_total_s] [dict get $r wall_total_s]]
+        dict set tot $form [expr {[dict get $tot $form] + [dict get $r cpu_total_s]}]
     }
     lappend L ""
-    set a [lindex [crep::tsv [file join $base short summary.tsv]] 0]
-    set b [lindex [crep::tsv [file join [crep::form_dir $base short flip:H:21] summary.tsv]] 0]
-    if {[llength $a] && [llength $b]} {
-        lappend L "- The register-file runs of \`cosim\` and of \`cosim-fault-flip\` do the same work (one written bit differs): [dict get $a rf_cpu_s] s and [dict get $b rf_cpu_s] s of CPU here (in an earlier run of the same code under a higher load, 149 s and 125 s)."
-    }
     foreach form {short full} {
         set tf [crep::timefile $form]
+        if {![llength [crep::tsv [file join $base $form summary.tsv]]]} { lappend L "- FORM=$form: not run."; continue }
         set t [format "%.0f s (%.1f min)" [dict get $tot $form] [expr {[dict get $tot $form] / 60.0}]]
-        lappend L "- FORM=$form: the rows above add up to $t of CPU[expr {$tf ne "" ? "; the last \`make cosim\` of this form (all checks of the list, loader and lint included) measured \`$tf\`" : ""}]."
+        lappend L "- FORM=$form: the \`cosim\` row above is $t of CPU[expr {$tf ne "" ? "; the last \`make cosim\` of this form (all checks of the list, loader and lint included) measured \`$tf\`" : ""}]."
     }
     lappend L "" "## 6. Notes" ""
     lappend L "- ngspice runs these decks with one thread (\`set num_threads=1\`): its default of two OpenMP threads doubled the CPU time of run 2 without shortening it (68 s wall either way, 115 s against 67 s CPU, measured at the start of this work). The other benches of the project run with the default."

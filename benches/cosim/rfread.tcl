@@ -8,14 +8,15 @@
 # second run (benches/cosim/datapath.tcl).
 #
 #   tclsh benches/cosim/rfread.tcl ?-variant rf16x16? ?-case default? ?-corner tt?
-#        ?-dir build/cosim/<variant>/<tag>? ?-fault none|flip:<H|L>:<slot>?
-# fault flip:H:21 writes TAF_H slot 21 inverted into the register file (the
-# bench drives DIN of that word with that bit inverted; the pattern files are
-# not touched).
+#        ?-dir build/cosim/<variant>/<tag>?
+# Exit 0 only when every captured bit equals the bit written (run alone);
+# benches/cosim/cosim.tcl goes on to the second run with the captured words
+# and judges both.
 #
 # Checks and figures of the run (results.tsv, printed):
 #  - the digital side's reads (cycle, address) are exactly the pattern file's;
-#  - captured bits against the pattern file's expectations (bit errors);
+#  - captured bits against the pattern file's expectations (bit errors, and
+#    which register-file word and bit: bit_errors_at, {word:bit ...});
 #  - pattern.hex = the captured words gathered by the loader's address map;
 #  - the analog DOUT at every strobe agrees with the captured logic value and
 #    its distance from VDD/2 (margin); the clock-to-out seen in this run must
@@ -24,7 +25,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 namespace eval rr {}
 
 proc rr::main {argv} {
-    set o [cs::opts $argv [dict create -variant rf16x16 -case default -corner tt -dir "" -fault none]]
+    set o [cs::opts $argv [dict create -variant rf16x16 -case default -corner tt -dir ""]]
     set words [loader::case_words [dict get $o -case]]
     set nw [llength $words]
     lassign [cs::variant [dict get $o -variant] $nw] org p
@@ -47,21 +48,9 @@ proc rr::main {argv} {
     if {$ptxt ne [loader::pat_text $org [dict get $o -case]]} { error "$patf is not the loader's output for case [dict get $o -case]" }
     set cycles [rfb::read_pattern $patf $bits]
     rfb::check_expect $cycles [dict get $org words]
-    # planted fault: the write of one word drives one bit inverted
-    set fault [dict get $o -fault]
+    # the write port's columns (we waddr din) as the bench drives them; the
+    # expectations stay those of the pattern file ($cycles)
     set drive $cycles
-    if {$fault ne "none"} {
-        if {![regexp {^flip:([HL]):([0-9]+)$} $fault -> half slot] || $slot > 63} {
-            error "parameter 'fault' = '$fault' not allowed (none or flip:H|L:<slot 0..63>)"
-        }
-        lassign [loader::where $org $half $slot] fw fb
-        set k 0
-        foreach c $drive {
-            if {[lindex $c 0] && [lindex $c 1] == $fw} { lset drive $k 2 [expr {[lindex $c 2] ^ (1 << $fb)}] }
-            incr k
-        }
-        puts "rfread: planted fault: TAF_$half slot $slot = word $fw bit $fb written inverted"
-    }
 
     # digital side
     set nread [dict get $org used]
@@ -179,13 +168,14 @@ proc rr::main {argv} {
         incr k
     }
     if {[llength $got] != [llength $want]} { error "the digital side captured [llength $got] reads, the pattern has [llength $want]" }
-    set nerr 0; set ncmp 0; set errs {}
+    set nerr 0; set ncmp 0; set errs {}; set errat {}
     foreach g $got w $want {
         if {[lrange $g 0 1] ne [lrange $w 0 1]} { error "the digital side read word [lindex $g 1] in cycle [lindex $g 0], the pattern reads word [lindex $w 1] in cycle [lindex $w 0]" }
         for {set b 0} {$b < $bits} {incr b} {
             incr ncmp
             if {(([lindex $g 2] >> $b) & 1) != (([lindex $w 2] >> $b) & 1)} {
                 incr nerr
+                lappend errat "[lindex $g 1]:$b"
                 lappend errs "cycle [lindex $g 0] word [lindex $g 1] bit $b: captured [expr {([lindex $g 2] >> $b) & 1}], written [expr {([lindex $w 2] >> $b) & 1}]"
             }
         }
@@ -223,10 +213,10 @@ proc rr::main {argv} {
     }
     set margin [cs::closest $dists]
     set co_run [cs::latest $cos]
-    set res [dict create variant $name corner $corner fault $fault period_ns [expr {$T*1e9}] \
+    set res [dict create variant $name corner $corner period_ns [expr {$T*1e9}] \
         co_datasheet_ns [expr {[dict get $tim co]*1e9}] hold_datasheet_ns [expr {[dict get $tim hold]*1e9}] \
         sample_ns [format %.4f [expr {$ts*1e9}]] co_run_ns [format %.4f [expr {$co_run*1e9}]] \
-        reads [llength $got] bits_compared $ncmp bit_errors $nerr pattern_slots_differ $pslots \
+        reads [llength $got] bits_compared $ncmp bit_errors $nerr bit_errors_at [lsort -unique $errat] pattern_slots_differ $pslots \
         margin_pct [format %.1f [expr {100 * $margin / $vdd}]] analog_disagree $disagree sim_s $simt]
     cs::write_tsv [file join $dir results.tsv] [dict keys $res] [list [dict values $res]]
     foreach e [lrange $errs 0 9] { puts "  $e" }
@@ -235,10 +225,13 @@ proc rr::main {argv} {
         [expr {$co_run*1e9}] [llength $got] $ncmp $nerr $pslots [expr {100*$margin/$vdd}] $disagree $simt]
     if {$disagree} { error "the captured logic values disagree with the analog DOUT at $disagree strobes" }
     if {$co_run >= $ts} { error "DOUT still moved [format %.3f [expr {$co_run*1e9}]] ns after CLK, after the strobe at [format %.3f [expr {$ts*1e9}]] ns" }
-    if {$fault eq "none" && $nerr} { error "$nerr bit errors in the fault-free run" }
     return $res
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {rr::main $::argv} err]} { puts stderr "rfread: ERROR $err"; exit 1 }
+    if {[catch {rr::main $::argv} res]} { puts stderr "rfread: ERROR $res"; exit 1 }
+    if {[dict get $res bit_errors]} {
+        puts "rfread: FAIL [dict get $res bit_errors] bit errors (word:bit [dict get $res bit_errors_at])"
+        exit 1
+    }
 }

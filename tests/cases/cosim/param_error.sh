@@ -18,8 +18,9 @@ check "too small" -variant rf8x8
 check "parameter 'mux' = '8' not allowed" -variant rf16x16m8
 check "no datasheet" -variant rf64x4m4
 check "parameter 'corners' = 'sf' not allowed" -corners sf
-check "parameter 'fault' = 'selswap:2:2' not allowed" -fault selswap:2:2
-check "parameter 'fault' = 'flip:H:64' not allowed" -fault flip:H:64
+# the planted faults are patches (tests/faults/cosim_*.patch), not options
+check "unknown option '-fault'" -fault flip:H:21
+check "unknown option '-reuse'" -reuse 1
 check "parameter 'dbit' = '4' out of range (allowed 0 .. 3)" -dbit 4
 check "parameter 'mode' = 'xx' not allowed" -ntf "mode xx"
 check "parameter 'A' = '40' out of range" -ntf "mode bp order 2 A 40"

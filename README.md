@@ -410,6 +410,15 @@ the list:
 | `tile_pin_offgrid` (`tests/faults/tile_pin_offgrid.patch`) | tile | in the committed LEF of rf16x16 (channel A, instance u_rf of the tile), the pin DOUT[0] is moved 0.005 um (one manufacturing-grid step) to the right: both its Metal4 shapes, so the centre of the pin is at x = 25.205 um of the macro instead of 25.200 um, off the Metal4 track grid (pitch 0.42 um) on which the macro's origin puts every other pin. The macro is placed as before (its origin on the pin grid the LEF states). | the tile's pin-grid criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_pin_offgrid` |
 | `tile_open_pin` (`tests/faults/tile_open_pin.patch`) | tile | in the tile's RTL, the output DOUT[1] of channel A's macro (instance u_rf) drives a wire that nothing reads, instead of bit 1 of the channel's read data (which is then driven by nothing): the macro pin DOUT[1] is left unconnected in the tile (after synthesis it is the only end of its net dout1_open). | the tile's connected criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_open_pin` |
 | `tile_rtl_tco` (`tests/faults/tile_rtl_tco.patch`) | tile | the RTL bench of the tile runs the behavioural macro of both channels with a clock-to-out of 5.2 ns, longer than the 5 ns clock period, instead of 2.2 ns: DOUT of a read changes 0.2 ns after the next rising edge, the edge at which the tile's logic captures it. | the tile's RTL check (streams) | `fault-tile_rtl_tco` |
+| `taf_pattern_flip` (`tests/faults/taf_pattern_flip.patch`) | taf | the committed tri-level TAF pattern of case default (tests/cases/taf/default.tri.hex) gets TAF_H slot 21 (bit 85 of word 0) set, where the generator leaves it clear: tap 2 of TAF_H (slots 16-23) reads 11100100 instead of one run of ones from the tap start, 11100000. | the pattern check (file properties: tap 2 of TAF_H, case default) | `fault-taf_pattern_flip` |
+| `taf_loader_flip` (`tests/faults/taf_loader_flip.patch`) | taf | the loader (taf/loader.tcl, loader::place) inverts bit 3 of register-file word 5 after the address map, in every organisation that uses more than 5 words; on rf16x16 that bit holds TAF_H slot 19 of pattern word 0. | the loader check (round trip of case default on rf16x16 names the slot) | `fault-taf_loader_flip` |
+| `taf_rtl_a` (`tests/faults/taf_rtl_a1.patch`) | taf | the modulator RTL (rtl/dsm_ef.v) gives its two shift-and-add multipliers A+1 instead of the programmed A (one LSB of a = A/2^F), in every mode that uses a (bp, dblp, dbhp). | the modulator check, RTL against the model bit for bit (mode bp2) | `fault-taf_rtl_a` |
+| `taf_notch_a6` (`tests/faults/taf_rtl_a6.patch`) | taf | the modulator RTL (rtl/dsm_ef.v) gives its two shift-and-add multipliers A+6 instead of the programmed A, in every mode that uses a (bp, dblp, dbhp): the notch of 1 + a z^-1 + z^-2 moves away from where eq. (1) puts it for the programmed A. | the modulator check, output spectrum against eq. (1) (mode bp2) | `fault-taf_notch_a6` |
+| `taf_notch_a1` (`tests/faults/taf_rtl_a1.patch`) | taf | the modulator RTL (rtl/dsm_ef.v) gives its two shift-and-add multipliers A+1 instead of the programmed A (one LSB of a = A/2^F), in every mode that uses a (bp, dblp, dbhp). | the modulator check, output spectrum against eq. (1) (mode bp2) | `fault-taf_notch_a1` |
+| `taf_nolib` (`tests/faults/taf_nolib.patch`) | taf | the d_cosim smoke deck written by taf/cosim.tcl names the library ./lib<top>.so, which nothing builds, instead of the ./<top>.so that Verilator/vlnggen made: ngspice cannot load the design. | the d_cosim smoke run (the library fails to load) | `fault-taf_nolib` |
+| `cosim_flip` (`tests/faults/cosim_flip.patch`) | cosim | the co-simulation's first run (benches/cosim/rfread.tcl) drives the write data of register-file word 5 with bit 5 inverted: TAF_H slot 21 of the stored pattern is written inverted into the extracted rf16x16 (the pattern files are unchanged, so the expected bits are the stored ones), and the second run plays the captured, wrong bit. | the co-simulation's symbol check (short form, tt), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_flip` |
+| `cosim_selswap` (`tests/faults/cosim_selswap.patch`) | cosim | the RTL of the two 64-to-1 muxes (rtl/taf_muxpair.v) exchanges select lines 1 and 2 at both muxes: at counter position s they give the slot whose index is s with bits 1 and 2 exchanged, for TAF_H and TAF_L alike. | the co-simulation's symbol check (short form, tt), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_selswap` |
+| `cosim_latchswap` (`tests/faults/cosim_latchswap.patch`) | cosim | the co-simulation's second run (benches/cosim/datapath.tcl) connects the I slice's mixing-latch inputs the wrong way round: its TAF_H is driven by the datapath's output li and its TAF_L by hi. The tri-level symbol h + l - 1 does not change; each half cell carries the other half's bit at every step where h and l differ. | the co-simulation's symbol check (short form, tt; half cells), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_latchswap` |
 <!-- end: table of tests/faults/faults.tsv -->
 
 Every fault of the register-file family runs on **every listed variant**, one row per variant
@@ -419,22 +428,25 @@ column-muxed variant). Where a variant's design has margin the check does not ca
 the row stays in the gate as a listed miss with its figure (the read stack halved on rf16x16,
 rf8x32 and rf32x8m2: R2 at ss 2.359 / 2.151 / 2.391 ns against 2.5 ns, U8, U35, U36; rf32x8d2,
 32 rows on a read bit line, is caught at 2.853 ns; on rf16x16 the CI re-measure of the committed
-slow Liberty catches it, `rf_read_stack_lib_rf16x16`).
+slow Liberty catches it, `rf_read_stack_lib_rf16x16`). The co-simulation's faults are caught only
+when the mismatches fall exactly where a signature computed on the test side says
+(`tests/cases/cosim/signature.tcl`: the model fed with the faulty pattern, select mapping or half
+cells; `cosim-signature-*` show that a moved, another fault's or an empty mismatch list is "not
+caught"). The modulator coefficient one step off (A+1) is caught bit for bit (`taf_rtl_a`) but not
+by the short form's spectrum check (`taf_notch_a1`, a listed miss, U38); A+6 is its catching case.
 
 The faults below are damaged inputs (a copy of a view or a table under `build/`, written by a
 script under `tests/`) or wrong input files, each passing only if the intended check catches it
-with its own verdict; the co-simulation's and the TAF scripts' faults are still switches of the
-product (`spec/unmet.tsv` U22).
+with its own verdict.
 
 | planted fault | how it is applied | caught by | check |
 |---|---|---|---|
 | block LVS ignoring device sizes | the 16x16 layout against a halved-stack schematic | netgen property errors (netgen 1.5.321 never prints "Property errors were found": the old test passed them) | `frs-rf-lvs-sizes` |
 | a wrong figure in the drive table, each variant | `tests/cases/rf/drive_damage.tcl`: a copy of `spec/drive.tsv` with the variant's figure at its measured ss clock-to-out x 1.06 or x 0.94 | the drive check (5 % against the measurement) names that variant | `drive-wrong-<variant>-high`, `-low` |
 | a Liberty table one row short; a specparam 50 ps off; a model writing bit 0 inverted; the compared `cell_rise` 10 % off the measurement; the re-measured constraint moved past its trials, each variant with views | `tests/cases/views/damage.tcl` (a damaged copy of the committed view) | OpenSTA's read; the specify check; the model check (Icarus and Verilator); the Liberty re-measure's judgement (`tests/cases/views/lib_judge.tcl` on the gate's own record) | `fault-views-<variant>-rows`, `-specparam`, `-wbit0`, `-cell-rise`, `-constraint` |
-| a TAF bit written inverted, the two muxes' select lines exchanged, one slice's latch inputs exchanged | `benches/cosim/cosim.tcl -fault ...` (a switch: U22) | the co-simulation's symbol check (mismatches exactly where the model predicts) | `cosim-fault-*` |
 | an unmet row in the release list | `tests/cases/release/one_row.tsv` | `make release` refuses and names it | `release-refuses` |
 | an absolute path in a committed report | `tests/cases/paths/abs.md` | `tools/check_paths.sh` | `fault-absolute-path` |
-| wrong sizes in the hand analysis, bad parameters, TAF pattern bit, wrong `a` | see `tests/checks/*.list` | their own checks | `fault-hand-*`, `param-error`, `taf-fault-*` |
+| wrong sizes in the hand analysis, bad parameters | see `tests/checks/*.list` | their own checks | `fault-hand-*`, `param-error`, `taf-badparam`, `cosim-param-error` |
 
 ## Tree
 

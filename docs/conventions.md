@@ -51,8 +51,7 @@ Every bench also records the `supply` row: the VDD it ran at, per corner and vie
   A fault of the register-file family runs on every listed variant, one row per variant
   (`tests/faults/variants_check.tcl` holds the list to it). A test may damage a copy of a view
   or an input table (a Liberty file, a model, `spec/drive.tsv`) as its input: that damage lives
-  in `tests/`, never as an option of the product. The co-simulation's faults are still switches
-  of the product (row U22 of `spec/unmet.tsv`).
+  in `tests/`, never as an option of the product.
 
 ## Sign-off
 - DRC: `$PYTHON_EXE $KIT/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds --topcell=X

@@ -1,4 +1,4 @@
-# taf/ -- TAF patterns, NTF modes, modulator model (issue 7)
+# taf/ -- TAF patterns, NTF modes, modulator model
 
 Tcl, plain `tclsh` 8.6, no packages. RTL in `rtl/`, results in `reports/taf.md`.
 
@@ -6,7 +6,7 @@ Tcl, plain `tclsh` 8.6, no packages. RTL in `rtl/`, results in `reports/taf.md`.
 |---|---|
 | `fir.tcl` | target FIR: windowed-sinc lowpass, parameters `taps` (2..64), `cutoff` (units of the tap rate, all taps must stay > 0), `window` (rect, hann, hamming, blackman) |
 | `loader.tcl` | a 128-bit pattern word onto the words of any register-file organisation (words x bits >= 128) and back; `tests/cases/rf/<W>x<B>/taf.pat` |
-| `loader_check.tcl` | loader tests: round trip for every organisation, the map against its formula, the pattern file through a two-port model, committed files, bad organisations, planted fault |
+| `loader_check.tcl` | loader tests: round trip for every organisation, the map against its formula, the pattern file through a two-port model, committed files, bad organisations |
 | `pattern.tcl` | binary and tri-level TAF patterns from the FIR (sawtooth comparison, edges snapped to the grid), packing into 128-bit words, file read/write |
 | `patterns.tcl` | the committed cases (`default`, `narrow`, `long2w`): `-write` regenerates `tests/cases/taf/`, without it checks the files |
 | `dft.tcl`, `spectrum.tcl` | direct DFT, exact pulse transform, radix-2 FFT, Welch PSD |
@@ -18,12 +18,17 @@ Tcl, plain `tclsh` 8.6, no packages. RTL in `rtl/`, results in `reports/taf.md`.
 | `dsm_check.tcl` | Icarus RTL vs model (bit-exact) and the output spectrum vs eq. (1) |
 | `lomod_check.tcl` | Icarus test of the counter + muxes with the committed pattern files |
 | `cosim.tcl` | Verilator `d_cosim` builds and ngspice smoke runs |
-| `fault.tcl` | planted faults (flipped pattern bit, wrong `a`, missing library, bad parameters) |
 | `figures.tcl`, `plot.tcl`, `report.tcl` | PNGs (through ImageMagick `convert`), design sweep, `reports/taf.md` |
 | `rng.tcl`, `tsv.tcl` | fixed-seed LCG, result files |
 
 Make: `make taf` (all checks of `tests/checks/taf.list`), `make taf-full`,
 `make taf-patterns` (rewrite the committed patterns), `make taf-report`.
+
+These scripts take no option that breaks them on purpose. Their checks are tested with
+deliberate test bugs, patches applied by the project's runner to a copy of the tree
+(rows `taf_pattern_flip`, `taf_loader_flip`, `taf_rtl_a`, `taf_notch_a6`, `taf_notch_a1`,
+`taf_nolib`; see the top-level README); bad parameters are inputs of
+`tests/cases/taf/badparam.tcl` (check `taf-badparam`).
 
 ## Pattern files (`tests/cases/taf/`)
 
