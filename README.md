@@ -256,7 +256,7 @@ per view as its own check (`slice-sch-*`, `slice-ext-*`).
   nice 19 from its 15th minute): 245 checks, 235 passed, 0 failed, 10 listed misses (U8, U26-U31,
   U35, U36, U38), 1916 s wall, 14 371 s of CPU (release 1: 2607 s, at least 21.7 min on 2 cores;
   all: at least 119.8 min on 2 cores, U6). Against the 11 555 s of commit 98406e3 (below): the 41
-  patch rows 3883 s together (the four read-stack runs and the 16x16's Liberty run 2307 s, the
+  patch rows 3883 s together (the four read-stack runs and the 16x16's Liberty run 1988 s, the
   three co-simulation runs 627 s, the eight LEF runs 386 s, the two tile floor plans 212 s), the
   views' damaged copies on three variants instead of one and the per-variant drive-table copies a
   few seconds each; the fault switches' old checks are gone.
