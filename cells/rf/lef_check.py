@@ -13,6 +13,8 @@ Checks, each failure printed and counted (exit 1 if any):
     ORFS ihp-sg13g2 track grid of its layer (make_tracks.tcl: Metal2/Metal4
     x pitch 0.42, Metal3/Metal5 y pitch 0.48, Metal1 0.48), at least the layer's
     minimum width and area (tech LEF: Metal1 0.09 um2, Metal2..Metal5 0.144);
+  - the LEF is whole: MACRO, SIZE, 'END <macro>' and 'END LIBRARY' present
+    (a LEF cut short fails with its own line);
   - OBS: every drawn shape of every metal layer in the GDS is covered by the
     OBS or by pin shapes of that layer (nothing left uncovered up to the
     highest layer used), and no OBS overlaps a pin shape of its layer.
@@ -69,13 +71,24 @@ def read_lef(path):
             mode = None
         elif w[0] == "END" and len(w) == 1 and mode == "obs":
             mode = None
+    # a LEF cut short: the macro and the library must both be closed
+    if not re.search(r"^\s*END\s+%s\s*$" % re.escape(lef["name"]), txt, re.M):
+        raise ValueError("%s: no 'END %s': the LEF is cut short" % (path, lef["name"]))
+    if not re.search(r"^\s*END\s+LIBRARY\s*$", txt, re.M):
+        raise ValueError("%s: no 'END LIBRARY': the LEF is cut short" % path)
+    if lef["size"] is None:
+        raise ValueError("%s: macro %s has no SIZE" % (path, lef["name"]))
     return lef
 
 
 def main(argv):
     lefp, gdsp = argv[1], argv[2]
     want = argv[3].split() if len(argv) > 3 else []
-    lef = read_lef(lefp)
+    try:
+        lef = read_lef(lefp)
+    except (OSError, ValueError, IndexError) as e:
+        print("lef-check: FAIL cannot read the LEF: %s" % e)
+        return 1
     ly = db.Layout()
     ly.read(gdsp)
     dbu = ly.dbu

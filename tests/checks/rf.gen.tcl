@@ -4,6 +4,10 @@
 #   <name>-sch-<c>     the pattern bench on the schematic, one corner per check
 #   <name>-ext-<c>     the same on the extracted block, tt ss ff (ff gives ffh leakage too)
 #   <name>             datasheet (short form, under build/) and every spec row of the variant
+#   lef-limits-<name>  the LEF-vs-GDS check at its limits on copies of the committed LEF
+#                      (tests/cases/lef/limits.tcl: one grid step off the track, the minimum area
+#                      and 0.001 um2 under it, SIZE one grid step either way, a hole in the OBS,
+#                      a LEF cut short)
 #   drive-wrong-<name>-high|low  the drive check (benches/rf/drive.tcl check) on a damaged copy of
 #                      spec/drive.tsv whose figure for this variant is its measured ss clock-to-out
 #                      x 1.06 / x 0.94 (5.7 % / 6.4 % off; 5 % allowed): it must fail on this variant
@@ -28,6 +32,7 @@ foreach v [variants::all] {
     foreach c {tt ss ff} {
         puts "$n-ext-$c\tout=$b/readwrite_extracted/$c,build/spec/meas/$n.readwrite.extracted.$c.tsv* after=$n-layout est=[dict get $est ext-$c] release=$r\t$mk rf-bench VIEW=extracted CORNER=$c"
     }
+    puts "lef-limits-$n\tout=build/lef/limits/$n after=$n-layout est=15 release=2\ttclsh tests/cases/lef/limits.tcl -name $n"
     foreach {side fac} {high 1.06 low 0.94} {
         set t build/rf/drive_damage/$n.$side.tsv
         puts "drive-wrong-$n-$side\tout=$t* after=rf-drive est=2 release=2\ttclsh tests/cases/rf/drive_damage.tcl -name $n -factor $fac -out $t && tests/foundation/expect_fail.sh 'FAIL $n ' tclsh benches/rf/drive.tcl check $t"

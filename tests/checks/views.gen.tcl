@@ -57,6 +57,8 @@ foreach v [variants::all] {
     set ef "tests/foundation/expect_fail.sh"
     set d build/views/$n/damage_rows; set lib $d/[lv::file_name $n tt]
     puts "fault-views-$n-rows\tout=$d est=2\t$dm -what rows -corner tt -out $lib && $ef 'rows but axis has' tclsh tests/cases/views/sta_check.tcl -params \"$prm\" -lib $lib -work $d/sta"
+    set dc build/views/$n/damage_cut; set libc $dc/[lv::file_name $n tt]
+    puts "fault-views-$n-cut\tout=$dc est=2\t$dm -what cut -corner tt -out $libc && $ef 'syntax error' tclsh tests/cases/views/sta_check.tcl -params \"$prm\" -lib $libc -work $dc/sta"
     set d build/views/$n/damage_specparam
     puts "fault-views-$n-specparam\tout=$d est=1\t$dm -what specparam -out $d/$n.v && $ef 'disagrees with its Liberty views: specparam tSU_RADDR' tclsh tests/cases/views/spec_consistency.tcl -params \"$prm\" -model $d/$n.v"
     set d build/views/$n/damage_wbit0

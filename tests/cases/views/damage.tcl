@@ -8,6 +8,8 @@
 #
 #   rows        a Liberty (-corner): the last row of the CLK->DOUT cell_rise table
 #               left out (OpenSTA warns; tests/cases/views/sta_check.tcl -lib)
+#   cut         a Liberty (-corner) cut short: its first half only, ending inside
+#               a group (tests/cases/views/sta_check.tcl -lib must fail)
 #   cell_rise   a Liberty (the corner of -record, a measurement record written by
 #               benches/rf/lib_check.tcl): the cell_rise entry at the record's CLK
 #               slew and load set to 1.1 x the record's cell_rise, twice the 5 %
@@ -79,7 +81,7 @@ proc dmg::write {out txt} {
 proc dmg::main {argv} {
     set o [param::merge [dict create -what "" -params {} -corner "" -record "" -out ""] $argv]
     set what [dict get $o -what]
-    set whats {rows cell_rise constraint wbit0 specparam}
+    set whats {rows cut cell_rise constraint wbit0 specparam}
     if {$what ni $whats} { error "option '-what' = '$what' not allowed (one of: [join $whats {, }])" }
     set p [rf::params {*}[dict get $o -params]]
     set n [dict get $p name]
@@ -101,8 +103,8 @@ proc dmg::main {argv} {
         if {$c eq ""} { set c [dict get $M corner] }
         if {$c ne [dict get $M corner]} { error "$rec is of corner [dict get $M corner], not $c" }
     }
-    if {$what in {rows cell_rise constraint}} {
-        if {$what ne "rows" && $M eq ""} { error "-what $what needs -record (a measurement record of benches/rf/lib_check.tcl)" }
+    if {$what in {rows cut cell_rise constraint}} {
+        if {$what ni {rows cut} && $M eq ""} { error "-what $what needs -record (a measurement record of benches/rf/lib_check.tcl)" }
         if {$c ni {tt ss ff}} { error "option '-corner' = '$c' not allowed (one of: tt, ss, ff)" }
         set src [file join $views [lv::file_name $n $c]]
     } else {
@@ -111,6 +113,13 @@ proc dmg::main {argv} {
     if {![file exists $src]} { error "$src missing" }
     set txt [dmg::slurp $src]
     switch -- $what {
+        cut {
+            set k [expr {[string length $txt] / 2}]
+            dmg::write $out [string range $txt 0 $k]
+            set got [string length [dmg::slurp $out]]
+            if {$got >= [string length $txt]} { error "the copy is not shorter than the view" }
+            puts "damaged copy $out: the first $got of [string length $txt] characters of [file tail $src]"
+        }
         rows {
             # drop the last row of the cell_rise table
             if {![regexp {(cell_rise \([^)]*\) \{[^\}]*?)(, \\\n\s*"[^"]*")(\);)} $txt -> a b e]} { error "no cell_rise table in $src" }

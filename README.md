@@ -354,6 +354,12 @@ CI prints it whole at the end of every run.
   inside the other's folder, stop the gate before it starts (`runner-check`, with the unmet list
   missing or garbled, a list generator that errors, and listed misses).
 - `tools/check_paths.sh` fails on a folder that does not exist (`paths-missing-folder`).
+- The LEF-vs-GDS check at its limits, on copies of every variant's committed LEF against the
+  gate's GDS (`lef-limits-<variant>`, `tests/cases/lef/limits.tcl`): the LEF as committed and a
+  pin stub of exactly the minimum area (0.20 x 0.720 um = 0.144 um2) pass; one pin 0.005 um off its
+  track, a stub of 0.143 um2, `SIZE` one grid step wider or narrower than the boundary, a 1 um
+  hole in the Metal1 OBS, a LEF without `END <macro>`/`END LIBRARY` each fail with the check's
+  own line. A Liberty cut short fails OpenSTA's read (`fault-views-<variant>-cut`).
 
 ### LVS and DRC at their limits
 Every signed-off design (slice, bitcell, bitcell 4x4, every variant, the tile's LVS) has damaged
