@@ -8,6 +8,9 @@
 #   views-<name>-lib-<c>   the CI re-measure of CLK->DOUT at corner c: the gate's own extracted pattern
 #                          transient gives the worst rising and falling DOUT edge at the bench's CLK
 #                          edge and load (grid points of the tables): within 5 % of the Liberty
+#   views-<name>-leak-<c>  cell_leakage_power against the standby DC point of the gate's extracted
+#                          pattern run at corner c (benches/rf/leak_check.tcl, 10 %); -leak-edges: the
+#                          comparison on copies 10.1 % / 9.9 % off on each side, and without its inputs
 #   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
 #   views-<name>-clk       the minimum period or a CLK pulse width (in turn) re-measured at ff:
 #                          the worst pattern passes at the Liberty's figure, fails 5 % below
@@ -48,6 +51,12 @@ foreach v [variants::all] {
     }
     if {![dict exists $remeasure $n]} { error "tests/checks/views.gen.tcl: variant $n has no entry in 'remeasure' (its setup/hold test and CLK figure)" }
     lassign [dict get $remeasure $n] t k
+    # cell_leakage_power against the standby DC point of the gate's own extracted pattern run, per
+    # corner (benches/rf/leak_check.tcl, 10 %), and the comparison at its limits on copies
+    foreach c {tt ss ff} {
+        puts "views-$n-leak-$c\tout=- after=$n-ext-$c est=1\ttclsh benches/rf/leak_check.tcl -params \"$prm\" -corner $c"
+    }
+    puts "views-$n-leak-edges\tout=build/views/$n/leak_edges after=$n-ext-tt est=2\ttclsh tests/cases/views/leak_edges.tcl -params \"$prm\" -corner tt"
     puts "views-$n-cons\tout=build/rf/$n/lib_check/ff,build/rf/$n/lib_check/ff.readwrite.$t.tsv* after=$n-ext-ff est=120\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test $t"
     # the minimum period or one pulse width (in turn over the variants) at ff: the worst
     # pattern at the Liberty's figure passes, max(5 %, 0.02 ns) below it fails

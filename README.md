@@ -360,6 +360,12 @@ CI prints it whole at the end of every run.
   track, a stub of 0.143 um2, `SIZE` one grid step wider or narrower than the boundary, a 1 um
   hole in the Metal1 OBS, a LEF without `END <macro>`/`END LIBRARY` each fail with the check's
   own line. A Liberty cut short fails OpenSTA's read (`fault-views-<variant>-cut`).
+- `cell_leakage_power` against the standby DC point that the gate's own extracted pattern run
+  ends with (spec row R3's run, another stored word), per corner and variant with views, 10 %
+  (`views-<variant>-leak-<corner>`, `benches/rf/leak_check.tcl`): the committed files lie 0.6-3.3 %
+  below it (the gate's runs of commit ba6a17a, 2026-12-18); copies 10.1 % off on either side fail,
+  9.9 % off pass, and a Liberty without the entry or a missing run fails
+  (`views-<variant>-leak-edges`).
 
 ### LVS and DRC at their limits
 Every signed-off design (slice, bitcell, bitcell 4x4, every variant, the tile's LVS) has damaged
