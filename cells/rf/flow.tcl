@@ -16,6 +16,7 @@
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. tools signoff.tcl]
+source [file join [file dirname [file normalize [info script]]] variants.tcl]
 namespace eval flow {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -180,9 +181,10 @@ proc flow::png {o} {
     variable py
     set dir [dict get $o -dir]
     set n [flow::name $o]
-    # the committed picture comes from the full form (make full); a short-form
-    # run (CI) draws it under build/ instead
-    set full [expr {[info exists ::env(FORM)] && $::env(FORM) eq "full"}]
+    # the committed picture of a listed variant comes from the full form (make
+    # full); a short-form run (CI), or a variant not in spec/variants.tsv, draws
+    # it under build/ instead
+    set full [expr {[info exists ::env(FORM)] && $::env(FORM) eq "full" && $n in [variants::names]}]
     set out [file join $::cetaf_root [expr {$full ? "datasheets" : "build/rf/$n/datasheet"}] $n.png]
     file mkdir [file dirname $out]
     exec $py [file join $::cetaf_root tools layout_png.py] [file join $dir $n.gds] $n $out 900 860

@@ -144,8 +144,13 @@ See `reports/rf32x8m2.md`.
     extracted pattern runs (short form: the model check's records) and its LEF; then the same
     characterisation, Liberty, model, datasheet (under `build/rf/<name>/datasheet/`) and checks
     as a listed variant. Only the full form applies (the short form re-measures committed views):
-    `make views-rf16x8` refuses and names `FORM=full` (`rf-variant-lookup`). Its run time end to
-    end on a fresh clone is not measured yet (U32).
+    `make views-rf16x8` refuses and names `FORM=full` (`rf-variant-lookup`). End to end on a fresh
+    clone: `make views-rf8x8 FORM=full` (8 words x 8 bits, not on the list; code of commit 206e17a,
+    `HOME` an empty folder, 2026-12-18) took **2593 s (43 min) of wall on this machine's 8 cores**
+    with nothing else running, 18 693 s of CPU, of which the 48 characterisation items 18 340 s;
+    every step passed (kit DRC 0 on its second try: the deck crashed once and the flow ran it
+    again; LVS match; OpenSTA read the three Liberty files without a warning; the model equals the
+    transistor-level runs). A 256-bit variant takes about twice that CPU (U32).
   In the gate (`tests/checks/views.gen.tcl`, per variant with views): OpenSTA reads each file
   without a warning; the model's numbers equal the Liberty's; the model (Icarus and Verilator)
   gives the transistor-level DOUT of every read of the gate's extracted pattern runs bit for bit;
