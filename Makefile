@@ -40,10 +40,13 @@ SPEC_BLOCKS ?=
 spec:
 	$(TCLSH) tools/spec_report.tcl -blocks "$(SPEC_BLOCKS)"
 
-TOOLS := tclsh ngspice magic netgen klayout xschem verilator iverilog git
+# every tool the gate calls (the tile: openroad, sta, yosys and the ORFS flow in $(FLOW_HOME);
+# Icarus' vvp; ImageMagick's convert for the plots)
+TOOLS := tclsh ngspice magic netgen klayout xschem verilator iverilog vvp openroad sta yosys convert git
 check-tools:
 	@ok=1; \
 	for t in $(TOOLS); do command -v $$t >/dev/null || { echo "check-tools: missing tool '$$t' (see README, 'Tools')"; ok=0; }; done; \
+	test -f $(FLOW_HOME)/Makefile || { echo "check-tools: missing the ORFS flow: no $(FLOW_HOME)/Makefile (FLOW_HOME)"; ok=0; }; \
 	for f in $(MODELS)/cornerMOSlv.lib $(MODELS)/sg13g2_moslv_mismatch.lib $(OSDI)/psp103.osdi \
 	         $(MAGICRC) $(NETGEN_SETUP) $(DRC_PY) $(PYTHON_EXE); do \
 	  test -e $$f || { echo "check-tools: missing kit file '$$f' (is PDK_ROOT=$(PDK_ROOT) right?)"; ok=0; }; done; \

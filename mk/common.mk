@@ -33,5 +33,7 @@ $(SPICEINIT): mk/common.mk
 	  "osdi '$(OSDI)/psp103.osdi'" \
 	  "osdi '$(OSDI)/psp103_nqs.osdi'" \
 	  "osdi '$(OSDI)/r3_cmc.osdi'" \
+	  '* one device-evaluation thread per ngspice run everywhere (runs go side by side instead)' \
+	  'set num_threads=1' \
 	  > $@.$$$$.tmp && mv $@.$$$$.tmp $@
 	@echo "wrote $@"

@@ -197,7 +197,12 @@ See `reports/rf32x8m2.md`.
 | OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD 26Q2, OpenSTA, Yosys | platform ihp-sg13g2 | the real client (`make tile`), LEF read and macro placement checks |
 | IHP SG13G2 kit | 0.3.0 | models `cornerMOSlv.lib`, Magic/netgen/KLayout set-ups |
 
-`make check-tools` fails with a message naming any missing tool or kit file.
+`make check-tools` fails with a message naming any missing tool, kit file or the ORFS flow
+(`$FLOW_HOME/Makefile`); it checks every tool the gate calls (also `vvp`, `openroad`, `sta`,
+`yosys` and ImageMagick's `convert`), and the gate tries it with a made-up tool name, with
+`PDK_ROOT` at a folder holding only the made-up kit `nokit`, and without the flow
+(`check-tools-madeup-tool`, `check-tools-nokit`, `check-tools-noflow`). The generated
+`build/.spiceinit` sets one ngspice thread (`set num_threads=1`) for every run, not only the gate's.
 If a tool is missing, install it from the distribution or point `PATH` at it; the
 flow has no fallbacks that would silently skip a check.
 
