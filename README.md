@@ -102,7 +102,8 @@ See `reports/rf32x8m2.md`.
   **rf16x16**, **rf8x32** and **rf32x8m2** (the last characterised 2026-12-17/18 by the 48 items of
   `benches/rf/liberty.tcl` FORM=full with the code of commit 3c684eb, 39 562 s of CPU, one ngspice
   thread each, 6-8 at a time on this machine's 8 cores); rf32x8d2 has none yet (`spec/unmet.tsv` U3:
-  its characterisation was started and stopped when it was clear that both would not end in time).
+  its characterisation was started and stopped for the gates, most recently on 2026-12-18, when
+  its 48 items would have needed about 3 h of this machine's 8 cores).
   - **Minimum period and CLK pulse widths** (`make views-clk-<name> FORM=full`): the 'worst'
     pattern (`tests/cases/rf/<words>x<bits>/worst.pat`, `pat::worst`: every kind of cycle the
     block allows: write only, read only, both, idle; a word read the cycle after it is
