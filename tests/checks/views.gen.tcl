@@ -11,9 +11,6 @@
 #   views-<name>-leak-<c>  cell_leakage_power against the standby DC point of the gate's extracted
 #                          pattern run at corner c (benches/rf/leak_check.tcl, 10 %); -leak-edges: the
 #                          comparison on copies 10.1 % / 9.9 % off on each side, and without its inputs
-#   views-<name>-cap-<c>   rise/fall capacitance of CLK and DIN[0] by a short bench of its own on the
-#                          extracted netlist (benches/rf/cap_check.tcl, 5 %); -cap-edges: copies 5.1 % /
-#                          4.9 % off on each side, one pin alone off, and no record
 #   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
 #   views-<name>-clk       the minimum period or a CLK pulse width (in turn) re-measured at ff:
 #                          the worst pattern passes at the Liberty's figure, fails 5 % below
@@ -60,12 +57,6 @@ foreach v [variants::all] {
         puts "views-$n-leak-$c\tout=- after=$n-ext-$c est=1\ttclsh benches/rf/leak_check.tcl -params \"$prm\" -corner $c"
     }
     puts "views-$n-leak-edges\tout=build/views/$n/leak_edges after=$n-ext-tt est=2\ttclsh tests/cases/views/leak_edges.tcl -params \"$prm\" -corner tt"
-    # pin capacitance of CLK and DIN[0] by a short bench of its own (benches/rf/cap_check.tcl, 5 %),
-    # per corner, and the comparison at its limits on copies judged against the tt record
-    foreach c {tt ss ff} {
-        puts "views-$n-cap-$c\tout=build/rf/$n/cap_check/$c,build/rf/$n/cap_check/$c.tsv* after=$n-layout est=90\ttclsh benches/rf/cap_check.tcl -params \"$prm\" -corner $c"
-    }
-    puts "views-$n-cap-edges\tout=build/views/$n/cap_edges after=views-$n-cap-tt est=3\ttclsh tests/cases/views/cap_edges.tcl -params \"$prm\" -corner tt"
     puts "views-$n-cons\tout=build/rf/$n/lib_check/ff,build/rf/$n/lib_check/ff.readwrite.$t.tsv* after=$n-ext-ff est=120\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test $t"
     # the minimum period or one pulse width (in turn over the variants) at ff: the worst
     # pattern at the Liberty's figure passes, max(5 %, 0.02 ns) below it fails

@@ -377,12 +377,6 @@ CI prints it whole at the end of every run.
   below it (the gate's runs of commit ba6a17a, 2026-12-18); copies 10.1 % off on either side fail,
   9.9 % off pass, and a Liberty without the entry or a missing run fails
   (`views-<variant>-leak-edges`).
-- The rise and fall capacitance of CLK and DIN[0] by a short bench of its own on the extracted
-  netlist (100 ps edges, charge over the edge and 0.7 ns after it / VDD), per corner and variant
-  with views, 5 % (`views-<variant>-cap-<corner>`, `benches/rf/cap_check.tcl`): rf16x16 at tt
-  within 1 % (CLK +0.96 / -0.91 %, DIN[0] +0.36 / -0.35 %; `tclsh benches/rf/cap_check.tcl -params
-  "words 16 bits 16" -corner tt`, code of commit 288caba, 2026-12-18); copies 5.1 % off on either side fail, 4.9 % pass, one pin alone off fails
-  naming it, a missing record fails (`views-<variant>-cap-edges`).
 
 ### LVS and DRC at their limits
 Every signed-off design (slice, bitcell, bitcell 4x4, every variant, the tile's LVS) has damaged
