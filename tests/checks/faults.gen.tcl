@@ -1,6 +1,10 @@
 # tests/checks/faults.gen.tcl -- the planted faults as check lines (tools/run_checks.tcl):
 #   fault-<name>          every row of tests/faults/faults.tsv, run by tests/faults/run.tcl
-#                         in its own copy build/faults/<name>/ (caught by the intended check)
+#                         in its own copy build/faults/<name>/ (caught by the intended check),
+#                         after the checks of its 'after' column and, for a row that judges a
+#                         prepared faulty run (patch prep:<run>), after faultprep-<run>
+#   faultprep-<run>       every faulty run of tests/faults/preps.tsv, made once in
+#                         build/faults/prep_<run>/ (tests/faults/run.tcl -prep <run>)
 #   faults-selftest-*     the runner's self-tests (tests/cases/faults/selftest.tsv): each must
 #                         be reported as NOT caught for its reason, selftest_caught as caught
 #   faults-list-*         a garbled and a missing fault list: the runner refuses them
@@ -11,15 +15,32 @@
 # Every row runs in every gate: nothing is chosen by commit, count or position.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
-set f [open [file join $root tests faults faults.tsv]]; set lines [split [read $f] \n]; close $f
-set hdr {}
-foreach line $lines {
-    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-    set c [split $line \t]
-    if {$hdr eq ""} { set hdr $c; continue }
-    if {[llength $c] != [llength $hdr]} { error "tests/faults/faults.tsv: row '[lindex $c 0]' has [llength $c] cells, want [llength $hdr]" }
-    foreach k $hdr v $c { set R($k) $v }
-    puts "fault-$R(name)\tout=build/faults/$R(name) est=$R(est) release=$R(release)\ttclsh tests/faults/run.tcl $R(name)"
+proc rows {path} {
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set hdr {}; set R {}
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set c [split $line \t]
+        if {$hdr eq ""} { set hdr $c; continue }
+        if {[llength $c] != [llength $hdr]} { error "$path: row '[lindex $c 0]' has [llength $c] cells, want [llength $hdr]" }
+        set r {}
+        foreach k $hdr v $c { dict set r $k $v }
+        lappend R $r
+    }
+    return $R
+}
+proc after {r} {
+    set a [expr {[dict get $r after] eq "-" ? {} : [split [dict get $r after] ,]}]
+    if {[regexp {^prep:(.+)$} [dict get $r patch] -> pn]} { lappend a faultprep-$pn }
+    return [expr {[llength $a] ? " after=[join $a ,]" : ""}]
+}
+foreach r [rows [file join $root tests faults preps.tsv]] {
+    dict with r {}
+    puts "faultprep-$name\tout=build/faults/prep_$name est=$est release=2[after $r]\ttclsh tests/faults/run.tcl -prep $name"
+}
+foreach r [rows [file join $root tests faults faults.tsv]] {
+    dict with r {}
+    puts "fault-$name\tout=build/faults/$name est=$est release=$release[after $r]\ttclsh tests/faults/run.tcl $name"
 }
 set L "-list tests/cases/faults/selftest.tsv"
 foreach {n why} {
@@ -35,7 +56,15 @@ foreach {n why} {
     puts "faults-$n\tout=build/faults/$n\ttests/foundation/expect_fail.sh '$why' tclsh tests/faults/run.tcl $n $L"
 }
 puts "faults-selftest_caught\tout=build/faults/selftest_caught\ttclsh tests/faults/run.tcl selftest_caught $L"
-puts "faults-list-garbled\tout=-\ttests/foundation/expect_fail.sh '7 cells, want 8' tclsh tests/faults/run.tcl selftest_caught -list tests/cases/faults/garbled.tsv"
+# prepared runs: one that completes and a row caught on a copy of it; the same row against a
+# list naming another patch for it, a run that does not complete, a run never made
+set P "-preps tests/cases/faults/selftest_preps.tsv"
+puts "faults-selftest_prep\tout=build/faults/prep_selftest_prep\ttclsh tests/faults/run.tcl -prep selftest_prep $P"
+puts "faults-selftest_prep_caught\tout=build/faults/selftest_prep_caught after=faults-selftest_prep\ttclsh tests/faults/run.tcl selftest_prep_caught $L $P"
+puts "faults-selftest_prep_other\tout=build/faults/selftest_prep_other after=faults-selftest_prep\ttests/foundation/expect_fail.sh 'NOT caught: the prepared run selftest_prep in build/faults/prep_selftest_prep was made with another patch' tclsh tests/faults/run.tcl selftest_prep_other $L -preps tests/cases/faults/selftest_preps_other.tsv"
+puts "faults-selftest_prep_fails\tout=build/faults/prep_selftest_prep_fails\ttests/foundation/expect_fail.sh 'FAIL: the faulty run did not complete' tclsh tests/faults/run.tcl -prep selftest_prep_fails $P"
+puts "faults-selftest_prep_notrun\tout=build/faults/selftest_prep_notrun\ttests/foundation/expect_fail.sh 'NOT caught: the prepared faulty run selftest_notrun is not there' tclsh tests/faults/run.tcl selftest_prep_notrun $L $P"
+puts "faults-list-garbled\tout=-\ttests/foundation/expect_fail.sh '8 cells, want 9' tclsh tests/faults/run.tcl selftest_caught -list tests/cases/faults/garbled.tsv"
 puts "faults-list-missing\tout=-\ttests/foundation/expect_fail.sh 'fault list tests/cases/faults/absent.tsv missing' tclsh tests/faults/run.tcl selftest_caught -list tests/cases/faults/absent.tsv"
 puts "faults-readme\tout=-\ttclsh tests/faults/table.tcl -check README.md"
 puts "faults-every-variant\tout=-\ttclsh tests/faults/variants_check.tcl"

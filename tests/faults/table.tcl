@@ -6,6 +6,7 @@
 #   tclsh tests/faults/table.tcl -check F     exit 1 unless F holds exactly this table
 # Markers (each on a line of its own): the begin and end lines of tf::markers.
 set root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
+source [file join $root tests faults run.tcl]
 namespace eval tf {
     variable markers [list "<!-- begin: table of tests/faults/faults.tsv (tests/faults/table.tcl -write README.md) -->" \
                            "<!-- end: table of tests/faults/faults.tsv -->"]
@@ -26,16 +27,19 @@ proc tf::table {} {
     lappend L "| planted fault | design | the patch breaks | caught by | gate check |"
     lappend L "|---|---|---|---|---|"
     set hdr {}
+    set P [fr::read_preps [file join $root tests faults preps.tsv]]
     foreach line [split [tf::read [file join $root tests faults faults.tsv]] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         set c [split $line \t]
         if {$hdr eq ""} { set hdr $c; continue }
         foreach k $hdr v $c { set R($k) $v }
-        set pf [file join $root $R(patch)]
-        if {![file readable $pf]} { error "patch $R(patch) of $R(name) missing" }
+        set pt [fr::patch_of [array get R] $P]
+        set pf [file join $root $pt]
+        if {![file readable $pf]} { error "patch $pt of $R(name) missing" }
         set b [tf::breaks [tf::read $pf]]
-        if {$b eq ""} { error "patch $R(patch) has no 'Breaks: ... Must be caught by:' header" }
-        lappend L "| `$R(name)` (`$R(patch)`) | $R(design) | $b | $R(check) | `fault-$R(name)` |"
+        if {$b eq ""} { error "patch $pt has no 'Breaks: ... Must be caught by:' header" }
+        set run [expr {$pt ne $R(patch) ? ", judged on the faulty run `faultprep-[string range $R(patch) 5 end]`" : ""}]
+        lappend L "| `$R(name)` (`$pt`$run) | $R(design) | $b | $R(check) | `fault-$R(name)` |"
     }
     if {$hdr eq ""} { error "tests/faults/faults.tsv has no header" }
     return [join $L \n]

@@ -20,6 +20,7 @@ source [file join $root cells rf variants.tcl]
 source [file join $root tests faults run.tcl]
 set o [param::merge [dict create -list [file join $root tests faults faults.tsv]] $argv]
 if {[catch {fr::read_list [dict get $o -list]} rows]} { puts "variants_check: $rows"; exit 2 }
+if {[catch {fr::read_preps [file join $root tests faults preps.tsv]} preps]} { puts "variants_check: $preps"; exit 2 }
 if {[catch {variants::all} vs]} { puts "variants_check: $vs"; exit 2 }
 set kinds {rf_read_stack rf_rbl_open rf_wbl_swap lef_pin_moved lef_pin_offgrid}
 set bad {}
@@ -34,10 +35,18 @@ foreach v $vs {
         if {![dict exists $rows $nm]} { lappend bad "$nm missing"; continue }
         set r [dict get $rows $nm]
         if {[dict get $r design] ne $n} { lappend bad "$nm: design '[dict get $r design]', want $n"; continue }
-        if {[dict get $r patch] ne "tests/faults/$k.patch" && !($k eq "rf_wwl_strap" && [dict get $r patch] eq "tests/faults/bitcell_wwl_strap.patch")} {
-            lappend bad "$nm: patch '[dict get $r patch]', want tests/faults/$k.patch"; continue
+        # the patch: the row's own, or that of the faulty run it judges (prep:<run>)
+        if {[catch {fr::patch_of $r $preps} pt]} { lappend bad "$nm: $pt"; continue }
+        if {$pt ne "tests/faults/$k.patch" && !($k eq "rf_wwl_strap" && $pt eq "tests/faults/bitcell_wwl_strap.patch")} {
+            lappend bad "$nm: patch '$pt', want tests/faults/$k.patch"; continue
         }
         set cmd [dict get $r command]
+        if {[regexp {^prep:(.+)$} [dict get $r patch] -> pn]} {
+            # the faulty run is the variant's: its design and command name it
+            set pr [dict get $preps $pn]
+            if {[dict get $pr design] ne $n} { lappend bad "$nm: its faulty run $pn is of design '[dict get $pr design]', want $n"; continue }
+            append cmd " " [dict get $pr command]
+        }
         if {![regexp "RF_NAME=$n\\M|-name $n\\M" $cmd] && [string first "\"$pp\"" $cmd] < 0} {
             lappend bad "$nm: its command does not name $n"; continue
         }

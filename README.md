@@ -418,27 +418,27 @@ the list:
 | `slice_cut_space` (`tests/faults/slice_cut_space.patch`) | slice | two via1 cuts are drawn 0.1 um apart on the slice's GND rail (the kit's rule V1.b asks 0.22 um). | the kit's KLayout DRC deck (rule V1.b) | `fault-slice_cut_space` |
 | `bitcell_rbl_open` (`tests/faults/bitcell_rbl_open.patch`) | bitcell | the 4x4 tile gets, at row 1, column 2, a second master whose read-bitline Metal2 is cut between the read-stack drain and the top edge; the cell master itself is unchanged. | netgen LVS of the 4x4 tile (the cell master alone matches) | `fault-bitcell_rbl_open` |
 | `rf_wwl_strap_rf32x8m2` (`tests/faults/bitcell_wwl_strap.patch`) | rf32x8m2 | the bank masters of a column-muxed block (rf_bitcell_w1, ...) are drawn with the bank-0 write-word-line strap, so in rf32x8m2 every cell of a row hangs on bank 0's write word line and bank 1's word lines drive nothing (a write to bank 0 would also write bank 1). | netgen LVS of the rf32x8m2 block (the bank master alone matches) | `fault-rf_wwl_strap_rf32x8m2` |
-| `rf_read_stack_rf16x16` (`tests/faults/rf_read_stack.patch`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf16x16` |
+| `rf_read_stack_rf16x16` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf16x16`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf16x16` |
 | `rf_rbl_open_rf16x16` (`tests/faults/rf_rbl_open.patch`) | rf16x16 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf16x16` |
 | `rf_wbl_swap_rf16x16` (`tests/faults/rf_wbl_swap.patch`) | rf16x16 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf16x16` |
 | `lef_pin_moved_rf16x16` (`tests/faults/lef_pin_moved.patch`) | rf16x16 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf16x16` |
 | `lef_pin_offgrid_rf16x16` (`tests/faults/lef_pin_offgrid.patch`) | rf16x16 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf16x16` |
-| `rf_read_stack_rf8x32` (`tests/faults/rf_read_stack.patch`) | rf8x32 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf8x32` |
+| `rf_read_stack_rf8x32` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf8x32`) | rf8x32 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf8x32` |
 | `rf_rbl_open_rf8x32` (`tests/faults/rf_rbl_open.patch`) | rf8x32 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf8x32` |
 | `rf_wbl_swap_rf8x32` (`tests/faults/rf_wbl_swap.patch`) | rf8x32 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf8x32` |
 | `lef_pin_moved_rf8x32` (`tests/faults/lef_pin_moved.patch`) | rf8x32 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf8x32` |
 | `lef_pin_offgrid_rf8x32` (`tests/faults/lef_pin_offgrid.patch`) | rf8x32 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf8x32` |
-| `rf_read_stack_rf32x8d2` (`tests/faults/rf_read_stack.patch`) | rf32x8d2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf32x8d2` |
+| `rf_read_stack_rf32x8d2` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf32x8d2`) | rf32x8d2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf32x8d2` |
 | `rf_rbl_open_rf32x8d2` (`tests/faults/rf_rbl_open.patch`) | rf32x8d2 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf32x8d2` |
 | `rf_wbl_swap_rf32x8d2` (`tests/faults/rf_wbl_swap.patch`) | rf32x8d2 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf32x8d2` |
 | `lef_pin_moved_rf32x8d2` (`tests/faults/lef_pin_moved.patch`) | rf32x8d2 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf32x8d2` |
 | `lef_pin_offgrid_rf32x8d2` (`tests/faults/lef_pin_offgrid.patch`) | rf32x8d2 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf32x8d2` |
-| `rf_read_stack_rf32x8m2` (`tests/faults/rf_read_stack.patch`) | rf32x8m2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf32x8m2` |
+| `rf_read_stack_rf32x8m2` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf32x8m2`) | rf32x8m2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf32x8m2` |
 | `rf_rbl_open_rf32x8m2` (`tests/faults/rf_rbl_open.patch`) | rf32x8m2 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf32x8m2` |
 | `rf_wbl_swap_rf32x8m2` (`tests/faults/rf_wbl_swap.patch`) | rf32x8m2 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf32x8m2` |
 | `lef_pin_moved_rf32x8m2` (`tests/faults/lef_pin_moved.patch`) | rf32x8m2 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf32x8m2` |
 | `lef_pin_offgrid_rf32x8m2` (`tests/faults/lef_pin_offgrid.patch`) | rf32x8m2 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf32x8m2` |
-| `rf_read_stack_lib_rf16x16` (`tests/faults/rf_read_stack.patch`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | the CI re-measure of the committed slow Liberty (lib_check, 5 %) | `fault-rf_read_stack_lib_rf16x16` |
+| `rf_read_stack_lib_rf16x16` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf16x16`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | the CI re-measure of the committed slow Liberty (lib_check, 5 %) | `fault-rf_read_stack_lib_rf16x16` |
 | `tile_pin_offgrid` (`tests/faults/tile_pin_offgrid.patch`) | tile | in the committed LEF of rf16x16 (channel A, instance u_rf of the tile), the pin DOUT[0] is moved 0.005 um (one manufacturing-grid step) to the right: both its Metal4 shapes, so the centre of the pin is at x = 25.205 um of the macro instead of 25.200 um, off the Metal4 track grid (pitch 0.42 um) on which the macro's origin puts every other pin. The macro is placed as before (its origin on the pin grid the LEF states). | the tile's pin-grid criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_pin_offgrid` |
 | `tile_open_pin` (`tests/faults/tile_open_pin.patch`) | tile | in the tile's RTL, the output DOUT[1] of channel A's macro (instance u_rf) drives a wire that nothing reads, instead of bit 1 of the channel's read data (which is then driven by nothing): the macro pin DOUT[1] is left unconnected in the tile (after synthesis it is the only end of its net dout1_open). | the tile's connected criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_open_pin` |
 | `tile_rtl_tco` (`tests/faults/tile_rtl_tco.patch`) | tile | the RTL bench of the tile runs the behavioural macro of both channels with a clock-to-out of 5.2 ns, longer than the 5 ns clock period, instead of 2.2 ns: DOUT of a read changes 0.2 ns after the next rising edge, the edge at which the tile's logic captures it. | the tile's RTL check (streams) | `fault-tile_rtl_tco` |
