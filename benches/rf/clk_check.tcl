@@ -4,7 +4,9 @@
 # characterisation's own trial), one at
 # the Liberty's figure, which must pass, and one at the figure minus
 # max(5 %, 0.02 ns), which must fail (a figure too small or too large by
-# more than that is caught).
+# more than that is caught). The trial below is run only when the one at the
+# figure passes: a failure at the figure is the verdict already (FAIL, "too
+# small"), and the record says the trial below was not tried.
 #
 #   tclsh benches/rf/clk_check.tcl ?-params {..}? ?-corner ff? ?-what period|mpwh|mpwl?
 #        ?-lib F? ?-dir D?
@@ -50,16 +52,18 @@ proc ck::main {argv} {
     lassign [tm::trial_fn $p extracted $c $dir $what $T] fn
     set rc [catch {
         set at [{*}$fn [expr {$v * 1e-9}]]
-        set below [{*}$fn [expr {($v - $tol) * 1e-9}]]
+        # (not tried: 0, it cannot change a verdict that is FAIL already)
+        set below 0; set tried [expr {$at ? 1 : 0}]
+        if {$at} { set below [{*}$fn [expr {($v - $tol) * 1e-9}]] }
     } err]
     set rfb::deck_override $keep
     if {$rc} { error $err }
     set f [open $dir.tsv w]
     puts $f "# $c $what: the Liberty figure and a trial on each side (benches/rf/clk_check.tcl, whole transients)"
-    puts $f "liberty_ns\t$v\nat_figure\t[expr {$at ? "pass" : "fail"}]\nbelow_ns\t[format %.4f [expr {$v - $tol}]]\nbelow\t[expr {$below ? "pass" : "fail"}]"
+    puts $f "liberty_ns\t$v\nat_figure\t[expr {$at ? "pass" : "fail"}]\nbelow_ns\t[format %.4f [expr {$v - $tol}]]\nbelow\t[expr {!$tried ? "not tried" : ($below ? "pass" : "fail")}]"
     close $f
     puts [format "%-3s %-6s Liberty %.4f ns: the worst pattern %s there, %s at %.4f ns (tol %.4f ns)" $c $what $v \
-        [expr {$at ? "passes" : "FAILS"}] [expr {$below ? "PASSES" : "fails"}] [expr {$v - $tol}] $tol]
+        [expr {$at ? "passes" : "FAILS"}] [expr {!$tried ? "not tried (the verdict is FAIL already)" : ($below ? "PASSES" : "fails")}] [expr {$v - $tol}] $tol]
     set bad [ck::judge $what $v $tol $at $below]
     if {[llength $bad]} { puts "clk_check: FAIL ([join $bad {; }])"; return 1 }
     puts "clk_check: the Liberty's $what at $c agrees with the trials"

@@ -403,7 +403,15 @@ of the check that must catch it. `tclsh tests/faults/run.tcl NAME` copies the tr
 `build/faults/NAME/`, applies the patch there, runs the command with that copy's own `build/`,
 and passes only if the command fails **and** prints that verdict; a patch that does not apply
 or changes nothing, a crash, a pass or another check's failure is reported as "NOT caught" and
-fails. The gate runs every row (`fault-<name>`, `tests/checks/faults.gen.tcl`) and the runner's
+fails. One faulty run serves every verdict that needs it: a row whose patch column is
+`prep:<run>` judges a faulty run of `tests/faults/preps.tsv`, made once by the gate's check
+`faultprep-<run>` (`run.tcl -prep <run>`: the tree copied, the patch applied, the run's command,
+which must complete) and copied, never written, for each row (the read stack halved: one faulty
+layout, LVS and extraction and one ss transient per variant, read by R2 and, on rf16x16, by the
+slow Liberty's re-measure). A row's `after` column names gate checks it starts after; its
+command may read what they built from `$GATE_BUILD` (read only): the LEF faults run the patched
+writer on the block the gate laid out, the co-simulation faults use the gate's extracted
+netlists. The gate runs every row (`fault-<name>`, `tests/checks/faults.gen.tcl`) and the runner's
 self-tests (`faults-selftest_*`, `tests/cases/faults/`); `faults-readme` holds this table to
 the list:
 
