@@ -7,6 +7,20 @@
 #       copied beside it, fails loudly on any ngspice error, returns the log.
 #   sim::value log name  -> the number printed by "echo name = <x>" or
 #       by a .meas "name = <x>" line; error if absent.
+#   sim::key deck ?files? ?texts?
+#       -> the key of a run of deck, a text: one line "<md5> <label>" per thing
+#       the run reads -- the deck's text, each file it .includes (beside it,
+#       recursively), the build's .spiceinit and every file or folder (its
+#       files) that .spiceinit names (the kit's models, the OSDI devices),
+#       `ngspice --version` -- then what the caller adds, files {label path}
+#       (e.g. a d_cosim library's sources) and texts {label text} (e.g. its
+#       parameters), and last "<md5 of the lines above> key". Not in it: the
+#       thread count (a deck that is to be reused sets num_threads itself).
+#   sim::lookup key name dirs
+#       -> {dir notes}: the first of dirs whose key file 'name' holds exactly
+#       the text key (dir "" when none does), and one note per folder refused
+#       (no key file, unreadable, or the labels whose md5 differ). The caller
+#       writes its own key file beside its results after a run completes.
 
 source [file join [file dirname [info script]] common.tcl]
 namespace eval sim {}
@@ -66,4 +80,67 @@ proc sim::_finish {dir log rc err} {
 proc sim::value {log name} {
     if {[regexp -line "^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} { return $v }
     error "sim: no value '$name' in the ngspice log"
+}
+
+# md5 of each of a list of files (one md5sum call), in order
+proc sim::_md5 {paths} {
+    if {![llength $paths]} { return {} }
+    set out [lmap l [split [string trim [exec md5sum -- {*}$paths]] \n] { string trimleft [lindex $l 0] \\ }]
+    if {[llength $out] != [llength $paths]} { error "sim: md5sum gave [llength $out] sums for [llength $paths] files" }
+    return $out
+}
+
+proc sim::key {deck {files {}} {texts {}}} {
+    set dir [file dirname [file normalize $deck]]
+    set fl [list [list "deck [file tail $deck]" $deck]]
+    # .include files beside the deck, and theirs
+    set todo [list $deck]; set seen {}
+    while {[llength $todo]} {
+        set todo [lassign $todo p]
+        set f [open $p]; set t [read $f]; close $f
+        foreach {- n} [regexp -all -inline -line -nocase {^\s*\.inc(?:lude)?\s+"?([^\s"]+)} $t] {
+            set q [file join $dir $n]
+            if {$n in $seen} continue
+            if {![file isfile $q]} { error "sim::key: $deck includes $n, not found in $dir" }
+            lappend seen $n; lappend fl [list "include $n" $q]; lappend todo $q
+        }
+    }
+    set si [sim::spiceinit]
+    lappend fl [list spiceinit $si]
+    set f [open $si]; set t [read $f]; close $f
+    foreach p [lsort -unique [regexp -all -inline {/[^\s'"()]+} $t]] {
+        if {[file isfile $p]} { lappend fl [list "kit $p" $p] } elseif {[file isdirectory $p]} {
+            foreach q [lsort [glob -nocomplain -types f -directory $p *]] { lappend fl [list "kit $q" $q] }
+        }
+    }
+    foreach x $files { lappend fl $x }
+    set lines [lmap x $fl s [sim::_md5 [lmap x $fl { lindex $x 1 }]] { string cat $s " " [lindex $x 0] }]
+    lappend texts [list "ngspice --version" [exec ngspice --version]]
+    foreach x $texts { lappend lines "[lindex [exec md5sum << [lindex $x 1]] 0] [lindex $x 0]" }
+    set body [join $lines \n]
+    return "$body\n[lindex [exec md5sum << $body] 0] key\n"
+}
+
+proc sim::lookup {key name dirs} {
+    set mine {}
+    foreach l [split [string trim $key] \n] { dict set mine [join [lrange [split $l " "] 1 end] " "] [lindex [split $l " "] 0] }
+    set notes {}
+    foreach d $dirs {
+        set p [file join $d $name]
+        if {![file isfile $p]} { lappend notes "$d: no key file $name"; continue }
+        if {[catch {set f [open $p]; set t [read $f]; close $f} err]} { lappend notes "$d: key file $name unreadable: $err"; continue }
+        if {$t eq $key} { return [list $d $notes] }
+        set theirs {}
+        foreach l [split [string trim $t] \n] {
+            if {![regexp {^([0-9a-f]{32}) (.+)$} $l -> s lb]} { set theirs {}; break }
+            dict set theirs $lb $s
+        }
+        if {![dict exists $theirs key]} { lappend notes "$d: key file $name unreadable (not a key)"; continue }
+        set diff {}
+        dict for {lb s} $mine { if {$lb ne "key" && (![dict exists $theirs $lb] || [dict get $theirs $lb] ne $s)} { lappend diff $lb } }
+        dict for {lb s} $theirs { if {![dict exists $mine $lb]} { lappend diff "$lb (only there)" } }
+        if {![llength $diff]} { set diff {the key line} }
+        lappend notes "$d: key differs in: [join $diff {, }]"
+    }
+    return [list "" $notes]
 }
