@@ -3,11 +3,19 @@
 #
 #   tclsh benches/cosim/cosim.tcl ?-variant rf16x16? ?-case default?
 #        ?-corners "tt"? ?-ntf {mode bp order 2 A 10}? ?-dbit 0?
-#        ?-slice_view rc|c?
+#        ?-slice_view rc|c? ?-steps N? ?-rfread_from "folder ..."?
 #   FORM=short (default): corners tt, one wrap of the counter (64 steps), the
 #     slices extracted with C only (view c: half the CPU time of R+C, within
 #     the CI budget);
 #   FORM=full: corners tt ss ff, two wraps (128 steps), slices with R and C.
+#   -steps N: run 2 plays N steps (1 .. the form's count) instead of the
+#     form's; a shorter run writes build/cosim/<variant>/<form>_steps<N>/, never
+#     the form's folder (a planted fault's run stops once the fault must have
+#     shown: tests/cases/cosim/signature.tcl -needed).
+#   -rfread_from: folders of earlier runs 1 (read only, e.g. the gate's
+#     build/cosim/rf16x16/short/tt/rfread) whose simulation run 1 takes when
+#     its key is equal (benches/cosim/rfread.tcl -reuse_from; said in the
+#     output and in summary.tsv, rf_sim_from); otherwise run 1 simulates.
 #
 # Per corner, two chained ngspice runs:
 #   1. benches/cosim/rfread.tcl: the extracted register file written by the
@@ -35,10 +43,18 @@ namespace eval cm2 {}
 proc cm2::main {argv} {
     set form [cs::form]
     set o [cs::opts $argv [dict create -variant rf16x16 -case default -corners "" -ntf {mode bp order 2 A 10} \
-        -dbit 0 -slice_view ""]]
+        -dbit 0 -slice_view "" -steps "" -rfread_from {}]]
     set corners [dict get $o -corners]
     if {$corners eq ""} { set corners [expr {$form eq "full" ? "tt ss ff" : "tt"}] }
-    set steps [expr {$form eq "full" ? 128 : 64}]
+    set fsteps [expr {$form eq "full" ? 128 : 64}]
+    set steps [dict get $o -steps]
+    if {$steps eq ""} { set steps $fsteps }
+    if {![regexp {^[1-9][0-9]*$} $steps] || $steps > $fsteps} {
+        error "parameter 'steps' = '$steps' out of range (allowed 1 .. $fsteps, FORM=$form)"
+    }
+    if {[catch {llength [dict get $o -rfread_from]}]} {
+        error "parameter 'rfread_from' = '[dict get $o -rfread_from]' not allowed (a list of folders of earlier runs 1)"
+    }
     set view [dict get $o -slice_view]
     if {$view eq ""} { set view [expr {$form eq "full" ? "rc" : "c"}] }
     if {$view ni {rc c}} { error "parameter 'slice_view' = '$view' not allowed (one of: rc, c)" }
@@ -57,7 +73,7 @@ proc cm2::main {argv} {
     }
     set name [dict get $org name]
     set base [file join $::cetaf_root build cosim $name]
-    set top [file join $base $form]
+    set top [file join $base [expr {$steps == $fsteps ? $form : "${form}_steps$steps"}]]
     # a run that does not complete leaves no summary of an earlier run behind
     file delete -force [file join $top summary.tsv]
     set c0 [cs::cpu]; set w0 [clock milliseconds]
@@ -67,7 +83,7 @@ proc cm2::main {argv} {
         # run 1
         set rdir [file join $cdir rfread]
         set ca [cs::cpu]
-        set r1 [rr::main [list -variant $name -case [dict get $o -case] -corner $corner -dir $rdir]]
+        set r1 [rr::main [list -variant $name -case [dict get $o -case] -corner $corner -dir $rdir -reuse_from [dict get $o -rfread_from]]]
         dict set r1 cpu_s [format %.1f [expr {[cs::cpu] - $ca}]]
         # run 2
         set ca [cs::cpu]
@@ -87,8 +103,9 @@ proc cm2::main {argv} {
             puts [format "cosim %s %s: slice %s: I = %s uA, levels (in I) %s; closest sample to a threshold %s I %s" $name $corner $u \
                 [dict get $r2 I_${u}_uA] [dict get $r2 levels_$u] [dict get $r2 margin_$u] [dict get $r2 first_mismatch_$u]]
         }
-        puts [format "cosim %s %s: run 1 %.1f s wall (%s s cpu), run 2 %.1f s wall (%s s cpu)" $name $corner \
-            [dict get $r1 sim_s] [dict get $r1 cpu_s] [dict get $r2 sim_s] [dict get $r2 cpu_s]]
+        puts [format "cosim %s %s: run 1 %.1f s wall (%s s cpu; %s), run 2 %.1f s wall (%s s cpu; %d steps)" $name $corner \
+            [dict get $r1 sim_s] [dict get $r1 cpu_s] [expr {[dict get $r1 sim_from] eq "simulated" ? "simulated" : "simulation reused from [dict get $r1 sim_from]"}] \
+            [dict get $r2 sim_s] [dict get $r2 cpu_s] $steps]
         # where the mismatches are (empty lists in a clean run)
         puts "cosim $name $corner: run 1 bit errors at word:bit {[dict get $r1 bit_errors_at]}"
         foreach u {I Q} {
@@ -107,7 +124,7 @@ proc cm2::main {argv} {
             form $form steps $steps slice_view $view \
             rf_period_ns [dict get $r1 period_ns] rf_sample_ns [dict get $r1 sample_ns] rf_co_run_ns [dict get $r1 co_run_ns] \
             rf_bits [dict get $r1 bits_compared] rf_bit_errors [dict get $r1 bit_errors] rf_margin_pct [dict get $r1 margin_pct] \
-            rf_sim_s [dict get $r1 sim_s] rf_cpu_s [dict get $r1 cpu_s]]
+            rf_sim_s [dict get $r1 sim_s] rf_cpu_s [dict get $r1 cpu_s] rf_sim_from [dict get $r1 sim_from]]
         foreach k {compared_I mismatch_I half_compared_I half_mismatch_I compared_Q mismatch_Q half_compared_Q half_mismatch_Q \
                    I_I_uA I_Q_uA margin_I margin_Q levels_I levels_Q dsm_words dsm_mismatch dsm_codes dsm_ovf trace_mismatch sim_s cpu_s} {
             dict set row dp_$k [dict get $r2 $k]

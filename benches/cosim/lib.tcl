@@ -86,12 +86,16 @@ proc cs::rf_timing {name corner} {
 
 # Verilator build of a d_cosim library (once per folder): returns
 # {so inputs outputs}, ports as {name msb lsb} in the shim's order
-# (<top>_obj_dir/inputs.h, outputs.h), each at most 32 bits.
+# (<top>_obj_dir/inputs.h, outputs.h), each at most 32 bits. Built again
+# unless the folder's build.stamp names the same sources (their contents,
+# md5), parameters, Verilator and ngspice (its vlnggen): a copy of a folder
+# built from the same sources (a planted fault's copy of the gate's build)
+# is not built again.
 proc cs::build {top files vopts dir} {
     set so [file join $dir $top.so]
     set stamp [file join $dir build.stamp]
-    set key [list $files $vopts]
-    foreach f $files { lappend key [file mtime [file join $::cetaf_root $f]] }
+    set key [list $top $files $vopts [exec verilator --version] [lindex [regexp -inline {ngspice-\S+} [exec ngspice --version]] 0]]
+    foreach f $files { lappend key [lindex [exec md5sum [file join $::cetaf_root $f]] 0] }
     set fresh 0
     if {[file exists $so] && [file exists $stamp]} {
         set fh [open $stamp]; set old [read $fh]; close $fh

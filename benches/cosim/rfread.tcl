@@ -8,7 +8,7 @@
 # second run (benches/cosim/datapath.tcl).
 #
 #   tclsh benches/cosim/rfread.tcl ?-variant rf16x16? ?-case default? ?-corner tt?
-#        ?-dir build/cosim/<variant>/<tag>?
+#        ?-dir build/cosim/<variant>/<tag>? ?-reuse_from "folder ..."?
 # Exit 0 only when every captured bit equals the bit written (run alone);
 # benches/cosim/cosim.tcl goes on to the second run with the captured words
 # and judges both.
@@ -21,11 +21,29 @@
 #  - the analog DOUT at every strobe agrees with the captured logic value and
 #    its distance from VDD/2 (margin); the clock-to-out seen in this run must
 #    come before the strobe.
+#
+# The key of the simulation (rfread.key beside the results, written once
+# ngspice has completed; tools/sim.tcl sim::key): the deck's text, the netlist
+# it includes, the kit and ngspice (sim::key), and the digital side's sources
+# and Verilator parameters and version (not its .so: a rebuilt library need not
+# be byte-identical). -reuse_from names folders of earlier runs of this bench
+# (read only, e.g. the gate's build/cosim/rf16x16/short/tt/rfread): when one
+# holds a key file equal to this run's key and the simulation's outputs
+# (rfread.log, waves.txt, capture.hex, pattern.hex), they are copied here
+# instead of simulating, and everything after the simulation (the checks and
+# figures above) is computed from them as usual. A different key, a missing or
+# unreadable key file or missing outputs: simulated, and said why. Printed
+# either way; results.tsv: sim_from (simulated, or the folder reused), sim_key.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
-namespace eval rr {}
+namespace eval rr {
+    # the digital side's sources; what a completed simulation leaves beside
+    # its deck (taken by a reuse)
+    variable rtl {rtl/taf_rfread.v}
+    variable outputs {rfread.log waves.txt capture.hex pattern.hex}
+}
 
 proc rr::main {argv} {
-    set o [cs::opts $argv [dict create -variant rf16x16 -case default -corner tt -dir ""]]
+    set o [cs::opts $argv [dict create -variant rf16x16 -case default -corner tt -dir "" -reuse_from {}]]
     set words [loader::case_words [dict get $o -case]]
     set nw [llength $words]
     lassign [cs::variant [dict get $o -variant] $nw] org p
@@ -37,7 +55,8 @@ proc rr::main {argv} {
     if {$dir eq ""} { set dir [file join $::cetaf_root build cosim $name rfread_$corner] }
     set dir [file normalize $dir]
     file mkdir $dir
-    foreach f {capture.hex pattern.hex results.tsv} { file delete -force [file join $dir $f] }
+    # the key first: a run that does not complete leaves no key behind
+    foreach f {rfread.key capture.hex pattern.hex waves.txt results.tsv} { file delete -force [file join $dir $f] }
     set bits [dict get $org bits]; set abits [dict get $org abits]
     set vdd [sim::vdd $corner]
 
@@ -54,9 +73,8 @@ proc rr::main {argv} {
 
     # digital side
     set nread [dict get $org used]
-    set lib [cs::build taf_rfread {rtl/taf_rfread.v} \
-        [list -GBITS=$bits -GAB=$abits -GNREAD=$nread -GNW=$nw -GLAG=$loader::lag] \
-        [file join $::cetaf_root build cosim lib rfread_$name]]
+    set vopts [rr::vopts $org $nw]
+    set lib [cs::build taf_rfread $rr::rtl $vopts [file join $::cetaf_root build cosim lib rfread_$name]]
     lassign $lib so ins outs
     file copy -force $so $dir
     set want_in [list clk cap rst_n dout]
@@ -147,10 +165,18 @@ proc rr::main {argv} {
     append d "wrdata waves.txt $sv\nquit\n.endc\n.end\n"
     set dk [file join $dir rfread.cir]
     set f [open $dk w]; puts $f $d; close $f
+    set key [rr::key $dk $vopts]
+    set from [rr::reuse $dir $key [dict get $o -reuse_from] "rfread $name $corner"]
     set t1 [clock milliseconds]
-    set log [sim::run $dk -timeout 7200]
+    if {$from ne ""} {
+        foreach f $rr::outputs { file copy -force [file join $from $f] $dir }
+        set f [open [file join $dir rfread.log]]; set log [read $f]; close $f
+    } else {
+        set log [sim::run $dk -timeout 7200]
+    }
     set simt [expr {([clock milliseconds] - $t1) / 1000.0}]
     cs::check_log $log "run 1 ($dk)"
+    set f [open [file join $dir rfread.key] w]; puts -nonewline $f $key; close $f
 
     # --- what the digital side did and captured
     set capf [file join $dir capture.hex]
@@ -217,7 +243,8 @@ proc rr::main {argv} {
         co_datasheet_ns [expr {[dict get $tim co]*1e9}] hold_datasheet_ns [expr {[dict get $tim hold]*1e9}] \
         sample_ns [format %.4f [expr {$ts*1e9}]] co_run_ns [format %.4f [expr {$co_run*1e9}]] \
         reads [llength $got] bits_compared $ncmp bit_errors $nerr bit_errors_at [lsort -unique $errat] pattern_slots_differ $pslots \
-        margin_pct [format %.1f [expr {100 * $margin / $vdd}]] analog_disagree $disagree sim_s $simt]
+        margin_pct [format %.1f [expr {100 * $margin / $vdd}]] analog_disagree $disagree sim_s $simt \
+        sim_from [expr {$from eq "" ? "simulated" : $from}] sim_key [lindex [split [string trim $key] \n] end 0]]
     cs::write_tsv [file join $dir results.tsv] [dict keys $res] [list [dict values $res]]
     foreach e [lrange $errs 0 9] { puts "  $e" }
     puts [format "rfread %s %s: T %.2f ns, strobe %.3f ns after CLK (datasheet clock-to-out %.3f, hold %.3f; this run %.3f); %d reads, %d bits compared, %d bit errors; pattern slots differing %d; DOUT margin at the strobes %.1f %% of VDD, analog/logic disagreements %d; sim %.1f s" \
@@ -226,6 +253,43 @@ proc rr::main {argv} {
     if {$disagree} { error "the captured logic values disagree with the analog DOUT at $disagree strobes" }
     if {$co_run >= $ts} { error "DOUT still moved [format %.3f [expr {$co_run*1e9}]] ns after CLK, after the strobe at [format %.3f [expr {$ts*1e9}]] ns" }
     return $res
+}
+
+# the digital side's Verilator parameters for a variant (loader organisation) and NW
+proc rr::vopts {org nw} {
+    return [list -GBITS=[dict get $org bits] -GAB=[dict get $org abits] -GNREAD=[dict get $org used] -GNW=$nw -GLAG=$loader::lag]
+}
+
+# the key of run 1's simulation (tools/sim.tcl): the deck and what it
+# includes, the kit, ngspice; the digital side's sources (srcs: {label path}
+# pairs, default the tree's), parameters and Verilator
+proc rr::key {deck vopts {srcs ""}} {
+    variable rtl
+    if {$srcs eq ""} { set srcs [lmap f $rtl { list $f [file join $::cetaf_root $f] }] }
+    return [sim::key $deck $srcs \
+        [list [list "d_cosim taf_rfread parameters" $vopts] [list "verilator --version" [exec verilator --version]]]]
+}
+
+# the folder of dirs whose earlier run this one takes ("" to simulate), said
+# either way; what: the run's name in the messages
+proc rr::reuse {dir key dirs what} {
+    variable outputs
+    set notes {}
+    foreach d $dirs {
+        set d [file normalize $d]
+        if {$d eq $dir} { lappend notes "$d: this run's own folder"; continue }
+        lassign [sim::lookup $key rfread.key [list $d]] from more
+        lappend notes {*}$more
+        if {$from eq ""} continue
+        set miss [lmap f $outputs { expr {[file isfile [file join $from $f]] ? [continue] : $f} }]
+        if {[llength $miss]} { lappend notes "$from: equal key, but no [join $miss {, }]"; continue }
+        foreach n $notes { puts "$what: not reused: $n" }
+        puts "$what: simulation reused from $from (equal key [lindex [split [string trim $key] \n] end 0]: deck, netlist, kit, ngspice, digital side)"
+        return $from
+    }
+    foreach n $notes { puts "$what: not reused: $n" }
+    if {[llength $dirs]} { puts "$what: simulating (no earlier run with an equal key)" }
+    return ""
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -26,6 +26,15 @@ check "parameter 'mode' = 'xx' not allowed" -ntf "mode xx"
 check "parameter 'A' = '40' out of range" -ntf "mode bp order 2 A 40"
 check "parameter 'case' = 'nocase' not allowed" -case nocase
 check "parameter 'slice_view' = 'x' not allowed" -slice_view x
+# the steps of run 2 (a planted fault's run stops once the fault must have shown)
+check "parameter 'steps' = '0' out of range (allowed 1 .. 64, FORM=short)" -steps 0
+check "parameter 'steps' = '65' out of range (allowed 1 .. 64, FORM=short)" -steps 65
+check "parameter 'steps' = '-3' out of range (allowed 1 .. 64, FORM=short)" -steps -3
+check "parameter 'steps' = '2.5' out of range (allowed 1 .. 64, FORM=short)" -steps 2.5
+check "parameter 'steps' = '010' out of range (allowed 1 .. 64, FORM=short)" -steps 010
+check "parameter 'steps' = 'x' out of range (allowed 1 .. 64, FORM=short)" -steps x
+FORM=full check "parameter 'steps' = '129' out of range (allowed 1 .. 128, FORM=full)" -steps 129
+check "parameter 'rfread_from' = '{a' not allowed (a list of folders of earlier runs 1)" -rfread_from "{a"
 check "unknown option '-foo'" -foo 1
 rm -f $stamp
 echo "PASS: every bad parameter rejected with its name and range, nothing written"
