@@ -9,12 +9,18 @@
 # small"), and the record says the trial below was not tried.
 #
 #   tclsh benches/rf/clk_check.tcl ?-params {..}? ?-corner ff? ?-what period|mpwh|mpwl?
-#        ?-lib F? ?-dir D?
+#        ?-lib F? ?-dir D? ?-reuse "folder ..."?
 #
 # -lib: the Liberty file to judge (default: the committed view of the corner;
 # a test gives a damaged copy, tests/cases/views/clk_just_past.tcl). Writes
 # D/<corner>.<what>.tsv (D default build/rf/<name>/clk_check); exit 1 when the
 # Liberty and the trials disagree, 2 when it cannot judge.
+# Each trial runs in its own folder (D/<corner>.<what>/at, .../below) and writes
+# its key (benches/rf/readwrite.tcl rw::simulate, tools/sim.tcl sim::key) beside
+# its results; -reuse names trial folders of another check (read only, a check
+# this one runs after) whose result a trial takes when its deck and netlist are
+# identical (tests/cases/views/clk_just_past.tcl: the large period case's trial
+# below is the rf16x16 check's trial at the committed figure).
 source [file join [file dirname [file normalize [info script]]] lib_check.tcl]
 namespace eval ck {}
 
@@ -38,7 +44,8 @@ proc ck::judge {what v tol at below} {
 }
 
 proc ck::main {argv} {
-    set o [rfb::opts $argv [dict create -params {} -corner ff -what period -lib "" -dir ""]]
+    set o [rfb::opts $argv [dict create -params {} -corner ff -what period -lib "" -dir "" -reuse {}]]
+    if {[catch {llength [dict get $o -reuse]}]} { error "option '-reuse' = '[dict get $o -reuse]' not allowed (a list of folders)" }
     set p [rf::params {*}[dict get $o -params]]
     set c [dict get $o -corner]; set what [dict get $o -what]
     set v [ck::lib_figure $p $c $what [dict get $o -lib]]
@@ -49,13 +56,20 @@ proc ck::main {argv} {
     file delete -force $dir; file mkdir $dir
     set keep $rfb::deck_override
     set rfb::deck_override [dict create -tr $lc::data_tr]
-    lassign [tm::trial_fn $p extracted $c $dir $what $T] fn
+    file mkdir [file join $dir at] [file join $dir below]
+    lassign [tm::trial_fn $p extracted $c [file join $dir at] $what $T] fn_at
+    lassign [tm::trial_fn $p extracted $c [file join $dir below] $what $T] fn_below
+    set rw::keyed 1; set rw::reuse_from [lmap d [dict get $o -reuse] {file normalize $d}]
     set rc [catch {
-        set at [{*}$fn [expr {$v * 1e-9}]]
+        # each trial's figure rounded to 1 fs (0.000001 ns, far below any tolerance), so
+        # that one figure reached by two sums gives one deck (the sample times are written
+        # with seven digits)
+        set at [{*}$fn_at [expr {[format %.6f $v] * 1e-9}]]
         # (not tried: 0, it cannot change a verdict that is FAIL already)
         set below 0; set tried [expr {$at ? 1 : 0}]
-        if {$at} { set below [{*}$fn [expr {($v - $tol) * 1e-9}]] }
+        if {$at} { set below [{*}$fn_below [expr {[format %.6f [expr {$v - $tol}]] * 1e-9}]] }
     } err]
+    set rw::keyed 0; set rw::reuse_from {}
     set rfb::deck_override $keep
     if {$rc} { error $err }
     set f [open $dir.tsv w]

@@ -39,6 +39,9 @@ namespace eval rw {
     # ffh (hot fast) is needed by spec row R3 only: it shares ff's models
     # and supply, so the ff transient's end state serves it.
     variable leak_extra [dict create ff ffh]
+    # keyed runs and the folders whose equal-keyed runs are taken (rw::simulate)
+    variable keyed 0
+    variable reuse_from {}
 }
 
 # The pattern files of an organisation: the committed ones
@@ -134,9 +137,34 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         file copy -force [lindex $dut 0] $dir
     }
     set t0 [clock seconds]
-    # the full form's extracted ss run (7 patterns, ~1 us) takes about an hour:
-    # allow 4 h against sim::run's default of 50 min
-    set log [sim::run $dk -timeout 14400]
+    # keyed runs (rw::keyed, set by a caller around its calls, benches/rf/clk_check.tcl):
+    # the run's key (tools/sim.tcl sim::key: the deck, the netlist it includes, the kit,
+    # ngspice) is written beside it as <tag>.key once it has completed; with folders in
+    # rw::reuse_from (read only, written by checks this one runs after), a folder whose
+    # key file is equal gives its log and waveforms instead of a simulation (said in
+    # the output); a different or missing key simulates
+    variable keyed; variable reuse_from
+    set src ""
+    if {$keyed} {
+        set key [sim::key $dk]
+        lassign [sim::lookup $key $tag.key $reuse_from] src notes
+        foreach n $notes { puts "readwrite: $tag: not reused: $n" }
+    }
+    if {$src ne ""} {
+        set outs [list $tag.log $wv]
+        if {$leak} { lappend outs state_$tag.ic }
+        foreach fo $outs {
+            if {![file isfile [file join $src $fo]]} { error "readwrite: $src holds the key of $tag but not its output $fo" }
+            file copy -force [file join $src $fo] [file join $dir $fo]
+        }
+        set log [sim::_finish $dir [file join $dir $tag.log] 0 ""]
+        puts "readwrite: $tag: the deck is identical to the one simulated in $src (key [lindex [split [string trim $key] \n] end]): its results taken"
+    } else {
+        # the full form's extracted ss run (7 patterns, ~1 us) takes about an hour:
+        # allow 4 h against sim::run's default of 50 min
+        set log [sim::run $dk -timeout 14400]
+        if {$keyed} { set f [open [file join $dir $tag.key] w]; puts -nonewline $f $key; close $f }
+    }
     set simt [expr {[clock seconds] - $t0}]
     if {[regexp -line {^.*meas.* failed!.*$} $log line]} { error "readwrite: a sample failed ($line)" }
     set nerr [expr {int([sim::value $log bit_errors])}]

@@ -84,11 +84,19 @@ puts "views-lib-compare-cases\tout=build/views/lib_compare_check est=3\ttclsh te
 puts "views-lib-judge-cases\tout=- est=1\ttclsh tests/cases/views/lib_judge_cases.tcl"
 puts "views-clk-cases\tout=- est=2\ttclsh tests/cases/views/clk_cases.tcl"
 # the re-measure itself on copies of the rf16x16 fast Liberty with the minimum period, the
-# CLK high or the CLK low time planted just past the check's limit on each side (each: two
-# trials of the worst pattern at ff)
+# CLK high or the CLK low time planted just past the check's limit on each side (two trials
+# of the worst pattern at ff; one where the trial at the figure fails). The large case's
+# trial below is the same deck as views-rf16x16-clk's trial at the committed figure when
+# that check re-measures the same item: it runs after that check and takes its result.
+set w16 [lindex [dict get $remeasure rf16x16] 1]
 foreach w {period mpwh mpwl} {
     foreach c {small large} {
-        puts "views-clk-just-past-$w-$c\tout=build/views/clk_just_past/$w.$c after=rf16x16-ext-ff est=[expr {$w eq "period" ? 100 : 250}]\ttclsh tests/cases/views/clk_just_past.tcl -what $w -case $c"
+        set after rf16x16-ext-ff; set reuse ""
+        if {$c eq "large" && $w eq $w16} {
+            append after ,views-rf16x16-clk
+            set reuse " -reuse build/rf/rf16x16/clk_check/ff.$w/at"
+        }
+        puts "views-clk-just-past-$w-$c\tout=build/views/clk_just_past/$w.$c after=$after est=[expr {$w eq "period" ? 100 : 250}]\ttclsh tests/cases/views/clk_just_past.tcl -what $w -case $c$reuse"
     }
 }
 # planted: a variant without views against a list of unmet figures that does not name it

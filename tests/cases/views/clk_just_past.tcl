@@ -2,7 +2,7 @@
 # Liberty whose CLK figure is planted just past the check's limit on one side; the check
 # must fail and name that side.
 #
-#   tclsh tests/cases/views/clk_just_past.tcl -what period|mpwh|mpwl -case small|large
+#   tclsh tests/cases/views/clk_just_past.tcl -what period|mpwh|mpwl -case small|large ?-reuse "folder ..."?
 #
 # rf16x16, ff: the characterisation's bisections ended (reports/views_clk.md) with a last
 # failing and a first passing trial of the minimum period at 1.2437 / 1.2625 ns, of the
@@ -10,13 +10,16 @@
 # committed figures are the passing ones). The check tries the figure v (must pass) and
 # v - max(5 %, 0.02 ns) (must fail); 5 % is the larger here.
 #   small: v = the last failing trial: the trial at v fails ("too small");
-#   large: v = the first passing trial / 0.95, rounded up at the fourth decimal, so that
-#          v - 5 % lies just above the first passing trial (one step of 0.0001 ns less
-#          would put it below): the trial below passes ("too large").
+#   large: v = the first passing trial / 0.95, written with 15 digits, so that v - 5 % is
+#          the first passing trial itself (any smaller v would put it below, where no
+#          trial was seen): the trial below passes ("too large"). That trial's deck is
+#          the rf16x16 check's trial at its committed figure when that check re-measures
+#          the same item (views-rf16x16-clk, the period): -reuse names its folder
+#          (benches/rf/clk_check.tcl -reuse), and its result is taken, not simulated again.
 set root [file normalize [file join [file dirname [file normalize [info script]]] .. .. ..]]
-set o [dict create -what period -case small]
+set o [dict create -what period -case small -reuse {}]
 foreach {k v} $argv {
-    if {![dict exists $o $k]} { puts stderr "clk_just_past: unknown option '$k' (-what, -case)"; exit 2 }
+    if {![dict exists $o $k]} { puts stderr "clk_just_past: unknown option '$k' (-what, -case, -reuse)"; exit 2 }
     dict set o $k $v
 }
 # what -> {last failing, first passing} trial (ns)
@@ -28,8 +31,8 @@ lassign [dict get $brackets $what] lo hi
 if {$case eq "small"} {
     set v $lo; set want "too small"
 } else {
-    set v [format %.4f [expr {ceil($hi / 0.95 * 1e4) / 1e4}]]; set want "too large"
-    if {$v - max(0.05 * $v, 0.02) < $hi || ($v - 0.0001) - max(0.05 * ($v - 0.0001), 0.02) >= $hi} {
+    set v [format %.15g [expr {$hi / 0.95}]]; set want "too large"
+    if {abs($v - max(0.05 * $v, 0.02) - $hi) > 1e-12 || $v * 0.05 < 0.02} {
         puts stderr "clk_just_past: internal: $v ns is not just past the edge"; exit 2
     }
 }
@@ -47,7 +50,7 @@ file delete -force $dir; file mkdir $dir
 set copy [file join $dir rf16x16_fast_1p32V_m40C.lib]
 set f [open $copy w]; puts -nonewline $f $t; close $f
 set rc [catch {exec tclsh [file join $root benches rf clk_check.tcl] -params {words 16 bits 16 mux 1 drive 1} \
-    -corner ff -what $what -lib $copy -dir $dir 2>@1} out]
+    -corner ff -what $what -lib $copy -dir $dir -reuse [dict get $o -reuse] 2>@1} out]
 puts $out
 set code [expr {$rc ? [lindex $::errorCode 2] : 0}]
 if {$code == 1 && [string match "*$want*" $out]} {
