@@ -456,9 +456,9 @@ the list:
 | `taf_notch_a6` (`tests/faults/taf_rtl_a6.patch`) | taf | the modulator RTL (rtl/dsm_ef.v) gives its two shift-and-add multipliers A+6 instead of the programmed A, in every mode that uses a (bp, dblp, dbhp): the notch of 1 + a z^-1 + z^-2 moves away from where eq. (1) puts it for the programmed A. | the modulator check, output spectrum against eq. (1) (mode bp2) | `fault-taf_notch_a6` |
 | `taf_notch_a1` (`tests/faults/taf_rtl_a1.patch`) | taf | the modulator RTL (rtl/dsm_ef.v) gives its two shift-and-add multipliers A+1 instead of the programmed A (one LSB of a = A/2^F), in every mode that uses a (bp, dblp, dbhp). | the modulator check, output spectrum against eq. (1) (mode bp2) | `fault-taf_notch_a1` |
 | `taf_nolib` (`tests/faults/taf_nolib.patch`) | taf | the d_cosim smoke deck written by taf/cosim.tcl names the library ./lib<top>.so, which nothing builds, instead of the ./<top>.so that Verilator/vlnggen made: ngspice cannot load the design. | the d_cosim smoke run (the library fails to load) | `fault-taf_nolib` |
-| `cosim_flip` (`tests/faults/cosim_flip.patch`) | cosim | the co-simulation's first run (benches/cosim/rfread.tcl) drives the write data of register-file word 5 with bit 5 inverted: TAF_H slot 21 of the stored pattern is written inverted into the extracted rf16x16 (the pattern files are unchanged, so the expected bits are the stored ones), and the second run plays the captured, wrong bit. | the co-simulation's symbol check (short form, tt), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_flip` |
-| `cosim_selswap` (`tests/faults/cosim_selswap.patch`) | cosim | the RTL of the two 64-to-1 muxes (rtl/taf_muxpair.v) exchanges select lines 1 and 2 at both muxes: at counter position s they give the slot whose index is s with bits 1 and 2 exchanged, for TAF_H and TAF_L alike. | the co-simulation's symbol check (short form, tt), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_selswap` |
-| `cosim_latchswap` (`tests/faults/cosim_latchswap.patch`) | cosim | the co-simulation's second run (benches/cosim/datapath.tcl) connects the I slice's mixing-latch inputs the wrong way round: its TAF_H is driven by the datapath's output li and its TAF_L by hi. The tri-level symbol h + l - 1 does not change; each half cell carries the other half's bit at every step where h and l differ. | the co-simulation's symbol check (short form, tt; half cells), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_latchswap` |
+| `cosim_flip` (`tests/faults/cosim_flip.patch`) | cosim | the co-simulation's first run (benches/cosim/rfread.tcl) drives the write data of register-file word 5 with bit 5 inverted: TAF_H slot 21 of the stored pattern is written inverted into the extracted rf16x16 (the pattern files are unchanged, so the expected bits are the stored ones), and the second run plays the captured, wrong bit. | the co-simulation's symbol check (short form, tt; run 2 as many steps as signature.tcl -needed gives), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_flip` |
+| `cosim_selswap` (`tests/faults/cosim_selswap.patch`) | cosim | the RTL of the two 64-to-1 muxes (rtl/taf_muxpair.v) exchanges select lines 1 and 2 at both muxes: at counter position s they give the slot whose index is s with bits 1 and 2 exchanged, for TAF_H and TAF_L alike. | the co-simulation's symbol check (short form, tt; run 2 as many steps as signature.tcl -needed gives), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_selswap` |
+| `cosim_latchswap` (`tests/faults/cosim_latchswap.patch`) | cosim | the co-simulation's second run (benches/cosim/datapath.tcl) connects the I slice's mixing-latch inputs the wrong way round: its TAF_H is driven by the datapath's output li and its TAF_L by hi. The tri-level symbol h + l - 1 does not change; each half cell carries the other half's bit at every step where h and l differ. | the co-simulation's symbol check (short form, tt, half cells; run 2 as many steps as signature.tcl -needed gives), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_latchswap` |
 <!-- end: table of tests/faults/faults.tsv -->
 
 Every fault of the register-file family runs on **every listed variant**, one row per variant
