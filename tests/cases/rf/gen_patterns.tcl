@@ -208,9 +208,133 @@ proc pat::worst {words bits} {
         "0 $A $X 1 $A $N" "0 - - 1 $B $X" "0 - - 1 $A $N"]
 }
 
+# corners: the pattern of the gate's extracted ss and ff runs (benches/rf/readwrite.tcl;
+# the whole pattern 'short' stays at tt in both views). It is cut from the whole
+# pattern so that every figure those runs report comes from the same cycles with
+# the same history (reports/rf_short_patterns.md, analysis of the whole pattern's
+# waveforms at ss and ff on every variant, clean and with the read-stack fault):
+#  - the whole pattern's first P cycles, verbatim from power-up: the first read
+#    after power-up (word 0, the row farthest from the sense, read the cycle after
+#    its write) gives the latest falling DOUT edge; cycle 2 is the write-only cycle
+#    whose energy is the write energy; on 32x8 cycle 6 is a slowest read;
+#  - for each slowest read k of the whole pattern (latest rising DOUT edge, within
+#    0.06 % of the latest at ss and ff, clean and faulty), cycles k-1 and k verbatim:
+#    the same read and the same write beside it, the same DOUT word and addresses
+#    before it, the word read holding its data; the rows of the read words hold
+#    what they hold in the whole pattern (the other word of the row too, at a
+#    column mux of 2: its columns are the read bitlines' neighbours);
+#  - the whole pattern's last 4 cycles verbatim (last write with a read, the first
+#    read-only cycle, the idle cycle and the read-only cycle whose energies are the
+#    idle and read energies), their words and rows as in the whole pattern;
+#  - between them, set-up cycles that write (write and read in one cycle, so that
+#    the write-only, read-only and idle cycles are exactly the whole pattern's
+#    energy cycles) the words those reads need, each with its data of the whole
+#    pattern, and read back the words written and not yet read (oldest first):
+#    the top row (nearest the sense, farthest from the write column) is written
+#    and read back, row 0 (farthest from the sense) is written and read back the
+#    next cycle.
+# pat::corner_cut: per organisation the length P of the verbatim start and the
+# slowest reads k (cycles of 'short'); an organisation not in it has no corners
+# pattern (the whole pattern runs at every corner: 8x32, whose slowest read is
+# cycle 6 of 11, cannot be cut shorter this way).
+namespace eval pat {
+    variable corner_cut [dict create 16x16 {prefix 3 slow {12}} 32x8 {prefix 7 slow {22}}]
+}
+proc pat::fields {line} {
+    lassign [split $line " "] we wa wd re ra ex
+    return [list $we $wa $wd $re $ra $ex]
+}
+# memory after the cycles of 'lines': dict word -> data (hex text)
+proc pat::mem_of {lines} {
+    set m {}
+    foreach l $lines {
+        lassign [pat::fields $l] we wa wd
+        if {$we} { dict set m $wa $wd }
+    }
+    return $m
+}
+# the words whose content a cycle's read depends on: the word read and the
+# other word of its row at a column mux of 2 (a ^ 1)
+proc pat::row_words {line} {
+    lassign [pat::fields $line] we wa wd re ra
+    if {!$re} { return {} }
+    return [list $ra [expr {$ra ^ 1}]]
+}
+proc pat::corners {words bits} {
+    variable corner_cut
+    set org ${words}x$bits
+    if {![dict exists $corner_cut $org]} { return {} }
+    set P [dict get $corner_cut $org prefix]
+    set W [pat::short $words $bits]
+    set n [llength $W]
+    # the pieces kept verbatim, in order: {first last} cycle ranges of W
+    set pieces [list [list 0 [expr {$P - 1}]]]
+    foreach k [dict get $corner_cut $org slow] {
+        if {$k - 1 < $P || $k > $n - 5} { error "corners $org: slowest read $k inside the verbatim start or end" }
+        lappend pieces [list [expr {$k - 1}] $k]
+    }
+    lappend pieces [list [expr {$n - 4}] [expr {$n - 1}]]
+    set L {}
+    set pending {}  ;# words written and not yet read, oldest first
+    foreach pc $pieces {
+        lassign $pc a b
+        # the words this piece's reads depend on, with their content in the
+        # whole pattern at the start of the piece (absent = never written yet)
+        set want [pat::mem_of [lrange $W 0 [expr {$a - 1}]]]
+        set need {}
+        foreach l [lrange $W $a $b] {
+            foreach x [pat::row_words $l] {
+                if {$x >= $words || [lsearch -exact $need $x] >= 0} continue
+                lappend need $x
+            }
+        }
+        set have [pat::mem_of $L]
+        foreach x $need {
+            set wx [expr {[dict exists $want $x] ? [dict get $want $x] : ""}]
+            set hx [expr {[dict exists $have $x] ? [dict get $have $x] : ""}]
+            if {$wx eq $hx} continue
+            if {$wx eq ""} { error "corners $org: word $x is written before cycle $a, the whole pattern has not written it yet" }
+            # a set-up cycle: write x, read the oldest word written and not yet read
+            if {![llength $pending]} { error "corners $org: no word to read beside the write of $x" }
+            set r [lindex $pending 0]; set pending [lrange $pending 1 end]
+            lappend L [pat::cyc $bits 1 $x [expr {"0x$wx"}] 1 $r [expr {"0x[dict get $have $r]"}]]
+            dict set have $x $wx
+            lappend pending $x
+        }
+        foreach l [lrange $W $a $b] {
+            lappend L $l
+            lassign [pat::fields $l] we wa wd re ra
+            if {$re} { set i [lsearch -exact $pending $ra]; if {$i >= 0} { set pending [lreplace $pending $i $i] } }
+            if {$we} { set i [lsearch -exact $pending $wa]; if {$i >= 0} { set pending [lreplace $pending $i $i] }; lappend pending $wa }
+        }
+    }
+    return $L
+}
+
+# slowreads: the read-only pattern of the slowest reads (the planted read-stack
+# fault, tests/faults/faults.tsv: it slows reads only). The latest rising DOUT
+# edge of a read (the read stack discharges RBL) comes when the neighbouring read
+# bitlines stay precharged: their cells store 0 (reports/rf_short_patterns.md;
+# one such neighbour costs ~190 ps at ss, the other ~10 ps). Word 0 (row 0, the
+# farthest from the sense) holds 0101.. and word 2 1010..: at a column mux of 1
+# every 1 of either word has 0s on both sides; words 1 and 3 (the other words of
+# rows 0 and 1 at a column mux of 2, whose columns are the neighbours there) hold
+# 0. After the four writes, three reads only: word 0, word 2, word 0 again: every
+# DOUT bit rises and falls in the last two.
+proc pat::slowreads {words bits} {
+    set m [pat::ones $bits]
+    set A [expr {$m / 3}]; set B [expr {$m ^ $A}]
+    return [list [pat::cyc $bits 1 0 $A 0 0 0] [pat::cyc $bits 1 1 0 0 0 0] \
+                 [pat::cyc $bits 1 2 $B 0 0 0] [pat::cyc $bits 1 3 0 0 0 0] \
+                 [pat::cyc $bits 0 0 0 1 0 $A] [pat::cyc $bits 0 0 0 1 2 $B] [pat::cyc $bits 0 0 0 1 0 $A]]
+}
+
 proc pat::all {words bits} {
     set d {}
     dict set d short [pat::short $words $bits]
+    set c [pat::corners $words $bits]
+    if {[llength $c]} { dict set d corners $c }
+    dict set d slowreads [pat::slowreads $words $bits]
     dict set d tight [pat::tight $words $bits]
     dict set d worst [pat::worst $words $bits]
     foreach k {zeros ones checker checker_inv addr} { dict set d $k [pat::fill $k $words $bits] }
