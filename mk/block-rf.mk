@@ -11,10 +11,14 @@
 #   make rf-drc           kit KLayout deck (--antenna --no_density) and Magic DRC: 0 errors
 #   make rf-lvs           netgen: unique match, no property errors, all pins
 #   make rf-publish       build/gds/<name>.gds, extracted netlist, area_per_bit row
-#   make rf-bench VIEW=schematic|extracted CORNER=tt|ss|ff
+#   make rf-bench VIEW=schematic|extracted CORNER=tt|ss|ff ?RF_PATTERNS="slowreads"? ?RF_LEAK=none?
 #                         one readwrite transient (ff also gives the ffh leakage
-#                         from a DC operating point of the same state)
-#   make rf-sch / rf-ext  every corner of a view (RF_JOBS at a time)
+#                         from a DC operating point of the same state); the
+#                         extracted ss and ff runs take the corners pattern and the
+#                         standby state of the extracted tt run (run tt first);
+#                         RF_PATTERNS / RF_LEAK: the bench's -patterns / -leak
+#   make rf-sch / rf-ext  every corner of a view (RF_JOBS at a time; rf-ext: tt
+#                         first, then ss and ff)
 #   make rf-timing        minimum clock period, setup and hold of the schematic view (datasheet;
 #                         the extracted view's: the Liberty characterisation, mk/views.mk)
 #   make rf-datasheet     datasheets/<name>.md (FORM=full) or build/rf/<name>/datasheet/
@@ -76,9 +80,12 @@ rf-publish: rf-lvs
 	$(RF_ENV) $(RF_FLOW) png -params "$(RF_PARAMS)"
 
 # one transient: the measurement file of one view and corner
+RF_PATTERNS ?=
+RF_LEAK     ?= auto
 rf-bench: $(SPICEINIT)
 	$(RF_CHECK)
 	$(TCLSH) benches/rf/readwrite.tcl -params "$(RF_PARAMS)" -view $(VIEW) -corners $(CORNER) \
+	  -patterns "$(RF_PATTERNS)" -leak $(RF_LEAK) \
 	  -tag readwrite_$(VIEW)/$(CORNER) -out $(MEAS)/$(RF_N).readwrite.$(VIEW).$(CORNER).tsv
 
 rf-sch: $(SPICEINIT)
@@ -86,9 +93,12 @@ rf-sch: $(SPICEINIT)
 	rm -f $(MEAS)/$(RF_N).readwrite.schematic*.tsv
 	printf '%s\n' $(RF_SCH) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=schematic CORNER={}
 
+# tt first: the ss and ff runs (the corners pattern) take their standby
+# leakage from the state the tt run of the whole pattern leaves
 rf-ext: rf-publish
 	rm -f $(MEAS)/$(RF_N).readwrite.extracted*.tsv
-	printf '%s\n' $(RF_EXT_CORNERS) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER={}
+	$(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER=tt
+	printf '%s\n' $(filter-out tt,$(RF_EXT_CORNERS)) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER={}
 
 # the schematic view at the variant's schematic corners, one process per
 # corner, RF_JOBS at a time (the extracted view: the Liberty characterisation)

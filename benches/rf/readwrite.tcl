@@ -4,20 +4,51 @@
 #
 #   tclsh benches/rf/readwrite.tcl ?-view schematic|extracted? ?-corners "tt ss ff"?
 #        ?-params {name value ...}? ?-patterns "short ..."? ?-period {tt 2.4e-9 ...}?
-#        ?-out meas.tsv|default|""? ?-tag name? ?-record 0|1?
+#        ?-out meas.tsv|default|""? ?-tag name? ?-record 0|1? ?-leak auto|own|tt|none?
 # (-record 1, the default: the sampled DOUT words go to dout_rw_<corner>.txt)
 #
-# One transient per corner: one idle cycle, the pattern files in order
-# (tests/cases/rf/<words>x<bits>/<pattern>.pat; FORM=short: "short", FORM=full:
-# every pattern), then the clock stops low for the standby window.
+# One transient per corner: the pattern files in order
+# (tests/cases/rf/<words>x<bits>/<pattern>.pat), then the clock stops low.
+# Patterns (-patterns "" = by the form): FORM=full every pattern at every
+# corner; FORM=short the whole pattern "short" (every word written and read
+# back), except:
+#  - the schematic view at tt alone: short_taf (the whole pattern with the TAF
+#    word's data, see rw::main);
+#  - the extracted view at ss and ff: "corners" where the organisation has it
+#    (tests/cases/rf/gen_patterns.tcl pat::corners: 16x16 14 cycles instead of
+#    19, 32x8 19 instead of 35; 8x32 keeps the whole pattern). The whole pattern
+#    stays at tt in both views. What the short run still covers: the whole
+#    pattern's first cycles from power-up (the first read, of word 0 in the row
+#    farthest from the sense, the cycle after its write: the latest falling
+#    DOUT edge; the write-only cycle of the write energy), its slowest read with
+#    the cycle before it (the latest rising DOUT edge), its last 4 cycles (the
+#    idle and read energies), set-up cycles that write and read back the words
+#    those need, the top row (nearest the sense) and row 0 among them; every
+#    DOUT bit rises and falls; the bit-for-bit check of every read. What it
+#    leaves to tt: a write and read of every other word. Shown enough by the
+#    whole pattern's runs at ss and ff (clean, and at ss with the read-stack
+#    fault) against the corners runs on every variant, reports/rf_short_patterns.md:
+#    clock-to-out, the latest rising and falling edge, the energies and the
+#    standby leakage within 0.5 %, the same verdicts. The standby leakage of a
+#    corners run is the DC operating point of the state the tt run of the whole
+#    pattern left (-leak tt, below): run tt first (mk/block-rf.mk rf-ext, the
+#    gate's check lines <name>-ext-ss/ff after <name>-ext-tt).
+#  - slowreads (the read-stack planted fault, tests/faults/faults.tsv): given by
+#    -patterns, with -leak none.
+# -leak: the standby leakage (below) from the DC operating point of the state
+# this transient left (own), of the state the tt transient of the whole pattern
+# left in the tt run's folder (tt: the corners pattern does not write every
+# word, the whole pattern does), or none (no leakage figure: a run for one
+# timing figure). auto: tt for the corners pattern, own otherwise.
 #  - pattern_bit_errors: at the end of every read cycle the .control script
 #    samples each DOUT bit and compares it with the file's expectation (a bit
 #    counts as an error unless it is above 0.8 VDD for a 1 / below 0.2 VDD for
 #    a 0); it prints "bit_errors = N". The bench fails on any error.
 #  - clk_to_out: CLK rising 50 % to the LAST 50 % crossing of a DOUT bit within
 #    a read cycle, worst over all bits of all reads (ns).
-#  - leakage_per_bit: mean VDD current over the last 1 ns of a 3 ns standby
-#    window (clock low, ports idle), whole block / (words*bits), in pA.
+#  - leakage_per_bit: DC operating point of the stored state (clock low, ports
+#    idle at their last values), VDD current of the whole block / (words*bits),
+#    in pA (rw::leakage).
 #  - write_energy / read_energy: VDD energy of one clock cycle that only
 #    writes / only reads, mean over those cycles (first of each kind
 #    excluded), fJ; the idle clock-cycle energy is reported beside them.
@@ -81,17 +112,80 @@ proc rw::tmax {o corner} {
     return [expr {$corner eq "ss" ? 80e-12 : 60e-12}]
 }
 
+# the patterns of one corner's run (-patterns "": by the form, see the header)
+proc rw::corner_patterns {p o corner} {
+    set given [dict get $o -patterns]
+    if {$given ne ""} { return $given }
+    if {[rfb::form] eq "full"} { return "short zeros ones checker checker_inv addr march taf" }
+    set dir [rw::pattern_dir $p]
+    if {[dict get $o -view] eq "schematic" && [dict get $o -corners] eq "tt" && [file exists [file join $dir short_taf.pat]]} {
+        return short_taf
+    }
+    if {[dict get $o -view] eq "extracted" && $corner in {ss ff} && [file exists [file join $dir corners.pat]]} {
+        return corners
+    }
+    return short
+}
+
+# where the standby leakage of a corner's run comes from: own | tt | none
+proc rw::leak_mode {o pats} {
+    set m [dict get $o -leak]
+    if {$m ni {auto own tt none}} { error "option '-leak' = '$m' not allowed (one of: auto, own, tt, none)" }
+    if {$m eq "auto"} { set m [expr {$pats eq "corners" ? "tt" : "own"}] }
+    return $m
+}
+
+# The tt run of the whole pattern whose end state a corner's standby leakage
+# holds (-leak tt): its folder (the make target's layout <tag>/<corner>: the
+# sibling tt folder; one folder for every corner otherwise), checked to be a run
+# of the whole pattern 'short' of the same view, later than the netlist.
+# -> dict state seed vdd cycles
+proc rw::tt_source {p o corner dir dut} {
+    set tdir [expr {[file tail $dir] eq $corner ? [file join [file dirname $dir] tt] : $dir}]
+    set res [file join $tdir results.tsv]
+    set st [file join $tdir state_rw_tt.ic]
+    set op [file join $tdir op_rw_tt.txt]
+    set how "run the whole pattern at tt first (make rf-bench VIEW=[dict get $o -view] CORNER=tt)"
+    foreach f [list $res $st $op] {
+        if {![file exists $f]} { error "standby leakage at $corner: $f missing: $how" }
+    }
+    set f [open $res]; set txt [read $f]; close $f
+    set rows {}
+    foreach l [split [string trim $txt] \n] { if {[string index $l 0] ne "#"} { lappend rows [split $l \t] } }
+    set d {}
+    foreach k [lindex $rows 0] v [lindex $rows 1] { dict set d $k $v }
+    # (a results file of the bench before the patterns column: its header names the patterns)
+    if {![dict exists $d patterns] && [regexp -line {^# patterns: short \(FORM=short\)$} $txt]} { dict set d patterns short }
+    if {![dict exists $d patterns] || [dict get $d patterns] ne "short" || [dict get $d corner] ne "tt"} {
+        error "standby leakage at $corner: $res is no tt run of the whole pattern 'short': $how"
+    }
+    if {[file mtime $st] < [file mtime [lindex $dut 0]]} {
+        error "standby leakage at $corner: $st is older than the netlist [lindex $dut 0]: $how"
+    }
+    return [dict create state $st seed $op vdd [sim::vdd tt] cycles [rw::patterns $p short]]
+}
+
 proc rw::run_corner {p o corner dir} {
-    set cycles [rw::patterns $p [dict get $o -patterns]]
+    set pats [rw::corner_patterns $p $o $corner]
+    set cycles [rw::patterns $p $pats]
     rfb::check_expect $cycles [dict get $p words]
+    set leak [expr {[rw::leak_mode $o $pats] ne "none"}]
+    if {[rw::leak_mode $o $pats] eq "tt"} {
+        set leak [rw::tt_source $p $o $corner $dir [rfb::dut [dict get $o -view] $p $dir]]
+    }
     set r [rw::simulate $p [dict get $o -view] $corner $dir $cycles \
-        [dict get $o -period $corner] {} rw_$corner [dict get $o -cl] [rw::tmax $o $corner] 1]
+        [dict get $o -period $corner] {} rw_$corner [dict get $o -cl] [rw::tmax $o $corner] $leak]
+    dict set r patterns $pats
+    dict set r leak_state [expr {[rw::leak_mode $o $pats] eq "tt" ? "tt" : ([rw::leak_mode $o $pats] eq "own" ? $corner : "-")}]
     return $r
 }
 
 # One transient of a cycle list: bit-for-bit compare in the .control script,
 # clock-to-out and energies from the waveforms, standby leakage (DC) if asked.
-# when: per-input change times (see rfb::deck -when).
+# when: per-input change times (see rfb::deck -when). leak: 0 none; 1 the DC
+# operating point of the state this transient leaves; a dict (rw::tt_source)
+# that of another run's end state (its node voltages scaled to this corner's
+# supply), with that run's cycles giving the inputs' last values.
 proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     set dut [rfb::dut $view $p $dir]
     set bits [dict get $p bits]
@@ -126,7 +220,7 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     append ctl "wrdata $wv v(clk)"
     for {set b 0} {$b < $bits} {incr b} { append ctl " v(dout$b)" }
     append ctl " i(vdd)\n"
-    if {$leak} { append ctl "wrnodev state_$tag.ic\n" }
+    if {$leak ne "0"} { append ctl "wrnodev state_$tag.ic\n" }
     lassign [rfb::deck $p $dut $cycles $so $ctl] deck times
     set dk [file join $dir $tag.cir]
     set f [open $dk w]; puts $f $deck; close $f
@@ -211,10 +305,17 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         e_write_fJ [expr {[llength $ewr] ? [rw::mean $ewr] * 1e15 : 0}] \
         e_read_fJ [expr {[llength $erd] ? [rw::mean $erd] * 1e15 : 0}] \
         e_idle_fJ [expr {[llength $eidle] ? [rw::mean $eidle] * 1e15 : 0}] sim_s $simt errors $errs]
-    if {$leak} {
+    if {$leak ne "0"} {
         # standby leakage: DC operating point from the state the pattern left
-        # (a transient's supply current carries the Newton tolerance, tens of nA)
-        set ileak [rw::leakage $p $dut $cycles $corner $dir $tag]
+        # (a transient's supply current carries the Newton tolerance, tens of nA),
+        # or the state another run left (leak: a dict, rw::tt_source)
+        set src {}; set lcyc $cycles
+        if {$leak ne "1"} {
+            set src [dict create state [dict get $leak state] seed [dict get $leak seed] \
+                scale [expr {$vdd / [dict get $leak vdd]}]]
+            set lcyc [dict get $leak cycles]
+        }
+        set ileak [rw::leakage $p $dut $lcyc $corner $dir $tag [expr {[dict size $src] ? [dict get $src seed] : ""}] $src]
         set nb [expr {[dict get $p words] * $bits}]
         dict set r ileak_uA [expr {$ileak * 1e6}]
         dict set r leak_per_bit_pA [expr {$ileak / $nb * 1e12}]
@@ -230,7 +331,8 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
             # left every bitcell metastable (caught by rw::check_state)
             # (rw::leakage names its listing op_<tag>_<corner>.txt unless the tag ends in the corner)
             set otag [expr {[string match "*_$corner" $tag] ? $tag : "${tag}_$corner"}]
-            set il [rw::leakage $p $dut $cycles $lc $dir $tag [file join $dir op_$otag.txt]]
+            set il [rw::leakage $p $dut $lcyc $lc $dir $tag [file join $dir op_$otag.txt] \
+                [expr {[dict size $src] ? [dict create state [dict get $src state] scale [expr {[sim::vdd $lc] / [dict get $leak vdd]}] seedscale 1.0] : {}}]]
             dict set lx $lc [expr {$il / $nb * 1e12}]
         }
         dict set r leak_extra_pA $lx
@@ -241,19 +343,32 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
 # DC standby current: the circuit's node voltages at the end of the pattern
 # (ngspice wrnodev) as .nodeset, inputs at their last values, clock low.
 # seed: an operating-point listing (print all) whose node voltages replace the
-# nodesets where it has them.
-proc rw::leakage {p dut cycles corner dir tag {seed ""}} {
+# nodesets where it has them. src: {} (the state file of this transient,
+# state_<tag>.ic in dir) or a dict: state (another run's state file), scale
+# (factor on every node voltage of that state: this corner's supply over that
+# run's), seedscale (the same for the seed; default scale: a seed of that run,
+# 1 for a seed of this corner's supply).
+proc rw::leakage {p dut cycles corner dir tag {seed ""} {src {}}} {
     # tag: the transient whose end state is held; corner: the DC corner
     set stag $tag
     if {![string match "*_$corner" $tag]} { set tag ${tag}_$corner }
     lassign $dut path sub pins
     set vdd [sim::vdd $corner]
-    set f [open [file join $dir state_$stag.ic]]; set ic [read $f]; close $f
+    set stfile [expr {[dict exists $src state] ? [dict get $src state] : [file join $dir state_$stag.ic]}]
+    set scale [expr {[dict exists $src scale] ? [dict get $src scale] : 1.0}]
+    set f [open $stfile]; set ic [read $f]; close $f
     set ns [string map {".ic " ".nodeset "} $ic]
+    if {$scale != 1.0} { set ns [rw::scale_nodesets $ns $scale] }
     if {$seed ne ""} {
         set f [open $seed]; set op [read $f]; close $f
         set V {}
-        foreach {- n v} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)} $op] { dict set V [string tolower $n] $v }
+        # a seed of another supply (the src's own operating point) is scaled
+        # with its state; a seed of this corner (ffh from ff) is not
+        set sscale [expr {[dict exists $src seedscale] ? [dict get $src seedscale] : $scale}]
+        foreach {- n v} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)} $op] {
+            if {[string is double -strict $v]} { set v [expr {$v * $sscale}] }
+            dict set V [string tolower $n] $v
+        }
         set out {}
         foreach line [split $ns \n] {
             if {[regexp {^\.nodeset v\(([^)]+)\)\s*=} $line -> n] && [dict exists $V [string tolower $n]]} {
@@ -303,6 +418,18 @@ proc rw::leakage {p dut cycles corner dir tag {seed ""}} {
     set log [sim::run $dk]
     rw::check_state [file join $dir $opf] $ns $vdd
     return [expr {-[sim::value $log ileak]}]
+}
+
+# .nodeset lines with every voltage times f (a state of another supply)
+proc rw::scale_nodesets {ns f} {
+    set out {}
+    foreach line [split $ns \n] {
+        if {[regexp {^(\.nodeset v\([^)]+\)\s*=\s*)(\S+)\s*$} $line -> head v] && [string is double -strict $v]} {
+            set line "$head[format %.6g [expr {$v * $f}]]"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 # The standby operating point must hold the state the pattern left: every
@@ -410,53 +537,58 @@ proc rw::main {argv} {
     # the full form (both views); in the short form on the schematic view at
     # tt inside the whole-array test (short_taf.pat: the short pattern with
     # the TAF word's data in the words that hold it, W + 3 cycles instead of
-    # 'short taf', W + 3 + W_taf + 1: the CI budget)
-    set pats [expr {$form eq "full" ? "short zeros ones checker checker_inv addr march taf" : "short"}]
+    # 'short taf', W + 3 + W_taf + 1: the CI budget). -patterns "": by the
+    # form and corner (rw::corner_patterns, the header).
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
-        -patterns $pats -period {} -cl 10e-15 -tmax auto -out default -tag "" -record 1]]
+        -patterns "" -period {} -cl 10e-15 -tmax auto -out default -tag "" -record 1 -leak auto]]
     set rw::record [dict get $o -record]
     dict set o -period [dict merge $period [dict get $o -period]]
     set p [rf::params {*}[dict get $o -params]]
-    if {$form eq "short" && [dict get $o -patterns] eq "short" && [dict get $o -corners] eq "tt" && [dict get $o -view] eq "schematic" \
-        && [file exists [file join [rw::pattern_dir $p] short_taf.pat]]} {
-        dict set o -patterns "short_taf"
-    }
     set view [dict get $o -view]
     set tag [dict get $o -tag]
     if {$tag eq ""} { set tag readwrite_$view }
     set dir [file join [rfb::builddir $p] $tag]
     file mkdir $dir
     set n [dict get $p name]
-    set recs {}; set rows {}; set bad {}
+    set recs {}; set rows {}; set bad {}; set notes {}
     foreach c [dict get $o -corners] {
         set r [rw::run_corner $p $o $c $dir]
         foreach e [dict get $r errors] { puts "  $c: $e" }
         set ebits [dict get $r error_bits]
         set r [dict remove $r errors error_bits]
+        set leak_per_bit_pA ""; set leak_extra_pA {}
         dict with r {}
-        puts [format "%-3s %-10s T=%.2f ns  bit errors %d of %d  clk_to_out %.3f ns (bit %d, word %d)  leakage %.2f pA/bit  E_write %.1f fJ  E_read %.1f fJ  E_idle %.1f fJ  (sim %d s)" \
-            $c $view $period_ns $bit_errors $bits_compared $clk_to_out_ns $worst_bit $worst_word \
-            $leak_per_bit_pA $e_write_fJ $e_read_fJ $e_idle_fJ $sim_s]
+        puts [format "%-3s %-10s T=%.2f ns  patterns %s  bit errors %d of %d  clk_to_out %.3f ns (bit %d, word %d)  leakage %s pA/bit  E_write %.1f fJ  E_read %.1f fJ  E_idle %.1f fJ  (sim %d s)" \
+            $c $view $period_ns $patterns $bit_errors $bits_compared $clk_to_out_ns $worst_bit $worst_word \
+            [expr {$leak_per_bit_pA eq "" ? "not measured" : [format %.2f $leak_per_bit_pA]}] $e_write_fJ $e_read_fJ $e_idle_fJ $sim_s]
         set src benches/rf/readwrite.tcl
         lappend recs [list $n supply $view $c $vdd V $src]
         lappend recs [list $n pattern_bit_errors $view $c $bit_errors count $src]
         lappend recs [list $n clk_to_out $view $c [format %.4f $clk_to_out_ns] ns $src]
-        lappend recs [list $n leakage_per_bit $view $c [format %.3f $leak_per_bit_pA] pA $src]
+        set st [expr {$leak_state eq $c ? "" : " (DC, state of the $leak_state transient of the whole pattern)"}]
+        if {$leak_per_bit_pA ne ""} {
+            lappend recs [list $n leakage_per_bit $view $c [format %.3f $leak_per_bit_pA] pA $src$st]
+        }
         dict for {lc lv} $leak_extra_pA {
-            lappend recs [list $n leakage_per_bit $view $lc [format %.3f $lv] pA "$src (DC, state of the $c transient)"]
-            puts [format "%-3s %-10s leakage %.2f pA/bit (DC operating point of the %s state)" $lc $view $lv $c]
+            set sn [expr {$leak_state eq $c ? $c : $leak_state}]
+            lappend recs [list $n leakage_per_bit $view $lc [format %.3f $lv] pA "$src (DC, state of the $sn transient)"]
+            puts [format "%-3s %-10s leakage %.2f pA/bit (DC operating point of the %s state)" $lc $view $lv $sn]
         }
         if {$c eq "tt"} {
             lappend recs [list $n write_energy $view $c [format %.1f $e_write_fJ] fJ $src]
             lappend recs [list $n read_energy $view $c [format %.1f $e_read_fJ] fJ $src]
         }
         lappend rows $r
+        lappend notes "$c $patterns[expr {$leak_state ni [list $c -] ? " (standby leakage: state of the $leak_state run of the whole pattern)" : ""}]"
         if {$bit_errors} { lappend bad "$c: $bit_errors bit errors, in bits [join $ebits ,]" }
     }
+    # one column per figure of any corner ("-" where a corner has none)
+    set keys {}
+    foreach r $rows { foreach k [dict keys $r] { if {$k ni $keys} { lappend keys $k } } }
     set f [open [file join $dir results.tsv].tmp w]
-    puts $f "# patterns: [dict get $o -patterns] (FORM=$form)"
-    puts $f [join [dict keys [lindex $rows 0]] \t]
-    foreach r $rows { puts $f [join [dict values $r] \t] }
+    puts $f "# patterns: [join $notes {; }] (FORM=$form)"
+    puts $f [join $keys \t]
+    foreach r $rows { puts $f [join [lmap k $keys { expr {[dict exists $r $k] ? [dict get $r $k] : "-"} }] \t] }
     close $f
     file rename -force [file join $dir results.tsv].tmp [file join $dir results.tsv]
     if {[llength $bad]} { error "pattern test failed: [join $bad {; }]" }
