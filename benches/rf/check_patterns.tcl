@@ -70,7 +70,15 @@ proc cp::corners {S C words bits} {
     # the start and the end are the whole pattern's, every other verbatim piece a
     # read with the cycle before it
     lassign [lindex $runs 0] i0 i1 k0
-    if {$i0 != 0 || $k0 != 0 || $i1 < 2} { lappend err "does not start with the whole pattern's first 3 cycles (latest fall, write energy)" }
+    if {$i0 != 0 || $k0 != 0 || $i1 < 3} { lappend err "does not start with the whole pattern's first 4 cycles (latest fall, write energy)" }
+    # an energy cycle (write only, read only, idle) is followed by the whole
+    # pattern's next cycle: its energy window holds the input changes into it
+    for {set i 0} {$i < $m - 1} {incr i} {
+        if {[cp::kind [lindex $C $i]] eq "wr"} continue
+        set ok 0
+        foreach r $runs { lassign $r a z; if {$i >= $a && $i + 1 <= $z} { set ok 1 } }
+        if {!$ok} { lappend err "cycle $i ([cp::kind [lindex $C $i]]) is not followed by the whole pattern's next cycle (its energy window)" }
+    }
     lassign [lindex $runs end] i0 i1 k0
     if {$i1 != $m - 1 || $k0 + $i1 - $i0 != $n - 1 || $i1 - $i0 < 3} { lappend err "does not end with the whole pattern's last 4 cycles (idle and read energy)" }
     foreach r [lrange $runs 0 end] {

@@ -216,7 +216,9 @@ proc pat::worst {words bits} {
 #  - the whole pattern's first P cycles, verbatim from power-up: the first read
 #    after power-up (word 0, the row farthest from the sense, read the cycle after
 #    its write) gives the latest falling DOUT edge; cycle 2 is the write-only cycle
-#    whose energy is the write energy; on 32x8 cycle 6 is a slowest read;
+#    whose energy is the write energy, and cycle 3 too (a cycle's energy window
+#    holds the input changes into the next cycle, 0.45 T before its edge); on
+#    32x8 cycle 6 is a slowest read;
 #  - for each slowest read k of the whole pattern (latest rising DOUT edge, within
 #    0.06 % of the latest at ss and ff, clean and faulty), cycles k-1 and k verbatim:
 #    the same read and the same write beside it, the same DOUT word and addresses
@@ -238,7 +240,7 @@ proc pat::worst {words bits} {
 # pattern (the whole pattern runs at every corner: 8x32, whose slowest read is
 # cycle 6 of 11, cannot be cut shorter this way).
 namespace eval pat {
-    variable corner_cut [dict create 16x16 {prefix 3 slow {12}} 32x8 {prefix 7 slow {22}}]
+    variable corner_cut [dict create 16x16 {prefix 4 slow {12}} 32x8 {prefix 7 slow {22}}]
 }
 proc pat::fields {line} {
     lassign [split $line " "] we wa wd re ra ex
