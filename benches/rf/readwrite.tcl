@@ -15,7 +15,7 @@
 #  - the schematic view at tt alone: short_taf (the whole pattern with the TAF
 #    word's data, see rw::main);
 #  - the extracted view at ss and ff: "corners" where the organisation has it
-#    (tests/cases/rf/gen_patterns.tcl pat::corners: 16x16 14 cycles instead of
+#    (tests/cases/rf/gen_patterns.tcl pat::corners: 16x16 15 cycles instead of
 #    19, 32x8 19 instead of 35; 8x32 keeps the whole pattern). The whole pattern
 #    stays at tt in both views. What the short run still covers: the whole
 #    pattern's first cycles from power-up (the first read, of word 0 in the row
@@ -25,11 +25,13 @@
 #    idle and read energies), set-up cycles that write and read back the words
 #    those need, the top row (nearest the sense) and row 0 among them; every
 #    DOUT bit rises and falls; the bit-for-bit check of every read. What it
-#    leaves to tt: a write and read of every other word. Shown enough by the
-#    whole pattern's runs at ss and ff (clean, and at ss with the read-stack
-#    fault) against the corners runs on every variant, reports/rf_short_patterns.md:
-#    clock-to-out, the latest rising and falling edge, the energies and the
-#    standby leakage within 0.5 %, the same verdicts. The standby leakage of a
+#    leaves to tt: a write and read of every other word. Shown enough in
+#    reports/rf_short_patterns.md: the whole pattern's runs of the gate at
+#    81dd749 (ss and ff, clean, and ss with the read-stack fault) against the
+#    corners runs of this bench (commits c74989d, 3770246) on every variant:
+#    clock-to-out within 0.09 %, the latest rising and falling edge within
+#    0.09 %, the energies within 0.19 %, the standby leakage (ss, ff, ffh) to
+#    the printed digit, the same verdicts. The standby leakage of a
 #    corners run is the DC operating point of the state the tt run of the whole
 #    pattern left (-leak tt, below): run tt first (mk/block-rf.mk rf-ext, the
 #    gate's check lines <name>-ext-ss/ff after <name>-ext-tt).
@@ -68,7 +70,8 @@ namespace eval rw {
     # leakage-only corners: corner of the transient -> corners whose standby
     # leakage is a DC operating point of the state that transient left.
     # ffh (hot fast) is needed by spec row R3 only: it shares ff's models
-    # and supply, so the ff transient's end state serves it.
+    # and supply, so the ff transient's end state serves it (for a corners
+    # run: the tt state its ff point holds, -leak tt).
     variable leak_extra [dict create ff ffh]
 }
 
