@@ -96,10 +96,10 @@ the 49 edges whose neighbours were unwritten.)
 ### 1.3 What makes a read late
 
 1. **The neighbouring read bitlines (data).** The latest rising edges are the
-   bits whose partner RBL stays precharged: 150-190 ps later at ss than with the
+   bits whose partner RBL stays precharged: 93-196 ps later at ss than with the
    partner discharging too (16x16: 2202 against 2045 ps mean; the faulty 16x16
-   2353 against 2157), 50-60 ps at ff; the other neighbour adds 5-15 ps; an
-   edge column (one neighbour) lies between. This is the coupling of two
+   2353 against 2157; 8x32 the least, 2039 against 1946), 33-56 ps at ff; the
+   other neighbour adds 4-14 ps; an edge column (one neighbour) lies between. This is the coupling of two
    mirrored RBLs found in reports/rf_read_stack.md, and it is the largest
    data effect by far. At mux 2 it is the other word of the row that decides.
 2. **Distance from the sense and from the word-line driver: not visible.** Row 0
@@ -232,7 +232,8 @@ PASS). Where the short run's latest edge is not bit-identical it comes from a
 replicated read: the verbatim start is bit-exact (every edge of c1-c6, 0.00 ps,
 `/work/hC/ana/replica.py`), the kept slowest read lands within 0.4-4.7 ps of its
 original (16x16 c12: 2206.3 against 2208.1 ps; rf32x8d2 c22: 2226.3 against
-2226.3), the end cycles within 0.3-3.8 ps: the same order as the 80 ps step's
+2226.3), the last three cycles within 0.3-3.8 ps and the first of the last four
+(whose own predecessor differs) within 8 ps: the same order as the 80 ps step's
 error at ss (`rw::tmax`).
 
 Figures of these runs the issue does not name: the DOUT hold (earliest
@@ -307,7 +308,7 @@ The rows run whole through the fault runner with the new command (a copy of
 
 ## 5. The standby leakage of the short runs
 
-The corners pattern writes 11 of 16 (19 of 32) words; the rest hold what
+The corners pattern writes 12 of 16 (16 of 32) words; the rest hold what
 power-up gave them, so its own end state is not the whole pattern's. The
 ss/ff run therefore takes the state the **tt run of the whole pattern** leaves
 (`state_rw_tt.ic` and its DC operating point `op_rw_tt.txt` in the tt run's
