@@ -17,8 +17,8 @@
 #                         extracted ss and ff runs take the corners pattern and the
 #                         standby state of the extracted tt run (run tt first);
 #                         RF_PATTERNS / RF_LEAK: the bench's -patterns / -leak
-#   make rf-sch / rf-ext  every corner of a view (RF_JOBS at a time; rf-ext: tt
-#                         first, then ss and ff)
+#   make rf-sch / rf-ext  every corner of a view (RF_JOBS at a time; rf-ext in the
+#                         short form: tt first, then ss and ff)
 #   make rf-timing        minimum clock period, setup and hold of the schematic view (datasheet;
 #                         the extracted view's: the Liberty characterisation, mk/views.mk)
 #   make rf-datasheet     datasheets/<name>.md (FORM=full) or build/rf/<name>/datasheet/
@@ -93,12 +93,14 @@ rf-sch: $(SPICEINIT)
 	rm -f $(MEAS)/$(RF_N).readwrite.schematic*.tsv
 	printf '%s\n' $(RF_SCH) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=schematic CORNER={}
 
-# tt first: the ss and ff runs (the corners pattern) take their standby
-# leakage from the state the tt run of the whole pattern leaves
+# short form: tt first, the ss and ff runs (the corners pattern) take their
+# standby leakage from the state the tt run of the whole pattern leaves; the
+# full form runs every pattern at every corner, the three side by side
+RF_EXT_FIRST = $(if $(filter full,$(FORM)),,tt)
 rf-ext: rf-publish
 	rm -f $(MEAS)/$(RF_N).readwrite.extracted*.tsv
-	$(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER=tt
-	printf '%s\n' $(filter-out tt,$(RF_EXT_CORNERS)) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER={}
+	$(if $(RF_EXT_FIRST),$(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER=$(RF_EXT_FIRST))
+	printf '%s\n' $(filter-out $(RF_EXT_FIRST),$(RF_EXT_CORNERS)) | xargs -P $(RF_JOBS) -I{} $(MAKE) -s rf-bench RF_NAME=$(RF_NAME) RF='$(RF)' VIEW=extracted CORNER={}
 
 # the schematic view at the variant's schematic corners, one process per
 # corner, RF_JOBS at a time (the extracted view: the Liberty characterisation)
