@@ -73,6 +73,8 @@ namespace eval rw {
     # and supply, so the ff transient's end state serves it (for a corners
     # run: the tt state its ff point holds, -leak tt).
     variable leak_extra [dict create ff ffh]
+    # the corners run by this invocation: {folder corner} -> patterns (rw::tt_source)
+    variable ran {}
 }
 
 # The pattern files of an organisation: the committed ones
@@ -149,6 +151,15 @@ proc rw::tt_source {p o corner dir dut} {
     set st [file join $tdir state_rw_tt.ic]
     set op [file join $tdir op_rw_tt.txt]
     set how "run the whole pattern at tt first (make rf-bench VIEW=[dict get $o -view] CORNER=tt)"
+    # tt run earlier in this invocation, into the same folder (-corners "tt ss ff"):
+    # its results file is written only at the end
+    variable ran
+    if {[dict exists $ran [list [file normalize $tdir] tt]]} {
+        if {[dict get $ran [list [file normalize $tdir] tt]] ne "short"} {
+            error "standby leakage at $corner: the tt run of this invocation ran '[dict get $ran [list [file normalize $tdir] tt]]', not the whole pattern 'short'"
+        }
+        return [dict create state $st seed $op vdd [sim::vdd tt] cycles [rw::patterns $p short]]
+    }
     foreach f [list $res $st $op] {
         if {![file exists $f]} { error "standby leakage at $corner: $f missing: $how" }
     }
@@ -178,6 +189,8 @@ proc rw::run_corner {p o corner dir} {
     }
     set r [rw::simulate $p [dict get $o -view] $corner $dir $cycles \
         [dict get $o -period $corner] {} rw_$corner [dict get $o -cl] [rw::tmax $o $corner] $leak]
+    variable ran
+    dict set ran [list [file normalize $dir] $corner] $pats
     dict set r patterns $pats
     dict set r leak_state [expr {[rw::leak_mode $o $pats] eq "tt" ? "tt" : ([rw::leak_mode $o $pats] eq "own" ? $corner : "-")}]
     return $r
