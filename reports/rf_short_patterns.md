@@ -30,8 +30,11 @@ branch's benches and patterns.
 
 Commits: 6f596e1 (patterns, generator, rf-patterns), c74989d (bench, make
 target, check lines), 3770246 (16x16 keeps 4 start cycles, rf-patterns holds the
-energy cycles). The 32x8 runs and every slowreads run used the bench and patterns
-of c74989d (unchanged by 3770246); the 16x16 ss/ff runs used 3770246.
+energy cycles), 9d8eaf9 (rf-ext orders tt first in the short form only),
+1cf713d (a tt run earlier in the same bench invocation serves the ss/ff state).
+The 32x8 runs and every slowreads run used the bench and patterns of c74989d
+(unchanged by 3770246); the 16x16 ss/ff runs and the fault rows run whole used
+3770246; two runs repeated at 1cf713d (section 3) give the same figures.
 
 ## 1. The whole pattern at ss and ff: which reads are the latest, and why
 
@@ -225,6 +228,10 @@ same make command under `/usr/bin/time -v`, logs `/work/hC/runs/<tag>_corners_<c
 The rf8x32 ss line is the whole pattern run again with this branch's bench
 (c74989d + 3770246): every figure identical to the baseline's.)
 
+Repeated at 1cf713d (the head of the bench changes): rf32x8d2 ss and rf16x16 ff
+give every figure of the table again, to the last digit
+(`/work/hC/runs/d2_corners_ss_head.log`, `r16_corners_ff_head.log`).
+
 Every figure the issue names agrees within 0.2 % (R2 within 0.09 %, the latest
 rise and fall within 0.09 %, the energies within 0.19 %, the leakage to the
 printed digit at ss, ff and ffh), with the same verdicts (0 bit errors, R2
@@ -360,6 +367,9 @@ make -s spiceinit && make -s rf-signoff rf-publish RF_NAME=<n> && make -s rf-ben
 ```
 make -s spiceinit && make -s rf-signoff rf-publish RF_NAME=rf16x16 && make -s rf-bench RF_NAME=rf16x16 VIEW=extracted CORNER=ss RF_PATTERNS=slowreads RF_LEAK=none && tclsh benches/rf/lib_check.tcl -params "words 16 bits 16 mux 1 drive 1" -corner ss -cq readwrite -test none
 ```
+
+Their `est` (CPU s on one core, measured above): rf16x16 192, rf8x32 193,
+rf32x8d2 215, rf32x8m2 206, lib_rf16x16 199 (before: 410, 305, 620, 620, 420).
 
 With this branch the old commands no longer work: a plain `rf-bench CORNER=ss`
 on the extracted view takes the corners pattern and stops without the tt run
