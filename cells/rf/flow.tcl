@@ -7,7 +7,9 @@
 #   tclsh cells/rf/flow.tcl lvs ?..?           netgen against the schematic netlist:
 #                                              "match uniquely", no property errors, pins
 #   tclsh cells/rf/flow.tcl publish ?..?       GDS -> build/gds/<name>.gds, extracted
-#                                              netlist -> build/rf/<name>/ext/, area row
+#                                              netlist -> build/rf/<name>/ext/ with its
+#                                              parallel devices merged (cells/rf/merge.tcl;
+#                                              the LVS netlist is not touched), area row
 #   tclsh cells/rf/flow.tcl png ?..?           layout picture for the datasheet
 # -params: generator overrides (name value ...). Default folder:
 # build/rf/<name>/layout. -bitcell: folder of the rf_bitcell master; default
@@ -17,6 +19,7 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. tools signoff.tcl]
 source [file join [file dirname [file normalize [info script]]] variants.tcl]
+source [file join [file dirname [file normalize [info script]]] merge.tcl]
 namespace eval flow {
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable py  [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -166,7 +169,11 @@ proc flow::publish {o} {
     file copy -force [file join $dir $n.gds] [file join $::cetaf_root build gds $n.gds]
     set ed [file join $::cetaf_root build rf $n ext]
     file mkdir $ed
-    file copy -force [file join $dir $n.spice] [file join $ed $n.spice]
+    # the simulation netlist: parallel devices (same nets, l, w) as one device with m;
+    # none is left from an earlier run when the merge fails
+    file delete -force [file join $ed $n.spice]
+    set r [merge::netlist [file join $dir $n.spice] [file join $ed $n.spice]]
+    puts "publish: [merge::summary $n.spice $r]"
     # area per bit from the block bounding box
     set f [open [file join $dir plan.txt]]; set txt [read $f]; close $f
     regexp -line {^bbox\t(\S+)\t(\S+)\t(\S+)\t(\S+)} $txt -> x0 y0 x1 y1
