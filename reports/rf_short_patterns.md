@@ -44,7 +44,7 @@ crossing in [t_k - 0.01 T, t_k + 0.98 T] and its direction, exactly as
 the last digit), from `waves_rw_<c>.txt` of the baseline's runs
 (`build/rf/<n>/readwrite_extracted/<c>/`, and the fault copies'
 `build/faults/rf_read_stack_<n>/build/rf/<n>/readwrite_extracted/ss/`). The
-analysis scripts are outside the tree (`/work/hC/ana/edges.py`, `nb.py`,
+analysis scripts are not committed (they ran outside the tree: `edges.py`, `nb.py`,
 `topcyc.py`, `report_ana.py`, Python/numpy; no simulation). Cycles are numbered
 from 0 as in `short.pat`; "c12" is its cycle 12.
 
@@ -65,7 +65,7 @@ from 0 as in `short.pat`; "c12" is its cycle 12.
 | rf32x8m2 | ff | clean | 0.8841 ns: c6, w2 (row 1), bit 5, was 0 | c22 0.02, c29 0.02, c32 0.21 | c32 0.21 % | 0.7900 ns: c1, w0, bit 0 | c26 0.36 % |
 | rf32x8m2 | ss | fault | 2.3906 ns: c6, w2 (row 1), bit 5, was 0 | c22 0.01, c29 0.26, c30 0.43 | c32 0.51 % | 1.9108 ns: c1, w0, bit 1 | c6 0.44 % |
 
-(`python3 /work/hC/ana/report_ana.py`; the latest rise is R2's clock-to-out in
+(`python3 report_ana.py`; the latest rise is R2's clock-to-out in
 every run, the latest fall the Liberty re-measure's `cell_fall`.)
 
 ### 1.2 Rising edges by the data of the neighbouring read bitlines
@@ -93,7 +93,7 @@ column = bit x 2 + bank); "?" there: that word not written yet (power-up).
 | rf32x8m2 | ff | clean | 881 / 884 (11) | 877 / 881 (4) | 825 / 829 (17) | 824 / 825 (4) | 839 / 846 (14) |
 | rf32x8m2 | ss | fault | 2328 / 2391 (20) | 2367 / 2374 (4) | 2183 / 2197 (17) | 2176 / 2179 (4) | 2237 / 2255 (14) |
 
-(`python3 /work/hC/ana/report_ana.py`, second table; the mux-2 rows leave out
+(`python3 report_ana.py`, second table; the mux-2 rows leave out
 the 49 edges whose neighbours were unwritten.)
 
 ### 1.3 What makes a read late
@@ -222,22 +222,22 @@ short against whole.
 | rf32x8m2 | ss | 35 / 19 | 2.2389 / 2.2389 (+0.000) | 2.2389 / 2.2389 (+0.000) | 1.9103 / 1.9103 (+0.000) | 2024.7 / 2024.7 (+0.000) | 2576.2 / 2577.5 (+0.052) | 959.5 / 959.0 (-0.055) | 1013.69 / 1013.69 (+0.000) | - | 0 / 0 | PASS / PASS | 467 / 285 |
 | rf32x8m2 | ff | 35 / 19 | 0.8841 / 0.8841 (+0.000) | 0.8841 / 0.8841 (+0.000) | 0.7900 / 0.7900 (+0.000) | 3085.0 / 3085.0 (+0.000) | 3924.2 / 3924.3 (+0.002) | 1460.6 / 1460.8 (+0.008) | 338.13 / 338.13 (+0.000) | 42769.5 / 42769.5 (+0.000) | 0 / 0 | PASS / PASS | 447 / 273 |
 
-(`python3 /work/hC/ana/evidence.py`. CPU "whole": the baseline gate's per-check
+(`python3 evidence.py`. CPU "whole": the baseline gate's per-check
 CPU of `<n>-ext-<c>` (8 checks side by side); "short": user + system time of the
-same make command under `/usr/bin/time -v`, logs `/work/hC/runs/<tag>_corners_<c>.log`.
+same make command under `/usr/bin/time -v`, logs `<tag>_corners_<c>.log` in a run folder outside the tree, not committed.
 The rf8x32 ss line is the whole pattern run again with this branch's bench
 (c74989d + 3770246): every figure identical to the baseline's.)
 
 Repeated at 1cf713d (the head of the bench changes): rf32x8d2 ss and rf16x16 ff
 give every figure of the table again, to the last digit
-(`/work/hC/runs/d2_corners_ss_head.log`, `r16_corners_ff_head.log`).
+(logs `d2_corners_ss_head.log`, `r16_corners_ff_head.log`, outside the tree, not committed).
 
 Every figure the issue names agrees within 0.2 % (R2 within 0.09 %, the latest
 rise and fall within 0.09 %, the energies within 0.19 %, the leakage to the
 printed digit at ss, ff and ffh), with the same verdicts (0 bit errors, R2
 PASS). Where the short run's latest edge is not bit-identical it comes from a
 replicated read: the verbatim start is bit-exact (every edge of c1-c6, 0.00 ps,
-`/work/hC/ana/replica.py`), the kept slowest read lands within 0.4-4.7 ps of its
+`replica.py`, not committed), the kept slowest read lands within 0.4-4.7 ps of its
 original (16x16 c12: 2206.3 against 2208.1 ps; rf32x8d2 c22: 2226.3 against
 2226.3), the last three cycles within 0.3-3.8 ps and the first of the last four
 (whose own predecessor differs) within 8 ps: the same order as the 80 ps step's
@@ -279,7 +279,7 @@ ss/ff standby state is the tt run's.
 
 Whole: the baseline's fault copies (`build/faults/rf_read_stack_<n>/`); short:
 `make -s RF_NAME=<n> rf-bench VIEW=extracted CORNER=ss RF_PATTERNS=slowreads
-RF_LEAK=none` on the same faulty blocks (logs `/work/hC/runs/f*_slowreads_ss.log`).
+RF_LEAK=none` on the same faulty blocks (logs `f*_slowreads_ss.log`, outside the tree, not committed).
 
 | variant | whole R2 (ns) | slowreads R2 (ns) | difference | latest fall whole / slowreads | R2 verdict whole / slowreads | bit errors | transient s whole / slowreads (`sim_s`) | CPU s slowreads bench |
 |---|---|---|---|---|---|---|---|---|
@@ -302,8 +302,7 @@ whole pattern (baseline `build/faults/rf_read_stack_lib_rf16x16/fault.log`),
 
 The rows run whole through the fault runner with the new command (a copy of
 `tests/faults/faults.tsv` with the five read-stack commands changed,
-`/work/hC/faults_new.tsv`; `tclsh tests/faults/run.tcl <row> -list
-/work/hC/faults_new.tsv` in this branch at 3770246, under `/usr/bin/time -v`):
+kept outside the tree; `tclsh tests/faults/run.tcl <row> -list <that copy>` in this branch at 3770246, under `/usr/bin/time -v`):
 
 | row | verdict with the new command | CPU s before (baseline gate) | CPU s after |
 |---|---|---|---|
