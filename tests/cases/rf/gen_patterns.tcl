@@ -11,7 +11,8 @@
 #
 # taf.pat: the TAF pattern case 'default' on this organisation, written by
 # taf/loader.tcl (its address map; cycle c writes word c and reads word c-1).
-# Patterns: short (the CI pattern, see pat::short), tight (pat::tight); zeros, ones, checker, checker_inv, addr (address in data) fill
+# Patterns: short (the CI pattern, see pat::short), tight (pat::tight), wbl (pat::wbl: the write
+# bit-line swap fault's two writes and reads); zeros, ones, checker, checker_inv, addr (address in data) fill
 # every word while the read port reads back the word written one cycle
 # before; march is a March C- with the two ports interleaved: in each
 # element the read of word a shares a cycle with the write of its neighbour.
@@ -331,6 +332,17 @@ proc pat::slowreads {words bits} {
                  [pat::cyc $bits 0 0 0 1 0 $A] [pat::cyc $bits 0 0 0 1 2 $B] [pat::cyc $bits 0 0 0 1 0 $A]]
 }
 
+# wbl: the planted swap of a write bit-line pair (tests/faults/rf_wbl_swap.patch: every
+# write stores bit 0 inverted) needs one write and one read of each value of bit 0: word 0
+# gets 0101.. (bit 0 = 1), word W-1 (the other end of the array) 1010.. (bit 0 = 0), each
+# read back the cycle after its write; every DOUT bit flips between the two reads.
+proc pat::wbl {words bits} {
+    set m [pat::ones $bits]
+    set A [expr {$m / 3}]; set B [expr {$m ^ $A}]
+    set z [expr {$words - 1}]
+    return [list [pat::cyc $bits 1 0 $A 0 0 0] [pat::cyc $bits 1 $z $B 1 0 $A] [pat::cyc $bits 0 0 0 1 $z $B]]
+}
+
 proc pat::all {words bits} {
     set d {}
     dict set d short [pat::short $words $bits]
@@ -338,6 +350,7 @@ proc pat::all {words bits} {
     if {[llength $c]} { dict set d corners $c }
     dict set d slowreads [pat::slowreads $words $bits]
     dict set d tight [pat::tight $words $bits]
+    dict set d wbl [pat::wbl $words $bits]
     dict set d worst [pat::worst $words $bits]
     foreach k {zeros ones checker checker_inv addr} { dict set d $k [pat::fill $k $words $bits] }
     dict set d march [pat::march $words $bits]

@@ -254,11 +254,17 @@ extracted netlists, measurements. `tclsh tools/run_checks.tcl -match 'fault-*'` 
 
 What the long steps buy (per register-file variant, one check each, so they run side by side):
 `<name>-layout` (layout with the variant's own cell, kit DRC deck, Magic DRC, netgen LVS,
-C extraction), `<name>-sch-<corner>` and `<name>-ext-<corner>` (one transient each: the
-whole-array pattern test bit for bit, clock-to-out, write/read energy, and the standby
-leakage as a DC operating point of the state the pattern left; the ff run also gives the
-ffh leakage of row R3 from that same state, so no ffh transient is run), then `<name>`
-(datasheet, spec rows). The slice: layout and sign-off once, then each of its five benches
+C extraction; the simulation netlist has its parallel devices merged into one device with a
+multiplier, `cells/rf/merge.tcl`, `reports/rf_merge.md`, the LVS netlist is untouched),
+`<name>-sch-<corner>` and `<name>-ext-<corner>` (one transient each: the whole-array pattern
+test bit for bit, clock-to-out, write/read energy, and the standby leakage as a DC operating
+point of the state the pattern left; the ff run also gives the ffh leakage of row R3 from that
+same state, so no ffh transient is run). The extracted ss and ff runs take `corners.pat`, the
+whole pattern cut to its first cycles, its slowest read with the cycle before it and its last
+cycles (15 instead of 19 cycles on 16x16, 19 instead of 35 on 32x8; 8x32 keeps the whole
+pattern), with their standby leakage from the state of the tt run of the whole pattern, so they
+run after `<name>-ext-tt` (`reports/rf_short_patterns.md`: clock-to-out, energies and leakage
+within 0.2 % of the whole pattern). Then `<name>` (datasheet, spec rows). The slice: layout and sign-off once, then each of its five benches
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
 ### Run time (measured 2026-12-17/18)

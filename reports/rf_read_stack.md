@@ -9,6 +9,16 @@ whole block extracted from its layout by Magic with C; ss = `mos_ss`, 1.08 V,
 the period the fault check uses so that a slow read shows as a slow
 clock-to-out and not as a bit error).
 
+**Update 2026-12-18: how the gate runs it now.** One faulty run per variant
+(`faultprep-read_stack_<variant>`, `tests/faults/preps.tsv`: the patch
+`tests/faults/rf_read_stack.patch` on a copy of the tree, the faulty block laid out, LVS-checked
+and extracted with its parallel devices merged, then `slowreads.pat` at ss), judged by R2 and,
+on rf16x16, by the slow Liberty's re-measure, each on a copy of that run. Gate of commit 0c0ad88
+(`CI=true bash .ci/run`, clean clone, 2026-12-18): faulty clock-to-out at ss 2.3515 (rf16x16),
+2.1476 (rf8x32), 2.8489 (rf32x8d2, R2 FAIL: caught) and 2.3854 ns (rf32x8m2); the rf16x16
+`cell_rise` 2.3515 ns against the Liberty's 2.1879 ns (-7.0 %, beyond 5 %: caught). The sections
+below are the investigation of 2026-12-16/17 and describe the checks of that time.
+
 **Update 2026-12-17: caught, by the CI re-measure of the Liberty view (section 5).**
 R2 still does not catch it on the 16x16; the gate's check `fault-rf-read-stack-16x16`
 compares the drawn fault copy with the block's committed slow-corner Liberty, as
