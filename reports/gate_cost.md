@@ -26,6 +26,7 @@ each check goes to the first group whose pattern matches its name, `tools/gate_c
 | tile | 7 | 968 | 7 | 953 | 0.98 |
 | LEF planted faults | 8 | 386 | 8 | 24 | 0.06 |
 | LEF and its limits | 6 | 19 | 6 | 21 | 1.08 |
+| the write bit-line swap | `wbl.pat` (3 cycles: word 0 and word W-1 written with bit 0 = 1 and 0, each read back the cycle after) instead of `tight` (7 cycles); caught on every variant with 2 bit errors, in bit 0 (`tclsh tests/faults/run.tcl rf_wbl_swap_<variant>` on the tree of commit 20f70d6, one at a time on a core of its own, `taskset -c 7`, while the 2-core gate below ran on cores 0-1): 37.4 / 42.7 / 40.6 / 39.0 s of CPU on rf16x16 / rf8x32 / rf32x8d2 / rf32x8m2 | 4 | 303 (gate before) | 160 (these runs; not yet in a gate run) |
 | co-simulation faults | 3 | 652 | 3 | 147 | 0.22 |
 | co-simulation | 8 | 169 | 13 | 162 | 0.96 |
 | slice benches and sign-off | 23 | 726 | 23 | 751 | 1.03 |
