@@ -26,7 +26,6 @@ each check goes to the first group whose pattern matches its name, `tools/gate_c
 | tile | 7 | 968 | 7 | 953 | 0.98 |
 | LEF planted faults | 8 | 386 | 8 | 24 | 0.06 |
 | LEF and its limits | 6 | 19 | 6 | 21 | 1.08 |
-| the write bit-line swap | `wbl.pat` (3 cycles: word 0 and word W-1 written with bit 0 = 1 and 0, each read back the cycle after) instead of `tight` (7 cycles); caught on every variant with 2 bit errors, in bit 0 (`tclsh tests/faults/run.tcl rf_wbl_swap_<variant>` on the tree of commit 20f70d6, one at a time on a core of its own, `taskset -c 7`, while the 2-core gate below ran on cores 0-1): 37.4 / 42.7 / 40.6 / 39.0 s of CPU on rf16x16 / rf8x32 / rf32x8d2 / rf32x8m2 | 4 | 303 (gate before) | 160 (these runs; not yet in a gate run) |
 | co-simulation faults | 3 | 652 | 3 | 147 | 0.22 |
 | co-simulation | 8 | 169 | 13 | 162 | 0.96 |
 | slice benches and sign-off | 23 | 726 | 23 | 751 | 1.03 |
@@ -47,6 +46,7 @@ not change (schematic transients, slice, tile, bitcell) came out 0.96-1.24 here.
 |---|---|---|---:|---:|
 | one faulty run, every verdict | the read stack halved: one faulty layout, LVS and extraction and one ss run per variant (`faultprep-read_stack_<variant>`, `tests/faults/preps.tsv`), read by R2 (four rows) and by the slow Liberty's re-measure (rf16x16); no DRC or picture of the faulty copy, which no row judges | 4 runs + 5 rows (was 5 rows) | 1987 | 538 |
 | a fault's run as long as it needs | the faulty ss run takes `slowreads.pat` (7 cycles: the slowest reads, every DOUT bit rising and falling), clock-to-out within 0.33 % of the whole pattern on every faulty variant (`reports/rf_short_patterns.md`, section 4); the co-simulation faults play run 2 for as many steps as the signature says the fault needs (22, 19, 2) and take run 1 from the gate's `cosim` check when its key is equal (selswap, latchswap) | (in the rows above and below) | | |
+| the write bit-line swap | `wbl.pat` (3 cycles: word 0 and word W-1 written with bit 0 = 1 and 0, each read back the cycle after) instead of `tight` (7 cycles); caught on every variant with 2 bit errors, in bit 0 (`tclsh tests/faults/run.tcl rf_wbl_swap_<variant>` on the tree of commit 20f70d6, one at a time on a core of its own, `taskset -c 7`, while the 2-core gate below ran on cores 0-1): 37.4 / 42.7 / 40.6 / 39.0 s of CPU on rf16x16 / rf8x32 / rf32x8d2 / rf32x8m2 | 4 | 303 (gate before) | 160 (these runs; not yet in a gate run) |
 | co-simulation faults | the gate's extracted netlists and d_cosim builds (`$GATE_BUILD`) instead of a new layout of rf16x16 and the slice in each copy; run 1 keyed (`tools/sim.tcl` sim::key, sim::lookup) | 3 | 652 | 147 |
 | a view writer's fault starts from the built block | the LEF faults copy the gate's GDS and LVS netlist and run the patched writer and its checks | 8 | 386 | 24 |
 | the CLK limit cases | the trial below the Liberty figure only when the trial at it passes (a failure at the figure is the verdict already: the three 'small' cases run one trial); each trial keyed, and the large period case plants the first passing trial / 0.95 exactly, so its trial below is `views-rf16x16-clk`'s trial at the committed figure, taken, not simulated (`readwrite: trial_ff: the deck is identical ...`) | 6 | 1549 | 937 |
