@@ -10,10 +10,11 @@ the same way for all of them.
 | `mk/block-<block>.mk` | one make fragment per block: `BLOCKS += <block>` and the target `<block>` |
 | `cells/<block>/` | the block's generator: `params.tcl` (defaults/check), schematic netlist writer, Magic layout Tcl |
 | `benches/<block>/` | one ngspice bench per file (Tcl writing the deck, running it, recording figures) |
-| `tools/` | shared Tcl: `common.tcl` (spec table, `meas::write`, `param::merge/check`), `sim.tcl` (ngspice runner), `spec_report.tcl`, `run_checks.tcl` |
+| `tools/` | shared Tcl: `common.tcl` (spec table, `meas::write`, `param::merge/check`), `sim.tcl` (ngspice runner; `sim::key`/`sim::lookup`: a run's key and the keyed reuse of an identical run), `spec_report.tcl`, `run_checks.tcl`, `gate_cost.tcl` (the gate's CPU per group of checks from a run's output) |
 | `spec/spec.tsv`, `spec/corners.tsv` | the specification table and the corners. Limits are fixed: do not edit them |
 | `tests/checks/<block>.list` | the block's checks for `make test`: `name<TAB>out=.. after=.. est=..<TAB>shell command` per line; `out=` (what the check writes, or `-`) is required and no two checks may name one path (`tools/run_checks.tcl`) |
 | `tests/cases/` | test inputs the project writes itself; `tests/fixtures/` files taken from elsewhere |
+| `tests/faults/` | planted faults as patches: `faults.tsv` (one row per fault and verdict), `preps.tsv` (faulty runs made once and judged by several rows), `run.tcl` (the runner) |
 | `reports/`, `datasheets/` | committed short reports, generated datasheets, small PNGs |
 | `build/` | everything generated (ignored): `build/gds/<cell>.gds`, `build/spec/meas/*.tsv`, logs |
 
