@@ -262,7 +262,7 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     }
     if {$src ne ""} {
         set outs [list $tag.log $wv]
-        if {$leak} { lappend outs state_$tag.ic }
+        if {$leak ne "0"} { lappend outs state_$tag.ic }
         foreach fo $outs {
             if {![file isfile [file join $src $fo]]} { error "readwrite: $src holds the key of $tag but not its output $fo" }
             file copy -force [file join $src $fo] [file join $dir $fo]
