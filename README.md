@@ -453,6 +453,8 @@ the list:
 | `lef_pin_moved_rf32x8m2` (`tests/faults/lef_pin_moved.patch`) | rf32x8m2 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf32x8m2` |
 | `lef_pin_offgrid_rf32x8m2` (`tests/faults/lef_pin_offgrid.patch`) | rf32x8m2 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf32x8m2` |
 | `rf_read_stack_lib_rf16x16` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf16x16`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | the CI re-measure of the committed slow Liberty (lib_check, 5 %) | `fault-rf_read_stack_lib_rf16x16` |
+| `rf_read_stack_lib_rf8x32` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf8x32`) | rf8x32 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | the CI re-measure of the committed slow Liberty (lib_check, 5 %) | `fault-rf_read_stack_lib_rf8x32` |
+| `rf_read_stack_lib_rf32x8m2` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf32x8m2`) | rf32x8m2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | the CI re-measure of the committed slow Liberty (lib_check, 5 %) | `fault-rf_read_stack_lib_rf32x8m2` |
 | `tile_pin_offgrid` (`tests/faults/tile_pin_offgrid.patch`) | tile | in the committed LEF of rf16x16 (channel A, instance u_rf of the tile), the pin DOUT[0] is moved 0.005 um (one manufacturing-grid step) to the right: both its Metal4 shapes, so the centre of the pin is at x = 25.205 um of the macro instead of 25.200 um, off the Metal4 track grid (pitch 0.42 um) on which the macro's origin puts every other pin. The macro is placed as before (its origin on the pin grid the LEF states). | the tile's pin-grid criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_pin_offgrid` |
 | `tile_open_pin` (`tests/faults/tile_open_pin.patch`) | tile | in the tile's RTL, the output DOUT[1] of channel A's macro (instance u_rf) drives a wire that nothing reads, instead of bit 1 of the channel's read data (which is then driven by nothing): the macro pin DOUT[1] is left unconnected in the tile (after synthesis it is the only end of its net dout1_open). | the tile's connected criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_open_pin` |
 | `tile_rtl_tco` (`tests/faults/tile_rtl_tco.patch`) | tile | the RTL bench of the tile runs the behavioural macro of both channels with a clock-to-out of 5.2 ns, longer than the 5 ns clock period, instead of 2.2 ns: DOUT of a read changes 0.2 ns after the next rising edge, the edge at which the tile's logic captures it. | the tile's RTL check (streams) | `fault-tile_rtl_tco` |
