@@ -92,9 +92,17 @@ proc spec::worst {op vals limit} {
 # number. vdd judges every sample (the first failing one is shown; if all pass,
 # the one farthest from the corner's supply). A reported figure measured more
 # than once must agree with itself: two different values FAIL.
+# a finite number (Tcl reads Inf and NaN as doubles: neither is a measurement)
+proc spec::finite {x} {
+    if {![string is double -strict $x]} { return 0 }
+    if {[catch {expr {abs($x) < Inf}} ok]} { return 0 }
+    return $ok
+}
+
 proc spec::verdict {op limit vals cornervdd} {
     if {![llength $vals]} { return [list "" FAIL] }
-    foreach x $vals { if {![string is double -strict $x]} { return [list $x FAIL] } }
+    # a value that is not a finite number fails its row, whatever the limit's side
+    foreach x $vals { if {![spec::finite $x]} { return [list $x FAIL] } }
     switch -- $op {
         <= - >= - == {
             set w [spec::worst $op $vals $limit]
@@ -119,7 +127,7 @@ proc spec::verdict {op limit vals cornervdd} {
 }
 
 proc spec::judge {op limit val cornervdd} {
-    if {$val eq "" || ![string is double -strict $val]} { return FAIL }
+    if {$val eq "" || ![spec::finite $val]} { return FAIL }
     switch -- $op {
         <=     { return [expr {$val <= $limit ? "PASS" : "FAIL"}] }
         >=     { return [expr {$val >= $limit ? "PASS" : "FAIL"}] }

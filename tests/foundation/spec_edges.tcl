@@ -6,7 +6,8 @@
 #      then through the whole report: per view, one corner just past the limit
 #      while the other corners pass, once per side of the limit;
 #   3. bad input: a missing measurement file, an empty file, a short line, a
-#      line with no value and a non-numeric value each FAIL (or stop the report).
+#      line with no value and a non-numeric value each FAIL (or stop the report);
+#      inf, -inf and NaN FAIL every kind of row (section 1).
 # Prints ok/FAIL per case; exit 1 on any FAIL.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $::cetaf_root tools spec_report.tcl]
@@ -41,6 +42,15 @@ expect "spec::worst >= is the least {3 1 2}" [W >= {3 1 2} 0] 1
 expect "vdd {1.08 1.20} at ss (1.08 V)" [V vdd 1.08:1.32 {1.08 1.20} 1.08] {1.20 FAIL}
 expect "vdd {1.20 1.08} at ss (1.08 V)" [V vdd 1.08:1.32 {1.20 1.08} 1.08] {1.20 FAIL}
 expect "vdd {1.08 1.08} at ss" [V vdd 1.08:1.32 {1.08 1.08} 1.08] {1.08 PASS}
+# a value that is not a finite number never passes (it would pass a >= row as inf, a <= row
+# as -inf), alone or beside a passing sample, in both orders
+foreach {op limit bad good} {>= 150 inf 151  <= 2.5 -inf 2.0  <= 2.5 Inf 2.0  >= 150 NaN 151  == 0 nan 0} {
+    expect "not finite: $op $limit {$bad}" [lindex [V $op $limit [list $bad]] 1] FAIL
+    expect "not finite: $op $limit {$good $bad}" [lindex [V $op $limit [list $good $bad]] 1] FAIL
+    expect "not finite: $op $limit {$bad $good}" [lindex [V $op $limit [list $bad $good]] 1] FAIL
+}
+expect "not finite: vdd {inf}" [lindex [V vdd 1.08:1.32 {inf} 1.08] 1] FAIL
+expect "not finite: report {nan}" [lindex [V report "" {nan}] 1] FAIL
 # a reported figure measured twice must agree with itself
 expect "report {3.2 3.3}" [lindex [V report "" {3.2 3.3}] 1] FAIL
 expect "report {3.3 3.2}" [lindex [V report "" {3.3 3.2}] 1] FAIL
