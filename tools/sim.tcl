@@ -68,7 +68,10 @@ proc sim::run {deck args} {
 
 proc sim::_finish {dir log rc err} {
     set f [open $log]; set txt [read $f]; close $f
-    foreach pat {{Could not find} {[Ee]rror[: ]} {ERROR \*\*} {not read successfully} {d_cosim failed} {simulation interrupted} {Timestep too small} {no such vector} {not found}} {
+    # every message of ngspice that says a run did not do what its deck asks
+    # (tests/cases/sim/finish_check.tcl holds one log of each)
+    foreach pat {{Could not find} {[Ee]rror[: ]} {ERROR[: ]} {ERROR \*\*} {not read successfully} {d_cosim failed} {simulation interrupted}
+                 {run simulation\(s\) aborted} {Unable to find definition of model} {Timestep too small} {no such vector} {not found}} {
         if {[regexp -line "^.*$pat.*\$" $txt line]} {
             error "ngspice failed ($log): $line"
         }
