@@ -2,7 +2,7 @@
 # transistor-level pattern test, bit for bit, in Icarus and in Verilator.
 #
 #   tclsh benches/rf/model_check.tcl ?-params {..}? ?-model views/<name>/<name>.v?
-#        ?-records "file ..."? ?-sims "iverilog verilator"? ?-tag name?
+#        ?-records "file ..."? ?-corners "tt ss ff"? ?-sims "iverilog verilator"? ?-tag name?
 #
 # Records: the files benches/rf/readwrite.tcl writes (rw::record_words,
 # default build/rf/<name>/readwrite_extracted/<corner>/dout_rw_<corner>.txt):
@@ -12,7 +12,9 @@
 # model, built with the core delays of the record's corner (+define+
 # RF_CORNER_TYP / RF_CORNER_FAST, slow by default); DOUT is sampled at the same
 # moments. Every sampled bit must be equal (an X in the model is a mismatch).
-# Fails when no record exists, a simulator fails, or any bit differs.
+# Without -records: the record of every corner of -corners, each required (a
+# corner whose record is missing is an error, never skipped). Fails when a
+# record is missing, a simulator fails, or any bit differs.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 namespace eval mc {}
 
@@ -120,7 +122,7 @@ proc mc::simulate {sim dir model defs} {
 }
 
 proc mc::main {argv} {
-    set o [rfb::opts $argv [dict create -params {} -model "" -records "" -sims {iverilog verilator} -tag model_check]]
+    set o [rfb::opts $argv [dict create -params {} -model "" -records "" -corners {tt ss ff} -sims {iverilog verilator} -tag model_check]]
     set p [rf::params {*}[dict get $o -params]]
     set n [dict get $p name]
     set model [dict get $o -model]
@@ -128,10 +130,17 @@ proc mc::main {argv} {
     if {![file exists $model]} { error "model $model missing (make views-model-$n)" }
     set model [file normalize $model]
     set recs [dict get $o -records]
-    if {$recs eq ""} { set recs [lsort [glob -nocomplain [file join [rfb::builddir $p] readwrite_extracted * dout_rw_*.txt]]] }
-    if {![llength $recs]} {
-        error "no transistor-level record of $n (build/rf/$n/readwrite_extracted/<corner>/dout_rw_<corner>.txt): run make rf-ext RF_NAME=$n first"
+    if {$recs eq ""} {
+        if {![llength [dict get $o -corners]]} { error "option '-corners' is empty" }
+        foreach c [dict get $o -corners] {
+            set r [file join [rfb::builddir $p] readwrite_extracted $c dout_rw_$c.txt]
+            if {![file exists $r]} {
+                error "no transistor-level record of corner $c of $n ([file join build rf $n readwrite_extracted $c dout_rw_$c.txt]): run make rf-ext RF_NAME=$n first"
+            }
+            lappend recs $r
+        }
     }
+    if {![llength $recs]} { error "no transistor-level record of $n" }
     foreach s [dict get $o -sims] { if {$s ni {iverilog verilator}} { error "option '-sims': '$s' not allowed (iverilog, verilator)" } }
     set bad 0; set total 0; set summary {}
     foreach rec $recs {

@@ -99,6 +99,9 @@ foreach w {period mpwh mpwl} {
         puts "views-clk-just-past-$w-$c\tout=build/views/clk_just_past/$w.$c after=$after est=[expr {$w eq "period" ? 100 : 250}]\ttclsh tests/cases/views/clk_just_past.tcl -what $w -case $c$reuse"
     }
 }
+# the model check with a corner whose record is never written (ffh: a leakage-only corner):
+# a missing corner is an error, never skipped
+puts "views-model-missing-corner\tout=- after=rf16x16-ext-tt est=1\ttests/foundation/expect_fail.sh 'no transistor-level record of corner ffh of rf16x16' tclsh benches/rf/model_check.tcl -params \"words 16 bits 16 mux 1 drive 1\" -corners \"tt ffh\""
 # planted: a variant without views against a list of unmet figures that does not name it
 set n [dict get [lindex [variants::all] 0] name]
 puts "fault-views-pending\tout=- est=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -unmet tests/cases/release/empty.tsv"
