@@ -5,8 +5,8 @@
 # figures (spec/unmet.tsv) and a last line "N passed, N failed".
 # Exit 1 if any check failed.
 #
-#   tclsh tools/run_checks.tcl ?-lists "a.list b.gen.tcl ..."? ?-match GLOB? ?-release N? ?-jobs N?
-#                              ?-unmet spec/unmet.tsv? ?-logdir build/test?
+#   tclsh tools/run_checks.tcl ?-lists "a.list b.gen.tcl ..."? ?-match GLOB? ?-misses 0|1? ?-release N?
+#                              ?-jobs N? ?-unmet spec/unmet.tsv? ?-logdir build/test?
 #
 # A check line is
 #   name<TAB>command                      (no order needed)
@@ -23,7 +23,9 @@
 #                   '# release: N' line, else 1); -release N runs the checks of
 #                   releases 1..N only
 # Listed misses: a check named in the 'check' column of a row of the
-# unmet list (-unmet) runs in every gate. Exit 1 is the miss: printed with its
+# unmet list (-unmet) runs in every whole gate (-match *, the default); a run of
+# the checks that -match selects runs only those (and the checks they need),
+# listed misses among them as misses, the others only with -misses 1. Exit 1 is the miss: printed with its
 # log, it does not fail the gate; exit 0 fails the gate until the row leaves the
 # list; any other exit status (could not judge, a crash) fails it. A list that
 # cannot be read fails the gate.
@@ -188,14 +190,15 @@ proc checks::run {args} {
     set root $::cetaf_root
     set lists [lsort [concat [glob -nocomplain [file join $root tests checks *.list]] \
                              [glob -nocomplain [file join $root tests checks *.gen.tcl]]]]
-    set o [dict merge [dict create -lists $lists -match * -release 99 -jobs [checks::nproc] \
+    set o [dict merge [dict create -lists $lists -match * -misses 0 -release 99 -jobs [checks::nproc] \
                            -unmet [file join $root spec unmet.tsv] -logdir [file join $root build test]] $args]
     # the list of unmet figures is read first: a list that cannot be read fails the gate
     set unmet_err ""
     if {[catch {unmet::read [dict get $o -unmet]} U]} { set unmet_err $U; set U {} }
     dict for {k v} $args {
-        if {$k ni {-lists -match -release -jobs -unmet -logdir}} { error "unknown option '$k' (allowed: -lists -match -release -jobs -unmet -logdir)" }
+        if {$k ni {-lists -match -misses -release -jobs -unmet -logdir}} { error "unknown option '$k' (allowed: -lists -match -misses -release -jobs -unmet -logdir)" }
     }
+    if {[dict get $o -misses] ni {0 1}} { error "option '-misses' = '[dict get $o -misses]' not allowed (0 or 1)" }
     set relmax [dict get $o -release]
     if {![string is integer -strict $relmax] || $relmax < 1} { error "option '-release' = '$relmax' not allowed (an integer >= 1)" }
     set jobs [dict get $o -jobs]
@@ -218,7 +221,8 @@ proc checks::run {args} {
         }
         dict set miss $k [dict get $r id]
     }
-    set want [dict keys $miss]
+    # every listed miss in a whole gate (or with -misses 1); a -match run selects only what it matches
+    set want [expr {[dict get $o -match] eq "*" || [dict get $o -misses] ? [dict keys $miss] : {}}]
     foreach c $C { if {[string match [dict get $o -match] [dict get $c name]] && [dict get $c release] <= $relmax} { lappend want [dict get $c name] } }
     set todo $want
     set sel {}

@@ -17,7 +17,7 @@ set work [tl::workdir runner_check]
 set H "id\twhat\tmeasured\tneeded\treason\tsince\tcheck\treach\tattempts"
 proc put {path txt} { file mkdir [file dirname $path]; set f [open $path w]; puts -nonewline $f $txt; close $f }
 # one case: lists (name -> text), unmet text (or "" for none) -> {rc output}
-proc runner {case lists unmet} {
+proc runner {case lists unmet {extra {}}} {
     global work root
     set d [file join $work $case]
     file mkdir $d
@@ -25,7 +25,7 @@ proc runner {case lists unmet} {
     dict for {n txt} $lists { put [file join $d $n] $txt; lappend L [file join $d $n] }
     set u [file join $d unmet.tsv]
     if {$unmet ne ""} { put $u $unmet }
-    set rc [catch {exec tclsh [file join $root tools run_checks.tcl] -lists $L -unmet $u -logdir [file join $d log] -jobs 2} out]
+    set rc [catch {exec tclsh [file join $root tools run_checks.tcl] -lists $L -unmet $u -logdir [file join $d log] -jobs 2 {*}$extra} out]
     put [file join $d output.txt] $out
     return [list $rc $out]
 }
@@ -72,6 +72,18 @@ expect "a failing listed miss: exit 0" {$rc == 0}
 expect "a failing listed miss: the whole-table check (after=*) still runs: '2 passed, 0 failed'" {[last $out] eq "2 passed, 0 failed"}
 expect "a failing listed miss: printed with its log" {[string match "*listed miss (U8)*measured 2.33 ns*" $out]}
 expect "a failing listed miss: in the closing list" {[string match "*listed misses*: 1\n  U8  m*" $out]}
+
+# -match selects only what it matches: a listed miss it does not match is not run (only
+# with -misses 1); one it matches runs as a miss
+lassign [runner matchonly [dict create m.list $ml] "$H\nU8\ta listed miss\t2.33\t2.5\tplanted\t2026-12-17\tm\topen\t-\n" {-match a}] rc out
+expect "-match a: exit 0, '1 passed, 0 failed'" {$rc == 0 && [last $out] eq "1 passed, 0 failed"}
+expect "-match a: the listed miss it does not match is not run" {![string match "*== m *" $out]}
+lassign [runner matchmisses [dict create m.list $ml] "$H\nU8\ta listed miss\t2.33\t2.5\tplanted\t2026-12-17\tm\topen\t-\n" {-match a -misses 1}] rc out
+expect "-match a -misses 1: the listed miss runs too" {$rc == 0 && [string match "*listed miss (U8)*" $out]}
+lassign [runner matchmiss [dict create m.list $ml] "$H\nU8\ta listed miss\t2.33\t2.5\tplanted\t2026-12-17\tm\topen\t-\n" {-match m}] rc out
+expect "-match m: the listed miss it matches runs as a miss" {$rc == 0 && [string match "*listed miss (U8)*" $out] && [last $out] eq "0 passed, 0 failed"}
+lassign [runner matchbad [dict create m.list $ml] "$H\n" {-misses 2}] rc out
+expect "-misses 2: refused" {$rc != 0 && [string match "*option '-misses' = '2' not allowed*" $out]}
 
 set ml "a\tout=-\ttrue\nm\tout=-\ttrue\n"
 lassign [runner missdep [dict create m.list "a\tout=-\ttrue\nm\tout=-\texit 1\nd\tout=- after=m\ttrue\n"] "$H\nU8\ta listed miss\t2.33\t2.5\tplanted\t2026-12-17\tm\topen\t-\n"] rc out
