@@ -197,6 +197,12 @@ proc unmet::read {path} {
             set n [llength [unmet::attempts $attempts]]
             if {$n < 3} { error "unmet list '$path': row $id is marked out-of-reach with $n recorded attempt(s): three are needed" }
             if {$measured eq "" || $measured eq "-"} { error "unmet list '$path': row $id is marked out-of-reach without its best figure (measured)" }
+            # the best figure is a number; each attempt is dated, and the attempts differ
+            if {![regexp {[-+]?[0-9]+(\.[0-9]+)?} $measured]} { error "unmet list '$path': row $id is marked out-of-reach, but its best figure (measured) '$measured' holds no number" }
+            foreach a [unmet::attempts $attempts] {
+                if {![regexp {^\d{4}-\d{2}-\d{2}\M} $a]} { error "unmet list '$path': row $id: attempt '$a' is not dated (YYYY-MM-DD first)" }
+            }
+            if {[llength [lsort -unique [unmet::attempts $attempts]]] < 3} { error "unmet list '$path': row $id is marked out-of-reach, but its attempts are not three different ones" }
         }
         lappend out $d
     }

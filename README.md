@@ -350,9 +350,11 @@ CI prints it whole at the end of every run.
   against 2.5 ns, not caught).
 - `make release VERSION=r2` tags `cetaf-r2` only when no row is open (and the tree is clean);
   otherwise it names the rows and fails. A row marked `out-of-reach` (analysis in its reason,
-  three recorded attempts, its best figure in `measured`) does not block; it is printed with its
-  best figure. Checks: `release-refuses`, `release-empty-list`, `release-no-header`,
-  `release-short-row`, `release-missing-list`, `release-out-of-reach-3`, `release-out-of-reach-2`.
+  three recorded attempts, each dated and no two alike, its best figure, a number, in `measured`)
+  does not block; it is printed with its best figure. Checks: `release-refuses`,
+  `release-empty-list`, `release-no-header`, `release-short-row`, `release-missing-list`,
+  `release-out-of-reach-3`, `release-out-of-reach-2`, `release-out-of-reach-same`, `-nonum`,
+  `-nodate`, `-repeat`.
 
 ### Judges that fail on bad input
 - The spec report: the worst of several samples in the sense of the row (`<=` the greatest, `>=`
