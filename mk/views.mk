@@ -68,7 +68,7 @@ views-block-%: $(SPICEINIT)
 views-char-%: $(SPICEINIT)
 ifeq ($(FORM),full)
 	for c in $(VIEW_CORNERS); do for w in $(VIEW_ITEMS); do echo "$$c $$w"; done; done | \
-	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
+	  xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
 	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-char $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
 	    times > $(BUILD)/rf/$*/liberty.$$0.$$1.cpu'
 else
@@ -85,7 +85,7 @@ endif
 views-clk-%: $(SPICEINIT)
 	@test "$(FORM)" = full || { echo "views-clk $*: FORM=full only (the Liberty's figures)"; exit 2; }
 	for c in $(VIEW_CORNERS); do for w in period mpwh mpwl; do echo "$$c $$w"; done; done | \
-	  SIM_THREADS=1 xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
+	  xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
 	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-clk $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
 	    times > $(BUILD)/rf/$*/liberty.$$0.$$1.cpu'
 	$(TCLSH) cells/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -only clk

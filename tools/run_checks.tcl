@@ -243,9 +243,8 @@ proc checks::run {args} {
     set rcdir [file join $logdir rc]
     file delete -force $rcdir
     file mkdir $rcdir
-    # every core busy: one ngspice thread per simulation (tools/sim.tcl)
-    if {![info exists ::env(SIM_THREADS)]} { set ::env(SIM_THREADS) [expr {max(1, [checks::nproc] / $jobs)}] }
-    puts "checks: [llength $C] to run, $jobs at a time (CHECK_JOBS or nproc), SIM_THREADS=$::env(SIM_THREADS)"
+    # one ngspice thread per simulation, whatever the number of jobs (tools/sim.tcl)
+    puts "checks: [llength $C] to run, $jobs at a time (CHECK_JOBS or nproc), one ngspice thread per run"
     flush stdout
     set state {}        ;# name -> pending|running|pass|FAIL|skip
     foreach c $C { dict set state [dict get $c name] pending }

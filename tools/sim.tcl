@@ -50,13 +50,11 @@ proc sim::run {deck args} {
     set o [dict merge {-timeout 3000} $args]
     set dir [file dirname [file normalize $deck]]
     file copy -force [sim::spiceinit] [file join $dir .spiceinit]
-    # SIM_THREADS (set by the gate when it runs checks side by side): ngspice's
-    # device-evaluation threads. Measured on the extracted 16x16 (tt, 21 ns):
-    # 2 threads 86 s wall / 132 s CPU, 1 thread 115 s / 115 s, so with every
-    # core busy one thread per simulation gives more work per second.
-    if {[info exists ::env(SIM_THREADS)] && [string is integer -strict $::env(SIM_THREADS)]} {
-        set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=$::env(SIM_THREADS)"; close $f
-    }
+    # one device-evaluation thread in every run: the build's .spiceinit says so
+    # (mk/common.mk) and nothing raises it (runs go side by side instead; measured on
+    # the extracted 16x16, tt, 21 ns: 2 threads 86 s wall / 132 s CPU, 1 thread 115 s /
+    # 115 s). An environment variable SIM_THREADS, which once did, is ignored.
+    set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
     set log [file join $dir [file rootname [file tail $deck]].log]
     set here [pwd]
     cd $dir

@@ -102,6 +102,8 @@ foreach w {period mpwh mpwl} {
 # the model check with a corner whose record is never written (ffh: a leakage-only corner):
 # a missing corner is an error, never skipped
 puts "views-model-missing-corner\tout=- after=rf16x16-ext-tt est=1\ttests/foundation/expect_fail.sh 'no transistor-level record of corner ffh of rf16x16' tclsh benches/rf/model_check.tcl -params \"words 16 bits 16 mux 1 drive 1\" -corners \"tt ffh\""
-# planted: a variant without views against a list of unmet figures that does not name it
-set n [dict get [lindex [variants::all] 0] name]
+# planted: a variant without views (rf32x8d2, by name) against a list of unmet figures that does
+# not name it
+set n rf32x8d2
+if {$n ni [variants::names]} { error "tests/checks/views.gen.tcl: fault-views-pending's variant $n is not in spec/variants.tsv" }
 puts "fault-views-pending\tout=- est=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -unmet tests/cases/release/empty.tsv"

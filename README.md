@@ -247,9 +247,9 @@ run and counts as failed. Every check belongs to a release (`release=N`, or the 
 `# release: N` line): `make test RELEASE=1` runs Release 1's checks alone. The run ends with a
 per-step table (wall and CPU seconds, start time), the CPU per release with the 2-core lower
 bound, the list of unmet figures (`spec/unmet.tsv`, printed whole) and `N passed, N failed`.
-With every core busy, ngspice runs one device-evaluation thread per simulation
-(`SIM_THREADS`, `tools/sim.tcl`; measured on the extracted 16x16, tt, 21 ns: 2 threads 86 s
-wall / 132 s CPU, 1 thread 115 s / 115 s). Everything is regenerated in the run: layouts,
+Every ngspice run has one device-evaluation thread, whatever the number of jobs (the
+build's `.spiceinit`, `tools/sim.tcl`; nothing raises it: `sim-threads`; measured on the
+extracted 16x16, tt, 21 ns: 2 threads 86 s wall / 132 s CPU, 1 thread 115 s / 115 s). Everything is regenerated in the run: layouts,
 extracted netlists, measurements. `tclsh tools/run_checks.tcl -match 'fault-*'` runs the planted faults alone (with the checks they need): a `-match` run selects only what it matches, a listed miss among them runs as a miss, and the other listed misses run only with `-misses 1` (the whole gate runs every one).
 
 What the long steps buy (per register-file variant, one check each, so they run side by side):
