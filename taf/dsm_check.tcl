@@ -12,8 +12,10 @@
 #     near each predicted notch within 1.5 bins, and notch depth <= -20 dB.
 #
 # tclsh taf/dsm_check.tcl ?-seed 7? ?-A 10? ?-out build/taf/dsm?
-#     ?-png file? ?-P 13 -K 10 -N 4 -F 5? ?-dither 1|0?
-#   FORM=short|full sets the sample counts.
+#     ?-png file? ?-P 13 -K 10 -N 4 -F 5? ?-dither 1|0? ?-checks "bitexact spectrum"?
+#   FORM=short|full sets the sample counts. -checks: the checks judged (both by
+#   default; one alone for a planted fault's judge of that check): the random
+#   draws of both are made either way, so each check sees the same inputs.
 # Exit 1 on any failed check; results in <out>/results.tsv.
 set here [file dirname [file normalize [info script]]]
 source [file join $here dsm_model.tcl]
@@ -71,8 +73,12 @@ proc dsmc::deepest {meas f0 L} {
 }
 
 proc dsmc::main {argv} {
-    set o [param::merge {-seed 7 -A 10 -out build/taf/dsm -png "" -P 13 -K 10 -N 4 -F 5 -dither 1} $argv]
+    set o [param::merge {-seed 7 -A 10 -out build/taf/dsm -png "" -P 13 -K 10 -N 4 -F 5 -dither 1 -checks {bitexact spectrum}} $argv]
     param::check $o {-dither {oneof 0 1}}
+    set checks [dict get $o -checks]
+    if {![llength $checks] || [llength [lsearch -all -inline -not -regexp $checks {^(bitexact|spectrum)$}]]} {
+        error "parameter '-checks' = '$checks' not allowed (bitexact, spectrum or both)"
+    }
     set form [expr {[info exists ::env(FORM)] ? $::env(FORM) : "short"}]
     if {$form ni {short full}} { error "FORM = '$form' not allowed (short, full)" }
     set nbit [expr {$form eq "full" ? 65536 : 4096}]
@@ -98,6 +104,7 @@ proc dsmc::main {argv} {
         dict set p A $Ar
         set xs {}
         for {set i 0} {$i < $nbit} {incr i} { lappend xs [rng::int 0 [expr {(1 << $P) - 1}]] }
+      if {"bitexact" in $checks} {
         set ref [dsm::run $p $xs]
         set got [dsmc::rtl $vvp $out $tag.bx $p $Ar $xs]
         set nerr 0; set first ""
@@ -109,6 +116,7 @@ proc dsmc::main {argv} {
         if {$nerr} { incr fails }
         puts [format "  %-6s bit-exact A=%+3d: %d/%d mismatches %s (model ovf %d) %s" $tag $Ar $nerr $nbit $st $novf $first]
         lappend rows [list $tag bitexact_mismatches $nerr $Ar $st]
+      }
         # 2. spectrum with the programmed A
         dict set p A [dict get $o -A]
         set amp [expr {0.3 * (1 << $P)}]
@@ -119,6 +127,7 @@ proc dsmc::main {argv} {
             set v [expr {round($mid + $amp*sin(2*acos(-1)*$fsig*$i) + [dict get $o -dither]*([rng::uniform] - 0.5)*(1 << $K))}]
             lappend xs [expr {min(max($v, 0), (1 << $P) - 1)}]
         }
+        if {"spectrum" ni $checks} continue
         set got [dsmc::rtl $vvp $out $tag.sp $p [dict get $p A] $xs]
         set e {}
         foreach g $got x $xs {

@@ -1,7 +1,9 @@
 # spec_report.tcl -- hold measured figures against the specification table.
 #
 # tclsh tools/spec_report.tcl ?-spec FILE? ?-corners FILE? ?-meas DIR?
-#                             ?-out FILE? ?-blocks "b1 b2"?
+#                             ?-out FILE? ?-blocks "b1 b2"? ?-only "ID VIEW CORNER"?
+# -only: the one row x view x corner to judge (e.g. "R2 extracted ss": a planted
+# fault's judge of one figure); one that names nothing in the table is an error.
 #
 # Reads every *.tsv under the measurement folder (lines:
 #   block parameter view corner value unit source
@@ -19,7 +21,10 @@ proc spec::report {args} {
         -corners [file join $root spec corners.tsv] \
         -meas    [file join $root build spec meas] \
         -out     [file join $root build spec report.tsv] \
-        -blocks  {}] $args]
+        -blocks  {} \
+        -only    {}] $args]
+    set only [dict get $o -only]
+    if {[llength $only] ni {0 3}} { error "option '-only' = '$only' not allowed (ID VIEW CORNER, e.g. \"R2 extracted ss\")" }
     set corners [spec::read_corners [dict get $o -corners]]
     set rows    [spec::read_spec [dict get $o -spec] $corners]
     set meas    [spec::read_meas [dict get $o -meas]]
@@ -37,6 +42,7 @@ proc spec::report {args} {
         if {[llength $blocks] && $block ni $blocks} continue
         foreach v $views {
             foreach c [dict get $vc $v] {
+                if {[llength $only] && [list $id $v $c] ne $only} continue
                 set key [list $block $parameter $v $c]
                 set cv [expr {$c eq "-" ? "" : [dict get $corners $c vdd]}]
                 set samples [expr {[dict exists $meas $key] ? [dict get $meas $key] : {}}]
@@ -48,6 +54,7 @@ proc spec::report {args} {
             }
         }
     }
+    if {[llength $only] && ![llength $out]} { error "option '-only' = '$only': no such row, view and corner[expr {[llength $blocks] ? " of [join $blocks {, }]" : ""}] in [dict get $o -spec]" }
     file mkdir [file dirname [dict get $o -out]]
     set tmp [dict get $o -out].tmp[pid]
     set f [open $tmp w]

@@ -66,6 +66,10 @@ puts "faults-selftest_prep_fails\tout=build/faults/prep_selftest_prep_fails\ttes
 puts "faults-selftest_prep_notrun\tout=build/faults/selftest_prep_notrun\ttests/foundation/expect_fail.sh 'NOT caught: the prepared faulty run selftest_notrun is not there' tclsh tests/faults/run.tcl selftest_prep_notrun $L $P"
 puts "faults-list-garbled\tout=-\ttests/foundation/expect_fail.sh '8 cells, want 9' tclsh tests/faults/run.tcl selftest_caught -list tests/cases/faults/garbled.tsv"
 puts "faults-list-missing\tout=-\ttests/foundation/expect_fail.sh 'fault list tests/cases/faults/absent.tsv missing' tclsh tests/faults/run.tcl selftest_caught -list tests/cases/faults/absent.tsv"
+# a listed miss may only be a faulty copy that passes its check: the runner on crafted lists
+# (tests/cases/faults/listed_miss.tcl) fails the gate for a stale patch, a crash and a failure
+# without the verdict
+puts "faults-listed-miss\tout=build/test/listed_miss,build/faults/selftest_miss_*\ttclsh tests/cases/faults/listed_miss.tcl"
 puts "faults-readme\tout=-\ttclsh tests/faults/table.tcl -check README.md"
 puts "faults-every-variant\tout=-\ttclsh tests/faults/variants_check.tcl"
 puts "faults-every-variant-missing\tout=build/faults/variants_missing.tsv*\tmkdir -p build/faults && grep -v '^rf_rbl_open_rf8x32\[\[:space:\]\]' tests/faults/faults.tsv > build/faults/variants_missing.tsv && tests/foundation/expect_fail.sh 'rf_rbl_open_rf8x32 missing' tclsh tests/faults/variants_check.tcl -list build/faults/variants_missing.tsv"

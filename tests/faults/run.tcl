@@ -28,8 +28,12 @@
 # 'after': "-" or the gate checks (comma-separated) the row or run starts after:
 # a command may read what they built, from $GATE_BUILD (the tree's build/,
 # read only), e.g. a view writer's fault run on the block the gate built.
-# Exit 0: caught (or, -prep: the run completed); 1: not caught (-prep: the run
-# failed); 2: the list or the name is wrong.
+# Exit 0: caught (or, -prep: the run completed); 1: not caught, the faulty copy
+# passed its check (a listed miss of spec/unmet.tsv is this and nothing else);
+# 3: not judged (the patch does not apply or changes nothing, a prepared run is
+# missing or was made with another patch, the command failed without the
+# check's verdict or crashed; -prep: the run did not complete); 2: the list or
+# the name is wrong.
 set root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
 namespace eval fr {
     variable columns {name design patch release est after command check verdict}
@@ -95,7 +99,10 @@ proc fr::patch_of {r preps} {
 }
 
 proc fr::say {name msg} { puts "fault $name: $msg" }
-proc fr::not_caught {name msg} { fr::say $name "NOT caught: $msg"; exit 1 }
+# exit 1: the faulty copy passed its check (the only outcome a listed miss may be);
+# exit 3: it could not be judged (a patch that does not apply or changes nothing, a
+# missing prepared run, a command that failed without the check's verdict, a crash)
+proc fr::not_caught {name msg {code 3}} { fr::say $name "NOT caught: $msg"; exit $code }
 
 # the files a unified diff writes to (its +++ lines, prefix b/ stripped)
 proc fr::patched_files {text} {
@@ -190,7 +197,7 @@ proc fr::prep {name o} {
     fr::say $name "running in [fr::rel $dst]: [dict get $r command]"
     lassign [fr::run_in $dst [dict get $r command] [file join $dst prep.log]] rc out
     set tail [join [lrange [split [string trimright $out] \n] end-11 end] "\n  "]
-    if {$rc} { fr::say $name "FAIL: the faulty run did not complete, nothing can be judged on it; last lines:\n  $tail"; exit 1 }
+    if {$rc} { fr::say $name "FAIL: the faulty run did not complete, nothing can be judged on it; last lines:\n  $tail"; exit 3 }
     set f [open [file join $dst prep.ok] w]; puts $f [list patch [dict get $r patch] command [dict get $r command]]; close $f
     fr::say $name "the faulty run completed ([dict get $r patch]); its rows judge it"
     exit 0
@@ -238,7 +245,7 @@ proc fr::main {argv} {
     fr::say $name "running in [fr::rel $dst]: [dict get $r command]"
     lassign [fr::run_in $dst [dict get $r command] [file join $dst fault.log]] rc out
     set tail [join [lrange [split [string trimright $out] \n] end-11 end] "\n  "]
-    if {!$rc} { fr::not_caught $name "the command passed (the check '[dict get $r check]' did not catch it); last lines:\n  $tail" }
+    if {!$rc} { fr::not_caught $name "the command passed (the check '[dict get $r check]' did not catch it); last lines:\n  $tail" 1 }
     if {![regexp -line -- [dict get $r verdict] $out m]} {
         fr::not_caught $name "the command failed, but without the verdict of '[dict get $r check]' ([dict get $r verdict]); last lines:\n  $tail"
     }

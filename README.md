@@ -411,7 +411,11 @@ of the check that must catch it. `tclsh tests/faults/run.tcl NAME` copies the tr
 `build/faults/NAME/`, applies the patch there, runs the command with that copy's own `build/`,
 and passes only if the command fails **and** prints that verdict; a patch that does not apply
 or changes nothing, a crash, a pass or another check's failure is reported as "NOT caught" and
-fails. One faulty run serves every verdict that needs it: a row whose patch column is
+fails. A listed miss (a fault named by a row of the unmet list) can be one thing only, the faulty
+copy passing its check (exit 1); a patch that no longer applies, a crash or a failure without the
+check's verdict (exit 3) fails the gate (`faults-listed-miss`). So each row's command is its one
+check: R2 alone (`tools/spec_report.tcl -only "R2 extracted ss"`), the modulator's bit-exact or
+spectrum check alone (`taf/dsm_check.tcl -checks`). One faulty run serves every verdict that needs it: a row whose patch column is
 `prep:<run>` judges a faulty run of `tests/faults/preps.tsv`, made once by the gate's check
 `faultprep-<run>` (`run.tcl -prep <run>`: the tree copied, the patch applied, the run's command,
 which must complete) and copied, never written, for each row (the read stack halved: one faulty
