@@ -13,7 +13,9 @@
 #   w_up      the table's device, W x 1.011            LVS fails: property error, that device, w
 #   w_down    the same, W x 0.989                       LVS fails: property error, that device, w
 #   l_up      the same, L x 1.011                       LVS fails: property error, that device, l
+#   l_down    the same, L x 0.989                       LVS fails: property error, that device, l
 #   w_in      the same, W x 1.009                       LVS passes (inside the tolerance)
+#   l_in      the same, L x 1.009                       LVS passes (inside the tolerance)
 #   swap      two ports exchanged on the .subckt line of a leaf the design instantiates
 #             (every instance rewired), or, in a design without a sub-cell, two nets
 #             exchanged in the top cell's body         LVS fails: not a property error
@@ -217,7 +219,9 @@ set cases [list \
     w_up    [list $sf scale $scell $sdev w 1.011] fail [string map {@KEY@ w} $prop] \
     w_down  [list $sf scale $scell $sdev w 0.989] fail [string map {@KEY@ w} $prop] \
     l_up    [list $sf scale $scell $sdev l 1.011] fail [string map {@KEY@ l} $prop] \
+    l_down  [list $sf scale $scell $sdev l 0.989] fail [string map {@KEY@ l} $prop] \
     w_in    [list $sf scale $scell $sdev w 1.009] pass {} \
+    l_in    [list $sf scale $scell $sdev l 1.009] pass {} \
     swap    [list $wf [expr {$skind eq "ports" ? "swap_ports" : "swap_nets"}] $swcell $swa $swb] fail \
             [expr {$skind eq "nets" ? "pins not matched.*($swa/$swb|$swb/$swa)" : "do not match|pins not matched|failed pin matching"}] \
     reorder [list $tf swap_ports $top $ra $rb] pass {} \
@@ -238,7 +242,7 @@ foreach {name damage want re} $cases {
     # a failure must be for the reason the damage gives, and a size error must not
     # come with a mismatch of another kind (a crash, a netlist netgen could not read)
     if {$ok && $want eq "fail" && $re ne "" && ![regexp -- $re $why]} { set ok 0; set why1 "wrong reason (want /$re/): $why1" }
-    if {$ok && $name in {w_up w_down l_up} && [regexp {do not match|pins not matched|no report|incomplete|missing} $why]} {
+    if {$ok && $name in {w_up w_down l_up l_down} && [regexp {do not match|pins not matched|no report|incomplete|missing} $why]} {
         set ok 0; set why1 "not only property errors: $why1"
     }
     puts "lvs-limits $design $name: want $want, got $got[expr {$ok ? "" : " WRONG"}]: [string range $why1 0 400]"

@@ -391,8 +391,9 @@ Every signed-off design (slice, bitcell, bitcell 4x4, every variant, the tile's 
 copies made by a test from its own sign-off outputs (`tests/cases/limits/`, README there; the
 device, ports and fingers of each design fixed in `lvs_damage.tsv`):
 - LVS (`lvs-limits-<design>`, the design's own LVS step on copies of its netlists, the layout's
-  extracted netlist reused): one device W x 1.011, W x 0.989 and L x 1.011 fail on a property
-  error naming that device; W x 1.009 passes (the kit's netgen tolerance is 1 %); two ports
+  extracted netlist reused): one device W x 1.011, W x 0.989, L x 1.011 and L x 0.989 fail on a
+  property error naming that device; W x 1.009 and L x 1.009 pass (the kit's netgen tolerance is
+  1 %); two ports
   swapped on a leaf's `.subckt` line (or, without a sub-cell, two nets crossed in the body) fail;
   two top ports only reordered pass; a schematic missing, cut in half or not SPICE, and a layout
   netlist cut in half, fail.
