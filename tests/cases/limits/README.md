@@ -25,8 +25,8 @@ and which fingers, with the reason for the choice.
 | case | damage | must |
 |---|---|---|
 | `w_up`, `w_down` | the table's device, W x 1.011, W x 0.989 | fail on a property error that names that device, `w`, delta 1.0-1.2 % |
-| `l_up` | the same device, L x 1.011 | fail on a property error, that device, `l` |
-| `w_in` | W x 1.009 | pass |
+| `l_up`, `l_down` | the same device, L x 1.011, L x 0.989 | fail on a property error, that device, `l` |
+| `w_in`, `l_in` | W x 1.009, L x 1.009 | pass |
 | `swap` | two ports exchanged on the `.subckt` line of a leaf the design calls (every instance rewired); in a design without a sub-cell (the bitcell, and the slice, whose schematic is one flat device list), two nets exchanged in the top cell's body | fail, not on a property error (the pins named where netgen's pin table marks them) |
 | `reorder` | two ports of the top `.subckt` line exchange places | pass (netgen matches top-level pins by name) |
 | `sch_missing`, `sch_truncated`, `sch_garbled`, `lay_truncated` | a schematic netlist missing, cut in half, or not SPICE; the layout netlist cut in half | fail |
