@@ -428,8 +428,15 @@ proc tile::check {info t0} {
     dict set F lvs [lindex $lvs 0]
     if {[lindex $lvs 0] ne "match"} { lappend fails [tile::fail_line lvs [lindex $lvs 1]] }
     set rcd [tile::wait $drc_rc]
+    # a crash of the deck (no complete report) is run again, here in the foreground:
+    # three runs in all, as every flow (so::kit_drc); a report with violations is not
+    set derr ""
     if {[catch {so::klayout_count $drcdir $rcd} cats]} {
-        lappend fails [tile::fail_line drc "the kit deck: $cats (see [file join $d drc.log])"]
+        puts "drc: the kit deck gave no complete report (try 1 of 3: $cats), running it again"
+        if {[catch {so::kit_drc $py $gds taf_rf_tile $drcdir [file join $d drc.log] 2} cats]} { set derr "try 1: $cats" }
+    }
+    if {$derr ne ""} {
+        lappend fails [tile::fail_line drc "the kit deck: $derr (see [file join $d drc.log])"]
         dict set F drc_violations ?
     } else {
         set nd 0

@@ -6,6 +6,10 @@
 #                                 exit code (0, 1, ..) or a text when it did not exit normally
 #   so::lyrdb_count file          dict rule -> count of a complete KLayout report database
 #   so::klayout_count rundir rc   the same for run_drc.py's --run_dir and its exit code
+#   so::kit_drc py gds top rundir log ?tries?   the kit's deck (run_drc.py --antenna
+#                                 --no_density) on gds, retried when it crashes or leaves
+#                                 no complete report (tries in all, default 3), never
+#                                 when it reports violations; -> so::klayout_count's dict
 #   so::magic_count file cells    dict cell -> Magic DRC count from magic_drc.txt
 #   so::netgen_verdict report log top   {ok why} of one netgen LVS run
 namespace eval so {}
@@ -82,6 +86,30 @@ proc so::klayout_count {rundir rc} {
         error "DRC: run_drc.py exited $rc and [lindex $db 0] holds no violation: the run did not finish"
     }
     return $cnt
+}
+
+# The kit's DRC deck ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py) as
+# every flow runs it: --antenna --no_density into rundir, its output in log. The deck
+# has been seen to crash KLayout (signal 11 in the maximal deck, 6 of 39 runs of a
+# review): a run that did not exit normally or left no complete report is run again,
+# up to 'tries' runs in all; a run with violations is a result, never retried. Still
+# no report after the last try: an error naming every try (never a pass).
+proc so::kit_drc {py gds top rundir log {tries 3}} {
+    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+    set deck [file join $kit libs.tech klayout tech drc run_drc.py]
+    if {![string is integer -strict $tries] || $tries < 1} { error "so::kit_drc: tries '$tries' (an integer >= 1)" }
+    set why {}
+    for {set k 1} {$k <= $tries} {incr k} {
+        file delete -force $rundir
+        set rc [so::status $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density >& $log]
+        if {![catch {so::klayout_count $rundir $rc} cnt]} {
+            if {[llength $why]} { puts "drc: the kit deck gave its report on try $k of $tries (before: [join $why {; }])" }
+            return $cnt
+        }
+        lappend why "try $k: $cnt"
+        if {$k < $tries} { puts "drc: the kit deck gave no complete report (try $k of $tries: $cnt), running it again" }
+    }
+    error "DRC: the kit deck gave no complete report in $tries tries ([join $why {; }]; see $log)"
 }
 
 # magic_drc.txt: one line "cell count" (tab or spaces) per cell; other lines

@@ -89,13 +89,9 @@ proc flow::schematics {o} {
 # Kit DRC deck: dict rule -> count, empty when clean; an error when the deck
 # could not run or left no complete report (tools/signoff.tcl)
 proc flow::klayout_drc {gds top rundir} {
-    variable kit; variable py
-    file delete -force $rundir
-    set deck [file join $kit libs.tech klayout tech drc run_drc.py]
-    set rc [so::status $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density \
-        >& $rundir.log]
-    if {[catch {so::klayout_count $rundir $rc} cnt]} { error "$cnt (see $rundir.log)" }
-    return $cnt
+    variable py
+    # a crash of the deck (no complete report) is run again, a report with violations is not
+    return [so::kit_drc $py $gds $top $rundir $rundir.log]
 }
 
 proc flow::drc {o} {

@@ -93,30 +93,15 @@ proc flow::layout {o} {
     puts "layout: $n written to $dir ([expr {[clock seconds] - $t0}] s)"
 }
 
-# kit DRC deck: dict rule -> count (empty when clean); an error when the deck
-# could not run or left no complete report (tools/signoff.tcl)
-proc flow::klayout_drc {gds top rundir} {
-    variable kit; variable py
-    file delete -force $rundir
-    set deck [file join $kit libs.tech klayout tech drc run_drc.py]
-    set rc [so::status $py $deck --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density >& $rundir.log]
-    if {[catch {so::klayout_count $rundir $rc} cnt]} { error "$cnt (see $rundir.log)" }
-    return $cnt
-}
-
 proc flow::drc {o} {
     set dir [dict get $o -dir]
     set n [flow::name $o]
     set mcount [dict get [so::magic_count [file join $dir magic_drc.txt] $n] $n]
     puts "drc: Magic drc(full) $n: $mcount"
     set t0 [clock seconds]
-    # the deck has been seen to crash KLayout now and then (segfault, no
-    # report): that is retried, a report with violations is not
-    for {set try 1} {1} {incr try} {
-        if {![catch {flow::klayout_drc [file join $dir $n.gds] $n [file join $dir drc]} cnt]} break
-        if {$try >= 3} { error $cnt }
-        puts "drc: kit deck gave no report (try $try: $cnt), running it again"
-    }
+    # a crash of the deck (no complete report) is run again, a report with violations is not
+    variable py
+    set cnt [so::kit_drc $py [file join $dir $n.gds] $n [file join $dir drc] [file join $dir drc.log]]
     set tot 0
     dict for {k v} $cnt { puts "drc: kit deck $n: $k $v"; incr tot $v }
     puts "drc: kit deck (--antenna --no_density) $n: $tot errors ([expr {[clock seconds] - $t0}] s)"

@@ -72,9 +72,8 @@ proc flow::drc {o} {
     file delete -force $rd
     file mkdir $rd
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
-    set rc [so::status $py [file join $kit libs.tech klayout tech drc run_drc.py] --path=[file join $dir slice.gds] \
-        --topcell=slice --run_dir=$rd --antenna --no_density >& [file join $rd run.log]]
-    if {[catch {so::klayout_count $rd $rc} cnt]} { flow::fail drc "KLayout deck: $cnt (see $rd/run.log)" }
+    # a crash of the deck (no complete report) is run again, a report with violations is not
+    if {[catch {so::kit_drc $py [file join $dir slice.gds] slice $rd [file join $dir drc.log]} cnt]} { flow::fail drc "KLayout deck: $cnt" }
     set n 0
     dict for {k v} $cnt { incr n $v }
     if {$n} { flow::fail drc "KLayout full deck (--antenna --no_density): $n violations: [join [lsort [dict keys $cnt]] {, }]" }

@@ -69,12 +69,11 @@ if {![llength $pairs]} { stop "$planted lists no planted pair" }
 # the kit deck as the flows run it (no time limit: a check is bounded by what it
 # runs, never by seconds; a run that does not end stops the gate, which fails)
 set rundir [file join $dir deck]
-set deck [file join $kit libs.tech klayout tech drc run_drc.py]
 set t0 [clock milliseconds]
-set rc [so::status $py $deck --path=$copy --topcell=$top --run_dir=$rundir --antenna --no_density >& $rundir.log]
+# (a crash of the deck, no complete report, is run again: so::kit_drc)
+if {[catch {so::kit_drc $py $copy $top $rundir $rundir.log} cnt]} { stop $cnt }
 set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-if {[catch {so::klayout_count $rundir $rc} cnt]} { stop "$cnt (see $rundir.log)" }
-puts "drc-cuts $design: kit deck on $copy: exit $rc, [expr {[dict size $cnt] ? $cnt : "no item"}] ($secs s)"
+puts "drc-cuts $design: kit deck on $copy: [expr {[dict size $cnt] ? $cnt : "no item"}] ($secs s)"
 
 # the items, judged against the planted pairs (lib.tcl)
 set db [lindex [glob -directory $rundir *_full.lyrdb] 0]
