@@ -117,6 +117,9 @@ proc lk::readwrite {p c} {
         if {![dict exists $d $k]} { error "$path has no $k (written by an older benches/rf/readwrite.tcl: run it again)" }
     }
     if {[dict get $d corner] ne $c} { error "$path is of corner [dict get $d corner], not $c" }
+    foreach {k e} {clk_to_out_rise_ns rising clk_to_out_fall_ns falling} {
+        if {![string is double -strict [dict get $d $k]]} { error "$path: no $e DOUT edge in the run ($k '[dict get $d $k]'): nothing to compare" }
+    }
     return [dict create slew [dict get $d clk_slew_ns] load [dict get $d dout_load_pF] \
         cell_rise [dict get $d clk_to_out_rise_ns] cell_fall [dict get $d clk_to_out_fall_ns] src $path]
 }

@@ -305,7 +305,12 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     set edges {}; set departs {}
     set ewr {}; set erd {}; set eidle {}
     set firstw 1; set firstr 1
-    foreach c $cycles tk $times {
+    # the word DOUT holds before each read: the last expectation (a read, or a cycle
+    # that checks DOUT holds); a bit the pattern changes must cross VDD/2 in its read
+    # (with no bit error, a read whose DOUT does not move where it must is an error:
+    # a clock-to-out comes only from reads whose DOUT changes)
+    set prevex ""; set still {}
+    foreach c $cycles tk $times k [lsearch -all $cycles *] {
         lassign $c we wa wd re ra ex
         set ia [rw::find $tl [expr {$tk - 0.01 * $T}]]
         set ib [rw::find $tl [expr {$tk + 0.98 * $T}]]
@@ -314,7 +319,7 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         if {$we && !$re} { if {$firstw} { set firstw 0 } else { lappend ewr $e } }
         if {$re && !$we} { if {$firstr} { set firstr 0 } else { lappend erd $e } }
         if {!$we && !$re} { lappend eidle $e }
-        if {!$re || $ex eq "-"} continue
+        if {!$re || $ex eq "-"} { if {$ex ne "-"} { set prevex $ex }; continue }
         set tt [lrange $tl $ia $ib]
         for {set b 0} {$b < $bits} {incr b} {
             set vl [lrange [dict get $W dout$b] $ia $ib]
@@ -324,6 +329,8 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
             if {$tc ne ""} {
                 set edge [expr {[lindex $vl end] > $vdd / 2 ? "rise" : "fall"}]
                 lappend edges [list [expr {$tc - $tk}] $b $ra $edge]
+            } elseif {$prevex ne "" && (($prevex >> $b) & 1) != (($ex >> $b) & 1)} {
+                lappend still "cycle $k (word $ra) bit $b"
             }
             # output hold: the moment DOUT leaves the previous value (10 % of VDD)
             set v0 [lindex $vl 0]
@@ -334,6 +341,10 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
                 }
             }
         }
+        set prevex $ex
+    }
+    if {$nerr == 0 && [llength $still]} {
+        error "readwrite: DOUT did not cross VDD/2 where the pattern changes it, with no bit error: [join [lrange $still 0 5] {; }][expr {[llength $still] > 6 ? " ..." : ""}]"
     }
     lassign [rw::latest_edge $edges] worst wbit wword
     set wdir(rise) [lindex [rw::latest_edge $edges rise] 0]
@@ -341,8 +352,8 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     set first [rw::earliest_change $departs]
     set r [dict create corner $corner vdd $vdd period_ns [expr {$T * 1e9}] \
         bit_errors $nerr error_bits $ebits bits_compared $ncmp reads [expr {$ncmp / $bits}] \
-        clk_to_out_ns [expr {$worst * 1e9}] worst_bit $wbit worst_word $wword \
-        clk_to_out_rise_ns [expr {$wdir(rise) * 1e9}] clk_to_out_fall_ns [expr {$wdir(fall) * 1e9}] \
+        clk_to_out_ns [rw::ns $worst] worst_bit $wbit worst_word $wword \
+        clk_to_out_rise_ns [rw::ns $wdir(rise)] clk_to_out_fall_ns [rw::ns $wdir(fall)] \
         clk_slew_ns [expr {0.6 * ([dict exists $rfb::deck_override -trclk] ? [dict get $rfb::deck_override -trclk] : 50e-12) * 1e9}] \
         dout_load_pF [expr {[llength $cl] == 1 ? $cl * 1e12 : "per-bit"}] tmax_ps [expr {round($tmax * 1e12)}] \
         dout_hold_ns [expr {$first * 1e9}] \
@@ -536,16 +547,19 @@ proc rw::record_words {log cycles bits vdd T path} {
 # after the cycle's CLK edge): the LATEST, the clock-to-out a user's STA must
 # allow for (spec row R2, the Liberty's cell_rise / cell_fall re-measure).
 # dir rise|fall: the edges of that direction only; "": every edge. On a tie
-# the first in the list. -> {delay bit word}; {0 -1 -1} without an edge.
+# the first in the list. -> {delay bit word}; {"" -1 -1} without an edge (no
+# figure: never 0, which a <= limit would pass).
 proc rw::latest_edge {edges {dir ""}} {
-    set w {0 -1 -1}
+    set w {"" -1 -1}
     foreach e $edges {
         lassign $e dl b wd d
         if {$dir ne "" && $d ne $dir} continue
-        if {$dl > [lindex $w 0]} { set w [list $dl $b $wd] }
+        if {[lindex $w 0] eq "" || $dl > [lindex $w 0]} { set w [list $dl $b $wd] }
     }
     return $w
 }
+# seconds -> ns; "" (no edge) stays ""
+proc rw::ns {t} { return [expr {$t eq "" ? "" : $t * 1e9}] }
 # The earliest departure of DOUT from the old word, of a list of delays after
 # the CLK edge: the SMALLEST, the output hold a user may count on (nothing
 # downstream can rely on the old word longer). 1.0 (s) without one.
@@ -602,6 +616,7 @@ proc rw::main {argv} {
         set r [dict remove $r errors error_bits]
         set leak_per_bit_pA ""; set leak_extra_pA {}
         dict with r {}
+        if {$clk_to_out_ns eq ""} { error "$c: no read moved DOUT across VDD/2: no clock-to-out (R2) in this run" }
         puts [format "%-3s %-10s T=%.2f ns  patterns %s  bit errors %d of %d  clk_to_out %.3f ns (bit %d, word %d)  leakage %s pA/bit  E_write %.1f fJ  E_read %.1f fJ  E_idle %.1f fJ  (sim %d s)" \
             $c $view $period_ns $patterns $bit_errors $bits_compared $clk_to_out_ns $worst_bit $worst_word \
             [expr {$leak_per_bit_pA eq "" ? "not measured" : [format %.2f $leak_per_bit_pA]}] $e_write_fJ $e_read_fJ $e_idle_fJ $sim_s]
