@@ -65,9 +65,8 @@ proc delay::main {argv} {
         "netlist: [dict get $o -netlist]; LO [dict get $o -p lo_rate_mhz] MHz" "" \
         "| corner | seed | runs | mean delay H rise ps | mean delay H fall ps | mean dt rise ps | sigma dt rise ps | mean dt fall ps | sigma dt fall ps | figure (worse RMS) ps |" \
         "|---|---|---|---|---|---|---|---|---|---|"]
-    set k 0
     foreach c [dict get $o -corners] {
-        set seed [expr {30261 + [incr k]}]
+        set seed [sb::seed 30261 $c]
         set log [sim::run [delay::deck $o $c $n $seed]]
         foreach v {dhr dlr dhf dlf tlr tlf} { set $v [sb::values $log r_$v] }
         if {[llength $dhr] != $n || [llength $dlf] != $n} {

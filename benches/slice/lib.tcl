@@ -9,6 +9,15 @@ source [file join [file dirname [file normalize [info script]]] .. .. tools sim.
 source [file join $::cetaf_root cells slice devices.tcl]
 namespace eval sb {}
 
+# The Monte Carlo seed of a bench at a corner: base + a number fixed per corner name
+# (never by the corner's place in -corners, so a run of one corner repeats that
+# corner of a run of several: slice-mc-repro)
+proc sb::seed {base corner} {
+    set k [dict create tt 1 ss 2 ff 3 sf 4 fs 5 ffh 6]
+    if {![dict exists $k $corner]} { error "parameter 'corner' = '$corner' has no Monte Carlo seed (one of: [join [dict keys $k] {, }])" }
+    return [expr {$base + [dict get $k $corner]}]
+}
+
 proc sb::form {} {
     set f [expr {[info exists ::env(FORM)] ? $::env(FORM) : "short"}]
     if {$f ni {short full}} { error "FORM = '$f' not allowed (one of: short, full)" }

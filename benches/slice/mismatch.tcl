@@ -20,9 +20,8 @@ proc mismatch::main {argv} {
         "netlist: [dict get $o -netlist]" "" \
         "| corner | seed | runs | mean I_H uA | mean I_L uA | mean d % | sigma d % | RMS d % (figure) |" \
         "|---|---|---|---|---|---|---|---|"]
-    set k 0
     foreach c [dict get $o -corners] {
-        set seed [expr {20261 + [incr k]}]
+        set seed [sb::seed 20261 $c]
         set x [sb::xline [dict get $o -netlist] {OUTP_H OH OUTN_H OH OUTP_L OL OUTN_L OL LO 0 TAF_H VDD TAF_L 0}]
         set deck [sb::deck [dict get $o -dir] mc_$c.sp [join [concat [list \
             "* slice current mismatch MC, corner $c" \
