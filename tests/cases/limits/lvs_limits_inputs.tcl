@@ -36,7 +36,7 @@ foreach d {slice bitcell rf16x16 tile} {
 # the verdict: a bitcell whose schematic read-stack device is already 2 % narrower than
 # drawn (the sign-off's own netlists otherwise, build/bitcell/layout): W x 1.011 then
 # lands 0.9 % from the layout and LVS passes it, which lvs_limits.tcl must call WRONG
-# (exit 1), as it must the W x 1.009 copy, which then fails, and the W x 0.989 copy,
+# (exit 1), as it must the W x 1.009 and L x 1.009 copies, which then fail, and the W x 0.989 copy,
 # which fails by 3.1 %, not by the 1.1 % the case is for, and the reordered copy
 set bl [file join $::cetaf_root build bitcell layout]
 set src [file join $tmp narrow_src]
@@ -50,9 +50,10 @@ if {[catch {
 } else {
     set rc [catch {exec tclsh $script -design bitcell -src $src -out [file join $tmp narrow] 2>@1} out]
     set code [expr {$rc ? [lindex $::errorCode 2] : 0}]
-    check "verdict on a 2 % narrower read stack: exit 1, w_up, w_down (3.1 %), w_in and reorder WRONG" \
+    check "verdict on a 2 % narrower read stack: exit 1, w_up, w_down (3.1 %), w_in, l_in and reorder WRONG" \
         [expr {$code == 1 && [regexp {w_up: want fail, got pass WRONG} $out] && [regexp {w_in: want pass, got fail WRONG} $out]
-               && [regexp {w_down: want fail, got fail WRONG: wrong reason} $out] && [regexp -line {^lvs-limits bitcell: FAIL \(w_up, w_down, w_in, reorder\)$} $out]}] "exit $code: $out"
+               && [regexp {l_in: want pass, got fail WRONG} $out]
+               && [regexp {w_down: want fail, got fail WRONG: wrong reason} $out] && [regexp -line {^lvs-limits bitcell: FAIL \(w_up, w_down, w_in, l_in, reorder\)$} $out]}] "exit $code: $out"
 }
 
 set net {* a test netlist
