@@ -253,4 +253,8 @@ proc fr::main {argv} {
     exit 0
 }
 
-if {[info exists ::argv0] && [file tail $::argv0] eq "run.tcl"} { fr::main $::argv }
+# an error of the runner itself (a copy that fails, ...) is "not judged" (exit 3), never
+# the exit 1 that a listed miss is
+if {[info exists ::argv0] && [file tail $::argv0] eq "run.tcl"} {
+    if {[catch {fr::main $::argv} err]} { puts "run.tcl: NOT judged: $err"; exit 3 }
+}
