@@ -145,3 +145,40 @@ proc sim::lookup {key name dirs} {
     }
     return [list "" $notes]
 }
+
+# The supply rows of the specification (S1, B1, R1: op vdd) are measured in the
+# deck: the voltage of the node that the block's VDD pin is on, its least and its
+# greatest value over each analysis the bench runs (a deck that feeds the block
+# through a resistance, or at a supply other than the corner's, shows it).
+#   sim::supply_ctl node ?from?
+#                          -> control lines (a list) to put right after an analysis
+#                             (inside a loop, after every analysis of the loop); from:
+#                             a transient's start of the measure in seconds (a deck
+#                             whose supply ramps up from 0 measures from the ramp's end)
+#   sim::supply_range logs -> {least greatest} over every such line of the logs;
+#                             an error if a log holds none or one does not parse
+proc sim::supply_ctl {node {from ""}} {
+    if {$from eq ""} {
+        set l [list "let supply_lo_ = vecmin(v($node))" "let supply_hi_ = vecmax(v($node))"]
+    } else {
+        set l [list "meas tran supply_lo_ min v($node) from=[format %g $from]" "meas tran supply_hi_ max v($node) from=[format %g $from]"]
+    }
+    return [concat $l [list "echo supply_min = \$&supply_lo_" "echo supply_max = \$&supply_hi_"]]
+}
+proc sim::supply_range {logs} {
+    set lo {}; set hi {}
+    if {![llength $logs]} { error "sim: supply: no log to read the supply from" }
+    foreach log $logs {
+        set n 0
+        foreach {- k v} [regexp -all -inline -line {^supply_(min|max) = (.*)$} $log] {
+            if {![string is double -strict $v] || !($v == $v) || abs($v) > 1e3} {
+                error "sim: supply: the line 'supply_$k = $v' is not a finite voltage"
+            }
+            if {$k eq "min"} { lappend lo $v } else { lappend hi $v }
+            incr n
+        }
+        if {!$n} { error "sim: supply: a log without the supply measure (sim::supply_ctl) of its block's VDD pin" }
+    }
+    if {[llength $lo] != [llength $hi]} { error "sim: supply: [llength $lo] least and [llength $hi] greatest values" }
+    return [list [tcl::mathfunc::min {*}$lo] [tcl::mathfunc::max {*}$hi]]
+}

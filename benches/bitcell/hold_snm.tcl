@@ -12,7 +12,7 @@ namespace eval hold_snm {}
 proc hold_snm::deck {corner open step {mc 0} {seed 1}} {
     set vdd [bc::vdd $corner]
     set x [bc::inst 1 $open {WBL vdd WBLB vdd WWL 0 RWL 0 RBL vdd VDD vdd VSS 0 Q q QB qb QI in QBI in} rf_bitcell_open]
-    set ctl "dc VIN 0 $vdd $step\nwrdata butterfly.dat v(q) v(qb)\n"
+    set ctl "dc VIN 0 $vdd $step\nwrdata butterfly.dat v(q) v(qb)\n[bc::supply_ctl]"
     if {$mc > 0} {
         set ctl "set appendwrite\nsetseed $seed\nrepeat $mc\nmc_source\n${ctl}end\n"
     }
@@ -50,10 +50,12 @@ proc hold_snm::npts {corner step} {
     return [expr {int(round([bc::vdd $corner] / $step)) + 1}]
 }
 
-# One nominal corner: SNM in mV; the curves stay in dir/<corner>.dat.
-proc hold_snm::corner {dir corner open step} {
+# One nominal corner: SNM in mV; the curves stay in dir/<corner>.dat; the
+# ngspice log goes to the variable logvar of the caller, if named.
+proc hold_snm::corner {dir corner open step {logvar ""}} {
+    if {$logvar ne ""} { upvar 1 $logvar log }
     file delete -force [file join $dir butterfly.dat]
-    bc::deck $dir $corner [hold_snm::deck $corner $open $step]
+    set log [bc::deck $dir $corner [hold_snm::deck $corner $open $step]]
     file rename -force [file join $dir butterfly.dat] [file join $dir $corner.dat]
     return [lindex [hold_snm::blocks [file join $dir $corner.dat] [hold_snm::npts $corner $step]] 0]
 }
@@ -66,10 +68,10 @@ proc hold_snm::main {argv} {
     set open [bc::openloop [bc::cellnet $view] [file join $dir rf_bitcell_open.spice]]
     set recs {}
     foreach c [dict get $o -corners] {
-        set snm [hold_snm::corner $dir $c $open $step]
+        set snm [hold_snm::corner $dir $c $open $step log]
         puts [format "hold_snm %-10s %-3s %7.1f mV" $view $c $snm]
         lappend recs [list bitcell hold_snm $view $c [bc::fmt $snm] mV benches/bitcell/hold_snm.tcl]
-        lappend recs [bc::supply_rec $view $c benches/bitcell/hold_snm.tcl]
+        lappend recs {*}[bc::supply_recs $view $c [list $log] benches/bitcell/hold_snm.tcl]
     }
     meas::write [bc::measfile hold_snm $view] $recs
 }

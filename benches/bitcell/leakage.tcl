@@ -30,7 +30,7 @@ let ileak = i(VSS)
 let irbl = -i(VRBL)
 echo ileak = \$&ileak
 echo irbl = \$&irbl
-.endc
+[bc::supply_ctl].endc
 .end
 "
 }
@@ -49,9 +49,10 @@ proc leakage::main {argv} {
     set recs {}
     set extra {}
     foreach c [concat [dict get $o -corners] [dict get $o -extra]] {
-        set vals {}
+        set vals {}; set logs {}
         foreach q {0 1} {
             set log [bc::deck $dir $c.q$q [leakage::deck $c $net $q]]
+            lappend logs $log
             set vq [sim::value $log qcheck]
             if {($q && $vq < 0.9 * [bc::vdd $c]) || (!$q && $vq > 0.1 * [bc::vdd $c])} {
                 error "leakage: cell did not hold Q=$q at $c"
@@ -64,7 +65,7 @@ proc leakage::main {argv} {
             $view $c $l0 $r0 $l1 $r1 $l]
         if {[bc::in_table $c]} {
             lappend recs [list bitcell leakage_per_bit $view $c [bc::fmt $l] pA "benches/bitcell/leakage.tcl max of Q=0 [bc::fmt $l0], Q=1 [bc::fmt $l1]"]
-            lappend recs [bc::supply_rec $view $c benches/bitcell/leakage.tcl]
+            lappend recs {*}[bc::supply_recs $view $c $logs benches/bitcell/leakage.tcl]
         } else {
             lappend extra [list leakage_per_bit $c [bc::fmt $l] pA]
         }

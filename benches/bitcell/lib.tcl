@@ -257,9 +257,15 @@ proc bc::deck {dir name text} {
     return [sim::run $p]
 }
 
-# Supply row: every bench records the VDD it ran at.
-proc bc::supply_rec {view corner src} {
-    return [list bitcell supply $view $corner [bc::vdd $corner] V $src]
+# Supply row B1: every bench measures, in each deck, the voltage of the node its
+# cell's VDD pin is on (vdd) after every analysis (bc::supply_ctl, tools/sim.tcl
+# sim::supply_ctl) and records its least and its greatest value over the logs of
+# the corner (two records: spec row B1 judges each).
+proc bc::supply_ctl {} { return "[join [sim::supply_ctl vdd] \n]\n" }
+proc bc::supply_recs {view corner logs src} {
+    lassign [sim::supply_range $logs] lo hi
+    return [list [list bitcell supply $view $corner $lo V "$src (least V(VDD pin) over the run)"] \
+                 [list bitcell supply $view $corner $hi V "$src (greatest V(VDD pin) over the run)"]]
 }
 
 proc bc::measfile {bench view} {

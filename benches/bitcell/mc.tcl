@@ -21,19 +21,23 @@ namespace eval mc {
 
 proc mc::runs {} { return [expr {[bc::form] eq "full" ? 1000 : 60}] }
 
-proc mc::hold {dir open corner n step} {
+# (each of mc::hold and mc::write also appends its ngspice logs to the caller's
+# variable logvar)
+proc mc::hold {dir open corner n step logvar} {
+    upvar 1 $logvar logs
     file delete -force [file join $dir butterfly.dat]
-    bc::deck $dir hold.$corner [hold_snm::deck $corner $open $step $n $mc::seed_hold]
+    lappend logs [bc::deck $dir hold.$corner [hold_snm::deck $corner $open $step $n $mc::seed_hold]]
     set v [hold_snm::blocks [file join $dir butterfly.dat] [hold_snm::npts $corner $step]]
     if {[llength $v] != $n} { error "mc: hold $corner gave [llength $v] samples, want $n" }
     return $v
 }
 
-proc mc::write {dir net corner n step} {
+proc mc::write {dir net corner n step logvar} {
+    upvar 1 $logvar logs
     set sides {}
     foreach side {q qb} {
         file delete -force [file join $dir trip.dat]
-        bc::deck $dir write.$corner.$side [write_margin::deck $corner $net $side $step $n $mc::seed_write]
+        lappend logs [bc::deck $dir write.$corner.$side [write_margin::deck $corner $net $side $step $n $mc::seed_write]]
         set t [write_margin::trips [file join $dir trip.dat] $side [write_margin::npts $corner $step]]
         if {[llength $t] != $n} { error "mc: write $corner $side gave [llength $t] samples, want $n" }
         lappend sides $t
@@ -56,10 +60,11 @@ proc mc::main {argv} {
     set sum [list [join {figure corner runs seed mu_mV sigma_mV mu3s_mV min_mV} \t]]
     foreach {fig corners} [list hold_snm $mc::hold_corners write_margin $mc::write_corners] {
         foreach c $corners {
+            set logs {}
             if {$fig eq "hold_snm"} {
-                set v [mc::hold $dir $open $c $n $step]; set seed $mc::seed_hold
+                set v [mc::hold $dir $open $c $n $step logs]; set seed $mc::seed_hold
             } else {
-                set v [mc::write $dir $net $c $n $step]; set seed $mc::seed_write
+                set v [mc::write $dir $net $c $n $step logs]; set seed $mc::seed_write
             }
             lassign [bc::stats $v] mu sg
             set m3 [bc::mu3s $v]
@@ -68,7 +73,7 @@ proc mc::main {argv} {
                 $fig $c $n $seed $mu $sg $m3 $mn]
             if {[bc::in_table $c]} {
                 lappend recs [list bitcell ${fig}_mc_mu3s schematic $c [bc::fmt $m3] mV "benches/bitcell/mc.tcl seed $seed runs $n"]
-                lappend recs [bc::supply_rec schematic $c benches/bitcell/mc.tcl]
+                lappend recs {*}[bc::supply_recs schematic $c $logs benches/bitcell/mc.tcl]
             }
             lappend sum [join [list $fig $c $n $seed [bc::fmt $mu] [bc::fmt $sg] [bc::fmt $m3] [bc::fmt $mn]] \t]
             set f [open [file join $dir $fig.$c.samples] w]; puts $f [join $v \n]; close $f

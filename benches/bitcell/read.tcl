@@ -33,7 +33,7 @@ op
 echo qcheck = \$&v(x1.q)
 let iread = -i(VRBL)
 echo iread = \$&iread
-.endc
+[bc::supply_ctl].endc
 .end
 "
 }
@@ -66,7 +66,7 @@ VRWL rwl 0 pulse(0 $vdd 0.1n 50p 50p 10n 20n)
 tran $step $stop
 ${meas}meas tran vend find v(rbl) at=[expr {$stop - 20e-12}]
 meas tran qsel find v(x0.q) at=[expr {$stop - 20e-12}]
-.endc
+[bc::supply_ctl].endc
 .end
 "
     return $t
@@ -83,17 +83,20 @@ proc read::main {argv} {
     set sum [list [list corner iread_uA tdis_ps rbl_end_read0_V]]
     foreach c [dict get $o -corners] {
         set log [bc::deck $dir cur.$c [read::current_deck $c $net]]
+        set logs [list $log]
         if {[sim::value $log qcheck] < 0.9 * [bc::vdd $c]} { error "read: cell lost Q=1 at $c" }
         set i [expr {1e6 * [sim::value $log iread]}]
         set log [bc::deck $dir line1.$c [read::line_deck $c $net $view 1 $step]]
+        lappend logs $log
         set tdis [expr {1e12 * [sim::value $log tdis]}]
         set log [bc::deck $dir line0.$c [read::line_deck $c $net $view 0 $step]]
+        lappend logs $log
         set vend [sim::value $log vend]
         if {[sim::value $log qsel] > 0.5 * [bc::vdd $c]} { error "read: selected cell flipped reading 0 at $c" }
         puts [format "read %-10s %-3s I_read %6.2f uA  RBL 16-row discharge %6.1f ps  RBL after read-0 %.3f V" \
             $view $c $i $tdis $vend]
         lappend recs [list bitcell read_current $view $c [bc::fmt $i] uA benches/bitcell/read.tcl]
-        lappend recs [bc::supply_rec $view $c benches/bitcell/read.tcl]
+        lappend recs {*}[bc::supply_recs $view $c $logs benches/bitcell/read.tcl]
         lappend sum [list $c [bc::fmt $i] [bc::fmt $tdis] [bc::fmt $vend]]
     }
     set f [open [file join $dir summary.tsv] w]

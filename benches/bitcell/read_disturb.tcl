@@ -63,7 +63,7 @@ tran $step $stop
 let d = $d
 let ex = $ex
 [read_disturb::meas]
-.endc
+[bc::supply_ctl].endc
 .end
 "
 }
@@ -78,9 +78,10 @@ proc read_disturb::main {argv} {
     set recs {}
     foreach c [dict get $o -corners] {
         set dmins {}
-        set txt ""
+        set txt ""; set logs {}
         foreach q {0 1} {
             set log [bc::deck $dir $c.q$q [read_disturb::deck $c $net $q $step]]
+            lappend logs $log
             set dmin [sim::value $log dmin]
             set ex [expr {1000 * [sim::value $log exmax]}]
             set rbl [sim::value $log rblmin]
@@ -92,7 +93,7 @@ proc read_disturb::main {argv} {
         set flips [read_disturb::flips $dmins]
         puts [format "read_disturb %-10s %-3s flips %d%s" $view $c $flips $txt]
         lappend recs [list bitcell read_disturb_flips $view $c $flips count benches/bitcell/read_disturb.tcl]
-        lappend recs [bc::supply_rec $view $c benches/bitcell/read_disturb.tcl]
+        lappend recs {*}[bc::supply_recs $view $c $logs benches/bitcell/read_disturb.tcl]
     }
     meas::write [bc::measfile read_disturb $view] $recs
 }

@@ -26,7 +26,7 @@ proc write_margin::deck {corner net side step {mc 0} {seed 1}} {
         set ns ".nodeset v(x1.q)=0 v(x1.qb)=$vdd"
         set src VB
     }
-    set ctl "dc $src $vdd 0 -$step\nwrdata trip.dat v(x1.q) v(x1.qb)\n"
+    set ctl "dc $src $vdd 0 -$step\nwrdata trip.dat v(x1.q) v(x1.qb)\n[bc::supply_ctl]"
     if {$mc > 0} {
         set ctl "set appendwrite\nsetseed $seed\nrepeat $mc\nmc_source\n${ctl}end\n"
     }
@@ -84,12 +84,14 @@ proc write_margin::npts {corner step} {
 proc write_margin::worse {mq mqb} { return [expr {min($mq, $mqb)}] }
 
 # Nominal trip voltages (mV) at one corner, side q and side qb (the margin is
-# write_margin::worse of the two).
-proc write_margin::corner {dir corner net step} {
-    set m {}
+# write_margin::worse of the two); the two ngspice logs go to the variable
+# logvar of the caller, if named.
+proc write_margin::corner {dir corner net step {logvar ""}} {
+    if {$logvar ne ""} { upvar 1 $logvar logs }
+    set m {}; set logs {}
     foreach side {q qb} {
         file delete -force [file join $dir trip.dat]
-        bc::deck $dir $corner.$side [write_margin::deck $corner $net $side $step]
+        lappend logs [bc::deck $dir $corner.$side [write_margin::deck $corner $net $side $step]]
         set t [lindex [write_margin::trips [file join $dir trip.dat] $side [write_margin::npts $corner $step]] 0]
         lappend m [expr {1000.0 * $t}]
     }
@@ -108,12 +110,12 @@ proc write_margin::main {argv} {
     set recs {}
     set extra {}
     foreach c [concat [dict get $o -corners] [dict get $o -extra]] {
-        lassign [write_margin::corner $dir $c $net $step] mq mqb
+        lassign [write_margin::corner $dir $c $net $step logs] mq mqb
         set m [write_margin::worse $mq $mqb]
         puts [format "write_margin %-10s %-6s %7.1f mV (write Q: %.1f, write QB: %.1f)" $view $c $m $mq $mqb]
         if {[bc::in_table $c]} {
             lappend recs [list bitcell write_margin $view $c [bc::fmt $m] mV benches/bitcell/write_margin.tcl]
-            lappend recs [bc::supply_rec $view $c benches/bitcell/write_margin.tcl]
+            lappend recs {*}[bc::supply_recs $view $c $logs benches/bitcell/write_margin.tcl]
         } else {
             lappend extra [list write_margin $c [bc::fmt $m] mV]
         }

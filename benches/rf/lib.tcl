@@ -19,6 +19,8 @@ namespace eval rfb {
     variable ext_override ""
     # options overriding every deck's (-trclk, -thigh, -setup), see rfb::deck
     variable deck_override {}
+    # the supply's power-up ramp, 0 to VDD in this many seconds (every deck starts so)
+    variable supply_up 0.5e-9
 }
 
 proc rfb::opts {argv defaults} {
@@ -189,7 +191,7 @@ proc rfb::deck {p dut cycles o ctl} {
     append d ".include [file tail $path]\n"
     # supply ramps up from 0 (power-up with 'uic': no operating point of the
     # bistable array is needed; the cells and latches settle on their own)
-    append d "Vdd vdd 0 PWL(0 0 0.5n $vdd)\n"
+    append d "Vdd vdd 0 PWL(0 0 [format %g [expr {$rfb::supply_up * 1e9}]]n $vdd)\n"
     # clock: cycles 0..n-1, then low for the tail
     set pts {0 0}
     for {set k 0} {$k < $n} {incr k} {
@@ -241,7 +243,8 @@ proc rfb::deck {p dut cycles o ctl} {
     for {set b 0} {$b < $bits} {incr b} { append sv " v(dout$b)" }
     # -save: more vectors to keep (probes of internal nodes)
     if {[dict exists $o -save]} { append sv " [dict get $o -save]" }
-    append d "save $sv i(vdd)\n"
+    # v(vdd): the block's VDD pin, for the supply measure of spec row R1 (readwrite.tcl)
+    append d "save $sv v(vdd) i(vdd)\n"
     append d [format "tran %g %g 0 %g uic\n" [dict get $o -step] $tend [dict get $o -tmax]]
     append d $ctl
     append d "quit\n.endc\n.end\n"

@@ -54,7 +54,8 @@
 #  - write_energy / read_energy: VDD energy of one clock cycle that only
 #    writes / only reads, mean over those cycles (first of each kind
 #    excluded), fJ; the idle clock-cycle energy is reported beside them.
-# Records (build/spec/meas/<name>.readwrite.<view>.tsv): supply, clk_to_out,
+# Records (build/spec/meas/<name>.readwrite.<view>.tsv): supply (the least and the
+# greatest voltage of the block's VDD pin over the transient, measured in the deck), clk_to_out,
 # pattern_bit_errors, leakage_per_bit at every corner; energies at tt.
 # Full results for the datasheet: build/rf/<name>/<tag>/results.tsv.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -236,6 +237,9 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         incr k
     }
     append ctl "echo bits_compared = $nsamp\necho bit_errors = \$&nerr\n"
+    # spec row R1: the voltage of the node the block's VDD pin is on (vdd), least and
+    # greatest over the transient once the supply is up (rfb::supply_up, tools/sim.tcl sim::supply_ctl)
+    append ctl [join [sim::supply_ctl vdd $rfb::supply_up] \n] \n
     append ctl "wrdata $wv v(clk)"
     for {set b 0} {$b < $bits} {incr b} { append ctl " v(dout$b)" }
     append ctl " i(vdd)\n"
@@ -350,7 +354,8 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     set wdir(rise) [lindex [rw::latest_edge $edges rise] 0]
     set wdir(fall) [lindex [rw::latest_edge $edges fall] 0]
     set first [rw::earliest_change $departs]
-    set r [dict create corner $corner vdd $vdd period_ns [expr {$T * 1e9}] \
+    lassign [sim::supply_range [list $log]] suplo suphi
+    set r [dict create corner $corner vdd $vdd supply_min_V $suplo supply_max_V $suphi period_ns [expr {$T * 1e9}] \
         bit_errors $nerr error_bits $ebits bits_compared $ncmp reads [expr {$ncmp / $bits}] \
         clk_to_out_ns [rw::ns $worst] worst_bit $wbit worst_word $wword \
         clk_to_out_rise_ns [rw::ns $wdir(rise)] clk_to_out_fall_ns [rw::ns $wdir(fall)] \
@@ -621,7 +626,9 @@ proc rw::main {argv} {
             $c $view $period_ns $patterns $bit_errors $bits_compared $clk_to_out_ns $worst_bit $worst_word \
             [expr {$leak_per_bit_pA eq "" ? "not measured" : [format %.2f $leak_per_bit_pA]}] $e_write_fJ $e_read_fJ $e_idle_fJ $sim_s]
         set src benches/rf/readwrite.tcl
-        lappend recs [list $n supply $view $c $vdd V $src]
+        # R1: the least and the greatest voltage of the block's VDD pin over the transient
+        lappend recs [list $n supply $view $c $supply_min_V V "$src least V(VDD pin) over the run"]
+        lappend recs [list $n supply $view $c $supply_max_V V "$src greatest V(VDD pin) over the run"]
         lappend recs [list $n pattern_bit_errors $view $c $bit_errors count $src]
         lappend recs [list $n clk_to_out $view $c [format %.4f $clk_to_out_ns] ns $src]
         set st [expr {$leak_state eq $c ? "" : " (DC, state of the $leak_state transient of the whole pattern)"}]

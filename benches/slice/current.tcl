@@ -48,7 +48,7 @@ proc current::main {argv} {
         if {$c in {tt ss ff}} {
             lappend recs [sb::rec compliance_error $view $c [format %.4f [sb::worst_err $ch $cl]] % "current.tcl range $vout_min..$vdd V"]
         }
-        lappend recs [sb::rec supply $view $c $vdd V current.tcl]
+        lappend recs {*}[sb::supply_recs $view $c $log current.tcl]
         lappend rep [format "| %s | %.2f | %.3f | %.3f | %.4f | %.4f |" $c $vdd $ih $il $ch $cl]
     }
     sb::finish $o current $recs [join $rep \n]

@@ -41,7 +41,7 @@ proc delay::deck {o c mc seed} {
         }
     }
     lappend run "echo r_dhr = \$&tHr" "echo r_dlr = \$&tLr" "echo r_dhf = \$&tHf" "echo r_dlf = \$&tLf" \
-        "echo r_tlr = \$&tlor" "echo r_tlf = \$&tlof"
+        "echo r_tlr = \$&tlor" "echo r_tlf = \$&tlof" {*}[sb::supply_ctl]
     if {$mc > 0} {
         lappend lines "setseed $seed" "let run = 0" "while run < $mc" "  mc_source" \
             {*}[lmap l $run {string cat "  " $l}] "  let run = run + 1" "end"
@@ -79,7 +79,7 @@ proc delay::main {argv} {
         }
         set fig [delay::figure $dr $df]
         lappend recs [sb::rec delay_mismatch_sigma $view $c [format %.4f $fig] ps "delay.tcl seed=$seed runs=$n"]
-        lappend recs [sb::rec supply $view $c [sim::vdd $c] V delay.tcl]
+        lappend recs {*}[sb::supply_recs $view $c $log delay.tcl]
         lappend rep [format "| %s | %d | %d | %.2f | %.2f | %+.3f | %.3f | %+.3f | %.3f | %.3f |" $c $seed $n \
             [sb::mean $thr] [sb::mean $thf] [sb::mean $dr] [sb::sigma $dr] [sb::mean $df] [sb::sigma $df] $fig]
     }

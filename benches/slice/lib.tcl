@@ -155,8 +155,19 @@ proc sb::ic {vdd} {
     }
     return ".ic [join $ic]"
 }
+# Supply row S1: every bench measures, after every analysis of its deck, the
+# voltage of the node the slice's VDD pin is on (tools/sim.tcl sim::supply_ctl)
+# and records its least and its greatest value over the corner's run (two records,
+# each judged by row S1).
+proc sb::supply_ctl {} { return [sim::supply_ctl VDD] }
+proc sb::supply_recs {view corner log src} {
+    lassign [sim::supply_range [list $log]] lo hi
+    return [list [sb::rec supply $view $corner $lo V "$src least V(VDD pin) over the run"] \
+                 [sb::rec supply $view $corner $hi V "$src greatest V(VDD pin) over the run"]]
+}
 # control lines: the static point; "meas" of the source currents listed
-# (name source ...) and of the switch gates, echoed as r_<name> = value
+# (name source ...) and of the switch gates, echoed as r_<name> = value;
+# the supply measure (sb::supply_ctl)
 proc sb::static {currents} {
     set t $::sb::t_op
     set l [list "tran 10p [expr {1.2 * $t}]n"]
@@ -166,7 +177,7 @@ proc sb::static {currents} {
     foreach n {q_H qb_H q_L qb_L} {
         lappend l "meas tran $n find v(XDUT.$n) at=${t}n" "echo r_$n = \$&$n"
     }
-    return $l
+    return [concat $l [sb::supply_ctl]]
 }
 proc sb::statecheck {log vdd} {
     foreach n {q_H qb_H q_L qb_L} want {1 0 0 1} {

@@ -46,7 +46,7 @@ proc mismatch::main {argv} {
         }
         set fig [sb::rms $ds]
         lappend recs [sb::rec current_mismatch_sigma $view $c [format %.4f $fig] % "mismatch.tcl seed=$seed runs=$n"]
-        lappend recs [sb::rec supply $view $c [sim::vdd $c] V mismatch.tcl]
+        lappend recs {*}[sb::supply_recs $view $c $log mismatch.tcl]
         lappend rep [format "| %s | %d | %d | %.3f | %.3f | %+.4f | %.4f | %.4f |" $c $seed $n \
             [sb::mean $ihs] [sb::mean $ils] [sb::mean $ds] [sb::sigma $ds] $fig]
     }

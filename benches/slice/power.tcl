@@ -33,7 +33,7 @@ proc power::main {argv} {
             "meas tran ivdd avg i(VDD) from=${t0}n to=${t1}n" \
             "meas tran iop avg i(VOP) from=${t0}n to=${t1}n" \
             "meas tran ion avg i(VON) from=${t0}n to=${t1}n" \
-            "echo r_ivdd = \$&ivdd" "echo r_iout = \$&iop \$&ion" \
+            "echo r_ivdd = \$&ivdd" "echo r_iout = \$&iop \$&ion" {*}[sb::supply_ctl] \
             ".endc" ".end"] \n]]
         set log [sim::run $deck]
         set ivdd [expr {-[sim::value $log r_ivdd]}]
@@ -44,7 +44,7 @@ proc power::main {argv} {
         set po [expr {$vdd * $iout * 1e6}]
         set pt [expr {$pv + $po}]
         lappend recs [sb::rec power $view $c [format %.2f $pt] uW "power.tcl LO=${f}MHz"]
-        lappend recs [sb::rec supply $view $c $vdd V power.tcl]
+        lappend recs {*}[sb::supply_recs $view $c $log power.tcl]
         lappend rep [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f |" $c $vdd $pv $pbias $po $pt]
     }
     sb::finish $o power $recs [join $rep \n]

@@ -64,7 +64,7 @@ proc trilevel::main {argv} {
             "VOP OP 0 {vdd}" "VON ON 0 {vdd}" \
             [format "VLO LO 0 PULSE(0 {vdd} %gn 20p 20p %gn %gn)" [expr {$T - 0.01}] [expr {$T/2 - 0.02}] $T] \
             $src(DH) $src(DL) ".control" [format "tran 5p %gn 0 20p" [expr {($W + 12)*$T}]]] $ms \
-            [list ".endc" ".end"]] \n]]
+            [sb::supply_ctl] [list ".endc" ".end"]] \n]]
         set log [sim::run $deck]
         set ip {}; set in {}
         for {set k 0} {$k < 4} {incr k} {
@@ -83,7 +83,7 @@ proc trilevel::main {argv} {
         }
         set err [trilevel::figure $es]
         lappend recs [sb::rec trilevel_error $view $c [format %.4f [expr {100*$err}]] % "trilevel.tcl I=[format %.2f $itot]uA"]
-        lappend recs [sb::rec supply $view $c $vdd V trilevel.tcl]
+        lappend recs {*}[sb::supply_recs $view $c $log trilevel.tcl]
     }
     sb::finish $o trilevel $recs [join $rep \n]
 }

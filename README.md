@@ -402,26 +402,32 @@ the list:
 | `slice_lvs_size` (`tests/faults/slice_lvs_size.patch`) | slice | the switch msp_H is drawn 25 % narrower in the layout than in the schematic. | netgen LVS of the slice (device sizes) | `fault-slice_lvs_size` |
 | `slice_lvs_short` (`tests/faults/slice_lvs_short.patch`) | slice | the outputs OUTP_H and OUTN_H are shorted in the layout by a metal4 jumper. | netgen LVS of the slice (connectivity) | `fault-slice_lvs_short` |
 | `slice_cut_space` (`tests/faults/slice_cut_space.patch`) | slice | two via1 cuts are drawn 0.1 um apart on the slice's GND rail (the kit's rule V1.b asks 0.22 um). | the kit's KLayout DRC deck (rule V1.b) | `fault-slice_cut_space` |
+| `slice_supply_r` (`tests/faults/slice_supply_r.patch`) | slice | the slice power deck (benches/slice/power.tcl) feeds the slice's VDD pin through a 50 ohm resistance from the supply source (RSUP), so the slice runs below the corner's supply whenever it draws current. | spec row S1 (supply at the slice's VDD pin, measured in the deck), schematic, tt | `fault-slice_supply_r` |
 | `bitcell_rbl_open` (`tests/faults/bitcell_rbl_open.patch`) | bitcell | the 4x4 tile gets, at row 1, column 2, a second master whose read-bitline Metal2 is cut between the read-stack drain and the top edge; the cell master itself is unchanged. | netgen LVS of the 4x4 tile (the cell master alone matches) | `fault-bitcell_rbl_open` |
+| `bitcell_supply_r` (`tests/faults/bitcell_supply_r.patch`) | bitcell | the bitcell write-margin deck (benches/bitcell/write_margin.tcl) feeds the cell's VDD pin through a 1 kohm resistance from the supply source (RSUP), so the cell sits below the corner's supply while its pull-up fights the write. | spec row B1 (supply at the cell's VDD pin, measured in the deck), schematic, tt | `fault-bitcell_supply_r` |
 | `rf_wwl_strap_rf32x8m2` (`tests/faults/bitcell_wwl_strap.patch`) | rf32x8m2 | the bank masters of a column-muxed block (rf_bitcell_w1, ...) are drawn with the bank-0 write-word-line strap, so in rf32x8m2 every cell of a row hangs on bank 0's write word line and bank 1's word lines drive nothing (a write to bank 0 would also write bank 1). | netgen LVS of the rf32x8m2 block (the bank master alone matches) | `fault-rf_wwl_strap_rf32x8m2` |
 | `rf_read_stack_rf16x16` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf16x16`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf16x16` |
 | `rf_rbl_open_rf16x16` (`tests/faults/rf_rbl_open.patch`) | rf16x16 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf16x16` |
 | `rf_wbl_swap_rf16x16` (`tests/faults/rf_wbl_swap.patch`) | rf16x16 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf16x16` |
+| `rf_supply_r_rf16x16` (`tests/faults/rf_supply_r.patch`) | rf16x16 | the register-file bench deck (benches/rf/lib.tcl rfb::deck) feeds the block's VDD pin through a 2 ohm resistance from the supply source, so the block runs below the corner's supply whenever it draws current. | spec row R1 (supply at the block's VDD pin, measured in the deck), schematic, tt | `fault-rf_supply_r_rf16x16` |
 | `lef_pin_moved_rf16x16` (`tests/faults/lef_pin_moved.patch`) | rf16x16 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf16x16` |
 | `lef_pin_offgrid_rf16x16` (`tests/faults/lef_pin_offgrid.patch`) | rf16x16 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf16x16` |
 | `rf_read_stack_rf8x32` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf8x32`) | rf8x32 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf8x32` |
 | `rf_rbl_open_rf8x32` (`tests/faults/rf_rbl_open.patch`) | rf8x32 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf8x32` |
 | `rf_wbl_swap_rf8x32` (`tests/faults/rf_wbl_swap.patch`) | rf8x32 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf8x32` |
+| `rf_supply_r_rf8x32` (`tests/faults/rf_supply_r.patch`) | rf8x32 | the register-file bench deck (benches/rf/lib.tcl rfb::deck) feeds the block's VDD pin through a 2 ohm resistance from the supply source, so the block runs below the corner's supply whenever it draws current. | spec row R1 (supply at the block's VDD pin, measured in the deck), schematic, tt | `fault-rf_supply_r_rf8x32` |
 | `lef_pin_moved_rf8x32` (`tests/faults/lef_pin_moved.patch`) | rf8x32 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf8x32` |
 | `lef_pin_offgrid_rf8x32` (`tests/faults/lef_pin_offgrid.patch`) | rf8x32 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf8x32` |
 | `rf_read_stack_rf32x8d2` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf32x8d2`) | rf32x8d2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf32x8d2` |
 | `rf_rbl_open_rf32x8d2` (`tests/faults/rf_rbl_open.patch`) | rf32x8d2 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf32x8d2` |
 | `rf_wbl_swap_rf32x8d2` (`tests/faults/rf_wbl_swap.patch`) | rf32x8d2 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf32x8d2` |
+| `rf_supply_r_rf32x8d2` (`tests/faults/rf_supply_r.patch`) | rf32x8d2 | the register-file bench deck (benches/rf/lib.tcl rfb::deck) feeds the block's VDD pin through a 2 ohm resistance from the supply source, so the block runs below the corner's supply whenever it draws current. | spec row R1 (supply at the block's VDD pin, measured in the deck), schematic, tt | `fault-rf_supply_r_rf32x8d2` |
 | `lef_pin_moved_rf32x8d2` (`tests/faults/lef_pin_moved.patch`) | rf32x8d2 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf32x8d2` |
 | `lef_pin_offgrid_rf32x8d2` (`tests/faults/lef_pin_offgrid.patch`) | rf32x8d2 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf32x8d2` |
 | `rf_read_stack_rf32x8m2` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf32x8m2`) | rf32x8m2 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf32x8m2` |
 | `rf_rbl_open_rf32x8m2` (`tests/faults/rf_rbl_open.patch`) | rf32x8m2 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf32x8m2` |
 | `rf_wbl_swap_rf32x8m2` (`tests/faults/rf_wbl_swap.patch`) | rf32x8m2 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf32x8m2` |
+| `rf_supply_r_rf32x8m2` (`tests/faults/rf_supply_r.patch`) | rf32x8m2 | the register-file bench deck (benches/rf/lib.tcl rfb::deck) feeds the block's VDD pin through a 2 ohm resistance from the supply source, so the block runs below the corner's supply whenever it draws current. | spec row R1 (supply at the block's VDD pin, measured in the deck), schematic, tt | `fault-rf_supply_r_rf32x8m2` |
 | `lef_pin_moved_rf32x8m2` (`tests/faults/lef_pin_moved.patch`) | rf32x8m2 | the LEF writer (cells/rf/lef.tcl) moves DIN[0]'s pin shapes 0.84 um (two tracks) to the right, off its label; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on a label of its net) | `fault-lef_pin_moved_rf32x8m2` |
 | `lef_pin_offgrid_rf32x8m2` (`tests/faults/lef_pin_offgrid.patch`) | rf32x8m2 | the LEF writer (cells/rf/lef.tcl) moves DOUT[0]'s pin shapes 0.005 um (one manufacturing-grid step) to the right, off its track; the layout and its GDS are unchanged. | the LEF-vs-GDS check (pin on the track grid) | `fault-lef_pin_offgrid_rf32x8m2` |
 | `rf_read_stack_lib_rf16x16` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf16x16`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | the CI re-measure of the committed slow Liberty (lib_check, 5 %) | `fault-rf_read_stack_lib_rf16x16` |
