@@ -10,13 +10,18 @@ standard cell is copied.
 
 It emits:
 - register files on an 8T-style cell with a decoupled read stack (Release 1: 16x16;
-  Release 2: 8x32 and 32x8 with LEF, per-corner Liberty, Verilog model and datasheet);
+  Release 2: the family rf16x16, rf8x32, rf32x8d2 (32x8, drive 2) and rf32x8m2 (32x8, column
+  mux 2)). Views committed today: LEF of all four; per-corner Liberty and the Verilog model of
+  rf16x16, rf8x32 and rf32x8m2 (rf32x8d2's not yet: unmet row U3); a datasheet from the full
+  form of rf16x16 only, and out of date (U5, U7); the other datasheets are generated in the
+  short form by every gate run under `build/rf/<name>/datasheet/`;
 - the matched current-steering DAC unit: two equal half cells sharing ground,
   switched by split mixing latches;
 - the digital side of the TAF (pattern generation, wraparound counter, 64-to-1 muxes,
   error-feedback delta-sigma modulator) as Verilog for Verilator `d_cosim` in ngspice;
-- macro views of every register-file variant: LEF (`views/<name>/<name>.lef`), and a real
-  client: a TAF tile on the ORFS ihp-sg13g2 platform with one register-file macro (`make tile`);
+- macro views of the register-file variants (`views/<name>/`), and a real client: a TAF tile
+  on the ORFS ihp-sg13g2 platform with two register-file macros, rf16x16 and rf32x8m2
+  (`make tile`);
 - Release 3: the TAF datapath co-simulated. A stored TAF pattern is written into the
   extracted 16x16 register file and read back by the digital side (Verilator `d_cosim`) at
   the datasheet's sampling point; the captured bits go through the pattern register,

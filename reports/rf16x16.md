@@ -77,7 +77,7 @@ tt).
 - `fault wbl_swap` (generator parameter): WBL/WBLB of column 0 exchanged at
   the write driver. The pattern test (schematic, tt) fails with 16 bit errors,
   all on bit 0.
-- Read-stack nmos width halved (`benches/rf/fault_read_stack.tcl`). Since
+- Read-stack nmos width halved (`benches/rf/fault_read_stack.tcl` (it lived until commit a1ab4cd; commit 2bb7fd0 took it out: the fault is now the patch `tests/faults/rf_read_stack.patch`)). Since
   issue 12 the halved stack (0.15 um, a dog-bone strip) is drawn in the
   layout of a fault copy `rf16x16_frs` (kit deck 0, LVS with sizes).
   Extracted ss, 'tight' pattern, T = 8 ns: clock-to-out 2.177 ns clean,

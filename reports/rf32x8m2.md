@@ -105,7 +105,7 @@ worktree: `make rf-signoff rf-publish RF_NAME=rf16x16`, the same for rf32x8.
 | bank master `rf_bitcell_w1` alone (bitcell flow `-wwl 2`) | kit deck 0, Magic 0, LVS match |
 | block | 126.59 x 89.24 um = 11297 um2, **44.13 um2/bit** |
 | LEF (`make lef-one RF_NAME=rf32x8m2`, `views/rf32x8m2/rf32x8m2.lef`) | 31 pins on Metal4, on the track grid and on their GDS labels, OpenROAD reads and places it |
-| planted fault `wwl_strap` (bank-1 cells on bank 0's track) | caught by block LVS; the faulty master alone still matches (then `benches/rf/fault_wwl_strap.tcl`; now the patch `tests/faults/bitcell_wwl_strap.patch`, gate check `fault-bitcell_wwl_strap`) |
+| planted fault `wwl_strap` (bank-1 cells on bank 0's track) | caught by block LVS; the faulty master alone still matches (then `benches/rf/fault_wwl_strap.tcl`, code of commit 4ed0c0e, removed since; now the patch `tests/faults/bitcell_wwl_strap.patch`, gate check `fault-bitcell_wwl_strap`) |
 | read drive 2 (`RF="words=32 bits=8 mux=2 drive=2"`, for `spec/drive.tsv`) | kit deck 0, Magic 0, LVS match; 126.59 x 95.90 um, 47.42 um2/bit |
 
 ## Pattern bench (benches/rf/readwrite.tcl, short form)
@@ -197,7 +197,7 @@ schematic and extracted runs take here for rf32x8 as well.
 - Mux 4: refused by the layout (the cells take four tracks; the write strip
   does not). A mux-4 strip would need the bus split per pair of drivers or the
   far banks' word lines on Metal4.
-- The committed datasheet (`datasheets/rf32x8m2.md`, `make full`) was not run
+- A datasheet of rf32x8m2 from the full form (`make full`) was not run and none is committed (unmet row U5)
   (full form: every pattern at every corner, about an hour per extracted corner).
 - spec/unmet.tsv U2 (main's row for this variant) can leave the list once the
   gate has run the variant's checks.

@@ -84,7 +84,7 @@ tclsh benches/rf/stages.tcl -params "name rf16x16_frs cell {rg_w 0.15 ra_w 0.15}
 
 (The netlist-override column is the older form of the fault: the two devices
 of the published extracted netlist set to w/2, junctions unchanged,
-`frs::override` in `benches/rf/fault_read_stack.tcl`, `-how override`.)
+`frs::override` in `benches/rf/fault_read_stack.tcl` (it lived until commit a1ab4cd; commit 2bb7fd0 took it out: the fault is now the patch `tests/faults/rf_read_stack.patch`), `-how override`.)
 
 ### Read column at ss (same bench, column section)
 
@@ -200,7 +200,7 @@ self-test on the fault copy.
 ### The fault copy and R2
 
 ```
-tclsh benches/rf/fault_read_stack.tcl        # default: rf16x16; -params for a variant
+tclsh benches/rf/fault_read_stack.tcl        # code of commit a1ab4cd (removed since): default rf16x16; -params for a variant
 ```
 
 `rf16x16_frs` = rf16x16 with `cell {rg_w 0.15 ra_w 0.15}` under
@@ -317,7 +317,7 @@ Row for `spec/unmet.tsv` (id, what, measured, needed, reason, since):
 R2-read-stack-fault	planted fault 'read-stack nmos width halved' (issue 6) caught by R2, clk_to_out <= 2.5 ns at ss 1.08 V 125 C, extracted	rf16x16_frs (rg_w = ra_w = 0.15 um drawn, kit deck 0, LVS with sizes): 2.327 ns; clean rf16x16 2.177 ns (+150 ps, +6.9 %); experiment 32 cells per RBL: 2.533 ns clean, 2.734 ns faulted; drive 2 (0.60 um stack, periphery x2, netlist experiment) 1.835 ns, halved 2.293 ns	R2 FAIL (> 2.5 ns) for the fault copy while the unfaulted block passes	in SG13G2 halving a 0.30 um read stack cuts its current by 21 % only (31.9 -> 25.2 uA, ss 125 C, narrow-width effect); the RBL discharge is ~490 of the 2177 ps path; R2 has 13 % margin at ss; where halving halves the current (drive 2, 0.60 -> 0.30 um) the block has 27 % margin and the fault costs 25 %; no spec row limits the read current or the RBL discharge time	2026-12-16
 ```
 
-The fault check (`benches/rf/fault_read_stack.tcl`, `make rf-fault-read-stack`)
+The fault check (`benches/rf/fault_read_stack.tcl` (it lived until commit a1ab4cd; commit 2bb7fd0 took it out: the fault is now the patch `tests/faults/rf_read_stack.patch`), `make rf-fault-read-stack`, removed with it)
 says "NOT caught" and stays out of the gate. `tests/checks/frs.list` holds
 what does catch something:
 
@@ -355,7 +355,7 @@ macro relies on: the timing a digital flow signs off with is the block's. A
 halved read stack breaks exactly that promise at ss, by more than the
 tolerance, while R2's 13 % margin hides it.
 
-`benches/rf/fault_read_stack.tcl -check liberty -period 5e-9` (gate check
+`benches/rf/fault_read_stack.tcl -check liberty -period 5e-9` (code of commit a1ab4cd, removed since; gate check
 `fault-rf-read-stack-16x16`, release 2 with the views): the same drawn fault
 copy `rf16x16_frs` as above (kit deck 0, Magic 0, LVS unique with sizes, the
 LVS size self-test), the 'tight' pattern at ss at the bench period (5 ns, 96
