@@ -26,6 +26,22 @@
 #             overlap or touch the pin's shapes on their layer);
 #  setup, hold (final) STA at the slow and fast corners with the extracted parasitics:
 #             setup WNS/TNS and hold (worst slack) per corner; any negative slack fails.
+#  liberty    (final) each macro's master has a Liberty cell (else STA sees a black box) and
+#             one in the files of each corner (TILE_LIBS_SLOW, TILE_LIBS_FAST). The Liberty is
+#             read after the database: OpenSTA then times a corner that lacks the macro's
+#             file without a word (the fast corner without rf32x8m2's fast file gave u_rf_b a
+#             setup slack of 2.493 ns, 3.535 ns with it), so the cell is checked by name here
+#             (read before the database, OpenSTA stops at read_db, STA-1112, naming no criterion);
+#  macro-timing (final) at each corner, for every macro: each output pin (DOUT) starts a
+#             timed setup path and a timed hold path launched by the macro's CLK->DOUT arc
+#             (the path's startpoint is the pin itself, launched by a clock edge, ending at
+#             a check); each clock pin of its Liberty (CLK) is reached by a clock; each other
+#             input pin (DIN, WADDR, RADDR, WE, RE: whatever the macro has) ends a timed
+#             path at the macro's setup check and one at its hold check; none of these paths
+#             has negative slack (a pin whose path OpenSTA has only unconstrained, e.g. no
+#             clock at the macro, says so). So a macro whose Liberty is not linked,
+#             an arc the Liberty lacks, or an SDC that leaves a macro pin untimed fails here,
+#             where the worst slack of the standard-cell paths alone would pass.
 # A figure of several macros reads "u_rf: value; u_rf_b: value".
 source [file join [file dirname [file normalize [info script]]] check_procs.tcl]
 namespace eval tcheck {
@@ -260,21 +276,106 @@ proc tcheck::finish {} {
     exit 0
 }
 
-# the finished tile: every criterion, the CDL for LVS, STA slow and fast
-proc tcheck::final {} {
+# the Liberty files of each corner (TILE_LIBS_SLOW, TILE_LIBS_FAST), read after the database
+# (tcheck::liberty then checks each macro's cell by name at each corner)
+proc tcheck::read_libs {} {
     define_corners slow fast
     foreach c {slow fast} {
         foreach f $::env(TILE_LIBS_[string toupper $c]) { read_liberty -corner $c $f }
     }
-    tcheck::floorplan
-    read_sdc $::env(TILE_SDC)
-    foreach {iname inst} [tcheck::macros] { tcheck::mfig $iname macro_pins_routed [tcheck::routed $iname $inst] }
-    tcheck::mfig_flush
-    # ---- the schematic netlist for LVS (physical-only cells included) ---------
-    write_cdl -masters $::env(TILE_CDL_MASTERS) -include_fillers $::env(TILE_CDL)
-    # ---- STA, slow and fast ----------------------------------------------------
-    source $::env(PLATFORM_DIR)/setRC.tcl
-    read_spef $::env(TILE_SPEF)
+}
+
+# liberty: each macro's master has a Liberty cell, and one in the files of each corner
+proc tcheck::liberty {} {
+    foreach {iname inst} [tcheck::macros] {
+        set m [[$inst getMaster] getName]
+        if {[get_property [get_cells $iname] liberty_cell] in {"" NULL}} {
+            tcheck::fail liberty "$iname: master $m has no Liberty cell (STA sees a black box)"
+        }
+        foreach c {slow fast} {
+            set files [lmap f $::env(TILE_LIBS_[string toupper $c]) {file normalize $f}]
+            set found 0
+            foreach lib [get_libs *] {
+                if {[file normalize [get_property $lib filename]] ni $files} continue
+                if {[llength [get_lib_cells -quiet [get_name $lib]/$m]]} { incr found }
+            }
+            if {!$found} {
+                tcheck::fail liberty "$c corner: $iname: no Liberty cell $m in the corner's files ([join [lmap f $files {file tail $f}] {, }])"
+            }
+        }
+    }
+}
+
+# the timed path of one macro pin at a corner: 'to' (a path ending at the pin: its setup
+# or hold check) or 'from' (a path through the pin that starts there, launched by a clock
+# edge: the CLK->DOUT arc); md max (setup) or min (hold). Returns {slack ""} (ns), or
+# {"" why} when OpenSTA times no such path: why "unconstrained" when it has the path only
+# unconstrained (no clock at its launch or check), else "none"
+proc tcheck::pin_path {pin how md c} {
+    set name [get_full_name $pin]
+    foreach unc {0 1} {
+        set opt [expr {$unc ? "-unconstrained" : ""}]
+        if {$how eq "to"} {
+            set ps [find_timing_paths -to $pin -path_delay $md -corner $c {*}$opt]
+        } else {
+            set ps [find_timing_paths -through $pin -path_delay $md -corner $c {*}$opt]
+        }
+        foreach p $ps {
+            set end [get_property $p endpoint]
+            set start [get_property $p startpoint]
+            if {$how eq "to" && ($end eq "" || [get_full_name $end] ne $name)} continue
+            if {$how eq "from" && ($start eq "" || [get_full_name $start] ne $name)} continue
+            if {$unc} { return [list "" unconstrained] }
+            if {$how eq "from" && [get_property $p startpoint_clock] eq ""} continue
+            if {[get_property $p endpoint_clock] eq ""} continue
+            set s [get_property $p slack]
+            if {![string is double -strict $s] || abs($s) > 1e6} continue
+            return [list $s ""]
+        }
+    }
+    return [list "" none]
+}
+
+# macro-timing at corner c for one macro; figures: pins timed, worst setup and hold slack of
+# its paths
+proc tcheck::macro_timing {iname inst c} {
+    set n 0; set tot 0; set ws {}; set wh {}
+    foreach it [tcheck::signal_iterms $inst] {
+        set pn [[$it getMTerm] getName]
+        incr tot
+        set pin [get_pins -quiet $iname/$pn]
+        if {[llength $pin] != 1} { tcheck::fail macro-timing "$c corner: $iname $pn: STA has no such pin"; continue }
+        # a clock pin of the macro's Liberty (is_register_clock: the port clocks the cell's
+        # register or memory, from the Liberty, whatever the SDC does)
+        if {[get_property $pin is_register_clock]} {
+            if {[get_property $pin clocks] eq ""} { tcheck::fail macro-timing "$c corner: $iname $pn: no clock reaches this clock pin"; continue }
+            incr n
+            continue
+        }
+        set dir [get_property $pin direction]
+        set how [expr {$dir eq "output" ? "from" : "to"}]
+        set what [expr {$how eq "from" ? "path launched by the CLK->$pn arc" : "path to the macro's check"}]
+        set ok 1
+        foreach md {max min} chk {setup hold} {
+            lassign [tcheck::pin_path $pin $how $md $c] s why
+            if {$s eq ""} {
+                tcheck::fail macro-timing "$c corner: $iname $pn: no timed $chk $what[expr {$why eq "unconstrained" ? " (unconstrained)" : ""}]"
+                set ok 0; continue
+            }
+            if {$md eq "max"} { lappend ws $s } else { lappend wh $s }
+            if {$s < 0} { tcheck::fail macro-timing "$c corner: $iname $pn: $chk slack [format %.3f $s] ns ($what)"; set ok 0 }
+        }
+        incr n $ok
+    }
+    tcheck::mfig $iname macro_pins_timed_$c "$n of $tot"
+    foreach k {setup hold} l [list $ws $wh] {
+        tcheck::mfig $iname macro_${k}_slack_ns_$c [if {[llength $l]} { format %.3f [tchk::worst $l] } else { string cat - }]
+    }
+}
+
+# the timing of the tile at each corner (database, Liberty and parasitics read): the
+# standard-cell criteria (setup, hold) and the macros' (liberty, macro-timing)
+proc tcheck::sta_corners {} {
     foreach c {slow fast} {
         set ws  [sta::worst_slack -corner $c -max]
         set tns [sta::total_negative_slack -corner $c -max]
@@ -287,9 +388,39 @@ proc tcheck::final {} {
         tcheck::fig hold_tns_ns_$c [format %.3f $ths]
         if {$ws < 0} { tcheck::fail setup "$c corner: worst slack [format %.3f $ws] ns" }
         if {$wh < 0} { tcheck::fail hold "$c corner: worst slack [format %.3f $wh] ns" }
+        foreach {iname inst} [tcheck::macros] { tcheck::macro_timing $iname $inst $c }
     }
+    tcheck::mfig_flush
     foreach iname $::env(TILE_MACRO_INST) {
         report_checks -path_delay max -corner slow -through [get_pins $iname/DOUT*] -format full_clock_expanded
         report_checks -path_delay min -corner fast -to [get_pins $iname/*] -format full_clock_expanded
     }
+}
+
+# the timing criteria alone on the final database (tests/cases/tile/sta.tcl): Liberty,
+# SDC and parasitics as tcheck::final reads them
+proc tcheck::sta {} {
+    read_db $::env(TILE_DB)
+    tcheck::read_libs
+    tcheck::liberty
+    read_sdc $::env(TILE_SDC)
+    source $::env(PLATFORM_DIR)/setRC.tcl
+    read_spef $::env(TILE_SPEF)
+    tcheck::sta_corners
+}
+
+# the finished tile: every criterion, the CDL for LVS, STA slow and fast
+proc tcheck::final {} {
+    tcheck::floorplan
+    tcheck::read_libs
+    tcheck::liberty
+    read_sdc $::env(TILE_SDC)
+    foreach {iname inst} [tcheck::macros] { tcheck::mfig $iname macro_pins_routed [tcheck::routed $iname $inst] }
+    tcheck::mfig_flush
+    # ---- the schematic netlist for LVS (physical-only cells included) ---------
+    write_cdl -masters $::env(TILE_CDL_MASTERS) -include_fillers $::env(TILE_CDL)
+    # ---- STA, slow and fast ----------------------------------------------------
+    source $::env(PLATFORM_DIR)/setRC.tcl
+    read_spef $::env(TILE_SPEF)
+    tcheck::sta_corners
 }

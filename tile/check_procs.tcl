@@ -42,3 +42,6 @@ proc tchk::centre {box dir} {
 # the reported setup WNS of a corner: the worst slack when negative, 0 when
 # every path meets timing (the SMALLER of 0 and the worst slack)
 proc tchk::wns {ws} { return [expr {min(0.0, $ws)}] }
+
+# the worst of several slacks (ns): the SMALLEST
+proc tchk::worst {slacks} { return [tcl::mathfunc::min {*}$slacks] }

@@ -21,7 +21,8 @@
 # check   the criteria of tile/check.tcl in OpenROAD on the final database
 #         (each macro placed and fixed, every macro signal pin on a track of its
 #         layer, connected to the other end and routed to the pin, power pins
-#         reached by the PDN, STA slow and fast), the macro placer's warnings,
+#         reached by the PDN, STA slow and fast: every macro on its own Liberty at
+#         each corner, every macro pin on a timed path), the macro placer's warnings,
 #         DRT violations, the kit KLayout deck on the final GDS, netgen LVS with
 #         the macros at transistor level; figures to build/tile/<key>/figures.tsv,
 #         report.md and the screen (FORM=full: also the committed
@@ -74,6 +75,9 @@ proc tile::figs {} {
              setup_wns_ns_fast "setup WNS fast (ns)" setup_tns_ns_fast "setup TNS fast (ns)" setup_worst_slack_ns_fast "setup worst slack fast (ns)"
              hold_buffers_inserted "hold buffers inserted by the flow"
              hold_worst_slack_ns_slow "hold worst slack slow, after repair (ns)" hold_worst_slack_ns_fast "hold worst slack fast, after repair (ns)"
+             macro_pins_timed_slow "macro pins timed, slow (CLK->DOUT, setup, hold)" macro_pins_timed_fast "macro signal pins timed, fast"
+             macro_setup_slack_ns_slow "worst setup slack of the macros' paths, slow (ns)" macro_hold_slack_ns_slow "worst hold slack of the macros' paths, slow (ns)"
+             macro_setup_slack_ns_fast "worst setup slack of the macros' paths, fast (ns)" macro_hold_slack_ns_fast "worst hold slack of the macros' paths, fast (ns)"
              drc_violations "kit KLayout DRC violations (1)" lvs "netgen LVS (macros at transistor level)"
              orfs_flow_s "ORFS flow (s)" run_time_s "tile run time (s)" cores "NUM_CORES"}
 }

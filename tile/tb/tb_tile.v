@@ -11,7 +11,9 @@
 module tb_tile;
     parameter WORDS = 16, BITS = 16, ABITS = 4;
     parameter WORDS_B = 32, BITS_B = 8, ABITS_B = 5;
-    parameter real TCO = 2.2;
+    // clock-to-out (ns) of channel A's / B's model: tile/rtl_check.tcl sets them from the macros'
+    // Liberty; none given (-1) is refused
+    parameter real TCO = -1.0, TCO_B = -1.0;
     localparam NW = WORDS * BITS / 128;
     localparam WB = (NW > 1) ? $clog2(NW) : 1;
     localparam R  = 64 / BITS;
@@ -42,7 +44,7 @@ module tb_tile;
     defparam dut.u_rf_b.WORDS = WORDS_B;
     defparam dut.u_rf_b.BITS = BITS_B;
     defparam dut.u_rf_b.ABITS = ABITS_B;
-    defparam dut.u_rf_b.TCO = TCO;
+    defparam dut.u_rf_b.TCO = TCO_B;
     localparam NCH = 2;
 `else
     taf_rf_tile #(.WORDS(WORDS), .BITS(BITS), .ABITS(ABITS)) dut (.clk(clk), .rst_n(rst_n), .run(run),
@@ -73,6 +75,9 @@ module tb_tile;
         if (!$value$plusargs("pat=%s", fpat) || !$value$plusargs("words=%d", nw) ||
             !$value$plusargs("periods=%d", periods)) begin
             $display("tb_tile: FAIL missing plusarg (+pat +words +periods)"); $finish_and_return(2);
+        end
+        if (TCO <= 0.0 || (NCH > 1 && TCO_B <= 0.0)) begin
+            $display("tb_tile: FAIL no clock-to-out given for the model (TCO %0.4f, TCO_B %0.4f)", TCO, TCO_B); $finish_and_return(2);
         end
         if (nw < 1 || nw > NW || (NCH > 1 && nw > NW_B)) begin
             $display("tb_tile: FAIL +words=%0d (allowed 1..%0d)", nw, (NCH > 1 && NW_B < NW) ? NW_B : NW); $finish_and_return(2);
