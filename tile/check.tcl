@@ -4,7 +4,8 @@
 # tcheck::finish), in
 #   openroad -no_init -no_splash -exit build/tile/<key>/check_final.tcl
 # tests/cases/tile/floorplan.tcl runs tcheck::floorplan (the criteria a floor plan already
-# has: placed, pin-grid, connected, supply) on the floor plan of the same flow.
+# has: placed, pin-grid, connected, supply), then liberty and macro-timing (its SDC, no
+# parasitics) on the floor plan of the same flow.
 # Environment: TILE_DB (the database), TILE_MACRO_INST (the macro instances, space
 # separated), TILE_OUT (figures, "name<TAB>value" lines); for tcheck::final also
 # TILE_SDC, TILE_SPEF, TILE_LIBS_SLOW, TILE_LIBS_FAST (space separated), PLATFORM_DIR,
