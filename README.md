@@ -186,6 +186,11 @@ See `reports/rf32x8m2.md`.
   16 hold buffers, hold slack +0.279 ns slow / +0.122 ns fast, setup slack 1.604 / 2.760 ns at
   5 ns, die 343.2 x 183.84 um, DRC 0, LVS match (`reports/tile_rf16x16_rf32x8m2.md`, `make tile
   FORM=full` on the code of commit 5f58c25, 2026-12-18, 8 cores: flow 215 s, checks 365 s). The
+  tile check (`tile/check.tcl`) also requires each macro's own Liberty cell at each STA corner
+  (liberty) and every macro pin on a timed setup and hold path, CLK->DOUT and the inputs'
+  checks, with no negative slack (macro-timing); the floor-plan check
+  (`tests/cases/tile/floorplan.tcl`) runs both on the floor plan as well, where macro-timing
+  catches a macro input that synthesis tied to a constant (`tile_undriven_din`). The
   flow's `make lvs` fails as installed: netgen is used instead.
 
 ## Tools
@@ -442,7 +447,7 @@ the list:
 | `tile_open_pin` (`tests/faults/tile_open_pin.patch`) | tile | in the tile's RTL, the output DOUT[1] of channel A's macro (instance u_rf) drives a wire that nothing reads, instead of bit 1 of the channel's read data (which is then driven by nothing): the macro pin DOUT[1] is left unconnected in the tile (after synthesis it is the only end of its net dout1_open). | the tile's connected criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_open_pin` |
 | `tile_rtl_tco` (`tests/faults/tile_rtl_tco.patch`) | tile | the RTL bench of the tile runs the behavioural macro of both channels with a clock-to-out of 5.2 ns, longer than the 5 ns clock period, instead of the one read from each macro's slow Liberty: DOUT of a read changes 0.2 ns after the next rising edge, the edge at which the tile's logic captures it. | the tile's RTL check (streams) | `fault-tile_rtl_tco` |
 | `tile_lib_slow_tco` (`tests/faults/tile_lib_slow_tco.patch`) | tile | in the committed slow Liberty of rf16x16 (channel A, instance u_rf of the tile), every entry of the cell_rise table of the CLK->DOUT arc is 3.0 ns larger (5.1126 to 5.7298 ns instead of 2.1126 to 2.7298 ns): a rising DOUT comes later than the 5 ns clock period after the CLK edge, at every CLK slew and load of the table (cell_fall is unchanged). The tile is not routed again: the timing is read on the gate's routed tile with this Liberty. | the tile's macro-timing criterion (tile/check.tcl) at the slow corner, on the gate's routed tile (tests/cases/tile/sta.tcl, OpenSTA only) | `fault-tile_lib_slow_tco` |
-| `tile_undriven_din` (`tests/faults/tile_undriven_din.patch`) | tile | in the tile's RTL, the input DIN[1] of channel A's macro (instance u_rf) is connected to a wire that nothing drives (din1_open), instead of bit 1 of the channel's write data: every write of u_rf would store an undefined bit 1. Synthesis ties the undriven wire low (a sg13g2_tielo cell), so after synthesis the pin has a driver (a tie cell) and the channel's bit 1 of write data goes nowhere. | the tile's connected criterion (tile/check.tcl) on the tile's floor plan | `fault-tile_undriven_din` |
+| `tile_undriven_din` (`tests/faults/tile_undriven_din.patch`) | tile | in the tile's RTL, the input DIN[1] of channel A's macro (instance u_rf) is connected to a wire that nothing drives (din1_open), instead of bit 1 of the channel's write data: every write of u_rf would store an undefined bit 1. Synthesis ties the undriven wire low (a sg13g2_tielo cell), so after synthesis the pin has a driver (a tie cell) and the channel's bit 1 of write data goes nowhere. | the tile's macro-timing criterion (tile/check.tcl) at the slow corner, on the tile's floor plan (tests/cases/tile/floorplan.tcl: STA without parasitics) | `fault-tile_undriven_din` |
 | `taf_pattern_flip` (`tests/faults/taf_pattern_flip.patch`) | taf | the committed tri-level TAF pattern of case default (tests/cases/taf/default.tri.hex) gets TAF_H slot 21 (bit 85 of word 0) set, where the generator leaves it clear: tap 2 of TAF_H (slots 16-23) reads 11100100 instead of one run of ones from the tap start, 11100000. | the pattern check (file properties: tap 2 of TAF_H, case default) | `fault-taf_pattern_flip` |
 | `taf_loader_flip` (`tests/faults/taf_loader_flip.patch`) | taf | the loader (taf/loader.tcl, loader::place) inverts bit 3 of register-file word 5 after the address map, in every organisation that uses more than 5 words; on rf16x16 that bit holds TAF_H slot 19 of pattern word 0. | the loader check (round trip of case default on rf16x16 names the slot) | `fault-taf_loader_flip` |
 | `taf_rtl_a` (`tests/faults/taf_rtl_a1.patch`) | taf | the modulator RTL (rtl/dsm_ef.v) gives its two shift-and-add multipliers A+1 instead of the programmed A (one LSB of a = A/2^F), in every mode that uses a (bp, dblp, dbhp). | the modulator check, RTL against the model bit for bit (mode bp2) | `fault-taf_rtl_a` |
