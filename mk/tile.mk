@@ -10,7 +10,7 @@
 #                              "tile check FAIL <criterion>: ..." per failed item
 #   make tile-rtl              RTL bench of the client logic (Icarus, behavioural macro); one line
 #                              "tile-rtl FAIL <criterion>: ..." per failed pattern
-# The floor-plan criteria alone, on a floor plan of the same flow (no routing):
+# The floor-plan criteria alone (and the macros' liberty and macro-timing criteria on the floor plan), on a floor plan of the same flow (no routing):
 # tests/cases/tile/floorplan.tcl.
 # Liberty: views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib (SPICE-
 # characterised, mk/views.mk); a variant without them is refused.
