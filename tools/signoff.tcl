@@ -12,6 +12,12 @@
 #                                 when it reports violations; -> so::klayout_count's dict
 #   so::magic_count file cells    dict cell -> Magic DRC count from magic_drc.txt
 #   so::netgen_verdict report log top   {ok why} of one netgen LVS run
+#   so::subckt_ports path top     the ports of '.subckt top' in a SPICE netlist, in order
+#   so::pin_order lay schs top    {ok why}: the layout netlist's '.subckt top' line has the
+#                                 schematic's ports in the schematic's order (schs: the
+#                                 schematic files; exactly one defines top)
+#   so::lvs_verdict report log top lay schs   {ok why}: the netgen verdict and the pin order,
+#                                 as every flow's LVS step judges a run
 namespace eval so {}
 
 proc so::text {path} {
@@ -231,4 +237,86 @@ proc so::netgen_verdict {report log top} {
     if {[regexp {Netlists do not match} $t]} { lappend why "a (sub)circuit does not match" }
     if {[llength $why]} { return [list 0 [join $why {; }]] }
     return [list 1 "circuits match uniquely, no property errors, pins matched"]
+}
+
+# The ports of '.subckt top' in a SPICE netlist (continuation lines joined), in the
+# order of its .subckt line; parameters (name=value, 'params:') are not ports. An error
+# when the file is missing or empty, when top is not defined exactly once, when its
+# .subckt line has no port, or when no '.ends' closes it (a netlist cut short).
+proc so::subckt_ports {path top} {
+    if {![file exists $path]} { error "netlist $path missing" }
+    set t [so::text $path]
+    if {[string trim $t] eq ""} { error "netlist $path is empty" }
+    regsub -all {\n\+} $t " " t
+    set L [split $t \n]
+    set at [lsearch -all -regexp -nocase $L {^\s*\.subckt\s}]
+    set hit {}
+    foreach i $at {
+        if {[string equal -nocase [lindex [regexp -all -inline {\S+} [lindex $L $i]] 1] $top]} { lappend hit $i }
+    }
+    if {[llength $hit] != 1} { error "netlist $path has [llength $hit] '.subckt $top' lines, not one" }
+    set i [lindex $hit 0]
+    set ports {}
+    foreach w [lrange [regexp -all -inline {\S+} [lindex $L $i]] 2 end] {
+        if {[string match -nocase params:* $w]} break
+        if {[string first = $w] >= 0} continue
+        lappend ports $w
+    }
+    if {![llength $ports]} { error "netlist $path: '.subckt $top' has no port" }
+    set closed 0
+    foreach l [lrange $L [expr {$i + 1}] end] {
+        if {[regexp -nocase {^\s*\.subckt\s} $l]} break
+        if {[regexp -nocase {^\s*\.ends\M} $l]} { set closed 1; break }
+    }
+    if {!$closed} { error "netlist $path: '.subckt $top' has no .ends (cut short?)" }
+    return $ports
+}
+
+# netgen matches the top cell's pins by name, whatever their order on the .subckt
+# lines: a schematic whose ports are exchanged on its .subckt line passes it. Anything
+# that calls the cell by position (a bench, a parent netlist, the extracted view in
+# place of the schematic) is then wired differently in the two views. The layout
+# netlist's '.subckt top' must list the schematic's ports, in the schematic's order
+# (names compared as netgen compares SPICE names, without case).
+# schs: the schematic files (e.g. a cell library and the top's file); exactly one
+# defines top. {1 why} or {0 why}; a missing, empty, garbled or cut netlist is {0 why}.
+proc so::pin_order {lay schs top} {
+    set hold {}
+    foreach s $schs {
+        if {![file exists $s]} { return [list 0 "pin order: schematic netlist $s missing"] }
+        if {[regexp -line -nocase "^\\s*\\.subckt\\s+[regsub -all {[][\\.*+?^${}()|]} $top {\\&}](\\s|\$)" [so::text $s]]} { lappend hold $s }
+    }
+    if {[llength $hold] != 1} {
+        return [list 0 "pin order: [llength $hold] schematic files define '.subckt $top', not one ([join $schs {, }])"]
+    }
+    if {[catch {so::subckt_ports [lindex $hold 0] $top} sp]} { return [list 0 "pin order: $sp"] }
+    if {[catch {so::subckt_ports $lay $top} lp]} { return [list 0 "pin order: $lp"] }
+    set lu [lmap p $lp {string toupper $p}]
+    set su [lmap p $sp {string toupper $p}]
+    if {$lu eq $su} { return [list 1 "pin order: the [llength $sp] ports of .subckt $top in the schematic's order"] }
+    set only_l [lmap p $lp {expr {[string toupper $p] in $su ? [continue] : $p}}]
+    set only_s [lmap p $sp {expr {[string toupper $p] in $lu ? [continue] : $p}}]
+    set why {}
+    if {[llength $only_l]} { lappend why "layout only: [join [lrange $only_l 0 5] { }][expr {[llength $only_l] > 6 ? " ..." : ""}]" }
+    if {[llength $only_s]} { lappend why "schematic only: [join [lrange $only_s 0 5] { }][expr {[llength $only_s] > 6 ? " ..." : ""}]" }
+    if {[llength $lu] != [llength [lsort -unique $lu]]} { lappend why "a port twice in the layout's line" }
+    if {[llength $su] != [llength [lsort -unique $su]]} { lappend why "a port twice in the schematic's line" }
+    if {![llength $why]} {
+        # the same ports in another order: the places that differ (1 = first port)
+        set moved {}
+        foreach a $lp b $sp k [lsearch -all $lp *] {
+            if {![string equal -nocase $a $b]} { lappend moved "[expr {$k + 1}]: $a/$b" }
+        }
+        lappend why "places (layout/schematic) [join [lrange $moved 0 5] {, }][expr {[llength $moved] > 6 ? " and [expr {[llength $moved] - 6}] more" : ""}]"
+    }
+    return [list 0 "pin order of .subckt $top differs from the schematic's ([join $why {; }])"]
+}
+
+# One LVS run as the flows judge it: netgen's verdict (so::netgen_verdict) and the top
+# cell's pin order (so::pin_order); {1 why} only when both pass.
+proc so::lvs_verdict {report log top lay schs} {
+    lassign [so::netgen_verdict $report $log $top] ok why
+    lassign [so::pin_order $lay $schs $top] pok pwhy
+    if {$ok && $pok} { return [list 1 "$why, [regsub {^pin order: } $pwhy {}]"] }
+    return [list 0 [join [lmap {o w} [list $ok $why $pok $pwhy] {expr {$o ? [continue] : $w}}] {; }]]
 }

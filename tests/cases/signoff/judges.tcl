@@ -1,7 +1,8 @@
 # tests/cases/signoff/judges.tcl -- the sign-off judges of tools/signoff.tcl on
 # real reports (tests/fixtures/signoff/, README there) and on damaged copies made
 # here in build/test/signoff_judges/: a good report must give the right count or
-# verdict, every damaged one an error or a failing verdict.
+# verdict, every damaged one an error or a failing verdict; and the pin-order check
+# of the LVS (so::pin_order, so::lvs_verdict) on netlists written here.
 #   tclsh tests/cases/signoff/judges.tcl      'ok ...' / 'FAIL ...' per case; exit 1 on any FAIL
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 source [file join $root tools signoff.tcl]
@@ -177,6 +178,78 @@ expect_verdict "netgen lvs_noread (schematic not a netlist: no report)" 0 {no re
     [file join $tmp noread.txt] [file join $fx lvs_noread.log] rf_bitcell_4x4
 expect_verdict "netgen lvs_noread's log with the 4x4's good report" 0 {log} \
     [file join $fx lvs_match_4x4.txt] [file join $fx lvs_noread.log] rf_bitcell_4x4
+
+# ---- so::pin_order, so::lvs_verdict -------------------------------------------------------------
+# netgen matches a top cell's pins by name: the flows also compare the order of the top's
+# .subckt line in the layout netlist with the schematic's (made-up netlists, written here)
+proc expect_order {name want re lay schs top} {
+    if {[catch {so::pin_order $lay $schs $top} v]} { bad $name "error: $v"; return }
+    lassign $v got why
+    if {$got != $want} { bad $name "verdict $got ($why), want $want"; return }
+    if {$re ne "" && ![regexp -- $re $why]} { bad $name "why '$why' does not match '$re'"; return }
+    ok "$name -> [expr {$got ? "PASS" : "FAIL"}]: $why"
+}
+set body "XRA RBL RWL RS VSS sg13_lv_nmos w=0.5u l=0.13u\nXRG RS Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+set lay_t ".subckt rf_bitcell WBL WBLB WWL RWL RBL VDD VSS\n$body.ends rf_bitcell\n"
+# the schematic: another cell first, the top's line continued, lower case, a parameter
+set sch_t "* schematic\n.subckt inv A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends inv\n.subckt rf_bitcell wbl WBLB WWL\n+ RWL RBL VDD VSS mult=1\n$body.ends rf_bitcell\n"
+set lay [file join $tmp order.lay.spice]; writef $lay $lay_t
+set sch [file join $tmp order.sch.spice]; writef $sch $sch_t
+expect_order "pin order: same order (a continuation line, a parameter, case)" 1 {the 7 ports of .subckt rf_bitcell in the schematic's order} $lay [list $sch] rf_bitcell
+expect_value "subckt_ports of the schematic" {wbl WBLB WWL RWL RBL VDD VSS} [list so::subckt_ports $sch rf_bitcell]
+set cases [list \
+    sch-swapped  lay [string map {"RWL RBL VDD" "RBL RWL VDD"} $sch_t] {differs from the schematic's \(places \(layout/schematic\) 4: RWL/RBL, 5: RBL/RWL\)$} \
+    sch-missing-port lay [string map {"+ RWL RBL VDD VSS" "+ RWL VDD VSS"} $sch_t] {layout only: RBL\)$} \
+    sch-extra-port   lay [string map {"+ RWL RBL VDD VSS" "+ RWL RBL VDD VSS EN"} $sch_t] {schematic only: EN\)$} \
+    sch-port-twice   lay [string map {"+ RWL RBL VDD VSS" "+ RWL RBL VDD VSS VSS"} $sch_t] {a port twice in the schematic's line} \
+    sch-garbled  lay "this is not a netlist\n\x01\x02\x03 .subckt\n" {^pin order: 0 schematic files define '.subckt rf_bitcell'} \
+    sch-empty    lay "" {^pin order: 0 schematic files} \
+    sch-half     lay [half $sch_t] {^pin order: .*'.subckt rf_bitcell' has no .ends} \
+    sch-no-top   lay [string map {"rf_bitcell" "rf_cell"} $sch_t] {^pin order: 0 schematic files} \
+    sch-top-twice lay "$sch_t$sch_t" {^pin order: .*has 2 '.subckt rf_bitcell' lines, not one} \
+    sch-no-ports lay ".subckt rf_bitcell\n$body.ends rf_bitcell\n" {^pin order: .*'.subckt rf_bitcell' has no port} \
+    lay-swapped  sch [string map {"WBL WBLB" "WBLB WBL"} $lay_t] {places \(layout/schematic\) 1: WBLB/wbl, 2: WBL/WBLB\)$} \
+    lay-garbled  sch "\x00\x01 not SPICE\n" {^pin order: netlist .* has 0 '.subckt rf_bitcell' lines, not one} \
+    lay-empty    sch "" {^pin order: netlist .* is empty} \
+    lay-half     sch [string range $lay_t 0 60] {^pin order: .*has no .ends} \
+    lay-cut-after-line sch [lindex [split $lay_t \n] 0] {^pin order: .*has no .ends}]
+foreach {k side txt re} $cases {
+    set f [file join $tmp order.$k.spice]; writef $f $txt
+    if {$side eq "lay"} {
+        expect_order "pin order: $k" 0 $re $lay [list $f] rf_bitcell
+    } else {
+        expect_order "pin order: $k" 0 $re $f [list $sch] rf_bitcell
+    }
+}
+expect_order "pin order: layout netlist missing" 0 {^pin order: netlist .*nothing.spice missing} [file join $tmp nothing.spice] [list $sch] rf_bitcell
+expect_order "pin order: schematic netlist missing" 0 {^pin order: schematic netlist .*nothing.spice missing} $lay [list $sch [file join $tmp nothing.spice]] rf_bitcell
+expect_order "pin order: no schematic file" 0 {^pin order: 0 schematic files} $lay {} rf_bitcell
+expect_order "pin order: the top in two schematic files" 0 {^pin order: 2 schematic files define} $lay [list $sch $sch] rf_bitcell
+# the top in the second of two files (a cell library first, as the tile's LVS reads them)
+set lib [file join $tmp order.lib.spice]; writef $lib ".subckt inv2 A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends inv2\n"
+expect_order "pin order: the top in the second of two files" 1 {in the schematic's order} $lay [list $lib $sch] rf_bitcell
+expect_order "pin order: another top" 0 {0 schematic files define '.subckt inv'|has 0 '.subckt inv'} $lay [list $sch] inv
+# so::lvs_verdict: netgen's verdict and the pin order, each failing it alone
+proc expect_lvs {name want re report log lay schs top} {
+    if {[catch {so::lvs_verdict $report $log $top $lay $schs} v]} { bad $name "error: $v"; return }
+    lassign $v got why
+    if {$got != $want} { bad $name "verdict $got ($why), want $want"; return }
+    if {$re ne "" && ![regexp -- $re $why]} { bad $name "why '$why' does not match '$re'"; return }
+    ok "$name -> [expr {$got ? "PASS" : "FAIL"}]: $why"
+}
+set swapped [file join $tmp order.sch-swapped.spice]
+expect_lvs "lvs: netgen match, pin order kept" 1 {^circuits match uniquely, no property errors, pins matched, the 7 ports of .subckt rf_bitcell in the schematic's order$} \
+    [file join $fx lvs_match.txt] [file join $fx lvs_match.log] $lay [list $sch] rf_bitcell
+expect_lvs "lvs: netgen match, two ports exchanged on the schematic's line" 0 {^pin order of .subckt rf_bitcell differs from the schematic's \(places \(layout/schematic\) 4: RWL/RBL, 5: RBL/RWL\)$} \
+    [file join $fx lvs_match.txt] [file join $fx lvs_match.log] $lay [list $swapped] rf_bitcell
+expect_lvs "lvs: sizes differ, pin order kept (property errors first)" 0 {^property errors.*devices} \
+    [file join $fx lvs_prop.txt] [file join $fx lvs_prop.log] $lay [list $sch] rf_bitcell
+expect_lvs "lvs: sizes differ and two ports exchanged" 0 {^property errors.*; pin order of .subckt rf_bitcell differs} \
+    [file join $fx lvs_prop.txt] [file join $fx lvs_prop.log] $lay [list $swapped] rf_bitcell
+expect_lvs "lvs: netgen match, layout netlist missing" 0 {^pin order: netlist .* missing} \
+    [file join $fx lvs_match.txt] [file join $fx lvs_match.log] [file join $tmp nothing.spice] [list $sch] rf_bitcell
+expect_lvs "lvs: netgen match, schematic garbled" 0 {^pin order: 0 schematic files} \
+    [file join $fx lvs_match.txt] [file join $fx lvs_match.log] $lay [list [file join $tmp order.sch-garbled.spice]] rf_bitcell
 
 puts "judges: [expr {$ncase - $nfail}] ok, $nfail FAIL"
 exit [expr {$nfail ? 1 : 0}]
