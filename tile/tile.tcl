@@ -515,7 +515,7 @@ proc tile::lvs {info gds ld} {
     variable root; variable py; variable kit
     foreach f [glob -nocomplain -directory $ld *.ext] { file delete $f }
     exec $py [file join $root tile lvs_prep.py] $gds [file join $ld tile_lvs.gds] {*}[tile::all [dict get $info macros] gds] >& [file join $ld prep.log]
-    set rc [catch {exec env TILE_GDS=[file join $ld tile_lvs.gds] TILE_TOP=taf_rf_tile TILE_DIR=$ld PDK=ihp-sg13g2 \
+    set rc [catch {exec env TILE_GDS=[file join $ld tile_lvs.gds] TILE_TOP=taf_rf_tile TILE_DIR=$ld TILE_SCH=[file join $ld tile_sch.cdl] PDK=ihp-sg13g2 \
         magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] [file join $root tile extract.tcl] \
         </dev/null >& [file join $ld extract.log]} err]
     if {$rc || ![file exists [file join $ld taf_rf_tile.spice]]} { return [list mismatch "Magic extraction failed (see $ld/extract.log)"] }
@@ -544,10 +544,12 @@ proc tile::lvs_compare {ld} {
     cd $here
     # netgen 1.5.321 prints "... property errors." / "Property errors were found.":
     # any mention fails (tools/signoff.tcl)
-    lassign [so::netgen_verdict [file join $ld lvs.txt] [file join $ld netgen.log] taf_rf_tile] ok why
+    # ... and the pin order of the .subckt lines (netgen matches top pins by name)
+    lassign [so::lvs_verdict [file join $ld lvs.txt] [file join $ld netgen.log] taf_rf_tile [file join $ld taf_rf_tile.spice] \
+        [lmap f {stdcell_x.cdl macros_sch.spice tile_sch.cdl} {file join $ld $f}]] ok why
     if {!$ok} { return [list mismatch "$why (see $ld/lvs.txt)"] }
     set nc [regexp -all {Netlists match uniquely} [tile::readfile [file join $ld lvs.txt]]]
-    return [list match "$nc circuits match uniquely, no property or port errors"]
+    return [list match "$nc circuits match uniquely, no property or port errors, the top's pins in the schematic's order"]
 }
 
 proc tile::main {argv} {

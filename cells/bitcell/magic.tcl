@@ -15,6 +15,7 @@
 # parasitic capacitance rf_bitcell.spice, and magic_drc.txt (Magic DRC counts).
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 source [file join [file dirname [file normalize [info script]]] wwl.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. tools magic_util.tcl]
 
 proc bitcell::env {name default} {
@@ -41,14 +42,17 @@ proc bitcell::mag_cell {name g} {
             paint $ly
         }
     }
-    set i 0
+    # a port's index is its place on the schematic's .subckt line (netlist.tcl), so that
+    # the extracted .subckt line has the schematic's order (LVS checks it)
+    regexp -line {^\.subckt rf_bitcell (.*)$} [bitcell::netlist_text] -> order
     foreach l [dict get $g labels] {
         lassign $l text ly x0 y0 x1 y1 isport
         bitcell::mbox $x0 $y0 $x1 $y1
         label $text c $ly
         if {$isport} {
-            incr i
-            port make $i
+            set i [lsearch -exact $order $text]
+            if {$i < 0} { error "port $text of $name is not on the schematic's .subckt line ($order)" }
+            port make [expr {$i + 1}]
         }
     }
     bitcell::mbox 0 0 [dict get $g w] [dict get $g h]

@@ -512,10 +512,14 @@ proc lay::rail {net diff cont x0 y0 x1 y1} {
     }
     lay::pnt metal1 $x0 $y0 $x1 $y1
 }
+# the port's index is its place in the schematic's pin list (slice::pins), so that the
+# extracted .subckt line has the schematic's order (LVS checks it)
 proc lay::pin {name layer x0 y0 x1 y1} {
     lay::bx $x0 $y0 $x1 $y1
     label $name FreeSans 0.2um 0 0 0 c $layer
-    port make
+    set i [lsearch -exact [slice::pins] $name]
+    if {$i < 0} { error "pin $name is not a pin of the slice ([slice::pins])" }
+    port make [expr {$i + 1}]
 }
 
 # ---------------------------------------------------------------- main
