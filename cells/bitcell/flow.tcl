@@ -122,7 +122,8 @@ proc flow::netgen {lay sch top out} {
     set setup [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl]
     file delete -force $out $out.log
     catch {exec netgen -batch lvs "$lay $top" "$sch $top" $setup $out -json >& $out.log}
-    return [so::netgen_verdict $out $out.log $top]
+    # netgen, and the pin order of the .subckt lines (netgen matches top pins by name)
+    return [so::lvs_verdict $out $out.log $top $lay [list $sch]]
 }
 
 # lvs: the schematics from -params, then compare; compare: netgen on what is in

@@ -128,7 +128,8 @@ proc flow::lvs {o} {
     cd $here
     # netgen 1.5.321 reports a size mismatch as "Netlists match uniquely with
     # property errors." / "Property errors were found.": any mention fails
-    lassign [so::netgen_verdict $out [file join $dir lvs.log] $n] ok msg
+    # ... and the pin order of the .subckt lines (netgen matches top pins by name)
+    lassign [so::lvs_verdict $out [file join $dir lvs.log] $n [file join $dir $n.lvs.spice] [list [file join $dir sch.spice]]] ok msg
     set why [expr {$ok ? {} : [list [string map {"property errors" "property errors (device sizes differ)"} $msg]]}]
     # every top-level pin must appear in the layout netlist's subcircuit line
     set f [open [file join $dir $n.lvs.spice]]; set lay [string map {"\n+" " "} [read $f]]; close $f
@@ -143,7 +144,7 @@ proc flow::lvs {o} {
     if {!$ok} { error "LVS $n: [join $why {; }] (see $out)" }
     set f [open [file join $dir lvs.log]]; set lg [read $f]; close $f
     set nd [lindex [regexp -all -inline {Circuit 1 contains (\d+) devices} $lg] end]
-    puts "lvs: $n: circuits match uniquely, no property errors, [llength [rf::pins [dict get $o p]]] pins matched ($nd devices after merging)"
+    puts "lvs: $n: circuits match uniquely, no property errors, [llength [rf::pins [dict get $o p]]] pins matched, in the schematic's order ($nd devices after merging)"
 }
 
 proc flow::publish {o} {

@@ -115,7 +115,8 @@ proc ds::main {argv} {
     }
     set lvs "not run"
     if {[file exists [file join $main lvs.out]]} {
-        lassign [so::netgen_verdict [file join $main lvs.out] [file join $main lvs.log] slice] ok why
+        lassign [so::lvs_verdict [file join $main lvs.out] [file join $main lvs.log] slice \
+            [file join $main slice_lvs.spice] [list [file join $main slice.spice]]] ok why
         set lvs [expr {$ok ? "match uniquely, pins matched, no property errors" : "FAIL: $why"}]
     }
     # paths relative to the repository in the datasheet

@@ -90,9 +90,10 @@ proc flow::lvs {o} {
     }
     catch {exec netgen -batch lvs "[file join $dir slice_lvs.spice] slice" "[file join $dir slice.spice] slice" \
         [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl] $out -json >& [file join $dir lvs.log]}
-    lassign [so::netgen_verdict $out [file join $dir lvs.log] slice] ok why
+    # netgen, and the pin order of the .subckt lines (netgen matches top pins by name)
+    lassign [so::lvs_verdict $out [file join $dir lvs.log] slice [file join $dir slice_lvs.spice] [list [file join $dir slice.spice]]] ok why
     if {!$ok} { flow::fail lvs "netgen: $why (see $out)" }
-    puts "lvs PASS netgen: circuits match uniquely, pins matched, no property errors"
+    puts "lvs PASS netgen: circuits match uniquely, pins matched, no property errors; [regsub {^.*, } $why {}]"
 }
 
 proc flow::rulecheck {o} {
