@@ -17,10 +17,13 @@
 #   w_in      the same, W x 1.009                       LVS passes (inside the tolerance)
 #   l_in      the same, L x 1.009                       LVS passes (inside the tolerance)
 #   swap      two ports exchanged on the .subckt line of a leaf the design instantiates
-#             (every instance rewired), or, in a design without a sub-cell, two nets
-#             exchanged in the top cell's body         LVS fails: not a property error
-#   reorder   two ports of the top .subckt line exchange their places: LVS passes (netgen
-#             matches top-level pins by name)
+#             (every instance rewired): LVS fails, not on a property error; or two ports
+#             exchanged on the top cell's .subckt line (the slice and the bitcell, whose
+#             schematic has no sub-cell): LVS fails on the pin order, and on nothing else
+#   top_swap  two other ports of the top .subckt line exchange their places: LVS fails on
+#             the pin order and on nothing else (netgen alone passes it: it matches
+#             top-level pins by name; the flows' LVS compares the order of the .subckt
+#             lines, so::pin_order of tools/signoff.tcl)
 #   sch_missing, sch_truncated, sch_garbled, lay_truncated
 #             a netlist missing, cut in half, or not a netlist: LVS fails
 #   and: the damaged cells are called by the schematic; every sub-circuit the schematic
@@ -203,7 +206,7 @@ if {$case eq "finger"} {
 # ---- -case all --------------------------------------------------------------------------
 lassign [dict get $T sizes] scell sdev
 lassign [dict get $T swap] skind swcell swa swb
-lassign [dict get $T reorder] ra rb
+lassign [dict get $T top_swap] ra rb
 if {[catch {
     set sf [holder $scell]
     set wf [holder $swcell]
@@ -215,6 +218,10 @@ set nd [netgen_name $sdev]
 set prop "property errors.*devices: (\[^;)\]*, )?[dmg::re $nd] @KEY@ (1\\.\[01\]\[0-9\]*)%"
 # a netlist netgen cannot read fails through the judge (tools/signoff.tcl), never by a crash
 set unread {netgen wrote no report|do not match|pins not matched|Not checked|is incomplete}
+# two ports of the top .subckt line exchanged: only the pin order fails (netgen matches
+# the top cell's pins by name); 'places' names them as layout/schematic
+proc order_re {top a b} { return "pin order of \\.subckt [dmg::re $top] differs from the schematic's \\(places \\(layout/schematic\\) \[^)\]*([dmg::re $a]/[dmg::re $b]|[dmg::re $b]/[dmg::re $a])" }
+set netgen_bad {property errors|do not match|pins not matched|failed pin matching|port errors|no report|incomplete}
 set cases [list \
     w_up    [list $sf scale $scell $sdev w 1.011] fail [string map {@KEY@ w} $prop] \
     w_down  [list $sf scale $scell $sdev w 0.989] fail [string map {@KEY@ w} $prop] \
@@ -223,8 +230,9 @@ set cases [list \
     w_in    [list $sf scale $scell $sdev w 1.009] pass {} \
     l_in    [list $sf scale $scell $sdev l 1.009] pass {} \
     swap    [list $wf [expr {$skind eq "ports" ? "swap_ports" : "swap_nets"}] $swcell $swa $swb] fail \
-            [expr {$skind eq "nets" ? "pins not matched.*($swa/$swb|$swb/$swa)" : "do not match|pins not matched|failed pin matching"}] \
-    reorder [list $tf swap_ports $top $ra $rb] pass {} \
+            [expr {$skind eq "nets" ? "pins not matched.*($swa/$swb|$swb/$swa)" :
+                   $swcell eq $top ? [order_re $top $swa $swb] : "do not match|pins not matched|failed pin matching"}] \
+    top_swap [list $tf swap_ports $top $ra $rb] fail [order_re $top $ra $rb] \
     sch_missing   [list [lindex $schs 0] delete] fail "netlist [file tail [lindex $schs 0]] missing" \
     sch_truncated [list $tf truncate] fail $unread \
     sch_garbled   [list $tf garble] fail $unread \
@@ -242,8 +250,12 @@ foreach {name damage want re} $cases {
     # a failure must be for the reason the damage gives, and a size error must not
     # come with a mismatch of another kind (a crash, a netlist netgen could not read)
     if {$ok && $want eq "fail" && $re ne "" && ![regexp -- $re $why]} { set ok 0; set why1 "wrong reason (want /$re/): $why1" }
-    if {$ok && $name in {w_up w_down l_up l_down} && [regexp {do not match|pins not matched|no report|incomplete|missing} $why]} {
+    if {$ok && $name in {w_up w_down l_up l_down} && [regexp {do not match|pins not matched|no report|incomplete|missing|pin order} $why]} {
         set ok 0; set why1 "not only property errors: $why1"
+    }
+    # a top-level port swap: the pin order alone (netgen itself matched)
+    if {$ok && ($name eq "top_swap" || ($name eq "swap" && $swcell eq $top)) && [regexp -- $netgen_bad $why]} {
+        set ok 0; set why1 "not only the pin order: $why1"
     }
     puts "lvs-limits $design $name: want $want, got $got[expr {$ok ? "" : " WRONG"}]: [string range $why1 0 400]"
     lappend tsv "$name\t[lrange $damage 1 end] in [lindex $damage 0]\t$want\t$got\t$why1"

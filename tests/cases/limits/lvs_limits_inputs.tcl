@@ -37,7 +37,9 @@ foreach d {slice bitcell rf16x16 tile} {
 # drawn (the sign-off's own netlists otherwise, build/bitcell/layout): W x 1.011 then
 # lands 0.9 % from the layout and LVS passes it, which lvs_limits.tcl must call WRONG
 # (exit 1), as it must the W x 1.009 and L x 1.009 copies, which then fail, and the W x 0.989 copy,
-# which fails by 3.1 %, not by the 1.1 % the case is for, and the reordered copy
+# which fails by 3.1 %, not by the 1.1 % the case is for, and the two copies with two
+# ports exchanged on the top .subckt line (swap, top_swap), which fail on the pin order
+# but also on the 2 % (a port swap must fail on the pin order alone)
 set bl [file join $::cetaf_root build bitcell layout]
 set src [file join $tmp narrow_src]
 file mkdir [file join $src sch]
@@ -50,10 +52,34 @@ if {[catch {
 } else {
     set rc [catch {exec tclsh $script -design bitcell -src $src -out [file join $tmp narrow] 2>@1} out]
     set code [expr {$rc ? [lindex $::errorCode 2] : 0}]
-    check "verdict on a 2 % narrower read stack: exit 1, w_up, w_down (3.1 %), w_in, l_in and reorder WRONG" \
+    check "verdict on a 2 % narrower read stack: exit 1, w_up, w_down (3.1 %), w_in, l_in, swap and top_swap WRONG" \
         [expr {$code == 1 && [regexp {w_up: want fail, got pass WRONG} $out] && [regexp {w_in: want pass, got fail WRONG} $out]
                && [regexp {l_in: want pass, got fail WRONG} $out]
-               && [regexp {w_down: want fail, got fail WRONG: wrong reason} $out] && [regexp -line {^lvs-limits bitcell: FAIL \(w_up, w_down, w_in, l_in, reorder\)$} $out]}] "exit $code: $out"
+               && [regexp {w_down: want fail, got fail WRONG: wrong reason} $out] && [regexp {swap: want fail, got fail WRONG: not only the pin order: property errors} $out]
+               && [regexp {top_swap: want fail, got fail WRONG: not only the pin order: property errors} $out]
+               && [regexp -line {^lvs-limits bitcell: FAIL \(w_up, w_down, w_in, l_in, swap, top_swap\)$} $out]}] "exit $code: $out"
+}
+
+# the same for an LVS without a pin-order check: a bitcell layout netlist whose top
+# .subckt line already has RBL and RWL exchanged (the sign-off's netlists otherwise): the
+# swap copy (RBL and RWL exchanged on the schematic's line) then gives the layout's order
+# and passes, which lvs_limits.tcl must call WRONG, as it must every copy of the real
+# schematic (w_in, l_in, the sizes), which fail on the pin order
+set src [file join $tmp order_src]
+file mkdir [file join $src sch]
+if {[catch {
+    foreach f {rf_bitcell_4x4.lvs.spice sch/rf_bitcell.spice sch/rf_bitcell_4x4.spice} { file copy [file join $bl $f] [file join $src $f] }
+    set f [open [file join $bl rf_bitcell.lvs.spice]]; set t [read $f]; close $f
+    set f [open [file join $src rf_bitcell.lvs.spice] w]; puts -nonewline $f [dmg::swap_ports $t rf_bitcell RBL RWL]; close $f
+} err]} {
+    check "verdict with the layout's RBL and RWL exchanged: inputs (build/bitcell/layout, the bitcell check)" 0 $err
+} else {
+    set rc [catch {exec tclsh $script -design bitcell -src $src -out [file join $tmp order] 2>@1} out]
+    set code [expr {$rc ? [lindex $::errorCode 2] : 0}]
+    check "verdict with the layout's RBL and RWL exchanged: exit 1, swap passes and is WRONG, w_in fails on the pin order and is WRONG" \
+        [expr {$code == 1 && [regexp {swap: want fail, got pass WRONG} $out]
+               && [regexp {w_in: want pass, got fail WRONG: pin order of .subckt rf_bitcell differs} $out]
+               && [regexp -line {^lvs-limits bitcell: FAIL \(w_up, w_down, l_up, l_down, w_in, l_in, swap\)$} $out]}] "exit $code: $out"
 }
 
 set net {* a test netlist

@@ -18,8 +18,22 @@ The kit's netgen set-up (`ihp-sg13g2_setup.tcl`) compares W and L of `sg13_lv_nm
 (`parallel {w add}`). Each copy holds the layout netlist that the design's sign-off extracted
 (not extracted again) and a copy of its schematic netlist(s) with one damage; the design's own
 LVS step compares them (`cells/slice/flow.tcl lvs`, `cells/bitcell/flow.tcl compare`,
-`cells/rf/flow.tcl lvs`, `tile/lvs_compare.tcl`, all judged by `so::netgen_verdict` of
-`tools/signoff.tcl`). `lvs_damage.tsv` fixes, per design, which device, which leaf's ports
+`cells/rf/flow.tcl lvs`, `tile/lvs_compare.tcl`, all judged by `so::lvs_verdict` of
+`tools/signoff.tcl`: netgen's verdict, `so::netgen_verdict`, and the pin order, `so::pin_order`).
+
+**Pin order.** netgen matches the top cell's pins by name: a schematic whose top `.subckt`
+line has two ports exchanged passes it (netgen's report: "Circuits match uniquely."), though
+anything that calls the cell by position (a bench, a parent netlist, the extracted view in place
+of the schematic) is then wired differently. Every flow's LVS therefore also requires the layout
+netlist's top `.subckt` line to list the schematic's ports in the schematic's order
+(`so::pin_order`; a netlist missing, empty, not SPICE, without the top cell, with it twice or cut
+before its `.ends` fails). The layouts number their ports so: the slice (`cells/slice/layout.tcl`,
+the order of `slice::pins`), the bitcell and its bank masters (`cells/bitcell/magic.tcl`, the
+order of the schematic's `.subckt` line), the register files (`cells/rf/magic.tcl`, already), the
+4x4 tile (already). The tile's GDS holds no pin order: its extraction (`tile/extract.tcl`) numbers
+the top's ports from the schematic (`tile_sch.cdl`, Magic's `readspice`), so there the check
+catches a schematic that changes after the extraction (as in the damaged copies below), nothing
+in the layout itself. `lvs_damage.tsv` fixes, per design, which device, which leaf's ports
 and which fingers, with the reason for the choice.
 
 | case | damage | must |
@@ -27,8 +41,9 @@ and which fingers, with the reason for the choice.
 | `w_up`, `w_down` | the table's device, W x 1.011, W x 0.989 | fail on a property error that names that device, `w`, delta 1.0-1.2 % |
 | `l_up`, `l_down` | the same device, L x 1.011, L x 0.989 | fail on a property error, that device, `l` |
 | `w_in`, `l_in` | W x 1.009, L x 1.009 | pass |
-| `swap` | two ports exchanged on the `.subckt` line of a leaf the design calls (every instance rewired); in a design without a sub-cell (the bitcell, and the slice, whose schematic is one flat device list), two nets exchanged in the top cell's body | fail, not on a property error (the pins named where netgen's pin table marks them) |
-| `reorder` | two ports of the top `.subckt` line exchange places | pass (netgen matches top-level pins by name) |
+| `swap` | two ports exchanged on the `.subckt` line of a leaf the design calls (every instance rewired) | fail, not on a property error (the pins named where netgen's pin table marks them) |
+| `swap` (slice, bitcell) | in a design without a sub-cell (the bitcell, and the slice, whose schematic is one flat device list), two ports exchanged on the top cell's `.subckt` line | fail on the pin order naming both ports, and on nothing else (netgen alone passes it) |
+| `top_swap` | two other ports of the top `.subckt` line exchange places (every design) | fail on the pin order naming both ports, and on nothing else |
 | `sch_missing`, `sch_truncated`, `sch_garbled`, `lay_truncated` | a schematic netlist missing, cut in half, or not SPICE; the layout netlist cut in half | fail |
 
 The same run checks that the damaged cells are called by the schematic, that (outside the
@@ -36,7 +51,8 @@ tile's standard-cell library) every sub-circuit the schematic writes is called, 
 table says `none` for fingers, that no device of either netlist is in parallel with another of
 its kind. `lvs_limits_inputs.tcl` checks the script's own inputs, its damage procs, and that it
 calls a copy WRONG when the LVS gives the other verdict (a bitcell whose schematic read stack is
-2 % narrower than drawn).
+2 % narrower than drawn; a bitcell whose layout netlist already has RBL and RWL exchanged on its
+top line, so that the `swap` copy passes, as it would under an LVS without the pin-order check).
 
 **One finger** (`-case finger`): one of several parallel devices W x 1.011 (a schematic device
 where the schematic has parallel units, the slice's current-source row; otherwise one finger of
