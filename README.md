@@ -330,8 +330,10 @@ CI prints it whole at the end of every run.
 - DRC and LVS reports are read by `tools/signoff.tcl` in every flow (slice, bitcell, register
   files, tile): a truncated or garbled lyrdb, a clean report from a run that exited non-zero, a
   crash in the deck's log, an empty or short Magic DRC file, a netgen report or log without its
-  final result, property errors or a pin mismatch all fail (`signoff-judges`, on fixtures from
-  real runs under `tests/fixtures/signoff/`).
+  final result, property errors, a pin mismatch or a top `.subckt` line whose ports are not in
+  the schematic's order all fail (`signoff-judges`, on fixtures from
+  real runs under `tests/fixtures/signoff/`; the pin order on netlists the test writes: ports
+  exchanged, missing or added, a netlist missing, empty, not SPICE or cut short).
 - Every min/max that is judged, reported or written to Liberty is a small proc with a test on
   unequal inputs in both orders (`worst-rf`, `worst-blocks`, `worst-flow`: hand analysis, TAF, tile).
 - The runner: each check declares what it writes (`out=`); two checks naming one path, or one
@@ -359,9 +361,11 @@ device, ports and fingers of each design fixed in `lvs_damage.tsv`):
   extracted netlist reused): one device W x 1.011, W x 0.989, L x 1.011 and L x 0.989 fail on a
   property error naming that device; W x 1.009 and L x 1.009 pass (the kit's netgen tolerance is
   1 %); two ports
-  swapped on a leaf's `.subckt` line (or, without a sub-cell, two nets crossed in the body) fail;
-  two top ports only reordered pass; a schematic missing, cut in half or not SPICE, and a layout
-  netlist cut in half, fail.
+  swapped on a leaf's `.subckt` line (the slice and the bitcell, without a sub-cell: on the top's)
+  fail; two ports of the top `.subckt` line exchanged fail on the pin order alone (netgen matches
+  top pins by name and passes them; every flow's LVS also compares the order of the top's ports
+  in the layout netlist with the schematic's, `so::pin_order` of `tools/signoff.tcl`); a
+  schematic missing, cut in half or not SPICE, and a layout netlist cut in half, fail.
 - One finger W x 1.011 (`lvs-finger-<design>`): netgen merges parallel devices before it compares,
   so LVS passes it on every design that has fingers or parallel units: listed misses U26-U31.
 - DRC (`drc-cuts-<design>`): in a copy of the GDS, per cut layer used (Cont, Via1, Via2, Via3),
