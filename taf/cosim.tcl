@@ -155,7 +155,7 @@ proc cosim::main {argv} {
     puts $f ".control\ntran 1n [expr {$c*$T}]n\neprint $onodes\nquit\n.endc\n.end"
     close $f
     # 3. run
-    set log [sim::run [file join $dir smoke.cir] -timeout 300]
+    set log [sim::run [file join $dir smoke.cir]]
     if {[regexp {d_cosim failed to load} $log]} { error "cosim: d_cosim failed to load $top.so" }
     # XSPICE code models report as "ERROR **" (not caught by sim.tcl's patterns)
     if {[regexp -line {^.*(ERROR|not read successfully|differ).*$} $log line]} {

@@ -167,7 +167,7 @@ proc cd::run {o} {
     set dk [file join $dir datapath.cir]
     set f [open $dk w]; puts $f $d; close $f
     set t1 [clock milliseconds]; set c1 [cs::cpu]
-    set log [sim::run $dk -timeout 7200]
+    set log [sim::run $dk]
     set simt [expr {([clock milliseconds] - $t1) / 1000.0}]
     set simc [expr {[cs::cpu] - $c1}]
     cs::check_log $log "run 2 ($dk)"

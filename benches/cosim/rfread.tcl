@@ -172,7 +172,7 @@ proc rr::main {argv} {
         foreach f $rr::outputs { file copy -force [file join $from $f] $dir }
         set f [open [file join $dir rfread.log]]; set log [read $f]; close $f
     } else {
-        set log [sim::run $dk -timeout 7200]
+        set log [sim::run $dk]
     }
     set simt [expr {([clock milliseconds] - $t1) / 1000.0}]
     cs::check_log $log "run 1 ($dk)"

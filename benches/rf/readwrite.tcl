@@ -270,9 +270,9 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         set log [sim::_finish $dir [file join $dir $tag.log] 0 ""]
         puts "readwrite: $tag: the deck is identical to the one simulated in $src (key [lindex [split [string trim $key] \n] end]): its results taken"
     } else {
-        # the full form's extracted ss run (7 patterns, ~1 us) takes about an hour:
-        # allow 4 h against sim::run's default of 50 min
-        set log [sim::run $dk -timeout 14400]
+        # limited by count (sim::run: the points of the transient, from its tstop and
+        # tmax), not by seconds: the full form's extracted ss run takes about an hour
+        set log [sim::run $dk]
         if {$keyed} { set f [open [file join $dir $tag.key] w]; puts -nonewline $f $key; close $f }
     }
     set simt [expr {[clock seconds] - $t0}]

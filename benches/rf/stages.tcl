@@ -256,7 +256,7 @@ proc stg::transient {p o dir} {
         file copy -force [lindex $dut 0] $dir
     }
     set t0 [clock seconds]
-    sim::run $dk -timeout 14400
+    sim::run $dk
     set simt [expr {[clock seconds] - $t0}]
     set names {clk}
     for {set b 0} {$b < $bits} {incr b} { lappend names dout$b }

@@ -87,31 +87,27 @@ proc tcost::main {argv} {
             file copy -force $src $dir
         }
         set f [open [file join $dir t.cir] w]; puts $f $deck; close $f
-        file copy -force [sim::spiceinit] [file join $dir .spiceinit]
-        set f [open [file join $dir .spiceinit] a]; puts $f "set num_threads=1"; close $f
+        # the copy ngspice runs: the build's .spiceinit, one thread, the count bound (tools/sim.tcl)
+        sim::prepare [file join $dir t.cir]
         regexp {tran \S+ (\S+)} $deck -> tend
         dict set info $run [list [llength $cyc] $tend]
     }
-    # all five at once, each timed by its own shell
+    # all five at once, each timed by its own shell (bash 'times' in a subshell: the
+    # ngspice child's CPU); one bash waits for all of them: no limit in seconds, each
+    # run is limited by count (sim::prepare)
+    set sh ""
     foreach run {whole short crit parse parse_crit} {
         set dir [file join $base $run]
-        exec bash -c "cd '$dir' && ngspice -b t.cir > t.log 2>&1; echo \$? > t.rc; times > t.cpu" &
+        append sh "(cd '$dir' && ngspice -b t.run.cir > t.log 2>&1; echo \$? > t.rc; times > t.cpu) & "
     }
-    foreach run {whole short crit parse parse_crit} {
-        set dir [file join $base $run]
-        # waits by count: 5 s steps, at most 4000 (the whole trial at ss takes minutes)
-        set i 0
-        while {![file exists [file join $dir t.cpu]]} {
-            if {[incr i] > 4000} { error "$run: no result after 4000 waits" }
-            after 5000
-        }
-    }
+    exec bash -c "${sh}wait"
     set rows {}
     foreach run {whole short crit parse parse_crit} {
         set dir [file join $base $run]
         set f [open [file join $dir t.rc]]; set rc [string trim [read $f]]; close $f
         set f [open [file join $dir t.log]]; set lg [read $f]; close $f
-        if {$rc ne "0" || [regexp -nocase {aborted|singular matrix|error} $lg]} { error "$run: ngspice failed ([file join $dir t.log])" }
+        if {[regexp -nocase {singular matrix} $lg]} { error "$run: ngspice failed ([file join $dir t.log])" }
+        if {[catch {sim::_finish $dir [file join $dir t.log] [expr {$rc ne "0"}] "exit $rc"} err]} { error "$run: $err" }
         dict set cpu $run [tcost::cpu [file join $dir t.cpu]]
     }
     set W [dict get $cpu whole]; set S [dict get $cpu short]; set C [dict get $cpu crit]

@@ -29,6 +29,7 @@ foreach {what line} {
     "a step too small"                    {Timestep too small; time = 1.2e-09, timestep = 1.25e-20: trouble with node "dout0"}
     "a missing vector"                    {Error: no such vector v(dout9)}
     "an interrupted run"                  {simulation interrupted}
+    "a run stopped by its count bound"    {1 : condition met: stop  after 5001}
     "a d_cosim library not loaded"        {d_cosim failed to load simulation binary ./libtaf.so}
 } {
     case $what "$clean\n$line" 0 fail
