@@ -267,21 +267,21 @@ proc tile::flow {info} {
     return $info
 }
 
-# run a command in the background; returns the file its exit code goes to
+# run a command in the background (beside the caller's foreground work); returns
+# the channel tile::wait takes
 proc tile::bg {cmd log} {
-    file delete -force $log.rc
-    exec sh -c "( $cmd ) > '$log' 2>&1; echo \$? > '$log.rc'" &
-    return $log.rc
+    # a pipe from sh, which runs the command with its output to log and then prints
+    # its exit status; tile::wait reads that and closes the pipe (waits for sh)
+    return [open |[list sh -c "( $cmd ) > '$log' 2>&1; echo \$?"] r]
 }
-proc tile::wait {rcfile {limit 1800}} {
-    for {set i 0} {$i < $limit} {incr i} {
-        if {[file exists $rcfile]} {
-            set f [open $rcfile]; set rc [string trim [read $f]]; close $f
-            if {$rc ne ""} { return $rc }
-        }
-        after 1000
-    }
-    error "timeout waiting for $rcfile"
+# waits for the command of tile::bg to end, however long it runs (no limit in
+# seconds: the command is bounded by what it does), and returns its exit status
+proc tile::wait {ch} {
+    set out [read $ch]
+    if {[catch {close $ch} err]} { error "tile: the background command's shell failed: $err" }
+    set rc [string trim $out]
+    if {![string is integer -strict $rc]} { error "tile: the background command ended without an exit status ('$rc')" }
+    return $rc
 }
 
 proc tile::readfile {f} { set h [open $f]; set t [read $h]; close $h; return $t }
