@@ -2,8 +2,11 @@
 # Bad parameters of the co-simulation bench (benches/cosim/cosim.tcl): a clear
 # error naming the parameter and the allowed values, a non-zero exit, and no
 # output written (nothing simulated).
+# writes only its own folder (out= of the check): the time stamp the outputs are compared with
 d=build/cosim
-stamp=$(mktemp); sleep 1
+o=build/test/cosim_param_error
+rm -rf $o && mkdir -p $o && stamp=$o/stamp && touch $stamp || { echo "FAIL: cannot write $o"; exit 2; }
+sleep 1
 check() { # expected-text args...
   want="$1"; shift
   out=$(tclsh benches/cosim/cosim.tcl "$@" 2>&1); rc=$?
@@ -36,5 +39,4 @@ check "parameter 'steps' = 'x' out of range (allowed 1 .. 64, FORM=short)" -step
 FORM=full check "parameter 'steps' = '129' out of range (allowed 1 .. 128, FORM=full)" -steps 129
 check "parameter 'rfread_from' = '{a' not allowed (a list of folders of earlier runs 1)" -rfread_from "{a"
 check "unknown option '-foo'" -foo 1
-rm -f $stamp
 echo "PASS: every bad parameter rejected with its name and range, nothing written"

@@ -6,6 +6,9 @@
 #    prints nothing on stdout;
 #  - make views-block-<name> of a variant not listed refuses the short form,
 #    naming the full form, and writes nothing under build/rf/<name>.
+# Writes build/test/rf_variant_lookup/ (the stderr of each call) and deletes
+# build/rf/rf16x8m2d2 (the folder the refused make must not write) before the make:
+# both declared (out=, tests/checks/rf.list); nothing in the system's temporary folder.
 # Prints one line per case and ends "variant_lookup: pass" or fails (exit 1).
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 cd $root
@@ -14,10 +17,14 @@ proc run {args} {
     set rc [catch {exec {*}$args 2>@1 >@stdout} out]
     return [list $rc $out]
 }
+# its one folder (out= of the check): the stderr of each call
+set out_dir build/test/rf_variant_lookup
+file delete -force $out_dir; file mkdir $out_dir
 proc vt {args} {
     # -> {exit stdout stderr}
-    set rc [catch {exec tclsh cells/rf/variants.tcl {*}$args 2> /tmp/vl_err.[pid]} out]
-    set f [open /tmp/vl_err.[pid]]; set err [read $f]; close $f; file delete /tmp/vl_err.[pid]
+    set ef [file join $::out_dir stderr.txt]
+    set rc [catch {exec tclsh cells/rf/variants.tcl {*}$args 2> $ef} out]
+    set f [open $ef]; set err [read $f]; close $f; file delete $ef
     if {$rc} { regsub {\n?child process exited abnormally$} $out {} out }
     set code [expr {$rc ? [lindex $::errorCode 2] : 0}]
     return [list $code [string trim $out] [string trim $err]]

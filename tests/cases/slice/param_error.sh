@@ -1,7 +1,7 @@
 #!/bin/bash
 # Bad generator parameters of the slice: a clear error naming the parameter and
 # the allowed range, a non-zero exit, and no half-written output.
-d=build/slice/badp
+d=build/test/slice_param_error/badp
 rm -rf $d
 check() { # step params expected-text
   out=$(tclsh cells/slice/flow.tcl $1 -dir $d -params "$2" 2>&1); rc=$?
