@@ -267,6 +267,42 @@ run after `<name>-ext-tt` (`reports/rf_short_patterns.md`: clock-to-out, energie
 within 0.2 % of the whole pattern). Then `<name>` (datasheet, spec rows). The slice: layout and sign-off once, then each of its five benches
 per view as its own check (`slice-sch-*`, `slice-ext-*`).
 
+### Run policy
+No run in a bench or flow has a limit in seconds; every limit is a count.
+- **ngspice** (`tools/sim.tcl`): `sim::run` runs a copy of the deck, `<deck>.run.cir` beside it,
+  whose `.control` block starts with `stop after N+1`: each analysis (every `tran`, `dc`, `op`,
+  also those repeated in a loop) saves at most N points, t = 0 included; one that would save more
+  is stopped and `sim::_finish` fails the run ("stopped by its count bound"), never a pass. N is
+  `-steps N`, else `sim::steps` of the deck: for a transient `tran tstep tstop 0 ?tmax?`,
+  10 x tstop/hmax + 1000 (hmax = tmax, else the smaller of tstep and tstop/50, as ngspice takes
+  it; tstop/hmax + 1 is the fewest points a transient can save); for a DC sweep its points exactly;
+  1 for `op`; the largest of the deck's analyses. A deck whose bound cannot be computed (a value
+  that is a variable, tstart not 0, an analysis of another kind, no `.control` block) is refused,
+  and so is `-timeout`. So a run whose step shrinks but stays above ngspice's `delmin` (below it
+  ngspice ends the run: "Timestep too small") ends at N points; the Newton iterations of each
+  step are bounded by ngspice's `itl4`. `sim-bound` holds the bound at its edges (an RC transient that saves
+  P points passes with `-steps P` and fails with `-steps P-1`; a DC sweep of 601 points the same),
+  `sim-finish` the judge's message.
+  Why 10 and 1000: over the runs of `slice-sch-*`, `bitcell`, `bitcell-snm-crosscheck`,
+  `hand-analysis`, `rf-merge`, `rf16x16-sch-tt`, `cosim`, `taf-cosim-counter`,
+  `make RF_NAME=rf16x16 rf-bench VIEW=extracted CORNER=tt`, `benches/rf/halfselect.tcl` (rf32x8m2,
+  schematic, tt), `benches/rf/stages.tcl` (rf16x16, schematic, tt) and
+  `benches/rf/trial_cost.tcl -corner ff -test ws` (362 decks; `tclsh tests/cases/sim/rows.tcl`,
+  the code of commit 7913698, 2026-12-18), a transient saved at most 2.32 times tstop/hmax + 1
+  points (the co-simulation's run 1, `rfread`, whose digital events add time points), and at
+  least 5.5 times fewer points than its bound (the same run); transients of a few points save up to
+  19 (the 1 ps `parse` runs of `trial_cost`), which the 1000 covers.
+  The bound changes neither results nor CPU: `slice-sch-delay`, `rf16x16-sch-tt` and
+  `slice-sch-power` run side by side at commit 1832ce2 (before) and with the code of commit
+  7913698 (after), 2026-12-18: the same figures in `build/spec/meas/`, the same ngspice logs but
+  for ngspice's progress lines (the same points saved: 646 per delay run, 1598 in the 16x16
+  pattern run), CPU 89.0 / 88.8 s, 134.1 / 129.4 s, 3.7 / 3.6 s.
+- **Background work** (`tile/tile.tcl`): the tile's KLayout DRC runs beside its LVS and
+  `tile::wait` waits for it to end (it was polled for at most 1800 x 1 s).
+- **What a check writes**: only what its `out=` declares; no check uses the system's temporary
+  folder (`checks-no-tmp`: the command of every check and the scripts it names, after two planted
+  cases).
+
 ### Run time
 The gate's CPU per group of checks (`tclsh tools/gate_cost.tcl -before <output of a gate run>
 -out <output of another>`, from the runner's per-step summary), two runs of `CI=true bash .ci/run`
