@@ -27,8 +27,9 @@
 # each measured pin's source current and voltage, then v(ck), v(ckl), v(cklb) inside the
 # block); the figures and the verdict are the same.
 # -only / -except: the figures judged (keys rise/<pin>, fall/<pin>); a figure
-# left out is printed as not judged. Several records at once (one check judging
-# one figure over every variant and corner, the listed miss of U40):
+# left out by -except is printed as not judged, one left out by -only is not
+# printed. Several records at once (one check judging one figure over every
+# variant and corner, the listed miss of U40):
 #   tclsh benches/rf/cap_check.tcl -records "build/rf/rf16x16/cap_check/tt.tsv .." -only "rise/DIN[0]"
 # (each record judged against the committed Liberty of its variant and corner).
 # Exit 0: agrees; 1: differs; 2: cannot be judged (an option, the netlist, a
@@ -181,11 +182,13 @@ proc capc::judge {rec lib only except} {
         set dev [expr {($l - $m) / $m}]
         set take [expr {(![llength $only] || $k in $only) && $k ni $except}]
         set mv [capc::moved $rec $dir $pin]
+        # with -only, the figures left out are not printed (one figure over many records)
+        if {!$take && [llength $only]} continue
         puts [format "%-8s %-3s %-9s %-4s Liberty %.5f pF, this bench %.5f pF (%+.2f %%)%s%s" $n [dict get $rec corner] $pin $dir $l $m [expr {100 * $dev}] \
             [expr {$take ? "" : "  (not judged by this run)"}] [expr {$mv eq "" ? "" : "  latch clocks moving in the window: $mv"}]]
         if {!$take} continue
         incr judged
-        if {abs($dev) > $tol} { lappend bad [format "%s %s %s_capacitance %.5f pF differs from the measurement %.5f pF by %+.1f %%" $n $pin $dir $l $m [expr {100 * $dev}]] }
+        if {abs($dev) > $tol} { lappend bad [format "%s %s %s %s_capacitance %.5f pF differs from the measurement %.5f pF by %+.1f %%" $n [dict get $rec corner] $pin $dir $l $m [expr {100 * $dev}]] }
     }
     if {!$seen} { error "the record holds no pin capacitance" }
     foreach k $only { if {![dict exists $rec $k]} { error "the record of $n at [dict get $rec corner] holds no '$k'" } }

@@ -71,7 +71,7 @@ foreach {pin dir judge fac want} [list \
         {RADDR[0]} fall $ex 1.051 fail] {
     set nm [string tolower [string map {[ "" ] ""} "${pin}_${dir}_$fac"]]
     set cp [copy $nm $pin $dir $fac]
-    set re "^cap_check: differs from the measurement: $n [string map {[ \\[ ] \\]} $pin] ${dir}_capacitance "
+    set re "^cap_check: differs from the measurement: $n $c [string map {[ \\[ ] \\]} $pin] ${dir}_capacitance "
     case $nm $want $re {*}$base -lib $cp {*}$judge
 }
 case no_record cannot {^cap_check: cannot judge: record \S+ missing} -params [dict get $o -params] -corner $c -record [file join $wdir absent.tsv]
