@@ -8,17 +8,19 @@
 # rise_capacitance and fall_capacitance within 5 %: a factor of 2, another pin's
 # figure or rise and fall exchanged where they differ fail.
 #
-# The pins are measured in the order given: by default CLK first, then DIN[0]
-# (the bench of commit 288caba), then one pin of each other input kind (WE,
-# WADDR[0], RE, RADDR[0]). Every edge is 1.8 ns after the one before (0.2 ns
-# after the window of the falling edge before it). The bench also prints how
-# far the block's own latch clocks (ck, and ckl / cklb of the write-data
-# latches) move inside each window: a pin's charge taken while a clock net
-# beside its wire switches is not the pin's capacitance alone (spec/unmet.tsv
-# U40, reports/rf_pin_cap.md). That line is printed, not judged.
+# The pins are measured in the order given: by default DIN[0], then one pin of
+# each other input kind (WE, WADDR[0], RE, RADDR[0]), CLK last. Every edge is
+# 1.8 ns after the one before (0.2 ns after the window of the falling edge before
+# it). The bench also measures how far the block's own latch clocks (ck, and
+# ckl / cklb of the write-data latches) move inside each window: a pin's charge
+# taken while a clock net beside its wire switches is not the pin's capacitance
+# alone (reports/rf_pin_cap.md: with CLK first, the write-data latches reopening
+# after the CLK pulse put DIN[0]'s rising window 7-45 % off the Liberty, the
+# bench of commit 288caba). A window of a pin other than CLK in which a latch
+# clock moves by more than 2 % of VDD cannot be judged (exit 2).
 #
 #   tclsh benches/rf/cap_check.tcl -params {..} -corner tt|ss|ff
-#        ?-pins "CLK DIN[0] WE WADDR[0] RE RADDR[0]"? ?-tag T? ?-waves 0|1?
+#        ?-pins "DIN[0] WE WADDR[0] RE RADDR[0] CLK"? ?-tag T? ?-waves 0|1?
 #        ?-lib FILE? ?-record FILE? ?-only "rise/DIN[0] .."? ?-except "rise/DIN[0] .."?
 # Without -record: simulates, writes the record build/rf/<name>/cap_check/<corner>.tsv
 # (<corner>.<T>.tsv with -tag T; the run folder beside it without .tsv), then
@@ -43,7 +45,7 @@ namespace eval capc {
     variable settle 0.7e-9
     variable gap 0.2e-9
     variable t0 1.5e-9
-    variable pins_default {CLK DIN[0] WE WADDR[0] RE RADDR[0]}
+    variable pins_default {DIN[0] WE WADDR[0] RE RADDR[0] CLK}
     # the block's latch clocks whose movement inside a window is printed
     variable clocks {ck ckl cklb}
 }
@@ -187,6 +189,7 @@ proc capc::judge {rec lib only except} {
         puts [format "%-8s %-3s %-9s %-4s Liberty %.5f pF, this bench %.5f pF (%+.2f %%)%s%s" $n [dict get $rec corner] $pin $dir $l $m [expr {100 * $dev}] \
             [expr {$take ? "" : "  (not judged by this run)"}] [expr {$mv eq "" ? "" : "  latch clocks moving in the window: $mv"}]]
         if {!$take} continue
+        if {$pin ne "CLK" && $mv ne ""} { error "$n [dict get $rec corner] $pin $dir: latch clocks moving in the window ($mv): not the pin's capacitance alone" }
         incr judged
         if {abs($dev) > $tol} { lappend bad [format "%s %s %s %s_capacitance %.5f pF differs from the measurement %.5f pF by %+.1f %%" $n [dict get $rec corner] $pin $dir $l $m [expr {100 * $dev}]] }
     }

@@ -11,12 +11,11 @@
 #   views-<name>-leak-<c>  cell_leakage_power against the standby DC point of the gate's extracted
 #                          pattern run at corner c (benches/rf/leak_check.tcl, 10 %); -leak-edges: the
 #                          comparison on copies 10.1 % / 9.9 % off on each side, and without its inputs
-#   views-<name>-cap-<c>   rise/fall capacitance of CLK, DIN[0], WE, WADDR[0], RE, RADDR[0] by a short
-#                          bench of its own on the extracted netlist (benches/rf/cap_check.tcl, 5 %), every
-#                          figure but DIN[0] rise; -cap-edges: copies 5.1 % / 4.9 % off on each side,
-#                          one pin alone off, records missing or of another corner
-#   views-cap-din0-rise    DIN[0] rise of every variant with views at tt ss ff from those records: the
-#                          listed miss of spec/unmet.tsv U40 (reports/rf_pin_cap.md)
+#   views-<name>-cap-<c>   rise/fall capacitance of DIN[0], WE, WADDR[0], RE, RADDR[0], CLK by a short
+#                          bench of its own on the extracted netlist (benches/rf/cap_check.tcl, 5 %; CLK
+#                          last, no latch clock moving in a data pin's window); -cap-edges: copies 5.1 % /
+#                          4.9 % off on each side, one pin alone off, records missing or of another corner,
+#                          a window with a moving latch clock
 #   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
 #   views-<name>-clk       the minimum period or a CLK pulse width (in turn) re-measured at ff:
 #                          the worst pattern passes at the Liberty's figure, fails 5 % below
@@ -63,13 +62,10 @@ foreach v [variants::all] {
         puts "views-$n-leak-$c\tout=- after=$n-ext-$c est=1\ttclsh benches/rf/leak_check.tcl -params \"$prm\" -corner $c"
     }
     puts "views-$n-leak-edges\tout=build/views/$n/leak_edges after=$n-ext-tt est=2\ttclsh tests/cases/views/leak_edges.tcl -params \"$prm\" -corner tt"
-    # pin capacitance by a short bench of its own (benches/rf/cap_check.tcl, 5 %), per corner: every
-    # figure but DIN[0] rise, which views-cap-din0-rise judges for every variant and corner (U40);
-    # the comparison at its limits on copies judged against the tt record
+    # pin capacitance by a short bench of its own (benches/rf/cap_check.tcl, 5 %), per corner, every
+    # figure; the comparison at its limits on copies judged against the tt record
     foreach c {tt ss ff} {
-        puts "views-$n-cap-$c\tout=build/rf/$n/cap_check/$c,build/rf/$n/cap_check/$c.tsv* after=$n-layout est=105\ttclsh benches/rf/cap_check.tcl -params \"$prm\" -corner $c -except \"rise/DIN\[0\]\""
-        lappend capruns views-$n-cap-$c
-        lappend caprecs build/rf/$n/cap_check/$c.tsv
+        puts "views-$n-cap-$c\tout=build/rf/$n/cap_check/$c,build/rf/$n/cap_check/$c.tsv* after=$n-layout est=105\ttclsh benches/rf/cap_check.tcl -params \"$prm\" -corner $c"
     }
     puts "views-$n-cap-edges\tout=build/views/$n/cap_edges after=views-$n-cap-tt est=2\ttclsh tests/cases/views/cap_edges.tcl -params \"$prm\" -corner tt"
     puts "views-$n-cons\tout=build/rf/$n/lib_check/ff,build/rf/$n/lib_check/ff.readwrite.$t.tsv* after=$n-ext-ff est=120\ttclsh benches/rf/lib_check.tcl -params \"$prm\" -corner ff -cq readwrite -test $t"
@@ -92,12 +88,6 @@ foreach v [variants::all] {
     set d build/views/$n/damage_constraint; set lib $d/[lv::file_name $n ff]; set rec build/rf/$n/lib_check/ff.readwrite.$t.tsv
     puts "fault-views-$n-constraint\tout=$d after=views-$n-cons est=1\t$dm -what constraint -record $rec -out $lib && $ef 'differs from the measurement: $t: a trial at .* passes: the figure is too large' tclsh tests/cases/views/lib_judge.tcl -record $rec -lib $lib"
 }
-# the rising capacitance of DIN[0] of every variant with views at every corner, from the records
-# of views-<name>-cap-<c>: the listed miss of spec/unmet.tsv U40 (the bench's rising edge meets the
-# write-data latch clocks ckl/cklb reopening after its CLK pulse at ss, and on rf8x32 at tt:
-# reports/rf_pin_cap.md). Exit 1 while any of them differs from its Liberty by more than 5 %.
-if {![info exists capruns]} { error "tests/checks/views.gen.tcl: no variant has views: views-cap-din0-rise has nothing to judge" }
-puts "views-cap-din0-rise\tout=- after=[join $capruns ,] est=1\ttclsh benches/rf/cap_check.tcl -records \"$caprecs\" -only \"rise/DIN\[0\]\""
 # the judges of the Liberty comparison and of the period / pulse-width re-measure, on
 # made-up inputs (no simulation)
 puts "views-lib-compare-cases\tout=build/views/lib_compare_check est=3\ttclsh tests/cases/views/lib_compare_check.tcl"

@@ -4,13 +4,14 @@
 # one pin set to the record's figure times
 #   1.051 and 0.949 (just past the 5 % allowed)  -> the check must fail (exit 1), naming it,
 #   1.049 and 0.951 (just inside)                -> it must pass (exit 0),
-# for CLK rise judged as views-<name>-cap-<corner> judges (-except rise/DIN[0]),
-# and for DIN[0] rise judged as the listed miss views-cap-din0-rise judges
-# (-only rise/DIN[0]); past 5 % on one side each: DIN[0] fall, WE fall,
-# WADDR[0] rise, RE rise, RADDR[0] fall (-except rise/DIN[0]). Cannot be judged
-# (exit 2): a record that is not there, the record of another corner, a record
-# among several that is not there (-records), a -only naming a figure the record
-# does not hold, a -except that leaves no figure.
+# for CLK rise judged as views-<name>-cap-<corner> judges (every figure), and for
+# DIN[0] rise judged alone (-only rise/DIN[0]); past 5 % on one side each: DIN[0]
+# fall, WE fall, WADDR[0] rise, RE rise, RADDR[0] fall. Cannot be judged (exit 2):
+# a record that is not there, the record of another corner, a record among several
+# that is not there (-records), a -only naming a figure the record does not hold, a
+# -except that leaves no figure, a copy of the record in which the latch clock ckl
+# moves by 0.1 V inside DIN[0]'s rising window (the bench of commit 288caba, CLK
+# first: reports/rf_pin_cap.md).
 #
 #   tclsh tests/cases/views/cap_edges.tcl -params {..} ?-corner tt?
 # One line per case; exit 0 when every case went as it must, 1 otherwise.
@@ -62,7 +63,7 @@ proc copy {name pin dir fac} {
     return $cp
 }
 set base [list -params [dict get $o -params] -corner $c -record $rec]
-set ex [list -except {rise/DIN[0]}]
+set ex {}
 set on [list -only {rise/DIN[0]}]
 foreach {pin dir judge fac want} [list \
         CLK rise $ex 1.051 fail  CLK rise $ex 1.049 pass  CLK rise $ex 0.949 fail  CLK rise $ex 0.951 pass \
@@ -79,6 +80,10 @@ set other [expr {$c eq "tt" ? "ss" : "tt"}]
 case other_corner cannot "^cap_check: cannot judge: the record is of $n at $c, not $n at $other" -params [dict get $o -params] -corner $other -record $rec
 case records_missing_one cannot {^cap_check: cannot judge: record \S+ missing} -records [list $rec [file join $wdir absent.tsv]] {*}$on
 case only_absent cannot {^cap_check: cannot judge: the record of \S+ at \S+ holds no 'rise/DIN\[9999\]'} {*}$base -only {rise/DIN[9999]}
+set h [open [file join $wdir moving.tsv] w]
+dict for {k v} $R { puts $h "$k\t[expr {$k eq "swing/rise/DIN\[0\]/ckl" ? 0.1 : $v}]" }
+close $h
+case moving_clock cannot {^cap_check: cannot judge: \S+ \S+ DIN\[0\] rise: latch clocks moving in the window \(ckl 0.10 V\)} -params [dict get $o -params] -corner $c -record [file join $wdir moving.tsv]
 case except_all cannot {^cap_check: cannot judge: no figure was judged} {*}$base -only {rise/DIN[0]} -except {rise/DIN[0]}
 if {$bad} { puts "cap_edges $n $c: FAIL"; exit 1 }
 puts "cap_edges $n $c: pass ($ncase cases)"

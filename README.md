@@ -398,6 +398,14 @@ CI prints it whole at the end of every run.
   below it (the gate's runs of commit ba6a17a, 2026-12-18); copies 10.1 % off on either side fail,
   9.9 % off pass, and a Liberty without the entry or a missing run fails
   (`views-<variant>-leak-edges`).
+- The input pin capacitance (rise and fall of DIN[0], WE, WADDR[0], RE, RADDR[0] and CLK) against
+  a short bench of its own on the extracted netlist, per corner and variant with views, 5 %
+  (`views-<variant>-cap-<corner>`, `benches/rf/cap_check.tcl`: 100 ps edges, the charge over the
+  edge and 0.7 ns after it / VDD, CLK measured last). A data pin's window in which a latch clock of
+  the block moves by more than 2 % of VDD cannot be judged: with CLK first, the write-data latches
+  reopening after the CLK pulse had put DIN[0]'s rising figure 7-45 % off (`reports/rf_pin_cap.md`).
+  Copies 5.1 % off on either side fail, 4.9 % off pass, and a missing record, a record of another
+  corner and a window with a moving latch clock cannot be judged (`views-<variant>-cap-edges`).
 
 ### LVS and DRC at their limits
 Every signed-off design (slice, bitcell, bitcell 4x4, every variant, the tile's LVS) has damaged

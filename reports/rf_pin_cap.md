@@ -170,10 +170,14 @@ latched read-address complement `rab1` (4.75 fF), which moves whenever RADDR[1] 
 
 The routing of the DIN[0] pin beside these nets is the reason its capacitance is twice that
 of the other data bits. Routing DIN[0] away from `ckl` / `cklb` / `rab1`, or shielding it,
-would remove both the extra load and the crosstalk. This is a layout matter outside this
-task, and it is not on the list of unmet figures.
+would remove both the extra load and the crosstalk. This is a layout matter: it is row U41
+of the list of unmet figures.
 
-## 7. What would fix U40
+## 7. What would fix U40 (applied on 2026-12-18, the commit after 994f09d)
+
+Applied as written below: CLK measured last, a data pin's window with a latch clock moving by
+more than 2 % of VDD cannot be judged (exit 2, with its case in `views-<name>-cap-edges`),
+every figure judged by `views-<name>-cap-<c>`, `views-cap-din0-rise` gone, U40 off the list.
 
 - **The bench (the fix).** Measure CLK last: `capc::pins_default` becomes `{DIN[0] WE
   WADDR[0] RE RADDR[0] CLK}`. Section 5 shows that this passes everywhere. Alternatively,
