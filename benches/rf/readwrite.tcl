@@ -245,6 +245,8 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
     append ctl " i(vdd)\n"
     if {$leak ne "0"} { append ctl "wrnodev state_$tag.ic\n" }
     lassign [rfb::deck $p $dut $cycles $so $ctl] deck times
+    # the CLK 50 % times of the cycles of the last run (benches/rf/period_arc_check.tcl reads its waveforms)
+    set ::rw::last_times $times
     set dk [file join $dir $tag.cir]
     set f [open $dk w]; puts $f $deck; close $f
     if {[file normalize [file dirname [lindex $dut 0]]] ne [file normalize $dir]} {

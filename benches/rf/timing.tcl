@@ -83,8 +83,11 @@ proc tm::subst {cycles p} {
     return $out
 }
 
+# (tm::last: the whole result of the last trial, rw::simulate; benches/rf/period_arc_check.tcl
+# takes the clock-to-out of its trial from it)
 proc tm::pass {p view corner dir cycles T when tag} {
     set r [rw::simulate $p $view $corner $dir $cycles $T $when $tag 10e-15 40e-12 0]
+    set ::tm::last $r
     return [expr {[dict get $r bit_errors] == 0}]
 }
 

@@ -19,6 +19,14 @@
 #   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
 #   views-<name>-clk       the minimum period or a CLK pulse width (in turn) re-measured at ff:
 #                          the worst pattern passes at the Liberty's figure, fails 5 % below
+#   views-<name>-period-arc-run  one whole transient of the worst pattern of the extracted block at
+#                          the ss Liberty's minimum period (benches/rf/period_arc_check.tcl -judge 0):
+#                          its record (latest clock-to-out and largest DOUT transitions, rise and fall)
+#   views-<name>-period-arc-cell-rise  that record against a copy whose cell_rise at the bench's point
+#                          is 0.9 x the measured clock-to-out: must fail on cell_rise (-10.0 %)
+#   views-period-arc       every such record against its Liberty: the worst pattern works, the latest
+#                          clock-to-out <= spec R2 (2.5 ns), within 5 % of cell_rise / cell_fall, the
+#                          largest transitions within 5 % of rise/fall_transition (one verdict)
 # A variant without its views gets one check, views-<name>-pending, that passes only while
 # spec/unmet.tsv holds a row naming it (the views are a required check: never skipped silently).
 # Every variant with views also gets the planted faults of these checks: a damaged copy of one
@@ -37,6 +45,7 @@ puts "# release: 2"
 # the setup/hold test and the CLK figure each variant's re-measure takes, fixed by name
 # (together they cover every test and figure; not by a variant's position in the list). A
 # listed variant missing here is an error: it must be given its pair.
+set period_arc {}
 set remeasure {rf16x16 {dh period} rf8x32 {ws mpwh} rf32x8d2 {wh period} rf32x8m2 {rs mpwl}}
 foreach v [variants::all] {
     set n [dict get $v name]
@@ -72,6 +81,14 @@ foreach v [variants::all] {
     # the minimum period or one pulse width (in turn over the variants) at ff: the worst
     # pattern at the Liberty's figure passes, max(5 %, 0.02 ns) below it fails
     puts "views-$n-clk\tout=build/rf/$n/clk_check after=$n-ext-ff est=150\ttclsh benches/rf/clk_check.tcl -params \"$prm\" -corner ff -what $k"
+    # at the ss Liberty's minimum period: one whole transient of the worst pattern (benches/rf/
+    # period_arc_check.tcl -judge 0, the record only; its verdict is views-period-arc's, over every
+    # variant), and the judgement of that record on a copy whose cell_rise at the bench's point is
+    # 0.9 x the measured clock-to-out (it must fail on cell_rise, -10.0 %)
+    puts "views-$n-period-arc-run\tout=build/rf/$n/period_arc after=$n-layout est=140\ttclsh benches/rf/period_arc_check.tcl -params \"$prm\" -corner ss -judge 0"
+    lappend period_arc $n
+    set d build/views/$n/period_arc_cell_rise; set lib $d/[lv::file_name $n ss]; set rec build/rf/$n/period_arc/ss.tsv
+    puts "views-$n-period-arc-cell-rise\tout=$d after=views-$n-period-arc-run est=1\ttclsh tests/cases/views/period_arc_damage.tcl -what cell_rise -params \"$prm\" -record $rec -out $lib && tests/foundation/expect_fail.sh 'cell_rise: the Liberty.s \[0-9.\]* ns differs from the measurement \[0-9.\]* ns by -10.0 %' tclsh benches/rf/period_arc_check.tcl -record $rec -lib $lib"
     # planted: damaged copies of the views (tests/cases/views/damage.tcl), each judged by its check
     set dm "tclsh tests/cases/views/damage.tcl -params \"$prm\""
     set ef "tests/foundation/expect_fail.sh"
@@ -87,6 +104,21 @@ foreach v [variants::all] {
     puts "fault-views-$n-cell-rise\tout=$d after=views-$n-lib-tt est=1\t$dm -what cell_rise -record $rec -out $lib && $ef 'differs from the measurement: cell_rise: ' tclsh tests/cases/views/lib_judge.tcl -record $rec -lib $lib"
     set d build/views/$n/damage_constraint; set lib $d/[lv::file_name $n ff]; set rec build/rf/$n/lib_check/ff.readwrite.$t.tsv
     puts "fault-views-$n-constraint\tout=$d after=views-$n-cons est=1\t$dm -what constraint -record $rec -out $lib && $ef 'differs from the measurement: $t: a trial at .* passes: the figure is too large' tclsh tests/cases/views/lib_judge.tcl -record $rec -lib $lib"
+}
+# spec row R2 and the Liberty's CLK->DOUT at the ss minimum period, every variant with views:
+# the worst pattern works there, its latest clock-to-out <= 2.5 ns and within 5 % of cell_rise /
+# cell_fall, its largest DOUT transitions within 5 % of rise/fall_transition (one verdict over the
+# records of views-<name>-period-arc-run); the judge on made-up inputs; and the bench on a copy of
+# the rf16x16 ss Liberty whose minimum period is 5 % short (one more whole transient)
+if {[llength $period_arc]} {
+    puts "views-period-arc\tout=- after=[join [lmap n $period_arc {string cat views-$n-period-arc-run}] ,] est=1\ttclsh benches/rf/period_arc_check.tcl -names \"$period_arc\" -corner ss"
+}
+puts "views-period-arc-cases\tout=build/views/period_arc_cases est=1\ttclsh tests/cases/views/period_arc_cases.tcl"
+set n rf16x16
+if {$n in $period_arc} {
+    set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
+    set d build/views/$n/period_arc_short; set lib $d/[lv::file_name $n ss]
+    puts "views-period-arc-short\tout=$d after=$n-layout est=140\ttclsh tests/cases/views/period_arc_damage.tcl -what period -params \"$prm\" -out $lib && tests/foundation/expect_fail.sh 'the worst pattern fails at the Liberty.s minimum period' tclsh benches/rf/period_arc_check.tcl -params \"$prm\" -corner ss -lib $lib -dir $d"
 }
 # the judges of the Liberty comparison and of the period / pulse-width re-measure, on
 # made-up inputs (no simulation)
