@@ -398,6 +398,25 @@ CI prints it whole at the end of every run.
   below it (the gate's runs of commit ba6a17a, 2026-12-18); copies 10.1 % off on either side fail,
   9.9 % off pass, and a Liberty without the entry or a missing run fails
   (`views-<variant>-leak-edges`).
+- The clock-to-out at the slow Liberty's own minimum period (spec row R2 and the Liberty's
+  CLK->DOUT tables, `benches/rf/period_arc_check.tcl`): per variant with views, one whole transient
+  of the worst pattern of the extracted block at the ss `minimum_period` (the deck of the
+  characterisation's own period trial, `views-<variant>-period-arc-run`); every read whose DOUT bit
+  changes gives an edge: the latest 50 % crossing after CLK's 50 % point, rising and falling apart,
+  and the time between the Liberty's slew thresholds (20-80 %). `views-period-arc` judges every
+  variant's record: the pattern works there, the latest clock-to-out is at most 2.5 ns, and
+  `cell_rise`/`cell_fall` and `rise_transition`/`fall_transition`, interpolated at the bench's CLK slew
+  (0.03 ns) and DOUT load (0.01 pF), lie within 5 % of the latest edge and the largest transition. It
+  fails on all three variants and is a listed miss (U43): the latest rising edge is 2.5165 ns
+  (rf16x16), 2.5265 ns (rf8x32) and 2.5308 ns (rf32x8m2) against `cell_rise` 2.1879, 2.0265 and
+  2.2050 ns, the largest rising transition 0.62, 0.55 and 0.45 ns against about 0.127 ns; the falling
+  figures agree within 1.6 % (`tclsh tools/run_checks.tcl -match 'views-*period-arc*' -jobs 3`, code
+  of commit 6662db5, 2026-12-18). The judgement fails on a copy whose `cell_rise` at that point is
+  0.9 x the measured edge (`views-<variant>-period-arc-cell-rise`) and the bench on a copy of the
+  rf16x16 slow Liberty whose minimum period is 5 % short (71 bit errors at 3.0986 ns,
+  `views-period-arc-short`); the worst-value rule (the largest of unequal inputs in either order),
+  each term at 4.9 % / 5.1 % and a Liberty without a threshold, the minimum period or a table are
+  tried on made-up inputs (`views-period-arc-cases`). CPU: about 140 s per variant's transient.
 - The input pin capacitance (rise and fall of DIN[0], WE, WADDR[0], RE, RADDR[0] and CLK) against
   a short bench of its own on the extracted netlist, per corner and variant with views, 5 %
   (`views-<variant>-cap-<corner>`, `benches/rf/cap_check.tcl`: 100 ps edges, the charge over the
