@@ -410,13 +410,14 @@ CI prints it whole at the end of every run.
   fails on all three variants and is a listed miss (U43): the latest rising edge is 2.5165 ns
   (rf16x16), 2.5265 ns (rf8x32) and 2.5308 ns (rf32x8m2) against `cell_rise` 2.1879, 2.0265 and
   2.2050 ns, the largest rising transition 0.62, 0.55 and 0.45 ns against about 0.127 ns; the falling
-  figures agree within 1.6 % (`tclsh tools/run_checks.tcl -match 'views-*period-arc*' -jobs 3`, code
-  of commit 6662db5, 2026-12-18). The judgement fails on a copy whose `cell_rise` at that point is
+  figures agree within 1.6 % (`tclsh tools/run_checks.tcl -match 'views-*period-arc*' -jobs 3` at
+  commit 61a35e5, whose code is that of commit 6662db5, 2026-12-18). The judgement fails on a copy whose `cell_rise` at that point is
   0.9 x the measured edge (`views-<variant>-period-arc-cell-rise`) and the bench on a copy of the
   rf16x16 slow Liberty whose minimum period is 5 % short (71 bit errors at 3.0986 ns,
   `views-period-arc-short`); the worst-value rule (the largest of unequal inputs in either order),
   each term at 4.9 % / 5.1 % and a Liberty without a threshold, the minimum period or a table are
-  tried on made-up inputs (`views-period-arc-cases`). CPU: about 140 s per variant's transient.
+  tried on made-up inputs (`views-period-arc-cases`). CPU in that run: 145-159 s per variant's
+  transient, 133 s for the short-period copy, under 0.2 s for each judgement.
 - The input pin capacitance (rise and fall of DIN[0], WE, WADDR[0], RE, RADDR[0] and CLK) against
   a short bench of its own on the extracted netlist, per corner and variant with views, 5 %
   (`views-<variant>-cap-<corner>`, `benches/rf/cap_check.tcl`: 100 ps edges, the charge over the
