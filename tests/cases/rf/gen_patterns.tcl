@@ -343,6 +343,29 @@ proc pat::wbl {words bits} {
     return [list [pat::cyc $bits 1 0 $A 0 0 0] [pat::cyc $bits 1 $z $B 1 0 $A] [pat::cyc $bits 0 0 0 1 $z $B]]
 }
 
+# clk_low: the read after a short CLK low phase (issue 39, spec/unmet.tsv U19;
+# benches/rf/clk_low.tcl runs it with every low phase at the Liberty's CLK low
+# time). Eight write-only cycles: word 0 (all zeros), then words W-7 .. W-1, the
+# last all ones (the first cycle gives RADDR word W-1, RE low); one idle cycle in
+# which every address and DIN bit moves (WADDR and RADDR to 0, DIN to zeros, RE
+# low); the first read, of word W-1 (every address bit moves again); a read of
+# word 0; a write-and-read cycle writing ones to word 0 while word W-1 is read;
+# the read of word 0; the read of word W-1.
+proc pat::clk_low {words bits} {
+    set m [pat::ones $bits]; set five [expr {$m / 3}]
+    set z [expr {$words - 1}]
+    set L [list "1 0 [pat::hex 0 $bits] 0 $z -"]
+    for {set a [expr {$words - 7}]} {$a < $z} {incr a} {
+        lappend L [pat::cyc $bits 1 $a [expr {$a % 2 ? $five : $m ^ $five}] 0 0 0]
+    }
+    lappend L [pat::cyc $bits 1 $z $m 0 0 0]
+    lappend L "0 0 [pat::hex 0 $bits] 0 0 -"
+    lappend L "0 $z [pat::hex $m $bits] 1 $z [pat::hex $m $bits]"
+    lappend L [pat::cyc $bits 0 0 0 1 0 0] [pat::cyc $bits 1 0 $m 1 $z $m] \
+        [pat::cyc $bits 0 0 0 1 0 $m] [pat::cyc $bits 0 0 0 1 $z $m]
+    return $L
+}
+
 proc pat::all {words bits} {
     set d {}
     dict set d short [pat::short $words $bits]
@@ -352,6 +375,7 @@ proc pat::all {words bits} {
     dict set d tight [pat::tight $words $bits]
     dict set d wbl [pat::wbl $words $bits]
     dict set d worst [pat::worst $words $bits]
+    dict set d clk_low [pat::clk_low $words $bits]
     foreach k {zeros ones checker checker_inv addr} { dict set d $k [pat::fill $k $words $bits] }
     dict set d march [pat::march $words $bits]
     return $d
