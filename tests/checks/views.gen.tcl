@@ -19,7 +19,7 @@
 #   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
 #   views-<name>-clk       the minimum period or a CLK pulse width (in turn) re-measured at ff:
 #                          the worst pattern passes at the Liberty's figure, fails 5 % below
-#   views-<name>-clk-low   (organisations with tests/cases/rf/<org>/clk_low.pat: 8x32, 16x16) the
+#   views-<name>-clk-low   (rf8x32 and rf16x16, by name: the variants of issue 39) the
 #                          pattern clk_low at the Liberty's CLK low time at tt, CLK 0.06 ns and inputs
 #                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl; issue 39, U19, U43)
 # A variant without its views gets one check, views-<name>-pending, that passes only while
@@ -41,6 +41,8 @@ puts "# release: 2"
 # (together they cover every test and figure; not by a variant's position in the list). A
 # listed variant missing here is an error: it must be given its pair.
 set remeasure {rf16x16 {dh period} rf8x32 {ws mpwh} rf32x8d2 {wh period} rf32x8m2 {rs mpwl}}
+# the variants whose CLK low time at tt is tried with the pattern clk_low (views-<name>-clk-low)
+set clk_low {rf16x16 rf8x32}
 foreach v [variants::all] {
     set n [dict get $v name]
     set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
@@ -75,10 +77,10 @@ foreach v [variants::all] {
     # the minimum period or one pulse width (in turn over the variants) at ff: the worst
     # pattern at the Liberty's figure passes, max(5 %, 0.02 ns) below it fails
     puts "views-$n-clk\tout=build/rf/$n/clk_check after=$n-ext-ff est=150\ttclsh benches/rf/clk_check.tcl -params \"$prm\" -corner ff -what $k"
-    # the read after a short CLK low phase (issue 39): the pattern clk_low at the Liberty's
+    # the writes after a short CLK low phase (issue 39): the pattern clk_low at the Liberty's
     # CLK low time at tt, CLK 0.06 ns, inputs 0.03 ns (benches/rf/clk_low.tcl, one whole
-    # transient); for the variants whose organisation has the pattern
-    if {[file exists [file join $::cetaf_root tests cases rf [dict get $v params words]x[dict get $v params bits] clk_low.pat]]} {
+    # transient); for the variants of issue 39 by name (rf32x8m2 not run yet: reports/rf_clk_low.md)
+    if {$n in $clk_low} {
         puts "views-$n-clk-low\tout=build/rf/$n/clk_low after=$n-layout est=170\ttclsh benches/rf/clk_low.tcl -params \"$prm\" -corner tt"
     }
     # planted: damaged copies of the views (tests/cases/views/damage.tcl), each judged by its check
