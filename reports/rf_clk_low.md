@@ -37,14 +37,15 @@ probes are written to the run folder's probes.txt in the same run, so the figure
 |---|---|---|---|---|---|
 | rf8x32 | 0.8984 (Liberty) | 0.06 | clk_low | 128 of 160 | every bit of cycles 9, 11, 12 and 13: each read of a word whose last write was all ones |
 | rf8x32 | 0.8984 | 0.03 | clk_low | 128 of 160 | the same bits |
-| rf8x32 | 1.0 | 0.06 | clk_low | see section 3 | |
+| rf8x32 | 1.0 | 0.06 | clk_low | 0 of 160 | |
 | rf8x32 | 1.1 | 0.06 | clk_low | 0 of 160 | |
-| rf8x32 | 3.0 | 0.06 | clk_low | see section 3 | |
+| rf8x32 | 3.0 | 0.06 | clk_low | 0 of 160 | |
 | rf8x32 | 0.8984 | 0.06 | worst | 0 of 352 | |
 | rf8x32 | 0.8984 | 0.5 (the Liberty's max_transition) | worst | 224 of 352 | every bit of 7 of the 11 checked reads |
 | rf16x16 | 0.7562 (Liberty) | 0.06 | clk_low | 61 of 80 | bits 0-14 of the reads of word 15 (cycles 9, 11, 13), bits 0-15 of the read of word 0 after its write of ones (cycle 12) |
 
-The write of a word of all ones is lost. The reads are right: they return what the cells hold.
+Writes are lost: a DIN bit that must rise in the write-data latch never gets through, and the words read back here
+were last written with all ones. The reads are right: they return what the cells hold (section 2).
 
 ## 2. Mechanism: the write-data latch does not open in a short low phase
 
@@ -82,12 +83,16 @@ The worst pattern passes only because the same race goes the other way (run clk_
 0.6 V at +0.51 ns and WBL0 at +0.79 ns, both after the rising edge. The 3 ns write word line still writes the
 cell. The data therefore does not pass the latch while it is transparent: it passes on the tail of a clock
 runt, and the pattern decides the outcome. The 0.8984 ns figure was found with the worst pattern, so it rests
-on that race. The failing pattern loses the race at every write of a rising bit after power-up, in every cycle.
+on that race. The failing pattern loses it every time: in run clk_low_p1 the DIN[0] latch output never gets
+above 0.47 V in any cycle after power-up (cycles 1, 3, 5 and 7 present a rising DIN[0] to a latch holding 0),
+so no 1 reaches WBL0 in the whole run.
 
 The low phase needed is set by this path. It is about 0.69 ns from the CLK fall to ckl falling at tt on rf8x32,
-and the latch then takes a rising bit more than 0.4 ns after cklb rises. At 1.1 ns low (run clk_low_p2) ckl falls at -0.416 ns and cklb
-rises at -0.164 ns, but the latch output still crosses 0.6 V only at +0.23 ns and WBL0 at +0.44 ns. Every read is
-right there, and the write still lands by the word line's high phase, not by the latch's transparent time.
+and the latch then takes a rising bit about 0.4 ns after cklb rises. At 1.0 ns low (run clk_low_p4) ckl falls at -0.315 ns, cklb rises at -0.063 ns, the DIN[0] latch output crosses 0.6 V at
++0.338 ns and WBL0 at +0.546 ns. At 1.1 ns (run clk_low_p2) the values are -0.416, -0.164, +0.23 and +0.44 ns. Every read is right at both
+low times, but the write still lands during the word line's high phase, not during the latch's transparent time. So for this pattern at tt
+with CLK 0.06 ns the limit lies between 0.8984 and 1.0 ns. The block's pulse widths still depend on a race after the edge, and
+a short CLK high phase would narrow what is left of it (not tried here).
 
 ## 3. The CLK edge
 
@@ -96,12 +101,28 @@ right there, and the write still lands by the word line's high phase, not by the
   at -0.227 ns, rises at +0.218 ns and cklb rises at +0.033 ns, against -0.214, +0.229 and +0.045 ns with 0.06 ns.
   The latch output peaks at 0.236 V against 0.225 V.
 - 0.5 ns, the Liberty's max_transition on CLK, matters. The characteriser's own worst pattern fails at 0.8984 ns:
-  224 of 352 bits wrong (run clk_low_x6). ckl gets no lower than 0.506 V and cklb no higher than 0.16 V, so the DIN latch
-  never opens after power-up. A CLK low time must hold over every CLK transition the Liberty allows, and the
+  224 of 352 bits wrong (run clk_low_x6). From cycle 1 on, ckl gets no lower than 0.506 V and cklb no higher than 0.18 V, so the DIN latch
+  never opens after power-up. The DIN[0] latch output stays at 1.19-1.21 V while DIN[0] changes. A CLK low time must hold over every CLK transition the Liberty allows, and the
   pulse widths are characterised with a 0.03 ns CLK edge only (benches/rf/liberty.tcl, the CLK edge = the data edge).
 
-Runs of section 1 still to be added to this report when they end: CLK low 1.0 ns and 3.0 ns, clk_low,
-rf8x32. The commit that adds them says so.
+The runs (all `tclsh benches/rf/clk_low.tcl -params "$(tclsh cells/rf/variants.tcl params -name <variant>)" -corner tt`
+plus the options below, code of commit 6e180c2, 2026-12-18; the folder is the run's -dir under build/rf/<variant>/):
+
+| run | options | sim (s) |
+|---|---|---|
+| the check, rf8x32 (clk_low) | none | 155 |
+| clk_low_p1, rf8x32 | -save "v(xdut.ckl) v(xdut.cklb) v(xdut.xcw0_q) v(din0) v(clk) v(xdut.ck) v(xdut.wbl0) v(xdut.rf_bitcell_224/q) v(xdut.rf_bitcell_255/wwl) v(xdut.rf_bitcell_255/rwl) v(xdut.rbl0) v(xdut.s0) v(xdut.pch) v(xdut.le) v(xdut.xo0_y) v(dout0) v(xdut.xcw1_q) v(din1)" | 152 |
+| clk_low_p2, rf8x32 | -tlow 1.1 -save "v(xdut.ckl) v(xdut.cklb) v(xdut.xcw0_q) v(din0) v(xdut.wbl0)" | 174 |
+| clk_low_p3, rf8x32 | -clk_slew 0.03, the same -save | 161 |
+| clk_low_p4, rf8x32 | -tlow 1.0, the same -save | 171 |
+| clk_low_p5, rf8x32 | -tlow 3.0 | 229 |
+| clk_low_x5, rf8x32 | -pattern worst -save "v(xdut.ckl) v(xdut.cklb) v(xdut.xcw0_q) v(din0) v(clk) v(xdut.wbl0) v(xdut.rf_bitcell_224/q)" | 149 |
+| clk_low_x6, rf8x32 | -pattern worst -clk_slew 0.5, the same -save | 143 |
+| the check, rf16x16 (clk_low) | none | 134 |
+| clk_low_p1, rf16x16 | -save "v(xdut.ckl) v(xdut.cklb) v(xdut.xcw0_q) v(din0) v(clk) v(xdut.ck) v(xdut.wbl0)" | 156 |
+
+rf_bitcell_224 is row 7, column 0 of the extracted rf8x32: it shares the read and write word lines named after
+rf_bitcell_255 (row 7) and rbl0.
 
 ## 4. The gate check
 
@@ -109,8 +130,21 @@ rf8x32. The commit that adds them says so.
 low time at tt under the failing conditions above (benches/rf/clk_low.tcl). Exit 0 when every read is right, 1 when a
 read bit is wrong ("the block failed at the figure"), 2 when it cannot judge (a missing Liberty or netlist, a
 crash, a run that did not end). Both fail today and are listed misses: U19 (rf8x32) and U43 (rf16x16).
-Each is one whole transient: 155 s of CPU for rf8x32 (14 cycles of 3.90 ns) and 134 s for rf16x16
-(`tclsh tools/run_checks.tcl -match views-rf16x16-clk-low -jobs 1`, code of commit 6e180c2).
+Each is one whole transient: 149 s of CPU for rf8x32 (14 cycles of 3.90 ns) and 134 s for rf16x16 (14 cycles of
+3.76 ns), as the runner counts them.
+
+`tclsh tools/run_checks.tcl -match views-rf8x32-clk-low -jobs 1` (code of commit 87df9b4, 2026-12-18, with the
+rf8x32-layout check it needs) printed:
+
+    == views-rf8x32-clk-low                 listed miss (U19)    149.5 s (exit 1, does not fail the gate); its log, whole:
+    rf8x32 tt clk_low: CLK low 0.8984 ns (the Liberty's min_pulse_width fall_constraint), high 3.0000 ns, CLK 0.060 ns, inputs 0.030 ns (20-80 %), inputs 1.350 ns before each edge
+    bit errors 128 of 160, latest DOUT edge 0.737 ns after CLK (sim 149 s)
+    clk_low: FAIL (the block fails at a CLK low time of 0.8984 ns: 128 bits wrong)
+      views-rf8x32-clk-low                 miss     149.5 s wall    148.7 s CPU  start    70.0 listed miss U19
+
+A working block passes the same bench. At a 1.0 ns low phase (`-tlow 1.0`, run clk_low_p4) it printed "bit errors 0 of
+160 ... clk_low: every read right at a CLK low time of 1.0000 ns" (exit 0). A Liberty file, pattern or option
+that cannot be read exits 2: `-lib build/nokit.lib`, `-pattern nokit` and `-clk_slew x` were each tried.
 
 ## 5. Not done
 
