@@ -1,5 +1,7 @@
-# benches/rf/clk_low.tcl -- the read after a short CLK low phase (issue 39,
-# spec/unmet.tsv U19): one whole transient of the extracted block with the
+# benches/rf/clk_low.tcl -- writes and reads with a short CLK low phase (issue 39,
+# spec/unmet.tsv U19, U43; reports/rf_clk_low.md: at the Liberty's figure the
+# write-data latch does not take a rising bit, the writes of ones are lost and
+# the reads return the cells' zeros): one whole transient of the extracted block with the
 # pattern clk_low (tests/cases/rf/<words>x<bits>/clk_low.pat: write-only cycles,
 # an idle cycle in which every address and DIN bit moves, then the first read
 # of a word holding all ones), every CLK low phase at the Liberty's

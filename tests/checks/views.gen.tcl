@@ -81,7 +81,7 @@ foreach v [variants::all] {
     # CLK low time at tt, CLK 0.06 ns, inputs 0.03 ns (benches/rf/clk_low.tcl, one whole
     # transient); for the variants of issue 39 by name (rf32x8m2 not run yet: reports/rf_clk_low.md)
     if {$n in $clk_low} {
-        puts "views-$n-clk-low\tout=build/rf/$n/clk_low after=$n-layout est=170\ttclsh benches/rf/clk_low.tcl -params \"$prm\" -corner tt"
+        puts "views-$n-clk-low\tout=build/rf/$n/clk_low after=$n-layout est=155\ttclsh benches/rf/clk_low.tcl -params \"$prm\" -corner tt"
     }
     # planted: damaged copies of the views (tests/cases/views/damage.tcl), each judged by its check
     set dm "tclsh tests/cases/views/damage.tcl -params \"$prm\""

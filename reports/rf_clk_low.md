@@ -142,6 +142,14 @@ rf8x32-layout check it needs) printed:
     clk_low: FAIL (the block fails at a CLK low time of 0.8984 ns: 128 bits wrong)
       views-rf8x32-clk-low                 miss     149.5 s wall    148.7 s CPU  start    70.0 listed miss U19
 
+and `tclsh tools/run_checks.tcl -match views-rf16x16-clk-low -jobs 1` (code of commit c6b3760, 2026-12-18):
+
+    == views-rf16x16-clk-low                listed miss (U43)    133.2 s (exit 1, does not fail the gate); its log, whole:
+    rf16x16 tt clk_low: CLK low 0.7562 ns (the Liberty's min_pulse_width fall_constraint), high 3.0000 ns, CLK 0.060 ns, inputs 0.030 ns (20-80 %), inputs 1.350 ns before each edge
+    bit errors 61 of 80, latest DOUT edge 1.275 ns after CLK (sim 133 s)
+    clk_low: FAIL (the block fails at a CLK low time of 0.7562 ns: 61 bits wrong)
+      views-rf16x16-clk-low                miss     133.2 s wall    132.7 s CPU  start    66.1 listed miss U43
+
 A working block passes the same bench. At a 1.0 ns low phase (`-tlow 1.0`, run clk_low_p4) it printed "bit errors 0 of
 160 ... clk_low: every read right at a CLK low time of 1.0000 ns" (exit 0). A Liberty file, pattern or option
 that cannot be read exits 2: `-lib build/nokit.lib`, `-pattern nokit` and `-clk_slew x` were each tried.
