@@ -19,9 +19,9 @@
 #   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
 #   views-<name>-clk       the minimum period or a CLK pulse width (in turn) re-measured at ff:
 #                          the worst pattern passes at the Liberty's figure, fails 5 % below
-#   views-<name>-clk-low   (rf8x32 and rf16x16, by name: the variants of issue 39) the
+#   views-<name>-clk-low   (rf8x32, rf16x16 and rf32x8m2, by name) the
 #                          pattern clk_low at the Liberty's CLK low time at tt, CLK 0.06 ns and inputs
-#                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl; issue 39, U19, U43)
+#                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl; issue 39, U19, U43, U44)
 # A variant without its views gets one check, views-<name>-pending, that passes only while
 # spec/unmet.tsv holds a row naming it (the views are a required check: never skipped silently).
 # Every variant with views also gets the planted faults of these checks: a damaged copy of one
@@ -42,7 +42,7 @@ puts "# release: 2"
 # listed variant missing here is an error: it must be given its pair.
 set remeasure {rf16x16 {dh period} rf8x32 {ws mpwh} rf32x8d2 {wh period} rf32x8m2 {rs mpwl}}
 # the variants whose CLK low time at tt is tried with the pattern clk_low (views-<name>-clk-low)
-set clk_low {rf16x16 rf8x32}
+set clk_low {rf16x16 rf8x32 rf32x8m2}
 foreach v [variants::all] {
     set n [dict get $v name]
     set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
@@ -79,7 +79,7 @@ foreach v [variants::all] {
     puts "views-$n-clk\tout=build/rf/$n/clk_check after=$n-ext-ff est=150\ttclsh benches/rf/clk_check.tcl -params \"$prm\" -corner ff -what $k"
     # the writes after a short CLK low phase (issue 39): the pattern clk_low at the Liberty's
     # CLK low time at tt, CLK 0.06 ns, inputs 0.03 ns (benches/rf/clk_low.tcl, one whole
-    # transient); for the variants of issue 39 by name (rf32x8m2 not run yet: reports/rf_clk_low.md)
+    # transient); for the variants with views, by name
     if {$n in $clk_low} {
         puts "views-$n-clk-low\tout=build/rf/$n/clk_low after=$n-layout est=155\ttclsh benches/rf/clk_low.tcl -params \"$prm\" -corner tt"
     }

@@ -171,9 +171,9 @@ See `reports/rf32x8m2.md`.
   limit on each side (`views-clk-just-past-*`: the bisection's last failing trial must be called too
   small, the first passing trial / 0.95 too large). These re-tries run the characterisation's
   own trial decks: they catch a figure that does not match its trials, not a wrong trial (U20). The CLK low
-  time at tt is also tried with another pattern under a user's conditions (`views-<name>-clk-low` for rf8x32
-  and rf16x16: pattern `clk_low` at the Liberty's figure, CLK 0.06 ns, `benches/rf/clk_low.tcl`); both fail
-  today, listed misses U19 and U43 (reports/rf_clk_low.md). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
+  time at tt is also tried with another pattern under a user's conditions (`views-<name>-clk-low` for rf8x32,
+  rf16x16 and rf32x8m2: pattern `clk_low` at the Liberty's figure, CLK 0.06 ns, `benches/rf/clk_low.tcl`); all three fail
+  today, listed misses U19, U43 and U44 (reports/rf_clk_low.md). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
 - The tile (`make tile`, `tile/`): two TAF channels, each loading 128-bit TAF words through its
   own macro's write port and playing them cyclically through its read port (`taf_rf_chan`),
   channel A on **rf16x16**, channel B on **rf32x8m2** (`tile/tile.tcl -step names`; `-name` takes

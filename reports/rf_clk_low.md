@@ -1,4 +1,4 @@
-# Register files: the CLK low time at tt fails (issue 39, unmet rows U19 and U43)
+# Register files: the CLK low time at tt fails (issue 39, unmet rows U19, U43 and U44)
 
 A separate characterisation found that rf8x32 fails at its Liberty CLK low time at tt (min_pulse_width
 fall_constraint 0.8984 ns), and rf16x16 at its own (0.7562 ns). The project's worst pattern passes there.
@@ -24,7 +24,7 @@ Pattern `clk_low` (tests/cases/rf/gen_patterns.tcl pat::clk_low, committed for e
 | 12 | read word 0 (expect ones) | |
 | 13 | read word 7 | |
 
-(16x16: words 0, 9..15, word 15 all ones.)
+(16x16: words 0, 9..15, word 15 all ones; 32x8: words 0, 25..31, word 31 all ones.)
 
 ## 1. Reproduced
 
@@ -43,6 +43,7 @@ probes are written to the run folder's probes.txt in the same run, so the figure
 | rf8x32 | 0.8984 | 0.06 | worst | 0 of 352 | |
 | rf8x32 | 0.8984 | 0.5 (the Liberty's max_transition) | worst | 224 of 352 | every bit of 7 of the 11 checked reads |
 | rf16x16 | 0.7562 (Liberty) | 0.06 | clk_low | 61 of 80 | bits 0-14 of the reads of word 15 (cycles 9, 11, 13), bits 0-15 of the read of word 0 after its write of ones (cycle 12) |
+| rf32x8m2 | 0.7344 (Liberty) | 0.06 | clk_low | 21 of 40 | bits 0-6 of the reads of word 31 (cycles 9, 11, 13); the read of word 0 after its write of ones is right |
 
 Writes are lost: a DIN bit that must rise in the write-data latch never gets through, and the words read back here
 were last written with all ones. The reads are right: they return what the cells hold (section 2).
@@ -77,6 +78,8 @@ rising CLK edge:
 rf16x16 (clk_low_p1 of rf16x16, low 0.7562 ns), cycle 7 (the write of all ones to word 15): ckl falls 0.623 ns after
 CLK (-0.133 ns) and is back at +0.184 ns. cklb is above 0.6 V only from +0.020 to +0.315 ns. The DIN[0] latch output
 peaks at 0.404 V at +0.47 ns and returns to 0 V.
+rf32x8m2 (its clk_low_p1, low 0.7344 ns), cycle 7: ckl falls 0.625 ns after CLK (-0.110 ns) and is back at +0.168 ns,
+cklb is above 0.6 V from -0.011 to +0.254 ns, and the DIN[0] latch output peaks at 0.566 V at +0.43 ns and returns to 0 V.
 
 The worst pattern passes only because the same race goes the other way (run clk_low_x5, `-pattern worst`,
 0.8984 ns, CLK 0.06 ns). In its cycle 3, a write that flips DIN[0] from 0 to 1, the latch output crosses
@@ -120,16 +123,17 @@ plus the options below, code of commit 6e180c2, 2026-12-18; the folder is the ru
 | clk_low_x6, rf8x32 | -pattern worst -clk_slew 0.5, the same -save | 143 |
 | the check, rf16x16 (clk_low) | none | 134 |
 | clk_low_p1, rf16x16 | -save "v(xdut.ckl) v(xdut.cklb) v(xdut.xcw0_q) v(din0) v(clk) v(xdut.ck) v(xdut.wbl0)" | 156 |
+| clk_low_p1, rf32x8m2 (code of commit 6dcd950) | -save "v(xdut.ckl) v(xdut.cklb) v(xdut.xcw0_q) v(din0) v(xdut.wbl0)" | 162 |
 
 rf_bitcell_224 is row 7, column 0 of the extracted rf8x32: it shares the read and write word lines named after
 rf_bitcell_255 (row 7) and rbl0.
 
 ## 4. The gate check
 
-`views-rf8x32-clk-low` and `views-rf16x16-clk-low` (tests/checks/views.gen.tcl): the pattern clk_low at the Liberty's CLK
+`views-rf8x32-clk-low`, `views-rf16x16-clk-low` and `views-rf32x8m2-clk-low` (tests/checks/views.gen.tcl): the pattern clk_low at the Liberty's CLK
 low time at tt under the failing conditions above (benches/rf/clk_low.tcl). Exit 0 when every read is right, 1 when a
 read bit is wrong ("the block failed at the figure"), 2 when it cannot judge (a missing Liberty or netlist, a
-crash, a run that did not end). Both fail today and are listed misses: U19 (rf8x32) and U43 (rf16x16).
+crash, a run that did not end). All three fail today and are listed misses: U19 (rf8x32), U43 (rf16x16) and U44 (rf32x8m2).
 Each is one whole transient: 149 s of CPU for rf8x32 (14 cycles of 3.90 ns) and 134 s for rf16x16 (14 cycles of
 3.76 ns), as the runner counts them.
 
@@ -160,6 +164,7 @@ that cannot be read exits 2: `-lib build/nokit.lib`, `-pattern nokit` and `-clk_
   not derived again. The fix is either in the circuit, by opening the DIN latch earlier in the low phase or
   making it take a rising bit faster, or in the figure: characterised with a pattern that writes rising data
   after write-only cycles, over the CLK transitions the Liberty allows (or with a narrower max_transition on CLK).
-- rf32x8m2 has views but its clk_low run was not made. Its organisation has the pattern, but no check line.
+- rf32x8m2 fails the same way (U44). Its check line was added after its one bench run (section 1); the
+  check itself was not run through the runner. rf32x8d2 has no views, so there is no Liberty figure to try.
 - The other characterisation's later read that "brought some bits to 1 only about 5.3 ns after the edge" is not
   reproduced here. A latch output left near its switching point by the runt, resolving late, would explain it (not shown).
