@@ -121,7 +121,8 @@ See `reports/rf32x8m2.md`.
     writing it with every bit flipping; every earlier minimum period and several CLK high
     times lie at or below a failing trial of the new bisection. The new figures, the old ones
     and each bisection's last failing and first passing trial: `reports/views_clk.md`
-    (U19: one CLK low time a separate characterisation failed is not reproduced here).
+    (U19, U43, U44: at the CLK low times at tt the block loses writes under another pattern,
+    `reports/rf_clk_low.md`).
   - **Cost.** Every bisection trial is a whole transient of the extracted block, and the
     full form of one variant takes tens of thousands of seconds of CPU (unmet row U32: the
     requirement asks for ten times less). One faster method was built and measured, then
