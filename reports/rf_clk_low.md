@@ -134,8 +134,8 @@ rf_bitcell_255 (row 7) and rbl0.
 low time at tt under the failing conditions above (benches/rf/clk_low.tcl). Exit 0 when every read is right, 1 when a
 read bit is wrong ("the block failed at the figure"), 2 when it cannot judge (a missing Liberty or netlist, a
 crash, a run that did not end). All three fail today and are listed misses: U19 (rf8x32), U43 (rf16x16) and U44 (rf32x8m2).
-Each is one whole transient: 149 s of CPU for rf8x32 (14 cycles of 3.90 ns) and 134 s for rf16x16 (14 cycles of
-3.76 ns), as the runner counts them.
+Each is one whole transient: 149 s of CPU for rf8x32 (14 cycles of 3.90 ns), 134 s for rf16x16 (14 cycles of
+3.76 ns) and 157 s for rf32x8m2 (14 cycles of 3.73 ns), as the runner counts them: 440 s for the three.
 
 `tclsh tools/run_checks.tcl -match views-rf8x32-clk-low -jobs 1` (code of commit 87df9b4, 2026-12-18, with the
 rf8x32-layout check it needs) printed:
@@ -154,6 +154,14 @@ and `tclsh tools/run_checks.tcl -match views-rf16x16-clk-low -jobs 1` (code of c
     clk_low: FAIL (the block fails at a CLK low time of 0.7562 ns: 61 bits wrong)
       views-rf16x16-clk-low                miss     133.2 s wall    132.7 s CPU  start    66.1 listed miss U43
 
+and `tclsh tools/run_checks.tcl -match views-rf32x8m2-clk-low -jobs 1` (code of commit 5b7a7ea, 2026-12-18):
+
+    == views-rf32x8m2-clk-low               listed miss (U44)    158.2 s (exit 1, does not fail the gate); its log, whole:
+    rf32x8m2 tt clk_low: CLK low 0.7344 ns (the Liberty's min_pulse_width fall_constraint), high 3.0000 ns, CLK 0.060 ns, inputs 0.030 ns (20-80 %), inputs 1.350 ns before each edge
+    bit errors 21 of 40, latest DOUT edge 1.744 ns after CLK (sim 157 s)
+    clk_low: FAIL (the block fails at a CLK low time of 0.7344 ns: 21 bits wrong)
+      views-rf32x8m2-clk-low               miss     158.2 s wall    157.2 s CPU  start    75.6 listed miss U44
+
 A working block passes the same bench. At a 1.0 ns low phase (`-tlow 1.0`, run clk_low_p4) it printed "bit errors 0 of
 160 ... clk_low: every read right at a CLK low time of 1.0000 ns" (exit 0). A Liberty file, pattern or option
 that cannot be read exits 2: `-lib build/nokit.lib`, `-pattern nokit` and `-clk_slew x` were each tried.
@@ -164,7 +172,6 @@ that cannot be read exits 2: `-lib build/nokit.lib`, `-pattern nokit` and `-clk_
   not derived again. The fix is either in the circuit, by opening the DIN latch earlier in the low phase or
   making it take a rising bit faster, or in the figure: characterised with a pattern that writes rising data
   after write-only cycles, over the CLK transitions the Liberty allows (or with a narrower max_transition on CLK).
-- rf32x8m2 fails the same way (U44). Its check line was added after its one bench run (section 1); the
-  check itself was not run through the runner. rf32x8d2 has no views, so there is no Liberty figure to try.
+- rf32x8m2 fails the same way (U44). rf32x8d2 has no views, so there is no Liberty figure to try.
 - The other characterisation's later read that "brought some bits to 1 only about 5.3 ns after the edge" is not
   reproduced here. A latch output left near its switching point by the runt, resolving late, would explain it (not shown).
