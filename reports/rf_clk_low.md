@@ -173,5 +173,6 @@ that cannot be read exits 2: `-lib build/nokit.lib`, `-pattern nokit` and `-clk_
   making it take a rising bit faster, or in the figure: characterised with a pattern that writes rising data
   after write-only cycles, over the CLK transitions the Liberty allows (or with a narrower max_transition on CLK).
 - rf32x8m2 fails the same way (U44). rf32x8d2 has no views, so there is no Liberty figure to try.
+- The three checks add about 440 s of CPU to a gate that is already over its time limit (U6). They are not counted there yet.
 - The other characterisation's later read that "brought some bits to 1 only about 5.3 ns after the edge" is not
   reproduced here. A latch output left near its switching point by the runt, resolving late, would explain it (not shown).
