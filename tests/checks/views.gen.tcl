@@ -27,6 +27,9 @@
 #   views-period-arc       every such record against its Liberty: the worst pattern works, the latest
 #                          clock-to-out <= spec R2 (2.5 ns), within 5 % of cell_rise / cell_fall, the
 #                          largest transitions within 5 % of rise/fall_transition (one verdict)
+#   views-<name>-clk-low   (rf8x32, rf16x16 and rf32x8m2, by name) the
+#                          pattern clk_low at the Liberty's CLK low time at tt, CLK 0.06 ns and inputs
+#                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl; issue 39, U19, U45, U46)
 # A variant without its views gets one check, views-<name>-pending, that passes only while
 # spec/unmet.tsv holds a row naming it (the views are a required check: never skipped silently).
 # Every variant with views also gets the planted faults of these checks: a damaged copy of one
@@ -47,6 +50,8 @@ puts "# release: 2"
 # listed variant missing here is an error: it must be given its pair.
 set period_arc {}
 set remeasure {rf16x16 {dh period} rf8x32 {ws mpwh} rf32x8d2 {wh period} rf32x8m2 {rs mpwl}}
+# the variants whose CLK low time at tt is tried with the pattern clk_low (views-<name>-clk-low)
+set clk_low {rf16x16 rf8x32 rf32x8m2}
 foreach v [variants::all] {
     set n [dict get $v name]
     set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
@@ -89,6 +94,12 @@ foreach v [variants::all] {
     lappend period_arc $n
     set d build/views/$n/period_arc_cell_rise; set lib $d/[lv::file_name $n ss]; set rec build/rf/$n/period_arc/ss.tsv
     puts "views-$n-period-arc-cell-rise\tout=$d after=views-$n-period-arc-run est=1\ttclsh tests/cases/views/period_arc_damage.tcl -what cell_rise -params \"$prm\" -record $rec -out $lib && tests/foundation/expect_fail.sh 'cell_rise: the Liberty.s \[0-9.\]* ns differs from the measurement \[0-9.\]* ns by -10.0 %' tclsh benches/rf/period_arc_check.tcl -record $rec -lib $lib"
+    # the writes after a short CLK low phase (issue 39): the pattern clk_low at the Liberty's
+    # CLK low time at tt, CLK 0.06 ns, inputs 0.03 ns (benches/rf/clk_low.tcl, one whole
+    # transient); for the variants with views, by name
+    if {$n in $clk_low} {
+        puts "views-$n-clk-low\tout=build/rf/$n/clk_low after=$n-layout est=155\ttclsh benches/rf/clk_low.tcl -params \"$prm\" -corner tt"
+    }
     # planted: damaged copies of the views (tests/cases/views/damage.tcl), each judged by its check
     set dm "tclsh tests/cases/views/damage.tcl -params \"$prm\""
     set ef "tests/foundation/expect_fail.sh"

@@ -121,7 +121,8 @@ See `reports/rf32x8m2.md`.
     writing it with every bit flipping; every earlier minimum period and several CLK high
     times lie at or below a failing trial of the new bisection. The new figures, the old ones
     and each bisection's last failing and first passing trial: `reports/views_clk.md`
-    (U19: one CLK low time a separate characterisation failed is not reproduced here).
+    (U19, U45, U46: at the CLK low times at tt the block loses writes under another pattern,
+    `reports/rf_clk_low.md`).
   - **Cost.** Every bisection trial is a whole transient of the extracted block, and the
     full form of one variant takes tens of thousands of seconds of CPU (unmet row U32: the
     requirement asks for ten times less). One faster method was built and measured, then
@@ -170,7 +171,10 @@ See `reports/rf32x8m2.md`.
   the rf16x16 fast Liberty whose minimum period, CLK high or CLK low time is planted just past its
   limit on each side (`views-clk-just-past-*`: the bisection's last failing trial must be called too
   small, the first passing trial / 0.95 too large). These re-tries run the characterisation's
-  own trial decks: they catch a figure that does not match its trials, not a wrong trial (U20). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
+  own trial decks: they catch a figure that does not match its trials, not a wrong trial (U20). The CLK low
+  time at tt is also tried with another pattern under a user's conditions (`views-<name>-clk-low` for rf8x32,
+  rf16x16 and rf32x8m2: pattern `clk_low` at the Liberty's figure, CLK 0.06 ns, `benches/rf/clk_low.tcl`); all three fail
+  today, listed misses U19, U45 and U46 (reports/rf_clk_low.md). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
 - The tile (`make tile`, `tile/`): two TAF channels, each loading 128-bit TAF words through its
   own macro's write port and playing them cyclically through its read port (`taf_rf_chan`),
   channel A on **rf16x16**, channel B on **rf32x8m2** (`tile/tile.tcl -step names`; `-name` takes
