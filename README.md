@@ -421,7 +421,8 @@ CI prints it whole at the end of every run.
   `views-period-arc-short`); the worst-value rule (the largest of unequal inputs in either order),
   each term at 4.9 % / 5.1 % and a Liberty without a threshold, the minimum period or a table are
   tried on made-up inputs (`views-period-arc-cases`). CPU in that run: 145-159 s per variant's
-  transient, 133 s for the short-period copy, under 0.2 s for each judgement.
+  transient, 133 s for the short-period copy, under 0.2 s for each judgement. Why the edge is late at the
+  minimum period (the read address latched late, the output latch closing on a fixed delay): `reports/rf_clk_period.md`, U44.
 - The input pin capacitance (rise and fall of DIN[0], WE, WADDR[0], RE, RADDR[0] and CLK) against
   a short bench of its own on the extracted netlist, per corner and variant with views, 5 %
   (`views-<variant>-cap-<corner>`, `benches/rf/cap_check.tcl`: 100 ps edges, the charge over the
