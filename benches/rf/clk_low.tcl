@@ -1,5 +1,5 @@
-# benches/rf/clk_low.tcl -- writes and reads with a short CLK low phase (issue 39,
-# spec/unmet.tsv U19, U45, U46; reports/rf_clk_low.md: at the Liberty's figure the
+# benches/rf/clk_low.tcl -- writes and reads with a short CLK low phase (spec/unmet.tsv
+# U19, U45, U46; reports/rf_clk_low.md: at the Liberty's figure the
 # write-data latch does not take a rising bit, the writes of ones are lost and
 # the reads return the cells' zeros): one whole transient of the extracted block with the
 # pattern clk_low (tests/cases/rf/<words>x<bits>/clk_low.pat: write-only cycles,
@@ -17,7 +17,7 @@
 #
 # -clk_slew / -data_slew: 20-80 % transition of CLK / of the other inputs (ns;
 # the deck's ramps are 0-100 %, 1/0.6 of it). Default CLK 0.06 ns, inputs
-# 0.03 ns (the failing runs of issue 39). -setup: the inputs of a cycle change
+# 0.03 ns (the failing runs of a separate characterisation, U19). -setup: the inputs of a cycle change
 # this long before its rising edge (ns; default 0.45 x the bench period, as in
 # the pulse-width trial). -save: internal nodes to keep (waves in the run
 # the same run writes them to D/probes.txt, ngspice wrdata: time value pairs).

@@ -29,7 +29,7 @@
 #                          largest transitions within 5 % of rise/fall_transition (one verdict)
 #   views-<name>-clk-low   (rf8x32, rf16x16 and rf32x8m2, by name) the
 #                          pattern clk_low at the Liberty's CLK low time at tt, CLK 0.06 ns and inputs
-#                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl; issue 39, U19, U45, U46)
+#                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl; U19, U45, U46)
 # A variant without its views gets one check, views-<name>-pending, that passes only while
 # spec/unmet.tsv holds a row naming it (the views are a required check: never skipped silently).
 # Every variant with views also gets the planted faults of these checks: a damaged copy of one
@@ -94,7 +94,7 @@ foreach v [variants::all] {
     lappend period_arc $n
     set d build/views/$n/period_arc_cell_rise; set lib $d/[lv::file_name $n ss]; set rec build/rf/$n/period_arc/ss.tsv
     puts "views-$n-period-arc-cell-rise\tout=$d after=views-$n-period-arc-run est=1\ttclsh tests/cases/views/period_arc_damage.tcl -what cell_rise -params \"$prm\" -record $rec -out $lib && tests/foundation/expect_fail.sh 'cell_rise: the Liberty.s \[0-9.\]* ns differs from the measurement \[0-9.\]* ns by -10.0 %' tclsh benches/rf/period_arc_check.tcl -record $rec -lib $lib"
-    # the writes after a short CLK low phase (issue 39): the pattern clk_low at the Liberty's
+    # the writes after a short CLK low phase (U19, U45, U46): the pattern clk_low at the Liberty's
     # CLK low time at tt, CLK 0.06 ns, inputs 0.03 ns (benches/rf/clk_low.tcl, one whole
     # transient); for the variants with views, by name
     if {$n in $clk_low} {

@@ -343,7 +343,7 @@ proc pat::wbl {words bits} {
     return [list [pat::cyc $bits 1 0 $A 0 0 0] [pat::cyc $bits 1 $z $B 1 0 $A] [pat::cyc $bits 0 0 0 1 $z $B]]
 }
 
-# clk_low: the read after a short CLK low phase (issue 39, spec/unmet.tsv U19;
+# clk_low: the read after a short CLK low phase (spec/unmet.tsv U19;
 # benches/rf/clk_low.tcl runs it with every low phase at the Liberty's CLK low
 # time). Eight write-only cycles: word 0 (all zeros), then words W-7 .. W-1, the
 # last all ones (the first cycle gives RADDR word W-1, RE low); one idle cycle in

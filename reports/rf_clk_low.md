@@ -1,4 +1,4 @@
-# Register files: the CLK low time at tt fails (issue 39, unmet rows U19, U45 and U46)
+# Register files: the CLK low time at tt fails (unmet rows U19, U45 and U46)
 
 A separate characterisation found that rf8x32 fails at its Liberty CLK low time at tt (min_pulse_width
 fall_constraint 0.8984 ns), and rf16x16 at its own (0.7562 ns). The project's worst pattern passes there.

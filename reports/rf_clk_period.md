@@ -1,4 +1,4 @@
-# Register file: why the clock-to-out grows as the clock period shrinks (issue 38, deliverable 1)
+# Register file: why the clock-to-out grows as the clock period shrinks 
 
 **Finding.** At the Liberty's minimum period, two things make the read later. Both come from the
 way the block is clocked, and neither has anything to do with the read bit line.
@@ -24,7 +24,7 @@ late word line and +0.16 ns from the latch. The growth is continuous below about
 at 4.0 ns, +2.9 % at 3.6 ns, +9 % at 3.3 ns. The latch part appears only near the minimum
 period.
 
-The four candidates named in the issue:
+The four candidates a separate characterisation's report named:
 - The RBL precharge is complete. RBL is at 1.153 V when the RWL rises, against 1.178 V at
   6 ns, and RWL to RBL takes 479 ps against 489 ps.
 - The previous read's DOUT is not cut. Falling DOUT edges (the hold path) take 1.16 ns at
@@ -174,10 +174,10 @@ The mechanism is the same at every corner:
 On rf16x16 the slow literal of the worst read (word 5 after word 10) is `rab1`. It arrives at
 -143 ps, 1.14 ns after `ck` falls.
 
-My figures are close to the issue's for rf8x32: 2.521 ns against 2.545 ns at ss, 1.497
-against 1.4827 at tt, 0.976 against 0.9627 at ff. For rf16x16 at ss my transient gives
-2.440 ns, while the issue has 2.5365 ns. The issue's run is not in the tree, so I cannot say
-which of its settings (pattern, loads, step) gives the extra 0.1 ns.
+These figures are close to the separate characterisation's for rf8x32: 2.521 ns against 2.545 ns
+at ss, 1.497 against 1.4827 at tt, 0.976 against 0.9627 at ff. For rf16x16 at ss this report's
+transient gives 2.440 ns, the separate characterisation 2.5365 ns. Its run is not in the tree, so
+which of its settings (pattern, loads, step) gives the extra 0.1 ns is not known.
 
 ![rf16x16 ss: the same at 3.2617 ns and 6 ns, cycle 2 (word 5 read after word 10), bit 1](rf_clk_period_rf16x16.png)
 
@@ -224,7 +224,7 @@ its own consequences for the address hold time. None of this was tried here.
 - No new minimum period was computed. Section 2's sweep uses the mixed cycles on rf8x32 at ss
   only. The worst pattern was run only at 3.0508, 3.0625 and 6 ns.
 - rf16x16 was run only at ss; tt and ff were run only on rf8x32. rf32x8m2 was not run.
-- The issue's separate characterisation was not rerun, and its rf16x16 ss figure (2.5365 ns)
+- The separate characterisation was not rerun, and its rf16x16 ss figure (2.5365 ns)
   was not reproduced: this report's transient gives 2.440 ns.
 - The internal node `s` of the clocked predecoder (the static AND of its literals) has no
   label in the extracted netlist and was not probed. The delay from `rab0` to `rpd0_2` (794 ps
@@ -237,7 +237,7 @@ its own consequences for the address hold time. None of this was tried here.
 build/rf/clkper/probe.tcl
 
 ```tcl
-# build/rf/clkper/probe.tcl -- probe deck for reports/rf_clk_period.md (issue 38, deliverable 1).
+# build/rf/clkper/probe.tcl -- probe deck for reports/rf_clk_period.md .
 # Not a bench: it builds one transient of the extracted block with the project's own pieces
 # (benches/rf/stages.tcl stg::prepare for the probe-friendly netlist and node names,
 # benches/rf/liberty.tcl lc::cycles / lc::ramp / lc::data_tr for the characterisation's
