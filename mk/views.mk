@@ -65,8 +65,14 @@ views-block-%: $(SPICEINIT)
 
 # FORM=full: every item at every corner, VIEW_JOBS ngspice runs at a time;
 # FORM=short: the CI re-measure (one CLK->DOUT point and one setup/hold per corner)
+# ('ref' first, at every corner: the minimum period and pulse widths take their
+# CLK->DOUT reference from it)
+VIEW_CHAR_ITEM = $(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
+	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
+	    times > $(BUILD)/rf/$*/liberty.$$0.$$1.cpu
 views-char-%: $(SPICEINIT)
 ifeq ($(FORM),full)
+	for c in $(VIEW_CORNERS); do echo "$$c ref"; done | xargs -P $(VIEW_JOBS) -L 1 bash -c '$(VIEW_CHAR_ITEM)'
 	for c in $(VIEW_CORNERS); do for w in $(VIEW_ITEMS); do echo "$$c $$w"; done; done | \
 	  xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
 	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-char $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
@@ -84,10 +90,9 @@ endif
 
 views-clk-%: $(SPICEINIT)
 	@test "$(FORM)" = full || { echo "views-clk $*: FORM=full only (the Liberty's figures)"; exit 2; }
-	for c in $(VIEW_CORNERS); do for w in period mpwh mpwl; do echo "$$c $$w"; done; done | \
-	  xargs -P $(VIEW_JOBS) -L 1 bash -c '$(TCLSH) benches/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -corners $$0 -what $$1 \
-	    > $(BUILD)/rf/$*/liberty.$$0.$$1.log 2>&1 || { echo "views-clk $*: $$0 $$1 failed, see $(BUILD)/rf/$*/liberty.$$0.$$1.log"; exit 255; }; \
-	    times > $(BUILD)/rf/$*/liberty.$$0.$$1.cpu'
+	for c in $(VIEW_CORNERS); do echo "$$c ref"; done | xargs -P $(VIEW_JOBS) -L 1 bash -c '$(VIEW_CHAR_ITEM)'
+	for c in $(VIEW_CORNERS); do for w in mpwl period mpwh; do echo "$$c $$w"; done; done | \
+	  xargs -P $(VIEW_JOBS) -L 1 bash -c '$(VIEW_CHAR_ITEM)'
 	$(TCLSH) cells/rf/liberty.tcl -params "$(call VIEW_PARAMS,$*)" -only clk
 	$(MAKE) --no-print-directory views-model-$*
 

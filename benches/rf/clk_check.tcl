@@ -34,6 +34,40 @@ proc ck::lib_figure {p c what {path ""}} {
     error "option '-what' = '$what' not allowed (period, mpwh or mpwl)"
 }
 
+# The Liberty's figures at a CLK slew and DOUT load (ns, pF): minimum
+# period, the four CLK->DOUT tables interpolated there, and the slew thresholds
+# (fractions of VDD). Any one missing, or the point outside a table: an error.
+proc ck::lib_arcs {path n slew load} {
+    if {![file exists $path]} { error "Liberty $path missing" }
+    set L [lib::parse $path]
+    set d [dict create slew $slew load $load]
+    foreach dir {rise fall} {
+        foreach e {lower upper} {
+            set a slew_${e}_threshold_pct_$dir
+            set v [lib::attr $L $a ""]
+            if {![string is double -strict $v]} { error "the Liberty [file tail $path] has no $a" }
+            dict set d ${e}_$dir [expr {$v / 100.0}]
+        }
+    }
+    set cell [lib::group $L cell $n]
+    if {[catch {lib::clk_figures [lib::group $cell pin CLK]} F] || ![string is double -strict [dict get $F period]]} {
+        error "the Liberty [file tail $path] has no minimum_period of CLK ($F)"
+    }
+    dict set d period [dict get $F period]
+    if {[catch {lib::timing [lib::group $cell bus DOUT] CLK rising_edge} t]} { error "the Liberty [file tail $path] has no CLK->DOUT timing group ($t)" }
+    foreach tb {cell_rise cell_fall rise_transition fall_transition} {
+        if {[catch {lib::table [lib::group $t $tb]} tab]} { error "the Liberty [file tail $path] has no $tb table of CLK->DOUT ($tab)" }
+        lassign $tab i1 i2 rows
+        foreach {x ax k} [list $slew $i1 "CLK slew" $load $i2 "DOUT load"] {
+            if {![llength $ax] || $x < [lindex $ax 0] - 1e-12 || $x > [lindex $ax end] + 1e-12} {
+                error "the bench's $k $x is outside the $tb table's axis ($ax)"
+            }
+        }
+        dict set d $tb [lib::lookup $tab $slew $load]
+    }
+    return $d
+}
+
 # the verdict: the trial at the figure v must pass, the one at v - tol fail
 # -> the reasons against the Liberty (none: it agrees)
 proc ck::judge {what v tol at below} {
@@ -54,6 +88,10 @@ proc ck::main {argv} {
     set base [expr {[dict get $o -dir] eq "" ? [file join [rfb::builddir $p] clk_check] : [file normalize [dict get $o -dir]]}]
     set dir [file join $base $c.$what]
     file delete -force $dir; file mkdir $dir
+    # the trials' arc term against this Liberty's CLK->DOUT at their CLK transition and load
+    set path [dict get $o -lib]
+    if {$path eq ""} { set path [file join $::cetaf_root views [dict get $p name] [lv::file_name [dict get $p name] $c]] }
+    set tm::arc_ref [ck::lib_arcs $path [dict get $p name] $tm::clk_slew [expr {$tm::trial_load * 1e12}]]
     set keep $rfb::deck_override
     set rfb::deck_override [dict create -tr $lc::data_tr]
     file mkdir [file join $dir at] [file join $dir below]

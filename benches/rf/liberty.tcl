@@ -361,8 +361,28 @@ proc lc::bracket {} {
     return [lmap x $tm::bracket {expr {$x eq "" ? "-" : [format %.4f [expr {$x * 1e9}]]}}]
 }
 
-# timing.tcl bisections: period, pulse widths at the bench CLK edge (the
-# rfb default 50 ps ramp); setup/hold per CLK slew of lc::cons_slews
+# The CLK->DOUT reference of the minimum-period and pulse-width trials (tm::arc_ref):
+# this characterisation's own 'ref' point (ref.tsv of the corner, item ref or cq run
+# first), which is the tables' entry at the middle CLK slew and load: it must be the
+# trials' CLK transition (tm::clk_slew) and DOUT load (tm::trial_load).
+proc lc::arc_ref {p c} {
+    set path [file join [lc::dir $p $c] ref.tsv]
+    if {![file exists $path]} { error "liberty: $path missing: the minimum period and pulse widths need the CLK->DOUT reference (run -what ref first)" }
+    set d [lc::read_kv $path]
+    foreach k {slew_ns load_pF cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $d $k]} { error "liberty: $path has no $k" }
+    }
+    if {abs([dict get $d slew_ns] - $tm::clk_slew) > 1e-9 || abs([dict get $d load_pF] - $tm::trial_load * 1e12) > 1e-9} {
+        error "liberty: the reference point of $path (CLK [dict get $d slew_ns] ns, [dict get $d load_pF] pF) is not the trials' (CLK $tm::clk_slew ns, [expr {$tm::trial_load * 1e12}] pF)"
+    }
+    set r [dict create lower_rise 0.2 upper_rise 0.8 lower_fall 0.2 upper_fall 0.8]
+    foreach k {cell_rise cell_fall rise_transition fall_transition} { dict set r $k [dict get $d $k] }
+    return $r
+}
+
+# timing.tcl bisections: period, pulse widths with CLK at tm::clk_slew and the
+# arc term against this characterisation's 'ref' point (lc::arc_ref); setup/hold
+# per CLK slew of lc::cons_slews
 proc lc::timing {p c what} {
     variable slews; variable cons_slews; variable data_tr
     set dir [file join [lc::dir $p $c] $what]; file mkdir $dir
@@ -374,12 +394,31 @@ proc lc::timing {p c what} {
     set t0 [clock seconds]
     if {$what in {period mpwh mpwl}} {
         set rfb::deck_override [dict create -tr $data_tr]
+        set tm::arc_ref [lc::arc_ref $p $c]
+        # every trial's verdict and arcs, in order (the record of the figure)
+        set trials {}
+        set fn0 [lindex [tm::trial_fn $p extracted $c $dir $what $T] 0]
+        set logged [list apply {{fn0 t} {
+            set ok [{*}$fn0 $t]
+            set a $::tm::last_arcs
+            set f [expr {$a eq "" ? "bit errors [dict get $::tm::last bit_errors]" : [format "rise %.4f/%.4f fall %.4f/%.4f" \
+                [dict get $a cell_rise] [dict get $a rise_transition] [dict get $a cell_fall] [dict get $a fall_transition]]}]
+            lappend ::lc::trials [list [format %.4f [expr {$t * 1e9}]] [expr {$ok ? "pass" : "fail"}] $f]
+            return $ok
+        }} $fn0]
+        set ::lc::trials {}
         # the windows in turn (tm::windows): the next only when the figure is outside
         foreach w [tm::windows $what $T] {
-            lassign [tm::measure $p extracted $c $dir $what $T $res {*}$w] rel val
+            lassign [tm::bisect $logged {*}$w $res] rel val
             if {$rel eq "="} break
         }
-        dict set kv clk_slew_ns [expr {$data_tr * 0.6e9}]
+        dict set kv clk_slew_ns $tm::clk_slew
+        dict set kv load_pF [expr {$tm::trial_load * 1e12}]
+        dict set kv patterns [tm::clk_patterns $what]
+        dict set kv arc_tol $tm::arc_tol
+        foreach k {cell_rise cell_fall rise_transition fall_transition} { dict set kv ref_$k [dict get $tm::arc_ref $k] }
+        set i 0
+        foreach tr $::lc::trials { dict set kv trial/$i [join $tr { / }]; incr i }
         dict set kv value [list $rel [format %.4f [expr {$val * 1e9}]]]
         dict set kv bracket_ns [lc::bracket]
         puts [format "%-3s %-6s %s %.3f ns (%d s)" $c $what $rel [expr {$val * 1e9}] [expr {[clock seconds] - $t0}]]

@@ -13,8 +13,8 @@
 #   the latest clock-to-out (rise and fall) <= spec row R2's limit (read from spec/spec.tsv);
 #   the latest rising / falling clock-to-out within 5 % of cell_rise / cell_fall,
 #   the largest rising / falling transition within 5 % of rise_transition /
-#   fall_transition, each table interpolated (lib::lookup) at the bench's CLK slew
-#   (0.03 ns) and DOUT load (0.01 pF).
+#   fall_transition, each table interpolated (lib::lookup) at the trial's CLK slew
+#   (tm::clk_slew, 0.12 ns) and DOUT load (0.01 pF).
 #
 #   tclsh benches/rf/period_arc_check.tcl ?-params {..}? ?-corner ss? ?-lib F? ?-dir D?
 #        ?-reuse "folder ..."?
@@ -33,7 +33,7 @@
 # record of another minimum period or other thresholds than the Liberty's.
 # -reuse: as benches/rf/clk_check.tcl (a trial folder whose key equals this deck's
 # gives its results).
-source [file join [file dirname [file normalize [info script]]] lib_check.tcl]
+source [file join [file dirname [file normalize [info script]]] clk_check.tcl]
 source [file join $::cetaf_root cells rf variants.tcl]
 namespace eval pa {
     variable tol_rel 0.05
@@ -51,77 +51,15 @@ proc pa::r2 {} {
     error "spec/spec.tsv has no row R2"
 }
 
-# The Liberty's figures at the bench's CLK slew and DOUT load (ns, pF): minimum
-# period, the four CLK->DOUT tables interpolated there, and the slew thresholds
-# (fractions of VDD). Any one missing, or the point outside a table: an error.
-proc pa::lib_figures {path n slew load} {
-    if {![file exists $path]} { error "Liberty $path missing" }
-    set L [lib::parse $path]
-    set d [dict create slew $slew load $load]
-    foreach dir {rise fall} {
-        foreach e {lower upper} {
-            set a slew_${e}_threshold_pct_$dir
-            set v [lib::attr $L $a ""]
-            if {![string is double -strict $v]} { error "the Liberty [file tail $path] has no $a" }
-            dict set d ${e}_$dir [expr {$v / 100.0}]
-        }
-    }
-    set cell [lib::group $L cell $n]
-    if {[catch {lib::clk_figures [lib::group $cell pin CLK]} F] || ![string is double -strict [dict get $F period]]} {
-        error "the Liberty [file tail $path] has no minimum_period of CLK ($F)"
-    }
-    dict set d period [dict get $F period]
-    if {[catch {lib::timing [lib::group $cell bus DOUT] CLK rising_edge} t]} { error "the Liberty [file tail $path] has no CLK->DOUT timing group ($t)" }
-    foreach tb {cell_rise cell_fall rise_transition fall_transition} {
-        if {[catch {lib::table [lib::group $t $tb]} tab]} { error "the Liberty [file tail $path] has no $tb table of CLK->DOUT ($tab)" }
-        lassign $tab i1 i2 rows
-        foreach {x ax k} [list $slew $i1 "CLK slew" $load $i2 "DOUT load"] {
-            if {![llength $ax] || $x < [lindex $ax 0] - 1e-12 || $x > [lindex $ax end] + 1e-12} {
-                error "the bench's $k $x is outside the $tb table's axis ($ax)"
-            }
-        }
-        dict set d $tb [lib::lookup $tab $slew $load]
-    }
-    return $d
-}
+# The Liberty's figures at a CLK slew and DOUT load: benches/rf/clk_check.tcl ck::lib_arcs
+proc pa::lib_figures {path n slew load} { return [ck::lib_arcs $path $n $slew $load] }
 
-# The worst of a list of figures: the LARGEST (a later edge, a slower transition).
-# An empty list is an error (no figure is never 0).
-proc pa::worst {vals} {
-    if {![llength $vals]} { error "no figure to take the worst of" }
-    set w [lindex $vals 0]
-    foreach v $vals { if {$v > $w} { set w $v } }
-    return $w
-}
+# The worst of a list of figures: the LARGEST (timing.tcl tm::worst)
+proc pa::worst {vals} { return [tm::worst $vals] }
 
-# Every DOUT edge of the reads of a run: W the waveforms (rfb::waves), times the
-# CLK 50 % points of the cycles, thr dict lower_rise upper_rise lower_fall
-# upper_fall (fractions). -> list of {delay_s bit word rise|fall transition_s};
-# a read bit whose DOUT crosses VDD/2 but not both thresholds: an error.
-proc pa::edges {W cycles times T vdd bits thr} {
-    set tl [dict get $W time]
-    set E {}
-    foreach c $cycles tk $times k [lsearch -all $cycles *] {
-        lassign $c we wa wd re ra ex
-        if {!$re || $ex eq "-"} continue
-        set ia [rw::find $tl [expr {$tk - 0.01 * $T}]]
-        set ib [rw::find $tl [expr {$tk + 0.98 * $T}]]
-        set tt [lrange $tl $ia $ib]; set ta [lindex $tt 0]; set tb [lindex $tt end]
-        for {set b 0} {$b < $bits} {incr b} {
-            set vl [lrange [dict get $W dout$b] $ia $ib]
-            set tc [rfb::last_cross $tt $vl [expr {$vdd / 2}] $ta $tb]
-            if {$tc eq ""} continue
-            set d [expr {[lindex $vl end] > $vdd / 2 ? "rise" : "fall"}]
-            set tlo [rfb::last_cross $tt $vl [expr {[dict get $thr lower_$d] * $vdd}] $ta $tb]
-            set thi [rfb::last_cross $tt $vl [expr {[dict get $thr upper_$d] * $vdd}] $ta $tb]
-            if {$tlo eq "" || $thi eq ""} {
-                error "cycle $k (word $ra) DOUT\[$b\] crosses VDD/2 ($d) but not both slew thresholds in its cycle: no transition"
-            }
-            lappend E [list [expr {$tc - $tk}] $b $ra $d [expr {abs($thi - $tlo)}]]
-        }
-    }
-    return $E
-}
+# Every DOUT edge of the reads of a run (timing.tcl tm::edges, the minimum-period
+# trials' own measurement)
+proc pa::edges {W cycles times T vdd bits thr} { return [tm::edges $W $cycles $times $T $vdd $bits $thr] }
 
 # The measurement record of a run: r (rw::simulate's result), E (pa::edges) ->
 # dict of the figures (ns) the judgement compares
@@ -190,8 +128,10 @@ proc pa::verdict {lib bad} {
 # one run at the Liberty's minimum period -> the record (written to D/<corner>.tsv)
 proc pa::measure {p c lib dir reuse} {
     set n [dict get $p name]
-    set slew 0.03; set load 0.01
+    # the trials' CLK transition and DOUT load (benches/rf/timing.tcl tm::clk_slew, tm::trial_load)
+    set slew $tm::clk_slew; set load [expr {$tm::trial_load * 1e12}]
     set want [pa::lib_figures $lib $n $slew $load]
+    set tm::arc_ref $want
     set v [dict get $want period]
     set T [dict get $rw::period $c]
     set keep $rfb::deck_override

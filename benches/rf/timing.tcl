@@ -37,7 +37,32 @@
 # Results: build/rf/<name>/timing_<view>/timing_<corner>.tsv (the datasheet reads them).
 # tm::measure is the single bisection used here and by benches/rf/liberty.tcl.
 source [file join [file dirname [file normalize [info script]]] readwrite.tcl]
-namespace eval tm {}
+namespace eval tm {
+    # The minimum period and the CLK pulse widths (tm::trial_fn period, mpwh, mpwl):
+    # a trial passes when every checked DOUT bit is right AND every CLK->DOUT arc of
+    # the run stays within the Liberty's: the latest rising / falling clock-to-out and
+    # the largest rising / falling DOUT transition at most arc_tol above the reference
+    # (arc_ref: the Liberty's cell_rise, cell_fall, rise_transition, fall_transition at
+    # the trial's CLK transition and DOUT load, and the slew thresholds lower_rise
+    # upper_rise lower_fall upper_fall as fractions of VDD). A figure measured so is
+    # one at which the block works AND the Liberty's CLK->DOUT tables still hold.
+    variable arc_tol 0.05
+    variable arc_ref {}
+    # the CLK transition (ns, 20-80 %) of those trials: the largest the Liberty allows
+    # on CLK (its max_transition, written by cells/rf/liberty.tcl from the trials'
+    # record); the other inputs keep the caller's edge
+    variable clk_slew 0.12
+    # the DOUT load of every trial (F); the transient's maximum step (s) of the
+    # setup/hold trials and of the minimum-period and pulse-width trials (their DOUT
+    # transitions are compared with the Liberty's, characterised at 10 ps: on the
+    # extracted rf16x16 at ff, worst pattern at 5 ns, 40 ps gave a rise transition of
+    # 0.0624 ns and 20 ps 0.0559 ns against the Liberty's 0.0541 ns; reports/views_clk.md)
+    variable trial_load 10e-15
+    variable trial_tmax 40e-12
+    variable clk_tmax 20e-12
+    # the arcs of the last trial (tm::arc_figures), "" when it had bit errors
+    variable last_arcs ""
+}
 
 # the test words: A, B (all address bits differ), data X and ~X, Z
 proc tm::words {p} {
@@ -85,10 +110,125 @@ proc tm::subst {cycles p} {
 
 # (tm::last: the whole result of the last trial, rw::simulate; benches/rf/period_arc_check.tcl
 # takes the clock-to-out of its trial from it)
-proc tm::pass {p view corner dir cycles T when tag} {
-    set r [rw::simulate $p $view $corner $dir $cycles $T $when $tag 10e-15 40e-12 0]
+proc tm::pass {p view corner dir cycles T when tag {tmax ""}} {
+    if {$tmax eq ""} { set tmax $tm::trial_tmax }
+    set r [rw::simulate $p $view $corner $dir $cycles $T $when $tag $tm::trial_load $tmax 0]
     set ::tm::last $r
     return [expr {[dict get $r bit_errors] == 0}]
+}
+
+# The largest of a list of figures (a later edge, a slower transition). An empty
+# list is an error (no figure is never 0).
+proc tm::worst {vals} {
+    if {![llength $vals]} { error "no figure to take the worst of" }
+    set w [lindex $vals 0]
+    foreach v $vals { if {$v > $w} { set w $v } }
+    return $w
+}
+
+# Every DOUT edge of the reads of a run: W the waveforms (rfb::waves), times the
+# CLK 50 % points of the cycles, thr dict lower_rise upper_rise lower_fall
+# upper_fall (fractions). -> list of {delay_s bit word rise|fall transition_s};
+# a read bit whose DOUT crosses VDD/2 but not both thresholds: an error.
+proc tm::edges {W cycles times T vdd bits thr} {
+    set tl [dict get $W time]
+    set E {}
+    foreach c $cycles tk $times k [lsearch -all $cycles *] {
+        lassign $c we wa wd re ra ex
+        if {!$re || $ex eq "-"} continue
+        set ia [rw::find $tl [expr {$tk - 0.01 * $T}]]
+        set ib [rw::find $tl [expr {$tk + 0.98 * $T}]]
+        set tt [lrange $tl $ia $ib]; set ta [lindex $tt 0]; set tb [lindex $tt end]
+        for {set b 0} {$b < $bits} {incr b} {
+            set vl [lrange [dict get $W dout$b] $ia $ib]
+            set tc [rfb::last_cross $tt $vl [expr {$vdd / 2}] $ta $tb]
+            if {$tc eq ""} continue
+            set d [expr {[lindex $vl end] > $vdd / 2 ? "rise" : "fall"}]
+            set tlo [rfb::last_cross $tt $vl [expr {[dict get $thr lower_$d] * $vdd}] $ta $tb]
+            set thi [rfb::last_cross $tt $vl [expr {[dict get $thr upper_$d] * $vdd}] $ta $tb]
+            if {$tlo eq "" || $thi eq ""} {
+                error "cycle $k (word $ra) DOUT\[$b\] crosses VDD/2 ($d) but not both slew thresholds in its cycle: no transition"
+            }
+            lappend E [list [expr {$tc - $tk}] $b $ra $d [expr {abs($thi - $tlo)}]]
+        }
+    }
+    return $E
+}
+
+# The arcs of a run from its edges E (tm::edges): dict cell_rise cell_fall (the
+# latest clock-to-out, ns), cell_rise_at cell_fall_at, rise_transition
+# fall_transition (the largest, ns), rise_edges fall_edges. A direction without an
+# edge: an error (nothing to compare).
+proc tm::arc_figures {E} {
+    set M {}
+    foreach d {rise fall} {
+        set ed [lsearch -all -inline -index 3 $E $d]
+        if {![llength $ed]} { error "no $d DOUT edge in the run: nothing to compare" }
+        lassign [rw::latest_edge $ed $d] dl b w
+        dict set M cell_$d [format %.5f [expr {$dl * 1e9}]]
+        dict set M cell_${d}_at "bit $b word $w"
+        dict set M ${d}_transition [format %.5f [expr {[tm::worst [lmap e $ed {lindex $e 4}]] * 1e9}]]
+        dict set M ${d}_edges [llength $ed]
+    }
+    return $M
+}
+
+# The arc term of the minimum-period and pulse-width trials: the arcs M
+# (tm::arc_figures) against the reference ref (tm::arc_ref) -> the reasons against
+# (none: within arc_tol above every reference figure). Only the upper side counts:
+# the trial asks whether the arcs have grown past the Liberty's, not whether the
+# Liberty is pessimistic (benches/rf/period_arc_check.tcl judges both sides).
+proc tm::arc_judge {M ref} {
+    variable arc_tol
+    set bad {}
+    foreach k {cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $ref $k] || ![string is double -strict [dict get $ref $k]] || [dict get $ref $k] <= 0} {
+            error "the arc reference has no $k (tm::arc_ref: '$ref')"
+        }
+        set m [dict get $M $k]; set l [dict get $ref $k]
+        if {$m > $l * (1.0 + $arc_tol)} {
+            lappend bad [format "%s %.4f ns > %.4f ns (the reference %.4f ns + %g %%)" $k $m [expr {$l * (1.0 + $arc_tol)}] $l [expr {$arc_tol * 100}]]
+        }
+    }
+    return $bad
+}
+
+# One minimum-period or pulse-width trial: the cycles at period per (the caller set
+# -thigh/-setup for a pulse width), CLK at tm::clk_slew, every DOUT loaded with
+# trial_load; passes when no bit is wrong and tm::arc_judge finds nothing.
+# tm::last_arcs: the arcs and their verdict (a run with bit errors: bits only).
+proc tm::clk_pass {p view c dir cyc per tag} {
+    variable arc_ref; variable clk_slew
+    if {![llength $arc_ref]} {
+        error "the minimum-period and pulse-width trials need the CLK->DOUT reference (tm::arc_ref: the Liberty's arcs at CLK $clk_slew ns, DOUT [expr {$tm::trial_load * 1e12}] pF)"
+    }
+    set keep $rfb::deck_override
+    dict set rfb::deck_override -trclk [expr {$clk_slew * 1e-9 / 0.6}]
+    set rc [catch {tm::pass $p $view $c $dir $cyc $per {} $tag $tm::clk_tmax} ok]
+    set rfb::deck_override $keep
+    if {$rc} { error $ok }
+    set ::tm::last_arcs ""
+    if {!$ok} { return 0 }
+    set bits [dict get $p bits]
+    set names {clk}
+    for {set b 0} {$b < $bits} {incr b} { lappend names dout$b }
+    lappend names ivdd
+    set W [rfb::waves [file join $dir waves_$tag.txt] $names]
+    set E [tm::edges $W $cyc $::rw::last_times $per [sim::vdd $c] $bits $arc_ref]
+    set M [tm::arc_figures $E]
+    set bad [tm::arc_judge $M $arc_ref]
+    dict set M arc_bad $bad
+    set ::tm::last_arcs $M
+    return [expr {[llength $bad] == 0}]
+}
+
+# the patterns of the CLK trials: the minimum period and the CLK high time the
+# 'worst' pattern; the CLK low time the 'worst' pattern followed by 'clk_low'
+# (write-only cycles, an idle cycle moving every address and DIN bit, then the
+# first reads of words holding all ones: reports/rf_clk_low.md, the writes a short
+# low phase loses)
+proc tm::clk_patterns {what} {
+    return [expr {$what eq "mpwl" ? {worst clk_low} : {worst}}]
 }
 
 # smallest x in [lo, hi] that passes (pass(x) assumed monotonic); the
@@ -137,22 +277,22 @@ proc tm::window {what T} { return [lindex [tm::windows $what $T] end] }
 proc tm::trial_fn {p view c dir what T} {
     switch -- $what {
         period {
-            set cyc [rw::patterns $p worst]
+            set cyc [rw::patterns $p [tm::clk_patterns $what]]
             set fn [list apply {{p view c dir cyc t} {
-                tm::pass $p $view $c $dir $cyc $t {} trial_$c
+                tm::clk_pass $p $view $c $dir $cyc $t trial_$c
             }} $p $view $c $dir $cyc]
         }
         mpwh - mpwl {
             # the other phase long: the whole bench period T (a read bitline
             # discharged for a whole period must still precharge in the low
             # phase under test); inputs change 0.45 T before every edge
-            set cyc [rw::patterns $p worst]
+            set cyc [rw::patterns $p [tm::clk_patterns $what]]
             set fn [list apply {{p view c dir cyc what T t} {
                 set per [expr {$t + $T}]
                 set keep $rfb::deck_override
                 dict set rfb::deck_override -thigh [expr {$what eq "mpwh" ? $t : $T}]
                 dict set rfb::deck_override -setup [expr {0.45 * $T / $per}]
-                set rc [catch {tm::pass $p $view $c $dir $cyc $per {} trial_$c} ok]
+                set rc [catch {tm::clk_pass $p $view $c $dir $cyc $per trial_$c} ok]
                 set rfb::deck_override $keep
                 if {$rc} { error $ok }
                 return $ok
@@ -178,6 +318,27 @@ proc tm::measure {p view c dir what T res {lo ""} {hi ""}} {
     return [tm::bisect $fn $lo $hi $res]
 }
 
+# The reference of a view that has no Liberty (tm::main, the schematic): the arcs of
+# the trial's own pattern at the bench period T, 50 % duty, CLK at tm::clk_slew,
+# thresholds 20 / 80 % -> a dict for tm::arc_ref
+proc tm::self_ref {p view c dir what T} {
+    set cyc [rw::patterns $p [tm::clk_patterns $what]]
+    set thr [dict create lower_rise 0.2 upper_rise 0.8 lower_fall 0.2 upper_fall 0.8]
+    set keep $rfb::deck_override
+    dict set rfb::deck_override -trclk [expr {$tm::clk_slew * 1e-9 / 0.6}]
+    set rc [catch {tm::pass $p $view $c $dir $cyc $T {} ref_$c $tm::clk_tmax} ok]
+    set rfb::deck_override $keep
+    if {$rc} { error $ok }
+    if {!$ok} { error "the [join [tm::clk_patterns $what] +] pattern fails at the bench period [expr {$T * 1e9}] ns ($c, $view): no reference arcs" }
+    set bits [dict get $p bits]
+    set names {clk}
+    for {set b 0} {$b < $bits} {incr b} { lappend names dout$b }
+    lappend names ivdd
+    set W [rfb::waves [file join $dir waves_ref_$c.txt] $names]
+    set M [tm::arc_figures [tm::edges $W $cyc $::rw::last_times $T [sim::vdd $c] $bits $thr]]
+    return [dict merge $thr [dict filter $M key cell_rise cell_fall rise_transition fall_transition]]
+}
+
 proc tm::main {argv} {
     set form [rfb::form]
     set o [rfb::opts $argv [dict create -view schematic -corners {tt ss ff} -params {} \
@@ -198,6 +359,10 @@ proc tm::main {argv} {
         set T [dict get $rw::period $c]
         foreach what [dict get $o -what] {
             set t0 [clock seconds]
+            if {$what in {period mpwh mpwl}} {
+                # no Liberty for this view: the arcs of the same pattern at the bench period
+                set tm::arc_ref [tm::self_ref $p $view $c $sdir $what $T]
+            }
             lassign [tm::measure $p $view $c $sdir $what $T $res] rel val
             set ns [format %.3f [expr {$val * 1e9}]]
             puts [format "%-3s %-10s %-6s %s %s ns  (%d s)" $c $view $what $rel $ns [expr {[clock seconds] - $t0}]]

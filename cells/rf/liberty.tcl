@@ -48,9 +48,23 @@ proc lv::kv {dir item} {
 # the comment lines on the minimum period and pulse widths (their definition)
 proc lv::clk_note {chardir} {
     set d [lv::kv $chardir period]
-    return [list "   Minimum period and CLK pulse widths: the 'worst' pattern (tests/cases/rf, every kind of cycle the block" \
-        "   allows, DOUT sampled 0.98 T after each rising edge), 50 % duty / the other phase a whole bench period," \
-        "   resolution [dict get $d resolution_ns] ns (benches/rf/liberty.tcl items period, mpwh, mpwl)."]
+    return [list "   Minimum period and CLK pulse widths: the shortest at which the 'worst' pattern (tests/cases/rf; the CLK" \
+        "   low time: 'worst' then 'clk_low') reads every bit right, DOUT sampled 0.98 T after each rising edge, AND its" \
+        "   latest clock-to-out and largest DOUT transition stay within [expr {round([dict get $d arc_tol] * 100)}] % of this file's CLK->DOUT at CLK" \
+        "   [dict get $d clk_slew_ns] ns, [dict get $d load_pF] pF; 50 % duty / the other phase a whole bench period; CLK [dict get $d clk_slew_ns] ns (20-80 %, CLK's" \
+        "   max_transition), resolution [dict get $d resolution_ns] ns (benches/rf/liberty.tcl items period, mpwh, mpwl)."]
+}
+# the CLK transition of the minimum period and pulse widths (ns): CLK's max_transition
+# (the figures hold up to it); the three items must agree
+proc lv::clk_slew {chardir} {
+    set s {}
+    foreach w {period mpwh mpwl} {
+        set d [lv::kv $chardir $w]
+        if {![dict exists $d clk_slew_ns]} { error "liberty: $w.tsv has no clk_slew_ns" }
+        lappend s [dict get $d clk_slew_ns]
+    }
+    if {[llength [lsort -unique -real $s]] != 1} { error "liberty: period, mpwh and mpwl were measured at different CLK transitions ($s)" }
+    return [lindex $s 0]
 }
 # -only clk: the minimum period and pulse widths of a committed Liberty file
 # replaced by new measurements (their definition changed); every other entry
@@ -66,8 +80,11 @@ proc lv::update_clk {txt chardir} {
     incr n [regsub {(timing_type : min_pulse_width;\s*rise_constraint \(scalar\) \{ values \(")[-0-9.]+("\); \}\s*fall_constraint \(scalar\) \{ values \(")[-0-9.]+("\); \})} $txt "\\1$TM(mpwh)\\2$TM(mpwl)\\3" txt]
     incr n [regsub {(timing_type : minimum_period;\s*rise_constraint \(scalar\) \{ values \(")[-0-9.]+("\); \}\s*fall_constraint \(scalar\) \{ values \(")[-0-9.]+("\); \})} $txt "\\1$TM(period)\\2$TM(period)\\3" txt]
     if {$n != 2} { error "liberty: the CLK min_pulse_width / minimum_period entries were not found ($n of 2 replaced)" }
+    if {[regsub {(pin \(CLK\) \{[^\}]*?max_transition : )[0-9.]+;} $txt "\\1[lv::clk_slew $chardir];" txt] != 1} {
+        error "liberty: CLK's max_transition was not found"
+    }
     set note [join [lv::clk_note $chardir] \n]
-    if {[regsub {(\n   Minimum period and CLK pulse widths:[^\n]*\n[^\n]*\n[^\n]*\.)} $txt "\n$note" txt] == 0} {
+    if {[regsub {(\n   Minimum period and CLK pulse widths:[^\n]*\n(?:[^\n]*\n)*?[^\n]*\(benches/rf/liberty.tcl items period, mpwh, mpwl\)\.)} $txt "\n$note" txt] == 0} {
         if {[regsub {( \*/\nlibrary )} $txt "\n$note */\nlibrary " txt] != 1} { error "liberty: no header comment to note the new definition in" }
     }
     return $txt
@@ -211,7 +228,8 @@ proc lv::text {p c chardir} {
     lappend L "      direction : input;"
     lappend L "      clock : true;"
     lappend L {*}[lv::cap_lines $caps CLK "      "]
-    lappend L "      max_transition : $maxtr;"
+    # CLK's max_transition: the CLK transition of the minimum period and pulse widths
+    lappend L "      max_transition : [lv::clk_slew $chardir];"
     lappend L "      related_power_pin : VDD;"
     lappend L "      related_ground_pin : VSS;"
     lappend L "      timing () \{"
