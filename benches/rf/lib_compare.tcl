@@ -9,7 +9,7 @@
 #   capacitance  capacitance, rise_/fall_capacitance          5 %
 #   leakage      cell_leakage_power, leakage_power values     5 %
 #   energy       internal_power rise_power / fall_power       5 %
-#   period, pulse width  minimum_period, min_pulse_width      reported, not judged here
+#   period, pulse width  minimum_period, min_pulse_width, CLK's max_transition  reported, not judged here
 #                (their definition differs from the reference's: see the report)
 #   setting      every other number (area, axes, widths)      must be equal
 # An entry present in one file only, or a table of another length, fails.
@@ -85,6 +85,9 @@ proc lbc::kind {path} {
     set tm ""
     regexp {timing\[[^,\]]*,([^\]]*)\]} $path -> tm
     if {$leaf eq "values"} { set leaf [lindex [split $path /] end-1]; regsub {\(.*$} $leaf "" leaf }
+    # CLK's max_transition: the CLK transition at which the minimum period and the pulse
+    # widths hold (cells/rf/liberty.tcl lv::clk_slew); it goes with them
+    if {$leaf eq "max_transition" && [string match {*/pin(CLK)/max_transition} $path]} { return pulse_width }
     if {$leaf in {cell_rise cell_fall}} { return delay }
     if {$leaf in {rise_transition fall_transition}} { return transition }
     if {$leaf in {rise_constraint fall_constraint}} {

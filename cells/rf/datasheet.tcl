@@ -66,7 +66,8 @@ proc ds::char_timing {b} {
     set sl [lmap i $slews {lindex $ax $i}]
     set L {}
     lappend L "**extracted view** (ns; resolution $res ns; from the Liberty characterisation, \`benches/rf/liberty.tcl\` FORM=full:"
-    lappend L "period and pulse widths at a 0.03 ns CLK edge, setup/hold at CLK slews [join $sl { / }] ns (20-80 %), data edges 0.03 ns)"
+    lappend L "period and pulse widths at a 0.12 ns CLK edge (CLK's max_transition) with every CLK->DOUT arc within 5 % of the"
+    lappend L "Liberty's, setup/hold at CLK slews [join $sl { / }] ns (20-80 %), data edges 0.03 ns)"
     lappend L ""
     lappend L "| parameter | tt 1.20 V 27 C | ss 1.08 V 125 C | ff 1.32 V -40 C |"
     lappend L "|---|---|---|---|"
@@ -152,7 +153,10 @@ proc ds::main {argv} {
     lappend L "## Timing"
     lappend L "Setup: latest change of the input before the rising \`CLK\` edge (50 %) that still works; hold: earliest change"
     lappend L "after it (negative = the change may come before the edge). Bisection over full transient write/read trials"
-    lappend L "(\`benches/rf/timing.tcl\`); minimum period: the 'tight' pattern runs without a bit error."
+    lappend L "(\`benches/rf/timing.tcl\`). Minimum period and CLK pulse widths: the shortest at which the 'worst' pattern (the CLK"
+    lappend L "low time: 'worst' then 'clk_low') reads every bit right AND its latest clock-to-out and largest DOUT transition stay"
+    lappend L "within 5 % of the Liberty's CLK->DOUT, with CLK at 0.12 ns (20-80 %), the largest CLK transition the Liberty allows"
+    lappend L "(the schematic view, which has no Liberty: within 5 % of the same pattern's at the bench period)."
     lappend L ""
     set names [dict create period "minimum clock period" ws "WADDR setup" wh "WADDR hold" ds "DIN setup" dh "DIN hold" rs "RADDR setup" rh "RADDR hold"]
     # the extracted view's figures come from the Liberty characterisation (the

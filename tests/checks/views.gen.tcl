@@ -18,7 +18,9 @@
 #                          a window with a moving latch clock
 #   views-<name>-cons      one setup/hold figure per variant re-measured (two trials, fast corner)
 #   views-<name>-clk       the minimum period or a CLK pulse width (in turn) re-measured at ff:
-#                          the worst pattern passes at the Liberty's figure, fails 5 % below
+#                          the characterisation's trial (every bit right and every CLK->DOUT arc
+#                          within 5 % of the Liberty's, CLK 0.12 ns) passes at the Liberty's
+#                          figure, fails 5 % below
 #   views-<name>-period-arc-run  one whole transient of the worst pattern of the extracted block at
 #                          the ss Liberty's minimum period (benches/rf/period_arc_check.tcl -judge 0):
 #                          its record (latest clock-to-out and largest DOUT transitions, rise and fall)
@@ -29,7 +31,9 @@
 #                          largest transitions within 5 % of rise/fall_transition (one verdict)
 #   views-<name>-clk-low   (rf8x32, rf16x16 and rf32x8m2, by name) the
 #                          pattern clk_low at the Liberty's CLK low time at tt, CLK 0.06 ns and inputs
-#                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl; U19, U45, U46)
+#                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl)
+#   views-<name>-clk-low-old  (rf8x32, by name) the same run at the CLK low time of the Liberty
+#                          before its re-derivation (0.8984 ns): it must lose writes
 # A variant without its views gets one check, views-<name>-pending, that passes only while
 # spec/unmet.tsv holds a row naming it (the views are a required check: never skipped silently).
 # Every variant with views also gets the planted faults of these checks: a damaged copy of one
@@ -52,6 +56,9 @@ set period_arc {}
 set remeasure {rf16x16 {dh period} rf8x32 {ws mpwh} rf32x8d2 {wh period} rf32x8m2 {rs mpwl}}
 # the variants whose CLK low time at tt is tried with the pattern clk_low (views-<name>-clk-low)
 set clk_low {rf16x16 rf8x32 rf32x8m2}
+# the CLK low time at tt of the Liberty before the re-derivation with the arc term and the
+# pattern clk_low (views of commit f4bee20): the case that the old figure fails
+set clk_low_old {rf8x32 0.8984}
 foreach v [variants::all] {
     set n [dict get $v name]
     set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
@@ -100,6 +107,12 @@ foreach v [variants::all] {
     if {$n in $clk_low} {
         puts "views-$n-clk-low\tout=build/rf/$n/clk_low after=$n-layout est=155\ttclsh benches/rf/clk_low.tcl -params \"$prm\" -corner tt"
     }
+    # the CLK low time before its re-derivation (the worst pattern alone, CLK 0.03 ns, no arc
+    # term): the same run at that figure must lose the writes (one variant, by name)
+    if {[dict exists $clk_low_old $n]} {
+        set tl [dict get $clk_low_old $n]
+        puts "views-$n-clk-low-old\tout=build/rf/$n/clk_low_old after=$n-layout est=155\ttests/foundation/expect_fail.sh 'clk_low: FAIL (the block fails at a CLK low time of $tl ns' tclsh benches/rf/clk_low.tcl -params \"$prm\" -corner tt -tlow $tl -dir build/rf/$n/clk_low_old"
+    }
     # planted: damaged copies of the views (tests/cases/views/damage.tcl), each judged by its check
     set dm "tclsh tests/cases/views/damage.tcl -params \"$prm\""
     set ef "tests/foundation/expect_fail.sh"
@@ -129,7 +142,7 @@ set n rf16x16
 if {$n in $period_arc} {
     set prm "\$(tclsh cells/rf/variants.tcl params -name $n)"
     set d build/views/$n/period_arc_short; set lib $d/[lv::file_name $n ss]
-    puts "views-period-arc-short\tout=$d after=$n-layout est=140\ttclsh tests/cases/views/period_arc_damage.tcl -what period -params \"$prm\" -out $lib && tests/foundation/expect_fail.sh 'the worst pattern fails at the Liberty.s minimum period' tclsh benches/rf/period_arc_check.tcl -params \"$prm\" -corner ss -lib $lib -dir $d"
+    puts "views-period-arc-short\tout=$d after=$n-layout est=140\ttclsh tests/cases/views/period_arc_damage.tcl -what period -params \"$prm\" -out $lib && tests/foundation/expect_fail.sh 'period_arc_check: FAIL: .*\\(the worst pattern fails at the Liberty.s minimum period\\|cell_rise: the Liberty\\|rise_transition: the Liberty\\)' tclsh benches/rf/period_arc_check.tcl -params \"$prm\" -corner ss -lib $lib -dir $d"
 }
 # the judges of the Liberty comparison and of the period / pulse-width re-measure, on
 # made-up inputs (no simulation)
