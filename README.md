@@ -530,6 +530,8 @@ the list:
 | `cosim_flip` (`tests/faults/cosim_flip.patch`) | cosim | the co-simulation's first run (benches/cosim/rfread.tcl) drives the write data of register-file word 5 with bit 5 inverted: TAF_H slot 21 of the stored pattern is written inverted into the extracted rf16x16 (the pattern files are unchanged, so the expected bits are the stored ones), and the second run plays the captured, wrong bit. | the co-simulation's symbol check (short form, tt; run 2 as many steps as signature.tcl -needed gives), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_flip` |
 | `cosim_selswap` (`tests/faults/cosim_selswap.patch`) | cosim | the RTL of the two 64-to-1 muxes (rtl/taf_muxpair.v) exchanges select lines 1 and 2 at both muxes: at counter position s they give the slot whose index is s with bits 1 and 2 exchanged, for TAF_H and TAF_L alike. | the co-simulation's symbol check (short form, tt; run 2 as many steps as signature.tcl -needed gives), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_selswap` |
 | `cosim_latchswap` (`tests/faults/cosim_latchswap.patch`) | cosim | the co-simulation's second run (benches/cosim/datapath.tcl) connects the I slice's mixing-latch inputs the wrong way round: its TAF_H is driven by the datapath's output li and its TAF_L by hi. The tri-level symbol h + l - 1 does not change; each half cell carries the other half's bit at every step where h and l differ. | the co-simulation's symbol check (short form, tt, half cells; run 2 as many steps as signature.tcl -needed gives), mismatches exactly at the predicted steps (tests/cases/cosim/signature.tcl) | `fault-cosim_latchswap` |
+| `clk_arc_earliest` (`tests/faults/clk_arc_earliest.patch`) | views | the arc term of the minimum-period and pulse-width trials (benches/rf/timing.tcl tm::arc_figures) takes the EARLIEST DOUT edge of a direction as its clock-to-out instead of the latest (min for max), so a trial whose slowest read is late would still pass. | the arc cases of the minimum-period and pulse-width trials (tests/cases/views/clk_cases.tcl) | `fault-clk_arc_earliest` |
+| `clk_arc_sense` (`tests/faults/clk_arc_sense.patch`) | views | the arc term of the minimum-period and pulse-width trials (benches/rf/timing.tcl tm::arc_judge) fails a figure more than 5 % BELOW the Liberty's instead of one more than 5 % above (the sense of the limit swapped), so arcs that grew past the Liberty's pass. | the arc cases of the minimum-period and pulse-width trials (tests/cases/views/clk_cases.tcl) | `fault-clk_arc_sense` |
 <!-- end: table of tests/faults/faults.tsv -->
 
 Every fault of the register-file family runs on **every listed variant**, one row per variant
