@@ -401,8 +401,12 @@ proc lc::timing {p c what} {
         set logged [list apply {{fn0 t} {
             set ok [{*}$fn0 $t]
             set a $::tm::last_arcs
-            set f [expr {$a eq "" ? "bit errors [dict get $::tm::last bit_errors]" : [format "rise %.4f/%.4f fall %.4f/%.4f" \
-                [dict get $a cell_rise] [dict get $a rise_transition] [dict get $a cell_fall] [dict get $a fall_transition]]}]
+            if {$a eq ""} {
+                set f "bit errors [dict get $::tm::last bit_errors]"
+            } else {
+                set f [format "rise %.4f/%.4f fall %.4f/%.4f" \
+                    [dict get $a cell_rise] [dict get $a rise_transition] [dict get $a cell_fall] [dict get $a fall_transition]]
+            }
             lappend ::lc::trials [list [format %.4f [expr {$t * 1e9}]] [expr {$ok ? "pass" : "fail"}] $f]
             return $ok
         }} $fn0]

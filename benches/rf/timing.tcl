@@ -129,8 +129,11 @@ proc tm::worst {vals} {
 # Every DOUT edge of the reads of a run: W the waveforms (rfb::waves), times the
 # CLK 50 % points of the cycles, thr dict lower_rise upper_rise lower_fall
 # upper_fall (fractions). -> list of {delay_s bit word rise|fall transition_s};
-# a read bit whose DOUT crosses VDD/2 but not both thresholds: an error.
-proc tm::edges {W cycles times T vdd bits thr} {
+# a read bit whose DOUT crosses VDD/2 but not both thresholds: an error, or with
+# partial 1 an edge whose transition is "" (a glitch of a bit that ends where it
+# began: its last VDD/2 crossing still counts as a clock-to-out, DOUT is not settled
+# before it; it has no transition to compare).
+proc tm::edges {W cycles times T vdd bits thr {partial 0}} {
     set tl [dict get $W time]
     set E {}
     foreach c $cycles tk $times k [lsearch -all $cycles *] {
@@ -147,6 +150,7 @@ proc tm::edges {W cycles times T vdd bits thr} {
             set tlo [rfb::last_cross $tt $vl [expr {[dict get $thr lower_$d] * $vdd}] $ta $tb]
             set thi [rfb::last_cross $tt $vl [expr {[dict get $thr upper_$d] * $vdd}] $ta $tb]
             if {$tlo eq "" || $thi eq ""} {
+                if {$partial} { lappend E [list [expr {$tc - $tk}] $b $ra $d ""]; continue }
                 error "cycle $k (word $ra) DOUT\[$b\] crosses VDD/2 ($d) but not both slew thresholds in its cycle: no transition"
             }
             lappend E [list [expr {$tc - $tk}] $b $ra $d [expr {abs($thi - $tlo)}]]
@@ -167,8 +171,10 @@ proc tm::arc_figures {E} {
         lassign [rw::latest_edge $ed $d] dl b w
         dict set M cell_$d [format %.5f [expr {$dl * 1e9}]]
         dict set M cell_${d}_at "bit $b word $w"
-        dict set M ${d}_transition [format %.5f [expr {[tm::worst [lmap e $ed {lindex $e 4}]] * 1e9}]]
+        # (edges without a transition, tm::edges partial: their delay counts above, not here)
+        dict set M ${d}_transition [format %.5f [expr {[tm::worst [lsearch -all -inline -not [lmap e $ed {lindex $e 4}] {}]] * 1e9}]]
         dict set M ${d}_edges [llength $ed]
+        dict set M ${d}_glitches [llength [lsearch -all -index 4 $ed {}]]
     }
     return $M
 }
@@ -214,7 +220,9 @@ proc tm::clk_pass {p view c dir cyc per tag} {
     for {set b 0} {$b < $bits} {incr b} { lappend names dout$b }
     lappend names ivdd
     set W [rfb::waves [file join $dir waves_$tag.txt] $names]
-    set E [tm::edges $W $cyc $::rw::last_times $per [sim::vdd $c] $bits $arc_ref]
+    # a DOUT bit that dips through VDD/2 and comes back (the output latch is transparent
+    # while the read resolves): its last crossing counts as a clock-to-out (tm::edges partial)
+    set E [tm::edges $W $cyc $::rw::last_times $per [sim::vdd $c] $bits $arc_ref 1]
     set M [tm::arc_figures $E]
     set bad [tm::arc_judge $M $arc_ref]
     dict set M arc_bad $bad

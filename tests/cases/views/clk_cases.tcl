@@ -58,6 +58,11 @@ foreach order {0 1} {
     expect "arc figures (order $order): latest fall 1.1 ns, largest fall transition 0.30 ns" \
         {abs([dict get $M cell_fall] - 1.1) < 1e-9 && abs([dict get $M fall_transition] - 0.30) < 1e-9}
 }
+# a glitch (an edge without a transition, tm::edges partial): its delay counts, its
+# transition does not
+set M [tm::arc_figures [list {2.0e-9 0 5 rise 0.10e-9} {2.6e-9 1 6 rise {}} {1.0e-9 1 5 fall 0.30e-9}]]
+expect "arc figures with a glitch: latest rise 2.6 ns (the glitch), largest rise transition 0.10 ns, 1 glitch ($M)" \
+    {abs([dict get $M cell_rise] - 2.6) < 1e-9 && abs([dict get $M rise_transition] - 0.10) < 1e-9 && [dict get $M rise_glitches] == 1}
 expect "arc figures without a falling edge: an error" {[catch {tm::arc_figures [list {2.0e-9 0 5 rise 0.1e-9}]}]}
 # a trial without a reference cannot judge: an error, not a pass
 set tm::arc_ref {}
