@@ -109,20 +109,24 @@ See `reports/rf32x8m2.md`.
   thread each, 6-8 at a time on this machine's 8 cores); rf32x8d2 has none yet (`spec/unmet.tsv` U3:
   its characterisation was started and stopped for the gates, most recently on 2026-12-18, when
   its 48 items would have needed about 3 h of this machine's 8 cores).
-  - **Minimum period and CLK pulse widths** (`make views-clk-<name> FORM=full`): the 'worst'
-    pattern (`tests/cases/rf/<words>x<bits>/worst.pat`, `pat::worst`: every kind of cycle the
-    block allows: write only, read only, both, idle; a word read the cycle after it is
-    written; reads that flip every DOUT bit; writes that flip every bit of a word;
-    complementary addresses on both ports; WE and RE low while addresses and DIN move), every
-    DOUT bit sampled 0.98 T after its rising CLK edge (just before the next one, where a
-    register takes it). Period at 50 % duty; a pulse width with the other phase a whole bench
-    period (a read bitline discharged that long must still precharge in a short low phase).
-    The earlier figures came from a pattern (`tight`) that never read a word the cycle after
-    writing it with every bit flipping; every earlier minimum period and several CLK high
-    times lie at or below a failing trial of the new bisection. The new figures, the old ones
-    and each bisection's last failing and first passing trial: `reports/views_clk.md`
-    (U19, U45, U46: at the CLK low times at tt the block loses writes under another pattern,
-    `reports/rf_clk_low.md`).
+  - **Minimum period and CLK pulse widths** (`make views-clk-<name> FORM=full`): the shortest
+    at which the block both reads every bit right and keeps its CLK->DOUT arcs. Each trial is a
+    whole transient of the extracted block with CLK at 0.12 ns (20-80 %), which the Liberty
+    states as CLK's `max_transition`, and 0.01 pF on every DOUT. It passes when every DOUT bit is
+    right 0.98 T after its rising CLK edge (just before the next one, where a register takes it),
+    and when the latest rising and falling clock-to-out and the largest DOUT transitions are at
+    most 5 % above the characterisation's own CLK->DOUT at that CLK transition and load.
+    The minimum period and the CLK high time use the 'worst' pattern
+    (`tests/cases/rf/<words>x<bits>/worst.pat`: every kind of cycle, a word read the cycle after
+    its write, reads and writes that flip every bit, complementary addresses, WE and RE low while
+    the inputs move). The CLK low time uses 'worst' followed by 'clk_low' (write-only cycles, an
+    idle cycle moving every input, then the first reads of words holding all ones). The period is
+    taken at 50 % duty, a pulse width with the other phase a whole bench period.
+    Before this definition the figures were the shortest at which the block worked, at a 0.03 ns CLK
+    edge. There the clock-to-out was up to 25 % later than the Liberty's
+    (`reports/rf_clk_period.md`), and at the old CLK low times writes were lost
+    (`reports/rf_clk_low.md`). The new figures, the old ones and each bisection's bracketing
+    trials with their arcs: `reports/views_clk.md`.
   - **Cost.** Every bisection trial is a whole transient of the extracted block, and the
     full form of one variant takes tens of thousands of seconds of CPU (unmet row U32: the
     requirement asks for ten times less). One faster method was built and measured, then
