@@ -7,8 +7,10 @@
 #
 # -name: channel A's variant (instance u_rf) and optionally channel B's
 # (instance u_rf_b); the tile's folder is build/tile/<names joined by _>.
-# Macros that share a cell name (the bitcell master rf_bitcell) must draw it
-# alike (GDS and schematic): the flow merges their GDS by cell name.
+# Macros that share a cell name must draw it alike (GDS and schematic): the
+# flow merges their GDS by cell name. Every cell of a variant carries the
+# variant's name (<name>_bitcell, <name>_<leaf>: cells/rf/netlist.tcl), so two
+# variants share none; tile/shared_cells.py holds it for the macros of a tile.
 # config  build/tile/<key>/: config.mk, constraint.sdc (generated for the
 #         variants; ORFS files are never copied into the repository), the
 #         Liberty views (views/<name>/<name>_*.lib, characterised by SPICE;
@@ -51,8 +53,8 @@ namespace eval tile {
     variable F [dict create margin 17.5 util 0.65 band_min 15.0 halo 4.0 gap 20.0 period 5.0 m5pitch 20.0 density 0.60 hold_margin 0.1]
     # channel -> {instance, Verilog define prefix}
     variable chans {A {u_rf RF} B {u_rf_b RF_B}}
-    # the tile the gate builds: channel A rf16x16, channel B rf32x8m2 (the variants
-    # with views whose bitcell master is drawn like the 16x16's: tile/shared_cells.py)
+    # the tile the gate builds: channel A rf16x16, channel B rf32x8m2 (a variant
+    # with Liberty views; rf32x8d2 has none yet: unmet row U3)
     variable names {rf16x16 rf32x8m2}
     variable lcorner {typ typ_1p20V_27C slow slow_1p08V_125C fast fast_1p32V_m40C}
 }
@@ -294,8 +296,9 @@ proc tile::readfile {f} { set h [open $f]; set t [read $h]; close $h; return $t 
 # made plain for netgen), the standard cells' CDL with their MOSFET cards as
 # calls of the kit's device subcircuits (as Magic extracts them), and the
 # macros' own transistor-level schematics (cells/rf/netlist.tcl) in one file,
-# macros_sch.spice: a subcircuit that two macros both define (rf_bitcell) is
-# written once, and only when both define it alike
+# macros_sch.spice: a subcircuit that two macros both define (none among the
+# variants, whose subcircuits carry their names) is written once, and only
+# when both define it alike
 proc tile::lvs_masters {info ld} {
     variable flow
     set t [tile::readfile [file join $flow platforms ihp-sg13g2 cdl sg13g2_stdcell.cdl]]

@@ -478,7 +478,7 @@ proc rw::leakage {p dut cycles corner dir tag {seed ""} {src {}}} {
     set dk [file join $dir leak_$tag.cir]
     set f [open $dk w]; puts $f $d; close $f
     set log [sim::run $dk]
-    rw::check_state [file join $dir $opf] $ns $vdd
+    rw::check_state [file join $dir $opf] $ns $vdd [dict get $p name]
     return [expr {-[sim::value $log ileak]}]
 }
 
@@ -498,12 +498,15 @@ proc rw::scale_nodesets {ns f} {
 # bitcell storage node (q, qb) and every DOUT that sat at a rail at the
 # end of the transient (nodeset) must still be within 0.2 V of it. (The ports
 # are idled in the standby deck, so the input latches may move.) Otherwise the
-# figure is not the leakage of that state.
-proc rw::check_state {opfile ns vdd} {
+# figure is not the leakage of that state. name: the variant's name (its
+# bitcells are <name>_bitcell(_w<b>)_<k> in the extracted netlist, xb<r>_<c>
+# in the schematic).
+proc rw::check_state {opfile ns vdd name} {
     set want {}
+    set bc [string tolower [rf::cell_master $name 0]]
     foreach {- n v} [regexp -all -inline -line {^\.nodeset v\(([^)]+)\)\s*=\s*(\S+)} $ns] {
         set n [string tolower $n]
-        if {![regexp {^xdut\.(xb\d+_\d+\.|rf_bitcell(_w\d+)?_\d+/)qb?$|^dout\d+$} $n]} continue
+        if {![regexp "^xdut\\.(xb\\d+_\\d+\\.|${bc}(_w\\d+)?_\\d+/)qb?\$|^dout\\d+\$" $n]} continue
         if {$v < 0.1 || $v > $vdd - 0.1} { dict set want $n $v }
     }
     set f [open $opfile]; set txt [read $f]; close $f

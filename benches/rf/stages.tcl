@@ -46,7 +46,8 @@ namespace eval stg {
 # Extracted: the layout labels the internal nets on its Metal3 verticals
 # (rclk, le, leb, rpd0_j, rbl<c>, s<c>, Xo<i>_Y); the read word lines carry
 # no label, so the row's RWL is the net on the RWL pin of the row's first
-# bitcell instance (Magic names them rf_bitcell_<r*cols+c>), checked to be
+# bitcell instance (Magic names them <name>_bitcell_<r*cols+c>, after the
+# variant's bitcell master rf::cell_master), checked to be
 # shared by the whole row and to sit on rbl<c> of every column.
 # Returns {netlist-path probe-dict}; probe dict: key -> ngspice node.
 proc stg::prepare {p view dir ext {extra 0} {cscale 1}} {
@@ -83,11 +84,12 @@ proc stg::prepare {p view dir ext {extra 0} {cscale 1}} {
     file rename -force $dst.tmp $dst
     # bitcell pin order and instances
     set flat [string map {"\n+" " "} $txt]
-    if {![regexp -line {^\.subckt rf_bitcell (.*)$} $flat -> bpins]} { error "$src: no .subckt rf_bitcell" }
+    set bc [rf::cell_master $n 0]
+    if {![regexp -line "^\\.subckt $bc (.*)\$" $flat -> bpins]} { error "$src: no .subckt $bc" }
     set iRWL [lsearch -exact $bpins RWL]; set iRBL [lsearch -exact $bpins RBL]
-    if {$iRWL < 0 || $iRBL < 0} { error "$src: rf_bitcell has no RWL/RBL pin ($bpins)" }
+    if {$iRWL < 0 || $iRBL < 0} { error "$src: $bc has no RWL/RBL pin ($bpins)" }
     set inst [dict create]
-    foreach {- idx nets} [regexp -all -inline -line {^Xrf_bitcell_(\d+) (.*) rf_bitcell\s*$} $flat] {
+    foreach {- idx nets} [regexp -all -inline -line "^X${bc}_(\\d+) (.*) $bc\\s*\$" $flat] {
         dict set inst $idx $nets
     }
     if {[dict size $inst] != $rows * $cols} {
@@ -98,7 +100,7 @@ proc stg::prepare {p view dir ext {extra 0} {cscale 1}} {
         for {set c 0} {$c < $cols} {incr c} {
             set nets [dict get $inst [expr {$r * $cols + $c}]]
             if {[lindex $nets $iRWL] ne $wl || [lindex $nets $iRBL] ne "rbl$c"} {
-                error "$src: bitcell rf_bitcell_[expr {$r * $cols + $c}] is not on row $r's word line $wl / rbl$c (instance order changed?)"
+                error "$src: bitcell ${bc}_[expr {$r * $cols + $c}] is not on row $r's word line $wl / rbl$c (instance order changed?)"
             }
         }
         dict set pr rwl$r xdut.[string tolower $wl]
@@ -113,13 +115,14 @@ proc stg::prepare {p view dir ext {extra 0} {cscale 1}} {
     return [list $dst $pr]
 }
 
-# Experiment (-extra_cells N): N more cells of the netlist's own rf_bitcell
+# Experiment (-extra_cells N): N more cells of the netlist's own bitcell (<name>_bitcell)
 # on every read bitline, as unselected rows (RWL = WWL = VSS) on the
 # column's write bitlines: the read column of a block with N more rows,
 # everything else (word-line length, decoder, periphery) unchanged.
 proc stg::add_cells {txt n cols bits extra} {
     set flat [string map {"\n+" " "} $txt]
-    if {![regexp -line {^\.subckt rf_bitcell (.*)$} $flat -> bpins]} { error "extra cells: no .subckt rf_bitcell" }
+    set bc [rf::cell_master $n 0]
+    if {![regexp -line "^\\.subckt $bc (.*)\$" $flat -> bpins]} { error "extra cells: no .subckt $bc" }
     set add ""
     for {set c 0} {$c < $cols} {incr c} {
         set i [expr {$c % $bits}]
@@ -135,7 +138,7 @@ proc stg::add_cells {txt n cols bits extra} {
                     default { lappend nets xc${c}_${k}_[string map {# ""} $pn] }
                 }
             }
-            append add "Xxc${c}_$k [join $nets] rf_bitcell\n"
+            append add "Xxc${c}_$k [join $nets] $bc\n"
         }
     }
     set at [string first ".ends $n" $txt]
@@ -386,21 +389,22 @@ proc stg::rbl_cap {p corner dir path col} {
     set vdd [sim::vdd $corner]
     set f [open $path]; set txt [string map {"\n+" " "} [read $f]]; close $f
     set n [dict get $p name]
+    set bc [rf::cell_master $n 0]
     # line by line (a regular expression over the whole netlist is slow)
     set bsub ""; set in ""
     set cells {}; set per {}; set caps {}
     set net rbl$col
     foreach line [split $txt \n] {
         if {[regexp {^\.subckt (\S+)} $line -> in]} {
-            if {$in eq "rf_bitcell"} { append bsub "$line\n" }
+            if {$in eq $bc} { append bsub "$line\n" }
             continue
         }
-        if {$in eq "rf_bitcell"} { append bsub "$line\n" }
+        if {$in eq $bc} { append bsub "$line\n" }
         if {[string match .ends* $line]} { set in ""; continue }
         if {$in ne $n} continue
         set fl [regexp -all -inline {\S+} $line]
         if {$net ni $fl} continue
-        if {[lindex $fl end] eq "rf_bitcell"} { lappend cells $fl; continue }
+        if {[lindex $fl end] eq $bc} { lappend cells $fl; continue }
         switch -glob -- [lindex $fl 0] {
             X* { lappend per $fl }
             C* { lappend caps $fl }

@@ -78,7 +78,7 @@ proc tcost::main {argv} {
             set f [open $src]; set txt [string map {"\n+" " "} [read $f]]; close $f
             set out {}; set drop 0
             foreach l [split $txt \n] {
-                if {[regexp {^Xrf_bitcell_(\d+) } $l -> i] && $i >= 2 * [dict get $p cols]} { incr drop; continue }
+                if {[regexp "^X[rf::cell_master [dict get $p name] 0]_(\\d+) " $l -> i] && $i >= 2 * [dict get $p cols]} { incr drop; continue }
                 lappend out $l
             }
             set f [open [file join $dir $n.spice] w]; puts $f [join $out \n]; close $f

@@ -12,7 +12,8 @@
 #                                              the LVS netlist is not touched), area row
 #   tclsh cells/rf/flow.tcl png ?..?           layout picture for the datasheet
 # -params: generator overrides (name value ...). Default folder:
-# build/rf/<name>/layout. -bitcell: folder of the rf_bitcell master; default
+# build/rf/<name>/layout. -bitcell: folder of the rf_bitcell master (taken in as
+# <name>_bitcell, cells/rf/magic.tcl); default
 # build/bitcell/layout, or, when -params overrides the cell's sizes, a cell
 # drawn with those sizes in <dir>/bitcell. Every step exits 1 and says why on failure.
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]

@@ -2,7 +2,8 @@
 #
 #   rflay::plan ?name value ...?  -> dict:
 #       shapes   {layer x0 y0 x1 y1} painted in the top cell (periphery, routing)
-#       cells    {x y mirror_x mirror_y} bitcell instances (rf_bitcell)
+#       cells    {x y mirror_x mirror_y master} bitcell instances (<name>_bitcell,
+#                <name>_bitcell_w<b>: rf::cell_master)
 #       labels   {text layer x0 y0 x1 y1} top-level pins, in rf::pins order
 #                (VDD and VSS once per supply stripe)
 #       pinshapes {net layer x0 y0 x1 y1} all Metal4 of every pin (for the LEF)
@@ -38,7 +39,7 @@ namespace eval rflay {
 
 proc rflay::kind {p cell} {
     set n [dict get $p name]
-    if {[regexp {^rf_bitcell(_w\d)?$} $cell]} { return bitcell }
+    if {[regexp "^${n}_bitcell(_w\\d)?\$" $cell]} { return bitcell }
     return [string range $cell [string length ${n}_] end]
 }
 
@@ -635,7 +636,7 @@ proc rflay::plan {args} {
     set C {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
-            lappend C [list [expr {$c * $bw}] [expr {$r * $bh}] [expr {$c % 2}] [expr {$r % 2}] [rf::cell_master [expr {$c % $mux}]]]
+            lappend C [list [expr {$c * $bw}] [expr {$r * $bh}] [expr {$c % 2}] [expr {$r % 2}] [rf::cell_master [dict get $p name] [expr {$c % $mux}]]]
         }
     }
 

@@ -4,9 +4,10 @@
 # Environment:
 #   RF_DIR          work folder (Magic files, GDS, netlists are written there)
 #   RF_PARAMS       "name value ..." generator overrides (optional)
-#   RF_BITCELL_DIR  folder holding rf_bitcell.mag (make bitcell-layout)
+#   RF_BITCELL_DIR  folder holding rf_bitcell.mag (and rf_bitcell_w<b>.mag), drawn
+#                   by cells/bitcell/flow.tcl; taken in as <name>_bitcell(_w<b>)
 #   RF_EXTRACT      lvs | c | both  (default both)
-# Writes in RF_DIR: <name>.mag/.gds, <name>.lvs.spice (LVS netlist),
+# Writes in RF_DIR: <name>.mag/.gds, <name>_bitcell(_w<b>).mag, <name>.lvs.spice (LVS netlist),
 # <name>.spice (with parasitic capacitance), magic_drc.txt, plan.txt.
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 source [file join [file dirname [file normalize [info script]]] magic_lib.tcl]
@@ -32,11 +33,18 @@ proc rfmag::main {} {
     cd $dir
     foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
     # the bitcell masters (one per bank with mux > 1), copied so that this
-    # run cannot change the originals
+    # run cannot change the originals, and renamed for the variant: the
+    # bitcell flow draws rf_bitcell, rf_bitcell_w<b> (bitcell::wwl_master),
+    # the block holds <name>_bitcell, <name>_bitcell_w<b> (rf::cell_master),
+    # so that two variants whose cells differ never share a cell name
     set masters [lsort -unique [lmap c [dict get $pl cells] {lindex $c 4}]]
-    foreach m $masters {
-        if {![file exists [file join $bdir $m.mag]]} { error "no $m.mag in $bdir" }
-        file copy -force [file join $bdir $m.mag] [file join $dir $m.mag]
+    for {set b 0} {$b < [dict get $p mux]} {incr b} {
+        set m [rf::cell_master $top $b]
+        if {$m ni $masters} continue
+        set src [bitcell::wwl_master $b]
+        if {![file exists [file join $bdir $src.mag]]} { error "no $src.mag in $bdir" }
+        # a Magic cell is named by its file: the copy is the same cell under the variant's name
+        file copy -force [file join $bdir $src.mag] [file join $dir $m.mag]
         load $m
     }
     load $top

@@ -1,7 +1,9 @@
 # cells/rf/netlist.tcl -- schematic netlist of the 1W1R register file.
 #
-#   rf::netlist path ?name value ...?   writes the leaf subcircuits, rf_bitcell
-#                                       (from cells/bitcell) and .subckt <name>
+#   rf::netlist path ?name value ...?   writes the leaf subcircuits, the bitcell
+#                                       <name>_bitcell (rf_bitcell of cells/bitcell
+#                                       at the variant's sizes) and .subckt <name>
+#   rf::cell_master name b              the bitcell master of bank b of variant name
 #   rf::pins p                          the top-level pin list
 #
 # Architecture (all transistor level):
@@ -26,8 +28,12 @@
 # write opens only the cells of the addressed bank (no half-selected cell);
 # the read word line is shared and every column has its own read bitline and
 # sense inverter, the output latch taking the addressed bank's. The cells of
-# bank b > 0 are the master rf_bitcell_w<b> (the same circuit, its access
+# bank b > 0 are the master <name>_bitcell_w<b> (the same circuit, its access
 # gates strapped to another word-line track in the layout, cells/bitcell/wwl.tcl).
+# Cell names: every cell of a variant carries the variant's name (<name>_<leaf>,
+# <name>_bitcell, <name>_bitcell_w<b>): the bitcell's sizes follow the variant
+# (drive 2 widens its read stack), and a GDS merge or a netlist that holds two
+# variants keeps one cell per name (tests/cases/rf/merge_names.py).
 source [file join [file dirname [file normalize [info script]]] leaves.tcl]
 source [file join [file dirname [file normalize [info script]]] .. bitcell netlist.tcl]
 
@@ -197,15 +203,21 @@ proc rf::top_instances {p} {
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
             set b [expr {$c % $mux}]; set i [expr {$c / $mux}]
-            lappend I [list Xb${r}_$c [rf::cell_master $b] \
+            lappend I [list Xb${r}_$c [rf::cell_master $n $b] \
                 [list wbl$i wblb$i wwl${b}_$r rwl$r rbl$c VDD VSS]]
         }
     }
     return $I
 }
 
-# bitcell master of bank b (the layout's cell of that word-line track)
-proc rf::cell_master {b} { return [expr {$b == 0 ? "rf_bitcell" : "rf_bitcell_w$b"}] }
+# bitcell master of bank b of the variant named n (the layout's cell of that
+# word-line track): n_bitcell, n_bitcell_w<b>; the cells/bitcell flow draws
+# them as rf_bitcell, rf_bitcell_w<b> (bitcell::wwl_master), cells/rf/magic.tcl
+# takes them in under these names
+proc rf::cell_master {n b} {
+    if {![string is integer -strict $b] || $b < 0 || $b > 3} { error "parameter 'bank' = '$b' not allowed (0 .. 3)" }
+    return [expr {$b == 0 ? "${n}_bitcell" : "${n}_bitcell_w$b"}]
+}
 
 proc rf::netlist_text {args} {
     set p [rf::params {*}$args]
@@ -217,11 +229,14 @@ proc rf::netlist_text {args} {
     set insts [rf::top_instances $p]
     set used [lsort -unique [lmap i $insts {lindex $i 1}]]
     set bc [bitcell::netlist_text {*}[dict get $p cell]]
-    append t $bc
-    for {set b 1} {$b < [dict get $p mux]} {incr b} {
-        set m [rf::cell_master $b]
-        append t [string map [list ".subckt rf_bitcell " ".subckt $m " ".ends rf_bitcell" ".ends $m"] \
+    for {set b 0} {$b < [dict get $p mux]} {incr b} {
+        set m [rf::cell_master $n $b]
+        set cb [string map [list ".subckt rf_bitcell " ".subckt $m " ".ends rf_bitcell" ".ends $m"] \
             [regsub -all -line {^\*.*\n} $bc ""]]
+        if {$b == 0} {
+            set cb "* $m: rf_bitcell of cells/bitcell/netlist.tcl at this variant's sizes\n[regsub -all -line {^\* rf_bitcell: .*\n} [lindex [regexp -inline {^(?:\*[^\n]*\n)*} $bc] 0] {}]$cb"
+        }
+        append t $cb
     }
     dict for {ln leaf} [rf::leaves $p] {
         if {$ln in $used} { append t [rf::leaf_spice $ln $leaf] }

@@ -57,3 +57,36 @@ foreach v [variants::all] {
     }
     puts "$n\tout=$b/datasheet/$n.md*,$b/datasheet/${n}_views.png,build/spec/report-$n.tsv*,build/taf/plot/${n}_views.* after=$n-* release=$r\t$mk rf-datasheet rf-spec"
 }
+# Every cell of a variant is named for it (<name>_<leaf>, the bitcell <name>_bitcell and the
+# bank masters <name>_bitcell_w<b>: cells/rf/netlist.tcl rf::cell_master), so that two variants
+# never hold two different cells under one name (a GDS merge, as a tile's flow does, keeps one
+# cell per name). rf-cell-names: the GDS of every listed variant and of two that are not listed
+# (rf8x8, rf16x8, by the default names make views-<name> builds) merged into one layout by cell
+# name: every cell of the merged layout must be the cell each variant drew; their schematic
+# netlists, and their extracted ones, may define a subcircuit name twice only with one body
+# (tests/cases/rf/merge_names.py). The two unlisted variants: layout, kit DRC, Magic DRC, LVS
+# (make rf-signoff). rf-cell-names-collide: damaged copies (tests/cases/rf/gds_rename.py) whose
+# bitcell takes rf16x16's name must fail it: rf32x8d2's (drive 2, a wider read stack), and
+# rf8x8's with one shape one database unit (1 nm) off; rf8x8's unchanged under that name (the
+# same cell) passes.
+set extra {rf8x8 rf16x8}
+foreach n $extra {
+    puts "$n-layout\tout=build/rf/$n/layout est=60 release=2\tmake -s RF_NAME=$n rf-signoff"
+}
+set all [concat [variants::names] $extra]
+set py {${PYTHON_EXE:-/opt/eda/bin/python3}}
+set aft [join [lmap n $all {string cat $n-layout}] ,]
+proc rf::gds {n} { return build/rf/$n/layout/$n.gds }
+set gds [lmap n $all {rf::gds $n}]
+set sch [lmap n $all {string cat build/rf/$n/layout/sch.spice}]
+set ext [lmap n $all {string cat build/rf/$n/layout/$n.spice}]
+puts "rf-cell-names\tout=build/rf/cell_names after=$aft est=20 release=2\t$py tests/cases/rf/merge_names.py -out build/rf/cell_names/merged.gds [join $gds] -spice [join $sch] -spice [join $ext]"
+set d build/rf/cell_names_collide
+set cmds {}
+foreach {src tag nudge} {rf32x8d2 d2 0 rf8x8 nudge 1 rf8x8 same 0} {
+    lappend cmds "$py tests/cases/rf/gds_rename.py -in [rf::gds $src] -out $d/$tag.gds -cell ${src}_bitcell -as rf16x16_bitcell -nudge $nudge"
+    set g [lmap n $all {expr {$n eq $src ? "$d/$tag.gds" : [rf::gds $n]}}]
+    set run "$py tests/cases/rf/merge_names.py -out $d/merged_$tag.gds [join $g]"
+    lappend cmds [expr {$tag eq "same" ? $run : "tests/foundation/expect_fail.sh 'merge_names: FAIL cell rf16x16_bitcell is drawn differently' $run"}]
+}
+puts "rf-cell-names-collide\tout=$d after=$aft est=30 release=2\t[join $cmds { && }]"

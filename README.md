@@ -81,6 +81,20 @@ generator takes the drive from that table when none is given; the gate's `rf-dri
 fails if a listed variant moves more than 5 % from it or loses the margin.
 `benches/rf/stages.tcl` gives the read-path stage breakdown of any variant.
 
+Every cell of a variant carries the variant's name: the bitcell `<name>_bitcell` (the cell of
+`cells/bitcell` at the variant's sizes), the bank masters `<name>_bitcell_w<b>` and the leaves
+`<name>_<leaf>`, in the GDS, the Magic views and the schematic and extracted netlists
+(`rf::cell_master`, `cells/rf/netlist.tcl`; Magic names the bitcell instances
+`<name>_bitcell_<k>`). A layout or netlist that holds several variants keeps one cell per name,
+so no two variants may share a name for two different cells (rf32x8d2's bitcell, taller at
+drive 2, is `rf32x8d2_bitcell`). The gate's `rf-cell-names` merges the GDS of every listed
+variant and of rf8x8 and rf16x8 (not listed; `make -s RF_NAME=<name> rf-signoff`) into one
+layout and fails on a cell name with two contents, or on a subcircuit name with two bodies
+among their schematic or their extracted netlists (`tests/cases/rf/merge_names.py`);
+`rf-cell-names-collide` holds it to damaged copies (`tests/cases/rf/gds_rename.py`): rf32x8d2's
+bitcell, and rf8x8's with one shape moved 1 nm, renamed `rf16x16_bitcell`, must fail it; rf8x8's
+unchanged under that name (the same cell) passes.
+
 Column mux 2 is drawn (`rf32x8m2`: bit-interleaved columns, one write word line per bank on
 the cell's Metal3 tracks, `cells/bitcell/wwl.tcl`; extracted ss clock-to-out 2.22 ns,
 44.1 um2/bit against 47.4 for rf32x8); mux 4 is refused by the layout with a named error.
@@ -184,9 +198,12 @@ See `reports/rf32x8m2.md`.
   **with the macros' own Liberty** (a variant without views is refused), the kit KLayout deck on
   the merged GDS (`--antenna --no_density`: a test tile, not filled), netgen LVS with both macros
   at transistor level. The flow merges the macros' GDS by cell name, so cells two macros share
-  must be drawn alike: `tile/shared_cells.py` compares them (rf16x16 and rf32x8m2 share an
-  identical `rf_bitcell`; rf32x8d2's is wider, drive 2, and is refused beside them:
-  `tile-shared-cells`, U34). The flow repairs hold to a 0.1 ns margin (`HOLD_SLACK_MARGIN`):
+  must be drawn alike; two variants share none (their cells carry their names: section "The
+  register-file family"), and `tile/shared_cells.py` holds it for a tile's macros
+  (`tile-shared-cells`: rf16x16 passes beside rf32x8m2 and beside rf32x8d2, a copy of rf32x8d2
+  whose bitcell takes rf16x16's name is refused). The tile figures below were measured before
+  the cells were renamed (both macros then held one `rf_bitcell`); the tile flow has not been
+  run since. The flow repairs hold to a 0.1 ns margin (`HOLD_SLACK_MARGIN`):
   16 hold buffers, hold slack +0.279 ns slow / +0.122 ns fast, setup slack 1.604 / 2.760 ns at
   5 ns, die 343.2 x 183.84 um, DRC 0, LVS match (`reports/tile_rf16x16_rf32x8m2.md`, `make tile
   FORM=full` on the code of commit 5f58c25, 2026-12-18, 8 cores: flow 215 s, checks 365 s). The
@@ -488,7 +505,7 @@ the list:
 | `slice_supply_r` (`tests/faults/slice_supply_r.patch`) | slice | the slice power deck (benches/slice/power.tcl) feeds the slice's VDD pin through a 50 ohm resistance from the supply source (RSUP), so the slice runs below the corner's supply whenever it draws current. | spec row S1 (supply at the slice's VDD pin, measured in the deck), schematic, tt | `fault-slice_supply_r` |
 | `bitcell_rbl_open` (`tests/faults/bitcell_rbl_open.patch`) | bitcell | the 4x4 tile gets, at row 1, column 2, a second master whose read-bitline Metal2 is cut between the read-stack drain and the top edge; the cell master itself is unchanged. | netgen LVS of the 4x4 tile (the cell master alone matches) | `fault-bitcell_rbl_open` |
 | `bitcell_supply_r` (`tests/faults/bitcell_supply_r.patch`) | bitcell | the bitcell write-margin deck (benches/bitcell/write_margin.tcl) feeds the cell's VDD pin through a 1 kohm resistance from the supply source (RSUP), so the cell sits below the corner's supply while its pull-up fights the write. | spec row B1 (supply at the cell's VDD pin, measured in the deck), schematic, tt | `fault-bitcell_supply_r` |
-| `rf_wwl_strap_rf32x8m2` (`tests/faults/bitcell_wwl_strap.patch`) | rf32x8m2 | the bank masters of a column-muxed block (rf_bitcell_w1, ...) are drawn with the bank-0 write-word-line strap, so in rf32x8m2 every cell of a row hangs on bank 0's write word line and bank 1's word lines drive nothing (a write to bank 0 would also write bank 1). | netgen LVS of the rf32x8m2 block (the bank master alone matches) | `fault-rf_wwl_strap_rf32x8m2` |
+| `rf_wwl_strap_rf32x8m2` (`tests/faults/bitcell_wwl_strap.patch`) | rf32x8m2 | the bank masters of a column-muxed block (rf_bitcell_w1, ..., in the block rf32x8m2_bitcell_w1) are drawn with the bank-0 write-word-line strap, so in rf32x8m2 every cell of a row hangs on bank 0's write word line and bank 1's word lines drive nothing (a write to bank 0 would also write bank 1). | netgen LVS of the rf32x8m2 block (the bank master alone matches) | `fault-rf_wwl_strap_rf32x8m2` |
 | `rf_read_stack_rf16x16` (`tests/faults/rf_read_stack.patch`, judged on the faulty run `faultprep-read_stack_rf16x16`) | rf16x16 | the register-file generator (cells/rf/params.tcl) gives every cell's read stack (the two nmos of the decoupled read port, rg and ra) half the width of its read drive: 0.15 um at drive 1, 0.30 um at drive 2. The layout draws it so and the schematic says so, so the block passes DRC and LVS; the read bit line discharges more slowly. | spec row R2 (clock-to-out), extracted, ss | `fault-rf_read_stack_rf16x16` |
 | `rf_rbl_open_rf16x16` (`tests/faults/rf_rbl_open.patch`) | rf16x16 | the register-file layout (cells/rf/layout.tcl) leaves out the Metal3 line that joins read bit line 0 at the array edge to its column's precharge and sense circuit: the cells of column 0 hang on an open read bit line. The schematic is unchanged. | netgen LVS of the block | `fault-rf_rbl_open_rf16x16` |
 | `rf_wbl_swap_rf16x16` (`tests/faults/rf_wbl_swap.patch`) | rf16x16 | the register-file schematic (cells/rf/netlist.tcl) connects the write driver of bit 0 to its write bit lines the wrong way round (WBL and WBLB exchanged), so every write stores bit 0 inverted (in every bank of a column-muxed block: the pair is shared by the bit's columns). | the transistor-level pattern test (schematic, tt), bit 0 only | `fault-rf_wbl_swap_rf16x16` |

@@ -78,6 +78,9 @@ gates were named `Xle$b`, the names of the two LE buffers (`Xle0`, `Xle1`): now
 `Xle_b$b`, `Xleb_b$b` (the mux-2 netlist had two `Xle0` and two `Xle1` before);
 bank-1 cells are instances of `rf_bitcell_w1`, a copy of `rf_bitcell` under the
 layout master's name, so that LVS matches the array hierarchically.
+(Since then every cell of a variant carries the variant's name: in the block the two
+masters are `rf32x8m2_bitcell` and `rf32x8m2_bitcell_w1`, taken in from the bitcell
+flow's `rf_bitcell` and `rf_bitcell_w1`; README, "The register-file family".)
 
 ## Mux 1 and the default cell unchanged
 

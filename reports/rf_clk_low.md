@@ -127,6 +127,9 @@ plus the options below, code of commit 6e180c2, 2026-12-18; the folder is the ru
 
 rf_bitcell_224 is row 7, column 0 of the extracted rf8x32: it shares the read and write word lines named after
 rf_bitcell_255 (row 7) and rbl0.
+These runs used the code of commit 6e180c2, where every variant's bitcell was `rf_bitcell`; the cells now carry
+the variant's name (README, "The register-file family"), so on the present tree the same nodes are
+`xdut.rf8x32_bitcell_224/q`, `xdut.rf8x32_bitcell_255/wwl` and `xdut.rf8x32_bitcell_255/rwl`.
 
 ## 4. The gate check
 

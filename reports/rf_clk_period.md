@@ -234,6 +234,11 @@ its own consequences for the address hold time. None of this was tried here.
 
 <details><summary>Appendix: the scripts (saved under build/rf/clkper/, run from the repository root)</summary>
 
+The scripts as run with the code of commit 15960b6, where every variant's bitcell instances were
+`rf_bitcell_<k>`. The cells now carry the variant's name (README, "The register-file family"): on the
+present tree the probed nodes are `xdut.<name>_bitcell_<k>__q` (for rf8x32, `xdut.rf8x32_bitcell_<k>__q`),
+so `rf_bitcell_` in the three scripts reads `rf8x32_bitcell_` (or the variant's own name) to run them again.
+
 build/rf/clkper/probe.tcl
 
 ```tcl

@@ -13,6 +13,10 @@ parameters from cells/bitcell/params.tcl); a generated copy is committed as
 `cells/bitcell/rf_bitcell.spice`. Devices: `sg13_lv_nmos` / `sg13_lv_pmos`, `X` lines
 `d g s b model w= l= ng=1 m=1`. `bitcell::array_netlist path rows cols` writes the
 `rf_bitcell_<R>x<C>` tile netlist used for the tile's LVS.
+A register-file variant takes the cell in under its own name, `<name>_bitcell` (and the
+bank masters below as `<name>_bitcell_w<b>`), at the variant's sizes (cells/rf/netlist.tcl
+`rf::cell_master`, cells/rf/magic.tcl): the read drive widens the read stack, and a layout
+that holds two variants keeps one cell per name.
 
 | pin | dir | meaning |
 |---|---|---|
