@@ -69,10 +69,12 @@ foreach v [variants::all] {
 # bitcell takes rf16x16's name must fail it: rf32x8d2's (drive 2, a wider read stack), and
 # rf8x8's with one shape one database unit (1 nm) off; rf8x8's unchanged under that name (the
 # same cell) passes.
-set extra {rf8x8 rf16x8}
-foreach n $extra {
-    puts "$n-layout\tout=build/rf/$n/layout est=60 release=2\tmake -s RF_NAME=$n rf-signoff"
+# (est: CPU s of a 1-job run beside a characterisation on the other cores, 2026-12-18)
+set extra {rf8x8 45 rf16x8 65}
+foreach {n e} $extra {
+    puts "$n-layout\tout=build/rf/$n/layout est=$e release=2\tmake -s RF_NAME=$n rf-signoff"
 }
+set extra [dict keys $extra]
 set all [concat [variants::names] $extra]
 set py {${PYTHON_EXE:-/opt/eda/bin/python3}}
 set aft [join [lmap n $all {string cat $n-layout}] ,]
@@ -80,7 +82,7 @@ proc rf::gds {n} { return build/rf/$n/layout/$n.gds }
 set gds [lmap n $all {rf::gds $n}]
 set sch [lmap n $all {string cat build/rf/$n/layout/sch.spice}]
 set ext [lmap n $all {string cat build/rf/$n/layout/$n.spice}]
-puts "rf-cell-names\tout=build/rf/cell_names after=$aft est=20 release=2\t$py tests/cases/rf/merge_names.py -out build/rf/cell_names/merged.gds [join $gds] -spice [join $sch] -spice [join $ext]"
+puts "rf-cell-names\tout=build/rf/cell_names after=$aft est=3 release=2\t$py tests/cases/rf/merge_names.py -out build/rf/cell_names/merged.gds [join $gds] -spice [join $sch] -spice [join $ext]"
 set d build/rf/cell_names_collide
 set cmds {}
 foreach {src tag nudge} {rf32x8d2 d2 0 rf8x8 nudge 1 rf8x8 same 0} {
@@ -89,4 +91,4 @@ foreach {src tag nudge} {rf32x8d2 d2 0 rf8x8 nudge 1 rf8x8 same 0} {
     set run "$py tests/cases/rf/merge_names.py -out $d/merged_$tag.gds [join $g]"
     lappend cmds [expr {$tag eq "same" ? $run : "tests/foundation/expect_fail.sh 'merge_names: FAIL cell rf16x16_bitcell is drawn differently' $run"}]
 }
-puts "rf-cell-names-collide\tout=$d after=$aft est=30 release=2\t[join $cmds { && }]"
+puts "rf-cell-names-collide\tout=$d after=$aft est=7 release=2\t[join $cmds { && }]"
