@@ -93,7 +93,8 @@ layout and fails on a cell name with two contents, or on a subcircuit name with 
 among their schematic or their extracted netlists (`tests/cases/rf/merge_names.py`);
 `rf-cell-names-collide` holds it to damaged copies (`tests/cases/rf/gds_rename.py`): rf32x8d2's
 bitcell, and rf8x8's with one shape moved 1 nm, renamed `rf16x16_bitcell`, must fail it; rf8x8's
-unchanged under that name (the same cell) passes.
+unchanged under that name (the same cell) passes. The renamed blocks are the same circuits
+and layouts as before, and pass LVS and the pattern tests (`reports/rf_cell_names.md`).
 
 Column mux 2 is drawn (`rf32x8m2`: bit-interleaved columns, one write word line per bank on
 the cell's Metal3 tracks, `cells/bitcell/wwl.tcl`; extracted ss clock-to-out 2.22 ns,
