@@ -62,6 +62,8 @@ CPU is user + system of the run.
 | LVS limits | `tclsh tests/cases/limits/lvs_limits.tcl -design <d>`, d = rf16x16, rf8x32, rf32x8d2, rf32x8m2 | pass (every damaged copy as wanted); `-case finger`: the listed miss, as before | 15 |
 | LVS sizes | `tclsh tests/cases/rf/lvs_sizes.tcl` | pass | 1 |
 | planted fault | `tclsh tests/faults/run.tcl rf_wwl_strap_rf32x8m2` | caught by the block LVS | 46 |
+| read-stack fault | `tclsh tests/faults/run.tcl -prep read_stack_<v>`, then `tclsh tests/faults/run.tcl rf_read_stack_<v>`, v = rf32x8d2, rf16x16 | rf32x8d2: caught by R2; rf16x16: the listed miss U8, 2.3515 ns at ss (the figure of that row) | 231 |
+| views against the new pattern runs | the gate's `views-<v>-lib-<c>`, `views-<v>-leak-<c>` (c = tt, ss, ff) and `views-<v>-model` commands, v = rf16x16, rf8x32, rf32x8m2 | 21 passed | 79 |
 | LEF | `tclsh cells/rf/lef.tcl -params .. -out <tmp> -ext build/rf/<name>/layout/<name>.lvs.spice`, four variants | byte-identical to `views/<name>/<name>.lef` | - |
 | spec rows | `make -s RF_NAME=<name> rf-datasheet rf-spec`, four variants | 31 / 22 / 22 / 22 ok, 0 FAIL | - |
 
