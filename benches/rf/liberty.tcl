@@ -420,6 +420,8 @@ proc lc::timing {p c what} {
         dict set kv load_pF [expr {$tm::trial_load * 1e12}]
         dict set kv patterns [tm::clk_patterns $what]
         dict set kv arc_tol $tm::arc_tol
+        dict set kv arc_terms $tm::arc_terms
+        if {[info exists ::lc::terms_why]} { dict set kv arc_terms_why $::lc::terms_why }
         foreach k {cell_rise cell_fall rise_transition fall_transition} { dict set kv ref_$k [dict get $tm::arc_ref $k] }
         set i 0
         foreach tr $::lc::trials { dict set kv trial/$i [join $tr { / }]; incr i }
@@ -462,7 +464,17 @@ proc lc::timing {p c what} {
 proc lc::main {argv} {
     variable constraint_tests
     set o [rfb::opts $argv [dict create -params {} -corners {tt ss ff} \
-        -what [concat ref power cq caps period mpwh mpwl $constraint_tests]]]
+        -what [concat ref power cq caps period mpwh mpwl $constraint_tests] -terms "" -why ""]]
+    # -terms: the arcs the minimum-period and pulse-width trials judge, when not all four
+    # (tm::arc_terms); -why is then required and goes into the record
+    if {[dict get $o -terms] ne ""} {
+        if {[string trim [dict get $o -why]] eq ""} { error "option '-terms' needs '-why' (the reason, written into the record)" }
+        foreach k [dict get $o -terms] {
+            if {$k ni {cell_rise cell_fall rise_transition fall_transition}} { error "option '-terms': '$k' not allowed (cell_rise, cell_fall, rise_transition, fall_transition)" }
+        }
+        set tm::arc_terms [dict get $o -terms]
+        set ::lc::terms_why [dict get $o -why]
+    }
     set p [rf::params {*}[dict get $o -params]]
     foreach c [dict get $o -corners] {
         foreach w [dict get $o -what] {

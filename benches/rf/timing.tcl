@@ -48,6 +48,9 @@ namespace eval tm {
     # one at which the block works AND the Liberty's CLK->DOUT tables still hold.
     variable arc_tol 0.05
     variable arc_ref {}
+    # the arcs the term judges (all four unless a characterisation run names fewer, and
+    # says why in its record: benches/rf/liberty.tcl -terms)
+    variable arc_terms {cell_rise cell_fall rise_transition fall_transition}
     # the CLK transition (ns, 20-80 %) of those trials: the largest the Liberty allows
     # on CLK (its max_transition, written by cells/rf/liberty.tcl from the trials'
     # record); the other inputs keep the caller's edge
@@ -185,9 +188,11 @@ proc tm::arc_figures {E} {
 # the trial asks whether the arcs have grown past the Liberty's, not whether the
 # Liberty is pessimistic (benches/rf/period_arc_check.tcl judges both sides).
 proc tm::arc_judge {M ref} {
-    variable arc_tol
+    variable arc_tol; variable arc_terms
     set bad {}
-    foreach k {cell_rise cell_fall rise_transition fall_transition} {
+    if {![llength $arc_terms]} { error "the arc term judges no arc (tm::arc_terms is empty)" }
+    foreach k $arc_terms {
+        if {$k ni {cell_rise cell_fall rise_transition fall_transition}} { error "tm::arc_terms: unknown arc '$k'" }
         if {![dict exists $ref $k] || ![string is double -strict [dict get $ref $k]] || [dict get $ref $k] <= 0} {
             error "the arc reference has no $k (tm::arc_ref: '$ref')"
         }

@@ -93,9 +93,9 @@ module rf16x16 (
     specparam tH_RADDR = -0.0500;
     specparam tSU_RE = 0.3600;
     specparam tH_RE = 0.0200;
-    specparam tWH = 1.4875;
-    specparam tWL = 1.2063;
-    specparam tPER = 3.2617;
+    specparam tWH = 1.5813;
+    specparam tWL = 1.6750;
+    specparam tPER = 3.3555;
     (posedge CLK *> (DOUT : DIN)) = (tCQr, tCQf);
     $setuphold(posedge CLK &&& WE, WADDR, tSU_WADDR, tH_WADDR, wnotify);
     $setuphold(posedge CLK &&& WE, DIN, tSU_DIN, tH_DIN, wnotify);

@@ -93,9 +93,9 @@ module rf8x32 (
     specparam tH_RADDR = -0.0650;
     specparam tSU_RE = 0.3200;
     specparam tH_RE = 0.0500;
-    specparam tWH = 1.2250;
-    specparam tWL = 1.4500;
-    specparam tPER = 3.0625;
+    specparam tWH = 1.3375;
+    specparam tWL = 1.7500;
+    specparam tPER = 3.4961;
     (posedge CLK *> (DOUT : DIN)) = (tCQr, tCQf);
     $setuphold(posedge CLK &&& WE, WADDR, tSU_WADDR, tH_WADDR, wnotify);
     $setuphold(posedge CLK &&& WE, DIN, tSU_DIN, tH_DIN, wnotify);

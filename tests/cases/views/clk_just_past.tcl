@@ -4,9 +4,10 @@
 #
 #   tclsh tests/cases/views/clk_just_past.tcl -what period|mpwh|mpwl -case small|large ?-reuse "folder ..."?
 #
-# rf16x16, ff: the characterisation's bisections ended (reports/views_clk.md) with a last
-# failing and a first passing trial of the minimum period at 1.2437 / 1.2625 ns, of the
-# CLK high time at 0.5641 / 0.5781 ns and of the CLK low time at 0.4797 / 0.4938 ns (the
+# rf16x16, ff: the characterisation's bisections (every bit right and every CLK->DOUT arc
+# within 5 % of the Liberty's, CLK 0.12 ns) ended (reports/views_clk.md) with a last
+# failing and a first passing trial of the minimum period at 1.4313 / 1.45 ns, of the
+# CLK high time at 0.7047 / 0.7188 ns and of the CLK low time at 0.6344 / 0.6484 ns (the
 # committed figures are the passing ones). The check tries the figure v (must pass) and
 # v - max(5 %, 0.02 ns) (must fail); 5 % is the larger here.
 #   small: v = the last failing trial: the trial at v fails ("too small");
@@ -23,7 +24,7 @@ foreach {k v} $argv {
     dict set o $k $v
 }
 # what -> {last failing, first passing} trial (ns)
-set brackets [dict create period {1.2437 1.2625} mpwh {0.5641 0.5781} mpwl {0.4797 0.4938}]
+set brackets [dict create period {1.4313 1.45} mpwh {0.7047 0.7188} mpwl {0.6344 0.6484}]
 set what [dict get $o -what]; set case [dict get $o -case]
 if {![dict exists $brackets $what]} { puts stderr "clk_just_past: option '-what' = '$what' not allowed (period, mpwh, mpwl)"; exit 2 }
 if {$case ni {small large}} { puts stderr "clk_just_past: option '-case' = '$case' not allowed (small, large)"; exit 2 }
