@@ -1,7 +1,8 @@
 # benches/rf/clk_check.tcl -- the CI re-measure of a Liberty's minimum_period or
 # min_pulse_width (high or low) at one corner: two whole transients of the
-# extracted block with the 'worst' pattern (tm::trial_fn, tm::pass: the
-# characterisation's own trial), one at
+# extracted block, the characterisation's own trial (tm::trial_fn, tm::clk_pass:
+# the 'worst' pattern, for the CLK low time followed by 'clk_low'; every bit right
+# and every CLK->DOUT arc within 5 % of this Liberty's at CLK 0.12 ns, 0.01 pF), one at
 # the Liberty's figure, which must pass, and one at the figure minus
 # max(5 %, 0.02 ns), which must fail (a figure too small or too large by
 # more than that is caught). The trial below is run only when the one at the
@@ -114,8 +115,8 @@ proc ck::main {argv} {
     puts $f "# $c $what: the Liberty figure and a trial on each side (benches/rf/clk_check.tcl, whole transients)"
     puts $f "liberty_ns\t$v\nat_figure\t[expr {$at ? "pass" : "fail"}]\nbelow_ns\t[format %.4f [expr {$v - $tol}]]\nbelow\t[expr {!$tried ? "not tried" : ($below ? "pass" : "fail")}]"
     close $f
-    puts [format "%-3s %-6s Liberty %.4f ns: the worst pattern %s there, %s at %.4f ns (tol %.4f ns)" $c $what $v \
-        [expr {$at ? "passes" : "FAILS"}] [expr {!$tried ? "not tried (the verdict is FAIL already)" : ($below ? "PASSES" : "fails")}] [expr {$v - $tol}] $tol]
+    puts [format "%-3s %-6s Liberty %.4f ns: the trial (%s, arcs within 5 %%) %s there, %s at %.4f ns (tol %.4f ns)" $c $what $v \
+        [join [tm::clk_patterns $what] +] [expr {$at ? "passes" : "FAILS"}] [expr {!$tried ? "not tried (the verdict is FAIL already)" : ($below ? "PASSES" : "fails")}] [expr {$v - $tol}] $tol]
     set bad [ck::judge $what $v $tol $at $below]
     if {[llength $bad]} { puts "clk_check: FAIL ([join $bad {; }])"; return 1 }
     puts "clk_check: the Liberty's $what at $c agrees with the trials"

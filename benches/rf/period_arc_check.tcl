@@ -59,21 +59,17 @@ proc pa::worst {vals} { return [tm::worst $vals] }
 
 # Every DOUT edge of the reads of a run (timing.tcl tm::edges, the minimum-period
 # trials' own measurement)
-proc pa::edges {W cycles times T vdd bits thr} { return [tm::edges $W $cycles $times $T $vdd $bits $thr] }
+# (partial 1: a bit that dips through VDD/2 and returns counts by its last crossing, as
+# in the trials, and has no transition to compare)
+proc pa::edges {W cycles times T vdd bits thr} { return [tm::edges $W $cycles $times $T $vdd $bits $thr 1] }
 
 # The measurement record of a run: r (rw::simulate's result), E (pa::edges) ->
 # dict of the figures (ns) the judgement compares
 proc pa::figures {r E} {
     set M [dict create bit_errors [dict get $r bit_errors] reads [dict get $r reads] edges [llength $E]]
-    foreach d {rise fall} {
-        set ed [lsearch -all -inline -index 3 $E $d]
-        if {![llength $ed]} { error "no $d DOUT edge in the run: nothing to compare" }
-        lassign [rw::latest_edge $ed $d] dl b w
-        dict set M cell_$d [format %.5f [expr {$dl * 1e9}]]
-        dict set M cell_${d}_at "bit $b word $w"
-        dict set M ${d}_transition [format %.5f [expr {[pa::worst [lmap e $ed {lindex $e 4}]] * 1e9}]]
-        dict set M ${d}_edges [llength $ed]
-    }
+    # the trials' own figures (timing.tcl tm::arc_figures: the latest edge, the largest
+    # transition of the edges that have one)
+    set M [dict merge $M [tm::arc_figures $E]]
     # the same latest edges as rw::simulate's own (clk_to_out_rise_ns / _fall_ns)
     foreach d {rise fall} {
         set o [dict get $r clk_to_out_${d}_ns]

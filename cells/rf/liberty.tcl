@@ -52,7 +52,20 @@ proc lv::clk_note {chardir} {
         "   low time: 'worst' then 'clk_low') reads every bit right, DOUT sampled 0.98 T after each rising edge, AND its" \
         "   latest clock-to-out and largest DOUT transition stay within [expr {round([dict get $d arc_tol] * 100)}] % of this file's CLK->DOUT at CLK" \
         "   [dict get $d clk_slew_ns] ns, [dict get $d load_pF] pF; 50 % duty / the other phase a whole bench period; CLK [dict get $d clk_slew_ns] ns (20-80 %, CLK's" \
-        "   max_transition), resolution [dict get $d resolution_ns] ns (benches/rf/liberty.tcl items period, mpwh, mpwl)."]
+        "   max_transition), resolution [dict get $d resolution_ns] ns (benches/rf/liberty.tcl items period, mpwh, mpwl)." {*}[lv::terms_note $chardir]]
+}
+# a line for each item whose trials judged fewer than the four arcs (benches/rf/liberty.tcl -terms)
+proc lv::terms_note {chardir} {
+    set l {}
+    foreach w {period mpwh mpwl} nm {"minimum period" "CLK high time" "CLK low time"} {
+        set d [lv::kv $chardir $w]
+        if {[dict exists $d arc_terms] && [llength [dict get $d arc_terms]] != 4} {
+            set why [expr {[dict exists $d arc_terms_why] ? [dict get $d arc_terms_why] : ""}]
+            if {$why eq ""} { error "liberty: the $w record judged only [dict get $d arc_terms] and gives no reason (arc_terms_why)" }
+            lappend l "   The $nm judged only [join [dict get $d arc_terms] {, }]: $why."
+        }
+    }
+    return $l
 }
 # the CLK transition of the minimum period and pulse widths (ns): CLK's max_transition
 # (the figures hold up to it); the three items must agree
@@ -84,7 +97,7 @@ proc lv::update_clk {txt chardir} {
         error "liberty: CLK's max_transition was not found"
     }
     set note [join [lv::clk_note $chardir] \n]
-    if {[regsub {(\n   Minimum period and CLK pulse widths:[^\n]*\n(?:[^\n]*\n)*?[^\n]*\(benches/rf/liberty.tcl items period, mpwh, mpwl\)\.)} $txt "\n$note" txt] == 0} {
+    if {[regsub {(\n   Minimum period and CLK pulse widths:[^\n]*\n(?:[^\n]*\n)*?[^\n]*\(benches/rf/liberty.tcl items period, mpwh, mpwl\)\.(?:\n   The [^\n]* judged only [^\n]*)*)} $txt "\n$note" txt] == 0} {
         if {[regsub {( \*/\nlibrary )} $txt "\n$note */\nlibrary " txt] != 1} { error "liberty: no header comment to note the new definition in" }
     }
     return $txt

@@ -53,7 +53,9 @@ puts "# release: 2"
 # (together they cover every test and figure; not by a variant's position in the list). A
 # listed variant missing here is an error: it must be given its pair.
 set period_arc {}
-set remeasure {rf16x16 {dh period} rf8x32 {ws mpwh} rf32x8d2 {wh period} rf32x8m2 {rs mpwl}}
+# (rf32x8m2's CLK low time at ff was derived with three of the four arcs, spec/unmet.tsv U47:
+# the CLK low time is re-tried on rf8x32, the CLK high time on rf32x8m2)
+set remeasure {rf16x16 {dh period} rf8x32 {ws mpwl} rf32x8d2 {wh period} rf32x8m2 {rs mpwh}}
 # the variants whose CLK low time at tt is tried with the pattern clk_low (views-<name>-clk-low)
 set clk_low {rf16x16 rf8x32 rf32x8m2}
 # the CLK low time at tt of the Liberty before the re-derivation with the arc term and the

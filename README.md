@@ -136,7 +136,9 @@ See `reports/rf32x8m2.md`.
     its write, reads and writes that flip every bit, complementary addresses, WE and RE low while
     the inputs move). The CLK low time uses 'worst' followed by 'clk_low' (write-only cycles, an
     idle cycle moving every input, then the first reads of words holding all ones). The period is
-    taken at 50 % duty, a pulse width with the other phase a whole bench period.
+    taken at 50 % duty, a pulse width with the other phase a whole bench period. One figure
+    judges three arcs, not four: rf32x8m2's CLK low time at ff, where the pattern's rising DOUT
+    transition lies 5.4 % above the Liberty's at every low time (U47).
     Before this definition the figures were the shortest at which the block worked, at a 0.03 ns CLK
     edge. There the clock-to-out was up to 25 % later than the Liberty's
     (`reports/rf_clk_period.md`), and at the old CLK low times writes were lost
@@ -185,15 +187,18 @@ See `reports/rf32x8m2.md`.
   the tables, which must agree with `cell_rise`/`cell_fall` within 5 % (no extra simulation);
   one setup/hold figure per variant is re-tried at the fast corner (two trials at the figure
   +- max(5 %, 20 ps)); the minimum period or one pulse width per variant (in turn) is re-tried
-  at the fast corner with whole transients (the worst pattern must pass at the Liberty's figure
-  and fail max(5 %, 20 ps) below it, `views-<name>-clk`); the re-try itself is tried on copies of
+  at the fast corner with whole transients (the characterisation's trial, every bit right and every
+  CLK->DOUT arc within 5 % of the Liberty's, must pass at the Liberty's figure and fail max(5 %,
+  20 ps) below it, `views-<name>-clk`: the period of rf16x16, the CLK low time of rf8x32, the CLK
+  high time of rf32x8m2); the re-try itself is tried on copies of
   the rf16x16 fast Liberty whose minimum period, CLK high or CLK low time is planted just past its
   limit on each side (`views-clk-just-past-*`: the bisection's last failing trial must be called too
   small, the first passing trial / 0.95 too large). These re-tries run the characterisation's
   own trial decks: they catch a figure that does not match its trials, not a wrong trial (U20). The CLK low
   time at tt is also tried with another pattern under a user's conditions (`views-<name>-clk-low` for rf8x32,
-  rf16x16 and rf32x8m2: pattern `clk_low` at the Liberty's figure, CLK 0.06 ns, `benches/rf/clk_low.tcl`); all three fail
-  today, listed misses U19, U45 and U46 (reports/rf_clk_low.md). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
+  rf16x16 and rf32x8m2: pattern `clk_low` at the Liberty's figure, CLK 0.06 ns, `benches/rf/clk_low.tcl`): every read
+  is right at the re-derived figures, and at rf8x32's figure before the re-derivation (0.8984 ns) the same run loses
+  the writes of ones (`views-rf8x32-clk-low-old`, 128 of 160 bits wrong; reports/rf_clk_low.md). A variant without views passes only while the unmet list names it (`views-<name>-pending`).
 - The tile (`make tile`, `tile/`): two TAF channels, each loading 128-bit TAF words through its
   own macro's write port and playing them cyclically through its read port (`taf_rf_chan`),
   channel A on **rf16x16**, channel B on **rf32x8m2** (`tile/tile.tcl -step names`; `-name` takes
@@ -431,19 +436,20 @@ CI prints it whole at the end of every run.
   changes gives an edge: the latest 50 % crossing after CLK's 50 % point, rising and falling apart,
   and the time between the Liberty's slew thresholds (20-80 %). `views-period-arc` judges every
   variant's record: the pattern works there, the latest clock-to-out is at most 2.5 ns, and
-  `cell_rise`/`cell_fall` and `rise_transition`/`fall_transition`, interpolated at the bench's CLK slew
-  (0.03 ns) and DOUT load (0.01 pF), lie within 5 % of the latest edge and the largest transition. It
-  fails on all three variants and is a listed miss (U43): the latest rising edge is 2.5165 ns
-  (rf16x16), 2.5265 ns (rf8x32) and 2.5308 ns (rf32x8m2) against `cell_rise` 2.1879, 2.0265 and
-  2.2050 ns, the largest rising transition 0.62, 0.55 and 0.45 ns against about 0.127 ns; the falling
-  figures agree within 1.6 % (`tclsh tools/run_checks.tcl -match 'views-*period-arc*' -jobs 3` at
-  commit 61a35e5, whose code is that of commit 6662db5, 2026-12-18). The judgement fails on a copy whose `cell_rise` at that point is
+  `cell_rise`/`cell_fall` and `rise_transition`/`fall_transition`, interpolated at the trials' CLK
+  transition (0.12 ns) and DOUT load (0.01 pF), lie within 5 % of the latest edge and the largest
+  transition (a DOUT bit that dips through VDD/2 and returns counts by its last crossing, as in the
+  characterisation's trials). At the re-derived minimum periods it passes on all three variants:
+  the latest rising edge is 2.3168 ns (rf16x16, at 3.3555 ns), 2.1659 ns (rf8x32, 3.4961 ns) and
+  2.3491 ns (rf32x8m2, 3.5781 ns), against `cell_rise` 2.2240, 2.0627 and 2.2411 ns; the largest
+  rising transition is 0.1315, 0.1304 and 0.1291 ns against 0.1259, 0.1271 and 0.1277 ns; the falling
+  figures agree within 0.8 % (`tclsh benches/rf/period_arc_check.tcl -params ... -corner ss`, code of
+  commit 1102007 with the new Liberty files, 2026-12-19; 225-245 s of CPU per variant). The judgement fails on a copy whose `cell_rise` at that point is
   0.9 x the measured edge (`views-<variant>-period-arc-cell-rise`) and the bench on a copy of the
-  rf16x16 slow Liberty whose minimum period is 5 % short (71 bit errors at 3.0986 ns,
+  rf16x16 slow Liberty whose minimum period is 5 % short (56 bit errors at 3.1877 ns,
   `views-period-arc-short`); the worst-value rule (the largest of unequal inputs in either order),
   each term at 4.9 % / 5.1 % and a Liberty without a threshold, the minimum period or a table are
-  tried on made-up inputs (`views-period-arc-cases`). CPU in that run: 145-159 s per variant's
-  transient, 133 s for the short-period copy, under 0.2 s for each judgement. Why the edge is late at the
+  tried on made-up inputs (`views-period-arc-cases`). Why the edge was late at the former
   minimum period (the read address latched late, the output latch closing on a fixed delay): `reports/rf_clk_period.md`, U44.
 - The input pin capacitance (rise and fall of DIN[0], WE, WADDR[0], RE, RADDR[0] and CLK) against
   a short bench of its own on the extracted netlist, per corner and variant with views, 5 %

@@ -179,3 +179,24 @@ that cannot be read exits 2: `-lib build/nokit.lib`, `-pattern nokit` and `-clk_
 - The three checks add about 440 s of CPU to a gate that is already over its time limit (U6). They are not counted there yet.
 - The other characterisation's later read that "brought some bits to 1 only about 5.3 ns after the edge" is not
   reproduced here. A latch output left near its switching point by the runt, resolving late, would explain it (not shown).
+
+## 6. Afterwards: the CLK low time derived again
+
+The CLK low time of every variant with views was derived again, with the other CLK figures
+(`reports/views_clk.md`; `make views-clk-<name> FORM=full`, code of commits 88e4377 and 1102007,
+2026-12-18/19). Its trial pattern is now `worst` followed by `clk_low`. CLK has a 0.12 ns edge
+(20-80 %), which the Liberty now gives as CLK's `max_transition`; the Liberty no longer allows
+0.5 ns. A trial also fails when a CLK->DOUT arc grows more than 5 % past the Liberty's. At tt the
+figures are 1.0734 ns (rf8x32), 1.0188 ns (rf16x16) and 1.0953 ns (rf32x8m2). Before, they were
+0.8984, 0.7562 and 0.7344 ns.
+
+The gate check of section 4 ran at the new figures with CLK 0.06 ns and inputs 0.03 ns
+(`tclsh benches/rf/clk_low.tcl -params "$(tclsh cells/rf/variants.tcl params -name <variant>)"
+-corner tt`, code of commit 1102007, 2026-12-19). Every read was right: 0 of 160 bits wrong on
+rf8x32, 0 of 80 on rf16x16 and 0 of 40 on rf32x8m2. The same run on rf8x32 at the old figure
+(`-tlow 0.8984`) still loses the writes: 128 of 160 bits wrong. The gate keeps that run as
+`views-rf8x32-clk-low-old`, which must fail. U19, U45 and U46 left the unmet list.
+
+The latch race itself is unchanged (section 2). The figure now lies beyond it, at about 1.0-1.1 ns
+instead of 0.73-0.90 ns. The circuit change (opening the DIN latch earlier in the low phase) was
+not made.

@@ -479,3 +479,31 @@ puts "figs: wrote [dict get $o -out]"
 ```
 
 </details>
+
+## 7. Afterwards: the figure was changed, the circuit was not
+
+The minimum period and the CLK pulse widths of rf16x16, rf8x32 and rf32x8m2 were derived again
+with the definition asked for here. A trial now passes only when every bit is right AND the
+latest rising and falling clock-to-out and the largest DOUT transitions stay at most 5 % above the
+characterisation's own CLK->DOUT. The trials ran with CLK at 0.12 ns (20-80 %, now CLK's
+`max_transition`), 0.01 pF and a 20 ps step (benches/rf/timing.tcl `tm::clk_pass`;
+`make views-clk-<name> FORM=full`, code of commits 88e4377 and 1102007, 2026-12-18/19). The
+figures, the old ones and each bisection's bracketing trials with their arcs are in
+`reports/views_clk.md`. The minimum period at ss is now 3.3555 ns (rf16x16), 3.4961 ns (rf8x32)
+and 3.5781 ns (rf32x8m2). It was 3.2617, 3.0625 and 3.2617 ns.
+
+At those periods the gate's check of section 5's question passes
+(`tclsh benches/rf/period_arc_check.tcl -params ... -corner ss`, code of commit 1102007 with the
+glitch rule of benches/rf/period_arc_check.tcl `pa::edges`, 2026-12-19). Each variant's latest
+clock-to-out meets R2 and lies within 5 % of `cell_rise` / `cell_fall`, and its transitions lie
+within 5 % of the Liberty's:
+
+| variant | T (ns) | rise (ns) | cell_rise (ns) | rise transition (ns) | rise_transition (ns) | fall (ns) | cell_fall (ns) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| rf16x16 | 3.3555 | 2.3168 | 2.2240 | 0.1315 | 0.1259 | 1.0717 | 1.0715 |
+| rf8x32 | 3.4961 | 2.1659 | 2.0627 | 0.1304 | 0.1271 | 1.1636 | 1.1555 |
+| rf32x8m2 | 3.5781 | 2.3491 | 2.2411 | 0.1291 | 0.1277 | 1.9227 | 1.9075 |
+
+The circuit's two causes (the read address decoded late and the output latch closing on a fixed
+delay) are unchanged. The block pays for them in period, 3 % (rf16x16) to 14 % (rf8x32) at ss.
+The circuit change stays on the unmet list for the faster read path (U44).
