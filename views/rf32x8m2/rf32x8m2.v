@@ -93,9 +93,9 @@ module rf32x8m2 (
     specparam tH_RADDR = 0.0250;
     specparam tSU_RE = 0.3400;
     specparam tH_RE = 0.0550;
-    specparam tWH = 1.3938;
-    specparam tWL = 1.1875;
-    specparam tPER = 3.2617;
+    specparam tWH = 1.5063;
+    specparam tWL = 1.7875;
+    specparam tPER = 3.5781;
     (posedge CLK *> (DOUT : DIN)) = (tCQr, tCQf);
     $setuphold(posedge CLK &&& WE, WADDR, tSU_WADDR, tH_WADDR, wnotify);
     $setuphold(posedge CLK &&& WE, DIN, tSU_DIN, tH_DIN, wnotify);
