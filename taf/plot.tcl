@@ -4,7 +4,7 @@
 #
 #   plot::png path -cols 2 -w 420 -h 260 -panels {panel ...}
 #   panel: dict title, xlabel, ylabel, xr {lo hi}, yr {lo hi}, xticks, yticks,
-#          series {{label color xs ys} ...}, vlines {{x color} ...}
+#          series {{label color xs ys} ...} (label "": no legend entry), vlines {{x color} ...}
 namespace eval plot {}
 
 proc plot::png {path args} {
@@ -72,6 +72,8 @@ proc plot::panel {p x0 y0 W H} {
             lappend pts [format %.1f,%.1f [expr {$l + ($xv - $xa)*$sx}] [expr {$b - ($yv - $ya)*$sy}]]
         }
         append m "fill none stroke $col stroke-width 1.3 polyline [join $pts { }]\nstroke-width 1\n"
+        # a series without a label has no legend entry
+        if {$label eq ""} continue
         append m [format "stroke %s line %d %d %d %d\nstroke none fill black text %d %d '%s'\nfill none\n" \
             $col [expr {$r - 130}] [expr {$ly - 4}] [expr {$r - 112}] [expr {$ly - 4}] [expr {$r - 108}] $ly $label]
         incr ly 13

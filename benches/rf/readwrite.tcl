@@ -334,7 +334,7 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
             # Liberty's cell_rise / cell_fall, checked by benches/rf/lib_check.tcl)
             if {$tc ne ""} {
                 set edge [expr {[lindex $vl end] > $vdd / 2 ? "rise" : "fall"}]
-                lappend edges [list [expr {$tc - $tk}] $b $ra $edge]
+                lappend edges [list [expr {$tc - $tk}] $b $ra $edge $tk]
             } elseif {$prevex ne "" && (($prevex >> $b) & 1) != (($ex >> $b) & 1)} {
                 lappend still "cycle $k (word $ra) bit $b"
             }
@@ -353,13 +353,16 @@ proc rw::simulate {p view corner dir cycles T when tag cl tmax {leak 0}} {
         error "readwrite: DOUT did not cross VDD/2 where the pattern changes it, with no bit error: [join [lrange $still 0 5] {; }][expr {[llength $still] > 6 ? " ..." : ""}]"
     }
     lassign [rw::latest_edge $edges] worst wbit wword
+    # the CLK 50 % time of the worst read's cycle (the datasheet's DOUT-against-CLK plot
+    # of this run's waveforms, cells/rf/datasheet.tcl)
+    set wclk [rw::worst_clk $edges]
     set wdir(rise) [lindex [rw::latest_edge $edges rise] 0]
     set wdir(fall) [lindex [rw::latest_edge $edges fall] 0]
     set first [rw::earliest_change $departs]
     lassign [sim::supply_range [list $log]] suplo suphi
     set r [dict create corner $corner vdd $vdd supply_min_V $suplo supply_max_V $suphi period_ns [expr {$T * 1e9}] \
         bit_errors $nerr error_bits $ebits bits_compared $ncmp reads [expr {$ncmp / $bits}] \
-        clk_to_out_ns [rw::ns $worst] worst_bit $wbit worst_word $wword \
+        clk_to_out_ns [rw::ns $worst] worst_bit $wbit worst_word $wword worst_clk_ns [rw::ns $wclk] \
         clk_to_out_rise_ns [rw::ns $wdir(rise)] clk_to_out_fall_ns [rw::ns $wdir(fall)] \
         clk_slew_ns [expr {0.6 * ([dict exists $rfb::deck_override -trclk] ? [dict get $rfb::deck_override -trclk] : 50e-12) * 1e9}] \
         dout_load_pF [expr {[llength $cl] == 1 ? $cl * 1e12 : "per-bit"}] tmax_ps [expr {round($tmax * 1e12)}] \
@@ -553,7 +556,7 @@ proc rw::record_words {log cycles bits vdd T path} {
     file rename -force $path.tmp $path
 }
 
-# The worst DOUT edge of a list of edges {delay bit word rise|fall} (delay
+# The worst DOUT edge of a list of edges {delay bit word rise|fall ?clk?} (delay
 # after the cycle's CLK edge): the LATEST, the clock-to-out a user's STA must
 # allow for (spec row R2, the Liberty's cell_rise / cell_fall re-measure).
 # dir rise|fall: the edges of that direction only; "": every edge. On a tie
@@ -567,6 +570,14 @@ proc rw::latest_edge {edges {dir ""}} {
         if {[lindex $w 0] eq "" || $dl > [lindex $w 0]} { set w [list $dl $b $wd] }
     }
     return $w
+}
+# The CLK 50 % time of the cycle of the worst edge (rw::latest_edge of every direction:
+# the same edge, the first of a tie) of edges {delay bit word rise|fall clk} -> clk, ""
+# without an edge
+proc rw::worst_clk {edges} {
+    set w [lindex [rw::latest_edge $edges] 0]
+    if {$w eq ""} { return "" }
+    foreach e $edges { if {[lindex $e 0] == $w} { return [lindex $e 4] } }
 }
 # seconds -> ns; "" (no edge) stays ""
 proc rw::ns {t} { return [expr {$t eq "" ? "" : $t * 1e9}] }

@@ -8,6 +8,125 @@ source [file join [file dirname [file normalize [info script]]] .. .. tools spec
 namespace eval ds {}
 # the views section (Liberty per corner, Verilog model): ds::views
 source [file join [file dirname [file normalize [info script]]] datasheet_views.tcl]
+# rfb::waves: the pattern bench's waveform file (the worst read's plot)
+source [file join [file dirname [file normalize [info script]]] .. .. benches rf lib.tcl]
+
+# The run that makes this datasheet: {form commit date}. The commit is the tree's HEAD,
+# with "+ uncommitted changes" when tracked files differ from it ("unknown" outside git).
+proc ds::run {} {
+    set form [expr {[info exists ::env(FORM)] && $::env(FORM) eq "full" ? "full" : "short"}]
+    set commit unknown
+    if {![catch {exec git -C $::cetaf_root rev-parse --short=7 HEAD 2>/dev/null} h]} {
+        set commit $h
+        if {![catch {exec git -C $::cetaf_root status --porcelain --untracked-files=no 2>/dev/null} st] && [string trim $st] ne ""} {
+            append commit " + uncommitted changes"
+        }
+    }
+    return [list $form $commit [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]]
+}
+
+# The worst read of the extracted ss pattern run: DOUT against CLK over its cycle, from
+# the waveforms the bench kept (build/rf/<name>/readwrite_extracted/ss/waves_rw_ss.txt)
+# and the CLK edge of the read it took for the clock-to-out (results.tsv worst_clk_ns).
+# Writes <name>_worst_read.png beside the datasheet -> markdown lines (a line saying
+# why when the run, its waveforms or its worst read's edge are missing).
+proc ds::worst_read {p out runtxt} {
+    set n [dict get $p name]
+    set dir [file join $::cetaf_root build rf $n readwrite_extracted ss]
+    set L {}
+    lappend L "## Worst read at ss, extracted: DOUT against CLK"
+    set res [ds::results [file join $dir results.tsv]]
+    set wv [file join $dir waves_rw_ss.txt]
+    set why ""
+    if {![dict exists $res ss]} {
+        set why "the extracted ss pattern run did not run in this build"
+    } elseif {![file exists $wv]} {
+        set why "its waveforms ($wv) are not kept"
+    } elseif {![dict exists $res ss worst_clk_ns] || ![string is double -strict [dict get $res ss worst_clk_ns]]} {
+        set why "its results name no CLK edge of the worst read (worst_clk_ns: a run of benches/rf/readwrite.tcl before 2026-12-19)"
+    }
+    if {$why ne ""} {
+        lappend L "*Not plotted: $why.*"
+        lappend L ""
+        return $L
+    }
+    set d [dict get $res ss]
+    set bits [dict get $p bits]
+    set names {clk}
+    for {set b 0} {$b < $bits} {incr b} { lappend names dout$b }
+    lappend names ivdd
+    set W [rfb::waves $wv $names]
+    set tk [expr {[dict get $d worst_clk_ns] * 1e-9}]
+    set T [expr {[dict get $d period_ns] * 1e-9}]
+    set cq [dict get $d clk_to_out_ns]
+    set wb [dict get $d worst_bit]
+    # the read's cycle: a quarter period before its CLK edge to the next edge
+    set ta [expr {$tk - 0.25 * $T}]; set tb [expr {$tk + $T}]
+    set X {}; set Y {}
+    foreach nm $names { dict set Y $nm {} }
+    set tl [dict get $W time]
+    set i0 [lsearch -sorted -real -bisect $tl $ta]
+    if {$i0 < 0} { set i0 0 }
+    for {set i $i0} {$i < [llength $tl]} {incr i} {
+        set t [lindex $tl $i]
+        if {$t > $tb} break
+        lappend X [expr {($t - $tk) * 1e9}]
+        foreach nm $names { dict lappend Y $nm [lindex [dict get $W $nm] $i] }
+    }
+    if {[llength $X] < 10} { error "datasheet: the ss waveforms hold [llength $X] points in the worst read's cycle ($wv)" }
+    set vdd [dict get $d vdd]
+    set S {}
+    for {set b 0} {$b < $bits} {incr b} {
+        if {$b == $wb} continue
+        lappend S [list "" "#c8c8c8" $X [dict get $Y dout$b]]
+    }
+    lappend S [list "CLK" "#000000" $X [dict get $Y clk]]
+    lappend S [list "DOUT\[$wb\] (worst)" "#b2182b" $X [dict get $Y dout$wb]]
+    set x0 [expr {-0.25 * $T * 1e9}]; set x1 [expr {$T * 1e9}]
+    set xt {}
+    for {set x [expr {ceil($x0)}]} {$x <= $x1 + 1e-9} {set x [expr {$x + 1}]} { lappend xt [format %g $x] }
+    set png [file join [file dirname $out] ${n}_worst_read.png]
+    plot::png $png -cols 1 -w 760 -h 340 -panels [list \
+        [dict create title "$n extracted ss: read of word [dict get $d worst_word], clock-to-out [format %.3f $cq] ns (DOUT\[$wb\])" \
+            xlabel "time from the CLK edge (ns)" ylabel "V" xr [list $x0 $x1] yr [list 0 [expr {max(1.2, ceil($vdd * 10) / 10.0)}]] \
+            xticks $xt yticks {0 0.3 0.6 0.9 1.2} series $S \
+            vlines [list [list 0 "#000000"] [list $cq "#b2182b"] [list [expr {0.98 * $T * 1e9}] "#888888"]]]]
+    lappend L "The read that set the extracted ss clock-to-out of this run ([format %.3f $cq] ns: word [dict get $d worst_word], DOUT\[$wb\],"
+    lappend L "the last 50 % crossing after the CLK edge at [format %.3f [dict get $d worst_clk_ns]] ns of the transient), from the pattern bench's own"
+    lappend L "waveforms (\`benches/rf/readwrite.tcl\`, [dict get $d note]; period [format %.1f [dict get $d period_ns]] ns, DOUT load"
+    lappend L "[format %g [expr {[dict get $d dout_load_pF] * 1e3}]] fF, CLK edge [format %g [dict get $d clk_slew_ns]] ns 20-80 %). Dashed: the CLK edge (50 %), the clock-to-out,"
+    lappend L "and the moment the bench samples DOUT (0.98 T). The other DOUT bits in grey. Run: $runtxt."
+    lappend L ""
+    lappend L "!\[DOUT against CLK, worst read at ss, extracted\]([file tail $png])"
+    lappend L ""
+    return $L
+}
+
+# The floor plan the layout step wrote (rflay::floor_read) -> markdown
+# lines: each kind of region, its boxes' area and its share of the block
+proc ds::floor_table {dir} {
+    if {[catch {rflay::floor_read $dir} F]} { return [list "- Floor plan: not drawn ($F)."] }
+    set plan [ds::tsv [file join $dir plan.txt]]
+    lassign [lindex $plan 0] - x0 y0 x1 y1
+    set A [expr {($x1 - $x0) * ($y1 - $y0)}]
+    set area {}; set nb {}; set lab {}
+    foreach r $F {
+        lassign $r k lb a b c d
+        dict set lab $k $lb
+        dict incr nb $k
+        if {![dict exists $area $k]} { dict set area $k 0.0 }
+        dict set area $k [expr {[dict get $area $k] + ($c - $a) * ($d - $b)}]
+    }
+    set L {}
+    lappend L "| region (picture number) | boxes | area (um2) | share of the block |"
+    lappend L "|---|---|---|---|"
+    set i 0
+    dict for {k lb} $lab {
+        incr i
+        lappend L [format "| %d %s | %d | %.0f | %.1f %% |" $i $lb [dict get $nb $k] [dict get $area $k] [expr {100.0 * [dict get $area $k] / $A}]]
+    }
+    return $L
+}
 
 proc ds::tsv {path} {
     if {![file exists $path]} { return {} }
@@ -111,9 +230,13 @@ proc ds::main {argv} {
     set L {}
     lappend L "# $n: [dict get $p words] x [dict get $p bits] 1W1R register file (IHP SG13G2, 1.2 V)"
     lappend L ""
+    lassign [ds::run] form commit date
+    set runtxt "\`make $n[expr {$form eq "full" ? " FORM=full" : ""}]\` (FORM=$form), commit $commit, $date"
     lappend L "Generated by \`cells/rf/datasheet.tcl\` from the figures of the last \`make $n\` run"
-    lappend L "([clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]). Every number below comes from a bench that ran;"
+    lappend L "($date). Every number below comes from a bench that ran;"
     lappend L "a figure that was not measured in that run says so."
+    lappend L ""
+    lappend L "Run: $runtxt. The Liberty figures are those of the committed \`views/$n/\` (their own run is named in each file's header)."
     lappend L ""
     lappend L "## Function"
     lappend L "- One write port and one independent read port, synchronous to \`CLK\` (rising edge)."
@@ -232,6 +355,9 @@ proc ds::main {argv} {
     lappend L "pattern left, clock low, ports idle."
     lappend L ""
 
+    # ---- the worst read at ss ----------------------------------------------------------
+    lappend L {*}[ds::worst_read $p [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [file join $root datasheets $n.md]}] $runtxt]
+
     # ---- spec rows -----------------------------------------------------------------
     lappend L "## Specification rows"
     lappend L "| id | parameter | view | corner | measured | limit | brief | status |"
@@ -288,7 +414,12 @@ proc ds::main {argv} {
         lappend L "  read bitline, precharge and sense inverter, and the output latch takes the addressed bank's."
     }
     lappend L ""
-    lappend L "!\[layout\]($n.png)"
+    lappend L "Floor plan: the regions as the generator placed them (\`cells/rf/layout.tcl\` rflay::floor, written with the layout"
+    lappend L "as \`floorplan.tsv\`), drawn over the GDS (KLayout, the kit's layer colours, \`cells/rf/flow.tcl png\`). Run: $runtxt."
+    lappend L ""
+    lappend L {*}[ds::floor_table [file join $b layout]]
+    lappend L ""
+    lappend L "!\[layout with its floor plan\]($n.png)"
     lappend L ""
     lappend L "## Limits of this version"
     lappend L "- The generator takes words, bits and mux (\`cells/rf/params.tcl\`); the schematic supports mux 1, 2 and 4, the"

@@ -73,7 +73,7 @@ proc flow::layout {o} {
     # what the layout cannot draw stops here, before the folder is made
     rflay::check [dict get $o p]
     file mkdir $dir
-    foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt plan.txt] { file delete $f }
+    foreach f [glob -nocomplain -directory $dir *.gds *.spice magic_drc.txt plan.txt floorplan.tsv] { file delete $f }
     set ::env(RF_DIR) $dir
     set ::env(RF_PARAMS) [dict get $o -params]
     set ::env(RF_BITCELL_DIR) [flow::bitcell $o]
@@ -87,7 +87,7 @@ proc flow::layout {o} {
         set f [open $log]; set why [lsearch -inline -regexp [split [read $f] \n] {^rf magic: }]; close $f
         error "magic failed (see $log): [expr {$why ne "" ? $why : $err}]"
     }
-    foreach f [list $n.gds $n.lvs.spice $n.spice magic_drc.txt plan.txt] {
+    foreach f [list $n.gds $n.lvs.spice $n.spice magic_drc.txt plan.txt floorplan.tsv] {
         if {![file exists [file join $dir $f]]} { error "layout: $f not written (see $log)" }
     }
     rf::netlist [file join $dir sch.spice] {*}[dict get $o -params]
@@ -171,6 +171,10 @@ proc flow::publish {o} {
     puts "publish: build/gds/$n.gds, $ed/$n.spice; block [format %.2f [expr {$x1-$x0}]] x [format %.2f [expr {$y1-$y0}]] um = [format %.0f $area] um2, [format %.2f [expr {$area / $nb}]] um2/bit"
 }
 
+# the layout picture of the datasheet: the GDS as KLayout draws it (the kit's layer
+# colours, no text labels), lightened, under the floor plan the generator placed
+# (rflay::floor_read): each region outlined in the colour of its kind and numbered (its
+# name written in it where it fits), the numbers named in a legend beside it, a 10 um bar
 proc flow::png {o} {
     variable py
     set dir [dict get $o -dir]
@@ -180,9 +184,74 @@ proc flow::png {o} {
     # it under build/ instead
     set full [expr {[info exists ::env(FORM)] && $::env(FORM) eq "full" && $n in [variants::names]}]
     set out [file join $::cetaf_root [expr {$full ? "datasheets" : "build/rf/$n/datasheet"}] $n.png]
+    set F [rflay::floor_read $dir]
+    set f [open [file join $dir plan.txt]]; set txt [read $f]; close $f
+    if {![regexp -line {^bbox\t(\S+)\t(\S+)\t(\S+)\t(\S+)} $txt -> x0 y0 x1 y1]} { error "png: no bbox in [file join $dir plan.txt]" }
+    set W [expr {$x1 - $x0}]; set H [expr {$y1 - $y0}]
+    # the layout at the largest scale that fits 900 x 860 pixels, in the block's aspect
+    set s [expr {min(900.0 / $W, 860.0 / $H)}]
+    set Wp [expr {round($W * $s)}]; set Hp [expr {round($H * $s)}]
+    set s [expr {$Wp / $W}]
+    set lay [file join $dir png_layout.png]
+    exec $py [file join $::cetaf_root tools layout_png.py] [file join $dir $n.gds] $n $lay $Wp $Hp \
+        --box 0 0 [format %.4f $W] [format %.4f $H] --no-text
+    set col [dict create array "#1f4e9c" rwl "#b2182b" wwl0 "#d6604d" wwl1 "#9e0142" colr "#1a7837" \
+        olat "#762a83" colw "#e08214" rpd "#8c510a" wpd "#01665e" clk "#c51b7d" latr "#4d9221" latw "#2166ac"]
+    # one number per kind of region, in the order of the floor plan
+    set num {}
+    foreach r $F {
+        lassign $r k lb
+        if {![dict exists $num $k]} { dict set num $k [list [expr {[dict size $num] + 1}] $lb] }
+    }
+    set LW 330
+    set Ht [expr {max($Hp, 60 + 22 * [dict size $num] + 60)}]
+    set m "viewbox 0 0 [expr {$Wp + $LW}] $Ht\n"
+    append m "fill white rectangle 0 0 [expr {$Wp + $LW}] $Ht\n"
+    append m "image over 0,0 $Wp,$Hp '[file normalize $lay]'\n"
+    append m "fill white fill-opacity 0.55 rectangle 0,0 $Wp,$Hp\nfill-opacity 1\n"
+    append m "font 'DejaVu-Sans'\n"
+    foreach r $F {
+        lassign $r k lb a b c d
+        set c0 [expr {[dict exists $col $k] ? [dict get $col $k] : "#000000"}]
+        set px0 [expr {$a * $s}]; set px1 [expr {$c * $s}]
+        set py0 [expr {($H - $d) * $s}]; set py1 [expr {($H - $b) * $s}]
+        append m [format "fill none stroke '%s' stroke-width 2.5 rectangle %.1f,%.1f %.1f,%.1f\n" $c0 $px0 $py0 $px1 $py1]
+        # the tag: number and name where the name fits, else the number
+        # (written along a tall narrow region: the word-line driver strips)
+        set t "[lindex [dict get $num $k] 0] $lb"
+        set bw [expr {$px1 - $px0}]; set bh [expr {$py1 - $py0}]
+        set rot [expr {$bh > $bw && [string length $t] * 7.2 + 10 > $bw && $bw >= 20 && [string length $t] * 7.2 + 10 <= $bh}]
+        if {!$rot && ([string length $t] * 7.2 + 10 > $bw || $bh < 20)} { set t [lindex [dict get $num $k] 0] }
+        set tw [expr {[string length $t] * 7.2 + 6}]
+        set cx [expr {($px0 + $px1) / 2}]; set cy [expr {($py0 + $py1) / 2}]
+        append m "push graphic-context\n"
+        append m [format "translate %.1f,%.1f\n" $cx $cy]
+        if {$rot} { append m "rotate -90\n" }
+        append m [format "stroke none fill white rectangle %.1f,-9 %.1f,9\n" [expr {-$tw / 2}] [expr {$tw / 2}]]
+        append m [format "fill '%s' font-size 12 text %.1f,4.5 '%s'\n" $c0 [expr {-$tw / 2 + 3}] $t]
+        append m "pop graphic-context\n"
+    }
+    # legend
+    set lx [expr {$Wp + 16}]
+    append m [format "stroke none fill black font-size 14 text %d,24 '%s floor plan'\n" $lx $n]
+    append m [format "font-size 10 fill '#444444' text %d,42 'regions as cells/rf/layout.tcl placed them'\n" $lx]
+    set y 66
+    dict for {k v} $num {
+        lassign $v i lb
+        append m [format "fill none stroke '%s' stroke-width 2.5 rectangle %d,%d %d,%d\n" [dict get $col $k] $lx [expr {$y - 11}] [expr {$lx + 22}] [expr {$y + 3}]]
+        append m [format "stroke none fill black font-size 12 text %d,%d '%d  %s'\n" [expr {$lx + 30}] $y $i $lb]
+        incr y 22
+    }
+    set bar [expr {10 * $s}]
+    append m [format "stroke black stroke-width 3 line %d,%d %.1f,%d\n" $lx [expr {$y + 14}] [expr {$lx + $bar}] [expr {$y + 14}]]
+    append m [format "stroke none fill black font-size 11 text %.1f,%d '10 um'\n" [expr {$lx + $bar + 8}] [expr {$y + 18}]]
+    append m [format "text %d,%d '%.2f x %.2f um'\n" $lx [expr {$y + 40}] $W $H]
+    set mvg [file join $dir floorplan.mvg]
+    set f [open $mvg w]; puts $f $m; close $f
     file mkdir [file dirname $out]
-    exec $py [file join $::cetaf_root tools layout_png.py] [file join $dir $n.gds] $n $out 900 860
-    puts "png: $out"
+    exec convert mvg:$mvg -strip png:$out.tmp.png
+    file rename -force $out.tmp.png $out
+    puts "png: $out (layout and floor plan: [llength $F] regions)"
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "flow.tcl"} {

@@ -103,6 +103,11 @@ proc rflay::plan {args} {
     }
     set wdrv 0
     foreach c [concat $drvL {*}$drvR] { set wdrv [expr {max($wdrv, [rflay::width $c])}] }
+    # the widest driver of each side and bank (the floor plan: drivers are right-aligned on
+    # the read side, left-aligned on the write side, below)
+    set wL [tcl::mathfunc::max {*}[lmap c $drvL {rflay::width $c}]]
+    set wR {}
+    for {set b 0} {$b < $mux} {incr b} { lappend wR [tcl::mathfunc::max {*}[lmap d $drvR {rflay::width [lindex $d $b]}]] }
     # buses: read side (left) = read predecoder lines + read clocks to the top rows
     set busL {}; set busR {}
     foreach in $pre_read { lappend busL [lindex [dict get $I $in nets] end-2] }
@@ -145,7 +150,7 @@ proc rflay::plan {args} {
     set trows {}
     foreach pt [rflay::recipe colr $p $Hp] { lappend trows colr [lindex $pt 0] }
     lappend trows olat a olat b
-    set rowdefs {}; set ttop {}; set bbot {}
+    set rowdefs {}; set ttop {}; set bbot {}; set colrows {}
     foreach {kind tag} $trows { lappend ttop T[expr {[llength $ttop] + 1}]; lappend rowdefs [lindex $ttop end] $kind $tag }
     foreach pt [rflay::recipe colw $p $Hp] { lappend bbot B[expr {[llength $bbot] + 1}]; lappend rowdefs [lindex $bbot end] colw [lindex $pt 0] }
     foreach {rname kind tag} $rowdefs {
@@ -167,6 +172,9 @@ proc rflay::plan {args} {
             lappend items [list [expr {$c * $pw + $pad}] $cl]
         }
         lappend prow [list $rname $Hp $items]
+        # the row's cells from the first one's left to the last one's right (the floor plan)
+        lassign [lindex $items end] xe ce
+        dict set colrows $rname [list $kind [lindex $items 0 0] [expr {$xe + [rflay::width $ce]}]]
     }
     # control rows: read-side instances from the left, write-side from the right
     set Xl [expr {$X0 + $strap + 0.4}]; set Xr [expr {$X1 - $strap - 0.4}]
@@ -177,6 +185,8 @@ proc rflay::plan {args} {
     # groups of {read-side write-side} instances, one control row each when
     # they fit; a narrow block (few columns) wraps a group over more rows
     set krows {}
+    # where each control cell went: {row instance x0 x1} (the floor plan, rflay::floor)
+    set kplace {}
     set groups [list [list $g0r $g0w] [list [concat $ctl_read $g1r] $g1w] \
                      [list $ctl_clk $ctl_write] [list $lat_read $lat_write]]
     set kcells {}
@@ -208,6 +218,7 @@ proc rflay::plan {args} {
             foreach iname $li {
                 set cl [dict get $kcells $iname]
                 lappend items [list $x $cl]
+                lappend kplace [list $rname $iname $x [expr {$x + [rflay::width $cl]}]]
                 set x [expr {$x + [rflay::width $cl] + 0.35}]
             }
             set x $Xr
@@ -215,6 +226,7 @@ proc rflay::plan {args} {
                 set cl [dict get $kcells $iname]
                 set x [expr {$x - [rflay::width $cl]}]
                 lappend items [list $x $cl]
+                lappend kplace [list $rname $iname $x [expr {$x + [rflay::width $cl]}]]
                 set x [expr {$x - 0.35}]
             }
             lappend prow [list $rname $Hk [lsort -real -index 0 $items]]
@@ -241,6 +253,10 @@ proc rflay::plan {args} {
         set flip [expr {1 - $flip}]
     }
     set Ybot $y
+    set floor [rflay::floor $p $rowsy $prow $colrows $kplace \
+        [list $X0 $strap $busw $wdrv $wL $wR $jog $Xarr $Yarr] \
+        [dict create pre_read $pre_read pre_write $pre_write ctl [concat $ctl_clk $ctl_read $ctl_write] \
+             lat_read $lat_read lat_write $lat_write]]
 
     # assemble periphery rows as chains over the full width
     set R {}
@@ -663,7 +679,102 @@ proc rflay::plan {args} {
     set nweB [expr {[lsearch -index 0 $S nwell] >= 0 ? $nwe : 0}]
     return [dict create shapes $S cells $C labels $LB netlabels $NL \
         bbox [list $X0 [expr {$Ybot - $nwe}] $X1 [expr {$Ytop + $nwe}]] params $p \
-        rows $R verticals $V pinshapes [concat $pinshapes [lmap r $m4P {linsert $r 1 metal4}]]]
+        rows $R verticals $V floor $floor pinshapes [concat $pinshapes [lmap r $m4P {linsert $r 1 metal4}]]]
+}
+
+# The floor plan as the generator placed it: the regions of the block, each
+# {key label x0 y0 x1 y1} in the plan's coordinates (um, the array's lower left
+# corner at the origin), from the positions rflay::plan gave its rows and cells
+# (the picture of the datasheet, cells/rf/flow.tcl png; written beside the layout
+# as floorplan.tsv by cells/rf/magic.tcl). Keys: array, rwl (read word-line
+# drivers), wwl<b> (write word-line drivers of bank b), colr (read columns:
+# precharge, keeper, sense), olat (output latches), colw (write drivers: data
+# latches, bitline drivers), and in the control rows rpd / wpd (read / write
+# predecoders), clk (clock generation: clock buffers, latch clocks, word-line
+# and precharge enables), latr / latw (input latches of the read / write port).
+# One region per run of neighbouring cells of one kind in a control row (a gap of
+# more than 1 um ends a run).
+proc rflay::floor {p rowsy prow colrows kplace geo groups} {
+    lassign $geo X0 strap busw wdrv wL wR jog Xarr Yarr
+    set mux [dict get $p mux]
+    set F {}
+    lappend F [list array "array: [dict get $p words] words x [dict get $p bits] bits ([dict get $p rows] x [dict get $p cols] cells)" 0.0 0.0 $Xarr $Yarr]
+    set xr1 [expr {$X0 + $strap + $busw + $wdrv}]
+    lappend F [list rwl "read word-line drivers" [expr {$xr1 - $wL}] 0.0 $xr1 $Yarr]
+    # write side: [jog drv0 (jog bus drv1)]
+    for {set b 0} {$b < $mux} {incr b} {
+        set xa [expr {$Xarr + $jog + $b * ($wdrv + $jog + $busw)}]
+        lappend F [list wwl$b "write word-line drivers[expr {$mux > 1 ? " (bank $b)" : ""}]" $xa 0.0 [expr {$xa + [lindex $wR $b]}] $Yarr]
+    }
+    set H {}
+    foreach pr $prow { dict set H [lindex $pr 0] [lindex $pr 1] }
+    # column rows: one region per kind over its rows (they are stacked next to each other)
+    set lab [dict create colr "read columns (precharge, keeper, sense)" olat "output latches" \
+        colw "write drivers (data latches, bitline drivers)"]
+    set K {}
+    dict for {rn v} $colrows {
+        lassign $v kind xa xb
+        set ya [lindex [dict get $rowsy $rn] 0]
+        set yb [expr {$ya + [dict get $H $rn]}]
+        if {[dict exists $K $kind]} {
+            lassign [dict get $K $kind] a0 b0 a1 b1
+            dict set K $kind [list [expr {min($a0, $xa)}] [expr {min($b0, $ya)}] [expr {max($a1, $xb)}] [expr {max($b1, $yb)}]]
+        } else {
+            dict set K $kind [list $xa $ya $xb $yb]
+        }
+    }
+    foreach kind {colr olat colw} {
+        if {![dict exists $K $kind]} { error "layout: floor plan: no row of kind $kind" }
+        lappend F [list $kind [dict get $lab $kind] {*}[dict get $K $kind]]
+    }
+    # control rows: runs of cells of one kind
+    set cls {}
+    foreach {g key} {pre_read rpd pre_write wpd ctl clk lat_read latr lat_write latw} {
+        foreach in [dict get $groups $g] { dict set cls $in $key }
+    }
+    set klab [dict create rpd "read predecoders" wpd "write predecoders" clk "clock generation" \
+        latr "input latches (RE, RADDR)" latw "input latches (WE, WADDR)"]
+    set byrow {}
+    foreach k $kplace { dict lappend byrow [lindex $k 0] $k }
+    dict for {rn ks} $byrow {
+        set ya [lindex [dict get $rowsy $rn] 0]
+        set yb [expr {$ya + [dict get $H $rn]}]
+        set run {}
+        foreach k [concat [lsort -real -index 2 $ks] [list {- - - -}]] {
+            lassign $k - in xa xb
+            set key [expr {$in eq "-" ? "" : [dict get $cls $in]}]
+            # a run ends at another kind, or at a gap wider than the cells' spacing (0.35 um)
+            if {[llength $run] && ([lindex $run 0] ne $key || $xa - [lindex $run 2] > 1.0)} {
+                lassign $run rk ra rb
+                lappend F [list $rk [dict get $klab $rk] $ra $ya $rb $yb]
+                set run {}
+            }
+            if {$key eq ""} break
+            set run [expr {[llength $run] ? [list $key [lindex $run 1] $xb] : [list $key $xa $xb]}]
+        }
+    }
+    # every control cell is in a region
+    if {[llength $kplace] != [dict size $cls]} { error "layout: floor plan: [llength $kplace] control cells placed, [dict size $cls] classified" }
+    return $F
+}
+
+# The floor plan the layout step wrote (floorplan.tsv, rflay::floor: the regions as the
+# generator placed them, GDS coordinates) -> list of {key label x0 y0 x1 y1}; a missing
+# file or a line that is not six fields with four numbers is an error
+proc rflay::floor_read {dir} {
+    set path [file join $dir floorplan.tsv]
+    if {![file exists $path]} { error "floor plan $path missing (written by the layout step: make rf-layout)" }
+    set f [open $path]; set lines [split [string trim [read $f]] \n]; close $f
+    set F {}
+    foreach l $lines {
+        if {[string index $l 0] eq "#" || [string match "key\t*" $l]} continue
+        set r [split $l \t]
+        if {[llength $r] != 6} { error "floor plan $path: line '$l' is not key, label, x0, y0, x1, y1" }
+        foreach v [lrange $r 2 5] { if {![string is double -strict $v]} { error "floor plan $path: line '$l': '$v' is not a number" } }
+        lappend F $r
+    }
+    if {![llength $F]} { error "floor plan $path holds no region" }
+    return $F
 }
 
 # the column mux values the layout draws

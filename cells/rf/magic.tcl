@@ -8,7 +8,7 @@
 #                   by cells/bitcell/flow.tcl; taken in as <name>_bitcell(_w<b>)
 #   RF_EXTRACT      lvs | c | both  (default both)
 # Writes in RF_DIR: <name>.mag/.gds, <name>_bitcell(_w<b>).mag, <name>.lvs.spice (LVS netlist),
-# <name>.spice (with parasitic capacitance), magic_drc.txt, plan.txt.
+# <name>.spice (with parasitic capacitance), magic_drc.txt, plan.txt, floorplan.tsv.
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 source [file join [file dirname [file normalize [info script]]] magic_lib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. tools magic_util.tcl]
@@ -83,6 +83,16 @@ proc rfmag::main {} {
     set f [open plan.txt w]
     puts $f "bbox\t$bx0\t$by0\t$bx1\t$by1"
     puts $f "area_um2\t[expr {($bx1 - $bx0) * ($by1 - $by0)}]"
+    close $f
+    # the floor plan as rflay::plan placed it (rflay::floor), in the GDS's coordinates
+    # (the boundary's lower left corner at the origin, as the LEF): the datasheet's picture
+    set f [open floorplan.tsv w]
+    puts $f "# $top: floor plan regions as cells/rf/layout.tcl placed them (rflay::floor), um, origin at the boundary's lower left"
+    puts $f "key\tlabel\tx0\ty0\tx1\ty1"
+    foreach r [dict get $pl floor] {
+        lassign $r k lb x0 y0 x1 y1
+        puts $f [join [list $k $lb {*}[lmap v [list [expr {$x0 - $bx0}] [expr {$y0 - $by0}] [expr {$x1 - $bx0}] [expr {$y1 - $by0}]] {format %.3f $v}]] \t]
+    }
     close $f
     set f [open magic_drc.txt w]
     puts $f "$top\t[magutil::drc_count $top]"

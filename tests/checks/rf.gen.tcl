@@ -16,6 +16,7 @@
 #                      x 1.06 / x 0.94 (5.7 % / 6.4 % off; 5 % allowed): it must fail on this variant
 # est: seconds on one core, measured on the 2-core CI kind (scheduling only).
 source [file join [file dirname [file normalize [info script]]] .. .. cells rf variants.tcl]
+source [file join $::cetaf_root cells rf liberty.tcl]
 # (CPU s of the 16x16 in a 6-job gate run, 2026-12-17; the pattern length scales with words)
 set est16 [dict create layout 90 sch-tt 150 sch-ss 175 sch-ff 165 ext-tt 175 ext-ss 210 ext-ff 185]
 # the extracted ss / ff runs take the corners pattern where the organisation has
@@ -30,6 +31,66 @@ proc rf::ext_est {v c e} {
         dict set n $f [llength [lsearch -all -inline -not -regexp [split [string trim $t] \n] {^#}]]
     }
     return [expr {int($e * double([dict get $n corners]) / [dict get $n short])}]
+}
+# The datasheet against the sources of its figures (tests/cases/rf/ds_compare.tcl: every
+# figure that the Liberty files views/<name>/*.lib or the spec report build/spec/report-<name>.tsv
+# also hold, the same number to half a unit of the datasheet's last printed digit):
+#   ds-<name>            the short-form datasheet this gate wrote (after <name>)
+#   ds-committed-<name>  the committed datasheets/<name>.md (full form), where there is one: its
+#                        Liberty figures, its area against this gate's report, its pattern-run
+#                        figures against its own specification table
+#   ds-<name>-edges      copies (tests/cases/rf/ds_damage.tcl) just past the tolerance on each
+#                        side: the slow Liberty's minimum period at the datasheet's figure +/-
+#                        (0.0005 + 0.0001) must fail on that figure alone, at +/- 0.0005 pass; the
+#                        report's extracted ss clock-to-out +/- (0.00005 + 0.00001) must fail on
+#                        the specification table's row; the datasheet with the ss minimum CLK
+#                        high one unit of its last digit off must fail on that figure alone
+#   ds-<name>-broken     the datasheet, the slow Liberty or the report missing, a figure garbled,
+#                        a row cut short: each must fail as "could not judge" (exit 2)
+# A variant without its Liberty files (views.gen.tcl: views-<name>-pending) is compared with
+# -views none (its datasheet may print no Liberty figure) and gets the report's cases only.
+proc rf::ds_checks {n b r} {
+    set have 1
+    foreach c {tt ss ff} { if {![file exists [file join $::cetaf_root views $n [lv::file_name $n $c]]]} { set have 0 } }
+    set vo [expr {$have ? "" : " -views none"}]
+    set ds $b/datasheet/$n.md
+    set cmp "tclsh tests/cases/rf/ds_compare.tcl -name $n -form short"
+    set ef tests/foundation/expect_fail.sh
+    set dd "tclsh tests/cases/rf/ds_damage.tcl -name $n -ds $ds"
+    puts "ds-$n\tout=$b/ds_compare/gate.tsv after=$n est=3 release=$r\t$cmp -ds $ds$vo -out $b/ds_compare/gate.tsv"
+    if {[file exists [file join $::cetaf_root datasheets $n.md]]} {
+        puts "ds-committed-$n\tout=$b/ds_compare/committed.tsv after=$n est=3 release=$r\ttclsh tests/cases/rf/ds_compare.tcl -name $n -form full -ds datasheets/$n.md$vo -out $b/ds_compare/committed.tsv"
+    }
+    set e $b/ds_compare/edges
+    set cmds {}
+    if {$have} {
+        foreach side {high low} {
+            lappend cmds "$dd -what lib-$side -out $e/lib-$side" \
+                "$ef '1 of \[0-9\]* figures differ: minimum period ss\$' $cmp -ds $ds -views $e/lib-$side/views -out $e/lib-$side.tsv" \
+                "$dd -what lib-edge-$side -out $e/lib-edge-$side" \
+                "$cmp -ds $ds -views $e/lib-edge-$side/views -out $e/lib-edge-$side.tsv"
+        }
+        lappend cmds "$dd -what one -out $e/one" \
+            "$ef '1 of \[0-9\]* figures differ: minimum CLK high ss\$' $cmp -ds $e/one/$n.md -out $e/one.tsv"
+    }
+    foreach side {high low} {
+        lappend cmds "$dd -what report-$side -out $e/report-$side" \
+            "$ef 'DIFF     specification rows | R2 clk_to_out extracted | ss' $cmp -ds $ds$vo -report $e/report-$side/report.tsv -out $e/report-$side.tsv"
+    }
+    puts "ds-$n-edges\tout=$e after=$n est=10 release=2\t[join $cmds { && }]"
+    set k $b/ds_compare/broken
+    set cmds [list \
+        "$ef 'CANNOT JUDGE .*datasheet .* missing' $cmp -ds $k/absent.md$vo -out $k/absent.tsv" \
+        "$ef 'CANNOT JUDGE .*spec report .* missing' $cmp -ds $ds$vo -report $k/absent_report.tsv -out $k/no_report.tsv"]
+    if {$have} {
+        lappend cmds "$dd -what no-lib -out $k/no-lib" \
+            "$ef 'CANNOT JUDGE .*Liberty .* missing' $cmp -ds $ds -views $k/no-lib/views -out $k/no-lib.tsv" \
+            "$dd -what garbled -out $k/garbled" \
+            "$ef 'CANNOT JUDGE .*garbled line .*is not a number' $cmp -ds $k/garbled/$n.md -out $k/garbled.tsv" \
+            "$dd -what cut -out $k/cut" \
+            "$ef 'CANNOT JUDGE .*garbled line .*cells where the table has' $cmp -ds $k/cut/$n.md -out $k/cut.tsv"
+    }
+    puts "ds-$n-broken\tout=$k after=$n est=8 release=2\t[join $cmds { && }]"
 }
 foreach v [variants::all] {
     set n [dict get $v name]
@@ -55,7 +116,8 @@ foreach v [variants::all] {
         set t build/rf/drive_damage/$n.$side.tsv
         puts "drive-wrong-$n-$side\tout=$t* after=rf-drive est=2 release=2\ttclsh tests/cases/rf/drive_damage.tcl -name $n -factor $fac -out $t && tests/foundation/expect_fail.sh 'FAIL $n ' tclsh benches/rf/drive.tcl check $t"
     }
-    puts "$n\tout=$b/datasheet/$n.md*,$b/datasheet/${n}_views.png,build/spec/report-$n.tsv*,build/taf/plot/${n}_views.* after=$n-* release=$r\t$mk rf-datasheet rf-spec"
+    puts "$n\tout=$b/datasheet/$n.md*,$b/datasheet/${n}_views.png,$b/datasheet/${n}_worst_read.png,build/spec/report-$n.tsv*,build/taf/plot/${n}_views.*,build/taf/plot/${n}_worst_read.* after=$n-* release=$r\t$mk rf-datasheet rf-spec"
+    rf::ds_checks $n $b $r
 }
 # Every cell of a variant is named for it (<name>_<leaf>, the bitcell <name>_bitcell and the
 # bank masters <name>_bitcell_w<b>: cells/rf/netlist.tcl rf::cell_master), so that two variants

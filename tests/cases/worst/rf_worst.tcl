@@ -81,6 +81,11 @@ both "rw::latest_edge fall ignores a later rise" {0.9e-9 1 0} \
     {listed rw::latest_edge} {1.5e-9 0 0 rise} {0.9e-9 1 0 fall} fall
 check "rw::latest_edge without an edge: no figure, never 0" {rw::latest_edge {}} {{} -1 -1}
 check "rw::latest_edge rise among falls only: no figure" {rw::latest_edge {{1.0e-9 0 1 fall}} rise} {{} -1 -1}
+# rw::worst_clk: the CLK edge of the read whose DOUT edge is the LATEST (the datasheet's plot of
+# the worst read), whatever the direction; none without an edge
+both "rw::worst_clk: the cycle of the latest edge (CLK at 40 ns)" 40e-9 \
+    {listed rw::worst_clk} {1.2e-9 3 5 fall 40e-9} {0.8e-9 7 2 rise 10e-9}
+check "rw::worst_clk without an edge: none" {rw::worst_clk {}} {}
 # rw::earliest_change: the output hold is the EARLIEST departure (smallest)
 both "rw::earliest_change: the earliest (0.4 ns)" 0.4e-9 {listed rw::earliest_change} 0.6e-9 0.4e-9
 check "rw::earliest_change without a change" {rw::earliest_change {}} 1.0

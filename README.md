@@ -270,6 +270,25 @@ for any revision. It was confirmed at the first milestone from the hand analysis
 
 The committed datasheets come from `make full` (long forms); `make` and `make test`
 write short-form datasheets under `build/` and leave the committed ones alone.
+A register-file datasheet (`cells/rf/datasheet.tcl`, both forms, every variant) names the run
+that made it (a `Run:` line: command, form, commit, date) and holds, besides its tables, three
+pictures: the layout with its floor plan labelled (`<name>.png`: the regions as the generator
+placed them, `rflay::floor` in `cells/rf/layout.tcl`, written with the layout as
+`floorplan.tsv` and drawn by `cells/rf/flow.tcl png` over KLayout's picture of the GDS, with a
+table of their areas), DOUT against CLK for the worst read of the extracted ss pattern run
+(`<name>_worst_read.png`: from the waveforms that run keeps, `benches/rf/readwrite.tcl`, which
+records the CLK edge of its worst read, `worst_clk_ns`; no simulation of its own), and
+CLK->DOUT against load and CLK slew per corner (`<name>_views.png`, from the Liberty).
+The gate holds every datasheet figure that the Liberty files or the spec report also hold to
+that source (`tests/cases/rf/ds_compare.tcl`: `ds-<name>` on the datasheet the gate wrote,
+`ds-committed-<name>` on a committed one; the same number to half a unit of the datasheet's
+last printed digit). A committed datasheet is of the full form and the gate's report of the
+short form: of the report it is held to its area per bit, its pattern-run figures to its own
+specification table. `ds-<name>-edges` and `ds-<name>-broken` are the cases that must fail:
+a Liberty figure 0.0001 past the tolerance on each side (and at it, passing), the report's
+clock-to-out just past it, one figure of one corner off, the datasheet, a Liberty file or the
+report missing, a garbled figure, a row cut short. The committed `datasheets/rf16x16.md` fails
+it (it is of the old circuit and has no views section): a listed miss on row U7.
 
 ## The test gate (`make test`, CI)
 
