@@ -85,6 +85,21 @@ foreach v [variants::all] {
         puts "views-$n-leak-$c\tout=- after=$n-ext-$c est=1\ttclsh benches/rf/leak_check.tcl -params \"$prm\" -corner $c"
     }
     puts "views-$n-leak-edges\tout=build/views/$n/leak_edges after=$n-ext-tt est=2\ttclsh tests/cases/views/leak_edges.tcl -params \"$prm\" -corner tt"
+    # CLK->DOUT against the worst AND the best bit of the same extracted pattern run, per corner
+    # (benches/rf/dout_check.tcl: cell_rise / cell_fall within 5 % of the worst bit and nearer the
+    # worst bit than the best, so that a min written for a max fails; the transitions are not
+    # recorded by the bench, U49), and the CLK internal_power entries against the run's write,
+    # read and idle energies (benches/rf/power_check.tcl, 20 %; "WE & RE" not recorded, U50).
+    # Simulate nothing. -dout-edges / -power-edges: planted copies of the Liberty just past and
+    # just inside each term on each side, one corner alone off (ss), rise and fall or write and
+    # read exchanged, the best bit's delay at every corner, the records missing or garbled
+    set ext3 $n-ext-tt,$n-ext-ss,$n-ext-ff
+    foreach c {tt ss ff} {
+        puts "views-$n-dout-$c\tout=- after=$n-ext-$c est=1\ttclsh benches/rf/dout_check.tcl -params \"$prm\" -corner $c"
+        puts "views-$n-power-$c\tout=- after=$n-ext-$c est=1\ttclsh benches/rf/power_check.tcl -params \"$prm\" -corner $c"
+    }
+    puts "views-$n-dout-edges\tout=build/views/$n/dout_edges after=$ext3 est=10\ttclsh tests/cases/views/dout_edges.tcl -params \"$prm\" -corner tt -corners \"tt ss ff\" -single ss"
+    puts "views-$n-power-edges\tout=build/views/$n/power_edges after=$ext3 est=2\ttclsh tests/cases/views/power_edges.tcl -params \"$prm\" -corner tt -corners \"tt ss ff\" -single ss"
     # pin capacitance by a short bench of its own (benches/rf/cap_check.tcl, 5 %), per corner, every
     # figure; the comparison at its limits on copies judged against the tt record
     foreach c {tt ss ff} {
