@@ -25,16 +25,19 @@
 # Liberty's entry at the grid point), both terms must hold:
 #   (a) |L - W| <= 5 % of W                    (as benches/rf/lib_check.tcl -cq readwrite)
 #   (b) f = (L - B) / (W - B) > 0.5            L nearer the worst bit than the best bit
-# Why (b): on rf16x16 the worst and the best bit are 4.2 / 4.8 / 4.3 % apart rising and
-# 1.1 / 1.3 / 1.4 % falling at tt / ss / ff (reports/views_power_check.md): a Liberty holding the
-# best bit's delay lies inside term (a)'s 5 % for cell_rise and cell_fall at every corner, so
-# (a) alone passes a min written for a max everywhere. (b) fails it at every corner whatever
-# the spread (f = 0 there). The committed files sit at f = 0.72 / 0.81 / 0.74 (rise) and
-# 0.75 / 0.65 / 0.67 (fall), 0.3-1.2 % below the worst bit: the characterisation's own decks
-# (its 'ref' words, 10 ps step) against the bench's pattern and its 40-80 ps step. The limit
-# is the midpoint: a figure nearer the best bit than the worst is not a maximum, and there
-# is no other point between the two that the records single out. W = B (no spread) leaves
-# (b) undecided: cannot judge, a failure.
+# Why (b): the worst and the best bit lie 4.2 / 4.8 / 4.3 % apart rising and 1.1 / 1.3 / 1.4 %
+# falling at tt / ss / ff on rf16x16, 2.9 / 3.0 / 2.9 % and 1.9 / 2.1 / 1.8 % on rf8x32
+# (reports/views_power_check.md): a Liberty holding the best bit's delay lies inside term (a)'s
+# 5 % for cell_rise and cell_fall at every corner, so (a) alone passes a min written for a max
+# everywhere. (b) fails it at every corner whatever the spread (f = 0 there). The limit is the
+# midpoint: a figure nearer the best bit than the worst is no maximum, and nothing in the
+# records singles out another point between the two. The committed files lie 0.3-1.3 % below
+# the worst bit (the characterisation's 'ref' words and 10 ps step against the pattern and
+# the run's 40-80 ps step): rf16x16 at f = 0.65-0.81, rf8x32's cell_rise at 0.55-0.68, and
+# rf8x32's cell_fall at f = 0.49 / 0.37 / 0.42, nearer its best bit than its worst: it fails
+# (b) at every corner, listed misses (spec/unmet.tsv U51-U53; issue 24's independent
+# characterisation found that cell_fall 1.1-1.2 % faster than simulated at every corner).
+# W = B (no spread) leaves (b) undecided: cannot judge, a failure.
 # A Liberty with rise and fall exchanged fails (a) (cell_fall is half of cell_rise).
 #
 # rise_transition / fall_transition: NOT compared. benches/rf/readwrite.tcl records no DOUT
@@ -232,7 +235,7 @@ proc dq::judge {c tb L w wb best bb} {
         set f [expr {($L - $best) / ($w - $best)}]
         if {!($f > $frac)} { lappend bad [format "(b) f = %.2f: not nearer the worst bit than the best (f > %g required)" $f $frac] }
     }
-    set fs [expr {$f eq "nan" ? "-" : [format %.2f $f]}]
+    if {$f eq "nan"} { set fs "-" } else { set fs [format %.2f $f] }
     set line [format "%-3s %-9s Liberty %.4f ns; transient: worst bit %d %.4f ns, best bit %d %.4f ns (%.2f %% apart); Liberty %+.2f %% from the worst, f = %s" \
         $c $tb $L $wb $w $bb $best [expr {100 * $spread}] [expr {100 * $dev}] $fs]
     return [list [expr {![llength $bad]}] $line [join $bad {; }]]

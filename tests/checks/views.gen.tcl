@@ -89,10 +89,10 @@ foreach v [variants::all] {
     # (benches/rf/dout_check.tcl: cell_rise / cell_fall within 5 % of the worst bit and nearer the
     # worst bit than the best, so that a min written for a max fails; the transitions are not
     # recorded by the bench, U49), and the CLK internal_power entries against the run's write,
-    # read and idle energies (benches/rf/power_check.tcl, 20 %; "WE & RE" not recorded, U50).
+    # read and idle energies (benches/rf/power_check.tcl, 30 %; "WE & RE" not recorded, U50).
     # Simulate nothing. -dout-edges / -power-edges: planted copies of the Liberty just past and
-    # just inside each term on each side, one corner alone off (ss), rise and fall or write and
-    # read exchanged, the best bit's delay at every corner, the records missing or garbled
+    # just inside each term on each side, one corner alone off (ss), rise and fall exchanged,
+    # the best bit's delay at every corner, a factor of 2, the records missing or garbled
     set ext3 $n-ext-tt,$n-ext-ss,$n-ext-ff
     foreach c {tt ss ff} {
         puts "views-$n-dout-$c\tout=- after=$n-ext-$c est=1\ttclsh benches/rf/dout_check.tcl -params \"$prm\" -corner $c"

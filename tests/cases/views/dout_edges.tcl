@@ -2,7 +2,11 @@
 # (benches/rf/dout_check.tcl) at its limits, on planted copies of a variant's committed Liberty
 # files (written under build/views/<name>/dout_edges/, the views are read, never written) and
 # on copies of the transient's records. W, B: the transient's worst and best bit at the
-# Liberty's grid point (dq::transient); each case names the result it must have:
+# Liberty's grid point (dq::transient). Every copy starts from the BASE of its corner: the
+# committed file with cell_rise and cell_fall at the grid point set to W (rise, fall), which
+# the judge passes; one entry is then moved, so that each case tries one term on its own
+# whatever the committed figures (those are judged by views-<name>-dout-<corner>). Each case
+# names the result it must have (the base itself: pass):
 #   edge-<entry>-a-high-past / -inside  entry = W x 1.051 / 1.049 (term (a), 5 %): fail / pass
 #   edge-<entry>-low-past / -inside     the lower limit, max((a) W x 0.95, (b) the midpoint of
 #                                       B and W), 0.1 % of W past it / inside it: fail / pass
@@ -12,6 +16,7 @@
 #   single-corner                       the three corners' copies, only <single>'s cell_rise
 #                                       W x 1.051: that corner fails, the two others pass
 #   swapped                             cell_rise and cell_fall tables exchanged: fail (a)
+#   base                                the base of the corner: pass
 #   best-for-worst-<c>                  at every corner, cell_rise = B(rise) and cell_fall =
 #                                       B(fall) at the grid point: fail (b) on both
 #   lib-garbled-entry / lib-absent      the compared cell_fall entry not a number / no Liberty: fail
@@ -82,15 +87,28 @@ set differs {^dout_check: \S+ differs from the measurement: }
 
 if {[catch {grid $c0} g]} { puts "dout_edges: the records of $c0: $g"; exit 1 }
 lassign $g si li X
-set txt [slurp [lib_of $c0]]
+# the base of corner c: the committed file with cell_rise / cell_fall at the grid point = W
+proc base {c} {
+    if {[catch {grid $c} g]} { puts "dout_edges: the records of $c: $g"; exit 1 }
+    lassign $g s1 l1 X1
+    set t [slurp [lib_of $c]]
+    set t [set_entry $t cell_rise $s1 $l1 [lindex [dict get $X1 rise] 0]]
+    return [set_entry $t cell_fall $s1 $l1 [lindex [dict get $X1 fall] 0]]
+}
+set txt [base $c0]
+set basef [file join $out base [lv::file_name $n $c0]]
+spit $basef $txt
+case base pass {} -corner $c0 -lib $basef
 puts "dout_edges $n $c0: grid point ($si, $li); worst / best bit: rise [format %.4f [lindex [dict get $X rise] 0]] / [format %.4f [lindex [dict get $X rise] 2]] ns, fall [format %.4f [lindex [dict get $X fall] 0]] / [format %.4f [lindex [dict get $X fall] 2]] ns"
 foreach tb {cell_rise cell_fall} dir {rise fall} {
     lassign [dict get $X $dir] w wb b bb
     # term (a), high side
     foreach {nm fac want} {past 1.051 fail inside 1.049 pass} {
         set cp [file join $out edge-$tb-a-high-$nm [lv::file_name $n $c0]]
-        spit $cp [set_entry $txt $tb $si $li [expr {$w * $fac}]]
-        case edge-$tb-a-high-$nm $want "$differs$tb: \\(a\\) \\+5\\.1\[0-9\]* % from the worst bit" -corner $c0 -lib $cp
+        # the copy holds 4 decimals: keep the rounded entry on its side of the limit
+        set v [expr {$want eq "fail" ? ceil($w * $fac * 1e4) / 1e4 : floor($w * $fac * 1e4) / 1e4}]
+        spit $cp [set_entry $txt $tb $si $li $v]
+        case edge-$tb-a-high-$nm $want "$differs$tb: \\(a\\) \\+5\\.\[0-9\]* % from the worst bit" -corner $c0 -lib $cp
     }
     # the lower limit: the larger of (a) 0.95 W and (b) the midpoint; 0.1 % of W past / inside
     set la [expr {0.95 * $w}]; set lb [expr {($w + $b) / 2}]
@@ -115,11 +133,11 @@ foreach {nm L want} {past 0.949 fail inside 0.951 pass} {
 set single [dict get $o -single]
 set sd [file join $out single-corner]
 foreach c [dict get $o -corners] {
-    set t [slurp [lib_of $c]]
+    set t [base $c]
     if {$c eq $single} {
         if {[catch {grid $c} g]} { puts "dout_edges: the records of $c: $g"; exit 1 }
         lassign $g s1 l1 X1
-        set t [set_entry $t cell_rise $s1 $l1 [expr {1.051 * [lindex [dict get $X1 rise] 0]}]]
+        set t [set_entry $t cell_rise $s1 $l1 [expr {ceil(1.051 * [lindex [dict get $X1 rise] 0] * 1e4) / 1e4}]]
     }
     spit [file join $sd [lv::file_name $n $c]] $t
 }
@@ -137,7 +155,7 @@ case swapped fail "${differs}cell_rise: \\(a\\) -\[0-9.\]* % from the worst bit.
 foreach c [dict get $o -corners] {
     if {[catch {grid $c} g]} { puts "dout_edges: the records of $c: $g"; exit 1 }
     lassign $g s1 l1 X1
-    set t [slurp [lib_of $c]]
+    set t [base $c]
     set t [set_entry $t cell_rise $s1 $l1 [lindex [dict get $X1 rise] 2]]
     set t [set_entry $t cell_fall $s1 $l1 [lindex [dict get $X1 fall] 2]]
     set cp [file join $out best-for-worst-$c [lv::file_name $n $c]]
@@ -158,30 +176,30 @@ proc records {name} {
     foreach f [list results.tsv dout_rw_$c0.txt waves_rw_$c0.txt] { file copy -force [file join $src $f] $d }
     return $d
 }
-case records-absent fail {results \S+ missing} -corner $c0 -dir [file join $out records-absent-folder]
+case records-absent fail {results \S+ missing} -corner $c0 -lib $basef -dir [file join $out records-absent-folder]
 set d [records no-waves]; file delete [file join $d waves_rw_$c0.txt]
-case records-no-waves fail {waveforms \S+ missing} -corner $c0 -dir $d
+case records-no-waves fail {waveforms \S+ missing} -corner $c0 -lib $basef -dir $d
 set d [records no-dout]; file delete [file join $d dout_rw_$c0.txt]
-case records-no-dout fail {DOUT record \S+ missing} -corner $c0 -dir $d
+case records-no-dout fail {DOUT record \S+ missing} -corner $c0 -lib $basef -dir $d
 set d [records garbled-worst]
 set r [spec::read_tsv [file join $d results.tsv]]; set hdr [lindex $r 0]; set ci [lsearch $hdr clk_to_out_rise_ns]
 set t [slurp [file join $d results.tsv]]
 set row [lindex $r 1]; set new [lreplace $row $ci $ci "1.3x5"]
 spit [file join $d results.tsv] [string map [list [join $row \t] [join $new \t]] $t]
-case records-garbled-worst fail {no number 'clk_to_out_rise_ns'} -corner $c0 -dir $d
+case records-garbled-worst fail {no number 'clk_to_out_rise_ns'} -corner $c0 -lib $basef -dir $d
 set d [records other-run]
 set new [lreplace $row $ci $ci [expr {[lindex $row $ci] + 0.05}]]
 spit [file join $d results.tsv] [string map [list [join $row \t] [join $new \t]] $t]
-case records-other-run fail {the records are not of one run} -corner $c0 -dir $d
+case records-other-run fail {the records are not of one run} -corner $c0 -lib $basef -dir $d
 set d [records cut-waves]
 set wl [split [slurp [file join $d waves_rw_$c0.txt]] \n]
 spit [file join $d waves_rw_$c0.txt] [join [lrange $wl 0 [expr {[llength $wl] * 2 / 3}]] \n]
-case records-cut-waves fail {(CLK rising edges|columns|not of one run)} -corner $c0 -dir $d
+case records-cut-waves fail {(CLK rising edges|columns|not of one run)} -corner $c0 -lib $basef -dir $d
 set d [records garbled-dout]
 set t [slurp [file join $d dout_rw_$c0.txt]]
 set k [lsearch -regexp [split $t \n] {^[0-9]+ [01] \S+ \S+ 1 }]
 set dl [split $t \n]; lset dl $k "[lrange [lindex $dl $k] 0 5]"
 spit [file join $d dout_rw_$c0.txt] [join $dl \n]
-case records-garbled-dout fail {garbled line} -corner $c0 -dir $d
+case records-garbled-dout fail {garbled line} -corner $c0 -lib $basef -dir $d
 if {$bad} { puts "dout_edges $n: FAIL"; exit 1 }
 puts "dout_edges $n: pass"

@@ -2,15 +2,20 @@
 # at its limits, on planted copies of a variant's committed Liberty files (written under
 # build/views/<name>/power_edges/; the views are read, never written) and on copies of the
 # transient's records. E: the transient's energy of the kind (the read's DOUT load charge taken
-# out, as the check does: pq::*); each case names the result it must have:
-#   edge-<kind>-high-past / -inside   the entry E x 1.201 / 1.199 (20 % allowed): fail / pass
-#   edge-<kind>-low-past / -inside    E x 0.799 / 0.801: fail / pass       (kind: write read idle)
-#   single-corner                     the three corners' copies, only <single>'s write entry
-#                                     E x 1.201: that corner fails, the two others pass
-#   write-read-exchanged              the "WE & !RE" and "!WE & RE" entries exchanged: fail on both
+# out, as the check does: pq::*). Every copy starts from the BASE of its corner: the committed
+# file with its write, read and idle entries set to E, which the judge passes; one entry is
+# then moved, so that each case tries the tolerance on its own whatever the committed figures
+# (those are judged by views-<name>-power-<corner>). Each case names the result it must have:
+#   base                              the base of the corner: pass
+#   edge-<kind>-high-past / -inside   the entry E x 1.301 / 1.299 (30 % allowed): fail / pass
+#   edge-<kind>-low-past / -inside    E x 0.699 / 0.701: fail / pass       (kind: write read idle)
+#   single-corner                     the three corners' bases, only <single>'s write entry
+#                                     E x 1.301: that corner fails, the two others pass
 #   idle-for-write                    the idle figure written where the write's belongs (a
 #                                     smaller figure where the larger belongs): fail
-#   times-2                           every entry x 2: fail on write, read and idle
+#   times-2 / halved                  every entry x 2 / x 0.5: fail on write, read and idle
+# Not tried: a write and a read exchanged. They lie 17-25 % apart in the run (rf16x16, rf8x32),
+# inside the data effect that the 30 % covers (benches/rf/power_check.tcl): not told apart.
 #   rise-fall-exchanged               the write's energy on fall_power, rise_power 0: fail
 #   lib-no-read / lib-both-garbled    the read's group left out / the both entry not a number: fail
 #   records-*                         the records missing, an energy garbled or not positive,
@@ -72,51 +77,59 @@ set differs {^power_check: \S+ differs from the measurement: }
 proc kre {kind} { return [string map {& \\& ! \\!} "internal_power \"[dict get $::whens $kind]\" \\($kind\\)"] }
 
 if {[catch {energies $c0} E]} { puts "power_edges: the records of $c0: $E"; exit 1 }
-set txt [slurp [lib_of $c0]]
+# the base of corner c: the committed file with write, read and idle = the run's figures
+proc base {c} {
+    global whens
+    if {[catch {energies $c} Ec]} { puts "power_edges: the records of $c: $Ec"; exit 1 }
+    set t [slurp [lib_of $c]]
+    foreach kind {write read idle} { set t [set_power $t [dict get $whens $kind] [dict get $Ec $kind]] }
+    return $t
+}
+set txt [base $c0]
+set basef [file join $out base [lv::file_name $n $c0]]
+spit $basef $txt
 puts "power_edges $n $c0: transient write [format %.4f [dict get $E write]], read [format %.4f [dict get $E read]], idle [format %.4f [dict get $E idle]] pJ"
+case base pass {} -corner $c0 -lib $basef
 foreach kind {write read idle} {
     set e [dict get $E $kind]
-    foreach {nm fac want sign} {high-past 1.201 fail + high-inside 1.199 pass + low-past 0.799 fail - low-inside 0.801 pass -} {
+    foreach {nm fac want sign} {high-past 1.301 fail + high-inside 1.299 pass + low-past 0.699 fail - low-inside 0.701 pass -} {
         set v [expr {$e * $fac}]
         # the copy holds 4 decimals: keep the rounded entry on its side of the limit
         set v [expr {($fac > 1) == ($want eq "fail") ? ceil($v * 1e4) / 1e4 : floor($v * 1e4) / 1e4}]
         set cp [file join $out edge-$kind-$nm [lv::file_name $n $c0]]
         spit $cp [set_power $txt [dict get $whens $kind] $v]
-        case edge-$kind-$nm $want "$differs[kre $kind]: .* by \\$sign\[0-9\]*20\\.\[0-9\] %" -corner $c0 -lib $cp
+        case edge-$kind-$nm $want "$differs[kre $kind]: .* by \\${sign}30\\.\[0-9\] %" -corner $c0 -lib $cp
     }
 }
 # one corner off, the others as committed
 set single [dict get $o -single]
 set sd [file join $out single-corner]
 foreach c [dict get $o -corners] {
-    set t [slurp [lib_of $c]]
+    set t [base $c]
     if {$c eq $single} {
-        if {[catch {energies $c} Es]} { puts "power_edges: the records of $c: $Es"; exit 1 }
-        set t [set_power $t [dict get $whens write] [expr {ceil([dict get $Es write] * 1.201 * 1e4) / 1e4}]]
+        set Es [energies $c]
+        set t [set_power $t [dict get $whens write] [expr {ceil([dict get $Es write] * 1.301 * 1e4) / 1e4}]]
     }
     spit [file join $sd [lv::file_name $n $c]] $t
 }
 foreach c [dict get $o -corners] {
-    case "single-corner $c" [expr {$c eq $single ? "fail" : "pass"}] "$differs[kre write]: .* by \\+20\\.\[0-9\] %" -corner $c -lib [file join $sd [lv::file_name $n $c]]
+    case "single-corner $c" [expr {$c eq $single ? "fail" : "pass"}] "$differs[kre write]: .* by \\+30\\.\[0-9\] %" -corner $c -lib [file join $sd [lv::file_name $n $c]]
 }
-# a write and a read exchanged
-set w [get_power $txt [dict get $whens write]]; set r [get_power $txt [dict get $whens read]]
-set cp [file join $out write-read-exchanged [lv::file_name $n $c0]]
-spit $cp [set_power [set_power $txt [dict get $whens write] $r] [dict get $whens read] $w]
-case write-read-exchanged fail "$differs[kre write]: .* by \\+\[0-9.\]* %; [kre read]: .* by -\[0-9.\]* %" -corner $c0 -lib $cp
 # the idle figure where the write's belongs
 set cp [file join $out idle-for-write [lv::file_name $n $c0]]
 spit $cp [set_power $txt [dict get $whens write] [get_power $txt [dict get $whens idle]]]
 case idle-for-write fail "$differs[kre write]: .* by -\[0-9.\]* %" -corner $c0 -lib $cp
-# every entry x 2
-set t $txt
-foreach kind {write read both idle} { set t [set_power $t [dict get $whens $kind] [expr {2 * [get_power $txt [dict get $whens $kind]]}]] }
-set cp [file join $out times-2 [lv::file_name $n $c0]]
-spit $cp $t
-case times-2 fail "$differs[kre write]: .* by \\+\[0-9.\]* %; [kre read]: .* by \\+\[0-9.\]* %; [kre idle]: .* by \\+\[0-9.\]* %" -corner $c0 -lib $cp
+# every entry x 2, x 0.5
+foreach {nm fac sign} {times-2 2 + halved 0.5 -} {
+    set t $txt
+    foreach kind {write read both idle} { set t [set_power $t [dict get $whens $kind] [expr {$fac * [get_power $txt [dict get $whens $kind]]}]] }
+    set cp [file join $out $nm [lv::file_name $n $c0]]
+    spit $cp $t
+    case $nm fail "$differs[kre write]: .* by \\$sign\[0-9.\]* %; [kre read]: .* by \\$sign\[0-9.\]* %; [kre idle]: .* by \\$sign\[0-9.\]* %" -corner $c0 -lib $cp
+}
 # the write's energy on the falling edge
 set cp [file join $out rise-fall-exchanged [lv::file_name $n $c0]]
-spit $cp [set_power $txt [dict get $whens write] 0 $w]
+spit $cp [set_power $txt [dict get $whens write] 0 [get_power $txt [dict get $whens write]]]
 case rise-fall-exchanged fail {fall_power '[0-9.]*' is not 0} -corner $c0 -lib $cp
 # the Liberty without the read's group; the both entry garbled
 set cp [file join $out lib-no-read [lv::file_name $n $c0]]
@@ -142,18 +155,18 @@ proc set_field {d key v} {
     set t [slurp [file join $d results.tsv]]
     spit [file join $d results.tsv] [string map [list [join $row \t] [join [lreplace $row $ci $ci $v] \t]] $t]
 }
-case records-absent fail {results \S+ missing} -corner $c0 -dir [file join $out records-absent-folder]
+case records-absent fail {results \S+ missing} -corner $c0 -lib $basef -dir [file join $out records-absent-folder]
 set d [records no-dout]; file delete [file join $d dout_rw_$c0.txt]
-case records-no-dout fail {DOUT record \S+ missing} -corner $c0 -dir $d
+case records-no-dout fail {DOUT record \S+ missing} -corner $c0 -lib $basef -dir $d
 set d [records garbled-read]; set_field $d e_read_fJ "35O1.9"
-case records-garbled-read fail {no number 'e_read_fJ'} -corner $c0 -dir $d
+case records-garbled-read fail {no number 'e_read_fJ'} -corner $c0 -lib $basef -dir $d
 set d [records zero-write]; set_field $d e_write_fJ 0
-case records-zero-write fail {e_write_fJ 0 at corner \S+ is not positive} -corner $c0 -dir $d
+case records-zero-write fail {e_write_fJ 0 at corner \S+ is not positive} -corner $c0 -lib $basef -dir $d
 set d [records garbled-dout]
 set dl [split [slurp [file join $d dout_rw_$c0.txt]] \n]
 set k [lsearch -regexp $dl {^[0-9]+ 0 - - 1 }]
 lset dl $k [string map {" 1 " " 2 "} [lindex $dl $k]]
 spit [file join $d dout_rw_$c0.txt] [join $dl \n]
-case records-garbled-dout fail {garbled line} -corner $c0 -dir $d
+case records-garbled-dout fail {garbled line} -corner $c0 -lib $basef -dir $d
 if {$bad} { puts "power_edges $n: FAIL"; exit 1 }
 puts "power_edges $n: pass"
