@@ -25,20 +25,23 @@
 # Liberty's entry at the grid point), both terms must hold:
 #   (a) |L - W| <= 5 % of W                    (as benches/rf/lib_check.tcl -cq readwrite)
 #   (b) f = (L - B) / (W - B) > 0.5            L nearer the worst bit than the best bit
-# Why (b): the worst and the best bit lie 4.2 / 4.8 / 4.3 % apart rising and 1.1 / 1.3 / 1.4 %
-# falling at tt / ss / ff on rf16x16, 2.9 / 3.0 / 2.9 % and 1.9 / 2.1 / 1.8 % on rf8x32
+# Why (b): the worst and the best bit lie 2.8-4.8 % apart rising at every corner of rf16x16,
+# rf8x32 and rf32x8m2, and 0.8-2.1 % falling (rf32x8m2 at ss and ff: 4.1-4.3 %)
 # (reports/views_power_check.md): a Liberty holding the best bit's delay lies inside term (a)'s
 # 5 % for cell_rise and cell_fall at every corner, so (a) alone passes a min written for a max
 # everywhere. (b) fails it at every corner whatever the spread (f = 0 there). The limit is the
 # midpoint: a figure nearer the best bit than the worst is no maximum, and nothing in the
-# records singles out another point between the two. The committed files lie 0.3-1.3 % below
-# the worst bit (the characterisation's 'ref' words and 10 ps step against the pattern and
-# the run's 40-80 ps step): rf16x16 at f = 0.65-0.81, rf8x32's cell_rise at 0.55-0.68, and
-# rf8x32's cell_fall at f = 0.49 / 0.37 / 0.42, nearer its best bit than its worst: it fails
-# (b) at every corner, listed misses (spec/unmet.tsv U51-U53; issue 24's independent
-# characterisation found that cell_fall 1.1-1.2 % faster than simulated at every corner).
+# records singles out another point between the two. The price: where the bits lie close, (b)
+# asks the Liberty and the run to agree closely. The committed files lie 0.3-2.0 % below the
+# run's worst bit; rf16x16 passes at f = 0.65-0.81, every cell_rise at 0.55-0.81, but rf8x32's
+# cell_fall at f = 0.49 / 0.37 / 0.42 (tt / ss / ff) and rf32x8m2's at tt (f = -1.14, below its
+# best bit) fail: listed misses, spec/unmet.tsv U51-U54 (issue 24's independent
+# characterisation found rf8x32's cell_fall 1.1-1.2 % faster than simulated at every corner).
+# The run's latest falling edge is always a read of word 0 (the pattern's first read), a
+# word that the characterisation's 'ref' reads (words A and B) do not contain; the output
+# names the word of the worst and the best edge.
 # W = B (no spread) leaves (b) undecided: cannot judge, a failure.
-# A Liberty with rise and fall exchanged fails (a) (cell_fall is half of cell_rise).
+# A Liberty with rise and fall exchanged fails (a) (cell_fall lies 10-50 % below cell_rise).
 #
 # rise_transition / fall_transition: NOT compared. benches/rf/readwrite.tcl records no DOUT
 # transition (results.tsv holds the 50 % edges only), and its step (tmax 60 ps at tt, 80 ps
@@ -87,7 +90,7 @@ proc dq::results {path c} {
     error "$path holds no row of corner $c"
 }
 
-# dout_rw_<c>.txt -> list of {k re dout} (dout: MSB first, or -)
+# dout_rw_<c>.txt -> list of {k re dout raddr} (dout: MSB first, or -)
 proc dq::cycles {path bits} {
     set out {}; set n 0
     foreach line [split [dq::slurp $path "the transient's DOUT record"] \n] {
@@ -97,7 +100,7 @@ proc dq::cycles {path bits} {
         lassign $line k we wa wd re ra dout
         if {$k != $n || $re ni {0 1} || $we ni {0 1}} { error "$path: garbled line '$line' (cycle $n expected)" }
         if {$dout ne "-" && ![regexp "^\[01x\]{$bits}\$" $dout]} { error "$path: cycle $k: DOUT '$dout' is not $bits bits" }
-        lappend out [list $k $re $dout]
+        lappend out [list $k $re $dout $ra]
         incr n
     }
     if {!$n} { error "$path holds no cycle" }
@@ -148,8 +151,9 @@ proc dq::last_cross {tl vl v ta tb} {
 }
 
 # The per-bit edges of the transient in folder fd at corner c -> dict
-#   rise|fall -> {W wbit B bbit E} (ns after CLK: worst, its bit, best bit's latest, its bit, the
-#   earliest single edge), plus the results row (res) and the counts (reads, bits)
+#   rise|fall -> {W wbit B bbit E wword bword} (ns after CLK: worst, its bit, best bit's latest, its
+#   bit, the earliest single edge; the words read in the worst and the best bit's latest edge),
+#   plus the results row (res) and the count of reads
 proc dq::transient {fd c bits} {
     set res [dq::results [file join $fd results.tsv] $c]
     set vdd [dict get $res vdd]; set T [expr {[dict get $res period_ns] * 1e-9}]
@@ -163,9 +167,9 @@ proc dq::transient {fd c bits} {
     if {[llength $clk] != [llength $cyc]} {
         error "[file join $fd waves_rw_$c.txt]: [llength $clk] CLK rising edges, the DOUT record has [llength $cyc] cycles: not one run"
     }
-    set late {}; set reads 0; set early {rise "" fall ""}
+    set late {}; set word {}; set reads 0; set early {rise "" fall ""}
     foreach cy $cyc tk $clk {
-        lassign $cy k re dout
+        lassign $cy k re dout ra
         if {!$re || $dout eq "-"} continue
         incr reads
         set ta [expr {$tk - 0.01 * $T}]; set tb [expr {$tk + 0.98 * $T}]
@@ -175,7 +179,7 @@ proc dq::transient {fd c bits} {
             lassign $e te up
             set sn [expr {$up ? "rise" : "fall"}]
             set dl [expr {($te - $tk) * 1e9}]
-            if {![dict exists $late $sn $b] || $dl > [dict get $late $sn $b]} { dict set late $sn $b $dl }
+            if {![dict exists $late $sn $b] || $dl > [dict get $late $sn $b]} { dict set late $sn $b $dl; dict set word $sn $b $ra }
             if {[dict get $early $sn] eq "" || $dl < [dict get $early $sn]} { dict set early $sn $dl }
         }
     }
@@ -194,7 +198,7 @@ proc dq::transient {fd c bits} {
         if {abs($w - $rec) > $dq::agree} {
             error "the waveforms' latest [expr {$sn eq "rise" ? "rising" : "falling"}] DOUT edge [format %.4f $w] ns (bit $wb) is not results.tsv's $key [format %.4f $rec] ns: the records are not of one run"
         }
-        dict set out $sn [list $w $wb $best $bb [dict get $early $sn]]
+        dict set out $sn [list $w $wb $best $bb [dict get $early $sn] [dict get $word $sn $wb] [dict get $word $sn $bb]]
     }
     return $out
 }
@@ -257,9 +261,9 @@ proc dq::main {argv} {
     puts "dout_check: [file tail $lib] against the extracted pattern transient of $n at $c ([dict get $X reads] reads, CLK $slew ns, $load pF; [dq::rel [file join $dir results.tsv]])"
     set bad {}
     foreach tb {cell_rise cell_fall} sn {rise fall} {
-        lassign [dict get $X $sn] w wb best bb e
+        lassign [dict get $X $sn] w wb best bb e ww bw
         lassign [dq::judge $c $tb [dict get $P $tb] $w $wb $best $bb] ok line why
-        puts "$line[format {; earliest single %s edge %.4f ns} [expr {$sn eq "rise" ? "rising" : "falling"}] $e]"
+        puts "$line[format {; worst in a read of word %s, best of word %s; earliest single %s edge %.4f ns} $ww $bw [expr {$sn eq "rise" ? "rising" : "falling"}] $e]"
         if {!$ok} { lappend bad "$tb: $why" }
     }
     puts "$c rise_transition / fall_transition (Liberty [dict get $P rise_transition] / [dict get $P fall_transition] ns): not compared, the bench records no DOUT transition (spec/unmet.tsv U49)"

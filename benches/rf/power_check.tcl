@@ -47,10 +47,11 @@
 #            write                    read                  idle
 #   rf16x16  -12.6 / -13.2 / -13.0 %  +8.6 / +9.0 / +8.3 %  -11.8 / -11.7 / -12.8 %
 #   rf8x32   -17.4 / -21.0 / -19.0 %  +1.5 / +1.7 / +1.4 %  -9.6 / -9.9 / -10.2 %
+#   rf32x8m2  +0.3 /  -0.7 /  -0.3 %  +3.8 / +3.3 / +3.6 %  -14.1 / -14.2 / -14.6 %
 # the same at each corner to 4 %: the data's effect (the run's write window holds the next
-# cycle's DIN toggles, 12 of 16 and 24 of 32), not scatter. 30 % passes them with 9 % to spare
-# and fails a factor of 2 (+100 % / -50 %), an idle figure for a write or a read (-54 % or more),
-# a unit slip and a missing entry. It does not tell a write and a read exchanged (17-25 %
+# cycle's DIN toggles, 12 of 16, 24 of 32 and 6 of 8), not scatter. 30 % passes them with 9 % to
+# spare and fails a factor of 2 (+100 % / -50 %), an idle figure for a write or a read (-52 % or
+# more), a unit slip and a missing entry. It does not tell a write and a read exchanged (17-26 %
 # apart in the run), and it is no bound on the data: a write that flips every bit costs more
 # than one that flips none (issue 24: 4.42 against 2.20 pJ at tt on rf8x32), and the Liberty's
 # write and read are its every-bit figures.

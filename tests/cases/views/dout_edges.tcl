@@ -9,8 +9,8 @@
 # names the result it must have (the base itself: pass):
 #   edge-<entry>-a-high-past / -inside  entry = W x 1.051 / 1.049 (term (a), 5 %): fail / pass
 #   edge-<entry>-low-past / -inside     the lower limit, max((a) W x 0.95, (b) the midpoint of
-#                                       B and W), 0.1 % of W past it / inside it: fail / pass
-#                                       (the binding term named)
+#                                       B and W): W x 0.949 / 0.951 where (a) binds, f = 0.48 /
+#                                       0.52 where (b) does: fail / pass (the binding term named)
 #   judge-a-low-past / -inside          term (a)'s low side where (b) does not bind: the judge
 #                                       on made-up figures (W 1, B 0.8): 0.949 fails, 0.951 passes
 #   single-corner                       the three corners' copies, only <single>'s cell_rise
@@ -110,13 +110,19 @@ foreach tb {cell_rise cell_fall} dir {rise fall} {
         spit $cp [set_entry $txt $tb $si $li $v]
         case edge-$tb-a-high-$nm $want "$differs$tb: \\(a\\) \\+5\\.\[0-9\]* % from the worst bit" -corner $c0 -lib $cp
     }
-    # the lower limit: the larger of (a) 0.95 W and (b) the midpoint; 0.1 % of W past / inside
+    # the lower limit: the larger of (a) 0.95 W and (b) the midpoint of B and W; just past /
+    # inside it by 0.1 % of W (a) or by 0.02 of W - B in f (b)
     set la [expr {0.95 * $w}]; set lb [expr {($w + $b) / 2}]
-    if {$lb >= $la} { set lim $lb; set term b; set msg "$tb: \\(b\\) f = 0\\.4\[0-9\]: not nearer" } else { set lim $la; set term a; set msg "$tb: \\(a\\) -5\\.\[0-9\]* % from the worst bit" }
-    foreach {nm d want} {past -0.001 fail inside 0.001 pass} {
-        set v [expr {$lim + $d * $w}]
+    if {$lb >= $la} {
+        set term b; set msg "$tb: \\(b\\) f = 0\\.4\[0-9\]: not nearer"
+        set vals [list [expr {$b + 0.48 * ($w - $b)}] [expr {$b + 0.52 * ($w - $b)}]]
+    } else {
+        set term a; set msg "$tb: \\(a\\) -5\\.\[0-9\]* % from the worst bit"
+        set vals [list [expr {0.949 * $w}] [expr {0.951 * $w}]]
+    }
+    foreach {nm want} {past fail inside pass} v $vals {
         # the copy holds 4 decimals: keep the rounded entry on its side of the limit
-        set v [expr {$d < 0 ? floor($v * 1e4) / 1e4 : ceil($v * 1e4) / 1e4}]
+        set v [expr {$want eq "fail" ? floor($v * 1e4) / 1e4 : ceil($v * 1e4) / 1e4}]
         set cp [file join $out edge-$tb-low-$nm [lv::file_name $n $c0]]
         spit $cp [set_entry $txt $tb $si $li $v]
         case "edge-$tb-low-$nm ($term)" $want $msg -corner $c0 -lib $cp

@@ -14,7 +14,7 @@
 #   idle-for-write                    the idle figure written where the write's belongs (a
 #                                     smaller figure where the larger belongs): fail
 #   times-2 / halved                  every entry x 2 / x 0.5: fail on write, read and idle
-# Not tried: a write and a read exchanged. They lie 17-25 % apart in the run (rf16x16, rf8x32),
+# Not tried: a write and a read exchanged. They lie 17-26 % apart in the run (rf16x16, rf8x32, rf32x8m2),
 # inside the data effect that the 30 % covers (benches/rf/power_check.tcl): not told apart.
 #   rise-fall-exchanged               the write's energy on fall_power, rise_power 0: fail
 #   lib-no-read / lib-both-garbled    the read's group left out / the both entry not a number: fail
