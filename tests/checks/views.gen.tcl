@@ -29,7 +29,7 @@
 #   views-period-arc       every such record against its Liberty: the worst pattern works, the latest
 #                          clock-to-out <= spec R2 (2.5 ns), within 5 % of cell_rise / cell_fall, the
 #                          largest transitions within 5 % of rise/fall_transition (one verdict)
-#   views-<name>-clk-low   (rf8x32, rf16x16 and rf32x8m2, by name) the
+#   views-<name>-clk-low   (rf16x16, rf8x32, rf32x8d2 and rf32x8m2, by name) the
 #                          pattern clk_low at the Liberty's CLK low time at tt, CLK 0.06 ns and inputs
 #                          0.03 ns (20-80 %): every read right (benches/rf/clk_low.tcl)
 #   views-<name>-clk-low-old  (rf8x32, by name) the same run at the CLK low time of the Liberty
@@ -57,7 +57,7 @@ set period_arc {}
 # the CLK low time is re-tried on rf8x32, the CLK high time on rf32x8m2)
 set remeasure {rf16x16 {dh period} rf8x32 {ws mpwl} rf32x8d2 {wh period} rf32x8m2 {rs mpwh}}
 # the variants whose CLK low time at tt is tried with the pattern clk_low (views-<name>-clk-low)
-set clk_low {rf16x16 rf8x32 rf32x8m2}
+set clk_low {rf16x16 rf8x32 rf32x8d2 rf32x8m2}
 # the CLK low time at tt of the Liberty before the re-derivation with the arc term and the
 # pattern clk_low (views of commit f4bee20): the case that the old figure fails
 set clk_low_old {rf8x32 0.8984}
@@ -186,8 +186,10 @@ foreach w {period mpwh mpwl} {
 # the model check with a corner whose record is never written (ffh: a leakage-only corner):
 # a missing corner is an error, never skipped
 puts "views-model-missing-corner\tout=- after=rf16x16-ext-tt est=1\ttests/foundation/expect_fail.sh 'no transistor-level record of corner ffh of rf16x16' tclsh benches/rf/model_check.tcl -params \"words 16 bits 16 mux 1 drive 1\" -corners \"tt ffh\""
-# planted: a variant without views (rf32x8d2, by name) against a list of unmet figures that does
-# not name it
+# planted: a variant without views (rf32x8d2, by name, looked up in a views folder that does not
+# exist) against a list of unmet figures that does not name it; and the check on a variant whose
+# views are committed (rf16x16), which must be refused (its own checks apply)
 set n rf32x8d2
 if {$n ni [variants::names]} { error "tests/checks/views.gen.tcl: fault-views-pending's variant $n is not in spec/variants.tsv" }
-puts "fault-views-pending\tout=- est=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -unmet tests/cases/release/empty.tsv"
+puts "fault-views-pending\tout=- est=1\ttests/foundation/expect_fail.sh 'may not be skipped' tclsh tests/cases/views/pending.tcl -name $n -views tests/cases/views/no_such_folder -unmet tests/cases/release/empty.tsv"
+puts "views-pending-committed\tout=- est=1\ttests/foundation/expect_fail.sh 'views of rf16x16: committed under' tclsh tests/cases/views/pending.tcl -name rf16x16"

@@ -184,7 +184,13 @@ See `reports/rf32x8m2.md`.
   gives the transistor-level DOUT of every read of the gate's extracted pattern runs bit for bit;
   the **CI re-measure**: the gate's own extracted pattern transient of each corner gives the worst
   rising and falling DOUT edge at the bench's CLK edge (0.03 ns) and load (10 fF), grid points of
-  the tables, which must agree with `cell_rise`/`cell_fall` within 5 % (no extra simulation);
+  the tables, which must agree with `cell_rise`/`cell_fall` within 5 % (no extra simulation),
+  and lie nearer that worst bit than the run's best bit, so that a minimum written where the
+  maximum belongs fails (`views-<name>-dout-<c>`, `benches/rf/dout_check.tcl`; rf8x32's
+  `cell_fall` at every corner and rf32x8m2's at tt do not: U51-U54); the write, read and idle
+  `internal_power` against the same run's cycle energies within 30 % (`views-<name>-power-<c>`,
+  `benches/rf/power_check.tcl`: the characterisation's write flips every stored bit and its read
+  moves every DOUT bit, the pattern's cycles do not; `reports/views_power_check.md`);
   one setup/hold figure per variant is re-tried at the fast corner (two trials at the figure
   +- max(5 %, 20 ps)); the minimum period or one pulse width per variant (in turn) is re-tried
   at the fast corner with whole transients (the characterisation's trial, every bit right and every
