@@ -15,7 +15,8 @@
 #                                    clock-to-out (R2) set to the datasheet specification table's
 #                                    figure + / - (its tolerance + 0.00001): just past
 #            one      the datasheet copied to DIR/<name>.md with one figure of one corner off by one
-#                     unit of its last digit: the ss minimum CLK high of the views table
+#                     unit of its last digit, away from the Liberty's figure: the ss minimum CLK
+#                     high of the views table
 #            garbled  the datasheet copied with the ss minimum period of the views table no number
 #            cut      the datasheet copied with the minimum CLK low row of the views table one cell short
 #            no-lib   views/<name>/ copied to DIR/views without the slow corner's Liberty
@@ -116,8 +117,18 @@ if {[catch {
             set x [lindex $cells 2]
             switch -- $what {
                 one {
+                    # one unit of the last printed digit AWAY from the Liberty's own figure (the ss
+                    # CLK high, min_pulse_width rise_constraint): off by more than the half-unit
+                    # tolerance whichever way the datasheet rounded (a figure such as 1.3375, printed
+                    # 1.337, is only half a unit from 1.338)
+                    if {![string is double -strict $x]} { error "the datasheet's ss minimum CLK high '$x' is not a number" }
+                    set lib [file join $::cetaf_root views $n [lv::file_name $n ss]]
+                    if {![regexp {timing_type : min_pulse_width;\s*rise_constraint \(scalar\) \{ values \("([-0-9.]+)"\); \}} [dd::slurp $lib] -> lf]} {
+                        error "$lib: no min_pulse_width entry"
+                    }
                     regexp {\.([0-9]+)$} $x -> fr
-                    lset cells 2 [format %.[string length $fr]f [expr {$x + 2 * [dd::tol $x]}]]
+                    set u [expr {2 * [dd::tol $x]}]
+                    lset cells 2 [format %.[string length $fr]f [expr {$lf > $x ? $x - $u : $x + $u}]]
                 }
                 garbled { lset cells 2 [string replace $x 1 1 x] }
                 cut { set cells [lrange $cells 0 end-1] }
