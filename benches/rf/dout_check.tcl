@@ -1,6 +1,6 @@
 # benches/rf/dout_check.tcl -- CLK->DOUT of a committed Liberty view against the WORST and the
 # BEST bit of the gate's own extracted pattern transient (benches/rf/readwrite.tcl, the check
-# <name>-ext-<corner>): a judge that simulates nothing. Issue 24, item 1 (min written for max).
+# <name>-ext-<corner>): a judge that simulates nothing (a minimum written for a maximum must fail).
 #
 #   tclsh benches/rf/dout_check.tcl -params {..} -corner tt|ss|ff ?-lib FILE? ?-dir FOLDER?
 #
@@ -35,8 +35,8 @@
 # asks the Liberty and the run to agree closely. The committed files lie 0.3-2.0 % below the
 # run's worst bit; rf16x16 passes at f = 0.65-0.81, every cell_rise at 0.55-0.81, but rf8x32's
 # cell_fall at f = 0.49 / 0.37 / 0.42 (tt / ss / ff) and rf32x8m2's at tt (f = -1.14, below its
-# best bit) fail: listed misses, spec/unmet.tsv U51-U54 (issue 24's independent
-# characterisation found rf8x32's cell_fall 1.1-1.2 % faster than simulated at every corner).
+# best bit) fail: listed misses, spec/unmet.tsv U51-U54 (a separate characterisation of rf8x32, reported in
+# the request 'Every Liberty entry type re-measured by an independent simulation', found rf8x32's cell_fall 1.1-1.2 % faster than simulated at every corner).
 # The run's latest falling edge is always a read of word 0 (the pattern's first read), a
 # word that the characterisation's 'ref' reads (words A and B) do not contain; the output
 # names the word of the worst and the best edge.

@@ -1,6 +1,6 @@
 # benches/rf/power_check.tcl -- the Liberty's CLK internal_power entries against the energies of
 # the gate's own extracted pattern transient (benches/rf/readwrite.tcl, the check
-# <name>-ext-<corner>): a judge that simulates nothing. Issue 24, item 1 (internal_power).
+# <name>-ext-<corner>): a judge that simulates nothing (CLK internal_power).
 #
 #   tclsh benches/rf/power_check.tcl -params {..} -corner tt|ss|ff ?-lib FILE? ?-dir FOLDER?
 #
@@ -53,7 +53,7 @@
 # spare and fails a factor of 2 (+100 % / -50 %), an idle figure for a write or a read (-52 % or
 # more), a unit slip and a missing entry. It does not tell a write and a read exchanged (17-26 %
 # apart in the run), and it is no bound on the data: a write that flips every bit costs more
-# than one that flips none (issue 24: 4.42 against 2.20 pJ at tt on rf8x32), and the Liberty's
+# than one that flips none (4.42 against 2.20 pJ at tt on rf8x32, the request 'Every Liberty entry type re-measured by an independent simulation'), and the Liberty's
 # write and read are its every-bit figures.
 # "WE & RE": NOT compared: the bench records no energy of a cycle that both writes and reads
 # (spec/unmet.tsv U50); its entry must exist and be a number.

@@ -1,6 +1,6 @@
 # Register-file views: CLK->DOUT against the worst and the best bit, internal_power against the pattern run
 
-Issue 24, item 1 (two of its entry types). Two judges that simulate nothing compare the committed Liberty files
+Two of the Liberty's entry types (the request 'Every Liberty entry type re-measured by an independent simulation', item 1). Two judges that simulate nothing compare the committed Liberty files
 (views/<name>/<name>_{typ_1p20V_27C,slow_1p08V_125C,fast_1p32V_m40C}.lib) with the gate's own extracted pattern
 transient (benches/rf/readwrite.tcl, the checks `<name>-ext-<corner>`): its results
 (build/rf/<name>/readwrite_extracted/<corner>/results.tsv), its per-cycle DOUT record (dout_rw_<corner>.txt) and
@@ -68,7 +68,7 @@ benches/rf/lib_check.tcl -cq readwrite) at every corner of every variant. Term (
 What (b) costs: where the bits lie close it asks the Liberty and the run to agree to half the spread. Every
 committed entry lies 0.3-2.0 % below the run's worst bit. rf8x32's cell_fall (all three corners) and rf32x8m2's at
 tt (below even its best bit) are nearer the best bit than the worst and fail: listed misses U51-U54 (spec/unmet.tsv).
-Issue 24's independent characterisation found rf8x32's cell_fall 1.1-1.2 % faster than simulated at every corner.
+The separate characterisation reported in that request found rf8x32's cell_fall 1.1-1.2 % faster than simulated at every corner.
 The run's latest falling edge is, on every variant and at every corner, a read of word 0 (the pattern's first
 read, in the row farthest from the sense); the characterisation's 'ref' reads words A and B (10 and 5 on rf16x16,
 2 and 5 on rf8x32, 10 and 21 on rf32x8m2), never word 0. rf32x8m2's falling bits lie only 0.78 % apart at tt
